@@ -1,0 +1,272 @@
+sampler and gm_pump gain with ref_buf timing
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../circuits/ref_buf.spice
+.include ../../circuits/sampler.spice
+.include ../../circuits/gm_pump.spice
+
+* SUPPLIES
+Vdd vdd 0 1.8
+Vdd_pump vdd_pump 0 1.8
+Ibias vdd_pump ib_pump 5u
+Ven en 0 1.8
+Vgear gear 0 0
+
+* REFERENCE THROUGH 50 OHM
+Vref ref_source 0 pulse(0 1.8 1.5n 100p 100p 4.9n 10n)
+Rref ref_source ref_in 50
+
+* TANK AT 3.2 GHZ
+* Rising zero crossings of v(tank_p)-v(tank_n) fall at multiples of 312.5 ps
+Vtank_p tank_p 0 sin(0.9 0.4 3.2e9 0 0 0)
+Vtank_n tank_n 0 sin(0.9 -0.4 3.2e9 0 0 0)
+Rtank_p tank_p p 200
+Rtank_n tank_n n 200
+
+* DETECTOR
+Xbuf vdd 0 ref_in ref_clk samp gate ref_buf
+Cref_clk ref_clk 0 30f
+Xsampler p n samp sp sn 0 sampler
+Xpump vdd_pump 0 sp sn gate en gear out ib_pump gm_pump
+Vout out 0 0.9
+
+* TANK LOAD IN EACH SAMPLER STATE
+Vsamp_ac samp_ac 0 1.8
+Vp_ac p_ac 0 dc 0.9 ac 0.5
+Vn_ac n_ac 0 dc 0.9 ac 0.5 180
+Ibias_ac vdd ib_ac 5u
+Xsampler_ac p_ac n_ac samp_ac sp_ac sn_ac 0 sampler
+Xpump_ac vdd 0 sp_ac sn_ac 0 0 0 out_ac ib_ac gm_pump
+Vout_ac out_ac 0 0.9
+
+* The hold nodes have no DC path, so the transient starts them at the tank common mode
+.ic v(sp)=0.9 v(sn)=0.9
+
+.options method=trap
+
+.control
+set num_threads=1
+setplot const
+let failures = 0
+let npoint = 16
+let period_vco = 312.5p
+let missing = 1e9
+let tau = vector(16)*0 + missing
+let held = vector(16)*0 + missing
+let iout = vector(16)*0 + missing
+let iout_gear = vector(16)*0 + missing
+let samp_width = 0
+let iout_off_na = missing
+let held_off_mv = missing
+let c_high_ff = 0
+let k = 0
+
+* tank-side differential capacitance, samp high then low
+ac lin 1 3.2e9 3.2e9
+let const.c_high_ff = -imag(i(vp_ac))/(2*pi*3.2e9)*1e15
+alter vsamp_ac dc=0
+ac lin 1 3.2e9 3.2e9
+let c_low_ff = -imag(i(vp_ac))/(2*pi*3.2e9)*1e15
+setplot const
+let c_step_ff = c_high_ff - ac2.c_low_ff
+echo "tank_c_samp_high_ff = $&c_high_ff"
+echo "tank_c_samp_low_ff = $&ac2.c_low_ff"
+echo "tank_c_step_ff = $&c_step_ff"
+
+* phase sweep over one VCO period in both gears
+foreach gear 0 1.8
+  alter vgear dc=$gear
+  let const.k = 0
+  while const.k < const.npoint
+    let tau_target = 10p + const.k*const.period_vco/const.npoint
+    let td = 5*const.period_vco - tau_target - 50p
+    alter @vref[pulse] = [ 0 1.8 $&td 100p 100p 4.9n 10n ]
+    tran 2p 23n 0 5p
+    let vd = v(sp) - v(sn)
+    let ref_edge = -1
+    let samp_fall = -1
+    let held_v = const.missing
+    let iout_avg = const.missing
+    meas tran ref_edge when v(ref_in)=0.9 rise=2
+    meas tran samp_rise when v(samp)=0.9 rise=2
+    meas tran samp_fall when v(samp)=0.9 fall=2
+    let hold_start = samp_fall + 1n
+    let hold_stop = samp_fall + 8n
+    let period_stop = ref_edge + 10n
+    meas tran held_v avg vd from=$&hold_start to=$&hold_stop
+    meas tran iout_avg avg i(vout) from=$&ref_edge to=$&period_stop
+    let tau_k = const.period_vco*(floor(ref_edge/const.period_vco) + 1) - ref_edge
+    if abs(tau_k - tau_target) > 10p
+      let const.failures = const.failures + 1
+    end
+    if held_v = const.missing
+      let const.failures = const.failures + 1
+    end
+    if iout_avg = const.missing
+      let const.failures = const.failures + 1
+    end
+    if $gear = 0
+      let const.tau[const.k] = tau_k
+      let const.held[const.k] = held_v
+      let const.iout[const.k] = iout_avg
+      let const.samp_width = samp_fall - samp_rise
+    else
+      let const.iout_gear[const.k] = iout_avg
+    end
+    let const.k = const.k + 1
+  end
+end
+alter vgear dc=0
+
+* enable low at the largest positive sample
+alter ven dc=0
+let td = 5*const.period_vco - 10p - 4*const.period_vco/const.npoint - 50p
+alter @vref[pulse] = [ 0 1.8 $&td 100p 100p 4.9n 10n ]
+tran 2p 23n 0 5p
+let vd = v(sp) - v(sn)
+let iout_off = const.missing
+let held_off = const.missing
+meas tran ref_edge when v(ref_in)=0.9 rise=2
+let period_stop = ref_edge + 10n
+meas tran iout_off avg i(vout) from=$&ref_edge to=$&period_stop
+meas tran held_off avg vd from=$&ref_edge to=$&period_stop
+if iout_off < const.missing
+  let const.iout_off_na = iout_off*1e9
+end
+if held_off < const.missing
+  let const.held_off_mv = held_off*1e3
+end
+setplot const
+
+* a failed measure leaves its entry missing
+let k = 0
+while k < npoint
+  if tau[k] = missing
+    let failures = failures + 1
+  end
+  if held[k] = missing
+    let failures = failures + 1
+  end
+  if iout[k] = missing
+    let failures = failures + 1
+  end
+  if iout_gear[k] = missing
+    let failures = failures + 1
+  end
+  let k = k + 1
+end
+
+* table
+let k = 0
+while k < npoint
+  let tau_ps = tau[k]*1e12
+  let held_mv = held[k]*1e3
+  let iout_na = iout[k]*1e9
+  let iout_gear_na = iout_gear[k]*1e9
+  echo "tau_ps_$&k = $&tau_ps"
+  echo "held_mv_$&k = $&held_mv"
+  echo "iout_na_$&k = $&iout_na"
+  echo "iout_gear_na_$&k = $&iout_gear_na"
+  let k = k + 1
+end
+
+* lock point, where the held sample falls through zero as the tank lags
+* gm at lock is the current step over the held step between the two points around it
+let found = 0
+let k = 0
+while k < npoint - 1
+  if held[k] > 0
+    if held[k+1] <= 0
+      let slope_mv_ps = (held[k+1] - held[k])/(tau[k+1] - tau[k])*1e-9
+      let lock_ps = (tau[k] + held[k]/(held[k] - held[k+1])*(tau[k+1] - tau[k]))*1e12
+      let gm_lock_us = (iout[k] - iout[k+1])/(held[k] - held[k+1])*1e6
+      let gm_lock_gear_us = (iout_gear[k] - iout_gear[k+1])/(held[k] - held[k+1])*1e6
+      let found = found + 1
+    end
+  end
+  let k = k + 1
+end
+if found = 1
+  let slope_abs = abs(slope_mv_ps)
+  echo "held_slope_mv_per_ps = $&slope_abs"
+  echo "lock_zero_crossing_ps = $&lock_ps"
+  echo "gm_eff_us = $&gm_lock_us"
+  echo "gm_eff_gear_us = $&gm_lock_gear_us"
+else
+  echo "lock point not found"
+  let failures = failures + 1
+end
+
+* lock point of the loop, where the average current falls through zero
+let found = 0
+let k = 0
+while k < npoint - 1
+  if iout[k] > 0
+    if iout[k+1] <= 0
+      let lock_current_ps = (tau[k] + iout[k]/(iout[k] - iout[k+1])*(tau[k+1] - tau[k]))*1e12
+      let found = found + 1
+    end
+  end
+  let k = k + 1
+end
+if found = 1
+  echo "lock_current_zero_ps = $&lock_current_ps"
+else
+  echo "current zero crossing not found"
+  let failures = failures + 1
+end
+
+* gm fitted over the linear part of the held range
+let sum_vv = 0
+let sum_vi = 0
+let sum_vi_gear = 0
+let k = 0
+while k < npoint
+  if abs(held[k]) < 0.45
+    let sum_vv = sum_vv + held[k]*held[k]
+    let sum_vi = sum_vi + held[k]*iout[k]
+    let sum_vi_gear = sum_vi_gear + held[k]*iout_gear[k]
+  end
+  let k = k + 1
+end
+let gm_fit_us = sum_vi/sum_vv*1e6
+let gm_fit_gear_us = sum_vi_gear/sum_vv*1e6
+echo "gm_fit_us = $&gm_fit_us"
+echo "gm_fit_gear_us = $&gm_fit_gear_us"
+
+* positive held sample must source current into out
+let gm_sign = -1
+if found = 1
+  if gm_lock_us > 0
+    if gm_lock_gear_us > 0
+      let gm_sign = 1
+    end
+  end
+end
+echo "gm_sign = $&gm_sign"
+if gm_sign < 0
+  let failures = failures + 1
+end
+if iout_off_na = missing
+  let failures = failures + 1
+end
+if held_off_mv = missing
+  let failures = failures + 1
+end
+echo "iout_en_low_na = $&iout_off_na"
+echo "held_en_low_mv = $&held_off_mv"
+
+* reference spur from the tank load step
+* The sampler adds c_step for samp_width each period, a pulse of frequency deviation with fundamental 2 df (tp/T) sinc(pi tp/T)
+let c_tank = 1.24p
+let f_vco = 3.2e9
+let f_ref = 100e6
+let df = f_vco*c_step_ff*1e-15/(2*c_tank)
+let x = pi*samp_width*f_ref
+let beta = 2*df*samp_width*f_ref*sin(x)/x/f_ref
+let spur_dbc = 20*log10(beta/2)
+let samp_width_ps = samp_width*1e12
+echo "samp_width_ps = $&samp_width_ps"
+echo "spur_dbc = $&spur_dbc"
+echo "failures = $&failures"
+.endc
+.end

@@ -1,0 +1,138 @@
+"""Measurements of the closed-loop transient: sampling-instant phase, lock error and power."""
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# RAW FILE
+
+def read_raw(path, names):
+    """Read the named vectors of an ngspice binary raw file with one real transient plot."""
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("latin-1").splitlines()
+
+    points = variables = None
+    columns = []
+    in_variables = False
+    for line in header:
+        if line.startswith("No. Variables:"):
+            variables = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            raise MeasureError(f"{path} holds complex data")
+        elif line.startswith("Variables:"):
+            in_variables = True
+        elif in_variables and line.strip():
+            fields = line.split()
+            columns.append(fields[1].lower())
+    if not points or not variables or len(columns) != variables:
+        raise MeasureError(f"{path} has a garbled header")
+
+    start = marker + len(b"Binary:\n")
+    available = (len(data) - start) // 8
+    if available < points * variables:
+        raise MeasureError(f"{path} is cut short: {available} of {points * variables} values")
+    body = np.frombuffer(data, dtype="<f8", count=points * variables, offset=start)
+    table = body[: points * variables].reshape(points, variables)
+
+    vectors = {}
+    for name in names:
+        key = name.lower()
+        if key not in columns:
+            raise MeasureError(f"{path} has no vector {name}")
+        vectors[name] = table[:, columns.index(key)].copy()
+    for name, values in vectors.items():
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"vector {name} holds values that are not finite")
+    return vectors
+
+
+# EDGES
+
+def crossings(time, signal, level, rising=True):
+    """Times at which the signal crosses the level in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float) - level
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError("time and signal must be equal vectors of two points or more")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must increase")
+    before, after = signal[:-1], signal[1:]
+    if rising:
+        index = np.nonzero((before < 0) & (after >= 0))[0]
+    else:
+        index = np.nonzero((before > 0) & (after <= 0))[0]
+    share = before[index] / (before[index] - after[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+# PHASE
+
+def sampling_phase(zero_crossings, instants, period):
+    """Time from the nearest rising zero crossing to each sampling instant, unwrapped.
+
+    A positive value means the oscillator crossed zero before the sample was taken,
+    so the oscillator is early. Slips of a whole period are kept, not folded away.
+    """
+    zero_crossings = np.asarray(zero_crossings, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if period <= 0:
+        raise MeasureError("the period must be positive")
+    if zero_crossings.size < 2 or instants.size < 1:
+        raise MeasureError("too few edges to measure a phase")
+    inside = (instants > zero_crossings[0]) & (instants < zero_crossings[-1])
+    if not np.all(inside):
+        raise MeasureError("a sampling instant lies outside the oscillator waveform")
+
+    after = np.searchsorted(zero_crossings, instants)
+    earlier = zero_crossings[after - 1]
+    later = zero_crossings[after]
+    nearest = np.where(instants - earlier <= later - instants, earlier, later)
+    wrapped = instants - nearest
+    return np.unwrap(wrapped * 2 * np.pi / period) * period / (2 * np.pi)
+
+
+def lock_figures(phase, settled_cycles=30):
+    """Lock error over the last cycles and the error the run started from, both against the last cycle."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.size <= settled_cycles:
+        raise MeasureError(f"{phase.size} reference cycles, more than {settled_cycles} needed")
+    if not np.all(np.isfinite(phase)):
+        raise MeasureError("the phase holds values that are not finite")
+    final = phase[-1]
+    lock_error = float(np.max(np.abs(phase[-settled_cycles:] - final)))
+    start_error = float(abs(phase[0] - final))
+    return lock_error, start_error
+
+
+# POWER
+
+def average_power(time, supply_current, vdd, start, stop):
+    """Average power drawn from a supply source over [start, stop].
+
+    ngspice gives a source's current flowing into its positive node, so a supply
+    that delivers power shows a negative current.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(supply_current, dtype=float)
+    if time.shape != current.shape or not stop > start:
+        raise MeasureError("garbled power window or vectors")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("the power window lies outside the run")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("the power window holds fewer than two points")
+    charge = np.trapezoid(-current[window], time[window])
+    return float(vdd * charge / (time[window][-1] - time[window][0]))

@@ -1,0 +1,93 @@
+.subckt fll_cp vdd vss up dn en gear vtune c1 ib_cp
+
+* INPUT BUFFERS
+* equal light loads on up and dn, so the detector's pulses reach both sides with the same width
+XMUBP1 up_in_b up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMUBN1 up_in_b up vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMUBP2 up_buffer up_in_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMUBN2 up_buffer up_in_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMDBP1 dn_in_b dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMDBN1 dn_in_b dn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMDBP2 dn_buffer dn_in_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMDBN2 dn_buffer dn_in_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* CONTROLS
+* the gear paths only follow up and dn while gear is high
+* pulses under about 100 ps are lost in the gear gates and buffers, so the pump ignores them
+* gates sized to drive the wide gear switches, since minimum gates cut the pulse charge by 40%
+XMENP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMENN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMUPP up_b up_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMUPN up_b up_buffer vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMGEARP gear_b gear vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMGEARN gear_b gear vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMDNP dn_b dn_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMDNN dn_b dn_buffer vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMUGPA up_gear_b up_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XMUGPB up_gear_b gear vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XMUGNA up_gear_b up_buffer up_gear_n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XMUGNB up_gear_n gear vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XMUGIP up_gear up_gear_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMUGIN up_gear up_gear_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XMDGPA dn_gear_b dn_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMDGPB dn_gear_b gear vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMDGNA dn_gear_b dn_buffer dn_gear_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMDGNB dn_gear_n gear vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMDGIP dn_gear dn_gear_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMDGIN dn_gear dn_gear_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+
+* BIAS
+* diode and mirrors at l=0.5 with a low overdrive for headroom at the window edges
+XMDIODE ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMBIASN bias_p ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMBIASP bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
+* en low grounds the nfet mirror gates and lifts the pfet ones, so no source conducts
+XMOFFN ib_cp en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMOFFP bias_p en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* gear sources take their bias only while gear is high, so their steered current flows only then
+XMGBN bias_gear_n gear ib_cp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMGBP bias_gear_n gear_b ib_cp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMGBOFFN bias_gear_n gear_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMGPN bias_gear_p gear bias_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMGPP bias_gear_p gear_b bias_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMGPOFFP bias_gear_p gear vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* PROPORTIONAL OUTPUT
+* unit sources copy 10 uA, gear sources add 150 uA
+* widths trimmed in simulation so up and dn match at mid-window
+* the multi-finger gear devices carry more current per width than a single finger
+XMSNU_T sink_unit_t ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMSNG_T sink_gear_t bias_gear_n vss vss sky130_fd_pr__nfet_01v8 w=26 l=0.5 nf=13 as=4.06 ad=4.06 ps=32.06 pd=32.06
+XMSPU_T source_unit_t bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 nf=1 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
+XMSPG_T source_gear_t bias_gear_p vdd vdd sky130_fd_pr__pfet_01v8 w=58.5 l=0.5 nf=15 as=9.048 ad=9.048 ps=67.04 pd=67.04
+* drain switches sized for a small drop at their current
+* pfet switches at l=0.25, since at l=0.15 they leak 0.14 nA/um at 27 C and 10 nA/um at 110 C
+XMWNU_T vtune up_buffer sink_unit_t vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMWNG_T vtune up_gear sink_gear_t vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMWPU_T vtune dn_b source_unit_t vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
+XMWPG_T vtune dn_gear_b source_gear_t vdd sky130_fd_pr__pfet_01v8 w=14 l=0.25 nf=2 as=4.06 ad=2.03 ps=29.16 pd=14.58
+* idle current is steered to the rails, so the sources stay in saturation and do not kick their bias
+XMDNU_T vdd up_b sink_unit_t vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMDNG_T vdd up_gear_b sink_gear_t vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMDPU_T vss dn_buffer source_unit_t vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
+XMDPG_T vss dn_gear source_gear_t vdd sky130_fd_pr__pfet_01v8 w=14 l=0.25 nf=2 as=4.06 ad=2.03 ps=29.16 pd=14.58
+
+* INTEGRAL OUTPUT
+* same as the proportional output
+XMSNU_C sink_unit_c ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMSNG_C sink_gear_c bias_gear_n vss vss sky130_fd_pr__nfet_01v8 w=26 l=0.5 nf=13 as=4.06 ad=4.06 ps=32.06 pd=32.06
+XMSPU_C source_unit_c bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 nf=1 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
+XMSPG_C source_gear_c bias_gear_p vdd vdd sky130_fd_pr__pfet_01v8 w=58.5 l=0.5 nf=15 as=9.048 ad=9.048 ps=67.04 pd=67.04
+XMWNU_C c1 up_buffer sink_unit_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMWNG_C c1 up_gear sink_gear_c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMWPU_C c1 dn_b source_unit_c vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
+XMWPG_C c1 dn_gear_b source_gear_c vdd sky130_fd_pr__pfet_01v8 w=14 l=0.25 nf=2 as=4.06 ad=2.03 ps=29.16 pd=14.58
+XMDNU_C vdd up_b sink_unit_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMDNG_C vdd up_gear_b sink_gear_c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMDPU_C vss dn_buffer source_unit_c vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
+XMDPG_C vss dn_gear source_gear_c vdd sky130_fd_pr__pfet_01v8 w=14 l=0.25 nf=2 as=4.06 ad=2.03 ps=29.16 pd=14.58
+
+* WIRE LOADS
+Cwire_vtune vtune vss 3f $ wire load estimate
+Cwire_c1 c1 vss 3f $ wire load estimate
+.ends fll_cp

@@ -1,0 +1,143 @@
+.subckt pfd_dz vdd vss ref div32 up dn acquire fll_act clear
+
+* INPUT MODES
+XMACQP acquire_b acquire vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMACQN acquire_b acquire vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* REF FLIP-FLOP
+* armed node, set while ref is low and cleared by the reset, pfets wide to beat the keeper
+XMAREFP1 arm_ref_p reset vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMAREFP2 arm_ref ref arm_ref_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMAREFN arm_ref reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* keeper, weak devices so the set and reset paths win
+XMAKREFP arm_ref_b arm_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMAKREFN arm_ref_b arm_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMAWREFP arm_ref arm_ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMAWREFN arm_ref arm_ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* output node, discharged on the rising ref edge while armed, 2 um stack for a fast edge
+XMOREFN1 up_raw_b ref stack_ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMOREFN2 stack_ref arm_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMOREFP up_raw_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMOIREFP up_raw up_raw_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMOIREFN up_raw up_raw_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMOWREFP up_raw_b up_raw vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMOWREFN up_raw_b up_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* DIV FLIP-FLOP
+* armed node, set while div32 is low and cleared by the reset, pfets wide to beat the keeper
+XMADIVP1 arm_div_p reset vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMADIVP2 arm_div div32 arm_div_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMADIVN arm_div reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* keeper, weak devices so the set and reset paths win
+XMAKDIVP arm_div_b arm_div vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMAKDIVN arm_div_b arm_div vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMAWDIVP arm_div arm_div_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMAWDIVN arm_div arm_div_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* output node, discharged on the rising div32 edge while armed, 2 um stack for a fast edge
+XMODIVN1 dn_raw_b div32 stack_div vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMODIVN2 stack_div arm_div vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMODIVP dn_raw_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMOIDIVP dn_raw dn_raw_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMOIDIVN dn_raw dn_raw_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMOWDIVP dn_raw_b dn_raw vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMOWDIVN dn_raw_b dn_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* RESET PATH
+* both outputs high, then a delay so the narrowest raw pulse still reaches the pump
+XMRP1 both_p up_raw_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMRP2 both dn_raw_b both_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMRN1 both up_raw_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMRN2 both dn_raw_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* two inverters of delay, reset drives both armed nodes
+XMRD1P both_delay_b both vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMRD1N both_delay_b both vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMRD2P reset both_delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMRD2N reset both_delay_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* reset_b follows reset, so the armed node is cleared before the output node is lifted
+XMRD3P reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMRD3N reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* UP QUALIFIER
+* up_excess is high only while up_raw alone is high, so its width is the edge spacing
+* the armed node blanks the sliver left when both outputs fall together at reset
+* 3 um nfets because three are in series, strong pfet inverter for a high threshold
+XMXUPP1 up_excess_b up_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XMXUPP2 up_excess_b dn_raw_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XMXUPP3 up_excess_b arm_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XMXUPN1 up_excess_b up_raw up_excess_n1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMXUPN2 up_excess_n1 dn_raw_b up_excess_n2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMXUPN3 up_excess_n2 arm_ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMXUPIP up_excess up_excess_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMXUPIN up_excess up_excess_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* poly and MIM delay sets the tracking dead zone, R trimmed in simulation for 470 ps at tt
+XRUP up_excess_b up_slow_b vss sky130_fd_pr__res_xhigh_po w=0.69 l=4.8
+XCUP up_slow_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMDUPP up_long up_slow_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMDUPN up_long up_slow_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* up_qual_b is low while up_excess is high in acquire, or outlasts the RC delay in track
+XMQUPN1 up_qual_b up_excess up_qual_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMQUPN2 up_qual_n acquire vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMQUPN3 up_qual_n up_long vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMQUPP1 up_qual_b up_excess vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMQUPP2 up_qual_p acquire vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMQUPP3 up_qual_b up_long up_qual_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* up is the raw pulse in acquire and the qualified pulse in track, sized for the pump switch gates
+XMYUPN1 up up_qual_b up_out_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMYUPN2 up_out_n acquire_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMYUPN3 up_out_n up_raw_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMYUPP1 up up_qual_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+XMYUPP2 up_out_p acquire_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
+XMYUPP3 up up_raw_b up_out_p vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
+Cwire_up up vss 2f $ wire to the pump
+
+* DN QUALIFIER
+* dn_excess is high only while dn_raw alone is high, so its width is the edge spacing
+* the armed node blanks the sliver left when both outputs fall together at reset
+* 3 um nfets because three are in series, strong pfet inverter for a high threshold
+XMXDNP1 dn_excess_b dn_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XMXDNP2 dn_excess_b up_raw_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XMXDNP3 dn_excess_b arm_div vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XMXDNN1 dn_excess_b dn_raw dn_excess_n1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMXDNN2 dn_excess_n1 up_raw_b dn_excess_n2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMXDNN3 dn_excess_n2 arm_div vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMXDNIP dn_excess dn_excess_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMXDNIN dn_excess dn_excess_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* poly and MIM delay sets the tracking dead zone, R trimmed in simulation for 470 ps at tt
+XRDN dn_excess_b dn_slow_b vss sky130_fd_pr__res_xhigh_po w=0.69 l=4.8
+XCDN dn_slow_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMDDNP dn_long dn_slow_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMDDNN dn_long dn_slow_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* dn_qual_b is low while dn_excess is high in acquire, or outlasts the RC delay in track
+XMQDNN1 dn_qual_b dn_excess dn_qual_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMQDNN2 dn_qual_n acquire vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMQDNN3 dn_qual_n dn_long vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMQDNP1 dn_qual_b dn_excess vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMQDNP2 dn_qual_p acquire vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMQDNP3 dn_qual_b dn_long dn_qual_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* dn is the raw pulse in acquire and the qualified pulse in track, sized for the pump switch gates
+XMYDNN1 dn dn_qual_b dn_out_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMYDNN2 dn_out_n acquire_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMYDNN3 dn_out_n dn_raw_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMYDNP1 dn dn_qual_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+XMYDNP2 dn_out_p acquire_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
+XMYDNP3 dn dn_raw_b dn_out_p vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
+Cwire_dn dn vss 2f $ wire to the pump
+
+* ACTIVITY LATCH
+* set-dominant, clear acts only while neither qualified pulse is present
+* small devices, it only loads the qualifier outputs
+XMLP1 active up_qual_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMLP2 active dn_qual_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMLP3 active_p active_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMLP4 active clear active_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMLN1 active up_qual_b active_n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMLN2 active_n1 dn_qual_b active_n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMLN3 active_n2 active_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMLN4 active_n2 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMLIP active_b active vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMLIN active_b active vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* output buffer keeps the logic load off the latch
+XMLOP fll_act active_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMLON fll_act active_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+.ends pfd_dz

@@ -1,0 +1,153 @@
+import struct
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loopmeas  # noqa: E402
+
+PERIOD = 312.5e-12
+REFERENCE = 10e-9
+
+
+def tank(time, lead):
+    return np.sin(2 * np.pi * (time + lead) / PERIOD)
+
+
+# KNOWN SIGNALS
+
+def test_crossings_of_a_sine():
+    time = np.linspace(0, 4 * PERIOD, 4001)
+    rising = loopmeas.crossings(time, np.sin(2 * np.pi * time / PERIOD - 0.3), 0.0)
+    expected = (0.3 / (2 * np.pi) + np.arange(4)) * PERIOD
+    assert rising == pytest.approx(expected, abs=0.01e-12)
+
+
+def test_falling_edges_are_half_a_period_away():
+    time = np.linspace(0, 4 * PERIOD, 4001)
+    signal = np.sin(2 * np.pi * time / PERIOD)
+    rising = loopmeas.crossings(time, signal, 0.0, rising=True)
+    falling = loopmeas.crossings(time, signal, 0.0, rising=False)
+    assert falling[0] - rising[0] == pytest.approx(-PERIOD / 2, abs=0.01e-12)
+
+
+def test_early_oscillator_reads_positive():
+    time = np.arange(0, 20 * REFERENCE, 1e-12)
+    crossings = loopmeas.crossings(time, tank(time, 40e-12), 0.0)
+    instants = REFERENCE * np.arange(1, 19) + 3e-12
+    phase = loopmeas.sampling_phase(crossings, instants, PERIOD)
+    assert phase == pytest.approx(np.full(18, 43e-12), abs=0.05e-12)
+
+
+def test_late_oscillator_reads_negative():
+    time = np.arange(0, 20 * REFERENCE, 1e-12)
+    crossings = loopmeas.crossings(time, tank(time, -70e-12), 0.0)
+    instants = REFERENCE * np.arange(1, 19)
+    phase = loopmeas.sampling_phase(crossings, instants, PERIOD)
+    assert phase == pytest.approx(np.full(18, -70e-12), abs=0.05e-12)
+
+
+def test_slips_are_unwrapped():
+    crossings = np.arange(-2, 400) * PERIOD
+    leads = np.linspace(0, 1.5 * PERIOD, 100)
+    instants = np.arange(1, 101) * 3.0 * PERIOD + leads
+    phase = loopmeas.sampling_phase(crossings, instants, PERIOD)
+    assert phase == pytest.approx(leads, abs=1e-15)
+
+
+def test_lock_figures_of_a_decay():
+    phase = 60e-12 * np.exp(-np.arange(100) / 10.0)
+    lock_error, start_error = loopmeas.lock_figures(phase)
+    assert start_error == pytest.approx(60e-12 - phase[-1])
+    assert lock_error == pytest.approx(phase[70] - phase[-1])
+
+
+@pytest.mark.parametrize("outliers", [(7e-12, -3e-12), (-7e-12, 3e-12), (3e-12, -7e-12), (-3e-12, 7e-12)])
+def test_lock_error_picks_the_larger_deviation_in_either_order(outliers):
+    phase = np.zeros(60)
+    phase[40], phase[50] = outliers
+    lock_error, _ = loopmeas.lock_figures(phase)
+    assert lock_error == pytest.approx(7e-12)
+
+
+def test_only_the_last_cycles_count():
+    phase = np.zeros(60)
+    phase[29] = 9e-12
+    phase[30] = 2e-12
+    lock_error, start_error = loopmeas.lock_figures(phase)
+    assert lock_error == pytest.approx(2e-12)
+    assert start_error == 0
+
+
+def test_power_of_a_known_current():
+    time = np.linspace(0, 1e-6, 1001)
+    current = -np.where(time < 0.5e-6, 10e-3, 5e-3)
+    assert loopmeas.average_power(time, current, 1.8, 0.6e-6, 1e-6) == pytest.approx(9e-3)
+    assert loopmeas.average_power(time, current, 1.8, 0.0, 0.4e-6) == pytest.approx(18e-3)
+
+
+# MISSING OR GARBLED INPUT
+
+def test_too_few_cycles_fail():
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.lock_figures(np.zeros(30))
+
+
+def test_not_finite_phase_fails():
+    phase = np.zeros(50)
+    phase[45] = np.nan
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.lock_figures(phase)
+
+
+def test_instant_beyond_the_waveform_fails():
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.sampling_phase(np.arange(10) * PERIOD, [20 * PERIOD], PERIOD)
+
+
+def test_power_window_outside_the_run_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.average_power(time, -np.ones(11), 1.8, 0.5e-6, 2e-6)
+
+
+def write_raw(path, names, table):
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Binary:")
+    path.write_bytes(("\n".join(lines) + "\n").encode() + table.astype("<f8").tobytes())
+
+
+def test_raw_reader_round_trip(tmp_path):
+    table = np.column_stack([np.arange(5.0), np.arange(5.0) * 2])
+    write_raw(tmp_path / "run.raw", ["time", "v(xpll.p)"], table)
+    vectors = loopmeas.read_raw(tmp_path / "run.raw", ["time", "v(xpll.p)"])
+    assert vectors["v(xpll.p)"] == pytest.approx([0, 2, 4, 6, 8])
+
+
+def test_raw_reader_missing_vector_fails(tmp_path):
+    write_raw(tmp_path / "run.raw", ["time"], np.zeros((3, 1)))
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.read_raw(tmp_path / "run.raw", ["time", "v(xpll.p)"])
+
+
+def test_raw_reader_cut_short_fails(tmp_path):
+    write_raw(tmp_path / "run.raw", ["time", "v(x)"], np.zeros((4, 2)))
+    data = (tmp_path / "run.raw").read_bytes()
+    (tmp_path / "run.raw").write_bytes(data[:-20])
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.read_raw(tmp_path / "run.raw", ["time"])
+
+
+def test_raw_reader_missing_file_fails(tmp_path):
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.read_raw(tmp_path / "none.raw", ["time"])
+
+
+def test_raw_reader_text_file_fails(tmp_path):
+    (tmp_path / "run.raw").write_text("Title: x\nValues:\n0 0\n")
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.read_raw(tmp_path / "run.raw", ["time"])

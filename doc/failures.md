@@ -1,0 +1,65 @@
+# Design failures
+
+Each entry is a failure seen in a simulation of this design, with its cause and the fix. All are schematic-level runs at tt unless a corner is named.
+
+## bias_gen
+
+- The start-up never released and the outputs sat at 90 µA. The start-up device pulled the mirror gate to vss and starved the loop. Its current now goes into the resistor node, so it switches itself off.
+- The loop had no headroom at 1.8 V, because a pfet_01v8 needs 1.28 V of Vsg at 10 µA. The mirrors are pfet_01v8_lvt and the loop NMOS is nfet_01v8_lvt.
+- The currents came out 29% high. The resistor was sized for 0.55 V of Vgs and the real Vgs is 0.69 V, so the resistor was lengthened.
+- The single-finger pump mirror gave 5% more current than one finger of the two-finger reference. Its width is now 3.8 µm.
+- The bench read 1.6 µA of supply current with en low. This was trap ringing that changed sign every step, so the bench now averages the current.
+- vvar floated while disabled, and the second start-up could not be measured. A pull-down gated by en now holds it.
+
+## vco_core and vco_bank
+
+- The first tank ran at 5.77 GHz because it was about 0.86 pF short. A fixed differential MIM was added in the bank.
+- The swing reached 1.3 to 1.8 V with no regulation, because only a subthreshold diode pulled the class-C NMOS bias down. That node now has a 40 kΩ pull-down, a PMOS source and an NMOS mirror sink.
+- A common-mode amplifier against vdd/2 could not be compensated, with a loop gain of about 40 near poles at 10 to 30 MHz. The class-C PMOS gate now takes its DC level from the tank midpoint, so the PMOS sets the level that its own current needs. There is no vdd/2 reference, and the tank sits at 0.69 to 1.00 V across corners (open).
+- The core did not start for about 250 ns, because the peak detector read a full swing at enable while the tank sat at vdd. The sense node is now held at vdd while the core is off.
+- The detector offset grew with the amplitude, because the conduction angle was too narrow with a 1 pF hold capacitor. The hold is 0.2 pF with 16 µm followers.
+- A limit cycle appeared at 1.1 to 1.3 V of swing, because a 40 µm class-C NMOS regulated on a fold of its amplitude curve. It is 24 µm now.
+- The replica reference lagged the tank level, because it was fed through the gate network. It has its own light midpoint.
+- The class-C NMOS bias could not rise at start-up at the slow-cold crossing, because the amplifier's input levels did not suit a standard PMOS pair. The pair is a wide low-threshold PMOS pair with a 40 µA source into the bias node.
+- The core did not start at ss, 1.71 V and −40 °C (0.46 mA, tail node at 9 mV) for lack of gate drive. The previous fix mended it.
+- Kvco was about −150 MHz/V with a 1.1% band step. The varactor went from 52 to 44 µm and the bank LSB MIM grew by 20%. Kvco is still −130 MHz/V at the lock point (open).
+
+## clk_buf, div_tspc and div8
+
+- clk_out stuck between 1.52 and 1.8 V, because a small CML swing drove a fanout-4 taper. A full-swing inverter follows the self-biased stage, with 870 Ω loads and an 8 µm input pair.
+- The duty was 44 to 47%, because each CML output alone is asymmetric. Weak cross-coupled inverters sit between the two self-biased stages, and the third stage's PMOS was sized for the duty.
+- A stiffer 80 µm tail made the duty worse (55%) and was reverted.
+- ngspice stopped at ff with "u0 not positive", because the kit has no valid bin for nfet_01v8 at w=6 with nf=2. The device is one finger.
+- At ss and −40 °C the duty was 36.5% with clk_out stuck at 3.6 GHz, because the early stages were overloaded. The self-biased stages are larger, the coupling is 100 fF, the third stage is lighter and the final PMOS is larger.
+- The duty spread is 48.4 to 53.1% over the corners, about 2.5% for each µm of the third stage's PMOS. There is no duty-correction loop (open).
+
+## ref_buf, sampler and gm_pump
+
+- A pump bias diode sat at 0.42 V with no headroom at 1.45 V, because it was a regular long PMOS. It is a low-threshold diode with L = 0.8 µm.
+- At 16 times the current in the gear the input drains collapsed and the PMOS bottoms went into triode. The gear now uses four times the tail current and a parallel degeneration resistor, and doubles the cascode bias current.
+- The pump showed about 800 nA of output offset, because internal nodes swung to the rails each window. The leg current is now steered to dump cascodes.
+- The bias sagged and the NMOS bottoms went into triode, because the cascode gate charge exceeded the 1 µA bias branch. The cascodes are smaller and the bias branch carries 3 µA.
+- The operating point put a node at 170 V. A short, narrow res_xhigh_po turns negative near 60 V in the kit's voltage coefficient. The gear resistor is wide and long, with its switches at its ends.
+- The normal gear was wrong for about 20 ns after start, because the hold nodes started at 0.12 V and the 1 µA mirrors slew slowly. The loop bench starts the hold nodes at the tank level.
+- samp came out 680 ps wide, because the MIM delay loads were too big. The MIMs are smaller, over seven stages.
+- The pump's gm depends on the held common mode (1.16 µS at 0.7 V, 1.08 µS at 0.9 to 1.1 V, 0.86 µS at 1.3 V), and about a quarter of the normal gm comes from the transistors rather than the resistor (open).
+- In the gear the output resistance is 1.41 MΩ at 27 °C and 0.88 MΩ at 110 °C, below 20 MΩ divided by 16 (open).
+
+## pfd_dz, fll_cp and loop_filter
+
+- fll_act was not set at 60 to 100 ps of error in acquire, because the narrow excess pulse died in slow gates. A 3-input NAND with a strong inverter now qualifies it. The threshold lies between 40 and 100 ps (open).
+- An extra track pulse followed the reset, because the two raw outputs fall with a small skew. The excess pulse is blanked by the flip-flop's armed node.
+- The track dead zone spreads from about 355 ps at ff to 600 ps at ss, because its RC and gate delays all move together. ff stays below 400 ps (open).
+- The pfet switches leaked 10 nA/µm at 110 °C at L = 0.15 µm. They use L = 0.25 µm.
+- The gear current was 14 times the normal, not 16, because multi-finger devices carry more current for each µm. The widths were trimmed.
+- The pulse charge was 2.3 times too high, because the current sources went from triode to saturation and kicked their bias line. The idle current is now steered to the rails, and the gear bias is gated by gear.
+- The dn charge was 40% low, because minimum-size gates were too slow for the wide switches. They were resized.
+- The helper pump delivered −14.7 fC at zero error, because up and dn saw unequal loads. Equal input buffers brought it to −5.8 fC.
+- The preset value was 31 mV low and the gear moved the zero by only 3.59 times, because the switches were weak. They were widened.
+- In the fast gear, track pulses shorter than about 100 ps are lost in fll_cp's gear gates, so the pump's dead zone is about 100 ps wider than the PFD's (open).
+- A `>` in an ngspice `.control` block is a redirect and wrote a stray file. The benches use `gt` and `lt`.
+
+## Closed loop
+
+- The first closed loop with the transistor detector ran away by several VCO periods. The pump's window is open while the reference is still low, so the pump integrated the uninitialised hold capacitors onto vtune for 50 ns and moved the oscillator about 30 MHz, beyond the pull-in range. The logic now enables the sampler pump at the first reference edge.
+- The loop bench first instantiated the top with vdd tied to ground, so every transistor block was unpowered. The stand-ins, which need no supply, had hidden it.
