@@ -1,7 +1,9 @@
 PYTHON ?= python3
 CORNER ?= tt
+JOBS ?= 4
+PHASE ?= build/signoff/pll.sim.loop/spec/loop/$(CORNER)/phase.csv
 
-.PHONY: setup loop test unit signoff blocks plot
+.PHONY: setup loop test unit blocks plot
 
 setup:
 	mkdir -p build
@@ -14,19 +16,15 @@ loop: setup
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/pll.toml
-
 test: unit
 	signoff run signoff/pll.toml
 
-# block benches, each on its own at tt
+# block benches at tt, logs in build/blocks/run
 blocks:
 	mkdir -p build/blocks/run
-	for deck in benches/blocks/*.spice; do \
-		echo "== $$deck"; ngspice -b $$deck > build/blocks/run/$$(basename $$deck .spice).log 2>&1 || exit 1; \
-		grep -E '^[a-z_0-9]+ *= ' build/blocks/run/$$(basename $$deck .spice).log; \
-	done
+	ls benches/blocks/*.spice | xargs -P $(JOBS) -I{} sh -c \
+		'log=build/blocks/run/$$(basename {} .spice).log; ngspice -b {} > $$log 2>&1 || { echo "failed: {}"; exit 255; }'
+	grep -H -E '^[a-z_0-9]+ = ' build/blocks/run/*.log
 
 plot:
-	$(PYTHON) benches/plot_lock.py build/signoff/pll/spec/loop/tt/phase.csv doc/lock_tt.png
+	$(PYTHON) benches/plot_lock.py $(PHASE) doc/lock_tt.png

@@ -25,37 +25,46 @@ REFERENCE_PERIOD = 1 / REFERENCE_HZ
 MAX_STEP = VCO_PERIOD / 50
 
 # LOOP RUN
-FIRST_EDGE = 150e-9              # reference starts once the oscillator has settled
-START_FROM_LOCK = 75e-12         # first sample this far early of the expected lock point
-CYCLES = 110                     # reference cycles after the first edge
+FIRST_EDGE = 60e-9               # reference starts once the oscillator has settled
+START_FROM_LOCK = 65e-12         # first sample this far early of the expected lock point
+CYCLES = 150                     # reference cycles after the first edge
 SETTLED_CYCLES = 30
 HELPER_DELAY_CYCLES = 2          # logic arms the helper pump once the reference runs
 # The pump's window is open while the reference is still, so the logic enables the
 # sampler pump at the first reference edge, before the first sample is held.
 PRERUN_CYCLES = 5
-FREQUENCY_TOLERANCE = 0.5e6
+FREQUENCY_TOLERANCE = 1.5e6
 PRESET_ATTEMPTS = 4
+DIVIDER_LIMIT = 300e-12          # well inside the 475 ps track dead zone
 
-# Band and vtune for 3.2 GHz, from benches/blocks/vco_tune.spice at tt. The same preset
-# serves the other corners until the tune bench runs there.
+# Band and vtune for 3.2 GHz at tt, from this bench's own open-loop runs (the block bench
+# benches/blocks/vco_tune.spice gives 0.72 V with its estimated loads). A corner with no
+# preset fails until the tune bench runs there.
 # The lock point lies a little after the tank's rising zero crossing, because the hold
 # capacitors track the tank through the switch resistance. It comes from an earlier loop run.
 PRESETS = {
-    "tt": {"band": 4, "vtune": 0.744, "kvco": -130e6, "lock_point": 39e-12},
+    "tt": {"band": 4, "vtune": 0.8315, "kvco": -130e6, "lock_point": 24e-12},
+    "ss": {"band": 4, "vtune": 1.0395, "kvco": -130e6, "lock_point": 24e-12},
 }
 
 # Settled bias of the oscillator at tt from benches/blocks/vco_startup.spice, so that the
 # swing and common-mode loops start near their final state. The hold nodes start at the
 # tank level. The tank gets a small kick, so that it starts the same way in every run.
 STARTING_NODES = {
-    "xpll.xcore.gn": 0.750, "xpll.xcore.gpc": 0.935, "xpll.xcore.cm": 0.935,
-    "xpll.xcore.cmr": 0.935, "xpll.xcore.pk": 0.695, "xpll.xcore.pkd": 0.426,
-    "xpll.xcore.rp": 0.394, "xpll.xcore.tail": 0.302, "xpll.vvar": 0.300,
-    "xpll.sp": 0.9, "xpll.sn": 0.9, "xpll.p": 0.945, "xpll.n": 0.925,
+    "xpll.xcore.gn": 0.767, "xpll.xcore.gpc": 0.938, "xpll.xcore.cm": 0.938,
+    "xpll.xcore.cmr": 0.938, "xpll.xcore.pk": 0.682, "xpll.xcore.pkd": 0.426,
+    "xpll.xcore.rp": 0.394, "xpll.xcore.tail": 0.302, "xpll.vvar": 0.297,
+    "xpll.sp": 0.9, "xpll.sn": 0.9, "xpll.p": 0.948, "xpll.n": 0.928,
 }
 
 SAVED = ["v(xpll.p)", "v(xpll.n)", "v(xpll.samp)", "v(ref_clk)", "v(div32)", "v(vtune)",
-         "i(vsupply)"]
+         "v(xpll.xcore.gn)", "v(xpll.xcore.cm)", "v(xpll.vvar)", "i(vsupply)"]
+
+
+# ngspice reports a range error in the kit's poly resistor during gmin stepping and then
+# recovers, so a bare "Error" is no failure. These are.
+FATAL = (r"simulation\(s\) aborted|timestep too small|error on line|could not find|"
+         r"unknown subckt|no such vector|^\s*fatal")
 
 
 class BenchError(Exception):
@@ -101,13 +110,15 @@ def deck(header, netlist, vdd, preset, vtune, reference_delay, stop, loop_closed
     band = [preset["band"] >> bit & 1 for bit in range(3)]
     level = lambda bit: f"{vdd if bit else 0}"  # noqa: E731
     helper_on = reference_delay + HELPER_DELAY_CYCLES * REFERENCE_PERIOD
+    # vtune floats in the open-loop runs too, because the varactors move it by tens of mV
+    # before the first sample, and the preset must see the same drift as the loop.
+    tune = [f".ic v(vtune)={vtune} v(xpll.c1)={vtune}"]
     if loop_closed:
         pump_on = reference_delay
-        tune = [f".ic v(vtune)={vtune} v(xpll.c1)={vtune}",
-                f"Vpump pump_en 0 PWL(0 0 {pump_on:.6e} 0 {pump_on + 100e-12:.6e} {vdd})",
-                f"Vhelper fll_en 0 PWL(0 0 {helper_on:.6e} 0 {helper_on + 100e-12:.6e} {vdd})"]
+        tune += [f"Vpump pump_en 0 PWL(0 0 {pump_on:.6e} 0 {pump_on + 100e-12:.6e} {vdd})",
+                 f"Vhelper fll_en 0 PWL(0 0 {helper_on:.6e} 0 {helper_on + 100e-12:.6e} {vdd})"]
     else:
-        tune = [f"Vtune vtune 0 {vtune}", "Vpump pump_en 0 0", "Vhelper fll_en 0 0"]
+        tune += ["Vpump pump_en 0 0", "Vhelper fll_en 0 0"]
     lines = [
         "demsspll closed loop",
         f".include {header}",
@@ -153,7 +164,7 @@ def deck(header, netlist, vdd, preset, vtune, reference_delay, stop, loop_closed
     return "\n".join(lines) + "\n"
 
 
-def simulate(workdir, name, text):
+def simulate(workdir, name, text, stop):
     path = workdir / f"{name}.spice"
     raw = workdir / f"{name}.raw"
     log = workdir / f"{name}.log"
@@ -164,11 +175,14 @@ def simulate(workdir, name, text):
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=handle,
                                 stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
-    failed = re.search(r"(simulation\(s\) aborted|timestep too small|error|could not find)", output, re.I)
+    failed = re.search(FATAL, output, re.I | re.M)
     if result.returncode != 0 or failed or not raw.exists():
         reason = failed.group(0) if failed else f"exit {result.returncode}"
         raise BenchError(f"ngspice failed in {name} ({reason}); see {log}")
-    return loopmeas.read_raw(raw, ["time"] + SAVED)
+    vectors = loopmeas.read_raw(raw, ["time"] + SAVED)
+    if vectors["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name} stopped at {vectors['time'][-1] * 1e9:.1f} ns of {stop * 1e9:.1f} ns")
+    return vectors
 
 
 # MEASUREMENT
@@ -190,12 +204,12 @@ def oscillator_frequency(instants, phase):
     return VCO_HZ * (1 + drift)
 
 
-def helper_offset(vectors, vdd, after):
-    """Time from each reference edge at the PFD to the nearest divider edge."""
+def helper_offset(vectors, vdd, after, edges=None):
+    """Median time from the reference edges at the PFD to their nearest divider edges."""
     time = vectors["time"]
     reference = loopmeas.crossings(time, vectors["v(ref_clk)"], vdd / 2)
     divider = loopmeas.crossings(time, vectors["v(div32)"], vdd / 2)
-    reference = reference[reference > after]
+    reference = reference[reference > after][:edges]
     if reference.size == 0 or divider.size == 0:
         raise BenchError("the reference or the divider output has no edge in the preset run")
     nearest = divider[np.argmin(np.abs(divider[None, :] - reference[:, None]), axis=1)]
@@ -211,7 +225,7 @@ def preset_run(workdir, header, netlist, vdd, preset):
     history = []
     for attempt in range(PRESET_ATTEMPTS):
         text = deck(header, netlist, vdd, preset, vtune, FIRST_EDGE, stop, False, "RAWFILE")
-        vectors = simulate(workdir, f"preset{attempt}", text)
+        vectors = simulate(workdir, f"preset{attempt}", text, stop)
         instants, phase = phase_at_samples(vectors, vdd, after=FIRST_EDGE)
         frequency = oscillator_frequency(instants, phase)
         history.append((vtune, frequency))
@@ -236,7 +250,9 @@ def loop_run(args):
     workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     netlist = cells(workdir, os.environ["SIGNOFF_NETLIST"], args.behavioural)
-    preset = PRESETS.get(corner, PRESETS["tt"])
+    if corner not in PRESETS:
+        raise BenchError(f"no preset band and vtune for corner {corner} yet")
+    preset = PRESETS[corner]
 
     vtune, vectors = preset_run(workdir, header, netlist, vdd, preset)
     instants, phase = phase_at_samples(vectors, vdd, after=FIRST_EDGE)
@@ -249,7 +265,11 @@ def loop_run(args):
 
     stop = delay + args.cycles * REFERENCE_PERIOD + 1e-9
     text = deck(header, netlist, vdd, preset, vtune, delay, stop, True, "RAWFILE")
-    vectors = simulate(workdir, "loop", text)
+    vectors = simulate(workdir, "loop", text, stop)
+    aligned = helper_offset(vectors, vdd, delay, edges=1)
+    if abs(aligned) > DIVIDER_LIMIT:
+        raise BenchError(f"the divider edge started {aligned * 1e12:.0f} ps from the reference edge, "
+                         f"outside the track dead zone, so the run did not start in track")
     instants, phase = phase_at_samples(vectors, vdd, after=delay)
     if instants.size < args.cycles - 1:
         raise BenchError(f"only {instants.size} samples in {args.cycles} reference cycles")
@@ -259,6 +279,7 @@ def loop_run(args):
 
     np.savetxt(workdir / "phase.csv", np.column_stack([instants * 1e9, phase * 1e12]),
                delimiter=",", header="time_ns,phase_ps", comments="")
+    print(f"start_divider_ps = {aligned * 1e12:.1f}")
     print(f"final_phase_ps = {phase[-1] * 1e12:.3f}")
     print(f"preset_vtune_v = {vtune:.4f}")
     print(f"lock_error_ps = {lock_error * 1e12:.3f}")

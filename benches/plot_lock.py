@@ -11,8 +11,9 @@ import numpy as np  # noqa: E402
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_lock.py PHASE_CSV OUTPUT_PNG")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_lock.py PHASE_CSV OUTPUT_PNG [TITLE]")
+    title = sys.argv[3] if len(sys.argv) == 4 else "Closed transistor loop at tt, schematic"
     data = np.loadtxt(sys.argv[1], delimiter=",", skiprows=1, ndmin=2)
     if data.shape[0] < 2 or data.shape[1] != 2:
         sys.exit(f"{sys.argv[1]} holds no phase record")
@@ -25,7 +26,7 @@ def main():
     axis.axvspan(time_us[-30], time_us[-1], color="tab:gray", alpha=0.15, label="last 30 cycles")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("phase error from final (ps)")
-    axis.set_title("Closed transistor loop at tt, sampling-instant phase")
+    axis.set_title(title)
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="upper right", fontsize=8)
     figure.tight_layout()

@@ -17,7 +17,7 @@ XMCP p gpc vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 as=18.85 ad=17.4 p
 XMCN n gnc vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 as=4.64 ad=3.48 ps=34.32 pd=25.74 $ 24 um keeps the regulated bias off the fold of the class-C amplitude curve
 XCCP n gpc sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 $ 1.1 pF is five times the PMOS gate
 XCCN p gnc sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF is five times the NMOS gate
-XRGN gn gnc vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.4 $ 10 kohm keeps this pole above the loop crossover
+XRGN gn gnc vss sky130_fd_pr__res_xhigh_po w=0.7 l=0.7 $ 2 kohm keeps the gate bias from squegging
 * COMMON-MODE LOOP
 * The class-C PMOS gate takes the tank DC level, so the PMOS sets the level its own current needs
 XRSP p cm vss sky130_fd_pr__res_xhigh_po w=0.35 l=27 $ 200 kohm sense

@@ -120,9 +120,14 @@ Second review
      - Nothing sets the tank's DC level, so a die with strong NMOS and weak
        PMOS pulls the tank down until the core starves.
      - serious
-     - A common-mode loop in vco_core sets the class-C PMOS gate from the tank's
-       DC level, and the peak detector sets the class-C NMOS gate.
-     - ``benches/blocks/vco_startup.spice`` at the sf and fs corners.
+     - The class-C PMOS gate takes its DC level from the tank's midpoint, so
+       the PMOS acts as a diode at DC and the tank settles where the PMOS
+       carries the NMOS side's current. The peak detector sets the
+       class-C NMOS gate. A loop against vdd/2 could not be compensated in
+       the first cut.
+     - Bench vco_start of ``signoff/pll.toml`` with the rows vco_start_sf,
+       vco_start_fs, tank_level_sf and tank_level_fs (start-up within 1 us
+       and the tank between 0.6 and 1.2 V at sf and fs).
    * - C4
      - A read of the 8-bit frequency count that spans an update returns a
        wrong value.

@@ -22,6 +22,8 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - The replica reference lagged the tank level, because it was fed through the gate network. It has its own light midpoint.
 - The class-C NMOS bias could not rise at start-up at the slow-cold crossing, because the amplifier's input levels did not suit a standard PMOS pair. The pair is a wide low-threshold PMOS pair with a 40 µA source into the bias node.
 - The core did not start at ss, 1.71 V and −40 °C (0.46 mA, tail node at 9 mV) for lack of gate drive. The previous fix mended it.
+- In the first closed loop the swing was modulated between 0.64 and 0.96 V at about 36 MHz, which moved the oscillator's phase by 11 ps peak to peak. The class-C NMOS gate's bias network (0.3 pF coupling and 10 kΩ feed) squegged. A 2 kΩ feed stops it at tt, where the swing now stays within 0.78 to 0.80 V and the phase within 0.6 ps.
+- At ss, 1.71 V and −40 °C the core starts, then its swing collapses and restarts about every 60 ns. The first cut did the same before the change above, and the block bench's final-window figure had hidden it (open).
 - Kvco was about −150 MHz/V with a 1.1% band step. The varactor went from 52 to 44 µm and the bank LSB MIM grew by 20%. Kvco is still −130 MHz/V at the lock point (open).
 
 ## clk_buf, div_tspc and div8
@@ -62,4 +64,6 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 ## Closed loop
 
 - The first closed loop with the transistor detector ran away by several VCO periods. The pump's window is open while the reference is still low, so the pump integrated the uninitialised hold capacitors onto vtune for 50 ns and moved the oscillator about 30 MHz, beyond the pull-in range. The logic now enables the sampler pump at the first reference edge.
+- The first whole transistor run started with the divider 3.9 ns from the reference edge, so the helper loop fired in track and pulled the oscillator about 12 MHz away while the sampler loop held on. The open-loop preset run had held vtune with a bench source while the loop run let it float. The two runs therefore differed before the first reference edge, and the divider came out of power-up in another state. Both runs now let vtune float, and the bench fails when the divider starts more than 300 ps from the reference.
+- The second whole transistor run locked, but held within 5.04 ps over the last 30 of 90 reference cycles, against the 5 ps limit. The oscillator was still drifting, with the tank's common mode creeping from 0.933 to 0.938 V and vtune falling from 0.835 to 0.821 V. The tank's common-mode nodes now start at the level the loop settles to, and the run lasts 150 cycles.
 - The loop bench first instantiated the top with vdd tied to ground, so every transistor block was unpowered. The stand-ins, which need no supply, had hidden it.
