@@ -43,8 +43,7 @@ DIVIDER_LIMIT = 300e-12          # well inside the 475 ps track dead zone
 # The lock point lies a little after the tank's rising zero crossing, because the hold
 # capacitors track the tank through the switch resistance. It comes from an earlier loop run.
 PRESETS = {
-    "tt": {"band": 4, "vtune": 0.8315, "kvco": -130e6, "lock_point": 24e-12},
-    "ss": {"band": 4, "vtune": 1.0395, "kvco": -130e6, "lock_point": 24e-12},
+    "tt": {"band": 4, "vtune": 0.8194, "kvco": -130e6, "lock_point": 38e-12},
 }
 
 # Settled bias of the oscillator at tt from benches/blocks/vco_startup.spice, so that the
@@ -187,19 +186,31 @@ def simulate(workdir, name, text, stop):
 
 # MEASUREMENT
 
+def tank_crossings(vectors):
+    return loopmeas.crossings(vectors["time"], vectors["v(xpll.p)"] - vectors["v(xpll.n)"], 0.0)
+
+
 def phase_at_samples(vectors, vdd, after=0.0):
-    time = vectors["time"]
-    differential = vectors["v(xpll.p)"] - vectors["v(xpll.n)"]
-    zero = loopmeas.crossings(time, differential, 0.0, rising=True)
-    instants = loopmeas.crossings(time, vectors["v(xpll.samp)"], vdd / 2, rising=False)
+    zero = tank_crossings(vectors)
+    instants = loopmeas.crossings(vectors["time"], vectors["v(xpll.samp)"], vdd / 2, rising=False)
     instants = instants[(instants > after) & (instants < zero[-1])]
     return instants, loopmeas.sampling_phase(zero, instants, VCO_PERIOD)
 
 
-def oscillator_frequency(instants, phase):
-    """Average oscillator frequency from the drift of the sampling-instant phase."""
+def oscillator_frequency(instants, phase, zero_crossings):
+    """Average oscillator frequency over the samples of an open-loop run.
+
+    The drift of the sampling-instant phase is exact but blind to whole multiples of the
+    reference, so a count of zero crossings over the same span decides the harmonic first.
+    """
     if instants.size < 3:
         raise BenchError(f"only {instants.size} samples in the preset run")
+    inside = zero_crossings[(zero_crossings >= instants[0]) & (zero_crossings <= instants[-1])]
+    if inside.size < 3:
+        raise BenchError("the oscillator does not run in the preset run")
+    counted = (inside.size - 1) / (inside[-1] - inside[0])
+    if abs(counted - VCO_HZ) > REFERENCE_HZ / 4:
+        return counted
     drift = np.polyfit(instants, phase, 1)[0]
     return VCO_HZ * (1 + drift)
 
@@ -227,7 +238,7 @@ def preset_run(workdir, header, netlist, vdd, preset):
         text = deck(header, netlist, vdd, preset, vtune, FIRST_EDGE, stop, False, "RAWFILE")
         vectors = simulate(workdir, f"preset{attempt}", text, stop)
         instants, phase = phase_at_samples(vectors, vdd, after=FIRST_EDGE)
-        frequency = oscillator_frequency(instants, phase)
+        frequency = oscillator_frequency(instants, phase, tank_crossings(vectors))
         history.append((vtune, frequency))
         print(f"preset {attempt}: vtune {vtune:.4f} V gives {frequency / 1e9:.5f} GHz", flush=True)
         if abs(frequency - VCO_HZ) < FREQUENCY_TOLERANCE:
@@ -273,6 +284,11 @@ def loop_run(args):
     instants, phase = phase_at_samples(vectors, vdd, after=delay)
     if instants.size < args.cycles - 1:
         raise BenchError(f"only {instants.size} samples in {args.cycles} reference cycles")
+    settled = tank_crossings(vectors)
+    settled = settled[(settled >= instants[-SETTLED_CYCLES]) & (settled <= instants[-1])]
+    vco_hz = (settled.size - 1) / (settled[-1] - settled[0])
+    if abs(vco_hz - VCO_HZ) > REFERENCE_HZ / 4:
+        raise BenchError(f"the loop settled at {vco_hz / 1e9:.4f} GHz, on another harmonic")
     lock_error, start_error = loopmeas.lock_figures(phase, SETTLED_CYCLES)
     locked_from = instants[-SETTLED_CYCLES]
     power = loopmeas.average_power(vectors["time"], vectors["i(vsupply)"], vdd, locked_from, instants[-1])
@@ -280,6 +296,7 @@ def loop_run(args):
     np.savetxt(workdir / "phase.csv", np.column_stack([instants * 1e9, phase * 1e12]),
                delimiter=",", header="time_ns,phase_ps", comments="")
     print(f"start_divider_ps = {aligned * 1e12:.1f}")
+    print(f"vco_ghz = {vco_hz / 1e9:.5f}")
     print(f"final_phase_ps = {phase[-1] * 1e12:.3f}")
     print(f"preset_vtune_v = {vtune:.4f}")
     print(f"lock_error_ps = {lock_error * 1e12:.3f}")
