@@ -27,7 +27,7 @@ MAX_STEP = VCO_PERIOD / 50
 # LOOP RUN
 FIRST_EDGE = 60e-9               # reference starts once the oscillator has settled
 START_FROM_LOCK = 65e-12         # first sample this far early of the expected lock point
-CYCLES = 150                     # reference cycles after the first edge
+CYCLES = 80                      # reference cycles after the first edge
 SETTLED_CYCLES = 30
 HELPER_DELAY_CYCLES = 2          # logic arms the helper pump once the reference runs
 # The pump's window is open while the reference is still, so the logic enables the

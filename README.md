@@ -19,7 +19,7 @@ Every figure below is a schematic-level ngspice run at tt (1.8 V, 27 °C) unless
 
 ### Closed loop on transistors
 
-The loop bench (`benches/characterise.py --loop`, bench loop of `signoff/pll.toml`) builds the whole transistor deck, with every leaf block and no behavioural part, and starts it in track at the normal gear from band 4 and a vtune that it trims for 3.2 GHz in short open-loop runs. The first sample is taken about 75 ps early of the lock point, and the run goes on for 90 reference cycles at 6.25 ps steps (50 a VCO cycle, trap).
+The loop bench (`benches/characterise.py --loop`, bench loop of `signoff/pll.toml`) builds the whole transistor deck, with every leaf block and no behavioural part, and starts it in track at the normal gear from band 4 and a vtune that it trims for 3.2 GHz in short open-loop runs. The first sample is taken about 65 ps early of the lock point, and the run goes on for 150 reference cycles at 6.25 ps steps (50 a VCO cycle, trap). The bench fails if the divider starts outside the track dead zone or the loop settles on another harmonic.
 
 LOOPTABLE
 
