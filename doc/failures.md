@@ -66,5 +66,5 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - The first closed loop with the transistor detector ran away by several VCO periods. The pump's window is open while the reference is still low, so the pump integrated the uninitialised hold capacitors onto vtune for 50 ns and moved the oscillator about 30 MHz, beyond the pull-in range. The logic now enables the sampler pump at the first reference edge.
 - The first whole transistor run started with the divider 3.9 ns from the reference edge, so the helper loop fired in track and pulled the oscillator about 12 MHz away while the sampler loop held on. The open-loop preset run had held vtune with a bench source while the loop run let it float. The two runs therefore differed before the first reference edge, and the divider came out of power-up in another state. Both runs now let vtune float, and the bench fails when the divider starts more than 300 ps from the reference.
 - The second whole transistor run locked, but held within 5.04 ps over the last 30 of 90 reference cycles, against the 5 ps limit. The oscillator was still drifting, with the tank's common mode creeping from 0.933 to 0.938 V and vtune falling from 0.835 to 0.821 V. The tank's common-mode nodes now start at the level the loop settles to. A run of 150 cycles then held within 0.25 ps, and within 0.97 ps over its first 80 cycles.
-- The loop bench of 150 cycles did not finish within signoff's 45 minute time-out in a clean-clone CI run. The run is now 80 cycles, and the bench may take 90 minutes.
+- The loop bench of 150 cycles did not finish within signoff's 45 minute time-out in a clean-clone CI run. The run is now 80 cycles, and the bench may take 90 minutes. In the clean-clone CI run it then held within 3.42 ps from a 66.9 ps start.
 - The loop bench first instantiated the top with vdd tied to ground, so every transistor block was unpowered. The stand-ins, which need no supply, had hidden it.
