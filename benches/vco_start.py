@@ -27,7 +27,7 @@ def deck_for(process, netlist):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(argv=()):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist or not Path(netlist).is_file():
         print("SIGNOFF_NETLIST names no netlist", file=sys.stderr)
@@ -61,4 +61,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,71 @@
+"""Shared ngspice plumbing of the benches: the signoff environment and batch runs."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ngspice reports a range error in the kit's poly resistor during gmin stepping and then
+# recovers, so a bare "Error" is no failure. These are.
+FATAL = (r"simulation\(s\) aborted|timestep too small|error on line|could not find|"
+         r"unknown subckt|no such vector|^\s*fatal")
+
+
+class BenchError(Exception):
+    pass
+
+
+class Corner:
+    """What signoff gives a command bench for one corner."""
+
+    def __init__(self, header, netlist, workdir, name, vdd, temp):
+        self.header = header
+        self.netlist = netlist
+        self.workdir = workdir
+        self.name = name
+        self.vdd = vdd
+        self.temp = temp
+
+
+def signoff_corner():
+    keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+            "SIGNOFF_TEMP")
+    for key in keys:
+        if not os.environ.get(key):
+            raise BenchError(f"{key} is not set")
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[key]).is_file():
+            raise BenchError(f"{key} names no file: {os.environ[key]}")
+    workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    return Corner(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], workdir,
+                  os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                  float(os.environ["SIGNOFF_TEMP"]))
+
+
+def start(workdir, name, text):
+    """Write a deck and start ngspice on it in the background."""
+    path = Path(workdir) / f"{name}.spice"
+    path.write_text(text)
+    log = open(Path(workdir) / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=workdir, stdout=log,
+                               stderr=subprocess.STDOUT)
+    return process, log
+
+
+def finish(name, process, log):
+    """Wait for a run and return its log, or fail on any sign of a failed simulation."""
+    code = process.wait()
+    log.close()
+    output = Path(log.name).read_text(errors="replace")
+    failed = re.search(FATAL, output, re.I | re.M)
+    if code != 0 or failed:
+        reason = failed.group(0) if failed else f"exit {code}"
+        raise BenchError(f"ngspice failed in {name} ({reason}); see {log.name}")
+    return output
+
+
+def run(workdir, name, text):
+    return finish(name, *start(workdir, name, text))
