@@ -1,0 +1,438 @@
+`timescale 1ps/1fs
+
+// Self-checking bench of pll_ctrl, closed around the real-number loop model.
+module logic_bench;
+
+  logic       rst_n;
+  logic [3:0] addr = 4'h0;
+  logic [7:0] wdata = 8'h00;
+  logic       we = 1'b0;
+  logic [7:0] rdata;
+
+  pll_model model (.rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata));
+
+  // REGISTER MAP
+  localparam logic [3:0] CONTROL      = 4'h0;
+  localparam logic [3:0] STATUS       = 4'h1;
+  localparam logic [3:0] BAND         = 4'h2;
+  localparam logic [3:0] SEARCH_VALID = 4'h3;
+  localparam logic [3:0] SEARCH_ERROR = 4'h4;
+  localparam logic [3:0] MONITOR_LOW  = 4'hc;
+  localparam logic [3:0] MONITOR_HIGH = 4'hd;
+
+  localparam real US = 1.0e6;          // timescale units in a microsecond
+  localparam int  WINDOW = 512;
+  localparam real SETTLED_PS = 5.0;
+  localparam real LOCK_LIMIT_US = 30.0;
+  localparam real RELOCK_LIMIT_US = 25.0;
+  localparam real RESEARCH_LIMIT_US = 60.0;
+  localparam real CAL_FAIL_LIMIT_US = 90.0;
+
+  string case_kind;
+  real   step = 0.0;
+  bit    expect_cal_fail = 1'b0;
+  int    checks = 0;
+  int    misses = 0;
+
+  task automatic check(input bit condition, input string message);
+    checks++;
+    if (!condition) begin
+      misses++;
+      $display("miss at %0.3f us: %s", $realtime / US, message);
+    end
+  endtask
+
+  // BUS
+  // The bench drives and samples on the falling edge, half a cycle from the logic's edge.
+  task automatic write_register(input logic [3:0] address, input logic [7:0] value);
+    @(negedge model.ref_clk);
+    addr  = address;
+    wdata = value;
+    we    = 1'b1;
+    @(negedge model.ref_clk);
+    we = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [3:0] address, output logic [7:0] value);
+    @(negedge model.ref_clk);
+    addr = address;
+    @(negedge model.ref_clk);
+    value = rdata;
+  endtask
+
+  // TUNING AS THE MODEL HAS IT
+  function automatic real band_hz(input int code, input real control);
+    int i;
+    real share;
+    if (control <= model.table_vtune[0])
+      return model.table_hz[code][0] * model.freq_scale + model.freq_offset_hz;
+    if (control >= model.table_vtune[model.table_points - 1])
+      return model.table_hz[code][model.table_points - 1] * model.freq_scale + model.freq_offset_hz;
+    i = 1;
+    while (model.table_vtune[i] < control) i++;
+    share = (control - model.table_vtune[i - 1]) / (model.table_vtune[i] - model.table_vtune[i - 1]);
+    return (model.table_hz[code][i - 1] + share * (model.table_hz[code][i] - model.table_hz[code][i - 1]))
+           * model.freq_scale + model.freq_offset_hz;
+  endfunction
+
+  function automatic real count_error(input real vco_hz);
+    return WINDOW * vco_hz / (model.divide * model.ref_hz) - WINDOW;
+  endfunction
+
+  function automatic real saturate(input real value);
+    return value > 127.0 ? 127.0 : (value < -128.0 ? -128.0 : value);
+  endfunction
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // CONTINUOUS CHECKS
+  int  locks = 0;
+  int  losses = 0;
+  int  tracks = 0;
+  bit  cal_fail_seen = 1'b0;
+  bit  unknown_seen = 1'b0;
+  bit  running = 1'b0;
+  real trial_hz [0:7];
+
+  always @(posedge model.lock) locks++;
+  always @(negedge model.lock) if (running) losses++;
+  always @(negedge model.acquire) if (running) tracks++;
+
+  always @(negedge model.ref_clk)
+    if (running) begin
+      if (model.cal_fail === 1'b1)
+        cal_fail_seen = 1'b1;
+      if (!unknown_seen && ^{model.en, model.band, model.preset, model.acquire, model.gear,
+                             model.pump_en, model.fll_en, model.lock, model.cal_fail,
+                             model.fll_clear, rdata} === 1'bx) begin
+        unknown_seen = 1'b1;
+        check(1'b0, "an output of pll_ctrl is unknown after reset");
+      end
+      if (model.preset === 1'b1 && model.vco_hz > 0.0)
+        trial_hz[model.band] = model.vco_hz;
+    end
+
+  // SEARCH SCOREBOARD
+  // Every counted code must read back within one count of its frequency over exactly 512
+  // cycles, code 0 must be the extrapolation, and the band must be the closer of its bracket.
+  task automatic check_search();
+    logic [7:0] valid;
+    logic [7:0] value;
+    int  counted;
+    int  chosen;
+    int  best;
+    real read_error [0:7];
+    real ideal [0:7];
+    real slack;
+
+    chosen = model.band;
+    read_register(SEARCH_VALID, valid);
+    counted = 0;
+    for (int code = 0; code < 8; code++) begin
+      read_error[code] = 0.0;
+      if (valid[code]) begin
+        read_register(4'(SEARCH_ERROR + code), value);
+        read_error[code] = $signed(value);
+        if (code != 0) counted++;
+      end
+    end
+    check(counted == 3, $sformatf("the search counted %0d codes, not 3", counted));
+
+    for (int code = 1; code < 8; code++)
+      if (valid[code])
+        check(magnitude(read_error[code] - saturate(count_error(trial_hz[code]))) < 1.0,
+              $sformatf("code %0d reads %0.0f, its frequency gives %0.2f", code, read_error[code],
+                        count_error(trial_hz[code])));
+    if (valid[0])
+      check(valid[1] && valid[2] && read_error[0] == saturate(2.0 * read_error[1] - read_error[2]),
+            $sformatf("code 0 reads %0.0f, not 2 x %0.0f - %0.0f", read_error[0], read_error[1],
+                      read_error[2]));
+
+    best = 0;
+    for (int code = 0; code < 8; code++) begin
+      ideal[code] = count_error(band_hz(code, model.vdd_v / 2.0));
+      if (magnitude(ideal[code]) < magnitude(ideal[best])) best = code;
+    end
+    slack = 2.0;
+    if (chosen <= 1 || best <= 1)
+      slack += magnitude(2.0 * ideal[1] - ideal[2] - ideal[0]);
+    check(chosen == best || magnitude(ideal[chosen]) <= magnitude(ideal[best]) + slack,
+          $sformatf("band %0d chosen (%0.1f counts off), band %0d is closer (%0.1f)", chosen,
+                    ideal[chosen], best, ideal[best]));
+    $display("search at %0.3f us chose band %0d, closest %0d", $realtime / US, chosen, best);
+  endtask
+
+  // RUNNING
+  bit preset_before = 1'b1;
+
+  task automatic cycle();
+    @(negedge model.ref_clk);
+    if (preset_before && model.preset === 1'b0)
+      check_search();
+    preset_before = model.preset === 1'b1;
+  endtask
+
+  task automatic run_for(input real microseconds);
+    realtime deadline;
+    deadline = $realtime + microseconds * US;
+    while ($realtime < deadline) cycle();
+  endtask
+
+  task automatic run_until_lock(input real limit_us, output bit locked);
+    realtime deadline;
+    deadline = $realtime + limit_us * US;
+    locked = 1'b0;
+    while ($realtime < deadline && !locked) begin
+      cycle();
+      locked = model.lock === 1'b1;
+    end
+  endtask
+
+  task automatic run_until_loss(input real limit_us, output bit lost);
+    realtime deadline;
+    deadline = $realtime + limit_us * US;
+    lost = 1'b0;
+    while ($realtime < deadline && !lost) begin
+      cycle();
+      lost = model.lock !== 1'b1;
+    end
+  endtask
+
+  // Worst phase error over a stretch of cycles
+  task automatic run_settled(input int count, output real worst_ps);
+    worst_ps = 0.0;
+    repeat (count) begin
+      cycle();
+      if (magnitude(model.phase_error_s) * 1.0e12 > worst_ps)
+        worst_ps = magnitude(model.phase_error_s) * 1.0e12;
+    end
+  endtask
+
+  task automatic reset_and_lock(input string what);
+    bit  locked;
+    real worst_ps;
+    rst_n = 1'b0;
+    #(200ns);
+    @(posedge model.ref_clk);
+    #(1ns) rst_n = 1'b1;
+    running = 1'b1;
+    run_until_lock(LOCK_LIMIT_US, locked);
+    check(locked, $sformatf("%s: no lock within %0.0f us of reset", what, LOCK_LIMIT_US));
+    if (locked) begin
+      run_settled(200, worst_ps);
+      check(worst_ps < SETTLED_PS, $sformatf("%s: phase error %0.2f ps after lock", what, worst_ps));
+    end
+  endtask
+
+  task automatic read_loss(output bit loss);
+    logic [7:0] value;
+    read_register(STATUS, value);
+    loss = value[1];
+  endtask
+
+  // CASES
+  task automatic reset_to_lock();
+    reset_and_lock("reset");
+    check(model.searches == 1, $sformatf("%0d searches to lock", model.searches));
+    check(losses == 0, $sformatf("lock lost %0d times with nothing disturbing it", losses));
+  endtask
+
+  task automatic reference_step();
+    bit  lost;
+    bit  locked;
+    bit  loss;
+    real worst_ps;
+    reset_and_lock("reset");
+    run_for(1.0);
+    model.ref_hz = model.ref_hz * (1.0 + step);
+    run_until_loss(2.0, lost);
+    check(lost, "a reference step did not clear lock");
+    run_until_lock(RELOCK_LIMIT_US, locked);
+    check(locked, "no relock after the step");
+    check(model.searches == 1, $sformatf("%0d searches, the step stays inside the band", model.searches));
+    if (locked) begin
+      run_settled(200, worst_ps);
+      check(worst_ps < SETTLED_PS, $sformatf("phase error %0.2f ps after relock", worst_ps));
+    end
+    read_loss(loss);
+    check(loss, "the loss bit is clear after a loss");
+  endtask
+
+  task automatic step_out_of_band();
+    bit  lost;
+    bit  locked;
+    int  band_before;
+    reset_and_lock("reset");
+    band_before = model.band;
+    run_for(1.0);
+    model.ref_hz = model.ref_hz * (1.0 + step);
+    run_until_loss(2.0, lost);
+    check(lost, "a reference step out of the band did not clear lock");
+    run_until_lock(RESEARCH_LIMIT_US, locked);
+    check(locked, "no relock after a step out of the band");
+    check(model.searches == 2, $sformatf("%0d searches, one more was needed", model.searches));
+    check(model.band != band_before, "the band is unchanged after a step out of it");
+    check(!cal_fail_seen, "cal_fail is set after a recoverable step");
+  endtask
+
+  task automatic loss_of_lock();
+    bit  lost;
+    bit  locked;
+    bit  loss;
+    reset_and_lock("reset");
+    read_loss(loss);
+    check(!loss, "the loss bit is set before any loss");
+    model.ref_phase_step_s = 1.5e-9;
+    model.ref_phase_step_time_s = $realtime * 1.0e-12 + 100.0e-9;
+    run_until_loss(2.0, lost);
+    check(lost, "a 1.5 ns phase step did not clear lock");
+    run_until_lock(RELOCK_LIMIT_US, locked);
+    check(locked, "no relock after the phase step");
+    check(model.searches == 1, $sformatf("%0d searches after a phase step", model.searches));
+    read_loss(loss);
+    check(loss, "the loss bit is clear after a loss");
+    write_register(STATUS, 8'h02);
+    read_loss(loss);
+    check(!loss, "writing one does not clear the loss bit");
+  endtask
+
+  task automatic reset_in_lock();
+    reset_and_lock("first reset");
+    #(3.3ns);
+    rst_n = 1'b0;
+    #(1ns);
+    check(model.lock === 1'b0 && model.en === 1'b0 && model.preset === 1'b1
+          && model.pump_en === 1'b0 && model.fll_en === 1'b0 && model.cal_fail === 1'b0,
+          "the outputs do not return to their reset values at once");
+    losses = 0;
+    reset_and_lock("second reset");
+    check(model.searches == 2, $sformatf("%0d searches after two resets", model.searches));
+  endtask
+
+  task automatic calibration_failure();
+    logic [7:0] value;
+    bit locked;
+    int searches;
+    rst_n = 1'b0;
+    #(200ns);
+    @(posedge model.ref_clk);
+    #(1ns) rst_n = 1'b1;
+    running = 1'b1;
+    run_for(CAL_FAIL_LIMIT_US);
+    check(cal_fail_seen, $sformatf("cal_fail is not set within %0.0f us", CAL_FAIL_LIMIT_US));
+    check(locks == 0, "lock declared where the band cannot reach 3.2 GHz");
+    check(tracks == 0, $sformatf("acquire ended %0d times with the helper active every cycle", tracks));
+    searches = model.searches;
+    check(searches == 2, $sformatf("%0d searches before cal_fail, not 2", searches));
+    run_until_lock(30.0, locked);
+    check(!locked, "lock declared where the band cannot reach 3.2 GHz");
+    check(model.searches == searches, "a search follows cal_fail");
+    check(model.cal_fail === 1'b1, "cal_fail does not stay set");
+    read_register(STATUS, value);
+    check(value[2], "the status register does not show cal_fail");
+  endtask
+
+  // A read of the low byte just before an update and of the high byte just after it must
+  // return the old result whole. It counts only where the update changes the high byte.
+  task automatic monitor_read();
+    logic [7:0] low;
+    logic [7:0] high;
+    logic [15:0] old_result;
+    logic [15:0] new_result;
+    int  spanning = 0;
+    bit  locked;
+    rst_n = 1'b0;
+    #(200ns);
+    @(posedge model.ref_clk);
+    #(1ns) rst_n = 1'b1;
+    running = 1'b1;
+    while (model.preset === 1'b1 && spanning < 8) begin
+      @(negedge model.ref_clk);
+      if (model.ctrl.frequency.timer == model.ctrl.frequency.length - 13'd2) begin
+        old_result = model.ctrl.monitor;
+        addr = MONITOR_LOW;
+        @(negedge model.ref_clk);
+        low  = rdata;
+        addr = STATUS;
+        @(negedge model.ref_clk);
+        addr = MONITOR_HIGH;
+        @(negedge model.ref_clk);
+        high  = rdata;
+        new_result = model.ctrl.monitor;
+        check({high, low} == old_result, $sformatf("monitor read %04h across an update from %04h to %04h",
+                                               {high, low}, old_result, new_result));
+        if (old_result[15:8] != new_result[15:8]) spanning++;
+      end
+    end
+    check(spanning > 0, "no monitor update during the search changed the high byte");
+    run_until_lock(LOCK_LIMIT_US, locked);
+    check(locked, "no lock after the monitor reads");
+    run_for(12.0);
+    read_register(MONITOR_LOW, low);
+    read_register(MONITOR_HIGH, high);
+    check({high, low} == 16'd512, $sformatf("monitor reads %0d in lock, not 512", {high, low}));
+  endtask
+
+  // Restart with the band forced skips the search, and the window field sets the monitor
+  task automatic register_control();
+    logic [7:0] value;
+    logic [7:0] low;
+    logic [7:0] high;
+    logic [2:0] band_locked;
+    bit locked;
+    reset_and_lock("reset");
+    band_locked = model.band;
+    read_register(BAND, value);
+    check(value == {5'd0, band_locked}, $sformatf("BAND reads %02h with band %0d", value, band_locked));
+
+    write_register(CONTROL, {1'b0, band_locked, 2'd1, 1'b1, 1'b1});
+    run_for(0.1);
+    check(model.lock === 1'b0, "restart does not clear lock");
+    run_until_lock(RELOCK_LIMIT_US, locked);
+    check(locked, "no lock on the forced band");
+    check(model.searches == 1, "a search ran with the band forced");
+    check(model.band == band_locked, $sformatf("band %0d, %0d was forced", model.band, band_locked));
+    read_register(CONTROL, value);
+    check(value == {1'b0, band_locked, 2'd1, 1'b1, 1'b0}, $sformatf("CONTROL reads %02h", value));
+    run_for(25.0);
+    read_register(MONITOR_LOW, low);
+    read_register(MONITOR_HIGH, high);
+    check({high, low} == 16'd1024, $sformatf("monitor reads %0d over 1024 cycles", {high, low}));
+
+    write_register(CONTROL, 8'h01);
+    run_until_lock(LOCK_LIMIT_US, locked);
+    check(locked, "no lock after a restart with a search");
+    check(model.searches == 2, $sformatf("%0d searches after a restart", model.searches));
+  endtask
+
+  // MAIN
+  initial begin
+    if (!$value$plusargs("case=%s", case_kind)) $fatal(1, "logic_bench: no +case=KIND given");
+    void'($value$plusargs("step=%f", step));
+    expect_cal_fail = $test$plusargs("cal_fail");
+    #(1ns);
+    rst_n = 1'b0;
+
+    if (case_kind == "reset_lock") reset_to_lock();
+    else if (case_kind == "step") reference_step();
+    else if (case_kind == "step_out") step_out_of_band();
+    else if (case_kind == "loss") loss_of_lock();
+    else if (case_kind == "reset_in_lock") reset_in_lock();
+    else if (case_kind == "cal_fail") calibration_failure();
+    else if (case_kind == "monitor") monitor_read();
+    else if (case_kind == "registers") register_control();
+    else $fatal(1, "logic_bench: unknown case %s", case_kind);
+
+    if (!expect_cal_fail)
+      check(!cal_fail_seen, "cal_fail is set in a case that can lock");
+    check(model.assertion_failures == 0,
+          $sformatf("%0d assertions of the model failed", model.assertion_failures));
+    $display("checks = %0d", checks);
+    $display("misses = %0d", misses);
+    $display("cal_fail_flagged = %0d", expect_cal_fail && cal_fail_seen ? 1 : 0);
+    $finish;
+  end
+
+endmodule

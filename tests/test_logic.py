@@ -1,0 +1,210 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import logic  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+VTUNE = [0.4, 0.9, 1.4]
+
+
+def band_row(band):
+    # 2% band step, 4% span, falling with vtune
+    mid = 3.2e9 * math.exp(0.02 * (3.5 - band))
+    return [mid * 1.02, mid, mid / 1.02]
+
+
+def write_table(path, rows=None, extra=(), skip=None):
+    lines = ["# tuning for the tests", "vdd_v 1.8", "r_ohm 28000.0"]
+    lines += [f"vtune_v_{i} {value}" for i, value in enumerate(VTUNE)]
+    rows = rows or [band_row(band) for band in range(8)]
+    for band, row in enumerate(rows):
+        for i, value in enumerate(row):
+            if (band, i) != skip:
+                lines.append(f"freq_hz_{band}_{i} {value!r}")
+    lines += list(extra)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture
+def table(tmp_path):
+    return logic.read_parameters(write_table(tmp_path / "tt.params"))
+
+
+# PARAMETER FILES
+
+def test_reads_scalars_and_table(table):
+    assert table.vtune == VTUNE
+    assert table.get("r_ohm") == 28000.0
+    assert table.get("divide") == 32.0
+    assert table.target_hz == pytest.approx(3.2e9)
+    assert table.table[3][1] == pytest.approx(band_row(3)[1])
+
+
+def test_interpolates_and_clamps_like_the_model(table):
+    row = band_row(2)
+    assert table.raw_hz(2, 0.65) == pytest.approx((row[0] + row[1]) / 2)
+    assert table.raw_hz(2, 0.1) == row[0]
+    assert table.raw_hz(2, 1.7) == row[2]
+
+
+def test_scale_and_offset_apply(tmp_path):
+    path = write_table(tmp_path / "a.params", extra=["freq_scale 1.01", "freq_offset_hz 2e6"])
+    parameters = logic.read_parameters(path)
+    assert parameters.hz(4, 0.9) == pytest.approx(band_row(4)[1] * 1.01 + 2e6)
+    scale = parameters.scale_for(band_row(4)[1], 3.3e9)
+    assert parameters.hz(4, 0.9, scale) == pytest.approx(3.3e9)
+
+
+def test_missing_table_entry_fails(tmp_path):
+    with pytest.raises(BenchError):
+        logic.read_parameters(write_table(tmp_path / "a.params", skip=(5, 1)))
+
+
+def test_garbled_line_fails(tmp_path):
+    with pytest.raises(BenchError):
+        logic.read_parameters(write_table(tmp_path / "a.params", extra=["r_ohm 28k"]))
+    with pytest.raises(BenchError):
+        logic.read_parameters(write_table(tmp_path / "b.params", extra=["c1_f"]))
+
+
+def test_vtune_must_increase(tmp_path):
+    path = write_table(tmp_path / "a.params")
+    path.write_text(path.read_text().replace("vtune_v_2 1.4", "vtune_v_2 0.8"))
+    with pytest.raises(BenchError):
+        logic.read_parameters(path)
+
+
+# PLACING 3.2 GHZ
+
+def test_nearest_band_either_side(tmp_path):
+    rows = [band_row(band) for band in range(8)]
+    # band 3 is 1.0% above 3.2 GHz at mid-window and band 4 is 0.4% below, then the reverse
+    rows[3] = [value / rows[3][1] * 3.232e9 for value in rows[3]]
+    rows[4] = [value / rows[4][1] * 3.1872e9 for value in rows[4]]
+    assert logic.nearest_band(logic.read_parameters(write_table(tmp_path / "a.params", rows))) == 4
+    rows[3] = [value / rows[3][1] * 3.2128e9 for value in rows[3]]
+    rows[4] = [value / rows[4][1] * 3.168e9 for value in rows[4]]
+    assert logic.nearest_band(logic.read_parameters(write_table(tmp_path / "b.params", rows))) == 3
+
+
+def test_centred_scale_puts_target_at_mid_window(table):
+    scale = logic.centred_scale(table)
+    assert table.hz(logic.nearest_band(table), 0.9, scale) == pytest.approx(3.2e9)
+
+
+def test_bracket_scale_places_target_by_share(table):
+    scale = logic.bracket_scale(table, 2, 0.25)
+    upper, lower = table.hz(2, 0.9, scale), table.hz(3, 0.9, scale)
+    assert upper > 3.2e9 > lower
+    assert math.log(upper / 3.2e9) == pytest.approx(0.25 * math.log(upper / lower))
+
+
+def test_unreachable_scales(table):
+    fast = logic.too_fast_scale(table, 0.02)
+    assert min(table.hz(7, v, fast) for v in VTUNE) == pytest.approx(3.2e9 * 1.02)
+    slow = logic.too_slow_scale(table, 0.005)
+    assert max(table.hz(0, v, slow) for v in VTUNE) == pytest.approx(3.2e9 * 0.995)
+
+
+def test_overlap_of_the_test_table(table):
+    span = 2 * math.log(1.02)
+    assert logic.overlap(table.table) == pytest.approx((span - 0.02) / span)
+
+
+def test_narrowed_table_has_the_wanted_overlap(tmp_path, table):
+    narrowed = logic.narrowed_table(table, 0.25)
+    assert logic.overlap(narrowed) == pytest.approx(0.25, abs=1e-3)
+    assert logic.band_spans(narrowed) == pytest.approx(logic.band_spans(table.table))
+    path = tmp_path / "narrow.params"
+    logic.write_parameters(table, narrowed, path)
+    again = logic.read_parameters(path)
+    assert again.get("r_ohm") == 28000.0
+    assert again.table[6][2] == pytest.approx(narrowed[6][2])
+
+
+def test_case_list(tmp_path, table):
+    cases = logic.logic_cases("tt", table, tmp_path)
+    names = [case.name for case in cases]
+    assert len(names) == len(set(names))
+    assert {f"tt:bracket_{b}{b + 1}" for b in range(7)} <= set(names)
+    assert sum(case.cal_fail for case in cases) == 3
+    offsets = [float(arg.split("=")[1]) for case in cases for arg in case.args
+               if arg.startswith("+div_offset_s=")]
+    assert len(offsets) == logic.HANDOVER_POINTS
+    assert max(offsets) == pytest.approx(312.5e-12 * 7 / 8)
+
+
+def test_parameter_sets_put_tt_first(tmp_path):
+    for name in ("ff", "ss", "tt"):
+        write_table(tmp_path / f"{name}.params")
+    assert [path.stem for path in logic.parameter_sets(tmp_path)] == ["tt", "ff", "ss"]
+
+
+def test_no_parameter_sets_fails(tmp_path):
+    with pytest.raises(BenchError):
+        logic.parameter_sets(tmp_path)
+
+
+# LOGS
+
+CASE_LOG = """search at 17.140 us chose band 4, closest 4
+miss at 29.520 us: a reference step did not clear lock
+checks = 14
+misses = 1
+cal_fail_flagged = 0
+"""
+
+
+def test_case_log():
+    result = logic.parse_case("tt:step_up", CASE_LOG)
+    assert (result.checks, result.misses, result.cal_fail_flagged) == (14, 1, False)
+    assert result.messages == ["miss at 29.520 us: a reference step did not clear lock"]
+
+
+def test_case_log_that_stopped_early_fails():
+    with pytest.raises(BenchError):
+        logic.parse_case("tt:step_up", CASE_LOG.split("checks")[0])
+
+
+def test_case_log_with_uncounted_miss_fails():
+    with pytest.raises(BenchError):
+        logic.parse_case("tt:step_up", CASE_LOG.replace("misses = 1", "misses = 0"))
+
+
+def test_reset_log():
+    assert logic.parse_reset_test("samples = 1375\nunknown_outputs = 3\n") == 3
+    with pytest.raises(BenchError):
+        logic.parse_reset_test("samples = 1375\n")
+    with pytest.raises(BenchError):
+        logic.parse_reset_test("samples = 4\nunknown_outputs = 0\n")
+
+
+STAT = """=== pll_ctrl ===
+
+     1268 wires
+       18 ports
+     1509 cells
+       58   $_ANDNOT_
+      150   $_DFFE_PN0P_
+{latch}
+"""
+
+
+def test_synthesis_statistics():
+    assert logic.parse_synthesis(STAT.format(latch="")) == (1509, 0)
+    assert logic.parse_synthesis(STAT.format(latch="        2   $_DLATCH_P_")) == (1509, 2)
+
+
+def test_synthesis_takes_the_last_statistics():
+    text = STAT.format(latch="        4   $_DLATCH_N_") + STAT.format(latch="").replace("1509", "1400")
+    assert logic.parse_synthesis(text) == (1400, 0)
+
+
+def test_synthesis_without_statistics_fails():
+    with pytest.raises(BenchError):
+        logic.parse_synthesis("ERROR: Module `pll_ctrl' not found!\n")
