@@ -37,13 +37,13 @@ XMgres2 s2 gear g2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.5
 
 * PMOS LOADS
 * Every mirror is cascoded the same way, so the systematic errors of the two paths cancel
-* L=1 bottoms stay near weak inversion up to the 4 uA of gear, lvt cascodes save headroom
-XMp1 a1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMpc1 d1 pbc a1 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMp2 a2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMpc2 d2 pbc a2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMp3 a3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMpc3 vgn pbc a3 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* 6 um bottoms and lvt cascodes stay saturated at the 4 uA of gear within 0.35 V of vdd at 110 C
+XMp1 a1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMpc1 d1 pbc a1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMp2 a2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMpc2 d2 pbc a2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMp3 a3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMpc3 vgn pbc a3 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * NMOS DIODE
 * cascoded like the output leg
@@ -52,9 +52,9 @@ XMn4 b4 vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6
 
 * OUTPUT
 * The leg current is steered to out or to a dump cascode, so a5 and b6 never move and the window injects no net charge
-XMp5 a5 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMpc5 out gatep a5 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMpd5 vss dumpp a5 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMp5 a5 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMpc5 out gatep a5 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMpd5 vss dumpp a5 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XMnc6 out gaten b6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMnd6 vdd dumpn b6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMn6 b6 vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58

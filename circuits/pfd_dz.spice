@@ -18,7 +18,7 @@ XMAWREFN arm_ref arm_ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=
 XMOREFN1 up_raw_b ref stack_ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOREFN2 stack_ref arm_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOREFP up_raw_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMOIREFP up_raw up_raw_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMOIREFP up_raw up_raw_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ fast rise, which sets the activity threshold near 65 ps at tt
 XMOIREFN up_raw up_raw_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMOWREFP up_raw_b up_raw vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMOWREFN up_raw_b up_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -37,7 +37,7 @@ XMAWDIVN arm_div arm_div_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=
 XMODIVN1 dn_raw_b div32 stack_div vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMODIVN2 stack_div arm_div vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMODIVP dn_raw_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMOIDIVP dn_raw dn_raw_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMOIDIVP dn_raw dn_raw_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ fast rise, which sets the activity threshold near 65 ps at tt
 XMOIDIVN dn_raw dn_raw_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMOWDIVP dn_raw_b dn_raw vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMOWDIVN dn_raw_b dn_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -60,21 +60,27 @@ XMRD3N reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=
 * UP QUALIFIER
 * up_excess is high only while up_raw alone is high, so its width is the edge spacing
 * the armed node blanks the sliver left when both outputs fall together at reset
-* 3 um nfets because three are in series, strong pfet inverter for a high threshold
-XMXUPP1 up_excess_b up_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XMXUPP2 up_excess_b dn_raw_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XMXUPP3 up_excess_b arm_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XMXUPN1 up_excess_b up_raw up_excess_n1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMXUPN2 up_excess_n1 dn_raw_b up_excess_n2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMXUPN3 up_excess_n2 arm_ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMXUPIP up_excess up_excess_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 4 um nfets because three are in series, small pfets and a 2 um inverter keep the node light
+* so that edge spacings near 70 ps at tt still make a pulse
+XMXUPP1 up_excess_b up_raw vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMXUPP2 up_excess_b dn_raw_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMXUPP3 up_excess_b arm_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMXUPN1 up_excess_b up_raw up_excess_n1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMXUPN2 up_excess_n1 dn_raw_b up_excess_n2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMXUPN3 up_excess_n2 arm_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMXUPIP up_excess up_excess_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMXUPIN up_excess up_excess_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* poly and MIM delay sets the tracking dead zone, R trimmed in simulation for 470 ps at tt
-XRUP up_excess_b up_slow_b vss sky130_fd_pr__res_xhigh_po w=0.69 l=4.8
-XCUP up_slow_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XMDUPP up_long up_slow_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMDUPN up_long up_slow_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* up_qual_b is low while up_excess is high in acquire, or outlasts the RC delay in track
+* A current ramp sets the tracking dead zone. An RC delay moved -28% to +34% between corners,
+* while the ramp current moves under 10%, and the skewed inverter, which trips near 0.6 V,
+* takes back most of what the MIM adds. The trip point stays inside the source's headroom at 1.71 V.
+XMRUPS ramp_up bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4.3 l=1 nf=1 as=1.247 ad=1.247 ps=9.18 pd=9.18 $ 17 uA, 2.15 times the reference
+XMRUPR ramp_up up_excess_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds the ramp within 30 mV of vss against the source
+XCUPR ramp_up vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about half the ramp capacitance, the rest is device and wire
+XMDUPP1 up_long_b ramp_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, so the inverter trips near 0.6 V
+XMDUPN1 up_long_b ramp_up vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ strong, same reason
+XMDUPP up_long up_long_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMDUPN up_long up_long_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* up_qual_b is low while up_excess is high in acquire, or outlasts the ramp delay in track
 XMQUPN1 up_qual_b up_excess up_qual_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMQUPN2 up_qual_n acquire vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMQUPN3 up_qual_n up_long vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -93,21 +99,24 @@ Cwire_up up vss 2f $ wire to the pump
 * DN QUALIFIER
 * dn_excess is high only while dn_raw alone is high, so its width is the edge spacing
 * the armed node blanks the sliver left when both outputs fall together at reset
-* 3 um nfets because three are in series, strong pfet inverter for a high threshold
-XMXDNP1 dn_excess_b dn_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XMXDNP2 dn_excess_b up_raw_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XMXDNP3 dn_excess_b arm_div vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XMXDNN1 dn_excess_b dn_raw dn_excess_n1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMXDNN2 dn_excess_n1 up_raw_b dn_excess_n2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMXDNN3 dn_excess_n2 arm_div vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMXDNIP dn_excess dn_excess_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* sized as the up side
+XMXDNP1 dn_excess_b dn_raw vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMXDNP2 dn_excess_b up_raw_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMXDNP3 dn_excess_b arm_div vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMXDNN1 dn_excess_b dn_raw dn_excess_n1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMXDNN2 dn_excess_n1 up_raw_b dn_excess_n2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMXDNN3 dn_excess_n2 arm_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMXDNIP dn_excess dn_excess_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMXDNIN dn_excess dn_excess_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* poly and MIM delay sets the tracking dead zone, R trimmed in simulation for 470 ps at tt
-XRDN dn_excess_b dn_slow_b vss sky130_fd_pr__res_xhigh_po w=0.69 l=4.8
-XCDN dn_slow_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XMDDNP dn_long dn_slow_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMDDNN dn_long dn_slow_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* dn_qual_b is low while dn_excess is high in acquire, or outlasts the RC delay in track
+* same ramp as the up side
+XMRDNS ramp_dn bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4.3 l=1 nf=1 as=1.247 ad=1.247 ps=9.18 pd=9.18 $ 17 uA, 2.15 times the reference
+XMRDNR ramp_dn dn_excess_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds the ramp within 30 mV of vss against the source
+XCDNR ramp_dn vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about half the ramp capacitance, the rest is device and wire
+XMDDNP1 dn_long_b ramp_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, so the inverter trips near 0.6 V
+XMDDNN1 dn_long_b ramp_dn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ strong, same reason
+XMDDNP dn_long dn_long_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMDDNN dn_long dn_long_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* dn_qual_b is low while dn_excess is high in acquire, or outlasts the ramp delay in track
 XMQDNN1 dn_qual_b dn_excess dn_qual_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMQDNN2 dn_qual_n acquire vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMQDNN3 dn_qual_n dn_long vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -140,4 +149,17 @@ XMLIN active_b active vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12
 XMLOP fll_act active_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMLON fll_act active_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
+* DELAY BIAS
+* Self-biased reference, 7.8 uA set by the gate-source difference of a 1:4 pair across XRB.
+* The pair runs in moderate inversion, where the current moves little with process and temperature.
+XMBN1 bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ wide for low overdrive
+XMBN2 bias_p bias_n bias_r vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 as=9.57 ad=9.28 ps=83.2 pd=80.58 $ four times XMBN1
+XRB bias_r vss vss sky130_fd_pr__res_xhigh_po w=1 l=3 $ 6 kohm
+XMBP1 bias_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ l=1 like the ramp sources
+XMBP2 bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XMBP1
+
+* START-UP
+XMSU start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak long pull-up, about 1 uA
+XMSD start bias_n vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ low Vth, so it overcomes XMSU once bias_n holds a Vgs even at ff and -40 C
+XMS bias_p start bias_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pulls bias_p into bias_n until the loop runs
 .ends pfd_dz

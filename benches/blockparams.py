@@ -1,0 +1,749 @@
+"""Block parameters of the loop model, measured at one corner in the calling bench's own run."""
+
+import math
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopmeas  # noqa: E402
+from figures import FigureError, parse_figures  # noqa: E402
+from spice import FATAL, BenchError, signoff_corner  # noqa: E402
+
+REFERENCE_PERIOD = 10e-9
+VCO_HZ = 3.2e9
+VCO_PERIOD = 1 / VCO_HZ
+EDGE = 100e-12                   # reference and divider edges in every bench
+SOURCE_OHMS = 50
+SWING = 0.8                      # regulated differential peak of the oscillator
+TANK_OHMS = 200                  # tank stand-in source, about the tank's impedance at resonance
+JOBS = 3
+
+# PFD CYCLES
+# Each cycle gets its own edge spacing (positive when div32 is late, so UP is wide), and the
+# activity latch is read and then cleared within the cycle.
+PFD_FIRST = 3e-9
+PFD_ACQUIRE = [0, 40, -40, 50, -50, 60, -60, 70, -70, 80, -80, 90, -90, 100, -100, 120, -120,
+               150, -150, 300, -300]
+PFD_TRACK = [0, 300, -300, 700, -700, 800, -800]
+PFD_READ = 6.0e-9                # after the edge, when fll_act is read
+PFD_CLEAR = 6.5e-9               # after the edge, clear asserted for 1 ns
+PFD_STEP = 10e-12                # every width within 0.6 ps of a 2 ps run, at a sixth of the CPU
+DEAD_ZONE_ACQUIRE_ERROR = 300
+DEAD_ZONE_TRACK_ERRORS = (700, 800)
+MINIMUM_PULSE = 20e-12           # narrower track pulses are not used for the dead zone
+
+# DETECTOR
+# The tank runs 6.25 MHz above 3.2 GHz, so each reference edge samples it a sixteenth of a
+# VCO period later than the last, and 16 cycles sweep a whole period.
+PHASE_STEPS = 16
+DETECTOR_FIRST = 2e-9
+DETECTOR_SETTLE = 3              # cycles before the first held sample is used
+PUMP_HOLD = 0.1                  # V differential on the pump inputs in the gm runs
+PUMP_CYCLES = 3                  # cycles at each polarity, the last one measured
+
+# DIVIDER
+DIVIDER_STOP = 36e-9
+DIVIDER_FROM = 12e-9
+
+
+# RUNS
+
+def header_lines(corner, title):
+    return [title, f".include {corner.header}", f".include {corner.netlist}", ""]
+
+
+def transient(step, stop, raw, saved):
+    return [
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"save {' '.join(saved)}",
+        f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+        f"write {raw} {' '.join(saved)}",
+        ".endc",
+        ".end",
+    ]
+
+
+def simulate(workdir, name, text, saved=None, stop=None):
+    """Run one deck. A transient returns its saved vectors, any other run its printed lines."""
+    workdir = Path(workdir)
+    path = workdir / f"{name}.spice"
+    raw = workdir / f"{name}.raw"
+    log = workdir / f"{name}.log"
+    path.write_text(text.replace("RAWFILE", str(raw)))
+    if raw.exists():
+        raw.unlink()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    failed = re.search(FATAL, output, re.I | re.M)
+    if result.returncode != 0 or failed:
+        reason = failed.group(0) if failed else f"exit {result.returncode}"
+        raise BenchError(f"ngspice failed in {name} ({reason}); see {log}")
+    if saved is None:
+        return output
+    if not raw.exists():
+        raise BenchError(f"{name} wrote no raw file; see {log}")
+    try:
+        vectors = loopmeas.read_raw(raw, ["time"] + saved)
+    except loopmeas.MeasureError as error:
+        raise BenchError(f"{name}: {error}") from error
+    if vectors["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name} stopped at {vectors['time'][-1] * 1e9:.2f} ns of {stop * 1e9:.2f} ns")
+    return vectors
+
+
+def printed(output, names, run):
+    try:
+        return parse_figures(output, names)
+    except FigureError as error:
+        raise BenchError(f"{run}: {error}") from error
+
+
+# WAVEFORM HELPERS
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+
+
+def edge_train(edges, vdd, width=REFERENCE_PERIOD / 2 - EDGE):
+    """PWL points of a clock with a rising edge (centre of its ramp) at each given time."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd),
+                   (edge + EDGE / 2 + width, vdd), (edge + 1.5 * EDGE + width, 0.0)]
+    return points
+
+
+def time_above(time, signal, level, start, stop):
+    """Time the signal spends above the level between start and stop, edges interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float) - level
+    if time.size < 2 or start < time[0] or stop > time[-1]:
+        raise BenchError(f"no waveform from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(grid, time, signal)
+    total = 0.0
+    for index in range(grid.size - 1):
+        low, high = values[index], values[index + 1]
+        span = grid[index + 1] - grid[index]
+        if low >= 0 and high >= 0:
+            total += span
+        elif low > 0 or high > 0:
+            total += span * max(low, high) / abs(high - low)
+    return total
+
+
+def level_at(time, signal, instants):
+    return np.interp(instants, time, signal)
+
+
+# PFD_DZ
+
+def pfd_schedule():
+    errors = PFD_ACQUIRE + [0] + PFD_TRACK
+    acquire = [True] * len(PFD_ACQUIRE) + [False] * (1 + len(PFD_TRACK))
+    edges = PFD_FIRST + REFERENCE_PERIOD * np.arange(len(errors))
+    return edges, np.array(errors) * 1e-12, np.array(acquire)
+
+
+def pfd_deck(corner, cells):
+    """Both clocks through 50 ohm, one edge spacing a cycle, loaded by fll_cp in its own gear."""
+    vdd = corner.vdd
+    edges, errors, acquire = pfd_schedule()
+    reference = edges + np.maximum(-errors, 0)
+    divider = edges + np.maximum(errors, 0)
+    stop = edges[-1] + REFERENCE_PERIOD
+    mode = [(0.0, vdd if acquire[0] else 0.0)]
+    clear = [(0.0, vdd), (1e-9, vdd), (1.1e-9, 0.0)]
+    for index, edge in enumerate(edges):
+        level = vdd if acquire[index] else 0.0
+        if index and acquire[index] != acquire[index - 1]:
+            mode += [(edge - 3e-9, mode[-1][1]), (edge - 2.9e-9, level)]
+        start = edge + PFD_CLEAR
+        clear += [(start, 0.0), (start + 0.1e-9, vdd), (start + 1e-9, vdd), (start + 1.1e-9, 0.0)]
+    lines = header_lines(corner, "pfd_dz dead zones and activity threshold") + [
+        f"Vsupply vdd 0 {vdd}",
+        f"Vreference reference 0 {pwl(edge_train(reference, vdd))}",
+        f"Rreference reference ref {SOURCE_OHMS}",
+        f"Vdivider divider 0 {pwl(edge_train(divider, vdd))}",
+        f"Rdivider divider div32 {SOURCE_OHMS}",
+        f"Vacquire acquire 0 {pwl(mode)}",
+        f"Vclear clear 0 {pwl(clear)}",
+        f"Ven en 0 {vdd}",
+        "Xpfd vdd 0 ref div32 up dn acquire fll_act clear pfd_dz",
+        "",
+        "* LOADS",
+        bias_line(cells),
+        f"Vtune vtune 0 {vdd / 2}",
+        f"Vc1 c1 0 {vdd / 2}",
+        "Xpump vdd 0 up dn en acquire vtune c1 ib_cp fll_cp",
+        "Cact fll_act 0 5f",
+        "",
+    ]
+    saved = ["v(up)", "v(dn)", "v(fll_act)", "v(ref)", "v(div32)", "i(vtune)", "i(vc1)"]
+    return "\n".join(lines + transient(PFD_STEP, stop, "RAWFILE", saved)) + "\n", saved, stop
+
+
+def pfd_cycles(vectors, vdd):
+    """Output widths, pump charge and latch state of every cycle of the PFD run."""
+    edges, errors, acquire = pfd_schedule()
+    time = vectors["time"]
+    rows = []
+    for edge, error, mode in zip(edges, errors, acquire):
+        start, stop = edge - 1e-9, edge + PFD_READ - 0.2e-9
+        up = time_above(time, vectors["v(up)"], vdd / 2, start, stop)
+        dn = time_above(time, vectors["v(dn)"], vdd / 2, start, stop)
+        inside = (time >= start) & (time <= stop)
+        charge = float(np.trapezoid(vectors["i(vtune)"][inside] + vectors["i(vc1)"][inside], time[inside]))
+        active = level_at(time, vectors["v(fll_act)"], edge + PFD_READ) > vdd / 2
+        cleared = level_at(time, vectors["v(fll_act)"], edge + REFERENCE_PERIOD - 0.5e-9) < vdd / 2
+        rows.append({"acquire": bool(mode), "error": float(error), "up": up, "dn": dn,
+                     "charge": charge, "active": bool(active), "cleared": bool(cleared)})
+    return rows
+
+
+def pfd_figures(rows):
+    """Dead zones, activity threshold and the acquire offset from the PFD cycles."""
+    def row(acquire, error):
+        for entry in rows:
+            if entry["acquire"] == acquire and abs(entry["error"] - error * 1e-12) < 1e-15:
+                return entry
+        raise BenchError(f"no PFD cycle at {error} ps in {'acquire' if acquire else 'track'}")
+
+    def dead_zone(acquire, error):
+        up = row(acquire, error)
+        dn = row(acquire, -error)
+        return error * 1e-12 - (up["up"] - up["dn"]), error * 1e-12 - (dn["dn"] - dn["up"])
+
+    def track_zones(side):
+        # an error inside the dead zone gives no pulse and only a bound, so it is left out
+        zones = []
+        for error in DEAD_ZONE_TRACK_ERRORS:
+            zone = dead_zone(False, error)[side]
+            if error * 1e-12 - zone >= MINIMUM_PULSE:
+                zones.append(zone)
+        if not zones:
+            raise BenchError(f"the track dead zone is wider than {max(DEAD_ZONE_TRACK_ERRORS)} ps")
+        return zones
+
+    def threshold(sign):
+        errors = sorted(abs(error) for error in PFD_ACQUIRE if error * sign > 0)
+        quiet = [error for error in errors if not row(True, sign * error)["active"]]
+        active = [error for error in errors if row(True, sign * error)["active"]]
+        if not quiet or not active or max(quiet) > min(active):
+            raise BenchError(f"fll_act in acquire does not switch once over {errors} ps "
+                             f"(quiet at {quiet}, set at {active})")
+        return (max(quiet) + min(active)) / 2 * 1e-12
+
+    for entry in rows:
+        if not entry["cleared"]:
+            raise BenchError(f"fll_act stayed set after clear at {entry['error'] * 1e12:.0f} ps")
+    acquire_up, acquire_dn = dead_zone(True, DEAD_ZONE_ACQUIRE_ERROR)
+    track_up = track_zones(0)
+    track_dn = track_zones(1)
+    zero = row(True, 0)
+    slope = (row(True, 100)["charge"] - row(True, -100)["charge"]) / 200e-12
+    if slope >= 0:
+        raise BenchError("the helper pump does not pull vtune down for a late divider")
+    return {
+        "pfd_dead_zone_acquire_s": max(abs(acquire_up), abs(acquire_dn)),
+        "pfd_dead_zone_track_up_s": min(track_up),
+        "pfd_dead_zone_track_dn_s": min(track_dn),
+        "pfd_dead_zone_track_s": min(track_up + track_dn),
+        "pfd_dead_zone_track_max_s": max(track_up + track_dn),
+        "pfd_act_threshold_up_s": threshold(1),
+        "pfd_act_threshold_dn_s": threshold(-1),
+        "pfd_act_at_zero": float(row(True, 0)["active"] or row(False, 0)["active"]),
+        "pfd_track_quiet_charge_c": max(abs(row(False, error)["charge"]) for error in (0, 300, -300)),
+        "pfd_track_pulse_up_s": row(False, max(DEAD_ZONE_TRACK_ERRORS))["up"],
+        "pfd_track_pulse_dn_s": row(False, -max(DEAD_ZONE_TRACK_ERRORS))["dn"],
+        "pfd_track_charge_up_c": -row(False, max(DEAD_ZONE_TRACK_ERRORS))["charge"],
+        "pfd_track_charge_dn_c": row(False, -max(DEAD_ZONE_TRACK_ERRORS))["charge"],
+        "fll_offset_acquire_s": -zero["charge"] / slope,
+    }
+
+
+# SUBCIRCUITS
+
+def subcircuit_ports(text, cell):
+    """Port list of a subcircuit in a netlist, continuation lines included."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == cell:
+            ports = fields[2:]
+            for follow in lines[index + 1:]:
+                if not follow.startswith("+"):
+                    break
+                ports += follow[1:].split()
+            return [port.lower() for port in ports if "=" not in port]
+    raise BenchError(f"the netlist has no subcircuit {cell}")
+
+
+def instance(text, cell, name, nodes):
+    """Instance line that wires ports by name, so a port added to a cell gets its own node."""
+    ports = subcircuit_ports(text, cell)
+    wired = [nodes.get(port, f"{name.lower()}_{port}") for port in ports]
+    return f"{name} {' '.join(wired)} {cell}"
+
+
+def bias_line(text, supply="vdd"):
+    return instance(text, "bias_gen", "Xbias", {"vdd": supply, "vss": "0", "en": "en",
+                                                "ib_vco": "ib_vco", "ib_buf": "ib_buf",
+                                                "ib_pump": "ib_pump", "ib_cp": "ib_cp"})
+
+
+# DETECTOR
+
+def detector_deck(corner, cells, swing):
+    """ref_buf, sampler and pump on a tank stand-in that slips one step of phase a cycle."""
+    vdd = corner.vdd
+    cycles = DETECTOR_SETTLE + PHASE_STEPS + 1
+    stop = DETECTOR_FIRST + cycles * REFERENCE_PERIOD
+    frequency = VCO_HZ + 1 / (PHASE_STEPS * REFERENCE_PERIOD)
+    lines = header_lines(corner, "sampler held sample over one VCO period") + [
+        f"Vsupply vdd 0 {vdd}",
+        f"Ven en 0 {vdd}",
+        bias_line(cells),
+        f"Vreference reference 0 PULSE(0 {vdd} {DETECTOR_FIRST:.6e} {EDGE:.3e} {EDGE:.3e} "
+        f"{REFERENCE_PERIOD / 2 - EDGE:.6e} {REFERENCE_PERIOD:.6e})",
+        f"Rreference reference ref_in {SOURCE_OHMS}",
+        f"Vtank_p tank_p 0 SIN({vdd / 2} {swing / 2} {frequency:.9e})",
+        f"Vtank_n tank_n 0 SIN({vdd / 2} {-swing / 2} {frequency:.9e})",
+        f"Rtank_p tank_p p {TANK_OHMS}",
+        f"Rtank_n tank_n n {TANK_OHMS}",
+        "Xbuffer vdd 0 ref_in ref_clk samp gate ref_buf",
+        "Cref_clk ref_clk 0 30f",
+        "Xsampler p n samp sp sn 0 sampler",
+        "Xpump vdd 0 sp sn gate en 0 out ib_pump gm_pump",
+        f"Vout out 0 {vdd / 2}",
+        f".ic v(sp)={vdd / 2} v(sn)={vdd / 2}",
+        "",
+    ]
+    saved = ["v(p)", "v(n)", "v(samp)", "v(sp)", "v(sn)", "i(vout)"]
+    return "\n".join(lines + transient(VCO_PERIOD / 50, stop, "RAWFILE", saved)) + "\n", saved, stop
+
+
+def held_samples(vectors, vdd):
+    """Sampling phase (time since the tank's last rising zero crossing) and held voltage a cycle."""
+    time = vectors["time"]
+    zero = loopmeas.crossings(time, vectors["v(p)"] - vectors["v(n)"], 0.0)
+    instants = loopmeas.crossings(time, vectors["v(samp)"], vdd / 2, rising=False)
+    instants = instants[instants > DETECTOR_FIRST + DETECTOR_SETTLE * REFERENCE_PERIOD]
+    instants = instants[instants + 1e-9 < time[-1]]
+    if instants.size < PHASE_STEPS or zero.size < 2:
+        raise BenchError(f"only {instants.size} samples held in the detector run")
+    phases = []
+    for instant in instants:
+        before = zero[zero <= instant]
+        if before.size == 0:
+            raise BenchError("a sample was taken before the tank's first zero crossing")
+        phases.append(instant - before[-1])
+    held = level_at(time, vectors["v(sp)"] - vectors["v(sn)"], instants + 1e-9)
+    return np.array(phases), held
+
+
+def held_slope(phases, held, period=VCO_PERIOD):
+    """Slope and phase of the rising zero crossing of the held sample against sampling phase.
+
+    A sine fitted over the whole period finds the crossing, and a cubic through the samples
+    within a sixth of a period of it gives the slope there.
+    """
+    phases = np.asarray(phases, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if phases.size < 8 or phases.size != held.size:
+        raise BenchError("too few held samples to fit")
+    omega = 2 * np.pi / period
+    basis = np.column_stack([np.sin(omega * phases), np.cos(omega * phases), np.ones_like(phases)])
+    (a, b, offset), *_ = np.linalg.lstsq(basis, held, rcond=None)
+    amplitude = math.hypot(a, b)
+    if amplitude <= abs(offset) or amplitude < 1e-3:
+        raise BenchError(f"the held sample does not swing through zero (amplitude {amplitude:.3g} V)")
+    # a*sin(wt) + b*cos(wt) = A*sin(wt + angle), rising through -offset
+    angle = math.atan2(b, a)
+    crossing = (math.asin(-offset / amplitude) - angle) / omega % period
+    distance = (phases - crossing + period / 2) % period - period / 2
+    near = np.abs(distance) <= period / 6
+    if np.count_nonzero(near) < 5:
+        raise BenchError("too few held samples near the zero crossing")
+    slope = np.polyfit(distance[near], held[near], 3)[2]
+    if slope <= 0:
+        raise BenchError("the held sample falls where the fit rises")
+    return float(slope), float(crossing), float(amplitude)
+
+
+# PUMP
+
+def pump_schedule():
+    """Gear and held input of each cycle: both polarities in the normal gear, then in the gear."""
+    steps = [(0, PUMP_HOLD), (0, -PUMP_HOLD), (1, PUMP_HOLD), (1, -PUMP_HOLD)]
+    return [step for step in steps for _ in range(PUMP_CYCLES)]
+
+
+def pump_deck(corner, cells):
+    """gm_pump with held inputs from sources, its window from ref_buf, out held at mid-supply."""
+    vdd = corner.vdd
+    schedule = pump_schedule()
+    stop = DETECTOR_FIRST + len(schedule) * REFERENCE_PERIOD + 1e-9
+    positive = [(0.0, vdd / 2)]
+    negative = [(0.0, vdd / 2)]
+    gear = [(0.0, 0.0)]
+    for index, (high, held) in enumerate(schedule):
+        # inputs change just after the reference edge, while the window is shut
+        start = DETECTOR_FIRST + index * REFERENCE_PERIOD + 0.1e-9
+        positive += [(start, positive[-1][1]), (start + 0.2e-9, vdd / 2 + held / 2)]
+        negative += [(start, negative[-1][1]), (start + 0.2e-9, vdd / 2 - held / 2)]
+        gear += [(start, gear[-1][1]), (start + 0.2e-9, vdd * high)]
+    lines = header_lines(corner, "gm_pump effective transconductance and window") + [
+        f"Vsupply vdd 0 {vdd}",
+        f"Ven en 0 {vdd}",
+        bias_line(cells),
+        f"Vreference reference 0 PULSE(0 {vdd} {DETECTOR_FIRST:.6e} {EDGE:.3e} {EDGE:.3e} "
+        f"{REFERENCE_PERIOD / 2 - EDGE:.6e} {REFERENCE_PERIOD:.6e})",
+        f"Rreference reference ref_in {SOURCE_OHMS}",
+        "Xbuffer vdd 0 ref_in ref_clk samp gate ref_buf",
+        "Cref_clk ref_clk 0 30f",
+        f"Vsp sp 0 {pwl(positive)}",
+        f"Vsn sn 0 {pwl(negative)}",
+        f"Vgear gear 0 {pwl(gear)}",
+        "Xpump vdd 0 sp sn gate en gear out ib_pump gm_pump",
+        f"Vout out 0 {vdd / 2}",
+        "",
+    ]
+    saved = ["v(gate)", "v(ref_in)", "i(vout)"]
+    return "\n".join(lines + transient(20e-12, stop, "RAWFILE", saved)) + "\n", saved, stop
+
+
+def pump_figures(vectors, vdd):
+    """Effective gm over a reference period in each gear, and the window length."""
+    time = vectors["time"]
+    edges = loopmeas.crossings(time, vectors["v(ref_in)"], vdd / 2)
+    schedule = pump_schedule()
+    if edges.size < len(schedule):
+        raise BenchError(f"{edges.size} reference edges in the pump run, {len(schedule)} expected")
+    current = {}
+    for index, (gear, held) in enumerate(schedule):
+        if index % PUMP_CYCLES != PUMP_CYCLES - 1:
+            continue
+        start = edges[index]
+        stop = start + REFERENCE_PERIOD
+        if stop > time[-1]:
+            raise BenchError("the pump run ends inside its last cycle")
+        inside = (time >= start) & (time <= stop)
+        # i(vout) is positive when the pump sources current into out
+        current[(gear, held)] = float(np.trapezoid(vectors["i(vout)"][inside], time[inside])) / REFERENCE_PERIOD
+    gm = {gear: (current[(gear, PUMP_HOLD)] - current[(gear, -PUMP_HOLD)]) / (2 * PUMP_HOLD)
+          for gear in (0, 1)}
+    windows = []
+    rising = loopmeas.crossings(time, vectors["v(gate)"], vdd / 2, rising=True)
+    falling = loopmeas.crossings(time, vectors["v(gate)"], vdd / 2, rising=False)
+    for start in rising:
+        after = falling[falling > start]
+        if after.size:
+            windows.append(after[0] - start)
+    if len(windows) < 2:
+        raise BenchError("the pump window did not open and close twice")
+    if gm[0] <= 0 or gm[1] <= 0:
+        raise BenchError(f"a positive held sample does not source current into out (gm {gm})")
+    return {
+        "gm_normal_s": gm[0],
+        "gm_gear_s": gm[1],
+        "gm_gear_ratio": gm[1] / gm[0],
+        "gm_offset_a": (current[(0, PUMP_HOLD)] + current[(0, -PUMP_HOLD)]) / 2,
+        "pump_window_s": float(np.median(windows)),
+    }
+
+
+# LOOP FILTER
+
+FILTER_LOW_HZ = 1e3
+FILTER_HIGH_HZ = 20e6
+FILTER_HOLD_OHMS = 1e9
+
+
+def filter_deck(corner, cells):
+    """Admittance at vtune at a low and a high frequency in each gear, preset off."""
+    vdd = corner.vdd
+    lines = header_lines(corner, "loop_filter admittance at vtune") + [
+        f"Vsupply vdd 0 {vdd}",
+        "Vgear gear 0 0",
+        "Vpreset preset 0 0",
+        instance(cells, "loop_filter", "Xfilter", {"vdd": "vdd", "vss": "0", "vtune": "vtune",
+                                                    "c1": "c1", "preset": "preset", "gear": "gear"}),
+        "Iac 0 vtune DC 0 AC 1",
+        f"Vhold hold 0 {vdd / 2}",
+        f"Rhold hold vtune {FILTER_HOLD_OHMS:g}",
+        ".control",
+        "set num_threads=1",
+    ]
+    for gear, level in (("normal", 0), ("gear", vdd)):
+        lines.append(f"alter vgear dc={level}")
+        for band, frequency in (("low", FILTER_LOW_HZ), ("high", FILTER_HIGH_HZ)):
+            lines += [
+                f"ac lin 1 {frequency:g} {frequency:g}",
+                "let zre = real(v(vtune))",
+                "let zim = imag(v(vtune))",
+                f"echo \"z_{gear}_{band}_re = $&zre\"",
+                f"echo \"z_{gear}_{band}_im = $&zim\"",
+            ]
+    lines += [".endc", ".end"]
+    names = [f"z_{gear}_{band}_{part}" for gear in ("normal", "gear") for band in ("low", "high")
+             for part in ("re", "im")]
+    return "\n".join(lines) + "\n", names
+
+
+def filter_elements(low, high, low_hz=FILTER_LOW_HZ, high_hz=FILTER_HIGH_HZ, hold=FILTER_HOLD_OHMS):
+    """R, C1 and C2 of a series R-C1 in parallel with C2, from its impedance at two frequencies.
+
+    The low frequency gives C1 + C2. At the high one, C2 is the value for which the admittance
+    left after C2 is exactly R in series with the rest of the capacitance. That value lies
+    below the one that takes all the susceptance, where the rest would be a pure resistor.
+    """
+    admittance_low = 1 / complex(low) - 1 / hold
+    admittance_high = 1 / complex(high) - 1 / hold
+    total = admittance_low.imag / (2 * math.pi * low_hz)
+    if not total > 0:
+        raise BenchError(f"the filter shows no capacitance at {low_hz:g} Hz")
+    omega = 2 * math.pi * high_hz
+
+    def mismatch(c2):
+        rest = 1 / (admittance_high - 1j * omega * c2)
+        return -1 / rest.imag / omega - (total - c2)
+
+    low_c2 = 0.0
+    high_c2 = min(admittance_high.imag / omega, total) * (1 - 1e-9)
+    if not high_c2 > 0 or mismatch(low_c2) * mismatch(high_c2) > 0:
+        raise BenchError("the filter's impedance does not fit a series R-C1 beside C2")
+    for _ in range(200):
+        middle = (low_c2 + high_c2) / 2
+        if mismatch(low_c2) * mismatch(middle) <= 0:
+            high_c2 = middle
+        else:
+            low_c2 = middle
+    c2 = (low_c2 + high_c2) / 2
+    resistance = (1 / (admittance_high - 1j * omega * c2)).real
+    if not resistance > 0:
+        raise BenchError("the filter's zero resistor came out negative")
+    return resistance, total - c2, c2
+
+
+def filter_figures(values):
+    elements = {}
+    for gear in ("normal", "gear"):
+        low = complex(values[f"z_{gear}_low_re"], values[f"z_{gear}_low_im"])
+        high = complex(values[f"z_{gear}_high_re"], values[f"z_{gear}_high_im"])
+        elements[gear] = filter_elements(low, high)
+    resistance, c1, c2 = elements["normal"]
+    return {
+        "r_ohm": resistance,
+        "c1_f": c1,
+        "c2_f": c2,
+        "r_gear_ohm": elements["gear"][0],
+        "gear_r_factor": resistance / elements["gear"][0],
+    }
+
+
+# HELPER PUMP
+
+def helper_deck(corner, cells):
+    """fll_cp's output currents at mid-window with up or dn held high, in each gear."""
+    vdd = corner.vdd
+    lines = header_lines(corner, "fll_cp output currents") + [
+        f"Vsupply vdd 0 {vdd}",
+        f"Ven en 0 {vdd}",
+        bias_line(cells),
+        "Vup up 0 0",
+        "Vdn dn 0 0",
+        "Vgear gear 0 0",
+        f"Vtune vtune 0 {vdd / 2}",
+        f"Vc1 c1 0 {vdd / 2}",
+        "Xhelper vdd 0 up dn en gear vtune c1 ib_cp fll_cp",
+        ".control",
+        "set num_threads=1",
+    ]
+    names = []
+    for gear, level in (("normal", 0), ("gear", vdd)):
+        lines.append(f"alter vgear dc={level}")
+        for side, up, dn in (("up", vdd, 0), ("dn", 0, vdd), ("idle", 0, 0)):
+            lines += [f"alter vup dc={up}", f"alter vdn dc={dn}", "op",
+                      "let vtune_a = i(vtune)", "let c1_a = i(vc1)",
+                      f"echo \"{side}_{gear}_vtune_a = $&vtune_a\"",
+                      f"echo \"{side}_{gear}_c1_a = $&c1_a\""]
+            names += [f"{side}_{gear}_vtune_a", f"{side}_{gear}_c1_a"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def helper_figures(values):
+    """Up and dn currents of each output, as magnitudes, and the share that goes to vtune.
+
+    i(vtune) is the current into the holding source's positive terminal, so up (which sinks
+    from the node) reads negative and dn (which sources into it) reads positive.
+    """
+    figures = {}
+    for gear in ("normal", "gear"):
+        for output in ("vtune", "c1"):
+            idle = values[f"idle_{gear}_{output}_a"]
+            up = idle - values[f"up_{gear}_{output}_a"]
+            dn = values[f"dn_{gear}_{output}_a"] - idle
+            if up <= 0 or dn <= 0:
+                raise BenchError(f"fll_cp's {output} output in the {gear} gear has the wrong sign "
+                                 f"(up {up:.3g} A, dn {dn:.3g} A)")
+            figures[f"fll_up_{output}_{gear}_a"] = up
+            figures[f"fll_dn_{output}_{gear}_a"] = dn
+        total = sum(figures[f"fll_{side}_{output}_{gear}_a"] for side in ("up", "dn")
+                    for output in ("vtune", "c1"))
+        figures[f"fll_split_vtune_{gear}"] = (figures[f"fll_up_vtune_{gear}_a"]
+                                              + figures[f"fll_dn_vtune_{gear}_a"]) / total
+    return figures
+
+
+# DIVIDER
+
+def divider_deck(corner, cells, swing):
+    """clk_buf and the three dividers on a 3.2 GHz tank stand-in, with the ADC load."""
+    vdd = corner.vdd
+    lines = header_lines(corner, "divider delay from the tank to div32") + [
+        f"Vsupply vdd 0 {vdd}",
+        f"Ven en 0 {vdd}",
+        bias_line(cells),
+        f"Vtank_p tank_p 0 SIN({vdd / 2} {swing / 2} {VCO_HZ:.9e})",
+        f"Vtank_n tank_n 0 SIN({vdd / 2} {-swing / 2} {VCO_HZ:.9e})",
+        f"Rtank_p tank_p p {TANK_OHMS}",
+        f"Rtank_n tank_n n {TANK_OHMS}",
+        instance(cells, "clk_buf", "Xbuffer", {"vdd": "vdd", "vss": "0", "p": "p", "n": "n",
+                                               "clk_out": "clk_out", "clk_div": "clk_div",
+                                               "ib_buf": "ib_buf"}),
+        "Cadc clk_out 0 200f",
+        "Xdivide2 vdd 0 clk_div div2 div_tspc",
+        "Xdivide4 vdd 0 div2 div4 div_tspc",
+        "Xdivide32 vdd 0 div4 div32 div8",
+        "Cdiv div32 0 20f",
+        "",
+    ]
+    saved = ["v(p)", "v(n)", "v(clk_div)", "v(div2)", "v(div4)", "v(div32)"]
+    return "\n".join(lines + transient(VCO_PERIOD / 50, DIVIDER_STOP, "RAWFILE", saved)) + "\n", \
+        saved, DIVIDER_STOP
+
+
+def chain_delay(stages, output, start_after):
+    """Delay from the first stage's input edge to each output edge, traced back stage by stage.
+
+    stages lists (input edges, input period) from the output back to the chain's input. Each
+    output edge is traced to the last input edge before it, which is right while every
+    stage's delay is shorter than its input period.
+    """
+    delays = []
+    for edge in output[output > start_after]:
+        moment = edge
+        for inputs, period in stages:
+            before = inputs[inputs < moment]
+            if before.size == 0:
+                break
+            if moment - before[-1] >= period * 0.95:
+                raise BenchError(f"a divider stage took {(moment - before[-1]) * 1e12:.0f} ps, "
+                                 f"too close to its input period to trace")
+            moment = before[-1]
+        else:
+            delays.append(edge - moment)
+    if not delays:
+        raise BenchError("no div32 edge could be traced back to the tank")
+    return float(np.median(delays)), float(np.ptp(delays))
+
+
+def divider_figures(vectors, vdd):
+    time = vectors["time"]
+    # clk_buf inverts, so clk_div rises about 0.1 ns after the tank's falling zero crossing
+    tank = loopmeas.crossings(time, vectors["v(p)"] - vectors["v(n)"], 0.0, rising=False)
+    edges = {name: loopmeas.crossings(time, vectors[f"v({name})"], vdd / 2)
+             for name in ("clk_div", "div2", "div4", "div32")}
+    if edges["div32"][edges["div32"] > DIVIDER_FROM].size == 0:
+        raise BenchError("div32 has no rising edge in the divider run")
+    stages = [(edges["div4"], 4 * VCO_PERIOD), (edges["div2"], 2 * VCO_PERIOD),
+              (edges["clk_div"], VCO_PERIOD), (tank, VCO_PERIOD)]
+    delay, spread = chain_delay(stages, edges["div32"], DIVIDER_FROM)
+    return {"divider_delay_s": delay + VCO_PERIOD / 2, "divider_delay_spread_s": spread}
+
+
+# ALL BLOCKS
+
+def measure_parameters(corner, workdir, swing=SWING, jobs=JOBS):
+    """Every block parameter of the loop model at this corner, from runs made here and now.
+
+    swing is the oscillator's differential peak that the tank stand-ins use. The held-sample
+    slope scales with it, so a caller with a measured swing passes it in.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        cells = Path(corner.netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist {corner.netlist}: {error}") from error
+    vdd = corner.vdd
+
+    def transient_run(name, build, measure):
+        def task():
+            text, saved, stop = build()
+            return measure(simulate(workdir, name, text, saved, stop), vdd)
+        return task
+
+    def printed_run(name, build, measure):
+        def task():
+            text, names = build()
+            return measure(printed(simulate(workdir, name, text), names, name))
+        return task
+
+    def detector_measure(vectors, vdd):
+        slope, crossing, amplitude = held_slope(*held_samples(vectors, vdd))
+        return {"held_slope_v_per_s": slope, "held_zero_phase_s": crossing,
+                "held_amplitude_v": amplitude, "held_gain": amplitude / swing}
+
+    tasks = [
+        transient_run("detector", lambda: detector_deck(corner, cells, swing), detector_measure),
+        transient_run("pfd", lambda: pfd_deck(corner, cells),
+                      lambda vectors, vdd: pfd_figures(pfd_cycles(vectors, vdd))),
+        transient_run("pump", lambda: pump_deck(corner, cells), pump_figures),
+        transient_run("divider", lambda: divider_deck(corner, cells, swing), divider_figures),
+        printed_run("filter", lambda: filter_deck(corner, cells), filter_figures),
+        printed_run("helper", lambda: helper_deck(corner, cells), helper_figures),
+    ]
+    figures = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        try:
+            for future in futures:
+                figures.update(future.result())
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    # The helper pump turns a track pulse into less charge than its width at the DC current.
+    for side in ("up", "dn"):
+        current = figures[f"fll_{side}_vtune_normal_a"] + figures[f"fll_{side}_c1_normal_a"]
+        figures[f"fll_width_loss_{side}_s"] = (figures[f"pfd_track_pulse_{side}_s"]
+                                               - figures[f"pfd_track_charge_{side}_c"] / current)
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"block parameter {name} is {value}")
+    return figures
+
+
+def main(argv):
+    try:
+        corner = signoff_corner()
+        figures = measure_parameters(corner, corner.workdir / "blockparams")
+    except BenchError as error:
+        print(f"blockparams failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

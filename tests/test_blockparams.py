@@ -1,0 +1,305 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import blockparams  # noqa: E402
+from spice import BenchError, Corner  # noqa: E402
+
+VDD = 1.8
+PERIOD = blockparams.VCO_PERIOD
+
+
+# PULSE WIDTHS
+
+def test_time_above_measures_a_trapezoid_at_half_height():
+    time = np.array([0, 1e-9, 1.1e-9, 1.4e-9, 1.5e-9, 3e-9])
+    signal = np.array([0, 0, VDD, VDD, 0, 0])
+    width = blockparams.time_above(time, signal, VDD / 2, 0.5e-9, 2e-9)
+    assert width == pytest.approx(0.4e-9, rel=1e-6)
+
+
+def test_time_above_counts_only_the_window():
+    time = np.array([0, 1e-9, 1.1e-9, 1.4e-9, 1.5e-9, 3e-9])
+    signal = np.array([0, 0, VDD, VDD, 0, 0])
+    assert blockparams.time_above(time, signal, VDD / 2, 1.2e-9, 2e-9) == pytest.approx(0.25e-9)
+
+
+def test_time_above_outside_the_run_fails():
+    with pytest.raises(BenchError):
+        blockparams.time_above(np.array([0, 1e-9]), np.array([0, 1.0]), 0.5, 0, 2e-9)
+
+
+# HELD SAMPLE
+
+def sine_samples(amplitude, zero_phase, offset=0.0, count=32):
+    phases = (np.arange(count) * PERIOD / count + 3e-12) % PERIOD
+    held = amplitude * np.sin(2 * np.pi * (phases - zero_phase) / PERIOD) + offset
+    return phases, held
+
+
+@pytest.mark.parametrize("amplitude, zero_phase", [(0.7, 40e-12), (0.35, 250e-12)])
+def test_held_slope_of_a_sine(amplitude, zero_phase):
+    phases, held = sine_samples(amplitude, zero_phase)
+    slope, crossing, fitted = blockparams.held_slope(phases, held)
+    assert slope == pytest.approx(amplitude * 2 * np.pi / PERIOD, rel=0.005)
+    assert crossing == pytest.approx(zero_phase, abs=0.5e-12)
+    assert fitted == pytest.approx(amplitude, rel=1e-6)
+
+
+def test_held_slope_does_not_depend_on_sample_order():
+    phases, held = sine_samples(0.7, 40e-12)
+    order = np.random.default_rng(1).permutation(phases.size)
+    assert blockparams.held_slope(phases[order], held[order]) == pytest.approx(
+        blockparams.held_slope(phases, held))
+
+
+def test_held_slope_finds_the_rising_crossing_with_an_offset():
+    phases, held = sine_samples(0.7, 40e-12, offset=0.1)
+    slope, crossing, _ = blockparams.held_slope(phases, held)
+    expected = 40e-12 - math.asin(0.1 / 0.7) * PERIOD / (2 * np.pi)
+    assert crossing == pytest.approx(expected, abs=0.5e-12)
+    assert slope > 0
+
+
+@pytest.mark.parametrize("held", [np.zeros(32), np.full(32, 0.3)])
+def test_held_slope_of_a_flat_sample_fails(held):
+    phases, _ = sine_samples(0.7, 40e-12)
+    with pytest.raises(BenchError):
+        blockparams.held_slope(phases, held)
+
+
+def test_held_slope_needs_a_full_set():
+    phases, held = sine_samples(0.7, 40e-12, count=6)
+    with pytest.raises(BenchError):
+        blockparams.held_slope(phases, held)
+
+
+# LOOP FILTER
+
+def filter_impedance(resistance, c1, c2, frequency, hold=blockparams.FILTER_HOLD_OHMS):
+    s = 2j * math.pi * frequency
+    admittance = s * c2 + 1 / (resistance + 1 / (s * c1)) + 1 / hold
+    return 1 / admittance
+
+
+@pytest.mark.parametrize("resistance, c1, c2", [(28e3, 23e-12, 0.47e-12), (7e3, 23e-12, 0.47e-12),
+                                                (28e3, 0.47e-12, 23e-12)])
+def test_filter_elements_recovered(resistance, c1, c2):
+    low = filter_impedance(resistance, c1, c2, blockparams.FILTER_LOW_HZ)
+    high = filter_impedance(resistance, c1, c2, blockparams.FILTER_HIGH_HZ)
+    found = blockparams.filter_elements(low, high)
+    assert found == pytest.approx((resistance, c1, c2), rel=1e-3)
+
+
+def test_filter_figures_gear_factor():
+    values = {}
+    for gear, resistance in (("normal", 28e3), ("gear", 7e3)):
+        for band, frequency in (("low", blockparams.FILTER_LOW_HZ), ("high", blockparams.FILTER_HIGH_HZ)):
+            z = filter_impedance(resistance, 23e-12, 0.47e-12, frequency)
+            values[f"z_{gear}_{band}_re"] = z.real
+            values[f"z_{gear}_{band}_im"] = z.imag
+    figures = blockparams.filter_figures(values)
+    assert figures["gear_r_factor"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["r_ohm"] == pytest.approx(28e3, rel=1e-3)
+
+
+def test_filter_with_no_capacitance_fails():
+    with pytest.raises(BenchError):
+        blockparams.filter_elements(complex(1e3, 0), complex(1e3, 0))
+
+
+# HELPER PUMP
+
+def helper_values(up=10e-6, dn=11e-6, gear_factor=16, idle=1e-12):
+    values = {}
+    for gear, scale in (("normal", 1), ("gear", gear_factor)):
+        for output, share in (("vtune", 1.0), ("c1", 1.0)):
+            values[f"idle_{gear}_{output}_a"] = idle
+            values[f"up_{gear}_{output}_a"] = idle - up * scale * share
+            values[f"dn_{gear}_{output}_a"] = idle + dn * scale * share
+    return values
+
+
+def test_helper_currents_and_split():
+    figures = blockparams.helper_figures(helper_values())
+    assert figures["fll_up_vtune_normal_a"] == pytest.approx(10e-6)
+    assert figures["fll_dn_c1_gear_a"] == pytest.approx(176e-6)
+    assert figures["fll_split_vtune_normal"] == pytest.approx(0.5)
+
+
+def test_helper_with_swapped_signs_fails():
+    with pytest.raises(BenchError):
+        blockparams.helper_figures(helper_values(up=-10e-6))
+
+
+# PUMP
+
+def pump_vectors(gm_normal, gm_gear, window=9.4e-9, offset=0.0):
+    schedule = blockparams.pump_schedule()
+    first = blockparams.DETECTOR_FIRST
+    cycle = blockparams.REFERENCE_PERIOD
+    time = np.arange(0, first + len(schedule) * cycle + 1e-9, 10e-12)
+    reference = np.where(((time - first) % cycle < cycle / 2) & (time >= first), VDD, 0.0)
+    opening = cycle - window
+    gate = np.where(((time - first) % cycle >= opening) & (time >= first), VDD, 0.0)
+    current = np.zeros_like(time)
+    for index, (gear, held) in enumerate(schedule):
+        inside = (time >= first + index * cycle) & (time < first + (index + 1) * cycle)
+        gm = gm_gear if gear else gm_normal
+        current[inside] = (gm * held + offset) * cycle / window * (gate[inside] > 0)
+    return {"time": time, "v(ref_in)": reference, "v(gate)": gate, "i(vout)": current}
+
+
+def test_pump_gm_in_both_gears():
+    figures = blockparams.pump_figures(pump_vectors(1.0e-6, 16e-6), VDD)
+    assert figures["gm_normal_s"] == pytest.approx(1.0e-6, rel=0.02)
+    assert figures["gm_gear_s"] == pytest.approx(16e-6, rel=0.02)
+    assert figures["pump_window_s"] == pytest.approx(9.4e-9, rel=0.01)
+
+
+def test_pump_offset_is_kept_out_of_gm():
+    figures = blockparams.pump_figures(pump_vectors(1.0e-6, 16e-6, offset=5e-9), VDD)
+    assert figures["gm_normal_s"] == pytest.approx(1.0e-6, rel=0.02)
+    assert figures["gm_offset_a"] == pytest.approx(5e-9, rel=0.05)
+
+
+def test_pump_with_inverted_gm_fails():
+    with pytest.raises(BenchError):
+        blockparams.pump_figures(pump_vectors(-1.0e-6, 16e-6), VDD)
+
+
+# PFD
+
+def pfd_rows(dead_zone=450e-12, threshold=60e-12, offset_charge=-10e-15, cleared=True):
+    rows = []
+    edges, errors, acquire = blockparams.pfd_schedule()
+    for error, mode in zip(errors, acquire):
+        overlap = 280e-12 if mode else 0.0
+        net = error if mode else math.copysign(max(abs(error) - dead_zone, 0), error)
+        up = overlap + max(net, 0)
+        dn = overlap + max(-net, 0)
+        active = abs(error) > (threshold if mode else dead_zone)
+        charge = offset_charge * mode - 0.3e-3 * net
+        rows.append({"acquire": bool(mode), "error": float(error), "up": up, "dn": dn,
+                     "charge": charge, "active": active, "cleared": cleared})
+    return rows
+
+
+def test_pfd_dead_zones_and_threshold():
+    figures = blockparams.pfd_figures(pfd_rows())
+    assert figures["pfd_dead_zone_track_s"] == pytest.approx(450e-12, abs=1e-15)
+    assert figures["pfd_dead_zone_acquire_s"] == pytest.approx(0, abs=1e-15)
+    assert figures["pfd_act_threshold_up_s"] == pytest.approx(65e-12, abs=1e-15)
+    assert figures["pfd_act_at_zero"] == 0
+    assert figures["fll_offset_acquire_s"] == pytest.approx(-10e-15 / 0.3e-3, rel=1e-6)
+
+
+def test_pfd_worst_dead_zone_in_either_order():
+    rows = pfd_rows()
+    for entry in rows:
+        if not entry["acquire"] and entry["error"] < -750e-12:
+            entry["dn"] -= 20e-12
+    figures = blockparams.pfd_figures(rows)
+    assert figures["pfd_dead_zone_track_dn_s"] == pytest.approx(450e-12, abs=1e-15)
+    assert figures["pfd_dead_zone_track_max_s"] == pytest.approx(470e-12, abs=1e-15)
+    for entry in rows:
+        if not entry["acquire"] and entry["error"] > 750e-12:
+            entry["up"] -= 40e-12
+    figures = blockparams.pfd_figures(rows)
+    assert figures["pfd_dead_zone_track_max_s"] == pytest.approx(490e-12, abs=1e-15)
+
+
+def test_pfd_dead_zone_from_the_widest_error_only():
+    figures = blockparams.pfd_figures(pfd_rows(dead_zone=690e-12))
+    assert figures["pfd_dead_zone_track_s"] == pytest.approx(690e-12, abs=1e-15)
+    assert figures["pfd_dead_zone_track_max_s"] == pytest.approx(690e-12, abs=1e-15)
+
+
+def test_pfd_dead_zone_wider_than_every_error_fails():
+    with pytest.raises(BenchError):
+        blockparams.pfd_figures(pfd_rows(dead_zone=850e-12))
+
+
+def test_pfd_latch_that_never_clears_fails():
+    with pytest.raises(BenchError):
+        blockparams.pfd_figures(pfd_rows(cleared=False))
+
+
+def test_pfd_latch_set_below_every_step_fails():
+    with pytest.raises(BenchError):
+        blockparams.pfd_figures(pfd_rows(threshold=5e-12))
+
+
+def test_pfd_pump_with_the_wrong_sign_fails():
+    rows = pfd_rows()
+    for entry in rows:
+        entry["charge"] = -entry["charge"]
+    with pytest.raises(BenchError):
+        blockparams.pfd_figures(rows)
+
+
+# DIVIDER
+
+def test_chain_delay_adds_the_stages():
+    tank = np.arange(0, 40e-9, PERIOD)
+    clock = tank + 95e-12
+    half = clock[::2] + 80e-12
+    quarter = half[::2] + 85e-12
+    output = quarter[::8] + 200e-12
+    stages = [(quarter, 4 * PERIOD), (half, 2 * PERIOD), (clock, PERIOD), (tank, PERIOD)]
+    delay, spread = blockparams.chain_delay(stages, output, 5e-9)
+    assert delay == pytest.approx(460e-12, abs=1e-15)
+    assert spread == pytest.approx(0, abs=1e-15)
+
+
+def test_chain_delay_of_a_stage_near_its_period_fails():
+    tank = np.arange(0, 40e-9, PERIOD)
+    clock = tank + 0.97 * PERIOD
+    with pytest.raises(BenchError):
+        blockparams.chain_delay([(clock, PERIOD), (tank, PERIOD)], clock + 10e-12, 5e-9)
+
+
+def test_chain_delay_with_no_output_edge_fails():
+    tank = np.arange(0, 40e-9, PERIOD)
+    with pytest.raises(BenchError):
+        blockparams.chain_delay([(tank, PERIOD)], np.array([1e-9]), 5e-9)
+
+
+# NETLIST
+
+NETLIST = """* cells
+.subckt bias_gen vdd vss en ib_vco ib_buf
++ ib_pump ib_cp vvar0 vvar1
+XM1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends bias_gen
+"""
+
+
+def test_instance_wires_ports_by_name():
+    line = blockparams.bias_line(NETLIST)
+    assert line == "Xbias vdd 0 en ib_vco ib_buf ib_pump ib_cp xbias_vvar0 xbias_vvar1 bias_gen"
+
+
+def test_instance_of_a_missing_cell_fails():
+    with pytest.raises(BenchError):
+        blockparams.instance(NETLIST, "pfd_dz", "Xpfd", {})
+
+
+def test_printed_figure_missing_fails():
+    with pytest.raises(BenchError):
+        blockparams.printed("r_ohm = 28000\n", ["r_ohm", "c1_f"], "filter")
+
+
+def test_printed_figure_garbled_fails():
+    with pytest.raises(BenchError):
+        blockparams.printed("r_ohm = 2.8e+0x4\n", ["r_ohm"], "filter")
+
+
+def test_missing_netlist_fails(tmp_path):
+    corner = Corner(str(tmp_path / "header.spice"), str(tmp_path / "none.spice"), tmp_path, "tt", 1.8, 27)
+    with pytest.raises(BenchError):
+        blockparams.measure_parameters(corner, tmp_path)
