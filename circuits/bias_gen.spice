@@ -1,4 +1,4 @@
-.subckt bias_gen vdd vss en ib_vco ib_buf ib_pump ib_cp vvar
+.subckt bias_gen vdd vss en ib_vco ib_buf ib_pump ib_cp vvar0 vvar1 vvar2 vvar3
 
 * ENABLE
 * minimum inverter, en is a logic level
@@ -41,21 +41,39 @@ XMCP ib_cp pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 as=2.32 ad=1.1
 * A lone finger runs 5% above one of a pair in the model, so 3.8 um.
 XMPUMP ib_pump pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=2 nf=1 as=1.102 ad=1.102 ps=8.18 pd=8.18
 
-* VARACTOR BIAS
-* Switch at the top so mid and vvar sit low while disabled. The follower then lifts vvar when en rises, rather than the 0.5 uA sink pulling it down.
+* VARACTOR BIASES
+* The switch is at the top so that the taps sit low while disabled. The followers then lift the
+* outputs when en rises, rather than the sinks pulling them down.
 XMDIV divon en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* mid-supply divider, 4 uA
-XRTOP divon mid vss sky130_fd_pr__res_xhigh_po w=0.5 l=50
-XRBOT mid vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=50
-* Follower body on vss like the varactor's, so vvar is mid less a threshold at Vsb = vvar.
-* w=6 puts vvar at 0.30 V at tt
-XMF vdd mid vvar vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-* 0.5 uA sink, a sixteenth of XM1
-XMK vvar ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* clears vvar while disabled, so every start is the same
-XMVOFF vvar en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* decoupling, 0.8 pF
-XCVAR vvar vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* tap string, 4 uA at 1.8 V
+XRS4 divon tap3 vss sky130_fd_pr__res_xhigh_po w=0.5 l=19.4 $ 90 kohm
+XRS3 tap3 tap2 vss sky130_fd_pr__res_xhigh_po w=0.5 l=12.95 $ 60 kohm, one 0.2 V output step
+XRS2 tap2 tap1 vss sky130_fd_pr__res_xhigh_po w=0.5 l=13.3 $ 62 kohm, one 0.2 V output step
+XRS1 tap1 tap0 vss sky130_fd_pr__res_xhigh_po w=0.5 l=15.3 $ 71 kohm, one 0.2 V output step
+XRS0 tap0 vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=36.3 $ 168 kohm
+
+* Followers have their body on vss like the varactors, so every output is its tap less a
+* threshold taken at the same source level as the section it biases.
+* 10 uA each holds the outputs near 5 kohm, so a feed current of a few tens of nA, as the
+* tank settles, moves them by a fraction of a millivolt and they recover within nanoseconds.
+XMF0 vdd tap0 vvar0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=1.16 ad=2.32 ps=8.58 pd=17.16 $ near threshold at 10 uA
+XMF1 vdd tap1 vvar1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=1.16 ad=2.32 ps=8.58 pd=17.16 $ near threshold at 10 uA
+XMF2 vdd tap2 vvar2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=1.16 ad=2.32 ps=8.58 pd=17.16 $ near threshold at 10 uA
+XMF3 vdd tap3 vvar3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=1.16 ad=2.32 ps=8.58 pd=17.16 $ near threshold at 10 uA
+XMK0 vvar0 ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ 10 uA, a copy of XM1
+XMK1 vvar1 ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ 10 uA, a copy of XM1
+XMK2 vvar2 ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ 10 uA, a copy of XM1
+XMK3 vvar3 ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ 10 uA, a copy of XM1
+* clear the outputs while disabled, so every start is the same
+XMVOFF0 vvar0 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMVOFF1 vvar1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMVOFF2 vvar2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMVOFF3 vvar3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* decoupling for the tank's common-mode second harmonic that the feeds carry
+XCVAR0 vvar0 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF
+XCVAR1 vvar1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF
+XCVAR2 vvar2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF
+XCVAR3 vvar3 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF
 
 * WIRE LOADS
 * routes to the other blocks, about 100 um each
@@ -63,7 +81,10 @@ Cwire_ib_vco ib_vco vss 15f
 Cwire_ib_buf ib_buf vss 15f
 Cwire_ib_pump ib_pump vss 15f
 Cwire_ib_cp ib_cp vss 15f
-Cwire_vvar vvar vss 15f
+Cwire_vvar0 vvar0 vss 15f
+Cwire_vvar1 vvar1 vss 15f
+Cwire_vvar2 vvar2 vss 15f
+Cwire_vvar3 vvar3 vss 15f
 * gate line along the mirror row
 Cwire_pgate pgate vss 5f
 

@@ -4,11 +4,11 @@
 + fll_clear en pump_en fll_en vtune
 
 * BIAS
-Xbias vdd vss en ib_vco ib_buf ib_pump ib_cp vvar bias_gen
+Xbias vdd vss en ib_vco ib_buf ib_pump ib_cp vvar0 vvar1 vvar2 vvar3 bias_gen
 
 * OSCILLATOR
 Xcore vdd vss en p n ib_vco vco_core
-Xbank p n vtune band0 band1 band2 vvar vss vco_bank
+Xbank p n vtune band0 band1 band2 vvar0 vvar1 vvar2 vvar3 vss vco_bank
 Xcoil p n vss coil
 
 * CLOCK PATH

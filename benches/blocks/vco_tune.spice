@@ -1,16 +1,19 @@
-VCO tuning range and gain over the eight bands
+VCO tuning over the eight bands, quick tt check with estimated loads
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../circuits/coil.spice
 .include ../../circuits/vco_core.spice
 .include ../../circuits/vco_bank.spice
+.include ../../circuits/bias_gen.spice
 .temp 27
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 1.8
-Vbiasdd vbiasdd 0 1.8
-Iib vbiasdd ib_vco 20u
-Vvar vbias 0 0.3
 Ven en 0 1.8
+Xbias vdd 0 en ib_vco ib_buf ib_pump ib_cp vvar0 vvar1 vvar2 vvar3 bias_gen
+* outputs for the other blocks end in diodes
+XLbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XLpump ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XLcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0
@@ -20,9 +23,10 @@ Vtune vtune 0 pwl(0 0.35 200n 0.35 201n 0.625 260n 0.625 261n 0.85 320n 0.85 321
 
 * TANK
 Xcore vdd 0 en p n ib_vco vco_core
-Xbank p n vtune b0 b1 b2 vbias 0 vco_bank
+Xbank p n vtune b0 b1 b2 vvar0 vvar1 vvar2 vvar3 0 vco_bank
 Xcoil p n 0 coil
-* Estimated inputs of clk_buf and the sampler, 15 fF a side each
+* Estimated inputs of clk_buf and the sampler, 15 fF a side each. The signoff bench
+* (benches/tune.py) loads the tank with the real blocks instead.
 Cload_clk_buf_p p 0 15f
 Cload_clk_buf_n n 0 15f
 Cload_sampler_p p 0 15f
@@ -30,14 +34,9 @@ Cload_sampler_n n 0 15f
 * A 50 uA, 20 ps kick stands in for the noise that starts a real oscillator
 Ikick 0 p pulse(0 50u 1n 5p 5p 20p 1)
 
-* SETTLED BIAS FROM vco_startup.spice AT TT
-.ic v(xcore.gn)=0.736 v(xcore.cm)=0.941 v(xcore.gpc)=0.941 v(xcore.cmr)=0.941
-+ v(xcore.pk)=0.664 v(xcore.pkd)=0.343 v(xcore.rp)=0.399 v(xcore.tail)=0.288
-+ v(p)=0.941 v(n)=0.941 v(xbank.vp)=0.3 v(xbank.vn)=0.3
-
+.options method=trap klu
 .control
 set num_threads=1
-.options method=trap
 compose bit0 values 0 1 0 1 0 1 0 1
 compose bit1 values 0 0 1 1 0 0 1 1
 compose bit2 values 0 0 0 0 1 1 1 1

@@ -1,0 +1,503 @@
+#!/usr/bin/env python3
+"""Tuning table of the oscillator over every band at one corner (bench tune)."""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopmeas  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+
+BANDS = 8
+VCO_HZ = 3.2e9
+COUNT_HZ = VCO_HZ / 512          # one count of the band search
+MAX_STEP = 1 / VCO_HZ / 50
+
+# STAIRCASE
+EDGE_MARGIN = 0.35               # control window is 0.35 V to vdd - 0.35 V
+POINTS = 8
+STARTUP = 200e-9                 # start-up run, long enough for the slowest corner
+START_BAND = 4                   # middle of the bank, so no band is far from its swing
+TAIL = 40e-9                     # end of the start-up run, which must be steady
+FIRST_SETTLE = 40e-9             # amplitude loop takes up the band change
+RAMP = 1e-9
+MEASURE = 10e-9                  # one reference period, so every window holds one sample
+STEP = RAMP + MEASURE
+# Each step moves the varactor nodes through their 15 ns feeds, so a window reads vtune late
+# by about 10 mV. Two steps below the window before the first one give it the same lag as
+# the rest, which keeps the first Kvco interval true.
+LEAD_IN = 2
+
+# STEADINESS
+# The start-up tail must hold its frequency within +-0.2 MHz and its swing within +-2%, from
+# window to window. The halves of one window are not compared this finely, because the
+# sampler's kick falls in one of them and moves it by up to about 0.5 MHz.
+# A staircase window only has to show that nothing rings. After a band change the swing is
+# still within 2 or 3% of its final value, and after a vtune step the varactor feeds settle
+# with 15 ns, so the halves of a window differ by up to about 1 MHz.
+TAIL_SWING_TOLERANCE = 0.02
+TAIL_WANDER_HZ = 0.4e6
+SWING_TOLERANCE = 0.03
+WANDER_HZ = 2e6
+MIN_SWING = 0.3                  # V peak differential, below this the tank is not running
+
+SAVED = ["v(p)", "v(n)", "v(vtune)", "v(vvar0)", "v(vvar1)", "v(vvar2)", "v(vvar3)"]
+
+
+class TuneTable:
+    """Frequency over vtune for every band, with row = band code."""
+
+    def __init__(self, vtune, freq, steady, swing):
+        self.vtune = np.asarray(vtune, dtype=float)
+        self.freq = np.asarray(freq, dtype=float)
+        self.steady = np.asarray(steady, dtype=bool)
+        self.swing = np.asarray(swing, dtype=float)
+        if self.freq.shape != (BANDS, self.vtune.size):
+            raise BenchError(f"tuning table is {self.freq.shape}, not {BANDS} x {self.vtune.size}")
+
+
+# MEASUREMENT
+
+def window_figures(time_s, vdiff, start, stop, tolerance=SWING_TOLERANCE, wander=WANDER_HZ):
+    """Frequency, mean swing and steadiness of the tank over one window.
+
+    The frequency is a least-squares fit of the rising zero crossings against their count,
+    so the sampler's kick once a reference period moves it less than the end crossings would.
+    """
+    crossings = loopmeas.crossings(time_s, vdiff, 0.0)
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if inside.size < 8:
+        raise BenchError(f"only {inside.size} zero crossings between {start * 1e9:.1f} and "
+                         f"{stop * 1e9:.1f} ns, so the tank is not running")
+    count = np.arange(inside.size)
+    period = np.polyfit(count, inside, 1)[0]
+    half = inside.size // 2
+    first = 1 / np.polyfit(count[:half + 1], inside[:half + 1], 1)[0]
+    second = 1 / np.polyfit(count[half:], inside[half:], 1)[0]
+
+    swings = []
+    for left, right in zip(inside[:-1], inside[1:]):
+        cycle = (time_s >= left) & (time_s < right)
+        swings.append((vdiff[cycle].max() - vdiff[cycle].min()) / 2)
+    swings = np.asarray(swings)
+    mean = float(swings.mean())
+    steady = bool(mean > MIN_SWING
+                  and np.all(np.abs(swings / mean - 1) <= tolerance)
+                  and abs(first - second) <= wander)
+    return 1 / period, mean, steady
+
+
+def tail_steady(time_s, vdiff, stop):
+    """Whether the swing and frequency hold over the start-up run's tail, window by window."""
+    figures = [window_figures(time_s, vdiff, start, start + MEASURE, TAIL_SWING_TOLERANCE)
+               for start in np.arange(stop - TAIL, stop - MEASURE / 2, MEASURE)]
+    freq = np.array([figure[0] for figure in figures])
+    swing = np.array([figure[1] for figure in figures])
+    steady = (all(figure[2] for figure in figures)
+              and np.ptp(freq) <= TAIL_WANDER_HZ
+              and np.all(np.abs(swing / swing.mean() - 1) <= TAIL_SWING_TOLERANCE))
+    return bool(steady), float(np.ptp(freq)), float(np.ptp(swing) / swing.mean())
+
+
+def spans(freq):
+    """Lowest and highest frequency of every band over the window."""
+    freq = np.asarray(freq, dtype=float)
+    if freq.ndim != 2 or freq.shape[1] < 2 or not np.all(np.isfinite(freq)):
+        raise BenchError("the tuning table is garbled")
+    return freq.min(axis=1), freq.max(axis=1)
+
+
+def coverage(freq):
+    low, high = spans(freq)
+    return float(low.min()), float(high.max())
+
+
+def overlaps(freq):
+    """Shared span of each adjacent pair of bands over the narrower band, in percent.
+
+    Bands are paired by code. A pair that does not touch gives a negative overlap.
+    """
+    low, high = spans(freq)
+    result = []
+    for band in range(len(low) - 1):
+        shared = min(high[band], high[band + 1]) - max(low[band], low[band + 1])
+        narrower = min(high[band] - low[band], high[band + 1] - low[band + 1])
+        if narrower <= 0:
+            raise BenchError(f"band {band} or {band + 1} does not tune")
+        result.append(100 * shared / narrower)
+    return np.asarray(result)
+
+
+def slope(vtune, freq, at):
+    """df/dvtune at a point, from a parabola through the three nearest table points."""
+    vtune = np.asarray(vtune, dtype=float)
+    nearest = np.sort(np.argsort(np.abs(vtune - at))[:3])
+    fit = np.polyfit(vtune[nearest], np.asarray(freq, dtype=float)[nearest], 2)
+    return float(2 * fit[0] * at + fit[1])
+
+
+def crossing_vtune(vtune, freq, target):
+    """vtune at which a band passes the target frequency, or None if it never does."""
+    vtune = np.asarray(vtune, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    for index in range(vtune.size - 1):
+        a, b = freq[index] - target, freq[index + 1] - target
+        if a == 0:
+            return float(vtune[index])
+        if a * b < 0:
+            return float(vtune[index] + (vtune[index + 1] - vtune[index]) * a / (a - b))
+    if freq[-1] == target:
+        return float(vtune[-1])
+    return None
+
+
+def mid_window(table, vdd):
+    order = np.argsort(table.vtune)
+    return np.array([np.interp(vdd / 2, table.vtune[order], row[order]) for row in table.freq])
+
+
+def lock_ranges(table, vdd):
+    """Kvco over every band's lock range.
+
+    The search leaves the lock point within half a band step and one count of a band's
+    mid-window frequency, so each band is sampled over that span of frequencies. Every band
+    locks at 3.2 GHz with the same tank capacitance, so its Kvco is also given scaled to
+    3.2 GHz (as the cube of frequency), which compares bands and corners on the varactor alone.
+    Returns rows of (band, vtune, frequency, kvco, kvco at 3.2 GHz, choosable), where a band
+    is choosable when 3.2 GHz lies inside its lock range.
+    """
+    centre = mid_window(table, vdd)
+    steps = np.abs(np.diff(centre))
+    rows = []
+    for band in range(BANDS):
+        near = [steps[index] for index in (band - 1, band) if 0 <= index < steps.size]
+        half = np.mean(near) / 2 + COUNT_HZ
+        choosable = abs(centre[band] - VCO_HZ) <= half
+        for frequency in np.linspace(centre[band] - half, centre[band] + half, 9):
+            point = crossing_vtune(table.vtune, table.freq[band], frequency)
+            if point is None:
+                raise BenchError(f"band {band} does not reach {frequency / 1e9:.4f} GHz in its "
+                                 f"lock range, so its mid-window point is off the table")
+            kvco = slope(table.vtune, table.freq[band], point)
+            rows.append((band, point, frequency, kvco, kvco * (VCO_HZ / frequency) ** 3, choosable))
+    return rows
+
+
+def lock_point(table, vdd):
+    """Band the search picks for 3.2 GHz (mid-window frequency closest), its vtune and Kvco."""
+    centre = mid_window(table, vdd)
+    band = int(np.argmin(np.abs(centre - VCO_HZ)))
+    point = crossing_vtune(table.vtune, table.freq[band], VCO_HZ)
+    if point is None:
+        raise BenchError(f"band {band} is closest to 3.2 GHz at mid-window but never reaches it")
+    return band, point, slope(table.vtune, table.freq[band], point)
+
+
+def spread_pct(values):
+    values = np.abs(np.asarray(values, dtype=float))
+    mean = (values.max() + values.min()) / 2
+    return float(100 * (values.max() - values.min()) / 2 / mean)
+
+
+# DECKS
+
+def staircase(vdd):
+    return np.linspace(EDGE_MARGIN, vdd - EDGE_MARGIN, POINTS)
+
+
+def lead_in(points):
+    """Levels below the window that the staircase steps through before its first window."""
+    step = points[1] - points[0]
+    return [points[0] - step * count for count in range(LEAD_IN, 0, -1)]
+
+
+def vtune_source(points, first_window):
+    """Staircase whose every step ends its ramp as a window opens."""
+    levels = lead_in(points) + list(points)
+    times = [0.0]
+    values = [levels[0]]
+    for index, value in enumerate(levels[1:]):
+        edge = first_window + (index + 1 - LEAD_IN) * STEP
+        times += [edge - RAMP, edge]
+        values += [values[-1], value]
+    return "PWL(" + " ".join(f"{t:.4e} {v:.5f}" for t, v in zip(times, values)) + ")"
+
+
+def tank_netlist(vdd, band, vtune):
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    return [
+        "* SUPPLY, ENABLE AND BAND",
+        f"Vsupply vdd 0 {vdd}",
+        f"Ven en 0 {vdd}",
+        *[f"Vb{bit} b{bit} 0 {vdd if bits[bit] else 0}" for bit in range(3)],
+        f"Vtune vtune 0 {vtune}",
+        "",
+        "* REFERENCE THROUGH 50 OHM",
+        f"Vreference reference 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)",
+        "Rsource reference ref_in 50",
+        "",
+        "* OSCILLATOR WITH ITS REAL LOADS",
+        "Xbias vdd 0 en ib_vco ib_buf ib_pump ib_cp vvar0 vvar1 vvar2 vvar3 bias_gen",
+        "Xcore vdd 0 en p n ib_vco vco_core",
+        "Xbank p n vtune b0 b1 b2 vvar0 vvar1 vvar2 vvar3 0 vco_bank",
+        "Xcoil p n 0 coil",
+        "Xbuf vdd 0 p n clk_out clk_div ib_buf clk_buf",
+        "Xdiv2 vdd 0 clk_div div2 div_tspc",
+        "Xref vdd 0 ref_in ref_clk samp gate ref_buf",
+        "Xsampler p n samp sp sn 0 sampler",
+        "",
+        "* LOADS",
+        "Cadc clk_out 0 200f",
+        "Cref ref_clk 0 30f",
+        "Cdiv2 div2 0 6f $ input of the next divider stage",
+        "* current outputs that feed blocks outside this bench, each into a diode",
+        "XLpump ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+        "XLcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+    ]
+
+
+def startup_deck(corner, raw, band, vtune):
+    lines = [
+        "tune start-up",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        *tank_netlist(corner.vdd, band, vtune),
+        "* A 50 uA, 20 ps kick starts the tank the same way in every run",
+        "Ikick 0 p PULSE(0 50u 1n 5p 5p 20p 1)",
+        ".options method=trap klu",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "save all",
+        f"tran {MAX_STEP:.4e} {STARTUP:.4e} {STARTUP - TAIL:.4e} {MAX_STEP:.4e}",
+        f"write {raw} all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def band_deck(corner, raw, band, points, state):
+    stop = FIRST_SETTLE + STEP * (len(points) - 1) + MEASURE
+    lines = [
+        f"tune band {band}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        *tank_netlist(corner.vdd, band, vtune_source(points, FIRST_SETTLE)),
+        "",
+        "* SETTLED STATE FROM THE START-UP RUN",
+        *[f".ic v({node})={value:.6f}" for node, value in band_state(state, band).items()],
+        ".options method=trap klu",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"save {' '.join(SAVED)}",
+        f"tran {MAX_STEP:.4e} {stop:.4e} 0 {MAX_STEP:.4e} uic",
+        f"write {raw} {' '.join(SAVED)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+# START-UP STATE
+
+def snapshot(raw):
+    """Every node voltage at the last positive peak of the tank, where the coil current is near
+    zero, and whether the tail was steady."""
+    names = raw_names(raw)
+    nodes = [name for name in names if name.startswith("v(") and "#" not in name]
+    vectors = loopmeas.read_raw(raw, ["time"] + nodes)
+    vdiff = vectors["v(p)"] - vectors["v(n)"]
+    last = vectors["time"] >= vectors["time"][-1] - 1 / VCO_HZ
+    peak = int(np.nonzero(last)[0][0] + np.argmax(vdiff[last]))
+    if peak in (0, vdiff.size - 1):
+        raise BenchError("no tank peak at the end of the start-up run")
+    state = {name[2:-1]: float(values[peak]) for name, values in vectors.items() if name != "time"}
+    return state, tail_steady(vectors["time"], vdiff, vectors["time"][-1])
+
+
+def raw_names(raw):
+    data = Path(raw).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise BenchError(f"{raw} is not a binary raw file")
+    names, listing = [], False
+    for line in data[:marker].decode("latin-1").splitlines():
+        if line.startswith("Variables:"):
+            listing = True
+        elif listing and line.strip():
+            names.append(line.split()[1].lower())
+    return names
+
+
+def band_state(state, band):
+    """Start-up state moved to another band.
+
+    A switched-off bank node floats at the level its own junction sets, and every bit is
+    scaled from bit 0, so an off bit takes bit 0's values. A switched-on node sits at vss.
+    """
+    moved = dict(state)
+    for bit in range(3):
+        for side in ("p", "n"):
+            node = f"xbank.s{bit}{side}"
+            moved[node] = 0.0 if (band >> bit) & 1 else state[f"xbank.s0{side}"]
+    return moved
+
+
+# RUNS
+
+def read_run(raw, stop):
+    vectors = loopmeas.read_raw(raw, ["time"] + SAVED)
+    if vectors["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{raw} stopped at {vectors['time'][-1] * 1e9:.1f} ns of {stop * 1e9:.1f} ns")
+    return vectors
+
+
+def band_figures(vectors, points):
+    time_s = vectors["time"]
+    vdiff = vectors["v(p)"] - vectors["v(n)"]
+    freq, swing, steady = [], [], []
+    for index in range(len(points)):
+        start = FIRST_SETTLE + index * STEP
+        frequency, amplitude, ok = window_figures(time_s, vdiff, start, start + MEASURE)
+        freq.append(frequency)
+        swing.append(amplitude)
+        steady.append(ok)
+    return np.asarray(freq), np.asarray(swing), np.asarray(steady)
+
+
+def measure_table(corner, workdir, jobs=3):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    points = staircase(corner.vdd)
+
+    raw = workdir / "startup.raw"
+    spice.run(workdir, "startup", startup_deck(corner, raw, START_BAND, lead_in(points)[0]))
+    state, (started, wander, ripple) = snapshot(raw)
+    print(f"start-up tail: frequency within {wander / 1e6:.3f} MHz, swing within "
+          f"{100 * ripple:.2f}% peak to peak", flush=True)
+
+    runs, results = [], {}
+    pending = list(range(BANDS))
+    while pending or runs:
+        while pending and len(runs) < jobs:
+            band = pending.pop(0)
+            raw = workdir / f"band{band}.raw"
+            text, stop = band_deck(corner, raw, band, points, state)
+            runs.append((band, raw, stop, *spice.start(workdir, f"band{band}", text)))
+        band, raw, stop, process, log = runs.pop(0)
+        spice.finish(f"band{band}", process, log)
+        results[band] = band_figures(read_run(raw, stop), points)
+
+    freq = np.array([results[band][0] for band in range(BANDS)])
+    swing = np.array([results[band][1] for band in range(BANDS)])
+    steady_steps = np.array([results[band][2] for band in range(BANDS)])
+    table = TuneTable(points, freq, steady_steps.all(axis=1), swing.mean(axis=1))
+    write_csv(workdir / "tune_table.csv", corner.name, points, freq, swing, steady_steps)
+    unsteady = [(int(band), round(float(points[step]), 3))
+                for band, step in zip(*np.nonzero(~steady_steps))]
+    if not started:
+        raise BenchError(f"the start-up run's swing or frequency is not steady over its last "
+                         f"{TAIL * 1e9:.0f} ns")
+    if unsteady:
+        raise BenchError(f"swing or frequency not steady at (band, vtune) {unsteady}; "
+                         f"see {workdir / 'tune_table.csv'}")
+    return table
+
+
+def write_csv(path, corner_name, points, freq, swing, steady):
+    lines = ["corner,band,vtune_v,freq_ghz,swing_vpk,steady"]
+    for band in range(freq.shape[0]):
+        for index, value in enumerate(points):
+            lines.append(f"{corner_name},{band},{value:.4f},{freq[band, index] / 1e9:.6f},"
+                         f"{swing[band, index]:.4f},{int(steady[band, index])}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_csv(path):
+    """Tables of a tune_table.csv, by corner: (vtune, freq in Hz with row = band)."""
+    text = Path(path).read_text().splitlines()
+    if not text or text[0] != "corner,band,vtune_v,freq_ghz,swing_vpk,steady":
+        raise BenchError(f"{path} is not a tuning table")
+    rows = {}
+    for line in text[1:]:
+        fields = line.split(",")
+        if len(fields) != 6:
+            raise BenchError(f"{path}: garbled line '{line}'")
+        try:
+            rows.setdefault(fields[0], []).append((int(fields[1]), float(fields[2]), float(fields[3]) * 1e9))
+        except ValueError as error:
+            raise BenchError(f"{path}: garbled line '{line}'") from error
+    tables = {}
+    for name, entries in rows.items():
+        vtune = np.unique([entry[1] for entry in entries])
+        freq = np.full((BANDS, vtune.size), np.nan)
+        for band, value, frequency in entries:
+            freq[band, np.searchsorted(vtune, value)] = frequency
+        if not np.all(np.isfinite(freq)):
+            raise BenchError(f"{path}: corner {name} is missing points")
+        tables[name] = (vtune, freq)
+    return tables
+
+
+# BENCH
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="characterise.py tune", description=__doc__)
+    parser.add_argument("--jobs", type=int, default=3, help="band runs at once")
+    args = parser.parse_args(argv)
+    started = time.time()
+    try:
+        corner = spice.signoff_corner()
+        table = measure_table(corner, corner.workdir, jobs=args.jobs)
+        report(table, corner.vdd, corner.workdir)
+    except (BenchError, loopmeas.MeasureError, OSError) as error:
+        print(f"tune bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"wall_s = {time.time() - started:.0f}")
+    return 0
+
+
+def report(table, vdd, workdir):
+    fmin, fmax = coverage(table.freq)
+    overlap = overlaps(table.freq)
+    band, point, kvco = lock_point(table, vdd)
+    rows = lock_ranges(table, vdd)
+    low, high = spans(table.freq)
+    for code in range(BANDS):
+        scaled = [row[4] for row in rows if row[0] == code]
+        print(f"band {code}: {low[code] / 1e9:.4f} to {high[code] / 1e9:.4f} GHz, "
+              f"swing {table.swing[code]:.3f} V, lock-range Kvco at 3.2 GHz "
+              f"{max(scaled) / 1e6:.1f} to {min(scaled) / 1e6:.1f} MHz/V")
+    lines = ["band,vtune_v,freq_ghz,kvco_mhz_per_v,kvco_3g2_mhz_per_v,choosable"]
+    lines += [f"{row[0]},{row[1]:.4f},{row[2] / 1e9:.5f},{row[3] / 1e6:.2f},{row[4] / 1e6:.2f},"
+              f"{int(row[5])}" for row in rows]
+    (Path(workdir) / "lock_ranges.csv").write_text("\n".join(lines) + "\n")
+    choosable = [row[4] for row in rows if row[5]]
+    if not choosable:
+        raise BenchError("no band's lock range holds 3.2 GHz")
+    middle = [slope(table.vtune, table.freq[code], vdd / 2)
+              * (VCO_HZ / mid_window(table, vdd)[code]) ** 3
+              for code in sorted({row[0] for row in rows if row[5]})]
+    print(f"fmin_ghz = {fmin / 1e9:.4f}")
+    print(f"fmax_ghz = {fmax / 1e9:.4f}")
+    print(f"overlap_pct = {overlap.min():.1f}")
+    print(f"step_pct = {100 * np.mean(np.diff(np.log((low + high)[::-1] / 2))):.3f}")
+    print(f"span_pct = {100 * np.mean(np.log(high / low)):.3f}")
+    print(f"lock_band = {band}")
+    print(f"lock_vtune_v = {point:.4f}")
+    print(f"kvco_lock_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"kvco_mid_mhz_per_v = {np.mean(middle) / 1e6:.2f}")
+    print(f"kvco_range_spread_pct = {spread_pct(choosable):.2f}")
+    print(f"kvco_all_bands_spread_pct = {spread_pct([row[4] for row in rows]):.2f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,259 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import tune  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+
+def tank(frequency, amplitude, stop=20e-9, step=6.25e-12, modulation=0.0, chirp=0.0):
+    time = np.arange(0, stop, step)
+    envelope = amplitude * (1 + modulation * np.sin(2 * np.pi * 100e6 * time))
+    phase = 2 * np.pi * (frequency * time + chirp * time ** 2 / 2)
+    return time, envelope * np.sin(phase)
+
+
+def linear_table(centres, kvco=-100e6, vdd=1.8, points=12):
+    vtune = np.linspace(0.35, vdd - 0.35, points)
+    freq = np.array([centre + kvco * (vtune - vdd / 2) for centre in centres])
+    return tune.TuneTable(vtune, freq, [True] * len(centres), [0.8] * len(centres))
+
+
+# WINDOWS
+
+def test_window_gives_known_frequency_and_swing():
+    time, vdiff = tank(3.2e9, 0.8)
+    frequency, swing, steady = tune.window_figures(time, vdiff, 2e-9, 12e-9)
+    assert frequency == pytest.approx(3.2e9, rel=1e-5)
+    assert swing == pytest.approx(0.8, rel=2e-3)
+    assert steady
+
+
+def test_window_sees_another_frequency():
+    time, vdiff = tank(3.0e9, 0.4)
+    frequency, swing, _ = tune.window_figures(time, vdiff, 2e-9, 12e-9)
+    assert frequency == pytest.approx(3.0e9, rel=1e-5)
+    assert swing == pytest.approx(0.4, rel=2e-3)
+
+
+def test_wandering_swing_is_not_steady():
+    time, vdiff = tank(3.2e9, 0.8, modulation=0.05)
+    assert not tune.window_figures(time, vdiff, 2e-9, 12e-9)[2]
+
+
+def test_settling_after_a_step_within_tolerance_is_steady():
+    time, vdiff = tank(3.2e9, 0.8, chirp=-2e6 / 10e-9)
+    assert tune.window_figures(time, vdiff, 2e-9, 12e-9)[2]
+
+
+def test_small_wander_within_tolerance_is_steady():
+    time, vdiff = tank(3.2e9, 0.8, modulation=0.025)
+    assert tune.window_figures(time, vdiff, 2e-9, 12e-9)[2]
+
+
+def test_start_up_tail_is_held_to_two_percent():
+    time, vdiff = tank(3.2e9, 0.8, stop=60e-9, modulation=0.025)
+    assert not tune.tail_steady(time, vdiff, 60e-9)[0]
+
+
+def test_drifting_frequency_is_not_steady():
+    # 8 MHz over 10 ns, as a ringing amplitude loop gives, far beyond the 2 MHz allowed
+    time, vdiff = tank(3.2e9, 0.8, chirp=8e6 / 10e-9)
+    assert not tune.window_figures(time, vdiff, 2e-9, 12e-9)[2]
+
+
+def test_dead_tank_fails():
+    time = np.arange(0, 20e-9, 6.25e-12)
+    with pytest.raises(BenchError):
+        tune.window_figures(time, np.full(time.size, 1e-3), 2e-9, 12e-9)
+
+
+def test_small_swing_is_not_steady():
+    time, vdiff = tank(3.2e9, 0.1)
+    assert not tune.window_figures(time, vdiff, 2e-9, 12e-9)[2]
+
+
+# COVERAGE AND OVERLAP
+
+def test_coverage_takes_lowest_and_highest():
+    freq = np.array([[3.30e9, 3.40e9], [3.10e9, 3.20e9]])
+    assert tune.coverage(freq) == (3.10e9, 3.40e9)
+
+
+def test_overlap_is_shared_over_the_narrower_band_in_both_orders():
+    wide = [3.05e9, 3.25e9]
+    narrow = [3.00e9, 3.10e9]
+    assert tune.overlaps(np.array([wide, narrow]))[0] == pytest.approx(50.0)
+    assert tune.overlaps(np.array([narrow, wide]))[0] == pytest.approx(50.0)
+
+
+def test_overlap_takes_every_pair():
+    freq = np.array([[3.20e9, 3.30e9], [3.15e9, 3.25e9], [3.14e9, 3.16e9]])
+    assert tune.overlaps(freq) == pytest.approx([50.0, 50.0])
+
+
+def test_bands_that_do_not_touch_give_negative_overlap():
+    freq = np.array([[3.20e9, 3.30e9], [3.00e9, 3.10e9]])
+    assert tune.overlaps(freq)[0] == pytest.approx(-100.0)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(BenchError):
+        tune.overlaps(np.array([[3.2e9, np.nan], [3.1e9, 3.2e9]]))
+    with pytest.raises(BenchError):
+        tune.coverage(np.array([3.2e9, 3.1e9]))
+
+
+def test_table_of_wrong_shape_fails():
+    with pytest.raises(BenchError):
+        tune.TuneTable([0.35, 1.45], np.ones((7, 2)), [True] * 7, [0.8] * 7)
+
+
+# KVCO
+
+def test_slope_of_a_parabola_is_exact():
+    vtune = np.linspace(0.35, 1.45, 12)
+    freq = 3.2e9 - 100e6 * (vtune - 0.9) + 40e6 * (vtune - 0.9) ** 2
+    assert tune.slope(vtune, freq, 0.6) == pytest.approx(-100e6 - 24e6, rel=1e-6)
+    assert tune.slope(vtune, freq, 1.2) == pytest.approx(-100e6 + 24e6, rel=1e-6)
+
+
+def test_crossing_in_both_directions():
+    vtune = np.array([0.4, 0.8, 1.2])
+    assert tune.crossing_vtune(vtune, [3.3e9, 3.2e9, 3.1e9], 3.15e9) == pytest.approx(1.0)
+    assert tune.crossing_vtune(vtune, [3.1e9, 3.2e9, 3.3e9], 3.15e9) == pytest.approx(0.6)
+    assert tune.crossing_vtune(vtune, [3.1e9, 3.2e9, 3.3e9], 3.4e9) is None
+
+
+def test_lock_point_picks_band_closest_at_mid_window():
+    centres = [3.2e9 * np.exp(-0.0205 * (band - 3.3)) for band in range(8)]
+    table = linear_table(centres)
+    band, vtune, kvco = tune.lock_point(table, 1.8)
+    assert band == 3
+    assert vtune == pytest.approx(0.9 + (centres[3] - 3.2e9) / 100e6, abs=1e-9)
+    assert kvco == pytest.approx(-100e6, rel=1e-6)
+
+
+def test_lock_ranges_span_half_a_step_and_a_count():
+    centres = [3.2e9 * np.exp(-0.0205 * (band - 3.5)) for band in range(8)]
+    table = linear_table(centres)
+    rows = tune.lock_ranges(table, 1.8)
+    band3 = [row for row in rows if row[0] == 3]
+    half = (centres[2] - centres[4]) / 4 + 3.2e9 / 512
+    assert max(row[1] for row in band3) - 0.9 == pytest.approx(half / 100e6, rel=1e-6)
+    assert all(row[3] == pytest.approx(-100e6, rel=1e-6) for row in rows)
+
+
+def test_lock_range_off_the_table_fails():
+    centres = [3.2e9 * np.exp(-0.0205 * (band - 3.5)) for band in range(8)]
+    table = linear_table(centres, kvco=-5e6)
+    with pytest.raises(BenchError):
+        tune.lock_ranges(table, 1.8)
+
+
+def test_spread_is_half_the_range_over_the_mean():
+    assert tune.spread_pct([-90e6, -110e6]) == pytest.approx(10.0)
+    assert tune.spread_pct([-110e6, -90e6, -100e6]) == pytest.approx(10.0)
+
+
+# STAIRCASE AND FILES
+
+def test_staircase_fills_the_control_window():
+    points = tune.staircase(1.71)
+    assert points[0] == pytest.approx(0.35)
+    assert points[-1] == pytest.approx(1.36)
+    assert np.all(np.diff(points) > 0)
+
+
+def test_vtune_source_steps_into_each_window():
+    source = tune.vtune_source([0.4, 0.6, 0.8], 40e-9)
+    values = [float(field) for field in source[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert np.all(np.diff(times) > 0)
+    assert levels[0] == pytest.approx(0.0)
+    # the ramp into 0.4 V ends as the first window opens, the next one step later
+    assert times[levels.index(0.4)] == pytest.approx(40e-9)
+    assert times[levels.index(0.6)] == pytest.approx(40e-9 + tune.STEP)
+    assert levels[-1] == pytest.approx(0.8)
+
+
+def test_csv_round_trip(tmp_path):
+    points = np.array([0.35, 0.9, 1.45])
+    freq = np.outer(np.linspace(3.5e9, 2.9e9, 8), [1.01, 1.0, 0.99])
+    swing = np.full(freq.shape, 0.8)
+    steady = np.ones(freq.shape, dtype=bool)
+    path = tmp_path / "tune_table.csv"
+    tune.write_csv(path, "ss", points, freq, swing, steady)
+    vtune, read = tune.read_csv(path)["ss"]
+    assert vtune == pytest.approx(points)
+    assert read == pytest.approx(freq, rel=1e-6)
+
+
+def test_garbled_or_short_csv_fails(tmp_path):
+    path = tmp_path / "tune_table.csv"
+    path.write_text("corner,band,vtune_v,freq_ghz,swing_vpk,steady\ntt,0,0.35,three,0.8,1\n")
+    with pytest.raises(BenchError):
+        tune.read_csv(path)
+    path.write_text("corner,band,vtune_v,freq_ghz,swing_vpk,steady\ntt,0,0.35,3.4,0.8,1\n")
+    with pytest.raises(BenchError):
+        tune.read_csv(path)
+    path.write_text("band,freq\n")
+    with pytest.raises(BenchError):
+        tune.read_csv(path)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(Exception):
+        tune.snapshot(tmp_path / "missing.raw")
+
+
+def test_band_state_clears_switched_on_nodes():
+    state = {f"xbank.s{bit}{side}": 0.6 for bit in range(3) for side in "pn"}
+    moved = tune.band_state(state, 5)
+    assert moved["xbank.s0p"] == 0.0 and moved["xbank.s2n"] == 0.0
+    assert moved["xbank.s1p"] == 0.6
+
+
+def test_bench_without_signoff_environment_fails(monkeypatch, capsys):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+                "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(key, raising=False)
+    assert tune.main([]) == 1
+    assert "tune bench failed" in capsys.readouterr().err
+
+
+def test_steady_start_up_tail_passes():
+    time, vdiff = tank(3.2e9, 0.8, stop=60e-9)
+    steady, wander, ripple = tune.tail_steady(time, vdiff, 60e-9)
+    assert steady
+    assert wander < 0.01e6 and ripple < 0.005
+
+
+def test_slowly_ringing_start_up_tail_fails():
+    # 1 MHz of frequency drift over the 40 ns tail, which every window alone would pass
+    time, vdiff = tank(3.2e9, 0.8, stop=60e-9, chirp=1e6 / 40e-9)
+    steady, wander, _ = tune.tail_steady(time, vdiff, 60e-9)
+    assert not steady
+    assert wander == pytest.approx(0.75e6, rel=0.1)
+
+
+def test_report_prints_the_rows_figures(tmp_path, capsys):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    from figures import parse_figures
+
+    centres = [3.2e9 * np.exp(-0.0205 * (band - 3.4)) for band in range(8)]
+    table = linear_table(centres)
+    tune.report(table, 1.8, tmp_path)
+    values = parse_figures(capsys.readouterr().out, ("fmin_ghz", "fmax_ghz", "overlap_pct",
+                                                     "lock_band", "kvco_lock_mhz_per_v"))
+    assert values["fmax_ghz"] == pytest.approx((centres[0] + 55e6) / 1e9, abs=1e-4)
+    assert values["fmin_ghz"] == pytest.approx((centres[7] - 55e6) / 1e9, abs=1e-4)
+    assert values["lock_band"] == 3
+    assert values["kvco_lock_mhz_per_v"] == pytest.approx(-100.0, rel=1e-3)
+    span = 110e6
+    shared = span - (centres[0] - centres[1])
+    assert values["overlap_pct"] == pytest.approx(100 * shared / span, abs=0.5)
+    assert (tmp_path / "lock_ranges.csv").is_file()
