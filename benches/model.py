@@ -1,0 +1,627 @@
+#!/usr/bin/env python3
+"""Real-number loop model of demsspll (bench model): parameters, runs and loop figures."""
+
+import argparse
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL_SOURCES = (ROOT / "model" / "model_bench.sv", ROOT / "model" / "pll_model.sv")
+LOGIC_DIR = ROOT / "rtl"
+
+REFERENCE_HZ = 100e6
+DIVIDE = 32
+VCO_HZ = REFERENCE_HZ * DIVIDE
+VCO_PERIOD = 1 / VCO_HZ
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
+BANDS = 8
+JOBS = 3
+
+# LOOP RESPONSE
+LOCK_POINTS = (-1.0, -0.5, 0.0, 0.5, 1.0)   # lock point in half band steps from mid-window
+PHASE_STEP = 1e-12                          # small enough that the sampler stays linear
+STEP_AT = 0.1e-6
+RESPONSE_LENGTH = 10e-6                     # about 15 times the filter's R*C1
+FREQUENCIES = np.logspace(4, np.log10(49e6), 800)
+
+# SETTLING
+# Each run starts from reset, and its record before the reference step gives the reset figure.
+SETTLE_TOLERANCE = 5e-12
+SETTLED_SAMPLES = 100
+SETTLED_SPREAD = 1e-12
+RESET_RELEASE = 20e-9
+FREQUENCY_STEP_AT = 35e-6
+FREQUENCY_STEP = 0.01
+STEP_LENGTH = 10e-6
+OFFSETS = 8                                 # divider offsets over one VCO period
+
+TRACE_FLAGS = ("band", "en", "preset", "acquire", "gear", "pump_en", "fll_en", "fll_act", "lock",
+               "cal_fail")
+
+
+# PARAMETER FILES
+
+def write_parameters(path, params, first_line):
+    lines = [f"# {first_line}"]
+    for name, value in params.items():
+        if not np.isfinite(value):
+            raise BenchError(f"parameter {name} is not finite")
+        lines.append(f"{name} {value:.9g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    params = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise BenchError(f"{path} line {number} is not 'name value'")
+        try:
+            params[fields[0]] = float(fields[1])
+        except ValueError as error:
+            raise BenchError(f"{path} line {number}: {fields[1]} is not a number") from error
+    return params
+
+
+def table_parameters(vtune, freq):
+    vtune = np.asarray(vtune, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vtune.ndim != 1 or freq.shape != (BANDS, vtune.size) or vtune.size < 2:
+        raise BenchError(f"the tuning table must be {BANDS} rows over one vtune axis")
+    if np.any(np.diff(vtune) <= 0) or not np.all(np.isfinite(freq)) or np.any(freq <= 0):
+        raise BenchError("the tuning table is garbled")
+    params = {f"vtune_v_{i}": float(v) for i, v in enumerate(vtune)}
+    for band in range(BANDS):
+        params.update({f"freq_hz_{band}_{i}": float(f) for i, f in enumerate(freq[band])})
+    return params
+
+
+def table_of(params):
+    count = 0
+    while f"vtune_v_{count}" in params:
+        count += 1
+    if count < 2:
+        raise BenchError("the parameters hold no tuning table")
+    vtune = np.array([params[f"vtune_v_{i}"] for i in range(count)])
+    try:
+        freq = np.array([[params[f"freq_hz_{b}_{i}"] for i in range(count)] for b in range(BANDS)])
+    except KeyError as error:
+        raise BenchError(f"the tuning table misses {error}") from error
+    return vtune, freq
+
+
+# Block figure behind each model parameter
+BLOCK_KEYS = {
+    "slope_v_per_s": "held_slope_v_per_s",
+    "gm_normal_s": "gm_normal_s",
+    "gm_gear_s": "gm_gear_s",
+    "window_s": "pump_window_s",
+    "r_ohm": "r_ohm",
+    "c1_f": "c1_f",
+    "c2_f": "c2_f",
+    "gear_r_factor": "gear_r_factor",
+    "cp_prop_up_a": "fll_up_vtune_normal_a",
+    "cp_prop_dn_a": "fll_dn_vtune_normal_a",
+    "cp_int_up_a": "fll_up_c1_normal_a",
+    "cp_int_dn_a": "fll_dn_c1_normal_a",
+    "cp_prop_up_gear_a": "fll_up_vtune_gear_a",
+    "cp_prop_dn_gear_a": "fll_dn_vtune_gear_a",
+    "cp_int_up_gear_a": "fll_up_c1_gear_a",
+    "cp_int_dn_gear_a": "fll_dn_c1_gear_a",
+    "dz_acquire_s": "pfd_dead_zone_acquire_s",
+    "dz_track_up_s": "pfd_dead_zone_track_up_s",
+    "dz_track_dn_s": "pfd_dead_zone_track_dn_s",
+    "fll_threshold_up_s": "pfd_act_threshold_up_s",
+    "fll_threshold_dn_s": "pfd_act_threshold_dn_s",
+    "divider_delay_s": "divider_delay_s",
+}
+SAMPLE_DELAY = 250e-12                      # nominal, the divider-offset sweep covers its spread
+
+
+def model_parameters(table, blocks, vdd):
+    """Model parameters from the corner's tuning table and block figures."""
+    missing = [key for key in BLOCK_KEYS.values() if key not in blocks]
+    if missing:
+        raise BenchError(f"the block parameters lack {', '.join(missing)}")
+    params = {"vdd_v": float(vdd), "ref_nominal_hz": REFERENCE_HZ, "divide": DIVIDE}
+    for name, key in BLOCK_KEYS.items():
+        value = float(blocks[key])
+        if not np.isfinite(value):
+            raise BenchError(f"block parameter {key} is {value}")
+        params[name] = value
+    # The pump window closes at the next reference edge
+    params["window_start_s"] = 1 / REFERENCE_HZ - params["window_s"]
+    params["sample_delay_s"] = min(SAMPLE_DELAY, params["window_start_s"])
+    params.update(table_parameters(table.vtune, table.freq))
+    return params
+
+
+# RUNS
+
+def compile_model(workdir, logic_sources=None):
+    """Compile the model with the control logic into workdir/model.vvp."""
+    if logic_sources is None:
+        logic_sources = sorted(LOGIC_DIR.glob("*.sv"))
+    if not any(Path(source).name == "pll_ctrl.sv" for source in logic_sources):
+        raise BenchError("no pll_ctrl.sv among the logic sources")
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    output = workdir / "model.vvp"
+    command = ["iverilog", "-g2012", "-o", str(output), *map(str, MODEL_SOURCES),
+               *map(str, logic_sources)]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"cannot run iverilog: {error}") from error
+    if result.returncode != 0 or not output.is_file():
+        raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    return output
+
+
+class Trace:
+    """Samples and PFD pairs that one model run wrote."""
+
+    def __init__(self, samples, pairs, figures):
+        self.samples = samples
+        self.pairs = pairs
+        self.figures = figures
+
+    def __getitem__(self, name):
+        columns = ("time", "error", "vtune", "c1", "vco_hz") + TRACE_FLAGS
+        return self.samples[:, columns.index(name)]
+
+
+def parse_trace(path):
+    samples, pairs = [], []
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the model trace {path}: {error}") from error
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        try:
+            if fields and fields[0] == "S" and len(fields) == 16:
+                samples.append([float(field) for field in fields[1:]])
+            elif fields and fields[0] == "P" and len(fields) == 4:
+                pairs.append([float(field) for field in fields[1:]])
+            else:
+                raise ValueError
+        except ValueError:
+            raise BenchError(f"{path} line {number} is garbled: {line[:80]}") from None
+    if not samples:
+        raise BenchError(f"{path} holds no samples")
+    samples = np.array(samples)
+    pairs = np.array(pairs).reshape(-1, 3)
+    if not np.all(np.isfinite(samples)) or not np.all(np.isfinite(pairs)):
+        raise BenchError(f"{path} holds values that are not finite")
+    if np.any(np.diff(samples[:, 0]) <= 0):
+        raise BenchError(f"{path} has samples out of order")
+    return samples, pairs
+
+
+def run_model(vvp, params_path, workdir, name, stop_s, overrides=None):
+    """Run the compiled model and return its trace. Any assertion or error fails the run."""
+    workdir = Path(workdir).resolve()
+    trace = workdir / f"{name}.trace"
+    command = ["vvp", "-n", str(Path(vvp).resolve()), f"+params={Path(params_path).resolve()}",
+               f"+trace={trace}", f"+stop_s={stop_s:.9g}", f"+reset_s={RESET_RELEASE:.9g}"]
+    command += [f"+{key}={value:.12g}" for key, value in (overrides or {}).items()]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, cwd=workdir)
+    except OSError as error:
+        raise BenchError(f"cannot run vvp: {error}") from error
+    output = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"ERROR|FATAL", output):
+        raise BenchError(f"model run {name} failed; see {workdir / name}.log")
+    figures = {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)$", output, re.M)}
+    if figures.get("assertion_failures") != 0:
+        raise BenchError(f"model run {name} did not finish cleanly; see {workdir / name}.log")
+    samples, pairs = parse_trace(trace)
+    return Trace(samples, pairs, figures)
+
+
+def phase_step(params, band, vtune0, start_error_s, cycles, workdir, logic_sources=None):
+    """Model response in track at the normal gear from a preset and a starting phase error.
+
+    Returns the sampling instants, the first at zero, and the phase error at each.
+    """
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    if isinstance(params, (str, Path)):
+        params = read_parameters(params)
+    params_path = workdir / "phase_step.params"
+    write_parameters(params_path, params, "model parameters of a phase-step run of benches/model.py")
+    vvp = compile_model(workdir, logic_sources)
+    overrides = {"manual": 1, "manual_band": band, "manual_vtune_v": vtune0,
+                 "manual_start_error_s": start_error_s}
+    stop = params.get("ref_first_s", 5e-9) + (cycles + 0.5) * REFERENCE_PERIOD
+    trace = run_model(vvp, params_path, workdir, "phase_step", stop, overrides)
+    instants = trace["time"][:cycles]
+    if instants.size < cycles:
+        raise BenchError(f"the phase-step run gave {instants.size} of {cycles} samples")
+    return instants - instants[0], trace["error"][:cycles]
+
+
+# LOOP RESPONSE
+
+def closed_loop_response(error_s, step_s, frequencies_hz, sample_hz=REFERENCE_HZ):
+    """Closed-loop transfer function from a reference phase step.
+
+    error_s holds the sampling phase error from the first sample after the step, against the
+    settled error before it. The oscillator has followed by step_s minus the error, so the
+    differences of that record are the impulse response.
+    """
+    error_s = np.asarray(error_s, dtype=float)
+    if error_s.size < 16 or not np.all(np.isfinite(error_s)) or step_s == 0:
+        raise BenchError("the step response is too short or garbled")
+    if abs(error_s[-1]) > 0.01 * abs(step_s):
+        raise BenchError("the step response has not settled by the end of the record")
+    followed = (step_s - error_s) / step_s
+    impulse = np.diff(np.concatenate([[0.0], followed]))
+    index = np.arange(impulse.size)
+    frequencies_hz = np.asarray(frequencies_hz, dtype=float)
+    kernel = np.exp(-2j * np.pi * np.outer(frequencies_hz, index) / sample_hz)
+    return kernel @ impulse
+
+
+def bandwidth_peaking(frequencies_hz, response):
+    """-3 dB bandwidth above the peak and the peaking in dB of a closed-loop response."""
+    frequencies_hz = np.asarray(frequencies_hz, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if frequencies_hz.shape != magnitude.shape or frequencies_hz.size < 3:
+        raise BenchError("frequencies and response differ in length")
+    if np.any(np.diff(frequencies_hz) <= 0) or not np.all(np.isfinite(magnitude)):
+        raise BenchError("the response is garbled")
+    if abs(magnitude[0] - 1) > 0.05:
+        raise BenchError(f"the response at {frequencies_hz[0]:.3g} Hz is {magnitude[0]:.3f}, not 1")
+    peak = int(np.argmax(magnitude))
+    peaking_db = 20 * np.log10(magnitude[peak])
+    below = np.nonzero(magnitude[peak:] < 1 / np.sqrt(2))[0]
+    if below.size == 0:
+        raise BenchError("the response does not fall 3 dB within the frequency range")
+    index = peak + below[0]
+    low, high = np.log(magnitude[index - 1]), np.log(magnitude[index])
+    share = (low - np.log(1 / np.sqrt(2))) / (low - high)
+    bandwidth = np.exp(np.log(frequencies_hz[index - 1])
+                       + share * np.log(frequencies_hz[index] / frequencies_hz[index - 1]))
+    return float(bandwidth), float(peaking_db)
+
+
+def worst_bandwidth(bandwidths, centre):
+    """The bandwidth furthest from the centre of its window."""
+    bandwidths = np.asarray(bandwidths, dtype=float)
+    if bandwidths.size == 0 or not np.all(np.isfinite(bandwidths)):
+        raise BenchError("no bandwidth to judge")
+    return float(bandwidths[np.argmax(np.abs(bandwidths - centre))])
+
+
+def lock_points(vtune, freq, band, vdd, positions=LOCK_POINTS):
+    """Lock points of a band, within half a band step of its mid-window frequency.
+
+    Returns (vtune, frequency) pairs: the control voltage at which the band's table gives that
+    frequency. Points that the band cannot reach inside its table are left out.
+    """
+    vtune = np.asarray(vtune, dtype=float)
+    mids = np.array([np.interp(vdd / 2, vtune, row) for row in freq])
+    steps = np.abs(np.diff(mids))
+    if band == 0:
+        half_step = steps[0] / 2
+    elif band == BANDS - 1:
+        half_step = steps[-1] / 2
+    else:
+        half_step = (steps[band - 1] + steps[band]) / 4
+    row = np.asarray(freq[band], dtype=float)
+    slope = np.diff(row)
+    if not (np.all(slope < 0) or np.all(slope > 0)):
+        raise BenchError(f"band {band} does not tune monotonically")
+    order = np.argsort(row)
+    points = []
+    for position in positions:
+        target = mids[band] + position * half_step
+        if row.min() <= target <= row.max():
+            points.append((float(np.interp(target, row[order], vtune[order])), float(target)))
+    return points
+
+
+# CLOSED FORM OF THE SAMPLED LOOP
+
+def _expm(matrix):
+    norm = np.abs(matrix).sum(axis=1).max()
+    squarings = max(0, int(np.ceil(np.log2(norm / 0.25))) if norm > 0 else 0)
+    scaled = matrix / 2 ** squarings
+    result = np.eye(matrix.shape[0])
+    term = np.eye(matrix.shape[0])
+    for order in range(1, 20):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def sampled_loop_response(params, kvco_hz_per_v, frequencies_hz, gear=False):
+    """Closed-loop transfer function of the linearised sampled loop, from its state equations.
+
+    The state is (vtune, c1, oscillator phase lead in s, held sample) at the sampling instant.
+    The held sample drives the pump for its window, the filter integrates, and the phase
+    integrates Kvco times vtune. Only the helper loop is left out, since it is quiet in track.
+    """
+    resistance = params["r_ohm"] / (params["gear_r_factor"] if gear else 1.0)
+    c1, c2 = params["c1_f"], params["c2_f"]
+    gm = params["gm_gear_s" if gear else "gm_normal_s"]
+    window_gm = gm / (params.get("ref_nominal_hz", REFERENCE_HZ) * params["window_s"])
+    vco_hz = params.get("divide", DIVIDE) * params.get("ref_nominal_hz", REFERENCE_HZ)
+    period = 1 / params.get("ref_nominal_hz", REFERENCE_HZ)
+    before = params.get("window_start_s", 400e-12) - params.get("sample_delay_s", 250e-12)
+    after = period - before - params["window_s"]
+    if before < 0 or after < 0:
+        raise BenchError("the pump window does not fit between two samples")
+
+    closed = np.array([
+        [-1 / (resistance * c2), 1 / (resistance * c2), 0, 0],
+        [1 / (resistance * c1), -1 / (resistance * c1), 0, 0],
+        [kvco_hz_per_v / vco_hz, 0, 0, 0],
+        [0, 0, 0, 0],
+    ])
+    pumping = closed.copy()
+    pumping[0, 3] = window_gm / c2
+    cycle = _expm(closed * after) @ _expm(pumping * params["window_s"]) @ _expm(closed * before)
+
+    # The sample holds slope * (phase lead + reference delay)
+    hold = np.eye(4)
+    hold[3, :] = [0, 0, params["slope_v_per_s"], 0]
+    transition = cycle @ hold
+    drive = cycle @ np.array([0, 0, 0, params["slope_v_per_s"]])
+    output = np.array([0, 0, -1.0, 0])
+
+    response = []
+    for frequency in np.asarray(frequencies_hz, dtype=float):
+        z = np.exp(2j * np.pi * frequency * period)
+        state = np.linalg.solve(z * np.eye(4) - transition, drive)
+        response.append(output @ state)
+    return np.array(response)
+
+
+def kvco_at(vtune, freq, band, control, scale=1.0):
+    vtune = np.asarray(vtune, dtype=float)
+    row = np.asarray(freq[band], dtype=float) * scale
+    index = int(np.clip(np.searchsorted(vtune, control), 1, vtune.size - 1))
+    return float((row[index] - row[index - 1]) / (vtune[index] - vtune[index - 1]))
+
+
+# SETTLING
+
+def settled_value(error_s, samples=SETTLED_SAMPLES, spread=SETTLED_SPREAD):
+    """Final phase error, taken from the last samples, which must have settled."""
+    error_s = np.asarray(error_s, dtype=float)
+    if error_s.size < samples or not np.all(np.isfinite(error_s)):
+        raise BenchError(f"{error_s.size} samples, at least {samples} needed")
+    tail = error_s[-samples:]
+    if tail.max() - tail.min() > spread:
+        raise BenchError(f"the phase still moves {1e12 * (tail.max() - tail.min()):.2f} ps "
+                         f"over the last {samples} samples")
+    return float(tail.mean())
+
+
+def settling_time(instants_s, error_s, start_s, tolerance_s=SETTLE_TOLERANCE):
+    """Time from start_s until the phase error stays within tolerance of its final value."""
+    instants_s = np.asarray(instants_s, dtype=float)
+    error_s = np.asarray(error_s, dtype=float)
+    if instants_s.shape != error_s.shape or np.any(np.diff(instants_s) <= 0):
+        raise BenchError("instants and errors are garbled")
+    final = settled_value(error_s)
+    after = instants_s >= start_s
+    if not np.any(after):
+        raise BenchError("no sample after the start")
+    outside = np.nonzero(after & (np.abs(error_s - final) > tolerance_s))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= instants_s.size:
+        raise BenchError("the phase is outside the tolerance at the end of the record")
+    return float(instants_s[last + 1] - start_s)
+
+
+def searches_after(trace, start_s):
+    """Band searches (rising edges of preset) after start_s."""
+    preset = trace["preset"]
+    time = trace["time"]
+    rising = np.nonzero((preset[1:] > 0.5) & (preset[:-1] < 0.5))[0] + 1
+    return int(np.count_nonzero(time[rising] > start_s))
+
+
+def handover_spacing(trace, disturbances=()):
+    """Largest divider-to-reference spacing in track after a hand-over from acquire.
+
+    A reference disturbance ends the quiet stretch, and the next hand-over starts a new one.
+    """
+    time, acquire, pump = trace["time"], trace["acquire"], trace["pump_en"]
+    track = (acquire < 0.5) & (pump > 0.5)
+    handovers = time[1:][track[1:] & ~track[:-1]]
+    largest = 0.0
+    for pair_time, spacing, in_acquire in trace.pairs:
+        if in_acquire > 0.5:
+            continue
+        earlier = handovers[handovers <= pair_time]
+        if earlier.size == 0:
+            continue
+        if any(earlier[-1] < moment <= pair_time for moment in disturbances):
+            continue
+        largest = max(largest, abs(spacing))
+    if handovers.size == 0:
+        raise BenchError("the loop never handed over to track")
+    return largest
+
+
+# AGREEMENT WITH TRANSISTORS
+
+def halving_time(instants_s, error_s):
+    instants_s = np.asarray(instants_s, dtype=float)
+    error = np.abs(np.asarray(error_s, dtype=float))
+    if error.size < 2 or error[0] == 0:
+        raise BenchError("the record has no starting error")
+    below = np.nonzero(error <= error[0] / 2)[0]
+    if below.size == 0:
+        raise BenchError("the error never halves within the record")
+    index = below[0]
+    share = (error[index - 1] - error[0] / 2) / (error[index - 1] - error[index])
+    return float(instants_s[index - 1] + share * (instants_s[index] - instants_s[index - 1]))
+
+
+def agreement_pct(instants_s, model_error_s, transistor_error_s):
+    """Worse of the largest phase gap as a share of the step and the gap between the times to
+    halve the error as a share of the model's. Both errors are against their own final phase
+    and sampled at the same instants, the first being the step."""
+    model = np.asarray(model_error_s, dtype=float)
+    transistor = np.asarray(transistor_error_s, dtype=float)
+    if model.shape != transistor.shape or model.size < 3:
+        raise BenchError("the model and transistor records differ in length")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
+        raise BenchError("a record holds values that are not finite")
+    gap = np.max(np.abs(model - transistor)) / abs(model[0])
+    model_half = halving_time(instants_s, model)
+    transistor_half = halving_time(instants_s, transistor)
+    return float(100 * max(gap, abs(transistor_half - model_half) / model_half))
+
+
+# BENCH
+
+def response_case(vvp, params_path, workdir, band, vtune0, frequency):
+    scale = VCO_HZ / frequency
+    name = f"response_b{band}_{vtune0:.3f}"
+    overrides = {"manual": 1, "manual_band": band, "manual_vtune_v": vtune0, "freq_scale": scale,
+                 "ref_phase_step_time_s": STEP_AT, "ref_phase_step_s": PHASE_STEP}
+    trace = run_model(vvp, params_path, workdir, name, STEP_AT + RESPONSE_LENGTH, overrides)
+    before = trace["time"] < STEP_AT
+    baseline = float(np.mean(trace["error"][before][-10:]))
+    error = trace["error"][~before] - baseline
+    response = closed_loop_response(error, PHASE_STEP, FREQUENCIES)
+    bandwidth, peaking = bandwidth_peaking(FREQUENCIES, response)
+    return band, vtune0, bandwidth, peaking
+
+
+def inside_band(freq, band, target):
+    row = np.asarray(freq[band], dtype=float)
+    return bool(row.min() <= target <= row.max())
+
+
+def step_case(vvp, params_path, workdir, freq, offset, step):
+    """Reset to lock, then a reference step. A step that leaves the chosen band's range over the
+    control window is run but marked, since only steps inside the band are judged."""
+    name = f"step{step:+.0%}_{offset * 1e12:.0f}ps"
+    overrides = {"div_offset_s": offset, "ref_step_time_s": FREQUENCY_STEP_AT, "ref_step": step}
+    trace = run_model(vvp, params_path, workdir, name, FREQUENCY_STEP_AT + STEP_LENGTH, overrides)
+    before = trace["time"] < FREQUENCY_STEP_AT
+    if trace["lock"][before][-1] < 0.5 or trace["cal_fail"][before][-1] > 0.5:
+        raise BenchError(f"model run {name} is out of lock before the step")
+    reset = settling_time(trace["time"][before], trace["error"][before], RESET_RELEASE)
+    band = int(trace["band"][before][-1])
+    result = {"reset": reset, "inside": inside_band(freq, band, VCO_HZ * (1 + step)),
+              "need": handover_spacing(trace, (FREQUENCY_STEP_AT,))}
+    if not result["inside"]:
+        return result
+    if trace["lock"][-1] < 0.5 or trace["cal_fail"][-1] > 0.5:
+        raise BenchError(f"model run {name} is out of lock after the step")
+    result.update(step=settling_time(trace["time"], trace["error"], FREQUENCY_STEP_AT),
+                  searches=searches_after(trace, FREQUENCY_STEP_AT), vtune=trace["vtune"][-1])
+    return result
+
+
+def summary(responses, steps):
+    """Worst figures over the lock points and the reset and step runs."""
+    inside = [case for case in steps if case["inside"]]
+    if not responses or not inside:
+        raise BenchError("no lock point or no reference step inside the band to judge")
+    bandwidths = [response[2] for response in responses]
+    return {
+        "bw_mhz": worst_bandwidth(bandwidths, REFERENCE_HZ / 33) / 1e6,
+        "bw_min_mhz": min(bandwidths) / 1e6,
+        "bw_max_mhz": max(bandwidths) / 1e6,
+        "peaking_db": max(response[3] for response in responses),
+        "lock_points": len(responses),
+        "settle_reset_us": max(case["reset"] for case in steps) * 1e6,
+        "settle_step_us": max(case["step"] for case in inside) * 1e6,
+        "step_searches": max(case["searches"] for case in inside),
+        "step_cases": len(inside),
+        "step_cases_outside_band": len(steps) - len(inside),
+        "step_vtune_min_v": min(case["vtune"] for case in inside),
+        "step_vtune_max_v": max(case["vtune"] for case in inside),
+        "dead_zone_need_ps": max(case["need"] for case in steps) * 1e12,
+    }
+
+
+def bench(corner, logic_sources=None, blocks=None, table=None):
+    workdir = Path(corner.workdir)
+    if table is None:
+        import tune
+        table = tune.measure_table(corner, workdir / "tune", jobs=JOBS)
+    if not all(table.steady):
+        raise BenchError("the tuning table has a band whose swing is not steady")
+    if blocks is None:
+        import blockparams
+        # The held-sample slope scales with the swing, which the tune runs measured
+        swing = float(np.median(table.swing))
+        blocks = blockparams.measure_parameters(corner, workdir / "blocks", swing=swing)
+    params = model_parameters(table, blocks, corner.vdd)
+    params_path = workdir / "model.params"
+    write_parameters(params_path, params, f"generated by benches/model.py in bench model at corner "
+                     f"{corner.name}, from the tune and block runs of that bench run")
+    rundir = workdir / "run"
+    vvp = compile_model(rundir, logic_sources)
+    vtune, freq = table_of(params)
+
+    # Closed-loop response, every band at every lock point
+    cases = [(band, point, frequency) for band in range(BANDS)
+             for point, frequency in lock_points(vtune, freq, band, corner.vdd)]
+    if not cases:
+        raise BenchError("no band has a lock point")
+    with ThreadPoolExecutor(JOBS) as pool:
+        responses = list(pool.map(lambda case: response_case(vvp, params_path, rundir, *case),
+                                  cases))
+    for band, point, bandwidth, peaking in responses:
+        print(f"band {band} at {point:.3f} V: {bandwidth / 1e6:.3f} MHz, {peaking:.3f} dB")
+
+    # Reset, then +-1% reference steps, over a VCO period of divider offset
+    step_cases = [(k * VCO_PERIOD / OFFSETS, sign * FREQUENCY_STEP)
+                  for sign in (1, -1) for k in range(OFFSETS)]
+    with ThreadPoolExecutor(JOBS) as pool:
+        steps = list(pool.map(lambda case: step_case(vvp, params_path, rundir, freq, *case),
+                              step_cases))
+
+    for name, value in summary(responses, steps).items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"dead_zone_ps = {min(params['dz_track_up_s'], params['dz_track_dn_s']) * 1e12:.2f}")
+    if "pfd_dead_zone_track_max_s" in blocks:
+        print(f"dead_zone_max_ps = {blocks['pfd_dead_zone_track_max_s'] * 1e12:.2f}")
+    return params
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="characterise.py model", description=__doc__)
+    parser.parse_args(argv)
+    try:
+        corner = spice.signoff_corner()
+        bench(corner)
+    except (BenchError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

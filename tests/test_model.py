@@ -1,0 +1,369 @@
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import model  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+KVCO = -116e6
+VTUNE = np.linspace(0.35, 1.45, 12)
+BAND_STEP = 1.02
+
+
+def linear_table():
+    return np.array([3.2e9 * BAND_STEP ** (4 - band) + KVCO * (VTUNE - 0.9) for band in range(8)])
+
+
+def loop_parameters(**changes):
+    params = {"vdd_v": 1.8, "slope_v_per_s": 14.7e9, "gm_normal_s": 1.0e-6, "gm_gear_s": 16e-6,
+              "window_s": 9.38e-9, "window_start_s": 0.62e-9, "r_ohm": 28e3, "c1_f": 23e-12, "c2_f": 0.47e-12,
+              "gear_r_factor": 4.0, "dz_track_up_s": 475e-12, "dz_track_dn_s": 475e-12}
+    params.update(changes)
+    params.update(model.table_parameters(VTUNE, linear_table()))
+    return params
+
+
+def second_order(frequencies, natural, damping):
+    s = 2j * np.pi * frequencies
+    omega = 2 * np.pi * natural
+    return omega ** 2 / (s ** 2 + 2 * damping * omega * s + omega ** 2)
+
+
+# MODEL AGAINST THE CLOSED FORM OF THE SAME SAMPLED LOOP
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    workdir = tmp_path_factory.mktemp("model")
+    return workdir, model.compile_model(workdir)
+
+
+def test_model_follows_the_sampled_loop(compiled):
+    workdir, vvp = compiled
+    params = loop_parameters()
+    path = workdir / "loop.params"
+    model.write_parameters(path, params, "test parameter set of tests/test_model.py")
+    _, _, bandwidth, peaking = model.response_case(vvp, path, workdir, 4, 0.9, 3.2e9)
+    expected = model.sampled_loop_response(params, KVCO, model.FREQUENCIES)
+    expected_bandwidth, expected_peaking = model.bandwidth_peaking(model.FREQUENCIES, expected)
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=0.01)
+    assert peaking == pytest.approx(expected_peaking, abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["slope_v_per_s", "gm_normal_s", "r_ohm", "c1_f", "c2_f", "kvco"])
+def test_a_factor_of_two_in_any_gain_is_seen(name):
+    params = loop_parameters()
+    base = model.bandwidth_peaking(model.FREQUENCIES,
+                                   model.sampled_loop_response(params, KVCO, model.FREQUENCIES))
+    kvco = KVCO
+    if name == "kvco":
+        kvco *= 2
+    else:
+        params[name] *= 2
+    changed = model.bandwidth_peaking(model.FREQUENCIES,
+                                      model.sampled_loop_response(params, kvco, model.FREQUENCIES))
+    assert abs(changed[0] / base[0] - 1) > 0.05 or abs(changed[1] - base[1]) > 0.3
+
+
+def test_gear_moves_the_loop_up():
+    params = loop_parameters()
+    normal = model.bandwidth_peaking(model.FREQUENCIES,
+                                     model.sampled_loop_response(params, KVCO, model.FREQUENCIES))
+    geared = model.bandwidth_peaking(model.FREQUENCIES, model.sampled_loop_response(
+        params, KVCO, model.FREQUENCIES, gear=True))
+    assert geared[0] / normal[0] == pytest.approx(4, rel=0.3)
+
+
+def test_phase_step_starts_at_its_error_and_decays(compiled, tmp_path):
+    instants, phase = model.phase_step(loop_parameters(), 4, 0.9, 40e-12, 60, tmp_path)
+    assert instants[0] == 0
+    assert np.diff(instants) == pytest.approx(10e-9, rel=1e-6)
+    assert phase[0] == pytest.approx(40e-12, abs=0.01e-12)
+    assert abs(phase[-1]) < 5e-12
+    assert phase[3] < phase[0]
+
+
+def test_phase_step_with_negative_error(compiled, tmp_path):
+    _, phase = model.phase_step(loop_parameters(), 4, 0.9, -40e-12, 20, tmp_path)
+    assert phase[0] == pytest.approx(-40e-12, abs=0.01e-12)
+    assert phase[3] > phase[0]
+
+
+def test_vvar_drift_gives_a_slow_tail(compiled, tmp_path):
+    plain = model.phase_step(loop_parameters(), 4, 0.9, 40e-12, 150, tmp_path / "plain")[1]
+    drifting = model.phase_step(loop_parameters(vvar_start_v=5e-3, vvar_tau_s=1e-6), 4, 0.9,
+                                40e-12, 150, tmp_path / "drift")[1]
+    gap = drifting - plain
+    assert np.max(np.abs(gap[60:])) > 1e-12
+
+
+def test_model_run_fails_on_a_missing_table(compiled, tmp_path):
+    _, vvp = compiled
+    params = loop_parameters()
+    del params["freq_hz_3_5"]
+    model.write_parameters(tmp_path / "bad.params", params, "test")
+    with pytest.raises(BenchError):
+        model.run_model(vvp, tmp_path / "bad.params", tmp_path, "bad", 1e-6)
+
+
+def test_model_run_fails_on_an_unknown_parameter(compiled, tmp_path):
+    _, vvp = compiled
+    params = loop_parameters(gm_nromal_s=1e-6)
+    model.write_parameters(tmp_path / "bad.params", params, "test")
+    with pytest.raises(BenchError):
+        model.run_model(vvp, tmp_path / "bad.params", tmp_path, "bad", 1e-6)
+
+
+# CLOSED-LOOP RESPONSE
+
+def test_response_of_a_first_order_loop():
+    pole = 0.8
+    error = 1e-12 * pole ** np.arange(400)
+    frequencies = np.array([1e5, 1e6, 1e7])
+    response = model.closed_loop_response(error, 1e-12, frequencies)
+    z = np.exp(2j * np.pi * frequencies / 100e6)
+    expected = (1 - pole) / (z - pole)
+    assert response == pytest.approx(expected, rel=1e-6)
+
+
+def test_response_sign_follows_the_step():
+    error = 1e-12 * 0.8 ** np.arange(400)
+    assert abs(model.closed_loop_response(-error, -1e-12, [40e6])[0]) < 0.2
+    assert abs(model.closed_loop_response(-error, 1e-12, [40e6])[0]) > 1.5
+
+
+@pytest.mark.parametrize("record", [np.zeros(5), np.full(400, np.nan), np.full(400, 0.5e-12)])
+def test_response_refuses_bad_records(record):
+    with pytest.raises(BenchError):
+        model.closed_loop_response(record, 1e-12, [1e6])
+
+
+def test_bandwidth_of_a_first_order_response():
+    frequencies = np.logspace(4, 8, 2000)
+    bandwidth, peaking = model.bandwidth_peaking(frequencies, 1 / (1 + 1j * frequencies / 3e6))
+    assert bandwidth == pytest.approx(3e6, rel=0.002)
+    assert peaking == pytest.approx(0, abs=0.01)
+
+
+def test_bandwidth_and_peaking_of_a_resonant_response():
+    frequencies = np.logspace(4, 8, 4000)
+    damping = 0.3
+    bandwidth, peaking = model.bandwidth_peaking(frequencies, second_order(frequencies, 2e6, damping))
+    expected = 2e6 * np.sqrt(1 - 2 * damping ** 2 + np.sqrt(4 * damping ** 4 - 4 * damping ** 2 + 2))
+    assert bandwidth == pytest.approx(expected, rel=0.002)
+    assert peaking == pytest.approx(-20 * np.log10(2 * damping * np.sqrt(1 - damping ** 2)), abs=0.01)
+
+
+@pytest.mark.parametrize("frequencies, response", [
+    (np.array([1e4, 1e5]), np.array([1.0, 0.5, 0.1])),
+    (np.array([1e6, 1e5, 1e4]), np.array([1.0, 0.9, 0.5])),
+    (np.array([1e4, 1e5, 1e6]), np.array([0.5, 0.4, 0.3])),
+    (np.array([1e4, 1e5, 1e6]), np.array([1.0, 0.9, 0.8])),
+    (np.array([1e4, 1e5, 1e6]), np.array([1.0, np.nan, 0.1])),
+])
+def test_bandwidth_refuses_bad_responses(frequencies, response):
+    with pytest.raises(BenchError):
+        model.bandwidth_peaking(frequencies, response)
+
+
+def test_worst_bandwidth_in_both_orders():
+    assert model.worst_bandwidth([2.2e6, 3.1e6, 3.9e6], 3e6) == 3.9e6
+    assert model.worst_bandwidth([3.9e6, 3.1e6, 2.2e6], 3e6) == 3.9e6
+    assert model.worst_bandwidth([2.0e6, 3.1e6, 3.8e6], 3e6) == 2.0e6
+    assert model.worst_bandwidth([3.8e6, 3.1e6, 2.0e6], 3e6) == 2.0e6
+    with pytest.raises(BenchError):
+        model.worst_bandwidth([], 3e6)
+
+
+# LOCK POINTS
+
+def test_lock_points_span_half_a_band_step():
+    freq = linear_table()
+    points = model.lock_points(VTUNE, freq, 3, 1.8)
+    mid = 3.2e9 * BAND_STEP
+    half_step = (mid * BAND_STEP - mid / BAND_STEP) / 4
+    assert [frequency for _, frequency in points] == pytest.approx(
+        [mid - half_step, mid - half_step / 2, mid, mid + half_step / 2, mid + half_step])
+    assert points[2][0] == pytest.approx(0.9)
+    assert points[0][0] == pytest.approx(0.9 + half_step / -KVCO)
+
+
+def test_lock_points_of_a_rising_table():
+    freq = linear_table()[::-1, ::-1]
+    points = model.lock_points(VTUNE, freq, 7, 1.8)
+    assert len(points) == 5
+    assert points[2][0] == pytest.approx(0.9)
+
+
+def test_lock_points_leave_out_what_the_band_cannot_reach():
+    freq = linear_table()
+    freq[2] = 3.2e9 * BAND_STEP ** 2 + KVCO / 20 * (VTUNE - 0.9)
+    assert len(model.lock_points(VTUNE, freq, 2, 1.8)) == 1
+
+
+# SETTLING
+
+def test_settling_time_of_an_exponential():
+    instants = np.arange(3000) * 10e-9
+    error = 7e-12 + 100e-12 * np.exp(-instants / 1e-6)
+    expected = 1e-6 * np.log(100 / 5)
+    assert model.settling_time(instants, error, 0.0) == pytest.approx(expected, abs=10e-9)
+    assert model.settling_time(instants, -error, 0.0) == pytest.approx(expected, abs=10e-9)
+
+
+def test_settling_time_counts_from_the_start():
+    instants = np.arange(3000) * 10e-9
+    error = np.where(instants < 5e-6, 0.0, 100e-12 * np.exp(-(instants - 5e-6) / 1e-6))
+    assert model.settling_time(instants, error, 5e-6) == pytest.approx(1e-6 * np.log(20), abs=10e-9)
+
+
+def test_settling_refuses_a_ramp():
+    instants = np.arange(3000) * 10e-9
+    with pytest.raises(BenchError):
+        model.settling_time(instants, 3e-6 * instants, 0.0)
+
+
+@pytest.mark.parametrize("instants, error", [
+    (np.arange(50) * 10e-9, np.zeros(50)),
+    (np.arange(200) * 10e-9, np.zeros(199)),
+    (np.arange(200)[::-1] * 10e-9, np.zeros(200)),
+])
+def test_settling_refuses_garbled_records(instants, error):
+    with pytest.raises(BenchError):
+        model.settling_time(instants, error, 0.0)
+
+
+# TRACES
+
+def trace_of(rows, pairs=()):
+    samples = np.zeros((len(rows), 15))
+    for index, row in enumerate(rows):
+        samples[index, :len(row)] = row
+    return model.Trace(samples, np.array(pairs, dtype=float).reshape(-1, 3), {})
+
+
+def flags(time, preset=0, acquire=0, pump=0):
+    return [time, 0, 0.9, 0.9, 3.2e9, 4, 1, preset, acquire, 0, pump]
+
+
+def test_searches_are_counted_after_the_step():
+    rows = [flags(t, preset=p) for t, p in [(1, 0), (2, 1), (3, 0), (4, 1), (5, 0), (6, 1), (7, 0)]]
+    trace = trace_of(rows)
+    assert model.searches_after(trace, 0) == 3
+    assert model.searches_after(trace, 3.5) == 2
+    assert model.searches_after(trace, 6.5) == 0
+
+
+def test_handover_spacing_skips_acquire_and_disturbed_stretches():
+    rows = [flags(1, acquire=1), flags(2, pump=1), flags(5, acquire=1), flags(6, pump=1)]
+    pairs = [(1.5, 400e-12, 1), (2.5, -150e-12, 0), (3.5, 120e-12, 0), (4.5, 900e-12, 0),
+             (6.5, 90e-12, 0)]
+    trace = trace_of(rows, pairs)
+    assert model.handover_spacing(trace) == pytest.approx(900e-12)
+    assert model.handover_spacing(trace, (4.0,)) == pytest.approx(150e-12)
+
+
+def test_handover_spacing_needs_a_handover():
+    with pytest.raises(BenchError):
+        model.handover_spacing(trace_of([flags(1, acquire=1), flags(2, acquire=1)]))
+
+
+def test_trace_parser_refuses_garbled_lines(tmp_path):
+    good = "S " + " ".join(["1e-9", "0", "0.9", "0.9", "3.2e9"] + ["0"] * 10)
+    (tmp_path / "good.trace").write_text(good + "\nP 1e-9 3e-12 0\n")
+    samples, pairs = model.parse_trace(tmp_path / "good.trace")
+    assert samples.shape == (1, 15) and pairs.shape == (1, 3)
+    for text in (good[:-2], good + "\nP 1e-9 x 0", "", good.replace("0.9", "nan", 1)):
+        (tmp_path / "bad.trace").write_text(text)
+        with pytest.raises(BenchError):
+            model.parse_trace(tmp_path / "bad.trace")
+    with pytest.raises(BenchError):
+        model.parse_trace(tmp_path / "missing.trace")
+
+
+def test_parameter_files_round_trip(tmp_path):
+    params = loop_parameters()
+    model.write_parameters(tmp_path / "p.params", params, "test")
+    assert model.read_parameters(tmp_path / "p.params") == pytest.approx(params)
+    vtune, freq = model.table_of(params)
+    assert freq == pytest.approx(linear_table())
+    (tmp_path / "bad.params").write_text("# test\nr_ohm 28k\n")
+    with pytest.raises(BenchError):
+        model.read_parameters(tmp_path / "bad.params")
+
+
+def test_block_parameters_must_be_complete():
+    table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
+    blocks = {key: 1.0 for key in model.BLOCK_KEYS.values()}
+    params = model.model_parameters(table, blocks, 1.8)
+    assert params["vdd_v"] == 1.8 and params["freq_hz_7_11"] == linear_table()[7, 11]
+    del blocks["r_ohm"]
+    with pytest.raises(BenchError):
+        model.model_parameters(table, blocks, 1.8)
+
+
+# AGREEMENT
+
+def test_agreement_of_equal_records_is_zero():
+    instants = np.arange(40) * 10e-9
+    record = 60e-12 * np.exp(-instants / 80e-9)
+    assert model.agreement_pct(instants, record, record) == pytest.approx(0, abs=1e-9)
+
+
+def test_agreement_sees_a_slower_transistor_loop():
+    instants = np.arange(200) * 10e-9
+    model_record = 60e-12 * np.exp(-instants / 80e-9)
+    slower = 60e-12 * np.exp(-instants / 100e-9)
+    assert model.agreement_pct(instants, model_record, slower) == pytest.approx(25, abs=0.5)
+    assert model.agreement_pct(instants, slower, model_record) == pytest.approx(20, abs=0.5)
+
+
+def test_agreement_sees_a_gap_in_phase():
+    instants = np.arange(200) * 10e-9
+    model_record = 60e-12 * np.exp(-instants / 80e-9)
+    shifted = model_record.copy()
+    shifted[20] += 18e-12
+    assert model.agreement_pct(instants, model_record, shifted) == pytest.approx(30, abs=0.5)
+
+
+@pytest.mark.parametrize("transistor", [np.full(200, 60e-12), np.zeros(199), np.full(200, np.nan)])
+def test_agreement_refuses_bad_records(transistor):
+    instants = np.arange(200) * 10e-9
+    with pytest.raises(BenchError):
+        model.agreement_pct(instants, 60e-12 * np.exp(-instants / 80e-9), transistor)
+
+
+def test_steps_inside_the_band():
+    freq = linear_table()
+    top, bottom = freq[4].max(), freq[4].min()
+    assert model.inside_band(freq, 4, (top + bottom) / 2)
+    assert not model.inside_band(freq, 4, top * 1.001)
+    assert not model.inside_band(freq, 4, bottom * 0.999)
+
+
+def step_result(reset, step, searches, need, inside=True):
+    return {"reset": reset, "step": step, "searches": searches, "need": need, "inside": inside,
+            "vtune": 0.9}
+
+
+def test_summary_takes_the_worst_in_either_order():
+    responses = [(4, 0.9, 3.0e6, 0.7), (5, 0.8, 3.9e6, 1.1), (6, 0.7, 2.4e6, 0.9)]
+    steps = [step_result(18e-6, 0.8e-6, 0, 200e-12), step_result(19e-6, 0.7e-6, 1, 260e-12),
+             step_result(30e-6, 5e-6, 3, 900e-12, inside=False)]
+    for order in (1, -1):
+        figures = model.summary(responses[::order], steps[::order])
+        assert figures["bw_mhz"] == pytest.approx(3.9)
+        assert figures["peaking_db"] == pytest.approx(1.1)
+        assert figures["settle_reset_us"] == pytest.approx(30)
+        assert figures["settle_step_us"] == pytest.approx(0.8)
+        assert figures["step_searches"] == 1
+        assert figures["step_cases_outside_band"] == 1
+        assert figures["dead_zone_need_ps"] == pytest.approx(900)
+
+
+def test_summary_needs_a_step_inside_the_band():
+    with pytest.raises(BenchError):
+        model.summary([(4, 0.9, 3.0e6, 0.7)], [step_result(18e-6, 1e-6, 0, 1e-10, inside=False)])
