@@ -499,10 +499,23 @@ def agreement_pct(instants_s, model_error_s, transistor_error_s):
 
 # BENCH
 
+def lock_point_transform(frequency):
+    """freq_scale and freq_offset_hz that move a table point at this frequency to 3.2 GHz.
+
+    The band would lock there on a die whose tank holds a little more or less fixed capacitance,
+    so the total capacitance at 3.2 GHz is the same in every band. The varactor's slope then
+    gives a Kvco that goes as the cube of frequency, not in proportion to it, which a plain
+    scaling of the table would give.
+    """
+    scale = (VCO_HZ / frequency) ** 3
+    return scale, VCO_HZ - scale * frequency
+
+
 def response_case(vvp, params_path, workdir, band, vtune0, frequency):
-    scale = VCO_HZ / frequency
+    scale, offset = lock_point_transform(frequency)
     name = f"response_b{band}_{vtune0:.3f}"
     overrides = {"manual": 1, "manual_band": band, "manual_vtune_v": vtune0, "freq_scale": scale,
+                 "freq_offset_hz": offset,
                  "ref_phase_step_time_s": STEP_AT, "ref_phase_step_s": PHASE_STEP}
     trace = run_model(vvp, params_path, workdir, name, STEP_AT + RESPONSE_LENGTH, overrides)
     before = trace["time"] < STEP_AT

@@ -367,3 +367,17 @@ def test_summary_takes_the_worst_in_either_order():
 def test_summary_needs_a_step_inside_the_band():
     with pytest.raises(BenchError):
         model.summary([(4, 0.9, 3.0e6, 0.7)], [step_result(18e-6, 1e-6, 0, 1e-10, inside=False)])
+
+
+@pytest.mark.parametrize("frequency", [3.0e9, 3.4e9])
+def test_lock_point_moves_to_target_with_cubic_gain(frequency):
+    scale, offset = model.lock_point_transform(frequency)
+    assert frequency * scale + offset == pytest.approx(model.VCO_HZ, rel=1e-12)
+    assert scale == pytest.approx((model.VCO_HZ / frequency) ** 3, rel=1e-12)
+    assert abs(scale - model.VCO_HZ / frequency) > 0.01
+
+
+def test_lock_point_at_target_is_unchanged():
+    scale, offset = model.lock_point_transform(model.VCO_HZ)
+    assert scale == pytest.approx(1.0)
+    assert offset == pytest.approx(0.0, abs=1e-3)

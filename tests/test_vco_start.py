@@ -1,0 +1,231 @@
+import struct
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loopmeas  # noqa: E402
+import spice  # noqa: E402
+import vco_start  # noqa: E402
+from loopmeas import MeasureError  # noqa: E402
+
+F0 = 3.2e9
+STEP = 6.25e-12
+
+
+def _time(stop):
+    return np.arange(0, stop, STEP)
+
+
+def _oscillator(time, amplitude, phase, enable_at=10e-9):
+    """Vectors of a bench run with the given differential envelope and phase."""
+    vdiff = amplitude * np.sin(phase)
+    return {
+        "time": time,
+        "v(en)": np.where(time < enable_at, 0.0, 1.8),
+        "v(p)": 0.9 + vdiff / 2,
+        "v(n)": 0.9 - vdiff / 2,
+        "i(vdd)": np.full(time.size, -1.6e-3),
+    }
+
+
+def _write_raw(path, vectors):
+    names = list(vectors)
+    points = vectors[names[0]].size
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    table = np.column_stack([vectors[name] for name in names]).astype("<f8")
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.tobytes())
+
+
+# ENVELOPE
+
+def test_amplitude_of_a_steady_sine():
+    time = _time(20e-9)
+    _, amplitude = vco_start.cycle_amplitude(time, 0.8 * np.sin(2 * np.pi * F0 * time + 0.3))
+    assert amplitude == pytest.approx(0.8, rel=1e-3)
+
+
+def test_amplitude_ignores_a_dc_offset():
+    time = _time(20e-9)
+    _, amplitude = vco_start.cycle_amplitude(time, 0.05 + 0.8 * np.sin(2 * np.pi * F0 * time + 0.3))
+    assert amplitude == pytest.approx(0.8, rel=1e-3)
+
+
+@pytest.mark.parametrize("depth", [0.01, 0.03, 0.3])
+def test_ripple_of_an_am_sine(depth):
+    time = _time(100e-9)
+    envelope = 0.8 * (1 + depth * np.sin(2 * np.pi * 20e6 * time))
+    _, amplitude = vco_start.cycle_amplitude(time, envelope * np.sin(2 * np.pi * F0 * time))
+    mean, ripple = vco_start.ripple_percent(amplitude)
+    assert mean == pytest.approx(0.8, rel=0.01)
+    assert ripple == pytest.approx(100 * depth, rel=0.05)
+
+
+def test_ripple_is_the_same_whichever_end_is_high():
+    rising = vco_start.ripple_percent([0.78, 0.80, 0.82])
+    falling = vco_start.ripple_percent([0.82, 0.80, 0.78])
+    assert rising == pytest.approx(falling)
+    assert rising[1] == pytest.approx(2.5)
+
+
+def test_ripple_of_too_few_points_fails():
+    with pytest.raises(MeasureError):
+        vco_start.ripple_percent([0.8])
+    with pytest.raises(MeasureError):
+        vco_start.ripple_percent([0.8, np.nan])
+
+
+def test_a_flat_signal_has_no_envelope():
+    time = _time(20e-9)
+    with pytest.raises(MeasureError):
+        vco_start.cycle_amplitude(time, np.full(time.size, 0.1))
+
+
+# FREQUENCY
+
+@pytest.mark.parametrize("deviation", [0.1e6, 1e6, 12e6])
+def test_wander_of_an_fm_sine(deviation):
+    time = _time(100e-9)
+    modulation = 10e6
+    phase = 2 * np.pi * F0 * time + deviation / modulation * np.sin(2 * np.pi * modulation * time)
+    rising = loopmeas.crossings(time, np.sin(phase), 0.0)
+    mean, wander = vco_start.frequency_wander(rising)
+    assert mean == pytest.approx(F0, rel=1e-4)
+    assert wander == pytest.approx(deviation, rel=0.05)
+
+
+def test_wander_of_a_steady_sine_is_small():
+    time = _time(100e-9)
+    rising = loopmeas.crossings(time, np.sin(2 * np.pi * F0 * time + 1.0), 0.0)
+    assert vco_start.frequency_wander(rising)[1] < 5e3
+
+
+def test_wander_needs_enough_edges():
+    with pytest.raises(MeasureError):
+        vco_start.frequency_wander(np.arange(10) / F0)
+
+
+# FIGURES OF A RUN
+
+def test_figures_of_a_settled_run():
+    time = _time(300e-9)
+    envelope = 0.8 * np.clip((time - 10e-9) / 100e-9, 0, 1)
+    vectors = _oscillator(time, envelope, 2 * np.pi * F0 * time)
+    values, settled = vco_start.figures(vectors)
+    assert settled
+    assert values["startup_ns"] == pytest.approx(90, abs=1)
+    assert values["swing_vpk"] == pytest.approx(0.8, rel=0.01)
+    assert values["swing_ripple_pct"] < 0.2
+    assert values["freq_ghz"] == pytest.approx(3.2, rel=1e-4)
+    assert values["tank_dc_v"] == pytest.approx(0.9, rel=1e-3)
+    assert values["core_ma"] == pytest.approx(1.6, rel=1e-3)
+
+
+def test_a_squegging_run_has_not_settled():
+    time = _time(300e-9)
+    envelope = 0.8 * (1 + 0.4 * np.sin(2 * np.pi * 20e6 * time)) * (time > 10e-9)
+    values, settled = vco_start.figures(_oscillator(time, envelope, 2 * np.pi * F0 * time))
+    assert not settled
+    assert values["swing_ripple_pct"] == pytest.approx(40, rel=0.05)
+
+
+def test_a_run_still_starting_in_its_window_has_not_settled():
+    time = _time(300e-9)
+    envelope = 0.8 * np.clip((time - 10e-9) / 270e-9, 0, 1)
+    _, settled = vco_start.figures(_oscillator(time, envelope, 2 * np.pi * F0 * time))
+    assert not settled
+
+
+def test_a_dead_oscillator_fails():
+    time = _time(300e-9)
+    vectors = _oscillator(time, np.full(time.size, 0.01), 2 * np.pi * F0 * time)
+    with pytest.raises(MeasureError):
+        vco_start.figures(vectors)
+
+
+def test_a_run_shorter_than_its_window_fails():
+    time = _time(80e-9)
+    with pytest.raises(MeasureError):
+        vco_start.figures(_oscillator(time, np.full(time.size, 0.8), 2 * np.pi * F0 * time))
+
+
+def test_figures_from_a_raw_file(tmp_path):
+    time = _time(300e-9)
+    vectors = _oscillator(time, np.full(time.size, 0.8) * (time > 10e-9), 2 * np.pi * F0 * time)
+    path = tmp_path / "run.raw"
+    _write_raw(path, vectors)
+    values, settled = vco_start.figures(loopmeas.read_raw(path, vco_start.SAVED))
+    assert settled
+    assert values["swing_vpk"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_a_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_bytes(b"Title: test\nNo. Points: 10\nBinary:\n" + struct.pack("<3d", 1, 2, 3))
+    with pytest.raises(MeasureError):
+        loopmeas.read_raw(path, vco_start.SAVED)
+    with pytest.raises(MeasureError):
+        loopmeas.read_raw(tmp_path / "missing.raw", vco_start.SAVED)
+
+
+# DECKS
+
+HEADER = """* tt
+.include /kit/continuous/parameters_fet_tt.spice
+.include /kit/continuous/parameters_res_nom.spice
+.include /kit/corners/tt.spice
+.include /kit/corners/tt/specialized_cells.spice
+.temp 27
+.param vdd=1.8
+"""
+
+
+def test_skewed_header_moves_only_the_transistors():
+    text = vco_start.skewed_header(HEADER, "sf")
+    assert "parameters_fet_sf.spice" in text
+    assert "corners/sf.spice" in text and "corners/sf/specialized_cells" in text
+    assert "parameters_res_nom.spice" in text and ".temp 27" in text
+    assert "_tt" not in text
+
+
+def test_skewed_header_of_another_corner_fails():
+    with pytest.raises(spice.BenchError):
+        vco_start.skewed_header(HEADER.replace("_tt", "_ss"), "fs")
+
+
+def test_deck_takes_the_corner_header_and_cells():
+    text = vco_start.deck_for(vco_start.DECK.read_text(), "h.spice", "cells.spice", "/run/x.raw")
+    lines = text.splitlines()
+    assert lines[1:3] == [".include h.spice", ".include cells.spice"]
+    assert not any(line.startswith((".lib", ".temp", ".param vdd")) for line in lines)
+    assert sum(line.startswith(".include") for line in lines) == 2
+    assert "/run/x.raw" in text and vco_start.RAW_NAME not in text
+
+
+def test_deck_without_a_library_line_fails():
+    with pytest.raises(spice.BenchError):
+        vco_start.deck_for("title\n.include x\nwrite vco_startup.raw\n", "h", "c", "r")
+
+
+# BENCH
+
+def test_bench_without_a_signoff_corner_fails(monkeypatch):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(key, raising=False)
+    assert vco_start.main([]) == 1
+
+
+def test_bench_with_a_missing_netlist_fails(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert vco_start.main([]) == 1
