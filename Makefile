@@ -3,15 +3,18 @@ CORNER ?= tt
 JOBS ?= 4
 PHASE ?= build/signoff/pll.sim.loop/spec/loop/$(CORNER)/phase.csv
 
-.PHONY: setup loop test unit blocks plot
+.PHONY: setup loop tune model logic vco-start test unit blocks crossings plot
 
 setup:
 	mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# closed transistor loop at one corner
-loop: setup
-	signoff sim signoff/pll.toml loop --corner $(CORNER)
+# one bench of the sign-off configuration at one corner
+loop tune model vco-start: setup
+	signoff sim signoff/pll.toml $(subst -,_,$@) --corner $(CORNER)
+
+logic: setup
+	signoff sim signoff/pll.toml logic
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
@@ -25,6 +28,10 @@ blocks:
 	ls benches/blocks/*.spice | xargs -P $(JOBS) -I{} sh -c \
 		'log=build/blocks/run/$$(basename {} .spice).log; ngspice -b {} > $$log 2>&1 || { echo "failed: {}"; exit 255; }'
 	grep -H -E '^[a-z_0-9]+ = ' build/blocks/run/*.log
+
+# every block bench at the crossings of supply, temperature and process, outside CI
+crossings:
+	$(PYTHON) benches/crossings.py --out build/crossings/all --jobs $(JOBS)
 
 plot:
 	$(PYTHON) benches/plot_lock.py $(PHASE) doc/lock_tt.png

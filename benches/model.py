@@ -614,9 +614,12 @@ def bench(corner, logic_sources=None, blocks=None, table=None):
         steps = list(pool.map(lambda case: step_case(vvp, params_path, rundir, freq, *case),
                               step_cases))
 
-    for name, value in summary(responses, steps).items():
+    figures = summary(responses, steps)
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"dead_zone_ps = {min(params['dz_track_up_s'], params['dz_track_dn_s']) * 1e12:.2f}")
+    dead_zone_ps = min(params['dz_track_up_s'], params['dz_track_dn_s']) * 1e12
+    print(f"dead_zone_ps = {dead_zone_ps:.2f}")
+    print(f"dead_zone_margin_ps = {dead_zone_ps - figures['dead_zone_need_ps']:.2f}")
     if "pfd_dead_zone_track_max_s" in blocks:
         print(f"dead_zone_max_ps = {blocks['pfd_dead_zone_track_max_s'] * 1e12:.2f}")
     return params

@@ -23,8 +23,18 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - The class-C NMOS bias could not rise at start-up at the slow-cold crossing, because the amplifier's input levels did not suit a standard PMOS pair. The pair is a wide low-threshold PMOS pair with a 40 µA source into the bias node.
 - The core did not start at ss, 1.71 V and −40 °C (0.46 mA, tail node at 9 mV) for lack of gate drive. The previous fix mended it.
 - In the first closed loop the swing was modulated between 0.64 and 0.96 V at about 36 MHz, which moved the oscillator's phase by 11 ps peak to peak. The class-C NMOS gate's bias network (0.3 pF coupling and 10 kΩ feed) squegged. A 2 kΩ feed stops it at tt, where the swing now stays within 0.78 to 0.80 V and the phase within 0.6 ps.
-- At ss, 1.71 V and −40 °C the core starts, then its swing collapses and restarts about every 60 ns. The first cut did the same before the change above, and the block bench's final-window figure had hidden it (open).
-- Kvco was about −150 MHz/V with a 1.1% band step. The varactor went from 52 to 44 µm and the bank LSB MIM grew by 20%. Kvco is still −130 MHz/V at the lock point (open).
+- At ss, 1.71 V and −40 °C the core starts, then its swing collapses and restarts about every 60 ns. The first cut did the same before the change above, and the block bench's final-window figure had hidden it. The PI amplitude loop below mended it.
+- The amplitude loop limit-cycled at ff between 0.58 and 1.28 V near 65 MHz and squegged at ss and −40 °C (review V2). The class-C envelope grows at a rate set by the gn error, so the plant integrates, and the first cut added a second integrator with no phase margin left. The error pair is now degenerated and drives a series R–C, a proportional path with an integrator.
+- With that linear controller start-up took up to 420 ns, and over 500 ns at ss and −40 °C, because the filter only moves at gm times the error. A start boost with a threshold sources 40 µA into gn while the swing is under about a fifth of its target.
+- The boost could not lift gn above about 0.7 V, because it sourced from a PMOS pair's drain near the pair's own source voltage. It now goes through a PMOS mirror from vdd.
+- The boost misfired in regulation at ss and −40 °C, because the replica ran at twice the detectors' current density and pk sat 80 mV above rp with no swing. The replica is twice one detector, the boost taps 2.5 kΩ below pk, and it has a 10 µA threshold.
+- At ss and −40 °C the tank sat at 0.61 to 0.66 V and put the detector sinks and the error pair in triode. A 0.5 µA sink on the class-C PMOS gate feed lifts the tank by about 60 mV.
+- Kvco was about −150 MHz/V with a 1.1% band step. The varactor went from 52 to 44 µm and the bank LSB MIM grew by 20%. Kvco was still −130 MHz/V at the lock point.
+- The bands missed 3.28 GHz at ss and 3.12 GHz at ff (review V1). The bank was rescaled for a step near 2% and the fixed MIM trimmed, so the bands cover 2.93 to 3.49 GHz at tt.
+- Sized from small-signal C–V, the four-section varactor still spread Kvco by ±12.6% over the lock range at ss. The section nodes swing about 0.4 V peak, which smooths each section's C–V far more than assumed. The sections were resized from the large-signal tuning curves, for ±6.8% at ss.
+- The tune bench's first Kvco interval read 8.6% low, because each vtune step moves the section nodes through their 15 ns feeds. Two lead-in steps come before the first window.
+- The tune bench flagged a healthy start-up tail as wandering, because the sampler's kick fell in one half of a window. The tail is now judged from window to window.
+- In band 7 the swing took over 25 ns to settle when started from band 0's state. Every band now starts from a start-up run in band 4 and settles for 40 ns.
 
 ## clk_buf, div_tspc and div8
 
@@ -45,13 +55,16 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - The normal gear was wrong for about 20 ns after start, because the hold nodes started at 0.12 V and the 1 µA mirrors slew slowly. The loop bench starts the hold nodes at the tank level.
 - samp came out 680 ps wide, because the MIM delay loads were too big. The MIMs are smaller, over seven stages.
 - The pump's gm depends on the held common mode (1.16 µS at 0.7 V, 1.08 µS at 0.9 to 1.1 V, 0.86 µS at 1.3 V), and about a quarter of the normal gm comes from the transistors rather than the resistor (open).
-- In the gear the output resistance is 1.41 MΩ at 27 °C and 0.88 MΩ at 110 °C, below 20 MΩ divided by 16 (open).
+- In the gear the output resistance was 1.41 MΩ at 27 °C and 0.88 MΩ at 110 °C, below 20 MΩ divided by 16, because the PMOS bottoms and cascodes ran out of headroom within 0.35 V of vdd. They went from 3 to 6 µm, for at least 4.1 MΩ at every corner and at 110 °C.
+- The block-parameter run read gm as negative, because the inputs changed while the pump window was open. They now change just after the reference edge.
+- The held-sample slope read 6% low from a straight-line fit. A cubic fit within a sixth of a period of the zero reads it within 0.5%.
 
 ## pfd_dz, fll_cp and loop_filter
 
 - fll_act was not set at 60 to 100 ps of error in acquire, because the narrow excess pulse died in slow gates. A 3-input NAND with a strong inverter now qualifies it. The threshold lies between 40 and 100 ps (open).
 - An extra track pulse followed the reset, because the two raw outputs fall with a small skew. The excess pulse is blanked by the flip-flop's armed node.
-- The track dead zone spreads from about 355 ps at ff to 600 ps at ss, because its RC and gate delays all move together. ff stays below 400 ps (open).
+- The track dead zone spread from about 345 ps at ff to 605 ps at ss. The delay was almost all an xhigh_po and MIM RC, and both follow the res and cap corners while ngspice applies no temperature coefficient to that resistor. Each side now charges about 10 fF from a 17 µA source set by a self-biased reference inside pfd_dz, which moves under 10% between corners, so the dead zone is 440 to 475 ps at tt, ss and ff.
+- The ss acquire threshold was 135 ps, outside 40 to 100 ps. The raw-output inverters' PMOS went from 2 to 4 µm, for 85 ps.
 - The pfet switches leaked 10 nA/µm at 110 °C at L = 0.15 µm. They use L = 0.25 µm.
 - The gear current was 14 times the normal, not 16, because multi-finger devices carry more current for each µm. The widths were trimmed.
 - The pulse charge was 2.3 times too high, because the current sources went from triode to saturation and kicked their bias line. The idle current is now steered to the rails, and the gear bias is gated by gear.
@@ -60,6 +73,12 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - The preset value was 31 mV low and the gear moved the zero by only 3.59 times, because the switches were weak. They were widened.
 - In the fast gear, track pulses shorter than about 100 ps are lost in fll_cp's gear gates, so the pump's dead zone is about 100 ps wider than the PFD's (open).
 - A `>` in an ngspice `.control` block is a redirect and wrote a stray file. The benches use `gt` and `lt`.
+
+## Model
+
+- The model's bandwidth read 8% high against the closed form of the same sampled loop. A pump window that closed on the next reference edge was reopened by that edge before it closed, so the pump never stopped. The window now closes before the edge reopens it.
+- Bands that the search would choose on another die read up to 4.7 MHz at tt. The bench moved each band's lock point to 3.2 GHz by scaling the whole table, which scales Kvco in proportion to frequency. At 3.2 GHz every band holds the same total capacitance, so Kvco goes as the cube of frequency, and the transform now follows that.
+- At ss the search's counts for bands 0 and 1 tied, band 0 was chosen, and the −1% step then left the band's range. The bench judges only the steps that stay inside the chosen band and prints how many did not.
 
 ## Closed loop
 
