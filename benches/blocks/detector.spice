@@ -4,15 +4,18 @@ sampler and gm_pump gain with ref_buf timing
 .include ../../circuits/sampler.spice
 .include ../../circuits/gm_pump.spice
 
+.param supply=1.8
+.csparam supply={supply}
+
 * SUPPLIES
-Vdd vdd 0 1.8
-Vdd_pump vdd_pump 0 1.8
+Vdd vdd 0 {supply}
+Vdd_pump vdd_pump 0 {supply}
 Ibias vdd_pump ib_pump 5u
-Ven en 0 1.8
+Ven en 0 {supply}
 Vgear gear 0 0
 
 * REFERENCE THROUGH 50 OHM
-Vref ref_source 0 pulse(0 1.8 1.5n 100p 100p 4.9n 10n)
+Vref ref_source 0 pulse(0 {supply} 1.5n 100p 100p 4.9n 10n)
 Rref ref_source ref_in 50
 
 * TANK AT 3.2 GHZ
@@ -30,7 +33,7 @@ Xpump vdd_pump 0 sp sn gate en gear out ib_pump gm_pump
 Vout out 0 0.9
 
 * TANK LOAD IN EACH SAMPLER STATE
-Vsamp_ac samp_ac 0 1.8
+Vsamp_ac samp_ac 0 {supply}
 Vp_ac p_ac 0 dc 0.9 ac 0.5
 Vn_ac n_ac 0 dc 0.9 ac 0.5 180
 Ibias_ac vdd ib_ac 5u
@@ -49,6 +52,7 @@ setplot const
 let failures = 0
 let npoint = 16
 let period_vco = 312.5p
+let v_mid = supply/2
 let missing = 1e9
 let tau = vector(16)*0 + missing
 let held = vector(16)*0 + missing
@@ -58,11 +62,18 @@ let samp_width = 0
 let iout_off_na = missing
 let held_off_mv = missing
 let c_high_ff = 0
+let track_gain = 0
+let track_delay_ps = 0
 let k = 0
 
 * tank-side differential capacitance, samp high then low
+* With samp high the hold voltage over the tank voltage at the 0.9 V crossing is the tracking
+* gain that scales the detector gain, and its phase is the tracking delay.
 ac lin 1 3.2e9 3.2e9
 let const.c_high_ff = -imag(i(vp_ac))/(2*pi*3.2e9)*1e15
+let track = (v(sp_ac) - v(sn_ac))/(v(p_ac) - v(n_ac))
+let const.track_gain = mag(track)
+let const.track_delay_ps = -ph(track)/(2*pi*3.2e9)*1e12
 alter vsamp_ac dc=0
 ac lin 1 3.2e9 3.2e9
 let c_low_ff = -imag(i(vp_ac))/(2*pi*3.2e9)*1e15
@@ -71,24 +82,26 @@ let c_step_ff = c_high_ff - ac2.c_low_ff
 echo "tank_c_samp_high_ff = $&c_high_ff"
 echo "tank_c_samp_low_ff = $&ac2.c_low_ff"
 echo "tank_c_step_ff = $&c_step_ff"
+echo "track_gain = $&track_gain"
+echo "track_delay_ps = $&track_delay_ps"
 
 * phase sweep over one VCO period in both gears
-foreach gear 0 1.8
+foreach gear 0 $&supply
   alter vgear dc=$gear
   let const.k = 0
   while const.k < const.npoint
     let tau_target = 10p + const.k*const.period_vco/const.npoint
     let td = 5*const.period_vco - tau_target - 50p
-    alter @vref[pulse] = [ 0 1.8 $&td 100p 100p 4.9n 10n ]
+    alter @vref[pulse] = [ 0 $&supply $&td 100p 100p 4.9n 10n ]
     tran 2p 23n 0 5p
     let vd = v(sp) - v(sn)
     let ref_edge = -1
     let samp_fall = -1
     let held_v = const.missing
     let iout_avg = const.missing
-    meas tran ref_edge when v(ref_in)=0.9 rise=2
-    meas tran samp_rise when v(samp)=0.9 rise=2
-    meas tran samp_fall when v(samp)=0.9 fall=2
+    meas tran ref_edge when v(ref_in)=$&v_mid rise=2
+    meas tran samp_rise when v(samp)=$&v_mid rise=2
+    meas tran samp_fall when v(samp)=$&v_mid fall=2
     let hold_start = samp_fall + 1n
     let hold_stop = samp_fall + 8n
     let period_stop = ref_edge + 10n
@@ -120,12 +133,12 @@ alter vgear dc=0
 * enable low at the largest positive sample
 alter ven dc=0
 let td = 5*const.period_vco - 10p - 4*const.period_vco/const.npoint - 50p
-alter @vref[pulse] = [ 0 1.8 $&td 100p 100p 4.9n 10n ]
+alter @vref[pulse] = [ 0 $&supply $&td 100p 100p 4.9n 10n ]
 tran 2p 23n 0 5p
 let vd = v(sp) - v(sn)
 let iout_off = const.missing
 let held_off = const.missing
-meas tran ref_edge when v(ref_in)=0.9 rise=2
+meas tran ref_edge when v(ref_in)=$&v_mid rise=2
 let period_stop = ref_edge + 10n
 meas tran iout_off avg i(vout) from=$&ref_edge to=$&period_stop
 meas tran held_off avg vd from=$&ref_edge to=$&period_stop
@@ -171,15 +184,24 @@ end
 
 * lock point, where the held sample falls through zero as the tank lags
 * gm at lock is the current step over the held step between the two points around it
+* The sweep spans one VCO period, so the pair that straddles its end is checked too, because
+* the sampling delay moves the lock point across that end at some corners.
 let found = 0
 let k = 0
-while k < npoint - 1
+while k < npoint
+  let next = k + 1
+  let wrap = 0
+  if next = npoint
+    let next = 0
+    let wrap = period_vco
+  end
+  let step = tau[next] + wrap - tau[k]
   if held[k] > 0
-    if held[k+1] <= 0
-      let slope_mv_ps = (held[k+1] - held[k])/(tau[k+1] - tau[k])*1e-9
-      let lock_ps = (tau[k] + held[k]/(held[k] - held[k+1])*(tau[k+1] - tau[k]))*1e12
-      let gm_lock_us = (iout[k] - iout[k+1])/(held[k] - held[k+1])*1e6
-      let gm_lock_gear_us = (iout_gear[k] - iout_gear[k+1])/(held[k] - held[k+1])*1e6
+    if held[next] <= 0
+      let slope_mv_ps = (held[next] - held[k])/step*1e-9
+      let lock_ps = (tau[k] + held[k]/(held[k] - held[next])*step)*1e12
+      let gm_lock_us = (iout[k] - iout[next])/(held[k] - held[next])*1e6
+      let gm_lock_gear_us = (iout_gear[k] - iout_gear[next])/(held[k] - held[next])*1e6
       let found = found + 1
     end
   end
@@ -199,10 +221,17 @@ end
 * lock point of the loop, where the average current falls through zero
 let found = 0
 let k = 0
-while k < npoint - 1
+while k < npoint
+  let next = k + 1
+  let wrap = 0
+  if next = npoint
+    let next = 0
+    let wrap = period_vco
+  end
+  let step = tau[next] + wrap - tau[k]
   if iout[k] > 0
-    if iout[k+1] <= 0
-      let lock_current_ps = (tau[k] + iout[k]/(iout[k] - iout[k+1])*(tau[k+1] - tau[k]))*1e12
+    if iout[next] <= 0
+      let lock_current_ps = (tau[k] + iout[k]/(iout[k] - iout[next])*step)*1e12
       let found = found + 1
     end
   end

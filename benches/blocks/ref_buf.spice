@@ -4,13 +4,16 @@ ref_buf timing with sampler and gm_pump loads
 .include ../../circuits/sampler.spice
 .include ../../circuits/gm_pump.spice
 
+.param supply=1.8
+.csparam supply={supply}
+
 * SUPPLIES
-Vdd vdd 0 1.8
-Vdd_ref vdd_ref 0 1.8
+Vdd vdd 0 {supply}
+Vdd_ref vdd_ref 0 {supply}
 Ibias vdd ib_pump 5u
 
 * REFERENCE THROUGH 50 OHM
-Vref ref_source 0 pulse(0 1.8 1n 100p 100p 4.9n 10n)
+Vref ref_source 0 pulse(0 {supply} 1n 100p 100p 4.9n 10n)
 Rref ref_source ref_in 50
 
 * DEVICE UNDER TEST
@@ -41,16 +44,19 @@ let gate_next_fall = -1
 let samp_next_rise = -1
 let ref_clk_rise = -1
 let supply_avg = 1
-meas tran samp_rise when v(samp)=0.9 rise=2
-meas tran samp_fall when v(samp)=0.9 fall=2
-meas tran samp_90 when v(samp)=1.62 fall=2
-meas tran samp_10 when v(samp)=0.18 fall=2
-meas tran ref_edge when v(ref_in)=0.9 rise=2
-meas tran gate_fall when v(gate)=0.9 fall=2
-meas tran gate_rise when v(gate)=0.9 rise=2
-meas tran gate_next_fall when v(gate)=0.9 fall=3
-meas tran samp_next_rise when v(samp)=0.9 rise=3
-meas tran ref_clk_rise when v(ref_clk)=0.9 rise=2
+let v_mid = supply/2
+let v_90 = 0.9*supply
+let v_10 = 0.1*supply
+meas tran samp_rise when v(samp)=$&v_mid rise=2
+meas tran samp_fall when v(samp)=$&v_mid fall=2
+meas tran samp_90 when v(samp)=$&v_90 fall=2
+meas tran samp_10 when v(samp)=$&v_10 fall=2
+meas tran ref_edge when v(ref_in)=$&v_mid rise=2
+meas tran gate_fall when v(gate)=$&v_mid fall=2
+meas tran gate_rise when v(gate)=$&v_mid rise=2
+meas tran gate_next_fall when v(gate)=$&v_mid fall=3
+meas tran samp_next_rise when v(samp)=$&v_mid rise=3
+meas tran ref_clk_rise when v(ref_clk)=$&v_mid rise=2
 meas tran supply_avg avg i(vdd_ref) from=11n to=21n
 let failures = 0
 foreach name samp_rise samp_fall samp_90 samp_10 ref_edge gate_fall gate_rise gate_next_fall samp_next_rise ref_clk_rise

@@ -1,0 +1,182 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import crossings  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+DECK = """small bench
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../circuits/ref_buf.spice
+.param supply=1.8
+.temp 27
+Vdd vdd 0 1.8
+Vref ref 0 pulse(0 1.8 1n 100p 100p 4.9n 10n)
+Vtune vtune 0 1.45
+Vmid mid 0 0.9
+Vbig big 0 11.8
+.control
+let width = area/1.8e-12
+foreach g 0 1.8
+end
+.endc
+.end
+"""
+
+CORNERS = {crossing.name: crossing for crossing in crossings.CROSSINGS}
+COMBINED = "/nokit/sky130A/libs.tech/combined"
+
+
+def includes(text):
+    return [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+
+
+@pytest.mark.parametrize("name, fet, res, cap, rescap, temp", [
+    ("tt", "tt", "nom", "nom", "res_typical__cap_typical", "27"),
+    ("ss_cold", "ss", "high", "high", "res_high__cap_high", "-40"),
+    ("ff_hot", "ff", "low", "low", "res_low__cap_low", "110"),
+    ("ss_rescap_low", "ss", "low", "low", "res_low__cap_low", "27"),
+    ("ff_rescap_high", "ff", "high", "high", "res_high__cap_high", "27"),
+])
+def test_header_files_for_each_crossing(name, fet, res, cap, rescap, temp):
+    text = crossings.header(CORNERS[name], "/nokit")
+    files = includes(text)
+    assert f"{COMBINED}/continuous/parameters_fet_{fet}.spice" in files
+    assert f"{COMBINED}/continuous/parameters_res_{res}.spice" in files
+    assert f"{COMBINED}/continuous/parameters_cap_{cap}.spice" in files
+    assert f"{COMBINED}/corners/{fet}.spice" in files
+    assert f"{COMBINED}/corners/{fet}/specialized_cells.spice" in files
+    assert files[-2:] == [f"{COMBINED}/rescap/{rescap}.spice",
+                          f"{COMBINED}/rescap/{rescap}__lin.spice"]
+    assert f"{COMBINED}/continuous/models_fet.spice" in files
+    assert f".temp {temp}\n" in text
+
+
+def test_the_two_low_supply_crossings_run_at_1v71():
+    assert CORNERS["ss_cold"].vdd == 1.71
+    assert CORNERS["ff_hot"].vdd == 1.71
+    assert CORNERS["ss_rescap_low"].vdd == 1.8
+
+
+def test_rewrite_at_low_supply(tmp_path):
+    text = crossings.rewrite(DECK, CORNERS["ss_cold"], "/nokit", tmp_path)
+    lines = text.splitlines()
+    assert lines[0] == "small bench"
+    assert ".lib" not in text
+    assert "parameters_fet_ss.spice" in text
+    assert [line for line in lines if line.startswith(".temp")] == [".temp -40"]
+    assert ".param supply=1.71" in lines
+    assert "Vdd vdd 0 1.71" in lines
+    assert "Vref ref 0 pulse(0 1.71 1n 100p 100p 4.9n 10n)" in lines
+    assert "foreach g 0 1.71" in lines
+    assert "Vtune vtune 0 1.36" in lines
+    assert "Vmid mid 0 0.9" in lines
+    assert "Vbig big 0 11.8" in lines
+    assert "let width = area/1.8e-12" in lines
+    circuit = str((tmp_path / "../../circuits/ref_buf.spice").resolve())
+    assert f".include {circuit}" in lines
+
+
+def test_rewrite_at_typical_keeps_the_levels(tmp_path):
+    text = crossings.rewrite(DECK, CORNERS["tt"], "/nokit", tmp_path)
+    assert "Vdd vdd 0 1.8\n" in text
+    assert "Vtune vtune 0 1.45\n" in text
+    assert "parameters_fet_tt.spice" in text
+
+
+def test_override_is_applied_and_must_match(tmp_path):
+    override = [("1.8e-12", "{vdd}e-12")]
+    text = crossings.rewrite(DECK, CORNERS["ff_hot"], "/nokit", tmp_path, override)
+    assert "let width = area/1.71e-12" in text
+    with pytest.raises(BenchError):
+        crossings.rewrite(DECK, CORNERS["ff_hot"], "/nokit", tmp_path, [("foreach celsius", "x")])
+
+
+def test_deck_without_lib_fails(tmp_path):
+    deck = DECK.replace(".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n", "")
+    with pytest.raises(BenchError):
+        crossings.rewrite(deck, CORNERS["ss_cold"], "/nokit", tmp_path)
+
+
+def test_deck_with_a_second_lib_fails(tmp_path):
+    deck = DECK.replace(".temp 27", ".lib /nokit/models.lib ss")
+    with pytest.raises(BenchError):
+        crossings.rewrite(deck, CORNERS["ss_cold"], "/nokit", tmp_path)
+
+
+LOG = """
+rise_ps = 21.5
+duty_pct            =  4.9e+01 from=  1.2e-08
+startup_ns = failed, no regulated swing by 1 us
+div_ratio = 32.0
+div_ratio = 31.0
+"""
+
+
+def test_collect_keeps_every_value_in_order():
+    figures = crossings.collect(LOG)
+    assert figures["rise_ps"] == [21.5]
+    assert figures["duty_pct"] == [49.0]
+    assert figures["div_ratio"] == [32.0, 31.0]
+    assert figures["startup_ns"] == ["failed"]
+
+
+@pytest.mark.parametrize("values", [[32.0, 31.0], [31.0, 32.0]])
+def test_a_check_holds_every_printed_value(values):
+    figures = {name: [1.0] for name in crossings.BENCHES["divider"][0]}
+    figures["div_ratio"] = values
+    figures["div32_edges_in_256_cycles"] = [8.0, 8.0]
+    problems = crossings.judge("divider", figures)
+    assert len(problems) == 1 and problems[0].startswith("div_ratio = 31")
+
+
+def test_clean_run_has_no_problem():
+    figures = {name: [1.0] for name in crossings.BENCHES["divider"][0]}
+    figures["div_ratio"] = [32.0, 32.0]
+    figures["div32_edges_in_256_cycles"] = [8.0, 8.0]
+    assert crossings.judge("divider", figures) == []
+
+
+def test_missing_and_failed_figures_are_problems():
+    figures = {name: [1.0] for name in crossings.BENCHES["vco_startup"][0]}
+    figures["swing_vpk"] = ["failed"]
+    del figures["core_ma"]
+    problems = crossings.judge("vco_startup", figures)
+    assert "no figure core_ma" in problems
+    assert "figure swing_vpk is 'failed'" in problems
+
+
+def test_upper_and_lower_limits():
+    names = crossings.BENCHES["vco_tune"][0]
+    figures = {name: [1.0] for name in names}
+    figures.update(fmin_ghz=[3.13], fmax_ghz=[3.27], overlap_pct=[25.0])
+    problems = crossings.judge("vco_tune", figures)
+    assert len(problems) == 2
+    figures.update(fmin_ghz=[3.11], fmax_ghz=[3.29])
+    assert crossings.judge("vco_tune", figures) == []
+
+
+def write_run(folder, divider_ratio):
+    figures = {name: [1.0] for name in crossings.BENCHES["divider"][0]}
+    figures["div_ratio"] = [divider_ratio]
+    figures["div32_edges_in_256_cycles"] = [8.0]
+    folder.mkdir()
+    result = {"bench": "divider", "crossing": "ss_cold", "figures": figures, "problems": []}
+    (folder / "figures.json").write_text(crossings.json.dumps([result]))
+
+
+def test_merge_takes_the_later_run_and_judges_again(tmp_path):
+    write_run(tmp_path / "first", 31.0)
+    write_run(tmp_path / "second", 32.0)
+    merged = crossings.merge([tmp_path / "first", tmp_path / "second"])
+    assert len(merged) == 1
+    assert merged[0]["run"] == "second" and merged[0]["problems"] == []
+    merged = crossings.merge([tmp_path / "second", tmp_path / "first"])
+    assert merged[0]["run"] == "first" and merged[0]["problems"][0].startswith("div_ratio = 31")
+
+
+def test_merge_of_a_missing_run_fails(tmp_path):
+    with pytest.raises(BenchError):
+        crossings.merge([tmp_path / "nothing"])

@@ -1,0 +1,140 @@
+# Crossings
+
+Signoff runs every bench at tt, at ss (1.71 V, 110 °C, res and cap high) and at ff (1.89 V, −40 °C, res and cap low). Those three leave out the combinations where one condition pulls against another, so before the corners count as closed we run each block's shortest bench once at four crossings of the specification's ranges. The runs are made outside CI by `benches/crossings.py`, and all of them are schematic.
+
+| Crossing | Transistors | res | cap | Supply | Temperature |
+| --- | --- | --- | --- | --- | --- |
+| tt (reference) | tt | typical | typical | 1.8 V | 27 °C |
+| ss_cold | ss | high | high | 1.71 V | −40 °C |
+| ff_hot | ff | low | low | 1.71 V | 110 °C |
+| ss_rescap_low | ss | low | low | 1.8 V | 27 °C |
+| ff_rescap_high | ff | high | high | 1.8 V | 27 °C |
+
+We keep the passive corner that signoff pairs with each transistor corner at ss_cold and ff_hot, so only temperature (and at ff_hot also the supply) differs from signoff's own corner. The two passive crossings run at 1.8 V and 27 °C. The tt column is run through the same rewriting in the same run, so every crossing is compared with a reference made the same way.
+
+## How a bench is moved to a crossing
+
+The script takes each deck in `benches/blocks/` and changes it as follows:
+
+- The `.lib` line of the combined kit library is replaced by the library's parts, as signoff writes them: `continuous/parameters_fet_PROC`, `parameters_res_X`, `parameters_cap_Y`, the `models_*` files, `corners/PROC.spice`, `corners/PROC/specialized_cells.spice` and `rescap/res_X__cap_Y.spice` with its `__lin` file. A deck with no such line, or with a second `.lib`, fails.
+- Every `.temp` line is replaced by the crossing's temperature.
+- Every 1.8 V level (supplies, enables, clock edges, logic levels in `.control`, a `.param supply` or `.param vdd`) becomes the crossing's supply, and the top of the control window (1.45 V) moves to 0.35 V under the supply.
+- Relative `.include` paths become absolute, so the copy runs in its own folder under `build/crossings/`.
+
+Two benches hold a condition that these rules can't see. `gm_pump_rout` sweeps temperature itself (27 and 110 °C), so its sweep is set to the crossing's temperature. `pfd_dz` divides pulse areas by 1.8 V to get widths, and that divisor follows the supply. Each of these overrides must still match its bench, otherwise the run fails.
+
+A run fails when ngspice exits non-zero or reports a failed simulation, when a listed figure is missing or is not a number, or when a check misses. The script prints a table, keeps `figures.json` and `table.txt` in its run folder, and records a short hash of every circuit file that each deck included. `--merge` tabulates earlier runs, a later run replacing the same bench and crossing of an earlier one.
+
+```
+python3 benches/crossings.py --out build/crossings/NAME [--bench B ...] [--crossing C ...] [--jobs 2]
+python3 benches/crossings.py --merge build/crossings/first build/crossings/second --out build/crossings/table
+```
+
+## Checks
+
+Most blocks have no row of their own, so the checks are the functions that the rest of the loop relies on.
+
+| Bench | Figure | Check | Reason |
+| --- | --- | --- | --- |
+| clk_buf | quarter_ratio | 3.98 to 4.02 | the two TSPC stages still divide by 4 |
+| divider | div_ratio | 31.9 to 32.1 | divides by 32 at 3.2 and 3.6 GHz |
+| divider | div32_edges_in_256_cycles | 8 | no missed or extra edge |
+| ref_buf | gate_start_ps, gate_lead_ps | above 0 | the pump window opens after the sample and closes before the next one |
+| detector | track_gain | 0.95 or more | the sampler's tracking loss stays out of the K_pd budget |
+| detector | gm_sign, spur_dbc | 1, −40 dBc or less | sign of the detector, reference spur row |
+| gm_pump_rout | rout_min_mohm, rout_min_gear_mohm | 20 Mohm, 1.25 Mohm | 16 nA/ps into 20 Mohm, and the same over 16 in the gear |
+| pfd_dz | dead_zone_track_up_ps, dead_zone_track_dn_ps | 500 ps or less | the relock budget |
+| vco_startup | swing_vpk, tank_dc_v | 0.4 V or more, 0.6 to 1.2 V | a regulated swing and a tank level clear of the rails |
+| vco_tune | fmin_ghz, fmax_ghz, overlap_pct | 3.12 GHz or less, 3.28 GHz or more, 20% or more | the tuning rows |
+
+The other figures in the table are printed for comparison with tt.
+
+## Results
+
+| block              | bench        | figure                         | tt                | ss_cold           | ff_hot            | ss_rescap_low     | ff_rescap_high   | run      |
+| ---                | ---          | ---                            | ---               | ---               | ---               | ---               | ---              | ---      |
+| clk_buf            | clk_buf      | duty_pct                       | 52.74             | 50.58             | 51.14             | 51.37             | 53.65            | first    |
+| clk_buf            | clk_buf      | rise_ps                        | 40.94             | 49.59             | 45.08             | 45.17             | 37.6             | first    |
+| clk_buf            | clk_buf      | delay_ps                       | 206               | 251               | 199.7             | 238.9             | 176.3            | first    |
+| clk_buf            | clk_buf      | i_buf_ma                       | 3.303             | 3.023             | 3.352             | 3.237             | 3.37             | first    |
+| clk_buf            | clk_buf      | quarter_ratio                  | 4                 | 4                 | 4                 | 4                 | 4                | first    |
+| div_tspc, div8     | divider      | div_ratio                      | 32 / 32           | 32 / 32           | 32 / 32           | 32 / 32           | 32 / 32          | first    |
+| div_tspc, div8     | divider      | div32_edges_in_256_cycles      | 8 / 8             | 8 / 8             | 8 / 8             | 8 / 8             | 8 / 8            | first    |
+| div_tspc, div8     | divider      | i_div8_ma                      | 0.03425 / 0.03852 | 0.03198 / 0.03596 | 0.03414 / 0.03838 | 0.03437 / 0.03865 | 0.0342 / 0.03845 | first    |
+| ref_buf            | ref_buf      | samp_width_ps                  | 248.1             | 399.5             | 189.3             | 286.2             | 224.9            | sampler  |
+| ref_buf            | ref_buf      | sample_delay_ps                | 588.3             | 873.9             | 493               | 670.3             | 534.5            | sampler  |
+| ref_buf            | ref_buf      | gate_start_ps                  | 150.5             | 262.4             | 105.6             | 163.3             | 148.2            | sampler  |
+| ref_buf            | ref_buf      | gate_lead_ps                   | 222.8             | 335.7             | 186.4             | 250               | 205.8            | sampler  |
+| ref_buf            | ref_buf      | failures                       | 0                 | 0                 | 0                 | 0                 | 0                | sampler  |
+| sampler, gm_pump   | detector     | track_gain                     | 0.9643            | 0.9666            | 0.9531            | 0.964             | 0.9643           | sampler  |
+| sampler, gm_pump   | detector     | track_delay_ps                 | 14.64             | 14.05             | 16.84             | 14.78             | 14.56            | sampler  |
+| sampler, gm_pump   | detector     | held_slope_mv_per_ps           | 16.66             | 16.36             | 15.52             | 16.58             | 16.27            | sampler  |
+| sampler, gm_pump   | detector     | gm_eff_us                      | 1.346             | 1.096             | 1.435             | 1.553             | 1.143            | sampler  |
+| sampler, gm_pump   | detector     | gm_eff_gear_us                 | 15.89             | 10.88             | 17.95             | 17.36             | 15.29            | sampler  |
+| sampler, gm_pump   | detector     | tank_c_step_ff                 | 12.86             | 14.32             | 11.34             | 11.93             | 13.91            | sampler  |
+| sampler, gm_pump   | detector     | spur_dbc                       | -47.78            | -42.71            | -51.18            | -47.21            | -47.93           | sampler  |
+| sampler, gm_pump   | detector     | gm_sign                        | 1                 | 1                 | 1                 | 1                 | 1                | sampler  |
+| sampler, gm_pump   | detector     | failures                       | 0                 | 0                 | 0                 | 0                 | 0                | sampler  |
+| gm_pump            | gm_pump_rout | rout_min_mohm                  | 57.09             | 77.81             | 30.69             | 62.88             | 55.18            | second_b |
+| gm_pump            | gm_pump_rout | rout_min_gear_mohm             | 5.453             | 8.915             | 2.833             | 5.871             | 5.005            | second_b |
+| gm_pump            | gm_pump_rout | offset_max_na                  | 1.563             | 1.461             | 2.093             | 1.418             | 1.717            | second_b |
+| gm_pump            | gm_pump_rout | failures                       | 0                 | 0                 | 0                 | 0                 | 0                | second_b |
+| loop_filter        | loop_filter  | fzero_khz_normal_v090          | 247.5             | 191.8             | 330.1             | 329.2             | 191.8            | first    |
+| loop_filter        | loop_filter  | fpole_mhz_normal_v090          | 11.73             | 9.079             | 15.65             | 15.54             | 9.114            | first    |
+| loop_filter        | loop_filter  | ctotal_pf_normal_v090          | 23.49             | 26.37             | 20.76             | 20.77             | 26.36            | first    |
+| loop_filter        | loop_filter  | zero_ratio_v090                | 3.838             | 2.628             | 3.88              | 3.719             | 3.906            | first    |
+| loop_filter        | loop_filter  | preset_settle_1mv_ns_from_v145 | 1227              | 2965              | 821.5             | 1238              | 1312             | first    |
+| fll_cp             | fll_cp       | i_up_prop_ua_normal_v090       | 10.06             | 9.87              | 10.11             | 10.01             | 10.12            | third    |
+| fll_cp             | fll_cp       | i_up_prop_ua_gear_v090         | 645               | 692.3             | 596.3             | 663.1             | 627              | third    |
+| fll_cp             | fll_cp       | mismatch_prop_pct_normal_v145  | -6.059            | -8.658            | -4.913            | -5.515            | -6.655           | third    |
+| fll_cp             | fll_cp       | mismatch_prop_pct_gear_v090    | -1.064            | -14.99            | 8.396             | -3.479            | 1.455            | third    |
+| fll_cp             | fll_cp       | mismatch_prop_pct_gear_v145    | -6.239            | -17.98            | 2.248             | -8.354            | -4.185           | third    |
+| pfd_dz             | pfd_dz       | dead_zone_acquire_up_ps        | -9.357            | -13.11            | -7.82             | -11.58            | -7.648           | second_a |
+| pfd_dz             | pfd_dz       | dead_zone_acquire_dn_ps        | -9.006            | -13.06            | -8.061            | -10.99            | -7.471           | second_a |
+| pfd_dz             | pfd_dz       | dead_zone_track_up_ps          | 477.8             | 800               | 244.5             | 305.6             | 667.6            | second_a |
+| pfd_dz             | pfd_dz       | dead_zone_track_dn_ps          | 475.8             | 798.9             | 242.5             | 303.1             | 666.4            | second_a |
+| bias_gen           | bias_gen     | ib_vco_ua                      | 19.98             | 18.21             | 22.06             | 24.43             | 16.73            | second_b |
+| bias_gen           | bias_gen     | ib_pump_ua                     | 5.025             | 4.989             | 5.206             | 6.159             | 4.19             | second_b |
+| bias_gen           | bias_gen     | supply_ua                      | 111.8             | 95.95             | 124.1             | 133.8             | 95.53            | second_b |
+| bias_gen           | bias_gen     | vvar0_v                        | 0.04613           | 0.009372          | 0.06566           | 0.03443           | 0.05943          | second_b |
+| bias_gen           | bias_gen     | vvar3_v                        | 0.6557            | 0.5507            | 0.64              | 0.6287            | 0.6806           | second_b |
+| bias_gen           | bias_gen     | startup_ns                     | 29.22             | 36.88             | 25.58             | 30.36             | 28.64            | second_b |
+| vco_bank           | varactor_cv  | span_window_ff                 | 102.9             | 109.1             | 92.17             | 99.87             | 105.4            | first    |
+| vco_bank           | varactor_cv  | slope_low_ff_per_v             | 110.1             | 140.8             | 89.32             | 109.2             | 110.5            | first    |
+| vco_bank           | varactor_cv  | slope_mid_ff_per_v             | 72.54             | 76.94             | 79.22             | 70.99             | 73.88            | first    |
+| vco_bank           | varactor_cv  | slope_high_ff_per_v            | 102.5             | 83.05             | 93.19             | 96.72             | 107.7            | first    |
+| vco_core           | vco_startup  | swing_vpk                      | 0.7707            | 0.6816            | 0.803             | 0.7829            | 0.7778           | second_b |
+| vco_core           | vco_startup  | tank_dc_v                      | 1.009             | 0.7749            | 1.056             | 0.9654            | 1.053            | second_b |
+| vco_core           | vco_startup  | core_ma                        | 1.699             | 1.578             | 1.929             | 1.563             | 1.912            | second_b |
+| vco_core, vco_bank | vco_tune     | fmin_ghz                       | -                 | 2.76              | 3.08              | 3.064             | 2.767            | vco_tune |
+| vco_core, vco_bank | vco_tune     | fmax_ghz                       | -                 | 3.311             | 3.65              | 3.578             | 3.283            | vco_tune |
+| vco_core, vco_bank | vco_tune     | overlap_pct                    | -                 | 38.83             | 49.77             | 36.19             | 10.56            | vco_tune |
+| vco_core, vco_bank | vco_tune     | best_band                      | -                 | 0                 | 6                 | 5                 | 1                | vco_tune |
+| vco_core, vco_bank | vco_tune     | best_vtune                     | -                 | 1.173             | 0.7068            | 1.012             | 0.4183           | vco_tune |
+
+Every value above is schematic and comes from `benches/crossings.py`, and the run column names its run folder under `build/crossings/`. `first` ran the ten benches other than the oscillator's two, `sampler` ran ref_buf and the detector with the mended sampler, and `vco_startup`, `vco_tune`, `second_a`, `second_b` and `third` ran later on the other parts' files of their time. A later run replaces an earlier one in the table. Every run after `first` keeps in its `figures.json` a hash of every circuit file that a deck included. We did not run `vco_tune` at tt, because its eight transients take about 25 minutes a crossing on this machine, and signoff's own tune bench covers tt.
+
+The divider prints each figure at 3.2 GHz and at 3.6 GHz, in that order. The fll_cp and loop_filter figures named `_v145` are taken at the top of the control window, which is 1.36 V at 1.71 V.
+
+## Blocks that stop working or miss a check
+
+clk_buf, div_tspc, div8 and ref_buf work at every crossing and needed no change. The sample pulse of ref_buf is 189 ps wide at ff_hot and 400 ps at ss_cold against 248 ps at tt, and its pump window still opens after the sample and closes before the next one at every crossing.
+
+### Mended
+
+- **sampler.** With the first-cut nfet_01v8_lvt switches (w=3, l=0.15) the detector's held slope at the lock point fell to 10.0 mV/ps at ss_cold against 14.7 mV/ps at tt (run `first`). The switch conducts at the 0.9 V tank crossing with only 1.71 V on its gate, and at ss and −40 °C that is at threshold. A sampler-only AC deck at each crossing gave a tracking gain of 0.22 there, 0.82 at ss_rescap_low and 0.89 at tt, and even w=10 with a 5 fF hold capacitor gave only 0.80 at ss_cold. We replaced the switches with nfet_03v3_nvt (w=4, l=0.5) and kept the 10.6 fF hold capacitors. The tracking gain is now 0.953 to 0.967 at every crossing and the held slope 15.5 to 16.7 mV/ps (run `sampler`). The held slope at tt rises from 14.7 to 16.7 mV/ps, so K_pd at tt rises by about 13%. The loop and model benches measure K_pd at their own corner and take this in.
+- **detector bench.** At ss_rescap_low the lock point moved past the end of the phase sweep, and the bench reported no lock point. It now also checks the pair of points that straddles the end of the period. The bench also prints the tracking gain and delay from its AC run.
+- **ref_buf and detector benches.** Their sources and edge thresholds follow a `.param supply`, so the thresholds sit at 10, 50 and 90% of the supply at 1.71 V.
+
+### Listed
+
+- **pfd_dz dead zone.** In track the PFD gives no output for an 800 ps error at ss_cold, so its dead zone there is at least 800 ps, and at ff_rescap_high it is 667 ps. Both exceed the 500 ps that the relock budget allows (run `second_a`). At ff_hot it is 244 ps, which must still exceed half a VCO period plus the hand-over residual and 50 ps. In run `first` the circuit of that time also gave a 9 ns pulse on the wrong output at ss_rescap_low, which the later circuit no longer does.
+- **vco_tune at ff_rescap_high.** The bands cover 2.767 to 3.283 GHz, so the top clears 3.28 GHz by 3 MHz, and the overlap between bands 0 and 1 is 10.6%, under the 20% of the tuning row (bands 1 and 2 at 18.5%, bands 2 and 3 at 19.8%). The band span is 2.7% there and 2.9% to 3.1% at ss_rescap_low, against 3.4% to 4.5% at ss_cold and ff_hot. At ss_cold only band 0 reaches 3.2 GHz, at 1.17 V, and band 0 reads a Kvco of +119 MHz/V at 0.9 V, the wrong sign, from a bench that does not check that the swing is steady. The four crossings ran while the oscillator's files were changing, and the run's hashes show three versions of vco_core among them.
+- **detector, gm_pump gear.** Fitted over the held samples within ±0.45 V, the pump's gain rises 8.9 times in the gear at ss_cold, 11.0 times at tt and 10.7 times at ff_hot (run `sampler`), where the gear needs 16. The pump's current saturates within that range, so the small-signal ratio near zero is higher, but the bench's 19.5 ps grid puts only two samples there. The gm_eff figures, taken from those two samples, carry that grid error.
+- **detector, ff_hot.** The held waveform peaks at 625 mV at ff_hot against 750 mV at tt (578 mV at ff_hot with the first-cut switch, run `first`), so part of the compression there comes from the hold node and pump side, not from the switch. The held slope at the lock point is 7% under tt's.
+- **detector, spur at ss_cold.** The spur estimate is −42.7 dBc at ss_cold, because the sample pulse is 397 ps wide there. The limit is −40 dBc, so the margin is small.
+- **loop_filter gear.** The zero moves up by 2.63 times in the gear at 0.9 V at ss_cold, against 3.84 at tt and the 4 that the gear needs (run `first`). At the window edges it is 3.97 and 3.91, so the gear switch is weak at mid-window when the supply is low and the die is cold.
+- **fll_cp gear mismatch.** The up and down currents of the gear differ by 15% at 0.9 V and 18% at 1.36 V at ss_cold, against 1.1% and 6.2% at tt (run `third`). There is no row on this mismatch.
+- **varactor_cv.** The bench drives the four section biases with bias_gen's tt outputs, so its crossing values show the bank at tt's biases, not at the biases that bias_gen gives at that crossing (9 mV to 551 mV at ss_cold against 46 mV to 656 mV at tt).
+
+gm_pump's output resistance in the gear was 0.86 Mohm at ff_hot in run `first`. The pump's later revision gives 2.83 Mohm there (run `second_b`), so that case now passes. vco_startup and bias_gen work at every crossing. The start-up bench takes its swing from the extremes over 400 to 500 ns, so it shows neither the start-up time nor any ripple of the amplitude loop.
