@@ -13,8 +13,7 @@ XMDBN2 dn_buffer dn_in_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58
 
 * CONTROLS
 * the gear paths only follow up and dn while gear is high
-* pulses under about 100 ps are lost in the gear gates and buffers, so the pump ignores them
-* gates sized to drive the wide gear switches, since minimum gates cut the pulse charge by 40%
+* pulses under about 90 ps are lost in the gates and buffers, so the pump ignores them
 XMENP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMENN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMUPP up_b up_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -23,18 +22,28 @@ XMGEARP gear_b gear vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0
 XMGEARN gear_b gear vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMDNP dn_b dn_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMDNN dn_b dn_buffer vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMUGPA up_gear_b up_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XMUGPB up_gear_b gear vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XMUGNA up_gear_b up_buffer up_gear_n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+* gear drivers taper up from light NAND gates, because NANDs sized for the wide switches need a
+* stronger up_buffer and dn_buffer, whose load on the input inverters lost 80 ps pulses
+XMUGPA up_gear_nand up_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XMUGPB up_gear_nand gear vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XMUGNA up_gear_nand up_buffer up_gear_n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
 XMUGNB up_gear_n gear vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XMUGIP up_gear up_gear_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMUGIN up_gear up_gear_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XMDGPA dn_gear_b dn_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMDGPB dn_gear_b gear vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMDGNA dn_gear_b dn_buffer dn_gear_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMUGAP up_gear_pre up_gear_nand vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMUGAN up_gear_pre up_gear_nand vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XMUGBP up_gear_b up_gear_pre vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=1 as=2.175 ad=2.175 ps=15.58 pd=15.58
+XMUGBN up_gear_b up_gear_pre vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 nf=1 as=1.087 ad=1.087 ps=8.08 pd=8.08
+XMUGIP up_gear up_gear_b vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=1 as=2.175 ad=2.175 ps=15.58 pd=15.58
+XMUGIN up_gear up_gear_b vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 nf=1 as=1.087 ad=1.087 ps=8.08 pd=8.08
+XMDGPA dn_gear_nand dn_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMDGPB dn_gear_nand gear vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMDGNA dn_gear_nand dn_buffer dn_gear_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMDGNB dn_gear_n gear vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMDGIP dn_gear dn_gear_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMDGIN dn_gear dn_gear_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XMDGAP dn_gear_pre dn_gear_nand vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 as=1.305 ad=1.305 ps=9.58 pd=9.58
+XMDGAN dn_gear_pre dn_gear_nand vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 as=0.6525 ad=0.6525 ps=5.08 pd=5.08
+XMDGBP dn_gear_b dn_gear_pre vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 as=4.35 ad=2.175 ps=31.16 pd=15.58
+XMDGBN dn_gear_b dn_gear_pre vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=2 as=2.175 ad=1.087 ps=16.16 pd=8.08
+XMDGIP dn_gear dn_gear_b vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 as=4.35 ad=2.175 ps=31.16 pd=15.58
+XMDGIN dn_gear dn_gear_b vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=2 as=2.175 ad=1.087 ps=16.16 pd=8.08
 
 * BIAS
 * diode and mirrors at l=0.5 with a low overdrive for headroom at the window edges
@@ -53,27 +62,29 @@ XMGPP bias_gear_p gear_b bias_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1
 XMGPOFFP bias_gear_p gear vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * PROPORTIONAL OUTPUT
-* unit sources copy 10 uA, gear sources add 150 uA
+* unit sources copy 10 uA, the gear source adds 630 uA
+* the gear current is four times the integral output's, which damps the helper loop in the gear
+* and brings relock after a reference step under 1 us
 * widths trimmed in simulation so up and dn match at mid-window
 * the multi-finger gear devices carry more current per width than a single finger
 XMSNU_T sink_unit_t ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMSNG_T sink_gear_t bias_gear_n vss vss sky130_fd_pr__nfet_01v8 w=26 l=0.5 nf=13 as=4.06 ad=4.06 ps=32.06 pd=32.06
+XMSNG_T sink_gear_t bias_gear_n vss vss sky130_fd_pr__nfet_01v8 w=110 l=0.5 nf=55 as=16.24 ad=16.24 ps=128.2 pd=128.2
 XMSPU_T source_unit_t bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 nf=1 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
-XMSPG_T source_gear_t bias_gear_p vdd vdd sky130_fd_pr__pfet_01v8 w=58.5 l=0.5 nf=15 as=9.048 ad=9.048 ps=67.04 pd=67.04
+XMSPG_T source_gear_t bias_gear_p vdd vdd sky130_fd_pr__pfet_01v8 w=249.6 l=0.5 nf=64 as=37.32 ad=36.19 ps=276.5 pd=268.2
 * drain switches sized for a small drop at their current
 * pfet switches at l=0.25, since at l=0.15 they leak 0.14 nA/um at 27 C and 10 nA/um at 110 C
 XMWNU_T vtune up_buffer sink_unit_t vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMWNG_T vtune up_gear sink_gear_t vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMWNG_T vtune up_gear sink_gear_t vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16
 XMWPU_T vtune dn_b source_unit_t vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
-XMWPG_T vtune dn_gear_b source_gear_t vdd sky130_fd_pr__pfet_01v8 w=14 l=0.25 nf=2 as=4.06 ad=2.03 ps=29.16 pd=14.58
+XMWPG_T vtune dn_gear_b source_gear_t vdd sky130_fd_pr__pfet_01v8 w=56 l=0.25 nf=8 as=10.15 ad=8.12 ps=72.9 pd=58.32
 * idle current is steered to the rails, so the sources stay in saturation and do not kick their bias
 XMDNU_T vdd up_b sink_unit_t vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMDNG_T vdd up_gear_b sink_gear_t vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMDNG_T vdd up_gear_b sink_gear_t vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16
 XMDPU_T vss dn_buffer source_unit_t vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
-XMDPG_T vss dn_gear source_gear_t vdd sky130_fd_pr__pfet_01v8 w=14 l=0.25 nf=2 as=4.06 ad=2.03 ps=29.16 pd=14.58
+XMDPG_T vss dn_gear source_gear_t vdd sky130_fd_pr__pfet_01v8 w=56 l=0.25 nf=8 as=10.15 ad=8.12 ps=72.9 pd=58.32
 
 * INTEGRAL OUTPUT
-* same as the proportional output
+* unit sources as in the proportional output, gear sources add 150 uA
 XMSNU_C sink_unit_c ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMSNG_C sink_gear_c bias_gear_n vss vss sky130_fd_pr__nfet_01v8 w=26 l=0.5 nf=13 as=4.06 ad=4.06 ps=32.06 pd=32.06
 XMSPU_C source_unit_c bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 nf=1 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
