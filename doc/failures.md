@@ -73,6 +73,9 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - The preset value was 31 mV low and the gear moved the zero by only 3.59 times, because the switches were weak. They were widened.
 - In the fast gear, track pulses shorter than about 100 ps are lost in fll_cp's gear gates, so the pump's dead zone is about 100 ps wider than the PFD's (open).
 - A `>` in an ngspice `.control` block is a redirect and wrote a stray file. The benches use `gt` and `lt`.
+- After a 1% reference step the model took 1.5 to 1.9 µs to settle, against 1 µs. Loss was seen within 0.09 µs, but the helper loop rang in the gear (damping about 0.4) and acquire took 1.3 µs. The proportional gear output of fll_cp now carries four times its current (about 640 µA at tt), which settles the model's step cases within 0.69 to 0.90 µs at tt, ss and ff with the block figures of that change.
+- With the wider gear switches, an 80 ps up pulse died in the gear path, because heavier buffers loaded the 1 µm input inverter. The buffers and NANDs keep their sizes and a tapered inverter chain drives the wide switches.
+- The loop's bandwidth ran to about 4 MHz at tt with the cube law of Kvco, above the 3.75 MHz limit. Centring the gain on the corners' mean (gm times 0.83) put ss lock points below 2.25 MHz, so gm_pump's degeneration was lengthened for 0.9 times the gm, which the closed form puts at 2.77 to 3.66 MHz at tt and 2.41 to 2.71 MHz at ss. The ff table of that time was not steady, so ff was not judged in that choice.
 
 ## Model
 
