@@ -1,18 +1,19 @@
 #!/usr/bin/env python3
-"""Closed-loop transistor bench of demsspll (bench loop)."""
+"""Closed-loop bench of demsspll (bench loop): lock from a phase step at one corner."""
 
 import argparse
 import os
-import re
-import subprocess
+import resource
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
-from spice import FATAL, BenchError  # noqa: E402,F401
+import spice  # noqa: E402
+from spice import BenchError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "circuits" / "sspll.spice"
@@ -24,42 +25,115 @@ VCO_HZ = REFERENCE_HZ * DIVIDE
 VCO_PERIOD = 1 / VCO_HZ
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 MAX_STEP = VCO_PERIOD / 50
+BANDS = 8
 
-# LOOP RUN
-FIRST_EDGE = 60e-9               # reference starts once the oscillator has settled
-START_FROM_LOCK = 65e-12         # first sample this far early of the expected lock point
-CYCLES = 80                      # reference cycles after the first edge
-SETTLED_CYCLES = 30
-HELPER_DELAY_CYCLES = 2          # logic arms the helper pump once the reference runs
-# The pump's window is open while the reference is still, so the logic enables the
-# sampler pump at the first reference edge, before the first sample is held.
-PRERUN_CYCLES = 5
+# BAND SEARCH
+SEARCH_CYCLES = 512
+SEARCH_TARGET = 512
+
+# START-UP AND TRIM RUNS
+STARTUP_LENGTH = 100e-9
+STATE_WINDOW = 2e-9
+STATE_RIPPLE = 10e-3             # nodes that move more than this near the end start free
+KICK = 10e-3                     # V on each tank node, so that every run starts the same way
+TRIM_EDGE = 60e-9                # first reference edge, once the oscillator has restarted
+TOP_OUTPUTS = ("vtune", "div32", "ref_clk", "fll_act", "clk_out")
+TRIM_CYCLES = 4
+TRIM_ATTEMPTS = 3
 FREQUENCY_TOLERANCE = 1.5e6
-PRESET_ATTEMPTS = 4
-DIVIDER_LIMIT = 300e-12          # well inside the 475 ps track dead zone
+WINDOW_MARGIN = 0.35             # control window is this far inside both rails
 
-# Band and vtune for 3.2 GHz at tt, from this bench's own open-loop runs (the block bench
-# benches/blocks/vco_tune.spice gives 0.72 V with its estimated loads). A corner with no
-# preset fails until the tune bench runs there.
-# The lock point lies a little after the tank's rising zero crossing, because the hold
-# capacitors track the tank through the switch resistance. It comes from an earlier loop run.
-PRESETS = {
-    "tt": {"band": 4, "vtune": 0.8194, "kvco": -130e6, "lock_point": 38e-12},
-}
+# SETTLING RUN
+STANDIN_CELLS = ("vco_core", "vco_bank", "coil", "clk_buf", "div_tspc", "div8")
+SETTLING_CYCLES = 180
+SETTLING_EDGE = 10e-9            # the stand-ins run from the operating point, so start early
+STEP = 55e-12                    # first sample this far late of the expected lock point
+SMALLEST_STEP = 45e-12
+TRACK_FROM = 100e-12             # the held signal follows the tank from this long before the
+TRACK_TO = 30e-12                # sampling instant until this long before it
+LAGS = np.arange(0, 100e-12, 0.5e-12)
+HOLD_SETTLE = 100e-12            # held sample read this long after the sampling instant
+SLOPE_EARLY = 40e-12             # the held signal's slope just before the hold tells whether
+SLOPE_LATE = 20e-12              # the tank was rising
+SETTLED_CYCLES = 30
+DRIFT_LIMIT = 1e-12
+FINE_STEP = 5e-12                # through each sampling window
+COARSE_STEP = 100e-12            # elsewhere, where no node moves at the oscillator's rate
+WINDOW_LEAD = 50e-12             # fine steps from this far before the reference edge
+WINDOW_TAIL = 100e-12            # until this far after the sampling instant
 
-# Settled bias of the oscillator at tt from benches/blocks/vco_startup.spice, so that the
-# swing and common-mode loops start near their final state. The hold nodes start at the
-# tank level. The tank gets a small kick, so that it starts the same way in every run.
-STARTING_NODES = {
-    "xpll.xcore.gn": 0.767, "xpll.xcore.gpc": 0.938, "xpll.xcore.cm": 0.938,
-    "xpll.xcore.cmr": 0.938, "xpll.xcore.pk": 0.682, "xpll.xcore.pkd": 0.426,
-    "xpll.xcore.rp": 0.394, "xpll.xcore.tail": 0.302, "xpll.vvar": 0.297,
-    "xpll.sp": 0.9, "xpll.sn": 0.9, "xpll.p": 0.948, "xpll.n": 0.928,
-}
+JOBS = 3                         # runs at once for the tuning table and the model's parameters
+
+# TRANSISTOR RUN
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_OFFSET = 30e-12       # first sample this far late of the lock point
+FULL_CYCLES = 160
+HELPER_DELAY_CYCLES = 2          # logic arms the helper pump once the reference runs
+DIVIDER_LIMIT = 300e-12          # well inside the track dead zone
 
 SAVED = ["v(xpll.p)", "v(xpll.n)", "v(xpll.samp)", "v(ref_clk)", "v(div32)", "v(vtune)",
-         "v(xpll.xcore.gn)", "v(xpll.xcore.cm)", "v(xpll.vvar)", "i(vsupply)"]
+         "v(xpll.sp)", "v(xpll.sn)", "i(vsupply)"]
+SETTLING_SAVED = ["v(xpll.samp)", "v(ref_clk)", "v(div32)", "v(vtune)", "v(xpll.c1)",
+                  "v(vco_cycles)", "v(xpll.sp)", "v(xpll.sn)"]
 
+
+# BAND SEARCH
+
+def search_counts(table, vdd):
+    """Divider edges that each band gives over the search's count at mid-window vtune."""
+    middle = vdd / 2
+    if not table.vtune[0] <= middle <= table.vtune[-1]:
+        raise BenchError(f"the tuning table does not reach mid-window ({middle:.3f} V)")
+    counts = []
+    for band in range(BANDS):
+        frequency = float(np.interp(middle, table.vtune, table.freq[band]))
+        counts.append(int(np.floor(frequency / DIVIDE * SEARCH_CYCLES * REFERENCE_PERIOD)))
+    return counts
+
+
+def search_band(counts):
+    """The band that the logic's search chooses from the counts of bands 1 to 7.
+
+    Three decisions from code 4 keep a trial code whose count is too high, since a higher code
+    is a lower frequency. The result and the next code bracket the target, and the one whose
+    count is nearer wins, the lower code on a tie. Code 0 is never counted: its count is taken
+    as 2 * count(1) - count(2).
+    """
+    if len(counts) != BANDS:
+        raise BenchError(f"the search needs {BANDS} counts, got {len(counts)}")
+    code = 0
+    for bit in (2, 1, 0):
+        trial = code | 1 << bit
+        if counts[trial] > SEARCH_TARGET:
+            code = trial
+    if code == BANDS - 1:
+        return code
+    estimated = list(counts)
+    estimated[0] = 2 * counts[1] - counts[2]
+    above = abs(estimated[code] - SEARCH_TARGET)
+    below = abs(estimated[code + 1] - SEARCH_TARGET)
+    return code if above <= below else code + 1
+
+
+def vtune_for(table, band, frequency, vdd):
+    """vtune at which the band runs at the frequency, from the table, inside the window."""
+    curve = np.asarray(table.freq[band], dtype=float)
+    vtune = np.asarray(table.vtune, dtype=float)
+    for index in range(vtune.size - 1):
+        low, high = sorted((curve[index], curve[index + 1]))
+        if low <= frequency <= high and curve[index] != curve[index + 1]:
+            share = (frequency - curve[index]) / (curve[index + 1] - curve[index])
+            found = float(vtune[index] + share * (vtune[index + 1] - vtune[index]))
+            if not WINDOW_MARGIN <= found <= vdd - WINDOW_MARGIN:
+                raise BenchError(f"band {band} reaches {frequency / 1e9:.4f} GHz only at "
+                                 f"{found:.3f} V, outside the control window")
+            return found
+    raise BenchError(f"band {band} does not reach {frequency / 1e9:.4f} GHz")
+
+
+def kvco_at(table, band, vtune):
+    slope = np.gradient(np.asarray(table.freq[band], dtype=float), table.vtune)
+    return float(np.interp(vtune, table.vtune, slope))
 
 
 # NETLIST
@@ -77,60 +151,83 @@ def drop_subcircuits(text, names):
     return "\n".join(kept) + "\n"
 
 
-def cells(workdir, netlist, behavioural):
+def subcircuit_lines(text):
+    lines = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+            lines[fields[1].lower()] = line
+    return lines
+
+
+def settling_cells(workdir, netlist):
+    """The corner's netlist with the oscillator and clock path replaced by their stand-ins.
+
+    Each stand-in takes the port list of the block it replaces, so that a port added to a
+    block reaches the stand-in too. A port that the stand-in does not use stays open inside it.
+    """
     text = Path(netlist).read_text()
-    if not behavioural:
-        return Path(netlist)
+    blocks = subcircuit_lines(text)
     standins = STANDINS.read_text()
-    blocks = drop_subcircuits(text, set(behavioural))
-    models = [line for line in standins.splitlines() if line.startswith(".model")]
-    wanted = []
-    for name in behavioural:
-        match = re.search(rf"^\.subckt {name} .*?^\.ends {name}$", standins, re.M | re.S)
-        if not match:
-            raise BenchError(f"no stand-in for {name}")
-        wanted.append(match.group(0))
-    path = workdir / "cells.spice"
-    path.write_text(blocks + "\n".join(models) + "\n" + "\n".join(wanted) + "\n")
+    own = subcircuit_lines(standins)
+    for name in STANDIN_CELLS:
+        if name not in blocks:
+            raise BenchError(f"the netlist has no {name}")
+        if name not in own:
+            raise BenchError(f"there is no stand-in for {name}")
+        missing = set(own[name].split()[2:]) - set(blocks[name].split()[2:])
+        if missing:
+            raise BenchError(f"{name} no longer has the ports {sorted(missing)} that its stand-in uses")
+        standins = standins.replace(own[name], blocks[name])
+    path = Path(workdir) / "settling_cells.spice"
+    path.write_text(drop_subcircuits(text, set(STANDIN_CELLS)) + standins)
     return path
 
 
-# DECK
+def top_nodes(prefix):
+    """Nodes of the analog top whose names start with the prefix, as saved vectors."""
+    nodes = {field.lower() for line in TOP.read_text().splitlines() if line[:1].lower() == "x"
+             for field in line.split()[1:-1] if field.lower().startswith(prefix)}
+    return [f"v(xpll.{node})" for node in sorted(nodes)]
 
-def deck(header, netlist, vdd, preset, vtune, reference_delay, stop, loop_closed, raw):
-    band = [preset["band"] >> bit & 1 for bit in range(3)]
-    level = lambda bit: f"{vdd if bit else 0}"  # noqa: E731
-    helper_on = reference_delay + HELPER_DELAY_CYCLES * REFERENCE_PERIOD
-    # vtune floats in the open-loop runs too, because the varactors move it by tens of mV
-    # before the first sample, and the preset must see the same drift as the loop.
-    tune = [f".ic v(vtune)={vtune} v(xpll.c1)={vtune}"]
-    if loop_closed:
-        pump_on = reference_delay
-        tune += [f"Vpump pump_en 0 PWL(0 0 {pump_on:.6e} 0 {pump_on + 100e-12:.6e} {vdd})",
-                 f"Vhelper fll_en 0 PWL(0 0 {helper_on:.6e} 0 {helper_on + 100e-12:.6e} {vdd})"]
+
+# DECKS
+
+def deck(corner, netlist, band, stop, reference_delay=None, loop_closed=False, initial=None,
+         extra=(), saved=SAVED, max_step=MAX_STEP, raw="run.raw", save_all=False):
+    bits = [band >> bit & 1 for bit in range(3)]
+    vdd = corner.vdd
+    if reference_delay is None:
+        reference = "Vreference reference 0 0"
     else:
-        tune += ["Vpump pump_en 0 0", "Vhelper fll_en 0 0"]
+        reference = f"Vreference reference 0 PULSE(0 {vdd} {reference_delay:.6e} 100p 100p 4.9n 10n)"
+    if loop_closed:
+        helper_on = reference_delay + HELPER_DELAY_CYCLES * REFERENCE_PERIOD
+        enables = [f"Vpump pump_en 0 PWL(0 0 {reference_delay:.6e} 0 {reference_delay + 100e-12:.6e} {vdd})",
+                   f"Vhelper fll_en 0 PWL(0 0 {helper_on:.6e} 0 {helper_on + 100e-12:.6e} {vdd})"]
+    else:
+        enables = ["Vpump pump_en 0 0", "Vhelper fll_en 0 0"]
+    initial = initial or {}
+    conditions = [f".ic v({node})={value:.6g}" for node, value in initial.items()]
     lines = [
         "demsspll closed loop",
-        f".include {header}",
+        f".include {corner.header}",
         f".include {netlist}",
         f".include {TOP}",
         "",
         "* SUPPLY AND REFERENCE",
         f"Vsupply vdd 0 {vdd}",
-        f"Vreference reference 0 PULSE(0 {vdd} {reference_delay:.6e} 100p 100p 4.9n 10n)",
+        reference,
         "Rsource reference ref_in 50",
         "",
         "* LOGIC, IN TRACK AT THE NORMAL GEAR",
-        f"Vband0 band0 0 {level(band[0])}",
-        f"Vband1 band1 0 {level(band[1])}",
-        f"Vband2 band2 0 {level(band[2])}",
+        *[f"Vband{bit} band{bit} 0 {vdd if level else 0}" for bit, level in enumerate(bits)],
         "Vpreset preset 0 0",
         "Vacquire acquire 0 0",
         "Vgear gear 0 0",
         "Vclear fll_clear 0 0",
         f"Ven en 0 {vdd}",
-        *tune,
+        *enables,
         "",
         "* LOADS",
         "Cadc clk_out 0 200f",
@@ -140,37 +237,32 @@ def deck(header, netlist, vdd, preset, vtune, reference_delay, stop, loop_closed
         "Xpll vdd 0 ref_in clk_out ref_clk div32 fll_act band0 band1 band2 preset acquire gear",
         "+ fll_clear en pump_en fll_en vtune sspll",
         "",
+        *extra,
+        "",
         "* STARTING STATE",
-        *[f".ic v({node})={value}" for node, value in STARTING_NODES.items()],
+        *conditions,
         ".options method=trap",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        f"save {' '.join(SAVED)}",
-        f"tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e}",
-        f"write {raw} {' '.join(SAVED)}",
+        "save all" if save_all else f"save {' '.join(saved)}",
+        f"tran {min(max_step, 1e-10):.6e} {stop:.6e} 0 {max_step:.6e}",
+        f"write {raw}" if save_all else f"write {raw} {' '.join(saved)}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def simulate(workdir, name, text, stop):
-    path = workdir / f"{name}.spice"
+def simulate(workdir, name, text, stop, saved):
+    workdir = Path(workdir)
     raw = workdir / f"{name}.raw"
-    log = workdir / f"{name}.log"
-    path.write_text(text.replace("RAWFILE", str(raw)))
     if raw.exists():
         raw.unlink()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    failed = re.search(FATAL, output, re.I | re.M)
-    if result.returncode != 0 or failed or not raw.exists():
-        reason = failed.group(0) if failed else f"exit {result.returncode}"
-        raise BenchError(f"ngspice failed in {name} ({reason}); see {log}")
-    vectors = loopmeas.read_raw(raw, ["time"] + SAVED)
+    spice.run(workdir, name, text.replace("run.raw", str(raw)))
+    if not raw.exists():
+        raise BenchError(f"{name} wrote no raw file")
+    vectors = loopmeas.read_raw(raw, ["time"] + list(saved))
     if vectors["time"][-1] < stop * (1 - 1e-6):
         raise BenchError(f"{name} stopped at {vectors['time'][-1] * 1e9:.1f} ns of {stop * 1e9:.1f} ns")
     return vectors
@@ -182,11 +274,30 @@ def tank_crossings(vectors):
     return loopmeas.crossings(vectors["time"], vectors["v(xpll.p)"] - vectors["v(xpll.n)"], 0.0)
 
 
+def sampling_instants(vectors, vdd, after=0.0):
+    instants = loopmeas.crossings(vectors["time"], vectors["v(xpll.samp)"], vdd / 2, rising=False)
+    return instants[instants > after]
+
+
 def phase_at_samples(vectors, vdd, after=0.0):
     zero = tank_crossings(vectors)
-    instants = loopmeas.crossings(vectors["time"], vectors["v(xpll.samp)"], vdd / 2, rising=False)
-    instants = instants[(instants > after) & (instants < zero[-1])]
+    instants = sampling_instants(vectors, vdd, after)
+    instants = instants[instants < zero[-1]]
     return instants, loopmeas.sampling_phase(zero, instants, VCO_PERIOD)
+
+
+def standin_phase(instants, cycles, start, frequency=VCO_HZ):
+    """Sampling phase of the behavioural oscillator from its integrated phase, unwrapped.
+
+    The stand-in's tank rises through zero wherever frequency * t + cycles + start is whole.
+    """
+    instants = np.asarray(instants, dtype=float)
+    cycles = np.asarray(cycles, dtype=float)
+    if instants.shape != cycles.shape or instants.size == 0:
+        raise BenchError("the stand-in phase needs one cycle count for every instant")
+    whole = frequency * instants + cycles + start
+    wrapped = (whole - np.round(whole)) / frequency
+    return np.unwrap(wrapped * 2 * np.pi * frequency) / (2 * np.pi * frequency)
 
 
 def oscillator_frequency(instants, phase, zero_crossings):
@@ -196,10 +307,10 @@ def oscillator_frequency(instants, phase, zero_crossings):
     reference, so a count of zero crossings over the same span decides the harmonic first.
     """
     if instants.size < 3:
-        raise BenchError(f"only {instants.size} samples in the preset run")
+        raise BenchError(f"only {instants.size} samples in the trim run")
     inside = zero_crossings[(zero_crossings >= instants[0]) & (zero_crossings <= instants[-1])]
     if inside.size < 3:
-        raise BenchError("the oscillator does not run in the preset run")
+        raise BenchError("the oscillator does not run in the trim run")
     counted = (inside.size - 1) / (inside[-1] - inside[0])
     if abs(counted - VCO_HZ) > REFERENCE_HZ / 4:
         return counted
@@ -207,106 +318,428 @@ def oscillator_frequency(instants, phase, zero_crossings):
     return VCO_HZ * (1 + drift)
 
 
-def helper_offset(vectors, vdd, after, edges=None):
-    """Median time from the reference edges at the PFD to their nearest divider edges."""
-    time = vectors["time"]
-    reference = loopmeas.crossings(time, vectors["v(ref_clk)"], vdd / 2)
-    divider = loopmeas.crossings(time, vectors["v(div32)"], vdd / 2)
-    reference = reference[reference > after][:edges]
+def edge_offset(reference, divider):
+    """Median time from each reference edge to its nearest divider edge."""
+    reference = np.asarray(reference, dtype=float)
+    divider = np.asarray(divider, dtype=float)
     if reference.size == 0 or divider.size == 0:
-        raise BenchError("the reference or the divider output has no edge in the preset run")
+        raise BenchError("the reference or the divider output has no edge")
     nearest = divider[np.argmin(np.abs(divider[None, :] - reference[:, None]), axis=1)]
     return float(np.median(nearest - reference))
 
 
-# LOOP
+def cycles_between(zero_crossings, instants):
+    """Oscillator cycles counted between consecutive sampling instants."""
+    positions = np.searchsorted(np.asarray(zero_crossings, dtype=float), instants)
+    return np.diff(positions)
 
-def preset_run(workdir, header, netlist, vdd, preset):
-    """Find vtune for 3.2 GHz with the loop open, then the sampling and divider phases."""
-    vtune = preset["vtune"]
-    stop = FIRST_EDGE + PRERUN_CYCLES * REFERENCE_PERIOD
+
+def settled_state(vectors, names, window, ripple):
+    """Mean over the window's end of every node that moves less than the ripple there.
+
+    Nodes that swing with the oscillator or switch with the dividers are left out, so that
+    the operating point of a later run starts its bias loops where this run left them.
+    """
+    time = vectors["time"]
+    last = time >= time[-1] - window
+    if np.count_nonzero(last) < 2:
+        raise BenchError("the start-up run holds too few points to read its final state")
+    state = {}
+    for name in names:
+        values = vectors[name][last]
+        if np.ptp(values) < ripple:
+            state[name] = float(np.mean(values))
+    return state
+
+
+def node_names(raw):
+    """Node voltages of an ngspice 'save all' raw file, as bare node names.
+
+    Internal device nodes and the nodes that the bench's own sources drive are left out.
+    """
+    header = Path(raw).read_bytes().split(b"Binary:\n")[0].decode("latin-1")
+    names, listing = [], False
+    for line in header.splitlines():
+        if line.startswith("Variables:"):
+            listing = True
+        elif listing:
+            fields = line.split()
+            if len(fields) < 3 or fields[2] != "voltage" or "#" in fields[1]:
+                continue
+            name = fields[1].lower()
+            name = name[2:-1] if name.startswith("v(") else name
+            if "." in name or name in TOP_OUTPUTS:
+                names.append(name)
+    if not names:
+        raise BenchError(f"{raw} lists no node voltages")
+    return names
+
+
+# RUNS
+
+def startup_run(corner, workdir, band, vtune):
+    """Bias, oscillator and clock path from enable, for the starting state of every later run."""
+    stop = STARTUP_LENGTH
+    middle = corner.vdd / 2
+    initial = {"vtune": vtune, "xpll.c1": vtune, "xpll.sp": middle, "xpll.sn": middle,
+               "xpll.p": middle + KICK, "xpll.n": middle - KICK}
+    text = deck(corner, corner.netlist, band, stop, initial=initial, save_all=True)
+    raw = workdir / "startup.raw"
+    if raw.exists():
+        raw.unlink()
+    spice.run(workdir, "startup", text.replace("run.raw", str(raw)))
+    names = node_names(raw)
+    vectors = loopmeas.read_raw(raw, ["time"] + [f"v({name})" for name in names])
+    if vectors["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError("the start-up run stopped early")
+    vectors = {"time": vectors["time"], **{name: vectors[f"v({name})"] for name in names}}
+    state = settled_state(vectors, names, STATE_WINDOW, STATE_RIPPLE)
+    swing = vectors["xpll.p"] - vectors["xpll.n"]
+    level = 0.5 * (vectors["xpll.p"] + vectors["xpll.n"])
+    tail = vectors["time"] > stop - STATE_WINDOW
+    state["xpll.p"] = float(np.mean(level[tail])) + KICK
+    state["xpll.n"] = float(np.mean(level[tail])) - KICK
+    print(f"start-up: {np.max(swing[tail]):.3f} V peak, {len(state)} nodes kept", flush=True)
+    return state
+
+
+def restart_state(state, vtune):
+    initial = dict(state)
+    initial["vtune"] = vtune
+    initial["xpll.c1"] = vtune
+    return initial
+
+
+def trim_run(corner, workdir, band, vtune, state, table):
+    """vtune for 3.2 GHz in open-loop runs of the whole deck from the start-up state."""
     history = []
-    for attempt in range(PRESET_ATTEMPTS):
-        text = deck(header, netlist, vdd, preset, vtune, FIRST_EDGE, stop, False, "RAWFILE")
-        vectors = simulate(workdir, f"preset{attempt}", text, stop)
-        instants, phase = phase_at_samples(vectors, vdd, after=FIRST_EDGE)
+    stop = TRIM_EDGE + TRIM_CYCLES * REFERENCE_PERIOD + 1e-9
+    for attempt in range(TRIM_ATTEMPTS):
+        text = deck(corner, corner.netlist, band, stop, TRIM_EDGE,
+                    initial=restart_state(state, vtune))
+        vectors = simulate(workdir, f"trim{attempt}", text, stop, SAVED)
+        instants, phase = phase_at_samples(vectors, corner.vdd, after=TRIM_EDGE)
         frequency = oscillator_frequency(instants, phase, tank_crossings(vectors))
         history.append((vtune, frequency))
-        print(f"preset {attempt}: vtune {vtune:.4f} V gives {frequency / 1e9:.5f} GHz", flush=True)
+        print(f"trim {attempt}: vtune {vtune:.4f} V gives {frequency / 1e9:.5f} GHz", flush=True)
         if abs(frequency - VCO_HZ) < FREQUENCY_TOLERANCE:
-            return vtune, vectors
+            return vtune, vectors, frequency
         if len(history) >= 2 and history[-1][1] != history[-2][1]:
             slope = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
         else:
-            slope = preset["kvco"]
-        vtune = float(np.clip(vtune + (VCO_HZ - frequency) / slope, 0.35, vdd - 0.35))
+            slope = kvco_at(table, band, vtune)
+        if slope == 0:
+            raise BenchError("the tuning table is flat at the trim point")
+        vtune = float(np.clip(vtune + (VCO_HZ - frequency) / slope, WINDOW_MARGIN,
+                              corner.vdd - WINDOW_MARGIN))
     raise BenchError(f"no vtune within the window gives 3.2 GHz: {history}")
 
 
-def loop_run(args):
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
-        if not os.environ.get(key):
-            raise BenchError(f"{key} is not set")
-    header = os.environ["SIGNOFF_HEADER"]
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    netlist = cells(workdir, os.environ["SIGNOFF_NETLIST"], args.behavioural)
-    if corner not in PRESETS:
-        raise BenchError(f"no preset band and vtune for corner {corner} yet")
-    preset = PRESETS[corner]
+def trim_figures(vectors, vdd):
+    """What the stand-ins and the transistor run need from the last trim run."""
+    time = vectors["time"]
+    zero = tank_crossings(vectors)
+    reference = loopmeas.crossings(time, vectors["v(ref_clk)"], vdd / 2)
+    reference = reference[reference > TRIM_EDGE]
+    divider = loopmeas.crossings(time, vectors["v(div32)"], vdd / 2)
+    divider = divider[divider > TRIM_EDGE]
+    instants = sampling_instants(vectors, vdd, TRIM_EDGE)
+    if reference.size < 2 or divider.size < 2 or instants.size < 2:
+        raise BenchError("the trim run has too few reference, divider or sampling edges")
+    settled = time > TRIM_EDGE
+    differential = (vectors["v(xpll.p)"] - vectors["v(xpll.n)"])[settled]
+    level = 0.5 * (vectors["v(xpll.p)"] + vectors["v(xpll.n)"])[settled]
+    # Divider delay as a fraction of a VCO period past the tank crossing before each edge
+    before = zero[np.searchsorted(zero, divider) - 1]
+    delay = float(np.median((divider - before) % VCO_PERIOD))
 
-    vtune, vectors = preset_run(workdir, header, netlist, vdd, preset)
-    instants, phase = phase_at_samples(vectors, vdd, after=FIRST_EDGE)
-    shift = (preset["lock_point"] + START_FROM_LOCK - phase[0]) % VCO_PERIOD
-    offset = helper_offset(vectors, vdd, FIRST_EDGE)
+    # The loop locks about where a sample would hold zero
+    swing = float(0.5 * (np.max(differential) - np.min(differential)))
+    phase_instants, phase = phase_at_samples(vectors, vdd, after=TRIM_EDGE)
+    held = vectors["v(xpll.sp)"] - vectors["v(xpll.sn)"]
+    windows = [(instant - TRACK_FROM, instant - TRACK_TO) for instant in phase_instants]
+    _, gain = loopmeas.tracking_fit(time, vectors["v(xpll.p)"] - vectors["v(xpll.n)"], held,
+                                    windows, LAGS)
+    points = []
+    for instant, sample_phase in zip(phase_instants, phase):
+        final, early, late = np.interp(instant + np.array([HOLD_SETTLE, -SLOPE_EARLY, -SLOPE_LATE]),
+                                       time, held)
+        points.append(loopmeas.expected_lock_point(sample_phase, final, gain * swing, late > early,
+                                                   VCO_PERIOD))
+    return {
+        "lock_point": float(np.median(points)),
+        "swing": swing,
+        "level": float(np.mean(level)),
+        "reference_delay": float(np.median(reference - TRIM_EDGE - REFERENCE_PERIOD *
+                                           np.round((reference - TRIM_EDGE) / REFERENCE_PERIOD))),
+        "sample_delay": float(np.median((instants - TRIM_EDGE) % REFERENCE_PERIOD)),
+        "divider_delay": delay,
+    }
+
+
+def settling_run(corner, workdir, table, band, vtune, figures, cycles):
+    """Loop with the behavioural oscillator and dividers, every other block on transistors."""
+    netlist = settling_cells(workdir, corner.netlist)
+    first = SETTLING_EDGE
+    stop = first + cycles * REFERENCE_PERIOD + 1e-9
+    vdd = corner.vdd
+
+    # Start so that the first sample falls a step late of the expected lock point
+    first_sample = first + figures["sample_delay"]
+    start = ((figures["lock_point"] + STEP) * VCO_HZ - VCO_HZ * first_sample) % 1.0
+
+    # div32 rises on the tank cycle that puts it nearest the reference clock's edge
+    reference_edge = first + figures["reference_delay"]
+    cycle_at_edge = VCO_HZ * (reference_edge - figures["divider_delay"]) + start
+    edge_cycle = float(np.round(cycle_at_edge) % DIVIDE)
+
+    offsets = (np.asarray(table.freq[band], dtype=float) - VCO_HZ) / 1e6
+    tuning = (f".model standin_tuning pwl(x_array=[{' '.join(f'{v:.6g}' for v in table.vtune)}] "
+              f"y_array=[{' '.join(f'{f:.6g}' for f in offsets)}] input_domain=0.01 fraction=TRUE)")
+    parameters = (f".param standin_f0={VCO_HZ:.6e} standin_swing={figures['swing']:.6g} "
+                  f"standin_level={figures['level']:.6g} standin_start={start:.9f} "
+                  f"standin_delay={figures['divider_delay']:.6e} standin_edge_cycle={edge_cycle:.0f} "
+                  f"standin_vdd={vdd}")
+
+    # Breakpoints force fine steps through each sampling window and leave the rest free
+    points = []
+    for cycle in range(cycles + 1):
+        begin = first + cycle * REFERENCE_PERIOD - WINDOW_LEAD
+        end = first + cycle * REFERENCE_PERIOD + figures["sample_delay"] + WINDOW_TAIL
+        count = int(np.ceil((end - begin) / FINE_STEP))
+        points += [(begin + k * FINE_STEP, (k % 2) * 1e-3) for k in range(count + 1)]
+    steps = "Vsteps steps 0 PWL(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+    extra = ["* STAND-IN FIT AT THIS CORNER", tuning, parameters, "",
+             "* TIME STEP CONTROL", steps, "Rsteps steps 0 1k"]
+    initial = {"vtune": vtune, "xpll.c1": vtune, "xpll.sp": figures["level"],
+               "xpll.sn": figures["level"], "vco_cycles": 0.0}
+    text = deck(corner, netlist, band, stop, first, loop_closed=True, initial=initial, extra=extra,
+                saved=SETTLING_SAVED, max_step=COARSE_STEP)
+    vectors = simulate(workdir, "settling", text, stop, SETTLING_SAVED)
+
+    instants = sampling_instants(vectors, vdd, first)
+    cycles_run = np.interp(instants, vectors["time"], vectors["v(vco_cycles)"])
+    phase = standin_phase(instants, cycles_run, start)
+    reference = loopmeas.crossings(vectors["time"], vectors["v(ref_clk)"], vdd / 2)
+    divider = loopmeas.crossings(vectors["time"], vectors["v(div32)"], vdd / 2)
+    aligned = edge_offset(reference[reference > first][:1], divider)
+    if abs(aligned) > DIVIDER_LIMIT:
+        raise BenchError(f"the stand-in divider started {aligned * 1e12:.0f} ps from the reference")
+    return instants, phase, vectors
+
+
+def transistor_run(corner, workdir, band, vtune, state, trim, lock_point, cycles, offset):
+    """Whole transistor loop from the start-up state, its first sample offset from the lock point."""
+    vdd = corner.vdd
+    instants, phase = phase_at_samples(trim, vdd, after=TRIM_EDGE)
+    shift = (lock_point + offset - phase[0]) % VCO_PERIOD
+    time = trim["time"]
+    reference = loopmeas.crossings(time, trim["v(ref_clk)"], vdd / 2)
+    divider = loopmeas.crossings(time, trim["v(div32)"], vdd / 2)
+    divider_lead = edge_offset(reference[reference > TRIM_EDGE], divider[divider > TRIM_EDGE])
+
+    # Move the reference by whole VCO periods until the divider edge falls in the dead zone
     candidates = shift + VCO_PERIOD * np.arange(DIVIDE)
-    residual = (offset - candidates + REFERENCE_PERIOD / 2) % REFERENCE_PERIOD - REFERENCE_PERIOD / 2
-    delay = FIRST_EDGE + float(candidates[np.argmin(np.abs(residual))])
-    print(f"divider edge {np.min(np.abs(residual)) * 1e12:.0f} ps from the reference edge", flush=True)
+    residual = (divider_lead - candidates + REFERENCE_PERIOD / 2) % REFERENCE_PERIOD - REFERENCE_PERIOD / 2
+    delay = TRIM_EDGE + float(candidates[np.argmin(np.abs(residual))])
 
-    stop = delay + args.cycles * REFERENCE_PERIOD + 1e-9
-    text = deck(header, netlist, vdd, preset, vtune, delay, stop, True, "RAWFILE")
-    vectors = simulate(workdir, "loop", text, stop)
-    aligned = helper_offset(vectors, vdd, delay, edges=1)
+    stop = delay + cycles * REFERENCE_PERIOD + 1e-9
+    saved = SAVED + top_nodes("vvar")
+    text = deck(corner, corner.netlist, band, stop, delay, loop_closed=True,
+                initial=restart_state(state, vtune), saved=saved)
+    name = "transistor" if cycles <= TRANSISTOR_CYCLES else "full"
+    vectors = simulate(workdir, name, text, stop, saved)
+    reference = loopmeas.crossings(vectors["time"], vectors["v(ref_clk)"], vdd / 2)
+    divider = loopmeas.crossings(vectors["time"], vectors["v(div32)"], vdd / 2)
+    aligned = edge_offset(reference[reference > delay][:1], divider)
     if abs(aligned) > DIVIDER_LIMIT:
         raise BenchError(f"the divider edge started {aligned * 1e12:.0f} ps from the reference edge, "
-                         f"outside the track dead zone, so the run did not start in track")
+                         "outside the track dead zone, so the run did not start in track")
     instants, phase = phase_at_samples(vectors, vdd, after=delay)
-    if instants.size < args.cycles - 1:
-        raise BenchError(f"only {instants.size} samples in {args.cycles} reference cycles")
-    settled = tank_crossings(vectors)
-    settled = settled[(settled >= instants[-SETTLED_CYCLES]) & (settled <= instants[-1])]
-    vco_hz = (settled.size - 1) / (settled[-1] - settled[0])
-    if abs(vco_hz - VCO_HZ) > REFERENCE_HZ / 4:
-        raise BenchError(f"the loop settled at {vco_hz / 1e9:.4f} GHz, on another harmonic")
-    lock_error, start_error = loopmeas.lock_figures(phase, SETTLED_CYCLES)
-    locked_from = instants[-SETTLED_CYCLES]
-    power = loopmeas.average_power(vectors["time"], vectors["i(vsupply)"], vdd, locked_from, instants[-1])
+    if instants.size < cycles - 1:
+        raise BenchError(f"only {instants.size} samples in {cycles} reference cycles")
+    return instants, phase, vectors
 
-    np.savetxt(workdir / "phase.csv", np.column_stack([instants * 1e9, phase * 1e12]),
-               delimiter=",", header="time_ns,phase_ps", comments="")
-    print(f"start_divider_ps = {aligned * 1e12:.1f}")
-    print(f"vco_ghz = {vco_hz / 1e9:.5f}")
-    print(f"final_phase_ps = {phase[-1] * 1e12:.3f}")
+
+# FIGURES
+
+def settled_figures(instants, phase):
+    drift = loopmeas.drift(instants, phase, SETTLED_CYCLES)
+    lock_error, start_error = loopmeas.lock_figures(phase, SETTLED_CYCLES)
+    return lock_error, start_error, drift
+
+
+def require_settled(drift, run):
+    if drift > DRIFT_LIMIT:
+        raise BenchError(f"the {run} has not settled: {drift * 1e12:.2f} ps of drift over the last "
+                         f"{SETTLED_CYCLES} cycles")
+
+
+def model_records(corner, workdir, table, band, swing, starts, cycles):
+    """Model responses in track, one for each starting error and preset vtune.
+
+    Each runs for the settling run's length, so that its error counts from its own final phase.
+    """
+    import blockparams
+    import model
+    blocks = blockparams.measure_parameters(corner, workdir / "blocks", swing=swing,
+                                            jobs=JOBS)
+    params = model.model_parameters(table, blocks, corner.vdd)
+    records = []
+    for index, (start, vtune) in enumerate(starts):
+        _, error = model.phase_step(params, band, vtune, float(start), cycles,
+                                    workdir / f"model{index}")
+        records.append(error - error[-1])
+    return records, model.agreement_pct
+
+
+def write_record(path, instants, error):
+    np.savetxt(path, np.column_stack([np.asarray(instants) * 1e9, np.asarray(error) * 1e12]),
+               delimiter=",", header="time_ns,error_ps", comments="")
+
+
+def measure_table(corner, workdir):
+    try:
+        import tune
+    except ImportError as error:
+        raise BenchError(f"the tune bench is missing: {error}") from error
+    return tune.measure_table(corner, Path(workdir) / "tune", jobs=JOBS)
+
+
+def loop_bench(args):
+    corner = spice.signoff_corner()
+    workdir = Path(corner.workdir)
+    vdd = corner.vdd
+
+    # Tuning, search and preset at this corner
+    table = measure_table(corner, workdir)
+    if not np.all(table.steady):
+        raise BenchError("the tuning table has a band whose swing is not steady")
+    counts = search_counts(table, vdd)
+    band = search_band(counts)
+    table_vtune = vtune_for(table, band, VCO_HZ, vdd)
+    print(f"search counts {counts[1:]} choose band {band}, 3.2 GHz at {table_vtune:.4f} V", flush=True)
+    state = startup_run(corner, workdir, band, table_vtune)
+    vtune, trim, trimmed_hz = trim_run(corner, workdir, band, table_vtune, state, table)
+    # The model starts the transistor runs with the trim's residual frequency error
+    model_vtune = vtune_for(table, band, trimmed_hz, vdd)
+    figures = trim_figures(trim, vdd)
+
+    # Settling run, or the whole transistor run in its place
+    if args.full:
+        run = "whole transistor run"
+        instants, phase, vectors = transistor_run(corner, workdir, band, vtune, state, trim,
+                                                  figures["lock_point"], args.cycles, STEP)
+    else:
+        run = "settling run"
+        instants, phase, _ = settling_run(corner, workdir, table, band, table_vtune, figures,
+                                          args.cycles)
+        # A poor estimate of the lock point leaves too small a step, so the run is repeated
+        # from the lock point it found
+        if abs(phase[0] - phase[-1]) < SMALLEST_STEP:
+            print(f"settling run: a step of {abs(phase[0] - phase[-1]) * 1e12:.1f} ps, run again",
+                  flush=True)
+            figures = dict(figures, lock_point=float(phase[-1]))
+            instants, phase, _ = settling_run(corner, workdir, table, band, table_vtune, figures,
+                                              args.cycles)
+    lock_error, start_error, drift = settled_figures(instants, phase)
+    lock_point = float(phase[-1])
+    error = phase - lock_point
+    write_record(workdir / ("full.csv" if args.full else "settling.csv"), instants, error)
+    print(f"{run}: {phase.size} samples, drift {drift * 1e12:.3f} ps over the last "
+          f"{SETTLED_CYCLES}", flush=True)
+
+    # Ten cycles on transistors from a known offset
+    if not args.full:
+        short_instants, short_phase, vectors = transistor_run(
+            corner, workdir, band, vtune, state, trim, lock_point, TRANSISTOR_CYCLES,
+            TRANSISTOR_OFFSET)
+        counted = cycles_between(tank_crossings(vectors), short_instants)
+        short_error = short_phase - lock_point
+        write_record(workdir / "transistor.csv", short_instants, short_error)
+        power = loopmeas.average_power(vectors["time"], vectors["i(vsupply)"], vdd,
+                                       short_instants[0], short_instants[-1])
+    else:
+        power = loopmeas.average_power(vectors["time"], vectors["i(vsupply)"], vdd,
+                                       instants[-SETTLED_CYCLES], instants[-1])
+
+    print(f"band = {band}")
+    print(f"table_vtune_v = {table_vtune:.4f}")
     print(f"preset_vtune_v = {vtune:.4f}")
-    print(f"lock_error_ps = {lock_error * 1e12:.3f}")
+    print(f"preset_ghz = {trimmed_hz / 1e9:.5f}")
+    print(f"expected_lock_point_ps = {figures['lock_point'] * 1e12:.2f}")
+    print(f"lock_point_ps = {lock_point * 1e12:.2f}")
+    print(f"drift_ps = {drift * 1e12:.3f}")
     print(f"start_error_ps = {start_error * 1e12:.3f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"lock_error_ps = {lock_error * 1e12:.3f}")
+    if not args.full:
+        print(f"transistor_start_ps = {short_error[0] * 1e12:.2f}")
+        print(f"transistor_end_ps = {short_error[-1] * 1e12:.2f}")
+        print(f"first_correction_ps = {(short_error[1] - short_error[0]) * 1e12:.3f}")
+        print(f"vco_cycles_per_reference = {np.mean(counted):.3f}")
+        print(f"vco_ghz = {np.mean(counted) * REFERENCE_HZ / 1e9:.5f}")
+    print(f"power_mw = {power * 1e3:.3f}", flush=True)
+
+    # Model from the same preset and starting errors
+    if args.full:
+        starts = [(error[0], model_vtune)]
+    else:
+        starts = [(error[0], table_vtune), (short_error[0], model_vtune)]
+    records, agreement_pct = model_records(corner, workdir, table, band, figures["swing"], starts,
+                                           args.cycles)
+    count = min(error.size, records[0].size)
+    write_record(workdir / "model.csv", instants[:count], records[0][:count])
+    agreement = agreement_pct(instants[:count] - instants[0], records[0][:count], error[:count])
+    print(f"agreement_pct = {agreement:.2f}")
+    if not args.full:
+        count = min(short_error.size, records[1].size)
+        write_record(workdir / "model_transistor.csv", short_instants[:count], records[1][:count])
+        gap = np.max(np.abs(records[1][:count] - short_error[:count])) / abs(short_error[0])
+        print(f"model_first_correction_ps = {(records[1][1] - records[1][0]) * 1e12:.3f}")
+        print(f"transistor_gap_pct = {100 * gap:.2f}")
+
+    require_settled(drift, run)
+    if not args.full:
+        if np.any(counted != DIVIDE):
+            raise BenchError(f"the transistor run counted {counted.tolist()} cycles a reference cycle")
+        if not corrects_towards_lock(short_error, TRANSISTOR_OFFSET):
+            raise BenchError("the transistor run's correction has the wrong sign")
+
+
+def corrects_towards_lock(error, offset):
+    """True when the error starts on the offset's side and the run takes it towards zero.
+
+    The first step alone is no test, because the pump acts only from the first window on and
+    the preset's residual frequency error moves the first samples too.
+    """
+    error = np.asarray(error, dtype=float)
+    if error.size < 3:
+        raise BenchError("too few samples to judge the correction")
+    return bool(np.sign(error[0]) == np.sign(offset) and abs(error[-1]) < abs(error[0])
+                and np.sign(error[-1] - error[0]) == -np.sign(offset))
 
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="characterise.py loop", description=__doc__)
-    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles to run")
-    parser.add_argument("--behavioural", default="", help="comma-separated cells to replace by stand-ins")
+    parser.add_argument("--full", action="store_true",
+                        help="one whole transistor run in place of the settling and ten-cycle runs")
+    parser.add_argument("--cycles", type=int, help="reference cycles of the settling or whole run")
     args = parser.parse_args(argv)
-    args.behavioural = [name for name in args.behavioural.split(",") if name]
+    # make loop-full reaches the whole run through signoff, which passes no arguments
+    if os.environ.get("LOOP_RUN") == "full":
+        args.full = True
+    if args.cycles is None:
+        args.cycles = FULL_CYCLES if args.full else SETTLING_CYCLES
     if args.cycles <= SETTLED_CYCLES:
         parser.error(f"--cycles must exceed {SETTLED_CYCLES}")
+    started = clock.time()
+    code = 0
     try:
-        loop_run(args)
+        loop_bench(args)
     except (BenchError, loopmeas.MeasureError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+        code = 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
+    print(f"wall_min = {(clock.time() - started) / 60:.1f}")
+    return code

@@ -1,5 +1,6 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -8,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
 
 VDD = 1.8
+PERIOD = 312.5e-12
 
 
 def square(time, edges, width=5e-9):
@@ -15,6 +17,121 @@ def square(time, edges, width=5e-9):
     for edge in edges:
         level[(time >= edge) & (time < edge + width)] = VDD
     return level
+
+
+def table(centres, slope=-130e6, vdd=VDD):
+    vtune = np.linspace(0.35, vdd - 0.35, 12)
+    freq = np.array([centre + slope * (vtune - vdd / 2) for centre in centres])
+    return SimpleNamespace(vtune=vtune, freq=freq, steady=[True] * 8, swing=[0.8] * 8)
+
+
+# BAND SEARCH
+
+def descending(start, step=10):
+    return [start - step * code for code in range(8)]
+
+
+@pytest.mark.parametrize("counts, band", [
+    (descending(552), 4),               # band 4 counts 512 exactly
+    ([0, 530, 521, 514, 504, 494, 484, 474], 3),   # 514 is nearer than 504
+    ([0, 530, 521, 515, 510, 500, 490, 480], 4),   # 510 is nearer than 515
+    ([0, 540, 530, 520, 517, 509, 498, 488], 5),   # 509 is nearer than 517
+    ([0, 540, 530, 520, 515, 506, 498, 488], 4),   # 515 is nearer than 506
+])
+def test_search_picks_the_nearer_of_the_bracketing_pair(counts, band):
+    assert loop.search_band(counts) == band
+
+
+def test_search_ties_go_to_the_lower_code():
+    assert loop.search_band([0, 540, 530, 520, 517, 507, 497, 487]) == 4
+
+
+@pytest.mark.parametrize("counts, band", [
+    ([0, 508, 498, 488, 478, 468, 458, 448], 1),   # code 0 taken as 518, farther than 508
+    ([0, 506, 496, 486, 476, 466, 456, 446], 0),   # code 0 taken as 516, nearer than 506
+])
+def test_search_estimates_code_zero(counts, band):
+    assert loop.search_band(counts) == band
+    counts[0] = 512
+    assert loop.search_band(counts) == band
+
+
+def test_search_ends_at_the_lowest_band():
+    assert loop.search_band(descending(600)) == 7
+
+
+def test_search_needs_eight_counts():
+    with pytest.raises(loop.BenchError):
+        loop.search_band([512] * 7)
+
+
+def test_counts_over_the_search_window():
+    centres = [3.2e9 * (1 + (4.25 - band) / 512) for band in range(8)]
+    assert loop.search_counts(table(centres), VDD) == [516, 515, 514, 513, 512, 511, 510, 509]
+
+
+def test_counts_need_mid_window():
+    narrow = table([3.2e9] * 8)
+    narrow.vtune = np.linspace(1.0, 1.4, 12)
+    with pytest.raises(loop.BenchError):
+        loop.search_counts(narrow, VDD)
+
+
+# PRESET FROM THE TABLE
+
+@pytest.mark.parametrize("target, expected", [(3.2e9, 0.9), (3.213e9, 0.8), (3.187e9, 1.0)])
+def test_vtune_for_a_frequency(target, expected):
+    assert loop.vtune_for(table([3.2e9] * 8), 2, target, VDD) == pytest.approx(expected, abs=1e-6)
+
+
+def test_vtune_outside_the_window_fails():
+    with pytest.raises(loop.BenchError):
+        loop.vtune_for(table([3.2e9] * 8), 2, 3.3e9, VDD)
+
+
+def test_kvco_from_the_table():
+    assert loop.kvco_at(table([3.2e9] * 8), 5, 0.9) == pytest.approx(-130e6)
+
+
+# STAND-IN PHASE
+
+@pytest.mark.parametrize("lead", [40e-12, -70e-12])
+def test_stand_in_phase_sign(lead):
+    instants = 10e-9 * np.arange(1, 6) + 0.6e-9
+    start = lead * 3.2e9 - 3.2e9 * instants[0]
+    cycles = np.zeros(5)
+    phase = loop.standin_phase(instants, cycles, start)
+    assert phase == pytest.approx(np.full(5, lead), abs=1e-15)
+
+
+def test_stand_in_phase_follows_the_integrated_cycles():
+    instants = 10e-9 * np.arange(1, 21)
+    cycles = -0.01 * np.arange(20)      # 3.125 ps later at every sample
+    phase = loop.standin_phase(instants, cycles, 0.1)
+    assert np.diff(phase) == pytest.approx(np.full(19, -3.125e-12), abs=1e-16)
+    assert phase[0] == pytest.approx(0.1 * PERIOD, abs=1e-16)
+
+
+def test_stand_in_phase_unwraps_slips():
+    instants = 10e-9 * np.arange(1, 101)
+    cycles = -np.linspace(0, 1.5, 100)
+    phase = loop.standin_phase(instants, cycles, 0.0)
+    assert phase[-1] == pytest.approx(-1.5 * PERIOD, abs=1e-15)
+
+
+def test_stand_in_phase_needs_equal_vectors():
+    with pytest.raises(loop.BenchError):
+        loop.standin_phase(np.arange(3) * 1e-8, np.zeros(2), 0.0)
+
+
+# EDGES AND COUNTS
+
+@pytest.mark.parametrize("frequency", [3.0e9, 3.3e9])
+def test_frequency_on_another_harmonic_is_counted(frequency):
+    instants = 60e-9 + 10e-9 * np.arange(6)
+    crossings = np.arange(55e-9, 115e-9, 1 / frequency)
+    counted = loop.oscillator_frequency(instants, np.zeros(6), crossings)
+    assert counted == pytest.approx(frequency, rel=1e-3)
 
 
 @pytest.mark.parametrize("drift, expected", [(3.2e-12, 3.2e9 + 1.024e6), (-1.6e-12, 3.2e9 - 0.512e6)])
@@ -25,19 +142,6 @@ def test_frequency_from_phase_drift(drift, expected):
     assert loop.oscillator_frequency(instants, phase, crossings) == pytest.approx(expected, rel=1e-9)
 
 
-@pytest.mark.parametrize("frequency", [3.0e9, 3.3e9])
-def test_frequency_on_another_harmonic_is_counted(frequency):
-    instants = 60e-9 + 10e-9 * np.arange(6)
-    crossings = np.arange(55e-9, 115e-9, 1 / frequency)
-    counted = loop.oscillator_frequency(instants, np.zeros(6), crossings)
-    assert counted == pytest.approx(frequency, rel=1e-3)
-
-
-def test_frequency_needs_three_samples():
-    with pytest.raises(loop.BenchError):
-        loop.oscillator_frequency(np.array([0.0, 1e-8]), np.zeros(2), np.arange(0, 2e-8, 3e-10))
-
-
 def test_frequency_needs_a_running_oscillator():
     with pytest.raises(loop.BenchError):
         loop.oscillator_frequency(10e-9 * np.arange(6), np.zeros(6), np.array([1e-12]))
@@ -45,42 +149,110 @@ def test_frequency_needs_a_running_oscillator():
 
 @pytest.mark.parametrize("lag", [90e-12, -230e-12])
 def test_divider_offset_sign(lag):
-    time = np.arange(0, 60e-9, 1e-12)
     references = 10e-9 * np.arange(1, 6)
-    vectors = {"time": time, "v(ref_clk)": square(time, references),
-               "v(div32)": square(time, references + lag)}
-    offset = loop.helper_offset(vectors, VDD, after=5e-9)
-    assert offset == pytest.approx(lag, abs=2e-12)
+    assert loop.edge_offset(references, references + lag) == pytest.approx(lag, abs=1e-15)
 
 
-def test_divider_offset_of_the_first_edge_only():
-    time = np.arange(0, 60e-9, 1e-12)
-    references = 10e-9 * np.arange(1, 6)
-    dividers = references + np.array([50e-12, 400e-12, 400e-12, 400e-12, 400e-12])
-    vectors = {"time": time, "v(ref_clk)": square(time, references), "v(div32)": square(time, dividers)}
-    assert loop.helper_offset(vectors, VDD, 5e-9, edges=1) == pytest.approx(50e-12, abs=2e-12)
-    assert loop.helper_offset(vectors, VDD, 5e-9) == pytest.approx(400e-12, abs=2e-12)
-
-
-def test_divider_offset_without_reference_fails():
-    time = np.arange(0, 30e-9, 1e-12)
-    vectors = {"time": time, "v(ref_clk)": np.zeros_like(time), "v(div32)": square(time, [10e-9])}
+def test_divider_offset_without_edges_fails():
     with pytest.raises(loop.BenchError):
-        loop.helper_offset(vectors, VDD, after=0.0)
+        loop.edge_offset(np.array([]), np.array([1e-8]))
 
 
-def test_stand_in_replaces_only_the_named_cell(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt coil p n vss\nL1 p n 2n\n.ends coil\n"
-                       ".subckt sampler p n samp sp sn vss\nX1 p sp samp vss sw\n.ends sampler\n")
-    text = loop.cells(tmp_path, netlist, ["sampler"]).read_text()
-    assert "L1 p n 2n" in text
-    assert "X1 p sp samp vss sw" not in text
-    assert text.count(".subckt sampler") == 1
+@pytest.mark.parametrize("frequency, count", [(3.2e9, 32), (3.3e9, 33), (3.1e9, 31)])
+def test_cycles_between_samples(frequency, count):
+    crossings = np.arange(0, 100e-9, 1 / frequency) + 7e-12
+    instants = 5e-9 + 10e-9 * np.arange(8)
+    assert loop.cycles_between(crossings, instants).tolist() == [count] * 7
 
 
-def test_unknown_stand_in_fails(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* none\n")
+# SETTLING AND CORRECTION
+
+def test_ramping_record_is_not_settled():
+    instants = 10e-9 * np.arange(80)
+    phase = -16e-12 * np.exp(-instants / 1e-6)
     with pytest.raises(loop.BenchError):
-        loop.cells(tmp_path, netlist, ["nosuchblock"])
+        loop.require_settled(loop.settled_figures(instants, phase)[2], "run")
+
+
+def test_settled_record_passes():
+    instants = 10e-9 * np.arange(150)
+    phase = 60e-12 * np.exp(-instants / 0.1e-6) + 20e-12
+    lock_error, start_error, drift = loop.settled_figures(instants, phase)
+    loop.require_settled(drift, "run")
+    assert start_error == pytest.approx(60e-12, rel=1e-3)
+    assert lock_error < 0.1e-12
+
+
+@pytest.mark.parametrize("offset, record, good", [
+    (30e-12, [30, 22, 15, 9], True),
+    (30e-12, [30, 36, 41, 45], False),     # moving away
+    (30e-12, [30, 31, 20, 2], True),       # the first step may still drift away
+    (30e-12, [30, 10, -25, -40], False),   # overshot beyond the start
+    (-30e-12, [-30, -22, -15, -9], True),
+    (-30e-12, [30, 22, 15, 9], False),     # started on the other side
+])
+def test_correction_sign(offset, record, good):
+    assert loop.corrects_towards_lock(np.array(record) * 1e-12, offset) == good
+
+
+# NETLIST AND STATE
+
+def test_stand_ins_take_the_block_ports(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    blocks = [".subckt vco_core vdd vss en p n ib_vco\nM1 p n\n.ends vco_core",
+              ".subckt vco_bank p n vtune b0 b1 b2 vvar0 vvar1 vss\nX1 p n\n.ends vco_bank",
+              ".subckt coil p n vss\nL1 p n 2n\n.ends coil",
+              ".subckt clk_buf vdd vss p n clk_out clk_div ib_buf\nX2 p\n.ends clk_buf",
+              ".subckt div_tspc vdd vss clk q\nX3 q\n.ends div_tspc",
+              ".subckt div8 vdd vss clk div32\nX4 q\n.ends div8",
+              ".subckt sampler p n samp sp sn vss\nX5 p sp samp vss sw\n.ends sampler"]
+    netlist.write_text("\n".join(blocks) + "\n")
+    text = loop.settling_cells(tmp_path, netlist).read_text()
+    assert "X5 p sp samp vss sw" in text
+    assert "L1 p n 2n" not in text
+    assert ".subckt vco_bank p n vtune b0 b1 b2 vvar0 vvar1 vss" in text
+    assert text.count(".subckt vco_bank") == 1
+
+
+def test_stand_in_for_a_block_that_lost_a_port_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    names = {"vco_core": "vdd vss en p n ib_vco", "vco_bank": "p n b0 vss", "coil": "p n vss",
+             "clk_buf": "vdd vss p n clk_out clk_div ib_buf", "div_tspc": "vdd vss clk q",
+             "div8": "vdd vss clk div32"}
+    netlist.write_text("".join(f".subckt {n} {p}\n.ends {n}\n" for n, p in names.items()))
+    with pytest.raises(loop.BenchError):
+        loop.settling_cells(tmp_path, netlist)
+
+
+def test_missing_block_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sampler p n samp sp sn vss\n.ends sampler\n")
+    with pytest.raises(loop.BenchError):
+        loop.settling_cells(tmp_path, netlist)
+
+
+def test_settled_state_keeps_only_quiet_nodes():
+    time = np.arange(0, 10e-9, 1e-12)
+    vectors = {"time": time, "xpll.p": 0.9 + 0.2 * np.sin(2 * np.pi * 3.2e9 * time),
+               "xpll.bias": 0.5 + 1e6 * time, "xpll.xdiv.q": np.where(time % 1e-9 < 0.5e-9, 0, 1.8)}
+    state = loop.settled_state(vectors, ["xpll.p", "xpll.bias", "xpll.xdiv.q"], 2e-9, 10e-3)
+    assert list(state) == ["xpll.bias"]
+    assert state["xpll.bias"] == pytest.approx(0.5 + 1e6 * 9e-9, abs=1e-5)
+
+
+def test_node_names_of_a_raw_file(tmp_path):
+    lines = ["Title: x", "No. Variables: 6", "No. Points: 1", "Variables:",
+             "\t0\ttime\ttime", "\t1\tv(xpll.xbias.ref)\tvoltage",
+             "\t2\tv(m.xpll.x1.msky130_fd_pr__nfet_01v8#body)\tvoltage",
+             "\t3\tv(band0)\tvoltage", "\t4\tv(vtune)\tvoltage", "\t5\ti(vsupply)\tcurrent",
+             "Binary:"]
+    raw = tmp_path / "run.raw"
+    raw.write_bytes(("\n".join(lines) + "\n").encode() + np.zeros(6).tobytes())
+    assert loop.node_names(raw) == ["xpll.xbias.ref", "vtune"]
+
+
+def test_raw_file_without_nodes_fails(tmp_path):
+    raw = tmp_path / "run.raw"
+    raw.write_bytes(b"Title: x\nVariables:\n\t0\ttime\ttime\nBinary:\n")
+    with pytest.raises(loop.BenchError):
+        loop.node_names(raw)

@@ -57,6 +57,43 @@ def test_slips_are_unwrapped():
     assert phase == pytest.approx(leads, abs=1e-15)
 
 
+@pytest.mark.parametrize("lock, phase", [(38e-12, 60e-12), (38e-12, 10e-12), (-20e-12, 90e-12),
+                                         (57e-12, 200e-12), (25e-12, -120e-12)])
+def test_expected_lock_point(lock, phase):
+    angle = 2 * np.pi * (phase - lock) / PERIOD
+    rising = np.cos(angle) > 0
+    found = loopmeas.expected_lock_point(phase, 0.7 * np.sin(angle), 0.7, rising, PERIOD)
+    assert found == pytest.approx(lock, abs=1e-15)
+
+
+def test_expected_lock_point_needs_an_amplitude():
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.expected_lock_point(10e-12, 0.1, 0.0, True, PERIOD)
+
+
+@pytest.mark.parametrize("lag, gain", [(12e-12, 0.6), (31e-12, 0.9)])
+def test_tracking_fit_of_a_delayed_copy(lag, gain):
+    time = np.arange(0, 40e-9, 1e-12)
+    windows = [(edge - 100e-12, edge - 30e-12) for edge in 10e-9 * np.arange(1, 4) + 0.6e-9]
+    found = loopmeas.tracking_fit(time, tank(time, 0.0), gain * tank(time, -lag), windows,
+                                  np.arange(0, 80e-12, 1e-12))
+    assert found == pytest.approx((lag, gain), abs=1e-9)
+
+
+def test_tracking_fit_sees_only_the_windows():
+    time = np.arange(0, 40e-9, 1e-12)
+    held = np.where((time % 10e-9) > 9.8e-9, tank(time, -20e-12), tank(time, -60e-12))
+    windows = [(edge - 100e-12, edge - 10e-12) for edge in 10e-9 * np.arange(1, 4)]
+    lag, _ = loopmeas.tracking_fit(time, tank(time, 0.0), held, windows, np.arange(0, 80e-12, 1e-12))
+    assert lag == pytest.approx(20e-12, abs=1e-15)
+
+
+def test_tracking_fit_without_windows_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.tracking_fit(time, tank(time, 0.0), tank(time, 0.0), [(5e-9, 6e-9)], [0.0])
+
+
 def test_lock_figures_of_a_decay():
     phase = 60e-12 * np.exp(-np.arange(100) / 10.0)
     lock_error, start_error = loopmeas.lock_figures(phase)
@@ -81,6 +118,27 @@ def test_only_the_last_cycles_count():
     assert start_error == 0
 
 
+@pytest.mark.parametrize("slope", [0.1e-12, -0.05e-12])
+def test_drift_of_a_ramp(slope):
+    instants = REFERENCE * np.arange(100)
+    phase = 5e-12 + slope * np.arange(100)
+    assert loopmeas.drift(instants, phase, 30) == pytest.approx(abs(slope) * 29, rel=1e-6)
+
+
+def test_drift_sees_only_the_window():
+    instants = REFERENCE * np.arange(100)
+    phase = np.where(np.arange(100) < 70, 50e-12 - 1e-12 * np.arange(100), -20e-12)
+    assert loopmeas.drift(instants, phase, 30) == pytest.approx(0, abs=1e-18)
+    assert loopmeas.drift(instants, phase, 31) > 0.1e-12
+
+
+def test_drift_of_a_slow_tail():
+    instants = REFERENCE * np.arange(80)
+    phase = -8e-12 * np.exp(-instants / 1e-6)
+    expected = 8e-12 / 1e-6 * np.exp(-0.645e-6 / 1e-6) * 0.29e-6
+    assert loopmeas.drift(instants, phase, 30) == pytest.approx(expected, rel=0.02)
+
+
 def test_power_of_a_known_current():
     time = np.linspace(0, 1e-6, 1001)
     current = -np.where(time < 0.5e-6, 10e-3, 5e-3)
@@ -93,6 +151,23 @@ def test_power_of_a_known_current():
 def test_too_few_cycles_fail():
     with pytest.raises(loopmeas.MeasureError):
         loopmeas.lock_figures(np.zeros(30))
+
+
+def test_drift_needs_the_window():
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.drift(REFERENCE * np.arange(20), np.zeros(20), 30)
+
+
+def test_drift_of_unequal_vectors_fails():
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.drift(REFERENCE * np.arange(40), np.zeros(39), 30)
+
+
+def test_drift_of_a_garbled_phase_fails():
+    phase = np.zeros(40)
+    phase[35] = np.inf
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.drift(REFERENCE * np.arange(40), phase, 30)
 
 
 def test_not_finite_phase_fails():
