@@ -552,6 +552,50 @@ def filter_figures(values):
     }
 
 
+# VARACTOR LOAD ON VTUNE
+
+LOAD_HZ = 1e6                               # far above the hold resistor's corner
+
+
+def vtune_load_deck(corner, cells):
+    """Capacitance that the bank's varactor gates put on vtune, small-signal at mid-window."""
+    vdd = corner.vdd
+    biases = {"vdd": "vdd", "vss": "0", "en": "vdd"}
+    bank = {"p": "tank", "n": "tank", "vtune": "vtune", "vss": "0"}
+    for port in subcircuit_ports(cells, "vco_bank"):
+        if port.startswith("vvar"):
+            biases[port] = bank[port] = port
+        elif port.startswith("b") and port[1:].isdigit():
+            bank[port] = "0"
+    lines = header_lines(corner, "varactor load on vtune") + [
+        f"Vsupply vdd 0 {vdd}",
+        f"Vtank tank 0 {vdd / 2}",
+        instance(cells, "bias_gen", "Xbias", biases),
+        instance(cells, "vco_bank", "Xbank", bank),
+        "Iac 0 vtune DC 0 AC 1",
+        f"Vhold hold 0 {vdd / 2}",
+        f"Rhold hold vtune {FILTER_HOLD_OHMS:g}",
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}",
+        "let zre = real(v(vtune))",
+        "let zim = imag(v(vtune))",
+        'echo "z_load_re = $&zre"',
+        'echo "z_load_im = $&zim"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", ["z_load_re", "z_load_im"]
+
+
+def vtune_load_figures(values, frequency=LOAD_HZ, hold=FILTER_HOLD_OHMS):
+    admittance = 1 / complex(values["z_load_re"], values["z_load_im"]) - 1 / hold
+    capacitance = admittance.imag / (2 * math.pi * frequency)
+    if not capacitance > 0:
+        raise BenchError("the bank shows no capacitance on vtune")
+    return {"vtune_load_f": capacitance}
+
+
 # HELPER PUMP
 
 def helper_deck(corner, cells):
@@ -715,6 +759,7 @@ def measure_parameters(corner, workdir, swing=SWING, jobs=JOBS):
         transient_run("divider", lambda: divider_deck(corner, cells, swing), divider_figures),
         printed_run("filter", lambda: filter_deck(corner, cells), filter_figures),
         printed_run("helper", lambda: helper_deck(corner, cells), helper_figures),
+        printed_run("vtune_load", lambda: vtune_load_deck(corner, cells), vtune_load_figures),
     ]
     figures = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:

@@ -141,6 +141,10 @@ def model_parameters(table, blocks, vdd):
         if not np.isfinite(value):
             raise BenchError(f"block parameter {key} is {value}")
         params[name] = value
+    # The varactor gates sit on vtune beside the filter's own C2
+    if "vtune_load_f" not in blocks:
+        raise BenchError("the block parameters lack vtune_load_f")
+    params["c2_f"] += float(blocks["vtune_load_f"])
     # The pump window closes at the next reference edge
     params["window_start_s"] = 1 / REFERENCE_HZ - params["window_s"]
     params["sample_delay_s"] = min(SAMPLE_DELAY, params["window_start_s"])

@@ -303,3 +303,16 @@ def test_missing_netlist_fails(tmp_path):
     corner = Corner(str(tmp_path / "header.spice"), str(tmp_path / "none.spice"), tmp_path, "tt", 1.8, 27)
     with pytest.raises(BenchError):
         blockparams.measure_parameters(corner, tmp_path)
+
+
+@pytest.mark.parametrize("capacitance", [0.2e-12, 0.6e-12])
+def test_vtune_load_from_impedance(capacitance):
+    omega = 2 * math.pi * blockparams.LOAD_HZ
+    impedance = 1 / (1 / blockparams.FILTER_HOLD_OHMS + 1j * omega * capacitance)
+    figures = blockparams.vtune_load_figures({"z_load_re": impedance.real, "z_load_im": impedance.imag})
+    assert figures["vtune_load_f"] == pytest.approx(capacitance, rel=1e-6)
+
+
+def test_vtune_load_of_an_inductive_node_fails():
+    with pytest.raises(BenchError):
+        blockparams.vtune_load_figures({"z_load_re": 1e3, "z_load_im": 5e3})

@@ -298,11 +298,15 @@ def test_parameter_files_round_trip(tmp_path):
 def test_block_parameters_must_be_complete():
     table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
     blocks = {key: 1.0 for key in model.BLOCK_KEYS.values()}
+    blocks["vtune_load_f"] = 0.25
     params = model.model_parameters(table, blocks, 1.8)
     assert params["vdd_v"] == 1.8 and params["freq_hz_7_11"] == linear_table()[7, 11]
-    del blocks["r_ohm"]
-    with pytest.raises(BenchError):
-        model.model_parameters(table, blocks, 1.8)
+    assert params["c2_f"] == pytest.approx(1.25)
+    for key in ("r_ohm", "vtune_load_f"):
+        partial = dict(blocks)
+        del partial[key]
+        with pytest.raises(BenchError):
+            model.model_parameters(table, partial, 1.8)
 
 
 # AGREEMENT
