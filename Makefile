@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 4
-PHASE ?= build/signoff/pll.sim.loop/spec/loop/$(CORNER)/phase.csv
+LOOP_RUNS ?= build/signoff/pll.sim.loop/spec/loop
 
-.PHONY: setup loop tune model logic vco-start test unit blocks crossings plot
+.PHONY: setup loop loop-full tune model logic vco-start test unit blocks crossings plot
 
 setup:
 	mkdir -p build
@@ -15,6 +15,10 @@ loop tune model vco-start: setup
 
 logic: setup
 	signoff sim signoff/pll.toml logic
+
+# whole transistor loop at one corner in place of the split run, outside CI
+loop-full: setup
+	LOOP_RUN=full signoff sim signoff/pll.toml loop --corner $(CORNER)
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
@@ -33,5 +37,6 @@ blocks:
 crossings:
 	$(PYTHON) benches/crossings.py --out build/crossings/all --jobs $(JOBS)
 
+# lock transients of the last loop runs at every corner, model against transistors
 plot:
-	$(PYTHON) benches/plot_lock.py $(PHASE) doc/lock_tt.png
+	$(PYTHON) benches/plot_lock.py doc/lock_corners.png tt=$(LOOP_RUNS)/tt ss=$(LOOP_RUNS)/ss ff=$(LOOP_RUNS)/ff

@@ -3,9 +3,7 @@
 
 import argparse
 import os
-import resource
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -477,6 +475,16 @@ def trim_figures(vectors, vdd):
     }
 
 
+def varactor_load(corner, workdir):
+    """Capacitance of the bank's varactor gates on vtune, which the oscillator stand-in lacks."""
+    import blockparams
+    cells = Path(corner.netlist).read_text()
+    text, names = blockparams.vtune_load_deck(corner, cells)
+    output = spice.run(workdir, "varactor_load", text)
+    return blockparams.vtune_load_figures(blockparams.printed(output, names, "varactor_load"))[
+        "vtune_load_f"]
+
+
 def settling_run(corner, workdir, table, band, vtune, figures, cycles):
     """Loop with the behavioural oscillator and dividers, every other block on transistors."""
     netlist = settling_cells(workdir, corner.netlist)
@@ -499,7 +507,7 @@ def settling_run(corner, workdir, table, band, vtune, figures, cycles):
     parameters = (f".param standin_f0={VCO_HZ:.6e} standin_swing={figures['swing']:.6g} "
                   f"standin_level={figures['level']:.6g} standin_start={start:.9f} "
                   f"standin_delay={figures['divider_delay']:.6e} standin_edge_cycle={edge_cycle:.0f} "
-                  f"standin_vdd={vdd}")
+                  f"standin_vdd={vdd} standin_vtune_load={varactor_load(corner, workdir):.6e}")
 
     # Breakpoints force fine steps through each sampling window and leave the rest free
     points = []

@@ -10,6 +10,7 @@
 *   standin_delay        divider delay from a tank zero crossing to the div32 edge (s)
 *   standin_edge_cycle   tank cycle, of the 32, on which div32 rises
 *   standin_vdd          logic high level (V)
+*   standin_vtune_load   capacitance of the varactor gates on vtune (F)
 .global vco_cycles
 
 * OSCILLATOR
@@ -17,6 +18,7 @@
 * and the time step is free between sampling windows.
 .subckt vco_bank p n vtune vss
 Atuning %v(vtune) %v(offset_mhz) standin_tuning
+Cvaractor vtune vss {standin_vtune_load}
 Bphase vss vco_cycles I = 1e-3 * V(offset_mhz)
 Cphase vco_cycles vss 1n
 Rphase vco_cycles vss 1e12
