@@ -30,7 +30,11 @@ SEARCH_CYCLES = 512
 SEARCH_TARGET = 512
 
 # START-UP AND TRIM RUNS
-STARTUP_LENGTH = 100e-9
+# The core is enabled after the operating point, which would otherwise hold the amplitude
+# loop's integrator at the rail, and the run lasts until that loop has settled.
+STARTUP_LENGTH = 300e-9
+STARTUP_ENABLE = 0.5e-9
+STARTUP_STEP = 10e-12
 STATE_WINDOW = 2e-9
 STATE_RIPPLE = 10e-3             # nodes that move more than this near the end start free
 KICK = 10e-3                     # V on each tank node, so that every run starts the same way
@@ -192,9 +196,13 @@ def top_nodes(prefix):
 # DECKS
 
 def deck(corner, netlist, band, stop, reference_delay=None, loop_closed=False, initial=None,
-         extra=(), saved=SAVED, max_step=MAX_STEP, raw="run.raw", save_all=False):
+         extra=(), saved=SAVED, max_step=MAX_STEP, raw="run.raw", save_all=False, enable=None):
     bits = [band >> bit & 1 for bit in range(3)]
     vdd = corner.vdd
+    if enable is None:
+        enable_source = f"Ven en 0 {vdd}"
+    else:
+        enable_source = f"Ven en 0 PWL(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})"
     if reference_delay is None:
         reference = "Vreference reference 0 0"
     else:
@@ -224,7 +232,7 @@ def deck(corner, netlist, band, stop, reference_delay=None, loop_closed=False, i
         "Vacquire acquire 0 0",
         "Vgear gear 0 0",
         "Vclear fll_clear 0 0",
-        f"Ven en 0 {vdd}",
+        enable_source,
         *enables,
         "",
         "* LOADS",
@@ -381,7 +389,8 @@ def startup_run(corner, workdir, band, vtune):
     middle = corner.vdd / 2
     initial = {"vtune": vtune, "xpll.c1": vtune, "xpll.sp": middle, "xpll.sn": middle,
                "xpll.p": middle + KICK, "xpll.n": middle - KICK}
-    text = deck(corner, corner.netlist, band, stop, initial=initial, save_all=True)
+    text = deck(corner, corner.netlist, band, stop, initial=initial, save_all=True,
+                max_step=STARTUP_STEP, enable=STARTUP_ENABLE)
     raw = workdir / "startup.raw"
     if raw.exists():
         raw.unlink()

@@ -22,7 +22,10 @@ MAX_STEP = 1 / VCO_HZ / 50
 # STAIRCASE
 EDGE_MARGIN = 0.35               # control window is 0.35 V to vdd - 0.35 V
 POINTS = 8
-STARTUP = 200e-9                 # start-up run, long enough for the slowest corner
+# An enable held high from time zero leaves the amplitude integrator railed at the operating
+# point, a state that no real start-up passes through, so the run enables the core after it.
+ENABLE = 2e-9
+STARTUP = 350e-9                 # start-up run, long enough for the slowest corner
 START_BAND = 4                   # middle of the bank, so no band is far from its swing
 TAIL = 40e-9                     # end of the start-up run, which must be steady
 FIRST_SETTLE = 40e-9             # amplitude loop takes up the band change
@@ -229,12 +232,13 @@ def vtune_source(points, first_window):
     return "PWL(" + " ".join(f"{t:.4e} {v:.5f}" for t, v in zip(times, values)) + ")"
 
 
-def tank_netlist(vdd, band, vtune):
+def tank_netlist(vdd, band, vtune, enable=None):
     bits = [(band >> bit) & 1 for bit in range(3)]
+    level = f"{vdd}" if enable is None else f"PWL(0 0 {enable:.4e} 0 {enable + 100e-12:.4e} {vdd})"
     return [
         "* SUPPLY, ENABLE AND BAND",
         f"Vsupply vdd 0 {vdd}",
-        f"Ven en 0 {vdd}",
+        f"Ven en 0 {level}",
         *[f"Vb{bit} b{bit} 0 {vdd if bits[bit] else 0}" for bit in range(3)],
         f"Vtune vtune 0 {vtune}",
         "",
@@ -267,9 +271,9 @@ def startup_deck(corner, raw, band, vtune):
         "tune start-up",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        *tank_netlist(corner.vdd, band, vtune),
+        *tank_netlist(corner.vdd, band, vtune, ENABLE),
         "* A 50 uA, 20 ps kick starts the tank the same way in every run",
-        "Ikick 0 p PULSE(0 50u 1n 5p 5p 20p 1)",
+        f"Ikick 0 p PULSE(0 50u {ENABLE + 0.5e-9:.4e} 5p 5p 20p 1)",
         ".options method=trap klu",
         ".control",
         "set num_threads=1",
