@@ -26,6 +26,8 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - At ss, 1.71 V and −40 °C the core starts, then its swing collapses and restarts about every 60 ns. The first cut did the same before the change above, and the block bench's final-window figure had hidden it. The PI amplitude loop below mended it.
 - The amplitude loop limit-cycled at ff between 0.58 and 1.28 V near 65 MHz and squegged at ss and −40 °C (review V2). The class-C envelope grows at a rate set by the gn error, so the plant integrates, and the first cut added a second integrator with no phase margin left. The error pair is now degenerated and drives a series R–C, a proportional path with an integrator.
 - With that linear controller start-up took up to 420 ns, and over 500 ns at ss and −40 °C, because the filter only moves at gm times the error. A start boost with a threshold sources 40 µA into gn while the swing is under about a fifth of its target.
+- The tune bench's start-up run read the bands at 1.4 to 1.7 V of swing, about twice the regulated 0.8 V. The deck held en high from time zero, so the operating point had the amplitude integrator at the rail, a state no real start-up passes through, and the loop walked down from it at 1 to 4 mV/ns. The tune and loop start-up runs now enable the core after the operating point and last 350 and 300 ns.
+- After enable the swing overshoots by 39 to 89% and takes 160 to 690 ns to settle within 2% (block deck, tt, ss, ff and the crossings). Every settled figure holds, but a plain PI loop cannot be made faster at ss and 110 °C without ringing at ff and −40 °C (open).
 - The boost could not lift gn above about 0.7 V, because it sourced from a PMOS pair's drain near the pair's own source voltage. It now goes through a PMOS mirror from vdd.
 - The boost misfired in regulation at ss and −40 °C, because the replica ran at twice the detectors' current density and pk sat 80 mV above rp with no swing. The replica is twice one detector, the boost taps 2.5 kΩ below pk, and it has a 10 µA threshold.
 - At ss and −40 °C the tank sat at 0.61 to 0.66 V and put the detector sinks and the error pair in triode. A 0.5 µA sink on the class-C PMOS gate feed lifts the tank by about 60 mV.
@@ -90,3 +92,10 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - The second whole transistor run locked, but held within 5.04 ps over the last 30 of 90 reference cycles, against the 5 ps limit. The oscillator was still drifting, with the tank's common mode creeping from 0.933 to 0.938 V and vtune falling from 0.835 to 0.821 V. The tank's common-mode nodes now start at the level the loop settles to. A run of 150 cycles then held within 0.25 ps, and within 0.97 ps over its first 80 cycles.
 - The loop bench of 150 cycles did not finish within signoff's 45 minute time-out in a clean-clone CI run. The run is now 80 cycles, and the bench may take 90 minutes. In the clean-clone CI run it then held within 3.42 ps from a 66.9 ps start.
 - The loop bench first instantiated the top with vdd tied to ground, so every transistor block was unpowered. The stand-ins, which need no supply, had hidden it.
+- A whole transistor run of 160 cycles at tt settled, and its error undershot by 9.5% of the step where the first cut's undershot by 22%. vvar, now four stiff section biases, stays within 0.4 mV after 70 ns. What is left of the tail is the loop's own, from the zero at fc/8, and an 80-cycle run would still drift 1.26 ps over its last 30 cycles. A settled whole run is therefore over 30 CPU-minutes a corner, and CI uses the split run.
+- Restarting the whole deck with uic from a saved state aborted at 63 fs with "timestep too small", because the kit's BSIM4 internal body nodes take no .ic and start at 0 V. Runs restart from an operating point with the quiet nodes held and a 10 mV tank kick.
+- A start 100 ps after the zero crossing gave 61 to 74 ps steps and 38% agreement at ff, because large held samples push the transistor pump out of its linear range while the model's pump stays linear. The settling run starts 55 ps late of the expected lock point.
+- The model was preset at 3.2 GHz while the transistor preset ran 0.28 MHz high, which gave 36% agreement where 23% was due. The model now starts at the trimmed frequency.
+- The model and the oscillator stand-in left out the varactor gates on vtune, about 0.37 pF at tt beside the filter's 0.5 pF C2, so the transistor loop halved its error in 75 ns against the model's 61 ns. The block parameters now measure that load, and both add it.
+- The stand-ins broke when bias_gen and vco_bank gained vvar0 to vvar3. Each stand-in now takes the port list of the block it replaces.
+- The sign check on the first transistor step failed at tt (+1.0 ps), because the pump acts only from the first window on. The check is made over the ten cycles.
