@@ -135,3 +135,107 @@ Second review
      - The high byte is copied to a holding register when the low byte is
        read, and the high-byte read returns the copy.
      - The logic bench with a read that spans an update, pending.
+
+Review after the first closed loop
+----------------------------------
+
+The first closed transistor loop and its block benches were read as netlists
+and waveforms, and the tune bench was run on the ss and ff corner models. The
+V findings are measured. The revised plan was then reviewed again from the
+plan and the specification alone (W findings).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The bands cover 3.015 to 3.440 GHz at tt but 2.859 to 3.251 GHz at ss
+       and 3.186 to 3.663 GHz at ff, so both ends of 3.12 to 3.28 GHz are
+       missed at one corner each.
+     - serious
+     - Bands re-centred and widened to about 2.92 to 3.49 GHz at tt, with the
+       top end given the margin first.
+     - Bench tune of ``signoff/pll.toml`` at tt, ss and ff (tune_low,
+       tune_high, tune_overlap) on the schematic bank.
+   * - V2
+     - At ff the amplitude loop oscillates near 50 MHz, the swing runs 0.56 to
+       1.26 V and the frequency wanders 24 MHz peak to peak.
+     - serious
+     - Amplitude loop compensated for its highest gain (cold, fast, high
+       supply).
+     - Bench vco_start at tt, ss and ff with the swing-ripple and
+       frequency-wander rows, and the crossings in ``doc/crossings.md``.
+   * - V3
+     - The loop gain at the search's lock point spreads from about 1.2 of
+       nominal at tt to under 0.7 at ff.
+     - serious
+     - Lock points held near mid-window by the re-centred bands, and the
+       varactor's C-V flattened by sections with spread biases.
+     - The bandwidth and peaking rows of bench model at every corner, worst
+       over every band and lock point the search can choose.
+   * - V4
+     - The loop bench carried tt's band, vtune, lock point and bias state as
+       constants, so ss and ff had no preset.
+     - moderate
+     - The loop bench measures its own tuning, runs the search on it, trims
+       vtune in open-loop runs and starts from its own start-up run.
+     - The lock and lock_start rows of bench loop at tt, ss and ff.
+   * - V5
+     - Tune at 13 and the loop at 35 CPU-minutes a corner take CI past its
+       budget.
+     - moderate
+     - Tune at most 5, model at most 10 and loop at most 30 CPU-minutes a
+       corner, with the split lock run where a whole run cannot fit.
+     - CI's wall and CPU time in the README.
+   * - V6
+     - The 400 ps floor of the track dead zone had no derivation, and pfd_dz
+       gave 355 ps at ff and 600 ps at ss.
+     - moderate
+     - The model finds the least quiet dead zone over a whole VCO period of
+       divider offset, and pfd_dz holds it plus 50 ps and at most 500 ps.
+     - Bench model (dead-zone rows) at every corner, and the logic bench's
+       hand-over cases.
+   * - V7
+     - The tt lock figure was taken against a phase still ramping at about
+       12 ps/us, about 8 ps short of its settled value.
+     - serious
+     - The bench fails when the drift over the last 30 cycles exceeds 1 ps.
+       The slow tail came from the varactor bias drifting with the swing.
+     - The lock, lock_tt and model_agreement rows, and a unit test of the
+       settling check on a ramping record.
+   * - W1
+     - Kvco's change between corners had no room in the loop-gain budget.
+     - serious
+     - Kvco budgeted as a between-corner part (7%) and a lock-point part
+       (5%), with the nominal gain centred on the corners' mean.
+     - The bandwidth and peaking rows at every corner and band.
+   * - W2
+     - The largest phase gap alone cannot see a 30% loop-gain error.
+     - serious
+     - agreement_pct is the worse of that gap and the gap between the times
+       to halve the error.
+     - The model_agreement row at every corner.
+   * - W3
+     - 7 steps of 1.95% and a 3.3% span fall 17 MHz short of 3.28 GHz at ss.
+     - serious
+     - A span near 3.45% and a step near 2.05%.
+     - The tune rows at every corner.
+   * - W4
+     - The relock budget left out the lock point's offset and the quiet count
+       that ends acquire, for 1.01 us against 1 us.
+     - moderate
+     - Two active cycles in track are a loss, acquire ends after 8 quiet
+       cycles, and the dead zone is at most 500 ps.
+     - The settle_step and step_no_search rows, and the logic bench's step
+       cases.
+   * - W5
+     - The CPU ceiling and the split threshold disagreed.
+     - moderate
+     - 200 CPU-minutes in all, and the split only where a corner's whole run
+       would take over 30 minutes.
+     - CI's wall and CPU time in the README.
