@@ -37,6 +37,18 @@ DEAD_ZONE_ACQUIRE_ERROR = 300
 DEAD_ZONE_TRACK_ERRORS = (700, 800)
 MINIMUM_PULSE = 20e-12           # narrower track pulses are not used for the dead zone
 
+def supplied_reference(vdd, cells):
+    """Supply, bias_gen and the 100 MHz reference through its source resistance."""
+    return [
+        f"Vsupply vdd 0 {vdd}",
+        f"Ven en 0 {vdd}",
+        bias_line(cells),
+        f"Vreference reference 0 PULSE(0 {vdd} {DETECTOR_FIRST:.6e} {EDGE:.3e} {EDGE:.3e} "
+        f"{REFERENCE_PERIOD / 2 - EDGE:.6e} {REFERENCE_PERIOD:.6e})",
+        f"Rreference reference ref_in {SOURCE_OHMS}",
+    ]
+
+
 # DETECTOR
 # The tank runs 6.25 MHz above 3.2 GHz, so each reference edge samples it a sixteenth of a
 # VCO period later than the last, and 16 cycles sweep a whole period.
@@ -311,12 +323,7 @@ def detector_deck(corner, cells, swing):
     stop = DETECTOR_FIRST + cycles * REFERENCE_PERIOD
     frequency = VCO_HZ + 1 / (PHASE_STEPS * REFERENCE_PERIOD)
     lines = header_lines(corner, "sampler held sample over one VCO period") + [
-        f"Vsupply vdd 0 {vdd}",
-        f"Ven en 0 {vdd}",
-        bias_line(cells),
-        f"Vreference reference 0 PULSE(0 {vdd} {DETECTOR_FIRST:.6e} {EDGE:.3e} {EDGE:.3e} "
-        f"{REFERENCE_PERIOD / 2 - EDGE:.6e} {REFERENCE_PERIOD:.6e})",
-        f"Rreference reference ref_in {SOURCE_OHMS}",
+        *supplied_reference(vdd, cells),
         f"Vtank_p tank_p 0 SIN({vdd / 2} {swing / 2} {frequency:.9e})",
         f"Vtank_n tank_n 0 SIN({vdd / 2} {-swing / 2} {frequency:.9e})",
         f"Rtank_p tank_p p {TANK_OHMS}",
@@ -404,12 +411,7 @@ def pump_deck(corner, cells):
         negative += [(start, negative[-1][1]), (start + 0.2e-9, vdd / 2 - held / 2)]
         gear += [(start, gear[-1][1]), (start + 0.2e-9, vdd * high)]
     lines = header_lines(corner, "gm_pump effective transconductance and window") + [
-        f"Vsupply vdd 0 {vdd}",
-        f"Ven en 0 {vdd}",
-        bias_line(cells),
-        f"Vreference reference 0 PULSE(0 {vdd} {DETECTOR_FIRST:.6e} {EDGE:.3e} {EDGE:.3e} "
-        f"{REFERENCE_PERIOD / 2 - EDGE:.6e} {REFERENCE_PERIOD:.6e})",
-        f"Rreference reference ref_in {SOURCE_OHMS}",
+        *supplied_reference(vdd, cells),
         "Xbuffer vdd 0 ref_in ref_clk samp gate ref_buf",
         "Cref_clk ref_clk 0 30f",
         f"Vsp sp 0 {pwl(positive)}",

@@ -3,6 +3,8 @@
 
 import argparse
 import os
+import resource
+import time as clock
 import sys
 from pathlib import Path
 

@@ -1,4 +1,3 @@
-import struct
 import sys
 from pathlib import Path
 
