@@ -29,8 +29,7 @@ First review
        biased from bias_gen (vvar), so Kvco is negative and the C-V midpoint
        follows the threshold.
      - ``benches/blocks/varactor_cv.spice`` at tt, ss and ff, and
-       ``benches/blocks/vco_tune.spice`` at tt. The tune rows at every corner
-       are pending.
+       bench tune of ``signoff/pll.toml`` at tt, ss and ff.
    * - R2
      - Class-C gates below threshold leave the PMOS, which carries all core
        current, at a few microamps at ss and cold, so the core never starts.
@@ -45,35 +44,36 @@ First review
      - serious
      - Two modes. In acquire the PFD has no dead zone and the sampler pump is
        off. In track the dead zone is about 1.5 VCO periods.
-     - ``benches/blocks/pfd_dz.spice`` shows both dead zones. The model cases
-       over the divider-path offset come with the model and are pending.
+     - ``benches/blocks/pfd_dz.spice`` shows both dead zones. Bench model
+       sweeps the divider-path offset over a VCO period in its step cases, and
+       the logic bench has eight hand-over cases.
    * - R4
      - Relock within 1 us is impossible through one shared R and C1.
      - serious
      - Acquisition gear (R/4, both pumps x16) and an integral output of the
        helper pump into C1.
      - Gear switches in ``loop_filter``, ``gm_pump`` and ``fll_cp`` with their
-       block benches. The settle_step and step_no_search rows come with the
-       model and are pending.
+       block benches, and the settle_step and step_no_search rows of bench
+       model at every corner.
    * - R5
      - A plain synchroniser of fll_act misses UP-side activity, so lock is
        declared on a VCO that cannot reach the band.
      - serious
      - Set-dominant fll_act latch in pfd_dz with a clear from the logic.
-     - ``benches/blocks/pfd_dz.spice`` with UP-side and DN-side errors. The
-       logic-bench case comes with the logic and is pending.
+     - ``benches/blocks/pfd_dz.spice`` with UP-side and DN-side errors, and
+       the logic bench's up_side_only and too_slow cases (cal_fail).
    * - R6
      - The example loop values left the bandwidth and peaking outside the
        limits at the gain and R.C1 extremes.
      - serious
      - Crossover at 2.0 MHz, zero at fc/8 and pole at 6 fc, and no gain code by
        band.
-     - The bandwidth and peaking rows of the model, pending.
+     - The bandwidth and peaking rows of bench model at every corner.
    * - R7
      - The band search never counts code 0.
      - moderate
      - count(0) is taken as 2 count(1) - count(2).
-     - The logic bench, pending.
+     - The logic bench's bracket_01_overlap25 case.
    * - R8
      - Conductance on vtune becomes static phase error.
      - moderate
@@ -134,7 +134,7 @@ Second review
      - moderate
      - The high byte is copied to a holding register when the low byte is
        read, and the high-byte read returns the copy.
-     - The logic bench with a read that spans an update, pending.
+     - The logic bench's monitor_read case, with reads that span an update.
 
 Review after the first closed loop
 ----------------------------------
@@ -170,6 +170,7 @@ plan and the specification alone (W findings).
        supply).
      - Bench vco_start at tt, ss and ff with the swing-ripple and
        frequency-wander rows, and the crossings in ``doc/crossings.md``.
+       Settling after enable is still slow (pending item vco_settling).
    * - V3
      - The loop gain at the search's lock point spreads from about 1.2 of
        nominal at tt to under 0.7 at ff.
@@ -205,7 +206,10 @@ plan and the specification alone (W findings).
        12 ps/us, about 8 ps short of its settled value.
      - serious
      - The bench fails when the drift over the last 30 cycles exceeds 1 ps.
-       The slow tail came from the varactor bias drifting with the swing.
+       The varactor biases are four stiff followers now, and a whole
+       transistor run at tt undershoots by 9.5% of the step where the first
+       cut undershot by 22%. The rest of the tail is the loop's own, so CI
+       uses the split run.
      - The lock, lock_tt and model_agreement rows, and a unit test of the
        settling check on a ramping record.
    * - W1
