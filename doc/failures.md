@@ -99,3 +99,16 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - The model and the oscillator stand-in left out the varactor gates on vtune, about 0.37 pF at tt beside the filter's 0.5 pF C2, so the transistor loop halved its error in 75 ns against the model's 61 ns. The block parameters now measure that load, and both add it.
 - The stand-ins broke when bias_gen and vco_bank gained vvar0 to vvar3. Each stand-in now takes the port list of the block it replaces.
 - The sign check on the first transistor step failed at tt (+1.0 ps), because the pump acts only from the first window on. The check is made over the ten cycles.
+
+## Attempts at the open rows
+
+Each attempt is a run of bench tune (and of bench model, which measures its tuning the same way) on the schematic.
+
+- tune_low, tune_high and tune_overlap at ff:
+  1. The first-cut bank covered 3.186 to 3.663 GHz at ff, so tune_low failed, and the amplitude loop oscillated near 50 MHz (review V1, V2).
+  2. The re-centred bank with the PI amplitude loop, its start-up run holding en high from time zero: the swing was 1.4 to 1.7 V at every step and the start-up tail wandered 4.2 MHz, so the bench failed at ff and tt.
+  3. Enable after the operating point and 40 ns of settling a band: the first steps of bands 0 to 3 and band 0 at 1.2 V were not steady at ff, and one step each at tt and ss.
+  4. 70 ns a band: tt and ss pass (2.920 to 3.485 GHz and 2.772 to 3.292 GHz, 46.4% and 30.3%), ff still fails at the first steps of bands 0 to 2 (clean-clone run at commit 1bbcba7).
+  5. 130 ns a band: ff failed at the first two steps of bands 0 and 1, and tt at the first two of band 0, because the swing rings for over 100 ns after a band change in the top bands. The bench keeps 70 ns.
+
+  The bands do reach 3.09 to 3.69 GHz at ff in those runs, so the coverage is there; what is missing is an amplitude loop that settles after a band change (pending item vco_settling).
