@@ -1,88 +1,171 @@
 # demsspll
 
-demsspll is a 3.2 GHz integer-N sub-sampling PLL for the ADC clock of a receiver, on SKY130 at 1.71 to 1.89 V and −40 to 110 °C. A switch-and-capacitor sampler compares the oscillator with the 32nd harmonic of the 100 MHz reference, so in lock no divider sits in the loop. A helper loop with a ÷32 divider and a dead-zone PFD pulls the oscillator onto the right harmonic and then stays silent. The oscillator is a current-reuse class-B/C hybrid LC VCO after *A 0.07 mm² 2.2 mW 10 GHz Current-Reuse Class-B/C Hybrid VCO Achieving 196-dBc/Hz FoMA* (Section II), with the adaptive start-up bias of *A Tail-Current Modulated VCO with Adaptive Startup Scheme* (Section 2).
+demsspll is a 3.2 GHz integer-N sub-sampling PLL for the ADC clock of a receiver, on SKY130 at 1.71 to 1.89 V and −40 to 110 °C. A switch-and-capacitor sampler compares the oscillator with the 32nd harmonic of the 100 MHz reference, so in lock no divider sits in the loop. A helper loop with a ÷32 divider and a dead-zone PFD pulls the oscillator onto the right harmonic and then stays silent. The oscillator is a current-reuse class-B/C hybrid LC VCO after *A 0.07 mm² 2.2 mW 10 GHz Current-Reuse Class-B/C Hybrid VCO Achieving 196-dBc/Hz FoMA* (Section II), with the adaptive start-up bias of *A Tail-Current Modulated VCO with Adaptive Startup Scheme* (Section 2). Control logic clocked by the reference runs start-up, the band search, acquire and track, lock detection and a frequency monitor.
 
 ```
- ref_in ─► ref_buf ─┬─ ref_clk ───────────────────────────────► control logic
-                    ├─ samp ─► sampler ─► gm_pump ─┐             ▲ div32, fll_act
-                    └─ ref ──► pfd_dz ─► fll_cp ───┤             │
-                                  ▲                ▼             │
+ ref_in ─► ref_buf ─┬─ ref_clk ─────────────────────────────────► pll_ctrl (rtl/)
+                    ├─ samp ─► sampler ─► gm_pump ─┐               ▲ div32,  │ band, preset, acquire,
+                    └─ ref ──► pfd_dz ─► fll_cp ───┤               │ fll_act │ gear, en, pump_en, fll_en
+                                  ▲                ▼               │         ▼
                                div8 ◄─ div_tspc ◄─ div_tspc ◄─ clk_buf ─► clk_out (200 fF)
                                                                  ▲
             coil (pi model) ═ vco_core + vco_bank ◄── loop_filter (vtune, c1)
- bias_gen ─► every block
+ bias_gen ─► every block (vvar0 to vvar3 to the varactor sections)
 ```
 
 ## Results
 
-Every figure below is a schematic-level ngspice run at tt (1.8 V, 27 °C) unless the run names another corner. Nothing is drawn or extracted yet, and the real-number model, the noise budget and the control logic are not written, so their rows stand in `signoff/pending`.
+Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. Unless a row names another run, the figures come from a clean-clone run of `.ci/run` at commit 1bbcba7, which holds the same circuits, benches and model as the commit that lands; where the benches changed after it, the row says so. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
 
-### Closed loop on transistors
+### Where it stands
 
-The loop bench (`benches/characterise.py --loop`, bench loop of `signoff/pll.toml`) builds the whole transistor deck, with every leaf block and no behavioural part, and starts it in track at the normal gear from band 4 and a vtune that it trims for 3.2 GHz in short open-loop runs. The first sample is taken about 65 ps early of the lock point, and the run goes on for 150 reference cycles at 6.25 ps steps (50 a VCO cycle, trap). The bench fails if the divider starts outside the track dead zone or the loop settles on another harmonic.
+- The oscillator holds its swing and frequency at every corner and crossing once settled, but its amplitude loop takes 160 to 690 ns to settle after enable, and it rings for over 100 ns after a band change in the top bands.
+- The bands cover 3.12 to 3.28 GHz at every corner. At tt and ss the tune bench passes. At ff it fails, because the swing is not steady at the first steps of bands 0 to 2, and bench model and bench loop stop with it there. Every tuning, model and lock row therefore stands open in `signoff/pending`, with its tt and ss figures.
+- In the model, every row is met at tt and ss: bandwidth, peaking, settling after reset and after a 1% step, no search on the step, and the dead-zone margin.
+- The control logic passes its reset test, its synthesis check and all 33 cases of its bench around the model.
 
-| Figure | Value | Limit | Run |
+### Oscillator (bench vco_start, schematic)
+
+Band 4, vtune 0.9 V, with bias_gen, 900 ns from enable. The ripple and wander are taken over the last 100 ns.
+
+| Corner | Start-up | Swing | Ripple | Wander | Tank DC | Core current | Rows |
+|---|---|---|---|---|---|---|---|
+| tt | 93.9 ns | 0.773 V | 0.021% | 0.004 MHz | 1.004 V | 1.70 mA | met |
+| ss | 155.3 ns | 0.776 V | 0.57% | 0.009 MHz | 0.909 V | 2.13 mA | met |
+| ff | 57.9 ns | 0.793 V | 0.009% | 0.003 MHz | 1.094 V | 1.50 mA | met |
+| sf (1.8 V, 27 °C) | 101.6 ns | 0.745 V | 0.020% | 0.004 MHz | 0.944 V | 1.62 mA | met |
+| fs (1.8 V, 27 °C) | 93.2 ns | 0.799 V | 0.019% | 0.004 MHz | 1.057 V | 1.79 mA | met |
+
+The limits of the project's own rows are 1000 ns of start-up, 2% of ripple, 0.2 MHz of wander and a tank between 0.6 and 1.2 V. `doc/crossings.md` has the same deck at the four crossings, where the swing holds between 0.68 and 0.81 V.
+
+### Tuning (bench tune, schematic bank with the real clk_buf, sampler and bias_gen)
+
+| Corner | Bands cover | Least overlap | Step, span | Search picks | Kvco there | Bench |
+|---|---|---|---|---|---|---|
+| tt | 2.920 to 3.485 GHz | 46.4% | 1.98%, 3.80% | band 3, 0.836 V | −117 MHz/V | passes |
+| ss | 2.772 to 3.292 GHz | 30.3% | 2.01%, 3.13% | band 1, 0.523 V | −96 MHz/V | passes |
+| ff | 3.085 to 3.704 GHz | | | | | fails, swing not steady at the first steps of bands 0 to 2 |
+
+The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner. The ff coverage comes from the run that failed, so it is not a met row. Lock-range Kvco holds within 4.0% at tt but spreads 21% at ss, where the swing still moves along the staircase. `doc/tuning.png` shows the curves of an earlier tune run (its title names it), drawn by `benches/plot_tuning.py`.
+
+![Tuning curves](doc/tuning.png)
+
+### Loop dynamics (bench model, real-number model with block parameters from the same run)
+
+| Figure | tt | ss | Limit |
 |---|---|---|---|
-| lock_error_ps, largest deviation of the sampling-instant phase from its final value over the last 30 reference cycles | 3.42 ps | at most 5 ps (lock_tt) | bench loop at tt, in a clean-clone run of `.ci/run` |
-| start_error_ps, phase error at the first sample against the final phase | 66.9 ps | at least 40 ps (lock_start) | same run |
-| power_mw, average supply power over the last 30 cycles, clk_buf and its 200 fF load included | 9.38 mW | at most 36 mW (power) | same run |
-| oscillator frequency over the last 30 cycles | 3.20004 GHz | 3.2 GHz | same run |
-| divider edge against the reference edge at the first cycle | -98 ps | inside the 475 ps dead zone | same run |
-| preset vtune for 3.2 GHz in band 4 | 0.819 V | 0.35 to 1.45 V | same run |
+| Bandwidth, every band at every lock point | 2.99 to 3.63 MHz | 2.28 to 3.05 MHz | 2.25 to 3.75 MHz |
+| Peaking, worst | 0.93 dB | 0.91 dB | 1.5 dB |
+| Settled within 5 ps after reset, search included | 17.6 µs | 18.6 µs | 25 µs |
+| Settled within 5 ps after a ±1% reference step | 0.78 µs | 0.77 µs | 1 µs |
+| Searches after the step | 0 | 0 | 0 |
+| Least quiet track dead zone, and pfd_dz's | 243 ps, 467 ps | 170 ps, 444 ps | dead zone at least 50 ps above it, at most 500 ps |
 
-These are schematic-level figures from the whole transistor deck. At ss and ff the loop bench has no preset yet, so those corners fail and stand in `signoff/pending`. A clean-clone run of `.ci/run` took 35 minutes on 8 cores, most of it the loop at tt.
+At ss half the step cases leave the chosen band (band 0 at the top of ss's range) and are reported but not judged. bench model stops at ff with its tune run. Each band's lock point is moved to 3.2 GHz with Kvco scaled as the cube of frequency, because every band holds the same total capacitance at 3.2 GHz.
 
-![Lock transient at tt](doc/lock_tt.png)
+### Lock on transistors (bench loop, split run)
 
-`doc/lock_tt.png` is generated by `benches/plot_lock.py` (`make plot`) from the phase record of that run.
+The loop bench starts from its own runs at the corner: the tuning table, the band search on it (the logic's rule), a start-up run of the whole deck, and open-loop trim runs for 3.2 GHz. The settling run replaces the oscillator, bank, coil, clk_buf and dividers by behavioural stand-ins fitted to those runs (`benches/behavioural/`), with every other block on transistors, and runs 180 reference cycles from a phase step. Ten reference cycles on transistors alone then start 30 ps late of the lock point it found. The bench fails when the drift over the last 30 cycles exceeds 1 ps, or when the transistor run miscounts or corrects the wrong way.
 
-### Blocks
+| Figure | ss | Limit |
+|---|---|---|
+| Search counts, band chosen, trimmed vtune | 506 to 449 over codes 1 to 7, band 0, 1.138 V | |
+| start_error_ps (settling run) | 53.6 ps | at least 40 ps |
+| lock_error_ps over the last 30 cycles (settling run) | 0.28 ps | at most 5 ps |
+| drift over the last 30 cycles (settling run) | 0.27 ps | at most 1 ps (bench) |
+| VCO cycles a reference cycle, frequency (transistor run) | 32.000, 3.20000 GHz | 32 |
+| Error over the ten transistor cycles | 31.2 ps to −4.6 ps | towards zero |
+| power_mw (transistor run, clk_buf and its 200 fF included) | 9.75 mW | 36 mW at tt |
+| agreement_pct with the model | 60.9% | 20% |
 
-| Block | Figure | Value | Run |
+These come from bench loop at ss in a clean-clone run of `.ci/run` at commit f4f595e, whose loop code is the landed one. At tt and ff that run's tune step failed, and the landed tune bench passes at tt, so the tt run is made in CI. The agreement misses because the oscillator's swing was still settling from its start-up run (1.16 V against 0.78 V settled) while the stand-in and the model hold one swing. A whole transistor run at tt on an earlier state of the circuits and the loop bench (160 cycles, the form that `make loop-full` runs) settled within 0.02 ps from a 58.5 ps step and drew 9.73 mW, and undershot by 9.5% of the step where the first cut undershot by 22%.
+
+![Lock transients, model and settling runs](doc/lock_corners.png)
+
+`doc/lock_corners.png` and `doc/lock_tt.png` are development runs of the loop bench drawn by `benches/plot_lock.py`, and their titles say so.
+
+### Control logic (bench logic)
+
+| Figure | Value | Limit |
+|---|---|---|
+| Unknown outputs after reset (Icarus) | 0 | 0 |
+| Cases in the self-checking bench around the model | 33 | at least 10 |
+| Failed cases | 0 | 0 |
+| Cases where calibration cannot succeed, each flagged with cal_fail | 3 | at least 1 |
+| Yosys cells (generic gates, read_slang), latches | 1550, none | |
+
+These come from `signoff sim signoff/pll.toml logic` on the landed commit, with the parameter sets in `tests/cases/`. The tt and ss sets were copied from bench model's runs in the clean-clone run at commit 1bbcba7. The ff set comes from an earlier model run whose tune run was not steady, and says so in its first line. The planted fault `tests/faults/logic_count_511.patch` makes 26 of the 27 cases of that time fail on a copy.
+
+### CI time
+
+The clean-clone run of `.ci/run` at commit f4f595e took WALL minutes of wall time on 8 cores and CPU CPU-minutes in all, over the 45 minutes and 200 CPU-minutes that the plan allows (pending item ci_time). In that run bench loop took 54 CPU-minutes at ss, and the planted filter fault runs bench model again at every corner. At tt and ff its tune step failed early, so the landed commit, which runs on at tt, takes longer.
+
+
+## Control logic
+
+pll_ctrl (rtl/) is synthesisable SystemVerilog clocked by ref_clk. After reset it enables bias and oscillator, waits 1 µs, and searches the eight bands with preset asserted: three decisions from code 4, each counting ÷32 edges over exactly 512 reference cycles, and the final band is whichever of the two bracketing bands counted closer to 512 (code 0 is never counted, its count is taken as 2·count(1) − count(2)). It then releases preset into acquire in the fast gear, hands over to track after 8 quiet cycles, drops the gear after 100, and declares lock after 64 quiet cycles with the count within one of 512. Two consecutive active cycles in track are a loss. A search starts again only if lock has not returned within 2048 cycles, and a second failed search sets cal_fail. doc/logic.md has the sequence, the activity sampling and the bench cases in full.
+
+| Port | Dir | Width | Description |
 |---|---|---|---|
-| vco_core | start-up to 90% of swing, regulated swing, core current | 70.6 ns, 0.79 V peak differential, 1.64 mA | `benches/blocks/vco_startup.spice` |
-| vco_core | start-up and tank DC level at sf and fs | 72.5 ns and 0.87 V, 71.3 ns and 0.98 V | bench vco_start of `signoff/pll.toml` |
-| vco_bank | coverage over the eight bands, least overlap of adjacent bands, Kvco at 3.2 GHz (band 4) | 3.015 to 3.440 GHz, 50.5%, −116 MHz/V, with estimated loads of 30 fF a side | `benches/blocks/vco_tune.spice` |
-| vco_bank | varactor C–V midpoint at tt, ss, ff | 0.847, 0.799, 0.885 V | `benches/blocks/varactor_cv.spice`, at ss and ff with the kit section, supply and temperature changed |
-| clk_buf | clk_out rise and fall into 200 fF, duty, current, input capacitance | 40.9 ps, 39.5 ps, 52.7%, 3.30 mA, 12.9 fF a side | `benches/blocks/clk_buf.spice` |
-| div_tspc, div8 | ÷32 from the clk_buf chain at 3.2 and 3.6 GHz | exactly 32 (8 edges in 256 cycles) | `benches/blocks/divider.spice` |
-| ref_buf | samp width, samp fall time, pump window | 246 ps, 28 ps, 9.38 ns | `benches/blocks/ref_buf.spice` |
-| sampler, gm_pump | held-sample slope at the lock point, average gm at normal gear and in gear | 14.7 mV/ps, 1.00 µS, 16.3 µS | `benches/blocks/detector.spice` |
-| sampler | tank-side capacitance step between track and hold | 9.96 fF differential | `benches/blocks/detector.spice` |
-| gm_pump | least output resistance over 0.35 to 1.45 V at 110 °C, normal gear and gear | 26.8 MΩ, 0.88 MΩ | `benches/blocks/gm_pump_rout.spice` |
-| pfd_dz | dead zone in acquire and in track | −6 ps, 475 ps | `benches/blocks/pfd_dz.spice` |
-| pfd_dz | fll_act at zero error, at ±40 ps, at ±100 ps in acquire | clear, clear, set | `benches/blocks/pfd_dz.spice` |
-| fll_cp | up and dn current at 0.9 V, normal gear and gear | 10.06 and 9.97 µA, 160.2 and 157.4 µA | `benches/blocks/fll_cp.spice` |
-| loop_filter | zero at normal gear and in gear, pole | 247 kHz, 950 kHz, 11.7 MHz | `benches/blocks/loop_filter.spice` |
-| bias_gen | ib_vco, ib_buf, ib_pump, ib_cp, vvar, supply current | 20.0, 20.0, 5.0, 10.0 µA, 0.297 V, 80 µA | `benches/blocks/bias_gen.spice` |
+| ref_clk | in | 1 | 100 MHz reference, the logic's clock |
+| rst_n | in | 1 | asynchronous assert, released synchronously to ref_clk |
+| div32 | in | 1 | ÷32 output, asynchronous to ref_clk |
+| fll_act | in | 1 | set-dominant activity latch of pfd_dz |
+| fll_clear | out | 1 | clears fll_act after it has been sampled |
+| en | out | 1 | bias and oscillator enable |
+| band | out | 3 | bank code, 0 is the highest band |
+| preset | out | 1 | holds vtune and c1 at mid-window during the search |
+| acquire | out | 1 | helper PFD without dead zone, sampler pump off |
+| gear | out | 1 | fast gear (R/4, both pumps ×16) |
+| pump_en | out | 1 | sampler gm pump enable |
+| fll_en | out | 1 | helper charge-pump enable |
+| lock | out | 1 | lock declared |
+| cal_fail | out | 1 | two searches in a row brought no lock |
+| addr, wdata, we | in | 4, 8, 1 | register bus, written on the rising edge of ref_clk |
+| rdata | out | 8 | read data, registered |
 
-The measured loop parameters differ from the plan's example values. Kvco at the lock point is −116 to −130 MHz/V against 90 MHz/V, and the held-sample slope is 14.7 mV/ps against 16 mV/ps, so the loop gain is about 1.3 times nominal. The bandwidth rows are judged by the model, which comes next and takes these figures from the block benches.
+| Address | Name | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0x0 | CONTROL | rw | 0x00 | [0] restart (write 1, reads 0), [1] force, [3:2] monitor window k − 9, [6:4] forced band |
+| 0x1 | STATUS | ro, [1] w1c | 0x08 | [0] lock, [1] loss (sticky), [2] cal_fail, [3] gear, [6:4] state |
+| 0x2 | BAND | ro | 0x04 | [2:0] band, [5:4] searches since the last lock |
+| 0x3 | SEARCH_VALID | ro | 0x00 | bit n set when SEARCH_ERROR n holds a result of the last search |
+| 0x4 to 0xB | SEARCH_ERROR0 to 7 | ro | 0x00 | count minus 512 for codes 0 to 7, two's complement, saturated |
+| 0xC | MONITOR_LOW | ro | 0x00 | monitor result [7:0], copies [15:8] to MONITOR_HIGH |
+| 0xD | MONITOR_HIGH | ro | 0x00 | monitor result [15:8] as held at the last MONITOR_LOW read |
 
-Known gaps of this first cut are listed in `doc/failures.md` (open items) and in `signoff/pending`. The ones that bear on the loop are the oscillator's squegging at ss, 1.71 V and −40 °C, the track dead zone of 355 ps at ff (below 400 ps), the gear's output resistance of gm_pump, and the common-mode dependence of the pump's gm.
+The frequency monitor counts ÷32 edges over 2^k reference cycles (k = 9 to 12), so it reads 512 to 4096 in lock.
 
 ## Using it
 
 `signoff` is a tool the project needs. It is installed on the project's machines and is not part of this repository. Only a last line of `SIGNOFF PASS` from `signoff run signoff/pll.toml` is signed off. `SIGNOFF OPEN` means that every failed row is in `signoff/pending`, which CI prints.
 
-On a fresh machine with the kit under `$PDK_ROOT`, ngspice and signoff:
+On a fresh machine with the kit under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys (with read_slang) and signoff:
 
-| command | what it does |
+| Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages and runs the closed transistor loop at tt (`CORNER=ss` for another corner) |
 | `make test` | installs the Python packages, runs the unit tests of the measurement code, then `signoff run signoff/pll.toml` |
-| `make blocks` | runs every block bench at tt |
-| `make plot` | draws `doc/lock_tt.png` from the last loop run at tt |
+| `make tune`, `make model`, `make loop`, `make vco-start` | one bench of the configuration at tt (`CORNER=ss` or `CORNER=ff` for another corner) |
+| `make logic` | the logic bench: reset test, synthesis and the cases around the model |
+| `make loop-full` | the whole transistor loop at one corner in place of the split run, outside CI |
+| `make blocks` | every block bench at tt |
+| `make crossings` | every block bench at the four crossings of `doc/crossings.md`, outside CI |
+| `make plot` | draws `doc/lock_corners.png` from the last loop runs |
 
-CI runs `.ci/run`, which installs what it uses and runs `make test`.
+CI runs `.ci/run`, which checks for the tools it uses, installs what is missing and runs `make test`.
 
 ## Layout of the repository
 
-| path | contents |
+| Path | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a leaf block, and `sspll.spice`, which wires them |
-| `benches/blocks/` | plain ngspice block benches at tt |
-| `benches/characterise.py` | the closed-loop bench (`--loop`), run by signoff |
-| `benches/loopmeas.py` | the loop measurements, with tests in `tests/` |
-| `benches/behavioural/` | stand-ins used to close the loop before the transistors, never in the signed-off deck |
+| `rtl/` | pll_ctrl and its blocks, one a file |
+| `model/` | the real-number loop model around pll_ctrl, and the logic bench |
+| `benches/characterise.py` | the one entry that signoff calls, `characterise.py BENCH` |
+| `benches/tune.py`, `model.py`, `loop.py`, `vco_start.py`, `logic.py` | each bench's runs and measurements |
+| `benches/blockparams.py` | the block runs that give the model its parameters at a corner |
+| `benches/blocks/` | plain ngspice block benches at tt, and `benches/crossings.py` to move them |
+| `benches/behavioural/` | stand-ins for the loop bench's settling run, never in the signed-off deck |
+| `tests/` | unit tests, the RTL reset test, generated parameter sets (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review, failures and plots |
+| `doc/` | design review, failures, crossings, logic, plots |
