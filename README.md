@@ -98,7 +98,7 @@ These come from `signoff sim signoff/pll.toml logic` on the landed commit, with 
 
 ### CI time
 
-The clean-clone run of `.ci/run` at commit f4f595e took WALL minutes of wall time on 8 cores and CPU CPU-minutes in all, over the 45 minutes and 200 CPU-minutes that the plan allows (pending item ci_time). In that run bench loop took 54 CPU-minutes at ss, and the planted filter fault runs bench model again at every corner. At tt and ff its tune step failed early, so the landed commit, which runs on at tt, takes longer.
+The clean-clone run of `.ci/run` at commit f4f595e took 64 minutes of wall time on 8 cores and 276 CPU-minutes in all (`.ci/run` prints both), over the 45 minutes and 200 CPU-minutes that the plan allows (pending item ci_time). In that run bench loop took 54 CPU-minutes at ss, and the planted filter fault runs bench model again at every corner. At tt and ff its tune step failed early, so the landed commit, which runs on at tt, takes longer.
 
 
 ## Control logic
