@@ -22,6 +22,7 @@ Every figure is a schematic-level ngspice run or the real-number model, as each 
 - The oscillator holds its swing and frequency at every corner and crossing once settled, but its amplitude loop takes 160 to 690 ns to settle after enable, and it rings for over 100 ns after a band change in the top bands.
 - The bands cover 3.12 to 3.28 GHz at every corner. At tt and ss the tune bench passes. At ff it fails, because the swing is not steady at the first steps of bands 0 to 2, and bench model and bench loop stop with it there. Every tuning, model and lock row therefore stands open in `signoff/pending`, with its tt and ss figures.
 - In the model, every row is met at tt and ss: bandwidth, peaking, settling after reset and after a 1% step, no search on the step, and the dead-zone margin.
+- On transistors the split lock run holds within 0.21 ps at tt and 0.28 ps at ss from about 53 ps, and draws under 10 mW, but its agreement with the model misses.
 - The control logic passes its reset test, its synthesis check and all 33 cases of its bench around the model.
 
 ### Oscillator (bench vco_start, schematic)
@@ -67,18 +68,19 @@ At ss half the step cases leave the chosen band (band 0 at the top of ss's range
 
 The loop bench starts from its own runs at the corner: the tuning table, the band search on it (the logic's rule), a start-up run of the whole deck, and open-loop trim runs for 3.2 GHz. The settling run replaces the oscillator, bank, coil, clk_buf and dividers by behavioural stand-ins fitted to those runs (`benches/behavioural/`), with every other block on transistors, and runs 180 reference cycles from a phase step. Ten reference cycles on transistors alone then start 30 ps late of the lock point it found. The bench fails when the drift over the last 30 cycles exceeds 1 ps, or when the transistor run miscounts or corrects the wrong way.
 
-| Figure | ss | Limit |
-|---|---|---|
-| Search counts, band chosen, trimmed vtune | 506 to 449 over codes 1 to 7, band 0, 1.138 V | |
-| start_error_ps (settling run) | 53.6 ps | at least 40 ps |
-| lock_error_ps over the last 30 cycles (settling run) | 0.28 ps | at most 5 ps |
-| drift over the last 30 cycles (settling run) | 0.27 ps | at most 1 ps (bench) |
-| VCO cycles a reference cycle, frequency (transistor run) | 32.000, 3.20000 GHz | 32 |
-| Error over the ten transistor cycles | 31.2 ps to −4.6 ps | towards zero |
-| power_mw (transistor run, clk_buf and its 200 fF included) | 9.75 mW | 36 mW at tt |
-| agreement_pct with the model | 60.9% | 20% |
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| Search counts over codes 1 to 7, band chosen, trimmed vtune | 533 to 474, band 3, 0.866 V | 506 to 449, band 0, 1.138 V | |
+| start_error_ps (settling run) | 52.9 ps | 53.6 ps | at least 40 ps |
+| lock_error_ps over the last 30 cycles (settling run) | 0.21 ps | 0.28 ps | at most 5 ps |
+| drift over the last 30 cycles (settling run) | 0.20 ps | 0.27 ps | at most 1 ps (bench) |
+| VCO cycles a reference cycle, frequency (transistor run) | 32.000, 3.20000 GHz | 32.000, 3.20000 GHz | 32 |
+| Error over the ten transistor cycles | 30.3 ps to −19.0 ps | 31.2 ps to −4.6 ps | towards zero |
+| power_mw (transistor run, clk_buf and its 200 fF included) | 9.96 mW | 9.75 mW | 36 mW at tt |
+| agreement_pct with the model | 43.6% | 60.9% | 20% |
+| CPU of the bench | 50.8 min | 53.8 min | 30 min (plan) |
 
-These come from bench loop at ss in a clean-clone run of `.ci/run` at commit f4f595e, whose loop code is the landed one. At tt and ff that run's tune step failed, and the landed tune bench passes at tt, so the tt run is made in CI. The agreement misses because the oscillator's swing was still settling from its start-up run (1.16 V against 0.78 V settled) while the stand-in and the model hold one swing. A whole transistor run at tt on an earlier state of the circuits and the loop bench (160 cycles, the form that `make loop-full` runs) settled within 0.02 ps from a 58.5 ps step and drew 9.73 mW, and undershot by 9.5% of the step where the first cut undershot by 22%.
+The ss column comes from bench loop in the clean-clone run of `.ci/run` at commit f4f595e, whose loop code is the landed one. The tt column comes from `signoff sim signoff/pll.toml loop --corner tt` on the landed benches, because that run's tune step failed at tt. At ff the bench stops with its tune run. lock_tt and power are met at tt. The agreement misses at both corners, because the oscillator's swing is still settling from the start-up run (1.12 V at tt and 1.16 V at ss, against 0.77 V settled) while the stand-in and the model hold one swing. A whole transistor run at tt on an earlier state of the circuits and the loop bench (160 cycles, the form that `make loop-full` runs) settled within 0.02 ps from a 58.5 ps step and drew 9.73 mW, and undershot by 9.5% of the step where the first cut undershot by 22%.
 
 ![Lock transients, model and settling runs](doc/lock_corners.png)
 
