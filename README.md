@@ -20,7 +20,7 @@ Every figure is a schematic-level ngspice run or the real-number model, as each 
 ### Where it stands
 
 - The oscillator holds its swing and frequency at every corner and crossing once settled, but its amplitude loop takes 160 to 690 ns to settle after enable, and it rings for over 100 ns after a band change in the top bands.
-- The bands cover 3.12 to 3.28 GHz at every corner. At tt and ss the tune bench passes. At ff it fails, because the swing is not steady at the first steps of bands 0 to 2, and bench model and bench loop stop with it there. Every tuning and model row, and the lock rows judged at every corner, therefore stand open in `signoff/pending` with their tt and ss figures.
+- The tune runs reach 3.12 to 3.28 GHz at every corner. At tt and ss the tune bench passes. At ff it fails, because the swing is not steady at the first steps of bands 0 to 2, and bench model and bench loop stop with it there. Every tuning and model row, and the lock rows judged at every corner, therefore stand open in `signoff/pending` with their tt and ss figures.
 - In the model, every row is met at tt and ss: bandwidth, peaking, settling after reset and after a 1% step, no search on the step, and the dead-zone margin.
 - On transistors the split lock run holds within 0.21 ps at tt and 0.28 ps at ss from about 53 ps, and draws under 10 mW, but its agreement with the model misses.
 - The control logic passes its reset test, its synthesis check and all 33 cases of its bench around the model.
