@@ -65,6 +65,7 @@ FINE_STEP = 5e-12                # through each sampling window
 COARSE_STEP = 100e-12            # elsewhere, where no node moves at the oscillator's rate
 WINDOW_LEAD = 50e-12             # fine steps from this far before the reference edge
 WINDOW_TAIL = 100e-12            # until this far after the sampling instant
+WINDOW_RAMP = 200e-12            # the stand-in's swing fades in and out over this
 
 JOBS = 3                         # runs at once for the tuning table and the model's parameters
 
@@ -528,8 +529,13 @@ def settling_run(corner, workdir, table, band, vtune, figures, cycles):
         count = int(np.ceil((end - begin) / FINE_STEP))
         points += [(begin + k * FINE_STEP, (k % 2) * 1e-3) for k in range(count + 1)]
     steps = "Vsteps steps 0 PWL(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+    opening = first - WINDOW_LEAD - WINDOW_RAMP
+    width = WINDOW_LEAD + figures["sample_delay"] + WINDOW_TAIL
+    window = (f"Vwindow standin_window 0 PULSE(0 1 {opening:.6e} {WINDOW_RAMP:.6e} "
+              f"{WINDOW_RAMP:.6e} {width:.6e} {REFERENCE_PERIOD:.6e})")
     extra = ["* STAND-IN FIT AT THIS CORNER", tuning, parameters, "",
-             "* TIME STEP CONTROL", steps, "Rsteps steps 0 1k"]
+             "* TIME STEP CONTROL AND THE STAND-IN'S SAMPLING WINDOWS", steps, "Rsteps steps 0 1k",
+             window]
     initial = {"vtune": vtune, "xpll.c1": vtune, "xpll.sp": figures["level"],
                "xpll.sn": figures["level"], "vco_cycles": 0.0}
     text = deck(corner, netlist, band, stop, first, loop_closed=True, initial=initial, extra=extra,

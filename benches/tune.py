@@ -26,16 +26,23 @@ POINTS = 8
 # point, a state that no real start-up passes through, so the run enables the core after it.
 ENABLE = 2e-9
 STARTUP = 350e-9                 # start-up run, long enough for the slowest corner
-START_BAND = 4                   # middle of the bank, so no band is far from its swing
+# After a band change toward a higher frequency the swing jumps up and the amplitude loop
+# walks it down slowly, while toward a lower frequency it dips and recovers within tens of ns.
+# Every band therefore starts from the start-up run of a band at or above its frequency.
+START_BANDS = (0, 4)
 TAIL = 40e-9                     # end of the start-up run, which must be steady
 FIRST_SETTLE = 70e-9             # amplitude loop takes up the band change
 RAMP = 1e-9
 MEASURE = 10e-9                  # one reference period, so every window holds one sample
 STEP = RAMP + MEASURE
 # Each step moves the varactor nodes through their 15 ns feeds, so a window reads vtune late
-# by about 10 mV. Two steps below the window before the first one give it the same lag as
+# by about 10 mV. Two steps beyond the window before the first one give it the same lag as
 # the rest, which keeps the first Kvco interval true.
 LEAD_IN = 2
+# The staircase runs down from the top of the window. Below the window the regulated swing
+# rises steeply (0.66 V at 0.7 V, 0.72 V at 0.35 V, 0.80 V at 0.01 V, band 0 at ff), and the
+# amplitude loop could not follow lead-in steps from there within a window. Above it the swing
+# is flat.
 
 # STEADINESS
 # The start-up tail must hold its frequency within +-0.2 MHz and its swing within +-2%, from
@@ -214,8 +221,13 @@ def staircase(vdd):
     return np.linspace(EDGE_MARGIN, vdd - EDGE_MARGIN, POINTS)
 
 
+def sweep(points):
+    """Table points in the order the staircase visits them, from the top down."""
+    return np.asarray(points)[::-1]
+
+
 def lead_in(points):
-    """Levels below the window that the staircase steps through before its first window."""
+    """Levels beyond the window that the staircase steps through before its first window."""
     step = points[1] - points[0]
     return [points[0] - step * count for count in range(LEAD_IN, 0, -1)]
 
@@ -341,6 +353,13 @@ def raw_names(raw):
     return names
 
 
+def start_band(band):
+    """Start-up run that a band starts from: the nearest at or above its frequency (lower code)."""
+    if not 0 <= band < BANDS:
+        raise BenchError(f"no band {band}")
+    return max(start for start in START_BANDS if start <= band)
+
+
 def band_state(state, band):
     """Start-up state moved to another band.
 
@@ -381,12 +400,22 @@ def measure_table(corner, workdir, jobs=3):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     points = staircase(corner.vdd)
+    order = sweep(points)
 
-    raw = workdir / "startup.raw"
-    spice.run(workdir, "startup", startup_deck(corner, raw, START_BAND, lead_in(points)[0]))
-    state, (started, wander, ripple) = snapshot(raw)
-    print(f"start-up tail: frequency within {wander / 1e6:.3f} MHz, swing within "
-          f"{100 * ripple:.2f}% peak to peak", flush=True)
+    starts = {}
+    for band in START_BANDS:
+        raw = workdir / f"startup{band}.raw"
+        name = f"startup{band}"
+        starts[band] = (raw, name, *spice.start(workdir, name, startup_deck(corner, raw, band,
+                                                                            lead_in(order)[0])))
+    states, unstarted = {}, []
+    for band, (raw, name, process, log) in starts.items():
+        spice.finish(name, process, log)
+        states[band], (started, wander, ripple) = snapshot(raw)
+        print(f"start-up in band {band}, tail: frequency within {wander / 1e6:.3f} MHz, swing "
+              f"within {100 * ripple:.2f}% peak to peak", flush=True)
+        if not started:
+            unstarted.append(band)
 
     runs, results = [], {}
     pending = list(range(BANDS))
@@ -394,11 +423,12 @@ def measure_table(corner, workdir, jobs=3):
         while pending and len(runs) < jobs:
             band = pending.pop(0)
             raw = workdir / f"band{band}.raw"
-            text, stop = band_deck(corner, raw, band, points, state)
+            text, stop = band_deck(corner, raw, band, order, states[start_band(band)])
             runs.append((band, raw, stop, *spice.start(workdir, f"band{band}", text)))
         band, raw, stop, process, log = runs.pop(0)
         spice.finish(f"band{band}", process, log)
-        results[band] = band_figures(read_run(raw, stop), points)
+        figures = band_figures(read_run(raw, stop), order)
+        results[band] = tuple(values[::-1] for values in figures)
 
     freq = np.array([results[band][0] for band in range(BANDS)])
     swing = np.array([results[band][1] for band in range(BANDS)])
@@ -407,9 +437,9 @@ def measure_table(corner, workdir, jobs=3):
     write_csv(workdir / "tune_table.csv", corner.name, points, freq, swing, steady_steps)
     unsteady = [(int(band), round(float(points[step]), 3))
                 for band, step in zip(*np.nonzero(~steady_steps))]
-    if not started:
-        raise BenchError(f"the start-up run's swing or frequency is not steady over its last "
-                         f"{TAIL * 1e9:.0f} ns")
+    if unstarted:
+        raise BenchError(f"the swing or frequency of the start-up run in band {unstarted} is not "
+                         f"steady over its last {TAIL * 1e9:.0f} ns")
     if unsteady:
         raise BenchError(f"swing or frequency not steady at (band, vtune) {unsteady}; "
                          f"see {workdir / 'tune_table.csv'}")

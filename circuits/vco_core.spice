@@ -23,13 +23,15 @@ XCCN p gnc sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF is five times the N
 XRGN gn gnc vss sky130_fd_pr__res_xhigh_po w=0.7 l=0.7 $ 2 kohm keeps the gate bias from squegging
 
 * COMMON-MODE LOOP
-* The class-C PMOS gate takes the tank DC level, so the PMOS sets the level its own current needs
-XRSP p cm vss sky130_fd_pr__res_xhigh_po w=0.35 l=27 $ 200 kohm sense
-XRSN n cm vss sky130_fd_pr__res_xhigh_po w=0.35 l=27 $ 200 kohm sense
+* The class-C PMOS gate takes the tank DC level, so the PMOS sets the level its own current needs.
+* The gate's DC follows through the feed and the 1.1 pF coupling capacitor, so the feed sets how
+* fast the tank level settles. A 200 kohm sense left a 130 ns tail on the detector's reference.
+XRSP p cm vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.2 $ 40 kohm, 44 ns with the coupling capacitor
+XRSN n cm vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.2 $ 40 kohm, costs under 2% of the tank's Q
 XRGP cm gpc vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.7 $ 20 kohm isolates the gate
-* 0.5 uA through the 120 kohm feed lifts the tank by about 60 mV. At ss and -40 C this keeps
+* 1.5 uA through the 40 kohm feed lifts the tank by about 60 mV. At ss and -40 C this keeps
 * the detector sinks and the error pair out of triode.
-XGS gpc ib_vco vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ a fortieth of the bias diode
+XGS gpc ib_vco vss vss sky130_fd_pr__nfet_01v8 w=3 l=10 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ three fortieths of the bias diode
 
 * PEAK DETECTOR
 XPD1 vdd p pk vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ wide for a small peak error
@@ -73,9 +75,11 @@ XCGN gz vss sky130_fd_pr__cap_mim_m3_1 w=32.4 l=32.4 $ 2.1 pF integrator
 XGR gn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ empties the filter while off
 XGR2 gz enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ empties the filter while off
 
-* START BOOST
-* While the tank has under about a fifth of its regulated swing, 40 uA charges the filter. The
-* class-C bias then rises above threshold quickly, which a slow and cold die needs to start.
+* START PRESET
+* While the tank has under about a fifth of its regulated swing, 40 uA runs through a replica
+* diode and a follower lifts the integrator to about the class-C bias the tank will need. The tank
+* then starts near its final bias. Charging gn through RZ instead left gz far below that bias when
+* the boost stopped, so the swing overshot, collapsed and rebuilt before it settled.
 XUT su bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 40 uA tail
 XU1 b1 pkm su vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ as the error pair
 XU2 vss rp su vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ as the error pair
@@ -83,7 +87,13 @@ XTH b1 ib_vco vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=
 XBS bq b1 bs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 as=1.16 ad=2.32 ps=8.58 pd=17.16 $ switch
 XBL bs ib_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 40 uA
 XBP2 bq bq vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ mirror input
-XBQ gn bq vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ sources into gn
+XBQ pre bq vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ sources into the replica
+* The replica runs in strong inversion, so its level rises from ff to ss as the class-C bias does,
+* though by less. It lands about 10 mV above the regulated bias at ff and 0.1 to 0.16 V below it at
+* tt and ss, and the error amplifier takes gz the rest of the way. At ss and -40 C the preset is
+* 0.26 V short and the error amplifier is slow there, so the tank takes about 350 ns to start.
+XPB pre pre vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ 0.5/0.5 at 40 uA sets the preset level
+XPF vdd pre gz vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ wide so gz reaches the preset in about 30 ns, off once pre falls
 
 * WIRE LOADS
 Cwire_p p vss 5f $ tank wiring estimate

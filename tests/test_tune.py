@@ -210,6 +210,26 @@ def test_missing_raw_file_fails(tmp_path):
         tune.snapshot(tmp_path / "missing.raw")
 
 
+def test_descending_staircase_leads_in_from_above():
+    points = tune.staircase(1.8)
+    order = tune.sweep(points)
+    assert order[0] == pytest.approx(1.45) and order[-1] == pytest.approx(0.35)
+    step = points[1] - points[0]
+    assert tune.lead_in(order) == pytest.approx([1.45 + 2 * step, 1.45 + step])
+    source = tune.vtune_source(order, tune.FIRST_SETTLE)
+    values = [float(x) for x in source[4:-1].split()[1::2]]
+    assert values[0] == pytest.approx(1.45 + 2 * step, abs=1e-4)
+    assert values[-1] == pytest.approx(0.35, abs=1e-4)
+
+
+def test_every_band_starts_at_or_above_its_frequency():
+    assert [tune.start_band(band) for band in range(8)] == [0, 0, 0, 0, 4, 4, 4, 4]
+    with pytest.raises(BenchError):
+        tune.start_band(8)
+    with pytest.raises(BenchError):
+        tune.start_band(-1)
+
+
 def test_band_state_clears_switched_on_nodes():
     state = {f"xbank.s{bit}{side}": 0.6 for bit in range(3) for side in "pn"}
     moved = tune.band_state(state, 5)

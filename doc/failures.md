@@ -28,6 +28,9 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - With that linear controller start-up took up to 420 ns, and over 500 ns at ss and −40 °C, because the filter only moves at gm times the error. A start boost with a threshold sources 40 µA into gn while the swing is under about a fifth of its target.
 - The tune bench's start-up run read the bands at 1.4 to 1.7 V of swing, about twice the regulated 0.8 V. The deck held en high from time zero, so the operating point had the amplitude integrator at the rail, a state no real start-up passes through, and the loop walked down from it at 1 to 4 mV/ns. The tune and loop start-up runs now enable the core after the operating point and last 350 and 300 ns.
 - After enable the swing overshoots by 39 to 89% and takes 160 to 690 ns to settle within 2% (block deck, tt, ss, ff and the crossings). Every settled figure holds, but a plain PI loop cannot be made faster at ss and 110 °C without ringing at ff and −40 °C (open).
+- After enable the detector's reference and the tank level crept for over 300 ns (rp from 0.50 to 0.59 V at ff), because the class-C PMOS gate took its DC level through 200 kΩ sense resistors and the 1.1 pF coupling capacitor, about 130 ns. The sense resistors are 40 kΩ and the lift sink 1.5 µA, and rp is flat from about 160 ns (band-4 start-up deck of the tune bench at tt, ss and ff). The swing of the loop bench's start-up run at tt came out 0.80 V, where it had been 1.12 V, and its trim needed one run where it had needed two.
+- With the plain start boost the swing overshot by 71% at tt and 49% at ss and settled in about 250 ns, because the boost charged gn through RZ and left gz far below the bias the tank needs when it stopped. The boost now runs through a replica diode, and a follower presets gz near that bias. The overshoot is 0.4% at tt and 1.5% at ss, and 27.5% at ff, where the preset lands 10 mV high. At ss and −40 °C the preset is 0.26 V short and the start takes about 350 ns (band-4 start-up deck of the tune bench).
+- A faster amplitude loop was tried eight ways (error pair four times stronger, a 1.2 or 0.9 pF integrator, 20 µA tails, an overshoot dump, a boost into gz). Each rang or limit-cycled in band 0 at ff, where the swing moves about 40 times as much as gn and the plant integrates, or left ss still creeping, where it moves 3.5 times as much near the fold of the class-C curve. The PI zero must stay near 29 ns, so the loop stays slow at ss (open).
 - The boost could not lift gn above about 0.7 V, because it sourced from a PMOS pair's drain near the pair's own source voltage. It now goes through a PMOS mirror from vdd.
 - The boost misfired in regulation at ss and −40 °C, because the replica ran at twice the detectors' current density and pk sat 80 mV above rp with no swing. The replica is twice one detector, the boost taps 2.5 kΩ below pk, and it has a 10 µA threshold.
 - At ss and −40 °C the tank sat at 0.61 to 0.66 V and put the detector sinks and the error pair in triode. A 0.5 µA sink on the class-C PMOS gate feed lifts the tank by about 60 mV.
@@ -37,6 +40,8 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - The tune bench's first Kvco interval read 8.6% low, because each vtune step moves the section nodes through their 15 ns feeds. Two lead-in steps come before the first window.
 - The tune bench flagged a healthy start-up tail as wandering, because the sampler's kick fell in one half of a window. The tail is now judged from window to window.
 - In band 7 the swing took over 25 ns to settle when started from band 0's state. Every band now starts from a start-up run in band 4 and settles for 40 ns.
+- A band change toward a higher frequency lifts the swing by up to 60% (band 4 to band 0 at ff), and the amplitude loop then walks it down at its integrator's slew for about 80 ns, while a change toward a lower frequency dips and recovers within tens of ns. The tune bench now has two start-up runs, in bands 0 and 4, and every band starts from the one at or above its frequency.
+- Band 0 then still failed at its first window at ff. Below the control window the regulated swing rises steeply (0.66 V at 0.7 V, 0.72 V at 0.35 V and 0.80 V at 0.01 V), so after the lead-in steps from 0.01 V the swing was still falling through the first window. The staircase now runs down from two lead-in steps above the window, where the swing is flat.
 
 ## clk_buf, div_tspc and div8
 
@@ -60,6 +65,8 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - In the gear the output resistance was 1.41 MΩ at 27 °C and 0.88 MΩ at 110 °C, below 20 MΩ divided by 16, because the PMOS bottoms and cascodes ran out of headroom within 0.35 V of vdd. They went from 3 to 6 µm, for at least 4.1 MΩ at every corner and at 110 °C.
 - The block-parameter run read gm as negative, because the inputs changed while the pump window was open. They now change just after the reference edge.
 - The held-sample slope read 6% low from a straight-line fit. A cubic fit within a sixth of a period of the zero reads it within 0.5%.
+
+- After a held-input step the pump's first window carried 26% more than its settled charge at tt, because the input pair charged the poly ends of Rdeg and the tail drains through the 1 µA mirrors. Rdeg is drawn in two halves, whose midpoint does not move for a differential input, and the first window is 10% high at tt with gm, output resistance and offset unchanged. The first window is still 23% short at ss for a 0.6 V step, and 9 to 17% short in the gear. A 4:1 mirror ratio, smaller mirror units, larger gear tails and neutralising capacitors each mended one case and broke another (offset, output resistance at ss, or 4 to 8 fF on the 10.6 fF hold capacitors) (open).
 
 ## pfd_dz, fll_cp and loop_filter
 
@@ -99,6 +106,8 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - The model and the oscillator stand-in left out the varactor gates on vtune, about 0.37 pF at tt beside the filter's 0.5 pF C2, so the transistor loop halved its error in 75 ns against the model's 61 ns. The block parameters now measure that load, and both add it.
 - The stand-ins broke when bias_gen and vco_bank gained vvar0 to vvar3. Each stand-in now takes the port list of the block it replaces.
 - The sign check on the first transistor step failed at tt (+1.0 ps), because the pump acts only from the first window on. The check is made over the ten cycles.
+- The settling run took 972 time points a reference cycle at tt, about 690 of them in the 0.8 ns sampling window, because ngspice cuts its step after every breakpoint of the 5 ps grid. A 20 ps grid (454 points) and no grid (318 points) moved the sampled phase of a 40-cycle run by 0.27 and 0.78 ps, and fine steps over only the last 250 ps of the window (530 points) by 0.46 ps, so the grid stays. The stand-in's swing is now switched off between sampling windows, which moved the phase by at most 0.03 ps and cut the run from 16 to 8 minutes in the loop bench at tt.
+- With the swing settled, the model still ran ahead of the settling run at tt (27.9% agreement). In the first reference cycle the transistor pump moved vtune by 2.7 mV where the model moved it by 6.7 mV, while the next cycles agree within 10%. The held sample jumps from zero to 0.73 V at the phase step, and the pump's internal nodes, biased from 1 µA mirrors, need most of a window to follow. Enabling the pump before the first sample gave 3.2 mV, so it is not the pump's turn-on. The pump's gm at 0.6 V of held input is 9% above its gm at 0.1 V in the normal gear and 28% below it in the gear, so a limiting pump in the model would not mend it either (open).
 
 ## Attempts at the open rows
 
@@ -110,5 +119,5 @@ Each attempt is a run of bench tune (and of bench model, which measures its tuni
   3. Enable after the operating point and 40 ns of settling a band: the first steps of bands 0 to 3 and band 0 at 1.2 V were not steady at ff, and one step each at tt and ss.
   4. 70 ns a band: tt and ss pass (2.920 to 3.485 GHz and 2.772 to 3.292 GHz, 46.4% and 30.3%), ff still fails at the first steps of bands 0 to 2 (clean-clone run at commit 1bbcba7).
   5. 130 ns a band: ff failed at the first two steps of bands 0 and 1, and tt at the first two of band 0, because the swing rings for over 100 ns after a band change in the top bands. The bench keeps 70 ns.
-
-  The bands do reach 3.09 to 3.69 GHz at ff in those runs, so the coverage is there; what is missing is an amplitude loop that settles after a band change (pending item vco_settling).
+  6. Two start-up runs, in bands 0 and 4, each band starting from the one at or above its frequency: ff failed at the first step of bands 0 and 1, where the swing was still following the lead-in steps from below the window.
+  7. The staircase run from the top down, with its lead-in above the window: ff passes, 3.082 to 3.687 GHz with 57.2% overlap (signoff sim at ff, build/lead/s2/tune_ff_d).
