@@ -25,7 +25,7 @@ POINTS = 8
 # An enable held high from time zero leaves the amplitude integrator railed at the operating
 # point, a state that no real start-up passes through, so the run enables the core after it.
 ENABLE = 2e-9
-STARTUP = 350e-9                 # start-up run, long enough for the slowest corner
+STARTUP = 500e-9                 # start-up run, long enough for the slowest corner (ss creeps for 400 ns)
 # After a band change toward a higher frequency the swing jumps up and the amplitude loop
 # walks it down slowly, while toward a lower frequency it dips and recovers within tens of ns.
 # Every band therefore starts from the start-up run of a band at or above its frequency.

@@ -120,4 +120,5 @@ Each attempt is a run of bench tune (and of bench model, which measures its tuni
   4. 70 ns a band: tt and ss pass (2.920 to 3.485 GHz and 2.772 to 3.292 GHz, 46.4% and 30.3%), ff still fails at the first steps of bands 0 to 2 (clean-clone run at commit 1bbcba7).
   5. 130 ns a band: ff failed at the first two steps of bands 0 and 1, and tt at the first two of band 0, because the swing rings for over 100 ns after a band change in the top bands. The bench keeps 70 ns.
   6. Two start-up runs, in bands 0 and 4, each band starting from the one at or above its frequency: ff failed at the first step of bands 0 and 1, where the swing was still following the lead-in steps from below the window.
-  7. The staircase run from the top down, with its lead-in above the window: ff passes, 3.082 to 3.687 GHz with 57.2% overlap (signoff sim at ff, build/lead/s2/tune_ff_d).
+  7. The staircase run from the top down, with its lead-in above the window: ff passes, 3.082 to 3.687 GHz with 57.2% overlap (signoff sim at ff). At ss the start-up tails, whose vtune now sits above the window at 1.65 V, still wandered 0.48 and 0.56 MHz at 350 ns (clean-clone rehearsal at commit c561d09), against 0.4 MHz.
+  8. Start-up runs of 500 ns: ss passes, 2.768 to 3.288 GHz with 34.6% overlap (signoff sim at ss). Bands 1 to 3 and 5 to 7 are still recovering from their band change there, at 0.65 to 0.76 V of swing against 0.78 to 0.82 V in the bands of the start-up runs.
