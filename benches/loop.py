@@ -250,7 +250,10 @@ def deck(corner, netlist, band, stop, reference_delay=None, loop_closed=False, i
         "",
         "* STARTING STATE",
         *conditions,
-        ".options method=trap",
+        # The sparse solver lost the operating point of the whole deck at ff (a singular matrix
+        # through gmin and source stepping, then an endless transient operating point), where KLU
+        # finds it in one source stepping
+        ".options method=trap klu",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
