@@ -250,14 +250,15 @@ def deck(corner, netlist, band, stop, reference_delay=None, loop_closed=False, i
         "",
         "* STARTING STATE",
         *conditions,
-        # The sparse solver lost the operating point of the whole deck at ff (a singular matrix
-        # through gmin and source stepping, then an endless transient operating point), where KLU
-        # finds it in one source stepping
+        # KLU, because the sparse solver failed the operating point of the whole deck at ff
         ".options method=trap klu",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
         "save all" if save_all else f"save {' '.join(saved)}",
+        # KLU too failed it once at ff, and ngspice's default transient operating point (100 ns
+        # steps over 10 us) then ran for over 30 minutes. 50 ns of 0.1 ns steps settle it.
+        "optran 1 1 1 1e-10 5e-8 0",
         f"tran {min(max_step, 1e-10):.6e} {stop:.6e} 0 {max_step:.6e}",
         f"write {raw}" if save_all else f"write {raw} {' '.join(saved)}",
         ".endc",

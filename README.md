@@ -15,14 +15,14 @@ demsspll is a 3.2 GHz integer-N sub-sampling PLL for the ADC clock of a receiver
 
 ## Results
 
-Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. Unless a row names another run, the figures come from a clean-clone run of `.ci/run` at commit 1bbcba7, which holds the same circuits, benches and model as the commit that lands; where the benches changed after it, the row says so. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
+Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. Unless a row names another run, the figures come from the clean-clone rehearsal of `.ci/run` at commit 941ada0. Its circuits, model and tune, model and vco_start benches are those of the commit that lands, whose loop decks only add a bound on ngspice's fallback operating point. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
 
 ### Where it stands
 
-- The oscillator holds its swing and frequency at every corner and crossing once settled, but its amplitude loop takes 160 to 690 ns to settle after enable, and it rings for over 100 ns after a band change in the top bands.
-- The tune runs reach 3.12 to 3.28 GHz at every corner. At tt and ss the tune bench passes. At ff it fails, because the swing is not steady at the first steps of bands 0 to 2, and bench model and bench loop stop with it there. Every tuning and model row, and the lock rows judged at every corner, therefore stand open in `signoff/pending` with their tt and ss figures.
-- In the model, every row is met at tt and ss: bandwidth, peaking, settling after reset and after a 1% step, no search on the step, and the dead-zone margin.
-- On transistors the split lock run holds within 0.21 ps at tt and 0.28 ps at ss from about 53 ps, and draws under 10 mW, but its agreement with the model misses.
+- The oscillator starts and holds its swing and frequency at every corner. Its amplitude loop is slow at ss and close to a limit cycle in band 0 at ff, so the tune bench reaches each band from a start-up run at or above its frequency and steps its staircase down from above the control window.
+- The tuning rows are met at tt, ss and ff.
+- In the model, peaking, settling after reset and after a 1% step, and the absence of a search on the step are met at every corner. The bandwidth misses at tt and ff, because the detector's gain follows the regulated swing, which grows from ss to ff. The dead-zone margin misses at ss.
+- On transistors the split lock run holds within 0.17 to 0.49 ps from 54 to 63 ps at tt, ss and ff, and draws 8.5 to 11.1 mW. Its agreement with the model is met at ff (11.3%) and misses at tt (22.2%) and ss (27.3%).
 - The control logic passes its reset test, its synthesis check and all 33 cases of its bench around the model.
 
 ### Oscillator (bench vco_start, schematic)
@@ -31,62 +31,80 @@ Band 4, vtune 0.9 V, with bias_gen, 900 ns from enable. The ripple and wander ar
 
 | Corner | Start-up | Swing | Ripple | Wander | Tank DC | Core current | Rows |
 |---|---|---|---|---|---|---|---|
-| tt | 93.9 ns | 0.773 V | 0.021% | 0.004 MHz | 1.004 V | 1.70 mA | met |
-| ss | 155.3 ns | 0.776 V | 0.57% | 0.009 MHz | 0.909 V | 2.13 mA | met |
-| ff | 57.9 ns | 0.793 V | 0.009% | 0.003 MHz | 1.094 V | 1.50 mA | met |
-| sf (1.8 V, 27 °C) | 101.6 ns | 0.745 V | 0.020% | 0.004 MHz | 0.944 V | 1.62 mA | met |
-| fs (1.8 V, 27 °C) | 93.2 ns | 0.799 V | 0.019% | 0.004 MHz | 1.057 V | 1.79 mA | met |
+| tt | 126.6 ns | 0.772 V | 0.002% | 0.039 MHz | 1.023 V | 1.70 mA | met |
+| ss | 213.3 ns | 0.755 V | 0.12% | 0.080 MHz | 0.934 V | 2.09 mA | met |
+| ff | 71.7 ns | 0.793 V | 0.001% | 0.002 MHz | 1.111 V | 1.51 mA | met |
+| sf (1.8 V, 27 °C) | 137.6 ns | 0.745 V | 0.004% | 0.032 MHz | 0.960 V | 1.63 mA | met |
+| fs (1.8 V, 27 °C) | 129.3 ns | 0.800 V | 0.003% | 0.051 MHz | 1.079 V | 1.81 mA | met |
 
-The limits of the project's own rows are 1000 ns of start-up, 2% of ripple, 0.2 MHz of wander and a tank between 0.6 and 1.2 V. `doc/crossings.md` has the same deck at the four crossings, where the swing holds between 0.68 and 0.81 V.
+The limits of the project's own rows are 1000 ns of start-up, 2% of ripple, 0.2 MHz of wander and a tank between 0.6 and 1.2 V. `doc/crossings.md` has the same deck at the four crossings.
 
 ### Tuning (bench tune, schematic bank with the real clk_buf, sampler and bias_gen)
 
-| Corner | Bands cover | Least overlap | Step, span | Search picks | Kvco there | Bench |
+| Corner | Bands cover | Least overlap | Step, span | Search picks | Kvco there | Lock-range Kvco spread |
 |---|---|---|---|---|---|---|
-| tt | 2.920 to 3.485 GHz | 46.4% | 1.98%, 3.80% | band 3, 0.836 V | −117 MHz/V | passes |
-| ss | 2.772 to 3.292 GHz | 30.3% | 2.01%, 3.13% | band 1, 0.523 V | −96 MHz/V | passes |
-| ff | 3.085 to 3.704 GHz | | | | | fails, swing not steady at the first steps of bands 0 to 2 |
+| tt | 2.917 to 3.475 GHz | 47.2% | 1.96%, 3.75% | band 3, 0.789 V | −116.9 MHz/V | ±3.7% |
+| ss | 2.768 to 3.288 GHz | 34.6% | 2.00%, 3.18% | band 0, 1.088 V | −111.1 MHz/V | ±8.9% |
+| ff | 3.082 to 3.687 GHz | 57.2% | 1.93%, 4.38% | band 6, 0.884 V | −109.9 MHz/V | ±5.6% |
 
-The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner. The ff coverage comes from the run that failed, so it is not a met row. Lock-range Kvco holds within 4.0% at tt but spreads 21% at ss, where the swing still moves along the staircase. `doc/tuning.png` shows the curves of an earlier tune run (its title names it), drawn by `benches/plot_tuning.py`.
+The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, and all three rows are met. The lock-range Kvco spread is the plan's ±5% item. At ss it is read while the bands away from the two start-up runs still recover their swing. `doc/tuning.png` is drawn by `benches/plot_tuning.py` from the three tables of this run.
 
 ![Tuning curves](doc/tuning.png)
 
 ### Loop dynamics (bench model, real-number model with block parameters from the same run)
 
-| Figure | tt | ss | Limit |
-|---|---|---|---|
-| Bandwidth, every band at every lock point | 2.99 to 3.63 MHz | 2.28 to 3.05 MHz | 2.25 to 3.75 MHz |
-| Peaking, worst | 0.93 dB | 0.91 dB | 1.5 dB |
-| Settled within 5 ps after reset, search included | 17.6 µs | 18.6 µs | 25 µs |
-| Settled within 5 ps after a ±1% reference step | 0.78 µs | 0.77 µs | 1 µs |
-| Searches after the step | 0 | 0 | 0 |
-| Least quiet track dead zone, and pfd_dz's | 243 ps, 467 ps | 170 ps, 444 ps | dead zone at least 50 ps above it, at most 500 ps |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Bandwidth, every band at every lock point | 3.52 to 4.02 MHz | 2.64 to 3.02 MHz | 4.03 to 4.78 MHz | 2.25 to 3.75 MHz |
+| Peaking, worst | 0.85 dB | 0.84 dB | 0.98 dB | 1.5 dB |
+| Settled within 5 ps after reset, search included | 18.1 µs | 17.9 µs | 17.9 µs | 25 µs |
+| Settled within 5 ps after a ±1% reference step | 0.80 µs | 0.77 µs | 0.80 µs | 1 µs |
+| Searches after the step | 0 | 0 | 0 | 0 |
+| Least quiet track dead zone, and pfd_dz's | 238 ps, 467 ps | 500 ps, 444 ps | 179 ps, 428 ps | dead zone at least 50 ps above it, at most 500 ps |
 
-At ss half the step cases leave the chosen band (band 0 at the top of ss's range) and are reported but not judged. bench model stops at ff with its tune run. Each band's lock point is moved to 3.2 GHz with Kvco scaled as the cube of frequency, because every band holds the same total capacitance at 3.2 GHz.
+The held-sample slope, which scales with the oscillator's swing, is 13.4 mV/ps at ss, 17.1 at tt and 20.1 at ff, while gm times the filter resistor holds within 3%. The loop gain therefore spreads by about 2.1 to 1 between ss and ff, and the bandwidth window allows 1.67 to 1. The earlier tune bench read the swing while it was still settling from its lead-in, and put tt at 2.99 to 3.63 MHz. At ss only the +1% steps stay inside band 0, so the −1% cases are run and reported but not judged. Each band's lock point is moved to 3.2 GHz with Kvco scaled as the cube of frequency, because every band holds the same total capacitance at 3.2 GHz.
 
 ### Lock on transistors (bench loop, split run)
 
-The loop bench starts from its own runs at the corner: the tuning table, the band search on it (the logic's rule), a start-up run of the whole deck, and open-loop trim runs for 3.2 GHz. The settling run replaces the oscillator, bank, coil, clk_buf and dividers by behavioural stand-ins fitted to those runs (`benches/behavioural/`), with every other block on transistors, and runs 180 reference cycles from a phase step. Ten reference cycles on transistors alone then start 30 ps late of the lock point it found. The bench fails when the drift over the last 30 cycles exceeds 1 ps, or when the transistor run miscounts or corrects the wrong way.
+The loop bench starts from its own runs at the corner: the tuning table, the band search on it (the logic's rule), a start-up run of the whole deck, and open-loop trim runs for 3.2 GHz. The settling run replaces the oscillator, bank, coil, clk_buf and dividers by behavioural stand-ins fitted to those runs (`benches/behavioural/`), with every other block on transistors, and runs 180 reference cycles from a phase step. The stand-in's swing is switched off between sampling windows, where only the open sampler would see it. Ten reference cycles on transistors alone then start 30 ps late of the lock point it found. The bench fails when the drift over the last 30 cycles exceeds 1 ps, or when the transistor run miscounts or corrects the wrong way.
 
-| Figure | tt | ss | Limit |
-|---|---|---|---|
-| Search counts over codes 1 to 7, band chosen, trimmed vtune | 533 to 474, band 3, 0.866 V | 506 to 449, band 0, 1.138 V | |
-| start_error_ps (settling run) | 52.9 ps | 53.6 ps | at least 40 ps |
-| lock_error_ps over the last 30 cycles (settling run) | 0.21 ps | 0.28 ps | at most 5 ps |
-| drift over the last 30 cycles (settling run) | 0.20 ps | 0.27 ps | at most 1 ps (bench) |
-| VCO cycles a reference cycle, frequency (transistor run) | 32.000, 3.20000 GHz | 32.000, 3.20000 GHz | 32 |
-| Error over the ten transistor cycles | 30.3 ps to −19.0 ps | 31.2 ps to −4.6 ps | towards zero |
-| power_mw (transistor run, clk_buf and its 200 fF included) | 9.96 mW | 9.75 mW | 36 mW at tt |
-| agreement_pct with the model | 43.6% | 60.9% | 20% |
-| CPU of the bench | 50.8 min | 53.8 min | 30 min (plan) |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Search counts over codes 1 to 7, band chosen | 531 to 474, band 3 | 504 to 449, band 0 | 562 to 502, band 6 | |
+| Trimmed vtune, frequency | 0.837 V, 3.19969 GHz | 1.111 V, 3.19992 GHz | 0.925 V, 3.20007 GHz | |
+| start_error_ps (settling run) | 58.8 ps | 63.1 ps | 54.5 ps | at least 40 ps |
+| lock_error_ps over the last 30 cycles (settling run) | 0.29 ps | 0.49 ps | 0.17 ps | at most 5 ps |
+| drift over the last 30 cycles (settling run) | 0.28 ps | 0.49 ps | 0.17 ps | at most 1 ps (bench) |
+| VCO cycles a reference cycle (transistor run) | 32.000 | 32.000 | 32.000 | 32 |
+| Error over the ten transistor cycles | 29.2 ps to −1.2 ps | 29.8 ps to 14.1 ps | 30.6 ps to −2.6 ps | towards zero |
+| First correction, transistors and model | −1.69 ps, −1.74 ps | −1.70 ps, −0.74 ps | −0.67 ps, −0.78 ps | |
+| power_mw (transistor run, clk_buf and its 200 fF included) | 9.60 mW | 8.47 mW | 11.1 mW | 36 mW at tt |
+| agreement_pct with the model (settling run) | 22.2% | 27.3% | 11.3% | 20% |
+| CPU of the bench | 41.4 min | 41.8 min | 34.7 min | 30 min (plan) |
 
-The ss column comes from bench loop in the clean-clone run of `.ci/run` at commit f4f595e, whose loop code is the landed one. The tt column comes from `signoff sim signoff/pll.toml loop --corner tt` on the landed benches, because that run's tune step failed at tt. At ff the bench stops with its tune run. lock_tt and power are met at tt. The agreement misses at both corners, because the oscillator's swing is still settling from the start-up run (1.12 V at tt and 1.16 V at ss, against 0.77 V settled) while the stand-in and the model hold one swing. A whole transistor run at tt on an earlier state of the circuits and the loop bench (160 cycles, the form that `make loop-full` runs) settled within 0.02 ps from a 58.5 ps step and drew 9.73 mW, and undershot by 9.5% of the step where the first cut undershot by 22%.
+The tt and ss columns come from the rehearsal. In the rehearsal the loop bench's start-up run at ff never found its operating point: gmin and source stepping failed, and ngspice's default transient operating point ran for over 30 minutes until it was stopped by hand. The loop decks now bound that fallback to 50 ns (`optran`), and the ff column comes from `signoff sim signoff/pll.toml loop --corner ff` on the landed commit. lock, lock_start and power are met where they are judged. The agreement misses. In the first reference cycle after the step the transistor pump moves vtune by about 2.7 mV where the model moves it by 6.7 mV, and the held sample creeps during the hold as the pump's input nodes settle, which the model's pump does not do. The ten transistor cycles follow the model closely at tt (2.9% gap). A whole transistor run at tt on an earlier state of the circuits and the loop bench (160 cycles, the form that `make loop-full` runs) settled within 0.02 ps from a 58.5 ps step and drew 9.73 mW.
+
+`doc/lock_corners.png` overlays the model on the settling runs at the three corners, drawn by `benches/plot_lock.py` from these runs.
 
 ![Lock transients, model and settling runs](doc/lock_corners.png)
 
-`doc/lock_corners.png` and `doc/lock_tt.png` are development runs of the loop bench drawn by `benches/plot_lock.py`, and their titles say so.
-
 ### Control logic (bench logic)
+
+| Figure | Value | Limit |
+|---|---|---|
+| Unknown outputs after reset (Icarus) | 0 | 0 |
+| Cases in the self-checking bench around the model | 33 | at least 10 |
+| Failed cases | 0 | 0 |
+| Cases where calibration cannot succeed, each flagged with cal_fail | 3 | at least 1 |
+| Yosys cells (generic gates, read_slang), latches | 1550, none | |
+
+These come from `signoff sim signoff/pll.toml logic` on the landed commit, with the parameter sets in `tests/cases/`, which were copied from bench model's runs at tt, ss and ff in the rehearsal. The planted fault `tests/faults/logic_count_511.patch` is caught in the rehearsal.
+
+### CI time
+
+The clean-clone rehearsal of `.ci/run` at commit 941ada0 took 58 minutes of wall time on 8 cores and 313 CPU-minutes in all (`.ci/run` prints both), over the 45 minutes and 200 CPU-minutes that the plan allows (pending item ci_time). Its loop bench at ff hung in its operating point and was stopped by hand after 31 minutes and 39 CPU-minutes, so that run did not measure the landed commit whole. Bench loop alone at ff took 34.7 CPU-minutes and 27 minutes of wall time in its own run. In the rehearsal bench loop took about 42 CPU-minutes at tt and at ss, and bench model 20 to 22 at each corner with its own tune run, and the planted filter fault runs bench model again at every corner.
+
+## Control logic (bench logic)
 
 | Figure | Value | Limit |
 |---|---|---|

@@ -66,19 +66,19 @@ The other figures in the table are printed for comparison with tt.
 | ref_buf            | ref_buf      | gate_start_ps                  | 150.5             | 262.4             | 105.6             | 163.3             | 148.2            | sampler  |
 | ref_buf            | ref_buf      | gate_lead_ps                   | 222.8             | 335.7             | 186.4             | 250               | 205.8            | sampler  |
 | ref_buf            | ref_buf      | failures                       | 0                 | 0                 | 0                 | 0                 | 0                | sampler  |
-| sampler, gm_pump   | detector     | track_gain                     | 0.9643            | 0.9666            | 0.9531            | 0.964             | 0.9643           | sampler  |
-| sampler, gm_pump   | detector     | track_delay_ps                 | 14.64             | 14.05             | 16.84             | 14.78             | 14.56            | sampler  |
-| sampler, gm_pump   | detector     | held_slope_mv_per_ps           | 16.66             | 16.36             | 15.52             | 16.58             | 16.27            | sampler  |
-| sampler, gm_pump   | detector     | gm_eff_us                      | 1.346             | 1.096             | 1.435             | 1.553             | 1.143            | sampler  |
-| sampler, gm_pump   | detector     | gm_eff_gear_us                 | 15.89             | 10.88             | 17.95             | 17.36             | 15.29            | sampler  |
-| sampler, gm_pump   | detector     | tank_c_step_ff                 | 12.86             | 14.32             | 11.34             | 11.93             | 13.91            | sampler  |
-| sampler, gm_pump   | detector     | spur_dbc                       | -47.78            | -42.71            | -51.18            | -47.21            | -47.93           | sampler  |
-| sampler, gm_pump   | detector     | gm_sign                        | 1                 | 1                 | 1                 | 1                 | 1                | sampler  |
-| sampler, gm_pump   | detector     | failures                       | 0                 | 0                 | 0                 | 0                 | 0                | sampler  |
-| gm_pump            | gm_pump_rout | rout_min_mohm                  | 57.09             | 77.81             | 30.69             | 62.88             | 55.18            | second_b |
-| gm_pump            | gm_pump_rout | rout_min_gear_mohm             | 5.453             | 8.915             | 2.833             | 5.871             | 5.005            | second_b |
-| gm_pump            | gm_pump_rout | offset_max_na                  | 1.563             | 1.461             | 2.093             | 1.418             | 1.717            | second_b |
-| gm_pump            | gm_pump_rout | failures                       | 0                 | 0                 | 0                 | 0                 | 0                | second_b |
+| sampler, gm_pump   | detector     | track_gain                     | 0.9652            | 0.9674            | 0.9543            | 0.9648            | 0.9653           | fourth   |
+| sampler, gm_pump   | detector     | track_delay_ps                 | 14.49             | 13.92             | 16.67             | 14.66             | 14.4             | fourth   |
+| sampler, gm_pump   | detector     | held_slope_mv_per_ps           | 16.67             | 16.39             | 15.51             | 16.59             | 16.28            | fourth   |
+| sampler, gm_pump   | detector     | gm_eff_us                      | 1.24              | 1.068             | 1.315             | 1.469             | 1.053            | fourth   |
+| sampler, gm_pump   | detector     | gm_eff_gear_us                 | 14.53             | 10.19             | 16.39             | 16.16             | 13.76            | fourth   |
+| sampler, gm_pump   | detector     | tank_c_step_ff                 | 12.76             | 14.22             | 11.26             | 11.85             | 13.79            | fourth   |
+| sampler, gm_pump   | detector     | spur_dbc                       | -47.84            | -42.78            | -51.25            | -47.27            | -48              | fourth   |
+| sampler, gm_pump   | detector     | gm_sign                        | 1                 | 1                 | 1                 | 1                 | 1                | fourth   |
+| sampler, gm_pump   | detector     | failures                       | 0                 | 0                 | 0                 | 0                 | 0                | fourth   |
+| gm_pump            | gm_pump_rout | rout_min_mohm                  | 57.09             | 77.81             | 30.69             | 62.88             | 55.18            | fourth   |
+| gm_pump            | gm_pump_rout | rout_min_gear_mohm             | 5.453             | 8.915             | 2.833             | 5.871             | 5.005            | fourth   |
+| gm_pump            | gm_pump_rout | offset_max_na                  | 1.563             | 1.461             | 2.093             | 1.418             | 1.717            | fourth   |
+| gm_pump            | gm_pump_rout | failures                       | 0                 | 0                 | 0                 | 0                 | 0                | fourth   |
 | loop_filter        | loop_filter  | fzero_khz_normal_v090          | 247.5             | 191.8             | 330.1             | 329.2             | 191.8            | first    |
 | loop_filter        | loop_filter  | fpole_mhz_normal_v090          | 11.73             | 9.079             | 15.65             | 15.54             | 9.114            | first    |
 | loop_filter        | loop_filter  | ctotal_pf_normal_v090          | 23.49             | 26.37             | 20.76             | 20.77             | 26.36            | first    |
@@ -103,16 +103,16 @@ The other figures in the table are printed for comparison with tt.
 | vco_bank           | varactor_cv  | slope_low_ff_per_v             | 110.1             | 140.8             | 89.32             | 109.2             | 110.5            | first    |
 | vco_bank           | varactor_cv  | slope_mid_ff_per_v             | 72.54             | 76.94             | 79.22             | 70.99             | 73.88            | first    |
 | vco_bank           | varactor_cv  | slope_high_ff_per_v            | 102.5             | 83.05             | 93.19             | 96.72             | 107.7            | first    |
-| vco_core           | vco_startup  | swing_vpk                      | 0.7707            | 0.6816            | 0.803             | 0.7829            | 0.7778           | second_b |
-| vco_core           | vco_startup  | tank_dc_v                      | 1.009             | 0.7749            | 1.056             | 0.9654            | 1.053            | second_b |
-| vco_core           | vco_startup  | core_ma                        | 1.699             | 1.578             | 1.929             | 1.563             | 1.912            | second_b |
+| vco_core           | vco_startup  | swing_vpk                      | 0.7702            | 0.698             | 0.8022            | 0.7839            | 0.776            | fourth   |
+| vco_core           | vco_startup  | tank_dc_v                      | 1.028             | 0.8103            | 1.064             | 0.9888            | 1.069            | fourth   |
+| vco_core           | vco_startup  | core_ma                        | 1.709             | 1.614             | 1.95              | 1.578             | 1.921            | fourth   |
 | vco_core, vco_bank | vco_tune     | fmin_ghz                       | -                 | 2.76              | 3.08              | 3.064             | 2.767            | vco_tune |
 | vco_core, vco_bank | vco_tune     | fmax_ghz                       | -                 | 3.311             | 3.65              | 3.578             | 3.283            | vco_tune |
 | vco_core, vco_bank | vco_tune     | overlap_pct                    | -                 | 38.83             | 49.77             | 36.19             | 10.56            | vco_tune |
 | vco_core, vco_bank | vco_tune     | best_band                      | -                 | 0                 | 6                 | 5                 | 1                | vco_tune |
 | vco_core, vco_bank | vco_tune     | best_vtune                     | -                 | 1.173             | 0.7068            | 1.012             | 0.4183           | vco_tune |
 
-Every value above is schematic and comes from `benches/crossings.py`, and the run column names its run folder under `build/crossings/`. `first` ran the ten benches other than the oscillator's two, `sampler` ran ref_buf and the detector with the mended sampler, and `vco_startup`, `vco_tune`, `second_a`, `second_b` and `third` ran later on the other parts' files of their time. A later run replaces an earlier one in the table. Every run after `first` keeps in its `figures.json` a hash of every circuit file that a deck included. We did not run `vco_tune` at tt, because its eight transients take about 25 minutes a crossing on this machine, and signoff's own tune bench covers tt.
+Every value above is schematic and comes from `benches/crossings.py`, and the run column names its run folder under `build/crossings/`. `first` ran the ten benches other than the oscillator's two, `sampler` ran ref_buf and the detector with the mended sampler, and `vco_startup`, `vco_tune`, `second_a`, `second_b` and `third` ran later on the other parts' files of their time. `fourth` ran vco_startup, the detector and gm_pump_rout again on the vco_core and gm_pump that land (the faster tank-level feed and preset start, and the degeneration in two halves). The vco_tune rows come from an earlier vco_core and were not run again. A later run replaces an earlier one in the table. Every run after `first` keeps in its `figures.json` a hash of every circuit file that a deck included. We did not run `vco_tune` at tt, because its eight transients take about 25 minutes a crossing on this machine, and signoff's own tune bench covers tt.
 
 The divider prints each figure at 3.2 GHz and at 3.6 GHz, in that order. The fll_cp and loop_filter figures named `_v145` are taken at the top of the control window, which is 1.36 V at 1.71 V.
 
@@ -137,4 +137,4 @@ clk_buf, div_tspc, div8 and ref_buf work at every crossing and needed no change.
 - **fll_cp gear mismatch.** The up and down currents of the gear differ by 15% at 0.9 V and 18% at 1.36 V at ss_cold, against 1.1% and 6.2% at tt (run `third`). There is no row on this mismatch.
 - **varactor_cv.** The bench drives the four section biases with bias_gen's tt outputs, so its crossing values show the bank at tt's biases, not at the biases that bias_gen gives at that crossing (9 mV to 551 mV at ss_cold against 46 mV to 656 mV at tt).
 
-gm_pump's output resistance in the gear was 0.86 Mohm at ff_hot in run `first`. The pump's later revision gives 2.83 Mohm there (run `second_b`), so that case now passes. vco_startup and bias_gen work at every crossing. The start-up bench takes its swing from the extremes over 400 to 500 ns, so it shows neither the start-up time nor any ripple of the amplitude loop.
+gm_pump's output resistance in the gear was 0.86 Mohm at ff_hot in run `first`. The pump's later revision gives 2.83 Mohm there (run `second_b`), so that case now passes. vco_startup and bias_gen work at every crossing, and vco_startup holds 0.70 to 0.80 V of swing with the vco_core that lands (run `fourth`). The start-up bench takes its swing from the extremes over 400 to 500 ns, so it shows neither the start-up time nor any ripple of the amplitude loop.

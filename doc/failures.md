@@ -105,16 +105,16 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - The model was preset at 3.2 GHz while the transistor preset ran 0.28 MHz high, which gave 36% agreement where 23% was due. The model now starts at the trimmed frequency.
 - The model and the oscillator stand-in left out the varactor gates on vtune, about 0.37 pF at tt beside the filter's 0.5 pF C2, so the transistor loop halved its error in 75 ns against the model's 61 ns. The block parameters now measure that load, and both add it.
 - The stand-ins broke when bias_gen and vco_bank gained vvar0 to vvar3. Each stand-in now takes the port list of the block it replaces.
-- The loop bench's start-up run at ff never left its operating point. With the core disabled and the tank nodes held at their starting levels, gmin stepping drove the kit's res_xhigh_po body voltage out of range in the loop filter, source stepping found the matrix singular at clk_buf's AC-coupled divider input, and ngspice's transient operating point ran for over 40 minutes. The loop decks use KLU, which finds the point by source stepping in about 40 s.
+- The loop bench's start-up run at ff never left its operating point. With the core disabled and the tank nodes held at their starting levels, gmin stepping drove the kit's res_xhigh_po body voltage out of range in the loop filter, source stepping found the matrix singular at clk_buf's AC-coupled divider input, and ngspice's transient operating point ran for over 40 minutes. The loop decks use KLU, which found the point by source stepping in every run made by hand. In the clean-clone rehearsal at commit 941ada0 KLU failed it once at ff, and the transient operating point ran for over 30 minutes until the run was stopped. The decks now bound that fallback to 50 ns of 0.1 ns steps (`optran`), which settles the point in about 16 s.
 - The sign check on the first transistor step failed at tt (+1.0 ps), because the pump acts only from the first window on. The check is made over the ten cycles.
 - The settling run took 972 time points a reference cycle at tt, about 690 of them in the 0.8 ns sampling window, because ngspice cuts its step after every breakpoint of the 5 ps grid. A 20 ps grid (454 points) and no grid (318 points) moved the sampled phase of a 40-cycle run by 0.27 and 0.78 ps, and fine steps over only the last 250 ps of the window (530 points) by 0.46 ps, so the grid stays. The stand-in's swing is now switched off between sampling windows, which moved the phase by at most 0.03 ps and cut the run from 16 to 8 minutes in the loop bench at tt.
 - With the swing settled, the model still ran ahead of the settling run at tt (27.9% agreement). In the first reference cycle the transistor pump moved vtune by 2.7 mV where the model moved it by 6.7 mV, while the next cycles agree within 10%. The held sample jumps from zero to 0.73 V at the phase step, and the pump's internal nodes, biased from 1 µA mirrors, need most of a window to follow. Enabling the pump before the first sample gave 3.2 mV, so it is not the pump's turn-on. The pump's gm at 0.6 V of held input is 9% above its gm at 0.1 V in the normal gear and 28% below it in the gear, so a limiting pump in the model would not mend it either (open).
 
 ## Attempts at the open rows
 
-Each attempt is a run of bench tune (and of bench model, which measures its tuning the same way) on the schematic.
+Each attempt is a run of the bench named, on the schematic or in the model. The tuning rows at ff are met since attempt 7 and are kept here as the record.
 
-- tune_low, tune_high and tune_overlap at ff:
+- tune_low, tune_high and tune_overlap at ff (bench tune):
   1. The first-cut bank covered 3.186 to 3.663 GHz at ff, so tune_low failed, and the amplitude loop oscillated near 50 MHz (review V1, V2).
   2. The re-centred bank with the PI amplitude loop, its start-up run holding en high from time zero: the swing was 1.4 to 1.7 V at every step and the start-up tail wandered 4.2 MHz, so the bench failed at ff and tt.
   3. Enable after the operating point and 40 ns of settling a band: the first steps of bands 0 to 3 and band 0 at 1.2 V were not steady at ff, and one step each at tt and ss.
@@ -123,3 +123,14 @@ Each attempt is a run of bench tune (and of bench model, which measures its tuni
   6. Two start-up runs, in bands 0 and 4, each band starting from the one at or above its frequency: ff failed at the first step of bands 0 and 1, where the swing was still following the lead-in steps from below the window.
   7. The staircase run from the top down, with its lead-in above the window: ff passes, 3.082 to 3.687 GHz with 57.2% overlap (signoff sim at ff). At ss the start-up tails, whose vtune now sits above the window at 1.65 V, still wandered 0.48 and 0.56 MHz at 350 ns (clean-clone rehearsal at commit c561d09), against 0.4 MHz.
   8. Start-up runs of 500 ns: ss passes, 2.768 to 3.288 GHz with 34.6% overlap (signoff sim at ss). Bands 1 to 3 and 5 to 7 are still recovering from their band change there, at 0.65 to 0.76 V of swing against 0.78 to 0.82 V in the bands of the start-up runs.
+
+- bandwidth (bench model):
+  1. gm set to 0.9 µS, centred on the corners' mean Kvco: 2.99 to 3.63 MHz at tt and 2.28 to 3.05 MHz at ss, ff not judged because its tuning table was not steady (clean-clone run at commit 1bbcba7).
+  2. The same loop on tuning tables read with a settled swing (staircase from the top): 3.52 to 4.02 MHz at tt, 2.64 to 3.02 MHz at ss and 4.03 to 4.78 MHz at ff (clean-clone rehearsal at commit 941ada0). The earlier tables had read the swing about 10% low at tt. The held-sample slope runs from 13.4 mV/ps at ss to 20.1 mV/ps at ff with the swing, which no single gain can fit.
+- model_agreement (bench loop):
+  1. 43.6% at tt and 60.9% at ss, with the swing still settling from the start-up run (signoff sim and clean-clone run at commit f4f595e).
+  2. 27.9% at tt with the faster tank-level feed, which settles the swing before the trim run (signoff sim).
+  3. Enabling the pump before the first sample: the first cycle's vtune step went from 2.7 to 3.2 mV against the model's 6.7 mV (40-cycle settling runs at tt), so it was not kept.
+  4. With the preset start, the split degeneration and the settled tuning tables: 22.2% at tt and 27.3% at ss (clean-clone rehearsal at commit 941ada0).
+- dead_zone_margin (bench model):
+  1. 224 ps at tt and 274 ps at ss (clean-clone run at commit 1bbcba7); with the settled tuning tables 228 ps at tt and 249 ps at ff, but −55 ps at ss, where the least quiet dead zone rose from 170 to 500 ps (clean-clone rehearsal at commit 941ada0).
