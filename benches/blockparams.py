@@ -20,7 +20,11 @@ VCO_PERIOD = 1 / VCO_HZ
 EDGE = 100e-12                   # reference and divider edges in every bench
 SOURCE_OHMS = 50
 SWING = 0.8                      # regulated differential peak of the oscillator
-TANK_OHMS = 200                  # tank stand-in source, about the tank's impedance at resonance
+# The tank stand-in's source resistance is the reactance of the tank capacitance at 3.2 GHz,
+# as in the loop bench's settling run, because the sampler's hold capacitors charge from that
+# capacitance. The 200 ohm of the tank's resonance let the sampler's own kick into the tank
+# waveform and read the held slope 14% high at ff.
+TANK_OHMS = 20
 JOBS = 3
 
 # PFD CYCLES

@@ -447,17 +447,20 @@ def searches_after(trace, start_s):
     return int(np.count_nonzero(time[rising] > start_s))
 
 
-def handover_spacing(trace, disturbances=()):
+def handover_spacing(trace, disturbances=(), end=None):
     """Largest divider-to-reference spacing in track after a hand-over from acquire.
 
     A reference disturbance ends the quiet stretch, and the next hand-over starts a new one.
+    Pairs after end are not counted.
     """
     time, acquire, pump = trace["time"], trace["acquire"], trace["pump_en"]
     track = (acquire < 0.5) & (pump > 0.5)
     handovers = time[1:][track[1:] & ~track[:-1]]
+    if end is not None:
+        handovers = handovers[handovers <= end]
     largest = 0.0
     for pair_time, spacing, in_acquire in trace.pairs:
-        if in_acquire > 0.5:
+        if in_acquire > 0.5 or (end is not None and pair_time > end):
             continue
         earlier = handovers[handovers <= pair_time]
         if earlier.size == 0:
@@ -546,9 +549,13 @@ def step_case(vvp, params_path, workdir, freq, offset, step):
         raise BenchError(f"model run {name} is out of lock before the step")
     reset = settling_time(trace["time"][before], trace["error"][before], RESET_RELEASE)
     band = int(trace["band"][before][-1])
-    result = {"reset": reset, "inside": inside_band(freq, band, VCO_HZ * (1 + step)),
-              "need": handover_spacing(trace, (FREQUENCY_STEP_AT,))}
-    if not result["inside"]:
+    inside = inside_band(freq, band, VCO_HZ * (1 + step))
+
+    # Count only the reset of a step outside the band. There the divider slips on after every
+    # hand-over until it leaves the dead zone, which makes the spacing the dead zone itself.
+    need = handover_spacing(trace, (FREQUENCY_STEP_AT,), None if inside else FREQUENCY_STEP_AT)
+    result = {"reset": reset, "inside": inside, "need": need}
+    if not inside:
         return result
     if trace["lock"][-1] < 0.5 or trace["cal_fail"][-1] > 0.5:
         raise BenchError(f"model run {name} is out of lock after the step")
@@ -581,16 +588,17 @@ def summary(responses, steps):
 
 
 def bench(corner, logic_sources=None, blocks=None, table=None):
+    import tune
     workdir = Path(corner.workdir)
     if table is None:
-        import tune
         table = tune.measure_table(corner, workdir / "tune", jobs=JOBS)
     if not all(table.steady):
         raise BenchError("the tuning table has a band whose swing is not steady")
     if blocks is None:
         import blockparams
         # The held-sample slope scales with the swing, which the tune runs measured
-        swing = float(np.median(table.swing))
+        swing = tune.lock_swing(table, corner.vdd)
+        print(f"swing_at_lock_v = {swing:.4f}")
         blocks = blockparams.measure_parameters(corner, workdir / "blocks", swing=swing)
     params = model_parameters(table, blocks, corner.vdd)
     params_path = workdir / "model.params"

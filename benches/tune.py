@@ -63,13 +63,16 @@ SAVED = ["v(p)", "v(n)", "v(vtune)", "v(vvar0)", "v(vvar1)", "v(vvar2)", "v(vvar
 class TuneTable:
     """Frequency over vtune for every band, with row = band code."""
 
-    def __init__(self, vtune, freq, steady, swing):
+    def __init__(self, vtune, freq, steady, swing, swing_points=None):
         self.vtune = np.asarray(vtune, dtype=float)
         self.freq = np.asarray(freq, dtype=float)
         self.steady = np.asarray(steady, dtype=bool)
         self.swing = np.asarray(swing, dtype=float)
+        self.swing_points = None if swing_points is None else np.asarray(swing_points, dtype=float)
         if self.freq.shape != (BANDS, self.vtune.size):
             raise BenchError(f"tuning table is {self.freq.shape}, not {BANDS} x {self.vtune.size}")
+        if self.swing_points is not None and self.swing_points.shape != self.freq.shape:
+            raise BenchError(f"swing table is {self.swing_points.shape}, not {self.freq.shape}")
 
 
 # MEASUREMENT
@@ -207,6 +210,22 @@ def lock_point(table, vdd):
     if point is None:
         raise BenchError(f"band {band} is closest to 3.2 GHz at mid-window but never reaches it")
     return band, point, slope(table.vtune, table.freq[band], point)
+
+
+def lock_swing(table, vdd):
+    """Swing at the lock point, read in its band's window at the lock point's vtune.
+
+    The bands that follow a band change in the staircase are still recovering their swing at
+    ss, so a mean over the bands reads it low there.
+    """
+    if table.swing_points is None:
+        raise BenchError("the tuning table has no swing at each point")
+    band, point, _ = lock_point(table, vdd)
+    order = np.argsort(table.vtune)
+    row = table.swing_points[band][order]
+    if not np.all(np.isfinite(row)) or np.any(row <= 0):
+        raise BenchError(f"band {band} has no swing reading at every point")
+    return float(np.interp(point, table.vtune[order], row))
 
 
 def spread_pct(values):
@@ -433,7 +452,7 @@ def measure_table(corner, workdir, jobs=3):
     freq = np.array([results[band][0] for band in range(BANDS)])
     swing = np.array([results[band][1] for band in range(BANDS)])
     steady_steps = np.array([results[band][2] for band in range(BANDS)])
-    table = TuneTable(points, freq, steady_steps.all(axis=1), swing.mean(axis=1))
+    table = TuneTable(points, freq, steady_steps.all(axis=1), swing.mean(axis=1), swing)
     write_csv(workdir / "tune_table.csv", corner.name, points, freq, swing, steady_steps)
     unsteady = [(int(band), round(float(points[step]), 3))
                 for band, step in zip(*np.nonzero(~steady_steps))]

@@ -271,6 +271,39 @@ def test_handover_spacing_needs_a_handover():
         model.handover_spacing(trace_of([flags(1, acquire=1), flags(2, acquire=1)]))
 
 
+@pytest.mark.parametrize("before, after", [(150e-12, 480e-12), (480e-12, 150e-12)])
+def test_handover_spacing_stops_at_the_end(before, after):
+    rows = [flags(1, acquire=1), flags(2, pump=1), flags(5, acquire=1), flags(6, pump=1)]
+    pairs = [(2.5, -before, 0), (3.5, 90e-12, 0), (6.5, -after, 0), (7.5, 60e-12, 0)]
+    trace = trace_of(rows, pairs)
+    assert model.handover_spacing(trace, (5.0,)) == pytest.approx(max(before, after))
+    assert model.handover_spacing(trace, (5.0,), 5.0) == pytest.approx(before)
+    assert model.handover_spacing(trace, (5.0,), 3.0) == pytest.approx(before)
+    with pytest.raises(BenchError):
+        model.handover_spacing(trace, (5.0,), 1.5)
+
+
+def slipping_step_trace(band):
+    """Reset to lock, a -1% step at 35 us, then a hand-over at 41.45 us whose divider walks
+    out to 500 ps. Before the step the largest spacing in track is 150 ps."""
+    rows = []
+    for time in np.arange(0.05e-6, 45e-6, 0.1e-6):
+        acquire = time < 17.45e-6 or 35.05e-6 < time < 41.45e-6
+        locked = 22.6e-6 < time < 35.05e-6 or time > 42e-6
+        rows.append([time, 0, 0.9, 0.9, 3.2e9, band, 1, 0, int(acquire), 0, int(not acquire), 1, 0,
+                     int(locked), 0])
+    pairs = [(17.6e-6, 150e-12, 0), (36e-6, -9000e-12, 1), (41.7e-6, -500e-12, 0)]
+    return trace_of(rows, pairs)
+
+
+@pytest.mark.parametrize("band, need", [(4, 500e-12), (0, 150e-12)])
+def test_step_outside_the_band_counts_only_the_reset(monkeypatch, tmp_path, band, need):
+    monkeypatch.setattr(model, "run_model", lambda *args: slipping_step_trace(band))
+    result = model.step_case(None, None, tmp_path, linear_table(), 0.0, -0.01)
+    assert result["inside"] == (band == 4)
+    assert result["need"] == pytest.approx(need)
+
+
 def test_trace_parser_refuses_garbled_lines(tmp_path):
     good = "S " + " ".join(["1e-9", "0", "0.9", "0.9", "3.2e9"] + ["0"] * 10)
     (tmp_path / "good.trace").write_text(good + "\nP 1e-9 3e-12 0\n")

@@ -137,6 +137,35 @@ def test_lock_point_picks_band_closest_at_mid_window():
     assert kvco == pytest.approx(-100e6, rel=1e-6)
 
 
+def test_lock_swing_reads_the_lock_band_at_its_vtune():
+    centres = [3.2e9 * np.exp(-0.0205 * (band - 3.3)) for band in range(8)]
+    plain = linear_table(centres)
+    # swing falls 0.1 V over the window in every band, and band 3 sits 0.2 V above the rest
+    swing = np.array([0.9 - 0.1 * (plain.vtune - 0.35) / 1.1 + (0.2 if band == 3 else 0.0)
+                      for band in range(8)])
+    table = tune.TuneTable(plain.vtune, plain.freq, plain.steady, swing.mean(axis=1), swing)
+    _, vtune, _ = tune.lock_point(table, 1.8)
+    assert tune.lock_swing(table, 1.8) == pytest.approx(1.1 - 0.1 * (vtune - 0.35) / 1.1,
+                                                         rel=1e-9)
+    reversed_table = tune.TuneTable(plain.vtune[::-1], plain.freq[:, ::-1], plain.steady,
+                                    swing.mean(axis=1), swing[:, ::-1])
+    assert tune.lock_swing(reversed_table, 1.8) == pytest.approx(tune.lock_swing(table, 1.8))
+
+
+def test_lock_swing_needs_a_swing_at_every_point():
+    centres = [3.2e9 * np.exp(-0.0205 * (band - 3.3)) for band in range(8)]
+    with pytest.raises(BenchError):
+        tune.lock_swing(linear_table(centres), 1.8)
+    plain = linear_table(centres)
+    holes = np.full(plain.freq.shape, 0.8)
+    holes[3, 4] = np.nan
+    table = tune.TuneTable(plain.vtune, plain.freq, plain.steady, [0.8] * 8, holes)
+    with pytest.raises(BenchError):
+        tune.lock_swing(table, 1.8)
+    with pytest.raises(BenchError):
+        tune.TuneTable(plain.vtune, plain.freq, plain.steady, [0.8] * 8, holes[:, :3])
+
+
 def test_lock_ranges_span_half_a_step_and_a_count():
     centres = [3.2e9 * np.exp(-0.0205 * (band - 3.5)) for band in range(8)]
     table = linear_table(centres)

@@ -20,10 +20,11 @@ Rref ref_source ref_in 50
 
 * TANK AT 3.2 GHZ
 * Rising zero crossings of v(tank_p)-v(tank_n) fall at multiples of 312.5 ps
+* 20 ohm is the reactance of the tank capacitance, which the hold capacitors charge from
 Vtank_p tank_p 0 sin(0.9 0.4 3.2e9 0 0 0)
 Vtank_n tank_n 0 sin(0.9 -0.4 3.2e9 0 0 0)
-Rtank_p tank_p p 200
-Rtank_n tank_n n 200
+Rtank_p tank_p p 20
+Rtank_n tank_n n 20
 
 * DETECTOR
 Xbuf vdd 0 ref_in ref_clk samp gate ref_buf

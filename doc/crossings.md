@@ -66,19 +66,19 @@ The other figures in the table are printed for comparison with tt.
 | ref_buf            | ref_buf      | gate_start_ps                  | 150.5             | 262.4             | 105.6             | 163.3             | 148.2            | sampler  |
 | ref_buf            | ref_buf      | gate_lead_ps                   | 222.8             | 335.7             | 186.4             | 250               | 205.8            | sampler  |
 | ref_buf            | ref_buf      | failures                       | 0                 | 0                 | 0                 | 0                 | 0                | sampler  |
-| sampler, gm_pump   | detector     | track_gain                     | 0.9652            | 0.9674            | 0.9543            | 0.9648            | 0.9653           | fourth   |
-| sampler, gm_pump   | detector     | track_delay_ps                 | 14.49             | 13.92             | 16.67             | 14.66             | 14.4             | fourth   |
-| sampler, gm_pump   | detector     | held_slope_mv_per_ps           | 16.67             | 16.39             | 15.51             | 16.59             | 16.28            | fourth   |
-| sampler, gm_pump   | detector     | gm_eff_us                      | 1.24              | 1.068             | 1.315             | 1.469             | 1.053            | fourth   |
-| sampler, gm_pump   | detector     | gm_eff_gear_us                 | 14.53             | 10.19             | 16.39             | 16.16             | 13.76            | fourth   |
-| sampler, gm_pump   | detector     | tank_c_step_ff                 | 12.76             | 14.22             | 11.26             | 11.85             | 13.79            | fourth   |
-| sampler, gm_pump   | detector     | spur_dbc                       | -47.84            | -42.78            | -51.25            | -47.27            | -48              | fourth   |
-| sampler, gm_pump   | detector     | gm_sign                        | 1                 | 1                 | 1                 | 1                 | 1                | fourth   |
-| sampler, gm_pump   | detector     | failures                       | 0                 | 0                 | 0                 | 0                 | 0                | fourth   |
-| gm_pump            | gm_pump_rout | rout_min_mohm                  | 57.09             | 77.81             | 30.69             | 62.88             | 55.18            | fourth   |
-| gm_pump            | gm_pump_rout | rout_min_gear_mohm             | 5.453             | 8.915             | 2.833             | 5.871             | 5.005            | fourth   |
-| gm_pump            | gm_pump_rout | offset_max_na                  | 1.563             | 1.461             | 2.093             | 1.418             | 1.717            | fourth   |
-| gm_pump            | gm_pump_rout | failures                       | 0                 | 0                 | 0                 | 0                 | 0                | fourth   |
+| sampler, gm_pump   | detector     | track_gain                     | 0.9649            | 0.9672            | 0.9539            | 0.9646            | 0.965            | fifth    |
+| sampler, gm_pump   | detector     | track_delay_ps                 | 14.54             | 13.96             | 16.73             | 14.7              | 14.45            | fifth    |
+| sampler, gm_pump   | detector     | held_slope_mv_per_ps           | 16.79             | 16.19             | 15.54             | 16.66             | 16.18            | fifth    |
+| sampler, gm_pump   | detector     | gm_eff_us                      | 1.07              | 0.9126            | 1.164             | 1.258             | 0.9471           | fifth    |
+| sampler, gm_pump   | detector     | gm_eff_gear_us                 | 13.12             | 8.681             | 14.79             | 14.82             | 12.26            | fifth    |
+| sampler, gm_pump   | detector     | tank_c_step_ff                 | 12.79             | 14.25             | 11.29             | 11.88             | 13.83            | fifth    |
+| sampler, gm_pump   | detector     | spur_dbc                       | -47.82            | -42.75            | -51.22            | -47.24            | -47.97           | fifth    |
+| sampler, gm_pump   | detector     | gm_sign                        | 1                 | 1                 | 1                 | 1                 | 1                | fifth    |
+| sampler, gm_pump   | detector     | failures                       | 0                 | 0                 | 0                 | 0                 | 0                | fifth    |
+| gm_pump            | gm_pump_rout | rout_min_mohm                  | 57.09             | 77.81             | 30.69             | 62.88             | 55.18            | fifth    |
+| gm_pump            | gm_pump_rout | rout_min_gear_mohm             | 5.453             | 8.915             | 2.833             | 5.871             | 5.005            | fifth    |
+| gm_pump            | gm_pump_rout | offset_max_na                  | 1.563             | 1.461             | 2.093             | 1.418             | 1.717            | fifth    |
+| gm_pump            | gm_pump_rout | failures                       | 0                 | 0                 | 0                 | 0                 | 0                | fifth    |
 | loop_filter        | loop_filter  | fzero_khz_normal_v090          | 247.5             | 191.8             | 330.1             | 329.2             | 191.8            | first    |
 | loop_filter        | loop_filter  | fpole_mhz_normal_v090          | 11.73             | 9.079             | 15.65             | 15.54             | 9.114            | first    |
 | loop_filter        | loop_filter  | ctotal_pf_normal_v090          | 23.49             | 26.37             | 20.76             | 20.77             | 26.36            | first    |
@@ -112,7 +112,7 @@ The other figures in the table are printed for comparison with tt.
 | vco_core, vco_bank | vco_tune     | best_band                      | -                 | 0                 | 6                 | 5                 | 1                | vco_tune |
 | vco_core, vco_bank | vco_tune     | best_vtune                     | -                 | 1.173             | 0.7068            | 1.012             | 0.4183           | vco_tune |
 
-Every value above is schematic and comes from `benches/crossings.py`, and the run column names its run folder under `build/crossings/`. `first` ran the ten benches other than the oscillator's two, `sampler` ran ref_buf and the detector with the mended sampler, and `vco_startup`, `vco_tune`, `second_a`, `second_b` and `third` ran later on the other parts' files of their time. `fourth` ran vco_startup, the detector and gm_pump_rout again on the vco_core and gm_pump that land (the faster tank-level feed and preset start, and the degeneration in two halves). The vco_tune rows come from an earlier vco_core and were not run again. A later run replaces an earlier one in the table. Every run after `first` keeps in its `figures.json` a hash of every circuit file that a deck included. We did not run `vco_tune` at tt, because its eight transients take about 25 minutes a crossing on this machine, and signoff's own tune bench covers tt.
+Every value above is schematic and comes from `benches/crossings.py`, and the run column names its run folder under `build/crossings/`. `first` ran the ten benches other than the oscillator's two, `sampler` ran ref_buf and the detector with the mended sampler, and `vco_startup`, `vco_tune`, `second_a`, `second_b` and `third` ran later on the other parts' files of their time. `fourth` ran vco_startup, the detector and gm_pump_rout again on the vco_core and gm_pump that land (the faster tank-level feed and preset start, and the degeneration in two halves). `fifth` ran the detector and gm_pump_rout again on the gm_pump whose degeneration was lengthened to 326 µm, with the detector's tank stand-in driven through 20 Ω. The vco_tune rows come from an earlier vco_core and were not run again. A later run replaces an earlier one in the table. Every run after `first` keeps in its `figures.json` a hash of every circuit file that a deck included. We did not run `vco_tune` at tt, because its eight transients take about 25 minutes a crossing on this machine, and signoff's own tune bench covers tt.
 
 The divider prints each figure at 3.2 GHz and at 3.6 GHz, in that order. The fll_cp and loop_filter figures named `_v145` are taken at the top of the control window, which is 1.36 V at 1.71 V.
 
