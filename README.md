@@ -15,14 +15,14 @@ demsspll is a 3.2 GHz integer-N sub-sampling PLL for the ADC clock of a receiver
 
 ## Results
 
-Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. Unless a row names another run, the figures come from the clean-clone rehearsal of `.ci/run` at commit 941ada0. Its circuits, model and tune, model and vco_start benches are those of the commit that lands, whose loop decks only add a bound on ngspice's fallback operating point. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
+Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. Unless a row names another run, the figures come from the clean-clone rehearsal of `.ci/run` at commit 1fbda7f. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
 
 ### Where it stands
 
 - The oscillator starts and holds its swing and frequency at every corner. Its amplitude loop is slow at ss and close to a limit cycle in band 0 at ff, so the tune bench reaches each band from a start-up run at or above its frequency and steps its staircase down from above the control window.
 - The tuning rows are met at tt, ss and ff.
-- In the model, peaking, settling after reset and after a 1% step, and the absence of a search on the step are met at every corner. The bandwidth misses at tt and ff, because the detector's gain follows the regulated swing, which grows from ss to ff. The dead-zone margin misses at ss.
-- On transistors the split lock run holds within 0.17 to 0.49 ps from 54 to 63 ps at tt, ss and ff, and draws 8.5 to 11.1 mW. Its agreement with the model is met at ff (11.3%) and misses at tt (22.2%) and ss (27.3%).
+- In the model, bandwidth, peaking, settling after reset and after a 1% step, the absence of a search on the step and the dead-zone margin are met at every corner.
+- On transistors the split lock run holds within 0.21 to 0.65 ps from 54 to 63 ps at tt, ss and ff, and draws 8.5 to 11.1 mW. Its agreement with the model is met at tt (14.9%) and ff (4.2%) and misses at ss (25.7%).
 - The control logic passes its reset test, its synthesis check and all 33 cases of its bench around the model.
 
 ### Oscillator (bench vco_start, schematic)
@@ -47,7 +47,7 @@ The limits of the project's own rows are 1000 ns of start-up, 2% of ripple, 0.2 
 | ss | 2.768 to 3.288 GHz | 34.6% | 2.00%, 3.18% | band 0, 1.088 V | −111.1 MHz/V | ±8.9% |
 | ff | 3.082 to 3.687 GHz | 57.2% | 1.93%, 4.38% | band 6, 0.884 V | −109.9 MHz/V | ±5.6% |
 
-The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, and all three rows are met. The lock-range Kvco spread is the plan's ±5% item. At ss it is read while the bands away from the two start-up runs still recover their swing. `doc/tuning.png` is drawn by `benches/plot_tuning.py` from the three tables of this run.
+The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, and all three rows are met. The lock-range Kvco spread is the plan's ±5% item, which ss misses. The plan lets the bandwidth rows decide whether the 2-bit gm code is needed, and they are met at every band and lock point, so the code was not built. `doc/tuning.png` is drawn by `benches/plot_tuning.py` from the three tables of this run.
 
 ![Tuning curves](doc/tuning.png)
 
@@ -55,14 +55,14 @@ The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, an
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth, every band at every lock point | 3.52 to 4.02 MHz | 2.64 to 3.02 MHz | 4.03 to 4.78 MHz | 2.25 to 3.75 MHz |
-| Peaking, worst | 0.85 dB | 0.84 dB | 0.98 dB | 1.5 dB |
-| Settled within 5 ps after reset, search included | 18.1 µs | 17.9 µs | 17.9 µs | 25 µs |
-| Settled within 5 ps after a ±1% reference step | 0.80 µs | 0.77 µs | 0.80 µs | 1 µs |
+| Bandwidth, every band at every lock point | 2.76 to 3.16 MHz | 2.50 to 2.86 MHz | 2.88 to 3.42 MHz | 2.25 to 3.75 MHz |
+| Peaking, worst | 0.98 dB | 0.86 dB | 1.18 dB | 1.5 dB |
+| Settled within 5 ps after reset, search included | 18.2 µs | 17.9 µs | 17.9 µs | 25 µs |
+| Settled within 5 ps after a ±1% reference step | 0.84 µs | 0.82 µs | 0.84 µs | 1 µs |
 | Searches after the step | 0 | 0 | 0 | 0 |
-| Least quiet track dead zone, and pfd_dz's | 238 ps, 467 ps | 500 ps, 444 ps | 179 ps, 428 ps | dead zone at least 50 ps above it, at most 500 ps |
+| Least quiet track dead zone, and pfd_dz's | 238 ps, 467 ps | 177 ps, 444 ps | 183 ps, 428 ps | dead zone at least 50 ps above it, at most 500 ps |
 
-The held-sample slope, which scales with the oscillator's swing, is 13.4 mV/ps at ss, 17.1 at tt and 20.1 at ff, while gm times the filter resistor holds within 3%. The loop gain therefore spreads by about 2.1 to 1 between ss and ff, and the bandwidth window allows 1.67 to 1. The earlier tune bench read the swing while it was still settling from its lead-in, and put tt at 2.99 to 3.63 MHz. At ss only the +1% steps stay inside band 0, so the −1% cases are run and reported but not judged. Each band's lock point is moved to 3.2 GHz with Kvco scaled as the cube of frequency, because every band holds the same total capacitance at 3.2 GHz.
+The held-sample slope is taken at the swing that the lock band reads at the lock point's vtune (0.785 V at tt, 0.800 V at ss, 0.854 V at ff), with the sampler driven through 20 Ω, the reactance of the tank capacitance at 3.2 GHz. It comes out 16.3 mV/ps at tt, 15.0 at ss and 17.6 at ff, because the sampler's tracking and hold lose more at 110 °C. gm times the filter resistor holds within 3%, and the pump's degeneration (326 µm of poly, 0.76 µS at tt) centres the gain between the ss and ff lock points. At ss the −1% step asks for a frequency below band 0, the band that the search picks there, so the −1% cases are run and reported but not judged, and for the dead zone only their hand-over after reset counts. Each band's lock point is moved to 3.2 GHz with Kvco scaled as the cube of frequency, because every band holds the same total capacitance at 3.2 GHz. Every band meets the bandwidth row at every lock point, so the plan's 2-bit gm code was not needed.
 
 ### Lock on transistors (bench loop, split run)
 
@@ -71,18 +71,18 @@ The loop bench starts from its own runs at the corner: the tuning table, the ban
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Search counts over codes 1 to 7, band chosen | 531 to 474, band 3 | 504 to 449, band 0 | 562 to 502, band 6 | |
-| Trimmed vtune, frequency | 0.837 V, 3.19969 GHz | 1.111 V, 3.19992 GHz | 0.925 V, 3.20007 GHz | |
-| start_error_ps (settling run) | 58.8 ps | 63.1 ps | 54.5 ps | at least 40 ps |
-| lock_error_ps over the last 30 cycles (settling run) | 0.29 ps | 0.49 ps | 0.17 ps | at most 5 ps |
-| drift over the last 30 cycles (settling run) | 0.28 ps | 0.49 ps | 0.17 ps | at most 1 ps (bench) |
+| Trimmed vtune, frequency | 0.837 V, 3.19970 GHz | 1.111 V, 3.19992 GHz | 0.925 V, 3.20007 GHz | |
+| start_error_ps (settling run) | 58.6 ps | 62.6 ps | 54.5 ps | at least 40 ps |
+| lock_error_ps over the last 30 cycles (settling run) | 0.34 ps | 0.65 ps | 0.21 ps | at most 5 ps |
+| drift over the last 30 cycles (settling run) | 0.33 ps | 0.64 ps | 0.20 ps | at most 1 ps (bench) |
 | VCO cycles a reference cycle (transistor run) | 32.000 | 32.000 | 32.000 | 32 |
-| Error over the ten transistor cycles | 29.2 ps to −1.2 ps | 29.8 ps to 14.1 ps | 30.6 ps to −2.6 ps | towards zero |
-| First correction, transistors and model | −1.69 ps, −1.74 ps | −1.70 ps, −0.74 ps | −0.67 ps, −0.78 ps | |
+| Error over the ten transistor cycles | 29.2 ps to 0.7 ps | 29.8 ps to 15.8 ps | 30.6 ps to −0.2 ps | towards zero |
+| First correction, transistors and model | −1.69 ps, −1.58 ps | −1.71 ps, −0.67 ps | −0.67 ps, −0.52 ps | |
 | power_mw (transistor run, clk_buf and its 200 fF included) | 9.60 mW | 8.47 mW | 11.1 mW | 36 mW at tt |
-| agreement_pct with the model (settling run) | 22.2% | 27.3% | 11.3% | 20% |
-| CPU of the bench | 41.4 min | 41.8 min | 34.7 min | 30 min (plan) |
+| agreement_pct with the model (settling run) | 14.9% | 25.7% | 4.2% | 20% |
+| CPU of the bench | 38.5 min | 40.2 min | 38.1 min | 30 min (plan) |
 
-The tt and ss columns come from the rehearsal. In the rehearsal the loop bench's start-up run at ff never found its operating point: gmin and source stepping failed, and ngspice's default transient operating point ran for over 30 minutes until it was stopped by hand. The loop decks now bound that fallback to 50 ns (`optran`), and the ff column comes from `signoff sim signoff/pll.toml loop --corner ff` on the landed commit. lock, lock_start and power are met where they are judged. The agreement misses. In the first reference cycle after the step the transistor pump moves vtune by about 2.7 mV where the model moves it by 6.7 mV, and the held sample creeps during the hold as the pump's input nodes settle, which the model's pump does not do. The ten transistor cycles follow the model closely at tt (2.9% gap). A whole transistor run at tt on an earlier state of the circuits and the loop bench (160 cycles, the form that `make loop-full` runs) settled within 0.02 ps from a 58.5 ps step and drew 9.73 mW.
+lock, lock_start and power are met at every corner, and the agreement is met at tt and ff. At ss it misses. The step leaves a held sample near 0.9 V, where the source of the pump's low-side input falls to about 30 mV and its tail leaves saturation, so in the first reference cycle the transistor pump moves vtune by 1.3 mV where the model's linear pump moves it by 4.1 mV. The next two cycles agree within 1%, and the model then stays ahead by what that first cycle gave it. A whole transistor run at tt on an earlier state of the circuits and the loop bench (160 cycles, the form that `make loop-full` runs) settled within 0.02 ps from a 58.5 ps step and drew 9.73 mW.
 
 `doc/lock_corners.png` overlays the model on the settling runs at the three corners, drawn by `benches/plot_lock.py` from these runs.
 
@@ -98,28 +98,11 @@ The tt and ss columns come from the rehearsal. In the rehearsal the loop bench's
 | Cases where calibration cannot succeed, each flagged with cal_fail | 3 | at least 1 |
 | Yosys cells (generic gates, read_slang), latches | 1550, none | |
 
-These come from `signoff sim signoff/pll.toml logic` on the landed commit, with the parameter sets in `tests/cases/`, which were copied from bench model's runs at tt, ss and ff in the rehearsal. The planted fault `tests/faults/logic_count_511.patch` is caught in the rehearsal.
+The parameter sets in `tests/cases/` were copied from bench model's runs at tt, ss and ff on the tuning tables of the rehearsal at commit 941ada0 and block runs of this commit's circuits. The planted fault `tests/faults/logic_count_511.patch` is caught in the rehearsal.
 
 ### CI time
 
-The clean-clone rehearsal of `.ci/run` at commit 941ada0 took 58 minutes of wall time on 8 cores and 313 CPU-minutes in all (`.ci/run` prints both), over the 45 minutes and 200 CPU-minutes that the plan allows (pending item ci_time). Its loop bench at ff hung in its operating point and was stopped by hand after 31 minutes and 39 CPU-minutes, so that run did not measure the landed commit whole. Bench loop alone at ff took 34.7 CPU-minutes and 27 minutes of wall time in its own run. In the rehearsal bench loop took about 42 CPU-minutes at tt and at ss, and bench model 20 to 22 at each corner with its own tune run, and the planted filter fault runs bench model again at every corner.
-
-## Control logic (bench logic)
-
-| Figure | Value | Limit |
-|---|---|---|
-| Unknown outputs after reset (Icarus) | 0 | 0 |
-| Cases in the self-checking bench around the model | 33 | at least 10 |
-| Failed cases | 0 | 0 |
-| Cases where calibration cannot succeed, each flagged with cal_fail | 3 | at least 1 |
-| Yosys cells (generic gates, read_slang), latches | 1550, none | |
-
-These come from `signoff sim signoff/pll.toml logic` on the landed commit, with the parameter sets in `tests/cases/`. The tt and ss sets were copied from bench model's runs in the clean-clone run at commit 1bbcba7. The ff set comes from an earlier model run whose tune run was not steady, and says so in its first line. The planted fault `tests/faults/logic_count_511.patch` makes 26 of the 27 cases of that time fail on a copy.
-
-### CI time
-
-The clean-clone run of `.ci/run` at commit f4f595e took 64 minutes of wall time on 8 cores and 276 CPU-minutes in all (`.ci/run` prints both), over the 45 minutes and 200 CPU-minutes that the plan allows (pending item ci_time). In that run bench loop took 54 CPU-minutes at ss, and the planted filter fault runs bench model again at every corner. At tt and ff its tune step failed early, so the landed commit, which runs on at tt, takes longer.
-
+The clean-clone rehearsal of `.ci/run` at commit 1fbda7f took 56 minutes of wall time on 8 cores (3334 s) and 299 CPU-minutes in all (`.ci/run` prints both), over the 45 minutes and 200 CPU-minutes that the plan allows (pending item ci_time). signoff's spec check took 47 minutes of it and its two planted faults 8 minutes. Bench loop took 38 to 40 CPU-minutes a corner, bench model 19 to 21 with its own tune run, and the planted filter fault runs bench model again at every corner. signoff started bench loop at ff only when the first of the eight benches it had started at once finished, after 17 minutes, so that run sets the wall time.
 
 ## Control logic
 

@@ -91,7 +91,7 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - The model's bandwidth read 8% high against the closed form of the same sampled loop. A pump window that closed on the next reference edge was reopened by that edge before it closed, so the pump never stopped. The window now closes before the edge reopens it.
 - Bands that the search would choose on another die read up to 4.7 MHz at tt. The bench moved each band's lock point to 3.2 GHz by scaling the whole table, which scales Kvco in proportion to frequency. At 3.2 GHz every band holds the same total capacitance, so Kvco goes as the cube of frequency, and the transform now follows that.
 - At ss the search's counts for bands 0 and 1 tied, band 0 was chosen, and the −1% step then left the band's range. The bench judges only the steps that stay inside the chosen band and prints how many did not.
-- The dead-zone margin at ss read −55 ps. At ss the −1% step asks for 3168 MHz, below band 0's lowest frequency (3172.6 MHz), so the divider slips 14.6 ps a cycle. Each time the slip passed zero, acquire handed over to track, and the spacing walked out to the dead zone before the helper took over again. The measurement counted that walk, so the need it gave was the dead zone itself plus the detection delay. A step outside the band now counts only the hand-over after reset, and the need at ss is 180 ps (the divider offset near half a VCO period plus a residual of about 24 ps). In a longer run of that case the relock timer starts a search, which picks band 1 and locks.
+- The dead-zone margin at ss read −55 ps. At ss the −1% step asks for 3168 MHz, below band 0's lowest frequency (3172.6 MHz), so the divider slips 14.6 ps a cycle. Each time the slip passed zero, acquire handed over to track, and the spacing walked out to the dead zone before the helper took over again. The measurement counted that walk, so the need it gave was the dead zone itself plus the detection delay. A step outside the band now counts only the hand-over after reset, and the need at ss is 177 ps in the rehearsal at commit 1fbda7f (the divider offset near half a VCO period plus a residual of about 24 ps). In a longer run of that case the relock timer starts a search, which picks band 1 and locks.
 - The model took the held-sample slope at the median swing of the tuning table. After a band change at ss the swing takes longer than the staircase to recover, so the median read 0.716 V where the loop runs at 0.803 V. The slope is now taken at the swing that the lock band reads at the lock point's vtune (0.800 V at ss).
 - The block decks drove the sampler from the tank stand-in through 200 Ω, the tank's impedance at resonance. The sampler's own kick then reached the tank waveform, and the held slope read 16% above the tank's at ff. The decks now use 20 Ω, the reactance of the tank capacitance at 3.2 GHz, as the loop bench's settling run does. A parallel RLC stand-in (202 Ω, 1 nH and 2.47 pF a side) gave the same held slopes within 2%.
 
@@ -131,12 +131,13 @@ Each attempt is a run of the bench named, on the schematic or in the model. The 
   1. gm set to 0.9 µS, centred on the corners' mean Kvco: 2.99 to 3.63 MHz at tt and 2.28 to 3.05 MHz at ss, ff not judged because its tuning table was not steady (clean-clone run at commit 1bbcba7).
   2. The same loop on tuning tables read with a settled swing (staircase from the top): 3.52 to 4.02 MHz at tt, 2.64 to 3.02 MHz at ss and 4.03 to 4.78 MHz at ff (clean-clone rehearsal at commit 941ada0). The earlier tables had read the swing about 10% low at tt. The held-sample slope runs from 13.4 mV/ps at ss to 20.1 mV/ps at ff with the swing, which no single gain can fit.
   3. The held-sample slope at the lock point's own swing: 3.47 to 3.96 MHz at tt, 2.93 to 3.33 MHz at ss and 4.03 to 4.78 MHz at ff (model on the tuning tables of the rehearsal at 941ada0, with fresh block runs). Dummy switches on the hold nodes, 8 µm switches and a local gate buffer were tried on the detector deck, and each left the held slope's ff-to-ss ratio between 1.17 and 1.25, so the sampler was kept.
-  4. The 20 Ω tank stand-in in the block decks, then the pump's degeneration lengthened from 263.8 to 326 µm (0.90 to 0.76 µS at tt): 2.76 to 3.17 MHz at tt, 2.50 to 2.87 MHz at ss and 2.88 to 3.43 MHz at ff, peaking at most 1.18 dB (model on the same tuning tables). Met in the model at every corner.
+  4. The 20 Ω tank stand-in in the block decks, then the pump's degeneration lengthened from 263.8 to 326 µm (0.90 to 0.76 µS at tt): 2.76 to 3.16 MHz at tt, 2.50 to 2.86 MHz at ss and 2.88 to 3.42 MHz at ff, peaking at most 1.18 dB (clean-clone rehearsal at commit 1fbda7f). Met in the model at every corner.
 - model_agreement (bench loop):
   1. 43.6% at tt and 60.9% at ss, with the swing still settling from the start-up run (signoff sim and clean-clone run at commit f4f595e).
   2. 27.9% at tt with the faster tank-level feed, which settles the swing before the trim run (signoff sim).
   3. Enabling the pump before the first sample: the first cycle's vtune step went from 2.7 to 3.2 mV against the model's 6.7 mV (40-cycle settling runs at tt), so it was not kept.
   4. With the preset start, the split degeneration and the settled tuning tables: 22.2% at tt and 27.3% at ss (clean-clone rehearsal at commit 941ada0).
+  5. The 20 Ω tank stand-in in the block decks and the pump of bandwidth attempt 4: 14.9% at tt, 25.7% at ss and 4.2% at ff (clean-clone rehearsal at commit 1fbda7f). At ss the phase step leaves a held sample near 0.9 V. There the source of the pump's low-side input falls to about 30 mV and its tail leaves saturation, so the first cycle moves vtune by 1.3 mV against the model's 4.1 mV, while the next two cycles agree within 1%.
 - dead_zone_margin (bench model):
   1. 224 ps at tt and 274 ps at ss (clean-clone run at commit 1bbcba7); with the settled tuning tables 228 ps at tt and 249 ps at ff, but −55 ps at ss, where the least quiet dead zone rose from 170 to 500 ps (clean-clone rehearsal at commit 941ada0).
-  2. Steps outside the band count only their reset: 233 ps at tt, 261 ps at ss and 264 ps at ff (model with the pump of bandwidth attempt 4 on the tuning tables of the rehearsal at 941ada0). Met.
+  2. Steps outside the band count only their reset: 229 ps at tt, 267 ps at ss and 245 ps at ff (clean-clone rehearsal at commit 1fbda7f). Met.
