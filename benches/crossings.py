@@ -96,6 +96,20 @@ BENCHES = {
                  [Check("fmin_ghz", None, 3.12, "tune_low"),
                   Check("fmax_ghz", 3.28, None, "tune_high"),
                   Check("overlap_pct", 20, None, "tune_overlap")]),
+
+    "tune": (["fmin_ghz", "fmax_ghz", "overlap_pct", "lock_band", "lock_vtune_v",
+              "kvco_lock_mhz_per_v"],
+             [Check("fmin_ghz", None, 3.12, "tune_low"),
+              Check("fmax_ghz", 3.28, None, "tune_high"),
+              Check("overlap_pct", 20, None, "tune_overlap")]),
+}
+
+# The signoff bench that runs as a command on the crossing's header and the cells it names,
+# as signoff gives them to it
+COMMANDS = {
+    "tune": (["python3", "benches/characterise.py", "tune"],
+             ["bias_gen", "vco_core", "vco_bank", "coil", "clk_buf", "div_tspc", "div8", "ref_buf",
+              "sampler", "gm_pump", "loop_filter", "pfd_dz", "fll_cp"]),
 }
 
 BLOCK_OF = {
@@ -111,6 +125,7 @@ BLOCK_OF = {
     "varactor_cv": "vco_bank",
     "vco_startup": "vco_core",
     "vco_tune": "vco_core, vco_bank",
+    "tune": "vco_core, vco_bank",
 }
 
 # Lines of a bench that hold a temperature or the supply in a form the general rules can't see.
@@ -231,7 +246,41 @@ def circuits(deck):
     return found
 
 
+def run_command(bench, crossing, folder, pdk_root):
+    command, cells = COMMANDS[bench]
+    workdir = folder / crossing.name / bench
+    workdir.mkdir(parents=True, exist_ok=True)
+    log = workdir / f"{bench}.log"
+    result = {"bench": bench, "crossing": crossing.name, "figures": {}, "problems": []}
+    try:
+        (workdir / "header.spice").write_text(header(crossing, pdk_root)
+                                              + f".param vdd={crossing.vdd:g}\n")
+        sources = [ROOT / "circuits" / f"{cell}.spice" for cell in cells]
+        (workdir / "cells.spice").write_text("".join(path.read_text() for path in sources))
+    except OSError as error:
+        result["problems"].append(f"failed: {error}")
+        return result
+    result["circuits"] = {path.name: hashlib.sha1(path.read_bytes()).hexdigest()[:10]
+                          for path in sources}
+
+    environment = dict(os.environ, SIGNOFF_HEADER=str(workdir / "header.spice"),
+                       SIGNOFF_NETLIST=str(workdir / "cells.spice"), SIGNOFF_DIR=str(workdir),
+                       SIGNOFF_CORNER=crossing.name, SIGNOFF_VDD=f"{crossing.vdd:g}",
+                       SIGNOFF_TEMP=f"{crossing.temp:g}")
+    with open(log, "w") as handle:
+        code = subprocess.run(command, cwd=ROOT, env=environment, stdout=handle,
+                              stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    if code != 0:
+        result["problems"].append(f"failed: {' '.join(command)} exit {code}, see {log}")
+    result["figures"] = collect(text)
+    result["problems"] += judge(bench, result["figures"])
+    return result
+
+
 def run_one(bench, crossing, folder, pdk_root):
+    if bench in COMMANDS:
+        return run_command(bench, crossing, folder, pdk_root)
     source = BLOCKS / f"{bench}.spice"
     workdir = folder / crossing.name / bench
     workdir.mkdir(parents=True, exist_ok=True)

@@ -26,6 +26,8 @@ POINTS = 8
 # point, a state that no real start-up passes through, so the run enables the core after it.
 ENABLE = 2e-9
 STARTUP = 500e-9                 # start-up run, long enough for the slowest corner (ss creeps for 400 ns)
+STARTUP_STEP = 2 * MAX_STEP      # the start-up run only settles the swing, and its tail is judged
+                                 # for steadiness, not for its frequency
 # After a band change toward a higher frequency the swing jumps up and the amplitude loop
 # walks it down slowly, while toward a lower frequency it dips and recovers within tens of ns.
 # Every band therefore starts from the start-up run of a band at or above its frequency.
@@ -310,7 +312,7 @@ def startup_deck(corner, raw, band, vtune):
         "set num_threads=1",
         "set filetype=binary",
         "save all",
-        f"tran {MAX_STEP:.4e} {STARTUP:.4e} {STARTUP - TAIL:.4e} {MAX_STEP:.4e}",
+        f"tran {STARTUP_STEP:.4e} {STARTUP:.4e} {STARTUP - TAIL:.4e} {STARTUP_STEP:.4e}",
         f"write {raw} all",
         ".endc",
         ".end",

@@ -180,3 +180,44 @@ def test_merge_takes_the_later_run_and_judges_again(tmp_path):
 def test_merge_of_a_missing_run_fails(tmp_path):
     with pytest.raises(BenchError):
         crossings.merge([tmp_path / "nothing"])
+
+
+# COMMAND BENCHES
+
+SCRIPT = """
+import os
+from pathlib import Path
+header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+assert ".temp -40" in header and ".param vdd=1.71" in header
+assert ".subckt coil" in cells and ".subckt sampler" in cells
+assert os.environ["SIGNOFF_VDD"] == "1.71" and os.environ["SIGNOFF_TEMP"] == "-40"
+print("fmin_ghz = 3.05")
+print("fmax_ghz = {high}")
+print("overlap_pct = 30")
+print("lock_band = 2")
+print("lock_vtune_v = 0.9")
+print("kvco_lock_mhz_per_v = -110")
+raise SystemExit({code})
+"""
+
+
+def command_run(monkeypatch, tmp_path, high, code):
+    script = SCRIPT.format(high=high, code=code)
+    monkeypatch.setitem(crossings.COMMANDS, "tune",
+                        ([sys.executable, "-c", script], ["coil", "sampler"]))
+    return crossings.run_one("tune", CORNERS["ss_cold"], tmp_path, "/nokit")
+
+
+def test_command_bench_gets_the_crossing_and_its_cells(monkeypatch, tmp_path):
+    result = command_run(monkeypatch, tmp_path, 3.3, 0)
+    assert result["problems"] == []
+    assert result["figures"]["fmax_ghz"] == [3.3]
+    assert set(result["circuits"]) == {"coil.spice", "sampler.spice"}
+
+
+def test_command_bench_misses_and_failures_are_problems(monkeypatch, tmp_path):
+    result = command_run(monkeypatch, tmp_path, 3.2, 0)
+    assert result["problems"] == ["fmax_ghz = 3.2 misses tune_high"]
+    result = command_run(monkeypatch, tmp_path, 3.3, 1)
+    assert any(problem.startswith("failed") for problem in result["problems"])

@@ -47,7 +47,7 @@ The limits of the project's own rows are 1000 ns of start-up, 2% of ripple, 0.2 
 | ss | 2.768 to 3.288 GHz | 34.6% | 2.00%, 3.18% | band 0, 1.088 V | −111.1 MHz/V | ±8.9% |
 | ff | 3.082 to 3.687 GHz | 57.2% | 1.93%, 4.38% | band 6, 0.884 V | −109.9 MHz/V | ±5.6% |
 
-The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, and all three rows are met. The lock-range Kvco spread is the plan's ±5% item, which ss misses. The plan lets the bandwidth rows decide whether the 2-bit gm code is needed, and they are met at every band and lock point, so the code was not built. `doc/tuning.png` is drawn by `benches/plot_tuning.py` from the three tables of this run.
+The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, and all three rows are met. The lock-range Kvco spread is the plan's ±5% item, which ss misses. The plan lets the bandwidth rows decide whether the 2-bit gm code is needed, and they are met at every band and lock point, so the code was not built. At the four crossings the same bench passes at ff_hot and ff_rescap_high, and at ss_cold and ss_rescap_low it fails its steadiness check in the first windows after a band change, though the bands still cover 3.12 to 3.28 GHz with over 40% overlap (`doc/crossings.md`). `doc/tuning.png` is drawn by `benches/plot_tuning.py` from the three tables of this run.
 
 ![Tuning curves](doc/tuning.png)
 
@@ -152,7 +152,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosy
 | `make logic` | the logic bench: reset test, synthesis and the cases around the model |
 | `make loop-full` | the whole transistor loop at one corner in place of the split run, outside CI |
 | `make blocks` | every block bench at tt |
-| `make crossings` | every block bench at the four crossings of `doc/crossings.md`, outside CI |
+| `make crossings` | every block bench and the tune bench at the four crossings of `doc/crossings.md`, outside CI |
 | `make plot` | draws `doc/lock_corners.png` from the last loop runs |
 
 CI runs `.ci/run`, which checks for the tools it uses, installs what is missing and runs `make test`.

@@ -23,7 +23,9 @@ The script takes each deck in `benches/blocks/` and changes it as follows:
 
 Two benches hold a condition that these rules can't see. `gm_pump_rout` sweeps temperature itself (27 and 110 °C), so its sweep is set to the crossing's temperature. `pfd_dz` divides pulse areas by 1.8 V to get widths, and that divisor follows the supply. Each of these overrides must still match its bench, otherwise the run fails.
 
-A run fails when ngspice exits non-zero or reports a failed simulation, when a listed figure is missing or is not a number, or when a check misses. The script prints a table, keeps `figures.json` and `table.txt` in its run folder, and records a short hash of every circuit file that each deck included. `--merge` tabulates earlier runs, a later run replacing the same bench and crossing of an earlier one.
+signoff's tune bench runs as a command, as signoff runs it. The script writes the crossing's header (the same library parts, the temperature and `.param vdd`) and the bench's cells from `circuits/`, and passes them and the crossing's supply and temperature in the `SIGNOFF_*` variables.
+
+A run fails when ngspice or the command exits non-zero or reports a failed simulation, when a listed figure is missing or is not a number, or when a check misses. The script prints a table, keeps `figures.json` and `table.txt` in its run folder, and records a short hash of every circuit file that each deck included. `--merge` tabulates earlier runs, a later run replacing the same bench and crossing of an earlier one.
 
 ```
 python3 benches/crossings.py --out build/crossings/NAME [--bench B ...] [--crossing C ...] [--jobs 2]
@@ -46,6 +48,7 @@ Most blocks have no row of their own, so the checks are the functions that the r
 | pfd_dz | dead_zone_track_up_ps, dead_zone_track_dn_ps | 500 ps or less | the relock budget |
 | vco_startup | swing_vpk, tank_dc_v | 0.4 V or more, 0.6 to 1.2 V | a regulated swing and a tank level clear of the rails |
 | vco_tune | fmin_ghz, fmax_ghz, overlap_pct | 3.12 GHz or less, 3.28 GHz or more, 20% or more | the tuning rows |
+| tune | fmin_ghz, fmax_ghz, overlap_pct | 3.12 GHz or less, 3.28 GHz or more, 20% or more | the tuning rows, on signoff's own tune bench |
 
 The other figures in the table are printed for comparison with tt.
 
@@ -106,13 +109,19 @@ The other figures in the table are printed for comparison with tt.
 | vco_core           | vco_startup  | swing_vpk                      | 0.7702            | 0.698             | 0.8022            | 0.7839            | 0.776            | fourth   |
 | vco_core           | vco_startup  | tank_dc_v                      | 1.028             | 0.8103            | 1.064             | 0.9888            | 1.069            | fourth   |
 | vco_core           | vco_startup  | core_ma                        | 1.709             | 1.614             | 1.95              | 1.578             | 1.921            | fourth   |
-| vco_core, vco_bank | vco_tune     | fmin_ghz                       | -                 | 2.76              | 3.08              | 3.064             | 2.767            | vco_tune |
-| vco_core, vco_bank | vco_tune     | fmax_ghz                       | -                 | 3.311             | 3.65              | 3.578             | 3.283            | vco_tune |
-| vco_core, vco_bank | vco_tune     | overlap_pct                    | -                 | 38.83             | 49.77             | 36.19             | 10.56            | vco_tune |
-| vco_core, vco_bank | vco_tune     | best_band                      | -                 | 0                 | 6                 | 5                 | 1                | vco_tune |
-| vco_core, vco_bank | vco_tune     | best_vtune                     | -                 | 1.173             | 0.7068            | 1.012             | 0.4183           | vco_tune |
+| vco_core, vco_bank | vco_tune     | fmin_ghz                       | -                 | 6                 | 3.073             | 3.068             | 2.769            | sixth    |
+| vco_core, vco_bank | vco_tune     | fmax_ghz                       | -                 | 49                | 3.598             | 3.593             | 3.281            | sixth    |
+| vco_core, vco_bank | vco_tune     | overlap_pct                    | -                 | -16.67            | 25.61             | 36.65             | 1.318            | sixth    |
+| vco_core, vco_bank | vco_tune     | best_band                      | -                 | -1                | 5                 | 5                 | 1                | sixth    |
+| vco_core, vco_bank | vco_tune     | best_vtune                     | -                 | 0                 | 1.105             | 1.153             | 0.3897           | sixth    |
+| vco_core, vco_bank | tune         | fmin_ghz                       | -                 | -                 | 3.08              | -                 | 2.775            | seventh  |
+| vco_core, vco_bank | tune         | fmax_ghz                       | -                 | -                 | 3.647             | -                 | 3.329            | seventh  |
+| vco_core, vco_bank | tune         | overlap_pct                    | -                 | -                 | 49.5              | -                 | 37               | seventh  |
+| vco_core, vco_bank | tune         | lock_band                      | -                 | -                 | 6                 | -                 | 1                | seventh  |
+| vco_core, vco_bank | tune         | lock_vtune_v                   | -                 | -                 | 0.6912            | -                 | 0.7528           | seventh  |
+| vco_core, vco_bank | tune         | kvco_lock_mhz_per_v            | -                 | -                 | -116.4            | -                 | -118.8           | seventh  |
 
-Every value above is schematic and comes from `benches/crossings.py`, and the run column names its run folder under `build/crossings/`. `first` ran the ten benches other than the oscillator's two, `sampler` ran ref_buf and the detector with the mended sampler, and `vco_startup`, `vco_tune`, `second_a`, `second_b` and `third` ran later on the other parts' files of their time. `fourth` ran vco_startup, the detector and gm_pump_rout again on the vco_core and gm_pump that land (the faster tank-level feed and preset start, and the degeneration in two halves). `fifth` ran the detector and gm_pump_rout again on the gm_pump whose degeneration was lengthened to 326 µm, with the detector's tank stand-in driven through 20 Ω. The vco_tune rows come from an earlier vco_core and were not run again. A later run replaces an earlier one in the table. Every run after `first` keeps in its `figures.json` a hash of every circuit file that a deck included. We did not run `vco_tune` at tt, because its eight transients take about 25 minutes a crossing on this machine, and signoff's own tune bench covers tt.
+Every value above is schematic and comes from `benches/crossings.py`, and the run column names its run folder under `build/crossings/`. `first` ran the ten benches other than the oscillator's two, `sampler` ran ref_buf and the detector with the mended sampler, and `vco_startup`, `vco_tune`, `second_a`, `second_b` and `third` ran later on the other parts' files of their time. `fourth` ran vco_startup, the detector and gm_pump_rout again on the vco_core and gm_pump that land (the faster tank-level feed and preset start, and the degeneration in two halves). `fifth` ran the detector and gm_pump_rout again on the gm_pump whose degeneration was lengthened to 326 µm, with the detector's tank stand-in driven through 20 Ω. `sixth` ran vco_tune again on the oscillator that lands. `seventh` ran signoff's own tune bench (`benches/tune.py`, with the real clk_buf, sampler and bias_gen on the tank, start-up runs at 25 steps a VCO cycle and a staircase from the top) at the four crossings, as a command that `benches/crossings.py` gives the crossing's header and the cells, as signoff does. A later run replaces an earlier one in the table. Every run after `first` keeps in its `figures.json` a hash of every circuit file that a deck included. We did not run `vco_tune` at tt, because its eight transients take about 25 minutes a crossing on this machine, and signoff's own tune bench covers tt.
 
 The divider prints each figure at 3.2 GHz and at 3.6 GHz, in that order. The fll_cp and loop_filter figures named `_v145` are taken at the top of the control window, which is 1.36 V at 1.71 V.
 
@@ -129,7 +138,8 @@ clk_buf, div_tspc, div8 and ref_buf work at every crossing and needed no change.
 ### Listed
 
 - **pfd_dz dead zone.** In track the PFD gives no output for an 800 ps error at ss_cold, so its dead zone there is at least 800 ps, and at ff_rescap_high it is 667 ps. Both exceed the 500 ps that the relock budget allows (run `second_a`). At ff_hot it is 244 ps, which must still exceed half a VCO period plus the hand-over residual and 50 ps. In run `first` the circuit of that time also gave a 9 ns pulse on the wrong output at ss_rescap_low, which the later circuit no longer does.
-- **vco_tune at ff_rescap_high.** The bands cover 2.767 to 3.283 GHz, so the top clears 3.28 GHz by 3 MHz, and the overlap between bands 0 and 1 is 10.6%, under the 20% of the tuning row (bands 1 and 2 at 18.5%, bands 2 and 3 at 19.8%). The band span is 2.7% there and 2.9% to 3.1% at ss_rescap_low, against 3.4% to 4.5% at ss_cold and ff_hot. At ss_cold only band 0 reaches 3.2 GHz, at 1.17 V, and band 0 reads a Kvco of +119 MHz/V at 0.9 V, the wrong sign, from a bench that does not check that the swing is steady. The four crossings ran while the oscillator's files were changing, and the run's hashes show three versions of vco_core among them.
+- **tune at ss_cold and ss_rescap_low.** signoff's tune bench fails there, because the swing is not steady in the first windows of the staircase: at ss_cold in bands 0, 1, 2, 3 and 7 near the top of the control window, and at ss_rescap_low in bands 0 and 1 at 1.29 V. After a band change the amplitude loop is still bringing the swing back (in band 3 at ss_cold, 0.47 V at 1.36 V against 0.64 V at 1.07 V), which is the slow loop of the pending item vco_settling. Read from those windows all the same, the bands cover 2.764 to 3.305 GHz with 41.3% overlap at ss_cold and 3.074 to 3.643 GHz with 55.1% at ss_rescap_low (run `seventh`). At ff_hot and ff_rescap_high the bench passes, with 3.080 to 3.647 GHz and 49.5%, and 2.775 to 3.329 GHz and 37.0%.
+- **vco_tune.** The block deck enables the core from time zero, which holds the amplitude loop's integrator at the rail, and the oscillator that lands no longer starts from there at ss_cold within the deck's 560 ns, so every measure fails there (run `sixth`). Its other figures come from a deck without steadiness checks and with estimated loads, and they read the overlap at ff_rescap_high as 1.3% where the tune bench finds 37.0%. The tuning at the crossings is taken from the tune bench.
 - **detector, gm_pump gear.** Fitted over the held samples within ±0.45 V, the pump's gain rises 8.9 times in the gear at ss_cold, 11.0 times at tt and 10.7 times at ff_hot (run `sampler`), where the gear needs 16. The pump's current saturates within that range, so the small-signal ratio near zero is higher, but the bench's 19.5 ps grid puts only two samples there. The gm_eff figures, taken from those two samples, carry that grid error.
 - **detector, ff_hot.** The held waveform peaks at 625 mV at ff_hot against 750 mV at tt (578 mV at ff_hot with the first-cut switch, run `first`), so part of the compression there comes from the hold node and pump side, not from the switch. The held slope at the lock point is 7% under tt's.
 - **detector, spur at ss_cold.** The spur estimate is −42.7 dBc at ss_cold, because the sample pulse is 397 ps wide there. The limit is −40 dBc, so the margin is small.

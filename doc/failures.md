@@ -141,3 +141,8 @@ Each attempt is a run of the bench named, on the schematic or in the model. The 
 - dead_zone_margin (bench model):
   1. 224 ps at tt and 274 ps at ss (clean-clone run at commit 1bbcba7); with the settled tuning tables 228 ps at tt and 249 ps at ff, but −55 ps at ss, where the least quiet dead zone rose from 170 to 500 ps (clean-clone rehearsal at commit 941ada0).
   2. Steps outside the band count only their reset: 229 ps at tt, 267 ps at ss and 245 ps at ff (clean-clone rehearsal at commit 1fbda7f). Met.
+- CPU of the benches and of CI (plan: tune 5, model 10, loop 30 CPU-minutes a corner, CI 45 minutes and 200 CPU-minutes):
+  1. The whole transistor loop of 150 cycles did not finish within signoff's time-out. The loop bench became the split run, ten transistor cycles and a settling run on behavioural stand-ins of the oscillator and dividers (clean-clone run at commit f4f595e: 64 minutes, 276 CPU-minutes, with the tune step failing early at tt and ff).
+  2. The stand-in's swing switched off between sampling windows: the settling run went from 16 to 8 minutes at tt (signoff sim). The decks solve with KLU and bound ngspice's fallback operating point, after the start-up run at ff hung for over 30 minutes (clean-clone rehearsal at commit 941ada0: 58 minutes and 313 CPU-minutes with that hang).
+  3. The pump change of bandwidth attempt 4 and the 20 Ω stand-in: 56 minutes and 299 CPU-minutes (clean-clone rehearsal at commit 1fbda7f). Bench loop takes 38 to 40 CPU-minutes a corner, bench model 19 to 21, and the tuning table, which bench tune, model and loop each measure, about 13 of them.
+  4. The tune bench's start-up runs at 25 steps a VCO cycle in place of 50: 110 against 175 CPU-seconds for the start-up run in band 0 at ss, with the same tables within 0.2 MHz and tails within 0.30 MHz at tt, ss and ff (signoff sim of the tune bench at each corner). The band runs, which give the frequencies, keep 50 steps.
