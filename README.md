@@ -104,7 +104,7 @@ The parameter sets in `tests/cases/` were copied from bench model's runs at tt, 
 
 The clean-clone rehearsal of `.ci/run` at commit 1fbda7f took 56 minutes of wall time on 8 cores (3334 s) and 299 CPU-minutes in all (`.ci/run` prints both), over the 45 minutes and 200 CPU-minutes that the plan allows (pending item ci_time). signoff's spec check took 47 minutes of it and its two planted faults 8 minutes. Bench loop took 38 to 40 CPU-minutes a corner, bench model 19 to 21 with its own tune run, and the planted filter fault runs bench model again at every corner. signoff started bench loop at ff only when the first of the eight benches it had started at once finished, after 17 minutes, so that run sets the wall time.
 
-The rehearsal at commit ff52e8b, which only adds the coarser start-up runs of the tune bench and the crossings script, took 75 minutes (4517 s) and 383 CPU-minutes on a slower machine: the same loop bench at tt took 53.9 CPU-minutes against 38.5. It ended SIGNOFF FAIL, because bench tune at ff reached signoff's 20-minute time-out in its last band run. Every figure that it measured agreed with the run at 1fbda7f within 0.2% (agreement 25.75% at ss). The tune bench now has 30 minutes, as bench model, which measures the same table, has. That change has not been through a whole rehearsal.
+The rehearsal at commit ff52e8b, which only adds the coarser start-up runs of the tune bench and the crossings script, took 75 minutes (4517 s) and 383 CPU-minutes on a slower machine: the same loop bench at tt took 53.9 CPU-minutes against 38.5. It ended SIGNOFF FAIL, because bench tune at ff reached signoff's 20-minute time-out in its last band run. Every figure that it measured agreed with the run at 1fbda7f within 0.2% (agreement 25.75% at ss). The tune bench now has 30 minutes and bench model, which took 22.5 of its 30 minutes at ff in that run, 40. That change has not been through a whole rehearsal.
 
 ## Control logic
 

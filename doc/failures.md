@@ -109,7 +109,7 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - The model and the oscillator stand-in left out the varactor gates on vtune, about 0.37 pF at tt beside the filter's 0.5 pF C2, so the transistor loop halved its error in 75 ns against the model's 61 ns. The block parameters now measure that load, and both add it.
 - The stand-ins broke when bias_gen and vco_bank gained vvar0 to vvar3. Each stand-in now takes the port list of the block it replaces.
 - The loop bench's start-up run at ff never left its operating point. With the core disabled and the tank nodes held at their starting levels, gmin stepping drove the kit's res_xhigh_po body voltage out of range in the loop filter, source stepping found the matrix singular at clk_buf's AC-coupled divider input, and ngspice's transient operating point ran for over 40 minutes. The loop decks use KLU, which found the point by source stepping in every run made by hand. In the clean-clone rehearsal at commit 941ada0 KLU failed it once at ff, and the transient operating point ran for over 30 minutes until the run was stopped. The decks now bound that fallback to 50 ns of 0.1 ns steps (`optran`), which settles the point in about 16 s.
-- The clean-clone rehearsal at commit ff52e8b ended SIGNOFF FAIL, because bench tune at ff ran into signoff's 20-minute time-out in its last band run. The machine was slower that day (the same loop bench at tt took 53.9 against 38.5 CPU-minutes), and the tune bench had taken 18 of its 20 minutes in the run before. It now has 30 minutes, as bench model, which measures the same table beside seven other benches.
+- The clean-clone rehearsal at commit ff52e8b ended SIGNOFF FAIL, because bench tune at ff ran into signoff's 20-minute time-out in its last band run. The machine was slower that day (the same loop bench at tt took 53.9 against 38.5 CPU-minutes), and the tune bench had taken 18 of its 20 minutes in the run before. It now has 30 minutes, and bench model, which measures the same table and took 22.5 of its 30 minutes at ff in that run, has 40.
 - The sign check on the first transistor step failed at tt (+1.0 ps), because the pump acts only from the first window on. The check is made over the ten cycles.
 - The settling run took 972 time points a reference cycle at tt, about 690 of them in the 0.8 ns sampling window, because ngspice cuts its step after every breakpoint of the 5 ps grid. A 20 ps grid (454 points) and no grid (318 points) moved the sampled phase of a 40-cycle run by 0.27 and 0.78 ps, and fine steps over only the last 250 ps of the window (530 points) by 0.46 ps, so the grid stays. The stand-in's swing is now switched off between sampling windows, which moved the phase by at most 0.03 ps and cut the run from 16 to 8 minutes in the loop bench at tt.
 - With the swing settled, the model still ran ahead of the settling run at tt (27.9% agreement). In the first reference cycle the transistor pump moved vtune by 2.7 mV where the model moved it by 6.7 mV, while the next cycles agree within 10%. The held sample jumps from zero to 0.73 V at the phase step, and the pump's internal nodes, biased from 1 µA mirrors, need most of a window to follow. Enabling the pump before the first sample gave 3.2 mV, so it is not the pump's turn-on. The pump's gm at 0.6 V of held input is 9% above its gm at 0.1 V in the normal gear and 28% below it in the gear, so a limiting pump in the model would not mend it either (open).
