@@ -176,7 +176,9 @@ plan and the specification alone (W findings).
        nominal at tt to under 0.7 at ff.
      - serious
      - Lock points held near mid-window by the re-centred bands, and the
-       varactor's C-V flattened by sections with spread biases.
+       varactor's C-V flattened by sections with spread biases. The pump's
+       gain is centred between the held slopes of ss and ff, which differ by
+       15%.
      - The bandwidth and peaking rows of bench model at every corner, worst
        over every band and lock point the search can choose.
    * - V4
