@@ -10,8 +10,12 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # one bench of the sign-off configuration at one corner
-loop tune model vco-start: setup
+loop model vco-start: setup
 	signoff sim signoff/pll.toml $(subst -,_,$@) --corner $(CORNER)
+
+# the tuning runs of bench model alone
+tune: setup
+	MODEL_RUN=tune signoff sim signoff/pll.toml model --corner $(CORNER)
 
 logic: setup
 	signoff sim signoff/pll.toml logic

@@ -25,7 +25,7 @@ SWING = 0.8                      # regulated differential peak of the oscillator
 # capacitance. The 200 ohm of the tank's resonance let the sampler's own kick into the tank
 # waveform and read the held slope 14% high at ff.
 TANK_OHMS = 20
-JOBS = 3
+JOBS = 2                         # simulations at once
 
 # PFD CYCLES
 # Each cycle gets its own edge spacing (positive when div32 is late, so UP is wide), and the

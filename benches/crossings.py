@@ -104,10 +104,10 @@ BENCHES = {
               Check("overlap_pct", 20, None, "tune_overlap")]),
 }
 
-# The signoff bench that runs as a command on the crossing's header and the cells it names,
+# The tuning runs of bench model, as a command on the crossing's header and the cells it names,
 # as signoff gives them to it
 COMMANDS = {
-    "tune": (["python3", "benches/characterise.py", "tune"],
+    "tune": (["python3", "benches/characterise.py", "model", "--tuning-only"],
              ["bias_gen", "vco_core", "vco_bank", "coil", "clk_buf", "div_tspc", "div8", "ref_buf",
               "sampler", "gm_pump", "loop_filter", "pfd_dz", "fll_cp"]),
 }

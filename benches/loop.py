@@ -31,12 +31,13 @@ BANDS = 8
 SEARCH_CYCLES = 512
 SEARCH_TARGET = 512
 
-# START-UP AND TRIM RUNS
+# START-UP, SEARCH AND TRIM RUNS
 # The core is enabled after the operating point, which would otherwise hold the amplitude
 # loop's integrator at the rail, and the run lasts until that loop has settled.
 STARTUP_LENGTH = 300e-9
 STARTUP_ENABLE = 0.5e-9
-STARTUP_STEP = 10e-12
+STARTUP_BAND = 4                 # the search's first code
+STARTUP_STEP = 2 * MAX_STEP      # no frequency or phase is read from the start-up run
 STATE_WINDOW = 2e-9
 STATE_RIPPLE = 10e-3             # nodes that move more than this near the end start free
 KICK = 10e-3                     # V on each tank node, so that every run starts the same way
@@ -45,11 +46,19 @@ TOP_OUTPUTS = ("vtune", "div32", "ref_clk", "fll_act", "clk_out")
 TRIM_CYCLES = 4
 TRIM_ATTEMPTS = 3
 FREQUENCY_TOLERANCE = 1.5e6
+MIN_TRIM_SPAN = 0.02             # V between trim points that give a slope of their own
 WINDOW_MARGIN = 0.35             # control window is this far inside both rails
+SEARCH_SLOPE_STEP = 0.2          # V below the preset, the search run's second window
+
+# The tuning runs' deck, whose nodes the whole deck's start-up state is moved to
+TUNING_INSTANCES = ("xbias", "xcore", "xbank", "xcoil", "xbuf", "xdiv2", "xref", "xsampler")
+TUNING_NODES = {"p", "n", "ib_vco", "ib_buf", "ib_pump", "ib_cp", "vvar0", "vvar1", "vvar2",
+                "vvar3", "clk_div", "div2", "samp", "gate", "sp", "sn"}
+TUNING_TOP_NODES = {"vtune", "clk_out", "ref_clk"}
 
 # SETTLING RUN
-STANDIN_CELLS = ("vco_core", "vco_bank", "coil", "clk_buf", "div_tspc", "div8")
-SETTLING_CYCLES = 180
+STANDIN_CELLS = ("vco_core", "vco_bank", "coil", "div_tspc", "div8")
+SETTLING_CYCLES = 90
 SETTLING_EDGE = 10e-9            # the stand-ins run from the operating point, so start early
 STEP = 55e-12                    # first sample this far late of the expected lock point
 SMALLEST_STEP = 45e-12
@@ -67,7 +76,7 @@ WINDOW_LEAD = 50e-12             # fine steps from this far before the reference
 WINDOW_TAIL = 100e-12            # until this far after the sampling instant
 WINDOW_RAMP = 200e-12            # the stand-in's swing fades in and out over this
 
-JOBS = 3                         # runs at once for the tuning table and the model's parameters
+JOBS = 2                         # simulations at once
 
 # TRANSISTOR RUN
 TRANSISTOR_CYCLES = 10
@@ -84,39 +93,41 @@ SETTLING_SAVED = ["v(xpll.samp)", "v(ref_clk)", "v(div32)", "v(vtune)", "v(xpll.
 
 # BAND SEARCH
 
-def search_counts(table, vdd):
-    """Divider edges that each band gives over the search's count at mid-window vtune."""
-    middle = vdd / 2
-    if not table.vtune[0] <= middle <= table.vtune[-1]:
-        raise BenchError(f"the tuning table does not reach mid-window ({middle:.3f} V)")
-    counts = []
-    for band in range(BANDS):
-        frequency = float(np.interp(middle, table.vtune, table.freq[band]))
-        counts.append(int(np.floor(frequency / DIVIDE * SEARCH_CYCLES * REFERENCE_PERIOD)))
-    return counts
+def search_count(frequency):
+    """Divider edges that the search counts over its window at this oscillator frequency."""
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise BenchError(f"no count for a frequency of {frequency}")
+    return int(np.floor(frequency / DIVIDE * SEARCH_CYCLES * REFERENCE_PERIOD))
 
 
 def search_band(counts):
-    """The band that the logic's search chooses from the counts of bands 1 to 7.
+    """The band that the logic's search chooses, reading counts of codes 1 to 7 as it goes.
 
-    Three decisions from code 4 keep a trial code whose count is too high, since a higher code
-    is a lower frequency. The result and the next code bracket the target, and the one whose
-    count is nearer wins, the lower code on a tie. Code 0 is never counted: its count is taken
-    as 2 * count(1) - count(2).
+    counts is a sequence of eight counts or a function of the code, so that a bench measures
+    only the codes that the search reads. Three decisions from code 4 keep a trial code whose
+    count is too high, since a higher code is a lower frequency. The result and the next code
+    bracket the target, and the one whose count is nearer wins, the lower code on a tie. Code 0
+    is never counted: its count is taken as 2 * count(1) - count(2).
     """
-    if len(counts) != BANDS:
-        raise BenchError(f"the search needs {BANDS} counts, got {len(counts)}")
+    if callable(counts):
+        count = counts
+    else:
+        if len(counts) != BANDS:
+            raise BenchError(f"the search needs {BANDS} counts, got {len(counts)}")
+        count = counts.__getitem__
     code = 0
     for bit in (2, 1, 0):
         trial = code | 1 << bit
-        if counts[trial] > SEARCH_TARGET:
+        if count(trial) > SEARCH_TARGET:
             code = trial
     if code == BANDS - 1:
         return code
-    estimated = list(counts)
-    estimated[0] = 2 * counts[1] - counts[2]
-    above = abs(estimated[code] - SEARCH_TARGET)
-    below = abs(estimated[code + 1] - SEARCH_TARGET)
+
+    def estimated(which):
+        return 2 * count(1) - count(2) if which == 0 else count(which)
+
+    above = abs(estimated(code) - SEARCH_TARGET)
+    below = abs(estimated(code + 1) - SEARCH_TARGET)
     return code if above <= below else code + 1
 
 
@@ -136,9 +147,37 @@ def vtune_for(table, band, frequency, vdd):
     raise BenchError(f"band {band} does not reach {frequency / 1e9:.4f} GHz")
 
 
-def kvco_at(table, band, vtune):
-    slope = np.gradient(np.asarray(table.freq[band], dtype=float), table.vtune)
-    return float(np.interp(vtune, table.vtune, slope))
+class TrimTable:
+    """Tuning of the preset band through the trim points, for the stand-in and the model.
+
+    Between the points the curve is piecewise linear and beyond them it runs on with the slope
+    of the nearest pair. The phase-step runs never leave the preset band, so every row holds
+    the same curve.
+    """
+
+    def __init__(self, points, vdd):
+        points = sorted((float(v), float(f)) for v, f in points)
+        vtune = np.array([point[0] for point in points])
+        freq = np.array([point[1] for point in points])
+        if vtune.size < 2 or np.any(np.diff(vtune) <= 0) or not np.all(np.isfinite(freq)):
+            raise BenchError(f"the trim needs two points at different vtune, got {points}")
+        ends = np.array([0.0, vdd])
+        slopes = (freq[[1, -1]] - freq[[0, -2]]) / (vtune[[1, -1]] - vtune[[0, -2]])
+        outside = freq[[0, -1]] + slopes * (ends - vtune[[0, -1]])
+        keep = (vtune > 0.0) & (vtune < vdd)
+        self.points = points
+        self.vtune = np.concatenate([[0.0], vtune[keep], [vdd]])
+        row = np.concatenate([[outside[0]], freq[keep], [outside[1]]])
+        self.freq = np.tile(row, (BANDS, 1))
+        self.steady = [True] * BANDS
+
+    def frequency(self, vtune):
+        return float(np.interp(vtune, self.vtune, self.freq[0]))
+
+    def kvco(self, vtune):
+        index = int(np.clip(np.searchsorted(self.vtune, vtune), 1, self.vtune.size - 1))
+        return float((self.freq[0][index] - self.freq[0][index - 1])
+                     / (self.vtune[index] - self.vtune[index - 1]))
 
 
 # NETLIST
@@ -166,7 +205,7 @@ def subcircuit_lines(text):
 
 
 def settling_cells(workdir, netlist):
-    """The corner's netlist with the oscillator and clock path replaced by their stand-ins.
+    """The corner's netlist with the oscillator and dividers replaced by their stand-ins.
 
     Each stand-in takes the port list of the block it replaces, so that a port added to a
     block reaches the stand-in too. A port that the stand-in does not use stays open inside it.
@@ -390,7 +429,7 @@ def node_names(raw):
 
 # RUNS
 
-def startup_run(corner, workdir, band, vtune):
+def startup_run(corner, workdir, band, vtune, name="startup"):
     """Bias, oscillator and clock path from enable, for the starting state of every later run."""
     stop = STARTUP_LENGTH
     middle = corner.vdd / 2
@@ -398,22 +437,22 @@ def startup_run(corner, workdir, band, vtune):
                "xpll.p": middle + KICK, "xpll.n": middle - KICK}
     text = deck(corner, corner.netlist, band, stop, initial=initial, save_all=True,
                 max_step=STARTUP_STEP, enable=STARTUP_ENABLE)
-    raw = workdir / "startup.raw"
+    raw = workdir / f"{name}.raw"
     if raw.exists():
         raw.unlink()
-    spice.run(workdir, "startup", text.replace("run.raw", str(raw)))
+    spice.run(workdir, name, text.replace("run.raw", str(raw)))
     names = node_names(raw)
-    vectors = loopmeas.read_raw(raw, ["time"] + [f"v({name})" for name in names])
+    vectors = loopmeas.read_raw(raw, ["time"] + [f"v({node})" for node in names])
     if vectors["time"][-1] < stop * (1 - 1e-6):
-        raise BenchError("the start-up run stopped early")
-    vectors = {"time": vectors["time"], **{name: vectors[f"v({name})"] for name in names}}
+        raise BenchError(f"the start-up run {name} stopped early")
+    vectors = {"time": vectors["time"], **{node: vectors[f"v({node})"] for node in names}}
     state = settled_state(vectors, names, STATE_WINDOW, STATE_RIPPLE)
     swing = vectors["xpll.p"] - vectors["xpll.n"]
     level = 0.5 * (vectors["xpll.p"] + vectors["xpll.n"])
     tail = vectors["time"] > stop - STATE_WINDOW
     state["xpll.p"] = float(np.mean(level[tail])) + KICK
     state["xpll.n"] = float(np.mean(level[tail])) - KICK
-    print(f"start-up: {np.max(swing[tail]):.3f} V peak, {len(state)} nodes kept", flush=True)
+    print(f"{name}: {np.max(swing[tail]):.3f} V peak, {len(state)} nodes kept", flush=True)
     return state
 
 
@@ -424,8 +463,65 @@ def restart_state(state, vtune):
     return initial
 
 
-def trim_run(corner, workdir, band, vtune, state, table):
-    """vtune for 3.2 GHz in open-loop runs of the whole deck from the start-up state."""
+def tuning_state(raw):
+    """The whole deck's start-up state at its last tank peak, named as in the tuning runs' deck.
+
+    The tuning runs' deck holds the oscillator with its loads under the same instance names as
+    the analog top, so its nodes are the top's less the prefix.
+    """
+    import tune
+    state, (steady, _, _) = tune.snapshot(raw, "xpll.p", "xpll.n")
+    if not steady:
+        raise BenchError("the whole deck's start-up run is not steady over its tail")
+    moved = {node: value for node, value in state.items() if node in TUNING_TOP_NODES}
+    for node, value in state.items():
+        inner = node[len("xpll."):] if node.startswith("xpll.") else None
+        if inner and (inner in TUNING_NODES or inner.split(".")[0] in TUNING_INSTANCES):
+            moved[inner] = value
+    missing = {"p", "n", "xbank.s0p", "xbank.s0n"} - set(moved)
+    if missing:
+        raise BenchError(f"the start-up run lacks {sorted(missing)}")
+    return moved
+
+
+def search_run(corner, workdir, state):
+    """The band that the search chooses, from counts of only the codes that it reads.
+
+    Each count comes from the tuning runs' deck at the preset vtune, started from the whole
+    deck's start-up state, and a second window lower in vtune gives the band's slope.
+    """
+    import tune
+    middle = corner.vdd / 2
+    levels = [middle, middle - SEARCH_SLOPE_STEP]
+    states = {start: state for start in tune.START_BANDS}
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    results = {}
+
+    def count(code):
+        if code not in results:
+            freq, swing, steady = tune.run_bands(corner, workdir, states, [code], levels)[code]
+            results[code] = (search_count(freq[0]), freq)
+            print(f"search code {code}: {freq[0] / 1e9:.5f} GHz, {swing[0]:.3f} V, count "
+                  f"{results[code][0]}{'' if steady[0] else ', swing or frequency still moving'}",
+                  flush=True)
+        return results[code][0]
+
+    band = search_band(count)
+    freq = results[band][1]
+    slope = float((freq[1] - freq[0]) / (levels[1] - levels[0]))
+    if not slope < 0:
+        raise BenchError(f"band {band} tunes at {slope / 1e6:.1f} MHz/V at mid-window, not down")
+    counts = {code: result[0] for code, result in sorted(results.items())}
+    return band, counts, float(freq[0]), slope
+
+
+def trim_run(corner, workdir, band, vtune, state, slope):
+    """vtune for 3.2 GHz in open-loop runs of the whole deck from the start-up state.
+
+    The first step takes the search's slope, later ones the secant through the last two runs.
+    Returns the trimmed vtune, its run, its frequency and every trim point.
+    """
     history = []
     stop = TRIM_EDGE + TRIM_CYCLES * REFERENCE_PERIOD + 1e-9
     for attempt in range(TRIM_ATTEMPTS):
@@ -437,16 +533,23 @@ def trim_run(corner, workdir, band, vtune, state, table):
         history.append((vtune, frequency))
         print(f"trim {attempt}: vtune {vtune:.4f} V gives {frequency / 1e9:.5f} GHz", flush=True)
         if abs(frequency - VCO_HZ) < FREQUENCY_TOLERANCE:
-            return vtune, vectors, frequency
+            return vtune, vectors, frequency, history
         if len(history) >= 2 and history[-1][1] != history[-2][1]:
             slope = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
-        else:
-            slope = kvco_at(table, band, vtune)
-        if slope == 0:
-            raise BenchError("the tuning table is flat at the trim point")
         vtune = float(np.clip(vtune + (VCO_HZ - frequency) / slope, WINDOW_MARGIN,
                               corner.vdd - WINDOW_MARGIN))
     raise BenchError(f"no vtune within the window gives 3.2 GHz: {history}")
+
+
+def trim_points(history, slope):
+    """Points for the preset band's tuning: the trim runs where they are far enough apart for a
+    slope, else the last one with the search's slope through it."""
+    vtune = [point[0] for point in history]
+    if len(history) >= 2 and max(vtune) - min(vtune) >= MIN_TRIM_SPAN:
+        return list(history)
+    last_vtune, last_hz = history[-1]
+    return [(last_vtune, last_hz),
+            (last_vtune - SEARCH_SLOPE_STEP, last_hz - slope * SEARCH_SLOPE_STEP)]
 
 
 def trim_figures(vectors, vdd):
@@ -501,7 +604,7 @@ def varactor_load(corner, workdir):
         "vtune_load_f"]
 
 
-def settling_run(corner, workdir, table, band, vtune, figures, cycles):
+def settling_run(corner, workdir, table, band, vtune, c1, figures, cycles):
     """Loop with the behavioural oscillator and dividers, every other block on transistors."""
     netlist = settling_cells(workdir, corner.netlist)
     first = SETTLING_EDGE
@@ -540,7 +643,7 @@ def settling_run(corner, workdir, table, band, vtune, figures, cycles):
     extra = ["* STAND-IN FIT AT THIS CORNER", tuning, parameters, "",
              "* TIME STEP CONTROL AND THE STAND-IN'S SAMPLING WINDOWS", steps, "Rsteps steps 0 1k",
              window]
-    initial = {"vtune": vtune, "xpll.c1": vtune, "xpll.sp": figures["level"],
+    initial = {"vtune": vtune, "xpll.c1": c1, "xpll.sp": figures["level"],
                "xpll.sn": figures["level"], "vco_cycles": 0.0}
     text = deck(corner, netlist, band, stop, first, loop_closed=True, initial=initial, extra=extra,
                 saved=SETTLING_SAVED, max_step=COARSE_STEP)
@@ -587,7 +690,9 @@ def transistor_run(corner, workdir, band, vtune, state, trim, lock_point, cycles
     instants, phase = phase_at_samples(vectors, vdd, after=delay)
     if instants.size < cycles - 1:
         raise BenchError(f"only {instants.size} samples in {cycles} reference cycles")
-    return instants, phase, vectors
+    periods = reference[(reference > delay) & (reference < stop - REFERENCE_PERIOD / 2)]
+    edges = loopmeas.divider_edges_in_dead_zone(periods, divider, DIVIDER_LIMIT, REFERENCE_PERIOD)
+    return instants, phase, vectors, edges
 
 
 # FIGURES
@@ -604,22 +709,22 @@ def require_settled(drift, run):
                          f"{SETTLED_CYCLES} cycles")
 
 
-def model_records(corner, workdir, table, band, swing, starts, cycles):
-    """Model responses in track, one for each starting error and preset vtune.
-
-    Each runs for the settling run's length, so that its error counts from its own final phase.
-    """
+def model_parameters(corner, workdir, table, swing):
+    """Model parameters from block runs at this corner and the preset band's trim points."""
     import blockparams
     import model
-    blocks = blockparams.measure_parameters(corner, workdir / "blocks", swing=swing,
-                                            jobs=JOBS)
-    params = model.model_parameters(table, blocks, corner.vdd)
-    records = []
-    for index, (start, vtune) in enumerate(starts):
-        _, error = model.phase_step(params, band, vtune, float(start), cycles,
-                                    workdir / f"model{index}")
-        records.append(error - error[-1])
-    return records, model.agreement_pct
+    blocks = blockparams.measure_parameters(corner, workdir / "blocks", swing=swing, jobs=JOBS)
+    return model.model_parameters(table, blocks, corner.vdd)
+
+
+def model_record(params, band, start, vtune, c1, cycles, workdir):
+    """Model response in track from a preset and a starting error, against its own final phase.
+
+    It runs for the settling run's length, so that its error counts from a settled phase.
+    """
+    import model
+    _, error = model.phase_step(params, band, vtune, float(start), cycles, workdir, c1=c1)
+    return error - error[-1]
 
 
 def write_record(path, instants, error):
@@ -627,41 +732,45 @@ def write_record(path, instants, error):
                delimiter=",", header="time_ns,error_ps", comments="")
 
 
-def measure_table(corner, workdir):
-    try:
-        import tune
-    except ImportError as error:
-        raise BenchError(f"the tune bench is missing: {error}") from error
-    return tune.measure_table(corner, Path(workdir) / "tune", jobs=JOBS)
-
-
 def loop_bench(args):
+    import model
     corner = spice.signoff_corner()
     workdir = Path(corner.workdir)
     vdd = corner.vdd
+    middle = vdd / 2
 
-    # Tuning, search and preset at this corner
-    table = measure_table(corner, workdir)
-    if not np.all(table.steady):
-        raise BenchError("the tuning table has a band whose swing is not steady")
-    counts = search_counts(table, vdd)
-    band = search_band(counts)
-    table_vtune = vtune_for(table, band, VCO_HZ, vdd)
-    print(f"search counts {counts[1:]} choose band {band}, 3.2 GHz at {table_vtune:.4f} V", flush=True)
-    state = startup_run(corner, workdir, band, table_vtune)
-    vtune, trim, trimmed_hz = trim_run(corner, workdir, band, table_vtune, state, table)
-    # The model starts the transistor runs with the trim's residual frequency error
-    model_vtune = vtune_for(table, band, trimmed_hz, vdd)
+    # Start-up, search and trim at this corner
+    state = startup_run(corner, workdir, STARTUP_BAND, middle)
+    band, counts, search_hz, slope = search_run(corner, workdir / "search",
+                                                tuning_state(workdir / "startup.raw"))
+    print(f"search reads {counts} and chooses band {band}", flush=True)
+    if band != STARTUP_BAND:
+        state = startup_run(corner, workdir, band, middle, name=f"startup{band}")
+    first = float(np.clip(middle + (VCO_HZ - search_hz) / slope, WINDOW_MARGIN,
+                          vdd - WINDOW_MARGIN))
+    vtune, trim, trimmed_hz, history = trim_run(corner, workdir, band, first, state, slope)
+    table = TrimTable(trim_points(history, slope), vdd)
+    lock_vtune = vtune_for(table, band, VCO_HZ, vdd)
+    kvco = table.kvco(lock_vtune)
     figures = trim_figures(trim, vdd)
+    _, trim_phase = phase_at_samples(trim, vdd, after=TRIM_EDGE)
+    drift_per_cycle = loopmeas.free_drift(trim_phase)
+    params = model_parameters(corner, workdir, table, figures["swing"])
 
-    # Settling run, or the whole transistor run in its place
+    # Settling run, or the whole transistor run in its place. The settling run starts at the
+    # stand-in's own 3.2 GHz with c1 preset so that the step leaves the slow mode of R and C1
+    # unexcited, which would otherwise set a tail of about a microsecond.
+    c1 = vtune
     if args.full:
         run = "whole transistor run"
-        instants, phase, vectors = transistor_run(corner, workdir, band, vtune, state, trim,
-                                                  figures["lock_point"], args.cycles, STEP)
+        instants, phase, vectors, _ = transistor_run(corner, workdir, band, vtune, state, trim,
+                                                     figures["lock_point"], args.cycles, STEP)
+        start_vtune = vtune
     else:
         run = "settling run"
-        instants, phase, _ = settling_run(corner, workdir, table, band, table_vtune, figures,
+        start_vtune = lock_vtune
+        c1 = lock_vtune + model.quiet_c1_offset(params, kvco, STEP)
+        instants, phase, _ = settling_run(corner, workdir, table, band, lock_vtune, c1, figures,
                                           args.cycles)
         # A poor estimate of the lock point leaves too small a step, so the run is repeated
         # from the lock point it found
@@ -669,8 +778,8 @@ def loop_bench(args):
             print(f"settling run: a step of {abs(phase[0] - phase[-1]) * 1e12:.1f} ps, run again",
                   flush=True)
             figures = dict(figures, lock_point=float(phase[-1]))
-            instants, phase, _ = settling_run(corner, workdir, table, band, table_vtune, figures,
-                                              args.cycles)
+            instants, phase, _ = settling_run(corner, workdir, table, band, lock_vtune, c1,
+                                              figures, args.cycles)
     lock_error, start_error, drift = settled_figures(instants, phase)
     lock_point = float(phase[-1])
     error = phase - lock_point
@@ -680,7 +789,7 @@ def loop_bench(args):
 
     # Ten cycles on transistors from a known offset
     if not args.full:
-        short_instants, short_phase, vectors = transistor_run(
+        short_instants, short_phase, vectors, edges = transistor_run(
             corner, workdir, band, vtune, state, trim, lock_point, TRANSISTOR_CYCLES,
             TRANSISTOR_OFFSET)
         counted = cycles_between(tank_crossings(vectors), short_instants)
@@ -693,59 +802,60 @@ def loop_bench(args):
                                        instants[-SETTLED_CYCLES], instants[-1])
 
     print(f"band = {band}")
-    print(f"table_vtune_v = {table_vtune:.4f}")
     print(f"preset_vtune_v = {vtune:.4f}")
     print(f"preset_ghz = {trimmed_hz / 1e9:.5f}")
+    print(f"lock_vtune_v = {lock_vtune:.4f}")
+    print(f"kvco_lock_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"settling_start_vtune_v = {start_vtune:.4f}")
+    print(f"settling_start_c1_v = {c1:.4f}")
     print(f"expected_lock_point_ps = {figures['lock_point'] * 1e12:.2f}")
     print(f"lock_point_ps = {lock_point * 1e12:.2f}")
     print(f"drift_ps = {drift * 1e12:.3f}")
     print(f"start_error_ps = {start_error * 1e12:.3f}")
     print(f"lock_error_ps = {lock_error * 1e12:.3f}")
-    if not args.full:
-        print(f"transistor_start_ps = {short_error[0] * 1e12:.2f}")
-        print(f"transistor_end_ps = {short_error[-1] * 1e12:.2f}")
-        print(f"first_correction_ps = {(short_error[1] - short_error[0]) * 1e12:.3f}")
-        print(f"vco_cycles_per_reference = {np.mean(counted):.3f}")
-        print(f"vco_ghz = {np.mean(counted) * REFERENCE_HZ / 1e9:.5f}")
     print(f"power_mw = {power * 1e3:.3f}", flush=True)
 
-    # Model from the same preset and starting errors
-    if args.full:
-        starts = [(error[0], model_vtune)]
-    else:
-        starts = [(error[0], table_vtune), (short_error[0], model_vtune)]
-    records, agreement_pct = model_records(corner, workdir, table, band, figures["swing"], starts,
-                                           args.cycles)
-    count = min(error.size, records[0].size)
-    write_record(workdir / "model.csv", instants[:count], records[0][:count])
-    agreement = agreement_pct(instants[:count] - instants[0], records[0][:count], error[:count])
+    # Model from the same preset and starting error
+    settled_model = model_record(params, band, error[0], start_vtune, c1, args.cycles,
+                                 workdir / "model0")
+    count = min(error.size, settled_model.size)
+    write_record(workdir / "model.csv", instants[:count], settled_model[:count])
+    agreement = model.agreement_pct(instants[:count] - instants[0], settled_model[:count],
+                                    error[:count])
     print(f"agreement_pct = {agreement:.2f}")
+
     if not args.full:
-        count = min(short_error.size, records[1].size)
-        write_record(workdir / "model_transistor.csv", short_instants[:count], records[1][:count])
-        gap = np.max(np.abs(records[1][:count] - short_error[:count])) / abs(short_error[0])
-        print(f"model_first_correction_ps = {(records[1][1] - records[1][0]) * 1e12:.3f}")
+        # The transistor run and its model start from the trim's vtune, residual included
+        model_vtune = vtune_for(table, band, trimmed_hz, vdd)
+        short_model = model_record(params, band, short_error[0], model_vtune, model_vtune,
+                                   args.cycles, workdir / "model1")
+        count = min(short_error.size, short_model.size)
+        write_record(workdir / "model_transistor.csv", short_instants[:count], short_model[:count])
+        gap = np.max(np.abs(short_model[:count] - short_error[:count])) / abs(short_error[0])
+        inside, outside = edges
+        in_dead_zone = int(np.count_nonzero((inside == 1) & (outside == 0)))
+        mine = loopmeas.correction(short_error[:count], drift_per_cycle)
+        theirs = loopmeas.correction(short_model[:count], drift_per_cycle)
+        print(f"transistor_start_ps = {short_error[0] * 1e12:.2f}")
+        print(f"transistor_end_ps = {short_error[-1] * 1e12:.2f}")
+        print(f"free_drift_ps_per_cycle = {drift_per_cycle * 1e12:.3f}")
+        print(f"transistor_correction_ps = {mine * 1e12:.3f}")
+        print(f"model_correction_ps = {theirs * 1e12:.3f}")
         print(f"transistor_gap_pct = {100 * gap:.2f}")
+        print(f"reference_periods = {inside.size}")
+        print(f"div32_edges_in_dead_zone = {in_dead_zone}")
+        print(f"vco_cycles_per_reference = {np.mean(counted):.3f}")
 
     require_settled(drift, run)
     if not args.full:
-        if np.any(counted != DIVIDE):
-            raise BenchError(f"the transistor run counted {counted.tolist()} cycles a reference cycle")
-        if not corrects_towards_lock(short_error, TRANSISTOR_OFFSET):
-            raise BenchError("the transistor run's correction has the wrong sign")
-
-
-def corrects_towards_lock(error, offset):
-    """True when the error starts on the offset's side and the run takes it towards zero.
-
-    The first step alone is no test, because the pump acts only from the first window on and
-    the preset's residual frequency error moves the first samples too.
-    """
-    error = np.asarray(error, dtype=float)
-    if error.size < 3:
-        raise BenchError("too few samples to judge the correction")
-    return bool(np.sign(error[0]) == np.sign(offset) and abs(error[-1]) < abs(error[0])
-                and np.sign(error[-1] - error[0]) == -np.sign(offset))
+        if in_dead_zone != inside.size:
+            raise BenchError(f"the transistor run's reference periods held {inside.tolist()} "
+                             f"div32 edges within {DIVIDER_LIMIT * 1e12:.0f} ps of their edge and "
+                             f"{outside.tolist()} elsewhere, not one each")
+        if not loopmeas.corrects_like_model(short_error[:count], short_model[:count],
+                                            drift_per_cycle, count - 1):
+            raise BenchError(f"the transistor run took {mine * 1e12:.2f} ps out of the error beyond "
+                             f"its free drift, against the model's {theirs * 1e12:.2f} ps")
 
 
 def main(argv):

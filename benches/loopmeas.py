@@ -177,6 +177,62 @@ def drift(instants, phase, window=30):
     return float(abs(slope) * (instants[-1] - instants[0]))
 
 
+# TRANSISTOR RUN
+
+def divider_edges_in_dead_zone(reference, divider, limit, period):
+    """div32 edges within limit of each reference edge, and in the rest of its period.
+
+    Each reference period runs from half a period before its edge to half a period after.
+    Returns two integer arrays: edges inside the limit and edges elsewhere in the period.
+    """
+    reference = np.asarray(reference, dtype=float)
+    divider = np.asarray(divider, dtype=float)
+    if reference.size == 0:
+        raise MeasureError("the reference has no edge")
+    if not (limit > 0 and period > 2 * limit):
+        raise MeasureError("the dead zone must be positive and shorter than half a period")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(divider))):
+        raise MeasureError("an edge time is not finite")
+    inside, outside = [], []
+    for edge in reference:
+        offset = divider - edge
+        near = np.abs(offset) <= limit
+        within = (offset >= -period / 2) & (offset < period / 2)
+        inside.append(int(np.count_nonzero(near)))
+        outside.append(int(np.count_nonzero(within & ~near)))
+    return np.array(inside), np.array(outside)
+
+
+def free_drift(phase):
+    """Phase change a reference cycle of an open-loop record, from a straight-line fit."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.size < 3 or not np.all(np.isfinite(phase)):
+        raise MeasureError("an open-loop record needs three finite samples")
+    return float(np.polyfit(np.arange(phase.size), phase, 1)[0])
+
+
+def correction(error, drift_per_cycle, cycles=None):
+    """What the loop took out of the error beyond the free-running drift, after a number of cycles.
+
+    With no loop the error moves by the drift every cycle, so an open-loop record gives zero.
+    """
+    error = np.asarray(error, dtype=float)
+    cycles = error.size - 1 if cycles is None else cycles
+    if error.size < 2 or not 0 < cycles < error.size or not np.all(np.isfinite(error)):
+        raise MeasureError("too few samples or garbled errors to judge a correction")
+    return float(error[cycles] - (error[0] + cycles * drift_per_cycle))
+
+
+def corrects_like_model(transistor, model, drift_per_cycle, cycles):
+    """True when the transistor loop's correction beyond its free drift has the model's sign
+    and at least half its size, both from the same offset and residual frequency."""
+    mine = correction(transistor, drift_per_cycle, cycles)
+    theirs = correction(model, drift_per_cycle, cycles)
+    if theirs == 0:
+        raise MeasureError("the model makes no correction to compare with")
+    return bool(np.sign(mine) == np.sign(theirs) and abs(mine) >= 0.5 * abs(theirs))
+
+
 # POWER
 
 def average_power(time, supply_current, vdd, start, stop):

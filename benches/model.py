@@ -2,6 +2,7 @@
 """Real-number loop model of demsspll (bench model): parameters, runs and loop figures."""
 
 import argparse
+import os
 import re
 import resource
 import subprocess
@@ -25,7 +26,7 @@ VCO_HZ = REFERENCE_HZ * DIVIDE
 VCO_PERIOD = 1 / VCO_HZ
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 BANDS = 8
-JOBS = 3
+JOBS = 2                                    # simulations at once
 
 # LOOP RESPONSE
 LOCK_POINTS = (-1.0, -0.5, 0.0, 0.5, 1.0)   # lock point in half band steps from mid-window
@@ -237,7 +238,7 @@ def run_model(vvp, params_path, workdir, name, stop_s, overrides=None):
     return Trace(samples, pairs, figures)
 
 
-def phase_step(params, band, vtune0, start_error_s, cycles, workdir, logic_sources=None):
+def phase_step(params, band, vtune0, start_error_s, cycles, workdir, logic_sources=None, c1=None):
     """Model response in track at the normal gear from a preset and a starting phase error.
 
     Returns the sampling instants, the first at zero, and the phase error at each.
@@ -251,6 +252,8 @@ def phase_step(params, band, vtune0, start_error_s, cycles, workdir, logic_sourc
     vvp = compile_model(workdir, logic_sources)
     overrides = {"manual": 1, "manual_band": band, "manual_vtune_v": vtune0,
                  "manual_start_error_s": start_error_s}
+    if c1 is not None:
+        overrides["manual_c1_v"] = c1
     stop = params.get("ref_first_s", 5e-9) + (cycles + 0.5) * REFERENCE_PERIOD
     trace = run_model(vvp, params_path, workdir, "phase_step", stop, overrides)
     instants = trace["time"][:cycles]
@@ -356,12 +359,13 @@ def _expm(matrix):
     return result
 
 
-def sampled_loop_response(params, kvco_hz_per_v, frequencies_hz, gear=False):
-    """Closed-loop transfer function of the linearised sampled loop, from its state equations.
+def loop_transition(params, kvco_hz_per_v, gear=False):
+    """One reference period of the linearised sampled loop, from its state equations.
 
     The state is (vtune, c1, oscillator phase lead in s, held sample) at the sampling instant.
     The held sample drives the pump for its window, the filter integrates, and the phase
     integrates Kvco times vtune. Only the helper loop is left out, since it is quiet in track.
+    Returns the state's transition over a period and the drive of a reference phase step.
     """
     resistance = params["r_ohm"] / (params["gear_r_factor"] if gear else 1.0)
     c1, c2 = params["c1_f"], params["c2_f"]
@@ -387,16 +391,43 @@ def sampled_loop_response(params, kvco_hz_per_v, frequencies_hz, gear=False):
     # The sample holds slope * (phase lead + reference delay)
     hold = np.eye(4)
     hold[3, :] = [0, 0, params["slope_v_per_s"], 0]
-    transition = cycle @ hold
-    drive = cycle @ np.array([0, 0, 0, params["slope_v_per_s"]])
-    output = np.array([0, 0, -1.0, 0])
+    return cycle @ hold, cycle @ np.array([0, 0, 0, params["slope_v_per_s"]])
 
+
+def sampled_loop_response(params, kvco_hz_per_v, frequencies_hz, gear=False):
+    """Closed-loop transfer function of the linearised sampled loop."""
+    transition, drive = loop_transition(params, kvco_hz_per_v, gear)
+    period = 1 / params.get("ref_nominal_hz", REFERENCE_HZ)
+    output = np.array([0, 0, -1.0, 0])
     response = []
     for frequency in np.asarray(frequencies_hz, dtype=float):
         z = np.exp(2j * np.pi * frequency * period)
         state = np.linalg.solve(z * np.eye(4) - transition, drive)
         response.append(output @ state)
     return np.array(response)
+
+
+def quiet_c1_offset(params, kvco_hz_per_v, start_error_s):
+    """c1 minus vtune at the first sample that leaves the slow mode of R and C1 unexcited.
+
+    A phase step alone charges C1 through R while the loop pulls the phase in, and C1 then
+    gives that charge back over about a microsecond. Started with this offset, the step decays
+    with the loop's fast modes only.
+    """
+    transition, _ = loop_transition(params, kvco_hz_per_v)
+    values, vectors = np.linalg.eig(transition.T)
+    real = np.abs(values.imag) < 1e-9 * np.maximum(np.abs(values), 1e-30)
+    if not np.any(real & (np.abs(values) > 1e-9)):
+        raise BenchError("the sampled loop has no real mode to leave out")
+    slow = int(np.argmax(np.where(real, np.abs(values), -1.0)))
+    if not 0 < values[slow].real < 1:
+        raise BenchError(f"the slowest real mode of the loop is {values[slow]:.4g}, not inside the unit circle")
+    left = vectors[:, slow].real
+    if abs(left[1]) < 1e-12 * np.max(np.abs(left)):
+        raise BenchError("c1 does not reach the slow mode")
+    # state at the first sample: vtune unmoved, phase lead equal to the error, the held sample
+    # still to be taken
+    return float(-left[2] * start_error_s / left[1])
 
 
 def kvco_at(vtune, freq, band, control, scale=1.0):
@@ -587,13 +618,16 @@ def summary(responses, steps):
     }
 
 
-def bench(corner, logic_sources=None, blocks=None, table=None):
+def bench(corner, logic_sources=None, blocks=None, table=None, tuning_only=False):
     import tune
     workdir = Path(corner.workdir)
     if table is None:
         table = tune.measure_table(corner, workdir / "tune", jobs=JOBS)
+        tune.report(table, corner.vdd, workdir / "tune")
     if not all(table.steady):
         raise BenchError("the tuning table has a band whose swing is not steady")
+    if tuning_only:
+        return None
     if blocks is None:
         import blockparams
         # The held-sample slope scales with the swing, which the tune runs measured
@@ -619,11 +653,13 @@ def bench(corner, logic_sources=None, blocks=None, table=None):
     for band, point, bandwidth, peaking in responses:
         print(f"band {band} at {point:.3f} V: {bandwidth / 1e6:.3f} MHz, {peaking:.3f} dB")
 
-    # Reset, then +-1% reference steps, over a VCO period of divider offset
+    # Reset, then +-1% reference steps, over a VCO period of divider offset. A step is judged
+    # when it ends inside its band's range over the control window.
+    window = tune.in_window(table, corner.vdd)
     step_cases = [(k * VCO_PERIOD / OFFSETS, sign * FREQUENCY_STEP)
                   for sign in (1, -1) for k in range(OFFSETS)]
     with ThreadPoolExecutor(JOBS) as pool:
-        steps = list(pool.map(lambda case: step_case(vvp, params_path, rundir, freq, *case),
+        steps = list(pool.map(lambda case: step_case(vvp, params_path, rundir, window, *case),
                               step_cases))
 
     figures = summary(responses, steps)
@@ -639,10 +675,14 @@ def bench(corner, logic_sources=None, blocks=None, table=None):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="characterise.py model", description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--tuning-only", action="store_true", help="stop after the tuning runs")
+    args = parser.parse_args(argv)
+    # make tune reaches the tuning runs alone through signoff, which passes no arguments
+    if os.environ.get("MODEL_RUN") == "tune":
+        args.tuning_only = True
     try:
         corner = spice.signoff_corner()
-        bench(corner)
+        bench(corner, tuning_only=args.tuning_only)
     except (BenchError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
-"""Tuning table of the oscillator over every band at one corner (bench tune)."""
+"""Tuning runs of the oscillator over every band at one corner, run by bench model."""
 
-import argparse
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -17,44 +15,46 @@ from spice import BenchError  # noqa: E402
 BANDS = 8
 VCO_HZ = 3.2e9
 COUNT_HZ = VCO_HZ / 512          # one count of the band search
-MAX_STEP = 1 / VCO_HZ / 50
+REFERENCE_PERIOD = 10e-9
+REFERENCE_DELAY = 2e-9           # first reference edge
+FINE_STEP = 1 / VCO_HZ / 50      # through every window that gives a frequency
+COARSE_STEP = 2 * FINE_STEP      # start-up and settling, judged only for steadiness
+JOBS = 2
 
 # STAIRCASE
+# The table runs from rail to rail, so the model never clamps the tuning flat, while the rows
+# are judged over the control window alone.
 EDGE_MARGIN = 0.35               # control window is 0.35 V to vdd - 0.35 V
-POINTS = 8
+INSIDE_POINTS = 5
 # An enable held high from time zero leaves the amplitude integrator railed at the operating
 # point, a state that no real start-up passes through, so the run enables the core after it.
 ENABLE = 2e-9
 STARTUP = 500e-9                 # start-up run, long enough for the slowest corner (ss creeps for 400 ns)
-STARTUP_STEP = 2 * MAX_STEP      # the start-up run only settles the swing, and its tail is judged
-                                 # for steadiness, not for its frequency
 # After a band change toward a higher frequency the swing jumps up and the amplitude loop
 # walks it down slowly, while toward a lower frequency it dips and recovers within tens of ns.
 # Every band therefore starts from the start-up run of a band at or above its frequency.
 START_BANDS = (0, 4)
 TAIL = 40e-9                     # end of the start-up run, which must be steady
 FIRST_SETTLE = 70e-9             # amplitude loop takes up the band change
-RAMP = 1e-9
-MEASURE = 10e-9                  # one reference period, so every window holds one sample
-STEP = RAMP + MEASURE
+# The staircase runs with the reference held low, so the sampler stays open as it is between
+# samples in lock, and no window holds its kick.
+RAMP = 0.5e-9
+MEASURE = 5e-9                   # 16 VCO cycles
 # Each step moves the varactor nodes through their 15 ns feeds, so a window reads vtune late
-# by about 10 mV. Two steps beyond the window before the first one give it the same lag as
-# the rest, which keeps the first Kvco interval true.
-LEAD_IN = 2
-# The staircase runs down from the top of the window. Below the window the regulated swing
-# rises steeply (0.66 V at 0.7 V, 0.72 V at 0.35 V, 0.80 V at 0.01 V, band 0 at ff), and the
-# amplitude loop could not follow lead-in steps from there within a window. Above it the swing
-# is flat.
+# by about 10 to 20 mV. The top point is held through the settling time and reads no lag.
+# The staircase runs down from the top. Below the window the regulated swing rises steeply
+# (0.66 V at 0.7 V, 0.72 V at 0.35 V, 0.80 V at 0.01 V, band 0 at ff), and the amplitude loop
+# could not follow steps from there within a window. Above it the swing is flat.
 
 # STEADINESS
 # The start-up tail must hold its frequency within +-0.2 MHz and its swing within +-2%, from
-# window to window. The halves of one window are not compared this finely, because the
-# sampler's kick falls in one of them and moves it by up to about 0.5 MHz.
+# window to window.
 # A staircase window only has to show that nothing rings. After a band change the swing is
 # still within 2 or 3% of its final value, and after a vtune step the varactor feeds settle
 # with 15 ns, so the halves of a window differ by up to about 1 MHz.
 TAIL_SWING_TOLERANCE = 0.02
 TAIL_WANDER_HZ = 0.4e6
+TAIL_WINDOW = 10e-9
 SWING_TOLERANCE = 0.03
 WANDER_HZ = 2e6
 MIN_SWING = 0.3                  # V peak differential, below this the tank is not running
@@ -110,8 +110,8 @@ def window_figures(time_s, vdiff, start, stop, tolerance=SWING_TOLERANCE, wander
 
 def tail_steady(time_s, vdiff, stop):
     """Whether the swing and frequency hold over the start-up run's tail, window by window."""
-    figures = [window_figures(time_s, vdiff, start, start + MEASURE, TAIL_SWING_TOLERANCE)
-               for start in np.arange(stop - TAIL, stop - MEASURE / 2, MEASURE)]
+    figures = [window_figures(time_s, vdiff, start, start + TAIL_WINDOW, TAIL_SWING_TOLERANCE)
+               for start in np.arange(stop - TAIL, stop - TAIL_WINDOW / 2, TAIL_WINDOW)]
     freq = np.array([figure[0] for figure in figures])
     swing = np.array([figure[1] for figure in figures])
     steady = (all(figure[2] for figure in figures)
@@ -239,7 +239,9 @@ def spread_pct(values):
 # DECKS
 
 def staircase(vdd):
-    return np.linspace(EDGE_MARGIN, vdd - EDGE_MARGIN, POINTS)
+    """Table points over every vtune the filter can reach, the control window's ends included."""
+    inside = np.linspace(EDGE_MARGIN, vdd - EDGE_MARGIN, INSIDE_POINTS)
+    return np.concatenate([[0.0], inside, [vdd]])
 
 
 def sweep(points):
@@ -247,27 +249,29 @@ def sweep(points):
     return np.asarray(points)[::-1]
 
 
-def lead_in(points):
-    """Levels beyond the window that the staircase steps through before its first window."""
-    step = points[1] - points[0]
-    return [points[0] - step * count for count in range(LEAD_IN, 0, -1)]
+def window_opens(count, settle=None):
+    """Start of each measuring window: the first once the band change has settled, and each
+    later one as the ramp into its level ends."""
+    settle = FIRST_SETTLE if settle is None else settle
+    return [settle + index * (RAMP + MEASURE) for index in range(count)]
 
 
-def vtune_source(points, first_window):
-    """Staircase whose every step ends its ramp as a window opens."""
-    levels = lead_in(points) + list(points)
-    times = [0.0]
-    values = [levels[0]]
-    for index, value in enumerate(levels[1:]):
-        edge = first_window + (index + 1 - LEAD_IN) * STEP
-        times += [edge - RAMP, edge]
-        values += [values[-1], value]
+def vtune_source(levels, opens):
+    """Staircase that holds the first level from time zero and ramps into each later level
+    just before its window."""
+    if len(levels) != len(opens):
+        raise BenchError("the staircase needs one window for every level")
+    times, values = [0.0], [float(levels[0])]
+    for value, opening in zip(levels[1:], opens[1:]):
+        times += [opening - RAMP, opening]
+        values += [values[-1], float(value)]
     return "PWL(" + " ".join(f"{t:.4e} {v:.5f}" for t, v in zip(times, values)) + ")"
 
 
-def tank_netlist(vdd, band, vtune, enable=None):
+def tank_netlist(vdd, band, vtune, enable=None, reference=True):
     bits = [(band >> bit) & 1 for bit in range(3)]
     level = f"{vdd}" if enable is None else f"PWL(0 0 {enable:.4e} 0 {enable + 100e-12:.4e} {vdd})"
+    pulse = f"PULSE(0 {vdd} {REFERENCE_DELAY:.4e} 100p 100p 4.9n 10n)" if reference else "0"
     return [
         "* SUPPLY, ENABLE AND BAND",
         f"Vsupply vdd 0 {vdd}",
@@ -276,7 +280,7 @@ def tank_netlist(vdd, band, vtune, enable=None):
         f"Vtune vtune 0 {vtune}",
         "",
         "* REFERENCE THROUGH 50 OHM",
-        f"Vreference reference 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)",
+        f"Vreference reference 0 {pulse}",
         "Rsource reference ref_in 50",
         "",
         "* OSCILLATOR WITH ITS REAL LOADS",
@@ -312,7 +316,7 @@ def startup_deck(corner, raw, band, vtune):
         "set num_threads=1",
         "set filetype=binary",
         "save all",
-        f"tran {STARTUP_STEP:.4e} {STARTUP:.4e} {STARTUP - TAIL:.4e} {STARTUP_STEP:.4e}",
+        f"tran {COARSE_STEP:.4e} {STARTUP:.4e} {STARTUP - TAIL:.4e} {COARSE_STEP:.4e}",
         f"write {raw} all",
         ".endc",
         ".end",
@@ -320,13 +324,15 @@ def startup_deck(corner, raw, band, vtune):
     return "\n".join(lines) + "\n"
 
 
-def band_deck(corner, raw, band, points, state):
-    stop = FIRST_SETTLE + STEP * (len(points) - 1) + MEASURE
+def band_deck(corner, raw, band, levels, state):
+    """Staircase of one band from the start-up state."""
+    opens = window_opens(len(levels))
+    stop = opens[-1] + MEASURE
     lines = [
         f"tune band {band}",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        *tank_netlist(corner.vdd, band, vtune_source(points, FIRST_SETTLE)),
+        *tank_netlist(corner.vdd, band, vtune_source(levels, opens), reference=False),
         "",
         "* SETTLED STATE FROM THE START-UP RUN",
         *[f".ic v({node})={value:.6f}" for node, value in band_state(state, band).items()],
@@ -335,23 +341,25 @@ def band_deck(corner, raw, band, points, state):
         "set num_threads=1",
         "set filetype=binary",
         f"save {' '.join(SAVED)}",
-        f"tran {MAX_STEP:.4e} {stop:.4e} 0 {MAX_STEP:.4e} uic",
+        f"tran {FINE_STEP:.4e} {stop:.4e} 0 {FINE_STEP:.4e} uic",
         f"write {raw} {' '.join(SAVED)}",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", stop
+    return "\n".join(lines) + "\n", opens, stop
 
 
 # START-UP STATE
 
-def snapshot(raw):
+def snapshot(raw, positive="p", negative="n"):
     """Every node voltage at the last positive peak of the tank, where the coil current is near
     zero, and whether the tail was steady."""
     names = raw_names(raw)
     nodes = [name for name in names if name.startswith("v(") and "#" not in name]
     vectors = loopmeas.read_raw(raw, ["time"] + nodes)
-    vdiff = vectors["v(p)"] - vectors["v(n)"]
+    if f"v({positive})" not in vectors or f"v({negative})" not in vectors:
+        raise BenchError(f"{raw} holds no tank nodes {positive} and {negative}")
+    vdiff = vectors[f"v({positive})"] - vectors[f"v({negative})"]
     last = vectors["time"] >= vectors["time"][-1] - 1 / VCO_HZ
     peak = int(np.nonzero(last)[0][0] + np.argmax(vdiff[last]))
     if peak in (0, vdiff.size - 1):
@@ -404,52 +412,71 @@ def read_run(raw, stop):
     return vectors
 
 
-def band_figures(vectors, points):
+def band_figures(vectors, opens):
     time_s = vectors["time"]
     vdiff = vectors["v(p)"] - vectors["v(n)"]
     freq, swing, steady = [], [], []
-    for index in range(len(points)):
-        start = FIRST_SETTLE + index * STEP
-        frequency, amplitude, ok = window_figures(time_s, vdiff, start, start + MEASURE)
+    for opening in opens:
+        frequency, amplitude, ok = window_figures(time_s, vdiff, opening, opening + MEASURE)
         freq.append(frequency)
         swing.append(amplitude)
         steady.append(ok)
     return np.asarray(freq), np.asarray(swing), np.asarray(steady)
 
 
-def measure_table(corner, workdir, jobs=3):
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    points = staircase(corner.vdd)
-    order = sweep(points)
-
-    starts = {}
-    for band in START_BANDS:
-        raw = workdir / f"startup{band}.raw"
-        name = f"startup{band}"
-        starts[band] = (raw, name, *spice.start(workdir, name, startup_deck(corner, raw, band,
-                                                                            lead_in(order)[0])))
+def start_states(corner, workdir, vtune, bands=None):
+    """Start-up runs, at most two at once, and the settled state of each by band."""
+    bands = START_BANDS if bands is None else bands
     states, unstarted = {}, []
-    for band, (raw, name, process, log) in starts.items():
-        spice.finish(name, process, log)
-        states[band], (started, wander, ripple) = snapshot(raw)
-        print(f"start-up in band {band}, tail: frequency within {wander / 1e6:.3f} MHz, swing "
-              f"within {100 * ripple:.2f}% peak to peak", flush=True)
-        if not started:
-            unstarted.append(band)
+    for group in range(0, len(bands), JOBS):
+        runs = []
+        for band in bands[group:group + JOBS]:
+            raw = Path(workdir) / f"startup{band}.raw"
+            name = f"startup{band}"
+            runs.append((band, raw, name,
+                         *spice.start(workdir, name, startup_deck(corner, raw, band, vtune))))
+        for band, raw, name, process, log in runs:
+            spice.finish(name, process, log)
+            states[band], (started, wander, ripple) = snapshot(raw)
+            print(f"start-up in band {band}, tail: frequency within {wander / 1e6:.3f} MHz, swing "
+                  f"within {100 * ripple:.2f}% peak to peak", flush=True)
+            if not started:
+                unstarted.append(band)
+    if unstarted:
+        raise BenchError(f"the swing or frequency of the start-up run in band {unstarted} is not "
+                         f"steady over its last {TAIL * 1e9:.0f} ns")
+    return states
 
+
+def run_bands(corner, workdir, states, bands, levels, jobs=JOBS):
+    """Staircase runs of the bands over the levels, at most jobs at once.
+
+    Returns frequency, swing and steadiness of every band at each level, in the levels' order.
+    """
+    workdir = Path(workdir)
     runs, results = [], {}
-    pending = list(range(BANDS))
+    pending = list(bands)
     while pending or runs:
         while pending and len(runs) < jobs:
             band = pending.pop(0)
             raw = workdir / f"band{band}.raw"
-            text, stop = band_deck(corner, raw, band, order, states[start_band(band)])
-            runs.append((band, raw, stop, *spice.start(workdir, f"band{band}", text)))
-        band, raw, stop, process, log = runs.pop(0)
+            text, opens, stop = band_deck(corner, raw, band, levels, states[start_band(band)])
+            runs.append((band, raw, opens, stop, *spice.start(workdir, f"band{band}", text)))
+        band, raw, opens, stop, process, log = runs.pop(0)
         spice.finish(f"band{band}", process, log)
-        figures = band_figures(read_run(raw, stop), order)
-        results[band] = tuple(values[::-1] for values in figures)
+        results[band] = band_figures(read_run(raw, stop), opens)
+    return results
+
+
+def measure_table(corner, workdir, jobs=JOBS):
+    """Tuning table of every band over every vtune the filter can reach."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    points = staircase(corner.vdd)
+    order = sweep(points)
+    states = start_states(corner, workdir, order[0])
+    results = run_bands(corner, workdir, states, range(BANDS), order, jobs)
+    results = {band: tuple(values[::-1] for values in figures) for band, figures in results.items()}
 
     freq = np.array([results[band][0] for band in range(BANDS)])
     swing = np.array([results[band][1] for band in range(BANDS)])
@@ -458,9 +485,6 @@ def measure_table(corner, workdir, jobs=3):
     write_csv(workdir / "tune_table.csv", corner.name, points, freq, swing, steady_steps)
     unsteady = [(int(band), round(float(points[step]), 3))
                 for band, step in zip(*np.nonzero(~steady_steps))]
-    if unstarted:
-        raise BenchError(f"the swing or frequency of the start-up run in band {unstarted} is not "
-                         f"steady over its last {TAIL * 1e9:.0f} ns")
     if unsteady:
         raise BenchError(f"swing or frequency not steady at (band, vtune) {unsteady}; "
                          f"see {workdir / 'tune_table.csv'}")
@@ -502,30 +526,24 @@ def read_csv(path):
     return tables
 
 
-# BENCH
+# FIGURES
 
-def main(argv):
-    parser = argparse.ArgumentParser(prog="characterise.py tune", description=__doc__)
-    parser.add_argument("--jobs", type=int, default=3, help="band runs at once")
-    args = parser.parse_args(argv)
-    started = time.time()
-    try:
-        corner = spice.signoff_corner()
-        table = measure_table(corner, corner.workdir, jobs=args.jobs)
-        report(table, corner.vdd, corner.workdir)
-    except (BenchError, loopmeas.MeasureError, OSError) as error:
-        print(f"tune bench failed: {error}", file=sys.stderr)
-        return 1
-    print(f"wall_s = {time.time() - started:.0f}")
-    return 0
+def in_window(table, vdd):
+    """The table's columns inside the control window, over which the tuning rows are judged."""
+    inside = ((table.vtune >= EDGE_MARGIN - 1e-6) & (table.vtune <= vdd - EDGE_MARGIN + 1e-6))
+    if np.count_nonzero(inside) < 2:
+        raise BenchError("the tuning table has fewer than two points inside the control window")
+    return table.freq[:, inside]
 
 
 def report(table, vdd, workdir):
-    fmin, fmax = coverage(table.freq)
-    overlap = overlaps(table.freq)
+    """Print the tuning rows' figures, judged over the control window, and write the lock ranges."""
+    window = in_window(table, vdd)
+    fmin, fmax = coverage(window)
+    overlap = overlaps(window)
     band, point, kvco = lock_point(table, vdd)
     rows = lock_ranges(table, vdd)
-    low, high = spans(table.freq)
+    low, high = spans(window)
     for code in range(BANDS):
         scaled = [row[4] for row in rows if row[0] == code]
         print(f"band {code}: {low[code] / 1e9:.4f} to {high[code] / 1e9:.4f} GHz, "
@@ -553,6 +571,3 @@ def report(table, vdd, workdir):
     print(f"kvco_range_spread_pct = {spread_pct(choosable):.2f}")
     print(f"kvco_all_bands_spread_pct = {spread_pct([row[4] for row in rows]):.2f}")
 
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

@@ -14,7 +14,8 @@ from loopmeas import MeasureError  # noqa: E402
 
 DECK = spice.ROOT / "benches" / "blocks" / "vco_startup.spice"
 RAW_NAME = "vco_startup.raw"
-SAVED = ["time", "v(en)", "v(p)", "v(n)", "i(vdd)"]
+SAVED = ["time", "v(en)", "v(p)", "v(n)", "i(vdd)", "v(b0)", "v(b1)", "v(b2)"]
+BITS = ("v(b0)", "v(b1)", "v(b2)")
 SKEWED = ("sf", "fs")
 JOBS = 2
 
@@ -23,6 +24,10 @@ FREQUENCY_CYCLES = 16       # cycles in each short frequency window
 START_FRACTION = 0.9        # start-up ends at 90% of the settled swing
 MIN_SWING = 0.2             # V peak differential, below this the oscillator has not started
 SETTLED_RIPPLE = 10.0       # percent, beyond this the swing has not settled
+SETTLE_SWING = 0.02         # band change, fraction of the final swing
+SETTLE_FREQUENCY = 0.2e6    # band change, Hz from the final frequency
+FINAL_WINDOW = 30e-9        # band change, the final values come from the end of its segment
+EDGE_GAP = 1e-9             # bit edges closer than this are one band change
 
 
 # ENVELOPE AND FREQUENCY
@@ -92,8 +97,10 @@ def enable_time(time, enable):
     return float(edges[0])
 
 
-def figures(vectors, window=WINDOW):
-    """Start-up, swing, ripple, wander, tank level and core current over the last window of a run.
+def figures(vectors, window=WINDOW, stop=None):
+    """Start-up, swing, ripple, wander, tank level and core current over the window ending at stop.
+
+    The window ends at the end of the run unless a stop is given.
 
     Returns the figures and whether the swing has settled. Raises MeasureError when the
     oscillator never starts.
@@ -101,13 +108,13 @@ def figures(vectors, window=WINDOW):
     time = vectors["time"]
     vdiff = vectors["v(p)"] - vectors["v(n)"]
     level = (vectors["v(p)"] + vectors["v(n)"]) / 2
-    stop = float(time[-1])
+    stop = float(time[-1]) if stop is None else float(stop)
     begin = stop - window
-    if begin <= time[0]:
-        raise MeasureError("the run is shorter than the settled window")
+    if begin <= time[0] or stop > time[-1]:
+        raise MeasureError("the run does not hold the settled window")
     start = enable_time(time, vectors["v(en)"])
 
-    inside = time >= begin
+    inside = (time >= begin) & (time <= stop)
     cycles, amplitude = cycle_amplitude(time[inside], vdiff[inside])
     rising = loopmeas.crossings(time[inside], vdiff[inside], 0.0, rising=True)
     swing, ripple = ripple_percent(amplitude)
@@ -136,6 +143,70 @@ def figures(vectors, window=WINDOW):
         "core_ma": float(current) * 1e3,
     }
     return values, settled
+
+
+# BAND CHANGE
+
+def band_changes(vectors):
+    """Times and codes of every change of the bank code, from the bit voltages of the run.
+
+    Returns a list of (time, code before, code after). A bit is high above half the supply,
+    which is taken from the enable's final level.
+    """
+    time = np.asarray(vectors["time"], dtype=float)
+    supply = float(vectors["v(en)"][-1])
+    if supply <= 0:
+        raise MeasureError("the enable never rises, so the bit levels are unknown")
+    code = np.zeros(time.size, dtype=int)
+    for weight, name in enumerate(BITS):
+        bit = np.asarray(vectors[name], dtype=float)
+        if bit.shape != time.shape or not np.all(np.isfinite(bit)):
+            raise MeasureError(f"{name} is missing or garbled")
+        code += (bit > supply / 2).astype(int) << weight
+    moves = np.nonzero(np.diff(code))[0]
+    changes = []
+    for index in moves:
+        if changes and time[index + 1] - changes[-1][0] < EDGE_GAP:
+            changes[-1] = (changes[-1][0], changes[-1][1], int(code[index + 1]))
+        else:
+            changes.append((float(time[index + 1]), int(code[index]), int(code[index + 1])))
+    return [change for change in changes if change[1] != change[2]]
+
+
+def band_settle(time, vdiff, edge, end, final=FINAL_WINDOW, cycles=FREQUENCY_CYCLES):
+    """Time from a band edge until the swing and the frequency stay near their final values.
+
+    The final values are the means over the last `final` seconds before `end`. The swing is
+    judged cycle by cycle and the frequency over windows of `cycles` cycles, each placed at its
+    middle. Returns the settle time, the final swing and the final frequency.
+    """
+    time = np.asarray(time, dtype=float)
+    vdiff = np.asarray(vdiff, dtype=float)
+    if not time[0] < edge < end - final or end > time[-1]:
+        raise MeasureError("the run does not hold the band change and its final window")
+    inside = (time >= edge) & (time <= end)
+    rising = loopmeas.crossings(time[inside], vdiff[inside], 0.0, rising=True)
+    if rising.size < 2 * cycles + 1:
+        raise MeasureError(f"{rising.size} edges after the band change, {2 * cycles + 1} needed")
+    _, amplitude = cycle_amplitude(time[inside], vdiff[inside])
+    swing_at = (rising[:-1] + rising[1:]) / 2
+    span = rising[cycles:] - rising[:-cycles]
+    frequency = cycles / span
+    frequency_at = (rising[cycles:] + rising[:-cycles]) / 2
+
+    tail = swing_at >= end - final
+    frequency_tail = frequency_at >= end - final
+    if tail.sum() < cycles or not frequency_tail.any():
+        raise MeasureError("too few cycles in the final window")
+    swing = float(np.mean(amplitude[tail]))
+    final_frequency = float(np.mean(frequency[frequency_tail]))
+    if swing <= 0:
+        raise MeasureError("no swing after the band change")
+
+    off = np.concatenate([swing_at[np.abs(amplitude / swing - 1) > SETTLE_SWING],
+                          frequency_at[np.abs(frequency - final_frequency) > SETTLE_FREQUENCY]])
+    settle = float(off.max()) - edge if off.size else 0.0
+    return max(settle, 0.0), swing, final_frequency
 
 
 # DECKS
@@ -199,6 +270,28 @@ def _simulate(corner, decks):
     return done
 
 
+def direction(before, after):
+    """Code 0 is the highest band, so a lower code moves the oscillator up."""
+    return "up" if after < before else "down"
+
+
+def run_figures(vectors):
+    """Steady figures before the first band change, then the settle time of every change."""
+    changes = band_changes(vectors)
+    stop = changes[0][0] if changes else None
+    values, settled = figures(vectors, stop=stop)
+    time = vectors["time"]
+    vdiff = vectors["v(p)"] - vectors["v(n)"]
+    ends = [change[0] for change in changes[1:]] + [float(time[-1])]
+    for (edge, before, after), end in zip(changes, ends):
+        key = f"band_settle_{direction(before, after)}_ns"
+        if key in values:
+            raise MeasureError(f"two band changes move {direction(before, after)}")
+        settle, _, _ = band_settle(time, vdiff, edge, end)
+        values[key] = settle * 1e9
+    return values, settled
+
+
 def main(argv=()):
     try:
         corner = spice.signoff_corner()
@@ -212,7 +305,7 @@ def main(argv=()):
     for name, suffix, _, _ in decks:
         try:
             vectors = loopmeas.read_raw(raws[name], SAVED)
-            values, settled = figures(vectors)
+            values, settled = run_figures(vectors)
         except MeasureError as error:
             print(f"vco_start: {name}: {error}", file=sys.stderr)
             failed = True

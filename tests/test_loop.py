@@ -65,16 +65,40 @@ def test_search_needs_eight_counts():
         loop.search_band([512] * 7)
 
 
-def test_counts_over_the_search_window():
-    centres = [3.2e9 * (1 + (4.25 - band) / 512) for band in range(8)]
-    assert loop.search_counts(table(centres), VDD) == [516, 515, 514, 513, 512, 511, 510, 509]
+def test_search_reads_only_the_codes_it_needs():
+    counts = [0, 530, 521, 514, 504, 494, 484, 474]
+    read = []
+
+    def count(code):
+        read.append(code)
+        return counts[code]
+
+    assert loop.search_band(count) == 3
+    assert sorted(set(read)) == [2, 3, 4]
 
 
-def test_counts_need_mid_window():
-    narrow = table([3.2e9] * 8)
-    narrow.vtune = np.linspace(1.0, 1.4, 12)
-    with pytest.raises(loop.BenchError):
-        loop.search_counts(narrow, VDD)
+def test_search_reads_codes_one_and_two_for_code_zero():
+    counts = [0, 506, 496, 486, 476, 466, 456, 446]
+    read = set()
+
+    def count(code):
+        read.add(code)
+        return counts[code]
+
+    assert loop.search_band(count) == 0
+    assert read == {1, 2, 4}
+
+
+@pytest.mark.parametrize("frequency, count", [(3.2e9, 512), (3.2e9 - 1, 511), (3.21e9, 513),
+                                              (1.6e9, 256)])
+def test_count_over_the_search_window(frequency, count):
+    assert loop.search_count(frequency) == count
+
+
+def test_count_of_a_garbled_frequency_fails():
+    for frequency in (float("nan"), 0.0, -3.2e9):
+        with pytest.raises(loop.BenchError):
+            loop.search_count(frequency)
 
 
 # PRESET FROM THE TABLE
@@ -89,8 +113,31 @@ def test_vtune_outside_the_window_fails():
         loop.vtune_for(table([3.2e9] * 8), 2, 3.3e9, VDD)
 
 
-def test_kvco_from_the_table():
-    assert loop.kvco_at(table([3.2e9] * 8), 5, 0.9) == pytest.approx(-130e6)
+# TRIM POINTS
+
+def test_trim_table_runs_through_the_points_in_either_order():
+    for points in ([(0.9, 3.21e9), (1.05, 3.192e9)], [(1.05, 3.192e9), (0.9, 3.21e9)]):
+        trim = loop.TrimTable(points, VDD)
+        assert trim.frequency(0.9) == pytest.approx(3.21e9)
+        assert trim.frequency(1.05) == pytest.approx(3.192e9)
+        assert trim.kvco(0.95) == pytest.approx(-120e6)
+        assert loop.vtune_for(trim, 3, 3.2e9, VDD) == pytest.approx(0.9 + 10e6 / 120e6)
+        assert trim.vtune[0] == 0.0 and trim.vtune[-1] == VDD
+        # beyond the points the nearest pair's slope runs on
+        assert trim.frequency(0.0) == pytest.approx(3.21e9 + 0.9 * 120e6)
+        assert trim.freq.shape == (8, trim.vtune.size)
+
+
+def test_trim_table_keeps_a_bend_between_points():
+    trim = loop.TrimTable([(0.8, 3.22e9), (0.9, 3.21e9), (1.0, 3.198e9)], VDD)
+    assert trim.kvco(0.85) == pytest.approx(-100e6)
+    assert trim.kvco(0.95) == pytest.approx(-120e6)
+
+
+def test_trim_table_needs_two_distinct_points():
+    for points in ([(0.9, 3.2e9)], [(0.9, 3.2e9), (0.9, 3.21e9)], [(0.9, 3.2e9), (1.0, float("nan"))]):
+        with pytest.raises(loop.BenchError):
+            loop.TrimTable(points, VDD)
 
 
 # STAND-IN PHASE
@@ -183,18 +230,6 @@ def test_settled_record_passes():
     assert lock_error < 0.1e-12
 
 
-@pytest.mark.parametrize("offset, record, good", [
-    (30e-12, [30, 22, 15, 9], True),
-    (30e-12, [30, 36, 41, 45], False),     # moving away
-    (30e-12, [30, 31, 20, 2], True),       # the first step may still drift away
-    (30e-12, [30, 10, -25, -40], False),   # overshot beyond the start
-    (-30e-12, [-30, -22, -15, -9], True),
-    (-30e-12, [30, 22, 15, 9], False),     # started on the other side
-])
-def test_correction_sign(offset, record, good):
-    assert loop.corrects_towards_lock(np.array(record) * 1e-12, offset) == good
-
-
 # NETLIST AND STATE
 
 def test_stand_ins_take_the_block_ports(tmp_path):
@@ -209,6 +244,7 @@ def test_stand_ins_take_the_block_ports(tmp_path):
     netlist.write_text("\n".join(blocks) + "\n")
     text = loop.settling_cells(tmp_path, netlist).read_text()
     assert "X5 p sp samp vss sw" in text
+    assert "X2 p" in text                      # clk_buf stays on transistors
     assert "L1 p n 2n" not in text
     assert ".subckt vco_bank p n vtune b0 b1 b2 vvar0 vvar1 vss" in text
     assert text.count(".subckt vco_bank") == 1

@@ -225,3 +225,98 @@ def test_raw_reader_text_file_fails(tmp_path):
     (tmp_path / "run.raw").write_text("Title: x\nValues:\n0 0\n")
     with pytest.raises(loopmeas.MeasureError):
         loopmeas.read_raw(tmp_path / "run.raw", ["time"])
+
+
+# TRANSISTOR RUN
+
+RESIDUAL_DRIFT = 1.5e6 / 3.2e9 * REFERENCE      # 4.69 ps a cycle from a 1.5 MHz residual
+
+
+def test_one_divider_edge_in_each_dead_zone():
+    reference = 60e-9 + REFERENCE * np.arange(10)
+    divider = reference + np.linspace(-80e-12, 40e-12, 10)
+    inside, outside = loopmeas.divider_edges_in_dead_zone(reference, divider, 300e-12, REFERENCE)
+    assert inside.tolist() == [1] * 10 and outside.tolist() == [0] * 10
+
+
+def test_divider_edge_outside_the_dead_zone_or_a_slip_is_seen():
+    reference = 60e-9 + REFERENCE * np.arange(6)
+    late = reference + 20e-12
+    late[3] += 400e-12
+    inside, outside = loopmeas.divider_edges_in_dead_zone(reference, late, 300e-12, REFERENCE)
+    assert inside.tolist() == [1, 1, 1, 0, 1, 1] and outside.tolist() == [0, 0, 0, 1, 0, 0]
+    # an extra edge from a divider that runs one VCO cycle short
+    extra = np.sort(np.append(reference, reference[2] + 4e-9))
+    inside, outside = loopmeas.divider_edges_in_dead_zone(reference, extra, 300e-12, REFERENCE)
+    assert outside.tolist() == [0, 0, 1, 0, 0, 0]
+    # a missing edge
+    inside, _ = loopmeas.divider_edges_in_dead_zone(reference, np.delete(reference, 4), 300e-12,
+                                                    REFERENCE)
+    assert inside.tolist() == [1, 1, 1, 1, 0, 1]
+
+
+def test_divider_count_of_garbled_edges_fails():
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.divider_edges_in_dead_zone([], [1e-9], 300e-12, REFERENCE)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.divider_edges_in_dead_zone([1e-9], [np.nan], 300e-12, REFERENCE)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.divider_edges_in_dead_zone([1e-9], [1e-9], 6e-9, REFERENCE)
+
+
+@pytest.mark.parametrize("drift", [RESIDUAL_DRIFT, -RESIDUAL_DRIFT, 0.3e-12])
+def test_free_drift_of_an_open_loop_record(drift):
+    phase = 12e-12 + drift * np.arange(4)
+    assert loopmeas.free_drift(phase) == pytest.approx(drift, rel=1e-9, abs=1e-18)
+
+
+def test_free_drift_needs_three_samples():
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.free_drift([1e-12, 2e-12])
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.free_drift([1e-12, np.nan, 2e-12])
+
+
+def model_record(start, drift, cycles=10, pull=0.12):
+    """A loop that takes a share of the error out each cycle, on top of the free drift."""
+    error = [start]
+    for _ in range(cycles - 1):
+        error.append(error[-1] * (1 - pull) + drift)
+    return np.array(error)
+
+
+@pytest.mark.parametrize("drift", [RESIDUAL_DRIFT, -RESIDUAL_DRIFT])
+def test_open_loop_record_with_a_residual_fails(drift):
+    # with the residual towards lock the open record falls from 30 ps, as a weak loop's would
+    start = 30e-12 if drift < 0 else -30e-12
+    model = model_record(start, drift)
+    open_loop = start + drift * np.arange(10)
+    assert abs(open_loop[-1]) < abs(open_loop[0])
+    assert loopmeas.correction(open_loop, drift) == pytest.approx(0.0, abs=1e-18)
+    assert not loopmeas.corrects_like_model(open_loop, model, drift, 9)
+
+
+@pytest.mark.parametrize("start", [30e-12, -30e-12])
+def test_a_loop_like_the_model_passes(start):
+    model = model_record(start, RESIDUAL_DRIFT)
+    transistor = model_record(start, RESIDUAL_DRIFT, pull=0.08)
+    assert loopmeas.corrects_like_model(transistor, model, RESIDUAL_DRIFT, 9)
+    # a third of the model's pull is under half its correction
+    weak = model_record(start, RESIDUAL_DRIFT, pull=0.03)
+    assert not loopmeas.corrects_like_model(weak, model, RESIDUAL_DRIFT, 9)
+
+
+def test_a_correction_of_the_wrong_sign_fails():
+    model = model_record(30e-12, 0.0)
+    wrong = model_record(30e-12, 0.0, pull=-0.1)
+    assert loopmeas.correction(wrong, 0.0) > 0 > loopmeas.correction(model, 0.0)
+    assert not loopmeas.corrects_like_model(wrong, model, 0.0, 9)
+
+
+def test_correction_of_garbled_records_fails():
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.correction([30e-12], 0.0)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.correction([30e-12, np.nan, 20e-12], 0.0)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.corrects_like_model([30e-12, 20e-12], [30e-12, 30e-12], 0.0, 1)

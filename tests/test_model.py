@@ -92,6 +92,47 @@ def test_phase_step_with_negative_error(compiled, tmp_path):
     assert phase[3] > phase[0]
 
 
+def tail_after(params, start, c1_offset, cycles):
+    """Error of the sampled loop's own recurrence, from the state at the first sample."""
+    transition, _ = model.loop_transition(params, KVCO)
+    state = np.array([0.0, c1_offset, start, 0.0])
+    errors = []
+    for _ in range(cycles):
+        errors.append(state[2])
+        state = transition @ state
+    return np.array(errors)
+
+
+@pytest.mark.parametrize("start", [55e-12, -40e-12])
+def test_quiet_c1_leaves_the_slow_mode_out(start):
+    params = loop_parameters()
+    offset = model.quiet_c1_offset(params, KVCO, start)
+    plain = tail_after(params, start, 0.0, 80)
+    quiet = tail_after(params, start, offset, 80)
+    assert abs(plain[-1]) > 0.01 * abs(start)
+    assert abs(quiet[-1]) < 0.0005 * abs(start)
+    # the opposite offset doubles the slow mode
+    assert abs(tail_after(params, start, -offset, 80)[-1]) > 1.5 * abs(plain[-1])
+    assert model.quiet_c1_offset(params, KVCO, 2 * start) == pytest.approx(2 * offset)
+
+
+def test_quiet_c1_settles_the_model_run_too(compiled, tmp_path):
+    params = loop_parameters()
+    offset = model.quiet_c1_offset(params, KVCO, 40e-12)
+    _, plain = model.phase_step(params, 4, 0.9, 40e-12, 80, tmp_path / "plain")
+    _, quiet = model.phase_step(params, 4, 0.9, 40e-12, 80, tmp_path / "quiet", c1=0.9 + offset)
+    assert abs(quiet[60] - quiet[-1]) < 0.2 * abs(plain[60] - plain[-1])
+
+
+def test_quiet_c1_needs_the_loop_parameters():
+    params = loop_parameters()
+    del params["c1_f"]
+    with pytest.raises(KeyError):
+        model.quiet_c1_offset(params, KVCO, 40e-12)
+    with pytest.raises(BenchError):
+        model.quiet_c1_offset(loop_parameters(window_start_s=20e-9), KVCO, 40e-12)
+
+
 def test_vvar_drift_gives_a_slow_tail(compiled, tmp_path):
     plain = model.phase_step(loop_parameters(), 4, 0.9, 40e-12, 150, tmp_path / "plain")[1]
     drifting = model.phase_step(loop_parameters(vvar_start_v=5e-3, vvar_tau_s=1e-6), 4, 0.9,

@@ -190,23 +190,44 @@ def test_spread_is_half_the_range_over_the_mean():
 
 # STAIRCASE AND FILES
 
-def test_staircase_fills_the_control_window():
+def test_staircase_runs_rail_to_rail_through_the_window_ends():
     points = tune.staircase(1.71)
-    assert points[0] == pytest.approx(0.35)
-    assert points[-1] == pytest.approx(1.36)
+    assert points[0] == 0.0 and points[-1] == pytest.approx(1.71)
+    assert np.count_nonzero(np.isclose(points, 0.35)) == 1
+    assert np.count_nonzero(np.isclose(points, 1.36)) == 1
+    assert points.size == tune.INSIDE_POINTS + 2
     assert np.all(np.diff(points) > 0)
 
 
-def test_vtune_source_steps_into_each_window():
-    source = tune.vtune_source([0.4, 0.6, 0.8], 40e-9)
+def test_windows_follow_the_settling_time_and_the_steps():
+    opens = tune.window_opens(3, settle=30e-9)
+    assert opens == pytest.approx([30e-9, 30e-9 + tune.RAMP + tune.MEASURE,
+                                   30e-9 + 2 * (tune.RAMP + tune.MEASURE)])
+
+
+def test_vtune_source_holds_the_first_level_and_steps_into_each_window():
+    opens = tune.window_opens(3, settle=40e-9)
+    source = tune.vtune_source([1.8, 1.45, 0.9], opens)
     values = [float(field) for field in source[4:-1].split()]
     times, levels = values[0::2], values[1::2]
     assert np.all(np.diff(times) > 0)
-    assert levels[0] == pytest.approx(0.0)
-    # the ramp into 0.4 V ends as the first window opens, the next one step later
-    assert times[levels.index(0.4)] == pytest.approx(40e-9)
-    assert times[levels.index(0.6)] == pytest.approx(40e-9 + tune.STEP)
-    assert levels[-1] == pytest.approx(0.8)
+    assert times[0] == 0.0 and levels[0] == pytest.approx(1.8)
+    # each ramp ends as its window opens and starts RAMP before it
+    assert times[levels.index(1.45)] == pytest.approx(opens[1])
+    assert times[levels.index(1.45) - 1] == pytest.approx(opens[1] - tune.RAMP)
+    assert levels[levels.index(1.45) - 1] == pytest.approx(1.8)
+    assert times[levels.index(0.9)] == pytest.approx(opens[2])
+    assert levels[-1] == pytest.approx(0.9)
+
+
+def test_vtune_source_needs_a_window_for_every_level():
+    with pytest.raises(BenchError):
+        tune.vtune_source([1.8, 1.45], tune.window_opens(3))
+
+
+def test_staircase_runs_from_the_top_down():
+    order = tune.sweep(tune.staircase(1.8))
+    assert order[0] == pytest.approx(1.8) and order[-1] == 0.0
 
 
 def test_csv_round_trip(tmp_path):
@@ -239,18 +260,6 @@ def test_missing_raw_file_fails(tmp_path):
         tune.snapshot(tmp_path / "missing.raw")
 
 
-def test_descending_staircase_leads_in_from_above():
-    points = tune.staircase(1.8)
-    order = tune.sweep(points)
-    assert order[0] == pytest.approx(1.45) and order[-1] == pytest.approx(0.35)
-    step = points[1] - points[0]
-    assert tune.lead_in(order) == pytest.approx([1.45 + 2 * step, 1.45 + step])
-    source = tune.vtune_source(order, tune.FIRST_SETTLE)
-    values = [float(x) for x in source[4:-1].split()[1::2]]
-    assert values[0] == pytest.approx(1.45 + 2 * step, abs=1e-4)
-    assert values[-1] == pytest.approx(0.35, abs=1e-4)
-
-
 def test_every_band_starts_at_or_above_its_frequency():
     assert [tune.start_band(band) for band in range(8)] == [0, 0, 0, 0, 4, 4, 4, 4]
     with pytest.raises(BenchError):
@@ -264,14 +273,6 @@ def test_band_state_clears_switched_on_nodes():
     moved = tune.band_state(state, 5)
     assert moved["xbank.s0p"] == 0.0 and moved["xbank.s2n"] == 0.0
     assert moved["xbank.s1p"] == 0.6
-
-
-def test_bench_without_signoff_environment_fails(monkeypatch, capsys):
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-                "SIGNOFF_VDD", "SIGNOFF_TEMP"):
-        monkeypatch.delenv(key, raising=False)
-    assert tune.main([]) == 1
-    assert "tune bench failed" in capsys.readouterr().err
 
 
 def test_steady_start_up_tail_passes():
@@ -306,3 +307,22 @@ def test_report_prints_the_rows_figures(tmp_path, capsys):
     shared = span - (centres[0] - centres[1])
     assert values["overlap_pct"] == pytest.approx(100 * shared / span, abs=0.5)
     assert (tmp_path / "lock_ranges.csv").is_file()
+
+
+def test_rows_are_judged_over_the_control_window_alone(tmp_path, capsys):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    from figures import parse_figures
+
+    centres = [3.2e9 * np.exp(-0.0205 * (band - 3.4)) for band in range(8)]
+    vdd = 1.8
+    vtune = tune.staircase(vdd)
+    freq = np.array([centre - 100e6 * (vtune - vdd / 2) for centre in centres])
+    table = tune.TuneTable(vtune, freq, [True] * 8, [0.8] * 8)
+    tune.report(table, vdd, tmp_path)
+    values = parse_figures(capsys.readouterr().out, ("fmin_ghz", "fmax_ghz", "overlap_pct"))
+    # the window's ends are 0.55 V from mid-window, the rails 0.9 V
+    assert values["fmax_ghz"] == pytest.approx((centres[0] + 55e6) / 1e9, abs=1e-4)
+    assert values["fmin_ghz"] == pytest.approx((centres[7] - 55e6) / 1e9, abs=1e-4)
+    narrow = tune.TuneTable(vtune[[0, -1]], freq[:, [0, -1]], [True] * 8, [0.8] * 8)
+    with pytest.raises(BenchError):
+        tune.in_window(narrow, vdd)

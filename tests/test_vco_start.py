@@ -28,6 +28,9 @@ def _oscillator(time, amplitude, phase, enable_at=10e-9):
         "v(p)": 0.9 + vdiff / 2,
         "v(n)": 0.9 - vdiff / 2,
         "i(vdd)": np.full(time.size, -1.6e-3),
+        "v(b0)": np.zeros(time.size),
+        "v(b1)": np.zeros(time.size),
+        "v(b2)": np.full(time.size, 1.8),
     }
 
 
@@ -229,3 +232,120 @@ def test_bench_with_a_missing_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert vco_start.main([]) == 1
+
+
+# BAND CHANGE
+
+def _bits(time, first, changes):
+    """Bit vectors of a bank code that starts at first and changes with 100 ps edges."""
+    vectors = {}
+    for weight, name in enumerate(vco_start.BITS):
+        level = np.full(time.size, 1.8 * ((first >> weight) & 1))
+        for edge, code in changes:
+            ramp = np.clip((time - edge) / 100e-12, 0, 1)
+            level = level * (1 - ramp) + 1.8 * ((code >> weight) & 1) * ramp
+        vectors[name] = level
+    return vectors
+
+
+def _band_step(time, edge, swing=(0.8, 0.8), frequency=(F0, F0), decay=5e-9, overshoot=0.0):
+    """A sine whose swing and frequency move at the edge and then settle exponentially."""
+    after = np.clip(time - edge, 0, None)
+    tail = np.exp(-after / decay) * (time >= edge)
+    envelope = np.where(time < edge, swing[0], swing[1] * (1 + overshoot * tail))
+    instant = np.where(time < edge, frequency[0],
+                       frequency[1] + (frequency[0] - frequency[1]) * tail)
+    phase = 2 * np.pi * np.cumsum(instant) * STEP
+    return envelope * np.sin(phase)
+
+
+def test_band_changes_are_decoded_with_their_direction():
+    time = _time(200e-9)
+    vectors = {"time": time, "v(en)": np.full(time.size, 1.8)}
+    vectors |= _bits(time, 4, [(50e-9, 0), (120e-9, 7)])
+    changes = vco_start.band_changes(vectors)
+    assert [(before, after) for _, before, after in changes] == [(4, 0), (0, 7)]
+    assert changes[0][0] == pytest.approx(50e-9, abs=0.1e-9)
+    assert changes[1][0] == pytest.approx(120e-9, abs=0.1e-9)
+    assert [vco_start.direction(b, a) for _, b, a in changes] == ["up", "down"]
+
+
+def test_band_changes_need_every_bit():
+    time = _time(50e-9)
+    vectors = {"time": time, "v(en)": np.full(time.size, 1.8)}
+    vectors |= _bits(time, 4, [])
+    vectors["v(b1)"] = vectors["v(b1)"][:-5]
+    with pytest.raises(MeasureError):
+        vco_start.band_changes(vectors)
+
+
+@pytest.mark.parametrize("decay", [3e-9, 6e-9])
+def test_settle_of_a_swing_overshoot(decay):
+    time = _time(150e-9)
+    vdiff = _band_step(time, 20e-9, swing=(0.8, 0.8), decay=decay, overshoot=0.5)
+    settle, swing, frequency = vco_start.band_settle(time, vdiff, 20e-9, time[-1])
+    # 50% down to 2% takes ln(25) decays
+    assert settle == pytest.approx(decay * np.log(25), abs=0.5e-9)
+    assert swing == pytest.approx(0.8, rel=1e-3)
+    assert frequency == pytest.approx(F0, rel=1e-5)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_of_a_frequency_step_either_way(sign):
+    time = _time(150e-9)
+    final = F0 + sign * 100e6
+    vdiff = _band_step(time, 20e-9, frequency=(F0, final), decay=4e-9)
+    settle, _, frequency = vco_start.band_settle(time, vdiff, 20e-9, time[-1])
+    # 100 MHz down to 0.2 MHz takes ln(500) decays, judged at the middle of 16-cycle windows
+    assert settle == pytest.approx(4e-9 * np.log(500), abs=2e-9)
+    assert frequency == pytest.approx(final, abs=20e3)
+
+
+def test_settle_is_read_from_the_edge():
+    time = _time(150e-9)
+    vdiff = _band_step(time, 20e-9, decay=5e-9, overshoot=0.5)
+    early = vco_start.band_settle(time, vdiff, 10e-9, time[-1])[0]
+    assert early == pytest.approx(vco_start.band_settle(time, vdiff, 20e-9, time[-1])[0] + 10e-9,
+                                  abs=0.5e-9)
+
+
+def test_a_steady_band_settles_at_once():
+    time = _time(100e-9)
+    vdiff = _band_step(time, 20e-9)
+    assert vco_start.band_settle(time, vdiff, 20e-9, time[-1])[0] < 0.5e-9
+
+
+def test_settle_needs_its_final_window():
+    time = _time(100e-9)
+    vdiff = _band_step(time, 20e-9, decay=5e-9, overshoot=0.5)
+    with pytest.raises(MeasureError):
+        vco_start.band_settle(time, vdiff, 80e-9, time[-1])
+    with pytest.raises(MeasureError):
+        vco_start.band_settle(time, vdiff, 20e-9, 120e-9)
+    with pytest.raises(MeasureError):
+        vco_start.band_settle(time, np.zeros(time.size), 20e-9, time[-1])
+
+
+def test_run_figures_of_a_band_change_run():
+    time = _time(400e-9)
+    envelope = 0.8 * np.clip((time - 10e-9) / 50e-9, 0, 1)
+    vectors = _oscillator(time, envelope, 2 * np.pi * F0 * time)
+    vdiff = _band_step(time, 200e-9, swing=(0.8, 0.8), decay=5e-9, overshoot=0.5)
+    down = _band_step(time, 300e-9, swing=(0.8, 0.8), decay=2e-9, overshoot=-0.5)
+    vdiff = np.where(time < 300e-9, vdiff, down) * (time > 10e-9) * envelope / 0.8
+    vectors["v(p)"] = 0.9 + vdiff / 2
+    vectors["v(n)"] = 0.9 - vdiff / 2
+    vectors |= _bits(time, 4, [(200e-9, 0), (300e-9, 7)])
+    values, settled = vco_start.run_figures(vectors)
+    assert settled
+    assert values["swing_vpk"] == pytest.approx(0.8, rel=1e-3)
+    assert values["band_settle_up_ns"] == pytest.approx(5 * np.log(25), abs=0.5)
+    assert values["band_settle_down_ns"] == pytest.approx(2 * np.log(25), abs=0.5)
+
+
+def test_two_changes_the_same_way_fail():
+    time = _time(300e-9)
+    vectors = _oscillator(time, np.full(time.size, 0.8) * (time > 10e-9), 2 * np.pi * F0 * time)
+    vectors |= _bits(time, 7, [(150e-9, 4), (220e-9, 0)])
+    with pytest.raises(MeasureError):
+        vco_start.run_figures(vectors)

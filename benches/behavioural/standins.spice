@@ -1,4 +1,4 @@
-* Behavioural oscillator and clock path for the settling run of the loop bench. Never part of the product.
+* Behavioural oscillator and dividers for the settling run of the loop bench. Never part of the product.
 
 * Each stand-in takes the port list of the block it replaces, and leaves the ports it does not
 * name open. The settling deck defines standin_tuning (frequency offset from f0 in MHz against vtune, the
@@ -42,14 +42,13 @@ Rn n_drive n 20
 .subckt coil p n vss
 .ends coil
 
-* CLOCK PATH
-.subckt clk_buf vdd vss p n clk_out clk_div ib_buf
-Rib ib_buf vss 30k
-Rout clk_out vss 1meg
-Rdiv clk_div vss 1meg
-.ends clk_buf
-
+* DIVIDERS
+* clk_buf stays on transistors and drives the first stage's clock input. It toggles only inside
+* the sampling windows, where the stand-in's swing is on, so div32 takes its edge from the
+* integrated phase and the delay of the whole clock path, clk_buf included, measured on the
+* transistor deck at the same corner.
 .subckt div_tspc vdd vss clk q
+Cclk clk vss 5f $ clock input of the real stage, four gates of 0.84 to 1 um
 Rq q vss 1meg
 .ends div_tspc
 
