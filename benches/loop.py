@@ -32,29 +32,26 @@ SEARCH_CYCLES = 512
 SEARCH_TARGET = 512
 
 # START-UP, SEARCH AND TRIM RUNS
-# The core is enabled after the operating point, which would otherwise hold the amplitude
-# loop's integrator at the rail, and the run lasts until that loop has settled.
-STARTUP_LENGTH = 300e-9
-STARTUP_ENABLE = 0.5e-9
+# The start-up and the search run on the tuning runs' deck. The trims run on the clock deck,
+# which adds the reference path, the rest of the divider chain and the pump as the sampler's
+# load, under the analog top's own instance names, so that the whole deck can continue from a
+# trim's last state. The whole deck costs about twice the clock deck a step.
 STARTUP_BAND = 4                 # the search's first code
-STARTUP_STEP = 2 * MAX_STEP      # no frequency or phase is read from the start-up run
-STATE_WINDOW = 2e-9
-STATE_RIPPLE = 10e-3             # nodes that move more than this near the end start free
-KICK = 10e-3                     # V on each tank node, so that every run starts the same way
-TRIM_EDGE = 60e-9                # first reference edge, once the oscillator has restarted
-TOP_OUTPUTS = ("vtune", "div32", "ref_clk", "fll_act", "clk_out")
+TRIM_EDGE = 30e-9                # first reference edge, once the band change has settled
 TRIM_CYCLES = 4
 TRIM_ATTEMPTS = 3
+TRIM_SNAPSHOT = 6e-9             # after the last reference edge, with the sampler open
+TRIM_TAIL = 3e-9                 # run on past the snapshot, which the whole deck continues
 FREQUENCY_TOLERANCE = 1.5e6
 MIN_TRIM_SPAN = 0.02             # V between trim points that give a slope of their own
 WINDOW_MARGIN = 0.35             # control window is this far inside both rails
 SEARCH_SLOPE_STEP = 0.2          # V below the preset, the search run's second window
-
-# The tuning runs' deck, whose nodes the whole deck's start-up state is moved to
-TUNING_INSTANCES = ("xbias", "xcore", "xbank", "xcoil", "xbuf", "xdiv2", "xref", "xsampler")
-TUNING_NODES = {"p", "n", "ib_vco", "ib_buf", "ib_pump", "ib_cp", "vvar0", "vvar1", "vvar2",
-                "vvar3", "clk_div", "div2", "samp", "gate", "sp", "sn"}
-TUNING_TOP_NODES = {"vtune", "clk_out", "ref_clk"}
+CLOCK_SOURCES = {"vdd", "en", "b0", "b1", "b2", "vtune", "reference", "ref_in", "pump_en",
+                 "gear"}
+TOP_PORTS = {"clk_out", "ref_clk", "div32"}
+# Nodes whose loads differ between the tuning runs' deck and the clock deck, left to the
+# operating point
+RELOADED = {"ib_pump", "sp", "sn"}
 
 # SETTLING RUN
 STANDIN_CELLS = ("vco_core", "vco_bank", "coil", "div_tspc", "div8")
@@ -81,6 +78,7 @@ JOBS = 2                         # simulations at once
 # TRANSISTOR RUN
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_OFFSET = 30e-12       # first sample this far late of the lock point
+TRANSISTOR_LEAD = 2e-9           # least time from the trim's state to the first reference edge
 FULL_CYCLES = 160
 HELPER_DELAY_CYCLES = 2          # logic arms the helper pump once the reference runs
 DIVIDER_LIMIT = 300e-12          # well inside the track dead zone
@@ -238,7 +236,8 @@ def top_nodes(prefix):
 # DECKS
 
 def deck(corner, netlist, band, stop, reference_delay=None, loop_closed=False, initial=None,
-         extra=(), saved=SAVED, max_step=MAX_STEP, raw="run.raw", save_all=False, enable=None):
+         extra=(), saved=SAVED, max_step=MAX_STEP, raw="run.raw", save_all=False, enable=None,
+         uic=False):
     bits = [band >> bit & 1 for bit in range(3)]
     vdd = corner.vdd
     if enable is None:
@@ -297,8 +296,8 @@ def deck(corner, netlist, band, stop, reference_delay=None, loop_closed=False, i
         "save all" if save_all else f"save {' '.join(saved)}",
         # KLU too failed it once at ff, and ngspice's default transient operating point (100 ns
         # steps over 10 us) then ran for over 30 minutes. 50 ns of 0.1 ns steps settle it.
-        "optran 1 1 1 1e-10 5e-8 0",
-        f"tran {min(max_step, 1e-10):.6e} {stop:.6e} 0 {max_step:.6e}",
+        "" if uic else "optran 1 1 1 1e-10 5e-8 0",
+        f"tran {min(max_step, 1e-10):.6e} {stop:.6e} 0 {max_step:.6e}{' uic' if uic else ''}",
         f"write {raw}" if save_all else f"write {raw} {' '.join(saved)}",
         ".endc",
         ".end",
@@ -386,102 +385,142 @@ def cycles_between(zero_crossings, instants):
     return np.diff(positions)
 
 
-def settled_state(vectors, names, window, ripple):
-    """Mean over the window's end of every node that moves less than the ripple there.
-
-    Nodes that swing with the oscillator or switch with the dividers are left out, so that
-    the operating point of a later run starts its bias loops where this run left them.
-    """
-    time = vectors["time"]
-    last = time >= time[-1] - window
-    if np.count_nonzero(last) < 2:
-        raise BenchError("the start-up run holds too few points to read its final state")
-    state = {}
-    for name in names:
-        values = vectors[name][last]
-        if np.ptp(values) < ripple:
-            state[name] = float(np.mean(values))
-    return state
-
-
-def node_names(raw):
-    """Node voltages of an ngspice 'save all' raw file, as bare node names.
-
-    Internal device nodes and the nodes that the bench's own sources drive are left out.
-    """
-    header = Path(raw).read_bytes().split(b"Binary:\n")[0].decode("latin-1")
-    names, listing = [], False
-    for line in header.splitlines():
-        if line.startswith("Variables:"):
-            listing = True
-        elif listing:
-            fields = line.split()
-            if len(fields) < 3 or fields[2] != "voltage" or "#" in fields[1]:
-                continue
-            name = fields[1].lower()
-            name = name[2:-1] if name.startswith("v(") else name
-            if "." in name or name in TOP_OUTPUTS:
-                names.append(name)
-    if not names:
-        raise BenchError(f"{raw} lists no node voltages")
-    return names
-
-
 # RUNS
 
 def startup_run(corner, workdir, band, vtune, name="startup"):
-    """Bias, oscillator and clock path from enable, for the starting state of every later run."""
-    stop = STARTUP_LENGTH
-    middle = corner.vdd / 2
-    initial = {"vtune": vtune, "xpll.c1": vtune, "xpll.sp": middle, "xpll.sn": middle,
-               "xpll.p": middle + KICK, "xpll.n": middle - KICK}
-    text = deck(corner, corner.netlist, band, stop, initial=initial, save_all=True,
-                max_step=STARTUP_STEP, enable=STARTUP_ENABLE)
-    raw = workdir / f"{name}.raw"
+    """Oscillator with its loads from enable, on the tuning runs' deck, and its state at the
+    last tank peak."""
+    import tune
+    raw = Path(workdir) / f"{name}.raw"
     if raw.exists():
         raw.unlink()
-    spice.run(workdir, name, text.replace("run.raw", str(raw)))
-    names = node_names(raw)
-    vectors = loopmeas.read_raw(raw, ["time"] + [f"v({node})" for node in names])
-    if vectors["time"][-1] < stop * (1 - 1e-6):
-        raise BenchError(f"the start-up run {name} stopped early")
-    vectors = {"time": vectors["time"], **{node: vectors[f"v({node})"] for node in names}}
-    state = settled_state(vectors, names, STATE_WINDOW, STATE_RIPPLE)
-    swing = vectors["xpll.p"] - vectors["xpll.n"]
-    level = 0.5 * (vectors["xpll.p"] + vectors["xpll.n"])
-    tail = vectors["time"] > stop - STATE_WINDOW
-    state["xpll.p"] = float(np.mean(level[tail])) + KICK
-    state["xpll.n"] = float(np.mean(level[tail])) - KICK
-    print(f"{name}: {np.max(swing[tail]):.3f} V peak, {len(state)} nodes kept", flush=True)
+    spice.run(workdir, name, tune.startup_deck(corner, raw, band, vtune))
+    state, (steady, wander, ripple) = tune.snapshot(raw)
+    if not steady:
+        raise BenchError(f"the start-up run {name} is not steady over its tail: frequency within "
+                         f"{wander / 1e6:.3f} MHz, swing within {100 * ripple:.2f}%")
+    print(f"{name}: {state['p'] - state['n']:.3f} V peak", flush=True)
     return state
 
 
-def restart_state(state, vtune):
-    initial = dict(state)
-    initial["vtune"] = vtune
-    initial["xpll.c1"] = vtune
-    return initial
+def clock_netlist(vdd, band, vtune, reference_delay):
+    """Oscillator, clock path, reference path and sampler with the pump as its load, open loop."""
+    bits = [band >> bit & 1 for bit in range(3)]
+    return [
+        "* SUPPLY, BAND AND REFERENCE",
+        f"Vsupply vdd 0 {vdd}",
+        f"Ven en 0 {vdd}",
+        *[f"Vb{bit} b{bit} 0 {vdd if level else 0}" for bit, level in enumerate(bits)],
+        f"Vtune vtune 0 {vtune:.6f}",
+        f"Vreference reference 0 PULSE(0 {vdd} {reference_delay:.6e} 100p 100p 4.9n 10n)",
+        "Rsource reference ref_in 50",
+        "Vpump_en pump_en 0 0",
+        "Vgear gear 0 0",
+        "",
+        "* BLOCKS OF THE ANALOG TOP",
+        "Xbias vdd 0 en ib_vco ib_buf ib_pump ib_cp vvar0 vvar1 vvar2 vvar3 bias_gen",
+        "Xcore vdd 0 en p n ib_vco vco_core",
+        "Xbank p n vtune b0 b1 b2 vvar0 vvar1 vvar2 vvar3 0 vco_bank",
+        "Xcoil p n 0 coil",
+        "Xbuf vdd 0 p n clk_out clk_div ib_buf clk_buf",
+        "Xdiv2 vdd 0 clk_div div2 div_tspc",
+        "Xdiv4 vdd 0 div2 div4 div_tspc",
+        "Xdiv32 vdd 0 div4 div32 div8",
+        "Xref vdd 0 ref_in ref_clk samp gate ref_buf",
+        "Xsampler p n samp sp sn 0 sampler",
+        "Xpump vdd 0 sp sn gate pump_en gear vtune ib_pump gm_pump",
+        "",
+        "* LOADS",
+        "Cadc clk_out 0 200f",
+        "Cref ref_clk 0 30f",
+        "Cdiv div32 0 20f",
+        "XLcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+    ]
 
 
-def tuning_state(raw):
-    """The whole deck's start-up state at its last tank peak, named as in the tuning runs' deck.
+def clock_deck(corner, band, vtune, reference_delay, stop, state, raw):
+    lines = [
+        "demsspll clock path",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        *clock_netlist(corner.vdd, band, vtune, reference_delay),
+        "",
+        "* STARTING STATE",
+        *[f".ic v({node})={value:.6g}" for node, value in state.items()],
+        ".options method=trap klu",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "save all",
+        f"tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e} uic",
+        f"write {raw} all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
 
-    The tuning runs' deck holds the oscillator with its loads under the same instance names as
-    the analog top, so its nodes are the top's less the prefix.
+
+def completion_deck(text, pinned, raw):
+    """A deck's operating point with some nodes held, as the start of a run from that state.
+
+    The deck's own control block is replaced by one short transient without uic, whose first
+    point is the operating point with the held nodes in place.
     """
+    body = text[:text.index(".control")]
+    body = "\n".join(line for line in body.splitlines() if not line.startswith(".ic "))
+    lines = [body, *[f".ic v({node})={value:.6g}" for node, value in pinned.items()],
+             ".control", "set num_threads=1", "set filetype=binary", "save all",
+             # KLU and a bounded transient operating point, as for the whole deck's runs
+             "optran 1 1 1 1e-10 5e-8 0",
+             "tran 1e-13 1e-13",
+             f"write {raw} all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_state(raw, index=0):
+    """Every node voltage of a 'save all' raw file at one point, by bare node name."""
     import tune
-    state, (steady, _, _) = tune.snapshot(raw, "xpll.p", "xpll.n")
-    if not steady:
-        raise BenchError("the whole deck's start-up run is not steady over its tail")
-    moved = {node: value for node, value in state.items() if node in TUNING_TOP_NODES}
-    for node, value in state.items():
-        inner = node[len("xpll."):] if node.startswith("xpll.") else None
-        if inner and (inner in TUNING_NODES or inner.split(".")[0] in TUNING_INSTANCES):
-            moved[inner] = value
-    missing = {"p", "n", "xbank.s0p", "xbank.s0n"} - set(moved)
+    names = [name for name in tune.raw_names(raw) if name.startswith("v(") and "#" not in name]
+    vectors = loopmeas.read_raw(raw, ["time"] + names)
+    return {name[2:-1]: float(vectors[name][index]) for name in names}
+
+
+def complete_state(workdir, name, text, pinned):
+    """Every node of a deck, the pinned ones as given and the rest at the operating point."""
+    raw = Path(workdir) / f"{name}.raw"
+    if raw.exists():
+        raw.unlink()
+    spice.run(workdir, name, completion_deck(text, pinned, raw))
+    if not raw.exists():
+        raise BenchError(f"{name} wrote no raw file")
+    state = read_state(raw)
+    missing = set(pinned) - set(state)
     if missing:
-        raise BenchError(f"the start-up run lacks {sorted(missing)}")
-    return moved
+        raise BenchError(f"{name}: the deck has no nodes {sorted(missing)[:5]}")
+    state.update(pinned)
+    return state
+
+
+def clock_state(tuning, band):
+    """The tuning deck's snapshot moved to a band, without the nodes the clock deck drives
+    itself or loads otherwise."""
+    import tune
+    moved = tune.band_state(tuning, band)
+    return {node: value for node, value in moved.items()
+            if node not in CLOCK_SOURCES and node not in RELOADED}
+
+
+def top_state(state):
+    """A clock deck state under the analog top's names."""
+    return {(node if node in TOP_PORTS else f"xpll.{node}"): value
+            for node, value in state.items() if node not in CLOCK_SOURCES}
+
+
+def clock_vectors(raw, names):
+    """Vectors of a clock run under the whole deck's names, so both share their measurements."""
+    local = {name: name.replace("xpll.", "") for name in names}
+    vectors = loopmeas.read_raw(raw, ["time"] + list(local.values()))
+    return {"time": vectors["time"], **{name: vectors[inner] for name, inner in local.items()}}
 
 
 def search_run(corner, workdir, state):
@@ -500,7 +539,9 @@ def search_run(corner, workdir, state):
 
     def count(code):
         if code not in results:
-            freq, swing, steady = tune.run_bands(corner, workdir, states, [code], levels)[code]
+            freq, swing, steady, offset = tune.run_bands(corner, workdir, states, [code],
+                                                         levels)[code]
+            freq = tune.settled_frequencies(levels, freq, offset)
             results[code] = (search_count(freq[0]), freq)
             print(f"search code {code}: {freq[0] / 1e9:.5f} GHz, {swing[0]:.3f} V, count "
                   f"{results[code][0]}{'' if steady[0] else ', swing or frequency still moving'}",
@@ -516,29 +557,81 @@ def search_run(corner, workdir, state):
     return band, counts, float(freq[0]), slope
 
 
-def trim_run(corner, workdir, band, vtune, state, slope):
-    """vtune for 3.2 GHz in open-loop runs of the whole deck from the start-up state.
+def trim_run(corner, workdir, band, vtune, tuning, slope):
+    """vtune for 3.2 GHz in open-loop runs of the clock deck from the start-up state.
 
     The first step takes the search's slope, later ones the secant through the last two runs.
-    Returns the trimmed vtune, its run, its frequency and every trim point.
+    Returns the trimmed vtune, its run's vectors and raw file, its frequency and every trim
+    point.
     """
+    workdir = Path(workdir)
     history = []
-    stop = TRIM_EDGE + TRIM_CYCLES * REFERENCE_PERIOD + 1e-9
+    last_edge = TRIM_EDGE + (TRIM_CYCLES - 1) * REFERENCE_PERIOD
+    stop = last_edge + TRIM_SNAPSHOT + TRIM_TAIL
+    pinned = clock_state(tuning, band)
     for attempt in range(TRIM_ATTEMPTS):
-        text = deck(corner, corner.netlist, band, stop, TRIM_EDGE,
-                    initial=restart_state(state, vtune))
-        vectors = simulate(workdir, f"trim{attempt}", text, stop, SAVED)
+        name = f"trim{attempt}"
+        raw = workdir / f"{name}.raw"
+        if raw.exists():
+            raw.unlink()
+        state = complete_state(workdir, f"{name}_state",
+                               clock_deck(corner, band, vtune, TRIM_EDGE, stop, {}, raw), pinned)
+        spice.run(workdir, name, clock_deck(corner, band, vtune, TRIM_EDGE, stop, state, raw))
+        vectors = clock_vectors(raw, SAVED)
+        if vectors["time"][-1] < stop * (1 - 1e-6):
+            raise BenchError(f"{name} stopped at {vectors['time'][-1] * 1e9:.1f} ns")
         instants, phase = phase_at_samples(vectors, corner.vdd, after=TRIM_EDGE)
         frequency = oscillator_frequency(instants, phase, tank_crossings(vectors))
         history.append((vtune, frequency))
         print(f"trim {attempt}: vtune {vtune:.4f} V gives {frequency / 1e9:.5f} GHz", flush=True)
         if abs(frequency - VCO_HZ) < FREQUENCY_TOLERANCE:
-            return vtune, vectors, frequency, history
+            return vtune, vectors, raw, frequency, history
         if len(history) >= 2 and history[-1][1] != history[-2][1]:
             slope = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
         vtune = float(np.clip(vtune + (VCO_HZ - frequency) / slope, WINDOW_MARGIN,
                               corner.vdd - WINDOW_MARGIN))
     raise BenchError(f"no vtune within the window gives 3.2 GHz: {history}")
+
+
+def snapshot_index(vectors, moment):
+    """Index of the last positive tank peak at or before a moment, where the coil current is
+    near zero."""
+    time = vectors["time"]
+    vdiff = vectors["v(xpll.p)"] - vectors["v(xpll.n)"]
+    last = np.nonzero((time <= moment) & (time > moment - VCO_PERIOD))[0]
+    if last.size < 3:
+        raise BenchError(f"no tank cycle before {moment * 1e9:.1f} ns")
+    peak = int(last[np.argmax(vdiff[last])])
+    if peak in (last[0], last[-1]):
+        raise BenchError(f"no tank peak in the cycle before {moment * 1e9:.1f} ns")
+    return peak
+
+
+def first_reference(zero, divider, frequency, moment, figures, offset):
+    """First reference edge of a run that continues a trim from a moment, in that run's time.
+
+    The tank's rising crossings and the divider's edges go on from the trim at its frequency.
+    The edge puts the first sample offset late of the lock point, on the tank cycle whose
+    reference clock edge falls nearest a div32 edge, at least TRANSISTOR_LEAD after the moment.
+    """
+    zero = np.asarray(zero, dtype=float)
+    divider = np.asarray(divider, dtype=float)
+    zero = zero[zero > moment]
+    divider = divider[divider <= moment]
+    if zero.size == 0 or divider.size == 0:
+        raise BenchError("the trim has no tank crossing after its snapshot or no divider edge")
+    period = 1 / frequency
+    cycles = np.arange(int(np.ceil((TRANSISTOR_LEAD + 2 * REFERENCE_PERIOD) / period)))
+    sample = zero[0] + cycles * period + figures["lock_point"] + offset
+    edge = sample - figures["sample_delay"]
+    clock = edge + figures["reference_delay"]
+    dividers = divider[-1] + DIVIDE * period * np.arange(1, 3 * DIVIDE)
+    gap = np.min(np.abs(dividers[None, :] - clock[:, None]), axis=1)
+    allowed = edge - moment >= TRANSISTOR_LEAD
+    if not allowed.any():
+        raise BenchError("no reference edge fits after the snapshot")
+    choice = int(np.argmin(np.where(allowed, gap, np.inf)))
+    return float(edge[choice] - moment)
 
 
 def trim_points(history, slope):
@@ -660,26 +753,26 @@ def settling_run(corner, workdir, table, band, vtune, c1, figures, cycles):
     return instants, phase, vectors
 
 
-def transistor_run(corner, workdir, band, vtune, state, trim, lock_point, cycles, offset):
-    """Whole transistor loop from the start-up state, its first sample offset from the lock point."""
+def transistor_run(corner, workdir, band, vtune, trim, trim_raw, trim_hz, figures, lock_point,
+                   cycles, offset):
+    """Whole transistor loop continuing the trim run from its last tank peak, its first sample
+    offset from the lock point."""
     vdd = corner.vdd
-    instants, phase = phase_at_samples(trim, vdd, after=TRIM_EDGE)
-    shift = (lock_point + offset - phase[0]) % VCO_PERIOD
-    time = trim["time"]
-    reference = loopmeas.crossings(time, trim["v(ref_clk)"], vdd / 2)
-    divider = loopmeas.crossings(time, trim["v(div32)"], vdd / 2)
-    divider_lead = edge_offset(reference[reference > TRIM_EDGE], divider[divider > TRIM_EDGE])
-
-    # Move the reference by whole VCO periods until the divider edge falls in the dead zone
-    candidates = shift + VCO_PERIOD * np.arange(DIVIDE)
-    residual = (divider_lead - candidates + REFERENCE_PERIOD / 2) % REFERENCE_PERIOD - REFERENCE_PERIOD / 2
-    delay = TRIM_EDGE + float(candidates[np.argmin(np.abs(residual))])
+    moment_index = snapshot_index(trim, trim["time"][-1] - TRIM_TAIL)
+    moment = float(trim["time"][moment_index])
+    delay = first_reference(tank_crossings(trim),
+                            loopmeas.crossings(trim["time"], trim["v(div32)"], vdd / 2), trim_hz,
+                            moment, dict(figures, lock_point=lock_point), offset)
 
     stop = delay + cycles * REFERENCE_PERIOD + 1e-9
     saved = SAVED + top_nodes("vvar")
-    text = deck(corner, corner.netlist, band, stop, delay, loop_closed=True,
-                initial=restart_state(state, vtune), saved=saved)
     name = "transistor" if cycles <= TRANSISTOR_CYCLES else "full"
+    pinned = top_state(read_state(trim_raw, moment_index))
+    pinned.update({"vtune": vtune, "xpll.c1": vtune})
+    text = deck(corner, corner.netlist, band, stop, delay, loop_closed=True, saved=saved)
+    state = complete_state(workdir, f"{name}_state", text, pinned)
+    text = deck(corner, corner.netlist, band, stop, delay, loop_closed=True, initial=state,
+                saved=saved, uic=True)
     vectors = simulate(workdir, name, text, stop, saved)
     reference = loopmeas.crossings(vectors["time"], vectors["v(ref_clk)"], vdd / 2)
     divider = loopmeas.crossings(vectors["time"], vectors["v(div32)"], vdd / 2)
@@ -740,15 +833,13 @@ def loop_bench(args):
     middle = vdd / 2
 
     # Start-up, search and trim at this corner
-    state = startup_run(corner, workdir, STARTUP_BAND, middle)
-    band, counts, search_hz, slope = search_run(corner, workdir / "search",
-                                                tuning_state(workdir / "startup.raw"))
+    tuning = startup_run(corner, workdir, STARTUP_BAND, middle)
+    band, counts, search_hz, slope = search_run(corner, workdir / "search", tuning)
     print(f"search reads {counts} and chooses band {band}", flush=True)
-    if band != STARTUP_BAND:
-        state = startup_run(corner, workdir, band, middle, name=f"startup{band}")
     first = float(np.clip(middle + (VCO_HZ - search_hz) / slope, WINDOW_MARGIN,
                           vdd - WINDOW_MARGIN))
-    vtune, trim, trimmed_hz, history = trim_run(corner, workdir, band, first, state, slope)
+    vtune, trim, trim_raw, trimmed_hz, history = trim_run(corner, workdir, band, first, tuning,
+                                                          slope)
     table = TrimTable(trim_points(history, slope), vdd)
     lock_vtune = vtune_for(table, band, VCO_HZ, vdd)
     kvco = table.kvco(lock_vtune)
@@ -763,8 +854,9 @@ def loop_bench(args):
     c1 = vtune
     if args.full:
         run = "whole transistor run"
-        instants, phase, vectors, _ = transistor_run(corner, workdir, band, vtune, state, trim,
-                                                     figures["lock_point"], args.cycles, STEP)
+        instants, phase, vectors, _ = transistor_run(corner, workdir, band, vtune, trim, trim_raw,
+                                                     trimmed_hz, figures, figures["lock_point"],
+                                                     args.cycles, STEP)
         start_vtune = vtune
     else:
         run = "settling run"
@@ -790,8 +882,8 @@ def loop_bench(args):
     # Ten cycles on transistors from a known offset
     if not args.full:
         short_instants, short_phase, vectors, edges = transistor_run(
-            corner, workdir, band, vtune, state, trim, lock_point, TRANSISTOR_CYCLES,
-            TRANSISTOR_OFFSET)
+            corner, workdir, band, vtune, trim, trim_raw, trimmed_hz, figures, lock_point,
+            TRANSISTOR_CYCLES, TRANSISTOR_OFFSET)
         counted = cycles_between(tank_crossings(vectors), short_instants)
         short_error = short_phase - lock_point
         write_record(workdir / "transistor.csv", short_instants, short_error)

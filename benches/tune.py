@@ -59,7 +59,18 @@ SWING_TOLERANCE = 0.03
 WANDER_HZ = 2e6
 MIN_SWING = 0.3                  # V peak differential, below this the tank is not running
 
-SAVED = ["v(p)", "v(n)", "v(vtune)", "v(vvar0)", "v(vvar1)", "v(vvar2)", "v(vvar3)"]
+# VARACTOR FEEDS
+# Each vtune step moves the varactor section nodes through their gate capacitance. The feeds
+# bring them back with about 15 ns, and bias_gen's outer taps, which take the charge of the large
+# sections, recover over about 40 ns. A window therefore sees vtune less the nodes' offset from
+# their settled biases, read in the first window before any step, and its frequency is moved to
+# the table's vtune along the band's own slope. The two outer sections hold 97% of the varactor
+# area, so their mean offset is taken.
+SECTIONS = 4
+OUTER_SECTIONS = (0, 3)
+
+SAVED = (["v(p)", "v(n)", "v(vtune)"] + [f"v(vvar{index})" for index in range(SECTIONS)]
+         + [f"v(xbank.v{index}{side})" for index in range(SECTIONS) for side in "pn"])
 
 
 class TuneTable:
@@ -271,7 +282,16 @@ def vtune_source(levels, opens):
 def tank_netlist(vdd, band, vtune, enable=None, reference=True):
     bits = [(band >> bit) & 1 for bit in range(3)]
     level = f"{vdd}" if enable is None else f"PWL(0 0 {enable:.4e} 0 {enable + 100e-12:.4e} {vdd})"
-    pulse = f"PULSE(0 {vdd} {REFERENCE_DELAY:.4e} 100p 100p 4.9n 10n)" if reference else "0"
+    if reference:
+        pulse = f"PULSE(0 {vdd} {REFERENCE_DELAY:.4e} 100p 100p 4.9n 10n)"
+        sampling = ["* REFERENCE THROUGH 50 OHM",
+                    f"Vreference reference 0 {pulse}",
+                    "Rsource reference ref_in 50",
+                    "Xref vdd 0 ref_in ref_clk samp gate ref_buf",
+                    "Cref ref_clk 0 30f"]
+    else:
+        # ref_buf holds samp low between references, as a source does, at a tenth of the cost
+        sampling = ["* SAMPLER HELD OPEN", "Vsamp samp 0 0"]
     return [
         "* SUPPLY, ENABLE AND BAND",
         f"Vsupply vdd 0 {vdd}",
@@ -279,9 +299,7 @@ def tank_netlist(vdd, band, vtune, enable=None, reference=True):
         *[f"Vb{bit} b{bit} 0 {vdd if bits[bit] else 0}" for bit in range(3)],
         f"Vtune vtune 0 {vtune}",
         "",
-        "* REFERENCE THROUGH 50 OHM",
-        f"Vreference reference 0 {pulse}",
-        "Rsource reference ref_in 50",
+        *sampling,
         "",
         "* OSCILLATOR WITH ITS REAL LOADS",
         "Xbias vdd 0 en ib_vco ib_buf ib_pump ib_cp vvar0 vvar1 vvar2 vvar3 bias_gen",
@@ -290,12 +308,10 @@ def tank_netlist(vdd, band, vtune, enable=None, reference=True):
         "Xcoil p n 0 coil",
         "Xbuf vdd 0 p n clk_out clk_div ib_buf clk_buf",
         "Xdiv2 vdd 0 clk_div div2 div_tspc",
-        "Xref vdd 0 ref_in ref_clk samp gate ref_buf",
         "Xsampler p n samp sp sn 0 sampler",
         "",
         "* LOADS",
         "Cadc clk_out 0 200f",
-        "Cref ref_clk 0 30f",
         "Cdiv2 div2 0 6f $ input of the next divider stage",
         "* current outputs that feed blocks outside this bench, each into a diode",
         "XLpump ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
@@ -308,7 +324,7 @@ def startup_deck(corner, raw, band, vtune):
         "tune start-up",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        *tank_netlist(corner.vdd, band, vtune, ENABLE),
+        *tank_netlist(corner.vdd, band, vtune, ENABLE, reference=False),
         "* A 50 uA, 20 ps kick starts the tank the same way in every run",
         f"Ikick 0 p PULSE(0 50u {ENABLE + 0.5e-9:.4e} 5p 5p 20p 1)",
         ".options method=trap klu",
@@ -412,16 +428,70 @@ def read_run(raw, stop):
     return vectors
 
 
+def section_offset(vectors, start, stop, biases):
+    """Mean offset of the outer varactor section nodes from their settled biases over a window."""
+    time_s = vectors["time"]
+    inside = (time_s >= start) & (time_s <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"no points between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    offsets = []
+    for index in OUTER_SECTIONS:
+        try:
+            node = (vectors[f"v(xbank.v{index}p)"] + vectors[f"v(xbank.v{index}n)"]) / 2
+        except KeyError as error:
+            raise BenchError(f"the run lacks {error}") from error
+        offsets.append(np.mean(node[inside]) - biases[index])
+    offsets = np.asarray(offsets)
+    if not np.all(np.isfinite(offsets)):
+        raise BenchError("the varactor section nodes are garbled")
+    return float(offsets.mean())
+
+
+def section_biases(vectors, start, stop):
+    """Mean of every section's bias line over a window."""
+    time_s = vectors["time"]
+    inside = (time_s >= start) & (time_s <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"no points between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    try:
+        biases = [float(np.mean(vectors[f"v(vvar{index})"][inside])) for index in range(SECTIONS)]
+    except KeyError as error:
+        raise BenchError(f"the run lacks {error}") from error
+    if not np.all(np.isfinite(biases)):
+        raise BenchError("the section biases are garbled")
+    return biases
+
+
+def settled_frequencies(levels, freq, offsets):
+    """Frequencies moved from each window's effective vtune (vtune less the section offset) to
+    the table's vtune, along the band's slope through the windows' effective points."""
+    levels = np.asarray(levels, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if levels.size < 2 or freq.shape != levels.shape or offsets.shape != levels.shape:
+        raise BenchError("levels, frequencies and offsets differ in length")
+    effective = levels - offsets
+    order = np.argsort(effective)
+    if np.any(np.diff(effective[order]) <= 0):
+        raise BenchError("the windows' effective vtune is not monotonic")
+    slope = np.empty_like(freq)
+    slope[order] = np.gradient(freq[order], effective[order], edge_order=min(2, levels.size - 1))
+    return freq + slope * offsets
+
+
 def band_figures(vectors, opens):
+    """Frequency, swing, steadiness and section offset of every window of a band run."""
     time_s = vectors["time"]
     vdiff = vectors["v(p)"] - vectors["v(n)"]
-    freq, swing, steady = [], [], []
+    freq, swing, steady, offset = [], [], [], []
+    biases = section_biases(vectors, opens[0], opens[0] + MEASURE)
     for opening in opens:
         frequency, amplitude, ok = window_figures(time_s, vdiff, opening, opening + MEASURE)
         freq.append(frequency)
         swing.append(amplitude)
         steady.append(ok)
-    return np.asarray(freq), np.asarray(swing), np.asarray(steady)
+        offset.append(section_offset(vectors, opening, opening + MEASURE, biases))
+    return np.asarray(freq), np.asarray(swing), np.asarray(steady), np.asarray(offset)
 
 
 def start_states(corner, workdir, vtune, bands=None):
@@ -451,7 +521,8 @@ def start_states(corner, workdir, vtune, bands=None):
 def run_bands(corner, workdir, states, bands, levels, jobs=JOBS):
     """Staircase runs of the bands over the levels, at most jobs at once.
 
-    Returns frequency, swing and steadiness of every band at each level, in the levels' order.
+    Returns frequency, swing, steadiness and section offset of every band at each level, in the
+    levels' order. The frequencies are as read, not yet moved to the table's vtune.
     """
     workdir = Path(workdir)
     runs, results = [], {}
@@ -478,7 +549,13 @@ def measure_table(corner, workdir, jobs=JOBS):
     results = run_bands(corner, workdir, states, range(BANDS), order, jobs)
     results = {band: tuple(values[::-1] for values in figures) for band, figures in results.items()}
 
-    freq = np.array([results[band][0] for band in range(BANDS)])
+    read = np.array([results[band][0] for band in range(BANDS)])
+    offsets = np.array([results[band][3] for band in range(BANDS)])
+    freq = np.array([settled_frequencies(points, read[band], offsets[band])
+                     for band in range(BANDS)])
+    moved = np.abs(freq - read)
+    print(f"varactor feeds: section offsets {1e3 * offsets.min():.1f} to {1e3 * offsets.max():.1f} mV, "
+          f"frequencies moved by up to {moved.max() / 1e6:.2f} MHz", flush=True)
     swing = np.array([results[band][1] for band in range(BANDS)])
     steady_steps = np.array([results[band][2] for band in range(BANDS)])
     table = TuneTable(points, freq, steady_steps.all(axis=1), swing.mean(axis=1), swing)

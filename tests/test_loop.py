@@ -267,28 +267,72 @@ def test_missing_block_fails(tmp_path):
         loop.settling_cells(tmp_path, netlist)
 
 
-def test_settled_state_keeps_only_quiet_nodes():
-    time = np.arange(0, 10e-9, 1e-12)
-    vectors = {"time": time, "xpll.p": 0.9 + 0.2 * np.sin(2 * np.pi * 3.2e9 * time),
-               "xpll.bias": 0.5 + 1e6 * time, "xpll.xdiv.q": np.where(time % 1e-9 < 0.5e-9, 0, 1.8)}
-    state = loop.settled_state(vectors, ["xpll.p", "xpll.bias", "xpll.xdiv.q"], 2e-9, 10e-3)
-    assert list(state) == ["xpll.bias"]
-    assert state["xpll.bias"] == pytest.approx(0.5 + 1e6 * 9e-9, abs=1e-5)
+def test_clock_state_moves_the_band_and_frees_driven_and_reloaded_nodes():
+    tuning = {"p": 1.3, "n": 0.6, "vtune": 0.9, "en": 1.8, "b2": 1.8, "ib_pump": 0.6, "sp": 0.7,
+              "xcore.gz": 0.7, "xbank.s0p": 0.3, "xbank.s0n": 0.31, "xbank.s1p": 0.3,
+              "xbank.s1n": 0.31, "xbank.s2p": 0.0, "xbank.s2n": 0.0}
+    state = loop.clock_state(tuning, 3)
+    assert state["p"] == 1.3 and state["xcore.gz"] == 0.7
+    assert state["xbank.s0p"] == 0.0 and state["xbank.s1n"] == 0.0
+    assert state["xbank.s2p"] == 0.3 and state["xbank.s2n"] == 0.31
+    for free in ("vtune", "en", "b2", "ib_pump", "sp"):
+        assert free not in state
 
 
-def test_node_names_of_a_raw_file(tmp_path):
-    lines = ["Title: x", "No. Variables: 6", "No. Points: 1", "Variables:",
-             "\t0\ttime\ttime", "\t1\tv(xpll.xbias.ref)\tvoltage",
-             "\t2\tv(m.xpll.x1.msky130_fd_pr__nfet_01v8#body)\tvoltage",
-             "\t3\tv(band0)\tvoltage", "\t4\tv(vtune)\tvoltage", "\t5\ti(vsupply)\tcurrent",
-             "Binary:"]
-    raw = tmp_path / "run.raw"
-    raw.write_bytes(("\n".join(lines) + "\n").encode() + np.zeros(6).tobytes())
-    assert loop.node_names(raw) == ["xpll.xbias.ref", "vtune"]
+def test_top_state_names_nodes_as_in_the_analog_top():
+    state = loop.top_state({"p": 1.3, "xdiv32.q": 1.8, "div32": 0.0, "ref_clk": 0.0,
+                            "vtune": 0.9, "pump_en": 0.0})
+    assert state == {"xpll.p": 1.3, "xpll.xdiv32.q": 1.8, "div32": 0.0, "ref_clk": 0.0}
 
 
-def test_raw_file_without_nodes_fails(tmp_path):
-    raw = tmp_path / "run.raw"
-    raw.write_bytes(b"Title: x\nVariables:\n\t0\ttime\ttime\nBinary:\n")
+def test_completion_deck_holds_the_pins_without_uic():
+    text = ("title\n.include h\nV1 a 0 1\n.ic v(old)=1\n.options klu\n.control\n"
+            "tran 1p 10n uic\n.endc\n.end\n")
+    deck = loop.completion_deck(text, {"p": 1.25, "xcore.gz": 0.7}, "state.raw")
+    assert ".ic v(p)=1.25" in deck and ".ic v(xcore.gz)=0.7" in deck
+    assert "v(old)" not in deck and "uic" not in deck and "10n" not in deck
+    assert "write state.raw all" in deck and deck.count(".control") == 1
+
+
+def test_snapshot_index_is_the_last_peak_before_the_moment():
+    time = np.arange(0, 20e-9, 1e-12)
+    phase = 2 * np.pi * 3.2e9 * time
+    vectors = {"time": time, "v(xpll.p)": 0.9 + 0.4 * np.cos(phase),
+               "v(xpll.n)": 0.9 - 0.4 * np.cos(phase)}
+    index = loop.snapshot_index(vectors, 10.1e-9)
+    peaks = np.arange(0, 20e-9, 1 / 3.2e9)
+    assert time[index] == pytest.approx(peaks[peaks <= 10.1e-9][-1], abs=1e-12)
     with pytest.raises(loop.BenchError):
-        loop.node_names(raw)
+        loop.snapshot_index(vectors, 0.1e-9)
+
+
+def _continuation(divider_shift):
+    period = 1 / 3.2e9
+    zero = 0.05e-9 + period * np.arange(200)
+    divider = 0.37e-9 + divider_shift + 32 * period * np.arange(3)
+    figures = {"lock_point": 40e-12, "sample_delay": 0.6e-9, "reference_delay": 0.2e-9}
+    return zero, divider, figures
+
+
+@pytest.mark.parametrize("shift", [0.0, 4.3e-9])
+def test_first_reference_places_the_sample_and_meets_a_divider_edge(shift):
+    zero, divider, figures = _continuation(shift)
+    moment = 25e-9
+    edge = loop.first_reference(zero, divider, 3.2e9, moment, figures, 30e-12)
+    assert edge >= loop.TRANSISTOR_LEAD
+    sample = moment + edge + figures["sample_delay"]
+    # the sample falls 70 ps after a rising crossing of the continued tank
+    assert (sample - zero[0]) % (1 / 3.2e9) == pytest.approx(70e-12, abs=0.1e-12)
+    clock = moment + edge + figures["reference_delay"]
+    dividers = divider[-1] + 10e-9 * np.arange(1, 10)
+    assert np.min(np.abs(dividers - clock)) <= 0.5 / 3.2e9 + 1e-15
+
+
+def test_first_reference_needs_the_trim_edges():
+    zero, divider, figures = _continuation(0.0)
+    with pytest.raises(loop.BenchError):
+        loop.first_reference(zero, divider[divider > 1], 3.2e9, 25e-9, figures, 30e-12)
+    with pytest.raises(loop.BenchError):
+        loop.first_reference(zero[:5], divider, 3.2e9, 25e-9, figures, 30e-12)
+
+

@@ -326,3 +326,63 @@ def test_rows_are_judged_over_the_control_window_alone(tmp_path, capsys):
     narrow = tune.TuneTable(vtune[[0, -1]], freq[:, [0, -1]], [True] * 8, [0.8] * 8)
     with pytest.raises(BenchError):
         tune.in_window(narrow, vdd)
+
+
+# VARACTOR FEEDS
+
+def _sections(time, offsets, bias=(0.6, 0.9, 1.2, 1.5)):
+    vectors = {"time": time}
+    for index, (offset, level) in enumerate(zip(offsets, bias)):
+        swing = 0.3 * np.sin(2 * np.pi * 3.2e9 * time)
+        vectors[f"v(vvar{index})"] = np.full(time.size, level)
+        vectors[f"v(xbank.v{index}p)"] = level + offset + swing
+        vectors[f"v(xbank.v{index}n)"] = level + offset - swing
+    return vectors
+
+
+def test_section_offset_is_the_mean_of_the_outer_sections_from_their_biases():
+    time = np.arange(0, 10e-9, 1e-12)
+    vectors = _sections(time, (-0.040, -0.020, -0.010, -0.030))
+    biases = [0.61, 0.9, 1.2, 1.5]
+    # the bias line of section 0 sat 10 mV higher before the step
+    assert tune.section_offset(vectors, 2e-9, 7e-9, biases) == pytest.approx(-0.040, abs=1e-4)
+    assert tune.section_biases(vectors, 2e-9, 7e-9) == pytest.approx([0.6, 0.9, 1.2, 1.5])
+
+
+def test_section_offset_needs_the_outer_sections():
+    time = np.arange(0, 10e-9, 1e-12)
+    vectors = _sections(time, (0, 0, 0, 0))
+    del vectors["v(xbank.v3n)"]
+    with pytest.raises(tune.BenchError):
+        tune.section_offset(vectors, 2e-9, 7e-9, [0.6, 0.9, 1.2, 1.5])
+    with pytest.raises(tune.BenchError):
+        tune.section_offset(_sections(time, (0, 0, 0, 0)), 20e-9, 30e-9, [0.6, 0.9, 1.2, 1.5])
+    del vectors["v(vvar2)"]
+    with pytest.raises(tune.BenchError):
+        tune.section_biases(vectors, 2e-9, 7e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settled_frequencies_undo_the_lag(order):
+    def curve(vtune):
+        return 3.3e9 - 110e6 * vtune - 10e6 * vtune ** 2
+    levels = np.array([1.8, 1.45, 1.175, 0.9, 0.625, 0.35, 0.0])[::order]
+    offsets = np.array([-0.005, -0.020, -0.030, -0.035, -0.040, -0.040, -0.035])[::order]
+    read = curve(levels - offsets)
+    settled = tune.settled_frequencies(levels, read, offsets)
+    # the lag reads several MHz low, the correction leaves under 0.1 MHz
+    assert np.max(np.abs(read - curve(levels))) > 4e6
+    assert np.max(np.abs(settled - curve(levels))) < 0.1e6
+
+
+def test_settled_frequencies_need_equal_lengths():
+    with pytest.raises(tune.BenchError):
+        tune.settled_frequencies([1.0, 0.5], [3.2e9, 3.25e9], [0.0])
+
+
+def test_settled_frequencies_of_two_points_take_their_line():
+    levels = np.array([0.9, 0.7])
+    offsets = np.array([-0.01, -0.03])
+    read = 3.3e9 - 110e6 * (levels - offsets)
+    assert tune.settled_frequencies(levels, read, offsets) == pytest.approx(3.3e9 - 110e6 * levels,
+                                                                            abs=1e3)
