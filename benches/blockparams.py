@@ -726,11 +726,12 @@ def divider_figures(vectors, vdd):
 
 # ALL BLOCKS
 
-def measure_parameters(corner, workdir, swing=SWING, jobs=JOBS):
+def measure_parameters(corner, workdir, swing=SWING, jobs=JOBS, track_only=False):
     """Every block parameter of the loop model at this corner, from runs made here and now.
 
     swing is the oscillator's differential peak that the tank stand-ins use. The held-sample
-    slope scales with it, so a caller with a measured swing passes it in.
+    slope scales with it, so a caller with a measured swing passes it in. track_only leaves out
+    pfd_dz and the helper pump, which act only on errors beyond the track dead zone.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -757,19 +758,24 @@ def measure_parameters(corner, workdir, swing=SWING, jobs=JOBS):
         return {"held_slope_v_per_s": slope, "held_zero_phase_s": crossing,
                 "held_amplitude_v": amplitude, "held_gain": amplitude / swing}
 
-    tasks = [
-        transient_run("detector", lambda: detector_deck(corner, cells, swing), detector_measure),
-        transient_run("pfd", lambda: pfd_deck(corner, cells),
-                      lambda vectors, vdd: pfd_figures(pfd_cycles(vectors, vdd))),
-        transient_run("pump", lambda: pump_deck(corner, cells), pump_figures),
-        transient_run("divider", lambda: divider_deck(corner, cells, swing), divider_figures),
-        printed_run("filter", lambda: filter_deck(corner, cells), filter_figures),
-        printed_run("helper", lambda: helper_deck(corner, cells), helper_figures),
-        printed_run("vtune_load", lambda: vtune_load_deck(corner, cells), vtune_load_figures),
-    ]
+    tasks = {
+        "detector": transient_run("detector", lambda: detector_deck(corner, cells, swing),
+                                  detector_measure),
+        "pfd": transient_run("pfd", lambda: pfd_deck(corner, cells),
+                             lambda vectors, vdd: pfd_figures(pfd_cycles(vectors, vdd))),
+        "pump": transient_run("pump", lambda: pump_deck(corner, cells), pump_figures),
+        "divider": transient_run("divider", lambda: divider_deck(corner, cells, swing),
+                                 divider_figures),
+        "filter": printed_run("filter", lambda: filter_deck(corner, cells), filter_figures),
+        "helper": printed_run("helper", lambda: helper_deck(corner, cells), helper_figures),
+        "vtune_load": printed_run("vtune_load", lambda: vtune_load_deck(corner, cells),
+                                  vtune_load_figures),
+    }
+    if track_only:
+        del tasks["pfd"], tasks["helper"]
     figures = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(task) for task in tasks]
+        futures = [pool.submit(task) for task in tasks.values()]
         try:
             for future in futures:
                 figures.update(future.result())
@@ -778,7 +784,7 @@ def measure_parameters(corner, workdir, swing=SWING, jobs=JOBS):
                 future.cancel()
             raise
     # The helper pump turns a track pulse into less charge than its width at the DC current.
-    for side in ("up", "dn"):
+    for side in () if track_only else ("up", "dn"):
         current = figures[f"fll_{side}_vtune_normal_a"] + figures[f"fll_{side}_c1_normal_a"]
         figures[f"fll_width_loss_{side}_s"] = (figures[f"pfd_track_pulse_{side}_s"]
                                                - figures[f"pfd_track_charge_{side}_c"] / current)

@@ -82,6 +82,7 @@ TRANSISTOR_LEAD = 2e-9           # least time from the trim's state to the first
 FULL_CYCLES = 160
 HELPER_DELAY_CYCLES = 2          # logic arms the helper pump once the reference runs
 DIVIDER_LIMIT = 300e-12          # well inside the track dead zone
+TRACK_ERROR_LIMIT = 150e-12      # largest starting error of a model record, far inside it
 
 SAVED = ["v(xpll.p)", "v(xpll.n)", "v(xpll.samp)", "v(ref_clk)", "v(div32)", "v(vtune)",
          "v(xpll.sp)", "v(xpll.sn)", "i(vsupply)"]
@@ -485,12 +486,23 @@ def read_state(raw, index=0):
     return {name[2:-1]: float(vectors[name][index]) for name in names}
 
 
+def tank_node(node):
+    """Nodes of the tank and the coil, which carry the swing at the snapshot."""
+    inner = node.removeprefix("xpll.")
+    return inner in ("p", "n") or inner.startswith("xcoil.")
+
+
 def complete_state(workdir, name, text, pinned):
-    """Every node of a deck, the pinned ones as given and the rest at the operating point."""
+    """Every node of a deck, the pinned ones as given and the rest at the operating point.
+
+    The coil shorts the tank at DC, so the tank nodes are left free in the operating point,
+    which would otherwise drive the snapshot's swing through the coil's resistance.
+    """
     raw = Path(workdir) / f"{name}.raw"
     if raw.exists():
         raw.unlink()
-    spice.run(workdir, name, completion_deck(text, pinned, raw))
+    held = {node: value for node, value in pinned.items() if not tank_node(node)}
+    spice.run(workdir, name, completion_deck(text, held, raw))
     if not raw.exists():
         raise BenchError(f"{name} wrote no raw file")
     state = read_state(raw)
@@ -803,11 +815,17 @@ def require_settled(drift, run):
 
 
 def model_parameters(corner, workdir, table, swing):
-    """Model parameters from block runs at this corner and the preset band's trim points."""
+    """Model parameters from block runs at this corner and the preset band's trim points.
+
+    The records start within TRACK_ERROR_LIMIT of the lock point, far inside the track dead
+    zone, so pfd_dz and the helper pump never act in them and their block runs are left to
+    bench model.
+    """
     import blockparams
     import model
-    blocks = blockparams.measure_parameters(corner, workdir / "blocks", swing=swing, jobs=JOBS)
-    return model.model_parameters(table, blocks, corner.vdd)
+    blocks = blockparams.measure_parameters(corner, workdir / "blocks", swing=swing, jobs=JOBS,
+                                            track_only=True)
+    return model.model_parameters(table, blocks, corner.vdd, track_only=True)
 
 
 def model_record(params, band, start, vtune, c1, cycles, workdir):
@@ -816,6 +834,9 @@ def model_record(params, band, start, vtune, c1, cycles, workdir):
     It runs for the settling run's length, so that its error counts from a settled phase.
     """
     import model
+    if abs(start) > TRACK_ERROR_LIMIT:
+        raise BenchError(f"a model record from {start * 1e12:.0f} ps would reach pfd_dz and the "
+                         f"helper pump, whose block runs the loop bench leaves out")
     _, error = model.phase_step(params, band, vtune, float(start), cycles, workdir, c1=c1)
     return error - error[-1]
 

@@ -131,13 +131,23 @@ BLOCK_KEYS = {
 SAMPLE_DELAY = 250e-12                      # nominal, the divider-offset sweep covers its spread
 
 
-def model_parameters(table, blocks, vdd):
-    """Model parameters from the corner's tuning table and block figures."""
-    missing = [key for key in BLOCK_KEYS.values() if key not in blocks]
+# Parameters of pfd_dz and the helper pump, which act only beyond the track dead zone
+BEYOND_DEAD_ZONE = ("cp_", "dz_", "fll_threshold_")
+
+
+def model_parameters(table, blocks, vdd, track_only=False):
+    """Model parameters from the corner's tuning table and block figures.
+
+    track_only leaves the parameters of pfd_dz and the helper pump at the model's own values,
+    for runs whose error stays well inside the track dead zone.
+    """
+    keys = {name: key for name, key in BLOCK_KEYS.items()
+            if not (track_only and name.startswith(BEYOND_DEAD_ZONE))}
+    missing = [key for key in keys.values() if key not in blocks]
     if missing:
         raise BenchError(f"the block parameters lack {', '.join(missing)}")
     params = {"vdd_v": float(vdd), "ref_nominal_hz": REFERENCE_HZ, "divide": DIVIDE}
-    for name, key in BLOCK_KEYS.items():
+    for name, key in keys.items():
         value = float(blocks[key])
         if not np.isfinite(value):
             raise BenchError(f"block parameter {key} is {value}")

@@ -294,6 +294,11 @@ def test_completion_deck_holds_the_pins_without_uic():
     assert "write state.raw all" in deck and deck.count(".control") == 1
 
 
+def test_tank_nodes_are_left_free_in_the_operating_point():
+    assert loop.tank_node("p") and loop.tank_node("xpll.n") and loop.tank_node("xpll.xcoil.a")
+    assert not loop.tank_node("xpll.xcore.gz") and not loop.tank_node("pump_en")
+
+
 def test_snapshot_index_is_the_last_peak_before_the_moment():
     time = np.arange(0, 20e-9, 1e-12)
     phase = 2 * np.pi * 3.2e9 * time
@@ -336,3 +341,8 @@ def test_first_reference_needs_the_trim_edges():
         loop.first_reference(zero[:5], divider, 3.2e9, 25e-9, figures, 30e-12)
 
 
+
+
+def test_model_record_refuses_an_error_beyond_the_track_limit(tmp_path):
+    with pytest.raises(loop.BenchError):
+        loop.model_record({}, 3, 200e-12, 0.9, 0.9, 40, tmp_path)

@@ -383,6 +383,20 @@ def test_block_parameters_must_be_complete():
             model.model_parameters(table, partial, 1.8)
 
 
+def test_track_only_parameters_leave_out_the_pfd_and_helper_pump():
+    table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
+    beyond = {"pfd_dead_zone_acquire_s", "pfd_dead_zone_track_up_s", "pfd_dead_zone_track_dn_s",
+              "pfd_act_threshold_up_s", "pfd_act_threshold_dn_s"}
+    beyond |= {key for key in model.BLOCK_KEYS.values() if key.startswith("fll_")}
+    blocks = {key: 1.0 for key in model.BLOCK_KEYS.values() if key not in beyond}
+    blocks["vtune_load_f"] = 0.25
+    params = model.model_parameters(table, blocks, 1.8, track_only=True)
+    assert params["r_ohm"] == 1.0 and params["divider_delay_s"] == 1.0
+    assert not any(name.startswith(("dz_", "cp_", "fll_threshold_")) for name in params)
+    with pytest.raises(BenchError):
+        model.model_parameters(table, blocks, 1.8)
+
+
 # AGREEMENT
 
 def test_agreement_of_equal_records_is_zero():
