@@ -69,8 +69,10 @@ SETTLED_CYCLES = 30
 DRIFT_LIMIT = 1e-12
 FINE_STEP = 5e-12                # through each sampling window
 COARSE_STEP = 100e-12            # elsewhere, where no node moves at the oscillator's rate
-WINDOW_LEAD = 50e-12             # fine steps from this far before the reference edge
-WINDOW_TAIL = 100e-12            # until this far after the sampling instant
+# The sampler tracks the tank for the 250 ps of its sample pulse, so the stand-in's swing and
+# the fine steps start only shortly before that.
+TRACK_LEAD = 350e-12             # fine steps from this far before the sampling instant
+WINDOW_TAIL = 100e-12            # until this far after it
 WINDOW_RAMP = 200e-12            # the stand-in's swing fades in and out over this
 
 JOBS = 2                         # simulations at once
@@ -256,7 +258,7 @@ def deck(corner, netlist, band, stop, reference_delay=None, loop_closed=False, i
     else:
         enables = ["Vpump pump_en 0 0", "Vhelper fll_en 0 0"]
     initial = initial or {}
-    conditions = [f".ic v({node})={value:.6g}" for node, value in initial.items()]
+    conditions = [f".ic v({node})={value:.6g}" for node, value in initial.items() if ":" not in node]
     lines = [
         "demsspll closed loop",
         f".include {corner.header}",
@@ -439,15 +441,16 @@ def clock_netlist(vdd, band, vtune, reference_delay):
     ]
 
 
-def clock_deck(corner, band, vtune, reference_delay, stop, state, raw):
+def clock_deck(corner, band, vtune, reference_delay, stop, state, raw, netlist=None):
+    import tune
     lines = [
         "demsspll clock path",
         f".include {corner.header}",
-        f".include {corner.netlist}",
+        f".include {netlist or corner.netlist}",
         *clock_netlist(corner.vdd, band, vtune, reference_delay),
         "",
         "* STARTING STATE",
-        *[f".ic v({node})={value:.6g}" for node, value in state.items()],
+        *tune.initial_voltages(state),
         ".options method=trap klu",
         ".control",
         "set num_threads=1",
@@ -469,21 +472,14 @@ def completion_deck(text, pinned, raw):
     """
     body = text[:text.index(".control")]
     body = "\n".join(line for line in body.splitlines() if not line.startswith(".ic "))
-    lines = [body, *[f".ic v({node})={value:.6g}" for node, value in pinned.items()],
+    import tune
+    lines = [body, *tune.initial_voltages(pinned),
              ".control", "set num_threads=1", "set filetype=binary", "save all",
              # KLU and a bounded transient operating point, as for the whole deck's runs
              "optran 1 1 1 1e-10 5e-8 0",
              "tran 1e-13 1e-13",
              f"write {raw} all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def read_state(raw, index=0):
-    """Every node voltage of a 'save all' raw file at one point, by bare node name."""
-    import tune
-    names = [name for name in tune.raw_names(raw) if name.startswith("v(") and "#" not in name]
-    vectors = loopmeas.read_raw(raw, ["time"] + names)
-    return {name[2:-1]: float(vectors[name][index]) for name in names}
 
 
 def tank_node(node):
@@ -505,7 +501,8 @@ def complete_state(workdir, name, text, pinned):
     spice.run(workdir, name, completion_deck(text, held, raw))
     if not raw.exists():
         raise BenchError(f"{name} wrote no raw file")
-    state = read_state(raw)
+    import tune
+    state = tune.state_at(raw, 0)
     missing = set(pinned) - set(state)
     if missing:
         raise BenchError(f"{name}: the deck has no nodes {sorted(missing)[:5]}")
@@ -524,7 +521,7 @@ def clock_state(tuning, band):
 
 def top_state(state):
     """A clock deck state under the analog top's names."""
-    return {(node if node in TOP_PORTS else f"xpll.{node}"): value
+    return {(node if node in TOP_PORTS or ":" in node else f"xpll.{node}"): value
             for node, value in state.items() if node not in CLOCK_SOURCES}
 
 
@@ -576,6 +573,7 @@ def trim_run(corner, workdir, band, vtune, tuning, slope):
     Returns the trimmed vtune, its run's vectors and raw file, its frequency and every trim
     point.
     """
+    import tune
     workdir = Path(workdir)
     history = []
     last_edge = TRIM_EDGE + (TRIM_CYCLES - 1) * REFERENCE_PERIOD
@@ -588,7 +586,9 @@ def trim_run(corner, workdir, band, vtune, tuning, slope):
             raw.unlink()
         state = complete_state(workdir, f"{name}_state",
                                clock_deck(corner, band, vtune, TRIM_EDGE, stop, {}, raw), pinned)
-        spice.run(workdir, name, clock_deck(corner, band, vtune, TRIM_EDGE, stop, state, raw))
+        netlist = tune.coil_netlist(corner.netlist, state, workdir / f"{name}.cells.spice")
+        spice.run(workdir, name, clock_deck(corner, band, vtune, TRIM_EDGE, stop, state, raw,
+                                            netlist))
         vectors = clock_vectors(raw, SAVED)
         if vectors["time"][-1] < stop * (1 - 1e-6):
             raise BenchError(f"{name} stopped at {vectors['time'][-1] * 1e9:.1f} ns")
@@ -736,13 +736,14 @@ def settling_run(corner, workdir, table, band, vtune, c1, figures, cycles):
     # Breakpoints force fine steps through each sampling window and leave the rest free
     points = []
     for cycle in range(cycles + 1):
-        begin = first + cycle * REFERENCE_PERIOD - WINDOW_LEAD
-        end = first + cycle * REFERENCE_PERIOD + figures["sample_delay"] + WINDOW_TAIL
+        instant = first + cycle * REFERENCE_PERIOD + figures["sample_delay"]
+        begin = instant - TRACK_LEAD
+        end = instant + WINDOW_TAIL
         count = int(np.ceil((end - begin) / FINE_STEP))
         points += [(begin + k * FINE_STEP, (k % 2) * 1e-3) for k in range(count + 1)]
     steps = "Vsteps steps 0 PWL(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
-    opening = first - WINDOW_LEAD - WINDOW_RAMP
-    width = WINDOW_LEAD + figures["sample_delay"] + WINDOW_TAIL
+    opening = first + figures["sample_delay"] - TRACK_LEAD - WINDOW_RAMP
+    width = TRACK_LEAD + WINDOW_TAIL
     window = (f"Vwindow standin_window 0 PULSE(0 1 {opening:.6e} {WINDOW_RAMP:.6e} "
               f"{WINDOW_RAMP:.6e} {width:.6e} {REFERENCE_PERIOD:.6e})")
     extra = ["* STAND-IN FIT AT THIS CORNER", tuning, parameters, "",
@@ -779,11 +780,13 @@ def transistor_run(corner, workdir, band, vtune, trim, trim_raw, trim_hz, figure
     stop = delay + cycles * REFERENCE_PERIOD + 1e-9
     saved = SAVED + top_nodes("vvar")
     name = "transistor" if cycles <= TRANSISTOR_CYCLES else "full"
-    pinned = top_state(read_state(trim_raw, moment_index))
+    import tune
+    pinned = top_state(tune.state_at(trim_raw, moment_index))
     pinned.update({"vtune": vtune, "xpll.c1": vtune})
     text = deck(corner, corner.netlist, band, stop, delay, loop_closed=True, saved=saved)
     state = complete_state(workdir, f"{name}_state", text, pinned)
-    text = deck(corner, corner.netlist, band, stop, delay, loop_closed=True, initial=state,
+    netlist = tune.coil_netlist(corner.netlist, state, Path(workdir) / f"{name}.cells.spice")
+    text = deck(corner, netlist, band, stop, delay, loop_closed=True, initial=state,
                 saved=saved, uic=True)
     vectors = simulate(workdir, name, text, stop, saved)
     reference = loopmeas.crossings(vectors["time"], vectors["v(ref_clk)"], vdd / 2)

@@ -344,14 +344,15 @@ def band_deck(corner, raw, band, levels, state):
     """Staircase of one band from the start-up state."""
     opens = window_opens(len(levels))
     stop = opens[-1] + MEASURE
+    netlist = coil_netlist(corner.netlist, state, Path(raw).with_suffix(".cells.spice"))
     lines = [
         f"tune band {band}",
         f".include {corner.header}",
-        f".include {corner.netlist}",
+        f".include {netlist}",
         *tank_netlist(corner.vdd, band, vtune_source(levels, opens), reference=False),
         "",
         "* SETTLED STATE FROM THE START-UP RUN",
-        *[f".ic v({node})={value:.6f}" for node, value in band_state(state, band).items()],
+        *initial_voltages(band_state(state, band)),
         ".options method=trap klu",
         ".control",
         "set num_threads=1",
@@ -368,8 +369,11 @@ def band_deck(corner, raw, band, levels, state):
 # START-UP STATE
 
 def snapshot(raw, positive="p", negative="n"):
-    """Every node voltage at the last positive peak of the tank, where the coil current is near
-    zero, and whether the tail was steady."""
+    """The state at the last positive peak of the tank, and whether the tail was steady.
+
+    At the peak the coil's swing current is near zero, but it still carries the core's DC
+    current, which the state keeps beside the node voltages.
+    """
     names = raw_names(raw)
     nodes = [name for name in names if name.startswith("v(") and "#" not in name]
     vectors = loopmeas.read_raw(raw, ["time"] + nodes)
@@ -380,8 +384,52 @@ def snapshot(raw, positive="p", negative="n"):
     peak = int(np.nonzero(last)[0][0] + np.argmax(vdiff[last]))
     if peak in (0, vdiff.size - 1):
         raise BenchError("no tank peak at the end of the start-up run")
-    state = {name[2:-1]: float(values[peak]) for name, values in vectors.items() if name != "time"}
-    return state, tail_steady(vectors["time"], vdiff, vectors["time"][-1])
+    return state_at(raw, peak), tail_steady(vectors["time"], vdiff, vectors["time"][-1])
+
+
+def state_at(raw, index):
+    """Every node voltage of a 'save all' raw file at one point, by bare node name, and the
+    current of each inductor of the coil under 'coil:' and its name in the coil."""
+    names = raw_names(raw)
+    nodes = [name for name in names if name.startswith("v(") and "#" not in name]
+    coil = {name: name[2:-1].split(".")[-1] for name in names
+            if name.startswith("i(l.") and ".xcoil." in name}
+    if not coil:
+        raise BenchError(f"{raw} holds no coil current")
+    vectors = loopmeas.read_raw(raw, ["time"] + nodes + list(coil))
+    state = {name[2:-1]: float(vectors[name][index]) for name in nodes}
+    state.update({f"coil:{inductor}": float(vectors[name][index]) for name, inductor in coil.items()})
+    return state
+
+
+def initial_voltages(state):
+    """.ic lines for the node voltages of a state."""
+    return [f".ic v({node})={value:.6g}" for node, value in state.items() if ":" not in node]
+
+
+def coil_netlist(netlist, state, path):
+    """A copy of the netlist whose coil inductors start at the state's currents, for a run with
+    uic, which would otherwise start them at zero and drop the core's DC current."""
+    currents = {name.split(":", 1)[1]: value for name, value in state.items()
+                if name.startswith("coil:")}
+    if not currents:
+        raise BenchError("the state holds no coil current")
+    lines, inside, found = [], False, set()
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if fields[:2] and fields[0].lower() == ".subckt" and fields[1].lower() == "coil":
+            inside = True
+        elif fields and fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields and fields[0].lower() in currents:
+            name = fields[0].lower()
+            line = f"{line.split('$')[0].rstrip()} ic={currents[name]:.6e}"
+            found.add(name)
+        lines.append(line)
+    if found != set(currents):
+        raise BenchError(f"the netlist's coil lacks {sorted(set(currents) - found)}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return str(path)
 
 
 def raw_names(raw):

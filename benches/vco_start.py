@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Start-up and steadiness of the regulated oscillator at a signoff corner."""
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -292,7 +293,31 @@ def run_figures(vectors):
     return values, settled
 
 
+def print_raw(paths):
+    """Figures of runs made elsewhere (the crossings), one raw file each."""
+    failed = False
+    for path in paths:
+        try:
+            values, settled = run_figures(loopmeas.read_raw(path, SAVED))
+        except MeasureError as error:
+            print(f"vco_start: {path}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        print(f"# {path}")
+        for key, value in values.items():
+            print(f"{key} = {value:.4g}")
+        failed |= not settled
+    return 1 if failed else 0
+
+
 def main(argv=()):
+    parser = argparse.ArgumentParser(prog="vco_start")
+    parser.add_argument("--raw", nargs="+", metavar="FILE",
+                        help="read the figures from finished runs instead of simulating")
+    args = parser.parse_args(list(argv))
+    if args.raw:
+        return print_raw(args.raw)
+
     try:
         corner = spice.signoff_corner()
         decks = _runs(corner)

@@ -25,13 +25,16 @@ XRGN gn gnc vss sky130_fd_pr__res_xhigh_po w=0.7 l=0.7 $ 2 kohm keeps the gate b
 * COMMON-MODE LOOP
 * The class-C PMOS gate takes the tank DC level, so the PMOS sets the level its own current needs.
 * The gate's DC follows through the feed and the 1.1 pF coupling capacitor, so the feed sets how
-* fast the tank level settles. A 200 kohm sense left a 130 ns tail on the detector's reference.
-XRSP p cm vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.2 $ 40 kohm, 44 ns with the coupling capacitor
-XRSN n cm vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.2 $ 40 kohm, costs under 2% of the tank's Q
-XRGP cm gpc vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.7 $ 20 kohm isolates the gate
-* 1.5 uA through the 40 kohm feed lifts the tank by about 60 mV. At ss and -40 C this keeps
+* fast the tank level settles. Both loops move the same stack, so this one must settle well
+* inside the amplitude loop. With a 44 ns feed the swing rang for 100 ns after a band change and
+* band 0 held a limit cycle at ff with vtune near the top. The feed resistors are wide and long,
+* because a short narrow xhigh_po let the operating point at sf settle with the tank at -1.1 V.
+XRSP p cm vss sky130_fd_pr__res_xhigh_po w=2.85 l=2.73 $ 2 kohm, 2.6 ns with the coupling capacitor
+XRSN n cm vss sky130_fd_pr__res_xhigh_po w=2.85 l=2.73 $ 2 kohm, with the gate path costs 10% of the tank's Q
+XRGP cm gpc vss sky130_fd_pr__res_xhigh_po w=2.85 l=1.7 $ 1.3 kohm isolates the gate
+* 25 uA through the 2.3 kohm feed lifts the tank by about 60 mV. At ss and -40 C this keeps
 * the detector sinks and the error pair out of triode.
-XGS gpc ib_vco vss vss sky130_fd_pr__nfet_01v8 w=3 l=10 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ three fortieths of the bias diode
+XGS gpc ib_vco vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ five fourths of the bias diode
 
 * PEAK DETECTOR
 XPD1 vdd p pk vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ wide for a small peak error
@@ -56,11 +59,11 @@ XRS rp ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=
 * ff and -40 C, where the plant gain is highest.
 XBN bp ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 20 uA
 XBP bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ PMOS bias diode
-XAT1 sa1 bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 5 uA tail keeps mirror errors small
-XAT2 sa2 bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 5 uA tail keeps mirror errors small
+XAT1 sa1 bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 10 uA tail, twice the slew of the first cut for ss
+XAT2 sa2 bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 10 uA tail, twice the slew of the first cut for ss
 XA1 a1 pkd sa1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ low threshold for inputs near 0.2 V at ss and -40 C
 XA2 ad rp sa2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ low threshold for inputs near 0.2 V at ss and -40 C
-XRDG sa1 sa2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=9.85 $ 72 kohm, carries no current at balance
+XRDG sa1 sa2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.1 $ 30 kohm, 2.3 times the first cut's gm, carries no current at balance
 * Both halves end in equal diodes, so the pair has no systematic offset
 XAD ad ad vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low diode voltage leaves the pair in saturation
 XAD1 a1 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low diode voltage leaves the pair in saturation
@@ -70,7 +73,7 @@ XAQ gn ap vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 p
 XAS gn ad vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sinks from gn
 
 * LOOP FILTER
-XRZ gn gz vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.93 $ 14 kohm, proportional path
+XRZ gn gz vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.97 $ 7 kohm keeps the proportional gain and moves the pole of gn above 50 MHz
 XCGN gz vss sky130_fd_pr__cap_mim_m3_1 w=32.4 l=32.4 $ 2.1 pF integrator
 XGR gn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ empties the filter while off
 XGR2 gz enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ empties the filter while off

@@ -245,3 +245,55 @@ plan and the specification alone (W findings).
      - 200 CPU-minutes in all, and the split only where a corner's whole run
        would take over 30 minutes.
      - CI's wall and CPU time in the README.
+
+Review of the corners and the logic
+-----------------------------------
+
+The corners, the logic and the split lock run were reviewed from their runs
+and from a clean-clone run on two cores. The rows below are the findings that
+this revision answers. The other findings of that review are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - CI took 299 to 383 CPU-minutes and did not finish within 120 minutes
+       on two cores. The tuning staircase ran twelve times a CI run.
+     - serious
+     - Bench model prints the tuning rows from its own tuning runs and bench
+       tune is gone. Bench loop measures only the codes its search reads and
+       its trim points, on decks without the pump's output, the filter and
+       pfd_dz. The planted filter fault is judged on the filter bench, one
+       short run a corner. A bench starts at most two simulations at once.
+     - CI's wall and CPU time on two cores, in the README.
+   * - X2
+     - The ten-cycle transistor run could not fail for lack of feedback, and
+       div32 was compared with the reference at its first edge only.
+     - serious
+     - The transistor run continues the last trim run from its final state,
+       so it starts at full swing with a known offset. Every reference period
+       must hold exactly one div32 edge within 300 ps of its edge, and the
+       correction beyond the trim's free-running drift must have the model's
+       sign and at least half its size.
+     - Bench loop at every corner, and the open-loop record in the unit
+       tests.
+   * - X3
+     - clk_buf was behavioural in the settling run.
+     - moderate
+     - clk_buf stays on transistors there, driving the behavioural dividers
+       and its 200 fF load.
+     - Bench loop's settling run.
+   * - X7
+     - The amplitude and common-mode loops ran at one speed, so the swing
+       rang for 100 ns after a band change.
+     - moderate
+     - The common-mode feed is 2 kΩ (2.6 ns) and the amplitude loop was made
+       faster, so the two are about ten times apart.
+     - Bench vco_start's band-change rows, at every corner, and the crossings
+       in doc/crossings.md.

@@ -1,3 +1,4 @@
+import re
 import struct
 import sys
 from pathlib import Path
@@ -349,3 +350,77 @@ def test_two_changes_the_same_way_fail():
     vectors |= _bits(time, 7, [(150e-9, 4), (220e-9, 0)])
     with pytest.raises(MeasureError):
         vco_start.run_figures(vectors)
+
+
+def _band_change_run(time):
+    """A run that starts, holds band 4, steps up to band 0 at 200 ns and down to band 7 at 300 ns."""
+    envelope = 0.8 * np.clip((time - 10e-9) / 50e-9, 0, 1)
+    vectors = _oscillator(time, envelope, 2 * np.pi * F0 * time)
+    up = _band_step(time, 200e-9, decay=4e-9, overshoot=0.5)
+    down = _band_step(time, 300e-9, decay=2e-9, overshoot=-0.5)
+    vdiff = np.where(time < 300e-9, up, down) * envelope / 0.8
+    vectors["v(p)"] = 0.9 + vdiff / 2
+    vectors["v(n)"] = 0.9 - vdiff / 2
+    vectors |= _bits(time, 4, [(200e-9, 0), (300e-9, 7)])
+    return vectors
+
+
+def _printed(text):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+def test_figures_of_finished_runs(tmp_path, capsys):
+    path = tmp_path / "vco_startup.raw"
+    _write_raw(path, _band_change_run(_time(400e-9)))
+    assert vco_start.main(["--raw", str(path)]) == 0
+    printed = _printed(capsys.readouterr().out)
+    assert printed["band_settle_up_ns"] == pytest.approx(4 * np.log(25), abs=0.5)
+    assert printed["band_settle_down_ns"] == pytest.approx(2 * np.log(25), abs=0.5)
+    assert printed["swing_vpk"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_a_missing_or_garbled_finished_run_fails(tmp_path):
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(b"Title: test\nNo. Points: 10\nBinary:\n" + struct.pack("<3d", 1, 2, 3))
+    assert vco_start.main(["--raw", str(garbled)]) == 1
+    assert vco_start.main(["--raw", str(tmp_path / "missing.raw")]) == 1
+
+
+# BLOCK DECK
+
+def _pwl_code(text, at):
+    """Bank code of the block deck at a time, from the PWL sources of its three bits."""
+    code = 0
+    for weight in range(3):
+        match = re.search(rf"^Vb{weight} b{weight} 0 pwl\(([^)]*)\)", text, re.M)
+        assert match, f"Vb{weight} is not a PWL source"
+        words = match.group(1).replace("{vdd}", "1.8").split()
+        points = [(_number(t), _number(v)) for t, v in zip(words[::2], words[1::2])]
+        times, levels = zip(*points)
+        code += int(np.interp(at, times, levels) > 0.9) << weight
+    return code
+
+
+def _number(word):
+    scale = {"n": 1e-9, "p": 1e-12, "u": 1e-6}
+    return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
+
+
+def test_block_deck_changes_band_after_its_steady_window():
+    text = vco_start.DECK.read_text()
+    window = [_number(value) for value in re.findall(r"to=(\S+)", text)]
+    assert window and len(set(window)) == 1
+    stop = float(re.search(r"^tran \S+ (\S+)", text, re.M).group(1)[:-1]) * 1e-9
+    times = np.arange(0, stop, 1e-9)
+    codes = [_pwl_code(text, at) for at in times]
+    changes = [(times[k + 1], codes[k], codes[k + 1]) for k in range(len(codes) - 1)
+               if codes[k + 1] != codes[k]]
+    assert [(before, after) for _, before, after in changes] == [(4, 0), (0, 7)]
+    assert changes[0][0] >= window[0]
+    # each change keeps the final window and at least the settling limit after it
+    ends = [changes[1][0], stop]
+    for (edge, _, _), end in zip(changes, ends):
+        assert end - edge >= vco_start.FINAL_WINDOW + 60e-9
+    for name in vco_start.SAVED[1:]:
+        assert name in text.split("write vco_startup.raw")[1].splitlines()[0].lower()

@@ -14,9 +14,10 @@ Vddbias vddbias 0 {vdd}
 Vtune vtune 0 0.9
 Ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})
 Ren en_drive en 1k
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 {vdd}
+* Band 4 through the start-up and the steady window, then up to band 0 and down to band 7
+Vb0 b0 0 pwl(0 0 800n 0 800.1n {vdd})
+Vb1 b1 0 pwl(0 0 800n 0 800.1n {vdd})
+Vb2 b2 0 pwl(0 {vdd} 700n {vdd} 700.1n 0 800n 0 800.1n {vdd})
 Xbias vddbias 0 en ib_vco ib_buf ib_pump ib_cp vvar0 vvar1 vvar2 vvar3 bias_gen
 * Outputs for the other blocks end in diodes
 XLbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -40,20 +41,20 @@ set num_threads=1
 .options method=trap
 tran 6.25p 900n 0 6.25p
 set filetype=binary
-write vco_startup.raw time v(en) v(p) v(n) i(Vdd)
+write vco_startup.raw time v(en) v(p) v(n) i(Vdd) v(b0) v(b1) v(b2)
 
-* SETTLED WINDOW
+* STEADY WINDOW BEFORE THE FIRST BAND CHANGE
 let vdiff = v(p)-v(n)
-meas tran swing_max max vdiff from=800n to=900n
-meas tran swing_min min vdiff from=800n to=900n
+meas tran swing_max max vdiff from=600n to=700n
+meas tran swing_min min vdiff from=600n to=700n
 let swing_vpk = (swing_max-swing_min)/2
 print swing_vpk
 let vcm = (v(p)+v(n))/2
-meas tran tank_dc_v avg vcm from=800n to=900n
-meas tran i_core avg i(Vdd) from=800n to=900n
+meas tran tank_dc_v avg vcm from=600n to=700n
+meas tran i_core avg i(Vdd) from=600n to=700n
 let core_ma = -i_core*1e3
 print core_ma
-meas tran gn_min min v(xcore.gn) from=800n to=900n
-meas tran gn_max max v(xcore.gn) from=800n to=900n
+meas tran gn_min min v(xcore.gn) from=600n to=700n
+meas tran gn_max max v(xcore.gn) from=600n to=700n
 .endc
 .end

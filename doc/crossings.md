@@ -109,6 +109,11 @@ The other figures in the table are printed for comparison with tt.
 | vco_core           | vco_startup  | swing_vpk                      | 0.7702            | 0.698             | 0.8022            | 0.7839            | 0.776            | fourth   |
 | vco_core           | vco_startup  | tank_dc_v                      | 1.028             | 0.8103            | 1.064             | 0.9888            | 1.069            | fourth   |
 | vco_core           | vco_startup  | core_ma                        | 1.709             | 1.614             | 1.95              | 1.578             | 1.921            | fourth   |
+| vco_core           | vco_startup  | startup_ns                     | -                 | 404.5             | 89.53             | 87.85             | 159.7            | x7       |
+| vco_core           | vco_startup  | swing_vpk (cycle by cycle)     | -                 | 0.7687            | 0.7923            | 0.7695            | 0.7721           | x7       |
+| vco_core           | vco_startup  | tank_dc_v                      | -                 | 0.7227            | 1.008             | 0.9212            | 1.012            | x7       |
+| vco_core           | vco_startup  | band_settle_up_ns              | -                 | over 70           | 97.68             | 71.21             | 99.69            | x7       |
+| vco_core           | vco_startup  | band_settle_down_ns            | -                 | stops             | 99.78             | 99.54             | 99.61            | x7       |
 | vco_core, vco_bank | vco_tune     | fmin_ghz                       | -                 | 6                 | 3.073             | 3.068             | 2.769            | sixth    |
 | vco_core, vco_bank | vco_tune     | fmax_ghz                       | -                 | 49                | 3.598             | 3.593             | 3.281            | sixth    |
 | vco_core, vco_bank | vco_tune     | overlap_pct                    | -                 | -16.67            | 25.61             | 36.65             | 1.318            | sixth    |
@@ -136,6 +141,8 @@ clk_buf, div_tspc, div8 and ref_buf work at every crossing and needed no change.
 - **ref_buf and detector benches.** Their sources and edge thresholds follow a `.param supply`, so the thresholds sit at 10, 50 and 90% of the supply at 1.71 V.
 
 ### Listed
+
+- **vco_startup band changes.** The start-up deck now steps the bank from code 4 to 0 and then to 7, 100 ns apart, after its steady window, and the rows marked `x7` are read from its raw files by `benches/vco_start.py --raw`. They come from the run folders `x7_ss_cold`, `x7_ff_hot`, `x7_ss_rescap_low` and `x7_ff_rescap_high` under `build/crossings/`, all schematic, with the vco_core of review X7 (the 2.6 ns common-mode feed and the faster error pair). ss_cold and ff_hot ran the deck with its first change at 500 ns, the other two at 700 ns. No crossing settles within 30 ns, and a figure near 100 ns means the swing or the frequency was still moving at the end of its 100 ns segment. At ss_cold the oscillator starts only at about 380 ns, inside the steady window, and after the step to band 7 its swing falls from 0.63 V to nothing and does not come back within the deck's 100 ns. We have not run the tune bench on this vco_core (open).
 
 - **pfd_dz dead zone.** In track the PFD gives no output for an 800 ps error at ss_cold, so its dead zone there is at least 800 ps, and at ff_rescap_high it is 667 ps. Both exceed the 500 ps that the relock budget allows (run `second_a`). At ff_hot it is 244 ps, which must still exceed half a VCO period plus the hand-over residual and 50 ps. In run `first` the circuit of that time also gave a 9 ns pulse on the wrong output at ss_rescap_low, which the later circuit no longer does.
 - **tune at ss_cold and ss_rescap_low.** signoff's tune bench fails there, because the swing is not steady in the first windows of the staircase: at ss_cold in bands 0, 1, 2, 3 and 7 near the top of the control window, and at ss_rescap_low in bands 0 and 1 at 1.29 V. After a band change the amplitude loop is still bringing the swing back (in band 3 at ss_cold, 0.47 V at 1.36 V against 0.64 V at 1.07 V), which is the slow loop of the pending item vco_settling. Read from those windows all the same, the bands cover 2.764 to 3.305 GHz with 41.3% overlap at ss_cold and 3.074 to 3.643 GHz with 55.1% at ss_rescap_low (run `seventh`). At ff_hot and ff_rescap_high the bench passes, with 3.080 to 3.647 GHz and 49.5%, and 2.775 to 3.329 GHz and 37.0%.

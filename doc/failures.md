@@ -147,3 +147,30 @@ Each attempt is a run of the bench named, on the schematic or in the model. The 
   2. The stand-in's swing switched off between sampling windows: the settling run went from 16 to 8 minutes at tt (signoff sim). The decks solve with KLU and bound ngspice's fallback operating point, after the start-up run at ff hung for over 30 minutes (clean-clone rehearsal at commit 941ada0: 58 minutes and 313 CPU-minutes with that hang).
   3. The pump change of bandwidth attempt 4 and the 20 Ω stand-in: 56 minutes and 299 CPU-minutes (clean-clone rehearsal at commit 1fbda7f). Bench loop takes 38 to 40 CPU-minutes a corner, bench model 19 to 21, and the tuning table, which bench tune, model and loop each measure, about 13 of them.
   4. The tune bench's start-up runs at 25 steps a VCO cycle in place of 50: 110 against 175 CPU-seconds for the start-up run in band 0 at ss, with the same tables within 0.2 MHz and tails within 0.30 MHz at tt, ss and ff (signoff sim of the tune bench at each corner). The band runs, which give the frequencies, keep 50 steps.
+
+## Band-change settling (review X7)
+
+Each run below is a schematic run of the start-up deck with its bank stepped from code 4 to 0 and then to 7, 100 to 150 ns apart, judged by `benches/vco_start.py` (the swing within 2% and the frequency within 0.2 MHz of their final values). The runs are in folders under `build/x7/`.
+
+- With the committed loops (a 44 ns common-mode feed and a 29 ns amplitude zero) the step to band 0 lifted the swing from 0.78 to 1.15 V at tt, and the step to band 7 dropped it to 0.17 V. The integrator then walked gz at under 1 mV/ns, so each change took about 150 ns at tt, and 96 to 110 ns at ff with a ring of about 30 ns a cycle (runs `base_tt`, `base_ff`).
+- Attempt 1. A 3.9 ns common-mode feed (3.1 kΩ sense, 1.4 kΩ gate feed, a 20 µA lift) with an error pair four times stronger, a 1 pF integrator and a 7 ns zero settled the swing in about 55 ns at tt, but held a ±30% limit cycle near 22 MHz in band 0 at ff (runs `v1_tt`, `v1_ff`).
+- The 3.9 ns feed alone, with the committed amplitude loop, stopped the ring at ff but still took 69 ns up and 100 ns down (run `v2_ff`).
+- Attempt 2. A 3.5 kΩ zero resistor, which moves the pole of gn and the class-C gate above 80 MHz, with a 4.2 pF integrator and a pair about eight times stronger settled the step down in 64 ns at ff, but band 0 rang at 50 MHz and ±2% (run `v3_ff`).
+- Attempt 3. The same with half that pair settled in 60 and 68 ns at ff but over 100 ns at tt, and the 4.2 pF integrator slowed the start at ss to about 235 ns (runs `v4_tt`, `v4_ff`, and `v5_tt`, `v5_ss` with a 2.6 ns feed).
+- A 2.6 ns feed (2 kΩ sense, a 25 µA lift) with the committed amplitude loop held band 0 at ff with vtune at 1.88 V steady within 0.003% (run `v6_ff188`), where the committed core holds a limit cycle. At ss the start took 318 ns and the swing was still rising at 600 ns, so the frequency wandered 0.26 MHz in the window (signoff sim at ss with an 800 ns deck, kept in `signoff_ss_1`).
+- The 2.6 ns feed first used 0.35 µm wide resistors 0.2 and 0.3 µm long. At sf the operating point settled with the tank at −1.1 V and cm at 8.5 V, and the oscillator never started (signoff sim at tt). They are now 2.85 µm wide and 1.7 and 2.7 µm long.
+- The frequency still creeps after the swing has settled, because vvar0 moves with the swing through the varactor feeds (46.6 to 53.5 mV over 160 ns after the start at ss, run `v7_ss`) and the node of a bank switch that turns off drifts by about 40 mV (run `v5_tt`). At tt in band 0 it moved 1.1 MHz in 45 ns at a fixed swing (run `v1_tt`). The swing also moves the frequency by about 57 MHz/V, so 0.2 MHz needs the swing within about 0.5% (open).
+
+## Tuning runs and loop bench within the CPU budget (review X1)
+
+Each attempt is a signoff sim or an experiment deck at tt, schematic, named by its run folder under `build/`.
+
+- Tuning runs:
+  1. The staircase of 5.5 ns steps (a 0.5 ns ramp and a 5 ns window) after a 70 ns band change, from two start-up runs of 500 ns: 18.7 CPU-minutes at tt on a loaded machine, with frequencies 5 to 7 MHz below those of the 11 ns staircase it replaced (lock vtune 0.743 against 0.788 V, Kvco −111 against −117 MHz/V).
+  2. Breakpoints that force 6.25 ps steps only through the windows, with 12.5 ps elsewhere, were rejected: each breakpoint cuts the next step to a tenth, so the windows took 4.4 times as many points as plain 6.25 ps steps.
+  3. Band 3 read with 5.5 ns steps against 45 ns steps (`exp/lag`, `exp/lagn`): the fast staircase reads 4.6 to 10.6 MHz low. After each step the outer varactor section nodes sit 30 to 70 mV below their biases and bias_gen's outer taps, which take the charge of the large sections, recover over about 40 ns. Moving each window's frequency to the table's vtune along the band's slope, by the outer sections' mean offset from their settled biases, leaves it 2 to 5 MHz low. The rest follows the swing, which the amplitude loop takes 40 ns and more to settle after a step, and which moves the frequency by about 57 MHz/V (helper's run `v1_tt` in the band-change section above).
+- Loop bench:
+  1. The start-up run of the whole deck took 7.8 CPU-minutes for 300 ns at 25 steps a VCO cycle (about 20 ms a step, against about 4 ms for the tuning runs' deck), and its tail was not steady there (`signoff/pll.sim.loop`, first run of this revision). The start-up moved to the tuning runs' deck. An earlier form of the bench had run it at 100 ps steps by mistake, because the settling run's COARSE_STEP shared its name.
+  2. The whole deck restarted from the start-up's steady nodes with a 10 mV kick on the tank: the kick drove the swing to 0.94 V at 10 ns, and it was still creeping down at 0.81 V after 95 ns, so the trim read a frequency that was still moving, and each whole-deck trim took over 6 CPU-minutes for 101 ns. The trims moved to the clock deck (the oscillator with its loads, the reference path, the whole divider chain and the pump as the sampler's load, about 7 ms a step), which starts from the start-up's snapshot with uic once the operating point has completed the nodes it adds. The transistor run continues the last trim from its final tank peak in the same way, so it needs no lead-in.
+  3. The first completion held the tank nodes at the snapshot's swing, and the coil, a short at DC, then carried 3.8 GA in the operating point, so the next step failed. The tank and coil nodes are now left free in the operating point and set only for the run.
+- The kept core has the 2.6 ns feed, 10 µA tails on the error pair, 30 kΩ of degeneration and a 7 kΩ zero resistor with the 2.1 pF integrator, about 2.3 times the committed integrator's rate with the same proportional gain. It holds band 0 at ff with vtune at 1.88 V within 0.003% (run `lc_ff188`) and starts at ss in 206 ns, but a band change still takes 61 and 70 ns at ff and over 70 ns at tt and ss (signoff sim at each corner). At ss the frequency still wandered 0.25 MHz in a steady window ending at 500 ns, so the deck keeps its steady window at 600 to 700 ns and the run stays 900 ns long. At ss_cold the oscillator stops in band 7 after the step down (crossings run `x7_ss_cold`, open).
