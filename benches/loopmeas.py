@@ -223,14 +223,19 @@ def correction(error, drift_per_cycle, cycles=None):
     return float(error[cycles] - (error[0] + cycles * drift_per_cycle))
 
 
-def corrects_like_model(transistor, model, drift_per_cycle, cycles):
-    """True when the transistor loop's correction beyond its free drift has the model's sign
-    and at least half its size, both from the same offset and residual frequency."""
+def correction_ratio(transistor, model, drift_per_cycle, cycles):
+    """The transistor loop's correction beyond its free drift over the model's, both from the
+    same offset and residual frequency. It is negative when the two correct opposite ways."""
     mine = correction(transistor, drift_per_cycle, cycles)
     theirs = correction(model, drift_per_cycle, cycles)
     if theirs == 0:
         raise MeasureError("the model makes no correction to compare with")
-    return bool(np.sign(mine) == np.sign(theirs) and abs(mine) >= 0.5 * abs(theirs))
+    return mine / theirs
+
+
+def corrects_like_model(transistor, model, drift_per_cycle, cycles):
+    """True when the transistor loop's correction has the model's sign and at least half its size."""
+    return bool(correction_ratio(transistor, model, drift_per_cycle, cycles) >= 0.5)
 
 
 # POWER

@@ -29,17 +29,16 @@ INSIDE_POINTS = 5
 # An enable held high from time zero leaves the amplitude integrator railed at the operating
 # point, a state that no real start-up passes through, so the run enables the core after it.
 ENABLE = 2e-9
-STARTUP = 500e-9                 # start-up run, long enough for the slowest corner (ss creeps for 400 ns)
-# After a band change toward a higher frequency the swing jumps up and the amplitude loop
-# walks it down slowly, while toward a lower frequency it dips and recovers within tens of ns.
-# Every band therefore starts from the start-up run of a band at or above its frequency.
-START_BANDS = (0, 4)
+STARTUP = 400e-9                 # start-up run, long enough for the slowest corner (ss, about 210 ns)
+# With the common-mode loop well inside the amplitude loop, a band change either way settles its
+# swing within the first settling time, so every band starts from one start-up run.
+START_BANDS = (4,)
 TAIL = 40e-9                     # end of the start-up run, which must be steady
-FIRST_SETTLE = 70e-9             # amplitude loop takes up the band change
+FIRST_SETTLE = 50e-9             # amplitude loop takes up the band change
 # The staircase runs with the reference held low, so the sampler stays open as it is between
 # samples in lock, and no window holds its kick.
 RAMP = 0.5e-9
-MEASURE = 5e-9                   # 16 VCO cycles
+MEASURE = 3e-9                   # about 10 VCO cycles
 # Each step moves the varactor nodes through their 15 ns feeds, so a window reads vtune late
 # by about 10 to 20 mV. The top point is held through the settling time and reads no lag.
 # The staircase runs down from the top. Below the window the regulated swing rises steeply
@@ -447,10 +446,11 @@ def raw_names(raw):
 
 
 def start_band(band):
-    """Start-up run that a band starts from: the nearest at or above its frequency (lower code)."""
+    """Start-up run that a band starts from: the nearest at or above its frequency (lower code),
+    or the highest-frequency one for a band above them all."""
     if not 0 <= band < BANDS:
         raise BenchError(f"no band {band}")
-    return max(start for start in START_BANDS if start <= band)
+    return max((start for start in START_BANDS if start <= band), default=min(START_BANDS))
 
 
 def band_state(state, band):

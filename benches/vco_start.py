@@ -237,7 +237,38 @@ def deck_for(bench_text, header, netlist, raw):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
+def start_only(bench_text, stop):
+    """The deck cut to its start-up and steady window, with the bank held at its first code.
+
+    The skewed runs judge only the start-up and the tank level, so they end at stop and leave
+    the band changes and the deck's own measures to the main run.
+    """
+    lines, held, cut, inside = [], 0, False, False
+    for line in bench_text.splitlines():
+        bit = re.match(r"(Vb\d\s+\S+\s+0)\s+pwl\(\s*0\s+(\S+)\s.*\)\s*$", line, re.I)
+        step = re.match(r"tran\s+(\S+)\s+\S+(.*)$", line, re.I)
+        if bit:
+            line = f"{bit.group(1)} {bit.group(2)}"
+            held += 1
+        elif step:
+            line = f"tran {step.group(1)} {stop * 1e9:g}n{step.group(2)}"
+            cut = True
+        elif line.lower().startswith("write "):
+            inside = True
+        elif inside and line.lower().startswith(".endc"):
+            inside = False
+        elif inside:
+            continue
+        lines.append(line)
+    if held != len(BITS) or not cut:
+        raise MeasureError(f"{DECK} has no band schedule on every bit or no tran line to cut")
+    return "\n".join(lines) + "\n"
+
+
 # BENCH
+
+SKEWED_STOP = 350e-9            # start-up near 130 ns at tt, and a 100 ns steady window after it
+
 
 def _runs(corner):
     bench_text = DECK.read_text()
@@ -253,7 +284,8 @@ def _runs(corner):
         raw = corner.workdir / f"{name}.raw"
         if raw.exists():
             raw.unlink()
-        decks.append((name, suffix, raw, deck_for(bench_text, header, corner.netlist, raw)))
+        text = start_only(bench_text, SKEWED_STOP) if suffix else bench_text
+        decks.append((name, suffix, raw, deck_for(text, header, corner.netlist, raw)))
     return decks
 
 

@@ -320,3 +320,12 @@ def test_correction_of_garbled_records_fails():
         loopmeas.correction([30e-12, np.nan, 20e-12], 0.0)
     with pytest.raises(loopmeas.MeasureError):
         loopmeas.corrects_like_model([30e-12, 20e-12], [30e-12, 30e-12], 0.0, 1)
+
+
+def test_correction_ratio_of_known_records():
+    model = np.array([30e-12, 20e-12, 14e-12])
+    transistor = np.array([30e-12, 25e-12, 22e-12])
+    # beyond a drift of -1 ps a cycle: the model took 14 ps, the transistors 6 ps
+    assert loopmeas.correction_ratio(transistor, model, -1e-12, 2) == pytest.approx(6 / 14)
+    assert loopmeas.correction_ratio(model, transistor, -1e-12, 2) == pytest.approx(14 / 6)
+    assert loopmeas.correction_ratio(-transistor, model, 1e-12, 2) < 0

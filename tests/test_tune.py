@@ -260,8 +260,8 @@ def test_missing_raw_file_fails(tmp_path):
         tune.snapshot(tmp_path / "missing.raw")
 
 
-def test_every_band_starts_at_or_above_its_frequency():
-    assert [tune.start_band(band) for band in range(8)] == [0, 0, 0, 0, 4, 4, 4, 4]
+def test_every_band_starts_from_the_one_start_up_run():
+    assert [tune.start_band(band) for band in range(8)] == [4] * 8
     with pytest.raises(BenchError):
         tune.start_band(8)
     with pytest.raises(BenchError):

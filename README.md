@@ -150,11 +150,12 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosy
 | Command | What it does |
 |---|---|
 | `make test` | installs the Python packages, runs the unit tests of the measurement code, then `signoff run signoff/pll.toml` |
-| `make tune`, `make model`, `make loop`, `make vco-start` | one bench of the configuration at tt (`CORNER=ss` or `CORNER=ff` for another corner) |
+| `make model`, `make loop`, `make vco-start` | one bench of the configuration at tt (`CORNER=ss` or `CORNER=ff` for another corner) |
+| `make tune` | bench model's tuning runs alone, which print the tuning rows |
 | `make logic` | the logic bench: reset test, synthesis and the cases around the model |
 | `make loop-full` | the whole transistor loop at one corner in place of the split run, outside CI |
 | `make blocks` | every block bench at tt |
-| `make crossings` | every block bench and the tune bench at the four crossings of `doc/crossings.md`, outside CI |
+| `make crossings` | every block bench and the tuning runs at the four crossings of `doc/crossings.md`, outside CI |
 | `make plot` | draws `doc/lock_corners.png` from the last loop runs |
 
 CI runs `.ci/run`, which checks for the tools it uses, installs what is missing and runs `make test`.
@@ -167,7 +168,8 @@ CI runs `.ci/run`, which checks for the tools it uses, installs what is missing 
 | `rtl/` | pll_ctrl and its blocks, one a file |
 | `model/` | the real-number loop model around pll_ctrl, and the logic bench |
 | `benches/characterise.py` | the one entry that signoff calls, `characterise.py BENCH` |
-| `benches/tune.py`, `model.py`, `loop.py`, `vco_start.py`, `logic.py` | each bench's runs and measurements |
+| `benches/model.py`, `loop.py`, `vco_start.py`, `filter.py`, `logic.py` | each bench's runs and measurements |
+| `benches/tune.py` | the tuning runs that bench model makes and prints the tuning rows from |
 | `benches/blockparams.py` | the block runs that give the model its parameters at a corner |
 | `benches/blocks/` | plain ngspice block benches at tt, and `benches/crossings.py` to move them |
 | `benches/behavioural/` | stand-ins for the loop bench's settling run, never in the signed-off deck |
