@@ -67,7 +67,7 @@ SLOPE_EARLY = 40e-12             # the held signal's slope just before the hold 
 SLOPE_LATE = 20e-12              # the tank was rising
 SETTLED_CYCLES = 30
 DRIFT_LIMIT = 1e-12
-FINE_STEP = 5e-12                # through each sampling window
+FINE_STEP = MAX_STEP              # through each sampling window
 COARSE_STEP = 100e-12            # elsewhere, where no node moves at the oscillator's rate
 # The sampler tracks the tank for the 250 ps of its sample pulse, so the stand-in's swing and
 # the fine steps start only shortly before that.
@@ -535,8 +535,9 @@ def clock_vectors(raw, names):
 def search_run(corner, workdir, state):
     """The band that the search chooses, from counts of only the codes that it reads.
 
-    Each count comes from the tuning runs' deck at the preset vtune, started from the whole
-    deck's start-up state, and a second window lower in vtune gives the band's slope.
+    Each count comes from the tuning runs' deck at the preset vtune, started from the start-up
+    run's state, and a second window lower in vtune gives the band's slope. Code 0 is never
+    counted, so when the search chooses it, it gets a run of its own for its frequency.
     """
     import tune
     middle = corner.vdd / 2
@@ -558,11 +559,12 @@ def search_run(corner, workdir, state):
         return results[code][0]
 
     band = search_band(count)
+    counts = {code: result[0] for code, result in sorted(results.items())}
+    count(band)
     freq = results[band][1]
     slope = float((freq[1] - freq[0]) / (levels[1] - levels[0]))
     if not slope < 0:
         raise BenchError(f"band {band} tunes at {slope / 1e6:.1f} MHz/V at mid-window, not down")
-    counts = {code: result[0] for code, result in sorted(results.items())}
     return band, counts, float(freq[0]), slope
 
 

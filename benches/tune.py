@@ -30,15 +30,16 @@ INSIDE_POINTS = 5
 # point, a state that no real start-up passes through, so the run enables the core after it.
 ENABLE = 2e-9
 STARTUP = 400e-9                 # start-up run, long enough for the slowest corner (ss, about 210 ns)
-# With the common-mode loop well inside the amplitude loop, a band change either way settles its
-# swing within the first settling time, so every band starts from one start-up run.
+# With the common-mode loop well inside the amplitude loop, a band change either way settles
+# within the first settling time, so every band starts from one start-up run. 50 ns left the
+# first windows of bands 0 to 3 unsteady at ff.
 START_BANDS = (4,)
 TAIL = 40e-9                     # end of the start-up run, which must be steady
-FIRST_SETTLE = 50e-9             # amplitude loop takes up the band change
+FIRST_SETTLE = 70e-9             # amplitude loop takes up the band change, 61 ns up to band 0 at ff
 # The staircase runs with the reference held low, so the sampler stays open as it is between
 # samples in lock, and no window holds its kick.
 RAMP = 0.5e-9
-MEASURE = 3e-9                   # about 10 VCO cycles
+MEASURE = 5e-9                   # 16 VCO cycles
 # Each step moves the varactor nodes through their 15 ns feeds, so a window reads vtune late
 # by about 10 to 20 mV. The top point is held through the settling time and reads no lag.
 # The staircase runs down from the top. Below the window the regulated swing rises steeply
@@ -49,8 +50,9 @@ MEASURE = 3e-9                   # about 10 VCO cycles
 # The start-up tail must hold its frequency within +-0.2 MHz and its swing within +-2%, from
 # window to window.
 # A staircase window only has to show that nothing rings. After a band change the swing is
-# still within 2 or 3% of its final value, and after a vtune step the varactor feeds settle
-# with 15 ns, so the halves of a window differ by up to about 1 MHz.
+# still within 2 or 3% of its final value. After a vtune step the varactor feeds recover within
+# the window, by up to 2.8 MHz between its halves in band 0 at ff, so each half is moved by its
+# own section offset before the two are compared.
 TAIL_SWING_TOLERANCE = 0.02
 TAIL_WANDER_HZ = 0.4e6
 TAIL_WINDOW = 10e-9
@@ -116,6 +118,21 @@ def window_figures(time_s, vdiff, start, stop, tolerance=SWING_TOLERANCE, wander
                   and np.all(np.abs(swings / mean - 1) <= tolerance)
                   and abs(first - second) <= wander)
     return 1 / period, mean, steady
+
+
+def window_halves(time_s, vdiff, start, stop):
+    """Frequencies of the two halves of a window, as window_figures takes them, and the time
+    between them."""
+    crossings = loopmeas.crossings(time_s, vdiff, 0.0)
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if inside.size < 8:
+        raise BenchError(f"only {inside.size} zero crossings between {start * 1e9:.1f} and "
+                         f"{stop * 1e9:.1f} ns, so the tank is not running")
+    count = np.arange(inside.size)
+    half = inside.size // 2
+    first = 1 / np.polyfit(count[:half + 1], inside[:half + 1], 1)[0]
+    second = 1 / np.polyfit(count[half:], inside[half:], 1)[0]
+    return float(first), float(second), float(inside[half])
 
 
 def tail_steady(time_s, vdiff, stop):
@@ -510,9 +527,9 @@ def section_biases(vectors, start, stop):
     return biases
 
 
-def settled_frequencies(levels, freq, offsets):
-    """Frequencies moved from each window's effective vtune (vtune less the section offset) to
-    the table's vtune, along the band's slope through the windows' effective points."""
+def effective_slopes(levels, freq, offsets):
+    """The band's slope at each window, through the windows' effective points (vtune less the
+    section offset)."""
     levels = np.asarray(levels, dtype=float)
     freq = np.asarray(freq, dtype=float)
     offsets = np.asarray(offsets, dtype=float)
@@ -524,21 +541,43 @@ def settled_frequencies(levels, freq, offsets):
         raise BenchError("the windows' effective vtune is not monotonic")
     slope = np.empty_like(freq)
     slope[order] = np.gradient(freq[order], effective[order], edge_order=min(2, levels.size - 1))
-    return freq + slope * offsets
+    return slope
+
+
+def settled_frequencies(levels, freq, offsets):
+    """Frequencies moved from each window's effective vtune (vtune less the section offset) to
+    the table's vtune, along the band's slope through the windows' effective points."""
+    slope = effective_slopes(levels, freq, offsets)
+    return np.asarray(freq, dtype=float) + slope * np.asarray(offsets, dtype=float)
+
+
+def halves_steady(first, second, slope, first_offset, second_offset, wander=WANDER_HZ):
+    """Whether a window's halves agree once each is moved by its own section offset, so that
+    the feeds' recovery within the window does not count as wander."""
+    return bool(abs((second + slope * second_offset) - (first + slope * first_offset)) <= wander)
 
 
 def band_figures(vectors, opens):
     """Frequency, swing, steadiness and section offset of every window of a band run."""
     time_s = vectors["time"]
     vdiff = vectors["v(p)"] - vectors["v(n)"]
-    freq, swing, steady, offset = [], [], [], []
     biases = section_biases(vectors, opens[0], opens[0] + MEASURE)
+    freq, swing, swing_steady, offset, levels, halves = [], [], [], [], [], []
     for opening in opens:
-        frequency, amplitude, ok = window_figures(time_s, vdiff, opening, opening + MEASURE)
+        stop = opening + MEASURE
+        frequency, amplitude, ok = window_figures(time_s, vdiff, opening, stop, wander=np.inf)
+        first, second, split = window_halves(time_s, vdiff, opening, stop)
+        inside = (time_s >= opening) & (time_s <= stop)
         freq.append(frequency)
         swing.append(amplitude)
-        steady.append(ok)
-        offset.append(section_offset(vectors, opening, opening + MEASURE, biases))
+        swing_steady.append(ok)
+        offset.append(section_offset(vectors, opening, stop, biases))
+        levels.append(float(np.mean(vectors["v(vtune)"][inside])))
+        halves.append((first, second, section_offset(vectors, opening, split, biases),
+                       section_offset(vectors, split, stop, biases)))
+    slopes = effective_slopes(levels, freq, offset)
+    steady = [ok and halves_steady(first, second, slope, early, late)
+              for ok, slope, (first, second, early, late) in zip(swing_steady, slopes, halves)]
     return np.asarray(freq), np.asarray(swing), np.asarray(steady), np.asarray(offset)
 
 

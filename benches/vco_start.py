@@ -267,7 +267,7 @@ def start_only(bench_text, stop):
 
 # BENCH
 
-SKEWED_STOP = 350e-9            # start-up near 130 ns at tt, and a 100 ns steady window after it
+SKEWED_STOP = 300e-9            # start-up near 130 ns at tt, and a 100 ns steady window after it
 
 
 def _runs(corner):

@@ -386,3 +386,18 @@ def test_settled_frequencies_of_two_points_take_their_line():
     read = 3.3e9 - 110e6 * (levels - offsets)
     assert tune.settled_frequencies(levels, read, offsets) == pytest.approx(3.3e9 - 110e6 * levels,
                                                                             abs=1e3)
+
+
+def test_halves_are_compared_after_their_own_offsets():
+    # a recovering feed raises the second half by 2.5 MHz at -110 MHz/V and 23 mV less offset
+    assert tune.halves_steady(3.2e9, 3.2025e9, -110e6, -0.050, -0.02727)
+    assert not tune.halves_steady(3.2e9, 3.2025e9, -110e6, -0.050, -0.050)
+    # the wrong sign of the move doubles the gap
+    assert not tune.halves_steady(3.2e9, 3.2025e9, 110e6, -0.050, -0.02727)
+
+
+def test_effective_slopes_of_a_lagged_line():
+    levels = np.array([1.4, 1.0, 0.6])
+    offsets = np.array([-0.01, -0.04, -0.05])
+    read = 3.3e9 - 120e6 * (levels - offsets)
+    assert tune.effective_slopes(levels, read, offsets) == pytest.approx([-120e6] * 3, rel=1e-9)

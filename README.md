@@ -27,7 +27,7 @@ Every figure is a schematic-level ngspice run or the real-number model, as each 
 
 ### Oscillator (bench vco_start, schematic)
 
-Band 4, vtune 0.9 V, with bias_gen, 900 ns from enable. The ripple and wander are taken over the last 100 ns.
+Band 4, vtune 0.9 V, with bias_gen. The ripple, wander and tank level are taken over 600 to 700 ns, before the bank steps from code 4 to 0 at 700 ns and from 0 to 7 at 800 ns. A band change has settled when the swing stays within 2% and the frequency within 0.2 MHz of their values over the last 30 ns before the next change. The skewed sf and fs runs at tt end at 300 ns, with the bank held at code 4, because only their start-up and tank level are judged.
 
 | Corner | Start-up | Swing | Ripple | Wander | Tank DC | Core current | Rows |
 |---|---|---|---|---|---|---|---|
@@ -39,7 +39,9 @@ Band 4, vtune 0.9 V, with bias_gen, 900 ns from enable. The ripple and wander ar
 
 The limits of the project's own rows are 1000 ns of start-up, 2% of ripple, 0.2 MHz of wander and a tank between 0.6 and 1.2 V. `doc/crossings.md` has the same deck at the four crossings.
 
-### Tuning (bench tune, schematic bank with the real clk_buf, sampler and bias_gen)
+### Tuning (bench model's tuning runs, schematic bank with the real clk_buf, sampler and bias_gen)
+
+Bench model measures the tuning table itself and prints the tuning rows from it. One start-up run of 400 ns in band 4 gives the state from which each band runs a staircase of vtune from the top down, over seven levels from rail to rail (0, 0.35 to vdd − 0.35 V in five steps, and vdd), so that the model never clamps the tuning flat. The rows are judged over the control window alone. Each level is read over 16 VCO cycles right after its step, and its frequency is moved to the level's vtune by the offset of the outer varactor sections' nodes from their settled biases. A staircase of 45 ns steps in band 3 at tt still reads 2 to 5 MHz higher after the same correction, because the swing and bias_gen's outer taps take 40 ns and more to settle after each step (pending item tune_lag).
 
 | Corner | Bands cover | Least overlap | Step, span | Search picks | Kvco there | Lock-range Kvco spread |
 |---|---|---|---|---|---|---|
@@ -66,7 +68,7 @@ The held-sample slope is taken at the swing that the lock band reads at the lock
 
 ### Lock on transistors (bench loop, split run)
 
-The loop bench starts from its own runs at the corner: the tuning table, the band search on it (the logic's rule), a start-up run of the whole deck, and open-loop trim runs for 3.2 GHz. The settling run replaces the oscillator, bank, coil, clk_buf and dividers by behavioural stand-ins fitted to those runs (`benches/behavioural/`), with every other block on transistors, and runs 180 reference cycles from a phase step. The stand-in's swing is switched off between sampling windows, where only the open sampler would see it. Ten reference cycles on transistors alone then start 30 ps late of the lock point it found. The bench fails when the drift over the last 30 cycles exceeds 1 ps, or when the transistor run miscounts or corrects the wrong way.
+The loop bench measures only what its preset needs. A start-up run of the oscillator with its real loads (the tuning runs' deck, at mid-window in band 4) gives the state that every later run starts from. The band search reads the counts of only the codes that the logic's rule visits, each from a short run at the preset vtune, and a second window 0.2 V lower gives the band's slope. Open-loop trim runs then find vtune for 3.2 GHz on the clock deck, which is the whole deck less the pump's output, the helper pump, the filter and pfd_dz. Each run continues a snapshot taken at a tank peak, with the coil's DC current and the operating point of the blocks that the snapshot lacks. The settling run replaces the oscillator, bank, coil and dividers by behavioural stand-ins fitted to the trim points (`benches/behavioural/`), keeps clk_buf and every other block on transistors, and runs 90 reference cycles from a phase step, with c1 preset so that the filter's slow mode is not excited. Ten reference cycles of the whole transistor loop then continue the last trim run from its final state, with the first sample 30 ps late of the lock point that the settling run found. That run counts the div32 edges of every reference period and compares its correction beyond the trim's free-running drift with the model's from the same offset and residual. The figures of the settling run are marked as such in the table below.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|

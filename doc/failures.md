@@ -161,6 +161,8 @@ Each run below is a schematic run of the start-up deck with its bank stepped fro
 - The 2.6 ns feed first used 0.35 µm wide resistors 0.2 and 0.3 µm long. At sf the operating point settled with the tank at −1.1 V and cm at 8.5 V, and the oscillator never started (signoff sim at tt). They are now 2.85 µm wide and 1.7 and 2.7 µm long.
 - The frequency still creeps after the swing has settled, because vvar0 moves with the swing through the varactor feeds (46.6 to 53.5 mV over 160 ns after the start at ss, run `v7_ss`) and the node of a bank switch that turns off drifts by about 40 mV (run `v5_tt`). At tt in band 0 it moved 1.1 MHz in 45 ns at a fixed swing (run `v1_tt`). The swing also moves the frequency by about 57 MHz/V, so 0.2 MHz needs the swing within about 0.5% (open).
 
+- The kept core has the 2.6 ns feed, 10 µA tails on the error pair, 30 kΩ of degeneration and a 7 kΩ zero resistor with the 2.1 pF integrator, about 2.3 times the committed integrator's rate with the same proportional gain. It holds band 0 at ff with vtune at 1.88 V within 0.003% (run `lc_ff188`) and starts at ss in 206 ns, but a band change still takes 61 and 70 ns at ff and over 70 ns at tt and ss (signoff sim at each corner). At ss the frequency still wandered 0.25 MHz in a steady window ending at 500 ns, so the deck keeps its steady window at 600 to 700 ns and the run stays 900 ns long. At ss_cold the oscillator stops in band 7 after the step down (crossings run `x7_ss_cold`, open).
+
 ## Tuning runs and loop bench within the CPU budget (review X1)
 
 Each attempt is a signoff sim or an experiment deck at tt, schematic, named by its run folder under `build/`.
@@ -169,8 +171,8 @@ Each attempt is a signoff sim or an experiment deck at tt, schematic, named by i
   1. The staircase of 5.5 ns steps (a 0.5 ns ramp and a 5 ns window) after a 70 ns band change, from two start-up runs of 500 ns: 18.7 CPU-minutes at tt on a loaded machine, with frequencies 5 to 7 MHz below those of the 11 ns staircase it replaced (lock vtune 0.743 against 0.788 V, Kvco −111 against −117 MHz/V).
   2. Breakpoints that force 6.25 ps steps only through the windows, with 12.5 ps elsewhere, were rejected: each breakpoint cuts the next step to a tenth, so the windows took 4.4 times as many points as plain 6.25 ps steps.
   3. Band 3 read with 5.5 ns steps against 45 ns steps (`exp/lag`, `exp/lagn`): the fast staircase reads 4.6 to 10.6 MHz low. After each step the outer varactor section nodes sit 30 to 70 mV below their biases and bias_gen's outer taps, which take the charge of the large sections, recover over about 40 ns. Moving each window's frequency to the table's vtune along the band's slope, by the outer sections' mean offset from their settled biases, leaves it 2 to 5 MHz low. The rest follows the swing, which the amplitude loop takes 40 ns and more to settle after a step, and which moves the frequency by about 57 MHz/V (helper's run `v1_tt` in the band-change section above).
+  4. One start-up run of 400 ns in band 4 for every band, 50 ns of settling after the band change, and the correction of attempt 3: 9.5 CPU-minutes at tt with every window steady (`signoff sim` of bench model's tuning runs at tt), but at ff the first windows of bands 0 to 3, which the run reaches by a change up from band 4, were not steady (`signoff_ff`), so the settling is back at 70 ns. Windows of 3 ns in place of 5 ns failed the steadiness check in band 0 at 0.35 V at ff, where the halves of so short a window right after a step differ by more than 2 MHz, so the windows stay at 5 ns.
 - Loop bench:
   1. The start-up run of the whole deck took 7.8 CPU-minutes for 300 ns at 25 steps a VCO cycle (about 20 ms a step, against about 4 ms for the tuning runs' deck), and its tail was not steady there (`signoff/pll.sim.loop`, first run of this revision). The start-up moved to the tuning runs' deck. An earlier form of the bench had run it at 100 ps steps by mistake, because the settling run's COARSE_STEP shared its name.
   2. The whole deck restarted from the start-up's steady nodes with a 10 mV kick on the tank: the kick drove the swing to 0.94 V at 10 ns, and it was still creeping down at 0.81 V after 95 ns, so the trim read a frequency that was still moving, and each whole-deck trim took over 6 CPU-minutes for 101 ns. The trims moved to the clock deck (the oscillator with its loads, the reference path, the whole divider chain and the pump as the sampler's load, about 7 ms a step), which starts from the start-up's snapshot with uic once the operating point has completed the nodes it adds. The transistor run continues the last trim from its final tank peak in the same way, so it needs no lead-in.
   3. The first completion held the tank nodes at the snapshot's swing, and the coil, a short at DC, then carried 3.8 GA in the operating point, so the next step failed. The tank and coil nodes are now left free in the operating point and set only for the run.
-- The kept core has the 2.6 ns feed, 10 µA tails on the error pair, 30 kΩ of degeneration and a 7 kΩ zero resistor with the 2.1 pF integrator, about 2.3 times the committed integrator's rate with the same proportional gain. It holds band 0 at ff with vtune at 1.88 V within 0.003% (run `lc_ff188`) and starts at ss in 206 ns, but a band change still takes 61 and 70 ns at ff and over 70 ns at tt and ss (signoff sim at each corner). At ss the frequency still wandered 0.25 MHz in a steady window ending at 500 ns, so the deck keeps its steady window at 600 to 700 ns and the run stays 900 ns long. At ss_cold the oscillator stops in band 7 after the step down (crossings run `x7_ss_cold`, open).
