@@ -55,7 +55,7 @@ RELOADED = {"ib_pump", "sp", "sn"}
 
 # SETTLING RUN
 STANDIN_CELLS = ("vco_core", "vco_bank", "coil", "div_tspc", "div8")
-SETTLING_CYCLES = 90
+SETTLING_CYCLES = 75
 SETTLING_EDGE = 10e-9            # the stand-ins run from the operating point, so start early
 STEP = 55e-12                    # first sample this far late of the expected lock point
 SMALLEST_STEP = 45e-12

@@ -265,9 +265,47 @@ def start_only(bench_text, stop):
     return "\n".join(lines) + "\n"
 
 
+def moved_earlier(bench_text, shift):
+    """The deck with its band changes and its end moved earlier by shift, and without the deck's
+    own measures, whose windows no longer apply."""
+    if shift == 0:
+        return bench_text
+
+    def earlier(match):
+        value = float(match.group(1)) * 1e-9 - shift
+        if value <= 0:
+            raise MeasureError(f"{DECK} has an event at {match.group(0)}, before the shift")
+        return f"{value * 1e9:g}n"
+
+    lines, moved, cut, inside = [], 0, False, False
+    for line in bench_text.splitlines():
+        bit = re.match(r"(Vb\d\s+\S+\s+0\s+pwl\(\s*0\s+\S+)(.*\))\s*$", line, re.I)
+        step = re.match(r"(tran\s+\S+\s+)([\d.]+)n(.*)$", line, re.I)
+        if bit:
+            line = bit.group(1) + re.sub(r"([\d.]+)n\b", earlier, bit.group(2))
+            moved += 1
+        elif step:
+            line = step.group(1) + earlier(re.match(r"([\d.]+)", step.group(2) + "n")) + step.group(3)
+            cut = True
+        elif line.lower().startswith("write "):
+            inside = True
+        elif inside and line.lower().startswith(".endc"):
+            inside = False
+        elif inside:
+            continue
+        lines.append(line)
+    if moved != len(BITS) or not cut:
+        raise MeasureError(f"{DECK} has no band schedule on every bit or no tran line in ns")
+    return "\n".join(lines) + "\n"
+
+
 # BENCH
 
 SKEWED_STOP = 300e-9            # start-up near 130 ns at tt, and a 100 ns steady window after it
+# The deck's steady window (600 to 700 ns) is set by ss, which starts in about 210 ns. tt and
+# ff start within 130 ns and read a wander of 0.09 MHz or less over 400 to 500 ns, so their
+# runs take the window and the band changes 200 ns earlier.
+EARLIER = {"tt": 200e-9, "ff": 200e-9}
 
 
 def _runs(corner):
@@ -284,7 +322,10 @@ def _runs(corner):
         raw = corner.workdir / f"{name}.raw"
         if raw.exists():
             raw.unlink()
-        text = start_only(bench_text, SKEWED_STOP) if suffix else bench_text
+        if suffix:
+            text = start_only(bench_text, SKEWED_STOP)
+        else:
+            text = moved_earlier(bench_text, EARLIER.get(corner.name, 0.0))
         decks.append((name, suffix, raw, deck_for(text, header, corner.netlist, raw)))
     return decks
 

@@ -280,8 +280,13 @@ this revision answers. The other findings of that review are still open.
        so it starts at full swing with a known offset. Every reference period
        must hold exactly one div32 edge within 300 ps of its edge, and the
        correction beyond the trim's free-running drift must have the model's
-       sign and at least half its size.
-     - Bench loop at every corner, and the open-loop record in the unit
+       sign and at least half its size. The review's 34.6% gap at ff came
+       from the staircase's lag: its table read the bands 5 to 10 MHz low
+       after each step, so the model and the stand-in started from 0.884 V
+       where the trimmed oscillator needed 0.925 V. Both now take the trim
+       points.
+     - The rows loop_div32_edges and loop_correction of bench loop at every
+       corner, and the open-loop record with a 1.5 MHz residual in the unit
        tests.
    * - X3
      - clk_buf was behavioural in the settling run.
@@ -293,7 +298,11 @@ this revision answers. The other findings of that review are still open.
      - The amplitude and common-mode loops ran at one speed, so the swing
        rang for 100 ns after a band change.
      - moderate
-     - The common-mode feed is 2 kΩ (2.6 ns) and the amplitude loop was made
-       faster, so the two are about ten times apart.
-     - Bench vco_start's band-change rows, at every corner, and the crossings
-       in doc/crossings.md.
+     - The common-mode feed is 2 kΩ (2.6 ns) and the amplitude loop's
+       integrator runs 2.3 times faster, so the two are 5.7 times apart by
+       time constant. Band 0 at ff holds no limit cycle. A band change still
+       takes 61 to 100 ns, so the 30 ns rows stay unmet after three attempts
+       (doc/failures.md), and at ss, 1.71 V, −40 °C the oscillator stops after
+       the step from code 0 to 7.
+     - Bench vco_start's band-change rows at every corner, listed as unmet in
+       signoff/pending, and the crossings in doc/crossings.md.

@@ -442,3 +442,17 @@ def test_start_only_needs_the_band_schedule():
         vco_start.start_only(re.sub(r"^Vb1 .*$", "Vb1 b1 0 0", text, flags=re.M), 500e-9)
     with pytest.raises(MeasureError):
         vco_start.start_only(re.sub(r"^tran .*$", "", text, flags=re.M), 500e-9)
+
+
+def test_moved_earlier_shifts_the_band_changes_and_the_end():
+    text = vco_start.moved_earlier(vco_start.DECK.read_text(), 200e-9)
+    assert re.search(r"^Vb2 b2 0 pwl\(0 \{vdd\} 500n \{vdd\} 500\.1n 0 600n 0 600\.1n \{vdd\}\)$",
+                     text, re.M)
+    assert re.search(r"^Vb0 b0 0 pwl\(0 0 600n 0 600\.1n \{vdd\}\)$", text, re.M)
+    assert re.search(r"^tran 6.25p 700n 0 6.25p$", text, re.M) and "meas " not in text
+    assert vco_start.moved_earlier(vco_start.DECK.read_text(), 0.0) == vco_start.DECK.read_text()
+
+
+def test_moved_earlier_refuses_a_shift_past_an_event():
+    with pytest.raises(MeasureError):
+        vco_start.moved_earlier(vco_start.DECK.read_text(), 750e-9)

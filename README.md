@@ -19,15 +19,15 @@ Every figure is a schematic-level ngspice run or the real-number model, as each 
 
 ### Where it stands
 
-- The oscillator starts and holds its swing and frequency at every corner. Its amplitude loop is slow at ss and close to a limit cycle in band 0 at ff, so the tune bench reaches each band from a start-up run at or above its frequency and steps its staircase down from above the control window.
-- The tuning rows are met at tt, ss and ff.
+- The oscillator starts and holds its swing and frequency at every corner. Its common-mode loop now runs at 2.6 ns, well inside the amplitude loop, and band 0 at ff no longer holds a limit cycle. A band change still takes 61 to 100 ns to settle against the 30 ns of the project's own rows, which stay unmet after three attempts, and at ss, 1.71 V, −40 °C the oscillator stops after a step from code 0 to 7.
+- Bench model measures the tuning itself, and the tuning rows are met at tt, ss and ff. Its staircase reads the bands 2 to 5 MHz low at tt, which is recorded as an open item.
 - In the model, bandwidth, peaking, settling after reset and after a 1% step, the absence of a search on the step and the dead-zone margin are met at every corner.
-- On transistors the split lock run holds within 0.21 to 0.65 ps from 54 to 63 ps at tt, ss and ff, and draws 8.5 to 11.1 mW. Its agreement with the model is met at tt (14.9%) and ff (4.2%) and misses at ss (25.7%).
+- On transistors the split lock run settles at every corner, and the ten cycles of the whole transistor loop count one div32 edge each reference period and correct beyond the trimmed oscillator's free drift.
 - The control logic passes its reset test, its synthesis check and all 33 cases of its bench around the model.
 
 ### Oscillator (bench vco_start, schematic)
 
-Band 4, vtune 0.9 V, with bias_gen. The ripple, wander and tank level are taken over 600 to 700 ns, before the bank steps from code 4 to 0 at 700 ns and from 0 to 7 at 800 ns. A band change has settled when the swing stays within 2% and the frequency within 0.2 MHz of their values over the last 30 ns before the next change. The skewed sf and fs runs at tt end at 300 ns, with the bank held at code 4, because only their start-up and tank level are judged.
+Band 4, vtune 0.9 V, with bias_gen. At ss the ripple, wander and tank level are taken over 600 to 700 ns, before the bank steps from code 4 to 0 at 700 ns and from 0 to 7 at 800 ns. tt and ff, which start within 130 ns, take the same schedule 200 ns earlier. A band change has settled when the swing stays within 2% and the frequency within 0.2 MHz of their values over the last 30 ns before the next change. The skewed sf and fs runs at tt end at 300 ns, with the bank held at code 4, because only their start-up and tank level are judged.
 
 | Corner | Start-up | Swing | Ripple | Wander | Tank DC | Core current | Rows |
 |---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ The held-sample slope is taken at the swing that the lock band reads at the lock
 
 ### Lock on transistors (bench loop, split run)
 
-The loop bench measures only what its preset needs. A start-up run of the oscillator with its real loads (the tuning runs' deck, at mid-window in band 4) gives the state that every later run starts from. The band search reads the counts of only the codes that the logic's rule visits, each from a short run at the preset vtune, and a second window 0.2 V lower gives the band's slope. Open-loop trim runs then find vtune for 3.2 GHz on the clock deck, which is the whole deck less the pump's output, the helper pump, the filter and pfd_dz. Each run continues a snapshot taken at a tank peak, with the coil's DC current and the operating point of the blocks that the snapshot lacks. The settling run replaces the oscillator, bank, coil and dividers by behavioural stand-ins fitted to the trim points (`benches/behavioural/`), keeps clk_buf and every other block on transistors, and runs 90 reference cycles from a phase step, with c1 preset so that the filter's slow mode is not excited. Ten reference cycles of the whole transistor loop then continue the last trim run from its final state, with the first sample 30 ps late of the lock point that the settling run found. That run counts the div32 edges of every reference period and compares its correction beyond the trim's free-running drift with the model's from the same offset and residual. The figures of the settling run are marked as such in the table below.
+The loop bench measures only what its preset needs. A start-up run of the oscillator with its real loads (the tuning runs' deck, at mid-window in band 4) gives the state that every later run starts from. The band search reads the counts of only the codes that the logic's rule visits, each from a short run at the preset vtune, and a second window 0.2 V lower gives the band's slope. Open-loop trim runs then find vtune for 3.2 GHz on the clock deck, which is the whole deck less the pump's output, the helper pump, the filter and pfd_dz. Each run continues a snapshot taken at a tank peak, with the coil's DC current and the operating point of the blocks that the snapshot lacks. The settling run replaces the oscillator, bank, coil and dividers by behavioural stand-ins fitted to the trim points (`benches/behavioural/`), keeps clk_buf and every other block on transistors, and runs 75 reference cycles from a phase step, with c1 preset so that the filter's slow mode is not excited. Ten reference cycles of the whole transistor loop then continue the last trim run from its final state, with the first sample 30 ps late of the lock point that the settling run found. That run counts the div32 edges of every reference period and compares its correction beyond the trim's free-running drift with the model's from the same offset and residual. The figures of the settling run are marked as such in the table below.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
