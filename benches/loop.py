@@ -46,12 +46,12 @@ FREQUENCY_TOLERANCE = 1.5e6
 MIN_TRIM_SPAN = 0.02             # V between trim points that give a slope of their own
 WINDOW_MARGIN = 0.35             # control window is this far inside both rails
 SEARCH_SLOPE_STEP = 0.2          # V below the preset, the search run's second window
-CLOCK_SOURCES = {"vdd", "en", "b0", "b1", "b2", "vtune", "reference", "ref_in", "pump_en",
-                 "gear"}
-TOP_PORTS = {"clk_out", "ref_clk", "div32"}
+CLOCK_SOURCES = {"vdd", "en", "b0", "b1", "b2", "reference", "ref_in", "pump_en", "gear",
+                 "preset"}
+TOP_PORTS = {"clk_out", "ref_clk", "div32", "vtune"}
 # Nodes whose loads differ between the tuning runs' deck and the clock deck, left to the
-# operating point
-RELOADED = {"ib_pump", "sp", "sn"}
+# operating point or, for vtune, set by each trim
+RELOADED = {"ib_pump", "sp", "sn", "vtune"}
 
 # SETTLING RUN
 STANDIN_CELLS = ("vco_core", "vco_bank", "coil", "div_tspc", "div8")
@@ -406,19 +406,20 @@ def startup_run(corner, workdir, band, vtune, name="startup"):
     return state
 
 
-def clock_netlist(vdd, band, vtune, reference_delay):
-    """Oscillator, clock path, reference path and sampler with the pump as its load, open loop."""
+def clock_netlist(vdd, band, reference_delay):
+    """Oscillator, clock path, reference path and sampler with the pump as its load, and the
+    loop filter holding vtune, open loop."""
     bits = [band >> bit & 1 for bit in range(3)]
     return [
         "* SUPPLY, BAND AND REFERENCE",
         f"Vsupply vdd 0 {vdd}",
         f"Ven en 0 {vdd}",
         *[f"Vb{bit} b{bit} 0 {vdd if level else 0}" for bit, level in enumerate(bits)],
-        f"Vtune vtune 0 {vtune:.6f}",
         f"Vreference reference 0 PULSE(0 {vdd} {reference_delay:.6e} 100p 100p 4.9n 10n)",
         "Rsource reference ref_in 50",
         "Vpump_en pump_en 0 0",
         "Vgear gear 0 0",
+        "Vpreset preset 0 0",
         "",
         "* BLOCKS OF THE ANALOG TOP",
         "Xbias vdd 0 en ib_vco ib_buf ib_pump ib_cp vvar0 vvar1 vvar2 vvar3 bias_gen",
@@ -432,6 +433,10 @@ def clock_netlist(vdd, band, vtune, reference_delay):
         "Xref vdd 0 ref_in ref_clk samp gate ref_buf",
         "Xsampler p n samp sp sn 0 sampler",
         "Xpump vdd 0 sp sn gate pump_en gear vtune ib_pump gm_pump",
+        # The varactor gates put about 34 mV of the oscillator's waveform on vtune through the
+        # filter's small capacitor, which moves the frequency, so vtune is held by the filter
+        # itself and not by a source.
+        "Xfilter vdd 0 vtune c1 preset gear loop_filter",
         "",
         "* LOADS",
         "Cadc clk_out 0 200f",
@@ -447,7 +452,7 @@ def clock_deck(corner, band, vtune, reference_delay, stop, state, raw, netlist=N
         "demsspll clock path",
         f".include {corner.header}",
         f".include {netlist or corner.netlist}",
-        *clock_netlist(corner.vdd, band, vtune, reference_delay),
+        *clock_netlist(corner.vdd, band, reference_delay),
         "",
         "* STARTING STATE",
         *tune.initial_voltages(state),
@@ -580,8 +585,9 @@ def trim_run(corner, workdir, band, vtune, tuning, slope):
     history = []
     last_edge = TRIM_EDGE + (TRIM_CYCLES - 1) * REFERENCE_PERIOD
     stop = last_edge + TRIM_SNAPSHOT + TRIM_TAIL
-    pinned = clock_state(tuning, band)
+    start = clock_state(tuning, band)
     for attempt in range(TRIM_ATTEMPTS):
+        pinned = {**start, "vtune": vtune, "c1": vtune}
         name = f"trim{attempt}"
         raw = workdir / f"{name}.raw"
         if raw.exists():
@@ -596,15 +602,26 @@ def trim_run(corner, workdir, band, vtune, tuning, slope):
             raise BenchError(f"{name} stopped at {vectors['time'][-1] * 1e9:.1f} ns")
         instants, phase = phase_at_samples(vectors, corner.vdd, after=TRIM_EDGE)
         frequency = oscillator_frequency(instants, phase, tank_crossings(vectors))
-        history.append((vtune, frequency))
-        print(f"trim {attempt}: vtune {vtune:.4f} V gives {frequency / 1e9:.5f} GHz", flush=True)
+        level = mean_level(vectors, "v(vtune)", instants[0], instants[-1])
+        history.append((level, frequency))
+        print(f"trim {attempt}: vtune {level:.4f} V (held from {vtune:.4f} V) gives "
+              f"{frequency / 1e9:.5f} GHz", flush=True)
         if abs(frequency - VCO_HZ) < FREQUENCY_TOLERANCE:
-            return vtune, vectors, raw, frequency, history
+            return level, vectors, raw, frequency, history
         if len(history) >= 2 and history[-1][1] != history[-2][1]:
             slope = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
         vtune = float(np.clip(vtune + (VCO_HZ - frequency) / slope, WINDOW_MARGIN,
                               corner.vdd - WINDOW_MARGIN))
     raise BenchError(f"no vtune within the window gives 3.2 GHz: {history}")
+
+
+def mean_level(vectors, name, start, stop):
+    """Time average of a vector between two moments."""
+    time = vectors["time"]
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2 or not stop > start:
+        raise BenchError(f"no span between {start * 1e9:.2f} and {stop * 1e9:.2f} ns for {name}")
+    return float(np.trapezoid(vectors[name][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
 def snapshot_index(vectors, moment):
@@ -768,8 +785,8 @@ def settling_run(corner, workdir, table, band, vtune, c1, figures, cycles):
     return instants, phase, vectors
 
 
-def transistor_run(corner, workdir, band, vtune, trim, trim_raw, trim_hz, figures, lock_point,
-                   cycles, offset):
+def transistor_run(corner, workdir, band, trim, trim_raw, trim_hz, figures, lock_point, cycles,
+                   offset):
     """Whole transistor loop continuing the trim run from its last tank peak, its first sample
     offset from the lock point."""
     vdd = corner.vdd
@@ -784,7 +801,6 @@ def transistor_run(corner, workdir, band, vtune, trim, trim_raw, trim_hz, figure
     name = "transistor" if cycles <= TRANSISTOR_CYCLES else "full"
     import tune
     pinned = top_state(tune.state_at(trim_raw, moment_index))
-    pinned.update({"vtune": vtune, "xpll.c1": vtune})
     text = deck(corner, corner.netlist, band, stop, delay, loop_closed=True, saved=saved)
     state = complete_state(workdir, f"{name}_state", text, pinned)
     netlist = tune.coil_netlist(corner.netlist, state, Path(workdir) / f"{name}.cells.spice")
@@ -880,7 +896,7 @@ def loop_bench(args):
     c1 = vtune
     if args.full:
         run = "whole transistor run"
-        instants, phase, vectors, _ = transistor_run(corner, workdir, band, vtune, trim, trim_raw,
+        instants, phase, vectors, _ = transistor_run(corner, workdir, band, trim, trim_raw,
                                                      trimmed_hz, figures, figures["lock_point"],
                                                      args.cycles, STEP)
         start_vtune = vtune
@@ -908,7 +924,7 @@ def loop_bench(args):
     # Ten cycles on transistors from a known offset
     if not args.full:
         short_instants, short_phase, vectors, edges = transistor_run(
-            corner, workdir, band, vtune, trim, trim_raw, trimmed_hz, figures, lock_point,
+            corner, workdir, band, trim, trim_raw, trimmed_hz, figures, lock_point,
             TRANSISTOR_CYCLES, TRANSISTOR_OFFSET)
         counted = cycles_between(tank_crossings(vectors), short_instants)
         short_error = short_phase - lock_point

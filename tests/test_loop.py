@@ -281,8 +281,9 @@ def test_clock_state_moves_the_band_and_frees_driven_and_reloaded_nodes():
 
 def test_top_state_names_nodes_as_in_the_analog_top():
     state = loop.top_state({"p": 1.3, "xdiv32.q": 1.8, "div32": 0.0, "ref_clk": 0.0,
-                            "vtune": 0.9, "pump_en": 0.0})
-    assert state == {"xpll.p": 1.3, "xpll.xdiv32.q": 1.8, "div32": 0.0, "ref_clk": 0.0}
+                            "vtune": 0.9, "c1": 0.91, "pump_en": 0.0, "coil:lcoil": 1.7e-3})
+    assert state == {"xpll.p": 1.3, "xpll.xdiv32.q": 1.8, "div32": 0.0, "ref_clk": 0.0,
+                     "vtune": 0.9, "xpll.c1": 0.91, "coil:lcoil": 1.7e-3}
 
 
 def test_completion_deck_holds_the_pins_without_uic():

@@ -176,3 +176,6 @@ Each attempt is a signoff sim or an experiment deck at tt, schematic, named by i
   1. The start-up run of the whole deck took 7.8 CPU-minutes for 300 ns at 25 steps a VCO cycle (about 20 ms a step, against about 4 ms for the tuning runs' deck), and its tail was not steady there (`signoff/pll.sim.loop`, first run of this revision). The start-up moved to the tuning runs' deck. An earlier form of the bench had run it at 100 ps steps by mistake, because the settling run's COARSE_STEP shared its name.
   2. The whole deck restarted from the start-up's steady nodes with a 10 mV kick on the tank: the kick drove the swing to 0.94 V at 10 ns, and it was still creeping down at 0.81 V after 95 ns, so the trim read a frequency that was still moving, and each whole-deck trim took over 6 CPU-minutes for 101 ns. The trims moved to the clock deck (the oscillator with its loads, the reference path, the whole divider chain and the pump as the sampler's load, about 7 ms a step), which starts from the start-up's snapshot with uic once the operating point has completed the nodes it adds. The transistor run continues the last trim from its final tank peak in the same way, so it needs no lead-in.
   3. The first completion held the tank nodes at the snapshot's swing, and the coil, a short at DC, then carried 3.8 GA in the operating point, so the next step failed. The tank and coil nodes are now left free in the operating point and set only for the run.
+  4. The transistor run first continued the trim with its coil current at zero, which uic gives an inductor: the core's DC current through the coil then restarted from nothing, and the first sample landed 22 to 32 ps from where the trim's phase put it. The coil's inductor now takes the snapshot's current as its initial condition, and the first sample lands within 1.5 ps of its aim at tt.
+  5. With the correction judged beyond the trim's free drift, the ten transistor cycles met it at tt (ratio 0.57) and missed it at ff (0.17) and ss (−4.1, the error grew from 37 to 108 ps), while every reference period held one div32 edge in its dead zone (signoff sim of bench loop at each corner, commit 1075605). In the whole deck vtune carries about 34 mV peak to peak at the oscillator's rate through the varactor gates, which the trims' ideal vtune source does not, and at ss the whole deck's oscillator starts about 1.9 MHz above the trim's frequency (pending item loop_correction).
+  6. The trims now hold vtune on the loop filter, as the whole deck does, in place of an ideal source: the correction ratio went to 0.84 at tt and 0.85 at ff, and the transistor run's gap to the model to 10% and 9%. At ss the run still moves away from the lock point (ratio −4.29): the held sample stays at +0.56 to +0.71 V, vtune rises for three cycles and then falls from the cycle where the helper pump is armed (signoff sim of bench loop at each corner, runs `fix_tt`, `fix_ss`, `fix_ff`).
