@@ -178,4 +178,4 @@ Each attempt is a signoff sim or an experiment deck at tt, schematic, named by i
   3. The first completion held the tank nodes at the snapshot's swing, and the coil, a short at DC, then carried 3.8 GA in the operating point, so the next step failed. The tank and coil nodes are now left free in the operating point and set only for the run.
   4. The transistor run first continued the trim with its coil current at zero, which uic gives an inductor: the core's DC current through the coil then restarted from nothing, and the first sample landed 22 to 32 ps from where the trim's phase put it. The coil's inductor now takes the snapshot's current as its initial condition, and the first sample lands within 1.5 ps of its aim at tt.
   5. With the correction judged beyond the trim's free drift, the ten transistor cycles met it at tt (ratio 0.57) and missed it at ff (0.17) and ss (−4.1, the error grew from 37 to 108 ps), while every reference period held one div32 edge in its dead zone (signoff sim of bench loop at each corner, commit 1075605). In the whole deck vtune carries about 34 mV peak to peak at the oscillator's rate through the varactor gates, which the trims' ideal vtune source does not, and at ss the whole deck's oscillator starts about 1.9 MHz above the trim's frequency (pending item loop_correction).
-  6. The trims now hold vtune on the loop filter, as the whole deck does, in place of an ideal source: the correction ratio went to 0.84 at tt and 0.85 at ff, and the transistor run's gap to the model to 10% and 9%. At ss the run still moves away from the lock point (ratio −4.29): the held sample stays at +0.56 to +0.71 V, vtune rises for three cycles and then falls from the cycle where the helper pump is armed (signoff sim of bench loop at each corner, runs `fix_tt`, `fix_ss`, `fix_ff`).
+  6. The trims now hold vtune on the loop filter, as the whole deck does, in place of an ideal source: the correction ratio went to 0.84 at tt and 0.85 at ff, and the transistor run's gap to the model to 10% and 9%. At ss the run still moves away from the lock point (ratio −4.29): the swing falls from 0.93 to 0.81 V over the ten cycles and the oscillator speeds up by 1 MHz while vtune rises by 11 mV (signoff sim of bench loop at each corner, runs `fix_tt`, `fix_ss`, `fix_ff`).
