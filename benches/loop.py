@@ -409,6 +409,7 @@ def startup_run(corner, workdir, band, vtune, name="startup"):
 def clock_netlist(vdd, band, reference_delay):
     """Oscillator, clock path, reference path and sampler with the pump as its load, and the
     loop filter holding vtune, open loop."""
+    import tune
     bits = [band >> bit & 1 for bit in range(3)]
     return [
         "* SUPPLY, BAND AND REFERENCE",
@@ -422,12 +423,7 @@ def clock_netlist(vdd, band, reference_delay):
         "Vpreset preset 0 0",
         "",
         "* BLOCKS OF THE ANALOG TOP",
-        "Xbias vdd 0 en ib_vco ib_buf ib_pump ib_cp vvar0 vvar1 vvar2 vvar3 bias_gen",
-        "Xcore vdd 0 en p n ib_vco vco_core",
-        "Xbank p n vtune b0 b1 b2 vvar0 vvar1 vvar2 vvar3 0 vco_bank",
-        "Xcoil p n 0 coil",
-        "Xbuf vdd 0 p n clk_out clk_div ib_buf clk_buf",
-        "Xdiv2 vdd 0 clk_div div2 div_tspc",
+        *tune.OSCILLATOR,
         "Xdiv4 vdd 0 div2 div4 div_tspc",
         "Xdiv32 vdd 0 div4 div32 div8",
         "Xref vdd 0 ref_in ref_clk samp gate ref_buf",

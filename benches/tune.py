@@ -91,22 +91,24 @@ class TuneTable:
 
 # MEASUREMENT
 
+def window_crossings(time_s, vdiff, start, stop):
+    crossings = loopmeas.crossings(time_s, vdiff, 0.0)
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if inside.size < 8:
+        raise BenchError(f"only {inside.size} zero crossings between {start * 1e9:.1f} and "
+                         f"{stop * 1e9:.1f} ns, so the tank is not running")
+    return inside
+
+
 def window_figures(time_s, vdiff, start, stop, tolerance=SWING_TOLERANCE, wander=WANDER_HZ):
     """Frequency, mean swing and steadiness of the tank over one window.
 
     The frequency is a least-squares fit of the rising zero crossings against their count,
     so the sampler's kick once a reference period moves it less than the end crossings would.
     """
-    crossings = loopmeas.crossings(time_s, vdiff, 0.0)
-    inside = crossings[(crossings >= start) & (crossings <= stop)]
-    if inside.size < 8:
-        raise BenchError(f"only {inside.size} zero crossings between {start * 1e9:.1f} and "
-                         f"{stop * 1e9:.1f} ns, so the tank is not running")
-    count = np.arange(inside.size)
-    period = np.polyfit(count, inside, 1)[0]
-    half = inside.size // 2
-    first = 1 / np.polyfit(count[:half + 1], inside[:half + 1], 1)[0]
-    second = 1 / np.polyfit(count[half:], inside[half:], 1)[0]
+    inside = window_crossings(time_s, vdiff, start, stop)
+    period = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    first, second, _ = window_halves(time_s, vdiff, start, stop)
 
     swings = []
     for left, right in zip(inside[:-1], inside[1:]):
@@ -123,11 +125,7 @@ def window_figures(time_s, vdiff, start, stop, tolerance=SWING_TOLERANCE, wander
 def window_halves(time_s, vdiff, start, stop):
     """Frequencies of the two halves of a window, as window_figures takes them, and the time
     between them."""
-    crossings = loopmeas.crossings(time_s, vdiff, 0.0)
-    inside = crossings[(crossings >= start) & (crossings <= stop)]
-    if inside.size < 8:
-        raise BenchError(f"only {inside.size} zero crossings between {start * 1e9:.1f} and "
-                         f"{stop * 1e9:.1f} ns, so the tank is not running")
+    inside = window_crossings(time_s, vdiff, start, stop)
     count = np.arange(inside.size)
     half = inside.size // 2
     first = 1 / np.polyfit(count[:half + 1], inside[:half + 1], 1)[0]
@@ -295,6 +293,17 @@ def vtune_source(levels, opens):
     return "PWL(" + " ".join(f"{t:.4e} {v:.5f}" for t, v in zip(times, values)) + ")"
 
 
+# The oscillator, its bias and its clock path under the analog top's own instance names
+OSCILLATOR = [
+    "Xbias vdd 0 en ib_vco ib_buf ib_pump ib_cp vvar0 vvar1 vvar2 vvar3 bias_gen",
+    "Xcore vdd 0 en p n ib_vco vco_core",
+    "Xbank p n vtune b0 b1 b2 vvar0 vvar1 vvar2 vvar3 0 vco_bank",
+    "Xcoil p n 0 coil",
+    "Xbuf vdd 0 p n clk_out clk_div ib_buf clk_buf",
+    "Xdiv2 vdd 0 clk_div div2 div_tspc",
+]
+
+
 def tank_netlist(vdd, band, vtune, enable=None, reference=True):
     bits = [(band >> bit) & 1 for bit in range(3)]
     level = f"{vdd}" if enable is None else f"PWL(0 0 {enable:.4e} 0 {enable + 100e-12:.4e} {vdd})"
@@ -318,12 +327,7 @@ def tank_netlist(vdd, band, vtune, enable=None, reference=True):
         *sampling,
         "",
         "* OSCILLATOR WITH ITS REAL LOADS",
-        "Xbias vdd 0 en ib_vco ib_buf ib_pump ib_cp vvar0 vvar1 vvar2 vvar3 bias_gen",
-        "Xcore vdd 0 en p n ib_vco vco_core",
-        "Xbank p n vtune b0 b1 b2 vvar0 vvar1 vvar2 vvar3 0 vco_bank",
-        "Xcoil p n 0 coil",
-        "Xbuf vdd 0 p n clk_out clk_div ib_buf clk_buf",
-        "Xdiv2 vdd 0 clk_div div2 div_tspc",
+        *OSCILLATOR,
         "Xsampler p n samp sp sn 0 sampler",
         "",
         "* LOADS",

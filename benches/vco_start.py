@@ -237,21 +237,16 @@ def deck_for(bench_text, header, netlist, raw):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
-def start_only(bench_text, stop):
-    """The deck cut to its start-up and steady window, with the bank held at its first code.
-
-    The skewed runs judge only the start-up and the tank level, so they end at stop and leave
-    the band changes and the deck's own measures to the main run.
-    """
-    lines, held, cut, inside = [], 0, False, False
+def rewritten(bench_text, bit_line, tran_line):
+    """The deck with each bank bit's schedule and its tran line rewritten, and without the
+    deck's own measures, whose windows no longer apply."""
+    lines, bits, cut, inside = [], 0, False, False
     for line in bench_text.splitlines():
-        bit = re.match(r"(Vb\d\s+\S+\s+0)\s+pwl\(\s*0\s+(\S+)\s.*\)\s*$", line, re.I)
-        step = re.match(r"tran\s+(\S+)\s+\S+(.*)$", line, re.I)
-        if bit:
-            line = f"{bit.group(1)} {bit.group(2)}"
-            held += 1
-        elif step:
-            line = f"tran {step.group(1)} {stop * 1e9:g}n{step.group(2)}"
+        if re.match(r"Vb\d\s+\S+\s+0\s+pwl\(", line, re.I):
+            line = bit_line(line)
+            bits += 1
+        elif re.match(r"tran\s", line, re.I):
+            line = tran_line(line)
             cut = True
         elif line.lower().startswith("write "):
             inside = True
@@ -260,14 +255,32 @@ def start_only(bench_text, stop):
         elif inside:
             continue
         lines.append(line)
-    if held != len(BITS) or not cut:
-        raise MeasureError(f"{DECK} has no band schedule on every bit or no tran line to cut")
+    if bits != len(BITS) or not cut:
+        raise MeasureError(f"{DECK} has no band schedule on every bit or no tran line")
     return "\n".join(lines) + "\n"
 
 
+def start_only(bench_text, stop):
+    """The deck cut to its start-up and steady window, with the bank held at its first code.
+
+    The skewed runs judge only the start-up and the tank level, so they end at stop and leave
+    the band changes and the deck's own measures to the main run.
+    """
+    def held(line):
+        match = re.match(r"(Vb\d\s+\S+\s+0)\s+pwl\(\s*0\s+(\S+)\s.*\)\s*$", line, re.I)
+        if not match:
+            raise MeasureError(f"{DECK}: no first level in '{line}'")
+        return f"{match.group(1)} {match.group(2)}"
+
+    def cut(line):
+        match = re.match(r"tran\s+(\S+)\s+\S+(.*)$", line, re.I)
+        return f"tran {match.group(1)} {stop * 1e9:g}n{match.group(2)}"
+
+    return rewritten(bench_text, held, cut)
+
+
 def moved_earlier(bench_text, shift):
-    """The deck with its band changes and its end moved earlier by shift, and without the deck's
-    own measures, whose windows no longer apply."""
+    """The deck with its band changes and its end moved earlier by shift."""
     if shift == 0:
         return bench_text
 
@@ -277,26 +290,19 @@ def moved_earlier(bench_text, shift):
             raise MeasureError(f"{DECK} has an event at {match.group(0)}, before the shift")
         return f"{value * 1e9:g}n"
 
-    lines, moved, cut, inside = [], 0, False, False
-    for line in bench_text.splitlines():
-        bit = re.match(r"(Vb\d\s+\S+\s+0\s+pwl\(\s*0\s+\S+)(.*\))\s*$", line, re.I)
-        step = re.match(r"(tran\s+\S+\s+)([\d.]+)n(.*)$", line, re.I)
-        if bit:
-            line = bit.group(1) + re.sub(r"([\d.]+)n\b", earlier, bit.group(2))
-            moved += 1
-        elif step:
-            line = step.group(1) + earlier(re.match(r"([\d.]+)", step.group(2) + "n")) + step.group(3)
-            cut = True
-        elif line.lower().startswith("write "):
-            inside = True
-        elif inside and line.lower().startswith(".endc"):
-            inside = False
-        elif inside:
-            continue
-        lines.append(line)
-    if moved != len(BITS) or not cut:
-        raise MeasureError(f"{DECK} has no band schedule on every bit or no tran line in ns")
-    return "\n".join(lines) + "\n"
+    def bit(line):
+        match = re.match(r"(Vb\d\s+\S+\s+0\s+pwl\(\s*0\s+\S+)(.*\))\s*$", line, re.I)
+        if not match:
+            raise MeasureError(f"{DECK}: no schedule in '{line}'")
+        return match.group(1) + re.sub(r"([\d.]+)n\b", earlier, match.group(2))
+
+    def end(line):
+        match = re.match(r"(tran\s+\S+\s+)([\d.]+n)(.*)$", line, re.I)
+        if not match:
+            raise MeasureError(f"{DECK}: no stop time in ns in '{line}'")
+        return match.group(1) + earlier(re.match(r"([\d.]+)n", match.group(2))) + match.group(3)
+
+    return rewritten(bench_text, bit, end)
 
 
 # BENCH
