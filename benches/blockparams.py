@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
 from figures import FigureError, parse_figures  # noqa: E402
-from spice import FATAL, BenchError, signoff_corner  # noqa: E402
+from spice import FATAL, BenchError, signoff_corner, simulations_at_once  # noqa: E402
 
 REFERENCE_PERIOD = 10e-9
 VCO_HZ = 3.2e9
@@ -25,7 +25,7 @@ SWING = 0.8                      # regulated differential peak of the oscillator
 # capacitance. The 200 ohm of the tank's resonance let the sampler's own kick into the tank
 # waveform and read the held slope 14% high at ff.
 TANK_OHMS = 20
-JOBS = 2                         # simulations at once
+JOBS = simulations_at_once()
 
 # PFD CYCLES
 # Each cycle gets its own edge spacing (positive when div32 is late, so UP is wide), and the

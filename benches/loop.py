@@ -75,7 +75,7 @@ TRACK_LEAD = 350e-12             # fine steps from this far before the sampling 
 WINDOW_TAIL = 100e-12            # until this far after it
 WINDOW_RAMP = 200e-12            # the stand-in's swing fades in and out over this
 
-JOBS = 2                         # simulations at once
+JOBS = spice.simulations_at_once()
 
 # TRANSISTOR RUN
 TRANSISTOR_CYCLES = 10

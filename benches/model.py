@@ -26,7 +26,7 @@ VCO_HZ = REFERENCE_HZ * DIVIDE
 VCO_PERIOD = 1 / VCO_HZ
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 BANDS = 8
-JOBS = 2                                    # simulations at once
+JOBS = spice.simulations_at_once()
 
 # LOOP RESPONSE
 LOCK_POINTS = (-1.0, -0.5, 0.0, 0.5, 1.0)   # lock point in half band steps from mid-window

@@ -17,6 +17,16 @@ class BenchError(Exception):
     pass
 
 
+def simulations_at_once(cores=None):
+    """Simulations that a bench starts at once: two, or one on a machine of two cores or fewer.
+
+    signoff runs one bench a core, so on two cores a second simulation a bench would only share
+    a core and its cache with the other bench's, which cost about half as much CPU again.
+    """
+    cores = len(os.sched_getaffinity(0)) if cores is None else cores
+    return 1 if cores <= 2 else 2
+
+
 class Corner:
     """What signoff gives a command bench for one corner."""
 

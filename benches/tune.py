@@ -19,7 +19,7 @@ REFERENCE_PERIOD = 10e-9
 REFERENCE_DELAY = 2e-9           # first reference edge
 FINE_STEP = 1 / VCO_HZ / 50      # through every window that gives a frequency
 COARSE_STEP = 2 * FINE_STEP      # start-up and settling, judged only for steadiness
-JOBS = 2
+JOBS = spice.simulations_at_once()
 
 # STAIRCASE
 # The table runs from rail to rail, so the model never clamps the tuning flat, while the rows

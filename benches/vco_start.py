@@ -18,7 +18,7 @@ RAW_NAME = "vco_startup.raw"
 SAVED = ["time", "v(en)", "v(p)", "v(n)", "i(vdd)", "v(b0)", "v(b1)", "v(b2)"]
 BITS = ("v(b0)", "v(b1)", "v(b2)")
 SKEWED = ("sf", "fs")
-JOBS = 2
+JOBS = spice.simulations_at_once()
 
 WINDOW = 100e-9             # settled window at the end of the run
 FREQUENCY_CYCLES = 16       # cycles in each short frequency window

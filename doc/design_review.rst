@@ -268,9 +268,10 @@ this revision answers. The other findings of that review are still open.
      - serious
      - Bench model prints the tuning rows from its own tuning runs and bench
        tune is gone. Bench loop measures only the codes its search reads and
-       its trim points, on decks without the pump's output, the filter and
-       pfd_dz. The planted filter fault is judged on the filter bench, one
-       short run a corner. A bench starts at most two simulations at once.
+       its trim points, on a deck without pfd_dz and the helper pump. The
+       planted filter fault is judged on the filter bench, one short run a
+       corner. A bench starts at most two simulations at once. CI is still
+       over its budget (pending item ci_time).
      - CI's wall and CPU time on two cores, in the README.
    * - X2
      - The ten-cycle transistor run could not fail for lack of feedback, and

@@ -329,3 +329,9 @@ def test_correction_ratio_of_known_records():
     assert loopmeas.correction_ratio(transistor, model, -1e-12, 2) == pytest.approx(6 / 14)
     assert loopmeas.correction_ratio(model, transistor, -1e-12, 2) == pytest.approx(14 / 6)
     assert loopmeas.correction_ratio(-transistor, model, 1e-12, 2) < 0
+
+
+def test_one_simulation_at_a_time_on_two_cores():
+    import spice
+    assert spice.simulations_at_once(2) == 1 and spice.simulations_at_once(1) == 1
+    assert spice.simulations_at_once(8) == 2 and spice.simulations_at_once(3) == 2
