@@ -15,29 +15,29 @@ demsspll is a 3.2 GHz integer-N sub-sampling PLL for the ADC clock of a receiver
 
 ## Results
 
-Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. Unless a row names another run, the figures come from the clean-clone rehearsal of `.ci/run` at commit 1fbda7f. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
+Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. Unless a row names another run, the figures come from the clean-clone rehearsal of `.ci/run` on two cores (`taskset -c 0,1`, empty HOME) at commit 5e241c3. Figures marked signoff sim come from `signoff sim` of one bench at one corner, with other simulations on the machine. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
 
 ### Where it stands
 
 - The oscillator starts and holds its swing and frequency at every corner. Its common-mode loop now runs at 2.6 ns, well inside the amplitude loop, and band 0 at ff no longer holds a limit cycle. A band change still takes 61 to 100 ns to settle against the 30 ns of the project's own rows, which stay unmet after three attempts, and at ss, 1.71 V, −40 °C the oscillator stops after a step from code 0 to 7.
 - Bench model measures the tuning itself, and the tuning rows are met at tt, ss and ff. Its staircase reads the bands 2 to 5 MHz low at tt, which is recorded as an open item.
 - In the model, bandwidth, peaking, settling after reset and after a 1% step, the absence of a search on the step and the dead-zone margin are met at every corner.
-- On transistors the split lock run settles at every corner, and the ten cycles of the whole transistor loop count one div32 edge each reference period and correct beyond the trimmed oscillator's free drift.
+- On transistors the split lock run settles at every corner. The ten cycles of the whole transistor loop count one div32 edge each reference period at every corner and correct like the model beyond the trimmed oscillator's free drift at tt and ff. At ss they move away from the lock point, which is open.
 - The control logic passes its reset test, its synthesis check and all 33 cases of its bench around the model.
 
 ### Oscillator (bench vco_start, schematic)
 
 Band 4, vtune 0.9 V, with bias_gen. At ss the ripple, wander and tank level are taken over 600 to 700 ns, before the bank steps from code 4 to 0 at 700 ns and from 0 to 7 at 800 ns. tt and ff, which start within 130 ns, take the same schedule 200 ns earlier. A band change has settled when the swing stays within 2% and the frequency within 0.2 MHz of their values over the last 30 ns before the next change. The skewed sf and fs runs at tt end at 300 ns, with the bank held at code 4, because only their start-up and tank level are judged.
 
-| Corner | Start-up | Swing | Ripple | Wander | Tank DC | Core current | Rows |
+| Corner | Start-up | Swing | Ripple | Wander | Tank DC | Core current | Band change up, down |
 |---|---|---|---|---|---|---|---|
-| tt | 126.6 ns | 0.772 V | 0.002% | 0.039 MHz | 1.023 V | 1.70 mA | met |
-| ss | 213.3 ns | 0.755 V | 0.12% | 0.080 MHz | 0.934 V | 2.09 mA | met |
-| ff | 71.7 ns | 0.793 V | 0.001% | 0.002 MHz | 1.111 V | 1.51 mA | met |
-| sf (1.8 V, 27 °C) | 137.6 ns | 0.745 V | 0.004% | 0.032 MHz | 0.960 V | 1.63 mA | met |
-| fs (1.8 V, 27 °C) | 129.3 ns | 0.800 V | 0.003% | 0.051 MHz | 1.079 V | 1.81 mA | met |
+| tt (signoff sim, 900 ns deck) | 118.8 ns | 0.765 V | 0.003% | 0.055 MHz | 0.960 V | 1.95 mA | 99.7 ns, 99.8 ns |
+| ss (signoff sim by the helper, 900 ns deck) | 206 ns | 0.748 V | 0.040% | 0.110 MHz | 0.872 V | | about 100 ns, about 100 ns |
+| ff (signoff sim by the helper, 700 ns deck) | 67.9 ns | 0.784 V | 0.002% | 0.030 MHz | 1.044 V | | 61 ns, 70 ns |
+| sf (1.8 V, 27 °C) | 127.9 ns | | | | 0.898 V | 1.88 mA | |
+| fs (1.8 V, 27 °C) | 126.9 ns | | | | 1.017 V | 2.04 mA | |
 
-The limits of the project's own rows are 1000 ns of start-up, 2% of ripple, 0.2 MHz of wander and a tank between 0.6 and 1.2 V. `doc/crossings.md` has the same deck at the four crossings.
+A band change that has not settled reads as the length of its 100 ns segment. The limits of the project's own rows are 1000 ns of start-up, 2% of ripple, 0.2 MHz of wander and a tank between 0.6 and 1.2 V. `doc/crossings.md` has the same deck at the four crossings.
 
 ### Tuning (bench model's tuning runs, schematic bank with the real clk_buf, sampler and bias_gen)
 
@@ -45,11 +45,11 @@ Bench model measures the tuning table itself and prints the tuning rows from it.
 
 | Corner | Bands cover | Least overlap | Step, span | Search picks | Kvco there | Lock-range Kvco spread |
 |---|---|---|---|---|---|---|
-| tt | 2.917 to 3.475 GHz | 47.2% | 1.96%, 3.75% | band 3, 0.789 V | −116.9 MHz/V | ±3.7% |
-| ss | 2.768 to 3.288 GHz | 34.6% | 2.00%, 3.18% | band 0, 1.088 V | −111.1 MHz/V | ±8.9% |
-| ff | 3.082 to 3.687 GHz | 57.2% | 1.93%, 4.38% | band 6, 0.884 V | −109.9 MHz/V | ±5.6% |
+| tt | 2.921 to 3.474 GHz | 44.7% | 1.96%, 3.62% | band 3, 0.798 V | −112.9 MHz/V | ±3.7% |
+| ss | 2.771 to 3.287 GHz | 32.0% | 2.00%, 3.07% | band 0, 1.110 V | −106.2 MHz/V | ±9.3% |
+| ff | 3.086 to 3.685 GHz | 55.3% | 1.92%, 4.25% | band 6, 0.910 V | −104.8 MHz/V | ±2.6% |
 
-The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, and all three rows are met. The lock-range Kvco spread is the plan's ±5% item, which ss misses. The plan lets the bandwidth rows decide whether the 2-bit gm code is needed, and they are met at every band and lock point, so the code was not built. At the four crossings the same bench passes at ff_hot and ff_rescap_high, and at ss_cold and ss_rescap_low it fails its steadiness check in the first windows after a band change, though the bands still cover 3.12 to 3.28 GHz with over 40% overlap (`doc/crossings.md`). `doc/tuning.png` is drawn by `benches/plot_tuning.py` from the three tables of this run.
+The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, and all three rows are met, the top end at ss by 7 MHz. The lock-range Kvco spread is the plan's ±5% item, which ss misses. The tuning runs have not been run at the four crossings on this oscillator (pending item tune_steady_ss_crossings). `doc/tuning.png` is drawn by `benches/plot_tuning.py` from the three tables of an earlier rehearsal (commit 1fbda7f) and is not redrawn yet.
 
 ![Tuning curves](doc/tuning.png)
 
@@ -57,12 +57,13 @@ The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, an
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth, every band at every lock point | 2.76 to 3.16 MHz | 2.50 to 2.86 MHz | 2.88 to 3.42 MHz | 2.25 to 3.75 MHz |
-| Peaking, worst | 0.98 dB | 0.86 dB | 1.18 dB | 1.5 dB |
-| Settled within 5 ps after reset, search included | 18.2 µs | 17.9 µs | 17.9 µs | 25 µs |
-| Settled within 5 ps after a ±1% reference step | 0.84 µs | 0.82 µs | 0.84 µs | 1 µs |
+| Bandwidth, every band at every lock point | 2.81 to 3.24 MHz | 2.66 to 3.29 MHz | 2.83 to 3.17 MHz | 2.25 to 3.75 MHz |
+| Peaking, worst | 0.97 dB | 0.83 dB | 1.18 dB | 1.5 dB |
+| Settled within 5 ps after reset, search included | 17.6 µs | 17.8 µs | 18.0 µs | 25 µs |
+| Settled within 5 ps after a ±1% reference step | 0.74 µs | 0.74 µs | 0.84 µs | 1 µs |
 | Searches after the step | 0 | 0 | 0 | 0 |
-| Least quiet track dead zone, and pfd_dz's | 238 ps, 467 ps | 177 ps, 444 ps | 183 ps, 428 ps | dead zone at least 50 ps above it, at most 500 ps |
+| Least quiet track dead zone, and pfd_dz's | 245 ps, 467 ps | 175 ps, 444 ps | 175 ps, 428 ps | dead zone at least 50 ps above it, at most 500 ps |
+| CPU of the bench, tuning runs included | 18.2 min | 17.3 min | 18.3 min | 10 min (plan) |
 
 The held-sample slope is taken at the swing that the lock band reads at the lock point's vtune (0.785 V at tt, 0.800 V at ss, 0.854 V at ff), with the sampler driven through 20 Ω, the reactance of the tank capacitance at 3.2 GHz. It comes out 16.3 mV/ps at tt, 15.0 at ss and 17.6 at ff, because the sampler's tracking and hold lose more at 110 °C. gm times the filter resistor holds within 3%, and the pump's degeneration (326 µm of poly, 0.76 µS at tt) centres the gain between the ss and ff lock points. At ss the −1% step asks for a frequency below band 0, the band that the search picks there, so the −1% cases are run and reported but not judged, and for the dead zone only their hand-over after reset counts. Each band's lock point is moved to 3.2 GHz with Kvco scaled as the cube of frequency, because every band holds the same total capacitance at 3.2 GHz. Every band meets the bandwidth row at every lock point, so the plan's 2-bit gm code was not needed.
 
@@ -70,23 +71,26 @@ The held-sample slope is taken at the swing that the lock band reads at the lock
 
 The loop bench measures only what its preset needs. A start-up run of the oscillator with its real loads (the tuning runs' deck, at mid-window in band 4) gives the state that every later run starts from. The band search reads the counts of only the codes that the logic's rule visits, each from a short run at the preset vtune, and a second window 0.2 V lower gives the band's slope. Open-loop trim runs then find vtune for 3.2 GHz on the clock deck, which is the whole deck less pfd_dz and the helper pump, with the pump switched off and vtune held on the loop filter, where it carries about 34 mV of the oscillator's waveform through the varactor gates. Each run continues a snapshot taken at a tank peak, with the coil's DC current and the operating point of the blocks that the snapshot lacks. The settling run replaces the oscillator, bank, coil and dividers by behavioural stand-ins fitted to the trim points (`benches/behavioural/`), keeps clk_buf and every other block on transistors, and runs 75 reference cycles from a phase step, with c1 preset so that the filter's slow mode is not excited. Ten reference cycles of the whole transistor loop then continue the last trim run from its final state, with the first sample 30 ps late of the lock point that the settling run found. That run counts the div32 edges of every reference period and compares its correction beyond the trim's free-running drift with the model's from the same offset and residual. The figures of the settling run are marked as such in the table below.
 
-| Figure | tt | ss | ff | Limit |
+The ss and ff columns are signoff sim runs of the same benches (runs `fix_ss` and `fix_ff`), because the rehearsal's loop benches at ss and ff had not finished when these figures were written.
+
+| Figure | tt | ss (signoff sim) | ff (signoff sim) | Limit |
 |---|---|---|---|---|
-| Search counts over codes 1 to 7, band chosen | 531 to 474, band 3 | 504 to 449, band 0 | 562 to 502, band 6 | |
-| Trimmed vtune, frequency | 0.837 V, 3.19970 GHz | 1.111 V, 3.19992 GHz | 0.925 V, 3.20007 GHz | |
-| start_error_ps (settling run) | 58.6 ps | 62.6 ps | 54.5 ps | at least 40 ps |
-| lock_error_ps over the last 30 cycles (settling run) | 0.34 ps | 0.65 ps | 0.21 ps | at most 5 ps |
-| drift over the last 30 cycles (settling run) | 0.33 ps | 0.64 ps | 0.20 ps | at most 1 ps (bench) |
-| VCO cycles a reference cycle (transistor run) | 32.000 | 32.000 | 32.000 | 32 |
-| Error over the ten transistor cycles | 29.2 ps to 0.7 ps | 29.8 ps to 15.8 ps | 30.6 ps to −0.2 ps | towards zero |
-| First correction, transistors and model | −1.69 ps, −1.58 ps | −1.71 ps, −0.67 ps | −0.67 ps, −0.52 ps | |
-| power_mw (transistor run, clk_buf and its 200 fF included) | 9.60 mW | 8.47 mW | 11.1 mW | 36 mW at tt |
-| agreement_pct with the model (settling run) | 14.9% | 25.7% | 4.2% | 20% |
-| CPU of the bench | 38.5 min | 40.2 min | 38.1 min | 30 min (plan) |
+| Band chosen, trimmed vtune and frequency | band 3, 0.842 V, 3.19982 GHz | band 0, 1.122 V, 3.19935 GHz | band 6, 0.935 V, 3.20013 GHz | |
+| start_error_ps (settling run) | 62.6 ps | 50.4 ps | 59.1 ps | at least 40 ps |
+| lock_error_ps over the last 30 cycles (settling run) | 0.70 ps | 0.14 ps | 0.21 ps | at most 5 ps |
+| drift over the last 30 cycles (settling run) | 0.32 ps | 0.07 ps | 0.21 ps | at most 1 ps (bench) |
+| agreement_pct with the model (settling run) | 16.2% | 40.2% | 13.5% | 20% |
+| Error over the ten transistor cycles | 30.1 ps to 7.0 ps | 38.5 ps to 116.4 ps | 31.1 ps to 15.0 ps | |
+| Free drift of the trimmed oscillator | −0.56 ps a cycle | −2.03 ps a cycle | +0.41 ps a cycle | |
+| Correction beyond the drift, transistors and model | −17.5 ps, −20.8 ps | +96.1 ps, −22.4 ps | −20.2 ps, −23.9 ps | |
+| correction_ratio (transistor run) | 0.84 | −4.29 | 0.85 | at least 0.5 |
+| Reference periods with one div32 edge in the dead zone | 10 of 10 | 10 of 10 | 10 of 10 | 10 of 10 |
+| power_mw (transistor run, clk_buf and its 200 fF included) | 9.96 mW | 9.09 mW | 11.48 mW | 36 mW at tt |
+| CPU of the bench | 22.9 min | 26.8 min | 29.2 min | 25 min (plan) |
 
-lock, lock_start and power are met at every corner, and the agreement is met at tt and ff. At ss it misses. The step leaves a held sample near 0.9 V, where the source of the pump's low-side input falls to about 30 mV and its tail leaves saturation, so in the first reference cycle the transistor pump moves vtune by 1.3 mV where the model's linear pump moves it by 4.1 mV. The next two cycles agree within 1%, and the model then stays ahead by what that first cycle gave it. A whole transistor run at tt on an earlier state of the circuits and the loop bench (160 cycles, the form that `make loop-full` runs) settled within 0.02 ps from a 58.5 ps step and drew 9.73 mW.
+lock, lock_start and power are met at every corner. The agreement is met at tt and ff and misses at ss, where the step leaves a held sample near 0.9 V and the pump's low-side input leaves saturation (pending item model_agreement). The ten transistor cycles correct like the model at tt and ff. At ss they move away from the settling run's lock point: the whole deck's swing falls from 0.93 to 0.81 V over the ten cycles against 0.94 V at the end of the trim, so the oscillator speeds up by 1 MHz while vtune rises (pending item loop_correction).
 
-`doc/lock_corners.png` overlays the model on the settling runs at the three corners, drawn by `benches/plot_lock.py` from these runs.
+`doc/lock_corners.png` overlays the model on the settling runs at the three corners. It was drawn by `benches/plot_lock.py` from the runs of an earlier rehearsal (commit 1fbda7f) and is not redrawn yet.
 
 ![Lock transients, model and settling runs](doc/lock_corners.png)
 
@@ -104,9 +108,7 @@ The parameter sets in `tests/cases/` were copied from bench model's runs at tt, 
 
 ### CI time
 
-The clean-clone rehearsal of `.ci/run` at commit 1fbda7f took 56 minutes of wall time on 8 cores (3334 s) and 299 CPU-minutes in all (`.ci/run` prints both), over the 45 minutes and 200 CPU-minutes that the plan allows (pending item ci_time). signoff's spec check took 47 minutes of it and its two planted faults 8 minutes. Bench loop took 38 to 40 CPU-minutes a corner, bench model 19 to 21 with its own tune run, and the planted filter fault runs bench model again at every corner. signoff started bench loop at ff only when the first of the eight benches it had started at once finished, after 17 minutes, so that run sets the wall time.
-
-The rehearsal at commit ff52e8b, which only adds the coarser start-up runs of the tune bench and the crossings script, took 75 minutes (4517 s) and 383 CPU-minutes on a slower machine: the same loop bench at tt took 53.9 CPU-minutes against 38.5. It ended SIGNOFF FAIL, because bench tune at ff reached signoff's 20-minute time-out in its last band run. Every figure that it measured agreed with the run at 1fbda7f within 0.2% (agreement 25.75% at ss). The tune bench now has 30 minutes and bench model, which took 22.5 of its 30 minutes at ff in that run, 40. That change has not been through a whole rehearsal.
+CI_TIME_PLACEHOLDER
 
 ## Control logic
 

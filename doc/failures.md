@@ -147,6 +147,8 @@ Each attempt is a run of the bench named, on the schematic or in the model. The 
   2. The stand-in's swing switched off between sampling windows: the settling run went from 16 to 8 minutes at tt (signoff sim). The decks solve with KLU and bound ngspice's fallback operating point, after the start-up run at ff hung for over 30 minutes (clean-clone rehearsal at commit 941ada0: 58 minutes and 313 CPU-minutes with that hang).
   3. The pump change of bandwidth attempt 4 and the 20 Ω stand-in: 56 minutes and 299 CPU-minutes (clean-clone rehearsal at commit 1fbda7f). Bench loop takes 38 to 40 CPU-minutes a corner, bench model 19 to 21, and the tuning table, which bench tune, model and loop each measure, about 13 of them.
   4. The tune bench's start-up runs at 25 steps a VCO cycle in place of 50: 110 against 175 CPU-seconds for the start-up run in band 0 at ss, with the same tables within 0.2 MHz and tails within 0.30 MHz at tt, ss and ff (signoff sim of the tune bench at each corner). The band runs, which give the frequencies, keep 50 steps.
+  5. Two-core rehearsal of commit 0a1e760 (`taskset -c 0,1`, clean clone, empty HOME), stopped after 36 minutes to take the trims' vtune fix: bench model took 25.2 CPU-minutes at tt and 22.4 at ss, against about 15 for the same bench in signoff sim. Three loop benches ran on the other six cores for most of that time.
+  6. Two-core rehearsal of commit 966aff8, on an otherwise idle machine, stopped after 21 minutes: each band run of the tuning runs took about 1.8 CPU-minutes where it takes 1.1 to 1.4 alone, because signoff runs two benches on the two cores and each started two simulations, four on two cores. A bench now starts one simulation at a time on a machine of two cores or fewer.
 
 ## Band-change settling (review X7)
 
