@@ -108,7 +108,7 @@ The parameter sets in `tests/cases/` were copied from bench model's runs at tt, 
 
 ### CI time
 
-CI_TIME_PLACEHOLDER
+The clean-clone rehearsal of `.ci/run` at commit 5e241c3 on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it) started at 22:12 UTC. Its benches took these CPU-minutes: model 18.2 at tt, 17.3 at ss and 18.3 at ff, loop 22.9 at tt. The model benches alone are 54 of CI's 120 CPU-minutes, so CI is over its budget (pending item ci_time). Two earlier two-core rehearsals, of commits 0a1e760 and 966aff8, were stopped after 36 and 21 minutes: four simulations on two cores cost about half as much CPU again, which is why a bench now starts one simulation at a time on two cores.
 
 ## Control logic
 
