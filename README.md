@@ -31,9 +31,9 @@ Band 4, vtune 0.9 V, with bias_gen. At ss the ripple, wander and tank level are 
 
 | Corner | Start-up | Swing | Ripple | Wander | Tank DC | Core current | Band change up, down |
 |---|---|---|---|---|---|---|---|
-| tt (signoff sim, 900 ns deck) | 118.8 ns | 0.765 V | 0.003% | 0.055 MHz | 0.960 V | 1.95 mA | 99.7 ns, 99.8 ns |
-| ss (signoff sim by the helper, 900 ns deck) | 206 ns | 0.748 V | 0.040% | 0.110 MHz | 0.872 V | | about 100 ns, about 100 ns |
-| ff (signoff sim by the helper, 700 ns deck) | 67.9 ns | 0.784 V | 0.002% | 0.030 MHz | 1.044 V | | 61 ns, 70 ns |
+| tt | 118.8 ns | 0.765 V | 0.006% | 0.086 MHz | 0.960 V | 1.95 mA | 99.7 ns, 99.8 ns |
+| ss | 206 ns | 0.748 V | 0.040% | 0.110 MHz | 0.872 V | 2.37 mA | 99.6 ns, 99.6 ns |
+| ff | 67.9 ns | 0.784 V | 0.002% | 0.030 MHz | 1.044 V | 1.77 mA | 61.2 ns, 69.7 ns |
 | sf (1.8 V, 27 °C) | 127.9 ns | | | | 0.898 V | 1.88 mA | |
 | fs (1.8 V, 27 °C) | 126.9 ns | | | | 1.017 V | 2.04 mA | |
 
@@ -71,9 +71,7 @@ The held-sample slope is taken at the swing that the lock band reads at the lock
 
 The loop bench measures only what its preset needs. A start-up run of the oscillator with its real loads (the tuning runs' deck, at mid-window in band 4) gives the state that every later run starts from. The band search reads the counts of only the codes that the logic's rule visits, each from a short run at the preset vtune, and a second window 0.2 V lower gives the band's slope. Open-loop trim runs then find vtune for 3.2 GHz on the clock deck, which is the whole deck less pfd_dz and the helper pump, with the pump switched off and vtune held on the loop filter, where it carries about 34 mV of the oscillator's waveform through the varactor gates. Each run continues a snapshot taken at a tank peak, with the coil's DC current and the operating point of the blocks that the snapshot lacks. The settling run replaces the oscillator, bank, coil and dividers by behavioural stand-ins fitted to the trim points (`benches/behavioural/`), keeps clk_buf and every other block on transistors, and runs 75 reference cycles from a phase step, with c1 preset so that the filter's slow mode is not excited. Ten reference cycles of the whole transistor loop then continue the last trim run from its final state, with the first sample 30 ps late of the lock point that the settling run found. That run counts the div32 edges of every reference period and compares its correction beyond the trim's free-running drift with the model's from the same offset and residual. The figures of the settling run are marked as such in the table below.
 
-The ss and ff columns are signoff sim runs of the same benches (runs `fix_ss` and `fix_ff`), because the rehearsal's loop benches at ss and ff had not finished when these figures were written.
-
-| Figure | tt | ss (signoff sim) | ff (signoff sim) | Limit |
+| Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Band chosen, trimmed vtune and frequency | band 3, 0.842 V, 3.19982 GHz | band 0, 1.122 V, 3.19935 GHz | band 6, 0.935 V, 3.20013 GHz | |
 | start_error_ps (settling run) | 62.6 ps | 50.4 ps | 59.1 ps | at least 40 ps |
@@ -86,7 +84,7 @@ The ss and ff columns are signoff sim runs of the same benches (runs `fix_ss` an
 | correction_ratio (transistor run) | 0.84 | −4.29 | 0.85 | at least 0.5 |
 | Reference periods with one div32 edge in the dead zone | 10 of 10 | 10 of 10 | 10 of 10 | 10 of 10 |
 | power_mw (transistor run, clk_buf and its 200 fF included) | 9.96 mW | 9.09 mW | 11.48 mW | 36 mW at tt |
-| CPU of the bench | 22.9 min | 26.8 min | 29.2 min | 25 min (plan) |
+| CPU of the bench | 22.9 min | 22.3 min | 24.5 min | 25 min (plan) |
 
 lock, lock_start and power are met at every corner. The agreement is met at tt and ff and misses at ss, where the step leaves a held sample near 0.9 V and the pump's low-side input leaves saturation (pending item model_agreement). The ten transistor cycles correct like the model at tt and ff. At ss they move away from the settling run's lock point: the whole deck's swing falls from 0.93 to 0.81 V over the ten cycles against 0.94 V at the end of the trim, so the oscillator speeds up by 1 MHz while vtune rises (pending item loop_correction).
 
@@ -108,7 +106,7 @@ The parameter sets in `tests/cases/` were copied from bench model's runs at tt, 
 
 ### CI time
 
-The clean-clone rehearsal of `.ci/run` at commit 5e241c3 on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it) started at 22:12 UTC. Its benches took these CPU-minutes: model 18.2 at tt, 17.3 at ss and 18.3 at ff, loop 22.9 at tt. The model benches alone are 54 of CI's 120 CPU-minutes, so CI is over its budget (pending item ci_time). Two earlier two-core rehearsals, of commits 0a1e760 and 966aff8, were stopped after 36 and 21 minutes: four simulations on two cores cost about half as much CPU again, which is why a bench now starts one simulation at a time on two cores.
+The clean-clone rehearsal of `.ci/run` at commit 5e241c3 on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, nothing else on the machine) ended SIGNOFF OPEN and exited 0 in 78 minutes of wall time (4667 s) and 151.7 CPU-minutes (`.ci/run` prints both). signoff's spec check took 76 minutes and its two planted faults 74 s, both caught. Bench model took 18.2, 17.3 and 18.3 CPU-minutes at tt, ss and ff, bench loop 22.9, 22.3 and 24.5. The wall time is within the 90 minutes for two cores, but the CPU is over the 120 CPU-minutes of CI (pending item ci_time), and bench model is over its 10. Two earlier two-core rehearsals, of commits 0a1e760 and 966aff8, were stopped after 36 and 21 minutes. In them four simulations shared the two cores and cost about half as much CPU again, which is why a bench now starts one simulation at a time on two cores.
 
 ## Control logic
 

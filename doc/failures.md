@@ -149,6 +149,7 @@ Each attempt is a run of the bench named, on the schematic or in the model. The 
   4. The tune bench's start-up runs at 25 steps a VCO cycle in place of 50: 110 against 175 CPU-seconds for the start-up run in band 0 at ss, with the same tables within 0.2 MHz and tails within 0.30 MHz at tt, ss and ff (signoff sim of the tune bench at each corner). The band runs, which give the frequencies, keep 50 steps.
   5. Two-core rehearsal of commit 0a1e760 (`taskset -c 0,1`, clean clone, empty HOME), stopped after 36 minutes to take the trims' vtune fix: bench model took 25.2 CPU-minutes at tt and 22.4 at ss, against about 15 for the same bench in signoff sim. Three loop benches ran on the other six cores for most of that time.
   6. Two-core rehearsal of commit 966aff8, on an otherwise idle machine, stopped after 21 minutes: each band run of the tuning runs took about 1.8 CPU-minutes where it takes 1.1 to 1.4 alone, because signoff runs two benches on the two cores and each started two simulations, four on two cores. A bench now starts one simulation at a time on a machine of two cores or fewer.
+  7. Two-core rehearsal of commit 5e241c3 with one simulation a bench: bench loop took 22.9, 22.3 and 24.5 CPU-minutes at tt, ss and ff, within the plan's 25; bench model took 18.2, 17.3 and 18.3, against 10.
 
 ## Band-change settling (review X7)
 
