@@ -16,7 +16,6 @@ BANDS = 8
 VCO_HZ = 3.2e9
 COUNT_HZ = VCO_HZ / 512          # one count of the band search
 REFERENCE_PERIOD = 10e-9
-REFERENCE_DELAY = 2e-9           # first reference edge
 FINE_STEP = 1 / VCO_HZ / 50      # through every window that gives a frequency
 COARSE_STEP = 2 * FINE_STEP      # start-up and settling, judged only for steadiness
 JOBS = spice.simulations_at_once()
@@ -304,19 +303,12 @@ OSCILLATOR = [
 ]
 
 
-def tank_netlist(vdd, band, vtune, enable=None, reference=True):
+def tank_netlist(vdd, band, vtune, enable=None):
+    """The oscillator with its loads and the sampler held open, as between references in lock."""
     bits = [(band >> bit) & 1 for bit in range(3)]
     level = f"{vdd}" if enable is None else f"PWL(0 0 {enable:.4e} 0 {enable + 100e-12:.4e} {vdd})"
-    if reference:
-        pulse = f"PULSE(0 {vdd} {REFERENCE_DELAY:.4e} 100p 100p 4.9n 10n)"
-        sampling = ["* REFERENCE THROUGH 50 OHM",
-                    f"Vreference reference 0 {pulse}",
-                    "Rsource reference ref_in 50",
-                    "Xref vdd 0 ref_in ref_clk samp gate ref_buf",
-                    "Cref ref_clk 0 30f"]
-    else:
-        # ref_buf holds samp low between references, as a source does, at a tenth of the cost
-        sampling = ["* SAMPLER HELD OPEN", "Vsamp samp 0 0"]
+    # ref_buf holds samp low between references, as a source does, at a tenth of the cost
+    sampling = ["* SAMPLER HELD OPEN", "Vsamp samp 0 0"]
     return [
         "* SUPPLY, ENABLE AND BAND",
         f"Vsupply vdd 0 {vdd}",
@@ -344,7 +336,7 @@ def startup_deck(corner, raw, band, vtune):
         "tune start-up",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        *tank_netlist(corner.vdd, band, vtune, ENABLE, reference=False),
+        *tank_netlist(corner.vdd, band, vtune, ENABLE),
         "* A 50 uA, 20 ps kick starts the tank the same way in every run",
         f"Ikick 0 p PULSE(0 50u {ENABLE + 0.5e-9:.4e} 5p 5p 20p 1)",
         ".options method=trap klu",
@@ -369,7 +361,7 @@ def band_deck(corner, raw, band, levels, state):
         f"tune band {band}",
         f".include {corner.header}",
         f".include {netlist}",
-        *tank_netlist(corner.vdd, band, vtune_source(levels, opens), reference=False),
+        *tank_netlist(corner.vdd, band, vtune_source(levels, opens)),
         "",
         "* SETTLED STATE FROM THE START-UP RUN",
         *initial_voltages(band_state(state, band)),

@@ -106,7 +106,7 @@ The parameter sets in `tests/cases/` were copied from bench model's runs at tt, 
 
 ### CI time
 
-The clean-clone rehearsal of `.ci/run` at commit 5e241c3 on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, nothing else on the machine) ended SIGNOFF OPEN and exited 0 in 78 minutes of wall time (4667 s) and 151.7 CPU-minutes (`.ci/run` prints both). signoff's spec check took 76 minutes and its two planted faults 74 s, both caught. Bench model took 18.2, 17.3 and 18.3 CPU-minutes at tt, ss and ff, bench loop 22.9, 22.3 and 24.5. The wall time is within the 90 minutes for two cores, but the CPU is over the 120 CPU-minutes of CI (pending item ci_time), and bench model is over its 10. Two earlier two-core rehearsals, of commits 0a1e760 and 966aff8, were stopped after 36 and 21 minutes. In them four simulations shared the two cores and cost about half as much CPU again, which is why a bench now starts one simulation at a time on two cores.
+The clean-clone rehearsal of `.ci/run` at commit 5e241c3 on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, nothing else on the machine) ended SIGNOFF OPEN and exited 0 in 78 minutes of wall time (4667 s) and 151.7 CPU-minutes (`.ci/run` prints both). signoff's spec check took 76 minutes and its two planted faults 74 s, both caught. Bench model took 18.2, 17.3 and 18.3 CPU-minutes at tt, ss and ff, bench loop 22.9, 22.3 and 24.5. The wall time is within the 90 minutes for two cores, but the CPU is over the 120 CPU-minutes of CI (pending item ci_time), and bench model is over its 10. No whole CI run on 8 cores was made of this revision. The last one, at commit 1fbda7f, took 56 minutes and 299 CPU-minutes, on benches that have since changed. Two earlier two-core rehearsals, of commits 0a1e760 and 966aff8, were stopped after 36 and 21 minutes. In them four simulations shared the two cores and cost about half as much CPU again, which is why a bench now starts one simulation at a time on two cores.
 
 ## Control logic
 
