@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopmeas  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
@@ -693,7 +694,7 @@ def main(argv):
     try:
         corner = spice.signoff_corner()
         bench(corner, tuning_only=args.tuning_only)
-    except (BenchError, OSError) as error:
+    except (BenchError, loopmeas.MeasureError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -55,6 +55,16 @@ def signoff_corner():
                   float(os.environ["SIGNOFF_TEMP"]))
 
 
+def batch(raw, analyses, saved=None):
+    """Options and control block of a batch run on one thread that writes a binary raw file.
+
+    saved names the vectors kept, or None for every one.
+    """
+    vectors = "all" if saved is None else " ".join(saved)
+    return [".options method=trap klu", ".control", "set num_threads=1", "set filetype=binary",
+            f"save {vectors}", *analyses, f"write {raw} {vectors}", ".endc", ".end"]
+
+
 def start(workdir, name, text):
     """Write a deck and start ngspice on it in the background."""
     path = Path(workdir) / f"{name}.spice"

@@ -35,6 +35,8 @@ STARTUP = 400e-9                 # start-up run, long enough for the slowest cor
 START_BANDS = (4,)
 TAIL = 40e-9                     # end of the start-up run, which must be steady
 FIRST_SETTLE = 70e-9             # amplitude loop takes up the band change, 61 ns up to band 0 at ff
+# A change of fewer codes settles sooner. The start-up run's own band needs only a lead-in.
+SETTLE_BY_CODES = (2e-9, 50e-9, 60e-9)
 # The staircase runs with the reference held low, so the sampler stays open as it is between
 # samples in lock, and no window holds its kick.
 RAMP = 0.5e-9
@@ -339,22 +341,15 @@ def startup_deck(corner, raw, band, vtune):
         *tank_netlist(corner.vdd, band, vtune, ENABLE),
         "* A 50 uA, 20 ps kick starts the tank the same way in every run",
         f"Ikick 0 p PULSE(0 50u {ENABLE + 0.5e-9:.4e} 5p 5p 20p 1)",
-        ".options method=trap klu",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        "save all",
-        f"tran {COARSE_STEP:.4e} {STARTUP:.4e} {STARTUP - TAIL:.4e} {COARSE_STEP:.4e}",
-        f"write {raw} all",
-        ".endc",
-        ".end",
+        *spice.batch(raw, [f"tran {COARSE_STEP:.4e} {STARTUP:.4e} {STARTUP - TAIL:.4e} "
+                           f"{COARSE_STEP:.4e}"]),
     ]
     return "\n".join(lines) + "\n"
 
 
 def band_deck(corner, raw, band, levels, state):
     """Staircase of one band from the start-up state."""
-    opens = window_opens(len(levels))
+    opens = window_opens(len(levels), settle_time(band))
     stop = opens[-1] + MEASURE
     netlist = coil_netlist(corner.netlist, state, Path(raw).with_suffix(".cells.spice"))
     lines = [
@@ -365,15 +360,7 @@ def band_deck(corner, raw, band, levels, state):
         "",
         "* SETTLED STATE FROM THE START-UP RUN",
         *initial_voltages(band_state(state, band)),
-        ".options method=trap klu",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        f"save {' '.join(SAVED)}",
-        f"tran {FINE_STEP:.4e} {stop:.4e} 0 {FINE_STEP:.4e} uic",
-        f"write {raw} {' '.join(SAVED)}",
-        ".endc",
-        ".end",
+        *spice.batch(raw, [f"tran {FINE_STEP:.4e} {stop:.4e} 0 {FINE_STEP:.4e} uic"], SAVED),
     ]
     return "\n".join(lines) + "\n", opens, stop
 
@@ -464,6 +451,12 @@ def start_band(band):
     if not 0 <= band < BANDS:
         raise BenchError(f"no band {band}")
     return max((start for start in START_BANDS if start <= band), default=min(START_BANDS))
+
+
+def settle_time(band):
+    """Time from the band change to the first window, by the codes moved from the start-up run."""
+    codes = abs(band - start_band(band))
+    return SETTLE_BY_CODES[codes] if codes < len(SETTLE_BY_CODES) else FIRST_SETTLE
 
 
 def band_state(state, band):

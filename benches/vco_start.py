@@ -263,8 +263,9 @@ def rewritten(bench_text, bit_line, tran_line):
 def start_only(bench_text, stop):
     """The deck cut to its start-up and steady window, with the bank held at its first code.
 
-    The skewed runs judge only the start-up and the tank level, so they end at stop and leave
-    the band changes and the deck's own measures to the main run.
+    The skewed runs judge only the start-up and the tank level, so they end at stop, leave the
+    band changes and the deck's own measures to the main run, and take 25 steps a VCO cycle as
+    the tuning runs' start-up does.
     """
     def held(line):
         match = re.match(r"(Vb\d\s+\S+\s+0)\s+pwl\(\s*0\s+(\S+)\s.*\)\s*$", line, re.I)
@@ -273,8 +274,9 @@ def start_only(bench_text, stop):
         return f"{match.group(1)} {match.group(2)}"
 
     def cut(line):
-        match = re.match(r"tran\s+(\S+)\s+\S+(.*)$", line, re.I)
-        return f"tran {match.group(1)} {stop * 1e9:g}n{match.group(2)}"
+        if not re.match(r"tran\s+\S+\s+\S+\s+0\s+\S+\s*$", line, re.I):
+            raise MeasureError(f"{DECK}: no tran line of step, stop, 0 and largest step in '{line}'")
+        return f"tran {SKEWED_STEP * 1e12:g}p {stop * 1e9:g}n 0 {SKEWED_STEP * 1e12:g}p"
 
     return rewritten(bench_text, held, cut)
 
@@ -308,6 +310,7 @@ def moved_earlier(bench_text, shift):
 # BENCH
 
 SKEWED_STOP = 300e-9            # start-up near 130 ns at tt, and a 100 ns steady window after it
+SKEWED_STEP = 12.5e-12
 # The deck's steady window (600 to 700 ns) is set by ss, which starts in about 210 ns. tt and
 # ff start within 130 ns and read a wander of 0.09 MHz or less over 400 to 500 ns, so their
 # runs take the window and the band changes 200 ns earlier.

@@ -260,6 +260,15 @@ def test_missing_raw_file_fails(tmp_path):
         tune.snapshot(tmp_path / "missing.raw")
 
 
+def test_settling_grows_with_the_codes_moved():
+    times = [tune.settle_time(band) for band in range(8)]
+    assert times[4] == pytest.approx(tune.SETTLE_BY_CODES[0])
+    assert times[3] == times[5] == pytest.approx(tune.SETTLE_BY_CODES[1])
+    assert times[2] == times[6] == pytest.approx(tune.SETTLE_BY_CODES[2])
+    assert times[0] == times[1] == times[7] == pytest.approx(tune.FIRST_SETTLE)
+    assert times[4] < times[5] < times[6] < times[7]
+
+
 def test_every_band_starts_from_the_one_start_up_run():
     assert [tune.start_band(band) for band in range(8)] == [4] * 8
     with pytest.raises(BenchError):

@@ -431,7 +431,7 @@ def test_block_deck_changes_band_after_its_steady_window():
 def test_start_only_holds_the_band_and_cuts_the_run():
     text = vco_start.start_only(vco_start.DECK.read_text(), 500e-9)
     assert re.search(r"^Vb0 b0 0 0$", text, re.M) and re.search(r"^Vb2 b2 0 \{vdd\}$", text, re.M)
-    assert re.search(r"^tran 6.25p 500n 0 6.25p$", text, re.M)
+    assert re.search(r"^tran 12.5p 500n 0 12.5p$", text, re.M)
     assert "pwl(0 0 700n" not in text.lower() and "meas " not in text
     assert "write vco_startup.raw" in text and ".endc" in text
 
@@ -442,6 +442,8 @@ def test_start_only_needs_the_band_schedule():
         vco_start.start_only(re.sub(r"^Vb1 .*$", "Vb1 b1 0 0", text, flags=re.M), 500e-9)
     with pytest.raises(MeasureError):
         vco_start.start_only(re.sub(r"^tran .*$", "", text, flags=re.M), 500e-9)
+    with pytest.raises(MeasureError):
+        vco_start.start_only(re.sub(r"^tran .*$", "tran 6.25p 900n", text, flags=re.M), 500e-9)
 
 
 def test_moved_earlier_shifts_the_band_changes_and_the_end():

@@ -27,7 +27,7 @@ Every figure is a schematic-level ngspice run or the real-number model, as each 
 
 ### Oscillator (bench vco_start, schematic)
 
-Band 4, vtune 0.9 V, with bias_gen. At ss the ripple, wander and tank level are taken over 600 to 700 ns, before the bank steps from code 4 to 0 at 700 ns and from 0 to 7 at 800 ns. tt and ff, which start within 130 ns, take the same schedule 200 ns earlier. A band change has settled when the swing stays within 2% and the frequency within 0.2 MHz of their values over the last 30 ns before the next change. The skewed sf and fs runs at tt end at 300 ns, with the bank held at code 4, because only their start-up and tank level are judged.
+Band 4, vtune 0.9 V, with bias_gen. At ss the ripple, wander and tank level are taken over 600 to 700 ns, before the bank steps from code 4 to 0 at 700 ns and from 0 to 7 at 800 ns. tt and ff, which start within 130 ns, take the same schedule 200 ns earlier. A band change has settled when the swing stays within 2% and the frequency within 0.2 MHz of their values over the last 30 ns before the next change. The skewed sf and fs runs at tt end at 300 ns, with the bank held at code 4, and take 25 steps a VCO cycle, because only their start-up and tank level are judged.
 
 | Corner | Start-up | Swing | Ripple | Wander | Tank DC | Core current | Band change up, down |
 |---|---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ A band change that has not settled reads as the length of its 100 ns segment. Th
 
 ### Tuning (bench model's tuning runs, schematic bank with the real clk_buf, sampler and bias_gen)
 
-Bench model measures the tuning table itself and prints the tuning rows from it. One start-up run of 400 ns in band 4 gives the state from which each band runs a staircase of vtune from the top down, over seven levels from rail to rail (0, 0.35 to vdd − 0.35 V in five steps, and vdd), so that the model never clamps the tuning flat. The rows are judged over the control window alone. Each level is read over 16 VCO cycles right after its step, and its frequency is moved to the level's vtune by the offset of the outer varactor sections' nodes from their settled biases. A staircase of 45 ns steps in band 3 at tt still reads 2 to 5 MHz higher after the same correction, because the swing and bias_gen's outer taps take 40 ns and more to settle after each step (pending item tune_lag).
+Bench model measures the tuning table itself and prints the tuning rows from it. One start-up run of 400 ns in band 4 gives the state from which each band runs a staircase of vtune from the top down, after 2 ns in band 4, 50 ns in bands 3 and 5, 60 ns in bands 2 and 6 and 70 ns elsewhere for the band change to settle, over seven levels from rail to rail (0, 0.35 to vdd − 0.35 V in five steps, and vdd), so that the model never clamps the tuning flat. The rows are judged over the control window alone. Each level is read over 16 VCO cycles right after its step, and its frequency is moved to the level's vtune by the offset of the outer varactor sections' nodes from their settled biases. A staircase of 45 ns steps in band 3 at tt still reads 2 to 5 MHz higher after the same correction, because the swing and bias_gen's outer taps take 40 ns and more to settle after each step (pending item tune_lag).
 
 | Corner | Bands cover | Least overlap | Step, span | Search picks | Kvco there | Lock-range Kvco spread |
 |---|---|---|---|---|---|---|

@@ -150,6 +150,10 @@ Each attempt is a run of the bench named, on the schematic or in the model. The 
   5. Two-core rehearsal of commit 0a1e760 (`taskset -c 0,1`, clean clone, empty HOME), stopped after 36 minutes to take the trims' vtune fix: bench model took 25.2 CPU-minutes at tt and 22.4 at ss, against about 15 for the same bench in signoff sim. Three loop benches ran on the other six cores for most of that time.
   6. Two-core rehearsal of commit 966aff8, on an otherwise idle machine, stopped after 21 minutes: each band run of the tuning runs took about 1.8 CPU-minutes where it takes 1.1 to 1.4 alone, because signoff runs two benches on the two cores and each started two simulations, four on two cores. A bench now starts one simulation at a time on a machine of two cores or fewer.
   7. Two-core rehearsal of commit 5e241c3 with one simulation a bench: bench loop took 22.9, 22.3 and 24.5 CPU-minutes at tt, ss and ff, within the plan's 25; bench model took 18.2, 17.3 and 18.3, against 10.
+  8. The same benches of commit 2361332 side by side on an otherwise idle machine of eight cores (signoff sim at tt, each ngspice run timed): bench model took 11.7 CPU-minutes (tuning runs 8.3, block runs 2.2, model cases 1.1) and bench loop 15.2 (start-up 1.9, search 1.9, trims 2.2, block runs 1.0, settling run 5.1, transistor run about 2.5). The rehearsal's figures were about 1.5 times these, on the same code.
+  9. The band change settled in a run of its own at 25 steps a VCO cycle, and the staircase continued from its last tank peak at 50 steps: the table at tt came out the same (2.9206 to 3.4745 GHz, 44.7% overlap), but a coarse step after a band change cost 4.8 ms against 3.1 ms for a fine one, so a band took 48 CPU-seconds against 50 (make tune at tt, beside other runs). Not kept.
+  10. Breakpoints 2.5 fine steps apart in the settling run's windows, in place of one fine step apart: 23% fewer points at tt and 10% less CPU beside other runs, but the phase record moved by up to 1.7 ps of its 62 ps step and by 0.5 ps at its end (settling deck of the run of attempt 8, rerun). Not kept, because model_agreement at tt stands at 16.2% against 20%.
+  11. The band change's settling set by the codes it moves: 2 ns in band 4, whose state the start-up run gives, 45 ns a code away, 60 ns two codes away and 70 ns beyond. In the rehearsal runs of commit 2361332 a change of one code had settled within 40 ns, two within 52.5 ns and three within 57.5 ns to 2% of swing and 1 MHz, at tt, ss and ff. At tt the table moved by at most 0.34 MHz (band 3) and band 4's run took 27 CPU-seconds against 46 (make tune at tt, schematic). Kept, with 50 ns a code away.
 
 ## Band-change settling (review X7)
 
