@@ -55,7 +55,7 @@ RELOADED = {"ib_pump", "sp", "sn", "vtune"}
 
 # SETTLING RUN
 STANDIN_CELLS = ("vco_core", "vco_bank", "coil", "div_tspc", "div8")
-SETTLING_CYCLES = 75
+SETTLING_CYCLES = 60             # settled within 30 cycles at tt and ss, then 30 for the drift
 SETTLING_EDGE = 10e-9            # the stand-ins run from the operating point, so start early
 STEP = 55e-12                    # first sample this far late of the expected lock point
 SMALLEST_STEP = 45e-12
@@ -291,19 +291,13 @@ def deck(corner, netlist, band, stop, reference_delay=None, loop_closed=False, i
         "",
         "* STARTING STATE",
         *conditions,
-        # KLU, because the sparse solver failed the operating point of the whole deck at ff
-        ".options method=trap klu",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        "save all" if save_all else f"save {' '.join(saved)}",
-        # KLU too failed it once at ff, and ngspice's default transient operating point (100 ns
+        # KLU, because the sparse solver failed the operating point of the whole deck at ff. KLU
+        # too failed it once at ff, and ngspice's default transient operating point (100 ns
         # steps over 10 us) then ran for over 30 minutes. 50 ns of 0.1 ns steps settle it.
-        "" if uic else "optran 1 1 1 1e-10 5e-8 0",
-        f"tran {min(max_step, 1e-10):.6e} {stop:.6e} 0 {max_step:.6e}{' uic' if uic else ''}",
-        f"write {raw}" if save_all else f"write {raw} {' '.join(saved)}",
-        ".endc",
-        ".end",
+        *spice.batch(raw, [
+            "" if uic else "optran 1 1 1 1e-10 5e-8 0",
+            f"tran {min(max_step, 1e-10):.6e} {stop:.6e} 0 {max_step:.6e}{' uic' if uic else ''}",
+        ], None if save_all else saved),
     ]
     return "\n".join(lines) + "\n"
 
@@ -452,15 +446,7 @@ def clock_deck(corner, band, vtune, reference_delay, stop, state, raw, netlist=N
         "",
         "* STARTING STATE",
         *tune.initial_voltages(state),
-        ".options method=trap klu",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        "save all",
-        f"tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e} uic",
-        f"write {raw} all",
-        ".endc",
-        ".end",
+        *spice.batch(raw, [f"tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e} uic"]),
     ]
     return "\n".join(lines) + "\n"
 
@@ -471,15 +457,12 @@ def completion_deck(text, pinned, raw):
     The deck's own control block is replaced by one short transient without uic, whose first
     point is the operating point with the held nodes in place.
     """
-    body = text[:text.index(".control")]
+    body = text[:text.index(".options")]
     body = "\n".join(line for line in body.splitlines() if not line.startswith(".ic "))
     import tune
+    # a bounded transient operating point, as for the whole deck's runs
     lines = [body, *tune.initial_voltages(pinned),
-             ".control", "set num_threads=1", "set filetype=binary", "save all",
-             # KLU and a bounded transient operating point, as for the whole deck's runs
-             "optran 1 1 1 1e-10 5e-8 0",
-             "tran 1e-13 1e-13",
-             f"write {raw} all", ".endc", ".end"]
+             *spice.batch(raw, ["optran 1 1 1 1e-10 5e-8 0", "tran 1e-13 1e-13"])]
     return "\n".join(lines) + "\n"
 
 

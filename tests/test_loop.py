@@ -293,6 +293,7 @@ def test_completion_deck_holds_the_pins_without_uic():
     assert ".ic v(p)=1.25" in deck and ".ic v(xcore.gz)=0.7" in deck
     assert "v(old)" not in deck and "uic" not in deck and "10n" not in deck
     assert "write state.raw all" in deck and deck.count(".control") == 1
+    assert deck.count(".options") == 1
 
 
 def test_tank_nodes_are_left_free_in_the_operating_point():
