@@ -32,17 +32,25 @@ SEARCH_CYCLES = 512
 SEARCH_TARGET = 512
 
 # START-UP, SEARCH AND TRIM RUNS
-# The start-up and the search run on the tuning runs' deck. The trims run on the clock deck,
-# which adds the reference path, the rest of the divider chain and the pump as the sampler's
-# load, under the analog top's own instance names, so that the whole deck can continue from a
-# trim's last state. The whole deck costs about twice the clock deck a step.
+# The start-up, the search and the chosen band's settling run on the tuning runs' deck. The trims
+# run on the clock deck, which adds the reference path, the rest of the divider chain and the
+# pump as the sampler's load, under the analog top's own instance names, so that the whole deck
+# can continue from a trim's last state. The whole deck costs about twice the clock deck a step.
 STARTUP_BAND = 4                 # the search's first code
-TRIM_EDGE = 30e-9                # first reference edge, once the band change has settled
+# The amplitude loop takes a band change far more slowly than the 30 ns it is meant to. From
+# band 4 to band 0 at ss the swing falls from 1.04 to 0.80 V over 200 ns and the frequency rises
+# by about 5 MHz, most of it in the first 150 ns. A trim inside that time reads a frequency that
+# the whole deck has left by the time it continues, so the chosen band first settles at the first
+# trim's vtune on the tuning runs' deck, which costs about a third of the clock deck a nanosecond.
+BAND_SETTLE = 200e-9
+TRIM_EDGE = 10e-9                # first reference edge, once the clock path runs
 TRIM_CYCLES = 4
-TRIM_ATTEMPTS = 3
+TRIM_ATTEMPTS = 4
 TRIM_SNAPSHOT = 6e-9             # after the last reference edge, with the sampler open
 TRIM_TAIL = 3e-9                 # run on past the snapshot, which the whole deck continues
-FREQUENCY_TOLERANCE = 1.5e6
+# The ten-cycle run's correction is judged beyond the trim's free drift, which a residual of
+# 0.5 MHz keeps under 1.6 ps a cycle.
+FREQUENCY_TOLERANCE = 0.5e6
 MIN_TRIM_SPAN = 0.02             # V between trim points that give a slope of their own
 WINDOW_MARGIN = 0.35             # control window is this far inside both rails
 SEARCH_SLOPE_STEP = 0.2          # V below the preset, the search run's second window
@@ -51,7 +59,7 @@ CLOCK_SOURCES = {"vdd", "en", "b0", "b1", "b2", "reference", "ref_in", "pump_en"
 TOP_PORTS = {"clk_out", "ref_clk", "div32", "vtune"}
 # Nodes whose loads differ between the tuning runs' deck and the clock deck, left to the
 # operating point or, for vtune, set by each trim
-RELOADED = {"ib_pump", "sp", "sn", "vtune"}
+RELOADED = {"ib_pump", "ib_cp", "sp", "sn", "vtune"}
 
 # SETTLING RUN
 STANDIN_CELLS = ("vco_core", "vco_bank", "coil", "div_tspc", "div8")
@@ -384,25 +392,58 @@ def cycles_between(zero_crossings, instants):
 
 # RUNS
 
-def startup_run(corner, workdir, band, vtune, name="startup"):
-    """Oscillator with its loads from enable, on the tuning runs' deck, and its state at the
-    last tank peak."""
+def steady_state(workdir, name, deck):
+    """The state at the last tank peak of a run on the tuning runs' deck, which must end steady.
+
+    deck takes the raw file's path and returns the deck's text.
+    """
     import tune
     raw = Path(workdir) / f"{name}.raw"
     if raw.exists():
         raw.unlink()
-    spice.run(workdir, name, tune.startup_deck(corner, raw, band, vtune))
+    spice.run(workdir, name, deck(raw))
     state, (steady, wander, ripple) = tune.snapshot(raw)
     if not steady:
-        raise BenchError(f"the start-up run {name} is not steady over its tail: frequency within "
+        raise BenchError(f"the run {name} is not steady over its tail: frequency within "
                          f"{wander / 1e6:.3f} MHz, swing within {100 * ripple:.2f}%")
     print(f"{name}: {state['p'] - state['n']:.3f} V peak", flush=True)
     return state
 
 
+def startup_run(corner, workdir, band, vtune, name="startup"):
+    """Oscillator with its loads from enable, on the tuning runs' deck, and its state at the
+    last tank peak."""
+    import tune
+    return steady_state(workdir, name, lambda raw: tune.startup_deck(corner, raw, band, vtune))
+
+
+def settle_deck(corner, raw, band, vtune, state):
+    import tune
+    netlist = tune.coil_netlist(corner.netlist, state, Path(raw).with_suffix(".cells.spice"))
+    lines = [
+        "loop band settling",
+        f".include {corner.header}",
+        f".include {netlist}",
+        *tune.tank_netlist(corner.vdd, band, vtune),
+        "",
+        "* START-UP STATE MOVED TO THE BAND",
+        *tune.initial_voltages(tune.band_state(state, band)),
+        *spice.batch(raw, [f"tran {tune.COARSE_STEP:.4e} {BAND_SETTLE:.4e} "
+                           f"{BAND_SETTLE - tune.TAIL:.4e} {tune.COARSE_STEP:.4e} uic"]),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def settle_run(corner, workdir, band, vtune, tuning):
+    """The start-up state taken to the chosen band at a vtune and settled there, on the tuning
+    runs' deck."""
+    return steady_state(workdir, "settle",
+                        lambda raw: settle_deck(corner, raw, band, vtune, tuning))
+
+
 def clock_netlist(vdd, band, reference_delay):
-    """Oscillator, clock path, reference path and sampler with the pump as its load, and the
-    loop filter holding vtune, open loop."""
+    """Oscillator, clock path, reference path and sampler with the pump as its load, the loop
+    filter holding vtune and the helper pump disabled, open loop."""
     import tune
     bits = [band >> bit & 1 for bit in range(3)]
     return [
@@ -427,12 +468,14 @@ def clock_netlist(vdd, band, reference_delay):
         # filter's small capacitor, which moves the frequency, so vtune is held by the filter
         # itself and not by a source.
         "Xfilter vdd 0 vtune c1 preset gear loop_filter",
+        # The helper pump stays disabled, as in the whole deck until two references have passed,
+        # so that ib_cp, vtune and c1 see the same loads in both decks at the hand-over.
+        "Xcp vdd 0 0 0 0 gear vtune c1 ib_cp fll_cp",
         "",
         "* LOADS",
         "Cadc clk_out 0 200f",
         "Cref ref_clk 0 30f",
         "Cdiv div32 0 20f",
-        "XLcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
     ]
 
 
@@ -494,12 +537,10 @@ def complete_state(workdir, name, text, pinned):
     return state
 
 
-def clock_state(tuning, band):
-    """The tuning deck's snapshot moved to a band, without the nodes the clock deck drives
+def clock_state(settled):
+    """The tuning deck's snapshot in the chosen band, without the nodes the clock deck drives
     itself or loads otherwise."""
-    import tune
-    moved = tune.band_state(tuning, band)
-    return {node: value for node, value in moved.items()
+    return {node: value for node, value in settled.items()
             if node not in CLOCK_SOURCES and node not in RELOADED}
 
 
@@ -552,8 +593,8 @@ def search_run(corner, workdir, state):
     return band, counts, float(freq[0]), slope
 
 
-def trim_run(corner, workdir, band, vtune, tuning, slope):
-    """vtune for 3.2 GHz in open-loop runs of the clock deck from the start-up state.
+def trim_run(corner, workdir, band, vtune, settled, slope):
+    """vtune for 3.2 GHz in open-loop runs of the clock deck from the band's settled state.
 
     The first step takes the search's slope, later ones the secant through the last two runs.
     Returns the trimmed vtune, its run's vectors and raw file, its frequency and every trim
@@ -564,7 +605,7 @@ def trim_run(corner, workdir, band, vtune, tuning, slope):
     history = []
     last_edge = TRIM_EDGE + (TRIM_CYCLES - 1) * REFERENCE_PERIOD
     stop = last_edge + TRIM_SNAPSHOT + TRIM_TAIL
-    start = clock_state(tuning, band)
+    start = clock_state(settled)
     for attempt in range(TRIM_ATTEMPTS):
         pinned = {**start, "vtune": vtune, "c1": vtune}
         name = f"trim{attempt}"
@@ -859,7 +900,8 @@ def loop_bench(args):
     print(f"search reads {counts} and chooses band {band}", flush=True)
     first = float(np.clip(middle + (VCO_HZ - search_hz) / slope, WINDOW_MARGIN,
                           vdd - WINDOW_MARGIN))
-    vtune, trim, trim_raw, trimmed_hz, history = trim_run(corner, workdir, band, first, tuning,
+    settled = settle_run(corner, workdir, band, first, tuning)
+    vtune, trim, trim_raw, trimmed_hz, history = trim_run(corner, workdir, band, first, settled,
                                                           slope)
     table = TrimTable(trim_points(history, slope), vdd)
     lock_vtune = vtune_for(table, band, VCO_HZ, vdd)

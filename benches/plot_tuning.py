@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the tune bench's tables at tt, ss and ff, one panel a corner."""
+"""Plot the tuning tables of bench model at tt, ss and ff, one panel a corner."""
 
 import argparse
 import sys

@@ -267,16 +267,26 @@ def test_missing_block_fails(tmp_path):
         loop.settling_cells(tmp_path, netlist)
 
 
-def test_clock_state_moves_the_band_and_frees_driven_and_reloaded_nodes():
-    tuning = {"p": 1.3, "n": 0.6, "vtune": 0.9, "en": 1.8, "b2": 1.8, "ib_pump": 0.6, "sp": 0.7,
-              "xcore.gz": 0.7, "xbank.s0p": 0.3, "xbank.s0n": 0.31, "xbank.s1p": 0.3,
-              "xbank.s1n": 0.31, "xbank.s2p": 0.0, "xbank.s2n": 0.0}
-    state = loop.clock_state(tuning, 3)
+def test_clock_state_frees_driven_and_reloaded_nodes():
+    settled = {"p": 1.3, "n": 0.6, "vtune": 0.9, "en": 1.8, "b2": 1.8, "ib_pump": 0.6, "sp": 0.7,
+               "xcore.gz": 0.7, "xbank.s0p": 0.0, "xbank.s2p": 0.3}
+    state = loop.clock_state(settled)
     assert state["p"] == 1.3 and state["xcore.gz"] == 0.7
-    assert state["xbank.s0p"] == 0.0 and state["xbank.s1n"] == 0.0
-    assert state["xbank.s2p"] == 0.3 and state["xbank.s2n"] == 0.31
+    assert state["xbank.s0p"] == 0.0 and state["xbank.s2p"] == 0.3
     for free in ("vtune", "en", "b2", "ib_pump", "sp"):
         assert free not in state
+
+
+def test_settle_deck_starts_in_the_band_at_the_vtune(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt coil p n vss\nLcoil p mid 2.0n\nRcoil mid n 4.0\n.ends coil\n")
+    corner = SimpleNamespace(header="header.spice", netlist=str(netlist), vdd=1.8)
+    startup = {"p": 1.3, "n": 0.6, "xbank.s0p": 0.3, "xbank.s0n": 0.31, "xbank.s1p": 0.3,
+               "xbank.s1n": 0.31, "xbank.s2p": 0.3, "xbank.s2n": 0.31, "coil:lcoil": 1.7e-3}
+    deck = loop.settle_deck(corner, tmp_path / "settle.raw", 3, 1.1, startup)
+    assert "Vtune vtune 0 1.1" in deck and "Vb0 b0 0 1.8" in deck and "Vb2 b2 0 0" in deck
+    assert ".ic v(xbank.s1p)=0" in deck and ".ic v(xbank.s2p)=0.3" in deck
+    assert " uic" in deck and "ic=1.7" in (tmp_path / "settle.cells.spice").read_text()
 
 
 def test_top_state_names_nodes_as_in_the_analog_top():

@@ -187,3 +187,7 @@ Each attempt is a signoff sim or an experiment deck at tt, schematic, named by i
   4. The transistor run first continued the trim with its coil current at zero, which uic gives an inductor: the core's DC current through the coil then restarted from nothing, and the first sample landed 22 to 32 ps from where the trim's phase put it. The coil's inductor now takes the snapshot's current as its initial condition, and the first sample lands within 1.5 ps of its aim at tt.
   5. With the correction judged beyond the trim's free drift, the ten transistor cycles met it at tt (ratio 0.57) and missed it at ff (0.17) and ss (−4.1, the error grew from 37 to 108 ps), while every reference period held one div32 edge in its dead zone (signoff sim of bench loop at each corner, commit 1075605). In the whole deck vtune carries about 34 mV peak to peak at the oscillator's rate through the varactor gates, which the trims' ideal vtune source does not, and at ss the whole deck's oscillator starts about 1.9 MHz above the trim's frequency (pending item loop_correction).
   6. The trims now hold vtune on the loop filter, as the whole deck does, in place of an ideal source: the correction ratio went to 0.84 at tt and 0.85 at ff, and the transistor run's gap to the model to 10% and 9%. At ss the run still moves away from the lock point (ratio −4.29): the swing falls from 0.93 to 0.81 V over the ten cycles and the oscillator speeds up by 1 MHz while vtune rises by 11 mV (signoff sim of bench loop at each corner, runs `fix_tt`, `fix_ss`, `fix_ff`).
+  7. The cause at ss: the trims started from the band 4 start-up state switched straight to band 0, and the amplitude loop takes several hundred nanoseconds over that change at ss, so the trim and the ten-cycle run both sat inside its settling. Run on past the trim, the clock deck follows the whole deck's path within a few millivolts (swing 0.938 to 0.816 V against 0.947 to 0.823 V, tank level 0.906 to 0.930 V against 0.903 to 0.929 V), so it was not a load difference. A 200 ns run of the tuning deck now settles the chosen band at the first trim's vtune before the trims, which lead with 10 ns in place of 30: the ratio went to 0.62 at ss (run `ss_fix1`).
+  8. The same, with the clock deck ending ib_cp in the disabled fll_cp as the whole deck does until fll_en rises, in place of a diode: 0.61 at ss, 0.97 at ff and 0.51 at tt, where the old bench gave 0.84 (runs `ss_fix2`, `ff_fix2`, `tt_fix2`, `tt_base`, signoff sim beside other runs). At tt the trim left 0.73 MHz, a free drift of 2.3 ps a cycle, and the transistor run corrected 15 ps beyond it where the model corrected 29 ps. model_agreement at ss went from 40.2% to 27.4%.
+  9. The trims held to 0.5 MHz in place of 1.5 MHz, so that the free drift that the correction is judged beyond stays small: at tt the second trim left −0.06 MHz, a free drift of −0.18 ps a cycle, and the transistor run corrected 6.1 ps beyond it where the model corrected 21.4 ps, a ratio of 0.29 (signoff sim at tt beside other runs). With the earlier residual of 0.73 MHz the same bench had read 0.51, so at tt the whole deck runs about 0.5 MHz faster than the trimmed clock deck, and the check reads that offset as missing correction. Kept, because the tighter trim shows the offset instead of hiding it behind a residual, and the cause is open (pending item loop_correction).
+  10. The helper pump armed from the start in both decks, with no pulses, in place of disabled in the clock deck and armed two references into the whole deck: tt unchanged at 0.29, but at ss and ff the ten cycles ran from 21.8 to −40.6 ps and from 14.7 to −37.3 ps, about four times the model's correction and 40 ps past the lock point (runs `armed_tt`, `armed_ss`, `armed_ff`, signoff sim, three benches at once). We did not find what drives that (pfd_dz starts from an operating point rather than from a run, which is one candidate), so it was not kept.
