@@ -63,7 +63,7 @@ RELOADED = {"ib_pump", "ib_cp", "sp", "sn", "vtune"}
 
 # SETTLING RUN
 STANDIN_CELLS = ("vco_core", "vco_bank", "coil", "div_tspc", "div8")
-SETTLING_CYCLES = 60             # settled within 30 cycles at tt and ss, then 30 for the drift
+SETTLING_CYCLES = 75             # within 1 ps after about 45 cycles at ss, then 30 for the drift
 SETTLING_EDGE = 10e-9            # the stand-ins run from the operating point, so start early
 STEP = 55e-12                    # first sample this far late of the expected lock point
 SMALLEST_STEP = 45e-12

@@ -15,14 +15,14 @@ demsspll is a 3.2 GHz integer-N sub-sampling PLL for the ADC clock of a receiver
 
 ## Results
 
-Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. Unless a row names another run, the figures come from the clean-clone rehearsal of `.ci/run` on two cores (`taskset -c 0,1`, empty HOME) at commit 5e241c3. Figures marked signoff sim come from `signoff sim` of one bench at one corner, with other simulations on the machine. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
+Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. Unless a row names another run, the figures come from the clean-clone rehearsal of `.ci/run` on two cores (`taskset -c 0,1`, empty HOME) at commit 70de7bb. Figures marked signoff sim come from `signoff sim` of one bench at one corner, with other simulations on the machine. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
 
 ### Where it stands
 
-- The oscillator starts and holds its swing and frequency at every corner. Its common-mode loop now runs at 2.6 ns, well inside the amplitude loop, and band 0 at ff no longer holds a limit cycle. A band change still takes 61 to 100 ns to settle against the 30 ns of the project's own rows, which stay unmet after three attempts, and at ss, 1.71 V, −40 °C the oscillator stops after a step from code 0 to 7.
-- Bench model measures the tuning itself, and the tuning rows are met at tt, ss and ff. Its staircase reads the bands 2 to 5 MHz low at tt, which is recorded as an open item.
+- The oscillator starts and holds its swing and frequency at every corner. Its common-mode loop now runs at 2.6 ns, well inside the amplitude loop, and band 0 at ff no longer holds a limit cycle. A band change still takes 61 to 100 ns to settle by bench vco_start's measure, against the 30 ns of the project's own rows, which stay unmet after three attempts. That measure cannot see a longer tail, and at ss the swing takes about 400 ns over a change from band 4 to band 0. At ss, 1.71 V, −40 °C the oscillator stops after a step from code 0 to 7.
+- Bench model measures the tuning itself, and the tuning rows are met at tt, ss and ff and at three of the four crossings. At ss, 1.71 V, −40 °C its start-up run is too short for the oscillator's 380 ns start. Its staircase reads the bands 2 to 5 MHz low at tt, which is recorded as an open item.
 - In the model, bandwidth, peaking, settling after reset and after a 1% step, the absence of a search on the step and the dead-zone margin are met at every corner.
-- On transistors the split lock run settles at every corner. The ten cycles of the whole transistor loop count one div32 edge each reference period at every corner and correct like the model beyond the trimmed oscillator's free drift at tt and ff. At ss they move away from the lock point, which is open.
+- On transistors the split lock run settles at every corner. The ten cycles of the whole transistor loop count one div32 edge each reference period at every corner and correct like the model beyond the trimmed oscillator's free drift at ss and ff. At tt they correct less than half as much as the model, because the whole deck runs about 0.5 MHz faster than the trimmed clock deck there, which is open.
 - The control logic passes its reset test, its synthesis check and all 33 cases of its bench around the model.
 
 ### Oscillator (bench vco_start, schematic)
@@ -45,9 +45,9 @@ Bench model measures the tuning table itself and prints the tuning rows from it.
 
 | Corner | Bands cover | Least overlap | Step, span | Search picks | Kvco there | Lock-range Kvco spread |
 |---|---|---|---|---|---|---|
-| tt | 2.921 to 3.474 GHz | 44.7% | 1.96%, 3.62% | band 3, 0.798 V | −112.9 MHz/V | ±3.7% |
+| tt | 2.921 to 3.474 GHz | 44.7% | 1.96%, 3.62% | band 3, 0.796 V | −113.1 MHz/V | ±3.9% |
 | ss | 2.771 to 3.287 GHz | 32.0% | 2.00%, 3.07% | band 0, 1.110 V | −106.2 MHz/V | ±9.3% |
-| ff | 3.086 to 3.685 GHz | 55.3% | 1.92%, 4.25% | band 6, 0.910 V | −104.8 MHz/V | ±2.6% |
+| ff | 3.086 to 3.685 GHz | 55.3% | 1.92%, 4.25% | band 6, 0.910 V | −104.8 MHz/V | ±2.3% |
 
 The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, and all three rows are met, the top end at ss by 7 MHz. The lock-range Kvco spread is the plan's ±5% item, which ss misses. The tuning runs have not been run at the four crossings on this oscillator (pending item tune_steady_ss_crossings). `doc/tuning.png` is drawn by `benches/plot_tuning.py` from the three tables of an earlier rehearsal (commit 1fbda7f) and is not redrawn yet.
 
@@ -57,19 +57,19 @@ The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, an
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth, every band at every lock point | 2.81 to 3.24 MHz | 2.66 to 3.29 MHz | 2.83 to 3.17 MHz | 2.25 to 3.75 MHz |
-| Peaking, worst | 0.97 dB | 0.83 dB | 1.18 dB | 1.5 dB |
+| Bandwidth, every band at every lock point | 2.83 to 3.26 MHz | 2.66 to 3.29 MHz | 2.83 to 3.16 MHz | 2.25 to 3.75 MHz |
+| Peaking, worst | 0.96 dB | 0.83 dB | 1.18 dB | 1.5 dB |
 | Settled within 5 ps after reset, search included | 17.6 µs | 17.8 µs | 18.0 µs | 25 µs |
-| Settled within 5 ps after a ±1% reference step | 0.74 µs | 0.74 µs | 0.84 µs | 1 µs |
+| Settled within 5 ps after a ±1% reference step | 0.74 µs | 0.74 µs | 0.85 µs | 1 µs |
 | Searches after the step | 0 | 0 | 0 | 0 |
-| Least quiet track dead zone, and pfd_dz's | 245 ps, 467 ps | 175 ps, 444 ps | 175 ps, 428 ps | dead zone at least 50 ps above it, at most 500 ps |
-| CPU of the bench, tuning runs included | 18.2 min | 17.3 min | 18.3 min | 10 min (plan) |
+| Least quiet track dead zone, and pfd_dz's | 245 ps, 467 ps | 177 ps, 444 ps | 175 ps, 428 ps | dead zone at least 50 ps above it, at most 500 ps |
+| CPU of the bench, tuning runs included | 16.1 min | 15.6 min | 17.3 min | 10 min (plan) |
 
 The held-sample slope is taken at the swing that the lock band reads at the lock point's vtune (0.785 V at tt, 0.800 V at ss, 0.854 V at ff), with the sampler driven through 20 Ω, the reactance of the tank capacitance at 3.2 GHz. It comes out 16.3 mV/ps at tt, 15.0 at ss and 17.6 at ff, because the sampler's tracking and hold lose more at 110 °C. gm times the filter resistor holds within 3%, and the pump's degeneration (326 µm of poly, 0.76 µS at tt) centres the gain between the ss and ff lock points. At ss the −1% step asks for a frequency below band 0, the band that the search picks there, so the −1% cases are run and reported but not judged, and for the dead zone only their hand-over after reset counts. Each band's lock point is moved to 3.2 GHz with Kvco scaled as the cube of frequency, because every band holds the same total capacitance at 3.2 GHz. Every band meets the bandwidth row at every lock point, so the plan's 2-bit gm code was not needed.
 
 ### Lock on transistors (bench loop, split run)
 
-The loop bench measures only what its preset needs. A start-up run of the oscillator with its real loads (the tuning runs' deck, at mid-window in band 4) gives the state that every later run starts from. The band search reads the counts of only the codes that the logic's rule visits, each from a short run at the preset vtune, and a second window 0.2 V lower gives the band's slope. A 200 ns run of the same deck then settles the chosen band at the first trim's vtune, because at ss the amplitude loop takes several hundred nanoseconds over a change from band 4 to band 0. Open-loop trim runs then find vtune for 3.2 GHz within 0.5 MHz on the clock deck, which is the whole deck less pfd_dz, with gm_pump and the helper pump switched off and vtune held on the loop filter, where it carries about 34 mV of the oscillator's waveform through the varactor gates. Each run continues a snapshot taken at a tank peak, with the coil's DC current and the operating point of the blocks that the snapshot lacks. The settling run replaces the oscillator, bank, coil and dividers by behavioural stand-ins fitted to the trim points (`benches/behavioural/`), keeps clk_buf and every other block on transistors, and runs 60 reference cycles from a phase step, with c1 preset so that the filter's slow mode is not excited. Ten reference cycles of the whole transistor loop then continue the last trim run from its final state, with the first sample 30 ps late of the lock point that the settling run found. That run counts the div32 edges of every reference period and compares its correction beyond the trim's free-running drift with the model's from the same offset and residual. The figures of the settling run are marked as such in the table below.
+The loop bench measures only what its preset needs. A start-up run of the oscillator with its real loads (the tuning runs' deck, at mid-window in band 4) gives the state that every later run starts from. The band search reads the counts of only the codes that the logic's rule visits, each from a short run at the preset vtune, and a second window 0.2 V lower gives the band's slope. A 200 ns run of the same deck then settles the chosen band at the first trim's vtune, because at ss the amplitude loop takes several hundred nanoseconds over a change from band 4 to band 0. Open-loop trim runs then find vtune for 3.2 GHz within 0.5 MHz on the clock deck, which is the whole deck less pfd_dz, with gm_pump and the helper pump switched off and vtune held on the loop filter, where it carries about 34 mV of the oscillator's waveform through the varactor gates. Each run continues a snapshot taken at a tank peak, with the coil's DC current and the operating point of the blocks that the snapshot lacks. The settling run replaces the oscillator, bank, coil and dividers by behavioural stand-ins fitted to the trim points (`benches/behavioural/`), keeps clk_buf and every other block on transistors, and runs 75 reference cycles from a phase step, with c1 preset so that the filter's slow mode is not excited. Ten reference cycles of the whole transistor loop then continue the last trim run from its final state, with the first sample 30 ps late of the lock point that the settling run found. That run counts the div32 edges of every reference period and compares its correction beyond the trim's free-running drift with the model's from the same offset and residual. The figures of the settling run are marked as such in the table below.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -86,7 +86,7 @@ The loop bench measures only what its preset needs. A start-up run of the oscill
 | power_mw (transistor run, clk_buf and its 200 fF included) | 9.96 mW | 9.09 mW | 11.48 mW | 36 mW at tt |
 | CPU of the bench | 22.9 min | 22.3 min | 24.5 min | 25 min (plan) |
 
-lock, lock_start and power are met at every corner. The agreement is met at tt and ff and misses at ss, where the step leaves a held sample near 0.9 V and the pump's low-side input leaves saturation (pending item model_agreement). The ten transistor cycles correct like the model at tt and ff. At ss they move away from the settling run's lock point: the whole deck's swing falls from 0.93 to 0.81 V over the ten cycles against 0.94 V at the end of the trim, so the oscillator speeds up by 1 MHz while vtune rises (pending item loop_correction).
+lock, lock_start and power are met at every corner. The agreement is met at tt and ff and misses at ss, where the step leaves a held sample near 0.9 V and the pump's low-side input leaves saturation (pending item model_agreement). The ten transistor cycles correct like the model at ss and ff. At tt the trims leave −0.06 MHz and the ten cycles correct 6.1 ps beyond the trimmed oscillator's free drift where the model corrects 21.4 ps, so the whole deck runs about 0.5 MHz faster than the trimmed clock deck there. With a residual of 0.73 MHz the same bench had read 0.51, so the figure depends on the offset between the two decks, whose cause is not found yet (pending item loop_correction).
 
 `doc/lock_corners.png` overlays the model on the settling runs at the three corners. It was drawn by `benches/plot_lock.py` from the runs of an earlier rehearsal (commit 1fbda7f) and is not redrawn yet.
 

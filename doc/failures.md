@@ -154,7 +154,7 @@ Each attempt is a run of the bench named, on the schematic or in the model. The 
   9. The band change settled in a run of its own at 25 steps a VCO cycle, and the staircase continued from its last tank peak at 50 steps: the table at tt came out the same (2.9206 to 3.4745 GHz, 44.7% overlap), but a coarse step after a band change cost 4.8 ms against 3.1 ms for a fine one, so a band took 48 CPU-seconds against 50 (make tune at tt, beside other runs). Not kept.
   10. Breakpoints 2.5 fine steps apart in the settling run's windows, in place of one fine step apart: 23% fewer points at tt and 10% less CPU beside other runs, but the phase record moved by up to 1.7 ps of its 62 ps step and by 0.5 ps at its end (settling deck of the run of attempt 8, rerun). Not kept, because model_agreement at tt stands at 16.2% against 20%.
   11. The band change's settling set by the codes it moves: 2 ns in band 4, whose state the start-up run gives, 45 ns a code away, 60 ns two codes away and 70 ns beyond. In the rehearsal runs of commit 2361332 a change of one code had settled within 40 ns, two within 52.5 ns and three within 57.5 ns to 2% of swing and 1 MHz, at tt, ss and ff. At tt the table moved by at most 0.34 MHz (band 3) and band 4's run took 27 CPU-seconds against 46 (make tune at tt, schematic). Kept, with 50 ns a code away.
-  12. The settling run cut from 75 to 60 reference cycles, since the error had settled within 0.6 ps by cycle 30 at tt and ss, and the last 30 cycles give the drift: at tt the drift was 0.43 ps, model_agreement 17.0% against 16.2% with 75 cycles, and bench loop took 13.8 CPU-minutes with the search of attempt 11 (signoff sim at tt beside a rehearsal). Kept.
+  12. The settling run cut from 75 to 60 reference cycles, since the error had settled within 0.6 ps by cycle 30 at tt and ss, and the last 30 cycles give the drift: at tt the drift was 0.43 ps, model_agreement 17.0% against 16.2% with 75 cycles, and bench loop took 13.8 CPU-minutes with the search of attempt 11 (signoff sim at tt beside a rehearsal). With the band settled before the trims (loop bench attempt 7 below), the settling run at ss took about 45 cycles to come within 1 ps, and the clean-clone rehearsal at commit 70de7bb failed bench loop at ss with 3.55 ps of drift over the last 30 of 60 cycles. Reverted to 75 cycles.
 
 ## Band-change settling (review X7)
 
