@@ -270,8 +270,10 @@ this revision answers. The other findings of that review are still open.
        tune is gone. Bench loop measures only the codes its search reads and
        its trim points, on a deck without pfd_dz and the helper pump. The
        planted filter fault is judged on the filter bench, one short run a
-       corner. A bench starts at most two simulations at once. CI is still
-       over its budget (pending item ci_time).
+       corner. A bench starts at most two simulations at once, and one on
+       two cores. CI took 103.6 CPU-minutes on two cores in one rehearsal
+       and 130.5 in a later one on a slower machine, so it is not yet
+       within its budget with margin (pending item ci_time).
      - CI's wall and CPU time on two cores, in the README.
    * - X2
      - The ten-cycle transistor run could not fail for lack of feedback, and
@@ -285,7 +287,12 @@ this revision answers. The other findings of that review are still open.
        from the staircase's lag: its table read the bands 5 to 10 MHz low
        after each step, so the model and the stand-in started from 0.884 V
        where the trimmed oscillator needed 0.925 V. Both now take the trim
-       points.
+       points. At ss the run had moved away from lock because the trims sat
+       inside the band change's slow settling, so the chosen band now
+       settles for 200 ns before the trims. At tt the run still corrects
+       less than half as much as the model, because the whole deck runs
+       about 0.5 MHz faster than the trimmed clock deck (pending item
+       loop_correction).
      - The rows loop_div32_edges and loop_correction of bench loop at every
        corner, and the open-loop record with a 1.5 MHz residual in the unit
        tests.
@@ -302,8 +309,9 @@ this revision answers. The other findings of that review are still open.
      - The common-mode feed is 2 kΩ (2.6 ns) and the amplitude loop's
        integrator runs 2.3 times faster, so the two are 5.7 times apart by
        time constant. Band 0 at ff holds no limit cycle. A band change still
-       takes 61 to 100 ns, so the 30 ns rows stay unmet after three attempts
-       (doc/failures.md), and at ss, 1.71 V, −40 °C the oscillator stops after
-       the step from code 0 to 7.
+       takes 61 to 100 ns by bench vco_start's measure and about 400 ns for
+       the swing from band 4 to band 0 at ss, so the 30 ns rows stay unmet
+       after three attempts (doc/attempts), and at ss, 1.71 V, −40 °C the
+       oscillator stops after the step from code 0 to 7.
      - Bench vco_start's band-change rows at every corner, listed as unmet in
        signoff/pending, and the crossings in doc/crossings.md.

@@ -34,8 +34,8 @@ Band 4, vtune 0.9 V, with bias_gen. At ss the ripple, wander and tank level are 
 | tt | 118.8 ns | 0.765 V | 0.006% | 0.086 MHz | 0.960 V | 1.95 mA | 99.7 ns, 99.8 ns |
 | ss | 206 ns | 0.748 V | 0.040% | 0.110 MHz | 0.872 V | 2.37 mA | 99.6 ns, 99.6 ns |
 | ff | 67.9 ns | 0.784 V | 0.002% | 0.030 MHz | 1.044 V | 1.77 mA | 61.2 ns, 69.7 ns |
-| sf (1.8 V, 27 °C) | 127.9 ns | | | | 0.898 V | 1.88 mA | |
-| fs (1.8 V, 27 °C) | 126.9 ns | | | | 1.017 V | 2.04 mA | |
+| sf (1.8 V, 27 °C) | 128.8 ns | | | | 0.898 V | 1.88 mA | |
+| fs (1.8 V, 27 °C) | 127.2 ns | | | | 1.017 V | 2.03 mA | |
 
 A band change that has not settled reads as the length of its 100 ns segment. The limits of the project's own rows are 1000 ns of start-up, 2% of ripple, 0.2 MHz of wander and a tank between 0.6 and 1.2 V. `doc/crossings.md` has the same deck at the four crossings.
 
@@ -49,7 +49,7 @@ Bench model measures the tuning table itself and prints the tuning rows from it.
 | ss | 2.771 to 3.287 GHz | 32.0% | 2.00%, 3.07% | band 0, 1.110 V | −106.2 MHz/V | ±9.3% |
 | ff | 3.086 to 3.685 GHz | 55.3% | 1.92%, 4.25% | band 6, 0.910 V | −104.8 MHz/V | ±2.3% |
 
-The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, and all three rows are met, the top end at ss by 7 MHz. The lock-range Kvco spread is the plan's ±5% item, which ss misses. The tuning runs have not been run at the four crossings on this oscillator (pending item tune_steady_ss_crossings). `doc/tuning.png` is drawn by `benches/plot_tuning.py` from the three tables of an earlier rehearsal (commit 1fbda7f) and is not redrawn yet.
+The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, and all three rows are met, the top end at ss by 7 MHz. The lock-range Kvco spread is the plan's ±5% item, which ss misses. The tuning runs have not been run at the four crossings on this oscillator (pending item tune_steady_ss_crossings). `doc/tuning.png` is drawn by `benches/plot_tuning.py` from the three tables of the rehearsal at commit 70de7bb (schematic), whose tuning runs are those of the last commit.
 
 ![Tuning curves](doc/tuning.png)
 
@@ -106,7 +106,7 @@ The parameter sets in `tests/cases/` were copied from bench model's runs at tt, 
 
 ### CI time
 
-The clean-clone rehearsal of `.ci/run` at commit 5e241c3 on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, nothing else on the machine) ended SIGNOFF OPEN and exited 0 in 78 minutes of wall time (4667 s) and 151.7 CPU-minutes (`.ci/run` prints both). signoff's spec check took 76 minutes and its two planted faults 74 s, both caught. Bench model took 18.2, 17.3 and 18.3 CPU-minutes at tt, ss and ff, bench loop 22.9, 22.3 and 24.5. The wall time is within the 90 minutes for two cores, but the CPU is over the 120 CPU-minutes of CI (pending item ci_time), and bench model is over its 10. No whole CI run on 8 cores was made of this revision. The last one, at commit 1fbda7f, took 56 minutes and 299 CPU-minutes, on benches that have since changed. Two earlier two-core rehearsals, of commits 0a1e760 and 966aff8, were stopped after 36 and 21 minutes. In them four simulations shared the two cores and cost about half as much CPU again, which is why a bench now starts one simulation at a time on two cores.
+The clean-clone rehearsal of `.ci/run` at commit 70de7bb on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, nothing else on the machine until its last 8 minutes, when the run of commit 4498d34 started on the other six cores) took 67 minutes of wall time (4018 s) and 130.5 CPU-minutes (`.ci/run` prints both), and failed: its settling run of 60 cycles at ss drifted 3.55 ps over its last 30 cycles, so bench loop exited with an error there and signoff ended SIGNOFF FAIL. Bench model took 16.1, 15.6 and 17.3 CPU-minutes at tt, ss and ff, bench loop 22.2, 19.7 and 17.7. Both planted faults were caught. Commit 4498d34 puts the settling run back at 75 cycles, which adds about 1 CPU-minute a corner. The rehearsal at commit 2361332 earlier the same night, with the older loop bench, ended SIGNOFF OPEN in 53 minutes and 103.6 CPU-minutes. The machine's speed moved between the two: one tuning-run deck took 44 CPU-seconds at about 00:10 and 54 to 60 at 03:10 to 03:30, on an otherwise idle core. So the CPU is within the 120 CPU-minutes of CI on the faster machine and over it on the slower one (pending item ci_time). No two-core rehearsal of commit 4498d34 was made.
 
 ## Control logic
 
