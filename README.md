@@ -73,22 +73,22 @@ The loop bench measures only what its preset needs. A start-up run of the oscill
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band chosen, trimmed vtune and frequency | band 3, 0.842 V, 3.19982 GHz | band 0, 1.122 V, 3.19935 GHz | band 6, 0.935 V, 3.20013 GHz | |
-| start_error_ps (settling run) | 62.6 ps | 50.4 ps | 59.1 ps | at least 40 ps |
-| lock_error_ps over the last 30 cycles (settling run) | 0.70 ps | 0.14 ps | 0.21 ps | at most 5 ps |
-| drift over the last 30 cycles (settling run) | 0.32 ps | 0.07 ps | 0.21 ps | at most 1 ps (bench) |
-| agreement_pct with the model (settling run) | 16.2% | 40.2% | 13.5% | 20% |
-| Error over the ten transistor cycles | 30.1 ps to 7.0 ps | 38.5 ps to 116.4 ps | 31.1 ps to 15.0 ps | |
-| Free drift of the trimmed oscillator | −0.56 ps a cycle | −2.03 ps a cycle | +0.41 ps a cycle | |
-| Correction beyond the drift, transistors and model | −17.5 ps, −20.8 ps | +96.1 ps, −22.4 ps | −20.2 ps, −23.9 ps | |
-| correction_ratio (transistor run) | 0.84 | −4.29 | 0.85 | at least 0.5 |
+| Band chosen, trimmed vtune and frequency | band 3, 0.831 V, 3.19994 GHz | band 0, 1.150 V, 3.20029 GHz | band 6, 0.936 V, 3.20033 GHz | |
+| start_error_ps (settling run) | 62.5 ps | 53.1 ps | 59.1 ps | at least 40 ps |
+| lock_error_ps over the last 30 cycles (settling run) | 1.31 ps | 0.79 ps | 0.22 ps | at most 5 ps |
+| drift over the last 30 cycles (settling run) | 0.47 ps | 0.68 ps | 0.20 ps | at most 1 ps (bench) |
+| agreement_pct with the model (settling run) | 11.6% | 27.4% | 13.5% | 20% |
+| Error over the ten transistor cycles | 30.4 ps to 21.9 ps | 29.6 ps to 26.9 ps | 32.4 ps to 16.9 ps | |
+| Free drift of the trimmed oscillator | −0.18 ps a cycle | +0.92 ps a cycle | +1.02 ps a cycle | |
+| Correction beyond the drift, transistors and model | −6.8 ps, −21.4 ps | −11.0 ps, −18.0 ps | −25.7 ps, −26.6 ps | |
+| correction_ratio (transistor run) | 0.32 | 0.61 | 0.97 | at least 0.5 |
 | Reference periods with one div32 edge in the dead zone | 10 of 10 | 10 of 10 | 10 of 10 | 10 of 10 |
-| power_mw (transistor run, clk_buf and its 200 fF included) | 9.96 mW | 9.09 mW | 11.48 mW | 36 mW at tt |
-| CPU of the bench | 22.9 min | 22.3 min | 24.5 min | 25 min (plan) |
+| power_mw (transistor run, clk_buf and its 200 fF included) | 9.94 mW | 8.76 mW | 11.49 mW | 36 mW at tt |
+| CPU of the bench | 20.1 min | 19.8 min | 20.5 min | 25 min (plan) |
 
-lock, lock_start and power are met at every corner. The agreement is met at tt and ff and misses at ss, where the step leaves a held sample near 0.9 V and the pump's low-side input leaves saturation (pending item model_agreement). The ten transistor cycles correct like the model at ss and ff. At tt the trims leave −0.06 MHz and the ten cycles correct 6.1 ps beyond the trimmed oscillator's free drift where the model corrects 21.4 ps, so the whole deck runs about 0.5 MHz faster than the trimmed clock deck there. With a residual of 0.73 MHz the same bench had read 0.51, so the figure depends on the offset between the two decks, whose cause is not found yet (pending item loop_correction).
+lock, lock_start and power are met at every corner. The agreement is met at tt and ff and misses at ss, where the step leaves a held sample near 0.9 V and the pump's low-side input leaves saturation (pending item model_agreement). The ten transistor cycles correct like the model at ss and ff. At tt the trims leave −0.06 MHz and the ten cycles correct 6.8 ps beyond the trimmed oscillator's free drift where the model corrects 21.4 ps, so the whole deck runs about 0.5 MHz faster than the trimmed clock deck there. With a residual of 0.73 MHz the same bench had read 0.51, so the figure depends on the offset between the two decks, whose cause is not found yet (pending item loop_correction). The figures of this table come from the clean-clone CI run of commit 4498d34 on six cores (`taskset -c 2-7`), because the two-core rehearsal of 70de7bb failed bench loop at ss.
 
-`doc/lock_corners.png` overlays the model on the settling runs at the three corners. It was drawn by `benches/plot_lock.py` from the runs of an earlier rehearsal (commit 1fbda7f) and is not redrawn yet.
+`doc/lock_corners.png` overlays the model on the settling runs at the three corners. It is drawn by `benches/plot_lock.py` from the settling runs and model records of the clean-clone CI run of commit 4498d34 on six cores (schematic and model).
 
 ![Lock transients, model and settling runs](doc/lock_corners.png)
 
@@ -106,7 +106,7 @@ The parameter sets in `tests/cases/` were copied from bench model's runs at tt, 
 
 ### CI time
 
-The clean-clone rehearsal of `.ci/run` at commit 70de7bb on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, nothing else on the machine until its last 8 minutes, when the run of commit 4498d34 started on the other six cores) took 67 minutes of wall time (4018 s) and 130.5 CPU-minutes (`.ci/run` prints both), and failed: its settling run of 60 cycles at ss drifted 3.55 ps over its last 30 cycles, so bench loop exited with an error there and signoff ended SIGNOFF FAIL. Bench model took 16.1, 15.6 and 17.3 CPU-minutes at tt, ss and ff, bench loop 22.2, 19.7 and 17.7. Both planted faults were caught. Commit 4498d34 puts the settling run back at 75 cycles, which adds about 1 CPU-minute a corner. The rehearsal at commit 2361332 earlier the same night, with the older loop bench, ended SIGNOFF OPEN in 53 minutes and 103.6 CPU-minutes. The machine's speed moved between the two: one tuning-run deck took 44 CPU-seconds at about 00:10 and 54 to 60 at 03:10 to 03:30, on an otherwise idle core. So the CPU is within the 120 CPU-minutes of CI on the faster machine and over it on the slower one (pending item ci_time). No two-core rehearsal of commit 4498d34 was made.
+The clean-clone rehearsal of `.ci/run` at commit 70de7bb on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, nothing else on the machine until its last 8 minutes, when the run of commit 4498d34 started on the other six cores) took 67 minutes of wall time (4018 s) and 130.5 CPU-minutes (`.ci/run` prints both), and failed: its settling run of 60 cycles at ss drifted 3.55 ps over its last 30 cycles, so bench loop exited with an error there and signoff ended SIGNOFF FAIL. Bench model took 16.1, 15.6 and 17.3 CPU-minutes at tt, ss and ff, bench loop 22.2, 19.7 and 17.7. Both planted faults were caught. Commit 4498d34 puts the settling run back at 75 cycles, which adds about 1 CPU-minute a corner. The rehearsal at commit 2361332 earlier the same night, with the older loop bench, ended SIGNOFF OPEN in 53 minutes and 103.6 CPU-minutes. The machine's speed moved between the two: one tuning-run deck took 44 CPU-seconds at about 00:10 and 54 to 60 at 03:10 to 03:30, on an otherwise idle core. So the CPU is within the 120 CPU-minutes of CI on the faster machine and over it on the slower one (pending item ci_time). No two-core rehearsal of commit 4498d34 was made. A clean-clone run of `.ci/run` at 4498d34 on six cores (`taskset -c 2-7`, empty HOME) ended SIGNOFF OPEN and exited 0 in 24.5 minutes and 127.7 CPU-minutes, with both planted faults caught. Bench model took 15.0, 14.1 and 15.7 CPU-minutes there and bench loop 20.1, 19.8 and 20.5.
 
 ## Control logic
 

@@ -155,6 +155,7 @@ Each attempt is a run of the bench named, on the schematic or in the model. The 
   10. Breakpoints 2.5 fine steps apart in the settling run's windows, in place of one fine step apart: 23% fewer points at tt and 10% less CPU beside other runs, but the phase record moved by up to 1.7 ps of its 62 ps step and by 0.5 ps at its end (settling deck of the run of attempt 8, rerun). Not kept, because model_agreement at tt stands at 16.2% against 20%.
   11. The band change's settling set by the codes it moves: 2 ns in band 4, whose state the start-up run gives, 45 ns a code away, 60 ns two codes away and 70 ns beyond. In the rehearsal runs of commit 2361332 a change of one code had settled within 40 ns, two within 52.5 ns and three within 57.5 ns to 2% of swing and 1 MHz, at tt, ss and ff. At tt the table moved by at most 0.34 MHz (band 3) and band 4's run took 27 CPU-seconds against 46 (make tune at tt, schematic). Kept, with 50 ns a code away.
   12. The settling run cut from 75 to 60 reference cycles, since the error had settled within 0.6 ps by cycle 30 at tt and ss, and the last 30 cycles give the drift: at tt the drift was 0.43 ps, model_agreement 17.0% against 16.2% with 75 cycles, and bench loop took 13.8 CPU-minutes with the search of attempt 11 (signoff sim at tt beside a rehearsal). With the band settled before the trims (loop bench attempt 7 below), the settling run at ss took about 45 cycles to come within 1 ps, and the clean-clone rehearsal at commit 70de7bb failed bench loop at ss with 3.55 ps of drift over the last 30 of 60 cycles. Reverted to 75 cycles.
+  13. Two-core rehearsals the same night: commit 2361332 ended SIGNOFF OPEN in 53 minutes and 103.6 CPU-minutes, and commit 70de7bb (attempts 11 and 12 and the loop bench's settled band) took 67 minutes and 130.5 CPU-minutes and failed at bench loop at ss. Between them one tuning-run deck went from 44 to 54 to 60 CPU-seconds on an otherwise idle core, so a good part of the difference is the machine. The clean-clone run of commit 4498d34 on six cores took 127.7 CPU-minutes.
 
 ## Band-change settling (review X7)
 
