@@ -106,7 +106,7 @@ The parameter sets in `tests/cases/` were copied from bench model's runs at tt, 
 
 ### CI time
 
-The clean-clone rehearsal of `.ci/run` at commit 70de7bb on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, nothing else on the machine until its last 8 minutes, when the run of commit 4498d34 started on the other six cores) took 67 minutes of wall time (4018 s) and 130.5 CPU-minutes (`.ci/run` prints both), and failed: its settling run of 60 cycles at ss drifted 3.55 ps over its last 30 cycles, so bench loop exited with an error there and signoff ended SIGNOFF FAIL. Bench model took 16.1, 15.6 and 17.3 CPU-minutes at tt, ss and ff, bench loop 22.2, 19.7 and 17.7. Both planted faults were caught. Commit 4498d34 puts the settling run back at 75 cycles, which adds about 1 CPU-minute a corner. The rehearsal at commit 2361332 earlier the same night, with the older loop bench, ended SIGNOFF OPEN in 53 minutes and 103.6 CPU-minutes. The machine's speed moved between the two: one tuning-run deck took 44 CPU-seconds at about 00:10 and 54 to 60 at 03:10 to 03:30, on an otherwise idle core. So the CPU is within the 120 CPU-minutes of CI on the faster machine and over it on the slower one (pending item ci_time). No two-core rehearsal of commit 4498d34 was made. A clean-clone run of `.ci/run` at 4498d34 on six cores (`taskset -c 2-7`, empty HOME) ended SIGNOFF OPEN and exited 0 in 24.5 minutes and 127.7 CPU-minutes, with both planted faults caught. Bench model took 15.0, 14.1 and 15.7 CPU-minutes there and bench loop 20.1, 19.8 and 20.5.
+The clean-clone rehearsal of `.ci/run` at commit 70de7bb on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, nothing else on the machine until its last 8 minutes, when the run of commit 4498d34 started on the other six cores) took 67 minutes of wall time (4018 s) and 130.5 CPU-minutes (`.ci/run` prints both), and failed: its settling run of 60 cycles at ss drifted 3.55 ps over its last 30 cycles, so bench loop exited with an error there and signoff ended SIGNOFF FAIL. Bench model took 16.1, 15.6 and 17.3 CPU-minutes at tt, ss and ff, bench loop 22.2, 19.7 and 17.7. Both planted faults were caught. Commit 4498d34 puts the settling run back at 75 cycles, which adds about 1 CPU-minute a corner. The rehearsal at commit 2361332 earlier the same night, with the older loop bench, ended SIGNOFF OPEN in 53 minutes and 103.6 CPU-minutes. The machine's speed moved between the two: one tuning-run deck took 44 CPU-seconds at about 00:10 and 54 to 60 at 03:10 to 03:30, on an otherwise idle core. So the CPU is within the 120 CPU-minutes of CI on the faster machine and over it on the slower one (pending item ci_time). No two-core rehearsal of commit 4498d34 was made. A clean-clone run of `.ci/run` at 4498d34 on six cores (`taskset -c 2-7`, empty HOME) ended SIGNOFF OPEN and exited 0 in 24.5 minutes and 127.7 CPU-minutes, with both planted faults caught. Bench model took 15.0, 14.1 and 15.7 CPU-minutes there and bench loop 20.1, 19.8 and 20.5. The clean-clone run of commit f003b3c (4498d34 with docs and plots only) on all eight cores, empty HOME, ended SIGNOFF OPEN and exited 0 in 25.7 minutes (1539 s) and 140.8 CPU-minutes, with eight benches sharing the machine. Bench model took 16.1, 15.4 and 17.0 CPU-minutes there.
 
 ## Control logic
 
