@@ -1,8 +1,6 @@
 """Block parameters of the loop model, measured at one corner in the calling bench's own run."""
 
 import math
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,7 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
 from figures import FigureError, parse_figures  # noqa: E402
-from spice import FATAL, BenchError, signoff_corner, simulations_at_once  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError, signoff_corner, simulations_at_once  # noqa: E402
 
 REFERENCE_PERIOD = 10e-9
 VCO_HZ = 3.2e9
@@ -59,6 +58,12 @@ def supplied_reference(vdd, cells):
 PHASE_STEPS = 16
 DETECTOR_FIRST = 2e-9
 DETECTOR_SETTLE = 3              # cycles before the first held sample is used
+# Fine steps only from each reference edge through samp's track pulse (0.4 to 0.65 ns after it
+# at tt) and the hold, coarse between. Against 6.25 ps throughout, the held slope moved by 0.3%
+# and the run took 45% less CPU.
+DETECTOR_TRACK = (0.1e-9, 1.2e-9)
+DETECTOR_BREAK = 2 * VCO_PERIOD / 50
+DETECTOR_STEP = 2 * VCO_PERIOD / 50
 PUMP_HOLD = 0.1                  # V differential on the pump inputs in the gm runs
 PUMP_CYCLES = 3                  # cycles at each polarity, the last one measured
 
@@ -88,26 +93,18 @@ def transient(step, stop, raw, saved):
 
 
 def simulate(workdir, name, text, saved=None, stop=None):
-    """Run one deck. A transient returns its saved vectors, any other run its printed lines."""
+    """Run one deck. A transient returns its saved vectors, any other run its printed lines.
+
+    A transient that another bench of the signoff run has made already is taken from it.
+    """
     workdir = Path(workdir)
-    path = workdir / f"{name}.spice"
     raw = workdir / f"{name}.raw"
-    log = workdir / f"{name}.log"
-    path.write_text(text.replace("RAWFILE", str(raw)))
+    text = text.replace("RAWFILE", str(raw))
     if raw.exists():
         raw.unlink()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    failed = re.search(FATAL, output, re.I | re.M)
-    if result.returncode != 0 or failed:
-        reason = failed.group(0) if failed else f"exit {result.returncode}"
-        raise BenchError(f"ngspice failed in {name} ({reason}); see {log}")
     if saved is None:
-        return output
-    if not raw.exists():
-        raise BenchError(f"{name} wrote no raw file; see {log}")
+        return spice.run(workdir, name, text)
+    spice.shared_run(workdir, name, text, raw)
     try:
         vectors = loopmeas.read_raw(raw, ["time"] + saved)
     except loopmeas.MeasureError as error:
@@ -339,9 +336,14 @@ def detector_deck(corner, cells, swing):
         f"Vout out 0 {vdd / 2}",
         f".ic v(sp)={vdd / 2} v(sn)={vdd / 2}",
         "",
+        "* FINE STEPS THROUGH EACH SAMPLE",
+        *spice.fine_steps([(DETECTOR_FIRST + cycle * REFERENCE_PERIOD + DETECTOR_TRACK[0],
+                            DETECTOR_FIRST + cycle * REFERENCE_PERIOD + DETECTOR_TRACK[1])
+                           for cycle in range(cycles)], DETECTOR_BREAK),
+        "",
     ]
     saved = ["v(p)", "v(n)", "v(samp)", "v(sp)", "v(sn)", "i(vout)"]
-    return "\n".join(lines + transient(VCO_PERIOD / 50, stop, "RAWFILE", saved)) + "\n", saved, stop
+    return "\n".join(lines + transient(DETECTOR_STEP, stop, "RAWFILE", saved)) + "\n", saved, stop
 
 
 def held_samples(vectors, vdd):

@@ -48,12 +48,14 @@ TRIM_CYCLES = 4
 TRIM_ATTEMPTS = 4
 TRIM_SNAPSHOT = 6e-9             # after the last reference edge, with the sampler open
 TRIM_TAIL = 3e-9                 # run on past the snapshot, which the whole deck continues
+RIPPLE_RUN = 1e-9                # probe of vtune's ripple before the first trim
 # The ten-cycle run's correction is judged beyond the trim's free drift, which a residual of
 # 0.5 MHz keeps under 1.6 ps a cycle.
 FREQUENCY_TOLERANCE = 0.5e6
 MIN_TRIM_SPAN = 0.02             # V between trim points that give a slope of their own
 WINDOW_MARGIN = 0.35             # control window is this far inside both rails
 SEARCH_SLOPE_STEP = 0.2          # V below the preset, the search run's second window
+SEARCH_SETTLE = 50e-9            # vtune moves from the start-up run's level to the preset
 CLOCK_SOURCES = {"vdd", "en", "b0", "b1", "b2", "reference", "ref_in", "pump_en", "gear",
                  "preset"}
 TOP_PORTS = {"clk_out", "ref_clk", "div32", "vtune"}
@@ -75,7 +77,9 @@ SLOPE_EARLY = 40e-12             # the held signal's slope just before the hold 
 SLOPE_LATE = 20e-12              # the tank was rising
 SETTLED_CYCLES = 30
 DRIFT_LIMIT = 1e-12
-FINE_STEP = MAX_STEP              # through each sampling window
+# Breakpoints through each sampling window. ngspice restarts at a tenth of the gap after each
+# one, so a gap of two steps gives four steps of 1.25 to 5 ps.
+BREAK_STEP = 2 * MAX_STEP
 COARSE_STEP = 100e-12            # elsewhere, where no node moves at the oscillator's rate
 # The sampler tracks the tank for the 250 ps of its sample pulse, so the stand-in's swing and
 # the fine steps start only shortly before that.
@@ -401,7 +405,7 @@ def steady_state(workdir, name, deck):
     raw = Path(workdir) / f"{name}.raw"
     if raw.exists():
         raw.unlink()
-    spice.run(workdir, name, deck(raw))
+    spice.shared_run(workdir, name, deck(raw), raw)
     state, (steady, wander, ripple) = tune.snapshot(raw)
     if not steady:
         raise BenchError(f"the run {name} is not steady over its tail: frequency within "
@@ -410,10 +414,12 @@ def steady_state(workdir, name, deck):
     return state
 
 
-def startup_run(corner, workdir, band, vtune, name="startup"):
+def startup_run(corner, workdir, band, name="startup"):
     """Oscillator with its loads from enable, on the tuning runs' deck, and its state at the
-    last tank peak."""
+    last tank peak. It is bench model's own start-up run, vtune included, so the two benches
+    share it."""
     import tune
+    vtune = tune.startup_vtune(corner.vdd)
     return steady_state(workdir, name, lambda raw: tune.startup_deck(corner, raw, band, vtune))
 
 
@@ -436,9 +442,24 @@ def settle_deck(corner, raw, band, vtune, state):
 
 def settle_run(corner, workdir, band, vtune, tuning):
     """The start-up state taken to the chosen band at a vtune and settled there, on the tuning
-    runs' deck."""
-    return steady_state(workdir, "settle",
-                        lambda raw: settle_deck(corner, raw, band, vtune, tuning))
+    runs' deck, and the frequency at its end as the trims' steps read it.
+
+    The run takes 25 steps a VCO cycle, which the trapezoidal rule slows by about 12 MHz more
+    than the trims' 50, so the frequency is moved to the trims' step before it aims them.
+    """
+    import tune
+    state = steady_state(workdir, "settle",
+                         lambda raw: settle_deck(corner, raw, band, vtune, tuning))
+    vectors = loopmeas.read_raw(Path(workdir) / "settle.raw", ["time", "v(p)", "v(n)"])
+    time = vectors["time"]
+    start = time[-1] - tune.TAIL
+    zero = loopmeas.crossings(time, vectors["v(p)"] - vectors["v(n)"], 0.0)
+    zero = zero[zero >= start]
+    if zero.size < 2:
+        raise BenchError("the settling run has no tank cycle in its tail")
+    frequency = (zero.size - 1) / (zero[-1] - zero[0])
+    lag = loopmeas.trapezoid_lag(time, start, time[-1], frequency)
+    return state, loopmeas.moved_to_step(frequency, lag, MAX_STEP)
 
 
 def clock_netlist(vdd, band, reference_delay):
@@ -557,11 +578,22 @@ def clock_vectors(raw, names):
     return {"time": vectors["time"], **{name: vectors[inner] for name, inner in local.items()}}
 
 
+def at_trim_step(raw, frequencies):
+    """Frequencies of a staircase run at 25 steps a VCO cycle, one a window, as the trims' 50
+    steps would read them."""
+    import tune
+    time = loopmeas.read_raw(raw, ["time"])["time"]
+    windows = len(frequencies) * (tune.RAMP + tune.MEASURE)
+    lag = loopmeas.trapezoid_lag(time, time[-1] - windows, time[-1], VCO_HZ)
+    return np.array([loopmeas.moved_to_step(frequency, lag, MAX_STEP) for frequency in frequencies])
+
+
 def search_run(corner, workdir, state):
     """The band that the search chooses, from counts of only the codes that it reads.
 
     Each count comes from the tuning runs' deck at the preset vtune, started from the start-up
-    run's state, and a second window lower in vtune gives the band's slope. Code 0 is never
+    run's state, and a second window lower in vtune gives the band's slope. The runs take 25
+    steps a VCO cycle, and their frequencies are moved to the trims' 50. Code 0 is never
     counted, so when the search chooses it, it gets a run of its own for its frequency.
     """
     import tune
@@ -574,9 +606,11 @@ def search_run(corner, workdir, state):
 
     def count(code):
         if code not in results:
-            freq, swing, steady, offset = tune.run_bands(corner, workdir, states, [code],
-                                                         levels)[code]
-            freq = tune.settled_frequencies(levels, freq, offset)
+            freq, swing, steady, offset = tune.run_bands(corner, workdir, states, [code], levels,
+                                                         least_settle=SEARCH_SETTLE,
+                                                         step=tune.COARSE_STEP)[code]
+            freq = at_trim_step(workdir / f"band{code}.raw",
+                                tune.settled_frequencies(levels, freq, offset))
             results[code] = (search_count(freq[0]), freq)
             print(f"search code {code}: {freq[0] / 1e9:.5f} GHz, {swing[0]:.3f} V, count "
                   f"{results[code][0]}{'' if steady[0] else ', swing or frequency still moving'}",
@@ -606,6 +640,7 @@ def trim_run(corner, workdir, band, vtune, settled, slope):
     last_edge = TRIM_EDGE + (TRIM_CYCLES - 1) * REFERENCE_PERIOD
     stop = last_edge + TRIM_SNAPSHOT + TRIM_TAIL
     start = clock_state(settled)
+    ripple = None
     for attempt in range(TRIM_ATTEMPTS):
         pinned = {**start, "vtune": vtune, "c1": vtune}
         name = f"trim{attempt}"
@@ -615,6 +650,15 @@ def trim_run(corner, workdir, band, vtune, settled, slope):
         state = complete_state(workdir, f"{name}_state",
                                clock_deck(corner, band, vtune, TRIM_EDGE, stop, {}, raw), pinned)
         netlist = tune.coil_netlist(corner.netlist, state, workdir / f"{name}.cells.spice")
+        # The snapshot is taken at a tank peak, where vtune's ripple is at its low point. Pinned
+        # there at c1's level, vtune's mean starts several mV above c1 and then discharges into
+        # c1 for tens of nanoseconds, so the trim would read a frequency that is still rising.
+        # vtune therefore starts below c1 by the ripple's offset, which a short probe measures.
+        if ripple is None:
+            ripple = ripple_offset(corner, workdir, band, vtune, state, netlist)
+            print(f"trim: vtune's mean lies {ripple * 1e3:.2f} mV above its value at a tank peak",
+                  flush=True)
+        state["vtune"] = vtune - ripple
         spice.run(workdir, name, clock_deck(corner, band, vtune, TRIM_EDGE, stop, state, raw,
                                             netlist))
         vectors = clock_vectors(raw, SAVED)
@@ -633,6 +677,21 @@ def trim_run(corner, workdir, band, vtune, settled, slope):
         vtune = float(np.clip(vtune + (VCO_HZ - frequency) / slope, WINDOW_MARGIN,
                               corner.vdd - WINDOW_MARGIN))
     raise BenchError(f"no vtune within the window gives 3.2 GHz: {history}")
+
+
+def ripple_offset(corner, workdir, band, vtune, state, netlist):
+    """How far vtune's mean over whole tank cycles lies above its value at the snapshot's peak,
+    from a short clock deck run that starts at the snapshot."""
+    raw = Path(workdir) / "ripple.raw"
+    if raw.exists():
+        raw.unlink()
+    spice.run(workdir, "ripple", clock_deck(corner, band, vtune, TRIM_EDGE, RIPPLE_RUN, state, raw,
+                                           netlist))
+    vectors = clock_vectors(raw, ["v(xpll.p)", "v(xpll.n)", "v(vtune)"])
+    zero = tank_crossings(vectors)
+    if zero.size < 2:
+        raise BenchError("the ripple probe holds less than one tank cycle")
+    return mean_level(vectors, "v(vtune)", zero[0], zero[-1]) - float(vectors["v(vtune)"][0])
 
 
 def mean_level(vectors, name, start, stop):
@@ -773,20 +832,16 @@ def settling_run(corner, workdir, table, band, vtune, c1, figures, cycles):
                   f"standin_vdd={vdd} standin_vtune_load={varactor_load(corner, workdir):.6e}")
 
     # Breakpoints force fine steps through each sampling window and leave the rest free
-    points = []
-    for cycle in range(cycles + 1):
-        instant = first + cycle * REFERENCE_PERIOD + figures["sample_delay"]
-        begin = instant - TRACK_LEAD
-        end = instant + WINDOW_TAIL
-        count = int(np.ceil((end - begin) / FINE_STEP))
-        points += [(begin + k * FINE_STEP, (k % 2) * 1e-3) for k in range(count + 1)]
-    steps = "Vsteps steps 0 PWL(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+    centres = [first + cycle * REFERENCE_PERIOD + figures["sample_delay"]
+              for cycle in range(cycles + 1)]
+    steps = spice.fine_steps([(centre - TRACK_LEAD, centre + WINDOW_TAIL) for centre in centres],
+                             BREAK_STEP)
     opening = first + figures["sample_delay"] - TRACK_LEAD - WINDOW_RAMP
     width = TRACK_LEAD + WINDOW_TAIL
     window = (f"Vwindow standin_window 0 PULSE(0 1 {opening:.6e} {WINDOW_RAMP:.6e} "
               f"{WINDOW_RAMP:.6e} {width:.6e} {REFERENCE_PERIOD:.6e})")
     extra = ["* STAND-IN FIT AT THIS CORNER", tuning, parameters, "",
-             "* TIME STEP CONTROL AND THE STAND-IN'S SAMPLING WINDOWS", steps, "Rsteps steps 0 1k",
+             "* TIME STEP CONTROL AND THE STAND-IN'S SAMPLING WINDOWS", *steps,
              window]
     initial = {"vtune": vtune, "xpll.c1": c1, "xpll.sp": figures["level"],
                "xpll.sn": figures["level"], "vco_cycles": 0.0}
@@ -895,13 +950,17 @@ def loop_bench(args):
     middle = vdd / 2
 
     # Start-up, search and trim at this corner
-    tuning = startup_run(corner, workdir, STARTUP_BAND, middle)
+    tuning = startup_run(corner, workdir, STARTUP_BAND)
     band, counts, search_hz, slope = search_run(corner, workdir / "search", tuning)
     print(f"search reads {counts} and chooses band {band}", flush=True)
     first = float(np.clip(middle + (VCO_HZ - search_hz) / slope, WINDOW_MARGIN,
                           vdd - WINDOW_MARGIN))
-    settled = settle_run(corner, workdir, band, first, tuning)
-    vtune, trim, trim_raw, trimmed_hz, history = trim_run(corner, workdir, band, first, settled,
+    settled, settled_hz = settle_run(corner, workdir, band, first, tuning)
+    aim = float(np.clip(first + (VCO_HZ - settled_hz) / slope, WINDOW_MARGIN,
+                        vdd - WINDOW_MARGIN))
+    print(f"settle: {settled_hz / 1e9:.5f} GHz at {first:.4f} V as the trims read it, first trim "
+          f"at {aim:.4f} V", flush=True)
+    vtune, trim, trim_raw, trimmed_hz, history = trim_run(corner, workdir, band, aim, settled,
                                                           slope)
     table = TrimTable(trim_points(history, slope), vdd)
     lock_vtune = vtune_for(table, band, VCO_HZ, vdd)

@@ -257,3 +257,33 @@ def average_power(time, supply_current, vdd, start, stop):
         raise MeasureError("the power window holds fewer than two points")
     charge = np.trapezoid(-current[window], time[window])
     return float(vdd * charge / (time[window][-1] - time[window][0]))
+
+
+# TIME STEP
+
+def trapezoid_lag(time, start, stop, frequency):
+    """Fraction by which the trapezoidal rule slows an oscillation over the steps of a run.
+
+    The rule maps a tone through the bilinear transform, so a step h turns 2 pi f into
+    (2 / h) atan(pi f h). The lag is that shortfall averaged over the steps between start
+    and stop, each weighted by its length.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or not np.all(np.isfinite(time)) or not frequency > 0 or not stop > start:
+        raise MeasureError("garbled time vector, window or frequency")
+    inside = time[(time >= start) & (time <= stop)]
+    steps = np.diff(inside)
+    if steps.size < 2 or np.any(steps <= 0):
+        raise MeasureError("fewer than two steps, or steps that do not increase, in the window")
+    angle = np.pi * frequency * steps
+    lag = 1 - np.arctan(angle) / angle
+    return float(np.sum(lag * steps) / np.sum(steps))
+
+
+def moved_to_step(frequency, lag, step):
+    """A frequency read with one trapezoidal lag, as a run of fixed steps would read it."""
+    if not 0 <= lag < 1 or not step > 0 or not frequency > 0:
+        raise MeasureError("garbled frequency, lag or step")
+    true = frequency / (1 - lag)
+    angle = np.pi * true * step
+    return float(true * np.arctan(angle) / angle)

@@ -347,9 +347,9 @@ def startup_deck(corner, raw, band, vtune):
     return "\n".join(lines) + "\n"
 
 
-def band_deck(corner, raw, band, levels, state):
+def band_deck(corner, raw, band, levels, state, least_settle=0.0, step=FINE_STEP):
     """Staircase of one band from the start-up state."""
-    opens = window_opens(len(levels), settle_time(band))
+    opens = window_opens(len(levels), max(settle_time(band), least_settle))
     stop = opens[-1] + MEASURE
     netlist = coil_netlist(corner.netlist, state, Path(raw).with_suffix(".cells.spice"))
     lines = [
@@ -360,7 +360,7 @@ def band_deck(corner, raw, band, levels, state):
         "",
         "* SETTLED STATE FROM THE START-UP RUN",
         *initial_voltages(band_state(state, band)),
-        *spice.batch(raw, [f"tran {FINE_STEP:.4e} {stop:.4e} 0 {FINE_STEP:.4e} uic"], SAVED),
+        *spice.batch(raw, [f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic"], SAVED),
     ]
     return "\n".join(lines) + "\n", opens, stop
 
@@ -570,32 +570,34 @@ def band_figures(vectors, opens):
     return np.asarray(freq), np.asarray(swing), np.asarray(steady), np.asarray(offset)
 
 
+def startup_vtune(vdd):
+    """vtune of the start-up run, the staircase's first level."""
+    return float(sweep(staircase(vdd))[0])
+
+
 def start_states(corner, workdir, vtune, bands=None):
-    """Start-up runs, at most two at once, and the settled state of each by band."""
+    """Start-up runs and the settled state of each by band."""
     bands = START_BANDS if bands is None else bands
     states, unstarted = {}, []
-    for group in range(0, len(bands), JOBS):
-        runs = []
-        for band in bands[group:group + JOBS]:
-            raw = Path(workdir) / f"startup{band}.raw"
-            name = f"startup{band}"
-            runs.append((band, raw, name,
-                         *spice.start(workdir, name, startup_deck(corner, raw, band, vtune))))
-        for band, raw, name, process, log in runs:
-            spice.finish(name, process, log)
-            states[band], (started, wander, ripple) = snapshot(raw)
-            print(f"start-up in band {band}, tail: frequency within {wander / 1e6:.3f} MHz, swing "
-                  f"within {100 * ripple:.2f}% peak to peak", flush=True)
-            if not started:
-                unstarted.append(band)
+    for band in bands:
+        name = f"startup{band}"
+        raw = Path(workdir) / f"{name}.raw"
+        spice.shared_run(workdir, name, startup_deck(corner, raw, band, vtune), raw)
+        states[band], (started, wander, ripple) = snapshot(raw)
+        print(f"start-up in band {band}, tail: frequency within {wander / 1e6:.3f} MHz, swing "
+              f"within {100 * ripple:.2f}% peak to peak", flush=True)
+        if not started:
+            unstarted.append(band)
     if unstarted:
         raise BenchError(f"the swing or frequency of the start-up run in band {unstarted} is not "
                          f"steady over its last {TAIL * 1e9:.0f} ns")
     return states
 
 
-def run_bands(corner, workdir, states, bands, levels, jobs=JOBS):
-    """Staircase runs of the bands over the levels, at most jobs at once.
+def run_bands(corner, workdir, states, bands, levels, jobs=JOBS, least_settle=0.0,
+              step=FINE_STEP):
+    """Staircase runs of the bands over the levels, at most jobs at once, each settling for at
+    least least_settle before its first window.
 
     Returns frequency, swing, steadiness and section offset of every band at each level, in the
     levels' order. The frequencies are as read, not yet moved to the table's vtune.
@@ -607,7 +609,8 @@ def run_bands(corner, workdir, states, bands, levels, jobs=JOBS):
         while pending and len(runs) < jobs:
             band = pending.pop(0)
             raw = workdir / f"band{band}.raw"
-            text, opens, stop = band_deck(corner, raw, band, levels, states[start_band(band)])
+            text, opens, stop = band_deck(corner, raw, band, levels, states[start_band(band)],
+                                          least_settle, step)
             runs.append((band, raw, opens, stop, *spice.start(workdir, f"band{band}", text)))
         band, raw, opens, stop, process, log = runs.pop(0)
         spice.finish(f"band{band}", process, log)

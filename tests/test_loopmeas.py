@@ -335,3 +335,50 @@ def test_one_simulation_at_a_time_on_two_cores():
     import spice
     assert spice.simulations_at_once(2) == 1 and spice.simulations_at_once(1) == 1
     assert spice.simulations_at_once(8) == 2 and spice.simulations_at_once(3) == 2
+
+
+# TRAPEZOIDAL LAG
+
+def test_lag_of_fixed_steps_has_known_value():
+    steps = {50: 1 / 3.2e9 / 50, 25: 1 / 3.2e9 / 25}
+    lags = {count: loopmeas.trapezoid_lag(np.arange(0, 30e-9, step), 0, 30e-9, 3.2e9)
+            for count, step in steps.items()}
+    # (2 pi / N)^2 / 12 for N steps a cycle
+    assert lags[50] == pytest.approx((2 * np.pi / 50) ** 2 / 12, rel=0.01)
+    assert lags[25] == pytest.approx((2 * np.pi / 25) ** 2 / 12, rel=0.02)
+    assert lags[25] / lags[50] == pytest.approx(4, rel=0.02)
+
+
+def test_lag_weights_steps_by_length():
+    fine = np.arange(0, 10e-9, 6.25e-12)
+    coarse = 10e-9 + np.arange(0, 30e-9, 12.5e-12)
+    time = np.concatenate([fine, coarse])
+    mixed = loopmeas.trapezoid_lag(time, 0, time[-1], 3.2e9)
+    fine_lag = loopmeas.trapezoid_lag(fine, 0, fine[-1], 3.2e9)
+    coarse_lag = loopmeas.trapezoid_lag(coarse, coarse[0], coarse[-1], 3.2e9)
+    assert mixed == pytest.approx(0.25 * fine_lag + 0.75 * coarse_lag, rel=0.01)
+    assert loopmeas.trapezoid_lag(time, 10e-9, time[-1], 3.2e9) == pytest.approx(coarse_lag, rel=1e-3)
+
+
+def test_frequency_moves_up_to_finer_steps_and_back():
+    fine_step, coarse_step = 1 / 3.2e9 / 50, 1 / 3.2e9 / 25
+    fine_lag = loopmeas.trapezoid_lag(np.arange(0, 30e-9, fine_step), 0, 30e-9, 3.2e9)
+    coarse_lag = loopmeas.trapezoid_lag(np.arange(0, 30e-9, coarse_step), 0, 30e-9, 3.2e9)
+    read = 3.2e9 * (1 - coarse_lag)
+    fine = loopmeas.moved_to_step(read, coarse_lag, fine_step)
+    # 16.8 MHz slow at 25 steps a cycle and 4.2 MHz at 50
+    assert read == pytest.approx(3.2e9 - 16.6e6, abs=0.3e6)
+    assert fine == pytest.approx(3.2e9 * (1 - fine_lag), rel=1e-6)
+    assert fine - read == pytest.approx(12.5e6, abs=0.3e6)
+    assert loopmeas.moved_to_step(fine, fine_lag, coarse_step) == pytest.approx(read, rel=1e-6)
+
+
+def test_lag_fails_on_garbled_input():
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.trapezoid_lag(np.array([0.0, 1e-12]), 0, 1e-12, 3.2e9)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.trapezoid_lag(np.array([0.0, np.nan, 2e-12, 3e-12]), 0, 3e-12, 3.2e9)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.trapezoid_lag(np.arange(0, 1e-9, 1e-12), 0, 1e-9, 0.0)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.moved_to_step(3.2e9, 1.5, 6.25e-12)
