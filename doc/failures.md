@@ -158,7 +158,7 @@ Each attempt is a run of the bench named, on the schematic or in the model. The 
   13. Two-core rehearsals the same night: commit 2361332 ended SIGNOFF OPEN in 53 minutes and 103.6 CPU-minutes, and commit 70de7bb (attempts 11 and 12 and the loop bench's settled band) took 67 minutes and 130.5 CPU-minutes and failed at bench loop at ss. Between them one tuning-run deck went from 44 to 54 to 60 CPU-seconds on an otherwise idle core, so a good part of the difference is the machine. The clean-clone run of commit 4498d34 on six cores took 127.7 CPU-minutes.
   14. Benches model and loop share one start-up run. The loop's start-up now runs at the staircase's top vtune, as bench model's does, and within one signoff run the first bench to reach the deck runs it while the other waits and takes its raw file (`spice.shared_run`, keyed on the deck and the lines of the files it includes). The pump's block run is shared the same way. The loop's search then settles code 4 for 50 ns after vtune moves from the top to the preset. Its reads came out 0.1 to 1.2 MHz lower, with the swing 2 to 4% higher, and it chose the same band at tt, ss and ff (signoff sim, runs `s1_tt`, `s1_ss`, and both benches at ff in one signoff folder, where the raw file was taken, not run again).
   15. Breakpoints 12.5 ps apart through the settling run's windows in place of 6.25 ps. ngspice restarts at a tenth of the gap after each breakpoint, so the 6.25 ps grid gave about four steps of 0.6 to 2.5 ps for every 6.25 ps. On the first 13 cycles of the tt settling deck the 12.5 ps grid took 65.8 against 75.7 CPU-seconds, and moved the phase record by at most 0.59 ps, where a grid of 3.1 ps moved the committed record by 0.62 ps, so the committed grid is no closer to a finer one. Without breakpoints it took 58.2 CPU-seconds and moved by 0.96 ps. Kept at 12.5 ps. These experiment decks ran without signoff's `.spiceinit`, so they compare with each other only.
-  16. The detector's block run with fine steps only from 0.1 to 1.2 ns after each reference edge (breakpoints 12.5 ps apart), where samp tracks and holds, and 12.5 ps elsewhere: 43 against 78 CPU-seconds, with the held slope 0.28% low, the zero phase within 0.13 ps and the amplitude within 0.05% of a run at 3.1 ps (12.5 ps throughout was 0.49% low). Bench model at ff then read a bandwidth of 2.821 against 2.831 MHz and a peaking of 1.181 against 1.178 dB. Kept.
+  16. The detector's block run with fine steps only from 0.1 to 1.2 ns after each reference edge (breakpoints 12.5 ps apart), where samp tracks and holds, and 12.5 ps elsewhere: 43 against 78 CPU-seconds, with the held slope 0.28% low, the zero phase within 0.13 ps and the amplitude within 0.05% of a run at 3.1 ps (12.5 ps throughout was 0.49% low). These decks too ran without signoff's `.spiceinit`. Bench model at ff, run in signoff's environment, then read a bandwidth of 2.821 against 2.831 MHz and a peaking of 1.181 against 1.178 dB. Kept.
   17. The PFD block run with coarse steps between edges: 50 ps throughout took a third of the CPU but moved the track dead zone by 11 ps, and 100 ps with breakpoints 10 ps apart around each edge saved only 18% and moved the acquire offset by 10 ps. Not kept.
   18. KLU in bench vco_start's deck: 279 against 286 CPU-seconds. Not kept.
   19. The settle run at 25 steps a VCO cycle read 11.7 to 12.1 MHz below the first trim at 50 steps and the same vtune, at tt, ss and ff. That is the trapezoidal rule's frequency warping, (2/h) atan(ωh/2) in place of ω, which slows a 3.2 GHz tone by 16.7 MHz at 25 steps a cycle and by 4.2 MHz at 50. Moved to the trims' step by the warping of its own time steps (`loopmeas.trapezoid_lag`), the settle run's frequency predicted the first trim within 0.03 MHz at tt. The first trim is now aimed from it, and lands within 0.16 MHz at tt and 0.36 MHz at ss, so one trim does where two did, and within 0.52 MHz at ff, just outside the 0.5 MHz, where a second trim follows (signoff sim, runs `s3_tt`, `s3_ss`, `s3_ff`).
@@ -200,5 +200,5 @@ Each attempt is a signoff sim or an experiment deck at tt, schematic, named by i
   8. The same, with the clock deck ending ib_cp in the disabled fll_cp as the whole deck does until fll_en rises, in place of a diode: 0.61 at ss, 0.97 at ff and 0.51 at tt, where the old bench gave 0.84 (runs `ss_fix2`, `ff_fix2`, `tt_fix2`, `tt_base`, signoff sim beside other runs). At tt the trim left 0.73 MHz, a free drift of 2.3 ps a cycle, and the transistor run corrected 15 ps beyond it where the model corrected 29 ps. model_agreement at ss went from 40.2% to 27.4%.
   9. The trims held to 0.5 MHz in place of 1.5 MHz, so that the free drift that the correction is judged beyond stays small: at tt the second trim left −0.06 MHz, a free drift of −0.18 ps a cycle, and the transistor run corrected 6.1 ps beyond it where the model corrected 21.4 ps, a ratio of 0.29 (signoff sim at tt beside other runs). With the earlier residual of 0.73 MHz the same bench had read 0.51, so at tt the whole deck runs about 0.5 MHz faster than the trimmed clock deck, and the check reads that offset as missing correction. Kept, because the tighter trim shows the offset instead of hiding it behind a residual, and the cause is open (pending item loop_correction).
   10. The helper pump armed from the start in both decks, with no pulses, in place of disabled in the clock deck and armed two references into the whole deck: tt unchanged at 0.29, but at ss and ff the ten cycles ran from 21.8 to −40.6 ps and from 14.7 to −37.3 ps, about four times the model's correction and 40 ps past the lock point (runs `armed_tt`, `armed_ss`, `armed_ff`, signoff sim, three benches at once). We did not find what drives that (pfd_dz starts from an operating point rather than from a run, which is one candidate), so it was not kept.
-  11. The open whole deck, the ten-cycle run's deck and state with gm_pump and the helper pump held off, drifts by +1.56 ps a cycle at tt, where the fit over the trim's four samples gave −0.18 ps, and run on, the trimmed clock deck drifts the same way within 0.04 ps a cycle. So the transistor loop's gain was not short. Against its own open run it corrects 24.2 ps in ten cycles, where the model corrects 21.4 ps beyond its drift. The trimmed oscillator still creeps up by about 0.84 MHz over 135 ns. About 40% of that is vtune. It was pinned at c1's level at a tank peak, where its ripple at the oscillator's rate is at its low point, so its mean started 5.5 mV above c1 and discharged into c1. The rest comes from the amplitude loop and the node of a bank switch that is off, both still settling after the 200 ns band settle (helper's experiment decks on the CI run of commit f003b3c, with signoff's `.spiceinit`). An open companion run of the whole deck as the drift's reference gave 0.93 at tt and 0.75 at ss, but costs about 4.5 CPU-minutes a corner (helper's branch, commit ef44fc7), so it was not kept.
+  11. The open whole deck, the ten-cycle run's deck and state with gm_pump and the helper pump held off, drifts by +1.56 ps a cycle at tt, where the fit over the trim's four samples gave −0.18 ps, and run on, the trimmed clock deck drifts the same way within 0.04 ps a cycle. So the transistor loop's gain was not short. Against its own open run it corrects 24.2 ps in ten cycles, where the model corrects 21.4 ps beyond its drift. The trimmed oscillator still creeps up by about 0.84 MHz over 135 ns. About 40% of that is vtune. It was pinned at c1's level at a tank peak, where its ripple at the oscillator's rate is at its low point, so its mean started 5.5 mV above c1 and discharged into c1. The rest comes from the amplitude loop and the node of a bank switch that is off, both still settling after the 200 ns band settle (helper's experiment decks on the CI run of commit f003b3c, with signoff's `.spiceinit`). An open companion run of the whole deck as the drift's reference gave 0.93 at tt, 0.75 at ss and 0.98 at ff, but costs about 4.5 CPU-minutes a corner (helper's branch, commit ef44fc7), so it was not kept.
   12. vtune now starts below c1 by its ripple's offset, which a 1 ns probe of the clock deck measures at the first trim (5.8 mV at tt, 1.7 mV at ss, 4.7 mV at ff), so its mean starts at c1, and the first trim is aimed from the settle run (CPU attempt 19). The correction ratio went to 0.64 at tt, 0.68 at ss and 1.13 at ff (runs `s3_tt`, `s3_ss`, `s3_ff`, signoff sim with other runs on the machine). The creep that remains speeds the oscillator up over the ten cycles, so the trim's drift is lower than the drift in the run and the check reads less correction than the loop gives.
