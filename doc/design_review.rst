@@ -271,9 +271,11 @@ this revision answers. The other findings of that review are still open.
        its trim points, on a deck without pfd_dz and the helper pump. The
        planted filter fault is judged on the filter bench, one short run a
        corner. A bench starts at most two simulations at once, and one on
-       two cores. CI took 103.6 CPU-minutes on two cores in one rehearsal
-       and 130.5 in a later one on a slower machine, so it is not yet
-       within its budget with margin (pending item ci_time).
+       two cores. Benches model and loop share their start-up and pump runs,
+       the first trim is aimed from the settle run so one trim mostly does,
+       and the search, settling run, detector run and vco_start at ff take
+       fewer steps. The two-core rehearsal at commit e85fb39 took 59.1
+       minutes and 115.3 CPU-minutes.
      - CI's wall and CPU time on two cores, in the README.
    * - X2
      - The ten-cycle transistor run could not fail for lack of feedback, and
@@ -289,10 +291,15 @@ this revision answers. The other findings of that review are still open.
        where the trimmed oscillator needed 0.925 V. Both now take the trim
        points. At ss the run had moved away from lock because the trims sat
        inside the band change's slow settling, so the chosen band now
-       settles for 200 ns before the trims. At tt the run still corrects
-       less than half as much as the model, because the whole deck runs
-       about 0.5 MHz faster than the trimmed clock deck (pending item
-       loop_correction).
+       settles for 200 ns before the trims. At tt the run corrected less
+       than half as much as the model, because the trimmed oscillator still
+       sped up over the ten cycles. vtune, pinned at c1 at a tank peak where
+       its ripple is lowest, drained into c1, and the amplitude loop was
+       still settling. vtune now starts at its ripple's mean and the first
+       trim is aimed from the settle run, and the ratio reads 0.70, 0.69 and
+       1.13 at tt, ss and ff (two-core rehearsal at commit e85fb39). The
+       creep that remains makes the check read less correction than the
+       loop gives.
      - The rows loop_div32_edges and loop_correction of bench loop at every
        corner, and the open-loop record with a 1.5 MHz residual in the unit
        tests.

@@ -15,19 +15,19 @@ demsspll is a 3.2 GHz integer-N sub-sampling PLL for the ADC clock of a receiver
 
 ## Results
 
-Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. Unless a row names another run, the figures come from the clean-clone rehearsal of `.ci/run` on two cores (`taskset -c 0,1`, empty HOME) at commit 70de7bb. Figures marked signoff sim come from `signoff sim` of one bench at one corner, with other simulations on the machine. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
+Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. Unless a row names another run, the figures come from the clean-clone rehearsal of `.ci/run` on two cores (`taskset -c 0,1`, empty HOME) at commit e85fb39. Figures marked signoff sim come from `signoff sim` of one bench at one corner, with other simulations on the machine. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
 
 ### Where it stands
 
 - The oscillator starts and holds its swing and frequency at every corner. Its common-mode loop now runs at 2.6 ns, well inside the amplitude loop, and band 0 at ff no longer holds a limit cycle. A band change still takes 61 to 100 ns to settle by bench vco_start's measure, against the 30 ns of the project's own rows, which stay unmet after three attempts. That measure cannot see a longer tail, and at ss the swing takes about 400 ns over a change from band 4 to band 0. At ss, 1.71 V, −40 °C the oscillator stops after a step from code 0 to 7.
 - Bench model measures the tuning itself, and the tuning rows are met at tt, ss and ff and at three of the four crossings. At ss, 1.71 V, −40 °C its start-up run is too short for the oscillator's 380 ns start. Its staircase reads the bands 2 to 5 MHz low at tt, which is recorded as an open item.
 - In the model, bandwidth, peaking, settling after reset and after a 1% step, the absence of a search on the step and the dead-zone margin are met at every corner.
-- On transistors the split lock run settles at every corner. The ten cycles of the whole transistor loop count one div32 edge each reference period at every corner and correct like the model beyond the trimmed oscillator's free drift at ss and ff. At tt they correct less than half as much as the model, because the whole deck runs about 0.5 MHz faster than the trimmed clock deck there, which is open.
+- On transistors the split lock run settles at every corner. The ten cycles of the whole transistor loop count one div32 edge each reference period at every corner and correct beyond the trimmed oscillator's free drift by at least 0.69 of the model's correction at every corner.
 - The control logic passes its reset test, its synthesis check and all 33 cases of its bench around the model.
 
 ### Oscillator (bench vco_start, schematic)
 
-Band 4, vtune 0.9 V, with bias_gen. At ss the ripple, wander and tank level are taken over 600 to 700 ns, before the bank steps from code 4 to 0 at 700 ns and from 0 to 7 at 800 ns. tt and ff, which start within 130 ns, take the same schedule 200 ns earlier. A band change has settled when the swing stays within 2% and the frequency within 0.2 MHz of their values over the last 30 ns before the next change. The skewed sf and fs runs at tt end at 300 ns, with the bank held at code 4, and take 25 steps a VCO cycle, because only their start-up and tank level are judged.
+Band 4, vtune 0.9 V, with bias_gen. At ss the ripple, wander and tank level are taken over 600 to 700 ns, before the bank steps from code 4 to 0 at 700 ns and from 0 to 7 at 800 ns. tt, which starts within 130 ns, takes the same schedule 200 ns earlier, and ff, which starts within 70 ns, 400 ns earlier. A band change has settled when the swing stays within 2% and the frequency within 0.2 MHz of their values over the last 30 ns before the next change. The skewed sf and fs runs at tt end at 300 ns, with the bank held at code 4, and take 25 steps a VCO cycle, because only their start-up and tank level are judged.
 
 | Corner | Start-up | Swing | Ripple | Wander | Tank DC | Core current | Band change up, down |
 |---|---|---|---|---|---|---|---|
@@ -49,6 +49,8 @@ Bench model measures the tuning table itself and prints the tuning rows from it.
 | ss | 2.771 to 3.287 GHz | 32.0% | 2.00%, 3.07% | band 0, 1.110 V | −106.2 MHz/V | ±9.3% |
 | ff | 3.086 to 3.685 GHz | 55.3% | 1.92%, 4.25% | band 6, 0.910 V | −104.8 MHz/V | ±2.3% |
 
+Every frequency in this README is read at 50 steps a VCO cycle, where ngspice's trapezoidal rule runs an oscillator slow by its frequency warping, (2/h) atan(ωh/2) in place of ω. At 3.2 GHz that is 0.13%, or 4.2 MHz, so the circuit itself runs about that much faster, and locks about 37 mV higher in vtune, than these tables say. The runs at 25 steps a cycle read 16.7 MHz slow, and the loop bench moves their frequencies to 50 steps by the warping of their own time steps.
+
 The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, and all three rows are met, the top end at ss by 7 MHz. The lock-range Kvco spread is the plan's ±5% item, which ss misses. The tuning runs have not been run at the four crossings on this oscillator (pending item tune_steady_ss_crossings). `doc/tuning.png` is drawn by `benches/plot_tuning.py` from the three tables of the rehearsal at commit 70de7bb (schematic), whose tuning runs are those of the last commit.
 
 ![Tuning curves](doc/tuning.png)
@@ -57,38 +59,38 @@ The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, an
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth, every band at every lock point | 2.83 to 3.26 MHz | 2.66 to 3.29 MHz | 2.83 to 3.16 MHz | 2.25 to 3.75 MHz |
-| Peaking, worst | 0.96 dB | 0.83 dB | 1.18 dB | 1.5 dB |
+| Bandwidth, every band at every lock point | 2.84 to 3.28 MHz | 2.65 to 3.27 MHz | 2.82 to 3.15 MHz | 2.25 to 3.75 MHz |
+| Peaking, worst | 0.96 dB | 0.84 dB | 1.18 dB | 1.5 dB |
 | Settled within 5 ps after reset, search included | 17.6 µs | 17.8 µs | 18.0 µs | 25 µs |
 | Settled within 5 ps after a ±1% reference step | 0.74 µs | 0.74 µs | 0.85 µs | 1 µs |
 | Searches after the step | 0 | 0 | 0 | 0 |
 | Least quiet track dead zone, and pfd_dz's | 245 ps, 467 ps | 177 ps, 444 ps | 175 ps, 428 ps | dead zone at least 50 ps above it, at most 500 ps |
-| CPU of the bench, tuning runs included | 16.1 min | 15.6 min | 17.3 min | 10 min (plan) |
+| CPU of the bench, tuning runs included | 14.0 min | 13.4 min | 16.5 min | 10 min (plan) |
 
 The held-sample slope is taken at the swing that the lock band reads at the lock point's vtune (0.785 V at tt, 0.800 V at ss, 0.854 V at ff), with the sampler driven through 20 Ω, the reactance of the tank capacitance at 3.2 GHz. It comes out 16.3 mV/ps at tt, 15.0 at ss and 17.6 at ff, because the sampler's tracking and hold lose more at 110 °C. gm times the filter resistor holds within 3%, and the pump's degeneration (326 µm of poly, 0.76 µS at tt) centres the gain between the ss and ff lock points. At ss the −1% step asks for a frequency below band 0, the band that the search picks there, so the −1% cases are run and reported but not judged, and for the dead zone only their hand-over after reset counts. Each band's lock point is moved to 3.2 GHz with Kvco scaled as the cube of frequency, because every band holds the same total capacitance at 3.2 GHz. Every band meets the bandwidth row at every lock point, so the plan's 2-bit gm code was not needed.
 
 ### Lock on transistors (bench loop, split run)
 
-The loop bench measures only what its preset needs. A start-up run of the oscillator with its real loads (the tuning runs' deck, at mid-window in band 4) gives the state that every later run starts from. The band search reads the counts of only the codes that the logic's rule visits, each from a short run at the preset vtune, and a second window 0.2 V lower gives the band's slope. A 200 ns run of the same deck then settles the chosen band at the first trim's vtune, because at ss the amplitude loop takes several hundred nanoseconds over a change from band 4 to band 0. Open-loop trim runs then find vtune for 3.2 GHz within 0.5 MHz on the clock deck, which is the whole deck less pfd_dz, with gm_pump and the helper pump switched off and vtune held on the loop filter, where it carries about 34 mV of the oscillator's waveform through the varactor gates. Each run continues a snapshot taken at a tank peak, with the coil's DC current and the operating point of the blocks that the snapshot lacks. The settling run replaces the oscillator, bank, coil and dividers by behavioural stand-ins fitted to the trim points (`benches/behavioural/`), keeps clk_buf and every other block on transistors, and runs 75 reference cycles from a phase step, with c1 preset so that the filter's slow mode is not excited. Ten reference cycles of the whole transistor loop then continue the last trim run from its final state, with the first sample 30 ps late of the lock point that the settling run found. That run counts the div32 edges of every reference period and compares its correction beyond the trim's free-running drift with the model's from the same offset and residual. The figures of the settling run are marked as such in the table below.
+The loop bench measures only what its preset needs. It starts from bench model's own start-up run of the oscillator with its real loads (the tuning runs' deck, in band 4 at the staircase's top vtune), which the two benches share within a signoff run. The band search reads the counts of only the codes that the logic's rule visits, each from a short run at the preset vtune after 50 ns or more of settling, and a second window 0.2 V lower gives the band's slope. A 200 ns run of the same deck then settles the chosen band near the vtune for 3.2 GHz, because at ss the amplitude loop takes several hundred nanoseconds over a change from band 4 to band 0. Its frequency aims the first trim. Open-loop trim runs then find vtune for 3.2 GHz within 0.5 MHz on the clock deck, which is the whole deck less pfd_dz, with gm_pump and the helper pump switched off and vtune held on the loop filter, where it carries about 34 mV of the oscillator's waveform through the varactor gates. Each run continues a snapshot taken at a tank peak, with the coil's DC current and the operating point of the blocks that the snapshot lacks. vtune starts below c1 by its ripple's offset at the peak, which a 1 ns probe measures, so that its mean starts at c1 and does not drain into it during the trim. The settling run replaces the oscillator, bank, coil and dividers by behavioural stand-ins fitted to the trim points (`benches/behavioural/`), keeps clk_buf and every other block on transistors, and runs 75 reference cycles from a phase step, with c1 preset so that the filter's slow mode is not excited. Ten reference cycles of the whole transistor loop then continue the last trim run from its final state, with the first sample 30 ps late of the lock point that the settling run found. That run counts the div32 edges of every reference period and compares its correction beyond the trim's free-running drift with the model's from the same offset and residual. The trimmed oscillator still speeds up slowly over those cycles, as its amplitude loop settles, so the drift in the run is larger than the trim's and the check reads less correction than the loop gives (doc/failures.md, loop bench attempt 11). The figures of the settling run are marked as such in the table below.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band chosen, trimmed vtune and frequency | band 3, 0.831 V, 3.19994 GHz | band 0, 1.150 V, 3.20029 GHz | band 6, 0.936 V, 3.20033 GHz | |
-| start_error_ps (settling run) | 62.5 ps | 53.1 ps | 59.1 ps | at least 40 ps |
-| lock_error_ps over the last 30 cycles (settling run) | 1.31 ps | 0.79 ps | 0.22 ps | at most 5 ps |
-| drift over the last 30 cycles (settling run) | 0.47 ps | 0.68 ps | 0.20 ps | at most 1 ps (bench) |
-| agreement_pct with the model (settling run) | 11.6% | 27.4% | 13.5% | 20% |
-| Error over the ten transistor cycles | 30.4 ps to 21.9 ps | 29.6 ps to 26.9 ps | 32.4 ps to 16.9 ps | |
-| Free drift of the trimmed oscillator | −0.18 ps a cycle | +0.92 ps a cycle | +1.02 ps a cycle | |
-| Correction beyond the drift, transistors and model | −6.8 ps, −21.4 ps | −11.0 ps, −18.0 ps | −25.7 ps, −26.6 ps | |
-| correction_ratio (transistor run) | 0.32 | 0.61 | 0.97 | at least 0.5 |
+| Band chosen, trimmed vtune and frequency | band 3, 0.832 V, 3.20013 GHz | band 0, 1.156 V, 3.20030 GHz | band 6, 0.940 V, 3.19998 GHz | |
+| start_error_ps (settling run) | 63.1 ps | 52.9 ps | 60.5 ps | at least 40 ps |
+| lock_error_ps over the last 30 cycles (settling run) | 0.72 ps | 0.35 ps | 0.25 ps | at most 5 ps |
+| drift over the last 30 cycles (settling run) | 0.39 ps | 0.26 ps | 0.24 ps | at most 1 ps (bench) |
+| agreement_pct with the model (settling run) | 10.0% | 27.1% | 13.8% | 20% |
+| Error over the ten transistor cycles | 33.6 ps to 20.2 ps | 30.1 ps to 25.2 ps | 31.0 ps to 5.4 ps | |
+| Free drift of the trimmed oscillator | +0.40 ps a cycle | +0.95 ps a cycle | −0.06 ps a cycle | |
+| Correction beyond the drift, transistors and model | −17.4 ps, −24.8 ps | −13.5 ps, −19.4 ps | −25.0 ps, −22.2 ps | |
+| correction_ratio (transistor run) | 0.70 | 0.69 | 1.13 | at least 0.5 |
 | Reference periods with one div32 edge in the dead zone | 10 of 10 | 10 of 10 | 10 of 10 | 10 of 10 |
 | power_mw (transistor run, clk_buf and its 200 fF included) | 9.94 mW | 8.76 mW | 11.49 mW | 36 mW at tt |
-| CPU of the bench | 20.1 min | 19.8 min | 20.5 min | 25 min (plan) |
+| CPU of the bench | 18.8 min | 13.9 min | 18.1 min | 25 min (plan) |
 
-lock, lock_start and power are met at every corner. The agreement is met at tt and ff and misses at ss, where the step leaves a held sample near 0.9 V and the pump's low-side input leaves saturation (pending item model_agreement). The ten transistor cycles correct like the model at ss and ff. At tt the trims leave −0.06 MHz and the ten cycles correct 6.8 ps beyond the trimmed oscillator's free drift where the model corrects 21.4 ps, so the whole deck runs about 0.5 MHz faster than the trimmed clock deck there. With a residual of 0.73 MHz the same bench had read 0.51, so the figure depends on the offset between the two decks, whose cause is not found yet (pending item loop_correction). The figures of this table come from the clean-clone CI run of commit 4498d34 on six cores (`taskset -c 2-7`), because the two-core rehearsal of 70de7bb failed bench loop at ss.
+lock, lock_start and power are met at every corner. The agreement is met at tt and ff and misses at ss, where the step leaves a held sample near 0.9 V and the pump's low-side input leaves saturation (pending item model_agreement). The ten transistor cycles correct beyond the trimmed oscillator's free drift by 0.70, 0.69 and 1.13 of the model's correction at tt, ss and ff. One trim was enough at tt and ss, and ff took two, its first landing 0.52 MHz off. Bench loop did not run its own start-up at any corner, because bench model had run the same deck first.
 
-`doc/lock_corners.png` overlays the model on the settling runs at the three corners. It is drawn by `benches/plot_lock.py` from the settling runs and model records of the clean-clone CI run of commit 4498d34 on six cores (schematic and model).
+`doc/lock_corners.png` overlays the model on the settling runs at the three corners. It is drawn by `benches/plot_lock.py` from the settling runs and model records of the two-core rehearsal at commit e85fb39 (schematic and model).
 
 ![Lock transients, model and settling runs](doc/lock_corners.png)
 
@@ -106,7 +108,7 @@ The parameter sets in `tests/cases/` were copied from bench model's runs at tt, 
 
 ### CI time
 
-The clean-clone rehearsal of `.ci/run` at commit 70de7bb on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, nothing else on the machine until its last 8 minutes, when the run of commit 4498d34 started on the other six cores) took 67 minutes of wall time (4018 s) and 130.5 CPU-minutes (`.ci/run` prints both), and failed: its settling run of 60 cycles at ss drifted 3.55 ps over its last 30 cycles, so bench loop exited with an error there and signoff ended SIGNOFF FAIL. Bench model took 16.1, 15.6 and 17.3 CPU-minutes at tt, ss and ff, bench loop 22.2, 19.7 and 17.7. Both planted faults were caught. Commit 4498d34 puts the settling run back at 75 cycles, which adds about 1 CPU-minute a corner. The rehearsal at commit 2361332 earlier the same night, with the older loop bench, ended SIGNOFF OPEN in 53 minutes and 103.6 CPU-minutes. The machine's speed moved between the two: one tuning-run deck took 44 CPU-seconds at about 00:10 and 54 to 60 at 03:10 to 03:30, on an otherwise idle core. So the CPU is within the 120 CPU-minutes of CI on the faster machine and over it on the slower one (pending item ci_time). No two-core rehearsal of commit 4498d34 was made. A clean-clone run of `.ci/run` at 4498d34 on six cores (`taskset -c 2-7`, empty HOME) ended SIGNOFF OPEN and exited 0 in 24.5 minutes and 127.7 CPU-minutes, with both planted faults caught. Bench model took 15.0, 14.1 and 15.7 CPU-minutes there and bench loop 20.1, 19.8 and 20.5. The clean-clone run of commit f003b3c (4498d34 with docs and plots only) on all eight cores, empty HOME, ended SIGNOFF OPEN and exited 0 in 25.7 minutes (1539 s) and 140.8 CPU-minutes, with eight benches sharing the machine. Bench model took 16.1, 15.4 and 17.0 CPU-minutes there.
+The clean-clone rehearsal of `.ci/run` at commit e85fb39 on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, nothing else on the machine) ended SIGNOFF OPEN and exited 0 in 59.1 minutes of wall time (3547 s) and 115.3 CPU-minutes (6871.9 s user and 45.4 s system, as `/usr/bin/time` reports for the whole run). Bench model took 14.0, 13.4 and 16.5 CPU-minutes at tt, ss and ff, bench loop 18.8, 13.9 and 18.1. Both planted faults were caught, in 67 s. A tuning-run deck that took 44 CPU-seconds on the fast machine of an earlier night and 58 on its slowest took 52 just before this run. Earlier runs: commit 70de7bb on two cores took 67 minutes and 130.5 CPU-minutes and failed bench loop at ss, and commit f003b3c on eight cores ended SIGNOFF OPEN in 25.7 minutes and 140.8 CPU-minutes. What brought it down is listed in doc/failures.md (CPU attempts 14 to 21): the start-up and pump runs shared between benches model and loop, one trim where two were needed, the search at 25 steps a VCO cycle, a coarser breakpoint grid in the settling run, fine steps in the detector run only around each sample, and vco_start's ff window 400 ns earlier.
 
 ## Control logic
 
