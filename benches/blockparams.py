@@ -355,6 +355,10 @@ def held_samples(vectors, vdd):
     instants = instants[instants + 1e-9 < time[-1]]
     if instants.size < PHASE_STEPS or zero.size < 2:
         raise BenchError(f"only {instants.size} samples held in the detector run")
+    after_edge = (instants - DETECTOR_FIRST) % REFERENCE_PERIOD
+    if np.any((after_edge < DETECTOR_TRACK[0]) | (after_edge > DETECTOR_TRACK[1])):
+        raise BenchError(f"a sample is held {after_edge.max() * 1e9:.2f} ns after its reference "
+                         f"edge, outside the run's fine steps")
     phases = []
     for instant in instants:
         before = zero[zero <= instant]

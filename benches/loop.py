@@ -458,8 +458,7 @@ def settle_run(corner, workdir, band, vtune, tuning):
     if zero.size < 2:
         raise BenchError("the settling run has no tank cycle in its tail")
     frequency = (zero.size - 1) / (zero[-1] - zero[0])
-    lag = loopmeas.trapezoid_lag(time, start, time[-1], frequency)
-    return state, loopmeas.moved_to_step(frequency, lag, MAX_STEP)
+    return state, at_trim_step(time, start, time[-1], [frequency], frequency)[0]
 
 
 def clock_netlist(vdd, band, reference_delay):
@@ -578,13 +577,10 @@ def clock_vectors(raw, names):
     return {"time": vectors["time"], **{name: vectors[inner] for name, inner in local.items()}}
 
 
-def at_trim_step(raw, frequencies):
-    """Frequencies of a staircase run at 25 steps a VCO cycle, one a window, as the trims' 50
-    steps would read them."""
-    import tune
-    time = loopmeas.read_raw(raw, ["time"])["time"]
-    windows = len(frequencies) * (tune.RAMP + tune.MEASURE)
-    lag = loopmeas.trapezoid_lag(time, time[-1] - windows, time[-1], VCO_HZ)
+def at_trim_step(time, start, stop, frequencies, tone=VCO_HZ):
+    """Frequencies read between start and stop of a run at 25 steps a VCO cycle, as the trims'
+    50 steps would read them."""
+    lag = loopmeas.trapezoid_lag(time, start, stop, tone)
     return np.array([loopmeas.moved_to_step(frequency, lag, MAX_STEP) for frequency in frequencies])
 
 
@@ -609,7 +605,9 @@ def search_run(corner, workdir, state):
             freq, swing, steady, offset = tune.run_bands(corner, workdir, states, [code], levels,
                                                          least_settle=SEARCH_SETTLE,
                                                          step=tune.COARSE_STEP)[code]
-            freq = at_trim_step(workdir / f"band{code}.raw",
+            time = loopmeas.read_raw(workdir / f"band{code}.raw", ["time"])["time"]
+            windows = len(levels) * (tune.RAMP + tune.MEASURE)
+            freq = at_trim_step(time, time[-1] - windows, time[-1],
                                 tune.settled_frequencies(levels, freq, offset))
             results[code] = (search_count(freq[0]), freq)
             print(f"search code {code}: {freq[0] / 1e9:.5f} GHz, {swing[0]:.3f} V, count "
