@@ -108,7 +108,7 @@ The parameter sets in `tests/cases/` were copied from bench model's runs at tt, 
 
 ### CI time
 
-The clean-clone rehearsal of `.ci/run` at commit e85fb39 on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, nothing else on the machine) ended SIGNOFF OPEN and exited 0 in 59.1 minutes of wall time (3547 s) and 115.3 CPU-minutes (6871.9 s user and 45.4 s system, as `/usr/bin/time` reports for the whole run). Bench model took 14.0, 13.4 and 16.5 CPU-minutes at tt, ss and ff, bench loop 18.8, 13.9 and 18.1. Both planted faults were caught, in 67 s. A tuning-run deck that took 44 CPU-seconds on the fast machine of an earlier night and 58 on its slowest took 52 just before this run. Earlier runs: commit 70de7bb on two cores took 67 minutes and 130.5 CPU-minutes and failed bench loop at ss, and commit f003b3c on eight cores ended SIGNOFF OPEN in 25.7 minutes and 140.8 CPU-minutes. What brought it down is listed in doc/failures.md (CPU attempts 14 to 21): the start-up and pump runs shared between benches model and loop, one trim where two were needed, the search at 25 steps a VCO cycle, a coarser breakpoint grid in the settling run, fine steps in the detector run only around each sample, and vco_start's ff window 400 ns earlier.
+The clean-clone rehearsal of `.ci/run` at commit e85fb39 on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, nothing else on the machine) ended SIGNOFF OPEN and exited 0 in 59.1 minutes of wall time (3547 s) and 115.3 CPU-minutes (6871.9 s user and 45.4 s system, as `/usr/bin/time` reports for the whole run). Bench model took 14.0, 13.4 and 16.5 CPU-minutes at tt, ss and ff, bench loop 18.8, 13.9 and 18.1. Both planted faults were caught, in 67 s. A tuning-run deck that took 44 CPU-seconds on the fast machine of an earlier night and 58 on its slowest took 52 just before this run. A clean-clone run of `.ci/run` at commit 8b0aa28 (e85fb39 with the loop bench's two frequency moves through one helper and a guard on the detector run) on all eight cores, empty HOME, ended SIGNOFF OPEN and exited 0 in 27.2 minutes (1629 s) and 138.5 CPU-minutes, over CI's 120, with eight benches sharing the machine at once. Bench model took 18.0, 15.0 and 15.9 CPU-minutes there and bench loop 18.7, 20.1 and 23.9, and its loop figures matched the two-core rehearsal's (pending item ci_time). Earlier runs: commit 70de7bb on two cores took 67 minutes and 130.5 CPU-minutes and failed bench loop at ss, and commit f003b3c on eight cores ended SIGNOFF OPEN in 25.7 minutes and 140.8 CPU-minutes. What brought it down is listed in doc/failures.md (CPU attempts 14 to 21): the start-up and pump runs shared between benches model and loop, one trim where two were needed, the search at 25 steps a VCO cycle, a coarser breakpoint grid in the settling run, fine steps in the detector run only around each sample, and vco_start's ff window 400 ns earlier.
 
 ## Control logic
 
