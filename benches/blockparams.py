@@ -93,10 +93,7 @@ def transient(step, stop, raw, saved):
 
 
 def simulate(workdir, name, text, saved=None, stop=None):
-    """Run one deck. A transient returns its saved vectors, any other run its printed lines.
-
-    A transient that another bench of the signoff run has made already is taken from it.
-    """
+    """Run one deck. A transient returns its saved vectors, any other run its printed lines."""
     workdir = Path(workdir)
     raw = workdir / f"{name}.raw"
     text = text.replace("RAWFILE", str(raw))
@@ -104,7 +101,9 @@ def simulate(workdir, name, text, saved=None, stop=None):
         raw.unlink()
     if saved is None:
         return spice.run(workdir, name, text)
-    spice.shared_run(workdir, name, text, raw)
+    spice.run(workdir, name, text)
+    if not raw.exists():
+        raise BenchError(f"{name} wrote no raw file")
     try:
         vectors = loopmeas.read_raw(raw, ["time"] + saved)
     except loopmeas.MeasureError as error:

@@ -405,7 +405,7 @@ def steady_state(workdir, name, deck):
     raw = Path(workdir) / f"{name}.raw"
     if raw.exists():
         raw.unlink()
-    spice.shared_run(workdir, name, deck(raw), raw)
+    spice.run(workdir, name, deck(raw))
     state, (steady, wander, ripple) = tune.snapshot(raw)
     if not steady:
         raise BenchError(f"the run {name} is not steady over its tail: frequency within "
@@ -416,8 +416,8 @@ def steady_state(workdir, name, deck):
 
 def startup_run(corner, workdir, band, name="startup"):
     """Oscillator with its loads from enable, on the tuning runs' deck, and its state at the
-    last tank peak. It is bench model's own start-up run, vtune included, so the two benches
-    share it."""
+    last tank peak. The deck is that of bench model's start-up run, vtune included, run here
+    again, because no bench takes another's runs."""
     import tune
     vtune = tune.startup_vtune(corner.vdd)
     return steady_state(workdir, name, lambda raw: tune.startup_deck(corner, raw, band, vtune))

@@ -1,11 +1,8 @@
 """Shared ngspice plumbing of the benches: the signoff environment and batch runs."""
 
-import fcntl
-import hashlib
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -105,55 +102,3 @@ def finish(name, process, log):
 def run(workdir, name, text):
     return finish(name, *start(workdir, name, text))
 
-
-# RUNS SHARED BY BENCHES
-# Benches model and loop share their start-up run and the pump's block run. Within one signoff
-# run the first bench to reach such a deck runs it, and the other waits for it and takes its raw
-# file and log.
-
-def deck_key(text, raw):
-    """Hash of what a deck simulates: its text with the raw file's path taken out and each
-    included file's lines in place of its path, comments left out."""
-    digest = hashlib.sha256()
-    for line in text.replace(str(raw), "RAW").splitlines():
-        if line.lower().startswith(".include "):
-            path = Path(line.split(None, 1)[1].strip())
-            body = [row for row in path.read_text().splitlines() if not row.startswith("*")]
-            line = "\n".join(body)
-        digest.update(line.encode() + b"\n")
-    return digest.hexdigest()
-
-
-def run_store(workdir):
-    """Folder of the runs shared within this signoff run, or None outside one."""
-    for folder in Path(workdir).resolve().parents:
-        if (folder / ".signoff").exists():
-            return folder / "shared"
-    return None
-
-
-def shared_run(workdir, name, text, raw):
-    """Run a deck that writes raw, or take the raw file and log of the same deck from another
-    bench of this signoff run. Returns the log."""
-    store = run_store(workdir)
-    if store is None:
-        return run(workdir, name, text)
-    store.mkdir(exist_ok=True)
-    key = deck_key(text, raw)
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        kept_raw, kept_log = store / f"{key}.raw", store / f"{key}.log"
-        if kept_raw.exists() and kept_log.exists():
-            Path(workdir, f"{name}.spice").write_text(text)
-            shutil.copyfile(kept_log, Path(workdir) / f"{name}.log")
-            if Path(raw).exists():
-                Path(raw).unlink()
-            os.link(kept_raw, raw)
-            return kept_log.read_text(errors="replace")
-        output = run(workdir, name, text)
-        if not Path(raw).exists():
-            raise BenchError(f"{name} wrote no raw file")
-        kept_raw.unlink(missing_ok=True)
-        os.link(raw, kept_raw)
-        shutil.copyfile(Path(workdir) / f"{name}.log", kept_log)
-        return output

@@ -582,7 +582,7 @@ def start_states(corner, workdir, vtune, bands=None):
     for band in bands:
         name = f"startup{band}"
         raw = Path(workdir) / f"{name}.raw"
-        spice.shared_run(workdir, name, startup_deck(corner, raw, band, vtune), raw)
+        spice.run(workdir, name, startup_deck(corner, raw, band, vtune))
         states[band], (started, wander, ripple) = snapshot(raw)
         print(f"start-up in band {band}, tail: frequency within {wander / 1e6:.3f} MHz, swing "
               f"within {100 * ripple:.2f}% peak to peak", flush=True)
