@@ -2,6 +2,7 @@
 """Benches of demsspll that signoff runs, one module each beside this file."""
 
 import importlib
+import resource
 import sys
 from pathlib import Path
 
@@ -15,7 +16,19 @@ def main():
         print(f"usage: characterise.py {{{'|'.join(BENCHES)}}} [options]", file=sys.stderr)
         return 2
     module = importlib.import_module(sys.argv[1])
-    return module.main(sys.argv[2:])
+    try:
+        return module.main(sys.argv[2:])
+    finally:
+        print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
+
+
+def cpu_seconds():
+    """CPU of this bench, its own and that of every simulation it waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import resource
 import time as clock
 import sys
 from pathlib import Path
@@ -1088,7 +1087,5 @@ def main(argv):
     except (BenchError, loopmeas.MeasureError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         code = 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
     print(f"wall_min = {(clock.time() - started) / 60:.1f}")
     return code
