@@ -70,12 +70,12 @@ XMXUPN2 up_excess_n1 dn_raw_b up_excess_n2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.1
 XMXUPN3 up_excess_n2 arm_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMXUPIP up_excess up_excess_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMXUPIN up_excess up_excess_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* A current ramp sets the tracking dead zone. An RC delay moved -28% to +34% between corners,
-* while the ramp current moves under 10%, and the skewed inverter, which trips near 0.6 V,
-* takes back most of what the MIM adds. The trip point stays inside the source's headroom at 1.71 V.
-XMRUPS ramp_up bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4.3 l=1 nf=1 as=1.247 ad=1.247 ps=9.18 pd=9.18 $ 17 uA, 2.15 times the reference
-XMRUPR ramp_up up_excess_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds the ramp within 30 mV of vss against the source
-XCUPR ramp_up vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about half the ramp capacitance, the rest is device and wire
+* A current ramp sets the tracking dead zone. Its current is Cs*Vtrip*f_ref from the reference
+* below, so the time to the trip point is a ratio of MIM capacitors times the reference period.
+XMRUPS ramp_up ramp_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 as=1.74 ad=1.16 ps=12.87 pd=8.58 $ eight units of the reference's source
+XMRUPR ramp_up up_excess_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds the ramp within 30 mV of vss against the source
+XCUPR ramp_up vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ sets the ramp time with XCSAMPLE, device and wire add about a third
+Cwire_ramp_up ramp_up vss 1f $ wire
 XMDUPP1 up_long_b ramp_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, so the inverter trips near 0.6 V
 XMDUPN1 up_long_b ramp_up vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ strong, same reason
 XMDUPP up_long up_long_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -109,9 +109,10 @@ XMXDNN3 dn_excess_n2 arm_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=
 XMXDNIP dn_excess dn_excess_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMXDNIN dn_excess dn_excess_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * same ramp as the up side
-XMRDNS ramp_dn bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4.3 l=1 nf=1 as=1.247 ad=1.247 ps=9.18 pd=9.18 $ 17 uA, 2.15 times the reference
-XMRDNR ramp_dn dn_excess_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds the ramp within 30 mV of vss against the source
-XCDNR ramp_dn vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about half the ramp capacitance, the rest is device and wire
+XMRDNS ramp_dn ramp_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 as=1.74 ad=1.16 ps=12.87 pd=8.58 $ eight units of the reference's source
+XMRDNR ramp_dn dn_excess_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds the ramp within 30 mV of vss against the source
+XCDNR ramp_dn vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ as XCUPR
+Cwire_ramp_dn ramp_dn vss 1f $ wire
 XMDDNP1 dn_long_b ramp_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, so the inverter trips near 0.6 V
 XMDDNN1 dn_long_b ramp_dn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ strong, same reason
 XMDDNP dn_long dn_long_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -149,14 +150,65 @@ XMLIN active_b active vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12
 XMLOP fll_act active_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMLON fll_act active_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
-* DELAY BIAS
+* OTA TAIL BIAS
 * Self-biased reference, 7.8 uA set by the gate-source difference of a 1:4 pair across XRB.
-* The pair runs in moderate inversion, where the current moves little with process and temperature.
+* Only the amplifier's tail takes it, so its drift with temperature leaves the ramps alone.
 XMBN1 bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ wide for low overdrive
 XMBN2 bias_p bias_n bias_r vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 as=9.57 ad=9.28 ps=83.2 pd=80.58 $ four times XMBN1
 XRB bias_r vss vss sky130_fd_pr__res_xhigh_po w=1 l=3 $ 6 kohm
-XMBP1 bias_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ l=1 like the ramp sources
+XMBP1 bias_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ l=1 like the tail
 XMBP2 bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XMBP1
+
+* RAMP REFERENCE PHASES
+* sample joins sense while ref is low and is dumped while ref is high, never both, so the
+* charge step on sense falls 5 ns away from the ramps, which run around the rising edge
+XMPD1P ref_delay_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMPD1N ref_delay_b ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMPD2P ref_delay ref_delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMPD2N ref_delay ref_delay_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMPCP1 connect_p ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ NOR, two in series
+XMPCP2 connect ref_delay connect_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMPCN1 connect ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMPCN2 connect ref_delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMPAP1 dump_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMPAP2 dump_b ref_delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMPAN1 dump_b ref dump_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ NAND, two in series
+XMPAN2 dump_n ref_delay vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMPAIP dump dump_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMPAIN dump dump_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* RAMP REFERENCE
+* sense is held at the trip point of a replica of the ramps' detecting inverter while XCSAMPLE
+* takes Cs*Vtrip from it every reference period, so the mirrored current is Cs*Vtrip*f_ref
+XMSC sense connect sample vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ settles XCSAMPLE within 1 ns at 1.71 V
+XMSD sample dump vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same
+XCSAMPLE sample vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 103 fF, Cs
+XCSENSE sense vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF, keeps the charge step on sense near a fifth of Vtrip
+XMSS sense ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit source, 6 uA at tt
+XMTP trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ replica of XMDUPP1
+XMTN trip trip vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ replica of XMDUPN1
+* amplifier, pmos pair so that its inputs near 0.6 V keep the tail in saturation at 1.71 V
+XMOT ota_tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half of XMBP2, about 4 uA
+XMOA ota_out sense ota_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low threshold, so the tail keeps 0.3 V at ss, 1.71 V, -40 C
+XMOB ota_mirror trip ota_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XMOA
+XMOC ota_out ota_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMOD ota_mirror ota_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRZ ota_out ota_zero vss sky130_fd_pr__res_xhigh_po w=1 l=17 $ 34 kohm, zero near the sense node's pole
+XCOTA ota_zero vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, integrator
+* current set by the amplifier, degenerated so the loop gain stays low enough for XCOTA
+XMG ref_gate ota_out gate_deg vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ wide, so ota_out sits near 0.7 V
+XRG gate_deg vss vss sky130_fd_pr__res_xhigh_po w=1 l=10 $ 20 kohm
+
+* REFERENCE START-UP
+* While the reference current is under about half its value, run stays low and XMK lifts
+* ota_out, which would otherwise slew up from ground on the amplifier's tail alone.
+XMKS run ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 0.42 of the unit source
+XMKD run bias_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ about 1.5 uA, a fifth of XMBN1
+XMK ota_out run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ about 15 uA, four times the tail
+XMGD ref_gate ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit, as XMSS
+* the ramps' gates get the mean through a 100 ns filter, so the sense node's ripple stays out
+XRF ref_gate ramp_gate vss sky130_fd_pr__res_xhigh_po w=1 l=50 $ 100 kohm
+XCF ramp_gate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF to vdd, so the gate follows the supply
 
 * START-UP
 XMSU start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak long pull-up, about 1 uA
