@@ -22,6 +22,10 @@ XMGEARP gear_b gear vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0
 XMGEARN gear_b gear vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMDNP dn_b dn_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMDNN dn_b dn_buffer vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* the unit sources' dump switches follow dn_b through one more inverter, so the output switch closes
+* before the dump opens and the source's drain never floats up while vtune is connected
+XMDDP dn_dump dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives two 3.5 um dump switches
+XMDDN dn_dump dn_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half the pfet
 * gear drivers taper up from light NAND gates, because NANDs sized for the wide switches need a
 * stronger up_buffer and dn_buffer, whose load on the input inverters lost 80 ps pulses
 XMUGPA up_gear_nand up_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
@@ -77,10 +81,11 @@ XMWNU_T vtune up_buffer sink_unit_t vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 
 XMWNG_T vtune up_gear sink_gear_t vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16
 XMWPU_T vtune dn_b source_unit_t vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
 XMWPG_T vtune dn_gear_b source_gear_t vdd sky130_fd_pr__pfet_01v8 w=56 l=0.25 nf=8 as=10.15 ad=8.12 ps=72.9 pd=58.32
-* idle current is steered to the rails, so the sources stay in saturation and do not kick their bias
-XMDNU_T vdd up_b sink_unit_t vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* idle unit current goes to a dump node held at vtune, so a unit source's drain does not move when
+* it is steered and shares no charge with vtune; idle gear current goes to the rails
+XMDNU_T dump_t up_b sink_unit_t vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMDNG_T vdd up_gear_b sink_gear_t vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16
-XMDPU_T vss dn_buffer source_unit_t vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
+XMDPU_T dump_t dn_dump source_unit_t vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
 XMDPG_T vss dn_gear source_gear_t vdd sky130_fd_pr__pfet_01v8 w=56 l=0.25 nf=8 as=10.15 ad=8.12 ps=72.9 pd=58.32
 
 * INTEGRAL OUTPUT
@@ -93,12 +98,41 @@ XMWNU_C c1 up_buffer sink_unit_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=
 XMWNG_C c1 up_gear sink_gear_c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMWPU_C c1 dn_b source_unit_c vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
 XMWPG_C c1 dn_gear_b source_gear_c vdd sky130_fd_pr__pfet_01v8 w=14 l=0.25 nf=2 as=4.06 ad=2.03 ps=29.16 pd=14.58
-XMDNU_C vdd up_b sink_unit_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMDNU_C dump_c up_b sink_unit_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMDNG_C vdd up_gear_b sink_gear_c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMDPU_C vss dn_buffer source_unit_c vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
+XMDPU_C dump_c dn_dump source_unit_c vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
 XMDPG_C vss dn_gear source_gear_c vdd sky130_fd_pr__pfet_01v8 w=14 l=0.25 nf=2 as=4.06 ad=2.03 ps=29.16 pd=14.58
+
+* DUMP FOLLOWERS
+* one an output, each an nfet and a pfet pair with tied outputs, so that one pair conducts over the
+* widened window. In idle the unit source and sink cancel at the dump node, and in a pulse the
+* follower takes the 10 uA of the side still dumping.
+XMFTN_T tail_n_t ib_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 20 uA, twice the diode
+XMFN1_T mirror_p_t vtune tail_n_t vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ lvt, near weak inversion for gm and headroom
+XMFN2_T dump_t dump_t tail_n_t vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches XMFN1_T
+XMFMP1_T mirror_p_t mirror_p_t vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ lvt and wide for a low drop, so the nfet pair keeps its drain headroom at the window top
+XMFMP2_T dump_t mirror_p_t vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ matches XMFMP1_T
+XMFTP_T tail_p_t bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 as=2.175 ad=2.175 ps=15.58 pd=15.58 $ 20 uA, twice a unit source
+XMFP1_T mirror_n_t vtune tail_p_t vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ lvt, twice the nfet pair for its mobility
+XMFP2_T dump_t dump_t tail_p_t vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ matches XMFP1_T
+XMFMN1_T mirror_n_t mirror_n_t vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ lvt for the pfet pair's drain headroom at the window bottom
+XMFMN2_T dump_t mirror_n_t vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches XMFMN1_T
+XCDUMP_T dump_t vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 0.3 pF, holds the node through a pulse and sets the dominant pole
+XMFTN_C tail_n_c ib_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMFTN_T
+XMFN1_C mirror_p_c c1 tail_n_c vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMFN1_T
+XMFN2_C dump_c dump_c tail_n_c vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMFN2_T
+XMFMP1_C mirror_p_c mirror_p_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XMFMP1_T
+XMFMP2_C dump_c mirror_p_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XMFMP2_T
+XMFTP_C tail_p_c bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 as=2.175 ad=2.175 ps=15.58 pd=15.58 $ as XMFTP_T
+XMFP1_C mirror_n_c c1 tail_p_c vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XMFP1_T
+XMFP2_C dump_c dump_c tail_p_c vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XMFP2_T
+XMFMN1_C mirror_n_c mirror_n_c vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMFMN1_T
+XMFMN2_C dump_c mirror_n_c vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMFMN2_T
+XCDUMP_C dump_c vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ as XCDUMP_T
 
 * WIRE LOADS
 Cwire_vtune vtune vss 3f $ wire load estimate
 Cwire_c1 c1 vss 3f $ wire load estimate
+Cwire_dump_t dump_t vss 3f $ wire load estimate
+Cwire_dump_c dump_c vss 3f $ wire load estimate
 .ends fll_cp
