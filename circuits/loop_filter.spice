@@ -15,10 +15,10 @@ XR3 tap2 tap3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=4.706
 XR4 tap3 c1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=4.706
 
 * GEAR SWITCH
-* transmission gate near 200 ohm at mid-window, where both halves are weakest
-* placed on the c1 side so its junctions load C1 rather than vtune
-XMGEARSN tap1 gear c1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 as=5.22 ad=3.48 ps=37.74 pd=25.16
-XMGEARSP tap1 gear_b c1 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 as=8.7 ad=6.96 ps=62.9 pd=50.32
+* lvt transmission gate, because at ss, 1.71 V and -40 C a standard pair is about 5 kohm at
+* mid-window with its pfet off. Placed on the c1 side so its junctions load C1 rather than vtune.
+XMGEARSN tap1 gear c1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 as=5.22 ad=3.48 ps=37.74 pd=25.16 $ 90 ohm with the pfet at mid-window at tt, 290 ohm at ss, 1.71 V, -40 C
+XMGEARSP tap1 gear_b c1 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 as=8.7 ad=6.96 ps=62.9 pd=50.32 $ l=0.35 is the lvt pfet minimum, twice the nfet width for mobility
 
 * CAPACITORS
 * C1 of 23 pF as sixteen 1.44 pF plates
