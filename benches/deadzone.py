@@ -20,7 +20,7 @@ from spice import BenchError  # noqa: E402
 FIRST = 2e-9
 SETTLE = 1e-6
 QUIET_CYCLES = 2                 # zero spacing, the pump's idle charge
-SPACINGS_PS = (350, 450, 550, 650, 800)
+SPACINGS_PS = (500, 600, 700, 850)
 REPEATS = 2
 PLATEAU_PS = 3000                # one long pulse a side, read for the pump's own current
 PLATEAU_WINDOW = (1.2e-9, 2.6e-9)

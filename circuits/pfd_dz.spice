@@ -74,7 +74,7 @@ XMXUPIN up_excess up_excess_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 
 * below, so the time to the trip point is a ratio of MIM capacitors times the reference period.
 XMRUPS ramp_up ramp_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 as=1.74 ad=1.16 ps=12.87 pd=8.58 $ eight units of the reference's source
 XMRUPR ramp_up up_excess_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds the ramp within 30 mV of vss against the source
-XCUPR ramp_up vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ sets the ramp time with XCSAMPLE, device and wire add about a third
+XCUPR ramp_up vss sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22 $ sets the ramp time with XCSAMPLE, device and wire add about a third
 Cwire_ramp_up ramp_up vss 1f $ wire
 XMDUPP1 up_long_b ramp_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, so the inverter trips near 0.6 V
 XMDUPN1 up_long_b ramp_up vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ strong, same reason
@@ -111,7 +111,7 @@ XMXDNIN dn_excess dn_excess_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 
 * same ramp as the up side
 XMRDNS ramp_dn ramp_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 as=1.74 ad=1.16 ps=12.87 pd=8.58 $ eight units of the reference's source
 XMRDNR ramp_dn dn_excess_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds the ramp within 30 mV of vss against the source
-XCDNR ramp_dn vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ as XCUPR
+XCDNR ramp_dn vss sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22 $ as XCUPR
 Cwire_ramp_dn ramp_dn vss 1f $ wire
 XMDDNP1 dn_long_b ramp_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, so the inverter trips near 0.6 V
 XMDDNN1 dn_long_b ramp_dn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ strong, same reason
