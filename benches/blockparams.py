@@ -28,14 +28,23 @@ JOBS = simulations_at_once()
 
 # PFD CYCLES
 # Each cycle gets its own edge spacing (positive when div32 is late, so UP is wide), and the
-# activity latch is read and then cleared within the cycle.
+# activity latch is read and then cleared within the cycle. The track cycles start once the
+# ramp reference, clocked by ref, has settled, and both clocks run at zero spacing until then.
+# The track dead zone comes from fll_cp's charge at its own current, which a long pulse of
+# each side gives, so the pump's pulse loss counts.
 PFD_FIRST = 3e-9
 PFD_ACQUIRE = [0, 40, -40, 50, -50, 60, -60, 70, -70, 80, -80, 90, -90, 100, -100, 120, -120,
                150, -150, 300, -300]
+PFD_TRACK_FIRST = 1.003e-6
 PFD_TRACK = [0, 300, -300, 700, -700, 800, -800]
+PFD_PLATEAU = 3000               # ps, the long pulse of each side
+PFD_PLATEAU_WINDOW = (1.2e-9, 2.6e-9)
+PFD_IDLE_WINDOW = (4.8e-9, 5.8e-9)
 PFD_READ = 6.0e-9                # after the edge, when fll_act is read
 PFD_CLEAR = 6.5e-9               # after the edge, clear asserted for 1 ns
 PFD_STEP = 10e-12                # every width within 0.6 ps of a 2 ps run, at a sixth of the CPU
+PFD_FINE_SPAN = (-0.5e-9, 1.5e-9)
+PFD_COARSE_STEP = 200e-12        # between the cycles, where only the ramp reference moves
 DEAD_ZONE_ACQUIRE_ERROR = 300
 DEAD_ZONE_TRACK_ERRORS = (700, 800)
 MINIMUM_PULSE = 20e-12           # narrower track pulses are not used for the dead zone
@@ -161,9 +170,12 @@ def level_at(time, signal, instants):
 # PFD_DZ
 
 def pfd_schedule():
-    errors = PFD_ACQUIRE + [0] + PFD_TRACK
-    acquire = [True] * len(PFD_ACQUIRE) + [False] * (1 + len(PFD_TRACK))
-    edges = PFD_FIRST + REFERENCE_PERIOD * np.arange(len(errors))
+    """First edge, edge spacing and mode of every measured cycle."""
+    track = [0] + PFD_TRACK + [PFD_PLATEAU, -PFD_PLATEAU]
+    errors = PFD_ACQUIRE + track
+    acquire = [True] * len(PFD_ACQUIRE) + [False] * len(track)
+    edges = np.concatenate((PFD_FIRST + REFERENCE_PERIOD * np.arange(len(PFD_ACQUIRE)),
+                            PFD_TRACK_FIRST + REFERENCE_PERIOD * np.arange(len(track))))
     return edges, np.array(errors) * 1e-12, np.array(acquire)
 
 
@@ -171,17 +183,23 @@ def pfd_deck(corner, cells):
     """Both clocks through 50 ohm, one edge spacing a cycle, loaded by fll_cp in its own gear."""
     vdd = corner.vdd
     edges, errors, acquire = pfd_schedule()
-    reference = edges + np.maximum(-errors, 0)
-    divider = edges + np.maximum(errors, 0)
+    waiting = np.arange(edges[len(PFD_ACQUIRE) - 1] + REFERENCE_PERIOD, PFD_TRACK_FIRST - 1e-12,
+                        REFERENCE_PERIOD)
+    reference = np.sort(np.concatenate((edges + np.maximum(-errors, 0), waiting)))
+    divider = np.sort(np.concatenate((edges + np.maximum(errors, 0), waiting)))
     stop = edges[-1] + REFERENCE_PERIOD
     mode = [(0.0, vdd if acquire[0] else 0.0)]
     clear = [(0.0, vdd), (1e-9, vdd), (1.1e-9, 0.0)]
     for index, edge in enumerate(edges):
         level = vdd if acquire[index] else 0.0
         if index and acquire[index] != acquire[index - 1]:
-            mode += [(edge - 3e-9, mode[-1][1]), (edge - 2.9e-9, level)]
+            # the mode changes a cycle after the last of the old, so the wait is spent in track
+            switch = edges[index - 1] + REFERENCE_PERIOD - 3e-9
+            mode += [(switch, mode[-1][1]), (switch + 0.1e-9, level)]
         start = edge + PFD_CLEAR
         clear += [(start, 0.0), (start + 0.1e-9, vdd), (start + 1e-9, vdd), (start + 1.1e-9, 0.0)]
+    spans = [(edge + PFD_FINE_SPAN[0], edge + abs(error) + PFD_FINE_SPAN[1])
+             for edge, error in zip(edges, errors)]
     lines = header_lines(corner, "pfd_dz dead zones and activity threshold") + [
         f"Vsupply vdd 0 {vdd}",
         f"Vreference reference 0 {pwl(edge_train(reference, vdd))}",
@@ -199,27 +217,38 @@ def pfd_deck(corner, cells):
         f"Vc1 c1 0 {vdd / 2}",
         "Xpump vdd 0 up dn en acquire vtune c1 ib_cp fll_cp",
         "Cact fll_act 0 5f",
+        *spice.fine_steps(spans, PFD_STEP),
         "",
     ]
     saved = ["v(up)", "v(dn)", "v(fll_act)", "v(ref)", "v(div32)", "i(vtune)", "i(vc1)"]
-    return "\n".join(lines + transient(PFD_STEP, stop, "RAWFILE", saved)) + "\n", saved, stop
+    return "\n".join(lines + transient(PFD_COARSE_STEP, stop, "RAWFILE", saved)) + "\n", saved, stop
 
 
 def pfd_cycles(vectors, vdd):
-    """Output widths, pump charge and latch state of every cycle of the PFD run."""
+    """Output widths, pump charge, pump current and latch state of every cycle of the PFD run.
+
+    current is the pump's mean output current over the plateau window less its idle current
+    later in the cycle, which only the long pulses use.
+    """
     edges, errors, acquire = pfd_schedule()
     time = vectors["time"]
+    pump = vectors["i(vtune)"] + vectors["i(vc1)"]
     rows = []
     for edge, error, mode in zip(edges, errors, acquire):
         start, stop = edge - 1e-9, edge + PFD_READ - 0.2e-9
         up = time_above(time, vectors["v(up)"], vdd / 2, start, stop)
         dn = time_above(time, vectors["v(dn)"], vdd / 2, start, stop)
         inside = (time >= start) & (time <= stop)
-        charge = float(np.trapezoid(vectors["i(vtune)"][inside] + vectors["i(vc1)"][inside], time[inside]))
+        charge = float(np.trapezoid(pump[inside], time[inside]))
+        levels = []
+        for begin, end in (PFD_PLATEAU_WINDOW, PFD_IDLE_WINDOW):
+            window = (time >= edge + begin) & (time <= edge + end)
+            levels.append(float(np.trapezoid(pump[window], time[window])) / (end - begin))
         active = level_at(time, vectors["v(fll_act)"], edge + PFD_READ) > vdd / 2
         cleared = level_at(time, vectors["v(fll_act)"], edge + REFERENCE_PERIOD - 0.5e-9) < vdd / 2
         rows.append({"acquire": bool(mode), "error": float(error), "up": up, "dn": dn,
-                     "charge": charge, "active": bool(active), "cleared": bool(cleared)})
+                     "charge": charge, "current": levels[0] - levels[1], "active": bool(active),
+                     "cleared": bool(cleared)})
     return rows
 
 
@@ -236,13 +265,26 @@ def pfd_figures(rows):
         dn = row(acquire, -error)
         return error * 1e-12 - (up["up"] - up["dn"]), error * 1e-12 - (dn["dn"] - dn["up"])
 
-    def track_zones(side):
+    def pump_current(sign):
+        # i(vtune) and i(vc1) flow into the holding sources, so UP reads negative
+        current = sign * -row(False, sign * PFD_PLATEAU)["current"]
+        if not current > 0:
+            raise BenchError(f"fll_cp's {'up' if sign > 0 else 'dn'} current in track is "
+                             f"{current:.3g} A, not positive")
+        return current
+
+    def track_zones(sign):
         # an error inside the dead zone gives no pulse and only a bound, so it is left out
+        current = pump_current(sign)
+        quiet = row(False, 0)["charge"]
         zones = []
         for error in DEAD_ZONE_TRACK_ERRORS:
-            zone = dead_zone(False, error)[side]
-            if error * 1e-12 - zone >= MINIMUM_PULSE:
-                zones.append(zone)
+            width = sign * -(row(False, sign * error)["charge"] - quiet) / current
+            if width < -MINIMUM_PULSE:
+                raise BenchError(f"a {'late' if sign > 0 else 'early'} divider of {error} ps "
+                                 f"moved fll_cp's charge the wrong way")
+            if width >= MINIMUM_PULSE:
+                zones.append(error * 1e-12 - width)
         if not zones:
             raise BenchError(f"the track dead zone is wider than {max(DEAD_ZONE_TRACK_ERRORS)} ps")
         return zones
@@ -260,8 +302,8 @@ def pfd_figures(rows):
         if not entry["cleared"]:
             raise BenchError(f"fll_act stayed set after clear at {entry['error'] * 1e12:.0f} ps")
     acquire_up, acquire_dn = dead_zone(True, DEAD_ZONE_ACQUIRE_ERROR)
-    track_up = track_zones(0)
-    track_dn = track_zones(1)
+    track_up = track_zones(1)
+    track_dn = track_zones(-1)
     zero = row(True, 0)
     slope = (row(True, 100)["charge"] - row(True, -100)["charge"]) / 200e-12
     if slope >= 0:

@@ -93,19 +93,30 @@ def _integral(time, current, start, stop):
     return float(np.trapezoid(np.interp(grid, time, current), grid))
 
 
-def cycle_charges(time, current, cycles):
-    """Charge that the pump takes from its outputs in each measured cycle, less its idle charge.
-
-    current is i(vtune) + i(vc1), the current into the holding sources, so UP (which sinks from
-    the outputs) gives a positive charge here and DN a negative one.
-    """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
+def pump_record(vectors):
+    """Time and the pump's output current i(vtune) + i(vc1), checked for a usable record."""
+    try:
+        time = np.asarray(vectors["time"], dtype=float)
+        current = np.asarray(vectors["i(vtune)"], dtype=float) + np.asarray(vectors["i(vc1)"],
+                                                                            dtype=float)
+    except KeyError as error:
+        raise BenchError(f"the run saved no {error}") from error
+    except ValueError as error:
+        raise BenchError(f"the pump current record is garbled: {error}") from error
     if time.ndim != 1 or time.size < 2 or time.shape != current.shape:
         raise BenchError("the pump current record is empty or garbled")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))
             and np.all(np.diff(time) > 0)):
         raise BenchError("the pump current record is not finite or not in time order")
+    return time, current
+
+
+def cycle_charges(time, current, cycles):
+    """Charge that the pump takes from its outputs in each measured cycle, less its idle charge.
+
+    current flows into the holding sources, so UP (which sinks from the outputs) reads negative
+    and its charge here is positive, and DN's is negative.
+    """
     charges = []
     for edge, spacing, measured in cycles:
         if measured and abs(spacing) < PLATEAU_PS * 1e-12:
@@ -120,8 +131,6 @@ def cycle_charges(time, current, cycles):
 
 def plateau_currents(time, current, cycles):
     """The pump's UP and DN currents in the middle of the long pulse of each side."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
     found = {}
     for edge, spacing, measured in cycles:
         if measured and abs(spacing) >= PLATEAU_PS * 1e-12:
@@ -129,7 +138,7 @@ def plateau_currents(time, current, cycles):
             idle_start = edge + abs(spacing) + 2e-9
             level = _integral(time, current, start, stop) / (stop - start)
             idle = _integral(time, current, idle_start, idle_start + 2e-9) / 2e-9
-            found["up" if spacing > 0 else "dn"] = -(level - idle) * (1 if spacing > 0 else -1)
+            found["up" if spacing > 0 else "dn"] = (idle - level) * (1 if spacing > 0 else -1)
     for side in ("up", "dn"):
         if side not in found:
             raise BenchError(f"no long {side} pulse gives the pump's current")
@@ -169,11 +178,7 @@ def fit_dead_zones(charges, currents):
 
 
 def figures(vectors, cycles):
-    try:
-        current = vectors["i(vtune)"] + vectors["i(vc1)"]
-        time = vectors["time"]
-    except KeyError as error:
-        raise BenchError(f"the run saved no {error}") from error
+    time, current = pump_record(vectors)
     currents = plateau_currents(time, current, cycles)
     zones = fit_dead_zones(cycle_charges(time, current, cycles), currents)
     return {

@@ -174,7 +174,9 @@ def test_pump_with_inverted_gm_fails():
 
 # PFD
 
-def pfd_rows(dead_zone=450e-12, threshold=60e-12, offset_charge=-10e-15, cleared=True):
+def pfd_rows(dead_zone=450e-12, threshold=60e-12, offset_charge=-10e-15, cleared=True,
+             current=20e-6, idle_charge=-3e-18):
+    """Cycles of an ideal PFD and pump. UP sinks from the outputs, so its charge reads negative."""
     rows = []
     edges, errors, acquire = blockparams.pfd_schedule()
     for error, mode in zip(errors, acquire):
@@ -183,34 +185,61 @@ def pfd_rows(dead_zone=450e-12, threshold=60e-12, offset_charge=-10e-15, cleared
         up = overlap + max(net, 0)
         dn = overlap + max(-net, 0)
         active = abs(error) > (threshold if mode else dead_zone)
-        charge = offset_charge * mode - 0.3e-3 * net
+        charge = offset_charge - 0.3e-3 * net if mode else idle_charge - current * net
+        long = not mode and abs(error) >= blockparams.PFD_PLATEAU * 1e-12
         rows.append({"acquire": bool(mode), "error": float(error), "up": up, "dn": dn,
-                     "charge": charge, "active": active, "cleared": cleared})
+                     "charge": charge, "current": -math.copysign(current, error) if long else 0.0,
+                     "active": active, "cleared": cleared})
     return rows
+
+
+def track_row(rows, error):
+    return next(entry for entry in rows if not entry["acquire"]
+                and abs(entry["error"] - error) < 1e-15)
 
 
 def test_pfd_dead_zones_and_threshold():
     figures = blockparams.pfd_figures(pfd_rows())
     assert figures["pfd_dead_zone_track_s"] == pytest.approx(450e-12, abs=1e-15)
+    assert figures["pfd_dead_zone_track_up_s"] == pytest.approx(450e-12, abs=1e-15)
+    assert figures["pfd_dead_zone_track_dn_s"] == pytest.approx(450e-12, abs=1e-15)
     assert figures["pfd_dead_zone_acquire_s"] == pytest.approx(0, abs=1e-15)
     assert figures["pfd_act_threshold_up_s"] == pytest.approx(65e-12, abs=1e-15)
     assert figures["pfd_act_at_zero"] == 0
     assert figures["fll_offset_acquire_s"] == pytest.approx(-10e-15 / 0.3e-3, rel=1e-6)
 
 
+def test_pfd_track_cycles_follow_the_settled_reference():
+    edges, errors, acquire = blockparams.pfd_schedule()
+    assert min(edges[~acquire]) >= 1e-6
+    assert max(edges[acquire]) < 1e-6
+    assert {3000e-12, -3000e-12} <= {round(error, 15) for error in errors[~acquire]}
+
+
 def test_pfd_worst_dead_zone_in_either_order():
     rows = pfd_rows()
-    for entry in rows:
-        if not entry["acquire"] and entry["error"] < -750e-12:
-            entry["dn"] -= 20e-12
+    # 20 ps less DN charge at 800 ps, then 40 ps less UP charge there
+    track_row(rows, -800e-12)["charge"] -= 20e-6 * 20e-12
     figures = blockparams.pfd_figures(rows)
     assert figures["pfd_dead_zone_track_dn_s"] == pytest.approx(450e-12, abs=1e-15)
     assert figures["pfd_dead_zone_track_max_s"] == pytest.approx(470e-12, abs=1e-15)
-    for entry in rows:
-        if not entry["acquire"] and entry["error"] > 750e-12:
-            entry["up"] -= 40e-12
+    track_row(rows, 800e-12)["charge"] += 20e-6 * 40e-12
     figures = blockparams.pfd_figures(rows)
+    assert figures["pfd_dead_zone_track_up_s"] == pytest.approx(450e-12, abs=1e-15)
     assert figures["pfd_dead_zone_track_max_s"] == pytest.approx(490e-12, abs=1e-15)
+
+
+def test_pfd_dead_zone_comes_from_the_charge_not_the_width():
+    rows = pfd_rows()
+    track_row(rows, 800e-12)["up"] += 100e-12
+    track_row(rows, 700e-12)["up"] += 100e-12
+    figures = blockparams.pfd_figures(rows)
+    assert figures["pfd_dead_zone_track_max_s"] == pytest.approx(450e-12, abs=1e-15)
+    # the same charge at half the pump's current is twice the width
+    for entry in rows:
+        entry["current"] /= 2
+    figures = blockparams.pfd_figures(rows)
+    assert figures["pfd_dead_zone_track_s"] == pytest.approx(800e-12 - 2 * 350e-12, abs=1e-15)
 
 
 def test_pfd_dead_zone_from_the_widest_error_only():
@@ -238,6 +267,23 @@ def test_pfd_pump_with_the_wrong_sign_fails():
     rows = pfd_rows()
     for entry in rows:
         entry["charge"] = -entry["charge"]
+    with pytest.raises(BenchError):
+        blockparams.pfd_figures(rows)
+
+
+def test_pfd_swapped_track_charge_fails():
+    rows = pfd_rows()
+    for error in (700e-12, 800e-12):
+        up, dn = track_row(rows, error), track_row(rows, -error)
+        up["charge"], dn["charge"] = dn["charge"], up["charge"]
+    with pytest.raises(BenchError):
+        blockparams.pfd_figures(rows)
+
+
+@pytest.mark.parametrize("current", [0.0, math.nan, 20e-6])
+def test_pfd_pump_current_missing_or_wrong_fails(current):
+    rows = pfd_rows()
+    track_row(rows, 3000e-12)["current"] = current
     with pytest.raises(BenchError):
         blockparams.pfd_figures(rows)
 
