@@ -65,16 +65,44 @@ XMGPN bias_gear_p gear bias_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.1
 XMGPP bias_gear_p gear_b bias_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMGPOFFP bias_gear_p gear vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* GEAR REFERENCES
+* The kit sets a device's threshold and model bin from its total width, so a multi-finger copy
+* of a single-finger diode gains a ratio that moves with process and temperature, and differently
+* for nfets and pfets. The gear current therefore crosses from single-finger to multi-finger
+* devices in two steps that are each exact: eight copies of the unit diode give 80 uA, which feeds
+* a multi-finger gear diode with the same fingers as the gear sources and sinks.
+XMGRN1 gear_ref_p bias_gear_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMDIODE
+XMGRN2 gear_ref_p bias_gear_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMDIODE
+XMGRN3 gear_ref_p bias_gear_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMDIODE
+XMGRN4 gear_ref_p bias_gear_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMDIODE
+XMGRN5 gear_ref_p bias_gear_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMDIODE
+XMGRN6 gear_ref_p bias_gear_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMDIODE
+XMGRN7 gear_ref_p bias_gear_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMDIODE
+XMGRN8 gear_ref_p bias_gear_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMDIODE
+XMGRP1 gear_ref_n bias_gear_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58 $ as XMBIASP
+XMGRP2 gear_ref_n bias_gear_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58 $ as XMBIASP
+XMGRP3 gear_ref_n bias_gear_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58 $ as XMBIASP
+XMGRP4 gear_ref_n bias_gear_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58 $ as XMBIASP
+XMGRP5 gear_ref_n bias_gear_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58 $ as XMBIASP
+XMGRP6 gear_ref_n bias_gear_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58 $ as XMBIASP
+XMGRP7 gear_ref_n bias_gear_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58 $ as XMBIASP
+XMGRP8 gear_ref_n bias_gear_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58 $ as XMBIASP
+XMGDN gear_ref_n gear_ref_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 as=2.9 ad=2.32 ps=22.9 pd=18.32 $ eight 2 um fingers at 10 uA, as the gear sinks
+XMGDP gear_ref_p gear_ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=31.2 l=0.5 nf=8 as=5.655 ad=4.524 ps=41.9 pd=33.52 $ eight 3.9 um fingers at 10 uA, as the gear sources
+XMGDNOFF gear_ref_n gear_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ holds the gear sinks off outside the gear
+XMGDPOFF gear_ref_p gear vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds the gear sources off outside the gear
+XMGDNEN gear_ref_n en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ and while disabled, when the gear diodes carry no current
+XMGDPEN gear_ref_p en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMGDNEN
+
 * PROPORTIONAL OUTPUT
 * unit sources copy 10 uA, the gear source adds 630 uA
 * the gear current is four times the integral output's, which damps the helper loop in the gear
 * and brings relock after a reference step under 1 us
-* widths trimmed in simulation so up and dn match at mid-window
-* the multi-finger gear devices carry more current per width than a single finger
+* widths trimmed in simulation so up and dn match at mid-window, the gear sources by two fingers
 XMSNU_T sink_unit_t ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMSNG_T sink_gear_t bias_gear_n vss vss sky130_fd_pr__nfet_01v8 w=110 l=0.5 nf=55 as=16.24 ad=16.24 ps=128.2 pd=128.2
+XMSNG_T sink_gear_t gear_ref_n vss vss sky130_fd_pr__nfet_01v8 w=126 l=0.5 nf=63 as=18.56 ad=18.56 ps=146.56 pd=146.56
 XMSPU_T source_unit_t bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 nf=1 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
-XMSPG_T source_gear_t bias_gear_p vdd vdd sky130_fd_pr__pfet_01v8 w=249.6 l=0.5 nf=64 as=37.32 ad=36.19 ps=276.5 pd=268.2
+XMSPG_T source_gear_t gear_ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=257.4 l=0.5 nf=66 as=38.454 ad=37.323 ps=284.92 pd=276.54
 * drain switches sized for a small drop at their current
 * pfet switches at l=0.25, since at l=0.15 they leak 0.14 nA/um at 27 C and 10 nA/um at 110 C
 XMWNU_T vtune up_buffer sink_unit_t vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -91,9 +119,9 @@ XMDPG_T vss dn_gear source_gear_t vdd sky130_fd_pr__pfet_01v8 w=56 l=0.25 nf=8 a
 * INTEGRAL OUTPUT
 * unit sources as in the proportional output, gear sources add 150 uA
 XMSNU_C sink_unit_c ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMSNG_C sink_gear_c bias_gear_n vss vss sky130_fd_pr__nfet_01v8 w=26 l=0.5 nf=13 as=4.06 ad=4.06 ps=32.06 pd=32.06
+XMSNG_C sink_gear_c gear_ref_n vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=15 as=4.64 ad=4.64 ps=36.64 pd=36.64
 XMSPU_C source_unit_c bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 nf=1 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
-XMSPG_C source_gear_c bias_gear_p vdd vdd sky130_fd_pr__pfet_01v8 w=58.5 l=0.5 nf=15 as=9.048 ad=9.048 ps=67.04 pd=67.04
+XMSPG_C source_gear_c gear_ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=62.4 l=0.5 nf=16 as=10.179 ad=9.048 ps=75.42 pd=67.04
 XMWNU_C c1 up_buffer sink_unit_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMWNG_C c1 up_gear sink_gear_c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMWPU_C c1 dn_b source_unit_c vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
