@@ -74,9 +74,9 @@ XMXUPIN up_excess up_excess_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 
 * below, so the time to the trip point is a ratio of MIM capacitors times the reference period.
 XMRUPS ramp_up ramp_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 as=1.74 ad=1.16 ps=12.87 pd=8.58 $ eight units of the reference's source
 XMRUPR ramp_up up_excess_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds the ramp within 30 mV of vss against the source
-XCUPR ramp_up vss sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22 $ sets the ramp time with XCSAMPLE, device and wire add about a third
+XCUPR ramp_up vss sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22 $ 23 fF, sets the ramp time with XCSAMPLE, device and wire add about 10 fF
 Cwire_ramp_up ramp_up vss 1f $ wire
-XMDUPP1 up_long_b ramp_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, so the inverter trips near 0.6 V
+XMDUPP1 up_long_b ramp_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, so the inverter trips below mid-supply (0.75 V at tt)
 XMDUPN1 up_long_b ramp_up vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ strong, same reason
 XMDUPP up_long up_long_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMDUPN up_long up_long_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -113,7 +113,7 @@ XMRDNS ramp_dn ramp_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 as=1.74 
 XMRDNR ramp_dn dn_excess_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds the ramp within 30 mV of vss against the source
 XCDNR ramp_dn vss sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22 $ as XCUPR
 Cwire_ramp_dn ramp_dn vss 1f $ wire
-XMDDNP1 dn_long_b ramp_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, so the inverter trips near 0.6 V
+XMDDNP1 dn_long_b ramp_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, so the inverter trips below mid-supply (0.75 V at tt)
 XMDDNN1 dn_long_b ramp_dn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ strong, same reason
 XMDDNP dn_long dn_long_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMDDNN dn_long dn_long_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -180,16 +180,16 @@ XMPAIN dump dump_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 
 * RAMP REFERENCE
 * sense is held at the trip point of a replica of the ramps' detecting inverter while XCSAMPLE
 * takes Cs*Vtrip from it every reference period, so the mirrored current is Cs*Vtrip*f_ref
-XMSC sense connect sample vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ settles XCSAMPLE within 1 ns at 1.71 V
-XMSD sample dump vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same
+XMSWC sense connect sample vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ settles XCSAMPLE well within the 5 ns phase at 1.71 V
+XMSWD sample dump vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same
 XCSAMPLE sample vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 103 fF, Cs
 XCSENSE sense vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF, keeps the charge step on sense near a fifth of Vtrip
-XMSS sense ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit source, 6 uA at tt
+XMSS sense ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit source, 7.7 uA at tt
 XMTP trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ replica of XMDUPP1
 XMTN trip trip vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ replica of XMDUPN1
-* amplifier, pmos pair so that its inputs near 0.6 V keep the tail in saturation at 1.71 V
+* amplifier, a pmos pair because its inputs sit near 0.75 V
 XMOT ota_tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half of XMBP2, about 4 uA
-XMOA ota_out sense ota_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low threshold, so the tail keeps 0.3 V at ss, 1.71 V, -40 C
+XMOA ota_out sense ota_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low threshold, for the tail's headroom at 1.71 V
 XMOB ota_mirror trip ota_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XMOA
 XMOC ota_out ota_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMOD ota_mirror ota_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -198,17 +198,17 @@ XCOTA ota_zero vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, integrator
 * current set by the amplifier, degenerated so the loop gain stays low enough for XCOTA
 XMG ref_gate ota_out gate_deg vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ wide, so ota_out sits near 0.7 V
 XRG gate_deg vss vss sky130_fd_pr__res_xhigh_po w=1 l=10 $ 20 kohm
+XMGD ref_gate ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit, as XMSS
+* the ramps' gates get the mean through a 100 ns filter, so the sense node's ripple stays out
+XRF ref_gate ramp_gate vss sky130_fd_pr__res_xhigh_po w=1 l=50 $ 100 kohm
+XCF ramp_gate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF to vdd, so the gate follows the supply
 
 * REFERENCE START-UP
 * While the reference current is under about half its value, run stays low and XMK lifts
 * ota_out, which would otherwise slew up from ground on the amplifier's tail alone.
 XMKS run ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 0.42 of the unit source
-XMKD run bias_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ about 1.5 uA, a fifth of XMBN1
-XMK ota_out run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ about 15 uA, four times the tail
-XMGD ref_gate ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit, as XMSS
-* the ramps' gates get the mean through a 100 ns filter, so the sense node's ripple stays out
-XRF ref_gate ramp_gate vss sky130_fd_pr__res_xhigh_po w=1 l=50 $ 100 kohm
-XCF ramp_gate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF to vdd, so the gate follows the supply
+XMKD run bias_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ a fifth of XMBN1, so run rises once XMKS carries about half the unit current
+XMK ota_out run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, so the lift is a few times the tail's current
 
 * START-UP
 XMSU start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak long pull-up, about 1 uA
