@@ -1,19 +1,19 @@
 .subckt fll_cp vdd vss up dn en gear vtune c1 ib_cp
 
 * INPUT BUFFERS
-* equal light loads on up and dn, so the detector's pulses reach both sides with the same width
-XMUBP1 up_in_b up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMUBN1 up_in_b up vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* equal loads on up and dn, so the detector's pulses reach both sides with the same width
+XMUBP1 up_in_b up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice the minimum inverter, so the second stage sees fanout 2 and 60 ps pulses pass
+XMUBN1 up_in_b up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half the pfet
 XMUBP2 up_buffer up_in_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMUBN2 up_buffer up_in_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMDBP1 dn_in_b dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMDBN1 dn_in_b dn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMDBP1 dn_in_b dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice the minimum inverter, so the second stage sees fanout 2 and 60 ps pulses pass
+XMDBN1 dn_in_b dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half the pfet
 XMDBP2 dn_buffer dn_in_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMDBN2 dn_buffer dn_in_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * CONTROLS
 * the gear paths only follow up and dn while gear is high
-* pulses under about 90 ps are lost in the gates and buffers, so the pump ignores them
+* pulses under about 60 ps at tt and 70 ps at ss, 1.71 V, -40 C are lost in the input inverters
 XMENP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMENN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMUPP up_b up_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
