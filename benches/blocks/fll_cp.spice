@@ -144,11 +144,16 @@ foreach g 0 1.8
           let charge = -charge
         end
         let full = 1000*(charge[18] - charge[17])/200
-        let loss = 400 - 1000*charge[17]/full
+        let loss = 0
         let floor = full/100
         let shortest = -1
-        if charge[0] >= floor
-          let shortest = 0
+        if full > 0
+          let loss = 400 - 1000*charge[17]/full
+          if charge[0] >= floor
+            let shortest = 0
+          end
+        else
+          let floor = 1e30
         end
         let k = 1
         while k < 19
@@ -162,7 +167,11 @@ foreach g 0 1.8
           let k = k + 1
         end
         echo "pulse_current_ua$side$out$gt$at = $&full"
-        echo "pulse_loss_ps$side$out$gt$at = $&loss"
+        if full > 0
+          echo "pulse_loss_ps$side$out$gt$at = $&loss"
+        else
+          echo "pulse_loss_ps$side$out$gt$at = none"
+        end
         if shortest < 0
           echo "shortest_pulse_ps$side$out$gt$at = none"
         else
