@@ -103,17 +103,18 @@ XMSNU_T sink_unit_t ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58
 XMSNG_T sink_gear_t gear_ref_n vss vss sky130_fd_pr__nfet_01v8 w=126 l=0.5 nf=63 as=18.56 ad=18.56 ps=146.56 pd=146.56
 XMSPU_T source_unit_t bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 nf=1 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
 XMSPG_T source_gear_t gear_ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=257.4 l=0.5 nf=66 as=38.454 ad=37.323 ps=284.92 pd=276.54
-* drain switches sized for a small drop at their current
+* drain switches sized for a small drop at their current, the unit ones at the least width that
+* passes 10 uA, because their channel charge reaches vtune at each edge
 * pfet switches at l=0.25, since at l=0.15 they leak 0.14 nA/um at 27 C and 10 nA/um at 110 C
-XMWNU_T vtune up_buffer sink_unit_t vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMWNU_T vtune up_buffer sink_unit_t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMWNG_T vtune up_gear sink_gear_t vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16
-XMWPU_T vtune dn_b source_unit_t vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
+XMWPU_T vtune dn_b source_unit_t vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.25 nf=1 as=0.5075 ad=0.5075 ps=4.08 pd=4.08
 XMWPG_T vtune dn_gear_b source_gear_t vdd sky130_fd_pr__pfet_01v8 w=56 l=0.25 nf=8 as=10.15 ad=8.12 ps=72.9 pd=58.32
 * idle unit current goes to a dump node held at vtune, so a unit source's drain does not move when
 * it is steered and shares no charge with vtune; idle gear current goes to the rails
-XMDNU_T dump_t up_b sink_unit_t vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMDNU_T dump_t up_b sink_unit_t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMDNG_T vdd up_gear_b sink_gear_t vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16
-XMDPU_T dump_t dn_dump source_unit_t vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
+XMDPU_T dump_t dn_dump source_unit_t vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.25 nf=1 as=0.5075 ad=0.5075 ps=4.08 pd=4.08
 XMDPG_T vss dn_gear source_gear_t vdd sky130_fd_pr__pfet_01v8 w=56 l=0.25 nf=8 as=10.15 ad=8.12 ps=72.9 pd=58.32
 
 * INTEGRAL OUTPUT
@@ -122,13 +123,13 @@ XMSNU_C sink_unit_c ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58
 XMSNG_C sink_gear_c gear_ref_n vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=15 as=4.64 ad=4.64 ps=36.64 pd=36.64
 XMSPU_C source_unit_c bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 nf=1 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
 XMSPG_C source_gear_c gear_ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=62.4 l=0.5 nf=16 as=10.179 ad=9.048 ps=75.42 pd=67.04
-XMWNU_C c1 up_buffer sink_unit_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMWNU_C c1 up_buffer sink_unit_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMWNG_C c1 up_gear sink_gear_c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMWPU_C c1 dn_b source_unit_c vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
+XMWPU_C c1 dn_b source_unit_c vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.25 nf=1 as=0.5075 ad=0.5075 ps=4.08 pd=4.08
 XMWPG_C c1 dn_gear_b source_gear_c vdd sky130_fd_pr__pfet_01v8 w=14 l=0.25 nf=2 as=4.06 ad=2.03 ps=29.16 pd=14.58
-XMDNU_C dump_c up_b sink_unit_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMDNU_C dump_c up_b sink_unit_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMDNG_C vdd up_gear_b sink_gear_c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMDPU_C dump_c dn_dump source_unit_c vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
+XMDPU_C dump_c dn_dump source_unit_c vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.25 nf=1 as=0.5075 ad=0.5075 ps=4.08 pd=4.08
 XMDPG_C vss dn_gear source_gear_c vdd sky130_fd_pr__pfet_01v8 w=14 l=0.25 nf=2 as=4.06 ad=2.03 ps=29.16 pd=14.58
 
 * DUMP FOLLOWERS
