@@ -203,3 +203,18 @@ Each attempt is a signoff sim or an experiment deck at tt, schematic, named by i
   10. The helper pump armed from the start in both decks, with no pulses, in place of disabled in the clock deck and armed two references into the whole deck: tt unchanged at 0.29, but at ss and ff the ten cycles ran from 21.8 to −40.6 ps and from 14.7 to −37.3 ps, about four times the model's correction and 40 ps past the lock point (runs `armed_tt`, `armed_ss`, `armed_ff`, signoff sim, three benches at once). We did not find what drives that (pfd_dz starts from an operating point rather than from a run, which is one candidate), so it was not kept.
   11. The open whole deck, the ten-cycle run's deck and state with gm_pump and the helper pump held off, drifts by +1.56 ps a cycle at tt, where the fit over the trim's four samples gave −0.18 ps, and run on, the trimmed clock deck drifts the same way within 0.04 ps a cycle. So the transistor loop's gain was not short. Against its own open run it corrects 24.2 ps in ten cycles, where the model corrects 21.4 ps beyond its drift. The trimmed oscillator still creeps up by about 0.84 MHz over 135 ns. About 40% of that is vtune. It was pinned at c1's level at a tank peak, where its ripple at the oscillator's rate is at its low point, so its mean started 5.5 mV above c1 and discharged into c1. The rest comes from the amplitude loop and the node of a bank switch that is off, both still settling after the 200 ns band settle (helper's experiment decks on the CI run of commit f003b3c, with signoff's `.spiceinit`). An open companion run of the whole deck as the drift's reference gave 0.93 at tt, 0.75 at ss and 0.98 at ff, but costs about 4.5 CPU-minutes a corner (helper's branch, commit ef44fc7), so it was not kept.
   12. vtune now starts below c1 by its ripple's offset, which a 1 ns probe of the clock deck measures at the first trim (5.8 mV at tt, 1.7 mV at ss, 4.7 mV at ff), so its mean starts at c1, and the first trim is aimed from the settle run (CPU attempt 19). The correction ratio went to 0.64 at tt, 0.68 at ss and 1.13 at ff (runs `s3_tt`, `s3_ss`, `s3_ff`, signoff sim with other runs on the machine). The creep that remains speeds the oscillator up over the ten cycles, so the trim's drift is lower than the drift in the run and the check reads less correction than the loop gives.
+
+## Helper pump dump paths, gear match and gear switch (review X6)
+
+Every figure here is a schematic run of the block benches `benches/blocks/fll_cp.spice` and `benches/blocks/loop_filter.spice` through `benches/crossings.py`, named by its run folder under `build/crossings/`. Pulse loss is the width at which the line through the charge of the 400 and 600 ps pulses meets zero charge, and the shortest pulse is the first width whose charge reaches that of 10 ps at the full current. A negative loss is extra charge.
+
+- Before the change (run `before_pulse`, circuits of commit 255bddd) the unit up pulse lost 226, 52 and 24 ps at 0.35, 0.9 and 1.45 V at tt, and the unit dn pulse lost 349 ps at 1.45 V. Pulses under 82 to 103 ps gave no charge at mid-window.
+- Attempt 1. The unit sources dump into a node that a follower holds at vtune (and one at c1), built of an lvt nfet pair and an lvt pfet pair with tied outputs. With standard pfet mirror loads the nfet pair's drain had no headroom above about 1.3 V, so the dump node stayed at 1.32 V with vtune at 1.45 V, and the dn pulse still lost 163 ps there (run `a1`).
+- Attempt 2. lvt mirror loads let the follower track within 5 mV at 0.9 V, 16 to 30 mV at 0.35 V and vdd − 0.35 V and 32 to 65 mV at 0.15 V and vdd − 0.15 V at the five crossings (operating points of the decks of run `final`). The dn pulse then gained 50 to 67 ps at 0.35 and 0.9 V, because its dump switch opened before the output switch closed and the source's drain rose in the gap (run `a2`).
+- Attempt 3. The dump switches of the unit sources follow dn_b through one more inverter, so that the output switch closes first. At mid-window the up pulse loses 6 to 11 ps and the dn pulse −9 to +1 ps at tt, ss, 1.71 V, −40 °C and ff, 1.71 V, 110 °C (run `a3`, commit 9df448a). The window ends then gained charge: −46 ps for up at 0.35 V and −99 ps for dn at 1.45 V at tt, from the output switch's channel charge, which at the closing edge goes into vtune because the drain node floats until the dump switch closes.
+- Attempt 4, not kept. Skewed inverters that close the dump switch before the output switch opens at both edges raised the mid-window up loss to 19 ps at ss, 1.71 V, −40 °C, the shortest pulse to 74 ps and left the dn gain at 1.45 V at −108 ps (run `s2`).
+- Attempt 5. The unit switches at the least width that passes 10 µA (0.42 µm nfets, 1.75 µm pfets) halve that channel charge. At the five crossings the unit up pulse loses −9 to +9 ps at 0.35 V, 9 to 19 ps at 0.9 V and 10 to 21 ps at 1.45 V, and the unit dn pulse −3 to +13 ps at 0.35 and 0.9 V and −42 to +1 ps at 1.45 V (run `final`, commit 860628c). The window ends still carry up to 42 ps of extra dn charge at tt and ff, 1.71 V, 110 °C (open).
+- Input inverters of twice the minimum width let pulses of 52 to 64 ps give charge at mid-window at every crossing, against 72 to 103 ps before (run `final`).
+- The gear sources and sinks still dump at the rails. A follower for them would have to take their whole 640 and 150 µA during every pulse. In the gear, which runs only in acquire, the up pulse loses −41 to −7 ps and the dn pulse −4 to +7 ps at mid-window, but at 0.35 V the up pulse loses 62 to 145 ps and at 1.45 V the dn pulse 34 to 64 ps (run `final`, open). 1 pF on each gear diode cut the up loss at 0.35 V to 17 to 67 ps but made the mid-window up gain 31 to 55 ps, which would offset the phase at which acquire ends, so it was not kept (run `k1`).
+- Gear mismatch at ss, 1.71 V, −40 °C. The kit sets a device's threshold and model bin from its total width, so the multi-finger gear sinks carried 30% more current a finger than the single-finger diode at ss, 1.71 V, −40 °C and 15% more at tt, while the gear sources carried 13% and 7% less. The trim at tt could not hold at the cold crossing, where up and dn differed by 15% at 0.9 V and 18% at the window top (run `before`). The gear current now crosses to the multi-finger devices through eight copies of each unit diode (80 µA) into a multi-finger gear diode with the gear devices' fingers, and the gear sources were trimmed by two fingers. Up and dn now match within −1.1 to +0.4% at 0.9 V and −3.3 to −6.7% at the window top at the five crossings (run `final`).
+- Gear switch of loop_filter. At ss, 1.71 V, −40 °C the standard transmission gate was 5.1 kΩ at 0.9 V (nfet 5.6 kΩ, pfet 61 kΩ), against 268 Ω at tt, so the zero moved up only 2.63 times. An lvt gate of the same widths is 291 Ω there and 87 Ω at tt, and the zero moves up 3.84 to 3.94 times at 0.9 V and 3.88 to 3.98 times at both window ends at every crossing (runs `before`, `lf_v1`, commit ab4387c). Twice the width gave 3.89 at ss, 1.71 V, −40 °C but raised the leakage of vtune at 0.35 V at ff, 1.71 V, 110 °C from 95 to 143 pA, so it was not kept (run `lf_v2`). The lvt gate raised that leakage from 62 to 95 pA, which the pump's 16 nA for each ps of error turns into 0.006 ps.
