@@ -2,7 +2,6 @@
 """Track dead zone of pfd_dz as fll_cp's charge shows it, at a signoff corner."""
 
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -203,8 +202,6 @@ def main(argv=()):
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.1f}")
     return 0
 
 
