@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-BENCHES = ("loop", "vco_start", "model", "filter", "logic")
+BENCHES = ("loop", "vco_start", "model", "filter", "logic", "sampler")
 
 
 def main():
