@@ -2,7 +2,6 @@
 
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -12,12 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blockparams  # noqa: E402
 import loopmeas  # noqa: E402
 import spice  # noqa: E402
-from blockparams import (EDGE, REFERENCE_PERIOD, SOURCE_OHMS, SWING, TANK_OHMS, VCO_HZ,  # noqa: E402
+from blockparams import (REFERENCE_PERIOD, SOURCE_OHMS, SWING, TANK_OHMS, VCO_HZ,  # noqa: E402
                          VCO_PERIOD)
 from spice import BenchError  # noqa: E402
 
 OMEGA = 2 * math.pi * VCO_HZ
-REFERENCE_OMEGA = 2 * math.pi / REFERENCE_PERIOD
 
 # The tank stand-in is held at this common mode at every corner. The oscillator's own level
 # (0.87 to 1.04 V over the corners in bench vco_start) is not measured in this bench.
@@ -460,10 +458,14 @@ def analyse(records, impedances, kvco_worst):
 
 # RUN
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+def read_run(raw, saved, stop):
+    try:
+        vectors = loopmeas.read_raw(raw, ["time"] + saved)
+    except loopmeas.MeasureError as error:
+        raise BenchError(f"sampler: {error}") from error
+    if vectors["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"the sampler run stopped at {vectors['time'][-1] * 1e9:.2f} ns")
+    return vectors
 
 
 def measure(corner):
@@ -482,19 +484,20 @@ def measure(corner):
 
     # both runs at once where the machine has the cores
     if spice.simulations_at_once() > 1:
-        running = spice.start(workdir, "sampler", text)
-        ac_output = spice.run(workdir, "sampler_ac", ac_text)
-        spice.finish("sampler", *running)
+        process, log = spice.start(workdir, "sampler", text)
+        try:
+            ac_output = spice.run(workdir, "sampler_ac", ac_text)
+        except BenchError:
+            process.kill()
+            process.wait()
+            log.close()
+            raise
+        spice.finish("sampler", process, log)
     else:
         spice.run(workdir, "sampler", text)
         ac_output = spice.run(workdir, "sampler_ac", ac_text)
 
-    try:
-        vectors = loopmeas.read_raw(raw, ["time"] + saved)
-    except loopmeas.MeasureError as error:
-        raise BenchError(f"sampler: {error}") from error
-    if vectors["time"][-1] < stop * (1 - 1e-6):
-        raise BenchError(f"the sampler run stopped at {vectors['time'][-1] * 1e9:.2f} ns")
+    vectors = read_run(raw, saved, stop)
     values = blockparams.printed(ac_output, names, "sampler_ac")
     impedances = filter_impedances(values)
     kvco = kvco_curve(levels, [values[f"cv_{index}"] for index in range(levels.size)], tank)
@@ -516,7 +519,6 @@ def main(argv=()):
     except (BenchError, OSError) as error:
         print(f"sampler bench failed: {error}", file=sys.stderr)
         return 1
-    figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         if not math.isfinite(value):
             print(f"sampler bench failed: {name} is {value}", file=sys.stderr)
