@@ -214,3 +214,43 @@ def test_a_missing_or_garbled_printed_line_fails(output):
 def test_a_resistive_filter_fails():
     with pytest.raises(BenchError):
         sampler.filter_impedances({"z_0_re": 100.0, "z_0_im": 0.0, "z_1_re": 100.0, "z_1_im": 0.0})
+
+
+# DECK
+
+CELLS = """.subckt bias_gen vdd vss en ib_vco ib_buf ib_pump ib_cp vvar0 vvar1 vvar2 vvar3
+.ends
+.subckt ref_buf vdd vss ref_in ref_clk samp {buffer_extra}gate
+.ends
+.subckt sampler p n samp {sampler_extra}sp sn vss
+.ends
+.subckt gm_pump vdd vss sp sn gate en gear out ib_pump
+.ends
+"""
+
+
+@pytest.mark.parametrize("extra", ["", "samp_b "])
+def test_the_deck_wires_the_sample_pulse_with_or_without_dummies(extra):
+    from spice import Corner
+    cells = CELLS.format(buffer_extra=extra, sampler_extra=extra)
+    corner = Corner("header.spice", "cells.spice", ".", "tt", 1.8, 27)
+    text, saved, stop = sampler.transient_deck(corner, cells)
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+    assert lines["Xbuffer"][-1] == "ref_buf" and lines["Xsampler"][-1] == "sampler"
+    assert ("samp_b" in lines["Xbuffer"]) == bool(extra)
+    assert ("samp_b" in lines["Xsampler"]) == bool(extra)
+    assert lines["Xsampler"][1:3] == ["p", "n"]
+    assert stop > sampler.edge_times(sampler.schedule())[-1]
+
+
+def test_every_measured_cycle_is_read_and_has_a_next_edge():
+    cycles = sampler.schedule()
+    edges = sampler.edge_times(cycles)
+    assert edges.size == len(cycles) + 1
+    measured = [index for index, cycle in enumerate(cycles) if cycle[3]]
+    assert min(measured) >= sampler.SKIPPED
+    assert sum(1 for cycle in cycles if cycle[0] == "sweep" and cycle[3]) == sampler.PHASE_STEPS
+    # a dwell's measured period is exactly one reference period
+    for index in measured:
+        if cycles[index][0] == "dwell":
+            assert edges[index + 1] - edges[index] == approx(REFERENCE, rel=1e-12)

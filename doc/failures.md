@@ -203,3 +203,13 @@ Each attempt is a signoff sim or an experiment deck at tt, schematic, named by i
   10. The helper pump armed from the start in both decks, with no pulses, in place of disabled in the clock deck and armed two references into the whole deck: tt unchanged at 0.29, but at ss and ff the ten cycles ran from 21.8 to −40.6 ps and from 14.7 to −37.3 ps, about four times the model's correction and 40 ps past the lock point (runs `armed_tt`, `armed_ss`, `armed_ff`, signoff sim, three benches at once). We did not find what drives that (pfd_dz starts from an operating point rather than from a run, which is one candidate), so it was not kept.
   11. The open whole deck, the ten-cycle run's deck and state with gm_pump and the helper pump held off, drifts by +1.56 ps a cycle at tt, where the fit over the trim's four samples gave −0.18 ps, and run on, the trimmed clock deck drifts the same way within 0.04 ps a cycle. So the transistor loop's gain was not short. Against its own open run it corrects 24.2 ps in ten cycles, where the model corrects 21.4 ps beyond its drift. The trimmed oscillator still creeps up by about 0.84 MHz over 135 ns. About 40% of that is vtune. It was pinned at c1's level at a tank peak, where its ripple at the oscillator's rate is at its low point, so its mean started 5.5 mV above c1 and discharged into c1. The rest comes from the amplitude loop and the node of a bank switch that is off, both still settling after the 200 ns band settle (helper's experiment decks on the CI run of commit f003b3c, with signoff's `.spiceinit`). An open companion run of the whole deck as the drift's reference gave 0.93 at tt, 0.75 at ss and 0.98 at ff, but costs about 4.5 CPU-minutes a corner (helper's branch, commit ef44fc7), so it was not kept.
   12. vtune now starts below c1 by its ripple's offset, which a 1 ns probe of the clock deck measures at the first trim (5.8 mV at tt, 1.7 mV at ss, 4.7 mV at ff), so its mean starts at c1, and the first trim is aimed from the settle run (CPU attempt 19). The correction ratio went to 0.64 at tt, 0.68 at ss and 1.13 at ff (runs `s3_tt`, `s3_ss`, `s3_ff`, signoff sim with other runs on the machine). The creep that remains speeds the oscillator up over the ten cycles, so the trim's drift is lower than the drift in the run and the check reads less correction than the loop gives.
+
+## Static phase error under mismatch (bench sampler)
+
+Bench sampler reads the static error as the time from the sampler's fitted tracking delay to the lock point, where the pump's net charge over a reference period is zero, at both ends of the control window. The figures are schematic, from `signoff sim` of bench sampler with ten mismatch samples at each corner, at commit 6c37c3c.
+
+- First form: the phase sweep ran at both window ends, two cycles a phase, and the pump's zero-charge level came from the held samples nearest zero. Nominal tt read 2.0 ps. It was not kept, because the pump's charge in the second cycle after a held-sample step of 0.48 V was still up to 0.35 fC off its settled value, and the two samples nearest zero put the zero-charge level at −41 mV where four settled cycles put it at −12 mV (experiment runs at tt, four cycles a phase).
+- Kept form: the sweep runs at the low end only, and the zero-charge level comes from two steady dwells of the tank at ±60 mV differential, three cycles each, at each end. The worst sample reads 11.14 ps at tt (1 of 10 over 10 ps), 11.59 ps at ss (3 of 10) and 11.46 ps at ff (2 of 10). Nominal reads 3.01, 4.96 and 2.01 ps.
+- The line through the two dwells was checked on tt sample 9 by dwells at ±176 mV, close to that sample's zero-charge level. The two lines put the level 3 mV apart, about 0.2 ps (runs outside signoff, whose draws differ from signoff's, so the figures are not those of the table).
+
+Nearly all of the error is the pump's own offset. Its zero-charge level spreads by 93, 78 and 103 mV (sigma at tt, ss and ff, both ends pooled, roughly), which is about 74 nA of output offset at 0.8 µS against the 1 µA legs, while the sampler's pedestal spreads by 0.4 to 0.8 mV. The mirrors of gm_pump would need about four times their area to halve it. That is a change to gm_pump, which was not tried here, so static_phase_error stays unmet.
