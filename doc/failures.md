@@ -210,6 +210,6 @@ Bench sampler reads the static error as the time from the sampler's fitted track
 
 - First form: the phase sweep ran at both window ends, two cycles a phase, and the pump's zero-charge level came from the held samples nearest zero. Nominal tt read 2.0 ps. It was not kept, because the pump's charge in the second cycle after a held-sample step of 0.48 V was still up to 0.35 fC off its settled value, and the two samples nearest zero put the zero-charge level at −41 mV where four settled cycles put it at −12 mV (experiment runs at tt, four cycles a phase).
 - Kept form: the sweep runs at the low end only, and the zero-charge level comes from two steady dwells of the tank at ±60 mV differential, three cycles each, at each end. The worst sample reads 11.14 ps at tt (1 of 10 over 10 ps), 11.59 ps at ss (3 of 10) and 11.46 ps at ff (2 of 10). Nominal reads 3.01, 4.96 and 2.01 ps.
-- The line through the two dwells was checked on tt sample 9 by dwells at ±176 mV, close to that sample's zero-charge level. The two lines put the level 3 mV apart, about 0.2 ps (runs outside signoff, whose draws differ from signoff's, so the figures are not those of the table).
+- The line through the two dwells was checked on tt sample 9 by dwells at ±176 mV, which bracket that sample's zero-charge level. The level came out at −167.9 mV against −171.4 mV from the ±60 mV dwells, and the error at 10.91 ps against 11.14 ps (the bench's own deck and analysis run outside signoff with signoff's header, netlist and `.spiceinit` of that sample, which reproduce its 11.14 ps exactly).
 
 Nearly all of the error is the pump's own offset. Its zero-charge level has a sigma of 93 mV at tt, 74 to 83 mV at ss and 102 to 103 mV at ff over the ten samples (each window end on its own), which is about 74 nA of output offset at 0.8 µS against the 1 µA legs, while the sampler's pedestal spreads by 0.4 to 0.8 mV. The mirrors of gm_pump would need about four times their area to halve it. That is a change to gm_pump, which was not tried here, so static_phase_error stays unmet.
