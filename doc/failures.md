@@ -206,7 +206,7 @@ Each attempt is a signoff sim or an experiment deck at tt, schematic, named by i
 
 ## Static phase error under mismatch (bench sampler)
 
-Bench sampler reads the static error as the time from the sampler's fitted tracking delay to the lock point, where the pump's net charge over a reference period is zero, at both ends of the control window. The figures are schematic, from `signoff sim` of bench sampler with ten mismatch samples at each corner, at commit 560f465 (this branch).
+Bench sampler reads the static error as the time from the sampler's fitted tracking delay to the lock point, where the pump's net charge over a reference period is zero, at both ends of the control window. The figures are schematic, from `signoff sim` of bench sampler with ten mismatch samples at each corner, at commits 560f465 and 784cb86 of this branch, which read the same.
 
 - First form: the phase sweep ran at both window ends, two cycles a phase, and the pump's zero-charge level came from the held samples nearest zero. Nominal tt read 2.0 ps. It was not kept, because the pump's charge in the second cycle after a held-sample step of 0.48 V was still up to 0.35 fC off its settled value, and the two samples nearest zero put the zero-charge level at −41 mV where four settled cycles put it at −12 mV (experiment runs at tt, four cycles a phase).
 - Kept form: the sweep runs at the low end only, and the zero-charge level comes from two steady dwells of the tank at ±60 mV differential, three cycles each, at each end. The worst sample reads 11.14 ps at tt (1 of 10 over 10 ps), 11.59 ps at ss (3 of 10) and 11.46 ps at ff (2 of 10). Nominal reads 3.01, 4.96 and 2.01 ps.
