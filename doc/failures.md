@@ -218,3 +218,13 @@ Every figure here is a schematic run of the block benches `benches/blocks/fll_cp
 - The gear sources and sinks still dump at the rails. A follower for them would have to take their whole 640 and 150 µA during every pulse. In the gear, which runs only in acquire, the up pulse loses −41 to −7 ps and the dn pulse −4 to +7 ps at mid-window, but at 0.35 V the up pulse loses 62 to 145 ps and at 1.45 V the dn pulse 34 to 64 ps (run `final`, open). 1 pF on each gear diode cut the up loss at 0.35 V to 17 to 67 ps but made the mid-window up gain 31 to 55 ps, which would offset the phase at which acquire ends, so it was not kept (run `k1`).
 - Gear mismatch at ss, 1.71 V, −40 °C. The kit sets a device's threshold and model bin from its total width, so the multi-finger gear sinks carried 30% more current a finger than the single-finger diode at ss, 1.71 V, −40 °C and 15% more at tt, while the gear sources carried 13% and 7% less. The trim at tt could not hold at the cold crossing, where up and dn differed by 15% at 0.9 V and 18% at the window top (run `before`). The gear current now crosses to the multi-finger devices through eight copies of each unit diode (80 µA) into a multi-finger gear diode with the gear devices' fingers, and the gear sources were trimmed by two fingers. Up and dn now match within −1.1 to +0.4% at 0.9 V and −3.3 to −6.7% at the window top at the five crossings (run `final`).
 - Gear switch of loop_filter. At ss, 1.71 V, −40 °C the standard transmission gate was 5.1 kΩ at 0.9 V (nfet 5.6 kΩ, pfet 61 kΩ), against 268 Ω at tt, so the zero moved up only 2.63 times. An lvt gate of the same widths is 291 Ω there and 87 Ω at tt, and the zero moves up 3.84 to 3.94 times at 0.9 V and 3.88 to 3.98 times at both window ends at every crossing (runs `before`, `lf_v1`, commit ab4387c). Twice the width gave 3.89 at ss, 1.71 V, −40 °C but raised the leakage of vtune at 0.35 V at ff, 1.71 V, 110 °C from 95 to 143 pA, so it was not kept (run `lf_v2`). The lvt gate raised that leakage from 62 to 95 pA, which the pump's 16 nA for each ps of error turns into 0.006 ps.
+
+## Static phase error under mismatch (bench sampler)
+
+Bench sampler reads the static error as the time from the sampler's fitted tracking delay to the lock point, where the pump's net charge over a reference period is zero, at both ends of the control window. The figures are schematic, from `signoff sim` of bench sampler with ten mismatch samples at each corner, at commits 560f465 and 784cb86 of this branch, which read the same.
+
+- First form: the phase sweep ran at both window ends, two cycles a phase, and the pump's zero-charge level came from the held samples nearest zero. Nominal tt read 2.0 ps. It was not kept, because the pump's charge in the second cycle after a held-sample step of 0.48 V was still up to 0.35 fC off its settled value, and the two samples nearest zero put the zero-charge level at −41 mV where four settled cycles put it at −12 mV (experiment runs at tt, four cycles a phase).
+- Kept form: the sweep runs at the low end only, and the zero-charge level comes from two steady dwells of the tank at ±60 mV differential, three cycles each, at each end. The worst sample reads 11.14 ps at tt (1 of 10 over 10 ps), 11.59 ps at ss (3 of 10) and 11.46 ps at ff (2 of 10). Nominal reads 3.01, 4.96 and 2.01 ps.
+- The line through the two dwells was checked on tt sample 9 by dwells at ±176 mV, which bracket that sample's zero-charge level. The level came out at −167.9 mV against −171.4 mV from the ±60 mV dwells, and the error at 10.91 ps against 11.14 ps (the bench's own deck and analysis run outside signoff with signoff's header, netlist and `.spiceinit` of that sample, which reproduce its 11.14 ps exactly).
+
+Nearly all of the error is the pump's own offset. Its zero-charge level has a sigma of 93 mV at tt, 74 to 83 mV at ss and 102 to 103 mV at ff over the ten samples (each window end on its own), which is about 74 nA of output offset at 0.8 µS against the 1 µA legs, while the sampler's pedestal spreads by 0.4 to 0.8 mV. The mirrors of gm_pump would need about four times their area to halve it. That is a change to gm_pump, which was not tried here, so static_phase_error stays unmet.
