@@ -316,24 +316,30 @@ def bias_line(text, supply="vdd"):
 
 # DETECTOR
 
-def detector_deck(corner, cells, swing):
-    """ref_buf, sampler and pump on a tank stand-in that slips one step of phase a cycle."""
+def detector_deck(corner, cells, swing, tank_dc):
+    """ref_buf, sampler and pump on a tank stand-in that slips one step of phase a cycle.
+
+    The stand-in sits at the tank's own DC level, because the held common mode, and with it the
+    headroom of the pump's input tails, follows the tank's.
+    """
     vdd = corner.vdd
     cycles = DETECTOR_SETTLE + PHASE_STEPS + 1
     stop = DETECTOR_FIRST + cycles * REFERENCE_PERIOD
     frequency = VCO_HZ + 1 / (PHASE_STEPS * REFERENCE_PERIOD)
     lines = header_lines(corner, "sampler held sample over one VCO period") + [
         *supplied_reference(vdd, cells),
-        f"Vtank_p tank_p 0 SIN({vdd / 2} {swing / 2} {frequency:.9e})",
-        f"Vtank_n tank_n 0 SIN({vdd / 2} {-swing / 2} {frequency:.9e})",
+        f"Vtank_p tank_p 0 SIN({tank_dc:.6g} {swing / 2} {frequency:.9e})",
+        f"Vtank_n tank_n 0 SIN({tank_dc:.6g} {-swing / 2} {frequency:.9e})",
         f"Rtank_p tank_p p {TANK_OHMS}",
         f"Rtank_n tank_n n {TANK_OHMS}",
-        "Xbuffer vdd 0 ref_in ref_clk samp gate ref_buf",
+        reference_buffer(cells),
         "Cref_clk ref_clk 0 30f",
-        "Xsampler p n samp sp sn 0 sampler",
+        instance(cells, "sampler", "Xsampler", {"p": "p", "n": "n", "samp": "samp",
+                                                "samp_b": "samp_b", "sp": "sp", "sn": "sn",
+                                                "vss": "0"}),
         "Xpump vdd 0 sp sn gate en 0 out ib_pump gm_pump",
         f"Vout out 0 {vdd / 2}",
-        f".ic v(sp)={vdd / 2} v(sn)={vdd / 2}",
+        f".ic v(sp)={tank_dc:.6g} v(sn)={tank_dc:.6g}",
         "",
         "* FINE STEPS THROUGH EACH SAMPLE",
         *spice.fine_steps([(DETECTOR_FIRST + cycle * REFERENCE_PERIOD + DETECTOR_TRACK[0],
@@ -343,6 +349,31 @@ def detector_deck(corner, cells, swing):
     ]
     saved = ["v(p)", "v(n)", "v(samp)", "v(sp)", "v(sn)", "i(vout)"]
     return "\n".join(lines + transient(DETECTOR_STEP, stop, "RAWFILE", saved)) + "\n", saved, stop
+
+
+def reference_buffer(cells):
+    return instance(cells, "ref_buf", "Xbuffer", {"vdd": "vdd", "vss": "0", "ref_in": "ref_in",
+                                                  "ref_clk": "ref_clk", "samp": "samp",
+                                                  "samp_b": "samp_b", "gate": "gate"})
+
+
+def held_common_mode(vectors, vdd):
+    """Mean of the two hold nodes over each hold, from 1 ns after samp falls to the next edge."""
+    time = vectors["time"]
+    instants = loopmeas.crossings(time, vectors["v(samp)"], vdd / 2, rising=False)
+    instants = instants[instants > DETECTOR_FIRST + DETECTOR_SETTLE * REFERENCE_PERIOD]
+    levels = []
+    for instant in instants:
+        start = instant + 1e-9
+        stop = instant + REFERENCE_PERIOD - 1.5e-9
+        inside = (time >= start) & (time <= stop)
+        if stop > time[-1] or np.count_nonzero(inside) < 2:
+            continue
+        middle = (vectors["v(sp)"][inside] + vectors["v(sn)"][inside]) / 2
+        levels.append(float(np.trapezoid(middle, time[inside]) / (time[inside][-1] - time[inside][0])))
+    if not levels:
+        raise BenchError("no whole hold in the detector run")
+    return min(levels), max(levels)
 
 
 def held_samples(vectors, vdd):
@@ -405,23 +436,24 @@ def pump_schedule():
     return [step for step in steps for _ in range(PUMP_CYCLES)]
 
 
-def pump_deck(corner, cells):
-    """gm_pump with held inputs from sources, its window from ref_buf, out held at mid-supply."""
+def pump_deck(corner, cells, tank_dc):
+    """gm_pump with held inputs from sources about the tank's DC level, as the sampler holds them,
+    its window from ref_buf, out held at mid-supply."""
     vdd = corner.vdd
     schedule = pump_schedule()
     stop = DETECTOR_FIRST + len(schedule) * REFERENCE_PERIOD + 1e-9
-    positive = [(0.0, vdd / 2)]
-    negative = [(0.0, vdd / 2)]
+    positive = [(0.0, tank_dc)]
+    negative = [(0.0, tank_dc)]
     gear = [(0.0, 0.0)]
     for index, (high, held) in enumerate(schedule):
         # inputs change just after the reference edge, while the window is shut
         start = DETECTOR_FIRST + index * REFERENCE_PERIOD + 0.1e-9
-        positive += [(start, positive[-1][1]), (start + 0.2e-9, vdd / 2 + held / 2)]
-        negative += [(start, negative[-1][1]), (start + 0.2e-9, vdd / 2 - held / 2)]
+        positive += [(start, positive[-1][1]), (start + 0.2e-9, tank_dc + held / 2)]
+        negative += [(start, negative[-1][1]), (start + 0.2e-9, tank_dc - held / 2)]
         gear += [(start, gear[-1][1]), (start + 0.2e-9, vdd * high)]
     lines = header_lines(corner, "gm_pump effective transconductance and window") + [
         *supplied_reference(vdd, cells),
-        "Xbuffer vdd 0 ref_in ref_clk samp gate ref_buf",
+        reference_buffer(cells),
         "Cref_clk ref_clk 0 30f",
         f"Vsp sp 0 {pwl(positive)}",
         f"Vsn sn 0 {pwl(negative)}",
@@ -731,13 +763,17 @@ def divider_figures(vectors, vdd):
 
 # ALL BLOCKS
 
-def measure_parameters(corner, workdir, swing=SWING, jobs=JOBS, track_only=False):
+def measure_parameters(corner, workdir, swing=SWING, tank_dc=None, jobs=JOBS, track_only=False):
     """Every block parameter of the loop model at this corner, from runs made here and now.
 
     swing is the oscillator's differential peak that the tank stand-ins use. The held-sample
-    slope scales with it, so a caller with a measured swing passes it in. track_only leaves out
-    pfd_dz and the helper pump, which act only on errors beyond the track dead zone.
+    slope scales with it, so a caller with a measured swing passes it in. tank_dc is the tank's
+    DC level from the caller's own start-up run, at which the sampler and the pump's held inputs
+    sit. track_only leaves out pfd_dz and the helper pump, which act only on errors beyond the
+    track dead zone.
     """
+    if tank_dc is None or not 0 < tank_dc < corner.vdd:
+        raise BenchError(f"no tank level for the detector and pump runs (given {tank_dc})")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     try:
@@ -760,15 +796,17 @@ def measure_parameters(corner, workdir, swing=SWING, jobs=JOBS, track_only=False
 
     def detector_measure(vectors, vdd):
         slope, crossing, amplitude = held_slope(*held_samples(vectors, vdd))
+        low, high = held_common_mode(vectors, vdd)
         return {"held_slope_v_per_s": slope, "held_zero_phase_s": crossing,
-                "held_amplitude_v": amplitude, "held_gain": amplitude / swing}
+                "held_amplitude_v": amplitude, "held_gain": amplitude / swing,
+                "held_cm_low_v": low, "held_cm_high_v": high, "tank_dc_v": tank_dc}
 
     tasks = {
-        "detector": transient_run("detector", lambda: detector_deck(corner, cells, swing),
+        "detector": transient_run("detector", lambda: detector_deck(corner, cells, swing, tank_dc),
                                   detector_measure),
         "pfd": transient_run("pfd", lambda: pfd_deck(corner, cells),
                              lambda vectors, vdd: pfd_figures(pfd_cycles(vectors, vdd))),
-        "pump": transient_run("pump", lambda: pump_deck(corner, cells), pump_figures),
+        "pump": transient_run("pump", lambda: pump_deck(corner, cells, tank_dc), pump_figures),
         "divider": transient_run("divider", lambda: divider_deck(corner, cells, swing),
                                  divider_figures),
         "filter": printed_run("filter", lambda: filter_deck(corner, cells), filter_figures),
@@ -800,10 +838,13 @@ def measure_parameters(corner, workdir, swing=SWING, jobs=JOBS, track_only=False
 
 
 def main(argv):
+    if len(argv) != 1:
+        print("usage: blockparams.py TANK_DC_V (the tank's DC level at the corner)", file=sys.stderr)
+        return 2
     try:
         corner = signoff_corner()
-        figures = measure_parameters(corner, corner.workdir / "blockparams")
-    except BenchError as error:
+        figures = measure_parameters(corner, corner.workdir / "blockparams", tank_dc=float(argv[0]))
+    except (BenchError, ValueError) as error:
         print(f"blockparams failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -415,12 +415,13 @@ def steady_state(workdir, name, deck):
 
 
 def startup_run(corner, workdir, band, name="startup"):
-    """Oscillator with its loads from enable, on the tuning runs' deck, and its state at the
-    last tank peak. The deck is that of bench model's start-up run, vtune included, run here
-    again, because no bench takes another's runs."""
+    """Oscillator with its loads from enable, on the tuning runs' deck, its state at the last
+    tank peak and the tank's DC level over the tail. The deck is that of bench model's start-up
+    run, vtune included, run here again, because no bench takes another's runs."""
     import tune
     vtune = tune.startup_vtune(corner.vdd)
-    return steady_state(workdir, name, lambda raw: tune.startup_deck(corner, raw, band, vtune))
+    state = steady_state(workdir, name, lambda raw: tune.startup_deck(corner, raw, band, vtune))
+    return state, tune.tank_level(Path(workdir) / f"{name}.raw")
 
 
 def settle_deck(corner, raw, band, vtune, state):
@@ -481,8 +482,8 @@ def clock_netlist(vdd, band, reference_delay):
         *tune.OSCILLATOR,
         "Xdiv4 vdd 0 div2 div4 div_tspc",
         "Xdiv32 vdd 0 div4 div32 div8",
-        "Xref vdd 0 ref_in ref_clk samp gate ref_buf",
-        "Xsampler p n samp sp sn 0 sampler",
+        "Xref vdd 0 ref_in ref_clk samp samp_b gate ref_buf",
+        "Xsampler p n samp samp_b sp sn 0 sampler",
         "Xpump vdd 0 sp sn gate pump_en gear vtune ib_pump gm_pump",
         # The varactor gates put about 34 mV of the oscillator's waveform on vtune through the
         # filter's small capacitor, which moves the frequency, so vtune is held by the filter
@@ -908,7 +909,7 @@ def require_settled(drift, run):
                          f"{SETTLED_CYCLES} cycles")
 
 
-def model_parameters(corner, workdir, table, swing):
+def model_parameters(corner, workdir, table, swing, tank_dc):
     """Model parameters from block runs at this corner and the preset band's trim points.
 
     The records start within TRACK_ERROR_LIMIT of the lock point, far inside the track dead
@@ -917,7 +918,8 @@ def model_parameters(corner, workdir, table, swing):
     """
     import blockparams
     import model
-    blocks = blockparams.measure_parameters(corner, workdir / "blocks", swing=swing, jobs=JOBS,
+    blocks = blockparams.measure_parameters(corner, workdir / "blocks", swing=swing,
+                                            tank_dc=tank_dc, jobs=JOBS,
                                             track_only=True)
     return model.model_parameters(table, blocks, corner.vdd, track_only=True)
 
@@ -948,7 +950,8 @@ def loop_bench(args):
     middle = vdd / 2
 
     # Start-up, search and trim at this corner
-    tuning = startup_run(corner, workdir, STARTUP_BAND)
+    tuning, tank_dc = startup_run(corner, workdir, STARTUP_BAND)
+    print(f"tank_dc_v = {tank_dc:.4f}", flush=True)
     band, counts, search_hz, slope = search_run(corner, workdir / "search", tuning)
     print(f"search reads {counts} and chooses band {band}", flush=True)
     first = float(np.clip(middle + (VCO_HZ - search_hz) / slope, WINDOW_MARGIN,
@@ -966,7 +969,7 @@ def loop_bench(args):
     figures = trim_figures(trim, vdd)
     _, trim_phase = phase_at_samples(trim, vdd, after=TRIM_EDGE)
     drift_per_cycle = loopmeas.free_drift(trim_phase)
-    params = model_parameters(corner, workdir, table, figures["swing"])
+    params = model_parameters(corner, workdir, table, figures["swing"], tank_dc)
 
     # Settling run, or the whole transistor run in its place. The settling run starts at the
     # stand-in's own 3.2 GHz with c1 preset so that the step leaves the slow mode of R and C1

@@ -78,12 +78,13 @@ SAVED = (["v(p)", "v(n)", "v(vtune)"] + [f"v(vvar{index})" for index in range(SE
 class TuneTable:
     """Frequency over vtune for every band, with row = band code."""
 
-    def __init__(self, vtune, freq, steady, swing, swing_points=None):
+    def __init__(self, vtune, freq, steady, swing, swing_points=None, tank_dc=None):
         self.vtune = np.asarray(vtune, dtype=float)
         self.freq = np.asarray(freq, dtype=float)
         self.steady = np.asarray(steady, dtype=bool)
         self.swing = np.asarray(swing, dtype=float)
         self.swing_points = None if swing_points is None else np.asarray(swing_points, dtype=float)
+        self.tank_dc = tank_dc
         if self.freq.shape != (BANDS, self.vtune.size):
             raise BenchError(f"tuning table is {self.freq.shape}, not {BANDS} x {self.vtune.size}")
         if self.swing_points is not None and self.swing_points.shape != self.freq.shape:
@@ -309,8 +310,9 @@ def tank_netlist(vdd, band, vtune, enable=None):
     """The oscillator with its loads and the sampler held open, as between references in lock."""
     bits = [(band >> bit) & 1 for bit in range(3)]
     level = f"{vdd}" if enable is None else f"PWL(0 0 {enable:.4e} 0 {enable + 100e-12:.4e} {vdd})"
-    # ref_buf holds samp low between references, as a source does, at a tenth of the cost
-    sampling = ["* SAMPLER HELD OPEN", "Vsamp samp 0 0"]
+    # ref_buf holds samp low and samp_b high between references, as sources do, at a tenth of
+    # the cost
+    sampling = ["* SAMPLER HELD OPEN", "Vsamp samp 0 0", f"Vsamp_b samp_b 0 {vdd}"]
     return [
         "* SUPPLY, ENABLE AND BAND",
         f"Vsupply vdd 0 {vdd}",
@@ -322,7 +324,7 @@ def tank_netlist(vdd, band, vtune, enable=None):
         "",
         "* OSCILLATOR WITH ITS REAL LOADS",
         *OSCILLATOR,
-        "Xsampler p n samp sp sn 0 sampler",
+        "Xsampler p n samp samp_b sp sn 0 sampler",
         "",
         "* LOADS",
         "Cadc clk_out 0 200f",
@@ -575,23 +577,40 @@ def startup_vtune(vdd):
     return float(sweep(staircase(vdd))[0])
 
 
+def tank_level(raw):
+    """Mean of (p + n) / 2 over the whole tank cycles of a run's saved tail."""
+    try:
+        vectors = loopmeas.read_raw(raw, ["time", "v(p)", "v(n)"])
+    except loopmeas.MeasureError as error:
+        raise BenchError(f"tank level: {error}") from error
+    time = vectors["time"]
+    zero = loopmeas.crossings(time, vectors["v(p)"] - vectors["v(n)"], 0.0)
+    if zero.size < 2:
+        raise BenchError(f"{raw} holds no whole tank cycle")
+    inside = (time >= zero[0]) & (time <= zero[-1])
+    grid = np.concatenate(([zero[0]], time[inside], [zero[-1]]))
+    middle = np.interp(grid, time, (vectors["v(p)"] + vectors["v(n)"]) / 2)
+    return float(np.trapezoid(middle, grid) / (zero[-1] - zero[0]))
+
+
 def start_states(corner, workdir, vtune, bands=None):
-    """Start-up runs and the settled state of each by band."""
+    """Start-up runs, and the settled state and tank level of each by band."""
     bands = START_BANDS if bands is None else bands
-    states, unstarted = {}, []
+    states, levels, unstarted = {}, {}, []
     for band in bands:
         name = f"startup{band}"
         raw = Path(workdir) / f"{name}.raw"
         spice.run(workdir, name, startup_deck(corner, raw, band, vtune))
         states[band], (started, wander, ripple) = snapshot(raw)
+        levels[band] = tank_level(raw)
         print(f"start-up in band {band}, tail: frequency within {wander / 1e6:.3f} MHz, swing "
-              f"within {100 * ripple:.2f}% peak to peak", flush=True)
+              f"within {100 * ripple:.2f}% peak to peak, tank level {levels[band]:.4f} V", flush=True)
         if not started:
             unstarted.append(band)
     if unstarted:
         raise BenchError(f"the swing or frequency of the start-up run in band {unstarted} is not "
                          f"steady over its last {TAIL * 1e9:.0f} ns")
-    return states
+    return states, levels
 
 
 def run_bands(corner, workdir, states, bands, levels, jobs=JOBS, least_settle=0.0,
@@ -624,7 +643,7 @@ def measure_table(corner, workdir, jobs=JOBS):
     workdir.mkdir(parents=True, exist_ok=True)
     points = staircase(corner.vdd)
     order = sweep(points)
-    states = start_states(corner, workdir, order[0])
+    states, levels = start_states(corner, workdir, order[0])
     results = run_bands(corner, workdir, states, range(BANDS), order, jobs)
     results = {band: tuple(values[::-1] for values in figures) for band, figures in results.items()}
 
@@ -637,7 +656,8 @@ def measure_table(corner, workdir, jobs=JOBS):
           f"frequencies moved by up to {moved.max() / 1e6:.2f} MHz", flush=True)
     swing = np.array([results[band][1] for band in range(BANDS)])
     steady_steps = np.array([results[band][2] for band in range(BANDS)])
-    table = TuneTable(points, freq, steady_steps.all(axis=1), swing.mean(axis=1), swing)
+    table = TuneTable(points, freq, steady_steps.all(axis=1), swing.mean(axis=1), swing,
+                      levels[START_BANDS[0]])
     write_csv(workdir / "tune_table.csv", corner.name, points, freq, swing, steady_steps)
     unsteady = [(int(band), round(float(points[step]), 3))
                 for band, step in zip(*np.nonzero(~steady_steps))]

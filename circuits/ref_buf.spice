@@ -1,4 +1,4 @@
-.subckt ref_buf vdd vss ref_in ref_clk samp gate
+.subckt ref_buf vdd vss ref_in ref_clk samp samp_b gate
 
 * INPUT
 * small first stage on the 50 ohm line, then a copy for the pulse logic
@@ -39,14 +39,23 @@ XCd7 delay7 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ same as XCd6
 
 * SAMPLE PULSE
 * samp is high from delay2 rising to delay5 falling
-XMsap samp_b delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ NAND pull-up
-XMsbp samp_b delay5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XMsap
-XMsan samp_b delay2 sample_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ stacked pull-down, sized like the pull-ups
+XMsap pulse_b delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ NAND pull-up
+XMsbp pulse_b delay5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XMsap
+XMsan pulse_b delay2 sample_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ stacked pull-down, sized like the pull-ups
 XMsbn sample_mid delay5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XMsan
 * The falling edge of samp is the sampling instant, so the pull-down is strong
-XMsdp samp samp_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives both switch gates
-XMsdn samp samp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ equal to XMsdp for a fast falling edge
+XMsdp samp pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives both switch gates
+XMsdn samp pulse_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ equal to XMsdp for a fast falling edge
 Cwire_samp samp vss 3f $ wire load estimate
+
+* DUMMY DRIVE
+* samp_b takes two stages from pulse_b, so the dummies turn on just after the switches open and
+* the charge they take comes from the isolated hold nodes, never from the tank.
+XMbp pulse_d pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ light load on pulse_b, so samp keeps its edge
+XMbn pulse_d pulse_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ fast fall, which starts samp_b's rise
+XMbdp samp_b pulse_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ rising edge meets samp's fall on half its load
+XMbdn samp_b pulse_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the dummies' turn-off edge is not timed
+Cwire_samp_b samp_b vss 3f $ wire load estimate
 
 * PUMP WINDOW
 * gate is low from the reference edge until delay7 falls, so it opens after samp and closes before the next one

@@ -18,8 +18,8 @@ Xdiv4 vdd vss div2 div4 div_tspc
 Xdiv32 vdd vss div4 div32 div8
 
 * SUB-SAMPLING LOOP
-Xref vdd vss ref_in ref_clk samp gate ref_buf
-Xsampler p n samp sp sn vss sampler
+Xref vdd vss ref_in ref_clk samp samp_b gate ref_buf
+Xsampler p n samp samp_b sp sn vss sampler
 Xpump vdd vss sp sn gate pump_en gear vtune ib_pump gm_pump
 Xfilter vdd vss vtune c1 preset gear loop_filter
 

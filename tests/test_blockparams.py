@@ -302,7 +302,83 @@ def test_printed_figure_garbled_fails():
 def test_missing_netlist_fails(tmp_path):
     corner = Corner(str(tmp_path / "header.spice"), str(tmp_path / "none.spice"), tmp_path, "tt", 1.8, 27)
     with pytest.raises(BenchError):
-        blockparams.measure_parameters(corner, tmp_path)
+        blockparams.measure_parameters(corner, tmp_path, tank_dc=0.9)
+
+
+@pytest.mark.parametrize("tank_dc", [None, 0.0, 1.9])
+def test_missing_or_impossible_tank_level_fails(tmp_path, tank_dc):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    corner = Corner(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), tmp_path, "tt", 1.8, 27)
+    with pytest.raises(BenchError):
+        blockparams.measure_parameters(corner, tmp_path, tank_dc=tank_dc)
+
+
+# DETECTOR AND PUMP DECKS
+
+CELLS = NETLIST + """.subckt ref_buf vdd vss ref_in ref_clk samp samp_b gate
+.ends ref_buf
+.subckt sampler p n samp samp_b sp sn vss
+.ends sampler
+"""
+
+
+def corner_at(tmp_path, vdd=1.71):
+    return Corner("header.spice", "cells.spice", tmp_path, "ss", vdd, 110)
+
+
+def test_detector_deck_holds_the_tank_at_its_own_level(tmp_path):
+    text, _, _ = blockparams.detector_deck(corner_at(tmp_path), CELLS, 0.8, 0.812)
+    assert "Vtank_p tank_p 0 SIN(0.812 0.4 " in text
+    assert "Vtank_n tank_n 0 SIN(0.812 -0.4 " in text
+    assert ".ic v(sp)=0.812 v(sn)=0.812" in text
+    assert "Xbuffer vdd 0 ref_in ref_clk samp samp_b gate ref_buf" in text
+    assert "Xsampler p n samp samp_b sp sn 0 sampler" in text
+
+
+def test_pump_deck_holds_its_inputs_about_the_tank_level(tmp_path):
+    text, _, _ = blockparams.pump_deck(corner_at(tmp_path), CELLS, 1.04)
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith(("Vsp", "Vsn"))}
+    positive = [float(value) for value in sources["Vsp"].split("PWL(")[1].rstrip(")").split()[1::2]]
+    negative = [float(value) for value in sources["Vsn"].split("PWL(")[1].rstrip(")").split()[1::2]]
+    assert positive[0] == pytest.approx(1.04) and negative[0] == pytest.approx(1.04)
+    assert max(positive) == pytest.approx(1.04 + blockparams.PUMP_HOLD / 2)
+    assert min(negative) == pytest.approx(1.04 - blockparams.PUMP_HOLD / 2)
+    middle = (np.array(positive) + np.array(negative)) / 2
+    assert middle == pytest.approx(np.full(middle.size, 1.04))
+
+
+def hold_vectors(levels, differential=0.2):
+    """samp pulses at each reference edge, and hold nodes at a given common mode each cycle."""
+    period = blockparams.REFERENCE_PERIOD
+    first = blockparams.DETECTOR_FIRST
+    time = np.arange(0, first + (len(levels) + 1) * period, 10e-12)
+    cycle = np.floor((time - first) / period).astype(int)
+    after = (time - first) % period
+    samp = np.where((time >= first) & (after >= 0.4e-9) & (after < 0.65e-9), VDD, 0.0)
+    common = np.array([levels[min(max(index, 0), len(levels) - 1)] for index in cycle])
+    return {"time": time, "v(samp)": samp, "v(sp)": common + differential / 2,
+            "v(sn)": common - differential / 2}
+
+
+def test_held_common_mode_reads_the_mean_of_the_hold_nodes():
+    levels = [0.9] * (blockparams.DETECTOR_SETTLE + 4)
+    low, high = blockparams.held_common_mode(hold_vectors(levels), VDD)
+    assert low == pytest.approx(0.9, abs=1e-6) and high == pytest.approx(0.9, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_held_common_mode_gives_lowest_and_highest_in_either_order(order):
+    settle = [0.9] * blockparams.DETECTOR_SETTLE
+    levels = settle + [0.95, 0.80, 1.02][::order]
+    low, high = blockparams.held_common_mode(hold_vectors(levels), VDD)
+    assert low == pytest.approx(0.80, abs=1e-6) and high == pytest.approx(1.02, abs=1e-6)
+
+
+def test_held_common_mode_without_samples_fails():
+    vectors = hold_vectors([0.9] * (blockparams.DETECTOR_SETTLE + 3))
+    vectors["v(samp)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(BenchError):
+        blockparams.held_common_mode(vectors, VDD)
 
 
 @pytest.mark.parametrize("capacitance", [0.2e-12, 0.6e-12])

@@ -240,7 +240,7 @@ def test_stand_ins_take_the_block_ports(tmp_path):
               ".subckt clk_buf vdd vss p n clk_out clk_div ib_buf\nX2 p\n.ends clk_buf",
               ".subckt div_tspc vdd vss clk q\nX3 q\n.ends div_tspc",
               ".subckt div8 vdd vss clk div32\nX4 q\n.ends div8",
-              ".subckt sampler p n samp sp sn vss\nX5 p sp samp vss sw\n.ends sampler"]
+              ".subckt sampler p n samp samp_b sp sn vss\nX5 p sp samp vss sw\n.ends sampler"]
     netlist.write_text("\n".join(blocks) + "\n")
     text = loop.settling_cells(tmp_path, netlist).read_text()
     assert "X5 p sp samp vss sw" in text
@@ -262,7 +262,7 @@ def test_stand_in_for_a_block_that_lost_a_port_fails(tmp_path):
 
 def test_missing_block_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt sampler p n samp sp sn vss\n.ends sampler\n")
+    netlist.write_text(".subckt sampler p n samp samp_b sp sn vss\n.ends sampler\n")
     with pytest.raises(loop.BenchError):
         loop.settling_cells(tmp_path, netlist)
 

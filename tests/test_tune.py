@@ -410,3 +410,43 @@ def test_effective_slopes_of_a_lagged_line():
     offsets = np.array([-0.01, -0.04, -0.05])
     read = 3.3e9 - 120e6 * (levels - offsets)
     assert tune.effective_slopes(levels, read, offsets) == pytest.approx([-120e6] * 3, rel=1e-9)
+
+
+# TANK LEVEL
+
+def write_raw(path, names, table):
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Binary:")
+    path.write_bytes(("\n".join(lines) + "\n").encode() + table.astype("<f8").tobytes())
+
+
+@pytest.mark.parametrize("level, skew", [(0.81, 0.0), (1.04, 0.0), (0.96, 0.05)])
+def test_tank_level_is_the_mean_of_both_sides(tmp_path, level, skew):
+    time, vdiff = tank(3.2e9, 0.8, stop=10e-9)
+    # p carries more of the swing than n, and both ride on a second harmonic
+    positive = level + skew + (0.5 + skew) * vdiff + 0.03 * np.cos(4 * np.pi * 3.2e9 * time)
+    negative = level - skew - (0.5 - skew) * vdiff + 0.03 * np.cos(4 * np.pi * 3.2e9 * time)
+    write_raw(tmp_path / "run.raw", ["time", "v(p)", "v(n)"],
+              np.column_stack([time, positive, negative]))
+    assert tune.tank_level(tmp_path / "run.raw") == pytest.approx(level, abs=2e-3)
+
+
+def test_tank_level_without_a_cycle_fails(tmp_path):
+    time = np.linspace(0, 1e-9, 50)
+    write_raw(tmp_path / "run.raw", ["time", "v(p)", "v(n)"],
+              np.column_stack([time, np.full(50, 0.9), np.full(50, 0.9)]))
+    with pytest.raises(BenchError):
+        tune.tank_level(tmp_path / "run.raw")
+
+
+def test_tank_level_of_a_missing_run_fails(tmp_path):
+    with pytest.raises(BenchError):
+        tune.tank_level(tmp_path / "missing.raw")
+
+
+def test_tank_deck_holds_the_sampler_open():
+    lines = tune.tank_netlist(1.71, 4, 0.9)
+    assert "Vsamp samp 0 0" in lines and "Vsamp_b samp_b 0 1.71" in lines
+    assert "Xsampler p n samp samp_b sp sn 0 sampler" in lines

@@ -5,7 +5,9 @@ sampler and gm_pump gain with ref_buf timing
 .include ../../circuits/gm_pump.spice
 
 .param supply=1.8
+.param tank_dc=0.96 $ the oscillator's own tank level at tt, bench vco_start
 .csparam supply={supply}
+.csparam tank_dc={tank_dc}
 
 * SUPPLIES
 Vdd vdd 0 {supply}
@@ -21,29 +23,30 @@ Rref ref_source ref_in 50
 * TANK AT 3.2 GHZ
 * Rising zero crossings of v(tank_p)-v(tank_n) fall at multiples of 312.5 ps
 * 20 ohm is the reactance of the tank capacitance, which the hold capacitors charge from
-Vtank_p tank_p 0 sin(0.9 0.4 3.2e9 0 0 0)
-Vtank_n tank_n 0 sin(0.9 -0.4 3.2e9 0 0 0)
+Vtank_p tank_p 0 sin({tank_dc} 0.4 3.2e9 0 0 0)
+Vtank_n tank_n 0 sin({tank_dc} -0.4 3.2e9 0 0 0)
 Rtank_p tank_p p 20
 Rtank_n tank_n n 20
 
 * DETECTOR
-Xbuf vdd 0 ref_in ref_clk samp gate ref_buf
+Xbuf vdd 0 ref_in ref_clk samp samp_b gate ref_buf
 Cref_clk ref_clk 0 30f
-Xsampler p n samp sp sn 0 sampler
+Xsampler p n samp samp_b sp sn 0 sampler
 Xpump vdd_pump 0 sp sn gate en gear out ib_pump gm_pump
 Vout out 0 0.9
 
 * TANK LOAD IN EACH SAMPLER STATE
 Vsamp_ac samp_ac 0 {supply}
-Vp_ac p_ac 0 dc 0.9 ac 0.5
-Vn_ac n_ac 0 dc 0.9 ac 0.5 180
+Vsamp_b_ac samp_b_ac 0 0
+Vp_ac p_ac 0 dc {tank_dc} ac 0.5
+Vn_ac n_ac 0 dc {tank_dc} ac 0.5 180
 Ibias_ac vdd ib_ac 5u
-Xsampler_ac p_ac n_ac samp_ac sp_ac sn_ac 0 sampler
+Xsampler_ac p_ac n_ac samp_ac samp_b_ac sp_ac sn_ac 0 sampler
 Xpump_ac vdd 0 sp_ac sn_ac 0 0 0 out_ac ib_ac gm_pump
 Vout_ac out_ac 0 0.9
 
 * The hold nodes have no DC path, so the transient starts them at the tank common mode
-.ic v(sp)=0.9 v(sn)=0.9
+.ic v(sp)={tank_dc} v(sn)={tank_dc}
 
 .options method=trap
 
@@ -59,6 +62,8 @@ let tau = vector(16)*0 + missing
 let held = vector(16)*0 + missing
 let iout = vector(16)*0 + missing
 let iout_gear = vector(16)*0 + missing
+let held_cm = vector(16)*0 + missing
+let source_low = vector(16)*0 + missing
 let samp_width = 0
 let iout_off_na = missing
 let held_off_mv = missing
@@ -68,7 +73,7 @@ let track_delay_ps = 0
 let k = 0
 
 * tank-side differential capacitance, samp high then low
-* With samp high the hold voltage over the tank voltage at the 0.9 V crossing is the tracking
+* With samp high the hold voltage over the tank voltage at the tank level is the tracking
 * gain that scales the detector gain, and its phase is the tracking delay.
 ac lin 1 3.2e9 3.2e9
 let const.c_high_ff = -imag(i(vp_ac))/(2*pi*3.2e9)*1e15
@@ -76,6 +81,7 @@ let track = (v(sp_ac) - v(sn_ac))/(v(p_ac) - v(n_ac))
 let const.track_gain = mag(track)
 let const.track_delay_ps = -ph(track)/(2*pi*3.2e9)*1e12
 alter vsamp_ac dc=0
+alter vsamp_b_ac dc=$&supply
 ac lin 1 3.2e9 3.2e9
 let c_low_ff = -imag(i(vp_ac))/(2*pi*3.2e9)*1e15
 setplot const
@@ -108,6 +114,13 @@ foreach gear 0 $&supply
     let period_stop = ref_edge + 10n
     meas tran held_v avg vd from=$&hold_start to=$&hold_stop
     meas tran iout_avg avg i(vout) from=$&ref_edge to=$&period_stop
+    let cm = (v(sp) + v(sn))/2
+    let cm_v = const.missing
+    let s1_low = const.missing
+    let s2_low = const.missing
+    meas tran cm_v avg cm from=$&hold_start to=$&hold_stop
+    meas tran s1_low min v(xpump.s1) from=$&hold_start to=$&hold_stop
+    meas tran s2_low min v(xpump.s2) from=$&hold_start to=$&hold_stop
     let tau_k = const.period_vco*(floor(ref_edge/const.period_vco) + 1) - ref_edge
     if abs(tau_k - tau_target) > 10p
       let const.failures = const.failures + 1
@@ -123,6 +136,8 @@ foreach gear 0 $&supply
       let const.held[const.k] = held_v
       let const.iout[const.k] = iout_avg
       let const.samp_width = samp_fall - samp_rise
+      let const.held_cm[const.k] = cm_v
+      let const.source_low[const.k] = min(s1_low, s2_low)
     else
       let const.iout_gear[const.k] = iout_avg
     end
@@ -166,6 +181,12 @@ while k < npoint
   if iout_gear[k] = missing
     let failures = failures + 1
   end
+  if held_cm[k] = missing
+    let failures = failures + 1
+  end
+  if source_low[k] = missing
+    let failures = failures + 1
+  end
   let k = k + 1
 end
 
@@ -180,8 +201,22 @@ while k < npoint
   echo "held_mv_$&k = $&held_mv"
   echo "iout_na_$&k = $&iout_na"
   echo "iout_gear_na_$&k = $&iout_gear_na"
+  let cm_mv = held_cm[k]*1e3
+  let source_mv = source_low[k]*1e3
+  echo "held_cm_mv_$&k = $&cm_mv"
+  echo "pump_source_mv_$&k = $&source_mv"
   let k = k + 1
 end
+
+* held common mode against the tank's, and the pump's lowest input source
+let held_cm_min_mv = vecmin(held_cm)*1e3
+let held_cm_max_mv = vecmax(held_cm)*1e3
+let tank_dc_mv = tank_dc*1e3
+let pump_source_min_mv = vecmin(source_low)*1e3
+echo "tank_dc_mv = $&tank_dc_mv"
+echo "held_cm_min_mv = $&held_cm_min_mv"
+echo "held_cm_max_mv = $&held_cm_max_mv"
+echo "pump_source_min_mv = $&pump_source_min_mv"
 
 * lock point, where the held sample falls through zero as the tank lags
 * gm at lock is the current step over the held step between the two points around it
