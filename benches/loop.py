@@ -100,6 +100,9 @@ TRACK_ERROR_LIMIT = 150e-12      # largest starting error of a model record, far
 
 SAVED = ["v(xpll.p)", "v(xpll.n)", "v(xpll.samp)", "v(ref_clk)", "v(div32)", "v(vtune)",
          "v(xpll.sp)", "v(xpll.sn)", "i(vsupply)"]
+# The ten-cycle run also keeps c1 and the pump's input sources, from which the held common mode,
+# the low-side tail's headroom and the pump's charge in each window can be read
+PROBED = ["v(xpll.c1)", "v(xpll.xpump.s1)", "v(xpll.xpump.s2)"]
 SETTLING_SAVED = ["v(xpll.samp)", "v(ref_clk)", "v(div32)", "v(vtune)", "v(xpll.c1)",
                   "v(vco_cycles)", "v(xpll.sp)", "v(xpll.sn)"]
 
@@ -871,7 +874,7 @@ def transistor_run(corner, workdir, band, trim, trim_raw, trim_hz, figures, lock
                             moment, dict(figures, lock_point=lock_point), offset)
 
     stop = delay + cycles * REFERENCE_PERIOD + 1e-9
-    saved = SAVED + top_nodes("vvar")
+    saved = SAVED + PROBED + top_nodes("vvar")
     name = "transistor" if cycles <= TRANSISTOR_CYCLES else "full"
     import tune
     pinned = top_state(tune.state_at(trim_raw, moment_index))
