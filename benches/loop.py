@@ -69,12 +69,6 @@ SETTLING_CYCLES = 75             # within 1 ps after about 45 cycles at ss, then
 SETTLING_EDGE = 10e-9            # the stand-ins run from the operating point, so start early
 STEP = 55e-12                    # first sample this far late of the expected lock point
 SMALLEST_STEP = 45e-12
-TRACK_FROM = 100e-12             # the held signal follows the tank from this long before the
-TRACK_TO = 30e-12                # sampling instant until this long before it
-LAGS = np.arange(0, 100e-12, 0.5e-12)
-HOLD_SETTLE = 100e-12            # held sample read this long after the sampling instant
-SLOPE_EARLY = 40e-12             # the held signal's slope just before the hold tells whether
-SLOPE_LATE = 20e-12              # the tank was rising
 SETTLED_CYCLES = 30
 DRIFT_LIMIT = 1e-12
 # Breakpoints through each sampling window. ngspice restarts at a tenth of the gap after each
@@ -757,8 +751,18 @@ def trim_points(history, slope):
             (last_vtune - SEARCH_SLOPE_STEP, last_hz - slope * SEARCH_SLOPE_STEP)]
 
 
-def trim_figures(vectors, vdd):
-    """What the stand-ins and the transistor run need from the last trim run."""
+def tank_swing(vectors):
+    """Differential peak of the tank after the trim's first reference edge."""
+    settled = vectors["time"] > TRIM_EDGE
+    differential = (vectors["v(xpll.p)"] - vectors["v(xpll.n)"])[settled]
+    if differential.size < 2:
+        raise BenchError("the trim run has no tank after its first reference edge")
+    return float(0.5 * (np.max(differential) - np.min(differential)))
+
+
+def trim_figures(vectors, vdd, lock_point):
+    """What the stand-ins and the transistor run need from the last trim run, with the
+    expected lock point from the detector run."""
     time = vectors["time"]
     zero = tank_crossings(vectors)
     reference = loopmeas.crossings(time, vectors["v(ref_clk)"], vdd / 2)
@@ -768,28 +772,17 @@ def trim_figures(vectors, vdd):
     instants = sampling_instants(vectors, vdd, TRIM_EDGE)
     if reference.size < 2 or divider.size < 2 or instants.size < 2:
         raise BenchError("the trim run has too few reference, divider or sampling edges")
+    if not abs(lock_point) <= VCO_PERIOD / 2:
+        raise BenchError(f"the expected lock point {lock_point * 1e12:.1f} ps lies outside a VCO period")
     settled = time > TRIM_EDGE
-    differential = (vectors["v(xpll.p)"] - vectors["v(xpll.n)"])[settled]
     level = 0.5 * (vectors["v(xpll.p)"] + vectors["v(xpll.n)"])[settled]
     # Divider delay as a fraction of a VCO period past the tank crossing before each edge
     before = zero[np.searchsorted(zero, divider) - 1]
     delay = float(np.median((divider - before) % VCO_PERIOD))
 
-    # The loop locks about where a sample would hold zero
-    swing = float(0.5 * (np.max(differential) - np.min(differential)))
-    phase_instants, phase = phase_at_samples(vectors, vdd, after=TRIM_EDGE)
-    held = vectors["v(xpll.sp)"] - vectors["v(xpll.sn)"]
-    windows = [(instant - TRACK_FROM, instant - TRACK_TO) for instant in phase_instants]
-    _, gain = loopmeas.tracking_fit(time, vectors["v(xpll.p)"] - vectors["v(xpll.n)"], held,
-                                    windows, LAGS)
-    points = []
-    for instant, sample_phase in zip(phase_instants, phase):
-        final, early, late = np.interp(instant + np.array([HOLD_SETTLE, -SLOPE_EARLY, -SLOPE_LATE]),
-                                       time, held)
-        points.append(loopmeas.expected_lock_point(sample_phase, final, gain * swing, late > early,
-                                                   VCO_PERIOD))
+    swing = tank_swing(vectors)
     return {
-        "lock_point": float(np.median(points)),
+        "lock_point": float(lock_point),
         "swing": swing,
         "level": float(np.mean(level)),
         "reference_delay": float(np.median(reference - TRIM_EDGE - REFERENCE_PERIOD *
@@ -913,7 +906,8 @@ def require_settled(drift, run):
 
 
 def model_parameters(corner, workdir, table, swing, tank_dc):
-    """Model parameters from block runs at this corner and the preset band's trim points.
+    """Model parameters from block runs at this corner and the preset band's trim points, and
+    the sampling phase after the tank's rising zero crossing at which the held sample is zero.
 
     The records start within TRACK_ERROR_LIMIT of the lock point, far inside the track dead
     zone, so pfd_dz and the helper pump never act in them and their block runs are left to
@@ -924,7 +918,10 @@ def model_parameters(corner, workdir, table, swing, tank_dc):
     blocks = blockparams.measure_parameters(corner, workdir / "blocks", swing=swing,
                                             tank_dc=tank_dc, jobs=JOBS,
                                             track_only=True)
-    return model.model_parameters(table, blocks, corner.vdd, track_only=True)
+    # The held sample's zero crossing over a whole VCO period is where the loop will lock. A trim
+    # sample near the tank's peak fixes it poorly, since the hold keeps 0.8 to 0.9 of the swing.
+    zero = (blocks["held_zero_phase_s"] + VCO_PERIOD / 2) % VCO_PERIOD - VCO_PERIOD / 2
+    return model.model_parameters(table, blocks, corner.vdd, track_only=True), zero
 
 
 def model_record(params, band, start, vtune, c1, cycles, workdir):
@@ -969,10 +966,10 @@ def loop_bench(args):
     table = TrimTable(trim_points(history, slope), vdd)
     lock_vtune = vtune_for(table, band, VCO_HZ, vdd)
     kvco = table.kvco(lock_vtune)
-    figures = trim_figures(trim, vdd)
+    params, held_zero = model_parameters(corner, workdir, table, tank_swing(trim), tank_dc)
+    figures = trim_figures(trim, vdd, held_zero)
     _, trim_phase = phase_at_samples(trim, vdd, after=TRIM_EDGE)
     drift_per_cycle = loopmeas.free_drift(trim_phase)
-    params = model_parameters(corner, workdir, table, figures["swing"], tank_dc)
 
     # Settling run, or the whole transistor run in its place. The settling run starts at the
     # stand-in's own 3.2 GHz with c1 preset so that the step leaves the slow mode of R and C1

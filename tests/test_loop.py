@@ -358,3 +358,18 @@ def test_first_reference_needs_the_trim_edges():
 def test_model_record_refuses_an_error_beyond_the_track_limit(tmp_path):
     with pytest.raises(loop.BenchError):
         loop.model_record({}, 3, 200e-12, 0.9, 0.9, 40, tmp_path)
+
+
+def test_tank_swing_reads_the_peak_after_the_first_reference_edge():
+    time = np.arange(0, loop.TRIM_EDGE + 20e-9, 5e-12)
+    amplitude = np.where(time > loop.TRIM_EDGE, 0.8, 1.6)
+    vectors = {"time": time, "v(xpll.p)": 0.9 + amplitude / 2 * np.sin(2 * np.pi * 3.2e9 * time),
+               "v(xpll.n)": 0.9 - amplitude / 2 * np.sin(2 * np.pi * 3.2e9 * time)}
+    assert loop.tank_swing(vectors) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_tank_swing_without_a_tank_after_the_edge_fails():
+    time = np.linspace(0, loop.TRIM_EDGE * 0.5, 10)
+    vectors = {"time": time, "v(xpll.p)": np.ones(10), "v(xpll.n)": np.zeros(10)}
+    with pytest.raises(loop.BenchError):
+        loop.tank_swing(vectors)
