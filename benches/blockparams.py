@@ -65,7 +65,10 @@ DETECTOR_TRACK = (0.1e-9, 1.2e-9)
 DETECTOR_BREAK = 2 * VCO_PERIOD / 50
 DETECTOR_STEP = 2 * VCO_PERIOD / 50
 PUMP_HOLD = 0.1                  # V differential on the pump inputs in the gm runs
-PUMP_CYCLES = 3                  # cycles at each polarity, the last one measured
+# Cycles at each polarity, the last one measured. The second window after a held-input step
+# carries 15 to 23% more than the settled charge, and after three cycles the gm still read 5%
+# high at ss, where the loop in lock sees held samples that barely move from cycle to cycle.
+PUMP_CYCLES = 8
 
 # DIVIDER
 DIVIDER_STOP = 36e-9

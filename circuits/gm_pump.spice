@@ -23,7 +23,7 @@ XMin2 d2 sn s2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 p
 * 2/Rdeg sets gm, so gm times the filter resistor is a poly ratio
 * 282 um in all gives 0.85 uS at tt averaged over a reference period with the 9.4 ns window. The
 * sampler's dummy switches took out the switches' signal-dependent charge, which had lifted the
-* held slope by 6 to 11%, so the degeneration was shortened from 326 um to hold the loop gain.
+* held slope by 5 to 11%, so the degeneration was shortened from 326 um to hold the loop gain.
 * The held slope is lower at ss than at ff, so this centres the bandwidth window between the ss
 * and ff lock points.
 * Rdeg is drawn in two halves. The kit lumps half of a resistor's substrate capacitance at each
