@@ -209,15 +209,15 @@ Each attempt is a signoff sim or an experiment deck at tt, schematic, named by i
 The sampler now carries shorted half-size dummies (nfet_03v3_nvt, 2 by 0.5 µm) on both hold nodes, driven by samp_b, a new output of ref_buf two stages behind the NAND that makes samp. samp_b rises 43 to 60 ps after samp falls at tt and the four crossings, so the dummies take their charge from the isolated hold nodes. The block runs of benches model and loop hold the tank stand-in and the pump's held inputs at the tank's DC level, read from each bench's own start-up run (mean of (p + n)/2 over the steady tail). Every figure below is schematic unless it says model.
 
 - Held common mode. With the tank stand-in at 0.96 V the held common mode runs 0.93 to 1.01 V at tt, and the lowest source of the pump's inputs is 117 mV (detector block bench, crossings run `dummies`, commit 1934e42). Bench model reads 0.93 to 1.02 V against a tank level of 0.953 V at tt, 0.82 to 0.91 V against 0.865 V at ss and 1.03 to 1.12 V against 1.039 V at ff (signoff sim, commit 456823a).
-- Held slope and degeneration. The dummies take out the switches' signal-dependent charge, which had lifted the held slope, so the held slope times the pump's gm fell by 12% at tt, 10% at ss and 6% at ff (blockparams' detector and pump runs on the kit's corner models, at the tank levels of bench vco_start). Rdeg went from 326 to 282 µm, and Rgear from 82.2 to 71.2 µm with it. In the model the bandwidth is then 2.81 to 3.24 MHz with 0.97 dB of peaking at tt, 2.65 to 3.28 MHz and 0.83 dB at ss, and 2.98 to 3.33 MHz and 1.14 dB at ff (bench model, signoff sim at commit 456823a for tt and ss and 3af92a3 for ff, with the same circuits).
+- Held slope and degeneration. The dummies take out the switches' signal-dependent charge, which had lifted the held slope, so the held slope times the pump's gm fell by 12% at tt, 10% at ss and 6% at ff (blockparams' detector and pump runs on the kit's corner models, at the tank levels of bench vco_start). Rdeg went from 326 to 282 µm, and Rgear from 82.2 to 71.2 µm with it. In the model the bandwidth is then 2.81 to 3.24 MHz with 0.97 dB of peaking at tt, 2.65 to 3.28 MHz and 0.83 dB at ss, and 2.98 to 3.33 MHz and 1.14 dB at ff (bench model, signoff sim at commit 456823a for tt and ss and 3af92a3 for ff, with the same circuits). With the pump's gm read after eight cycles (commit 6847f32) it is 2.72 to 3.14 MHz and 0.99 dB at tt, 2.52 to 3.12 MHz and 0.86 dB at ss, and 2.95 to 3.30 MHz and 1.15 dB at ff, every bandwidth and peaking row met.
 - Lock point of the loop bench. The hold keeps 0.79 to 0.89 of the swing, where the trim's estimate took the tracking gain as the held amplitude. The lock point that the trim's samples gave through the arcsine came out 24 ps off at tt and ff, where those samples sit near the tank's peak, so the settling runs started 79 ps from lock, drifted 0.98 ps at tt and 1.36 ps over their last 30 cycles at ff, and bench loop failed at ff (signoff sim, commit 3af92a3). The expected lock point now comes from the detector run's held-sample zero. It lies 3.5 ps from the lock point that the settling run finds at tt, 2.5 ps at ff and 7.5 ps at ss, and the drift is 0.06, 0.13 and 0.19 ps (signoff sim, commit 1934e42).
 - Tracking gain at ff_hot. The dummies' junctions and overlap add about 2 to 3 fF to each hold node, and the tracking gain at ff_hot fell from 0.954 to 0.940, under the crossings check of 0.95 (crossings run `dummies`). Hold capacitors of 2.0 by 2.0 µm in place of 2.3 by 2.3 µm bring it to 0.952 (the AC part of the detector deck alone, at ff_hot). That moves the held slope and the bandwidth again, so it was not taken (open).
 - Tank level at ss_cold. The detector block bench holds its tank stand-in at 0.96 V at every crossing. Run by hand at the tank levels that the vco_startup bench gave at ss_cold (0.81 V in crossings run `fourth`, 0.72 V in run `x7`), the held common mode runs 0.78 to 0.87 V and 0.71 to 0.79 V, and the lowest pump input source falls to 20 and 12 mV at the largest held samples, so the low-side tail still leaves saturation there (open).
 
 Attempts at the open rows:
 
-- model_agreement (bench loop, ss). The dummies, the tank levels and the re-centred degeneration: 23.6% at ss with the lock point from the trim (commit 3af92a3), and 25.4% at ss, 13.4% at tt and 13.2% at ff with the lock point from the detector run (commit 1934e42, signoff sim at each corner). The probe of the ten-cycle transistor run at ss (commit 1934e42) reads a held common mode of 0.905 V in every window against a tank level of 0.931 V at the lock band, and the pump's lower input source at 177 to 180 mV, so the tail stays saturated. In the first three windows the held sample is 403, 414 and 419 mV, where the model's linear detector takes 450 mV, because 34 ps is 39 degrees of the VCO period. The charge into the filter (C2 with the varactors times the change of vtune, plus C1 times the change of c1, both averaged over a VCO cycle) is 4.4, 2.2 and 2.4 fC, where the model gives 3.0, 3.0 and 3.0 fC. The pump's input sources differ by 319 to 331 mV in the loop, as they do for a 0.4 V held step from ideal sources (305 to 320 mV), so the pump itself sees what the block runs give it. The filter charge carries about 10% of error, because the varactors put 0.45 pF on vtune at 1.158 V and 0.36 pF at mid-window, where the block run measures them. The first window carries the pump's enable transient on top of its charge. A next attempt would measure the varactor load at the lock point's vtune, read the pump's gm once its second-window overshoot has passed (0.685 against 0.718 µS at ss after 8 cycles in place of 3), and compare the model at the transistor run's own held amplitude.
-- loop_correction (bench loop, ss). It fell from 0.69 to 0.49 at ss, under its 0.5, while tt reads 0.62 and ff 1.14 (commit 1934e42). The transistor run corrects 10.3 ps beyond a free drift of 0.82 ps a cycle where the model corrects 21.2 ps. The probe above gives the same picture: after its first window the transistor pump moves about three quarters of the model's charge (open).
+- model_agreement (bench loop, ss). The dummies, the tank levels and the re-centred degeneration: 23.6% at ss with the lock point from the trim (commit 3af92a3), and 25.4% at ss, 13.4% at tt and 13.2% at ff with the lock point from the detector run (commit 1934e42, signoff sim at each corner). The probe of the ten-cycle transistor run at ss (commit 1934e42) reads a held common mode of 0.905 V in every window against a tank level of 0.931 V at the lock band, and the pump's lower input source at 177 to 180 mV, so the tail stays saturated. In the first three windows the held sample is 403, 414 and 419 mV, and the model's sine of the detector run's slope gives about 416 mV at the same 34 ps, so the detectors agree. The charge into the filter (C2 with the varactors times the change of vtune, plus C1 times the change of c1, both averaged over a VCO cycle) is 4.4, 2.2 and 2.4 fC, where the model gives 3.0, 3.0 and 3.0 fC. The pump's input sources differ by 319 to 331 mV in the loop, as they do for a 0.4 V held step from ideal sources (305 to 320 mV), so the pump itself sees what the block runs give it. The filter charge carries about 10% of error, because the varactors put 0.45 pF on vtune at 1.158 V and 0.36 pF at mid-window, where the block run measures them. The first window carries the pump's enable transient on top of its charge. The pump run then read its gm after eight cycles at each polarity in place of three, past the second window's overshoot (0.683 in place of 0.717 µS at ss): 20.02% at ss, 10.8% at tt and 11.9% at ff (commit 6847f32, signoff sim at each corner). The row still misses at ss, by 0.02%. A next attempt would measure the varactor load on vtune at the lock point's vtune in place of mid-window, and find where the pump's charge in the loop falls short of the ideal-source step deck's, which the filter estimate above cannot settle within its 10%.
+- loop_correction (bench loop, ss). It fell from 0.69 to 0.49 at ss, under its 0.5, while tt read 0.62 and ff 1.14 (commit 1934e42). The transistor run corrected 10.3 ps beyond a free drift of 0.82 ps a cycle where the model corrected 21.2 ps. The probe above gives the same picture: after its first window the transistor pump moves about three quarters of the model's charge. With the pump's gm read after eight cycles the model corrects 20.4 ps, and the row reads 0.51 at ss, 0.62 at tt and 1.14 at ff (commit 6847f32), which meets it with little margin at ss.
 - gm_pump_gear_gain. In the detector block bench the gear raises the fitted gain 15.9 times at tt and 11.0 times at ss_cold, and the gain at the zero crossing 17.7 and 12.0 times (crossings run `dummies`). At ss_cold with the tank at 0.81 V it is 9.8 and 11.8 times. The pump's current saturates over the ±0.45 V of the fit at ss_cold, so no small change was found (open).
 - gm_pump_settling. For a 0.6 V held step from ideal sources at the tank level, the first window carries 5.9% less and the second 14.9% more than the fifth at tt, and 14.8% less and 16.0% more at ss (step deck on ref_buf, bias_gen and gm_pump, kit corner models, commit 1934e42). The 326 µm degeneration read +4.4% and +19.0% at tt and −5.0% and +23.1% at ss in the same deck. The fifth window is still falling at ss, so the pump has a tail of several reference periods (open).
 - Sample pulse width. samp_width_ps reads 248, 401, 189, 287 and 225 ps at tt, ss_cold, ff_hot, ss_rescap_low and ff_rescap_high (crossings run `dummies`), against 248, 400, 189, 286 and 225 ps before the dummies. The spread from ff_hot to ss_cold is a factor of 2.1, so no change of the MIM loads brings ss_cold to 250 ps without taking ff_hot to about 120 ps, and the delay line was left as it is. The detector block bench estimates the spur at −47.3, −42.3, −50.8, −46.7 and −47.6 dBc.
