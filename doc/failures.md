@@ -208,7 +208,7 @@ Each attempt is a signoff sim or an experiment deck at tt, schematic, named by i
 
 The sampler now carries shorted half-size dummies (nfet_03v3_nvt, 2 by 0.5 µm) on both hold nodes, driven by samp_b, a new output of ref_buf two stages behind the NAND that makes samp. samp_b rises 43 to 60 ps after samp falls at tt and the four crossings, so the dummies take their charge from the isolated hold nodes. The block runs of benches model and loop hold the tank stand-in and the pump's held inputs at the tank's DC level, read from each bench's own start-up run (mean of (p + n)/2 over the steady tail). Every figure below is schematic unless it says model.
 
-- Held common mode. With the tank stand-in at 0.96 V the held common mode runs 0.93 to 1.01 V at tt, and the lowest source of the pump's inputs is 117 mV (detector block bench, crossings run `dummies`, commit 1934e42). Bench model reads 0.93 to 1.02 V against a tank level of 0.953 V at tt, 0.82 to 0.91 V against 0.865 V at ss and 1.03 to 1.12 V against 1.039 V at ff (signoff sim, commit 456823a).
+- Held common mode. With the tank stand-in at 0.96 V the held common mode runs 0.93 to 1.01 V at tt, and the lowest source of the pump's inputs is 117 mV (detector block bench, crossings run `dummies` on the circuits of commit 456823a). Bench model reads 0.93 to 1.02 V against a tank level of 0.953 V at tt, 0.82 to 0.91 V against 0.865 V at ss and 1.03 to 1.12 V against 1.039 V at ff (signoff sim, commit 456823a).
 - Held slope and degeneration. The dummies take out the switches' signal-dependent charge, which had lifted the held slope, so the held slope times the pump's gm fell by 12% at tt, 10% at ss and 6% at ff (blockparams' detector and pump runs on the kit's corner models, at the tank levels of bench vco_start). Rdeg went from 326 to 282 µm, and Rgear from 82.2 to 71.2 µm with it. In the model the bandwidth is then 2.81 to 3.24 MHz with 0.97 dB of peaking at tt, 2.65 to 3.28 MHz and 0.83 dB at ss, and 2.98 to 3.33 MHz and 1.14 dB at ff (bench model, signoff sim at commit 456823a for tt and ss and 3af92a3 for ff, with the same circuits). With the pump's gm read after eight cycles (commit 6847f32) it is 2.72 to 3.14 MHz and 0.99 dB at tt, 2.52 to 3.12 MHz and 0.86 dB at ss, and 2.95 to 3.30 MHz and 1.15 dB at ff, every bandwidth and peaking row met.
 - Lock point of the loop bench. The hold keeps 0.79 to 0.89 of the swing, where the trim's estimate took the tracking gain as the held amplitude. The lock point that the trim's samples gave through the arcsine came out 24 ps off at tt and ff, where those samples sit near the tank's peak, so the settling runs started 79 ps from lock, drifted 0.98 ps at tt and 1.36 ps over their last 30 cycles at ff, and bench loop failed at ff (signoff sim, commit 3af92a3). The expected lock point now comes from the detector run's held-sample zero. It lies 3.5 ps from the lock point that the settling run finds at tt, 2.5 ps at ff and 7.5 ps at ss, and the drift is 0.06, 0.13 and 0.19 ps (signoff sim, commit 1934e42).
 - Tracking gain at ff_hot. The dummies' junctions and overlap add about 2 to 3 fF to each hold node, and the tracking gain at ff_hot fell from 0.954 to 0.940, under the crossings check of 0.95 (crossings run `dummies`). Hold capacitors of 2.0 by 2.0 µm in place of 2.3 by 2.3 µm bring it to 0.952 (the AC part of the detector deck alone, at ff_hot). That moves the held slope and the bandwidth again, so it was not taken (open).
