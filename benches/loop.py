@@ -68,12 +68,6 @@ SETTLING_CYCLES = 75             # within 1 ps after about 45 cycles at ss, then
 SETTLING_EDGE = 10e-9            # the stand-ins run from the operating point, so start early
 STEP = 55e-12                    # first sample this far late of the expected lock point
 SMALLEST_STEP = 45e-12
-TRACK_FROM = 100e-12             # the held signal follows the tank from this long before the
-TRACK_TO = 30e-12                # sampling instant until this long before it
-LAGS = np.arange(0, 100e-12, 0.5e-12)
-HOLD_SETTLE = 100e-12            # held sample read this long after the sampling instant
-SLOPE_EARLY = 40e-12             # the held signal's slope just before the hold tells whether
-SLOPE_LATE = 20e-12              # the tank was rising
 SETTLED_CYCLES = 30
 DRIFT_LIMIT = 1e-12
 # Breakpoints through each sampling window. ngspice restarts at a tenth of the gap after each
@@ -99,6 +93,9 @@ TRACK_ERROR_LIMIT = 150e-12      # largest starting error of a model record, far
 
 SAVED = ["v(xpll.p)", "v(xpll.n)", "v(xpll.samp)", "v(ref_clk)", "v(div32)", "v(vtune)",
          "v(xpll.sp)", "v(xpll.sn)", "i(vsupply)"]
+# The ten-cycle run also keeps c1 and the pump's input sources, from which the held common mode,
+# the low-side tail's headroom and the pump's charge in each window can be read
+PROBED = ["v(xpll.c1)", "v(xpll.xpump.s1)", "v(xpll.xpump.s2)"]
 SETTLING_SAVED = ["v(xpll.samp)", "v(ref_clk)", "v(div32)", "v(vtune)", "v(xpll.c1)",
                   "v(vco_cycles)", "v(xpll.sp)", "v(xpll.sn)"]
 
@@ -414,12 +411,13 @@ def steady_state(workdir, name, deck):
 
 
 def startup_run(corner, workdir, band, name="startup"):
-    """Oscillator with its loads from enable, on the tuning runs' deck, and its state at the
-    last tank peak. The deck is that of bench model's start-up run, vtune included, run here
-    again, because no bench takes another's runs."""
+    """Oscillator with its loads from enable, on the tuning runs' deck, its state at the last
+    tank peak and the tank's DC level over the tail. The deck is that of bench model's start-up
+    run, vtune included, run here again, because no bench takes another's runs."""
     import tune
     vtune = tune.startup_vtune(corner.vdd)
-    return steady_state(workdir, name, lambda raw: tune.startup_deck(corner, raw, band, vtune))
+    state = steady_state(workdir, name, lambda raw: tune.startup_deck(corner, raw, band, vtune))
+    return state, tune.tank_level(Path(workdir) / f"{name}.raw")
 
 
 def settle_deck(corner, raw, band, vtune, state):
@@ -480,8 +478,8 @@ def clock_netlist(vdd, band, reference_delay):
         *tune.OSCILLATOR,
         "Xdiv4 vdd 0 div2 div4 div_tspc",
         "Xdiv32 vdd 0 div4 div32 div8",
-        "Xref vdd 0 ref_in ref_clk samp gate ref_buf",
-        "Xsampler p n samp sp sn 0 sampler",
+        "Xref vdd 0 ref_in ref_clk samp samp_b gate ref_buf",
+        "Xsampler p n samp samp_b sp sn 0 sampler",
         "Xpump vdd 0 sp sn gate pump_en gear vtune ib_pump gm_pump",
         # The varactor gates put about 34 mV of the oscillator's waveform on vtune through the
         # filter's small capacitor, which moves the frequency, so vtune is held by the filter
@@ -752,8 +750,18 @@ def trim_points(history, slope):
             (last_vtune - SEARCH_SLOPE_STEP, last_hz - slope * SEARCH_SLOPE_STEP)]
 
 
-def trim_figures(vectors, vdd):
-    """What the stand-ins and the transistor run need from the last trim run."""
+def tank_swing(vectors):
+    """Differential peak of the tank after the trim's first reference edge."""
+    settled = vectors["time"] > TRIM_EDGE
+    differential = (vectors["v(xpll.p)"] - vectors["v(xpll.n)"])[settled]
+    if differential.size < 2:
+        raise BenchError("the trim run has no tank after its first reference edge")
+    return float(0.5 * (np.max(differential) - np.min(differential)))
+
+
+def trim_figures(vectors, vdd, lock_point):
+    """What the stand-ins and the transistor run need from the last trim run, with the
+    expected lock point from the detector run."""
     time = vectors["time"]
     zero = tank_crossings(vectors)
     reference = loopmeas.crossings(time, vectors["v(ref_clk)"], vdd / 2)
@@ -763,28 +771,17 @@ def trim_figures(vectors, vdd):
     instants = sampling_instants(vectors, vdd, TRIM_EDGE)
     if reference.size < 2 or divider.size < 2 or instants.size < 2:
         raise BenchError("the trim run has too few reference, divider or sampling edges")
+    if not abs(lock_point) <= VCO_PERIOD / 2:
+        raise BenchError(f"the expected lock point {lock_point * 1e12:.1f} ps lies outside a VCO period")
     settled = time > TRIM_EDGE
-    differential = (vectors["v(xpll.p)"] - vectors["v(xpll.n)"])[settled]
     level = 0.5 * (vectors["v(xpll.p)"] + vectors["v(xpll.n)"])[settled]
     # Divider delay as a fraction of a VCO period past the tank crossing before each edge
     before = zero[np.searchsorted(zero, divider) - 1]
     delay = float(np.median((divider - before) % VCO_PERIOD))
 
-    # The loop locks about where a sample would hold zero
-    swing = float(0.5 * (np.max(differential) - np.min(differential)))
-    phase_instants, phase = phase_at_samples(vectors, vdd, after=TRIM_EDGE)
-    held = vectors["v(xpll.sp)"] - vectors["v(xpll.sn)"]
-    windows = [(instant - TRACK_FROM, instant - TRACK_TO) for instant in phase_instants]
-    _, gain = loopmeas.tracking_fit(time, vectors["v(xpll.p)"] - vectors["v(xpll.n)"], held,
-                                    windows, LAGS)
-    points = []
-    for instant, sample_phase in zip(phase_instants, phase):
-        final, early, late = np.interp(instant + np.array([HOLD_SETTLE, -SLOPE_EARLY, -SLOPE_LATE]),
-                                       time, held)
-        points.append(loopmeas.expected_lock_point(sample_phase, final, gain * swing, late > early,
-                                                   VCO_PERIOD))
+    swing = tank_swing(vectors)
     return {
-        "lock_point": float(np.median(points)),
+        "lock_point": float(lock_point),
         "swing": swing,
         "level": float(np.mean(level)),
         "reference_delay": float(np.median(reference - TRIM_EDGE - REFERENCE_PERIOD *
@@ -869,7 +866,7 @@ def transistor_run(corner, workdir, band, trim, trim_raw, trim_hz, figures, lock
                             moment, dict(figures, lock_point=lock_point), offset)
 
     stop = delay + cycles * REFERENCE_PERIOD + 1e-9
-    saved = SAVED + top_nodes("vvar")
+    saved = SAVED + PROBED + top_nodes("vvar")
     name = "transistor" if cycles <= TRANSISTOR_CYCLES else "full"
     import tune
     pinned = top_state(tune.state_at(trim_raw, moment_index))
@@ -907,8 +904,9 @@ def require_settled(drift, run):
                          f"{SETTLED_CYCLES} cycles")
 
 
-def model_parameters(corner, workdir, table, swing):
-    """Model parameters from block runs at this corner and the preset band's trim points.
+def model_parameters(corner, workdir, table, swing, tank_dc):
+    """Model parameters from block runs at this corner and the preset band's trim points, and
+    the sampling phase after the tank's rising zero crossing at which the held sample is zero.
 
     The records start within TRACK_ERROR_LIMIT of the lock point, far inside the track dead
     zone, so pfd_dz and the helper pump never act in them and their block runs are left to
@@ -916,9 +914,13 @@ def model_parameters(corner, workdir, table, swing):
     """
     import blockparams
     import model
-    blocks = blockparams.measure_parameters(corner, workdir / "blocks", swing=swing, jobs=JOBS,
+    blocks = blockparams.measure_parameters(corner, workdir / "blocks", swing=swing,
+                                            tank_dc=tank_dc, jobs=JOBS,
                                             track_only=True)
-    return model.model_parameters(table, blocks, corner.vdd, track_only=True)
+    # The held sample's zero crossing over a whole VCO period is where the loop will lock. A trim
+    # sample near the tank's peak fixes it poorly, since the hold keeps 0.8 to 0.9 of the swing.
+    zero = (blocks["held_zero_phase_s"] + VCO_PERIOD / 2) % VCO_PERIOD - VCO_PERIOD / 2
+    return model.model_parameters(table, blocks, corner.vdd, track_only=True), zero
 
 
 def model_record(params, band, start, vtune, c1, cycles, workdir):
@@ -947,7 +949,8 @@ def loop_bench(args):
     middle = vdd / 2
 
     # Start-up, search and trim at this corner
-    tuning = startup_run(corner, workdir, STARTUP_BAND)
+    tuning, tank_dc = startup_run(corner, workdir, STARTUP_BAND)
+    print(f"tank_dc_v = {tank_dc:.4f}", flush=True)
     band, counts, search_hz, slope = search_run(corner, workdir / "search", tuning)
     print(f"search reads {counts} and chooses band {band}", flush=True)
     first = float(np.clip(middle + (VCO_HZ - search_hz) / slope, WINDOW_MARGIN,
@@ -962,10 +965,10 @@ def loop_bench(args):
     table = TrimTable(trim_points(history, slope), vdd)
     lock_vtune = vtune_for(table, band, VCO_HZ, vdd)
     kvco = table.kvco(lock_vtune)
-    figures = trim_figures(trim, vdd)
+    params, held_zero = model_parameters(corner, workdir, table, tank_swing(trim), tank_dc)
+    figures = trim_figures(trim, vdd, held_zero)
     _, trim_phase = phase_at_samples(trim, vdd, after=TRIM_EDGE)
     drift_per_cycle = loopmeas.free_drift(trim_phase)
-    params = model_parameters(corner, workdir, table, figures["swing"])
 
     # Settling run, or the whole transistor run in its place. The settling run starts at the
     # stand-in's own 3.2 GHz with c1 preset so that the step leaves the slow mode of R and C1

@@ -240,7 +240,7 @@ def test_stand_ins_take_the_block_ports(tmp_path):
               ".subckt clk_buf vdd vss p n clk_out clk_div ib_buf\nX2 p\n.ends clk_buf",
               ".subckt div_tspc vdd vss clk q\nX3 q\n.ends div_tspc",
               ".subckt div8 vdd vss clk div32\nX4 q\n.ends div8",
-              ".subckt sampler p n samp sp sn vss\nX5 p sp samp vss sw\n.ends sampler"]
+              ".subckt sampler p n samp samp_b sp sn vss\nX5 p sp samp vss sw\n.ends sampler"]
     netlist.write_text("\n".join(blocks) + "\n")
     text = loop.settling_cells(tmp_path, netlist).read_text()
     assert "X5 p sp samp vss sw" in text
@@ -262,7 +262,7 @@ def test_stand_in_for_a_block_that_lost_a_port_fails(tmp_path):
 
 def test_missing_block_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt sampler p n samp sp sn vss\n.ends sampler\n")
+    netlist.write_text(".subckt sampler p n samp samp_b sp sn vss\n.ends sampler\n")
     with pytest.raises(loop.BenchError):
         loop.settling_cells(tmp_path, netlist)
 
@@ -358,3 +358,18 @@ def test_first_reference_needs_the_trim_edges():
 def test_model_record_refuses_an_error_beyond_the_track_limit(tmp_path):
     with pytest.raises(loop.BenchError):
         loop.model_record({}, 3, 200e-12, 0.9, 0.9, 40, tmp_path)
+
+
+def test_tank_swing_reads_the_peak_after_the_first_reference_edge():
+    time = np.arange(0, loop.TRIM_EDGE + 20e-9, 5e-12)
+    amplitude = np.where(time > loop.TRIM_EDGE, 0.8, 1.6)
+    vectors = {"time": time, "v(xpll.p)": 0.9 + amplitude / 2 * np.sin(2 * np.pi * 3.2e9 * time),
+               "v(xpll.n)": 0.9 - amplitude / 2 * np.sin(2 * np.pi * 3.2e9 * time)}
+    assert loop.tank_swing(vectors) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_tank_swing_without_a_tank_after_the_edge_fails():
+    time = np.linspace(0, loop.TRIM_EDGE * 0.5, 10)
+    vectors = {"time": time, "v(xpll.p)": np.ones(10), "v(xpll.n)": np.zeros(10)}
+    with pytest.raises(loop.BenchError):
+        loop.tank_swing(vectors)
