@@ -231,3 +231,43 @@ Attempts at the open rows:
 - gm_pump_gear_gain. In the detector block bench the gear raises the fitted gain 15.9 times at tt and 11.0 times at ss_cold, and the gain at the zero crossing 17.7 and 12.0 times (crossings run `dummies`). At ss_cold with the tank at 0.81 V it is 9.8 and 11.8 times. The pump's current saturates over the ±0.45 V of the fit at ss_cold, so no small change was found (open).
 - gm_pump_settling. For a 0.6 V held step from ideal sources at the tank level, the first window carries 5.9% less and the second 14.9% more than the fifth at tt, and 14.8% less and 16.0% more at ss (step deck on ref_buf, bias_gen and gm_pump, kit corner models, commit 1934e42). The 326 µm degeneration read +4.4% and +19.0% at tt and −5.0% and +23.1% at ss in the same deck. The fifth window is still falling at ss, so the pump has a tail of several reference periods (open).
 - Sample pulse width. samp_width_ps reads 248, 401, 189, 287 and 225 ps at tt, ss_cold, ff_hot, ss_rescap_low and ff_rescap_high (crossings run `dummies`), against 248, 400, 189, 286 and 225 ps before the dummies. The spread from ff_hot to ss_cold is a factor of 2.1, so no change of the MIM loads brings ss_cold to 250 ps without taking ff_hot to about 120 ps, and the delay line was left as it is. The detector block bench estimates the spur at −47.3, −42.3, −50.8, −46.7 and −47.6 dBc.
+
+## Offset of the gm pump under mismatch (row static_phase_error)
+
+We tried to lower gm_pump's offset current by sizing its current sources and mirrors, with its structure, ports, leg currents, Rdeg and Rgear kept. Every sizing that cut the offset by a useful amount also slowed the pump's response to a held-input step, and the one that was run through bench sampler read worse than the circuit it replaced. circuits/gm_pump.spice is therefore unchanged, and static_phase_error stays unmet.
+
+The circuit as it stands reads as follows (schematic, `signoff sim` of bench sampler with ten samples, tt at commit c056516 and ss and ff at commit 70a2a86, whose gm_pump differs only in a comment; runs `base_tt`, `base_ss`, `base_ff`).
+
+| Corner | Worst of 10 | Samples over 10 ps | Nominal | Sigma of the zero-charge level | spur_dbc (nominal) |
+|---|---|---|---|---|---|
+| tt | 20.39 ps | 3 | 3.58 ps | 97 mV | −48.96 dBc |
+| ss | 21.72 ps | 3 | 5.53 ps | 83 mV | −45.98 dBc |
+| ff | 21.75 ps | 3 | 2.55 ps | 115 mV | −51.20 dBc |
+
+The nominal error comes from the high end of the control window (zero-charge level 50 mV at tt, 70 mV at ss), while the pump's DC offset there is only about 6 mV, so it is a transient effect of the window's switching rather than the output resistance.
+
+### Where the offset comes from
+
+The kit's mismatch model draws each device's threshold with a sigma of A/sqrt(WL), where A is 3.36 mV·µm for nfet_01v8, 5.46 for nfet_01v8_lvt and 5.86 for pfet_01v8. With the operating point at tt (held inputs at 0.9 V, 0.84 µA a leg), each pair adds to the output:
+
+| Pair | W/L (µm) | gm/I | Sigma of the output current |
+|---|---|---|---|
+| XMtail1, XMtail2 | 4/2 | 20.5 /V | 30 nA |
+| XMp1, XMp5 | 6/1 | 16.4 /V | 47 nA |
+| XMp2, XMp3 | 6/1 | 16.4 /V | 47 nA |
+| XMn4, XMn6 | 3/1 | 20.7 /V | 54 nA |
+| XMin1, XMin2 (input-referred 5.5 mV) | 2/1 | | 5 nA |
+
+The sum is 90 nA, or 106 mV of held sample at 0.85 µS. A DC run of the pump alone over 30 fixed seeds gives 80 mV, and bench sampler 83 to 115 mV. Enlarging one group at a time in that DC run puts about 57 mV on the PMOS mirrors, 44 mV on the NMOS mirror and 30 mV on the rest.
+
+### Attempts
+
+The DC figures below come from an experiment deck of the pump alone (ideal 5 µA bias, held inputs at 0.9 V, output held at 0.9 V, seeds 1 to 30 of the kit's mismatch model at tt), which reads the offset as the output current over the small-signal gm. The settling figures come from a step deck (ideal held inputs stepped by 0.3 and 0.6 V differential in the normal gear and by 0.1 V in the gear, the window open 9.3 ns in each 10 ns, output held at 0.9 V), which gives the charge of each window after the step over that of the sixth. Neither deck is committed. The circuit as it stands gives a DC sigma of 80.4 mV and a gm of 0.880 µS, and its first window carries 1.08 and 0.92 of the settled charge at tt for the two steps, 1.18 and 0.99 at ss, and 0.91 in the gear, with the second window at 1.10 to 1.25.
+
+1. Every source and mirror four to six times longer: tails 16/4 (bias diode 80/4, gear tails, cascode bias and gear bias 48/4), PMOS 6/4, NMOS 2/6. The DC sigma fell to 32.2 mV with gm at 0.868 µS, but the first window carried only 0.28 and 0.21 of the settled charge at tt, 0.35 and 0.23 at ss and 0.11 in the gear, and the charge was still moving after five windows. In bench sampler at tt the worst sample read 21.86 ps with a nominal 8.43 ps and pump_gm_us 0.711 against 0.848, because the dwells of three cycles no longer see a settled pump. At ss the nominal run and 6 of 10 samples failed with the zero-charge level beyond the held swing (runs `t16_tt`, `t16_ss`, on a copy of the circuit that was not committed). The same mirrors with tails of 8/8 gave 34.1 mV, but the tails then carried 0.97 µA in place of 0.84 µA and gm fell 5% to 0.834 µS, because the longer tails' output resistance (17 MΩ against 8 MΩ) no longer shunts the degeneration halves.
+2. Half as far: PMOS 4/2, NMOS 2/3 and tails 8/4 gave 62.1 mV, with the first window at 0.90 and 0.65 at tt, 0.96 and 0.68 at ss and 0.63 in the gear, and the second at 1.16 to 1.41. PMOS 3/3 and NMOS 1/4 with the same tails gave 44.9 mV, with the first window at 0.57 and 0.33 at tt and 0.26 in the gear. Tails, PMOS 6/2 and NMOS 3/2 together gave 61.0 mV, with the first window at 0.77 and 0.59 at tt and 0.67 in the gear.
+3. One group at a time. PMOS 6/2 alone gave 64.1 mV, with the first window at 0.61 and 0.51 at tt and 0.67 in the gear, so the PMOS diode node sets the pump's speed. Tails 8/4 alone left the sigma where it was (89.8 mV) and raised the first window to 1.54 and 1.20 at tt and 1.69 and 1.30 at ss. NMOS 2/2 alone kept the settling of the present circuit (first window 0.98 and 0.83 at tt, 1.07 and 0.89 at ss, 0.86 in the gear, second window 1.13 to 1.22) and gave 73.8 mV, which is within the spread of a 30-sample estimate (about ±13%). In bench sampler it read 19.42 ps worst at tt (nominal 3.65 ps) and 20.50 ps at ss (nominal 5.56 ps), against 20.39 and 21.72 ps, but pump_gm_us at ss rose from 0.681 to 0.733 µS, so it was not kept either (runs `n22_tt`, `n22_ss`, on a copy of the circuit that was not committed).
+
+### Why sizing alone cannot close it
+
+At a fixed leg current I, a mirror node with capacitance proportional to WL settles with τ = k·WL·Cox/gm, and its current mismatch is gm·A/sqrt(WL). Eliminating WL gives an offset current of A·sqrt(k·Cox·gm/τ), so at a fixed time constant only a lower mirror gm lowers it. At 1 µA that means a lower gm/I, and the headroom allows little of it. At ss, 1.71 V, −40 °C with the held inputs at 1.05 V the input devices' drains sit only 0.16 V above their sources against a saturation voltage of 0.06 V, and at 0.75 V the tails keep 0.15 V against 0.06 V (operating point of the pump alone), so the PMOS mirror's gate drive and the tails' overdrive can grow by about 0.1 V at most. The output cascodes must also stay saturated at both ends of the control window at four times the current in the gear. That is worth a factor of about 1.2 to 1.3, where the row needs about 3. Longer devices at the present gm/I buy the factor only with a pump that needs three or more windows to settle, which the loop's first cycles and bench sampler's three-cycle dwells do not allow. The way forward is a change of the pump's architecture or current plan (a lower mirror gm at the same Rdeg, or an offset-cancelling pump), which was not tried here.
