@@ -234,7 +234,7 @@ Attempts at the open rows:
 
 ## Offset of the gm pump under mismatch (row static_phase_error)
 
-We tried to lower gm_pump's offset current by sizing its current sources and mirrors, with its structure, ports, leg currents, Rdeg and Rgear kept. Every sizing that cut the offset by a useful amount also slowed the pump's response to a held-input step, and the one that was run through bench sampler read worse than the circuit it replaced. circuits/gm_pump.spice is therefore unchanged, and static_phase_error stays unmet.
+We tried to lower gm_pump's offset current by sizing its current sources and mirrors, with its structure, ports, leg currents, Rdeg and Rgear kept. Every sizing that cut the offset by a useful amount also slowed the pump's response to a held-input step. The largest read worse in bench sampler than the circuit it replaced, and the one sizing that kept the settling lowered the worst sample by only about 1 ps while it moved the pump's gain at ss by 8%. circuits/gm_pump.spice is therefore unchanged, and static_phase_error stays unmet.
 
 The circuit as it stands reads as follows (schematic, `signoff sim` of bench sampler with ten samples, tt at commit c056516 and ss and ff at commit 70a2a86, whose gm_pump differs only in a comment; runs `base_tt`, `base_ss`, `base_ff`).
 
