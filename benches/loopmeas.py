@@ -104,49 +104,6 @@ def sampling_phase(zero_crossings, instants, period):
     return np.unwrap(wrapped * 2 * np.pi / period) * period / (2 * np.pi)
 
 
-def tracking_fit(time, tank, held, windows, lags):
-    """Delay and gain of the held signal behind the tank while the switches track.
-
-    Within the windows the held signal is fitted as a scaled copy of the tank delayed by each
-    candidate lag, and the lag with the least residual wins.
-    """
-    time = np.asarray(time, dtype=float)
-    tank = np.asarray(tank, dtype=float)
-    held = np.asarray(held, dtype=float)
-    if not (time.shape == tank.shape == held.shape) or time.size < 2:
-        raise MeasureError("time, tank and held signals must be equal vectors")
-    inside = np.zeros(time.shape, dtype=bool)
-    for begin, end in windows:
-        inside |= (time > begin) & (time <= end)
-    if np.count_nonzero(inside) < 4:
-        raise MeasureError("too few points inside the tracking windows")
-    best = None
-    for lag in lags:
-        copy = np.interp(time[inside] - lag, time, tank)
-        scale = np.dot(copy, held[inside]) / np.dot(copy, copy)
-        residual = np.sum((held[inside] - scale * copy) ** 2)
-        if best is None or residual < best[0]:
-            best = (residual, float(lag), float(scale))
-    return best[1], best[2]
-
-
-def expected_lock_point(phase, held, amplitude, rising, period):
-    """Sampling phase at which the held sample would be zero, from one open-loop sample.
-
-    The held sample is taken as amplitude * sin(2 pi (phase - lock point) / period), and
-    rising says whether the tank was rising at the hold, which picks the arcsine's branch.
-    """
-    if amplitude <= 0 or period <= 0:
-        raise MeasureError("the amplitude and the period must be positive")
-    if not (np.isfinite(phase) and np.isfinite(held)):
-        raise MeasureError("the phase or the held sample is not finite")
-    angle = np.arcsin(np.clip(held / amplitude, -1.0, 1.0))
-    if not rising:
-        angle = np.pi - angle
-    point = phase - angle * period / (2 * np.pi)
-    return float((point + period / 2) % period - period / 2)
-
-
 def lock_figures(phase, settled_cycles=30):
     """Lock error over the last cycles and the error the run started from, both against the last cycle."""
     phase = np.asarray(phase, dtype=float)

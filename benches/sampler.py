@@ -459,6 +459,11 @@ def analyse(records, impedances, kvco_worst):
     }
 
 
+def common_offset(levels, tank_common):
+    """The hold nodes' mean level over a hold, of all holds the one farthest from the tank's."""
+    return max((level - tank_common for level in levels), key=abs)
+
+
 # RUN
 
 def read_run(raw, saved, stop):
@@ -507,6 +512,8 @@ def measure(corner):
     kvco_worst = float(np.max(np.abs(kvco)))
     records = cycle_records(vectors, corner.vdd, tank)
     figures = analyse(records, impedances, kvco_worst)
+    figures["held_common_offset_mv"] = common_offset(
+        blockparams.held_common_mode(vectors, corner.vdd), TANK_COMMON) * 1e3
     figures["kvco_worst_mhz_per_v"] = kvco_worst / 1e6
     figures["kvco_worst_at_v"] = float(levels[int(np.argmax(np.abs(kvco)))])
     figures["filter_z_low_ohm"] = abs(impedances[0])

@@ -56,43 +56,6 @@ def test_slips_are_unwrapped():
     assert phase == pytest.approx(leads, abs=1e-15)
 
 
-@pytest.mark.parametrize("lock, phase", [(38e-12, 60e-12), (38e-12, 10e-12), (-20e-12, 90e-12),
-                                         (57e-12, 200e-12), (25e-12, -120e-12)])
-def test_expected_lock_point(lock, phase):
-    angle = 2 * np.pi * (phase - lock) / PERIOD
-    rising = np.cos(angle) > 0
-    found = loopmeas.expected_lock_point(phase, 0.7 * np.sin(angle), 0.7, rising, PERIOD)
-    assert found == pytest.approx(lock, abs=1e-15)
-
-
-def test_expected_lock_point_needs_an_amplitude():
-    with pytest.raises(loopmeas.MeasureError):
-        loopmeas.expected_lock_point(10e-12, 0.1, 0.0, True, PERIOD)
-
-
-@pytest.mark.parametrize("lag, gain", [(12e-12, 0.6), (31e-12, 0.9)])
-def test_tracking_fit_of_a_delayed_copy(lag, gain):
-    time = np.arange(0, 40e-9, 1e-12)
-    windows = [(edge - 100e-12, edge - 30e-12) for edge in 10e-9 * np.arange(1, 4) + 0.6e-9]
-    found = loopmeas.tracking_fit(time, tank(time, 0.0), gain * tank(time, -lag), windows,
-                                  np.arange(0, 80e-12, 1e-12))
-    assert found == pytest.approx((lag, gain), abs=1e-9)
-
-
-def test_tracking_fit_sees_only_the_windows():
-    time = np.arange(0, 40e-9, 1e-12)
-    held = np.where((time % 10e-9) > 9.8e-9, tank(time, -20e-12), tank(time, -60e-12))
-    windows = [(edge - 100e-12, edge - 10e-12) for edge in 10e-9 * np.arange(1, 4)]
-    lag, _ = loopmeas.tracking_fit(time, tank(time, 0.0), held, windows, np.arange(0, 80e-12, 1e-12))
-    assert lag == pytest.approx(20e-12, abs=1e-15)
-
-
-def test_tracking_fit_without_windows_fails():
-    time = np.arange(0, 1e-9, 1e-12)
-    with pytest.raises(loopmeas.MeasureError):
-        loopmeas.tracking_fit(time, tank(time, 0.0), tank(time, 0.0), [(5e-9, 6e-9)], [0.0])
-
-
 def test_lock_figures_of_a_decay():
     phase = 60e-12 * np.exp(-np.arange(100) / 10.0)
     lock_error, start_error = loopmeas.lock_figures(phase)

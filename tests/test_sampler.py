@@ -254,3 +254,15 @@ def test_every_measured_cycle_is_read_and_has_a_next_edge():
     for index in measured:
         if cycles[index][0] == "dwell":
             assert edges[index + 1] - edges[index] == approx(REFERENCE, rel=1e-12)
+
+
+def test_common_offset_takes_the_hold_farthest_from_the_tank_either_way():
+    assert sampler.common_offset((0.88, 0.95), 0.9) == approx(0.05)
+    assert sampler.common_offset((0.95, 0.88), 0.9) == approx(0.05)
+    assert sampler.common_offset((0.70, 0.93), 0.9) == approx(-0.20)
+    assert sampler.common_offset((0.93, 0.70), 0.9) == approx(-0.20)
+
+
+def test_common_offset_of_no_hold_fails():
+    with pytest.raises(ValueError):
+        sampler.common_offset((), 0.9)
