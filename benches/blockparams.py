@@ -116,6 +116,11 @@ def simulate(workdir, name, text, saved=None, stop=None):
     spice.run(workdir, name, text)
     if not raw.exists():
         raise BenchError(f"{name} wrote no raw file")
+    return read_transient(raw, saved, stop, name)
+
+
+def read_transient(raw, saved, stop, name):
+    """Saved vectors of a finished transient, which must have reached its stop time."""
     try:
         vectors = loopmeas.read_raw(raw, ["time"] + saved)
     except loopmeas.MeasureError as error:
@@ -444,6 +449,21 @@ def held_samples(vectors, vdd):
     return np.array(phases), held
 
 
+def sine_fit(phases, held, period=VCO_PERIOD):
+    """a, b and offset of a*sin(wt) + b*cos(wt) + offset through the held samples, and the
+    largest residual. A sine that does not swing through zero fails."""
+    phases = np.asarray(phases, dtype=float)
+    held = np.asarray(held, dtype=float)
+    omega = 2 * np.pi / period
+    basis = np.column_stack([np.sin(omega * phases), np.cos(omega * phases), np.ones_like(phases)])
+    (a, b, offset), *_ = np.linalg.lstsq(basis, held, rcond=None)
+    amplitude = math.hypot(a, b)
+    if amplitude <= abs(offset) or amplitude < 1e-3:
+        raise BenchError(f"the held sample does not swing through zero (amplitude {amplitude:.3g} V)")
+    residual = held - basis @ np.array([a, b, offset])
+    return float(a), float(b), float(offset), float(np.max(np.abs(residual)))
+
+
 def held_slope(phases, held, period=VCO_PERIOD):
     """Slope and phase of the rising zero crossing of the held sample against sampling phase.
 
@@ -454,12 +474,9 @@ def held_slope(phases, held, period=VCO_PERIOD):
     held = np.asarray(held, dtype=float)
     if phases.size < 8 or phases.size != held.size:
         raise BenchError("too few held samples to fit")
-    omega = 2 * np.pi / period
-    basis = np.column_stack([np.sin(omega * phases), np.cos(omega * phases), np.ones_like(phases)])
-    (a, b, offset), *_ = np.linalg.lstsq(basis, held, rcond=None)
+    a, b, offset, _ = sine_fit(phases, held, period)
     amplitude = math.hypot(a, b)
-    if amplitude <= abs(offset) or amplitude < 1e-3:
-        raise BenchError(f"the held sample does not swing through zero (amplitude {amplitude:.3g} V)")
+    omega = 2 * np.pi / period
     # a*sin(wt) + b*cos(wt) = A*sin(wt + angle), rising through -offset
     angle = math.atan2(b, a)
     crossing = (math.asin(-offset / amplitude) - angle) / omega % period

@@ -266,19 +266,11 @@ def kvco_curve(levels, capacitance, tank):
 
 def sine_fit(phases, held, period=VCO_PERIOD):
     """Amplitude, delay and pedestal of A*sin(w*(t - delay)) + pedestal through the held samples."""
-    phases = np.asarray(phases, dtype=float)
-    held = np.asarray(held, dtype=float)
-    if phases.size < 5 or phases.size != held.size:
+    if len(phases) < 5 or len(phases) != len(held):
         raise BenchError("too few held samples to fit a sine")
-    omega = 2 * math.pi / period
-    basis = np.column_stack([np.sin(omega * phases), np.cos(omega * phases), np.ones_like(phases)])
-    (a, b, pedestal), *_ = np.linalg.lstsq(basis, held, rcond=None)
-    amplitude = math.hypot(a, b)
-    if amplitude < 1e-3 or amplitude <= abs(pedestal):
-        raise BenchError(f"the held sample does not swing through zero (amplitude {amplitude:.3g} V)")
-    delay = (math.atan2(-b, a) / omega) % period
-    residual = held - basis @ np.array([a, b, pedestal])
-    return amplitude, delay, float(pedestal), float(np.max(np.abs(residual)))
+    a, b, pedestal, residual = blockparams.sine_fit(phases, held, period)
+    delay = (math.atan2(-b, a) * period / (2 * math.pi)) % period
+    return math.hypot(a, b), delay, pedestal, residual
 
 
 def zero_charge_level(held, charge):
@@ -467,13 +459,7 @@ def common_offset(levels, tank_common):
 # RUN
 
 def read_run(raw, saved, stop):
-    try:
-        vectors = loopmeas.read_raw(raw, ["time"] + saved)
-    except loopmeas.MeasureError as error:
-        raise BenchError(f"sampler: {error}") from error
-    if vectors["time"][-1] < stop * (1 - 1e-6):
-        raise BenchError(f"the sampler run stopped at {vectors['time'][-1] * 1e9:.2f} ns")
-    return vectors
+    return blockparams.read_transient(raw, saved, stop, "sampler")
 
 
 def measure(corner):

@@ -271,8 +271,8 @@ this revision answers. The other findings of that review are still open.
        its trim points, on a deck without pfd_dz and the helper pump. The
        planted filter fault is judged on the filter bench, one short run a
        corner. A bench starts at most two simulations at once, and one on
-       two cores. Benches model and loop share their start-up and pump runs,
-       the first trim is aimed from the settle run so one trim mostly does,
+       two cores. Benches model and loop shared their start-up and pump
+       runs until review Z1 below, the first trim is aimed from the settle run so one trim mostly does,
        and the search, settling run, detector run and vco_start at ff take
        fewer steps. The two-core rehearsal at commit e85fb39 took 59.1
        minutes and 115.3 CPU-minutes.
@@ -309,6 +309,45 @@ this revision answers. The other findings of that review are still open.
      - clk_buf stays on transistors there, driving the behavioural dividers
        and its 200 fF load.
      - Bench loop's settling run.
+   * - X4
+     - The sampler had no dummy switches, so the held common mode fell 0.1
+       to 0.2 V below the tank's when samp fell, and at ss the pump's
+       low-side tail left saturation for a held sample near 0.9 V.
+     - serious
+     - Half-size dummy switches on both hold nodes, driven by samp_b, a
+       complement of samp that ref_buf makes with its own driver and that
+       rises 43 to 60 ps after samp falls. The block runs drive the sampler
+       at the tank level that the same bench's start-up run measures, and
+       the degeneration was shortened from 326 to 282 µm to hold the loop
+       gain. In the ten transistor cycles at ss the held common mode sits at
+       0.905 V with the tank at 0.931 V, and the pump's low-side source at
+       177 to 180 mV. model_agreement at ss reads 20.02% against 20% after
+       three recorded attempts.
+     - Bench sampler's row sampler_held_common at every corner, with the
+       planted fault circuit_dummy_on_samp, and the model_agreement row.
+   * - X5
+     - pfd_dz's ramp current followed absolute temperature, so the track
+       dead zone read 444 ps at ss but at least 800 ps at ss, 1.71 V,
+       −40 °C, and 244 ps at ff, 1.71 V, 110 °C.
+     - serious
+     - The ramps take a current set by a switched MIM clocked by ref. An
+       amplifier holds the sampled MIM at the trip point of a replica of
+       the ramps' detecting inverter, so the time to the trip is a ratio of
+       MIM capacitors times the reference period.
+     - Bench deadzone's rows dead_zone_least and dead_zone_widest at both
+       temperature ends and both supply ends at every corner, and the
+       pfd_dz block bench at the crossings.
+   * - X6
+     - fll_cp's dump paths idled near 1.0 V, so the up side lost 42 to
+       89 ps of every pulse and pulses under about 90 ps gave no charge.
+       The model took pfd_dz's dead zone alone.
+     - moderate
+     - The unit sources dump into nodes that a follower holds at vtune and
+       at c1. The model and bench deadzone take the dead zone from fll_cp's
+       charge at its own current. The gear sources still dump at the rails,
+       and lose 62 to 145 ps of an up pulse at 0.35 V in the gear (listed).
+     - Bench deadzone, the model's dead-zone rows, and the fll_cp block
+       bench's pulse-loss figures at the crossings.
    * - X7
      - The amplitude and common-mode loops ran at one speed, so the swing
        rang for 100 ns after a band change.
@@ -322,3 +361,59 @@ this revision answers. The other findings of that review are still open.
        oscillator stops after the step from code 0 to 7.
      - Bench vco_start's band-change rows at every corner, listed as unmet in
        signoff/pending, and the crossings in doc/crossings.md.
+
+Reviews of the revised plan and of the two-core CI
+--------------------------------------------------
+
+The rows below are the findings of the later reviews that the detector's
+revision answers. The others stay open until the work that the plan orders
+after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y2
+     - A temperature-flat ramp cannot close the dead-zone window of 295 to
+       500 ps, a ratio of 1.69, because process alone moved the first cut
+       by 1.82.
+     - serious
+     - The ramp time is a ratio of MIM capacitors times the reference
+       period (X5). Bench deadzone reads 336.8 to 449.2 ps over tt, ss and
+       ff at both temperature ends and both supply ends, and 376.0 to
+       408.9 ps at the two passive crossings.
+     - Bench deadzone's two rows at every corner and their ``at``
+       combinations.
+   * - Z1
+     - Benches model and loop shared their start-up run and the pump's
+       block run through a store in signoff's run folder, so one bench's
+       figures depended on the other.
+     - serious
+     - The store is gone and each bench runs its own start-up and block
+       runs. The CPU that this costs is in the README's CI section.
+     - Every bench's printed CPU, and the CI time in the README.
+   * - U2
+     - With a search of their own, benches sampler and noise would bring
+       back the oscillator runs that X1 removed, about 175 to 200
+       CPU-minutes against 150.
+     - serious
+     - Bench sampler runs no search. Its spur takes the worst small-signal
+       |Kvco| over the control window from a C–V run of the bank (146 to
+       223 MHz/V, above the 104 to 113 MHz/V of the lock points). Every
+       bench prints its CPU through ``benches/characterise.py``.
+     - Bench sampler's rows, and the CPU table in the README.
+   * - U4
+     - The spur budget left out the sampler's load step on the tank, its
+       main term, and a constant tank load would break tune_high at ss.
+     - serious
+     - Bench sampler measures both terms in one run, the ripple on vtune
+       and the tank's phase modulation by the current that the sampler
+       draws, and adds their magnitudes. No constant tank load was added.
+       The load step gives −49.7, −46.4 and −52.7 dBc at tt, ss and ff,
+       the ripple −70 to −73 dBc.
+     - The ref_spur row of bench sampler at every corner.

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loopmeas  # noqa: E402
+from rawfile import write_raw  # noqa: E402
 
 PERIOD = 312.5e-12
 REFERENCE = 10e-9
@@ -148,14 +149,6 @@ def test_power_window_outside_the_run_fails():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(loopmeas.MeasureError):
         loopmeas.average_power(time, -np.ones(11), 1.8, 0.5e-6, 2e-6)
-
-
-def write_raw(path, names, table):
-    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    lines.append("Binary:")
-    path.write_bytes(("\n".join(lines) + "\n").encode() + table.astype("<f8").tobytes())
 
 
 def test_raw_reader_round_trip(tmp_path):

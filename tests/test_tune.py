@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import tune  # noqa: E402
+from rawfile import write_raw  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 
@@ -413,14 +414,6 @@ def test_effective_slopes_of_a_lagged_line():
 
 
 # TANK LEVEL
-
-def write_raw(path, names, table):
-    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    lines.append("Binary:")
-    path.write_bytes(("\n".join(lines) + "\n").encode() + table.astype("<f8").tobytes())
-
 
 @pytest.mark.parametrize("level, skew", [(0.81, 0.0), (1.04, 0.0), (0.96, 0.05)])
 def test_tank_level_is_the_mean_of_both_sides(tmp_path, level, skew):

@@ -204,6 +204,15 @@ Each attempt is a signoff sim or an experiment deck at tt, schematic, named by i
   11. The open whole deck, the ten-cycle run's deck and state with gm_pump and the helper pump held off, drifts by +1.56 ps a cycle at tt, where the fit over the trim's four samples gave −0.18 ps, and run on, the trimmed clock deck drifts the same way within 0.04 ps a cycle. So the transistor loop's gain was not short. Against its own open run it corrects 24.2 ps in ten cycles, where the model corrects 21.4 ps beyond its drift. The trimmed oscillator still creeps up by about 0.84 MHz over 135 ns. About 40% of that is vtune. It was pinned at c1's level at a tank peak, where its ripple at the oscillator's rate is at its low point, so its mean started 5.5 mV above c1 and discharged into c1. The rest comes from the amplitude loop and the node of a bank switch that is off, both still settling after the 200 ns band settle (helper's experiment decks on the CI run of commit f003b3c, with signoff's `.spiceinit`). An open companion run of the whole deck as the drift's reference gave 0.93 at tt, 0.75 at ss and 0.98 at ff, but costs about 4.5 CPU-minutes a corner (helper's branch, commit ef44fc7), so it was not kept.
   12. vtune now starts below c1 by its ripple's offset, which a 1 ns probe of the clock deck measures at the first trim (5.8 mV at tt, 1.7 mV at ss, 4.7 mV at ff), so its mean starts at c1, and the first trim is aimed from the settle run (CPU attempt 19). The correction ratio went to 0.64 at tt, 0.68 at ss and 1.13 at ff (runs `s3_tt`, `s3_ss`, `s3_ff`, signoff sim with other runs on the machine). The creep that remains speeds the oscillator up over the ten cycles, so the trim's drift is lower than the drift in the run and the check reads less correction than the loop gives.
 
+## Track dead zone set by a ratio (reviews X5 and Y2)
+
+Every figure here is schematic, from bench deadzone or the pfd_dz block bench, named by its commit.
+
+- The ramp current of the first cut came from a self-biased cell in moderate inversion, proportional to absolute temperature over a poly resistor. The track dead zone read at least 800 ps at ss, 1.71 V, −40 °C and 244 ps at ff, 1.71 V, 110 °C. The ramps now take Cs·Vtrip·f_ref from a switched MIM clocked by ref, with Vtrip the trip point of a replica of the ramps' detecting inverter, and the self-biased cell only biases the amplifier.
+- On the first helper pump the new ramp read up 352 ps and dn 267 ps at tt on the pump's charge (commit 6cbdcd6), because the pump lost up to 89 ps of the up pulse. With the dump paths held at the output voltage both sides matched but came out high, and the ramp MIM was resized twice to centre tt near 393 and 400 ps (commit 8f4f96a).
+- The block bench read 9629 ps for an 800 ps spacing at tt, because the PFD started from its operating point with DN set and paired the wrong edges. The bench now starts both outputs low. A tri-state PFD can start that way in the loop too, where the frequency pull has to clear it; no loop run has shown that yet.
+- The reference takes about 800 ns to settle within 1 mV at ss, 1.71 V, −40 °C, so bench deadzone and the model's pfd run measure after 1 µs. That doubled the model's pfd run to about 100 CPU-seconds at tt.
+
 ## Helper pump dump paths, gear match and gear switch (review X6)
 
 Every figure here is a schematic run of the block benches `benches/blocks/fll_cp.spice` and `benches/blocks/loop_filter.spice` through `benches/crossings.py`, named by its run folder under `build/crossings/`. Pulse loss is the width at which the line through the charge of the 400 and 600 ps pulses meets zero charge, and the shortest pulse is the first width whose charge reaches that of 10 ps at the full current. A negative loss is extra charge.
