@@ -414,6 +414,6 @@ after it.
      - Bench sampler measures both terms in one run, the ripple on vtune
        and the tank's phase modulation by the current that the sampler
        draws, and adds their magnitudes. No constant tank load was added.
-       The load step gives −49.7, −46.4 and −52.7 dBc at tt, ss and ff,
-       the ripple −70 to −73 dBc.
+       The load step gives −49.3, −46.3 and −52.4 dBc at tt, ss and ff,
+       the ripple −69 to −78 dBc (clean-clone run at commit 352561d).
      - The ref_spur row of bench sampler at every corner.

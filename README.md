@@ -22,6 +22,8 @@ Every figure is a schematic-level ngspice run or the real-number model, as each 
 - The oscillator starts and holds its swing and frequency at every corner. Its common-mode loop now runs at 2.6 ns, well inside the amplitude loop, and band 0 at ff no longer holds a limit cycle. A band change still takes 61 to 100 ns to settle by bench vco_start's measure, against the 30 ns of the project's own rows, which stay unmet after three attempts. That measure cannot see a longer tail, and at ss the swing takes about 400 ns over a change from band 4 to band 0. At ss, 1.71 V, −40 °C the oscillator stops after a step from code 0 to 7.
 - Bench model measures the tuning itself, and the tuning rows are met at tt, ss and ff and at three of the four crossings. At ss, 1.71 V, −40 °C its start-up run is too short for the oscillator's 380 ns start. Its staircase reads the bands 2 to 5 MHz low at tt, which is recorded as an open item.
 - In the model, bandwidth, peaking, settling after reset and after a 1% step, the absence of a search on the step and the dead-zone margin are met at every corner.
+- The sampler carries half-size dummy switches on samp_b, and the detector's block runs drive it at the tank level of the same bench's start-up run. Bench sampler meets the reference spur at every corner, with the sampler's load step on the tank as its main term. The static phase error under mismatch is not met (worst 20.4 to 21.8 ps against 10 ps), because the gm pump's own offset current spreads by about 90 nA and resizing its mirrors alone cannot cut it by the factor of three needed.
+- The helper PFD's track dead zone is set by a ratio of MIM capacitors times the reference period. On the helper pump's charge it reads 337 to 449 ps at tt, ss and ff at both temperature ends and both supply ends, against 295 to 500 ps. The helper pump's unit sources now dump into nodes held at their outputs' voltage, so they lose at most 21 ps of a pulse.
 - On transistors the split lock run settles at every corner. The ten cycles of the whole transistor loop count one div32 edge each reference period at every corner and correct beyond the trimmed oscillator's free drift by at least 0.69 of the model's correction at every corner.
 - The control logic passes its reset test, its synthesis check and all 33 cases of its bench around the model.
 
@@ -57,17 +59,51 @@ The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, an
 
 ### Loop dynamics (bench model, real-number model with block parameters from the same run)
 
+Figures of the clean-clone run of `.ci/run` at commit 352561d on eight cores (empty HOME).
+
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth, every band at every lock point | 2.84 to 3.28 MHz | 2.65 to 3.27 MHz | 2.82 to 3.15 MHz | 2.25 to 3.75 MHz |
-| Peaking, worst | 0.96 dB | 0.84 dB | 1.18 dB | 1.5 dB |
-| Settled within 5 ps after reset, search included | 17.6 µs | 17.8 µs | 18.0 µs | 25 µs |
-| Settled within 5 ps after a ±1% reference step | 0.74 µs | 0.74 µs | 0.85 µs | 1 µs |
+| Bandwidth, every band at every lock point | 2.72 to 3.14 MHz | 2.52 to 3.12 MHz | 2.95 to 3.30 MHz | 2.25 to 3.75 MHz |
+| Peaking, worst | 0.99 dB | 0.86 dB | 1.15 dB | 1.5 dB |
+| Settled within 5 ps after reset, search included | 17.6 µs | 17.9 µs | 18.0 µs | 25 µs |
+| Settled within 5 ps after a ±1% reference step | 0.73 µs | 0.65 µs | 0.82 µs | 1 µs |
 | Searches after the step | 0 | 0 | 0 | 0 |
-| Least quiet track dead zone, and pfd_dz's | 245 ps, 467 ps | 177 ps, 444 ps | 175 ps, 428 ps | dead zone at least 50 ps above it, at most 500 ps |
-| CPU of the bench, tuning runs included | 14.0 min | 13.4 min | 16.5 min | 10 min (plan) |
+| Least quiet track dead zone, and the model's from fll_cp's charge | 244 ps, 384 to 396 ps | 220 ps, 331 to 352 ps | 175 ps, 433 to 439 ps | dead zone at least 50 ps above it, at most 500 ps |
+| CPU of the bench, tuning runs included | 9.4 min | 9.0 min | 10.0 min | 10 min (plan) |
 
-The held-sample slope is taken at the swing that the lock band reads at the lock point's vtune (0.785 V at tt, 0.800 V at ss, 0.854 V at ff), with the sampler driven through 20 Ω, the reactance of the tank capacitance at 3.2 GHz. It comes out 16.3 mV/ps at tt, 15.0 at ss and 17.6 at ff, because the sampler's tracking and hold lose more at 110 °C. gm times the filter resistor holds within 3%, and the pump's degeneration (326 µm of poly, 0.76 µS at tt) centres the gain between the ss and ff lock points. At ss the −1% step asks for a frequency below band 0, the band that the search picks there, so the −1% cases are run and reported but not judged, and for the dead zone only their hand-over after reset counts. Each band's lock point is moved to 3.2 GHz with Kvco scaled as the cube of frequency, because every band holds the same total capacitance at 3.2 GHz. Every band meets the bandwidth row at every lock point, so the plan's 2-bit gm code was not needed.
+The held-sample slope is taken at the swing that the lock band reads at the lock point's vtune (0.853 V at tt, 0.941 V at ss, 0.857 V at ff), with the sampler driven through 20 Ω, the reactance of the tank capacitance at 3.2 GHz, at the tank level that the bench's own start-up run gives (0.953 V at tt). It comes out 15.8 mV/ps at tt, 15.9 at ss and 16.5 at ff. The dummy switches took out the switches' signal-dependent charge, which had lifted the slope by 6 to 11%, so the pump's degeneration was shortened from 326 to 282 µm of poly (0.83 µS at tt) to hold the loop gain. gm times the filter resistor holds within 3%. At ss the −1% step asks for a frequency below band 0, the band that the search picks there, so the −1% cases are run and reported but not judged, and for the dead zone only their hand-over after reset counts. Each band's lock point is moved to 3.2 GHz with Kvco scaled as the cube of frequency, because every band holds the same total capacitance at 3.2 GHz. Every band meets the bandwidth row at every lock point, so the plan's 2-bit gm code was not needed.
+
+### Detector (bench sampler, schematic)
+
+Bench sampler holds ref_buf, the sampler, gm_pump and bias_gen on a tank stand-in at exactly 3.2 GHz, driven through 20 Ω at 0.9 V of common mode, with one transient run and one small AC run a sample and no search.
+
+- The reference edges step through a VCO period in eighths, two cycles a phase, and a sine A·sin(ω(t − t0)) + c fitted to the held samples gives the amplitude, the tracking delay t0 and the sampler's differential pedestal c.
+- The tank then stops and is held at ±60 mV differential for three cycles each, with the pump's output held at 0.35 V and then at vdd − 0.35 V. The line through the pump's charge in the two dwells gives the held level V_L at which its net charge is zero. The static error at each window end is asin((V_L − c)/A)/ω, measured from the tracking delay, which the model already takes as the sample delay. The bench prints the worse end.
+- The spur adds the magnitudes of two terms. The ripple term is the pump's current at 100 MHz at the lock phase, times the impedance at vtune of loop_filter with the bank's varactor gates (AC run), times the worst small-signal |Kvco| over the control window from a C–V run of the bank in the same AC run. The load-step term is the tank's phase modulation by the current that the sampler draws from each tank node, taken through the impulse sensitivity of a sinusoidal tank, cos θ · i_diff / (2 C_tank V_diff), with C_tank = 1/(ω²L) from the coil's inductance. The spur is 20 log10(φ1/2) of the peak phase deviation at 100 MHz.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Reference spur (ripple term, load-step term) | −49.0 dBc (−78.0, −49.3) | −46.0 dBc (−75.7, −46.3) | −51.2 dBc (−69.1, −52.4) | −40 dBc |
+| Static phase error, nominal | 3.6 ps | 5.5 ps | 2.6 ps | |
+| Static phase error, worst of ten mismatch samples | 20.4 ps | 21.7 ps | 21.8 ps | 10 ps |
+| Samples over 10 ps | 3 of 10 | 3 of 10 | 3 of 10 | |
+| Held common mode against the tank's | +61 mV | +39 mV | +83 mV | ±100 mV (own row) |
+| Worst small-signal \|Kvco\| over the window | 179 MHz/V | 146 MHz/V | 223 MHz/V | |
+| CPU a run, nominal and samples | 26 to 42 s | 28 to 34 s | 26 to 33 s | 20 s (plan) |
+
+Every figure comes from the clean-clone run at commit 352561d. The small-signal |Kvco| lies above the 104 to 113 MHz/V of the lock points, so it bounds them. The static error misses at every corner (pending item static_phase_error). The pump's zero-charge level spreads by 83 to 115 mV (sigma) of held sample, about 90 nA of output current from its tails and mirrors at 1 µA a leg, while the sampler's pedestal spreads by under 1 mV. At ss, 1.71 V, −40 °C the spur read −44.0 dBc nominal before the dummy switches were added (`signoff sim` at commit 784cb86). The dummies take back a little more charge than the switches leave on the hold nodes, so the held level sits above the tank's. The own row sampler_held_common guards that level, because a fall of 0.1 V put the pump's low-side tail at the edge of saturation.
+
+### Helper PFD dead zone (bench deadzone, schematic)
+
+Bench deadzone drives pfd_dz in track into fll_cp in its normal gear, with bias_gen, both clocks through 50 Ω with 100 ps edges, and vtune and c1 held at mid-supply. After 1 µs, in which the ramp reference settles, it runs two cycles at each of four edge spacings a side (500 to 850 ps) and one 3 ns pulse a side, which gives the pump's own current. The dead zone of each side is the fit of the pump's charge Q = I·(e − DZ), so pulse loss in the pump counts. The least must cover half a VCO period (156 ps), the model's largest hand-over residual (89 ps at tt) and 50 ps to spare.
+
+| Process | −40 °C, 1.71 V | −40 °C, 1.89 V | 110 °C, 1.71 V | 110 °C, 1.89 V | Limit |
+|---|---|---|---|---|---|
+| tt | 408.7 to 412.5 ps | 402.4 to 411.1 ps | 386.7 to 396.8 ps | 377.2 to 389.0 ps | least 295 ps, widest 500 ps |
+| ss | 366.7 to 383.6 ps | 354.7 to 365.3 ps | 341.3 to 356.7 ps | 336.8 to 351.8 ps | |
+| ff | 442.7 to 449.2 ps | 430.4 to 436.7 ps | 409.7 to 419.3 ps | 416.2 to 424.0 ps | |
+
+Figures of the clean-clone run at commit 352561d, 51 to 62 CPU-seconds a run. At the passive crossings (1.8 V, 27 °C) the bench read 376.0 to 392.9 ps with ss transistors and res and cap low, and 403.5 to 408.9 ps with ff transistors and res and cap high, on headers written in signoff's form (branch run, commit 53efb56). The first cut's ramp read at least 800 ps at ss, 1.71 V, −40 °C and 244 ps at ff, 1.71 V, 110 °C.
 
 ### Lock on transistors (bench loop, split run)
 

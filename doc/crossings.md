@@ -130,6 +130,28 @@ Every value above is schematic and comes from `benches/crossings.py`, and the ru
 
 The divider prints each figure at 3.2 GHz and at 3.6 GHz, in that order. The fll_cp and loop_filter figures named `_v145` are taken at the top of the control window, which is 1.36 V at 1.71 V.
 
+## Detector and helper loop after the dummy switches and the ratio-set dead zone
+
+The results table above predates the sampler's dummy switches, pfd_dz's ratio-set ramp and fll_cp's followed dump paths. These runs were made on the branches that built them, with the circuits that landed (schematic, `benches/crossings.py` unless named). The pfd_dz, fll_cp and loop_filter rows of the table above are superseded by them.
+
+Held common mode of the sampler and the pump's headroom. The detector deck holds the tank at 0.96 V at every crossing (run `dummies`); bench sampler holds it at 0.9 V at each signoff corner (clean-clone CI run at commit 352561d), and the ten-cycle transistor run of bench loop at ss sees the tank's own level.
+
+| Figure | tt | ss_cold | ff_hot | ss_rescap_low | ff_rescap_high |
+| --- | --- | --- | --- | --- | --- |
+| held common mode, least to most (tank at 0.96 V) | 934 to 1014 mV | 910 to 1012 mV | 943 to 1024 mV | 929 to 1016 mV | 935 to 1016 mV |
+| pump's lowest input source | 117 mV | 57 mV | 202 mV | 110 mV | 135 mV |
+| track_gain | 0.954 | 0.956 | 0.940 | 0.952 | 0.956 |
+| held_slope_mv_per_ps | 14.66 | 15.60 | 13.92 | 14.52 | 14.34 |
+| spur_dbc of the detector deck | −47.3 | −42.3 | −50.8 | −46.7 | −47.6 |
+| samp_width_ps | 248 | 401 | 189 | 287 | 225 |
+
+- Bench sampler reads the hold nodes 61 mV above the tank at tt, 39 mV at ss and 83 mV at ff. In the ten-cycle transistor run at ss the held common mode sits at 0.905 V with the tank at 0.931 V, and the pump's low-side source at 177 to 180 mV, so the tail stays saturated there (commit 1934e42).
+- At ss_cold with the held inputs at that crossing's own tank level (0.72 to 0.81 V) the pump's lowest input source falls to 12 to 20 mV, and the low-side tail leaves saturation (hand run of the detector deck). This stays listed (gm_pump_settling).
+- The tracking gain misses 0.95 at ff_hot (0.940), because the dummies add capacitance to the hold nodes (listed as detector_track_gain_hot).
+- The gear raises the pump's fitted gain 15.9 times at tt and 11.0 times at ss_cold (listed as gm_pump_gear_gain).
+- The track dead zone on fll_cp's charge (bench deadzone) reads 336.8 to 449.2 ps at tt, ss and ff at both temperature and supply ends, which takes in ss_cold and ff_hot, and 376.0 to 392.9 ps at ss_rescap_low and 403.5 to 408.9 ps at ff_rescap_high. The pfd_dz block deck reads 350.9/347.9 ps at ss_cold, 419.1/416.8 ps at ff_hot, 362.6/359.7 ps at ss_rescap_low and 401.9/399.7 ps at ff_rescap_high (run `pfd_dz`, commit 82a71b6).
+- The loop filter's gear moves the zero up 3.84 to 3.94 times at 0.9 V and 3.88 to 3.98 times at both window ends at every crossing, and fll_cp's gear up and dn currents match within −1.1 to +0.4% at 0.9 V and within 3.3 to 6.7% at the window top (runs `lf_v1` and `final`, commit 860628c).
+
 ## Blocks that stop working or miss a check
 
 clk_buf, div_tspc, div8 and ref_buf work at every crossing and needed no change. The sample pulse of ref_buf is 189 ps wide at ff_hot and 400 ps at ss_cold against 248 ps at tt, and its pump window still opens after the sample and closes before the next one at every crossing.
@@ -140,18 +162,18 @@ clk_buf, div_tspc, div8 and ref_buf work at every crossing and needed no change.
 - **detector bench.** At ss_rescap_low the lock point moved past the end of the phase sweep, and the bench reported no lock point. It now also checks the pair of points that straddles the end of the period. The bench also prints the tracking gain and delay from its AC run.
 - **ref_buf and detector benches.** Their sources and edge thresholds follow a `.param supply`, so the thresholds sit at 10, 50 and 90% of the supply at 1.71 V.
 
+- **pfd_dz dead zone.** The first cut's ramp gave at least 800 ps at ss_cold and 667 ps at ff_rescap_high (run `second_a`). The ratio-set ramp of the section above mends it.
+- **loop_filter gear and fll_cp gear mismatch.** The gear switch's PMOS was off at mid-supply at ss_cold (2.63 times in place of 4), and the gear's up and dn currents differed by 15 to 18% there (runs `first` and `third`). The lvt gear switch and the gear mirror's single-finger steps of the section above mend both.
+
 ### Listed
 
 - **vco_startup band changes.** The start-up deck now steps the bank from code 4 to 0 and then to 7, 100 ns apart, after its steady window, and the rows marked `x7` are read from its raw files by `benches/vco_start.py --raw`. They come from the run folders `x7_ss_cold`, `x7_ff_hot`, `x7_ss_rescap_low` and `x7_ff_rescap_high` under `build/crossings/`, all schematic, with the vco_core of review X7 (the 2.6 ns common-mode feed and the faster error pair). ss_cold and ff_hot ran the deck with its first change at 500 ns, the other two at 700 ns. No crossing settles within 30 ns, and a figure near 100 ns means the swing or the frequency was still moving at the end of its 100 ns segment. At ss_cold the oscillator starts only at about 380 ns, inside the steady window, and after the step to band 7 its swing falls from 0.63 V to nothing and does not come back within the deck's 100 ns. We have not run the tune bench on this vco_core (open).
 
-- **pfd_dz dead zone.** In track the PFD gives no output for an 800 ps error at ss_cold, so its dead zone there is at least 800 ps, and at ff_rescap_high it is 667 ps. Both exceed the 500 ps that the relock budget allows (run `second_a`). At ff_hot it is 244 ps, which must still exceed half a VCO period plus the hand-over residual and 50 ps. In run `first` the circuit of that time also gave a 9 ns pulse on the wrong output at ss_rescap_low, which the later circuit no longer does.
 - **tune at ss_cold.** Bench model's tuning runs fail there, because the start-up run of 400 ns is not steady over its last 40 ns: the oscillator starts only at about 380 ns at ss_cold (see the x7 rows), so its tail wandered 38 MHz (run `eighth`). At ss_rescap_low, ff_hot and ff_rescap_high every window is steady and the three tuning rows are met. The earlier tune bench (run `seventh`) had also failed its steadiness check at ss_rescap_low, on the oscillator before review X7.
 - **vco_tune.** The block deck enables the core from time zero, which holds the amplitude loop's integrator at the rail, and the oscillator that lands no longer starts from there at ss_cold within the deck's 560 ns, so every measure fails there (run `sixth`). Its other figures come from a deck without steadiness checks and with estimated loads, and they read the overlap at ff_rescap_high as 1.3% where the tune bench finds 37.0%. The tuning at the crossings is taken from the tune bench.
 - **detector, gm_pump gear.** Fitted over the held samples within ±0.45 V, the pump's gain rises 8.9 times in the gear at ss_cold, 11.0 times at tt and 10.7 times at ff_hot (run `sampler`), where the gear needs 16. The pump's current saturates within that range, so the small-signal ratio near zero is higher, but the bench's 19.5 ps grid puts only two samples there. The gm_eff figures, taken from those two samples, carry that grid error.
 - **detector, ff_hot.** The held waveform peaks at 625 mV at ff_hot against 750 mV at tt (578 mV at ff_hot with the first-cut switch, run `first`), so part of the compression there comes from the hold node and pump side, not from the switch. The held slope at the lock point is 7% under tt's.
 - **detector, spur at ss_cold.** The spur estimate is −42.7 dBc at ss_cold, because the sample pulse is 397 ps wide there. The limit is −40 dBc, so the margin is small.
-- **loop_filter gear.** The zero moves up by 2.63 times in the gear at 0.9 V at ss_cold, against 3.84 at tt and the 4 that the gear needs (run `first`). At the window edges it is 3.97 and 3.91, so the gear switch is weak at mid-window when the supply is low and the die is cold.
-- **fll_cp gear mismatch.** The up and down currents of the gear differ by 15% at 0.9 V and 18% at 1.36 V at ss_cold, against 1.1% and 6.2% at tt (run `third`). There is no row on this mismatch.
 - **varactor_cv.** The bench drives the four section biases with bias_gen's tt outputs, so its crossing values show the bank at tt's biases, not at the biases that bias_gen gives at that crossing (9 mV to 551 mV at ss_cold against 46 mV to 656 mV at tt).
 
 gm_pump's output resistance in the gear was 0.86 Mohm at ff_hot in run `first`. The pump's later revision gives 2.83 Mohm there (run `second_b`), so that case now passes. vco_startup and bias_gen work at every crossing, and vco_startup holds 0.70 to 0.80 V of swing with the vco_core that lands (run `fourth`). The start-up bench takes its swing from the extremes over 400 to 500 ns, so it shows neither the start-up time nor any ripple of the amplitude loop.

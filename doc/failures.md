@@ -256,6 +256,9 @@ Attempts at the open rows:
 - gm_pump_settling. For a 0.6 V held step from ideal sources at the tank level, the first window carries 5.9% less and the second 14.9% more than the fifth at tt, and 14.8% less and 16.0% more at ss (step deck on ref_buf, bias_gen and gm_pump, kit corner models, commit 1934e42). The 326 µm degeneration read +4.4% and +19.0% at tt and −5.0% and +23.1% at ss in the same deck. The fifth window is still falling at ss, so the pump has a tail of several reference periods (open).
 - Sample pulse width. samp_width_ps reads 248, 401, 189, 287 and 225 ps at tt, ss_cold, ff_hot, ss_rescap_low and ff_rescap_high (crossings run `dummies`), against 248, 400, 189, 286 and 225 ps before the dummies. The spread from ff_hot to ss_cold is a factor of 2.1, so no change of the MIM loads brings ss_cold to 250 ps without taking ff_hot to about 120 ps, and the delay line was left as it is. The detector block bench estimates the spur at −47.3, −42.3, −50.8, −46.7 and −47.6 dBc.
 
+- Merged with the ratio-set dead zone and fll_cp's followed dump paths, the clean-clone run at commit 352561d read model_agreement 20.59% at tt, 31.07% at ss and 19.45% at ff, with the model's records unchanged and the transistor records slower in their first 200 ns. The settling run arms the helper pump two reference cycles in, and fll_cp's dump followers, whose tails take their bias from ib_cp only while en is high, then put 2.85 fC into vtune and 2.85 fC into c1 as they turn on (block run of fll_cp alone at tt, against under 0.01 fC for the first cut). vtune sits 1.7 mV lower than in the run at commit 6847f32 one cycle after the arming. In the product fll_en rises once at the start of acquire, long before track, so the kick belongs to the bench's arming.
+- Arming the helper pump from the operating point, with the PFD's output latches preset low, was tried at tt and ss. vtune rose by about 70 mV over the first 10 ns, at about one unit source's current, before the first reference edge, and the settling runs drifted 2.3 and 1.6 ps over their last 30 cycles, over the bench's 1 ps. Not kept, and the cause was not found before this revision's CI.
+
 ## Offset of the gm pump under mismatch (row static_phase_error)
 
 We tried to lower gm_pump's offset current by sizing its current sources and mirrors, with its structure, ports, leg currents, Rdeg and Rgear kept. Every sizing that cut the offset by a useful amount also slowed the pump's response to a held-input step. The largest read worse in bench sampler than the circuit it replaced, and the one sizing that kept the settling lowered the worst sample by only about 1 ps while it moved the pump's gain at ss by 8%. circuits/gm_pump.spice is therefore unchanged, and static_phase_error stays unmet.
