@@ -3,15 +3,15 @@ CORNER ?= tt
 JOBS ?= 4
 LOOP_RUNS ?= build/signoff/pll.sim.loop/spec/loop
 
-.PHONY: setup loop loop-full tune model logic vco-start test unit blocks crossings plot
+.PHONY: setup loop loop-full tune model logic vco-start sampler deadzone test unit blocks crossings plot
 
 setup:
 	mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# one bench of the sign-off configuration at one corner
-loop model vco-start: setup
-	signoff sim signoff/pll.toml $(subst -,_,$@) --corner $(CORNER)
+# one bench of the sign-off configuration at one corner, with no mismatch samples
+loop model vco-start sampler deadzone: setup
+	signoff sim signoff/pll.toml $(subst -,_,$@) --corner $(CORNER) --samples 0
 
 # the tuning runs of bench model alone
 tune: setup

@@ -15,7 +15,7 @@ demsspll is a 3.2 GHz integer-N sub-sampling PLL for the ADC clock of a receiver
 
 ## Results
 
-Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. Unless a row names another run, the figures come from the clean-clone rehearsal of `.ci/run` on two cores (`taskset -c 0,1`, empty HOME) at commit e85fb39. Figures marked signoff sim come from `signoff sim` of one bench at one corner, with other simulations on the machine. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
+Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. Unless a table names another run, the figures come from the clean-clone run of `.ci/run` at commit 352561d on eight cores (empty HOME). Its oscillator and tuning figures are the same as those of the two-core rehearsal at commit e85fb39, whose circuits they share. Figures marked signoff sim come from `signoff sim` of one bench at one corner, with other simulations on the machine. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
 
 ### Where it stands
 
@@ -107,26 +107,26 @@ Figures of the clean-clone run at commit 352561d, 51 to 62 CPU-seconds a run. At
 
 ### Lock on transistors (bench loop, split run)
 
-The loop bench measures only what its preset needs. It starts from bench model's own start-up run of the oscillator with its real loads (the tuning runs' deck, in band 4 at the staircase's top vtune), which the two benches share within a signoff run. The band search reads the counts of only the codes that the logic's rule visits, each from a short run at the preset vtune after 50 ns or more of settling, and a second window 0.2 V lower gives the band's slope. A 200 ns run of the same deck then settles the chosen band near the vtune for 3.2 GHz, because at ss the amplitude loop takes several hundred nanoseconds over a change from band 4 to band 0. Its frequency aims the first trim. Open-loop trim runs then find vtune for 3.2 GHz within 0.5 MHz on the clock deck, which is the whole deck less pfd_dz, with gm_pump and the helper pump switched off and vtune held on the loop filter, where it carries about 34 mV of the oscillator's waveform through the varactor gates. Each run continues a snapshot taken at a tank peak, with the coil's DC current and the operating point of the blocks that the snapshot lacks. vtune starts below c1 by its ripple's offset at the peak, which a 1 ns probe measures, so that its mean starts at c1 and does not drain into it during the trim. The settling run replaces the oscillator, bank, coil and dividers by behavioural stand-ins fitted to the trim points (`benches/behavioural/`), keeps clk_buf and every other block on transistors, and runs 75 reference cycles from a phase step, with c1 preset so that the filter's slow mode is not excited. Ten reference cycles of the whole transistor loop then continue the last trim run from its final state, with the first sample 30 ps late of the lock point that the settling run found. That run counts the div32 edges of every reference period and compares its correction beyond the trim's free-running drift with the model's from the same offset and residual. The trimmed oscillator still speeds up slowly over those cycles, as its amplitude loop settles, so the drift in the run is larger than the trim's and the check reads less correction than the loop gives (doc/failures.md, loop bench attempt 11). The figures of the settling run are marked as such in the table below.
+The loop bench measures only what its preset needs. It starts with its own start-up run of the oscillator with its real loads, on the deck of bench model's tuning runs (band 4 at the staircase's top vtune), which also gives the tank level for its detector run. No bench takes another's runs, so benches model and loop each make this run. The band search reads the counts of only the codes that the logic's rule visits, each from a short run at the preset vtune after 50 ns or more of settling, and a second window 0.2 V lower gives the band's slope. A 200 ns run of the same deck then settles the chosen band near the vtune for 3.2 GHz, because at ss the amplitude loop takes several hundred nanoseconds over a change from band 4 to band 0. Its frequency aims the first trim. Open-loop trim runs then find vtune for 3.2 GHz within 0.5 MHz on the clock deck, which is the whole deck less pfd_dz, with gm_pump and the helper pump switched off and vtune held on the loop filter, where it carries about 34 mV of the oscillator's waveform through the varactor gates. Each run continues a snapshot taken at a tank peak, with the coil's DC current and the operating point of the blocks that the snapshot lacks. vtune starts below c1 by its ripple's offset at the peak, which a 1 ns probe measures, so that its mean starts at c1 and does not drain into it during the trim. The settling run replaces the oscillator, bank, coil and dividers by behavioural stand-ins fitted to the trim points (`benches/behavioural/`), keeps clk_buf and every other block on transistors, and runs 75 reference cycles from a phase step, with c1 preset so that the filter's slow mode is not excited. Ten reference cycles of the whole transistor loop then continue the last trim run from its final state, with the first sample 30 ps late of the lock point that the settling run found. That run counts the div32 edges of every reference period and compares its correction beyond the trim's free-running drift with the model's from the same offset and residual. The trimmed oscillator still speeds up slowly over those cycles, as its amplitude loop settles, so the drift in the run is larger than the trim's and the check reads less correction than the loop gives (doc/failures.md, loop bench attempt 11). The figures of the settling run are marked as such in the table below.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band chosen, trimmed vtune and frequency | band 3, 0.832 V, 3.20013 GHz | band 0, 1.156 V, 3.20030 GHz | band 6, 0.940 V, 3.19998 GHz | |
-| start_error_ps (settling run) | 63.1 ps | 52.9 ps | 60.5 ps | at least 40 ps |
-| lock_error_ps over the last 30 cycles (settling run) | 0.72 ps | 0.35 ps | 0.25 ps | at most 5 ps |
-| drift over the last 30 cycles (settling run) | 0.39 ps | 0.26 ps | 0.24 ps | at most 1 ps (bench) |
-| agreement_pct with the model (settling run) | 10.0% | 27.1% | 13.8% | 20% |
-| Error over the ten transistor cycles | 33.6 ps to 20.2 ps | 30.1 ps to 25.2 ps | 31.0 ps to 5.4 ps | |
-| Free drift of the trimmed oscillator | +0.40 ps a cycle | +0.95 ps a cycle | −0.06 ps a cycle | |
-| Correction beyond the drift, transistors and model | −17.4 ps, −24.8 ps | −13.5 ps, −19.4 ps | −25.0 ps, −22.2 ps | |
-| correction_ratio (transistor run) | 0.70 | 0.69 | 1.13 | at least 0.5 |
+| Band chosen, trimmed vtune and frequency | band 3, 0.832 V, 3.20013 GHz | band 0, 1.156 V, 3.20026 GHz | band 6, 0.940 V, 3.19998 GHz | |
+| start_error_ps (settling run) | 50.5 ps | 46.8 ps | 52.4 ps | at least 40 ps |
+| lock_error_ps over the last 30 cycles (settling run) | 1.02 ps | 0.37 ps | 0.22 ps | at most 5 ps |
+| drift over the last 30 cycles (settling run) | 0.26 ps | 0.27 ps | 0.19 ps | at most 1 ps (bench) |
+| agreement_pct with the model (settling run) | 20.59% | 31.07% | 19.45% | 20% |
+| Error over the ten transistor cycles | 30.3 ps to 22.6 ps | 30.5 ps to 26.9 ps | 30.3 ps to 5.1 ps | |
+| Free drift of the trimmed oscillator | +0.41 ps a cycle | +0.81 ps a cycle | −0.07 ps a cycle | |
+| Correction beyond the drift, transistors and model | −11.7 ps, −22.0 ps | −10.9 ps, −18.7 ps | −24.6 ps, −22.3 ps | |
+| correction_ratio (transistor run) | 0.53 | 0.58 | 1.10 | at least 0.5 |
 | Reference periods with one div32 edge in the dead zone | 10 of 10 | 10 of 10 | 10 of 10 | 10 of 10 |
-| power_mw (transistor run, clk_buf and its 200 fF included) | 9.94 mW | 8.76 mW | 11.49 mW | 36 mW at tt |
-| CPU of the bench | 18.8 min | 13.9 min | 18.1 min | 25 min (plan) |
+| power_mw (transistor run, clk_buf and its 200 fF included) | 10.06 mW | 8.86 mW | 11.64 mW | 36 mW at tt |
+| CPU of the bench | 10.6 min | 10.2 min | 12.4 min | 25 min (plan) |
 
-lock, lock_start and power are met at every corner. The agreement is met at tt and ff and misses at ss, where the step leaves a held sample near 0.9 V and the pump's low-side input leaves saturation (pending item model_agreement). The ten transistor cycles correct beyond the trimmed oscillator's free drift by 0.70, 0.69 and 1.13 of the model's correction at tt, ss and ff. One trim was enough at tt and ss, and ff took two, its first landing 0.52 MHz off. Bench loop did not run its own start-up at any corner, because bench model had run the same deck first.
+Figures of the clean-clone run of `.ci/run` at commit 352561d on eight cores. lock, lock_start, power and the two rows of the ten-cycle run are met at every corner. The agreement is met at ff and misses at tt and ss (pending item model_agreement). With the sampler's dummy switches alone it read 10.8% at tt, 20.02% at ss and 11.9% at ff (`signoff sim` at commit 6847f32). The helper pump's new dump followers turn on with fll_en, which the bench raises two reference cycles into its settling and ten-cycle runs, and their tails put 2.85 fC into vtune and into c1 as they turn on. In the product fll_en rises once, at the start of acquire. The ten transistor cycles correct beyond the trimmed oscillator's free drift by 0.53, 0.58 and 1.10 of the model's correction. One trim was enough at tt and ss, and ff took two.
 
-`doc/lock_corners.png` overlays the model on the settling runs at the three corners. It is drawn by `benches/plot_lock.py` from the settling runs and model records of the two-core rehearsal at commit e85fb39 (schematic and model).
+`doc/lock_corners.png` overlays the model on the settling runs at the three corners. It is drawn by `benches/plot_lock.py` from the settling runs and model records of the clean-clone run at commit 352561d on eight cores (schematic and model).
 
 ![Lock transients, model and settling runs](doc/lock_corners.png)
 
@@ -190,7 +190,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosy
 | Command | What it does |
 |---|---|
 | `make test` | installs the Python packages, runs the unit tests of the measurement code, then `signoff run signoff/pll.toml` |
-| `make model`, `make loop`, `make vco-start` | one bench of the configuration at tt (`CORNER=ss` or `CORNER=ff` for another corner) |
+| `make model`, `make loop`, `make vco-start`, `make sampler`, `make deadzone` | one bench of the configuration at tt (`CORNER=ss` or `CORNER=ff` for another corner), nominal |
 | `make tune` | bench model's tuning runs alone, which print the tuning rows |
 | `make logic` | the logic bench: reset test, synthesis and the cases around the model |
 | `make loop-full` | the whole transistor loop at one corner in place of the split run, outside CI |
@@ -208,7 +208,7 @@ CI runs `.ci/run`, which checks for the tools it uses, installs what is missing 
 | `rtl/` | pll_ctrl and its blocks, one a file |
 | `model/` | the real-number loop model around pll_ctrl, and the logic bench |
 | `benches/characterise.py` | the one entry that signoff calls, `characterise.py BENCH` |
-| `benches/model.py`, `loop.py`, `vco_start.py`, `filter.py`, `logic.py` | each bench's runs and measurements |
+| `benches/model.py`, `loop.py`, `vco_start.py`, `sampler.py`, `deadzone.py`, `filter.py`, `logic.py` | each bench's runs and measurements |
 | `benches/tune.py` | the tuning runs that bench model makes and prints the tuning rows from |
 | `benches/blockparams.py` | the block runs that give the model its parameters at a corner |
 | `benches/blocks/` | plain ngspice block benches at tt, and `benches/crossings.py` to move them |

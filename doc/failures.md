@@ -164,6 +164,7 @@ Each attempt is a run of the bench named, on the schematic or in the model. The 
   19. The settle run at 25 steps a VCO cycle read 11.7 to 12.1 MHz below the first trim at 50 steps and the same vtune, at tt, ss and ff. That is the trapezoidal rule's frequency warping, (2/h) atan(ωh/2) in place of ω, which slows a 3.2 GHz tone by 16.7 MHz at 25 steps a cycle and by 4.2 MHz at 50. Moved to the trims' step by the warping of its own time steps (`loopmeas.trapezoid_lag`), the settle run's frequency predicted the first trim within 0.03 MHz at tt. The first trim is now aimed from it, and lands within 0.16 MHz at tt and 0.36 MHz at ss, so one trim does where two did, and within 0.52 MHz at ff, just outside the 0.5 MHz, where a second trim follows (signoff sim, runs `s3_tt`, `s3_ss`, `s3_ff`).
   20. The search's runs at 25 steps a VCO cycle, with their frequencies moved to 50 steps the same way: at ff the three codes read within 1.4 MHz of the 50-step runs, with the same counts and band (run `s3_ff`). Kept.
   21. Bench vco_start at ff takes its steady window and band changes 400 ns earlier in place of 200 ns, because its wander over 200 to 300 ns reads 0.05 MHz, as over 400 to 500 ns (figures of the clean-clone CI run of commit f003b3c read over the earlier window).
+  22. The shared runs of attempt 14 are gone (review Z1): a bench's figures must not depend on whether another bench ran first, so bench loop runs its own start-up run and pump block run again. That costs about 2 CPU-minutes a corner, the start-up run of 400 ns (about 1.7 at tt on the machine of attempt 14) and the pump run. In the clean-clone run at commit 352561d on eight cores bench loop took 10.6, 10.2 and 12.4 CPU-minutes at tt, ss and ff with its own runs, and bench model 9.4, 9.0 and 10.0. Bench model's work grew a little (the PFD run's 1 µs of settling) and took 9.4 against 14.0 CPU-minutes at tt in the rehearsal at commit e85fb39, so this machine ran about 1.5 times faster.
   22. Two-core rehearsal of commit e85fb39 (attempts 14 to 21, clean clone, empty HOME, nothing else on the machine): SIGNOFF OPEN in 59.1 minutes and 115.3 CPU-minutes, with bench model at 14.0, 13.4 and 16.5 and bench loop at 18.8, 13.9 and 18.1 CPU-minutes. Within CI's 120 CPU-minutes.
 
 ## Band-change settling (review X7)
