@@ -275,7 +275,9 @@ this revision answers. The other findings of that review are still open.
        runs until review Z1 below, the first trim is aimed from the settle run so one trim mostly does,
        and the search, settling run, detector run and vco_start at ff take
        fewer steps. The two-core rehearsal at commit e85fb39 took 59.1
-       minutes and 115.3 CPU-minutes.
+       minutes and 115.3 CPU-minutes, and the one at commit cbbd2bb, with
+       benches sampler and deadzone added, 47.1 minutes and 92.3
+       CPU-minutes on a faster machine.
      - CI's wall and CPU time on two cores, in the README.
    * - X2
      - The ten-cycle transistor run could not fail for lack of feedback, and

@@ -144,7 +144,19 @@ The parameter sets in `tests/cases/` were copied from bench model's runs at tt, 
 
 ### CI time
 
-The clean-clone rehearsal of `.ci/run` at commit e85fb39 on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, nothing else on the machine) ended SIGNOFF OPEN and exited 0 in 59.1 minutes of wall time (3547 s) and 115.3 CPU-minutes (6871.9 s user and 45.4 s system, as `/usr/bin/time` reports for the whole run). Bench model took 14.0, 13.4 and 16.5 CPU-minutes at tt, ss and ff, bench loop 18.8, 13.9 and 18.1. Both planted faults were caught, in 67 s. A tuning-run deck that took 44 CPU-seconds on the fast machine of an earlier night and 58 on its slowest took 52 just before this run. A clean-clone run of `.ci/run` at commit 8b0aa28 (e85fb39 with the loop bench's two frequency moves through one helper and a guard on the detector run) on all eight cores, empty HOME, ended SIGNOFF OPEN and exited 0 in 27.2 minutes (1629 s) and 138.5 CPU-minutes, over CI's 120, with eight benches sharing the machine at once. Bench model took 18.0, 15.0 and 15.9 CPU-minutes there and bench loop 18.7, 20.1 and 23.9, and its loop figures matched the two-core rehearsal's (pending item ci_time). Earlier runs: commit 70de7bb on two cores took 67 minutes and 130.5 CPU-minutes and failed bench loop at ss, and commit f003b3c on eight cores ended SIGNOFF OPEN in 25.7 minutes and 140.8 CPU-minutes. What brought it down is listed in doc/failures.md (CPU attempts 14 to 21): the start-up and pump runs shared between benches model and loop, one trim where two were needed, the search at 25 steps a VCO cycle, a coarser breakpoint grid in the settling run, fine steps in the detector run only around each sample, and vco_start's ff window 400 ns earlier.
+The clean-clone rehearsal of `.ci/run` at commit cbbd2bb on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, nothing else on the machine) ended SIGNOFF OPEN and exited 0 in 47.1 minutes of wall time (2828 s) and 92.3 CPU-minutes (5485.7 s user and 50.7 s system, as `/usr/bin/time` reports for the whole run). All three planted faults were caught, in 98 s. Its figures are those of the tables above, to the last digit. The clean-clone run at commit 352561d on all eight cores (empty HOME) ended SIGNOFF OPEN in 17.9 minutes (1072 s) and 102.4 CPU-minutes, with eight benches sharing the machine. The commits after cbbd2bb change only the README, the records, the lock plot and the Makefile's bench targets.
+
+| Bench | Plan | Two cores, commit cbbd2bb | Eight cores, commit 352561d |
+|---|---|---|---|
+| model | 10 CPU-minutes a corner | 7.6, 7.3, 8.2 | 9.4, 9.0, 10.0 |
+| loop | 25 a corner | 10.4, 10.4, 11.8 | 10.6, 10.2, 12.4 |
+| sampler | 20 s a sample | 14.3 for 33 runs | 16.7 for 33 runs |
+| deadzone | 1 a corner | 9.7 for 12 runs | 11.0 for 12 runs |
+| vco_start | | 9.3 for 3 corners | 9.6 for 3 corners |
+| logic, filter | 15 once | 0.8 | 1.0 |
+| whole run | 120 CPU-minutes now, 150 built | 92.3 | 102.4 |
+
+Machines here differ by up to 2.2 times. This one ran bench model's unchanged tuning runs about 1.5 times faster than the machine of the rehearsal at commit e85fb39, which took 59.1 minutes and 115.3 CPU-minutes on two cores. On that slower machine this revision would take about 140 CPU-minutes and 70 minutes on two cores. Running each bench's own start-up and pump runs, in place of sharing them between benches model and loop, costs about 2 CPU-minutes a corner (doc/failures.md, CPU attempt 22). Bench deadzone costs about 50 CPU-seconds a run, half of it the 1 µs in which pfd_dz's ramp reference settles, against the plan's 15 s a run (pending item ci_time).
 
 ## Control logic
 
