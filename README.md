@@ -144,7 +144,7 @@ The parameter sets in `tests/cases/` were copied from bench model's runs at tt, 
 
 ### CI time
 
-The clean-clone rehearsal of `.ci/run` at commit cbbd2bb on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, nothing else on the machine) ended SIGNOFF OPEN and exited 0 in 47.1 minutes of wall time (2828 s) and 92.3 CPU-minutes (5485.7 s user and 50.7 s system, as `/usr/bin/time` reports for the whole run). All three planted faults were caught, in 98 s. Its figures are those of the tables above, to the last digit. The clean-clone run at commit 352561d on all eight cores (empty HOME) ended SIGNOFF OPEN in 17.9 minutes (1072 s) and 102.4 CPU-minutes, with eight benches sharing the machine. The commits after cbbd2bb change only the README, the records, the lock plot and the Makefile's bench targets.
+The clean-clone rehearsal of `.ci/run` at commit cbbd2bb on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, nothing else on the machine) ended SIGNOFF OPEN and exited 0 in 47.1 minutes of wall time (2828 s) and 92.3 CPU-minutes (5485.7 s user and 50.7 s system, as `/usr/bin/time` reports for the whole run). All three planted faults were caught, in 98 s. Its figures are those of the tables above, to the last digit. The clean-clone run at commit 352561d on all eight cores (empty HOME) ended SIGNOFF OPEN in 17.9 minutes (1072 s) and 102.4 CPU-minutes, with eight benches sharing the machine. The commits after cbbd2bb change only the README, the records, the lock plot and the Makefile's bench targets. A clean-clone run of `.ci/run` at commit fc368e7 on eight cores (empty HOME) ended SIGNOFF OPEN, exit 0, in 16.7 minutes (1000 s) and 96.0 CPU-minutes, with all three faults caught.
 
 | Bench | Plan | Two cores, commit cbbd2bb | Eight cores, commit 352561d |
 |---|---|---|---|
