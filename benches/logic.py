@@ -35,6 +35,8 @@ SLOW_MARGIN = 0.02
 STUCK_SLOW = 0.005               # the UP-side case of the design review, 0.5% short of 3.2 GHz
 NARROW_OVERLAP = 0.25
 ABOVE_BAND_1 = 0.003
+LOWER_BANDS_SHIFT = 0.015        # bands 2 to 7 moved down, so 2 e(1) - e(2) overshoots e(0)
+ZERO_SHARE = 0.4                 # 3.2 GHz this far from band 0 towards band 1, in log
 HANDOVER_POINTS = 8
 
 
@@ -176,9 +178,14 @@ def narrowed_table(parameters, wanted_overlap):
             for band, row in enumerate(table)]
 
 
-def write_parameters(parameters, table, path):
-    lines = [f"# {parameters.path.name} with its bands spread to a narrower overlap by "
-             f"benches/logic.py"]
+def shifted_table(parameters, first_band, shift):
+    """The table with every band from first_band on moved down in frequency by shift."""
+    return [[value * (1.0 - shift) if band >= first_band else value for value in row]
+            for band, row in enumerate(parameters.table)]
+
+
+def write_parameters(parameters, table, path, change="its bands spread to a narrower overlap"):
+    lines = [f"# {parameters.path.name} with {change} by benches/logic.py"]
     for name, value in parameters.values.items():
         lines.append(f"{name} {value!r}")
     for i, value in enumerate(parameters.vtune):
@@ -237,6 +244,14 @@ def logic_cases(corner, parameters, workdir):
     scale = narrowed.scale_for(narrowed.raw_hz(1, narrowed.preset_v), wanted_band_1)
     cases.append(Case(f"{corner}:bracket_01_overlap{round(NARROW_OVERLAP * 100)}", narrow,
                       "reset_lock", [f"+freq_scale={scale!r}"]))
+
+    # bracket (0, 1) where code 0's own count and the extrapolation from codes 1 and 2 disagree
+    shifted = Path(workdir) / f"{corner}_lower_bands.params"
+    write_parameters(parameters, shifted_table(parameters, 2, LOWER_BANDS_SHIFT), shifted,
+                     f"bands 2 to 7 moved down by {LOWER_BANDS_SHIFT:.1%}")
+    scale = bracket_scale(read_parameters(shifted), 0, ZERO_SHARE)
+    cases.append(Case(f"{corner}:bracket_01_counted", shifted, "reset_lock",
+                      [f"+freq_scale={scale!r}", "+band=0", "+extrapolation_differs"]))
 
     # calibration that cannot succeed
     cases += [

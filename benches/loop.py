@@ -110,13 +110,14 @@ def search_count(frequency):
 
 
 def search_band(counts):
-    """The band that the logic's search chooses, reading counts of codes 1 to 7 as it goes.
+    """The band that the logic's search chooses, reading counts as it goes.
 
     counts is a sequence of eight counts or a function of the code, so that a bench measures
     only the codes that the search reads. Three decisions from code 4 keep a trial code whose
     count is too high, since a higher code is a lower frequency. The result and the next code
     bracket the target, and the one whose count is nearer wins, the lower code on a tie. Code 0
-    is never counted: its count is taken as 2 * count(1) - count(2).
+    is never a trial code and is read only when the decisions end on the bracket of codes 0
+    and 1.
     """
     if callable(counts):
         count = counts
@@ -131,12 +132,8 @@ def search_band(counts):
             code = trial
     if code == BANDS - 1:
         return code
-
-    def estimated(which):
-        return 2 * count(1) - count(2) if which == 0 else count(which)
-
-    above = abs(estimated(code) - SEARCH_TARGET)
-    below = abs(estimated(code + 1) - SEARCH_TARGET)
+    above = abs(count(code) - SEARCH_TARGET)
+    below = abs(count(code + 1) - SEARCH_TARGET)
     return code if above <= below else code + 1
 
 
@@ -586,8 +583,8 @@ def search_run(corner, workdir, state):
 
     Each count comes from the tuning runs' deck at the preset vtune, started from the start-up
     run's state, and a second window lower in vtune gives the band's slope. The runs take 25
-    steps a VCO cycle, and their frequencies are moved to the trims' 50. Code 0 is never
-    counted, so when the search chooses it, it gets a run of its own for its frequency.
+    steps a VCO cycle, and their frequencies are moved to the trims' 50. Code 0 gets a run only
+    where the search counts it, as the logic does.
     """
     import tune
     middle = corner.vdd / 2
@@ -614,7 +611,6 @@ def search_run(corner, workdir, state):
 
     band = search_band(count)
     counts = {code: result[0] for code, result in sorted(results.items())}
-    count(band)
     freq = results[band][1]
     slope = float((freq[1] - freq[0]) / (levels[1] - levels[0]))
     if not slope < 0:

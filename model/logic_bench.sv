@@ -31,6 +31,8 @@ module logic_bench;
   string case_kind;
   real   step = 0.0;
   bit    expect_cal_fail = 1'b0;
+  int    expected_band = -1;
+  bit    extrapolation_differs = 1'b0;
   int    checks = 0;
   int    misses = 0;
 
@@ -115,50 +117,68 @@ module logic_bench;
     end
 
   // SEARCH SCOREBOARD
-  // Every counted code must read back within one count of its frequency over exactly 512
-  // cycles, code 0 must be the extrapolation, and the band must be the closer of its bracket.
+  // The decisions must visit the codes that their own counts lead to, code 0 must be counted
+  // exactly when they end on the bracket of codes 0 and 1, every count must read back within one
+  // of its frequency over exactly 512 cycles, and the band must be the nearer of its bracket.
   task automatic check_search();
     logic [7:0] valid;
     logic [7:0] value;
-    int  counted;
+    logic [7:0] visited;
+    int  result;
+    int  nearer;
     int  chosen;
     int  best;
     real read_error [0:7];
     real ideal [0:7];
-    real slack;
+    real guessed;
 
     chosen = model.band;
     read_register(SEARCH_VALID, valid);
-    counted = 0;
     for (int code = 0; code < 8; code++) begin
       read_error[code] = 0.0;
       if (valid[code]) begin
         read_register(4'(SEARCH_ERROR + code), value);
         read_error[code] = $signed(value);
-        if (code != 0) counted++;
       end
     end
-    check(counted == 3, $sformatf("the search counted %0d codes, not 3", counted));
 
-    for (int code = 1; code < 8; code++)
+    result = 0;
+    visited = '0;
+    for (int bit_index = 2; bit_index >= 0; bit_index--) begin
+      visited[result | (1 << bit_index)] = 1'b1;
+      if (read_error[result | (1 << bit_index)] > 0.0) result = result | (1 << bit_index);
+    end
+    if (result == 0) visited[0] = 1'b1;
+    check(valid == visited, $sformatf("the search counted codes %08b, its decisions lead to %08b",
+                                      valid, visited));
+
+    for (int code = 0; code < 8; code++)
       if (valid[code])
         check(magnitude(read_error[code] - saturate(count_error(trial_hz[code]))) < 1.0,
               $sformatf("code %0d reads %0.0f, its frequency gives %0.2f", code, read_error[code],
                         count_error(trial_hz[code])));
-    if (valid[0])
-      check(valid[1] && valid[2] && read_error[0] == saturate(2.0 * read_error[1] - read_error[2]),
-            $sformatf("code 0 reads %0.0f, not 2 x %0.0f - %0.0f", read_error[0], read_error[1],
-                      read_error[2]));
+
+    nearer = result;
+    if (result < 7 && magnitude(read_error[result + 1]) < magnitude(read_error[result]))
+      nearer = result + 1;
+    check(chosen == nearer, $sformatf("band %0d chosen, the counts of %0d and %0d give %0d", chosen,
+                                      result, result + 1, nearer));
+    if (expected_band >= 0)
+      check(chosen == expected_band, $sformatf("band %0d chosen, not %0d", chosen, expected_band));
+
+    // The extrapolation from codes 1 and 2 that the direct count of code 0 replaced
+    guessed = saturate(2.0 * read_error[1] - read_error[2]);
+    if (extrapolation_differs)
+      check(result == 0 && (magnitude(guessed) <= magnitude(read_error[1])) != (chosen == 0),
+            $sformatf("2 x %0.0f - %0.0f = %0.0f for code 0 would choose as its count %0.0f does",
+                      read_error[1], read_error[2], guessed, read_error[0]));
 
     best = 0;
     for (int code = 0; code < 8; code++) begin
       ideal[code] = count_error(band_hz(code, model.vdd_v / 2.0));
       if (magnitude(ideal[code]) < magnitude(ideal[best])) best = code;
     end
-    slack = 2.0;
-    if (chosen <= 1 || best <= 1)
-      slack += magnitude(2.0 * ideal[1] - ideal[2] - ideal[0]);
-    check(chosen == best || magnitude(ideal[chosen]) <= magnitude(ideal[best]) + slack,
+    check(chosen == best || magnitude(ideal[chosen]) <= magnitude(ideal[best]) + 2.0,
           $sformatf("band %0d chosen (%0.1f counts off), band %0d is closer (%0.1f)", chosen,
                     ideal[chosen], best, ideal[best]));
     $display("search at %0.3f us chose band %0d, closest %0d", $realtime / US, chosen, best);
@@ -412,6 +432,8 @@ module logic_bench;
     if (!$value$plusargs("case=%s", case_kind)) $fatal(1, "logic_bench: no +case=KIND given");
     void'($value$plusargs("step=%f", step));
     expect_cal_fail = $test$plusargs("cal_fail");
+    void'($value$plusargs("band=%d", expected_band));
+    extrapolation_differs = $test$plusargs("extrapolation_differs");
     #(1ns);
     rst_n = 1'b0;
 

@@ -69,34 +69,33 @@ module pll_sequencer (
     else
       error_saturated = error[7:0];
 
-  // BRACKET CHOICE
-  // Code 0 is never counted, so its error is extrapolated from codes 1 and 2.
-  logic signed [9:0] lower_error;
-  logic signed [9:0] upper_error;
-  logic [9:0]        lower_distance;
-  logic [9:0]        upper_distance;
-  logic              take_lower;
-  logic signed [7:0] lower_saturated;
+  // SEARCH WINDOWS
+  // Where code 1 counts no more than 512, the decisions end on the bracket of codes 0 and 1 with
+  // code 0 uncounted, so code 0 gets one more window. Code 0 is never a trial code, so a window
+  // at band 0 is always that extra one.
+  logic window_end;
+  logic count_zero;
 
-  function automatic logic signed [9:0] widen(input logic [7:0] value);
-    return {{2{value[7]}}, value};
+  assign window_end = timer == 10'(SETTLE_CYCLES + WINDOW - 1);
+  assign count_zero = bit_index == 2'd0 && band == 3'd1 && !too_fast;
+
+  // BRACKET CHOICE
+  logic signed [8:0] lower_error;
+  logic signed [8:0] upper_error;
+  logic [8:0]        lower_distance;
+  logic [8:0]        upper_distance;
+  logic              take_lower;
+
+  function automatic logic signed [8:0] widen(input logic [7:0] value);
+    return {value[7], value};
   endfunction
 
   always_comb begin
-    if (band == 3'd0)
-      lower_error = 10'sd2 * widen(search_error[1]) - widen(search_error[2]);
-    else
-      lower_error = widen(search_error[band]);
-    upper_error    = (band == 3'd7) ? 10'sd0 : widen(search_error[band + 3'd1]);
-    lower_distance = (lower_error < 0) ? 10'(-lower_error) : 10'(lower_error);
-    upper_distance = (upper_error < 0) ? 10'(-upper_error) : 10'(upper_error);
+    lower_error    = widen(search_error[band]);
+    upper_error    = (band == 3'd7) ? 9'sd0 : widen(search_error[band + 3'd1]);
+    lower_distance = (lower_error < 0) ? 9'(-lower_error) : 9'(lower_error);
+    upper_distance = (upper_error < 0) ? 9'(-upper_error) : 9'(upper_error);
     take_lower     = (band == 3'd7) || (lower_distance <= upper_distance);
-    if (lower_error > 10'sd127)
-      lower_saturated = 8'sd127;
-    else if (lower_error < -10'sd128)
-      lower_saturated = -8'sd128;
-    else
-      lower_saturated = lower_error[7:0];
   end
 
   // RETRIES
@@ -121,7 +120,7 @@ module pll_sequencer (
     state_next = state;
     case (state)
       SEARCH:
-        if (timer == 10'(SETTLE_CYCLES + WINDOW - 1) && bit_index == 2'd0)
+        if (window_end && bit_index == 2'd0 && !count_zero)
           state_next = CHOOSE;
       CHOOSE:
         state_next = ACQUIRE;
@@ -176,7 +175,7 @@ module pll_sequencer (
           timer <= timer + 10'd1;
           if (timer == 10'(SETTLE_CYCLES - 1))
             start <= div_count;
-          if (timer == 10'(SETTLE_CYCLES + WINDOW - 1)) begin
+          if (window_end) begin
             search_error[band] <= error_saturated;
             search_valid[band] <= 1'b1;
             timer <= '0;
@@ -189,14 +188,9 @@ module pll_sequencer (
           end
         end
 
-        CHOOSE: begin
+        CHOOSE:
           if (!take_lower)
             band <= band + 3'd1;
-          if (band == 3'd0) begin
-            search_error[0] <= lower_saturated;
-            search_valid[0] <= 1'b1;
-          end
-        end
 
         TRACK: begin
           timer <= timer + 10'd1;

@@ -127,6 +127,24 @@ def test_narrowed_table_has_the_wanted_overlap(tmp_path, table):
     assert again.table[6][2] == pytest.approx(narrowed[6][2])
 
 
+def test_shifted_table_moves_only_the_lower_bands(table):
+    shifted = logic.shifted_table(table, 2, 0.015)
+    assert shifted[:2] == table.table[:2]
+    for band in range(2, 8):
+        assert shifted[band] == pytest.approx([value * 0.985 for value in table.table[band]])
+
+
+def test_counted_case_splits_count_and_extrapolation(tmp_path, table):
+    cases = {case.name: case for case in logic.logic_cases("tt", table, tmp_path)}
+    case = cases["tt:bracket_01_counted"]
+    assert {"+band=0", "+extrapolation_differs"} <= set(case.args)
+    shifted = logic.read_parameters(case.params)
+    scale = float(next(arg for arg in case.args if arg.startswith("+freq_scale=")).split("=")[1])
+    errors = [512 * shifted.hz(band, 0.9, scale) / 3.2e9 - 512 for band in range(3)]
+    assert 3.0 < errors[0] < 5.0 and -7.0 < errors[1] < -5.0
+    assert abs(2 * errors[1] - errors[2]) > abs(errors[1]) + 2.0
+
+
 def test_case_list(tmp_path, table):
     cases = logic.logic_cases("tt", table, tmp_path)
     names = [case.name for case in cases]

@@ -47,12 +47,11 @@ def test_search_ties_go_to_the_lower_code():
 
 
 @pytest.mark.parametrize("counts, band", [
-    ([0, 508, 498, 488, 478, 468, 458, 448], 1),   # code 0 taken as 518, farther than 508
-    ([0, 506, 496, 486, 476, 466, 456, 446], 0),   # code 0 taken as 516, nearer than 506
+    ([515, 507, 489, 479, 469, 459, 449, 439], 0),   # 515 nearer; 2 * 507 - 489 = 525 is not
+    ([518, 508, 504, 494, 484, 474, 464, 454], 1),   # 508 nearer; 2 * 508 - 504 = 512 is not
+    ([516, 508, 498, 488, 478, 468, 458, 448], 0),   # a tie goes to code 0
 ])
-def test_search_estimates_code_zero(counts, band):
-    assert loop.search_band(counts) == band
-    counts[0] = 512
+def test_search_counts_code_zero(counts, band):
     assert loop.search_band(counts) == band
 
 
@@ -77,16 +76,21 @@ def test_search_reads_only_the_codes_it_needs():
     assert sorted(set(read)) == [2, 3, 4]
 
 
-def test_search_reads_codes_one_and_two_for_code_zero():
-    counts = [0, 506, 496, 486, 476, 466, 456, 446]
+def test_search_reads_code_zero_only_in_its_bracket():
     read = set()
 
     def count(code):
         read.add(code)
         return counts[code]
 
+    counts = [515, 507, 497, 487, 477, 467, 457, 447]
     assert loop.search_band(count) == 0
-    assert read == {1, 2, 4}
+    assert read == {0, 1, 2, 4}
+
+    read.clear()
+    counts = [535, 525, 515, 505, 495, 485, 475, 465]
+    assert loop.search_band(count) == 2
+    assert read == {2, 3, 4}
 
 
 @pytest.mark.parametrize("frequency, count", [(3.2e9, 512), (3.2e9 - 1, 511), (3.21e9, 513),
