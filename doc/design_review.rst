@@ -72,8 +72,9 @@ First review
    * - R7
      - The band search never counts code 0.
      - moderate
-     - count(0) is taken as 2 count(1) - count(2).
-     - The logic bench's bracket_01_overlap25 case.
+     - count(0) was taken as 2 count(1) - count(2). Code 0 is now counted
+       in a window of its own (Y4).
+     - The logic bench's bracket_01_overlap25 and bracket_01_counted cases.
    * - R8
      - Conductance on vtune becomes static phase error.
      - moderate
@@ -391,6 +392,20 @@ after it.
        408.9 ps at the two passive crossings.
      - Bench deadzone's two rows at every corner and their ``at``
        combinations.
+   * - Y4
+     - Code 0's count, taken as 2 count(1) - count(2), carried up to ±3
+       counts of quantisation and a −0.6 count bias, so band 0 could be
+       chosen up to 1.47% below its centre, and the search picks band 0 at
+       ss.
+     - serious
+     - Where the three decisions end on the bracket of codes 0 and 1, the
+       sequencer counts code 0 in one more window of 16 and 512 cycles with
+       preset held, and chooses the nearer of the two counts. The search
+       then takes 21.12 µs, and settle_reset reads 23.36 µs at ss against
+       25 µs (signoff sim of bench model at ss, commit fbdfc1d, model).
+     - The logic bench's bracket_01_counted case, where the extrapolation
+       would choose band 1 and the count chooses band 0, and the
+       settle_reset row of bench model at every corner.
    * - Z1
      - Benches model and loop shared their start-up run and the pump's
        block run through a store in signoff's run folder, so one bench's

@@ -45,20 +45,22 @@ Every output except fll_clear is a flop, so the analog controls change once per 
 |---|---|---|---|---|---|---|---|
 | reset | 0 | 1 | 1 | 1 | 0 | 0 | rst_n is released |
 | wait | 1 | 1 | 1 | 1 | 0 | 0 | 100 cycles (1 µs) have passed |
-| search | 1 | 1 | 1 | 1 | 0 | 0 | the third decision is made |
+| search | 1 | 1 | 1 | 1 | 0 | 0 | the third decision is made, or code 0 has been counted |
 | choose | 1 | 1 | 1 | 1 | 0 | 0 | one cycle later |
 | acquire | 1 | 0 | 1 | 1 | 0 | 1 | 8 consecutive quiet cycles |
 | track | 1 | 0 | 0 | 1, then 0 | 1 | 1 | two consecutive active cycles |
 
 A quiet cycle is one in which fll_act was not set. In track the gear is released after 100 consecutive quiet cycles. Lock is declared at the end of a 512-cycle window in track if the last 64 or more cycles were quiet and the window counted 511 to 513 divider edges. The window restarts on every entry to track, so lock comes about 5.2 µs after the hand-over.
 
-Start-up takes 1 µs of wait, 15.84 µs of search (three decisions of 528 cycles), the acquire time of the loop and the 5.12 µs lock window.
+Start-up takes 1 µs of wait, 15.84 µs of search (three decisions of 528 cycles, or 21.12 µs where code 0 is counted as well), the acquire time of the loop and the 5.12 µs lock window.
 
 ## Band search
 
 The search is a successive approximation from code 4, MSB first. Each decision waits 16 cycles after the code changes and then counts divider edges over exactly 512 reference cycles. A count above 512 means the band is too fast, so the bit is kept and the next trial moves to a higher code (more bank capacitance). After three decisions the result r is the highest code that counted above 512, and 3.2 GHz lies between bands r and r + 1. The final band is whichever of the two counted closer to 512, with ties going to r.
 
-Code 0 is never counted. When r is 0 its error is taken as 2·e(1) − e(2), where e is the count minus 512, and it is stored in the code 0 register. Every error is kept, saturated to −128 to 127, and can be read back.
+Code 0 is never a trial code, so the three decisions leave it uncounted when r is 0. The sequencer then runs one more window at code 0, with the same 16 settling cycles and 512 counted cycles (5.28 µs), and preset stays asserted through it. The choice between codes 0 and 1 then follows the same rule as every other bracket. Each count is kept as its error (the count minus 512), saturated to −128 to 127, and can be read back.
+
+We count code 0 rather than extrapolate it as 2·e(1) − e(2), because the extrapolation carries up to ±3 counts of quantisation and a −0.6 count bias from the curvature of the tuning, which could put band 0 up to 1.47% below its centre.
 
 ## Activity sampling
 
@@ -90,7 +92,7 @@ rdata is registered. It returns the register addressed at the previous rising ed
 | 0x0 | CONTROL | rw | 0x00 | [0] restart (write 1, reads 0), [1] force, [3:2] window (k − 9), [6:4] forced band |
 | 0x1 | STATUS | ro, [1] w1c | 0x08 | [0] lock, [1] loss (sticky), [2] cal_fail, [3] gear, [6:4] state |
 | 0x2 | BAND | ro | 0x04 | [2:0] band, [5:4] searches since the last lock |
-| 0x3 | SEARCH_VALID | ro | 0x00 | bit n set when SEARCH_ERROR n holds a result of the last search |
+| 0x3 | SEARCH_VALID | ro | 0x00 | bit n set when code n was counted in the last search |
 | 0x4 to 0xB | SEARCH_ERROR0 to 7 | ro | 0x00 | count minus 512 for codes 0 to 7, two's complement, saturated |
 | 0xC | MONITOR_LOW | ro | 0x00 | monitor result [7:0], copies [15:8] to MONITOR_HIGH |
 | 0xD | MONITOR_HIGH | ro | 0x00 | monitor result [15:8] as held at the last MONITOR_LOW read |
@@ -106,14 +108,15 @@ The state field reads 0 for wait, 1 for search, 2 for choose, 3 for acquire and 
 - Yosys (read_slang, synth -top pll_ctrl) prints the cell count (cells) and fails on any inferred latch.
 - model/logic_bench.sv closes the real-number loop model around pll_ctrl and checks each case. benches/logic.py places 3.2 GHz in the model's tuning table with freq_scale and runs every case as its own Icarus run. It prints cases, failures (cases with any miss, each listed by name) and cal_fail_cases (cases that cannot lock and set cal_fail).
 
-Every search in every case is checked through the bus: exactly three codes counted, each count within one of the model's frequency over 512 cycles, code 0 equal to its extrapolation, and the chosen band no more than two counts further from 3.2 GHz than the closest band (plus the extrapolation error where code 0 is involved). Every case also fails on an unknown output, on a failed assertion of the model, and on cal_fail where lock is possible.
+Every search in every case is checked through the bus. The counted codes must be exactly those that the decisions lead to from their own counts, code 0 included where they end on the bracket of codes 0 and 1. Each count must be within one of the model's frequency over 512 cycles, the band must be the nearer of its bracket by those counts, and it must be no more than two counts further from 3.2 GHz than the closest band. Every case also fails on an unknown output, on a failed assertion of the model, and on cal_fail where lock is possible.
 
 | Case | Setup | Must show |
 |---|---|---|
 | reset_lock | each corner's parameter set | lock within 30 µs, one search, phase within 5 ps over 200 cycles |
 | step_up, step_down | each set, 3.2 GHz centred in its band, ±1% reference step | loss, relock within 25 µs with no search, phase within 5 ps, loss bit set |
 | bracket_01 to bracket_67 | 3.2 GHz in each bracket, alternately nearer either band | the closer band, lock |
-| bracket_01_overlap25 | bands spread to 25% overlap, 3.2 GHz 0.3% above band 1 | band 1 through the code 0 extrapolation, lock |
+| bracket_01_overlap25 | bands spread to 25% overlap, 3.2 GHz 0.3% above band 1 | band 1 through code 0's count, lock |
+| bracket_01_counted | bands 2 to 7 moved down by 1.5%, 3.2 GHz 0.4 of the way from band 0 to band 1 | band 0 by code 0's count, where 2·e(1) − e(2) would give band 1, lock |
 | too_fast, too_slow | slowest band 2% above or fastest band 2% below 3.2 GHz | cal_fail within 90 µs, two searches, no lock, acquire never left |
 | up_side_only | fastest band 0.5% below 3.2 GHz, so only UP pulses | as too_slow |
 | step_out | +4% reference step | one more search, another band, relock within 60 µs |
