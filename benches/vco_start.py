@@ -29,6 +29,8 @@ SETTLE_SWING = 0.02         # band change, fraction of the final swing
 SETTLE_FREQUENCY = 0.2e6    # band change, Hz from the final frequency
 FINAL_WINDOW = 30e-9        # band change, the final values come from the end of its segment
 EDGE_GAP = 1e-9             # bit edges closer than this are one band change
+RETURN_TOLERANCE = 0.1      # band return, fraction of the new band's final swing
+RETURN_STEADY = 0.02        # band return, the final window's own ripple must stay under this
 
 
 # ENVELOPE AND FREQUENCY
@@ -210,6 +212,67 @@ def band_settle(time, vdiff, edge, end, final=FINAL_WINDOW, cycles=FREQUENCY_CYC
     return max(settle, 0.0), swing, final_frequency
 
 
+def band_return(time, vdiff, edge, end, final=FINAL_WINDOW, tolerance=RETURN_TOLERANCE):
+    """Time from a band edge until the cycle-by-cycle swing is back within a tolerance of the
+    new band's final swing and stays there.
+
+    The final swing is the mean over the cycles that start in the last `final` seconds before
+    `end`, which must be steady. A cycle counts until its closing zero crossing, so the time
+    runs to the end of the last cycle outside the tolerance. Returns the time and the swing.
+    """
+    time = np.asarray(time, dtype=float)
+    vdiff = np.asarray(vdiff, dtype=float)
+    if not time[0] < edge < end - final or end > time[-1]:
+        raise MeasureError("the run does not hold the band change and its final window")
+    inside = (time >= edge) & (time <= end)
+    if not np.all(np.isfinite(vdiff[inside])):
+        raise MeasureError("the swing after the band change is garbled")
+    rising = loopmeas.crossings(time[inside], vdiff[inside], 0.0, rising=True)
+    if rising.size < FREQUENCY_CYCLES + 1:
+        raise MeasureError(f"{rising.size} cycles after the band change, the oscillator stopped")
+    _, amplitude = cycle_amplitude(time[inside], vdiff[inside])
+
+    tail = rising[:-1] >= end - final
+    if tail.sum() < FREQUENCY_CYCLES:
+        raise MeasureError("too few cycles in the final window")
+    swing, ripple = ripple_percent(amplitude[tail])
+    if swing < MIN_SWING:
+        raise MeasureError(f"swing {swing:.3f} V at the end of the band, the oscillator stopped")
+    if ripple > RETURN_STEADY * 100:
+        raise MeasureError(f"the swing still moves by {ripple:.1f}% at the end of the band")
+
+    off = np.nonzero(np.abs(amplitude / swing - 1) > tolerance)[0]
+    if off.size == 0:
+        return 0.0, swing
+    return max(float(rising[off[-1] + 1]) - edge, 0.0), swing
+
+
+def return_figures(vectors):
+    """Worst band return over every step of a run that starts in band 0 and settles there."""
+    changes = band_changes(vectors)
+    if not changes or changes[0][1] != 0:
+        raise MeasureError("the run does not start in band 0")
+    time = np.asarray(vectors["time"], dtype=float)
+    vdiff = np.asarray(vectors["v(p)"], dtype=float) - np.asarray(vectors["v(n)"], dtype=float)
+    first = changes[0][0]
+    before = (time >= first - FINAL_WINDOW) & (time < first)
+    _, amplitude = cycle_amplitude(time[before], vdiff[before])
+    swing, ripple = ripple_percent(amplitude)
+    if swing < MIN_SWING or ripple > RETURN_STEADY * 100:
+        raise MeasureError(f"band 0 has not settled before the first step (swing {swing:.3f} V, "
+                           f"ripple {ripple:.1f}%)")
+
+    values = {"band_return_from_vpk": swing}
+    ends = [change[0] for change in changes[1:]] + [float(time[-1])]
+    for (edge, code, new), end in zip(changes, ends):
+        key = f"band_return_{code}_to_{new}_ns"
+        if key in values:
+            raise MeasureError(f"the run steps from {code} to {new} twice")
+        values[key] = band_return(time, vdiff, edge, end)[0] * 1e9
+    values["band_return_ns"] = max(value for key, value in values.items() if key.endswith("_ns"))
+    return values
+
+
 # DECKS
 
 def skewed_header(header_text, process):
@@ -307,7 +370,45 @@ def moved_earlier(bench_text, shift):
     return rewritten(bench_text, bit, end)
 
 
+def band_return_deck(bench_text):
+    """The deck with its bank stepped from band 0's settled state through RETURN_CODES."""
+    edges = [RETURN_FIRST + k * RETURN_SEGMENT for k in range(len(RETURN_CODES))]
+    stop = RETURN_FIRST + len(RETURN_CODES) * RETURN_SEGMENT
+
+    def schedule(line):
+        match = re.match(r"(Vb(\d)\s+\S+\s+0)\s+pwl\(", line, re.I)
+        if not match:
+            raise MeasureError(f"{DECK}: no schedule in '{line}'")
+        weight = int(match.group(2))
+        level = 0
+        points = ["0 0"]
+        for edge, code in zip(edges, RETURN_CODES):
+            new = "{vdd}" if (code >> weight) & 1 else 0
+            if new != level:
+                points += [f"{edge * 1e9:g}n {level}", f"{edge * 1e9 + 0.1:g}n {new}"]
+                level = new
+        return f"{match.group(1)} pwl({' '.join(points)})"
+
+    def cut(line):
+        if not re.match(r"tran\s+\S+\s+\S+\s+0\s+\S+\s*$", line, re.I):
+            raise MeasureError(f"{DECK}: no tran line of step, stop, 0 and largest step in '{line}'")
+        step = f"{RETURN_STEP * 1e12:g}p"
+        return f"tran {step} {stop * 1e9:g}n 0 {step}"
+
+    return rewritten(bench_text, schedule, cut)
+
+
 # BENCH
+
+# The band-return run starts in band 0, settles there and then steps through RETURN_CODES, one
+# segment each. It runs only at the condition of its row (BAND_RETURN_AT, temperature and supply),
+# which no corner of its own has, and the other runs only at the corners' own conditions.
+BAND_RETURN_AT = (-40.0, 1.71)
+RETURN_CODES = (7, 0, 4, 0)
+RETURN_FIRST = 250e-9
+RETURN_SEGMENT = 175e-9
+RETURN_STEP = 12.5e-12
+RETURN_RAW = "vco_band_return"
 
 SKEWED_STOP = 300e-9            # start-up near 130 ns at tt, and a 100 ns steady window after it
 SKEWED_STEP = 12.5e-12
@@ -393,19 +494,56 @@ def print_raw(paths):
     return 1 if failed else 0
 
 
+def at_band_return(corner):
+    temp, vdd = BAND_RETURN_AT
+    return abs(corner.temp - temp) < 0.01 and abs(corner.vdd - vdd) < 1e-4
+
+
+def band_return_run(corner):
+    """The band-return run alone, with its figures printed."""
+    raw = corner.workdir / f"{RETURN_RAW}.raw"
+    if raw.exists():
+        raw.unlink()
+    text = deck_for(band_return_deck(DECK.read_text()), corner.header, corner.netlist, raw)
+    spice.run(corner.workdir, RETURN_RAW, text)
+    for key, value in return_figures(loopmeas.read_raw(raw, SAVED)).items():
+        print(f"{key} = {value:.4g}")
+
+
+def print_return_raw(paths):
+    """Band-return figures of runs made elsewhere (the crossings), one raw file each."""
+    failed = False
+    for path in paths:
+        try:
+            values = return_figures(loopmeas.read_raw(path, SAVED))
+        except MeasureError as error:
+            print(f"vco_start: {path}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        print(f"# {path}")
+        for key, value in values.items():
+            print(f"{key} = {value:.4g}")
+    return 1 if failed else 0
+
+
 def main(argv=()):
     parser = argparse.ArgumentParser(prog="vco_start")
     parser.add_argument("--raw", nargs="+", metavar="FILE",
                         help="read the figures from finished runs instead of simulating")
+    parser.add_argument("--band-return", action="store_true",
+                        help="with --raw, read the band-return figures")
     args = parser.parse_args(list(argv))
     if args.raw:
-        return print_raw(args.raw)
+        return print_return_raw(args.raw) if args.band_return else print_raw(args.raw)
 
     try:
         corner = spice.signoff_corner()
+        if at_band_return(corner):
+            band_return_run(corner)
+            return 0
         decks = _runs(corner)
         raws = _simulate(corner, decks)
-    except (spice.BenchError, OSError) as error:
+    except (spice.BenchError, OSError, MeasureError) as error:
         print(f"vco_start: {error}", file=sys.stderr)
         return 1
 

@@ -9,11 +9,14 @@ XEC cm en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.5
 
 * BIAS MIRROR
 XMD ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 20 uA reference diode
-XMT tail ib_vco vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 as=8.7 ad=7.25 ps=64.06 pd=52.9 $ 25 times for 0.5 mA
+XMT tail ib_vco vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 as=15.95 ad=14.5 ps=116.96 pd=105.8 $ 50 times for 1 mA, Gm.Rp of 1.5 in band 7 without the class-C pair
 
 * CLASS-B PAIR
-XMB1 p n tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 as=4.64 ad=3.48 ps=34.32 pd=25.74 $ start-up gm with 0.25 mA each
-XMB2 n p tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 as=4.64 ad=3.48 ps=34.32 pd=25.74 $ start-up gm with 0.25 mA each
+* Low threshold, so the tail keeps its headroom at ss, 1.71 V and -40 C. With the standard device
+* the tail fell into triode there once the class-C gates were regulated below threshold, and the
+* swing collapsed after a step to the lowest band.
+XMB1 p n tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=12 as=8.12 ad=6.96 ps=60.06 pd=51.48 $ near weak inversion at 0.5 mA for the most gm
+XMB2 n p tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=12 as=8.12 ad=6.96 ps=60.06 pd=51.48 $ near weak inversion at 0.5 mA for the most gm
 
 * CLASS-C PAIR
 XMCP p gpc vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 as=18.85 ad=17.4 ps=137.5 pd=127 $ 0.9 V source-gate drop at the regulated current
@@ -32,9 +35,9 @@ XRGN gn gnc vss sky130_fd_pr__res_xhigh_po w=0.7 l=0.7 $ 2 kohm keeps the gate b
 XRSP p cm vss sky130_fd_pr__res_xhigh_po w=2.85 l=2.73 $ 2 kohm, 2.6 ns with the coupling capacitor
 XRSN n cm vss sky130_fd_pr__res_xhigh_po w=2.85 l=2.73 $ 2 kohm, with the gate path costs 10% of the tank's Q
 XRGP cm gpc vss sky130_fd_pr__res_xhigh_po w=2.85 l=1.7 $ 1.3 kohm isolates the gate
-* 25 uA through the 2.3 kohm feed lifts the tank by about 60 mV. At ss and -40 C this keeps
-* the detector sinks and the error pair out of triode.
-XGS gpc ib_vco vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ five fourths of the bias diode
+* 75 uA through the 2.3 kohm feed lifts the tank by about 0.17 V. At ss, 1.71 V and -40 C this
+* keeps the class-B tail, the detector sinks and the error pair out of triode.
+XGS gpc ib_vco vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=1 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ 75 uA, 3.75 times the bias diode
 
 * PEAK DETECTOR
 XPD1 vdd p pk vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ wide for a small peak error
@@ -42,8 +45,8 @@ XPD2 vdd n pk vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 as=3.48 ad=2.32 p
 * A 30 mV ripple widens the conduction angle and keeps the detector offset small
 XCPK pk vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF
 * 20 uA through 14 kohm sets the 0.4 V single-ended target with the detector offset
-XROF1 pk pkm vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.37 $ 2.5 kohm, start tap
-XROF2 pkm pkd vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.59 $ 11.5 kohm
+XROF1 pk pkm vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.115 $ 8 kohm, start tap near 60% of the target
+XROF2 pkm pkd vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.844 $ 6 kohm
 XPS pkd ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 20 uA
 * The replica runs at the current density of the two detectors with no swing, so pk equals rp
 * until the tank oscillates.
@@ -59,11 +62,11 @@ XRS rp ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=
 * ff and -40 C, where the plant gain is highest.
 XBN bp ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 20 uA
 XBP bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ PMOS bias diode
-XAT1 sa1 bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 10 uA tail, twice the slew of the first cut for ss
-XAT2 sa2 bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 10 uA tail, twice the slew of the first cut for ss
+XAT1 sa1 bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 20 uA tail keeps the pair linear with the lighter degeneration
+XAT2 sa2 bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 20 uA tail keeps the pair linear with the lighter degeneration
 XA1 a1 pkd sa1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ low threshold for inputs near 0.2 V at ss and -40 C
 XA2 ad rp sa2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ low threshold for inputs near 0.2 V at ss and -40 C
-XRDG sa1 sa2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.1 $ 30 kohm, 2.3 times the first cut's gm, carries no current at balance
+XRDG sa1 sa2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.08 $ 15 kohm, twice the gm of the 30 kohm pair, carries no current at balance
 * Both halves end in equal diodes, so the pair has no systematic offset
 XAD ad ad vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low diode voltage leaves the pair in saturation
 XAD1 a1 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low diode voltage leaves the pair in saturation
@@ -74,12 +77,12 @@ XAS gn ad vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.
 
 * LOOP FILTER
 XRZ gn gz vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.97 $ 7 kohm keeps the proportional gain and moves the pole of gn above 50 MHz
-XCGN gz vss sky130_fd_pr__cap_mim_m3_1 w=32.4 l=32.4 $ 2.1 pF integrator
+XCGN gz vss sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 $ 1.4 pF, so the swing returns within 160 ns of a step to band 7 at ss and -40 C
 XGR gn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ empties the filter while off
 XGR2 gz enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ empties the filter while off
 
 * START PRESET
-* While the tank has under about a fifth of its regulated swing, 40 uA runs through a replica
+* While the tank has under about 60% of its regulated swing, 40 uA runs through a replica
 * diode and a follower lifts the integrator to about the class-C bias the tank will need. The tank
 * then starts near its final bias. Charging gn through RZ instead left gz far below that bias when
 * the boost stopped, so the swing overshot, collapsed and rebuilt before it settled.
@@ -92,9 +95,8 @@ XBL bs ib_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=
 XBP2 bq bq vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ mirror input
 XBQ pre bq vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ sources into the replica
 * The replica runs in strong inversion, so its level rises from ff to ss as the class-C bias does,
-* though by less. It lands about 10 mV above the regulated bias at ff and 0.1 to 0.16 V below it at
-* tt and ss, and the error amplifier takes gz the rest of the way. At ss and -40 C the preset is
-* 0.26 V short and the error amplifier is slow there, so the tank takes about 350 ns to start.
+* though by less. The class-B pair starts the tank on its own at every corner, so the preset only
+* shortens the climb to the regulated swing, and the error amplifier takes gz the rest of the way.
 XPB pre pre vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ 0.5/0.5 at 40 uA sets the preset level
 XPF vdd pre gz vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ wide so gz reaches the preset in about 30 ns, off once pre falls
 

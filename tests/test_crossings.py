@@ -158,6 +158,16 @@ def test_upper_and_lower_limits():
     assert crossings.judge("vco_tune", figures) == []
 
 
+def test_gm_rp_checks_both_biases():
+    figures = {name: [1.0] for name in crossings.BENCHES["vco_gm"][0]}
+    figures.update(gm_rp_start=[2.1], gm_rp_regulated=[1.6], gz_drift_mv=[0.5])
+    assert crossings.judge("vco_gm", figures) == []
+    figures.update(gm_rp_start=[1.9], gm_rp_regulated=[1.4], gz_drift_mv=[-8.0])
+    problems = crossings.judge("vco_gm", figures)
+    assert len(problems) == 3
+    assert any(problem.startswith("gm_rp_regulated = 1.4") for problem in problems)
+
+
 def write_run(folder, divider_ratio):
     figures = {name: [1.0] for name in crossings.BENCHES["divider"][0]}
     figures["div_ratio"] = [divider_ratio]

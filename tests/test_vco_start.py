@@ -458,3 +458,134 @@ def test_moved_earlier_shifts_the_band_changes_and_the_end():
 def test_moved_earlier_refuses_a_shift_past_an_event():
     with pytest.raises(MeasureError):
         vco_start.moved_earlier(vco_start.DECK.read_text(), 750e-9)
+
+
+# BAND RETURN
+
+def _recovery(time, edges, swings, decays, start=0.8):
+    """Envelope that settles at start before the first edge, then moves after each edge to the
+    dip or peak given by its swing pair and recovers exponentially to the pair's final value."""
+    envelope = np.full(time.size, start)
+    for edge, (first, final), decay in zip(edges, swings, decays):
+        after = time >= edge
+        envelope[after] = final + (first - final) * np.exp(-(time[after] - edge) / decay)
+    return envelope
+
+
+def _return_run(time, edges, codes, swings, decays):
+    envelope = _recovery(time, edges, swings, decays)
+    vectors = _oscillator(time, envelope, 2 * np.pi * F0 * time, enable_at=0.0)
+    vectors |= _bits(time, 0, list(zip(edges, codes)))
+    return vectors
+
+
+@pytest.mark.parametrize("decay", [10e-9, 20e-9])
+def test_return_of_a_collapsed_swing(decay):
+    time = _time(200e-9)
+    envelope = _recovery(time, [20e-9], [(0.3, 0.6)], [decay])
+    vdiff = envelope * np.sin(2 * np.pi * F0 * time)
+    back, swing = vco_start.band_return(time, vdiff, 20e-9, time[-1])
+    # 0.3 V short of 0.6 V down to 10% takes ln(5) decays
+    assert back == pytest.approx(decay * np.log(5), abs=0.6e-9)
+    assert swing == pytest.approx(0.6, rel=1e-3)
+
+
+def test_return_of_an_overshoot():
+    time = _time(200e-9)
+    envelope = _recovery(time, [20e-9], [(1.2, 0.8)], [15e-9])
+    vdiff = envelope * np.sin(2 * np.pi * F0 * time)
+    back, _ = vco_start.band_return(time, vdiff, 20e-9, time[-1])
+    # 50% over down to 10% takes ln(5) decays
+    assert back == pytest.approx(15e-9 * np.log(5), abs=0.6e-9)
+
+
+def test_return_within_the_tolerance_at_once():
+    time = _time(150e-9)
+    envelope = _recovery(time, [20e-9], [(0.76, 0.8)], [20e-9])
+    vdiff = envelope * np.sin(2 * np.pi * F0 * time)
+    assert vco_start.band_return(time, vdiff, 20e-9, time[-1])[0] == 0.0
+
+
+def test_return_of_a_dead_or_unsettled_band_fails():
+    time = _time(150e-9)
+    dead = _recovery(time, [20e-9], [(0.8, 0.0)], [2e-9])
+    with pytest.raises(MeasureError):
+        vco_start.band_return(time, dead * np.sin(2 * np.pi * F0 * time), 20e-9, time[-1])
+    slow = _recovery(time, [20e-9], [(0.3, 0.8)], [200e-9])
+    with pytest.raises(MeasureError):
+        vco_start.band_return(time, slow * np.sin(2 * np.pi * F0 * time), 20e-9, time[-1])
+    garbled = 0.8 * np.sin(2 * np.pi * F0 * time)
+    garbled[5000] = np.nan
+    with pytest.raises(MeasureError):
+        vco_start.band_return(time, garbled, 20e-9, time[-1])
+
+
+@pytest.mark.parametrize("decays", [(10e-9, 20e-9), (20e-9, 10e-9)])
+def test_return_figures_take_the_worst_step_either_order(decays):
+    time = _time(400e-9)
+    vectors = _return_run(time, [100e-9, 250e-9], [7, 0], [(0.3, 0.6), (1.2, 0.8)], decays)
+    values = vco_start.return_figures(vectors)
+    slow = max(decays)
+    assert values["band_return_ns"] == pytest.approx(slow * np.log(5) * 1e9, abs=0.6)
+    assert values["band_return_0_to_7_ns"] == pytest.approx(decays[0] * np.log(5) * 1e9, abs=0.6)
+    assert values["band_return_7_to_0_ns"] == pytest.approx(decays[1] * np.log(5) * 1e9, abs=0.6)
+    assert values["band_return_from_vpk"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_return_figures_need_band_0_settled_first():
+    time = _time(400e-9)
+    vectors = _return_run(time, [100e-9, 250e-9], [7, 0], [(0.3, 0.6), (1.2, 0.8)],
+                          [10e-9, 10e-9])
+    vectors |= _bits(time, 4, [(100e-9, 7), (250e-9, 0)])
+    with pytest.raises(MeasureError):
+        vco_start.return_figures(vectors)
+    rising = _return_run(time, [100e-9, 250e-9], [7, 0], [(0.3, 0.6), (1.2, 0.8)],
+                         [10e-9, 10e-9])
+    vdiff = (rising["v(p)"] - rising["v(n)"]) * np.where(time < 100e-9, time / 100e-9, 1.0)
+    rising["v(p)"], rising["v(n)"] = 0.9 + vdiff / 2, 0.9 - vdiff / 2
+    with pytest.raises(MeasureError):
+        vco_start.return_figures(rising)
+
+
+def test_return_figures_of_a_garbled_run_fail():
+    time = _time(400e-9)
+    vectors = _return_run(time, [100e-9, 250e-9], [7, 0], [(0.3, 0.6), (1.2, 0.8)],
+                          [10e-9, 10e-9])
+    del vectors["v(b2)"]
+    with pytest.raises((MeasureError, KeyError)):
+        vco_start.return_figures(vectors)
+
+
+def test_return_figures_from_a_raw_file(tmp_path, capsys):
+    path = tmp_path / "vco_band_return.raw"
+    _write_raw(path, _return_run(_time(400e-9), [100e-9, 250e-9], [7, 0],
+                                 [(0.3, 0.6), (1.2, 0.8)], [10e-9, 20e-9]))
+    assert vco_start.main(["--raw", str(path), "--band-return"]) == 0
+    printed = _printed(capsys.readouterr().out)
+    assert printed["band_return_ns"] == pytest.approx(20 * np.log(5), abs=0.6)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(b"Title: test\nNo. Points: 10\nBinary:\n" + struct.pack("<3d", 1, 2, 3))
+    assert vco_start.main(["--raw", str(garbled), "--band-return"]) == 1
+
+
+def test_band_return_deck_steps_from_settled_band_0():
+    text = vco_start.band_return_deck(vco_start.DECK.read_text())
+    stop = vco_start.RETURN_FIRST + len(vco_start.RETURN_CODES) * vco_start.RETURN_SEGMENT
+    assert re.search(rf"^tran 12.5p {stop * 1e9:g}n 0 12.5p$", text, re.M)
+    edges = [vco_start.RETURN_FIRST + k * vco_start.RETURN_SEGMENT
+             for k in range(len(vco_start.RETURN_CODES))]
+    assert _pwl_code(text, 1e-9) == 0
+    for edge, code in zip(edges, vco_start.RETURN_CODES):
+        assert _pwl_code(text, edge - 1e-9) != code
+        assert _pwl_code(text, edge + 1e-9) == code
+    assert {0, 7} <= set(vco_start.RETURN_CODES) and "meas " not in text
+    assert "write vco_startup.raw" in text
+
+
+def test_band_return_runs_only_at_its_condition():
+    def corner(temp, vdd):
+        return spice.Corner("header", "netlist", Path("."), "tt", vdd, temp)
+    assert vco_start.at_band_return(corner(-40, 1.71))
+    assert not vco_start.at_band_return(corner(-40, 1.89))
+    assert not vco_start.at_band_return(corner(110, 1.71))
+    assert not vco_start.at_band_return(corner(27, 1.8))
