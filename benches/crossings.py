@@ -99,7 +99,7 @@ BENCHES = {
                     [Check("swing_vpk", 0.4, None, "a regulated swing"),
                      Check("tank_dc_v", 0.6, 1.2, "tank level clear of the rails")]),
     "vco_gm": (["gm_rp_start", "gm_rp_regulated", "rp_ohm", "f_tank_ghz", "gm_start_ms",
-                "gm_regulated_ms", "swing_band0_vpk", "gz_drift_mv"],
+                "gm_regulated_ms", "c_core_ff", "swing_band0_vpk", "gz_drift_mv"],
                [Check("gm_rp_start", 2, None, "start-up in the lowest band"),
                 Check("gm_rp_regulated", 1.5, None, "band 0's regulated bias in the lowest band"),
                 Check("gz_drift_mv", -5, 5, "band 0 settled before its bias is held")]),

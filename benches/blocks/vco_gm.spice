@@ -120,7 +120,11 @@ let gm_start_ms = -g_start_f*1e3
 let gm_regulated_ms = -g_held_f*1e3
 let gm_rp_start = -g_start_f/g_tank_f
 let gm_rp_regulated = -g_held_f/g_tank_f
-print f_tank_ghz rp_ohm gm_start_ms gm_regulated_ms
+* Capacitance that the regulated core adds across p and n
+let b_held = imag(y_held)
+meas ac b_held_f find b_held at=f_tank
+let c_core_ff = b_held_f/(2*pi*f_tank)*1e15
+print f_tank_ghz rp_ohm gm_start_ms gm_regulated_ms c_core_ff
 print gm_rp_start
 print gm_rp_regulated
 .endc

@@ -182,6 +182,21 @@ Each run below is a schematic run of the start-up deck with its bank stepped fro
 
 - The kept core has the 2.6 ns feed, 10 µA tails on the error pair, 30 kΩ of degeneration and a 7 kΩ zero resistor with the 2.1 pF integrator, about 2.3 times the committed integrator's rate with the same proportional gain. It holds band 0 at ff with vtune at 1.88 V within 0.003% (run `lc_ff188`) and starts at ss in 206 ns, but a band change still takes 61 and 70 ns at ff and over 70 ns at tt and ss (signoff sim at each corner). At ss the frequency still wandered 0.25 MHz in a steady window ending at 500 ns, so the deck keeps its steady window at 600 to 700 ns and the run stays 900 ns long. At ss_cold the oscillator stops in band 7 after the step down (crossings run `x7_ss_cold`, open).
 
+## Cold start and band changes at ss, 1.71 V, −40 °C (reviews Z2 and U3)
+
+At the slow-cold crossing the core started only after about 380 ns, and after a step of the bank from code 0 to code 7 its swing fell from 0.65 V to nothing and had not returned 100 ns later (crossings run `vcocore_before` of the start-up deck, schematic, commit 7e1ad03). The other crossings and tt started within 88 to 160 ns and kept oscillating.
+
+The cause is headroom in the current-reuse stack. The class-C PMOS carries all of the core's DC current and its gate follows the tank level, so the tank settles where the PMOS gives what the NMOS side takes. At ss and −40 °C the PMOS needs about 1 V of Vsg and the standard-threshold class-B pair about 0.75 V of Vgs, so at 1.71 V the class-B tail sat in triode and carried well under its 0.5 mA. Once the amplitude loop had taken the class-C gates below threshold in band 0, only that starved class-B pair and the PMOS were left to sustain band 7, whose tank resistance is about 0.75 of band 0's. The Gm.Rp deck gave 0.74 there with band 0's regulated bias, and 1.51 at the start-up operating point (crossing ss_cold, schematic, commit 7e1ad03). A smaller swing also lowers the class-B common source, which pushes the tail further into triode, so the collapse feeds itself.
+
+The runs below are schematic runs of a scratch deck that starts in band 0, steps to code 7 at 300 ns and back to 0 at 450 ns, read with `vco_start.py --raw --band-return` and the envelope every 25 ns.
+
+- Attempt 1. Class-B pair on nfet_01v8_lvt at the same size, tail at 0.75 mA: the core started in about 175 ns at ss_cold, but the step to code 7 still dropped the swing from 0.68 to 0.02 V, and it took about 125 ns to rebuild, because the PMOS could not yet supply the larger tail (0.65 mA of core current at rest).
+- Attempt 2. Class-B pair twice as wide on nfet_01v8_lvt with a 1 mA tail, and 50 µA in place of 25 µA through the tank-level feed, which lifts the tank by about 0.12 V: no collapse, and the pair alone started the tank within about 60 ns at ss_cold and tt. The start tap, though, sat at a fifth of the target, so the preset stopped as soon as the class-B swing appeared, and the integrator then crept at about 2 mV/ns. Band 0 held 0.5 V for 200 ns, and code 7 dropped it to 0.27 V.
+- Attempt 3. The start tap moved to about 60% of the target (8 and 6 kΩ in place of 2.5 and 11.5 kΩ): band 0 settled within 100 ns at tt and 200 ns at ss_cold, and every step returned within 82 ns at tt. At ss_cold the step to code 7 still dropped the swing to 0.31 V, and it was still 5% off its final value 150 ns later, because the class-B tail fell to 0.15 V as the swing dropped.
+- Attempt 4. The error pair's degeneration halved to 15 kΩ with 20 µA tails: 42.6 ns at the signoff ff corner's conditions, no ring, but ss_cold unchanged (gz rose at about 1.4 mV/ns after the step).
+- Attempt 5, kept. 75 µA through the feed, which lifts the tank by about 0.17 V and keeps the tail near 0.25 V in band 7, and a 1.4 pF integrator in place of 2.1 pF: 86 ns at ss_cold for the step to code 7 and 66 ns for the step back. The Gm.Rp deck gives 1.96 at the start-up operating point and 1.72 with band 0's regulated bias at ss_cold.
+- A class-B pair of the first width (24 µm) on the same tail kept the core's capacitance across p and n at 102.7 fF in place of 130.6 fF, but gave a regulated Gm.Rp of only 1.37 at ss_cold, so the wider pair stays.
+
 ## Tuning runs and loop bench within the CPU budget (review X1)
 
 Each attempt is a signoff sim or an experiment deck at tt, schematic, named by its run folder under `build/`.
