@@ -29,6 +29,7 @@ SETTLE_SWING = 0.02         # band change, fraction of the final swing
 SETTLE_FREQUENCY = 0.2e6    # band change, Hz from the final frequency
 FINAL_WINDOW = 30e-9        # band change, the final values come from the end of its segment
 EDGE_GAP = 1e-9             # bit edges closer than this are one band change
+EDGE_GUARD = 1e-9           # the steady window ends this long before the first bit edge
 RETURN_TOLERANCE = 0.1      # band return, fraction of the new band's final swing
 RETURN_STEADY = 0.02        # band return, the final window's own ripple must stay under this
 
@@ -463,7 +464,8 @@ def direction(before, after):
 def run_figures(vectors):
     """Steady figures before the first band change, then the settle time of every change."""
     changes = band_changes(vectors)
-    stop = changes[0][0] if changes else None
+    # A bit's ramp starts before its code flips at half the supply, so the window stops short
+    stop = changes[0][0] - EDGE_GUARD if changes else None
     values, settled = figures(vectors, stop=stop)
     time = vectors["time"]
     vdiff = vectors["v(p)"] - vectors["v(n)"]

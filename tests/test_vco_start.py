@@ -344,6 +344,18 @@ def test_run_figures_of_a_band_change_run():
     assert values["band_settle_down_ns"] == pytest.approx(2 * np.log(25), abs=0.5)
 
 
+def test_steady_window_ends_before_the_bit_ramp():
+    time = _time(400e-9)
+    vectors = _oscillator(time, np.full(time.size, 0.8) * (time > 10e-9), 2 * np.pi * F0 * time)
+    vectors |= _bits(time, 4, [(200e-9, 0), (300e-9, 7)])
+    # a phase kick where the ramp of the first change starts, 50 ps before its code flips
+    phase = 2 * np.pi * F0 * time + 0.05 * (time >= 200e-9)
+    vdiff = 0.8 * (time > 10e-9) * np.sin(phase)
+    vectors["v(p)"], vectors["v(n)"] = 0.9 + vdiff / 2, 0.9 - vdiff / 2
+    values, _ = vco_start.run_figures(vectors)
+    assert values["freq_wander_mhz"] < 0.01
+
+
 def test_two_changes_the_same_way_fail():
     time = _time(300e-9)
     vectors = _oscillator(time, np.full(time.size, 0.8) * (time > 10e-9), 2 * np.pi * F0 * time)
