@@ -190,12 +190,30 @@ The cause is headroom in the current-reuse stack. The class-C PMOS carries all o
 
 The runs below are schematic runs of a scratch deck that starts in band 0, steps to code 7 at 300 ns and back to 0 at 450 ns, read with `vco_start.py --raw --band-return` and the envelope every 25 ns.
 
-- Attempt 1. Class-B pair on nfet_01v8_lvt at the same size, tail at 0.75 mA: the core started in about 175 ns at ss_cold, but the step to code 7 still dropped the swing from 0.68 to 0.02 V, and it took about 125 ns to rebuild, because the PMOS could not yet supply the larger tail (0.65 mA of core current at rest).
-- Attempt 2. Class-B pair twice as wide on nfet_01v8_lvt with a 1 mA tail, and 50 µA in place of 25 µA through the tank-level feed, which lifts the tank by about 0.12 V: no collapse, and the pair alone started the tank within about 60 ns at ss_cold and tt. The start tap, though, sat at a fifth of the target, so the preset stopped as soon as the class-B swing appeared, and the integrator then crept at about 2 mV/ns. Band 0 held 0.5 V for 200 ns, and code 7 dropped it to 0.27 V.
+- Attempt 1. Class-B pair on nfet_01v8_lvt at the same size, tail at 0.75 mA: the core started in about 175 ns at ss_cold, but the step to code 7 still dropped the swing from 0.68 to 0.02 V, and 125 ns later it had rebuilt only to 0.46 V, because the PMOS could not yet supply the larger tail (0.65 mA of core current at rest).
+- Attempt 2. Class-B pair twice as wide on nfet_01v8_lvt with a 1 mA tail, and 50 µA in place of 25 µA through the tank-level feed, which lifts the tank by about 0.12 V: no collapse, and the pair alone started the tank within about 75 ns at ss_cold and tt. The start tap, though, sat at a fifth of the target, so the preset stopped as soon as the class-B swing appeared, and the integrator then crept at about 2 mV/ns. Band 0 held 0.5 V for 200 ns, and code 7 dropped it to 0.27 V.
 - Attempt 3. The start tap moved to about 60% of the target (8 and 6 kΩ in place of 2.5 and 11.5 kΩ): band 0 settled within 100 ns at tt and 200 ns at ss_cold, and every step returned within 82 ns at tt. At ss_cold the step to code 7 still dropped the swing to 0.31 V, and it was still 5% off its final value 150 ns later, because the class-B tail fell to 0.15 V as the swing dropped.
 - Attempt 4. The error pair's degeneration halved to 15 kΩ with 20 µA tails: 42.6 ns at the signoff ff corner's conditions, no ring, but ss_cold unchanged (gz rose at about 1.4 mV/ns after the step).
 - Attempt 5, kept. 75 µA through the feed, which lifts the tank by about 0.17 V and keeps the tail near 0.25 V in band 7, and a 1.4 pF integrator in place of 2.1 pF: 86 ns at ss_cold for the step to code 7 and 66 ns for the step back. The Gm.Rp deck gives 1.96 at the start-up operating point and 1.72 with band 0's regulated bias at ss_cold.
 - A class-B pair of the first width (24 µm) on the same tail kept the core's capacitance across p and n at 102.7 fF in place of 130.6 fF, but gave a regulated Gm.Rp of only 1.37 at ss_cold, so the wider pair stays.
+
+The kept core was then run at every crossing and corner (schematic, commit 7e072f6 for the core):
+
+| Condition | Start-up | Step 0 to 7 | Worst return | Gm.Rp start | Gm.Rp regulated | Tank level | Core current |
+|---|---|---|---|---|---|---|---|
+| tt | 68 ns | 26 ns | 56 ns | 2.62 | 1.77 | 1.10 V | 2.07 mA |
+| ss_cold | 135 ns | 93 ns | 93 ns | 1.96 | 1.72 | 0.92 V | 1.85 mA |
+| ff_hot | 56 ns | 19 ns | 53 ns | 2.49 | 1.74 | 1.10 V | 2.44 mA |
+| ss_rescap_low | 56 ns | 49 ns | 49 ns | 2.83 | 2.10 | 1.07 V | 1.91 mA |
+| ff_rescap_high | 104 ns | 58 ns | 62 ns | 2.33 | 1.52 | 1.13 V | 2.30 mA |
+
+Start-up, tank level and current come from crossings run `vcocore_after` of the start-up deck, Gm.Rp from the same run of the Gm.Rp deck, and the returns at ss_cold from the band-return run of bench vco_start at ss with −40 °C and 1.71 V (the same models as ss_cold), the others from the scratch deck above. Bench vco_start itself gives 60, 93 and 39 ns for row vco_band_return at tt, ss and ff, with every other row of the bench met except the two out-of-reach settling rows (signoff sim at each corner).
+
+- The amplitude loop stays stable. Band 0 at ff (1.89 V, −40 °C) with vtune at 1.88 V settles without a limit cycle, though its tank sits at 1.19 V, and bench vco_start's ff run reads 1.181 V with vtune at mid-window, close to the 1.2 V limit.
+- The 75 µA lift costs about 0.1 V more tank level at every corner, and the core draws 0.1 to 0.5 mA more than before (1.85 to 2.44 mA at the crossings against 1.73 to 2.31 mA).
+- The wider class-B pair adds about 28 fF across p and n (127.8 against 99.1 fF at tt, the core's own capacitance at the tank frequency from the Gm.Rp deck), about 2.3% of the tank, which lowers every band by about 1.1% until the bank takes it back.
+
+Gm.Rp at the start-up operating point stays just under 2 at ss_cold. The deck holds en high from the start, so in its operating point the amplitude loop has driven the class-C gates to the rail, the class-C NMOS sits in triode and pulls the tank down to 0.67 V, and the class-B tail is in triode with it. The attempts above read 1.51 (first cut), 1.76 (attempt 4), 1.96 (attempt 5) and 1.85 and 1.91 with class-B pairs of 24 and 36 µm. A real start passes through that state only if the tank never starts, and the transient runs start within 56 to 135 ns at every crossing, but the figure stays unmet (open).
 
 ## Tuning runs and loop bench within the CPU budget (review X1)
 
