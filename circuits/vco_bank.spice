@@ -2,23 +2,23 @@
 .subckt vco_bank p n vtune b0 b1 b2 vvar0 vvar1 vvar2 vvar3 vss
 
 * FIXED TANK CAPACITANCE
-XCF p n sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3 $ 757 fF, trimmed so that band 0 tops out 1 percent above 3.28 GHz at ss
+XCF p n sky130_fd_pr__cap_mim_m3_1 w=19.24 l=19.24 $ 752 fF, trimmed so that band 0 tops out 1 percent above 3.28 GHz at ss
 
 * BANK BIT 0
-XC0p p s0p sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 $ 130 fF a side gives a step near 2.1 percent
-XC0n n s0n sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 $ 130 fF a side gives a step near 2.1 percent
-XS0p s0p b0 vss vss sky130_fd_pr__nfet_01v8 w=43.2 l=0.15 nf=8 as=7.83 ad=6.264 ps=56.9 pd=45.52 $ section Q near 19 with the 130 fF capacitor
-XS0n s0n b0 vss vss sky130_fd_pr__nfet_01v8 w=43.2 l=0.15 nf=8 as=7.83 ad=6.264 ps=56.9 pd=45.52 $ section Q near 19 with the 130 fF capacitor
+XC0p p s0p sky130_fd_pr__cap_mim_m3_1 w=7.86 l=7.86 $ 128 fF a side gives a step near 2.1 percent
+XC0n n s0n sky130_fd_pr__cap_mim_m3_1 w=7.86 l=7.86 $ 128 fF a side gives a step near 2.1 percent
+XS0p s0p b0 vss vss sky130_fd_pr__nfet_01v8 w=43.2 l=0.15 nf=8 as=7.83 ad=6.264 ps=56.9 pd=45.52 $ section Q near 19 with the 128 fF capacitor
+XS0n s0n b0 vss vss sky130_fd_pr__nfet_01v8 w=43.2 l=0.15 nf=8 as=7.83 ad=6.264 ps=56.9 pd=45.52 $ section Q near 19 with the 128 fF capacitor
 
 * BANK BIT 1
-XC1p p s1p sky130_fd_pr__cap_mim_m3_1 w=7.9 l=15.8 $ twice bit 0
-XC1n n s1n sky130_fd_pr__cap_mim_m3_1 w=7.9 l=15.8 $ twice bit 0
+XC1p p s1p sky130_fd_pr__cap_mim_m3_1 w=7.86 l=15.72 $ twice bit 0
+XC1n n s1n sky130_fd_pr__cap_mim_m3_1 w=7.86 l=15.72 $ twice bit 0
 XS1p s1p b1 vss vss sky130_fd_pr__nfet_01v8 w=86.4 l=0.15 nf=16 as=14.09 ad=12.53 ps=102.4 pd=91.04 $ twice bit 0
 XS1n s1n b1 vss vss sky130_fd_pr__nfet_01v8 w=86.4 l=0.15 nf=16 as=14.09 ad=12.53 ps=102.4 pd=91.04 $ twice bit 0
 
 * BANK BIT 2
-XC2p p s2p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ four times bit 0
-XC2n n s2n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ four times bit 0
+XC2p p s2p sky130_fd_pr__cap_mim_m3_1 w=15.72 l=15.72 $ four times bit 0
+XC2n n s2n sky130_fd_pr__cap_mim_m3_1 w=15.72 l=15.72 $ four times bit 0
 XS2p s2p b2 vss vss sky130_fd_pr__nfet_01v8 w=172.8 l=0.15 nf=32 as=26.62 ad=25.06 ps=193.5 pd=182.1 $ four times bit 0
 XS2n s2n b2 vss vss sky130_fd_pr__nfet_01v8 w=172.8 l=0.15 nf=32 as=26.62 ad=25.06 ps=193.5 pd=182.1 $ four times bit 0
 

@@ -299,3 +299,12 @@ The DC figures below come from an experiment deck of the pump alone (ideal 5 µA
 ### Why sizing alone cannot close it
 
 At a fixed leg current I, a mirror node with capacitance proportional to WL settles with τ = k·WL·Cox/gm, and its current mismatch is gm·A/sqrt(WL). Eliminating WL gives an offset current of A·sqrt(k·Cox·gm/τ), so at a fixed time constant only a lower mirror gm lowers it. At 1 µA that means a lower gm/I, and the headroom allows little of it. At ss, 1.71 V, −40 °C with the held inputs at 1.05 V the input devices' drains sit only 0.16 V above their sources against a saturation voltage of 0.06 V, and at 0.75 V the tails keep 0.15 V against 0.06 V (operating point of the pump alone), so the PMOS mirror's gate drive and the tails' overdrive can grow by about 0.1 V at most. The output cascodes must also stay saturated at both ends of the control window at four times the current in the gear. That is worth a factor of about 1.2 to 1.3, where the row needs about 3. Longer devices at the present gm/I buy the factor only with a pump that needs three or more windows to settle, which the loop's first cycles and bench sampler's three-cycle dwells do not allow. The way forward is a change of the pump's architecture or current plan (a lower mirror gm at the same Rdeg, or an offset-cancelling pump), which was not tried here.
+
+## Top end at ss (review X13)
+
+The top end at ss had 7 MHz above tune_high (3.287 GHz), so the bank was widened at the top by a smaller fixed MIM and larger bank sections, which hold the bottom at ff. Each sizing was first tried on an AC run of the bank alone, whose change in differential capacitance at every code moved the last tuning tables, and the prediction came within 3 MHz of the tuning runs at ss and ff. The figures below are from bench model's tuning runs (`characterise.py model --tuning-only` on signoff's corner header), schematic.
+
+- The first sizing (fixed MIM 19.22 µm, bank unit 7.85 µm, switches 6% wider, commit dd89492) gave 2.773 to 3.323 GHz at ss with 27.4% overlap, but the tuning runs failed at ff. Band 0's first window after the step from 1.89 to 1.54 V spread its cycle swings by 3.26% about their mean, against 3%. In band 0 at ff the swing leaves regulation below the top of the window (0.80 V at 1.89 V, 0.90 V at 1.24 V), so after each step it climbs by about 7% across the window while the amplitude integrator stays put.
+- The ramp does not come from the bank's switches. The off-switch nodes clamp at about −0.28 V on the negative half-cycles and self-bias, but with 50 kΩ resistors holding them at the tank level the spread was still 2.98%. Over eleven sizings that put band 0 at 3.525 to 3.548 GHz at 1.54 V, the spread ran from 2.5 to 3.3% with no clear order, and the old bank read 2.61% on the same deck (experiment deck of the band-0 run at ff, ending after that window, not committed).
+- A second sizing (fixed MIM 19.3 µm, bank unit 7.9 µm, switches 3% wider, commit b364083) passed at ff with that window at 2.87%, but its larger step left the overlap at tt at 39.5% (2.910 to 3.505 GHz), short of the 40% that the tuning plan aims at, and the top end at ss at 3.316 GHz.
+- The kept sizing (fixed MIM 19.24 µm, bank unit 7.86 µm, switches 3% wider) passes at ff with that window at 2.85%. This check sits at its limit for any bank that lifts the top end at ss by 1%. It will move with the core's amplitude loop, so the tuning runs at ff must be repeated after every change to the core.
