@@ -71,6 +71,15 @@ MIN_SWING = 0.3                  # V peak differential, below this the tank is n
 SECTIONS = 4
 OUTER_SECTIONS = (0, 3)
 
+# SUPPLY PUSHING
+# Two runs in the lock band at the lock vtune start from the same state, one at the corner's
+# supply and one with every supply of the deck SUPPLY_STEP higher, and read one window at the
+# same time. The band change's own tail is common to both, so it drops out of the difference.
+# They take 25 steps a cycle, because the warping that costs is the same in both and cancels.
+SUPPLY_STEP = 0.05
+PUSH_SETTLE = 150e-9             # to the window, for the swing to follow the supply
+PUSH_WANDER_HZ = 0.4e6
+
 SAVED = (["v(p)", "v(n)", "v(vtune)"] + [f"v(vvar{index})" for index in range(SECTIONS)]
          + [f"v(xbank.v{index}{side})" for index in range(SECTIONS) for side in "pn"])
 
@@ -85,6 +94,7 @@ class TuneTable:
         self.swing = np.asarray(swing, dtype=float)
         self.swing_points = None if swing_points is None else np.asarray(swing_points, dtype=float)
         self.tank_dc = tank_dc
+        self.pushing = None
         if self.freq.shape != (BANDS, self.vtune.size):
             raise BenchError(f"tuning table is {self.freq.shape}, not {BANDS} x {self.vtune.size}")
         if self.swing_points is not None and self.swing_points.shape != self.freq.shape:
@@ -306,18 +316,22 @@ OSCILLATOR = [
 ]
 
 
-def tank_netlist(vdd, band, vtune, enable=None):
-    """The oscillator with its loads and the sampler held open, as between references in lock."""
+def tank_netlist(vdd, band, vtune, enable=None, supply=None):
+    """The oscillator with its loads and the sampler held open, as between references in lock.
+
+    supply, a source value, moves vdd and with it every logic level of the deck.
+    """
     bits = [(band >> bit) & 1 for bit in range(3)]
     level = f"{vdd}" if enable is None else f"PWL(0 0 {enable:.4e} 0 {enable + 100e-12:.4e} {vdd})"
+    high = f"0 {vdd}" if supply is None else "vdd 0"
     # ref_buf holds samp low and samp_b high between references, as sources do, at a tenth of
     # the cost
-    sampling = ["* SAMPLER HELD OPEN", "Vsamp samp 0 0", f"Vsamp_b samp_b 0 {vdd}"]
+    sampling = ["* SAMPLER HELD OPEN", "Vsamp samp 0 0", f"Vsamp_b samp_b {high}"]
     return [
         "* SUPPLY, ENABLE AND BAND",
-        f"Vsupply vdd 0 {vdd}",
-        f"Ven en 0 {level}",
-        *[f"Vb{bit} b{bit} 0 {vdd if bits[bit] else 0}" for bit in range(3)],
+        f"Vsupply vdd 0 {vdd if supply is None else supply}",
+        f"Ven en {high}" if supply is not None and enable is None else f"Ven en 0 {level}",
+        *[f"Vb{bit} b{bit} {high if bits[bit] else '0 0'}" for bit in range(3)],
         f"Vtune vtune 0 {vtune}",
         "",
         *sampling,
@@ -365,6 +379,67 @@ def band_deck(corner, raw, band, levels, state, least_settle=0.0, step=FINE_STEP
         *spice.batch(raw, [f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic"], SAVED),
     ]
     return "\n".join(lines) + "\n", opens, stop
+
+
+def pushing_deck(corner, raw, band, vtune, state, supply, stop):
+    """The lock band held at the lock vtune from the start-up state, at one supply."""
+    netlist = coil_netlist(corner.netlist, state, Path(raw).with_suffix(".cells.spice"))
+    lines = [
+        f"tune pushing in band {band} at {supply:.3f} V",
+        f".include {corner.header}",
+        f".include {netlist}",
+        *tank_netlist(corner.vdd, band, f"{vtune:.5f}", supply=f"{supply:.4f}"),
+        "",
+        "* SETTLED STATE FROM THE START-UP RUN",
+        *initial_voltages(band_state(state, band)),
+        *spice.batch(raw, [f"tran {COARSE_STEP:.4e} {stop:.4e} {stop - MEASURE:.4e} "
+                           f"{COARSE_STEP:.4e} uic"], ["v(p)", "v(n)"]),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pushing(low, high, opening, step):
+    """Frequency change per volt of supply between two runs, each (time, vdiff), of which the
+    second has its supply step higher, read over the same window. Both must be steady there."""
+    if not step or not np.isfinite(step):
+        raise BenchError("the supply step is zero or garbled")
+    figures = []
+    for time_s, vdiff in (low, high):
+        time_s = np.asarray(time_s, dtype=float)
+        vdiff = np.asarray(vdiff, dtype=float)
+        if time_s.shape != vdiff.shape or not np.all(np.isfinite(vdiff)):
+            raise BenchError("a pushing run's tank is garbled")
+        try:
+            figures.append(window_figures(time_s, vdiff, opening, opening + MEASURE,
+                                          wander=PUSH_WANDER_HZ))
+        except loopmeas.MeasureError as error:
+            raise BenchError(f"pushing run: {error}") from error
+    unsteady = [name for name, figure in zip(("low", "high"), figures) if not figure[2]]
+    if unsteady:
+        raise BenchError(f"the {' and '.join(unsteady)} supply's pushing window is not steady")
+    return (figures[1][0] - figures[0][0]) / step
+
+
+def measure_pushing(corner, workdir, states, band, vtune, settle=PUSH_SETTLE):
+    """Supply pushing of the oscillator at a lock point, in Hz/V."""
+    stop = settle + MEASURE
+    state = states[start_band(band)]
+    runs = []
+    for name, supply in (("pushing_low", corner.vdd), ("pushing_high", corner.vdd + SUPPLY_STEP)):
+        raw = Path(workdir) / f"{name}.raw"
+        text = pushing_deck(corner, raw, band, vtune, state, supply, stop)
+        runs.append((name, raw, *spice.start(workdir, name, text)))
+    tanks = []
+    for name, raw, process, log in runs:
+        spice.finish(name, process, log)
+        try:
+            vectors = loopmeas.read_raw(raw, ["time", "v(p)", "v(n)"])
+        except loopmeas.MeasureError as error:
+            raise BenchError(f"pushing run: {error}") from error
+        if vectors["time"][-1] < stop * (1 - 1e-6):
+            raise BenchError(f"{raw} stopped at {vectors['time'][-1] * 1e9:.1f} ns")
+        tanks.append((vectors["time"], vectors["v(p)"] - vectors["v(n)"]))
+    return pushing(*tanks, settle, SUPPLY_STEP)
 
 
 # START-UP STATE
@@ -664,6 +739,10 @@ def measure_table(corner, workdir, jobs=JOBS):
     if unsteady:
         raise BenchError(f"swing or frequency not steady at (band, vtune) {unsteady}; "
                          f"see {workdir / 'tune_table.csv'}")
+
+    band, point, _ = lock_point(table, corner.vdd)
+    table.pushing = measure_pushing(corner, workdir, states, band, point)
+    print(f"pushing_mhz_per_v = {table.pushing / 1e6:.2f}", flush=True)
     return table
 
 

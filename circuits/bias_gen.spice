@@ -42,11 +42,29 @@ XMCP ib_cp pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 as=2.32 ad=1.1
 XMPUMP ib_pump pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=2 nf=1 as=1.102 ad=1.102 ps=8.18 pd=8.18
 
 * VARACTOR BIASES
-* The switch is at the top so that the taps sit low while disabled. The followers then lift the
-* outputs when en rises, rather than the sinks pulling them down.
-XMDIV divon en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* tap string, 4 uA at 1.8 V
-XRS4 divon tap3 vss sky130_fd_pr__res_xhigh_po w=0.5 l=19.4 $ 90 kohm
+* The string runs on a copy of the reference current, so the taps follow that current times the
+* string and not vdd. While disabled the copy is off and the string holds every tap at vss, and
+* the followers lift the outputs when en rises.
+* The copy is taken off pgate rather than ref, because an nfet's slope would multiply ref's own
+* small drift with the supply. The top tap leaves the string's source only 0.2 to 0.35 V, too
+* little for a copy off pgate, so the current is folded into a wide pmos pair of its own.
+XMVP vfold pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.65 l=4 nf=1 as=1.9285 ad=1.9285 ps=13.88 pd=13.88 $ 4 uA, sets the taps at tt, l=4 for output resistance
+XMVND vfold vfold vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ l=4 for output resistance in XMVN
+XMVN vgate vfold vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ a copy of XMVND
+XMVD vgate vgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ near weak inversion at 4 uA, so it saturates at 0.2 V
+XMVAR tap3 vgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ a copy of XMVD
+* vgate to vdd holds the string off
+XMVOFF vgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* string start-up
+* XMVN alone takes about 100 ns to pull vgate down after enable, so vgate is also pulled down
+* while tap3 is still low.
+XMVKP vkick tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, so vkick falls with tap3 well below its level
+XMVKN vkick tap3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ outruns XMVKP from about 0.6 V
+XMVK vgate vkick vgoff vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, so tap3 overshoots less and the reference is not disturbed
+XMVKE vgoff en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ off while disabled, so it never fights XMVOFF
+
+* tap string, 4 uA
 XRS3 tap3 tap2 vss sky130_fd_pr__res_xhigh_po w=0.5 l=12.95 $ 60 kohm, one 0.2 V output step
 XRS2 tap2 tap1 vss sky130_fd_pr__res_xhigh_po w=0.5 l=13.3 $ 62 kohm, one 0.2 V output step
 XRS1 tap1 tap0 vss sky130_fd_pr__res_xhigh_po w=0.5 l=15.3 $ 71 kohm, one 0.2 V output step
@@ -87,5 +105,6 @@ Cwire_vvar2 vvar2 vss 15f
 Cwire_vvar3 vvar3 vss 15f
 * gate line along the mirror row
 Cwire_pgate pgate vss 5f
+Cwire_vgate vgate vss 5f
 
 .ends bias_gen

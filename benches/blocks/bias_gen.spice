@@ -42,6 +42,17 @@ Vobuf out o_buf 0
 Vopump out o_pump 0
 Vocp out o_cp 0
 
+* SUPPLY SENSITIVITY
+* a third copy 50 mV above the second, both enabled from the start and loaded alike
+Vdd3 vdd3 0 {supply+0.05}
+Ren3 vdd3 en3 1k
+XDUT3 vdd3 0 en3 p_vco p_buf p_pump p_cp u0 u1 u2 u3 bias_gen
+Vout3 out3 0 0.7
+Vpvco out3 p_vco 0
+Vpbuf out3 p_buf 0
+Vppump out3 p_pump 0
+Vpcp out3 p_cp 0
+
 .control
 set num_threads=1
 tran 1n 9u 0 1n
@@ -77,6 +88,15 @@ meas tran v3_pulled find v(vvar3) at=3.79u
 let rout_vvar0_in_kohm = (v0_pushed - v0)/1u/1e3
 let rout_vvar3_out_kohm = (v3 - v3_pulled)/1u/1e3
 print rout_vvar0_in_kohm rout_vvar3_out_kohm
+
+* SUPPLY SENSITIVITY
+meas tran w0_low find v(w0) at=3.45u
+meas tran w3_low find v(w3) at=3.45u
+meas tran u0_high find v(u0) at=3.45u
+meas tran u3_high find v(u3) at=3.45u
+let vvar0_mv_per_v = (u0_high - w0_low)/0.05*1e3
+let vvar3_mv_per_v = (u3_high - w3_low)/0.05*1e3
+print vvar0_mv_per_v vvar3_mv_per_v
 
 * DISABLED
 * Averages, because trap rings on the capacitor currents once the circuit is quiet.
