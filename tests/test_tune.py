@@ -447,64 +447,68 @@ def test_tank_deck_holds_the_sampler_open():
 
 # SUPPLY PUSHING
 
-def pushed_tank(before_hz, after_hz, at=8e-9, stop=20e-9, step=6.25e-12, amplitude=0.8):
+def run_tank(frequency, stop=20e-9, step=6.25e-12, amplitude=0.8):
     time = np.arange(0, stop, step)
-    cycles = np.where(time < at, before_hz * time, before_hz * at + after_hz * (time - at))
-    return time, amplitude * np.sin(2 * np.pi * cycles)
+    return time, amplitude * np.sin(2 * np.pi * frequency * time)
 
 
 def test_pushing_gives_known_answer():
-    time, vdiff = pushed_tank(3.2e9, 3.2e9 + 2e6)
-    assert tune.pushing(time, vdiff, 1e-9, 10e-9, 0.05) == pytest.approx(40e6, rel=0.02)
+    low, high = run_tank(3.2e9), run_tank(3.2e9 + 2e6)
+    assert tune.pushing(low, high, 10e-9, 0.05) == pytest.approx(40e6, rel=0.02)
 
 
 def test_pushing_keeps_its_sign():
-    time, vdiff = pushed_tank(3.2e9, 3.2e9 - 0.5e6)
-    assert tune.pushing(time, vdiff, 1e-9, 10e-9, 0.05) == pytest.approx(-10e6, rel=0.05)
-    assert tune.pushing(time, vdiff, 1e-9, 10e-9, -0.05) == pytest.approx(10e6, rel=0.05)
+    low, high = run_tank(3.2e9), run_tank(3.2e9 - 0.5e6)
+    assert tune.pushing(low, high, 10e-9, 0.05) == pytest.approx(-10e6, rel=0.05)
+    assert tune.pushing(high, low, 10e-9, 0.05) == pytest.approx(10e6, rel=0.05)
+    assert tune.pushing(low, high, 10e-9, -0.05) == pytest.approx(10e6, rel=0.05)
 
 
 def test_pushing_reads_no_change_as_zero():
-    time, vdiff = pushed_tank(3.1e9, 3.1e9)
-    assert abs(tune.pushing(time, vdiff, 1e-9, 10e-9, 0.05)) < 0.1e6
-
-
-def test_pushing_windows_that_overlap_fail():
-    time, vdiff = pushed_tank(3.2e9, 3.2e9 + 2e6)
-    with pytest.raises(BenchError):
-        tune.pushing(time, vdiff, 1e-9, 4e-9, 0.05)
+    low = run_tank(3.1e9)
+    assert abs(tune.pushing(low, low, 10e-9, 0.05)) < 0.1e6
 
 
 def test_pushing_without_a_step_fails():
-    time, vdiff = pushed_tank(3.2e9, 3.2e9 + 2e6)
+    low, high = run_tank(3.2e9), run_tank(3.2e9 + 2e6)
     for step in (0.0, float("nan")):
         with pytest.raises(BenchError):
-            tune.pushing(time, vdiff, 1e-9, 10e-9, step)
+            tune.pushing(low, high, 10e-9, step)
 
 
 def test_pushing_of_a_garbled_run_fails():
-    time, vdiff = pushed_tank(3.2e9, 3.2e9 + 2e6)
-    vdiff[700] = np.nan
+    low = run_tank(3.2e9)
+    time, vdiff = run_tank(3.2e9 + 2e6)
+    vdiff[1700] = np.nan
     with pytest.raises(BenchError):
-        tune.pushing(time, vdiff, 1e-9, 10e-9, 0.05)
+        tune.pushing(low, (time, vdiff), 10e-9, 0.05)
     with pytest.raises(BenchError):
-        tune.pushing(time[:-1], vdiff, 1e-9, 10e-9, 0.05)
+        tune.pushing((time[:-1], vdiff), low, 10e-9, 0.05)
 
 
 def test_pushing_of_a_stopped_tank_fails():
-    time, vdiff = pushed_tank(3.2e9, 3.2e9)
+    low = run_tank(3.2e9)
+    time, vdiff = run_tank(3.2e9)
     vdiff[time > 9e-9] = 0.0
     with pytest.raises(BenchError):
-        tune.pushing(time, vdiff, 1e-9, 10e-9, 0.05)
+        tune.pushing(low, (time, vdiff), 10e-9, 0.05)
+
+
+def test_pushing_of_a_run_too_short_fails():
+    low, high = run_tank(3.2e9), run_tank(3.2e9, stop=12e-9)
+    with pytest.raises(BenchError):
+        tune.pushing(low, high, 10e-9, 0.05)
 
 
 def test_pushing_while_still_settling_fails():
-    time, vdiff = pushed_tank(3.2e9, 3.2e9, stop=25e-9)
-    late = time > 10e-9
+    low = run_tank(3.2e9)
+    time = low[0]
     chirp = 2e6 / 5e-9
-    vdiff[late] = 0.8 * np.sin(2 * np.pi * (3.2e9 * time[late] + chirp * (time[late] - 10e-9) ** 2 / 2))
+    settling = (time, 0.8 * np.sin(2 * np.pi * (3.2e9 * time + chirp * time ** 2 / 2)))
     with pytest.raises(BenchError):
-        tune.pushing(time, vdiff, 1e-9, 10e-9, 0.05)
+        tune.pushing(low, settling, 10e-9, 0.05)
+    with pytest.raises(BenchError):
+        tune.pushing(settling, low, 10e-9, 0.05)
 
 
 def test_pushing_deck_moves_every_supply_of_the_deck():
