@@ -48,7 +48,7 @@ XMPUMP ib_pump pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=2 nf=1 as=1.102
 * The copy is taken off pgate rather than ref, because an nfet's slope would multiply ref's own
 * small drift with the supply. The top tap leaves the string's source only 0.2 to 0.35 V, too
 * little for a copy off pgate, so the current is folded into a wide pmos pair of its own.
-XMVP vfold pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.65 l=4 nf=1 as=1.9285 ad=1.9285 ps=13.88 pd=13.88 $ 4 uA, sets the taps at tt, l=4 for output resistance
+XMVP vfold pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=4 nf=2 as=1.914 ad=0.957 ps=14.36 pd=7.18 $ 4 uA, sets the taps at tt, l=4 for output resistance
 XMVND vfold vfold vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ l=4 for output resistance in XMVN
 XMVN vgate vfold vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ a copy of XMVND
 XMVD vgate vgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ near weak inversion at 4 uA, so it saturates at 0.2 V
