@@ -61,7 +61,7 @@ XMVOFF vgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 
 * while tap3 is still low.
 XMVKP vkick tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, so vkick falls with tap3 well below its level
 XMVKN vkick tap3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ outruns XMVKP from about 0.6 V
-XMVK vgate vkick vgoff vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, so tap3 overshoots less and the reference is not disturbed
+XMVK vgate vkick vgoff vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, since a stronger pull lifts the outputs past their level and their sinks kick ref
 XMVKE vgoff en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ off while disabled, so it never fights XMVOFF
 
 * tap string, 4 uA

@@ -299,3 +299,13 @@ The DC figures below come from an experiment deck of the pump alone (ideal 5 µA
 ### Why sizing alone cannot close it
 
 At a fixed leg current I, a mirror node with capacitance proportional to WL settles with τ = k·WL·Cox/gm, and its current mismatch is gm·A/sqrt(WL). Eliminating WL gives an offset current of A·sqrt(k·Cox·gm/τ), so at a fixed time constant only a lower mirror gm lowers it. At 1 µA that means a lower gm/I, and the headroom allows little of it. At ss, 1.71 V, −40 °C with the held inputs at 1.05 V the input devices' drains sit only 0.16 V above their sources against a saturation voltage of 0.06 V, and at 0.75 V the tails keep 0.15 V against 0.06 V (operating point of the pump alone), so the PMOS mirror's gate drive and the tails' overdrive can grow by about 0.1 V at most. The output cascodes must also stay saturated at both ends of the control window at four times the current in the gear. That is worth a factor of about 1.2 to 1.3, where the row needs about 3. Longer devices at the present gm/I buy the factor only with a pump that needs three or more windows to settle, which the loop's first cycles and bench sampler's three-cycle dwells do not allow. The way forward is a change of the pump's architecture or current plan (a lower mirror gm at the same Rdeg, or an offset-cancelling pump), which was not tried here.
+
+## Varactor biases on a current (review X8)
+
+The tap string of vvar0 to vvar3 now runs on a copy of the reference current in place of a divider across vdd. Block figures come from the bias_gen block deck at signoff's corners and at the crossings, with the headers of `benches/crossings.py`. The supply sensitivity is the deck's third copy 50 mV above its second.
+
+- A single pfet_01v8_lvt copy off pgate (w=3.2, l=2) into the top of the string. pgate sits 0.78 V below vdd, so the copy saturates near 0.3 V, and the top tap (1.44 V at tt) leaves it 0.36 V. The top tap still moved 0.44 V/V between 1.7 and 1.8 V, and vvar3 350 mV/V against 681 mV/V for the divider (tt).
+- A copy off ref through an nfet into a wide pmos pair. ref moves only 1.7 mV from 1.7 to 1.8 V, but the nfet's slope turned that into 3% of string current, so the copy is now taken off pgate and folded through an nfet pair.
+- The fold with every device 8 µm long and an 80/8 µm pmos pair: vvar3 99 mV/V at tt, but the gate capacitance at 4 µA slowed the start of the bias currents from 29 to 84 ns and the taps' settling to 1.2 µs.
+- A string at 16 µA with resistors four times as wide: the larger copy on pgate slowed the start of the bias currents to 88 ns and the taps' settling to 290 ns at tt.
+- The kept fold (4 µm long devices, a 40/4 µm pair and a pull-down on the pair's gate while the top tap is low) was first sized in the block deck without signoff's start-up file. Under the kit's HSPICE-compatible mode (`ngbehavior=hsa`), which signoff sets, the same sizes put vvar3 37 mV and vvar0 9 mV below the divider's at tt, while the divider moved by under 6 mV between the two modes. Bench model's tuning runs then read lock vtune at 0.770 V against 0.796 V and Kvco −118.9 against −113.1 MHz/V at tt (signoff sim, commit 479434a). The copy is now two fingers sized in that mode. Without it the folded copy reads differently again: at ss, 1.71 V, −40 °C the top tap comes out at 1.535 V in place of 1.437 V, which leaves the output device only 0.175 V. `benches/crossings.py` and the plain block decks run without the start-up file.
