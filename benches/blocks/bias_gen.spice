@@ -43,9 +43,11 @@ Vopump out o_pump 0
 Vocp out o_cp 0
 
 * SUPPLY SENSITIVITY
-* a third copy 50 mV above the second, both enabled from the start and loaded alike
-Vdd3 vdd3 0 {supply+0.05}
-Ren3 vdd3 en3 1k
+* A third copy 50 mV above the first, with the same ramp and enable. A copy held enabled from
+* the operating point can sit in the reference's zero-current state, as at ss with res low.
+Vdd3 vdd3 0 pwl(0 0 100n {supply+0.05})
+Ven3 enable3 0 pulse(0 {supply+0.05} 1u 1n 1n 3u 5u)
+Ren3 enable3 en3 1k
 XDUT3 vdd3 0 en3 p_vco p_buf p_pump p_cp u0 u1 u2 u3 bias_gen
 Vout3 out3 0 0.7
 Vpvco out3 p_vco 0
@@ -90,12 +92,10 @@ let rout_vvar3_out_kohm = (v3 - v3_pulled)/1u/1e3
 print rout_vvar0_in_kohm rout_vvar3_out_kohm
 
 * SUPPLY SENSITIVITY
-meas tran w0_low find v(w0) at=3.45u
-meas tran w3_low find v(w3) at=3.45u
 meas tran u0_high find v(u0) at=3.45u
 meas tran u3_high find v(u3) at=3.45u
-let vvar0_mv_per_v = (u0_high - w0_low)/0.05*1e3
-let vvar3_mv_per_v = (u3_high - w3_low)/0.05*1e3
+let vvar0_mv_per_v = (u0_high - v0)/0.05*1e3
+let vvar3_mv_per_v = (u3_high - v3)/0.05*1e3
 print vvar0_mv_per_v vvar3_mv_per_v
 
 * DISABLED

@@ -177,3 +177,24 @@ clk_buf, div_tspc, div8 and ref_buf work at every crossing and needed no change.
 - **varactor_cv.** The bench drives the four section biases with bias_gen's tt outputs, so its crossing values show the bank at tt's biases, not at the biases that bias_gen gives at that crossing (9 mV to 551 mV at ss_cold against 46 mV to 656 mV at tt).
 
 gm_pump's output resistance in the gear was 0.86 Mohm at ff_hot in run `first`. The pump's later revision gives 2.83 Mohm there (run `second_b`), so that case now passes. vco_startup and bias_gen work at every crossing, and vco_startup holds 0.70 to 0.80 V of swing with the vco_core that lands (run `fourth`). The start-up bench takes its swing from the extremes over 400 to 500 ns, so it shows neither the start-up time nor any ripple of the amplitude loop.
+
+## bias_gen with the tap string on a current
+
+The varactor sections' taps now come from a copy of the reference current through the string, not from a divider across vdd. These runs use the bias_gen block deck with signoff's start-up file (`ngbehavior=hsa`), at signoff's corners and through `benches/crossings.py` at the crossings (run `varbias`, commit 063c200, schematic). The divider's figures come from the same deck on the divider at commit 7e1ad03. The table above still holds the divider's run `second_b`, without that start-up file.
+
+| Figure | tt | ss | ff | ss_cold | ff_hot | ss_rescap_low | ff_rescap_high |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| vvar0, mV, string on a current | 44.0 | 55.6 | 35.1 | 17.2 | 68.4 | 41.0 | 48.0 |
+| vvar0, mV, divider | 43.7 | 52.2 | 39.0 | 8.3 | 64.1 | 32.5 | 56.7 |
+| vvar3, mV, string on a current | 651.5 | 633.9 | 667.2 | 611.5 | 651.6 | 659.7 | 645.6 |
+| vvar3, mV, divider | 650.2 | 621.2 | 682.6 | 543.8 | 637.0 | 623.2 | 675.5 |
+| vvar3 against vdd, mV/V, string on a current | 157 | 167 | 155 | 253 | 182 | 189 | 143 |
+| vvar3 against vdd, mV/V, divider | 678 | 671 | 683 | 650 | 670 | 669 | 682 |
+| vvar0 against vdd, mV/V, string on a current | 42 | 46 | 40 | 43 | 54 | 47 | 41 |
+| vvar0 against vdd, mV/V, divider | 186 | 184 | 189 | 74 | 198 | 155 | 215 |
+| Bias currents within 5% after enable, ns, string on a current | 41.9 | 41.9 | 34.1 | 42.2 | 46.7 | 36.2 | 42.3 |
+| Bias currents within 5% after enable, ns, divider | 30.1 | 36.6 | 24.4 | 36.6 | 35.4 | 31.0 | 29.8 |
+| Supply current, µA, string on a current | 120.1 | 99.4 | 147.1 | 103.8 | 134.2 | 144.5 | 102.0 |
+
+vvar1 and vvar2 at tt are 246.8 and 450.5 mV against the divider's 246.1 and 449.5 mV. The taps now follow the Vgs of the reference nfet over temperature rather than vdd, so they sit higher than the divider's at ss_cold (by 9 to 68 mV) and move by 13 to 18 mV at ff_hot. At ss_cold the string's output device has 0.27 V across it against a saturation voltage of 0.10 V, and its output conductance is 1.6 times that at tt, which is most of the rise in sensitivity there. The tuning runs have not been run at the crossings on the new string. The supply sensitivity is the block deck's third copy, 50 mV above the first, with the same ramp and enable.
+

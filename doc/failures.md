@@ -308,4 +308,6 @@ The tap string of vvar0 to vvar3 now runs on a copy of the reference current in 
 - A copy off ref through an nfet into a wide pmos pair. ref moves only 1.7 mV from 1.7 to 1.8 V, but the nfet's slope turned that into 3% of string current, so the copy is now taken off pgate and folded through an nfet pair.
 - The fold with every device 8 µm long and an 80/8 µm pmos pair: vvar3 99 mV/V at tt, but the gate capacitance at 4 µA slowed the start of the bias currents from 29 to 84 ns and the taps' settling to 1.2 µs.
 - A string at 16 µA with resistors four times as wide: the larger copy on pgate slowed the start of the bias currents to 88 ns and the taps' settling to 290 ns at tt.
-- The kept fold (4 µm long devices, a 40/4 µm pair and a pull-down on the pair's gate while the top tap is low) was first sized in the block deck without signoff's start-up file. Under the kit's HSPICE-compatible mode (`ngbehavior=hsa`), which signoff sets, the same sizes put vvar3 37 mV and vvar0 9 mV below the divider's at tt, while the divider moved by under 6 mV between the two modes. Bench model's tuning runs then read lock vtune at 0.770 V against 0.796 V and Kvco −118.9 against −113.1 MHz/V at tt (signoff sim, commit 479434a). The copy is now two fingers sized in that mode. Without it the folded copy reads differently again: at ss, 1.71 V, −40 °C the top tap comes out at 1.535 V in place of 1.437 V, which leaves the output device only 0.175 V. `benches/crossings.py` and the plain block decks run without the start-up file.
+- The kept fold (4 µm long devices, a 40/4 µm pair and a pull-down on the pair's gate while the top tap is low) was first sized in the block deck without signoff's start-up file. Under the kit's HSPICE-compatible mode (`ngbehavior=hsa`), which signoff sets, the same sizes put vvar3 37 mV and vvar0 9 mV below the divider's at tt, while the divider moved by under 6 mV between the two modes. Bench model's tuning runs then read lock vtune at 0.770 V against 0.796 V and Kvco −118.9 against −113.1 MHz/V at tt (signoff sim, commit 479434a). The copy is now two fingers sized in that mode. `benches/crossings.py` and the plain block decks run without the start-up file, and in that mode the folded copy at ss, 1.71 V, −40 °C put the top tap at 1.535 V and left its source only 0.175 V.
+- A pull-down on the pair's gate 4 µm long lifted the outputs past their level at enable, and their sinks' drains kicked ref, so the bias currents took 54 ns to start at ff and 79 ns at ff_hot. At 8 µm long they take 34 and 47 ns.
+- The block deck's supply copy was first held enabled from the operating point. At ss_rescap_low at 1.85 V that copy sat in the reference's zero-current state for the whole run (about 5 µA of supply), with the divider as well as with the new string, so the copy now ramps and enables like the first one. The reference's start-up has not been checked from an operating point with en already high at the other corners.
