@@ -420,17 +420,20 @@ def pushing(low, high, opening, step):
     return (figures[1][0] - figures[0][0]) / step
 
 
-def measure_pushing(corner, workdir, states, band, vtune, settle=PUSH_SETTLE):
-    """Supply pushing of the oscillator at a lock point, in Hz/V."""
+def measure_pushing(corner, workdir, states, band, vtune, jobs=JOBS, settle=PUSH_SETTLE):
+    """Supply pushing of the oscillator at a lock point, in Hz/V, from two runs, at most jobs
+    at once."""
     stop = settle + MEASURE
     state = states[start_band(band)]
-    runs = []
-    for name, supply in (("pushing_low", corner.vdd), ("pushing_high", corner.vdd + SUPPLY_STEP)):
-        raw = Path(workdir) / f"{name}.raw"
-        text = pushing_deck(corner, raw, band, vtune, state, supply, stop)
-        runs.append((name, raw, *spice.start(workdir, name, text)))
-    tanks = []
-    for name, raw, process, log in runs:
+    pending = [("pushing_low", corner.vdd), ("pushing_high", corner.vdd + SUPPLY_STEP)]
+    runs, tanks = [], []
+    while pending or runs:
+        while pending and len(runs) < jobs:
+            name, supply = pending.pop(0)
+            raw = Path(workdir) / f"{name}.raw"
+            text = pushing_deck(corner, raw, band, vtune, state, supply, stop)
+            runs.append((name, raw, *spice.start(workdir, name, text)))
+        name, raw, process, log = runs.pop(0)
         spice.finish(name, process, log)
         try:
             vectors = loopmeas.read_raw(raw, ["time", "v(p)", "v(n)"])
@@ -741,7 +744,7 @@ def measure_table(corner, workdir, jobs=JOBS):
                          f"see {workdir / 'tune_table.csv'}")
 
     band, point, _ = lock_point(table, corner.vdd)
-    table.pushing = measure_pushing(corner, workdir, states, band, point)
+    table.pushing = measure_pushing(corner, workdir, states, band, point, jobs)
     print(f"pushing_mhz_per_v = {table.pushing / 1e6:.2f}", flush=True)
     return table
 

@@ -180,7 +180,7 @@ gm_pump's output resistance in the gear was 0.86 Mohm at ff_hot in run `first`. 
 
 ## bias_gen with the tap string on a current
 
-The varactor sections' taps now come from a copy of the reference current through the string, not from a divider across vdd. These runs use the bias_gen block deck with signoff's start-up file (`ngbehavior=hsa`), at signoff's corners and through `benches/crossings.py` at the crossings (run `varbias`, commit 063c200, schematic). The divider's figures come from the same deck on the divider at commit 7e1ad03. The table above still holds the divider's run `second_b`, without that start-up file.
+The varactor sections' taps now come from a copy of the reference current through the string, not from a divider across vdd. These runs use the bias_gen block deck with signoff's start-up file (`ngbehavior=hsa`), at signoff's corners and through `benches/crossings.py` at the crossings (run `varbias`, circuit of commit 063c200, schematic). The divider's figures come from the same deck on the divider at commit 7e1ad03. The table above still holds the divider's run `second_b`, without that start-up file.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot | ss_rescap_low | ff_rescap_high |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -196,5 +196,5 @@ The varactor sections' taps now come from a copy of the reference current throug
 | Bias currents within 5% after enable, ns, divider | 30.1 | 36.6 | 24.4 | 36.6 | 35.4 | 31.0 | 29.8 |
 | Supply current, µA, string on a current | 120.1 | 99.4 | 147.1 | 103.8 | 134.2 | 144.5 | 102.0 |
 
-vvar1 and vvar2 at tt are 246.8 and 450.5 mV against the divider's 246.1 and 449.5 mV. The taps now follow the Vgs of the reference nfet over temperature rather than vdd, so they sit higher than the divider's at ss_cold (by 9 to 68 mV) and move by 13 to 18 mV at ff_hot. At ss_cold the string's output device has 0.27 V across it against a saturation voltage of 0.10 V, and its output conductance is 1.6 times that at tt, which is most of the rise in sensitivity there. The tuning runs have not been run at the crossings on the new string. The supply sensitivity is the block deck's third copy, 50 mV above the first, with the same ramp and enable.
+vvar1 and vvar2 at tt are 246.8 and 450.5 mV against the divider's 246.1 and 449.5 mV. The taps now follow the Vgs of the reference nfet over temperature rather than vdd, so they sit higher than the divider's at ss_cold (by 9 to 68 mV) and 4 to 15 mV higher at ff_hot. At ss_cold the string's output device has 0.27 V across it against a saturation voltage of 0.10 V, and its output conductance is 1.6 times that at tt, which is most of the rise in sensitivity there. The tuning runs have not been run at the crossings on the new string. The supply sensitivity is the block deck's third copy, 50 mV above the first, with the same ramp and enable.
 
