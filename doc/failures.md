@@ -302,7 +302,7 @@ At a fixed leg current I, a mirror node with capacitance proportional to WL sett
 
 ## Varactor biases on a current (review X8)
 
-The tap string of vvar0 to vvar3 now runs on a copy of the reference current in place of a divider across vdd. Block figures come from the bias_gen block deck at signoff's corners and at the crossings, with the headers of `benches/crossings.py`. The supply sensitivity is the deck's third copy 50 mV above its second.
+The tap string of vvar0 to vvar3 now runs on a copy of the reference current in place of a divider across vdd. Block figures come from the bias_gen block deck with the headers of `benches/crossings.py` (schematic). The first four attempts below ran without signoff's start-up file and the rest with it. The supply sensitivity comes from the deck's third copy, 50 mV above the first.
 
 - A single pfet_01v8_lvt copy off pgate (w=3.2, l=2) into the top of the string. pgate sits 0.78 V below vdd, so the copy saturates near 0.3 V, and the top tap (1.44 V at tt) leaves it 0.36 V. The top tap still moved 0.44 V/V between 1.7 and 1.8 V, and vvar3 350 mV/V against 681 mV/V for the divider (tt).
 - A copy off ref through an nfet into a wide pmos pair. ref moves only 1.7 mV from 1.7 to 1.8 V, but the nfet's slope turned that into 3% of string current, so the copy is now taken off pgate and folded through an nfet pair.
