@@ -443,3 +443,76 @@ def test_tank_deck_holds_the_sampler_open():
     lines = tune.tank_netlist(1.71, 4, 0.9)
     assert "Vsamp samp 0 0" in lines and "Vsamp_b samp_b 0 1.71" in lines
     assert "Xsampler p n samp samp_b sp sn 0 sampler" in lines
+
+
+# SUPPLY PUSHING
+
+def run_tank(frequency, stop=20e-9, step=6.25e-12, amplitude=0.8):
+    time = np.arange(0, stop, step)
+    return time, amplitude * np.sin(2 * np.pi * frequency * time)
+
+
+def test_pushing_gives_known_answer():
+    low, high = run_tank(3.2e9), run_tank(3.2e9 + 2e6)
+    assert tune.pushing(low, high, 10e-9, 0.05) == pytest.approx(40e6, rel=0.02)
+
+
+def test_pushing_keeps_its_sign():
+    low, high = run_tank(3.2e9), run_tank(3.2e9 - 0.5e6)
+    assert tune.pushing(low, high, 10e-9, 0.05) == pytest.approx(-10e6, rel=0.05)
+    assert tune.pushing(high, low, 10e-9, 0.05) == pytest.approx(10e6, rel=0.05)
+    assert tune.pushing(low, high, 10e-9, -0.05) == pytest.approx(10e6, rel=0.05)
+
+
+def test_pushing_reads_no_change_as_zero():
+    low = run_tank(3.1e9)
+    assert abs(tune.pushing(low, low, 10e-9, 0.05)) < 0.1e6
+
+
+def test_pushing_without_a_step_fails():
+    low, high = run_tank(3.2e9), run_tank(3.2e9 + 2e6)
+    for step in (0.0, float("nan")):
+        with pytest.raises(BenchError):
+            tune.pushing(low, high, 10e-9, step)
+
+
+def test_pushing_of_a_garbled_run_fails():
+    low = run_tank(3.2e9)
+    time, vdiff = run_tank(3.2e9 + 2e6)
+    vdiff[1700] = np.nan
+    with pytest.raises(BenchError):
+        tune.pushing(low, (time, vdiff), 10e-9, 0.05)
+    with pytest.raises(BenchError):
+        tune.pushing((time[:-1], vdiff), low, 10e-9, 0.05)
+
+
+def test_pushing_of_a_stopped_tank_fails():
+    low = run_tank(3.2e9)
+    time, vdiff = run_tank(3.2e9)
+    vdiff[time > 9e-9] = 0.0
+    with pytest.raises(BenchError):
+        tune.pushing(low, (time, vdiff), 10e-9, 0.05)
+
+
+def test_pushing_of_a_run_too_short_fails():
+    low, high = run_tank(3.2e9), run_tank(3.2e9, stop=12e-9)
+    with pytest.raises(BenchError):
+        tune.pushing(low, high, 10e-9, 0.05)
+
+
+def test_pushing_while_still_settling_fails():
+    low = run_tank(3.2e9)
+    time = low[0]
+    chirp = 2e6 / 5e-9
+    settling = (time, 0.8 * np.sin(2 * np.pi * (3.2e9 * time + chirp * time ** 2 / 2)))
+    with pytest.raises(BenchError):
+        tune.pushing(low, settling, 10e-9, 0.05)
+    with pytest.raises(BenchError):
+        tune.pushing(settling, low, 10e-9, 0.05)
+
+
+def test_pushing_deck_moves_every_supply_of_the_deck():
+    lines = tune.tank_netlist(1.8, 3, 0.8, supply="PWL(0 1.8 10n 1.8 10.5n 1.85)")
+    assert "Vsupply vdd 0 PWL(0 1.8 10n 1.8 10.5n 1.85)" in lines
+    assert "Ven en vdd 0" in lines and "Vsamp_b samp_b vdd 0" in lines
+    assert "Vb0 b0 vdd 0" in lines and "Vb1 b1 vdd 0" in lines and "Vb2 b2 0 0" in lines

@@ -341,3 +341,15 @@ The top end at ss had 7 MHz above tune_high (3.287 GHz), so the bank was widened
 - The ramp does not come from the bank's switches. The off-switch nodes clamp at about −0.28 V on the negative half-cycles and self-bias, but with 50 kΩ resistors holding them at the tank level the spread was still 2.98%. Over eleven sizings that put band 0 at 3.525 to 3.548 GHz at 1.54 V, the spread ran from 2.5 to 3.3% with no clear order, and the old bank read 2.61% on the same deck (experiment deck of the band-0 run at ff, ending after that window, not committed).
 - A second sizing (fixed MIM 19.3 µm, bank unit 7.9 µm, switches 3% wider, commit b364083) passed at ff with that window at 2.87%, but its larger step left the overlap at tt at 39.5% (2.910 to 3.505 GHz), short of the 40% that the tuning plan aims at, and the top end at ss at 3.316 GHz.
 - The kept sizing (fixed MIM 19.24 µm, bank unit 7.86 µm, switches 3% wider) passes at ff with that window at 2.85%. This check sits at its limit for any bank that lifts the top end at ss by 1%. It will move with the core's amplitude loop, so the tuning runs at ff must be repeated after every change to the core.
+
+## Varactor biases on a current (review X8)
+
+The tap string of vvar0 to vvar3 now runs on a copy of the reference current in place of a divider across vdd. Block figures come from the bias_gen block deck with the headers of `benches/crossings.py` (schematic). The first four attempts below ran without signoff's start-up file and the rest with it. The supply sensitivity comes from the deck's third copy, 50 mV above the first.
+
+- A single pfet_01v8_lvt copy off pgate (w=3.2, l=2) into the top of the string. pgate sits 0.78 V below vdd, so the copy saturates near 0.3 V, and the top tap (1.44 V at tt) leaves it 0.36 V. The top tap still moved 0.44 V/V between 1.7 and 1.8 V, and vvar3 350 mV/V against 681 mV/V for the divider (tt).
+- A copy off ref through an nfet into a wide pmos pair. ref moves only 1.7 mV from 1.7 to 1.8 V, but the nfet's slope turned that into 3% of string current, so the copy is now taken off pgate and folded through an nfet pair.
+- The fold with every device 8 µm long and an 80/8 µm pmos pair: vvar3 99 mV/V at tt, but the gate capacitance at 4 µA slowed the start of the bias currents from 29 to 84 ns and the taps' settling to 1.2 µs.
+- A string at 16 µA with resistors four times as wide: the larger copy on pgate slowed the start of the bias currents to 88 ns and the taps' settling to 290 ns at tt.
+- The kept fold (4 µm long devices, a 40/4 µm pair and a pull-down on the pair's gate while the top tap is low) was first sized in the block deck without signoff's start-up file. Under the kit's HSPICE-compatible mode (`ngbehavior=hsa`), which signoff sets, the same sizes put vvar3 37 mV and vvar0 9 mV below the divider's at tt, while the divider moved by under 6 mV between the two modes. Bench model's tuning runs then read lock vtune at 0.770 V against 0.796 V and Kvco −118.9 against −113.1 MHz/V at tt (signoff sim, commit 479434a). The copy is now two fingers sized in that mode. `benches/crossings.py` and the plain block decks run without the start-up file, and in that mode the folded copy at ss, 1.71 V, −40 °C put the top tap at 1.535 V and left its source only 0.175 V.
+- A pull-down on the pair's gate 4 µm long lifted the outputs past their level at enable, and their sinks' drains kicked ref, so the bias currents took 54 ns to start at ff and 79 ns at ff_hot. At 8 µm long they take 34 and 47 ns.
+- The block deck's supply copy was first held enabled from the operating point. At ss_rescap_low at 1.85 V that copy sat in the reference's zero-current state for the whole run (about 5 µA of supply), with the divider as well as with the new string, so the copy now ramps and enables like the first one. The reference's start-up has not been checked from an operating point with en already high at the other corners.
