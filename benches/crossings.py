@@ -182,6 +182,25 @@ def header(crossing, pdk_root):
     return "\n".join(lines) + "\n"
 
 
+# SIMULATOR SETTINGS
+# signoff starts every ngspice run with these settings, and the kit's devices read differently
+# without its HSPICE-compatible mode, so every run here takes the same ones.
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+def simulator_environment(folder):
+    """The environment of a run whose ngspice reads the settings above from folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+
+
 # DECK REWRITING
 
 LIB = re.compile(r"^[ \t]*\.lib[ \t]+\S*sky130\.lib\.spice[ \t]+\w+[ \t]*\n", re.I | re.M)
@@ -276,7 +295,7 @@ def run_command(bench, crossing, folder, pdk_root):
     result["circuits"] = {path.name: hashlib.sha1(path.read_bytes()).hexdigest()[:10]
                           for path in sources}
 
-    environment = dict(os.environ, SIGNOFF_HEADER=str(workdir / "header.spice"),
+    environment = dict(simulator_environment(folder / "spice"), SIGNOFF_HEADER=str(workdir / "header.spice"),
                        SIGNOFF_NETLIST=str(workdir / "cells.spice"), SIGNOFF_DIR=str(workdir),
                        SIGNOFF_CORNER=crossing.name, SIGNOFF_VDD=f"{crossing.vdd:g}",
                        SIGNOFF_TEMP=f"{crossing.temp:g}")
@@ -311,7 +330,8 @@ def run_one(bench, crossing, folder, pdk_root):
 
     with open(log, "w") as handle:
         code = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=handle,
-                              stderr=subprocess.STDOUT).returncode
+                              stderr=subprocess.STDOUT,
+                              env=simulator_environment(folder / "spice")).returncode
     text = log.read_text(errors="replace")
     fatal = re.search(FATAL, text, re.I | re.M)
     if code != 0 or fatal:

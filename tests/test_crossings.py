@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -202,6 +203,8 @@ cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 assert ".temp -40" in header and ".param vdd=1.71" in header
 assert ".subckt coil" in cells and ".subckt sampler" in cells
 assert os.environ["SIGNOFF_VDD"] == "1.71" and os.environ["SIGNOFF_TEMP"] == "-40"
+init = Path(os.environ["SPICE_USERINIT_DIR"], ".spiceinit").read_text()
+assert "set ngbehavior=hsa" in init and "set num_threads=1" in init
 print("fmin_ghz = 3.05")
 print("fmax_ghz = {high}")
 print("overlap_pct = 30")
@@ -231,3 +234,16 @@ def test_command_bench_misses_and_failures_are_problems(monkeypatch, tmp_path):
     assert result["problems"] == ["fmax_ghz = 3.2 misses tune_high"]
     result = command_run(monkeypatch, tmp_path, 3.3, 1)
     assert any(problem.startswith("failed") for problem in result["problems"])
+
+
+def test_block_runs_read_the_simulator_settings(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake_run(command, cwd, stdout, stderr, env):
+        seen["init"] = Path(env["SPICE_USERINIT_DIR"], ".spiceinit").read_text()
+        stdout.write("swing_vpk = 0.7\n")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(crossings.subprocess, "run", fake_run)
+    crossings.run_one("vco_startup", CORNERS["tt"], tmp_path, "/nokit")
+    assert "set ngbehavior=hsa" in seen["init"]
