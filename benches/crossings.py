@@ -109,6 +109,8 @@ BENCHES = {
                   Check("fmax_ghz", 3.28, None, "tune_high"),
                   Check("overlap_pct", 20, None, "tune_overlap")]),
 
+    "band_return": (["band_return_ns"],
+                    [Check("band_return_ns", None, 160, "the search's 16 settling cycles")]),
     "tune": (["fmin_ghz", "fmax_ghz", "overlap_pct", "lock_band", "lock_vtune_v",
               "kvco_lock_mhz_per_v"],
              [Check("fmin_ghz", None, 3.12, "tune_low"),
@@ -119,6 +121,8 @@ BENCHES = {
 # The tuning runs of bench model, as a command on the crossing's header and the cells it names,
 # as signoff gives them to it
 COMMANDS = {
+    "band_return": (["python3", "benches/characterise.py", "vco_start", "--band-return"],
+                    ["vco_core", "vco_bank", "coil", "bias_gen"]),
     "tune": (["python3", "benches/characterise.py", "model", "--tuning-only"],
              ["bias_gen", "vco_core", "vco_bank", "coil", "clk_buf", "div_tspc", "div8", "ref_buf",
               "sampler", "gm_pump", "loop_filter", "pfd_dz", "fll_cp"]),
@@ -139,6 +143,7 @@ BLOCK_OF = {
     "vco_gm": "vco_core",
     "vco_tune": "vco_core, vco_bank",
     "tune": "vco_core, vco_bank",
+    "band_return": "vco_core",
 }
 
 # Lines of a bench that hold a temperature or the supply in a form the general rules can't see.

@@ -533,14 +533,15 @@ def main(argv=()):
     parser.add_argument("--raw", nargs="+", metavar="FILE",
                         help="read the figures from finished runs instead of simulating")
     parser.add_argument("--band-return", action="store_true",
-                        help="with --raw, read the band-return figures")
+                        help="read the band-return figures with --raw, or make the band-return "
+                             "run alone at the corner's own condition (the crossings)")
     args = parser.parse_args(list(argv))
     if args.raw:
         return print_return_raw(args.raw) if args.band_return else print_raw(args.raw)
 
     try:
         corner = spice.signoff_corner()
-        if at_band_return(corner):
+        if args.band_return or at_band_return(corner):
             band_return_run(corner)
             return 0
         decks = _runs(corner)

@@ -72,16 +72,16 @@ XRS0 tap0 vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=36.3 $ 168 kohm
 
 * Followers have their body on vss like the varactors, so every output is its tap less a
 * threshold taken at the same source level as the section it biases.
-* 10 uA each holds the outputs near 5 kohm, so a feed current of a few tens of nA, as the
-* tank settles, moves them by a fraction of a millivolt and they recover within nanoseconds.
-XMF0 vdd tap0 vvar0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=1.16 ad=2.32 ps=8.58 pd=17.16 $ near threshold at 10 uA
-XMF1 vdd tap1 vvar1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=1.16 ad=2.32 ps=8.58 pd=17.16 $ near threshold at 10 uA
-XMF2 vdd tap2 vvar2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=1.16 ad=2.32 ps=8.58 pd=17.16 $ near threshold at 10 uA
-XMF3 vdd tap3 vvar3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=1.16 ad=2.32 ps=8.58 pd=17.16 $ near threshold at 10 uA
-XMK0 vvar0 ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ 10 uA, a copy of XM1
-XMK1 vvar1 ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ 10 uA, a copy of XM1
-XMK2 vvar2 ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ 10 uA, a copy of XM1
-XMK3 vvar3 ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ 10 uA, a copy of XM1
+* 20 uA each holds the outputs near 2.5 kohm. A falling vtune draws about 16 uA from each outer
+* output through the section feeds, and at 10 uA that sagged vvar0 by 32 mV at ff.
+XMF0 vdd tap0 vvar0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ near threshold at 20 uA, the density of the first cut
+XMF1 vdd tap1 vvar1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ near threshold at 20 uA, the density of the first cut
+XMF2 vdd tap2 vvar2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ near threshold at 20 uA, the density of the first cut
+XMF3 vdd tap3 vvar3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ near threshold at 20 uA, the density of the first cut
+XMK0 vvar0 ref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ 20 uA, twice XM1
+XMK1 vvar1 ref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ 20 uA, twice XM1
+XMK2 vvar2 ref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ 20 uA, twice XM1
+XMK3 vvar3 ref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ 20 uA, twice XM1
 * clear the outputs while disabled, so every start is the same
 XMVOFF0 vvar0 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMVOFF1 vvar1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

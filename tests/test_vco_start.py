@@ -601,3 +601,13 @@ def test_band_return_runs_only_at_its_condition():
     assert not vco_start.at_band_return(corner(-40, 1.89))
     assert not vco_start.at_band_return(corner(110, 1.71))
     assert not vco_start.at_band_return(corner(27, 1.8))
+
+
+def test_band_return_option_runs_it_at_any_condition(monkeypatch):
+    calls = []
+    typical = spice.Corner("header", "netlist", Path("."), "tt", 1.8, 27)
+    monkeypatch.setattr(vco_start.spice, "signoff_corner", lambda: typical)
+    monkeypatch.setattr(vco_start, "band_return_run", calls.append)
+    monkeypatch.setattr(vco_start, "_runs", lambda corner: pytest.fail("the corner's runs ran"))
+    assert vco_start.main(["--band-return"]) == 0
+    assert calls == [typical]

@@ -160,7 +160,7 @@ Machines here differ by up to 2.2 times. This one ran bench model's unchanged tu
 
 ## Control logic
 
-pll_ctrl (rtl/) is synthesisable SystemVerilog clocked by ref_clk. After reset it enables bias and oscillator, waits 1 µs, and searches the eight bands with preset asserted: three decisions from code 4, each counting ÷32 edges over exactly 512 reference cycles, and the final band is whichever of the two bracketing bands counted closer to 512 (code 0 is never counted, its count is taken as 2·count(1) − count(2)). It then releases preset into acquire in the fast gear, hands over to track after 8 quiet cycles, drops the gear after 100, and declares lock after 64 quiet cycles with the count within one of 512. Two consecutive active cycles in track are a loss. A search starts again only if lock has not returned within 2048 cycles, and a second failed search sets cal_fail. doc/logic.md has the sequence, the activity sampling and the bench cases in full.
+pll_ctrl (rtl/) is synthesisable SystemVerilog clocked by ref_clk. After reset it enables bias and oscillator, waits 1 µs, and searches the eight bands with preset asserted: three decisions from code 4, each counting ÷32 edges over exactly 512 reference cycles after 16 settling cycles, and the final band is whichever of the two bracketing bands counted closer to 512, the lower code on a tie. Code 0 is never a trial code, so where the decisions end on the bracket of codes 0 and 1 it gets one more window of its own (5.28 µs), and the search then takes 21.12 µs in place of 15.84 µs. It then releases preset into acquire in the fast gear, hands over to track after 8 quiet cycles, drops the gear after 100, and declares lock after 64 quiet cycles with the count within one of 512. Two consecutive active cycles in track are a loss. A search starts again only if lock has not returned within 2048 cycles, and a second failed search sets cal_fail. doc/logic.md has the sequence, the activity sampling and the bench cases in full.
 
 | Port | Dir | Width | Description |
 |---|---|---|---|
@@ -186,7 +186,7 @@ pll_ctrl (rtl/) is synthesisable SystemVerilog clocked by ref_clk. After reset i
 | 0x0 | CONTROL | rw | 0x00 | [0] restart (write 1, reads 0), [1] force, [3:2] monitor window k − 9, [6:4] forced band |
 | 0x1 | STATUS | ro, [1] w1c | 0x08 | [0] lock, [1] loss (sticky), [2] cal_fail, [3] gear, [6:4] state |
 | 0x2 | BAND | ro | 0x04 | [2:0] band, [5:4] searches since the last lock |
-| 0x3 | SEARCH_VALID | ro | 0x00 | bit n set when SEARCH_ERROR n holds a result of the last search |
+| 0x3 | SEARCH_VALID | ro | 0x00 | bit n set when code n was counted in the last search |
 | 0x4 to 0xB | SEARCH_ERROR0 to 7 | ro | 0x00 | count minus 512 for codes 0 to 7, two's complement, saturated |
 | 0xC | MONITOR_LOW | ro | 0x00 | monitor result [7:0], copies [15:8] to MONITOR_HIGH |
 | 0xD | MONITOR_HIGH | ro | 0x00 | monitor result [15:8] as held at the last MONITOR_LOW read |
