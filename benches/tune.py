@@ -363,39 +363,38 @@ def startup_deck(corner, raw, band, vtune):
     return "\n".join(lines) + "\n"
 
 
+def state_deck(title, corner, raw, band, state, vtune, analysis, saved, supply=None):
+    """One band run that continues the start-up state."""
+    netlist = coil_netlist(corner.netlist, state, Path(raw).with_suffix(".cells.spice"))
+    tank = tank_netlist(corner.vdd, band, vtune, supply=None if supply is None else f"{supply:.4f}")
+    lines = [
+        title,
+        f".include {corner.header}",
+        f".include {netlist}",
+        *tank,
+        "",
+        "* SETTLED STATE FROM THE START-UP RUN",
+        *initial_voltages(band_state(state, band)),
+        *spice.batch(raw, [analysis], saved),
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def band_deck(corner, raw, band, levels, state, least_settle=0.0, step=FINE_STEP):
     """Staircase of one band from the start-up state."""
     opens = window_opens(len(levels), max(settle_time(band), least_settle))
     stop = opens[-1] + MEASURE
-    netlist = coil_netlist(corner.netlist, state, Path(raw).with_suffix(".cells.spice"))
-    lines = [
-        f"tune band {band}",
-        f".include {corner.header}",
-        f".include {netlist}",
-        *tank_netlist(corner.vdd, band, vtune_source(levels, opens)),
-        "",
-        "* SETTLED STATE FROM THE START-UP RUN",
-        *initial_voltages(band_state(state, band)),
-        *spice.batch(raw, [f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic"], SAVED),
-    ]
-    return "\n".join(lines) + "\n", opens, stop
+    text = state_deck(f"tune band {band}", corner, raw, band, state, vtune_source(levels, opens),
+                      f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", SAVED)
+    return text, opens, stop
 
 
 def pushing_deck(corner, raw, band, vtune, state, supply, stop):
     """The lock band held at the lock vtune from the start-up state, at one supply."""
-    netlist = coil_netlist(corner.netlist, state, Path(raw).with_suffix(".cells.spice"))
-    lines = [
-        f"tune pushing in band {band} at {supply:.3f} V",
-        f".include {corner.header}",
-        f".include {netlist}",
-        *tank_netlist(corner.vdd, band, f"{vtune:.5f}", supply=f"{supply:.4f}"),
-        "",
-        "* SETTLED STATE FROM THE START-UP RUN",
-        *initial_voltages(band_state(state, band)),
-        *spice.batch(raw, [f"tran {COARSE_STEP:.4e} {stop:.4e} {stop - MEASURE:.4e} "
-                           f"{COARSE_STEP:.4e} uic"], ["v(p)", "v(n)"]),
-    ]
-    return "\n".join(lines) + "\n"
+    return state_deck(f"tune pushing in band {band} at {supply:.3f} V", corner, raw, band, state,
+                      f"{vtune:.5f}",
+                      f"tran {COARSE_STEP:.4e} {stop:.4e} {stop - MEASURE:.4e} "
+                      f"{COARSE_STEP:.4e} uic", ["v(p)", "v(n)"], supply=supply)
 
 
 def pushing(low, high, opening, step):

@@ -479,12 +479,13 @@ def run_figures(vectors):
     return values, settled
 
 
-def print_raw(paths):
-    """Figures of runs made elsewhere (the crossings), one raw file each."""
+def print_raw(paths, figures=run_figures):
+    """Figures of runs made elsewhere (the crossings), one raw file each. figures gives the
+    values of a run and whether it settled."""
     failed = False
     for path in paths:
         try:
-            values, settled = run_figures(loopmeas.read_raw(path, SAVED))
+            values, settled = figures(loopmeas.read_raw(path, SAVED))
         except MeasureError as error:
             print(f"vco_start: {path}: {error}", file=sys.stderr)
             failed = True
@@ -512,22 +513,6 @@ def band_return_run(corner):
         print(f"{key} = {value:.4g}")
 
 
-def print_return_raw(paths):
-    """Band-return figures of runs made elsewhere (the crossings), one raw file each."""
-    failed = False
-    for path in paths:
-        try:
-            values = return_figures(loopmeas.read_raw(path, SAVED))
-        except MeasureError as error:
-            print(f"vco_start: {path}: {error}", file=sys.stderr)
-            failed = True
-            continue
-        print(f"# {path}")
-        for key, value in values.items():
-            print(f"{key} = {value:.4g}")
-    return 1 if failed else 0
-
-
 def main(argv=()):
     parser = argparse.ArgumentParser(prog="vco_start")
     parser.add_argument("--raw", nargs="+", metavar="FILE",
@@ -537,7 +522,9 @@ def main(argv=()):
                              "run alone at the corner's own condition (the crossings)")
     args = parser.parse_args(list(argv))
     if args.raw:
-        return print_return_raw(args.raw) if args.band_return else print_raw(args.raw)
+        if args.band_return:
+            return print_raw(args.raw, lambda vectors: (return_figures(vectors), True))
+        return print_raw(args.raw)
 
     try:
         corner = spice.signoff_corner()

@@ -342,6 +342,8 @@ The top end at ss had 7 MHz above tune_high (3.287 GHz), so the bank was widened
 - A second sizing (fixed MIM 19.3 µm, bank unit 7.9 µm, switches 3% wider, commit b364083) passed at ff with that window at 2.87%, but its larger step left the overlap at tt at 39.5% (2.910 to 3.505 GHz), short of the 40% that the tuning plan aims at, and the top end at ss at 3.316 GHz.
 - The kept sizing (fixed MIM 19.24 µm, bank unit 7.86 µm, switches 3% wider) passes at ff with that window at 2.85%. This check sits at its limit for any bank that lifts the top end at ss by 1%. It will move with the core's amplitude loop, so the tuning runs at ff must be repeated after every change to the core.
 
+The core's wider class-B pair then added about 28 fF across p and n, so the fixed MIM was cut to take it back. At 18.87 µm the tuning runs gave 2.780 to 3.340 GHz at ss and 3.099 to 3.759 GHz at ff (commit 2988662 with that MIM, the first bias_gen), which left the bottom at ff only 0.7% under tune_low against 1.1% before. At 19.0 µm they give 2.772 to 3.324 GHz at ss and 3.087 to 3.740 GHz at ff, 1.3% and 1.1% inside the two ends (commit c5b4925).
+
 ## Varactor biases on a current (review X8)
 
 The tap string of vvar0 to vvar3 now runs on a copy of the reference current in place of a divider across vdd. Block figures come from the bias_gen block deck with the headers of `benches/crossings.py` (schematic). The first four attempts below ran without signoff's start-up file and the rest with it. The supply sensitivity comes from the deck's third copy, 50 mV above the first.
@@ -353,3 +355,5 @@ The tap string of vvar0 to vvar3 now runs on a copy of the reference current in 
 - The kept fold (4 µm long devices, a 40/4 µm pair and a pull-down on the pair's gate while the top tap is low) was first sized in the block deck without signoff's start-up file. Under the kit's HSPICE-compatible mode (`ngbehavior=hsa`), which signoff sets, the same sizes put vvar3 37 mV and vvar0 9 mV below the divider's at tt, while the divider moved by under 6 mV between the two modes. Bench model's tuning runs then read lock vtune at 0.770 V against 0.796 V and Kvco −118.9 against −113.1 MHz/V at tt (signoff sim, commit 479434a). The copy is now two fingers sized in that mode. `benches/crossings.py` and the plain block decks run without the start-up file, and in that mode the folded copy at ss, 1.71 V, −40 °C put the top tap at 1.535 V and left its source only 0.175 V.
 - A pull-down on the pair's gate 4 µm long lifted the outputs past their level at enable, and their sinks' drains kicked ref, so the bias currents took 54 ns to start at ff and 79 ns at ff_hot. At 8 µm long they take 34 and 47 ns.
 - The block deck's supply copy was first held enabled from the operating point. At ss_rescap_low at 1.85 V that copy sat in the reference's zero-current state for the whole run (about 5 µA of supply), with the divider as well as with the new string, so the copy now ramps and enables like the first one. The reference's start-up has not been checked from an operating point with en already high at the other corners.
+
+With the wider class-B pair and the bank trimmed for it, bench model's tuning runs at ff failed their steadiness check in band 2 at 0.35 V: the two halves of that window differed by 2.03 MHz after the section offsets' correction, against 2 MHz (bench model's tuning runs through `signoff sim` at ff, schematic, commit 6519466 with the fixed MIM at 19.0 µm). vvar0 sagged from 36 to 4 mV and vvar3 from 668 to 647 mV over the staircase. Each falling vtune step draws about 16 µA from each outer output through the section feeds, and the followers at 10 µA lifted their Vgs by about 30 mV to carry it, which the correction by the section nodes' offset follows only in part. The followers and their sinks now run at 20 µA with twice the width, so their Vgs is the same and their output resistance half. The three corners then pass, with pushing of 23.5, 33.1 and 15.5 MHz/V at tt, ss and ff (the same runs at each corner, commit c5b4925).
