@@ -21,16 +21,18 @@ XMtail2 s2 ib_pump vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.
 XMin1 d1 sp s1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low Vth keeps the tails in saturation at 0.5 V input
 XMin2 d2 sn s2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low Vth keeps the tails in saturation at 0.5 V input
 * 2/Rdeg sets gm, so gm times the filter resistor is a poly ratio
-* 282 um in all gives 0.85 uS at tt averaged over a reference period with the 9.4 ns window. The
-* sampler's dummy switches took out the switches' signal-dependent charge, which had lifted the
-* held slope by 5 to 11%, so the degeneration was shortened from 326 um to hold the loop gain.
+* 260 um in all gives about 0.9 uS at tt averaged over a reference period with the 9.4 ns
+* window. The sampler's dummy switches took out the switches' signal-dependent charge, which had
+* lifted the held slope by 5 to 11%, and the oscillator's flatter amplitude over the bands later
+* lowered the swing at the lock points by 5 to 11%, so the degeneration went from 326 to 282 and
+* then 260 um to hold the loop gain.
 * The held slope is lower at ss than at ff, so this centres the bandwidth window between the ss
 * and ff lock points.
 * Rdeg is drawn in two halves. The kit lumps half of a resistor's substrate capacitance at each
 * end, and in one piece the charge it takes after an input step came through the mirrors and
 * inflated the first window. The midpoint does not move for a differential input.
-XRdeg1 s1 sdeg vss sky130_fd_pr__res_xhigh_po w=0.35 l=141
-XRdeg2 sdeg s2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=141
+XRdeg1 s1 sdeg vss sky130_fd_pr__res_xhigh_po w=0.35 l=130
+XRdeg2 sdeg s2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=130
 
 * GEAR
 XMgtail1 t1 ib_pump vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 3 uA more in gear
@@ -40,7 +42,7 @@ XMgswitch2 s2 gear t2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=
 * Rgear in parallel and four times the tail current give 16 times the gm in gear
 * The xhigh_po voltage coefficient turns the resistance negative near 60 V on a short narrow resistor, and Newton found such a false operating point, so Rgear is wide and long
 XMgres1 s1 gear g1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ Ron well under Rgear
-XRgear g1 g2 vss sky130_fd_pr__res_xhigh_po w=2 l=71.2 $ scaled with Rdeg
+XRgear g1 g2 vss sky130_fd_pr__res_xhigh_po w=2 l=65.6 $ scaled with Rdeg
 XMgres2 s2 gear g2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ Ron well under Rgear
 
 * PMOS LOADS

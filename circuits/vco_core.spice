@@ -9,7 +9,7 @@ XEC cm en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.5
 
 * BIAS MIRROR
 XMD ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 20 uA reference diode
-XMT tail ib_vco vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 as=15.95 ad=14.5 ps=116.96 pd=105.8 $ 50 times for 1 mA, Gm.Rp of 1.5 in band 7 without the class-C pair
+XMT tail ib_vco vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 as=18.85 ad=17.4 ps=138.12 pd=126.96 $ 60 times for 1.2 mA, Gm.Rp of 1.5 in band 7 with band 0's regulated bias at every crossing
 
 * CLASS-B PAIR
 * Low threshold, so the tail keeps its headroom at ss, 1.71 V and -40 C. With the standard device
