@@ -215,6 +215,10 @@ Start-up, tank level and current come from crossings run `vcocore_after` of the 
 
 Gm.Rp at the start-up operating point stays just under 2 at ss_cold. The deck holds en high from the start, so in its operating point the amplitude loop has driven the class-C gates to the rail, the class-C NMOS sits in triode and pulls the tank down to 0.67 V, and the class-B tail is in triode with it. The attempts above read 1.51 (first cut), 1.76 (attempt 4), 1.96 (attempt 5) and 1.85 and 1.91 with class-B pairs of 24 and 36 µm. A real start passes through that state only if the tank never starts, and the transient runs start within 56 to 135 ns at every crossing, but the figure stays unmet (open).
 
+With the bank trimmed for the wider pair and the varactor biases on a current, the Gm.Rp deck read 1.47 with band 0's regulated bias at ff, res and cap high, against 1.5, and 1.97 at the cold start-up operating point (crossings run `oscillator`, commit c5b4925). A 1.1 mA tail gave 1.52 and 1.97, and the kept 1.2 mA tail gives 1.58 and 1.98, with 1.74 regulated at ss_cold (crossings runs `tail` and `tail12`). The core's current hardly moves (1.83 mA at ss_cold, 2.23 mA at ff, res and cap high), because the class-C PMOS sets it.
+
+The same revision lowered the regulated swing in the bands where the loop locks, because the amplitude now varies less from band to band (0.72 to 0.85 V at ss against 0.65 to 0.95 V). The swing at the lock point fell from 0.941 to 0.839 V at ss and from 0.853 to 0.813 V at tt, and with the bank's larger step the choice region reached further towards the window's top. Bench model then read 2.23 MHz of bandwidth at ss against 2.25, and 1.015 µs of settling after a 1% step at tt against 1 µs (two-core clean-clone rehearsal at commit c5b4925, stopped once both were read). gm_pump's degeneration went from 282 to 260 µm, which gives 2.42 to 2.83 MHz at ss, 2.87 to 3.34 MHz at tt and 3.14 to 3.65 MHz at ff, peaking of at most 1.12 dB and step settling of 0.82 to 0.86 µs (`signoff sim` of bench model at each corner, commit a0023ab, schematic and model).
+
 ## Tuning runs and loop bench within the CPU budget (review X1)
 
 Each attempt is a signoff sim or an experiment deck at tt, schematic, named by its run folder under `build/`.
