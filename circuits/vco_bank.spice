@@ -2,7 +2,7 @@
 .subckt vco_bank p n vtune b0 b1 b2 vvar0 vvar1 vvar2 vvar3 vss
 
 * FIXED TANK CAPACITANCE
-XCF p n sky130_fd_pr__cap_mim_m3_1 w=19.0 l=19.0 $ 733 fF, trimmed with the bank units for 1% above 3.28 GHz at ss and the bottom at ff near 3.086 GHz
+XCF p n sky130_fd_pr__cap_mim_m3_1 w=19.06 l=19.06 $ 738 fF, trimmed with the bank units for about 1.2% above 3.28 GHz at ss and 1.1% below 3.12 GHz at ff
 
 * BANK BIT 0
 XC0p p s0p sky130_fd_pr__cap_mim_m3_1 w=7.86 l=7.86 $ 128 fF a side gives a step near 2.1 percent
