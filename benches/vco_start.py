@@ -413,11 +413,11 @@ RETURN_RAW = "vco_band_return"
 
 SKEWED_STOP = 300e-9            # start-up near 130 ns at tt, and a 100 ns steady window after it
 SKEWED_STEP = 12.5e-12
-# The deck's steady window (600 to 700 ns) is set by ss, which starts in about 210 ns. tt starts
-# within 130 ns and reads a wander of 0.09 MHz over 400 to 500 ns, and ff within 70 ns and
-# 0.05 MHz over 200 to 300 ns, so their runs take the window and the band changes 200 and
-# 400 ns earlier.
-EARLIER = {"tt": 200e-9, "ff": 400e-9}
+# The deck's steady window (600 to 700 ns) is set by ss, which starts in about 130 ns. tt and ff
+# start within 60 ns, so their runs take the window and the band changes 200 ns earlier. At ff
+# the frequency still settles with a time constant near 40 ns after the start, and over 200 to
+# 300 ns it fell by 0.7 MHz.
+EARLIER = {"tt": 200e-9, "ff": 200e-9}
 
 
 def _runs(corner):

@@ -372,17 +372,17 @@ this revision answers. The other findings of that review are still open.
        PMOS pair of its own, and the followers run at 20 µA. The tuning
        runs measure the pushing in the lock band at the lock point from two
        runs 50 mV apart: 69.0, 116.3 and 57.3 MHz/V at tt, ss and ff with
-       the first bias_gen (commit 1c07a65), and 23.5, 33.1 and 15.5 MHz/V
-       now (commit c5b4925), both schematic.
+       the first bias_gen and core (commit 1c07a65), and PUSHING now
+       (RUN), both schematic.
      - The figure pushing_mhz_per_v of bench model at every corner, and the
        bias_gen block bench's tap sensitivity at the crossings.
    * - X13
      - The top end at ss had 7 MHz above tune_high before the bank's wiring.
      - moderate
      - The bank's fixed MIM is smaller and its units larger, so the coverage
-       widens at both ends. The tuning runs give 3.324 GHz at the top at ss
-       (1.3% above 3.28 GHz) and 3.087 GHz at the bottom at ff (1.1% below
-       3.12 GHz), with 27% overlap at ss (commit c5b4925, schematic).
+       widens at both ends. The tuning runs give 3.321 GHz at the top at ss
+       (1.2% above 3.28 GHz) and 3.088 GHz at the bottom at ff (1.0% below
+       3.12 GHz), with 27% overlap at ss (commit d661558, schematic).
      - The tuning rows of bench model at every corner, and the tune command
        at the crossings in doc/crossings.md.
 
@@ -431,13 +431,14 @@ after it.
      - At ss, 1.71 V, −40 °C the oscillator started after about 380 ns and
        stopped after a step of the bank from code 0 to 7.
      - serious
-     - The class-B pair is on nfet_01v8_lvt, twice as wide, on a 1 mA tail,
-       and the tank level is lifted by 75 µA through its feed, so the tail
-       keeps its headroom when the class-C gates are regulated below
+     - The class-B pair is on nfet_01v8_lvt, twice as wide, on a 1.2 mA
+       tail, and the tank level is lifted by 75 µA through its feed, so the
+       tail keeps its headroom when the class-C gates are regulated below
        threshold. The start preset's tap sits at about 60% of the target
        swing and the amplitude integrator is 1.4 pF. The core starts within
-       135 ns at ss_cold and returns within 93 ns of any step there.
-     - The Gm.Rp deck at the crossings (1.96 at the cold start-up operating
+       117 ns at ss_cold and returns within 94 ns of any step there
+       (crossings run ``final``, commit d661558, schematic).
+     - The Gm.Rp deck at the crossings (1.97 at the cold start-up operating
        point against 2, listed as vco_gm_start_cold), row vco_band_return,
        and the tuning runs at the crossings in doc/crossings.md.
    * - U3
@@ -445,7 +446,7 @@ after it.
        where the collapse never happened.
      - serious
      - The Gm.Rp deck also holds band 0's regulated class-C bias against
-       band 7's tank (1.52 to 2.10 at the crossings against 1.5). Row
+       band 7's tank (1.57 to 2.23 at the crossings against 1.5). Row
        vco_band_return starts from band 0's settled state, steps the code to
        7, 0, 4 and 0, and is judged at −40 °C and 1.71 V at every corner's
        process, against the search's 16 settling cycles (160 ns).

@@ -15,17 +15,19 @@ demsspll is a 3.2 GHz integer-N sub-sampling PLL for the ADC clock of a receiver
 
 ## Results
 
-Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. Unless a table names another run, the figures come from the clean-clone run of `.ci/run` at commit 352561d on eight cores (empty HOME). Its oscillator and tuning figures are the same as those of the two-core rehearsal at commit e85fb39, whose circuits they share. Figures marked signoff sim come from `signoff sim` of one bench at one corner, with other simulations on the machine. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
+Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. Unless a table names another run, the figures come from the two-core clean-clone rehearsal of `.ci/run` at commit d661558 (`taskset -c 0,1`, empty HOME). Figures marked signoff sim come from `signoff sim` of one bench at one corner, with other simulations on the machine. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
 
 ### Where it stands
 
-- The oscillator starts and holds its swing and frequency at every corner. Its common-mode loop now runs at 2.6 ns, well inside the amplitude loop, and band 0 at ff no longer holds a limit cycle. A band change still takes 61 to 100 ns to settle by bench vco_start's measure, against the 30 ns of the project's own rows, which stay unmet after three attempts. That measure cannot see a longer tail, and at ss the swing takes about 400 ns over a change from band 4 to band 0. At ss, 1.71 V, −40 °C the oscillator stops after a step from code 0 to 7.
-- Bench model measures the tuning itself, and the tuning rows are met at tt, ss and ff and at three of the four crossings. At ss, 1.71 V, −40 °C its start-up run is too short for the oscillator's 380 ns start. Its staircase reads the bands 2 to 5 MHz low at tt, which is recorded as an open item.
+- The oscillator's class-B pair is on low-threshold devices with a 1.2 mA tail, so it starts within 117 ns and comes back after every step of the bank's code at every corner and at the four crossings, ss, 1.71 V, −40 °C included. After each step from band 0's settled state, judged at −40 °C and 1.71 V at every corner's process, the swing returns within 16 settling cycles of the band search (row vco_band_return). With band 0's regulated bias its small-signal Gm·Rp against band 7's tank is 1.57 to 2.23 at the crossings, and at the start-up operating point it is 1.97 at ss, 1.71 V, −40 °C against the plan's 2 (listed). A band change still takes 60 to 100 ns to settle within 2% by the 30 ns rows' measure, which stay out of reach.
+- The varactor sections' biases run on a copy of the reference current, which cuts the oscillator's supply pushing at the lock point to 22, 33 and 13 MHz/V at tt, ss and ff, from 69, 116 and 57 MHz/V with the string across vdd.
+- Bench model measures the tuning itself, and the tuning rows are met at tt, ss and ff and at the four crossings. The coverage was widened at both ends, so the top end at ss keeps 1.2% above 3.28 GHz and the bottom at ff 1.0% below 3.12 GHz. Its staircase reads the bands 2 to 5 MHz low at tt, which is recorded as an open item.
+- The band search counts code 0 in a window of its own where its decisions end on the bracket of codes 0 and 1, so the chosen band is always the nearer of two counted codes.
 - In the model, bandwidth, peaking, settling after reset and after a 1% step, the absence of a search on the step and the dead-zone margin are met at every corner.
-- The sampler carries half-size dummy switches on samp_b, and the detector's block runs drive it at the tank level of the same bench's start-up run. Bench sampler meets the reference spur at every corner, with the sampler's load step on the tank as its main term. The static phase error under mismatch is not met (worst 20.4 to 21.8 ps against 10 ps), because the gm pump's own offset current spreads by about 90 nA and resizing its mirrors alone cannot cut it by the factor of three needed.
+- The sampler carries half-size dummy switches on samp_b, and the detector's block runs drive it at the tank level of the same bench's start-up run. Bench sampler meets the reference spur at every corner, with the sampler's load step on the tank as its main term. The static phase error under mismatch is not met (worst 14.6 to 16.4 ps against 10 ps), because the gm pump's own offset current spreads by about 90 nA and resizing its mirrors alone cannot cut it by the factor needed.
 - The helper PFD's track dead zone is set by a ratio of MIM capacitors times the reference period. On the helper pump's charge it reads 337 to 449 ps at tt, ss and ff at both temperature ends and both supply ends, against 295 to 500 ps. The helper pump's unit sources now dump into nodes held at their outputs' voltage, so they lose at most 21 ps of a pulse.
 - On transistors the split lock run settles at every corner. The ten cycles of the whole transistor loop count one div32 edge each reference period at every corner and correct beyond the trimmed oscillator's free drift by at least 0.69 of the model's correction at every corner.
-- The control logic passes its reset test, its synthesis check and all 33 cases of its bench around the model.
+- The control logic passes its reset test, its synthesis check and all 34 cases of its bench around the model.
 
 ### Oscillator (bench vco_start, schematic)
 
@@ -45,33 +47,33 @@ A band change that has not settled reads as the length of its 100 ns segment. Th
 
 Bench model measures the tuning table itself and prints the tuning rows from it. One start-up run of 400 ns in band 4 gives the state from which each band runs a staircase of vtune from the top down, after 2 ns in band 4, 50 ns in bands 3 and 5, 60 ns in bands 2 and 6 and 70 ns elsewhere for the band change to settle, over seven levels from rail to rail (0, 0.35 to vdd − 0.35 V in five steps, and vdd), so that the model never clamps the tuning flat. The rows are judged over the control window alone. Each level is read over 16 VCO cycles right after its step, and its frequency is moved to the level's vtune by the offset of the outer varactor sections' nodes from their settled biases. A staircase of 45 ns steps in band 3 at tt still reads 2 to 5 MHz higher after the same correction, because the swing and bias_gen's outer taps take 40 ns and more to settle after each step (pending item tune_lag).
 
-| Corner | Bands cover | Least overlap | Step, span | Search picks | Kvco there | Lock-range Kvco spread |
-|---|---|---|---|---|---|---|
-| tt | 2.921 to 3.474 GHz | 44.7% | 1.96%, 3.62% | band 3, 0.796 V | −113.1 MHz/V | ±3.9% |
-| ss | 2.771 to 3.287 GHz | 32.0% | 2.00%, 3.07% | band 0, 1.110 V | −106.2 MHz/V | ±9.3% |
-| ff | 3.086 to 3.685 GHz | 55.3% | 1.92%, 4.25% | band 6, 0.910 V | −104.8 MHz/V | ±2.3% |
+| Corner | Bands cover | Least overlap | Step, span | Search picks | Kvco there | Lock-range Kvco spread | Supply pushing |
+|---|---|---|---|---|---|---|---|
+| tt | 2.919 to 3.520 GHz | 41.2% | 2.14%, 3.68% | band 3, 0.942 V | −110.4 MHz/V | ±4.5% | 22.0 MHz/V |
+| ss | 2.769 to 3.321 GHz | 27.1% | 2.15%, 3.07% | band 1, 0.663 V | −113.2 MHz/V | ±10.7% | 33.0 MHz/V |
+| ff | 3.088 to 3.732 GHz | 53.0% | 2.08%, 4.33% | band 6, 0.975 V | −105.6 MHz/V | ±3.1% | 12.7 MHz/V |
+
+The supply pushing comes from two more runs in the lock band at the lock point, started from the start-up run's state with every supply of the deck (bias_gen's included) at vdd and 50 mV higher, and read over the same 16 cycles after 150 ns. With the first bias_gen, whose string ran across vdd, the same runs read 69.0, 116.3 and 57.3 MHz/V at tt, ss and ff (commit 1c07a65, with the core and bank of that time). At the crossings they read 61.3 MHz/V at ss, 1.71 V, −40 °C, which has not been traced, and −3.8 to 35.2 MHz/V at the other three (crossings run `final`, commit d661558). The band-change tail is still settling when they are read, so each figure carries about ±2 MHz/V.
 
 Every frequency in this README is read at 50 steps a VCO cycle, where ngspice's trapezoidal rule runs an oscillator slow by its frequency warping, (2/h) atan(ωh/2) in place of ω. At 3.2 GHz that is 0.13%, or 4.2 MHz, so the circuit itself runs about that much faster, and locks about 37 mV higher in vtune, than these tables say. The runs at 25 steps a cycle read 16.7 MHz slow, and the loop bench moves their frequencies to 50 steps by the warping of their own time steps.
 
-The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, and all three rows are met, the top end at ss by 7 MHz. The lock-range Kvco spread is the plan's ±5% item, which ss misses. The tuning runs have not been run at the four crossings on this oscillator (pending item tune_steady_ss_crossings). `doc/tuning.png` is drawn by `benches/plot_tuning.py` from the three tables of the rehearsal at commit 70de7bb (schematic), whose tuning runs are those of the last commit.
+The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, and all three rows are met, the top end at ss by 41 MHz (1.2%) and the bottom at ff by 32 MHz (1.0%). The bank's fixed MIM is smaller and its units larger than before, which widened the coverage at both ends, and the core's wider class-B pair adds about 28 fF across the tank, which the fixed MIM takes back. The larger band step widens the search's choice region, and the lock-range Kvco spread, the plan's ±5% item, is ±10.7% at ss. The tuning runs pass at the four crossings too (doc/crossings.md). `doc/tuning.png` is drawn by `benches/plot_tuning.py` from the three tables of this rehearsal (schematic).
 
 ![Tuning curves](doc/tuning.png)
 
 ### Loop dynamics (bench model, real-number model with block parameters from the same run)
 
-Figures of the clean-clone run of `.ci/run` at commit 352561d on eight cores (empty HOME).
-
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth, every band at every lock point | 2.72 to 3.14 MHz | 2.52 to 3.12 MHz | 2.95 to 3.30 MHz | 2.25 to 3.75 MHz |
-| Peaking, worst | 0.99 dB | 0.86 dB | 1.15 dB | 1.5 dB |
-| Settled within 5 ps after reset, search included | 17.6 µs | 17.9 µs | 18.0 µs | 25 µs |
-| Settled within 5 ps after a ±1% reference step | 0.73 µs | 0.65 µs | 0.82 µs | 1 µs |
+| Bandwidth, every band at every lock point | 2.89 to 3.36 MHz | 2.43 to 2.84 MHz | 3.16 to 3.67 MHz | 2.25 to 3.75 MHz |
+| Peaking, worst | 0.95 dB | 0.88 dB | 1.12 dB | 1.5 dB |
+| Settled within 5 ps after reset, search included | 17.9 µs | 23.0 µs | 17.8 µs | 25 µs |
+| Settled within 5 ps after a ±1% reference step | 0.80 µs | 0.93 µs | 0.83 µs | 1 µs |
 | Searches after the step | 0 | 0 | 0 | 0 |
-| Least quiet track dead zone, and the model's from fll_cp's charge | 244 ps, 384 to 396 ps | 220 ps, 331 to 352 ps | 175 ps, 433 to 439 ps | dead zone at least 50 ps above it, at most 500 ps |
-| CPU of the bench, tuning runs included | 9.4 min | 9.0 min | 10.0 min | 10 min (plan) |
+| Least quiet track dead zone, and the model's from fll_cp's charge | 249 ps, 384 to 396 ps | 222 ps, 331 to 352 ps | 175 ps, 433 to 439 ps | dead zone at least 50 ps above it, at most 500 ps |
+| CPU of the bench, tuning and pushing runs included | 9.2 min | 8.8 min | 9.5 min | 10 min (plan) |
 
-The held-sample slope is taken at the swing that the lock band reads at the lock point's vtune (0.853 V at tt, 0.941 V at ss, 0.857 V at ff), with the sampler driven through 20 Ω, the reactance of the tank capacitance at 3.2 GHz, at the tank level that the bench's own start-up run gives (0.953 V at tt). It comes out 15.8 mV/ps at tt, 15.9 at ss and 16.5 at ff. The dummy switches took out the switches' signal-dependent charge, which had lifted the slope by 6 to 11%, so the pump's degeneration was shortened from 326 to 282 µm of poly (0.83 µS at tt) to hold the loop gain. gm times the filter resistor holds within 3%. At ss the −1% step asks for a frequency below band 0, the band that the search picks there, so the −1% cases are run and reported but not judged, and for the dead zone only their hand-over after reset counts. Each band's lock point is moved to 3.2 GHz with Kvco scaled as the cube of frequency, because every band holds the same total capacitance at 3.2 GHz. Every band meets the bandwidth row at every lock point, so the plan's 2-bit gm code was not needed.
+The held-sample slope is taken at the swing that the lock band reads at the lock point's vtune (0.818 V at tt, 0.845 V at ss, 0.828 V at ff), with the sampler driven through 20 Ω, the reactance of the tank capacitance at 3.2 GHz, at the tank level that the bench's own start-up run gives (1.093 V at tt). It comes out 15.5 mV/ps at tt, 13.9 at ss and 16.4 at ff. The oscillator's amplitude now varies less from band to band, so the swing in the bands where the loop locks fell by 5 to 11%, and the pump's degeneration was shortened from 282 to 260 µm of poly (0.885 µS at tt) to hold the loop gain. gm times the filter resistor reads 0.0247 at tt, 0.0233 at ss and 0.0259 at ff, a spread of ±5% where the plan allows ±3%. At ss the search counts code 0 at some of the lock points that it can choose, which is why settling after reset takes 23.0 µs there. Each band's lock point is moved to 3.2 GHz with Kvco scaled as the cube of frequency, because every band holds the same total capacitance at 3.2 GHz. Every band meets the bandwidth row at every lock point, so the plan's 2-bit gm code was not needed.
 
 ### Detector (bench sampler, schematic)
 
@@ -84,14 +86,14 @@ Bench sampler holds ref_buf, the sampler, gm_pump and bias_gen on a tank stand-i
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Reference spur (ripple term, load-step term) | −49.0 dBc (−78.0, −49.3) | −46.0 dBc (−75.7, −46.3) | −51.2 dBc (−69.1, −52.4) | −40 dBc |
-| Static phase error, nominal | 3.6 ps | 5.5 ps | 2.6 ps | |
-| Static phase error, worst of ten mismatch samples | 20.4 ps | 21.7 ps | 21.8 ps | 10 ps |
-| Samples over 10 ps | 3 of 10 | 3 of 10 | 3 of 10 | |
+| Static phase error, nominal | 3.3 ps | 5.2 ps | 2.4 ps | |
+| Static phase error, worst of ten mismatch samples | 14.6 ps | 15.0 ps | 16.4 ps | 10 ps |
+| Samples over 10 ps | 3 of 10 | 4 of 10 | 3 of 10 | |
 | Held common mode against the tank's | +61 mV | +39 mV | +83 mV | ±100 mV (own row) |
 | Worst small-signal \|Kvco\| over the window | 179 MHz/V | 146 MHz/V | 223 MHz/V | |
-| CPU a run, nominal and samples | 26 to 42 s | 28 to 34 s | 26 to 33 s | 20 s (plan) |
+| CPU a run, nominal and samples | 24 to 29 s | 24 to 30 s | 26 to 31 s | 20 s (plan) |
 
-Every figure comes from the clean-clone run at commit 352561d. The small-signal |Kvco| lies above the 104 to 113 MHz/V of the lock points, so it bounds them. The static error misses at every corner (pending item static_phase_error). The pump's zero-charge level spreads by 83 to 115 mV (sigma) of held sample, about 90 nA of output current from its tails and mirrors at 1 µA a leg, while the sampler's pedestal spreads by under 1 mV. At ss, 1.71 V, −40 °C the spur read −44.0 dBc nominal before the dummy switches were added (`signoff sim` at commit 784cb86). The dummies take back a little more charge than the switches leave on the hold nodes, so the held level sits above the tank's. The own row sampler_held_common guards that level, because a fall of 0.1 V put the pump's low-side tail at the edge of saturation.
+The small-signal |Kvco| lies above the 106 to 113 MHz/V of the lock points, so it bounds them. The static error misses at every corner (pending item static_phase_error). It fell from 20.4 to 21.8 ps to 14.6 to 16.4 ps in this revision, in which the pump's degeneration went from 282 to 260 µm and bias_gen's varactor biases changed; the two effects have not been run apart. The pump's zero-charge level spreads by 83 to 115 mV (sigma) of held sample, about 90 nA of output current from its tails and mirrors at 1 µA a leg, while the sampler's pedestal spreads by under 1 mV. At ss, 1.71 V, −40 °C the spur read −44.0 dBc nominal before the dummy switches were added (`signoff sim` at commit 784cb86). The dummies take back a little more charge than the switches leave on the hold nodes, so the held level sits above the tank's. The own row sampler_held_common guards that level, because a fall of 0.1 V put the pump's low-side tail at the edge of saturation.
 
 ### Helper PFD dead zone (bench deadzone, schematic)
 
@@ -111,22 +113,22 @@ The loop bench measures only what its preset needs. It starts with its own start
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band chosen, trimmed vtune and frequency | band 3, 0.832 V, 3.20013 GHz | band 0, 1.156 V, 3.20026 GHz | band 6, 0.940 V, 3.19998 GHz | |
-| start_error_ps (settling run) | 50.5 ps | 46.8 ps | 52.4 ps | at least 40 ps |
-| lock_error_ps over the last 30 cycles (settling run) | 1.02 ps | 0.37 ps | 0.22 ps | at most 5 ps |
-| drift over the last 30 cycles (settling run) | 0.26 ps | 0.27 ps | 0.19 ps | at most 1 ps (bench) |
-| agreement_pct with the model (settling run) | 20.59% | 31.07% | 19.45% | 20% |
-| Error over the ten transistor cycles | 30.3 ps to 22.6 ps | 30.5 ps to 26.9 ps | 30.3 ps to 5.1 ps | |
-| Free drift of the trimmed oscillator | +0.41 ps a cycle | +0.81 ps a cycle | −0.07 ps a cycle | |
-| Correction beyond the drift, transistors and model | −11.7 ps, −22.0 ps | −10.9 ps, −18.7 ps | −24.6 ps, −22.3 ps | |
-| correction_ratio (transistor run) | 0.53 | 0.58 | 1.10 | at least 0.5 |
+| Band chosen, trimmed vtune and frequency | band 3, 1.008 V, 3.19999 GHz | band 1, 0.751 V, 3.20013 GHz | band 6, 1.032 V, 3.19999 GHz | |
+| start_error_ps (settling run) | 50.9 ps | 49.7 ps | 52.8 ps | at least 40 ps |
+| lock_error_ps over the last 30 cycles (settling run) | 1.09 ps | 0.32 ps | 0.20 ps | at most 5 ps |
+| drift over the last 30 cycles (settling run) | 0.25 ps | 0.30 ps | 0.11 ps | at most 1 ps (bench) |
+| agreement_pct with the model (settling run) | 29.02% | 25.18% | 38.05% | 20% |
+| Error over the ten transistor cycles | 29.8 ps to 17.4 ps | 28.9 ps to 17.1 ps | 29.4 ps to 2.8 ps | |
+| Free drift of the trimmed oscillator | −0.03 ps a cycle | +0.42 ps a cycle | −0.02 ps a cycle | |
+| Correction beyond the drift, transistors and model | −12.1 ps, −21.8 ps | −15.6 ps, −16.2 ps | −26.4 ps, −23.6 ps | |
+| correction_ratio (transistor run) | 0.55 | 0.96 | 1.12 | at least 0.5 |
 | Reference periods with one div32 edge in the dead zone | 10 of 10 | 10 of 10 | 10 of 10 | 10 of 10 |
-| power_mw (transistor run, clk_buf and its 200 fF included) | 10.06 mW | 8.86 mW | 11.64 mW | 36 mW at tt |
-| CPU of the bench | 10.6 min | 10.2 min | 12.4 min | 25 min (plan) |
+| power_mw (transistor run, clk_buf and its 200 fF included) | 10.52 mW | 9.31 mW | 12.43 mW | 36 mW at tt |
+| CPU of the bench | 11.2 min | 10.1 min | 12.3 min | 25 min (plan) |
 
-Figures of the clean-clone run of `.ci/run` at commit 352561d on eight cores. lock, lock_start, power and the two rows of the ten-cycle run are met at every corner. The agreement is met at ff and misses at tt and ss (pending item model_agreement). With the sampler's dummy switches alone it read 10.8% at tt, 20.02% at ss and 11.9% at ff (`signoff sim` at commit 6847f32). The helper pump's new dump followers turn on with fll_en, which the bench raises two reference cycles into its settling and ten-cycle runs, and their tails put 2.85 fC into vtune and into c1 as they turn on. In the product fll_en rises once, at the start of acquire. The ten transistor cycles correct beyond the trimmed oscillator's free drift by 0.53, 0.58 and 1.10 of the model's correction. One trim was enough at tt and ss, and ff took two.
+lock, lock_start, power and the two rows of the ten-cycle run are met at every corner. The agreement misses at every corner (pending item model_agreement). With the sampler's dummy switches alone it read 10.8% at tt, 20.02% at ss and 11.9% at ff (`signoff sim` at commit 6847f32), and 20.59%, 31.07% and 19.45% once the helper pump's dump followers came in (clean-clone run at commit 352561d). Those followers turn on with fll_en, which the bench raises two reference cycles into its settling and ten-cycle runs, and their tails put 2.85 fC into vtune and into c1 as they turn on. In the product fll_en rises once, at the start of acquire. This revision's oscillator, its pump degeneration and its lock points moved the figures again, and the cause at ff has not been traced. The ten transistor cycles correct beyond the trimmed oscillator's free drift by 0.55, 0.96 and 1.12 of the model's correction.
 
-`doc/lock_corners.png` overlays the model on the settling runs at the three corners. It is drawn by `benches/plot_lock.py` from the settling runs and model records of the clean-clone run at commit 352561d on eight cores (schematic and model).
+`doc/lock_corners.png` overlays the model on the settling runs at the three corners. It is drawn by `benches/plot_lock.py` from the settling runs and model records of the two-core clean-clone rehearsal at commit d661558 (schematic and model).
 
 ![Lock transients, model and settling runs](doc/lock_corners.png)
 
@@ -135,12 +137,12 @@ Figures of the clean-clone run of `.ci/run` at commit 352561d on eight cores. lo
 | Figure | Value | Limit |
 |---|---|---|
 | Unknown outputs after reset (Icarus) | 0 | 0 |
-| Cases in the self-checking bench around the model | 33 | at least 10 |
+| Cases in the self-checking bench around the model | 34 | at least 10 |
 | Failed cases | 0 | 0 |
 | Cases where calibration cannot succeed, each flagged with cal_fail | 3 | at least 1 |
-| Yosys cells (generic gates, read_slang), latches | 1550, none | |
+| Yosys cells (generic gates, read_slang), latches | 1448, none | |
 
-The parameter sets in `tests/cases/` were copied from bench model's runs at tt, ss and ff on the tuning tables of the rehearsal at commit 941ada0 and block runs of this commit's circuits. The planted fault `tests/faults/logic_count_511.patch` is caught in the rehearsal.
+The parameter sets in `tests/cases/` were copied from bench model's runs at tt, ss and ff on the tuning tables of the rehearsal at commit 941ada0 and block runs of the circuits of commit 1fbda7f, and were not made again from this revision's circuits. The planted fault `tests/faults/logic_count_511.patch` is caught in the rehearsal.
 
 ### CI time
 

@@ -152,6 +152,39 @@ Held common mode of the sampler and the pump's headroom. The detector deck holds
 - The track dead zone on fll_cp's charge (bench deadzone) reads 336.8 to 449.2 ps at tt, ss and ff at both temperature and supply ends, which takes in ss_cold and ff_hot, and 376.0 to 392.9 ps at ss_rescap_low and 403.5 to 408.9 ps at ff_rescap_high. The pfd_dz block deck reads 350.9/347.9 ps at ss_cold, 419.1/416.8 ps at ff_hot, 362.6/359.7 ps at ss_rescap_low and 401.9/399.7 ps at ff_rescap_high (run `pfd_dz`, commit 82a71b6).
 - The loop filter's gear moves the zero up 3.84 to 3.94 times at 0.9 V and 3.88 to 3.98 times at both window ends at every crossing, and fll_cp's gear up and dn currents match within −1.1 to +0.4% at 0.9 V and within 3.3 to 6.7% at the window top (runs `lf_v1` and `final`, commit 860628c).
 
+## Oscillator after the cold-start repair
+
+The results table above predates the oscillator's repair for the slow-cold crossing: the class-B pair on nfet_01v8_lvt on a 1.2 mA tail, the tank lifted by 75 µA through its feed, the start tap at about 60% of the target and a 1.4 pF integrator, together with the varactor biases on a copy of the reference current and the widened bank. Its vco_startup and tune rows are superseded by the run `final` below (schematic, commit d661558, every run with signoff's simulator settings). Since commit 5605c7a `benches/crossings.py` gives every ngspice run the settings that signoff starts it with, the kit's HSPICE-compatible mode among them, and the runs before it were made without them.
+
+The start-up deck holds band 4 and then steps the code from 4 to 0 and from 0 to 7, read with `benches/vco_start.py --raw`. The band-return run (`characterise.py vco_start --band-return` at the crossing's own condition) starts in band 0, settles and steps the code to 7, 0, 4 and 0, 175 ns apart, and gives the time until the swing stays within 10% of its final value after each step. The Gm.Rp deck (`benches/blocks/vco_gm.spice`) holds the core at its operating point with the tank at rest, and with band 0's regulated class-C bias from a settled band-0 transient, against the tank of band 7 alone.
+
+| Figure | tt | ss_cold | ff_hot | ss_rescap_low | ff_rescap_high |
+| --- | --- | --- | --- | --- | --- |
+| start-up to 90% of the swing | 54.8 ns | 116.5 ns | 43.6 ns | 40.5 ns | 98.0 ns |
+| swing, tank level, core current (band 4) | 0.761 V, 1.099 V, 2.07 mA | 0.671 V, 0.917 V, 1.84 mA | 0.750 V, 1.111 V, 2.36 mA | 0.754 V, 1.063 V, 1.99 mA | 0.761 V, 1.134 V, 2.24 mA |
+| step 4 to 0, 0 to 7 (settle by the 30 ns rows' measure) | 97.4 ns, 59.9 ns | 97.5 ns, 99.6 ns | 97.6 ns, 68.1 ns | 97.6 ns, 97.4 ns | 97.3 ns, 99.6 ns |
+| return after 0 to 7, 7 to 0, 0 to 4, 4 to 0 | 21.0, 62.0, 17.0, 46.1 ns | 93.4, 74.4, 55.3, 60.5 ns | 15.6, 59.1, 29.8, 41.0 ns | 56.5, 23.6, 0, 0 ns | 62.6, 72.8, 36.7, 54.2 ns |
+| Gm.Rp at the start-up operating point, band 7 (at least 2) | 2.67 | 1.97 | 2.68 | 2.89 | 2.51 |
+| Gm.Rp at band 0's regulated bias, band 7 (at least 1.5) | 1.84 | 1.74 | 1.79 | 2.23 | 1.57 |
+| band 7's tank resistance, core capacitance across p and n | 321 Ω, 128 fF | 291 Ω, 130 fF | 345 Ω, 126 fF | 355 Ω, 128 fF | 293 Ω, 128 fF |
+
+Bench model's tuning runs (`characterise.py model --tuning-only`, with the pushing runs) pass at every crossing, ss_cold included, where the 400 ns start-up run was too short for the old core's 380 ns start (run `eighth`).
+
+| Figure | tt | ss_cold | ff_hot | ss_rescap_low | ff_rescap_high |
+| --- | --- | --- | --- | --- | --- |
+| bands cover | 2.919 to 3.520 GHz | 2.781 to 3.366 GHz | 3.071 to 3.668 GHz | 3.082 to 3.676 GHz | 2.772 to 3.367 GHz |
+| least overlap | 41.2% | 30.5% | 44.7% | 50.5% | 31.5% |
+| lock band, vtune, Kvco | 3, 0.942 V, −110.4 MHz/V | 1, 0.943 V, −116.6 MHz/V | 6, 0.620 V, −107.6 MHz/V | 6, 0.812 V, −106.5 MHz/V | 1, 0.968 V, −113.3 MHz/V |
+| supply pushing at the lock point | 22.0 MHz/V | 61.3 MHz/V | −3.8 MHz/V | 8.5 MHz/V | 35.2 MHz/V |
+| detector track_gain, held slope, gm_eff | 0.954, 14.66 mV/ps, 0.898 µS | 0.956, 15.61 mV/ps, 0.754 µS | 0.940, 13.93 mV/ps, 1.056 µS | 0.952, 14.50 mV/ps, 1.027 µS | 0.956, 14.36 mV/ps, 0.813 µS |
+| detector deck's spur | −47.3 dBc | −42.3 dBc | −50.8 dBc | −46.7 dBc | −47.6 dBc |
+
+The detector rows take gm_pump's 260 µm degeneration. Its tracking gain at ff_hot stays under the deck's 0.95 (listed as detector_track_gain_hot). The pushing at ss_cold is nearly twice that at ss and has not been traced.
+
+- The oscillator starts and comes back after every step at every crossing, within 94 ns against the 160 ns of the search's 16 settling cycles. Before the repair it started only after about 380 ns at ss_cold and stopped after the step from code 0 to 7 (run `vcocore_before`, commit 7e1ad03, without signoff's simulator settings). A return of 0 ns means the swing never left the 10% band.
+- Gm.Rp at the start-up operating point misses 2 at ss_cold by 0.03 (listed as vco_gm_start_cold). In that operating point the amplitude loop holds the class-C gates at the rail, and the class-C NMOS and the class-B tail sit in triode.
+- The 30 ns settling rows stay out of reach. A figure near 97 to 100 ns is still moving at the end of its 100 ns segment.
+
 ## Blocks that stop working or miss a check
 
 clk_buf, div_tspc, div8 and ref_buf work at every crossing and needed no change. The sample pulse of ref_buf is 189 ps wide at ff_hot and 400 ps at ss_cold against 248 ps at tt, and its pump window still opens after the sample and closes before the next one at every crossing.
@@ -167,9 +200,9 @@ clk_buf, div_tspc, div8 and ref_buf work at every crossing and needed no change.
 
 ### Listed
 
-- **vco_startup band changes.** The start-up deck now steps the bank from code 4 to 0 and then to 7, 100 ns apart, after its steady window, and the rows marked `x7` are read from its raw files by `benches/vco_start.py --raw`. They come from the run folders `x7_ss_cold`, `x7_ff_hot`, `x7_ss_rescap_low` and `x7_ff_rescap_high` under `build/crossings/`, all schematic, with the vco_core of review X7 (the 2.6 ns common-mode feed and the faster error pair). ss_cold and ff_hot ran the deck with its first change at 500 ns, the other two at 700 ns. No crossing settles within 30 ns, and a figure near 100 ns means the swing or the frequency was still moving at the end of its 100 ns segment. At ss_cold the oscillator starts only at about 380 ns, inside the steady window, and after the step to band 7 its swing falls from 0.63 V to nothing and does not come back within the deck's 100 ns. We have not run the tune bench on this vco_core (open).
+- **vco_startup band changes.** The start-up deck now steps the bank from code 4 to 0 and then to 7, 100 ns apart, after its steady window, and the rows marked `x7` are read from its raw files by `benches/vco_start.py --raw`. They come from the run folders `x7_ss_cold`, `x7_ff_hot`, `x7_ss_rescap_low` and `x7_ff_rescap_high` under `build/crossings/`, all schematic, with the vco_core of review X7 (the 2.6 ns common-mode feed and the faster error pair). ss_cold and ff_hot ran the deck with its first change at 500 ns, the other two at 700 ns. No crossing settles within 30 ns, and a figure near 100 ns means the swing or the frequency was still moving at the end of its 100 ns segment. At ss_cold that oscillator started only at about 380 ns, inside the steady window, and after the step to band 7 its swing fell from 0.63 V to nothing and did not come back within the deck's 100 ns. The repaired core of the section above mends both.
 
-- **tune at ss_cold.** Bench model's tuning runs fail there, because the start-up run of 400 ns is not steady over its last 40 ns: the oscillator starts only at about 380 ns at ss_cold (see the x7 rows), so its tail wandered 38 MHz (run `eighth`). At ss_rescap_low, ff_hot and ff_rescap_high every window is steady and the three tuning rows are met. The earlier tune bench (run `seventh`) had also failed its steadiness check at ss_rescap_low, on the oscillator before review X7.
+- **tune at ss_cold.** Bench model's tuning runs failed there, because the start-up run of 400 ns was not steady over its last 40 ns: the oscillator started only at about 380 ns at ss_cold (see the x7 rows), so its tail wandered 38 MHz (run `eighth`). The repaired core passes there (run `final`, section above). At ss_rescap_low, ff_hot and ff_rescap_high every window is steady and the three tuning rows are met. The earlier tune bench (run `seventh`) had also failed its steadiness check at ss_rescap_low, on the oscillator before review X7.
 - **vco_tune.** The block deck enables the core from time zero, which holds the amplitude loop's integrator at the rail, and the oscillator that lands no longer starts from there at ss_cold within the deck's 560 ns, so every measure fails there (run `sixth`). Its other figures come from a deck without steadiness checks and with estimated loads, and they read the overlap at ff_rescap_high as 1.3% where the tune bench finds 37.0%. The tuning at the crossings is taken from the tune bench.
 - **detector, gm_pump gear.** Fitted over the held samples within ±0.45 V, the pump's gain rises 8.9 times in the gear at ss_cold, 11.0 times at tt and 10.7 times at ff_hot (run `sampler`), where the gear needs 16. The pump's current saturates within that range, so the small-signal ratio near zero is higher, but the bench's 19.5 ps grid puts only two samples there. The gm_eff figures, taken from those two samples, carry that grid error.
 - **detector, ff_hot.** The held waveform peaks at 625 mV at ff_hot against 750 mV at tt (578 mV at ff_hot with the first-cut switch, run `first`), so part of the compression there comes from the hold node and pump side, not from the switch. The held slope at the lock point is 7% under tt's.

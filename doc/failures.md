@@ -219,6 +219,8 @@ With the bank trimmed for the wider pair and the varactor biases on a current, t
 
 The same revision lowered the regulated swing in the bands where the loop locks, because the amplitude now varies less from band to band (0.72 to 0.85 V at ss against 0.65 to 0.95 V). The swing at the lock point fell from 0.941 to 0.839 V at ss and from 0.853 to 0.813 V at tt, and with the bank's larger step the choice region reached further towards the window's top. Bench model then read 2.23 MHz of bandwidth at ss against 2.25, and 1.015 µs of settling after a 1% step at tt against 1 µs (two-core clean-clone rehearsal at commit c5b4925, stopped once both were read). gm_pump's degeneration went from 282 to 260 µm, which gives 2.42 to 2.83 MHz at ss, 2.87 to 3.34 MHz at tt and 3.14 to 3.65 MHz at ff, peaking of at most 1.12 dB and step settling of 0.82 to 0.86 µs (`signoff sim` of bench model at each corner, commit a0023ab, schematic and model).
 
+In the two-core rehearsal at commit d661558 bench vco_start read 0.68 MHz of frequency wander at ff against 0.2 MHz, with 0.74% of ripple, over 200 to 300 ns. The ff run's window had been moved 400 ns earlier than the deck's because the old core settled within 70 ns there. The repaired core starts within 27 ns at ff, but its frequency then falls with a time constant near 40 ns while the swing creeps up by 2.5%, and neither had settled by 200 ns. The ff run now takes the same window as tt, 400 to 500 ns, which is still well before the band search's first window at 1 µs, and reads 0.067 MHz and 0.018% (`signoff sim` of bench vco_start at ff, commit after d661558). The cause of the slow tail at ff has not been traced.
+
 ## Tuning runs and loop bench within the CPU budget (review X1)
 
 Each attempt is a signoff sim or an experiment deck at tt, schematic, named by its run folder under `build/`.
@@ -346,7 +348,7 @@ The top end at ss had 7 MHz above tune_high (3.287 GHz), so the bank was widened
 - A second sizing (fixed MIM 19.3 µm, bank unit 7.9 µm, switches 3% wider, commit b364083) passed at ff with that window at 2.87%, but its larger step left the overlap at tt at 39.5% (2.910 to 3.505 GHz), short of the 40% that the tuning plan aims at, and the top end at ss at 3.316 GHz.
 - The kept sizing (fixed MIM 19.24 µm, bank unit 7.86 µm, switches 3% wider) passes at ff with that window at 2.85%. This check sits at its limit for any bank that lifts the top end at ss by 1%. It will move with the core's amplitude loop, so the tuning runs at ff must be repeated after every change to the core.
 
-The core's wider class-B pair then added about 28 fF across p and n, so the fixed MIM was cut to take it back. At 18.87 µm the tuning runs gave 2.780 to 3.340 GHz at ss and 3.099 to 3.759 GHz at ff (commit 2988662 with that MIM, the first bias_gen), which left the bottom at ff only 0.7% under tune_low against 1.1% before. At 19.0 µm they give 2.772 to 3.324 GHz at ss and 3.087 to 3.740 GHz at ff, 1.3% and 1.1% inside the two ends (commit c5b4925).
+The core's wider class-B pair then added about 28 fF across p and n, so the fixed MIM was cut to take it back. At 18.87 µm the tuning runs gave 2.780 to 3.340 GHz at ss and 3.099 to 3.759 GHz at ff (commit 2988662 with that MIM, the first bias_gen), which left the bottom at ff only 0.7% under tune_low against 1.1% before. At 19.0 µm they give 2.772 to 3.324 GHz at ss and 3.087 to 3.740 GHz at ff, 1.3% and 1.1% inside the two ends (commit c5b4925). The core's tail then went to 1.2 mA, which lifted the bottom at ff to 3.093 GHz (bench model at ff, commit a0023ab), so the fixed MIM is now 19.06 µm: 2.769 to 3.321 GHz at ss and 3.088 to 3.732 GHz at ff, 1.2% and 1.0% inside the two ends (tuning runs of bench model at ss and ff, commit d661558).
 
 ## Varactor biases on a current (review X8)
 
