@@ -372,8 +372,9 @@ this revision answers. The other findings of that review are still open.
        PMOS pair of its own, and the followers run at 20 µA. The tuning
        runs measure the pushing in the lock band at the lock point from two
        runs 50 mV apart: 69.0, 116.3 and 57.3 MHz/V at tt, ss and ff with
-       the first bias_gen and core (commit 1c07a65), and PUSHING now
-       (RUN), both schematic.
+       the first bias_gen and core (commit 1c07a65), and 22.0, 33.0 and
+       12.7 MHz/V now (two-core rehearsal at commit d661558), both
+       schematic.
      - The figure pushing_mhz_per_v of bench model at every corner, and the
        bias_gen block bench's tap sensitivity at the crossings.
    * - X13

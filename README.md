@@ -19,7 +19,7 @@ Every figure is a schematic-level ngspice run or the real-number model, as each 
 
 ### Where it stands
 
-- The oscillator's class-B pair is on low-threshold devices with a 1.2 mA tail, so it starts within 117 ns and comes back after every step of the bank's code at every corner and at the four crossings, ss, 1.71 V, −40 °C included. After each step from band 0's settled state, judged at −40 °C and 1.71 V at every corner's process, the swing returns within 16 settling cycles of the band search (row vco_band_return). With band 0's regulated bias its small-signal Gm·Rp against band 7's tank is 1.57 to 2.23 at the crossings, and at the start-up operating point it is 1.97 at ss, 1.71 V, −40 °C against the plan's 2 (listed). A band change still takes 60 to 100 ns to settle within 2% by the 30 ns rows' measure, which stay out of reach.
+- The oscillator's class-B pair is on low-threshold devices with a 1.2 mA tail, so it starts within 131 ns and comes back after every step of the bank's code at every corner and at the four crossings, ss, 1.71 V, −40 °C included. After each step from band 0's settled state, judged at −40 °C and 1.71 V at every corner's process, the swing returns within 16 settling cycles of the band search (row vco_band_return). With band 0's regulated bias its small-signal Gm·Rp against band 7's tank is 1.57 to 2.23 at the crossings, and at the start-up operating point it is 1.97 at ss, 1.71 V, −40 °C against the plan's 2 (listed). A band change still takes 60 to 100 ns to settle within 2% by the 30 ns rows' measure, which stay out of reach.
 - The varactor sections' biases run on a copy of the reference current, which cuts the oscillator's supply pushing at the lock point to 22, 33 and 13 MHz/V at tt, ss and ff, from 69, 116 and 57 MHz/V with the string across vdd.
 - Bench model measures the tuning itself, and the tuning rows are met at tt, ss and ff and at the four crossings. The coverage was widened at both ends, so the top end at ss keeps 1.2% above 3.28 GHz and the bottom at ff 1.0% below 3.12 GHz. Its staircase reads the bands 2 to 5 MHz low at tt, which is recorded as an open item.
 - The band search counts code 0 in a window of its own where its decisions end on the bracket of codes 0 and 1, so the chosen band is always the nearer of two counted codes.
@@ -31,17 +31,23 @@ Every figure is a schematic-level ngspice run or the real-number model, as each 
 
 ### Oscillator (bench vco_start, schematic)
 
-Band 4, vtune 0.9 V, with bias_gen. At ss the ripple, wander and tank level are taken over 600 to 700 ns, before the bank steps from code 4 to 0 at 700 ns and from 0 to 7 at 800 ns. tt, which starts within 130 ns, takes the same schedule 200 ns earlier, and ff, which starts within 70 ns, 400 ns earlier. A band change has settled when the swing stays within 2% and the frequency within 0.2 MHz of their values over the last 30 ns before the next change. The skewed sf and fs runs at tt end at 300 ns, with the bank held at code 4, and take 25 steps a VCO cycle, because only their start-up and tank level are judged.
+Band 4, vtune 0.9 V, with bias_gen. At ss the ripple, wander and tank level are taken over 600 to 700 ns, before the bank steps from code 4 to 0 at 700 ns and from 0 to 7 at 800 ns. tt and ff, which start within 60 ns, take the same schedule 200 ns earlier. A band change has settled when the swing stays within 2% and the frequency within 0.2 MHz of their values over the last 30 ns before the next change. The skewed sf and fs runs at tt end at 300 ns, with the bank held at code 4, and take 25 steps a VCO cycle, because only their start-up and tank level are judged.
 
 | Corner | Start-up | Swing | Ripple | Wander | Tank DC | Core current | Band change up, down |
 |---|---|---|---|---|---|---|---|
-| tt | 118.8 ns | 0.765 V | 0.006% | 0.086 MHz | 0.960 V | 1.95 mA | 99.7 ns, 99.8 ns |
-| ss | 206 ns | 0.748 V | 0.040% | 0.110 MHz | 0.872 V | 2.37 mA | 99.6 ns, 99.6 ns |
-| ff | 67.9 ns | 0.784 V | 0.009% | 0.049 MHz | 1.044 V | 1.77 mA | 61.1 ns, 69.6 ns |
-| sf (1.8 V, 27 °C) | 128.8 ns | | | | 0.898 V | 1.88 mA | |
-| fs (1.8 V, 27 °C) | 127.2 ns | | | | 1.017 V | 2.03 mA | |
+| tt | 54.8 ns | 0.761 V | 0.004% | 0.060 MHz | 1.099 V | 2.07 mA | 97.6 ns, 60.1 ns |
+| ss | 130.7 ns | 0.747 V | 0.002% | 0.080 MHz | 1.013 V | 2.39 mA | 99.7 ns, 99.4 ns |
+| ff | 26.7 ns | 0.808 V | 0.018% | 0.067 MHz | 1.177 V | 2.03 mA | 97.7 ns, 99.5 ns |
+| sf (1.8 V, 27 °C) | 60.7 ns | | | | 1.034 V | 1.93 mA | |
+| fs (1.8 V, 27 °C) | 50.6 ns | | | | 1.150 V | 2.26 mA | |
 
-A band change that has not settled reads as the length of its 100 ns segment. The limits of the project's own rows are 1000 ns of start-up, 2% of ripple, 0.2 MHz of wander and a tank between 0.6 and 1.2 V. `doc/crossings.md` has the same deck at the four crossings.
+| Band return, −40 °C and 1.71 V | tt's process | ss's process | ff's process | Limit |
+|---|---|---|---|---|
+| Worst time for the swing to stay within 10% of its final value after a step of the code from band 0's settled state to 7, 0, 4 and 0 | 46.6 ns | 93.4 ns | 5.8 ns | 160 ns (own row vco_band_return) |
+
+A band change that has not settled reads as the length of its 100 ns segment. The limits of the project's own rows are 1000 ns of start-up, 2% of ripple, 0.2 MHz of wander and a tank between 0.6 and 1.2 V. The tank at ff sits 23 mV under that limit, because 75 µA through the tank-level feed lifts it by about 0.17 V to keep the class-B tail out of triode at ss, 1.71 V, −40 °C.
+
+The band-return runs are the binding rule for band changes, since each decision of the band search counts after 16 settling cycles (160 ns). They run at −40 °C and 1.71 V with each corner's process and passive corner, 175 ns a step. An operating-point deck (`benches/blocks/vco_gm.spice`) gives the core's small-signal Gm·Rp against band 7's tank alone: 2.67 at tt and 1.97 at ss, 1.71 V, −40 °C at the start-up operating point, against the plan's 2 (listed as vco_gm_start_cold), and 1.57 to 2.23 at the four crossings with band 0's regulated class-C bias, against 1.5. `doc/crossings.md` has the start-up deck, the band-return runs and the Gm·Rp deck at the four crossings.
 
 ### Tuning (bench model's tuning runs, schematic bank with the real clk_buf, sampler and bias_gen)
 
@@ -146,23 +152,23 @@ The parameter sets in `tests/cases/` were copied from bench model's runs at tt, 
 
 ### CI time
 
-The clean-clone rehearsal of `.ci/run` at commit cbbd2bb on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, nothing else on the machine) ended SIGNOFF OPEN and exited 0 in 47.1 minutes of wall time (2828 s) and 92.3 CPU-minutes (5485.7 s user and 50.7 s system, as `/usr/bin/time` reports for the whole run). All three planted faults were caught, in 98 s. Its figures are those of the tables above, to the last digit. The clean-clone run at commit 352561d on all eight cores (empty HOME) ended SIGNOFF OPEN in 17.9 minutes (1072 s) and 102.4 CPU-minutes, with eight benches sharing the machine. The commits after cbbd2bb change only the README, the records, the lock plot and the Makefile's bench targets. A clean-clone run of `.ci/run` at commit fc368e7 on eight cores (empty HOME) ended SIGNOFF OPEN, exit 0, in 16.7 minutes (1000 s) and 96.0 CPU-minutes, with all three faults caught.
+The clean-clone rehearsal of `.ci/run` at commit d661558 on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, crossing runs on the other six cores) took 53.4 minutes of wall time (3202 s) and 105.0 CPU-minutes (6245.4 s user and 57.7 s system, as `/usr/bin/time` reports for the whole run). All three planted faults were caught, in 91 s. It ended SIGNOFF FAIL on one row that was not pending, vco_freq_wander at ff (0.68 MHz against 0.2 MHz), because the ff run's steady window came before the repaired core had settled (doc/failures.md, section on the cold start). Commit aced6cd moves that window and changes nothing else that runs. A clean-clone run of `.ci/run` at commit aced6cd on all eight cores (empty HOME, nothing else on the machine) then ended SIGNOFF OPEN and exited 0 in 16.5 minutes (989 s) and 102.1 CPU-minutes (6067.1 s user and 58.8 s system), with all three faults caught in 51 s. Its figures are those of the tables above, with ff's oscillator row from that run.
 
-| Bench | Plan | Two cores, commit cbbd2bb | Eight cores, commit 352561d |
+| Bench | Plan | Two cores, commit d661558 | Two cores, commit cbbd2bb |
 |---|---|---|---|
-| model | 10 CPU-minutes a corner | 7.6, 7.3, 8.2 | 9.4, 9.0, 10.0 |
-| loop | 25 a corner | 10.4, 10.4, 11.8 | 10.6, 10.2, 12.4 |
-| sampler | 20 s a sample | 14.3 for 33 runs | 16.7 for 33 runs |
-| deadzone | 1 a corner | 9.7 for 12 runs | 11.0 for 12 runs |
-| vco_start | | 9.3 for 3 corners | 9.6 for 3 corners |
-| logic, filter | 15 once | 0.8 | 1.0 |
-| whole run | 120 CPU-minutes now, 150 built | 92.3 | 102.4 |
+| model | 10 CPU-minutes a corner | 9.2, 8.8, 9.5 | 7.6, 7.3, 8.2 |
+| loop | 25 a corner | 11.2, 10.1, 12.3 | 10.4, 10.4, 11.8 |
+| sampler | 20 s a sample | 14.7 for 33 runs | 14.3 for 33 runs |
+| deadzone | 1 a corner | 9.7 for 12 runs | 9.7 for 12 runs |
+| vco_start | | 16.2 for 3 corners and 3 band-return runs | 9.3 for 3 corners |
+| logic, filter | 15 once | 0.8 | 0.8 |
+| whole run | 120 CPU-minutes now, 150 built | 105.0 | 92.3 |
 
-Machines here differ by up to 2.2 times. This one ran bench model's unchanged tuning runs about 1.5 times faster than the machine of the rehearsal at commit e85fb39, which took 59.1 minutes and 115.3 CPU-minutes on two cores. On that slower machine this revision would take about 140 CPU-minutes and 70 minutes on two cores. Running each bench's own start-up and pump runs, in place of sharing them between benches model and loop, costs about 2 CPU-minutes a corner (doc/failures.md, CPU attempt 22). Bench deadzone costs about 50 CPU-seconds a run, half of it the 1 µs in which pfd_dz's ramp reference settles, against the plan's 15 s a run (pending item ci_time).
+Bench model now also makes the two pushing runs, about 1 CPU-minute a corner, and bench vco_start makes a band-return run of about 2 CPU-minutes at each corner's process at −40 °C and 1.71 V. Machines here differ by up to 2.2 times. This one ran bench model's tuning runs about 1.5 times faster than the machine of the rehearsal at commit e85fb39, which took 59.1 minutes and 115.3 CPU-minutes on two cores. On that slower machine this revision would take about 158 CPU-minutes and 80 minutes on two cores. Bench deadzone costs about 50 CPU-seconds a run, half of it the 1 µs in which pfd_dz's ramp reference settles, against the plan's 15 s a run (pending item ci_time).
 
 ## Control logic
 
-pll_ctrl (rtl/) is synthesisable SystemVerilog clocked by ref_clk. After reset it enables bias and oscillator, waits 1 µs, and searches the eight bands with preset asserted: three decisions from code 4, each counting ÷32 edges over exactly 512 reference cycles after 16 settling cycles, and the final band is whichever of the two bracketing bands counted closer to 512, the lower code on a tie. Code 0 is never a trial code, so where the decisions end on the bracket of codes 0 and 1 it gets one more window of its own (5.28 µs), and the search then takes 21.12 µs in place of 15.84 µs. It then releases preset into acquire in the fast gear, hands over to track after 8 quiet cycles, drops the gear after 100, and declares lock after 64 quiet cycles with the count within one of 512. Two consecutive active cycles in track are a loss. A search starts again only if lock has not returned within 2048 cycles, and a second failed search sets cal_fail. doc/logic.md has the sequence, the activity sampling and the bench cases in full.
+pll_ctrl (rtl/) is synthesisable SystemVerilog clocked by ref_clk. After reset it enables bias and oscillator, waits 1 µs, and searches the eight bands with preset asserted: three decisions from code 4, each counting ÷32 edges over exactly 512 reference cycles after 16 settling cycles, and the final band is whichever of the two bracketing bands counted closer to 512, the lower code on a tie. Code 0 is never a trial code, so where the decisions end on the bracket of codes 0 and 1 it gets one more window of its own (5.28 µs), and the search then takes 21.12 µs in place of 15.84 µs. Counting it, rather than taking 2·count(1) − count(2) as before, keeps the choice to the nearer of two counted bands. Settling within 5 ps after reset then takes up to 23.0 µs at ss against 25 µs (bench model), and lock is declared about 28 µs after reset in the logic bench's case where code 0 is counted. It then releases preset into acquire in the fast gear, hands over to track after 8 quiet cycles, drops the gear after 100, and declares lock after 64 quiet cycles with the count within one of 512. Two consecutive active cycles in track are a loss. A search starts again only if lock has not returned within 2048 cycles, and a second failed search sets cal_fail. doc/logic.md has the sequence, the activity sampling and the bench cases in full.
 
 | Port | Dir | Width | Description |
 |---|---|---|---|

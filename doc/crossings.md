@@ -179,7 +179,7 @@ Bench model's tuning runs (`characterise.py model --tuning-only`, with the pushi
 | detector track_gain, held slope, gm_eff | 0.954, 14.66 mV/ps, 0.898 µS | 0.956, 15.61 mV/ps, 0.754 µS | 0.940, 13.93 mV/ps, 1.056 µS | 0.952, 14.50 mV/ps, 1.027 µS | 0.956, 14.36 mV/ps, 0.813 µS |
 | detector deck's spur | −47.3 dBc | −42.3 dBc | −50.8 dBc | −46.7 dBc | −47.6 dBc |
 
-The detector rows take gm_pump's 260 µm degeneration. Its tracking gain at ff_hot stays under the deck's 0.95 (listed as detector_track_gain_hot). The pushing at ss_cold is nearly twice that at ss and has not been traced.
+The detector rows take gm_pump's 260 µm degeneration, and its output resistance in the same run stays at least 30.7 MΩ in the normal gear and 2.85 MΩ in the fast one (ff_hot), against 20 and 1.25 MΩ. 28 of the 30 runs are clean, and the two misses are the ones listed here. Its tracking gain at ff_hot stays under the deck's 0.95 (listed as detector_track_gain_hot). The pushing at ss_cold is nearly twice that at ss and has not been traced.
 
 - The oscillator starts and comes back after every step at every crossing, within 94 ns against the 160 ns of the search's 16 settling cycles. Before the repair it started only after about 380 ns at ss_cold and stopped after the step from code 0 to 7 (run `vcocore_before`, commit 7e1ad03, without signoff's simulator settings). A return of 0 ns means the swing never left the 10% band.
 - Gm.Rp at the start-up operating point misses 2 at ss_cold by 0.03 (listed as vco_gm_start_cold). In that operating point the amplitude loop holds the class-C gates at the rail, and the class-C NMOS and the class-B tail sit in triode.

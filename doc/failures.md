@@ -219,7 +219,7 @@ With the bank trimmed for the wider pair and the varactor biases on a current, t
 
 The same revision lowered the regulated swing in the bands where the loop locks, because the amplitude now varies less from band to band (0.72 to 0.85 V at ss against 0.65 to 0.95 V). The swing at the lock point fell from 0.941 to 0.839 V at ss and from 0.853 to 0.813 V at tt, and with the bank's larger step the choice region reached further towards the window's top. Bench model then read 2.23 MHz of bandwidth at ss against 2.25, and 1.015 µs of settling after a 1% step at tt against 1 µs (two-core clean-clone rehearsal at commit c5b4925, stopped once both were read). gm_pump's degeneration went from 282 to 260 µm, which gives 2.42 to 2.83 MHz at ss, 2.87 to 3.34 MHz at tt and 3.14 to 3.65 MHz at ff, peaking of at most 1.12 dB and step settling of 0.82 to 0.86 µs (`signoff sim` of bench model at each corner, commit a0023ab, schematic and model).
 
-In the two-core rehearsal at commit d661558 bench vco_start read 0.68 MHz of frequency wander at ff against 0.2 MHz, with 0.74% of ripple, over 200 to 300 ns. The ff run's window had been moved 400 ns earlier than the deck's because the old core settled within 70 ns there. The repaired core starts within 27 ns at ff, but its frequency then falls with a time constant near 40 ns while the swing creeps up by 2.5%, and neither had settled by 200 ns. The ff run now takes the same window as tt, 400 to 500 ns, which is still well before the band search's first window at 1 µs, and reads 0.067 MHz and 0.018% (`signoff sim` of bench vco_start at ff, commit after d661558). The cause of the slow tail at ff has not been traced.
+In the two-core rehearsal at commit d661558 bench vco_start read 0.68 MHz of frequency wander at ff against 0.2 MHz, with 0.74% of ripple, over 200 to 300 ns. The ff run's window had been moved 400 ns earlier than the deck's because the old core settled within 70 ns there. The repaired core starts within 27 ns at ff, but its frequency then falls with a time constant near 40 ns while the swing creeps up by 2.5%, and neither had settled by 200 ns. The ff run now takes the same window as tt, 400 to 500 ns, which is still well before the band search's first window at 1 µs, and reads 0.067 MHz and 0.018% (`signoff sim` of bench vco_start at ff, commit aced6cd). The cause of the slow tail at ff has not been traced.
 
 ## Tuning runs and loop bench within the CPU budget (review X1)
 
