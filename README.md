@@ -108,10 +108,10 @@ Bench deadzone drives pfd_dz in track into fll_cp in its normal gear, with bias_
 | Process | −40 °C, 1.71 V | −40 °C, 1.89 V | 110 °C, 1.71 V | 110 °C, 1.89 V | Limit |
 |---|---|---|---|---|---|
 | tt | 408.7 to 412.5 ps | 402.4 to 411.1 ps | 386.7 to 396.8 ps | 377.2 to 389.0 ps | least 295 ps, widest 500 ps |
-| ss | 366.7 to 383.6 ps | 354.7 to 365.3 ps | 341.3 to 356.7 ps | 336.8 to 351.8 ps | |
+| ss | 366.7 to 383.6 ps | 354.7 to 365.3 ps | 341.3 to 356.7 ps | 336.7 to 351.8 ps | |
 | ff | 442.7 to 449.2 ps | 430.4 to 436.7 ps | 409.7 to 419.3 ps | 416.2 to 424.0 ps | |
 
-Figures of the clean-clone run at commit 352561d, 51 to 62 CPU-seconds a run. At the passive crossings (1.8 V, 27 °C) the bench read 376.0 to 392.9 ps with ss transistors and res and cap low, and 403.5 to 408.9 ps with ff transistors and res and cap high, on headers written in signoff's form (branch run, commit 53efb56). The first cut's ramp read at least 800 ps at ss, 1.71 V, −40 °C and 244 ps at ff, 1.71 V, 110 °C.
+Figures of the two-core rehearsal at commit d661558, 43 to 58 CPU-seconds a run; the clean-clone run at commit 352561d read the same to 0.1 ps. At the passive crossings (1.8 V, 27 °C) the bench read 376.0 to 392.9 ps with ss transistors and res and cap low, and 403.5 to 408.9 ps with ff transistors and res and cap high, on headers written in signoff's form (branch run, commit 53efb56). The first cut's ramp read at least 800 ps at ss, 1.71 V, −40 °C and 244 ps at ff, 1.71 V, 110 °C.
 
 ### Lock on transistors (bench loop, split run)
 
