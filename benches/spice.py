@@ -102,3 +102,13 @@ def finish(name, process, log):
 def run(workdir, name, text):
     return finish(name, *start(workdir, name, text))
 
+
+def run_all(workdir, decks, jobs):
+    """Run named decks, (name, text) each, at most jobs at once, in order. Fails on the first
+    failed simulation."""
+    pending, running = list(decks), []
+    while pending or running:
+        while pending and len(running) < jobs:
+            name, text = pending.pop(0)
+            running.append((name, *start(workdir, name, text)))
+        finish(*running.pop(0))

@@ -424,16 +424,13 @@ def measure_pushing(corner, workdir, states, band, vtune, jobs=JOBS, settle=PUSH
     at once."""
     stop = settle + MEASURE
     state = states[start_band(band)]
-    pending = [("pushing_low", corner.vdd), ("pushing_high", corner.vdd + SUPPLY_STEP)]
-    runs, tanks = [], []
-    while pending or runs:
-        while pending and len(runs) < jobs:
-            name, supply = pending.pop(0)
-            raw = Path(workdir) / f"{name}.raw"
-            text = pushing_deck(corner, raw, band, vtune, state, supply, stop)
-            runs.append((name, raw, *spice.start(workdir, name, text)))
-        name, raw, process, log = runs.pop(0)
-        spice.finish(name, process, log)
+    supplies = {"pushing_low": corner.vdd, "pushing_high": corner.vdd + SUPPLY_STEP}
+    raws = {name: Path(workdir) / f"{name}.raw" for name in supplies}
+    spice.run_all(workdir, [(name, pushing_deck(corner, raws[name], band, vtune, state, supply,
+                                                stop))
+                            for name, supply in supplies.items()], jobs)
+    tanks = []
+    for raw in raws.values():
         try:
             vectors = loopmeas.read_raw(raw, ["time", "v(p)", "v(n)"])
         except loopmeas.MeasureError as error:

@@ -444,16 +444,8 @@ def _runs(corner):
 
 def _simulate(corner, decks):
     """Run the decks, at most JOBS at once, and return their raw files by name."""
-    done = {}
-    pending = list(decks)
-    while pending:
-        batch, pending = pending[:JOBS], pending[JOBS:]
-        started = [(name, raw, spice.start(corner.workdir, name, text))
-                   for name, _, raw, text in batch]
-        for name, raw, (process, log) in started:
-            spice.finish(name, process, log)
-            done[name] = raw
-    return done
+    spice.run_all(corner.workdir, [(name, text) for name, _, _, text in decks], JOBS)
+    return {name: raw for name, _, raw, _ in decks}
 
 
 def direction(before, after):
