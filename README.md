@@ -152,7 +152,7 @@ The parameter sets in `tests/cases/` were copied from bench model's runs at tt, 
 
 ### CI time
 
-The clean-clone rehearsal of `.ci/run` at commit d661558 on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, crossing runs on the other six cores) took 53.4 minutes of wall time (3202 s) and 105.0 CPU-minutes (6245.4 s user and 57.7 s system, as `/usr/bin/time` reports for the whole run). All three planted faults were caught, in 91 s. It ended SIGNOFF FAIL on one row that was not pending, vco_freq_wander at ff (0.68 MHz against 0.2 MHz), because the ff run's steady window came before the repaired core had settled (doc/failures.md, section on the cold start). Commit aced6cd moves that window and changes nothing else that runs. A clean-clone run of `.ci/run` at commit aced6cd on all eight cores (empty HOME, nothing else on the machine) then ended SIGNOFF OPEN and exited 0 in 16.5 minutes (989 s) and 102.1 CPU-minutes (6067.1 s user and 58.8 s system), with all three faults caught in 51 s. Its figures are those of the tables above, with ff's oscillator row from that run.
+The clean-clone rehearsal of `.ci/run` at commit d661558 on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, crossing runs on the other six cores) took 53.4 minutes of wall time (3202 s) and 105.0 CPU-minutes (6245.4 s user and 57.7 s system, as `/usr/bin/time` reports for the whole run). All three planted faults were caught, in 91 s. It ended SIGNOFF FAIL on one row that was not pending, vco_freq_wander at ff (0.68 MHz against 0.2 MHz), because the ff run's steady window came before the repaired core had settled (doc/failures.md, section on the cold start). Commit aced6cd moves that window and changes nothing else that runs. A clean-clone run of `.ci/run` at commit aced6cd on all eight cores (empty HOME, nothing else on the machine) then ended SIGNOFF OPEN and exited 0 in 16.5 minutes (989 s) and 102.1 CPU-minutes (6067.1 s user and 58.8 s system), with all three faults caught in 51 s. Its figures are those of the tables above, with ff's oscillator row from that run. The last clean-clone run, of commit 8797b9d on all eight cores (empty HOME), ended SIGNOFF OPEN and exited 0 in 16.0 minutes (962 s) and 99.7 CPU-minutes (5925.8 s user and 54.3 s system), with all three faults caught and the same figures. No two-core run was made after commit d661558.
 
 | Bench | Plan | Two cores, commit d661558 | Two cores, commit cbbd2bb |
 |---|---|---|---|
