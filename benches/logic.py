@@ -19,6 +19,8 @@ TOP = "pll_ctrl"
 RESET_TEST = ROOT / "tests" / "rtl" / "pll_ctrl_reset_tb.sv"
 MODEL = ROOT / "model" / "pll_model.sv"
 BENCH = ROOT / "model" / "logic_bench.sv"
+SYNC_CELL = ROOT / "rtl" / "sync_cell.sv"
+SYNC_CELL_APERTURE = ROOT / "model" / "sync_cell_aperture.sv"
 CASES = ROOT / "tests" / "cases"
 
 BANDS = 8
@@ -38,6 +40,17 @@ ABOVE_BAND_1 = 0.003
 LOWER_BANDS_SHIFT = 0.015        # bands 2 to 7 moved down, so 2 e(1) - e(2) overshoots e(0)
 ZERO_SHARE = 0.4                 # 3.2 GHz this far from band 0 towards band 1, in log
 HANDOVER_POINTS = 8
+COVERAGE = (3.12e9, 3.28e9)      # the specification's range, inside every corner's bands
+OUTSIDE_MARGIN = 0.01            # beyond the table's fastest and slowest frequencies
+GAPS = {"gap_5": 5, "gap_50": 50, "gap_500": 500, "gap_never": -1}
+APERTURE_SEED = 7
+QUIET_HELPER_S = 20.0e-9         # dead zones and thresholds longer than two reference periods
+
+# Scalars that follow the reference period, because the gate pulse and the dead zone are timed
+# from it
+PERIOD_SCALARS = ("window_start_s", "window_s", "dz_track_up_s", "dz_track_dn_s")
+QUIET_SCALARS = ("dz_acquire_s", "dz_track_up_s", "dz_track_dn_s", "fll_threshold_up_s",
+                 "fll_threshold_dn_s")
 
 
 class Parameters:
@@ -152,6 +165,34 @@ def too_slow_scale(parameters, margin):
     return parameters.scale_for(fastest, parameters.target_hz * (1.0 - margin))
 
 
+def reference_args(parameters, ref_hz):
+    """Plusargs that move the reference to ref_hz, with the scalars that follow its period."""
+    if ref_hz <= 0.0:
+        raise BenchError(f"{parameters.path}: reference of {ref_hz} Hz")
+    nominal = parameters.get("ref_nominal_hz")
+    args = [f"+ref_hz={ref_hz!r}"]
+    for name in PERIOD_SCALARS:
+        if name not in parameters.values:
+            raise BenchError(f"{parameters.path}: {name} is missing")
+        args.append(f"+{name}={parameters.values[name] * nominal / ref_hz!r}")
+    return args
+
+
+def outside_references(parameters):
+    """References that put 32 times them just above the fastest band and below the slowest."""
+    divide = parameters.get("divide")
+    fastest = max(max(row) for row in parameters.table) * parameters.get("freq_scale")
+    slowest = min(min(row) for row in parameters.table) * parameters.get("freq_scale")
+    return fastest * (1.0 + OUTSIDE_MARGIN) / divide, slowest * (1.0 - OUTSIDE_MARGIN) / divide
+
+
+def harmonic_scale(parameters, harmonic):
+    """Scale that puts the band nearest that harmonic of the reference exactly on it at mid-window."""
+    band = BANDS - 1 if harmonic > parameters.get("divide") else 0
+    wanted = harmonic * parameters.target_hz / parameters.get("divide")
+    return parameters.scale_for(parameters.raw_hz(band, parameters.preset_v), wanted)
+
+
 def band_spans(table):
     return [math.log(max(row) / min(row)) for row in table]
 
@@ -199,12 +240,13 @@ def write_parameters(parameters, table, path, change="its bands spread to a narr
 # CASE LIST
 
 class Case:
-    def __init__(self, name, params, kind, args=(), cal_fail=False):
+    def __init__(self, name, params, kind, args=(), cal_fail=False, aperture=False):
         self.name = name
         self.params = Path(params)
         self.kind = kind
         self.args = list(args)
         self.cal_fail = cal_fail
+        self.aperture = aperture
 
     def command(self, executable):
         args = ["vvp", "-n", str(executable), f"+params={self.params}", f"+case={self.kind}"]
@@ -215,11 +257,22 @@ class Case:
 
 
 def corner_cases(corner, parameters):
+    path = parameters.path
     centred = f"+freq_scale={centred_scale(parameters)!r}"
+    divide = parameters.get("divide")
+    above, below = outside_references(parameters)
     return [
-        Case(f"{corner}:reset_lock", parameters.path, "reset_lock"),
-        Case(f"{corner}:step_up", parameters.path, "step", [centred, f"+step={STEP_IN_BAND!r}"]),
-        Case(f"{corner}:step_down", parameters.path, "step", [centred, f"+step={-STEP_IN_BAND!r}"]),
+        Case(f"{corner}:reset_lock", path, "reset_lock"),
+        Case(f"{corner}:step_up", path, "step", [centred, f"+step={STEP_IN_BAND!r}"]),
+        Case(f"{corner}:step_down", path, "step", [centred, f"+step={-STEP_IN_BAND!r}"]),
+        Case(f"{corner}:reference_low", path, "reset_lock",
+             reference_args(parameters, COVERAGE[0] / divide)),
+        Case(f"{corner}:reference_high", path, "reset_lock",
+             reference_args(parameters, COVERAGE[1] / divide)),
+        Case(f"{corner}:reference_above", path, "cal_fail", reference_args(parameters, above),
+             cal_fail=True),
+        Case(f"{corner}:reference_below", path, "cal_fail", reference_args(parameters, below),
+             cal_fail=True),
     ]
 
 
@@ -263,15 +316,31 @@ def logic_cases(corner, parameters, workdir):
              [f"+freq_scale={too_slow_scale(parameters, STUCK_SLOW)!r}"], cal_fail=True),
     ]
 
+    # a helper that neither pulls nor reports, with the chosen band on the 31st or 33rd harmonic
+    quiet = [f"+{name}={QUIET_HELPER_S!r}" for name in QUIET_SCALARS] + ["+quiet_helper"]
+    for harmonic in (31, 33):
+        cases.append(Case(f"{corner}:harmonic_{harmonic}", path, "cal_fail",
+                          [f"+freq_scale={harmonic_scale(parameters, harmonic)!r}"] + quiet,
+                          cal_fail=True))
+
     # disturbances
     cases += [
         Case(f"{corner}:step_out", path, "step_out", [centred, f"+step={STEP_OUT_OF_BAND!r}"]),
         Case(f"{corner}:loss", path, "loss", [centred]),
         Case(f"{corner}:reset_in_lock", path, "reset_in_lock"),
+        Case(f"{corner}:reset_in_search", path, "reset_in_search", [centred]),
         Case(f"{corner}:monitor_read", path, "monitor",
              [f"+freq_scale={bracket_scale(parameters, 4, 0.5)!r}"]),
         Case(f"{corner}:registers", path, "registers", [centred]),
     ]
+
+    # the reference stops in lock
+    for name, cycles in GAPS.items():
+        cases.append(Case(f"{corner}:{name}", path, "gap", [centred, f"+gap_cycles={cycles}"]))
+
+    # div32 through the reference edge in lock, samples there resolved at random
+    cases.append(Case(f"{corner}:aperture", path, "aperture",
+                      [centred, f"+aperture_seed={APERTURE_SEED}"], aperture=True))
 
     # hand-over from reset and after a step, over a whole oscillator period of divider offset
     period = 1.0 / parameters.target_hz
@@ -372,16 +441,33 @@ def synthesis(workdir):
     return parse_synthesis(run(["yosys", "-p", script], workdir, "synthesis.log"))
 
 
-def run_case(case, executable, workdir):
+def run_case(case, executables, workdir):
     log = re.sub(r"[^A-Za-z0-9_.-]", "_", case.name) + ".log"
+    executable = executables["aperture" if case.aperture else "plain"]
     return parse_case(case.name, run(case.command(executable), workdir, log))
 
 
-def logic_bench(workdir, folder, jobs):
-    executable = Path(workdir) / "logic_bench.vvp"
-    run(["iverilog", "-g2012", "-s", "logic_bench", "-o", str(executable), str(MODEL)]
-        + rtl_sources() + [str(BENCH)], workdir, "bench_compile.log")
+def bench_sources(aperture):
+    """The model, the RTL and the bench, with the synchroniser cell swapped for its aperture model."""
+    sources = rtl_sources()
+    if aperture:
+        if str(SYNC_CELL) not in sources:
+            raise BenchError(f"{SYNC_CELL} is not among the RTL sources")
+        sources = [source for source in sources if source != str(SYNC_CELL)]
+        sources.append(str(SYNC_CELL_APERTURE))
+    return [str(MODEL)] + sources + [str(BENCH)]
 
+
+def select_cases(cases, patterns):
+    if not patterns:
+        return cases
+    chosen = [case for case in cases if any(re.fullmatch(pattern, case.name) for pattern in patterns)]
+    if not chosen:
+        raise BenchError(f"no case matches {', '.join(patterns)}")
+    return chosen
+
+
+def logic_bench(workdir, folder, jobs, patterns=()):
     paths = parameter_sets(folder)
     cases = []
     for index, path in enumerate(paths):
@@ -389,9 +475,20 @@ def logic_bench(workdir, folder, jobs):
         cases += corner_cases(path.stem, parameters)
         if index == 0:
             cases += logic_cases(path.stem, parameters, workdir)
+    cases = select_cases(cases, patterns)
+
+    executables = {}
+    for kind in ("plain", "aperture"):
+        if kind == "aperture" and not any(case.aperture for case in cases):
+            continue
+        executable = Path(workdir) / f"logic_bench_{kind}.vvp"
+        defines = ["-DAPERTURE"] if kind == "aperture" else []
+        run(["iverilog", "-g2012", *defines, "-s", "logic_bench", "-o", str(executable)]
+            + bench_sources(kind == "aperture"), workdir, f"bench_compile_{kind}.log")
+        executables[kind] = executable
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda case: run_case(case, executable, workdir), cases))
+        results = list(pool.map(lambda case: run_case(case, executables, workdir), cases))
     return cases, results
 
 
@@ -399,17 +496,23 @@ def main(argv=()):
     parser = argparse.ArgumentParser(prog="characterise.py logic")
     parser.add_argument("--cases", default=str(CASES), help="folder of model parameter sets")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--only", action="append", default=[], metavar="PATTERN",
+                        help="run only the cases whose names match, with no reset test or synthesis")
+    parser.add_argument("--workdir", help="run folder, in place of $SIGNOFF_DIR or build/logic")
     options = parser.parse_args(list(argv))
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    workdir = Path(options.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    workdir = workdir.resolve()
     workdir.mkdir(parents=True, exist_ok=True)
 
+    latches = 0
     try:
-        unknown = reset_test(workdir)
-        print(f"unknown_outputs = {unknown}", flush=True)
-        cells, latches = synthesis(workdir)
-        print(f"cells = {cells}", flush=True)
-        print(f"latches = {latches}", flush=True)
-        cases, results = logic_bench(workdir, options.cases, options.jobs)
+        if not options.only:
+            unknown = reset_test(workdir)
+            print(f"unknown_outputs = {unknown}", flush=True)
+            cells, latches = synthesis(workdir)
+            print(f"cells = {cells}", flush=True)
+            print(f"latches = {latches}", flush=True)
+        cases, results = logic_bench(workdir, options.cases, options.jobs, options.only)
     except (BenchError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
@@ -418,7 +521,8 @@ def main(argv=()):
     flagged = sum(1 for case, result in zip(cases, results)
                   if case.cal_fail and result.cal_fail_flagged and not result.misses)
     for result in failed:
-        print(f"missed case {result.name}: {result.messages[0]}")
+        for message in result.messages:
+            print(f"missed case {result.name}: {message}")
     print(f"cases = {len(results)}")
     print(f"failures = {len(failed)}")
     print(f"cal_fail_cases = {flagged}")

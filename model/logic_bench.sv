@@ -27,12 +27,26 @@ module logic_bench;
   localparam real RELOCK_LIMIT_US = 25.0;
   localparam real RESEARCH_LIMIT_US = 60.0;
   localparam real CAL_FAIL_LIMIT_US = 90.0;
+  localparam int  SEARCH = 1;          // sequencer state
+  localparam int  RATIO_CYCLES = 16;   // reference cycles in the averaged frequency ratio
+  localparam real RATIO_TOLERANCE = 1.0e-3;
+  localparam int  LOSS_LATENCY = 4;    // cycles from a helper pulse past the dead zone to lock low
+  localparam int  TRACK_STRETCH = 3;   // track cycles with the helper active before the loss rule acts
+  localparam int  WATCHDOG_EDGES = 6;  // div32 edges from a missing reference edge to lock low
+  localparam real GAP_WAIT_US = 5.0;   // a reference that never returns
+  localparam int  HOLD_MAX = 4;        // edges a monitor read holds its address
+  localparam int  MONITOR_UPDATES = 6;
+  localparam int  APERTURE_POINTS = 10;
+  localparam real APERTURE_STEP_S = 10.0e-12;
+  localparam int  APERTURE_HOLD = 32;  // reference cycles at each offset
 
   string case_kind;
   real   step = 0.0;
   bit    expect_cal_fail = 1'b0;
   int    expected_band = -1;
   bit    extrapolation_differs = 1'b0;
+  bit    quiet_helper = 1'b0;
+  int    gap_cycles = 0;
   int    checks = 0;
   int    misses = 0;
 
@@ -101,6 +115,76 @@ module logic_bench;
   always @(posedge model.lock) locks++;
   always @(negedge model.lock) if (running) losses++;
   always @(negedge model.acquire) if (running) tracks++;
+
+  // Searches as the sequencer enters them, so one restarted by reset counts as well
+  int searches = 0;
+
+  always @(model.ctrl.sequencer.state)
+    if (model.ctrl.sequencer.state === 3'(SEARCH)) searches++;
+
+  // Longest run of track cycles with no lock
+  int track_cycles = 0;
+  int longest_track = 0;
+
+  always @(posedge model.ref_clk)
+    if (running) begin
+      track_cycles = (model.acquire === 1'b0 && model.lock !== 1'b1) ? track_cycles + 1 : 0;
+      if (track_cycles > longest_track) longest_track = track_cycles;
+    end
+
+  // FREQUENCY RATIO WHILE LOCKED
+  // The oscillator's cycles over the last RATIO_CYCLES reference cycles must be within 0.1% of 32
+  // while lock is high. Where the ratio leaves that band, lock is given the loss rules' own
+  // latency: the helper fires once the divider edge has moved by its whole dead zone (from one
+  // side of it to the other), and lock then falls within LOSS_LATENCY cycles. The drift is
+  // counted from the start of the averaging window in which the ratio first left.
+  real phase_history [RATIO_CYCLES];
+  int  phase_count = 0;
+  bit  ratio_out = 1'b0;
+  real drift_mark;
+  int  drift_cycles;
+  int  past_dead_zone;
+  bit  ratio_missed = 1'b0;
+  real ratio_error;
+  real drift_s;
+  real worst_ratio_error = 0.0;
+
+  always @(negedge rst_n) phase_count = 0;
+
+  always @(posedge model.ref_clk)
+    if (running) begin
+      if (phase_count >= RATIO_CYCLES) begin
+        ratio_error = (model.phase_cycles - phase_history[phase_count % RATIO_CYCLES])
+                      / (RATIO_CYCLES * model.divide) - 1.0;
+        if (model.lock === 1'b1 && magnitude(ratio_error) > worst_ratio_error)
+          worst_ratio_error = magnitude(ratio_error);
+        if (model.lock === 1'b1 && magnitude(ratio_error) > RATIO_TOLERANCE) begin
+          if (!ratio_out) begin
+            ratio_out = 1'b1;
+            drift_mark = phase_history[phase_count % RATIO_CYCLES];
+            drift_cycles = RATIO_CYCLES;
+            past_dead_zone = -1;
+          end else begin
+            drift_cycles++;
+          end
+          drift_s = magnitude(model.phase_cycles - drift_mark - model.divide * drift_cycles)
+                    / (model.divide * model.ref_hz);
+          if (past_dead_zone >= 0)
+            past_dead_zone++;
+          else if (drift_s > model.dz_track_up_s + model.dz_track_dn_s)
+            past_dead_zone = 0;
+          if (past_dead_zone > LOSS_LATENCY && !ratio_missed) begin
+            ratio_missed = 1'b1;
+            check(1'b0, $sformatf("lock held with the oscillator at %0.4f times the reference",
+                                  model.divide * (1.0 + ratio_error)));
+          end
+        end else begin
+          ratio_out = 1'b0;
+        end
+      end
+      phase_history[phase_count % RATIO_CYCLES] = model.phase_cycles;
+      phase_count++;
+    end
 
   always @(negedge model.ref_clk)
     if (running) begin
@@ -255,7 +339,7 @@ module logic_bench;
   // CASES
   task automatic reset_to_lock();
     reset_and_lock("reset");
-    check(model.searches == 1, $sformatf("%0d searches to lock", model.searches));
+    check(searches == 1, $sformatf("%0d searches to lock", searches));
     check(losses == 0, $sformatf("lock lost %0d times with nothing disturbing it", losses));
   endtask
 
@@ -271,7 +355,7 @@ module logic_bench;
     check(lost, "a reference step did not clear lock");
     run_until_lock(RELOCK_LIMIT_US, locked);
     check(locked, "no relock after the step");
-    check(model.searches == 1, $sformatf("%0d searches, the step stays inside the band", model.searches));
+    check(searches == 1, $sformatf("%0d searches, the step stays inside the band", searches));
     if (locked) begin
       run_settled(200, worst_ps);
       check(worst_ps < SETTLED_PS, $sformatf("phase error %0.2f ps after relock", worst_ps));
@@ -292,7 +376,7 @@ module logic_bench;
     check(lost, "a reference step out of the band did not clear lock");
     run_until_lock(RESEARCH_LIMIT_US, locked);
     check(locked, "no relock after a step out of the band");
-    check(model.searches == 2, $sformatf("%0d searches, one more was needed", model.searches));
+    check(searches == 2, $sformatf("%0d searches, one more was needed", searches));
     check(model.band != band_before, "the band is unchanged after a step out of it");
     check(!cal_fail_seen, "cal_fail is set after a recoverable step");
   endtask
@@ -301,6 +385,7 @@ module logic_bench;
     bit  lost;
     bit  locked;
     bit  loss;
+    realtime lost_at;
     reset_and_lock("reset");
     read_loss(loss);
     check(!loss, "the loss bit is set before any loss");
@@ -308,9 +393,11 @@ module logic_bench;
     model.ref_phase_step_time_s = $realtime * 1.0e-12 + 100.0e-9;
     run_until_loss(2.0, lost);
     check(lost, "a 1.5 ns phase step did not clear lock");
+    lost_at = $realtime;
     run_until_lock(RELOCK_LIMIT_US, locked);
     check(locked, "no relock after the phase step");
-    check(model.searches == 1, $sformatf("%0d searches after a phase step", model.searches));
+    $display("lock returned %0.2f us after the loss", ($realtime - lost_at) / US);
+    check(searches == 1, $sformatf("%0d searches after a phase step", searches));
     read_loss(loss);
     check(loss, "the loss bit is clear after a loss");
     write_register(STATUS, 8'h02);
@@ -328,65 +415,82 @@ module logic_bench;
           "the outputs do not return to their reset values at once");
     losses = 0;
     reset_and_lock("second reset");
-    check(model.searches == 2, $sformatf("%0d searches after two resets", model.searches));
+    check(searches == 2, $sformatf("%0d searches after two resets", searches));
   endtask
 
   task automatic calibration_failure();
     logic [7:0] value;
     bit locked;
-    int searches;
+    int searches_before;
+    realtime deadline;
     rst_n = 1'b0;
     #(200ns);
     @(posedge model.ref_clk);
     #(1ns) rst_n = 1'b1;
     running = 1'b1;
-    run_for(CAL_FAIL_LIMIT_US);
+    deadline = $realtime + CAL_FAIL_LIMIT_US * US;
+    while ($realtime < deadline && !cal_fail_seen) cycle();
     check(cal_fail_seen, $sformatf("cal_fail is not set within %0.0f us", CAL_FAIL_LIMIT_US));
     check(locks == 0, "lock declared where the band cannot reach 3.2 GHz");
-    check(tracks == 0, $sformatf("acquire ended %0d times with the helper active every cycle", tracks));
-    searches = model.searches;
+    check(quiet_helper || longest_track <= TRACK_STRETCH,
+          $sformatf("track lasted %0d cycles with no lock, the loss rule ends it in %0d",
+                    longest_track, TRACK_STRETCH));
+    $display("longest track stretch %0d cycles, acquire left %0d times", longest_track, tracks);
+    searches_before = searches;
     check(searches == 2, $sformatf("%0d searches before cal_fail, not 2", searches));
     run_until_lock(30.0, locked);
     check(!locked, "lock declared where the band cannot reach 3.2 GHz");
-    check(model.searches == searches, "a search follows cal_fail");
+    check(searches == searches_before, "a search follows cal_fail");
     check(model.cal_fail === 1'b1, "cal_fail does not stay set");
     read_register(STATUS, value);
     check(value[2], "the status register does not show cal_fail");
   endtask
 
-  // A read of the low byte just before an update and of the high byte just after it must
-  // return the old result whole. It counts only where the update changes the high byte.
+  // Each read takes the low byte on the first edge of its address, holds that address for one to
+  // HOLD_MAX edges, then reads the high byte. The result updates on the second edge, so a hold of
+  // three edges or more keeps the address past the update. Both bytes and every
+  // low byte returned while the address is held must come from the result at that first edge.
   task automatic monitor_read();
     logic [7:0] low;
     logic [7:0] high;
     logic [15:0] old_result;
     logic [15:0] new_result;
+    int  hold;
+    int  updates = 0;
     int  spanning = 0;
+    bit  steady;
     bit  locked;
     rst_n = 1'b0;
     #(200ns);
     @(posedge model.ref_clk);
     #(1ns) rst_n = 1'b1;
     running = 1'b1;
-    while (model.preset === 1'b1 && spanning < 8) begin
+    while (updates < MONITOR_UPDATES) begin
       @(negedge model.ref_clk);
       if (model.ctrl.frequency.timer == model.ctrl.frequency.length - 13'd2) begin
         old_result = model.ctrl.monitor;
+        hold = HOLD_MAX - updates % HOLD_MAX;
         addr = MONITOR_LOW;
         @(negedge model.ref_clk);
-        low  = rdata;
-        addr = STATUS;
-        @(negedge model.ref_clk);
+        low = rdata;
+        steady = 1'b1;
+        repeat (hold - 1) begin
+          @(negedge model.ref_clk);
+          steady &= rdata == low;
+        end
         addr = MONITOR_HIGH;
         @(negedge model.ref_clk);
-        high  = rdata;
+        high = rdata;
+        addr = STATUS;
         new_result = model.ctrl.monitor;
-        check({high, low} == old_result, $sformatf("monitor read %04h across an update from %04h to %04h",
-                                               {high, low}, old_result, new_result));
-        if (old_result[15:8] != new_result[15:8]) spanning++;
+        updates++;
+        check({high, low} == old_result && steady,
+              $sformatf("monitor read %04h (low byte %0s) over %0d edges across an update from %04h to %04h",
+                        {high, low}, steady ? "steady" : "moving", hold, old_result, new_result));
+        if (hold > 2 && old_result[15:8] != new_result[15:8]) spanning++;
       end
     end
-    check(spanning > 0, "no monitor update during the search changed the high byte");
+    check(spanning > 0, "no held monitor read spanned an update that changed the high byte");
     run_until_lock(LOCK_LIMIT_US, locked);
     check(locked, "no lock after the monitor reads");
     run_for(12.0);
@@ -412,7 +516,7 @@ module logic_bench;
     check(model.lock === 1'b0, "restart does not clear lock");
     run_until_lock(RELOCK_LIMIT_US, locked);
     check(locked, "no lock on the forced band");
-    check(model.searches == 1, "a search ran with the band forced");
+    check(searches == 1, "a search ran with the band forced");
     check(model.band == band_locked, $sformatf("band %0d, %0d was forced", model.band, band_locked));
     read_register(CONTROL, value);
     check(value == {1'b0, band_locked, 2'd1, 1'b1, 1'b0}, $sformatf("CONTROL reads %02h", value));
@@ -424,7 +528,108 @@ module logic_bench;
     write_register(CONTROL, 8'h01);
     run_until_lock(LOCK_LIMIT_US, locked);
     check(locked, "no lock after a restart with a search");
-    check(model.searches == 2, $sformatf("%0d searches after a restart", model.searches));
+    check(searches == 2, $sformatf("%0d searches after a restart", searches));
+  endtask
+
+  // A reset in the middle of the first search restarts it, and the restarted search counts
+  task automatic reset_in_search();
+    bit locked;
+    rst_n = 1'b0;
+    #(200ns);
+    @(posedge model.ref_clk);
+    #(1ns) rst_n = 1'b1;
+    running = 1'b1;
+    run_for(6.0);
+    check(model.preset === 1'b1 && searches == 1, "the first search is not running 6 us after reset");
+    #(3.3ns);
+    rst_n = 1'b0;
+    #(200ns);
+    @(posedge model.ref_clk);
+    #(1ns) rst_n = 1'b1;
+    run_until_lock(LOCK_LIMIT_US, locked);
+    check(locked, $sformatf("no lock within %0.0f us of the second reset", LOCK_LIMIT_US));
+    check(searches == 2, $sformatf("%0d searches after a reset inside the first", searches));
+  endtask
+
+  // REFERENCE GAPS
+  // The reference's edges stop in lock for gap_cycles cycles, or for good where it is below zero.
+  // Lock must fall on the watchdog's time without any reference edge, the loss bit must be set once
+  // the reference is back, and the loop must relock through acquire and track with no search.
+  int div_edges = 0;
+
+  always @(posedge model.div32) div_edges++;
+
+  task automatic reference_gap();
+    real     first_missing_s;
+    int      edges_before;
+    realtime deadline;
+    realtime lock_fell;
+    int      locks_before;
+    int      tracks_before;
+    bit      locked;
+    bit      loss;
+    real     worst_ps;
+    reset_and_lock("reset");
+    run_for(1.0);
+    first_missing_s = model.t_ref_edge;
+    model.ref_gap_cycles = gap_cycles;
+    model.ref_gap_time_s = first_missing_s;
+    #(first_missing_s * 1.0e12 - $realtime);
+    edges_before = div_edges;
+    deadline = $realtime + 20.0 * 1.0e12 / model.ref_hz;
+    while (model.lock === 1'b1 && $realtime < deadline) @(posedge model.div32 or negedge model.lock);
+    lock_fell = $realtime;
+    check(model.lock !== 1'b1 && div_edges - edges_before <= WATCHDOG_EDGES,
+          $sformatf("lock still high %0d div32 edges after the reference stopped, the watchdog allows %0d",
+                    div_edges - edges_before, WATCHDOG_EDGES));
+    $display("lock fell %0.2f ns and %0d div32 edges after the first missing reference edge",
+             (lock_fell - first_missing_s * 1.0e12) / 1.0e3, div_edges - edges_before);
+
+    locks_before = locks;
+    tracks_before = tracks;
+    if (gap_cycles < 0) begin
+      #(GAP_WAIT_US * US);
+      check(model.lock !== 1'b1 && locks == locks_before,
+            $sformatf("lock rose with no reference for %0.0f us", GAP_WAIT_US));
+    end else begin
+      run_until_lock(RELOCK_LIMIT_US, locked);
+      check(locked, "no relock after the reference returned");
+      $display("lock returned %0.2f us after it fell", ($realtime - lock_fell) / US);
+      check(tracks > tracks_before, "lock returned without passing through acquire and track");
+      check(searches == 1, $sformatf("%0d searches after a gap in the reference", searches));
+      read_loss(loss);
+      check(loss, "the loss bit is clear after the reference stopped in lock");
+      if (locked) begin
+        run_settled(200, worst_ps);
+        check(worst_ps < SETTLED_PS, $sformatf("phase error %0.2f ps after relock", worst_ps));
+      end
+    end
+  endtask
+
+  // SAMPLING APERTURE
+  // The divider offset moves div32 through the reference's rising edge in lock, where the watchdog
+  // and the divider counter sample data that changes on the other clock. Lock must hold.
+  task automatic aperture_sweep();
+    real aligned_s;
+    int  losses_before;
+    reset_and_lock("reset");
+    run_for(1.0);
+    aligned_s = model.div_offset_s - model.pfd_spacing_s;
+    losses_before = losses;
+    for (int point = -APERTURE_POINTS; point <= APERTURE_POINTS; point++) begin
+      model.div_offset_s = aligned_s + point * APERTURE_STEP_S;
+      repeat (APERTURE_HOLD) cycle();
+    end
+    check(losses == losses_before && model.lock === 1'b1,
+          "lock fell while div32 moved through the reference edge");
+`ifdef APERTURE
+    check(model.ctrl.watchdog.gray_cell.resolved > 0 && model.ctrl.counter.gray_cell.resolved > 0,
+          "no sample fell inside the aperture");
+    $display("samples inside the aperture: %0d of the watchdog, %0d of the divider counter",
+             model.ctrl.watchdog.gray_cell.resolved, model.ctrl.counter.gray_cell.resolved);
+`else
+    check(1'b0, "the aperture case needs the bench's synchroniser model");
+`endif
   endtask
 
   // MAIN
@@ -434,6 +639,8 @@ module logic_bench;
     expect_cal_fail = $test$plusargs("cal_fail");
     void'($value$plusargs("band=%d", expected_band));
     extrapolation_differs = $test$plusargs("extrapolation_differs");
+    quiet_helper = $test$plusargs("quiet_helper");
+    void'($value$plusargs("gap_cycles=%d", gap_cycles));
     #(1ns);
     rst_n = 1'b0;
 
@@ -445,12 +652,16 @@ module logic_bench;
     else if (case_kind == "cal_fail") calibration_failure();
     else if (case_kind == "monitor") monitor_read();
     else if (case_kind == "registers") register_control();
+    else if (case_kind == "reset_in_search") reset_in_search();
+    else if (case_kind == "gap") reference_gap();
+    else if (case_kind == "aperture") aperture_sweep();
     else $fatal(1, "logic_bench: unknown case %s", case_kind);
 
     if (!expect_cal_fail)
       check(!cal_fail_seen, "cal_fail is set in a case that can lock");
     check(model.assertion_failures == 0,
           $sformatf("%0d assertions of the model failed", model.assertion_failures));
+    $display("worst ratio error while locked %0.4f%%", 100.0 * worst_ratio_error);
     $display("checks = %0d", checks);
     $display("misses = %0d", misses);
     $display("cal_fail_flagged = %0d", expect_cal_fail && cal_fail_seen ? 1 : 0);

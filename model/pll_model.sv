@@ -58,6 +58,8 @@ module pll_model (
   real ref_step = 0.0;                  // relative frequency step of the reference
   real ref_phase_step_time_s = NEVER;
   real ref_phase_step_s = 0.0;          // delay added to every later reference edge
+  real ref_gap_time_s = NEVER;
+  real ref_gap_cycles = 0.0;            // reference edges removed from ref_gap_time_s on, below zero for good
   real manual = 0.0;                    // 1 runs track from the manual_* state, logic unused
   real manual_band = 4.0;
   real manual_vtune_v = 0.9;
@@ -128,7 +130,7 @@ module pll_model (
     "vco_start_s", "vvar_coupling", "vvar_start_v", "vvar_tau_s", "ref_first_s", "ref_step_time_s",
     "ref_step", "ref_phase_step_time_s", "ref_phase_step_s", "manual", "manual_band", "manual_vtune_v",
     "manual_c1_v", "manual_start_error_s", "manual_gear", "manual_fll_en", "ref_hz",
-    "div_offset_s"
+    "div_offset_s", "ref_gap_time_s", "ref_gap_cycles"
   };
 
   function automatic bit set_scalar(input string name, input real value);
@@ -172,6 +174,8 @@ module pll_model (
     else if (name == "ref_step") ref_step = value;
     else if (name == "ref_phase_step_time_s") ref_phase_step_time_s = value;
     else if (name == "ref_phase_step_s") ref_phase_step_s = value;
+    else if (name == "ref_gap_time_s") ref_gap_time_s = value;
+    else if (name == "ref_gap_cycles") ref_gap_cycles = value;
     else if (name == "manual") manual = value;
     else if (name == "manual_band") manual_band = value;
     else if (name == "manual_vtune_v") manual_vtune_v = value;
@@ -285,6 +289,7 @@ module pll_model (
   real t_count, t_div_fall, t_pfd_reset, t_helper_on, t_latch_set, t_vco_start, t_step;
   real t_div_edge [0:3];
   real next_count;
+  int  ref_gap_removed = 0;
 
   // PFD
   bit  up = 1'b0, dn = 1'b0, in_reset = 1'b0;
@@ -543,14 +548,19 @@ module pll_model (
         window_open = 1'b0;
       end
       if (t_ref_edge <= t_now + SAME_TIME) begin
-        // The logic samples fll_act on this edge before the PFD can clear it
-        ref_clk = 1'b1;
-        #0;
-        reference_edge(t_now);
-        t_ref_fall = t_now + 0.5 / ref_hz;
-        t_sample = t_now + sample_delay_s;
-        t_window_open = t_now + window_start_s;
-        t_window_close = t_window_open + window_s;
+        if (t_ref_edge >= ref_gap_time_s - SAME_TIME
+            && (ref_gap_cycles < 0.0 || ref_gap_removed < int'(ref_gap_cycles))) begin
+          ref_gap_removed++;
+        end else begin
+          // The logic samples fll_act on this edge before the PFD can clear it
+          ref_clk = 1'b1;
+          #0;
+          reference_edge(t_now);
+          t_ref_fall = t_now + 0.5 / ref_hz;
+          t_sample = t_now + sample_delay_s;
+          t_window_open = t_now + window_start_s;
+          t_window_close = t_window_open + window_s;
+        end
         t_ref_base += 1.0 / ref_hz;
         t_ref_edge = t_ref_base + (t_ref_base >= ref_phase_step_time_s ? ref_phase_step_s : 0.0);
       end

@@ -17,25 +17,28 @@ module activity_sync (
   // clear held across the rising edge loses DN activity and one held through the high phase
   // loses UP activity. The latch is sampled on both edges, and each phase is cleared only
   // when the sample that opened it was set.
+  sync_cell rise_cell (
+    .clock(ref_clk), .reset_n(rst_n), .data(fll_act), .sample(sample_rise)
+  );
+
+  sync_cell fall_cell (
+    .clock(~ref_clk), .reset_n(rst_n), .data(fll_act), .sample(sample_fall)
+  );
+
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      sample_rise <= 1'b0;
       high_toggle <= 1'b0;
       active      <= 1'b0;
     end else begin
-      sample_rise <= fll_act;
       high_toggle <= ~high_toggle;
       active      <= sample_rise | sample_fall;
     end
 
   always_ff @(negedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
-      sample_fall <= 1'b0;
-      low_toggle  <= 1'b0;
-    end else begin
-      sample_fall <= fll_act;
-      low_toggle  <= high_toggle;
-    end
+    if (!rst_n)
+      low_toggle <= 1'b0;
+    else
+      low_toggle <= high_toggle;
 
   // Phase from flops rather than from ref_clk itself, so the clear never races the samples.
   assign high_phase = high_toggle ^ low_toggle;

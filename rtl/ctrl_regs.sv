@@ -32,12 +32,21 @@ module ctrl_regs (
   localparam logic [3:0] MONITOR_LOW  = 4'hc;
   localparam logic [3:0] MONITOR_HIGH = 4'hd;
 
-  logic       loss_sticky;
-  logic [7:0] monitor_held;
-  logic [7:0] selected;
-  logic [2:0] error_code;
+  logic        loss_sticky;
+  logic [15:0] monitor_held;
+  logic        low_read;
+  logic        low_read_last;
+  logic        low_read_first;
+  logic [7:0]  selected;
+  logic [2:0]  error_code;
 
   assign error_code = 3'(addr - ERROR_FIRST);
+
+  // MONITOR HOLD
+  // The result is taken whole on the first edge of a low-byte read only. A master that holds the
+  // address across an update then still reads both bytes of the same result.
+  assign low_read       = !we && addr == MONITOR_LOW;
+  assign low_read_first = low_read && !low_read_last;
 
   // WRITES
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -68,22 +77,22 @@ module ctrl_regs (
       STATUS:       selected = {1'b0, state, gear, cal_fail, loss_sticky, lock};
       BAND:         selected = {2'b00, searches, 1'b0, band};
       SEARCH_VALID: selected = search_valid;
-      MONITOR_LOW:  selected = monitor[7:0];
-      MONITOR_HIGH: selected = monitor_held;
+      MONITOR_LOW:  selected = low_read_first ? monitor[7:0] : monitor_held[7:0];
+      MONITOR_HIGH: selected = monitor_held[15:8];
       default:      selected = (addr >= ERROR_FIRST && addr <= ERROR_LAST)
                                ? search_error[error_code] : 8'h00;
     endcase
 
-  // Read data is registered. The low byte and the held high byte are taken at the same edge,
-  // so a high-byte read that follows returns the same result even if it updates in between.
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      rdata        <= 8'h00;
-      monitor_held <= 8'h00;
+      rdata         <= 8'h00;
+      monitor_held  <= 16'h0000;
+      low_read_last <= 1'b0;
     end else begin
-      rdata <= selected;
-      if (!we && addr == MONITOR_LOW)
-        monitor_held <= monitor[15:8];
+      rdata         <= selected;
+      low_read_last <= low_read;
+      if (low_read_first)
+        monitor_held <= monitor;
     end
 
 endmodule

@@ -38,13 +38,15 @@ module div_counter (
     end
 
   // REFERENCE DOMAIN
+  sync_cell #(.WIDTH(16)) gray_cell (
+    .clock(ref_clk), .reset_n(rst_n), .data(gray), .sample(gray_meta)
+  );
+
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      gray_meta <= '0;
       gray_sync <= '0;
       count     <= '0;
     end else begin
-      gray_meta <= gray;
       gray_sync <= gray_meta;
       count     <= to_binary(gray_sync);
     end

@@ -12,7 +12,7 @@ module pll_ctrl (
   output logic       gear,       // fast gear (R/4, both pumps x16)
   output logic       pump_en,    // sampler gm pump enable
   output logic       fll_en,     // helper charge-pump enable
-  output logic       lock,
+  output logic       lock,       // dropped at once by the reference watchdog
   output logic       cal_fail,
   input  logic [3:0] addr,       // 8-bit register bus
   input  logic [7:0] wdata,
@@ -32,10 +32,18 @@ module pll_ctrl (
   logic [1:0]       searches;
   logic [7:0][7:0]  search_error;
   logic [7:0]       search_valid;
+  logic             lock_declared;
+  logic             reference_missing;
+  logic             reference_lost;
 
   div_counter counter (
     .ref_clk, .rst_n, .enable(en), .div32,
     .count(div_count)
+  );
+
+  ref_watchdog watchdog (
+    .ref_clk, .rst_n, .enable(en), .div32,
+    .missing(reference_missing), .lost(reference_lost)
   );
 
   activity_sync activity (
@@ -48,15 +56,19 @@ module pll_ctrl (
   );
 
   pll_sequencer sequencer (
-    .ref_clk, .rst_n, .restart, .force_band, .forced_band, .div_count, .active,
-    .en, .band, .preset, .acquire, .gear, .pump_en, .fll_en, .lock, .cal_fail,
+    .ref_clk, .rst_n, .restart, .force_band, .forced_band, .div_count, .active, .reference_lost,
+    .en, .band, .preset, .acquire, .gear, .pump_en, .fll_en, .lock(lock_declared), .cal_fail,
     .loss, .state, .searches, .search_error, .search_valid
   );
+
+  // The reference domain has no clock while the reference is missing, so the watchdog's flag
+  // gates lock directly. Both are flops, and the flag clears only after lock_declared has fallen.
+  assign lock = lock_declared && !reference_missing;
 
   ctrl_regs registers (
     .ref_clk, .rst_n, .addr, .wdata, .we, .rdata,
     .restart, .force_band, .forced_band, .window,
-    .lock, .loss, .cal_fail, .gear, .state, .band, .searches, .search_valid, .search_error,
+    .lock(lock_declared), .loss, .cal_fail, .gear, .state, .band, .searches, .search_valid, .search_error,
     .monitor
   );
 

@@ -7,6 +7,7 @@ module pll_sequencer (
   input  logic [2:0]      forced_band,
   input  logic [15:0]     div_count,
   input  logic            active,
+  input  logic            reference_lost, // the watchdog saw the reference stop
   output logic            en,
   output logic [2:0]      band,
   output logic            preset,
@@ -112,8 +113,9 @@ module pll_sequencer (
   assign give_up          = relock_expired && searches >= 2'(MAX_SEARCHES);
   assign begin_search     = restart || retry || (state == WAIT && timer == 10'(WAIT_CYCLES - 1));
   assign track_window_end = state == TRACK && timer == 10'(WINDOW - 1);
-  assign lost             = state == TRACK && ((active && active_prev)
-                            || (lock && track_window_end && !frequency_ok));
+  assign lost             = (state == TRACK && ((active && active_prev)
+                            || (lock && track_window_end && !frequency_ok)))
+                            || (reference_lost && (state == ACQUIRE || state == TRACK));
 
   // NEXT STATE
   always_comb begin
@@ -125,7 +127,7 @@ module pll_sequencer (
       CHOOSE:
         state_next = ACQUIRE;
       ACQUIRE:
-        if (!active && quiet >= 7'(ACQUIRE_QUIET - 1))
+        if (!lost && !active && quiet >= 7'(ACQUIRE_QUIET - 1))
           state_next = TRACK;
       TRACK:
         if (lost)
