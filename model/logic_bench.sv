@@ -116,6 +116,11 @@ module logic_bench;
   always @(negedge model.lock) if (running) losses++;
   always @(negedge model.acquire) if (running) tracks++;
 
+  // Watchdog trips, which only a missing reference may cause
+  int trips = 0;
+
+  always @(posedge model.ctrl.reference_missing) if (running) trips++;
+
   // Searches as the sequencer enters them, so one restarted by reset counts as well
   int searches = 0;
 
@@ -590,7 +595,7 @@ module logic_bench;
     if (gap_cycles < 0) begin
       #(GAP_WAIT_US * US);
       check(model.lock !== 1'b1 && locks == locks_before,
-            $sformatf("lock rose with no reference for %0.0f us", GAP_WAIT_US));
+            $sformatf("lock high with no reference for %0.0f us", GAP_WAIT_US));
     end else begin
       run_until_lock(RELOCK_LIMIT_US, locked);
       check(locked, "no relock after the reference returned");
@@ -659,6 +664,10 @@ module logic_bench;
 
     if (!expect_cal_fail)
       check(!cal_fail_seen, "cal_fail is set in a case that can lock");
+    if (case_kind != "gap")
+      check(trips == 0, $sformatf("the reference watchdog tripped %0d times with the reference running", trips));
+    else
+      check(trips == 1, $sformatf("the reference watchdog tripped %0d times for one gap", trips));
     check(model.assertion_failures == 0,
           $sformatf("%0d assertions of the model failed", model.assertion_failures));
     $display("worst ratio error while locked %0.4f%%", 100.0 * worst_ratio_error);

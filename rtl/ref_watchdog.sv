@@ -50,6 +50,7 @@ module ref_watchdog (
   logic       taken_meta;
   logic       taken_sync;
   logic [1:0] stale;
+  logic [1:0] filled;   // edges since enable, until the pipeline holds real samples
 
   sync_cell #(.WIDTH(2)) gray_cell (
     .clock(div32), .reset_n(enable), .data(gray), .sample(gray_meta)
@@ -65,12 +66,17 @@ module ref_watchdog (
       gray_last  <= 2'b00;
       taken_sync <= 1'b0;
       stale      <= '0;
+      filled     <= '0;
       missing    <= 1'b0;
     end else begin
       gray_sync  <= gray_meta;
       gray_last  <= gray_sync;
       taken_sync <= taken_meta;
-      if (gray_sync != gray_last)
+      if (filled != 2'd3)
+        filled <= filled + 2'd1;
+
+      // The reset values of the pipeline are equal and are never counted as a stale sample.
+      if (gray_sync != gray_last || filled != 2'd3)
         stale <= '0;
       else if (stale != 2'(STALE_EDGES))
         stale <= stale + 2'd1;

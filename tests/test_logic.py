@@ -1,4 +1,6 @@
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -150,7 +152,7 @@ def test_case_list(tmp_path, table):
     names = [case.name for case in cases]
     assert len(names) == len(set(names))
     assert {f"tt:bracket_{b}{b + 1}" for b in range(7)} <= set(names)
-    assert sum(case.cal_fail for case in cases) == 3
+    assert sum(case.cal_fail for case in cases) == 5
     offsets = [float(arg.split("=")[1]) for case in cases for arg in case.args
                if arg.startswith("+div_offset_s=")]
     assert len(offsets) == logic.HANDOVER_POINTS
@@ -226,3 +228,99 @@ def test_synthesis_takes_the_last_statistics():
 def test_synthesis_without_statistics_fails():
     with pytest.raises(BenchError):
         logic.parse_synthesis("ERROR: Module `pll_ctrl' not found!\n")
+
+
+# MOVING THE REFERENCE
+
+def test_reference_args_scale_the_period_scalars(tmp_path):
+    path = write_table(tmp_path / "a.params", extra=["window_start_s 6e-10", "window_s 9.4e-09",
+                                                     "dz_track_up_s 4.7e-10", "dz_track_dn_s 4.8e-10"])
+    parameters = logic.read_parameters(path)
+    args = dict(arg[1:].split("=") for arg in logic.reference_args(parameters, 50.0e6))
+    assert float(args["ref_hz"]) == 50.0e6
+    assert float(args["window_s"]) == pytest.approx(18.8e-9)
+    assert float(args["window_start_s"]) == pytest.approx(1.2e-9)
+    assert float(args["dz_track_up_s"]) == pytest.approx(0.94e-9)
+    assert float(args["dz_track_dn_s"]) == pytest.approx(0.96e-9)
+
+
+def test_reference_args_need_the_period_scalars(table):
+    with pytest.raises(BenchError):
+        logic.reference_args(table, 100.0e6)
+
+
+def test_outside_references_straddle_the_table(table):
+    above, below = logic.outside_references(table)
+    fastest = max(max(row) for row in table.table)
+    slowest = min(min(row) for row in table.table)
+    assert 32 * above == pytest.approx(fastest * 1.01)
+    assert 32 * below == pytest.approx(slowest * 0.99)
+
+
+def test_harmonic_scale_puts_the_end_band_on_the_harmonic(table):
+    assert table.hz(7, 0.9, logic.harmonic_scale(table, 33)) == pytest.approx(3.3e9)
+    assert table.hz(0, 0.9, logic.harmonic_scale(table, 31)) == pytest.approx(3.1e9)
+
+
+# CASE SELECTION AND SOURCES
+
+def test_select_cases(tmp_path, table):
+    cases = logic.logic_cases("tt", table, tmp_path)
+    assert [case.name for case in logic.select_cases(cases, ["tt:gap_.*"])] == [
+        "tt:gap_5", "tt:gap_50", "tt:gap_500", "tt:gap_never"]
+    assert logic.select_cases(cases, []) == cases
+    with pytest.raises(BenchError):
+        logic.select_cases(cases, ["tt:gap"])
+
+
+def test_aperture_sources_swap_the_synchroniser():
+    plain = logic.bench_sources(False)
+    aperture = logic.bench_sources(True)
+    assert str(logic.SYNC_CELL) in plain and str(logic.SYNC_CELL_APERTURE) not in plain
+    assert str(logic.SYNC_CELL_APERTURE) in aperture and str(logic.SYNC_CELL) not in aperture
+    assert len(plain) == len(aperture)
+
+
+def test_new_cases(tmp_path, table):
+    cases = {case.name: case for case in logic.logic_cases("tt", table, tmp_path)}
+    assert [case.name for case in cases.values() if case.aperture] == ["tt:aperture"]
+    assert "+gap_cycles=-1" in cases["tt:gap_never"].args
+    assert cases["tt:harmonic_33"].cal_fail and "+quiet_helper" in cases["tt:harmonic_33"].args
+    assert cases["tt:reset_in_search"].kind == "reset_in_search"
+
+
+# PLANTED FAULTS
+# Each deliberate test bug is applied to a copy of the tree, and the one case that must catch it
+# has to list a miss.
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_with_fault(tmp_path, patch, case):
+    tree = tmp_path / "tree"
+    for folder in ("benches", "model", "rtl", "tests/cases"):
+        shutil.copytree(ROOT / folder, tree / folder)
+    subprocess.run(["patch", "-p1", "-s", "-d", str(tree), "-i", str(ROOT / "tests" / "faults" / patch)],
+                   check=True)
+    result = subprocess.run([sys.executable, str(tree / "benches" / "logic.py"), "--only", case,
+                             "--workdir", str(tmp_path / "run"), "--jobs", "1",
+                             "--cases", str(tree / "tests" / "cases")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "failures = 1" in result.stdout
+    return [line for line in result.stdout.splitlines() if line.startswith(f"missed case {case}:")]
+
+
+def test_torn_monitor_read_is_caught(tmp_path):
+    misses = run_with_fault(tmp_path, "logic_torn_monitor_read.patch", "model_tt:monitor_read")
+    assert any("across an update" in line for line in misses)
+
+
+def test_lock_off_the_32nd_harmonic_is_caught(tmp_path):
+    misses = run_with_fault(tmp_path, "logic_any_harmonic.patch", "model_tt:harmonic_33")
+    assert any("times the reference" in line for line in misses)
+
+
+def test_lock_with_no_reference_is_caught(tmp_path):
+    misses = run_with_fault(tmp_path, "logic_no_watchdog.patch", "model_tt:gap_never")
+    assert any("after the reference stopped" in line for line in misses)
