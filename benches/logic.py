@@ -44,7 +44,7 @@ COVERAGE = (3.12e9, 3.28e9)      # the specification's range, inside every corne
 OUTSIDE_MARGIN = 0.01            # beyond the table's fastest and slowest frequencies
 GAPS = {"gap_5": 5, "gap_50": 50, "gap_500": 500, "gap_never": -1}
 APERTURE_SEED = 7
-QUIET_HELPER_S = 20.0e-9         # dead zones and thresholds longer than two reference periods
+QUIET_HELPER_S = 20.0e-9         # dead zones and thresholds longer than a reference period
 
 # Scalars that follow the reference period, because the gate pulse and the dead zone are timed
 # from it

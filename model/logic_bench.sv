@@ -31,8 +31,8 @@ module logic_bench;
   localparam int  RATIO_CYCLES = 16;   // reference cycles in the averaged frequency ratio
   localparam real RATIO_TOLERANCE = 1.0e-3;
   localparam int  LOSS_LATENCY = 4;    // cycles from a helper pulse past the dead zone to lock low
-  localparam int  TRACK_STRETCH = 3;   // track cycles with the helper active before the loss rule acts
-  localparam int  WATCHDOG_EDGES = 6;  // div32 edges from a missing reference edge to lock low
+  localparam int  TRACK_STRETCH = 3;   // entry cycle and the loss rule's two active cycles
+  localparam int  WATCHDOG_EDGES = 6;  // div32 edges to lock low, one more inside the aperture
   localparam real GAP_WAIT_US = 5.0;   // a reference that never returns
   localparam int  HOLD_MAX = 4;        // edges a monitor read holds its address
   localparam int  MONITOR_UPDATES = 6;
@@ -453,8 +453,8 @@ module logic_bench;
 
   // Each read takes the low byte on the first edge of its address, holds that address for one to
   // HOLD_MAX edges, then reads the high byte. The result updates on the second edge, so a hold of
-  // three edges or more keeps the address past the update. Both bytes and every
-  // low byte returned while the address is held must come from the result at that first edge.
+  // three edges or more keeps the address past the update. Both bytes and every low byte returned
+  // while the address is held must come from the result at that first edge.
   task automatic monitor_read();
     logic [7:0] low;
     logic [7:0] high;
