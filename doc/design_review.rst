@@ -377,6 +377,31 @@ this revision answers. The other findings of that review are still open.
        schematic.
      - The figure pushing_mhz_per_v of bench model at every corner, and the
        bias_gen block bench's tap sensitivity at the crossings.
+   * - X9
+     - ctrl_regs took the monitor's high byte again on every edge of a held
+       low-byte read, so a read held across an update returned the new high
+       byte with the old low byte (0x01FE going to 0x0200 read as 0x02FE).
+     - serious
+     - The whole result is taken on the first edge of a low-byte read only,
+       and a held low-byte address returns the byte taken then. The README
+       and the logic notes give the bus's read timing.
+     - The logic bench's monitor_read case, which holds the address for one
+       to four edges across updates while the count moves, and the
+       deliberate test bug logic_torn_monitor_read of its unit tests.
+   * - X11
+     - No case moved the reference or compared the oscillator with 32 times
+       the reference while lock was high, so a lock on the 31st or 33rd
+       harmonic would pass, and the cal_fail check failed a correct case
+       with track stretches of two cycles.
+     - moderate
+     - Cases move the reference so that 32 times it lies at 3.12 and
+       3.28 GHz and 1% beyond the bands, at every parameter set. While lock
+       is high the ratio over 16 reference cycles must be within 0.1% of 32,
+       with only the loss rules' latency after the divider has drifted
+       through the dead zone. The cal_fail check allows the loss rule's
+       track stretches of up to 3 cycles.
+     - The reference, harmonic_31 and harmonic_33 cases of the logic bench,
+       and the deliberate test bug logic_any_harmonic of its unit tests.
    * - X13
      - The top end at ss had 7 MHz above tune_high before the bank's wiring.
      - moderate
@@ -489,3 +514,35 @@ after it.
        The load step gives −49.3, −46.3 and −52.4 dBc at tt, ss and ff,
        the ripple −69 to −78 dBc (clean-clone run at commit 352561d).
      - The ref_spur row of bench sampler at every corner.
+   * - Z3
+     - Lock stayed high while the reference was missing, and for good if it
+       never returned, because every lock and loss rule is clocked by it.
+     - serious
+     - ref_watchdog, clocked from div32, trips after three div32 edges with
+       no change of a two-bit Gray count of reference edges, and its flag
+       gates lock at once. Lock falls on the 5th div32 edge after the first
+       missing reference edge, 40.3 ns in the gap cases at tt (signoff sim
+       of bench logic at commit 7b9c2ba, model).
+     - The gap_5, gap_50, gap_500 and gap_never cases of the logic bench,
+       and the deliberate test bug logic_no_watchdog of its unit tests.
+   * - Z4
+     - A phase step that woke the helper held lock low for about 5.5 µs
+       after the phase had settled.
+     - moderate
+     - No change to the rule, because the window's count keeps lock off a
+       wrong harmonic. The README and the logic notes give the time, 5.63 µs
+       from lock falling to lock rising in the loss case at tt (same run).
+     - The logic bench's loss case, which prints it.
+   * - U1
+     - A div32 flop sampling a signal launched by the reference's rising
+       edge could read no change for any number of edges in lock.
+     - serious
+     - The watched signal is a two-bit Gray count, so a sample resolved
+       either way still differs from the one two edges before. The trip
+       needs three edges with no change, and the flag holds until the
+       reference domain has taken the loss through a synchroniser. Every
+       synchroniser's first flop is a cell that the bench can replace.
+     - The logic bench's aperture case, which moves div32 through the
+       reference edge in lock and resolves samples inside a 50 ps aperture
+       at random with a fixed seed, and its count of watchdog trips in
+       every case.

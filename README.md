@@ -27,7 +27,7 @@ Every figure is a schematic-level ngspice run or the real-number model, as each 
 - The sampler carries half-size dummy switches on samp_b, and the detector's block runs drive it at the tank level of the same bench's start-up run. Bench sampler meets the reference spur at every corner, with the sampler's load step on the tank as its main term. The static phase error under mismatch is not met (worst 14.6 to 16.4 ps against 10 ps), because the gm pump's own offset current spreads by about 90 nA and resizing its mirrors alone cannot cut it by the factor needed.
 - The helper PFD's track dead zone is set by a ratio of MIM capacitors times the reference period. On the helper pump's charge it reads 337 to 449 ps at tt, ss and ff at both temperature ends and both supply ends, against 295 to 500 ps. The helper pump's unit sources now dump into nodes held at their outputs' voltage, so they lose at most 21 ps of a pulse.
 - On transistors the split lock run settles at every corner. The ten cycles of the whole transistor loop count one div32 edge each reference period at every corner and correct beyond the trimmed oscillator's free drift by at least 0.69 of the model's correction at every corner.
-- The control logic passes its reset test, its synthesis check and all 34 cases of its bench around the model.
+- The control logic passes its reset test, its synthesis check and all 54 cases of its bench around the model. A reference watchdog clocked from div32 drops lock on the 5th div32 edge after a missing reference edge, the monitor's 16-bit read stays coherent however long its address is held, and the bench checks the oscillator's frequency against 32 times the reference whenever lock is high.
 
 ### Oscillator (bench vco_start, schematic)
 
@@ -143,12 +143,14 @@ lock, lock_start, power and the two rows of the ten-cycle run are met at every c
 | Figure | Value | Limit |
 |---|---|---|
 | Unknown outputs after reset (Icarus) | 0 | 0 |
-| Cases in the self-checking bench around the model | 34 | at least 10 |
+| Cases in the self-checking bench around the model | 54 | at least 10 |
 | Failed cases | 0 | 0 |
-| Cases where calibration cannot succeed, each flagged with cal_fail | 3 | at least 1 |
-| Yosys cells (generic gates, read_slang), latches | 1448, none | |
+| Cases where calibration cannot succeed, each flagged with cal_fail | 11 | at least 1 |
+| Yosys cells (generic gates, read_slang), latches | 1501, none | |
+| Lock low after the first missing reference edge | 5th div32 edge, 40.3 ns | |
+| Lock back after a loss with no search (1.5 ns phase step, tt) | 5.63 µs | |
 
-The parameter sets in `tests/cases/` were copied from bench model's runs at tt, ss and ff on the tuning tables of the rehearsal at commit 941ada0 and block runs of the circuits of commit 1fbda7f, and were not made again from this revision's circuits. The planted fault `tests/faults/logic_count_511.patch` is caught in the rehearsal.
+These figures come from `signoff sim signoff/pll.toml logic` at commit 7b9c2ba (model, 111.5 CPU-seconds on a shared machine), not from the rehearsal. The parameter sets in `tests/cases/` were copied from bench model's runs at tt, ss and ff on the tuning tables of the rehearsal at commit 941ada0 and block runs of the circuits of commit 1fbda7f, and were not made again from this revision's circuits. The planted fault `tests/faults/logic_count_511.patch` is caught in the rehearsal. Three deliberate test bugs of the unit tests (a torn monitor read, a lock rule that accepts any count, the watchdog unconnected) are each caught by the one case that they aim at.
 
 ### CI time
 
@@ -168,7 +170,13 @@ Bench model now also makes the two pushing runs, about 1 CPU-minute a corner, an
 
 ## Control logic
 
-pll_ctrl (rtl/) is synthesisable SystemVerilog clocked by ref_clk. After reset it enables bias and oscillator, waits 1 µs, and searches the eight bands with preset asserted: three decisions from code 4, each counting ÷32 edges over exactly 512 reference cycles after 16 settling cycles, and the final band is whichever of the two bracketing bands counted closer to 512, the lower code on a tie. Code 0 is never a trial code, so where the decisions end on the bracket of codes 0 and 1 it gets one more window of its own (5.28 µs), and the search then takes 21.12 µs in place of 15.84 µs. Counting it, rather than taking 2·count(1) − count(2) as before, keeps the choice to the nearer of two counted bands. Settling within 5 ps after reset then takes up to 23.0 µs at ss against 25 µs (bench model), and lock is declared about 28 µs after reset in the logic bench's case where code 0 is counted. It then releases preset into acquire in the fast gear, hands over to track after 8 quiet cycles, drops the gear after 100, and declares lock after 64 quiet cycles with the count within one of 512. Two consecutive active cycles in track are a loss. A search starts again only if lock has not returned within 2048 cycles, and a second failed search sets cal_fail. doc/logic.md has the sequence, the activity sampling and the bench cases in full.
+pll_ctrl (rtl/) is synthesisable SystemVerilog clocked by ref_clk. After reset it enables bias and oscillator, waits 1 µs, and searches the eight bands with preset asserted: three decisions from code 4, each counting ÷32 edges over exactly 512 reference cycles after 16 settling cycles, and the final band is whichever of the two bracketing bands counted closer to 512, the lower code on a tie. Code 0 is never a trial code, so where the decisions end on the bracket of codes 0 and 1 it gets one more window of its own (5.28 µs), and the search then takes 21.12 µs in place of 15.84 µs. Counting it, rather than taking 2·count(1) − count(2) as before, keeps the choice to the nearer of two counted bands. Settling within 5 ps after reset then takes up to 23.0 µs at ss against 25 µs (bench model), and lock is declared about 28 µs after reset in the logic bench's case where code 0 is counted. It then releases preset into acquire in the fast gear, hands over to track after 8 quiet cycles, drops the gear after 100, and declares lock after 64 quiet cycles with the count within one of 512. Two consecutive active cycles in track are a loss. A search starts again only if lock has not returned within 2048 cycles, and a second failed search sets cal_fail. doc/logic.md has the sequence, the activity sampling, the watchdog and the bench cases in full.
+
+After a loss that needs no search, lock returns only once acquire has ended, track has begun and its first 512-cycle window counts within one of 512 with the last 64 cycles quiet. The logic bench measures 5.63 µs from lock falling to lock rising for a 1.5 ns reference phase step at tt.
+
+Every lock and loss rule is clocked by the reference, so a reference watchdog clocked from div32 covers a missing reference. It samples a two-bit Gray count of reference edges, which changes by one bit an edge and so stays safe when div32 samples it within the ±0.2 ns that lock leaves between the two edges. Three div32 edges with no change trip it, which a running reference never allows, even at the 115 MHz that div32 reaches in the search at ff. Its flag gates lock at once, so lock falls on the 5th div32 edge after the first missing reference edge (40 to 50 ns at 100 MHz, the 6th where that edge falls inside the sampling aperture). The flag holds until the reference is back and the reference domain has taken it through a synchroniser, which sets the sticky loss bit if lock had been declared and sends the sequencer back to acquire with no search. A reference that never returns leaves lock low.
+
+The register bus is sampled on the rising edge of ref_clk, and rdata changes just after that edge and holds for the cycle, so it returns the register addressed at the previous edge. The first edge of a MONITOR_LOW read (addr at MONITOR_LOW with we low, after an edge at which it was not) takes the whole 16-bit result. While the address is held, MONITOR_LOW keeps returning the low byte taken then, and a MONITOR_HIGH read returns its high byte, so the read is coherent however long the address is held. A new result needs the address to leave MONITOR_LOW for at least one edge.
 
 | Port | Dir | Width | Description |
 |---|---|---|---|
@@ -184,7 +192,7 @@ pll_ctrl (rtl/) is synthesisable SystemVerilog clocked by ref_clk. After reset i
 | gear | out | 1 | fast gear (R/4, both pumps ×16) |
 | pump_en | out | 1 | sampler gm pump enable |
 | fll_en | out | 1 | helper charge-pump enable |
-| lock | out | 1 | lock declared |
+| lock | out | 1 | lock declared, dropped at once by the reference watchdog |
 | cal_fail | out | 1 | two searches in a row brought no lock |
 | addr, wdata, we | in | 4, 8, 1 | register bus, written on the rising edge of ref_clk |
 | rdata | out | 8 | read data, registered |
@@ -196,8 +204,8 @@ pll_ctrl (rtl/) is synthesisable SystemVerilog clocked by ref_clk. After reset i
 | 0x2 | BAND | ro | 0x04 | [2:0] band, [5:4] searches since the last lock |
 | 0x3 | SEARCH_VALID | ro | 0x00 | bit n set when code n was counted in the last search |
 | 0x4 to 0xB | SEARCH_ERROR0 to 7 | ro | 0x00 | count minus 512 for codes 0 to 7, two's complement, saturated |
-| 0xC | MONITOR_LOW | ro | 0x00 | monitor result [7:0], copies [15:8] to MONITOR_HIGH |
-| 0xD | MONITOR_HIGH | ro | 0x00 | monitor result [15:8] as held at the last MONITOR_LOW read |
+| 0xC | MONITOR_LOW | ro | 0x00 | monitor result [7:0], taken whole on the first edge of the read |
+| 0xD | MONITOR_HIGH | ro | 0x00 | monitor result [15:8] as taken at the first edge of the last MONITOR_LOW read |
 
 The frequency monitor counts ÷32 edges over 2^k reference cycles (k = 9 to 12), so it reads 512 to 4096 in lock.
 

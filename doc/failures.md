@@ -95,6 +95,10 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - The model took the held-sample slope at the median swing of the tuning table. After a band change at ss the swing takes longer than the staircase to recover, so the median read 0.716 V where the loop runs at 0.803 V. The slope is now taken at the swing that the lock band reads at the lock point's vtune (0.800 V at ss).
 - The block decks drove the sampler from the tank stand-in through 200 Ω, the tank's impedance at resonance. The sampler's own kick then reached the tank waveform, and the held slope read 16% above the tank's at ff. The decks now use 20 Ω, the reactance of the tank capacitance at 3.2 GHz, as the loop bench's settling run does. A parallel RLC stand-in (202 Ω, 1 nH and 2.47 pF a side) gave the same held slopes within 2%.
 
+## Control logic
+
+- The first reference watchdog tripped once in nearly every case of the logic bench, about 30 ns after the oscillator started, with the reference running. Its divider-side pipeline resets to equal values, so the first comparisons after en rose counted as edges with no change. The stale count now starts only after three div32 edges since en. The bench counts the watchdog's trips and fails any case with a trip that no gap explains, which is how this was seen (signoff sim of bench logic before commit e9462d0, model).
+
 ## Closed loop
 
 - The first closed loop with the transistor detector ran away by several VCO periods. The pump's window is open while the reference is still low, so the pump integrated the uninitialised hold capacitors onto vtune for 50 ns and moved the oscillator about 30 MHz, beyond the pull-in range. The logic now enables the sampler pump at the first reference edge.
