@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -10,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import logic  # noqa: E402
 from spice import BenchError  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
 VTUNE = [0.4, 0.9, 1.4]
 
 
@@ -289,38 +291,58 @@ def test_new_cases(tmp_path, table):
     assert cases["tt:reset_in_search"].kind == "reset_in_search"
 
 
+# SYNCHRONISER MODEL
+
+def test_aperture_model_resolves_only_inside_its_aperture(tmp_path):
+    executable = tmp_path / "aperture.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "sync_cell_aperture_tb", "-o", str(executable),
+                    str(logic.SYNC_CELL_APERTURE), str(ROOT / "tests" / "rtl" / "sync_cell_aperture_tb.sv")],
+                   check=True)
+    text = subprocess.run(["vvp", "-n", str(executable)], capture_output=True, text=True,
+                          check=True).stdout
+    figures = {name: int(value) for name, value in re.findall(r"^(\w+) = (\d+)$", text, re.M)}
+    # a change 200 ps before or after the edge is outside the 50 ps aperture
+    assert (figures["early_fresh"], figures["early_resolved"]) == (64, 0)
+    assert (figures["late_stale"], figures["late_resolved"]) == (64, 0)
+    # 20 ps either side is inside it, and both values come out
+    for point in ("early_inside", "late_inside"):
+        assert figures[f"{point}_resolved"] == 64
+        assert figures[f"{point}_fresh"] > 8 and figures[f"{point}_stale"] > 8
+
+
 # PLANTED FAULTS
 # Each deliberate test bug is applied to a copy of the tree, and the one case that must catch it
 # has to list a miss.
 
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def run_with_fault(tmp_path, patch, case):
+def run_with_fault(tmp_path, patch, *cases):
     tree = tmp_path / "tree"
     for folder in ("benches", "model", "rtl", "tests/cases"):
         shutil.copytree(ROOT / folder, tree / folder)
     subprocess.run(["patch", "-p1", "-s", "-d", str(tree), "-i", str(ROOT / "tests" / "faults" / patch)],
                    check=True)
-    result = subprocess.run([sys.executable, str(tree / "benches" / "logic.py"), "--only", case,
+    only = [argument for case in cases for argument in ("--only", case)]
+    result = subprocess.run([sys.executable, str(tree / "benches" / "logic.py"), *only,
                              "--workdir", str(tmp_path / "run"), "--jobs", "1",
                              "--cases", str(tree / "tests" / "cases")],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert "failures = 1" in result.stdout
-    return [line for line in result.stdout.splitlines() if line.startswith(f"missed case {case}:")]
+    assert f"failures = {len(cases)}" in result.stdout
+    return {case: [line for line in result.stdout.splitlines()
+                   if line.startswith(f"missed case {case}:")] for case in cases}
 
 
 def test_torn_monitor_read_is_caught(tmp_path):
     misses = run_with_fault(tmp_path, "logic_torn_monitor_read.patch", "model_tt:monitor_read")
-    assert any("across an update" in line for line in misses)
+    assert any("across an update" in line for line in misses["model_tt:monitor_read"])
 
 
 def test_lock_off_the_32nd_harmonic_is_caught(tmp_path):
-    misses = run_with_fault(tmp_path, "logic_any_harmonic.patch", "model_tt:harmonic_33")
-    assert any("times the reference" in line for line in misses)
+    misses = run_with_fault(tmp_path, "logic_any_harmonic.patch", "model_tt:harmonic_31",
+                            "model_tt:harmonic_33")
+    assert any("at 31.0000 times the reference" in line for line in misses["model_tt:harmonic_31"])
+    assert any("at 33.0000 times the reference" in line for line in misses["model_tt:harmonic_33"])
 
 
 def test_lock_with_no_reference_is_caught(tmp_path):
     misses = run_with_fault(tmp_path, "logic_no_watchdog.patch", "model_tt:gap_never")
-    assert any("after the reference stopped" in line for line in misses)
+    assert any("after the reference stopped" in line for line in misses["model_tt:gap_never"])

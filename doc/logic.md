@@ -154,7 +154,7 @@ In the cases that cannot lock, a track stretch with no lock may last at most 3 c
 | gap_never | reference edges removed in lock for good | lock low by the 6th div32 edge and still low 5 µs later |
 | aperture | div32 moved through the reference's rising edge in lock, ±100 ps in 10 ps steps of 32 cycles, with the aperture model | lock held, no trip, samples resolved inside the aperture |
 
-The reference cases scale the sampler's window and the track dead zone with the reference period, because both are timed from it in the circuits. The aperture case is built with model/sync_cell_aperture.sv in place of rtl/sync_cell.sv. That model resolves a sample at random (fixed seed) between the old and the new value of any bit that changed within 50 ps of its clock edge.
+The reference cases scale the sampler's window and the track dead zone with the reference period, because both are timed from it in the circuits. The aperture case is built with model/sync_cell_aperture.sv in place of rtl/sync_cell.sv. That model resolves a sample at random (fixed seed) between the old and the new value of any bit that changed within 50 ps of its clock edge. tests/rtl/sync_cell_aperture_tb.sv checks that it holds the old or the new value 200 ps from the edge and gives both at random 20 ps from it.
 
 The last run of the whole bench (`signoff sim signoff/pll.toml logic`, commit 7b9c2ba, model) gave 54 cases, no failure, 11 cases flagged with cal_fail, no unknown output and 1501 cells with no latch, in 111.5 CPU-seconds on a shared machine. In its aperture case 345 samples of the watchdog and 345 of the divider counter fell inside the aperture.
 
@@ -163,5 +163,5 @@ tests/faults/logic_count_511.patch compares the counts against 511 instead of 51
 | Patch | Bug | Case that lists a miss |
 |---|---|---|
 | logic_torn_monitor_read.patch | the holding register taken again on every edge of a held low-byte read | monitor_read (0x01FE to 0x0200 read as 0x02FE) |
-| logic_any_harmonic.patch | the lock rule accepts any count | harmonic_33 (lock held at 33.0000 times the reference) |
+| logic_any_harmonic.patch | the lock rule accepts any count | harmonic_31 and harmonic_33 (lock held at 31.0000 and 33.0000 times the reference) |
 | logic_no_watchdog.patch | the watchdog unconnected | gap_never (lock still high 21 div32 edges after the reference stopped) |
