@@ -31,7 +31,6 @@ module logic_bench;
   localparam int  RATIO_CYCLES = 16;   // reference cycles in the averaged frequency ratio
   localparam real RATIO_TOLERANCE = 1.0e-3;
   localparam int  LOSS_LATENCY = 4;    // cycles from a helper pulse past the dead zone to lock low
-  localparam int  TRACK_STRETCH = 3;   // entry cycle and the loss rule's two active cycles
   localparam int  WATCHDOG_EDGES = 6;  // div32 edges to lock low, one more inside the aperture
   localparam real GAP_WAIT_US = 5.0;   // a reference that never returns
   localparam int  HOLD_MAX = 4;        // edges a monitor read holds its address
@@ -127,14 +126,42 @@ module logic_bench;
   always @(model.ctrl.sequencer.state)
     if (model.ctrl.sequencer.state === 3'(SEARCH)) searches++;
 
-  // Longest run of track cycles with no lock
-  int track_cycles = 0;
-  int longest_track = 0;
+  // TRACK WITH NO LOCK
+  // Where lock cannot come, every track stretch must end by the loss rule: LOSS_LATENCY cycles
+  // after the divider edge has moved by the helper's whole dead zone since the stretch began.
+  // A silenced helper never reports, so its stretches end only at the relock timer.
+  int  track_cycles = 0;
+  int  longest_track = 0;
+  real track_mark;
+  int  track_past_dead_zone;
+  bit  track_missed = 1'b0;
+  real track_drift_s;
+  real last_phase = 0.0;
 
   always @(posedge model.ref_clk)
     if (running) begin
-      track_cycles = (model.acquire === 1'b0 && model.lock !== 1'b1) ? track_cycles + 1 : 0;
+      if (model.acquire === 1'b0 && model.lock !== 1'b1) begin
+        if (track_cycles == 0) begin
+          track_mark = last_phase;
+          track_past_dead_zone = -1;
+        end
+        track_cycles++;
+        track_drift_s = magnitude(model.phase_cycles - track_mark - model.divide * track_cycles)
+                        / (model.divide * model.ref_hz);
+        if (track_past_dead_zone >= 0)
+          track_past_dead_zone++;
+        else if (track_drift_s > model.dz_track_up_s + model.dz_track_dn_s)
+          track_past_dead_zone = 0;
+        if (expect_cal_fail && !quiet_helper && track_past_dead_zone > LOSS_LATENCY && !track_missed) begin
+          track_missed = 1'b1;
+          check(1'b0, $sformatf("track has lasted %0d cycles with no lock, %0d past the dead zone",
+                                track_cycles, track_past_dead_zone));
+        end
+      end else begin
+        track_cycles = 0;
+      end
       if (track_cycles > longest_track) longest_track = track_cycles;
+      last_phase = model.phase_cycles;
     end
 
   // FREQUENCY RATIO WHILE LOCKED
@@ -437,9 +464,6 @@ module logic_bench;
     while ($realtime < deadline && !cal_fail_seen) cycle();
     check(cal_fail_seen, $sformatf("cal_fail is not set within %0.0f us", CAL_FAIL_LIMIT_US));
     check(locks == 0, "lock declared where the band cannot reach 3.2 GHz");
-    check(quiet_helper || longest_track <= TRACK_STRETCH,
-          $sformatf("track lasted %0d cycles with no lock, the loss rule ends it in %0d",
-                    longest_track, TRACK_STRETCH));
     $display("longest track stretch %0d cycles, acquire left %0d times", longest_track, tracks);
     searches_before = searches;
     check(searches == 2, $sformatf("%0d searches before cal_fail, not 2", searches));

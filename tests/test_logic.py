@@ -255,8 +255,8 @@ def test_outside_references_straddle_the_table(table):
     above, below = logic.outside_references(table)
     fastest = max(max(row) for row in table.table)
     slowest = min(min(row) for row in table.table)
-    assert 32 * above == pytest.approx(fastest * 1.01)
-    assert 32 * below == pytest.approx(slowest * 0.99)
+    assert 32 * above == pytest.approx(fastest * 1.001)
+    assert 32 * below == pytest.approx(slowest * 0.999)
 
 
 def test_harmonic_scale_puts_the_end_band_on_the_harmonic(table):
