@@ -395,11 +395,12 @@ this revision answers. The other findings of that review are still open.
        with track stretches of two cycles.
      - moderate
      - Cases move the reference so that 32 times it lies at 3.12 and
-       3.28 GHz and 1% beyond the bands, at every parameter set. While lock
-       is high the ratio over 16 reference cycles must be within 0.1% of 32,
-       with only the loss rules' latency after the divider has drifted
-       through the dead zone. The cal_fail check allows the loss rule's
-       track stretches of up to 3 cycles.
+       3.28 GHz and 0.1% beyond the bands, at every parameter set. While
+       lock is high the ratio over 16 reference cycles must be within 0.1%
+       of 32, with only the loss rules' latency after the divider has
+       drifted through the dead zone. In place of "acquire never left", the
+       cal_fail check requires every track stretch to end by the loss rule
+       with the same latency (42 to 49 cycles in the cases 0.1% outside).
      - The reference, harmonic_31 and harmonic_33 cases of the logic bench,
        and the deliberate test bug logic_any_harmonic of its unit tests.
    * - X13
@@ -522,7 +523,7 @@ after it.
        no change of a two-bit Gray count of reference edges, and its flag
        gates lock at once. Lock falls on the 5th div32 edge after the first
        missing reference edge, 40.3 ns in the gap cases at tt (signoff sim
-       of bench logic at commit 7b9c2ba, model).
+       of bench logic at commit 0c4dea6, model).
      - The gap_5, gap_50, gap_500 and gap_never cases of the logic bench,
        and the deliberate test bug logic_no_watchdog of its unit tests.
    * - Z4

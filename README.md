@@ -150,7 +150,7 @@ lock, lock_start, power and the two rows of the ten-cycle run are met at every c
 | Lock low after the first missing reference edge | 5th div32 edge, 40.3 ns | |
 | Lock back after a loss with no search (1.5 ns phase step, tt) | 5.63 µs | |
 
-These figures come from `signoff sim signoff/pll.toml logic` at commit 7b9c2ba (model, 111.5 CPU-seconds on a shared machine), not from the rehearsal. The parameter sets in `tests/cases/` were copied from bench model's runs at tt, ss and ff on the tuning tables of the rehearsal at commit 941ada0 and block runs of the circuits of commit 1fbda7f, and were not made again from this revision's circuits. The planted fault `tests/faults/logic_count_511.patch` is caught in the rehearsal. Three deliberate test bugs of the unit tests (a torn monitor read, a lock rule that accepts any count, the watchdog unconnected) are each caught by the one case that they aim at.
+These figures come from `signoff sim signoff/pll.toml logic` at commit 0c4dea6 (model, 107.1 CPU-seconds on a shared machine), not from the rehearsal. The parameter sets in `tests/cases/` were copied from bench model's runs at tt, ss and ff on the tuning tables of the rehearsal at commit 941ada0 and block runs of the circuits of commit 1fbda7f, and were not made again from this revision's circuits. The planted fault `tests/faults/logic_count_511.patch` is caught in the rehearsal. Three deliberate test bugs of the unit tests (a torn monitor read, a lock rule that accepts any count, the watchdog unconnected) are each caught by the one case that they aim at.
 
 ### CI time
 

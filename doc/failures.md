@@ -98,6 +98,7 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 ## Control logic
 
 - The first reference watchdog tripped once in nearly every case of the logic bench, about 30 ns after the oscillator started, with the reference running. Its divider-side pipeline resets to equal values, so the first comparisons after en rose counted as edges with no change. The stale count now starts only after three div32 edges since en. The bench counts the watchdog's trips and fails any case with a trip that no gap explains, which is how this was seen (signoff sim of bench logic before commit e9462d0, model).
+- A first cal_fail check allowed track stretches of at most 3 cycles with no lock. With 32 times the reference 0.1% outside the bands it failed cases that the logic handled right, because the helper stays quiet for 42 to 49 track cycles while the divider drifts 10 ps a cycle across the dead zone. The check now ends a stretch by the loss rule's latency after the divider has drifted through the whole dead zone, and it still catches a sequencer with no activity loss (95 cycles, 5 past the dead zone, in a trial at ss).
 
 ## Closed loop
 

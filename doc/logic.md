@@ -129,18 +129,18 @@ Every search in every case is checked through the bus. The counted codes must be
 
 While lock is high, the bench checks the oscillator's frequency against the reference. It takes the oscillator's cycles over the last 16 reference cycles, and the ratio must lie within 0.1% of 32. After a disturbance the loss rules need time to act, so a ratio outside 0.1% is a miss only where lock is still high 4 cycles after the divider edge has moved by the helper's whole dead zone (dz_track_up_s plus dz_track_dn_s, from one side of it to the other), counted from the start of the 16-cycle window in which the ratio first left. The 4 cycles are the helper pulse setting fll_act, the sample reaching active, the second consecutive active cycle and the lock flop. On the 31st or 33rd harmonic the divider edge moves by a VCO period every reference cycle, so a wrong lock is caught within a few cycles of its declaration with the design's dead zone, and within about 130 cycles even with the silenced helper of the harmonic cases.
 
-In the cases that cannot lock, a track stretch with no lock may last at most 3 cycles: the entry cycle, whose activity reaches active a cycle late, and the two consecutive active cycles of the loss rule. Where the helper is silenced it may last until the relock timer ends it.
+In the cases that cannot lock, no lock may be declared, and every track stretch must end by the loss rule. A stretch is a miss where it is still running 4 cycles after the divider edge has moved by the helper's whole dead zone since the stretch began, the same latency as above. Where the helper is silenced it may last until the relock timer ends it. With 32 times the reference 0.1% outside the bands, acquire hands over to track four times before cal_fail, and each stretch lasts 42 to 49 cycles.
 
 | Case | Setup | Must show |
 |---|---|---|
 | reset_lock | each corner's parameter set | lock within 30 µs, one search, phase within 5 ps over 200 cycles |
 | step_up, step_down | each set, 3.2 GHz centred in its band, ±1% reference step | loss, relock within 25 µs with no search, phase within 5 ps, loss bit set |
 | reference_low, reference_high | each set, reference moved so that 32 times it is 3.12 or 3.28 GHz | as reset_lock, on the band that the search scoreboard accepts |
-| reference_above, reference_below | each set, 32 times the reference 1% above the fastest band or below the slowest | cal_fail within 90 µs, two searches, no lock |
+| reference_above, reference_below | each set, 32 times the reference 0.1% above the fastest band or below the slowest | cal_fail within 90 µs, two searches, no lock, track stretches ended by the loss rule |
 | bracket_01 to bracket_67 | 3.2 GHz in each bracket, alternately nearer either band | the closer band, lock |
 | bracket_01_overlap25 | bands spread to 25% overlap, 3.2 GHz 0.3% above band 1 | band 1 through code 0's count, lock |
 | bracket_01_counted | bands 2 to 7 moved down by 1.5%, 3.2 GHz 0.4 of the way from band 0 to band 1 | band 0 by code 0's count, where 2·e(1) − e(2) would give band 1, lock |
-| too_fast, too_slow | slowest band 2% above or fastest band 2% below 3.2 GHz | cal_fail within 90 µs, two searches, no lock, no search after cal_fail |
+| too_fast, too_slow | slowest band 2% above or fastest band 2% below 3.2 GHz | cal_fail within 90 µs, two searches, no lock, track stretches ended by the loss rule, no search after cal_fail |
 | up_side_only | fastest band 0.5% below 3.2 GHz, so only UP pulses | as too_slow |
 | harmonic_31, harmonic_33 | helper silenced (dead zones and thresholds of 20 ns), band 0 on the 31st or band 7 on the 33rd harmonic at mid-window | as too_slow, with long track stretches allowed |
 | step_out | +4% reference step | one more search, another band, relock within 60 µs |
@@ -156,7 +156,7 @@ In the cases that cannot lock, a track stretch with no lock may last at most 3 c
 
 The reference cases scale the sampler's window and the track dead zone with the reference period, because both are timed from it in the circuits. The aperture case is built with model/sync_cell_aperture.sv in place of rtl/sync_cell.sv. That model resolves a sample at random (fixed seed) between the old and the new value of any bit that changed within 50 ps of its clock edge. tests/rtl/sync_cell_aperture_tb.sv checks that it holds the old or the new value 200 ps from the edge and gives both at random 20 ps from it.
 
-The last run of the whole bench (`signoff sim signoff/pll.toml logic`, commit 7b9c2ba, model) gave 54 cases, no failure, 11 cases flagged with cal_fail, no unknown output and 1501 cells with no latch, in 111.5 CPU-seconds on a shared machine. In its aperture case 345 samples of the watchdog and 345 of the divider counter fell inside the aperture.
+The last run of the whole bench (`signoff sim signoff/pll.toml logic`, commit 0c4dea6, model) gave 54 cases, no failure, 11 cases flagged with cal_fail, no unknown output and 1501 cells with no latch, in 107.1 CPU-seconds on a shared machine. In its aperture case 345 samples of the watchdog and 345 of the divider counter fell inside the aperture.
 
 tests/faults/logic_count_511.patch compares the counts against 511 instead of 512. The search errors then read one count high and the bench lists the cases that miss. Three more deliberate test bugs are applied by tests/test_logic.py to a copy of the tree, each running only the case that must catch it:
 
