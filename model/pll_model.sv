@@ -547,20 +547,22 @@ module pll_model (
         t_window_close = NEVER;
         window_open = 1'b0;
       end
+      // Edges removed by a gap in the reference
+      while (t_ref_edge <= t_now + SAME_TIME && t_ref_edge >= ref_gap_time_s - SAME_TIME
+             && (ref_gap_cycles < 0.0 || ref_gap_removed < int'(ref_gap_cycles))) begin
+        ref_gap_removed++;
+        t_ref_base += 1.0 / ref_hz;
+        t_ref_edge = t_ref_base + (t_ref_base >= ref_phase_step_time_s ? ref_phase_step_s : 0.0);
+      end
       if (t_ref_edge <= t_now + SAME_TIME) begin
-        if (t_ref_edge >= ref_gap_time_s - SAME_TIME
-            && (ref_gap_cycles < 0.0 || ref_gap_removed < int'(ref_gap_cycles))) begin
-          ref_gap_removed++;
-        end else begin
-          // The logic samples fll_act on this edge before the PFD can clear it
-          ref_clk = 1'b1;
-          #0;
-          reference_edge(t_now);
-          t_ref_fall = t_now + 0.5 / ref_hz;
-          t_sample = t_now + sample_delay_s;
-          t_window_open = t_now + window_start_s;
-          t_window_close = t_window_open + window_s;
-        end
+        // The logic samples fll_act on this edge before the PFD can clear it
+        ref_clk = 1'b1;
+        #0;
+        reference_edge(t_now);
+        t_ref_fall = t_now + 0.5 / ref_hz;
+        t_sample = t_now + sample_delay_s;
+        t_window_open = t_now + window_start_s;
+        t_window_close = t_window_open + window_s;
         t_ref_base += 1.0 / ref_hz;
         t_ref_edge = t_ref_base + (t_ref_base >= ref_phase_step_time_s ? ref_phase_step_s : 0.0);
       end
