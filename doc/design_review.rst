@@ -523,7 +523,7 @@ after it.
        no change of a two-bit Gray count of reference edges, and its flag
        gates lock at once. Lock falls on the 5th div32 edge after the first
        missing reference edge, 40.3 ns in the gap cases at tt (signoff sim
-       of bench logic at commit 0c4dea6, model).
+       of bench logic at commit aae22e9, model).
      - The gap_5, gap_50, gap_500 and gap_never cases of the logic bench,
        and the deliberate test bug logic_no_watchdog of its unit tests.
    * - Z4

@@ -150,7 +150,7 @@ lock, lock_start, power and the two rows of the ten-cycle run are met at every c
 | Lock low after the first missing reference edge | 5th div32 edge, 40.3 ns | |
 | Lock back after a loss with no search (1.5 ns phase step, tt) | 5.63 µs | |
 
-These figures come from `signoff sim signoff/pll.toml logic` at commit 0c4dea6 (model, 107.1 CPU-seconds on a shared machine), not from the rehearsal. The parameter sets in `tests/cases/` were copied from bench model's runs at tt, ss and ff on the tuning tables of the rehearsal at commit 941ada0 and block runs of the circuits of commit 1fbda7f, and were not made again from this revision's circuits. The planted fault `tests/faults/logic_count_511.patch` is caught in the rehearsal. Three deliberate test bugs of the unit tests (a torn monitor read, a lock rule that accepts any count, the watchdog unconnected) are each caught by the one case that they aim at.
+These figures come from `signoff sim signoff/pll.toml logic` at commit aae22e9 (model, 122.2 CPU-seconds on a shared machine), not from the rehearsal. The parameter sets in `tests/cases/` were copied from bench model's runs at tt, ss and ff on the tuning tables of the rehearsal at commit 941ada0 and block runs of the circuits of commit 1fbda7f, and were not made again from this revision's circuits. The planted fault `tests/faults/logic_count_511.patch` is caught in the rehearsal. Three deliberate test bugs of the unit tests (a torn monitor read, a lock rule that accepts any count, the watchdog unconnected) are each caught by the one case that they aim at.
 
 ### CI time
 
@@ -166,7 +166,7 @@ The clean-clone rehearsal of `.ci/run` at commit d661558 on two cores (`taskset 
 | logic, filter | 15 once | 0.8 | 0.8 |
 | whole run | 120 CPU-minutes now, 150 built | 105.0 | 92.3 |
 
-Bench model now also makes the two pushing runs, about 1 CPU-minute a corner, and bench vco_start makes a band-return run of about 2 CPU-minutes at each corner's process at −40 °C and 1.71 V. Machines here differ by up to 2.2 times. This one ran bench model's tuning runs about 1.5 times faster than the machine of the rehearsal at commit e85fb39, which took 59.1 minutes and 115.3 CPU-minutes on two cores. On that slower machine this revision would take about 158 CPU-minutes and 80 minutes on two cores. Bench deadzone costs about 50 CPU-seconds a run, half of it the 1 µs in which pfd_dz's ramp reference settles, against the plan's 15 s a run (pending item ci_time).
+Bench logic has since grown from 34 to 54 cases and took 122.2 CPU-seconds in a signoff sim at commit aae22e9 on a shared machine, about 1.2 CPU-minutes more than the rehearsal's 0.8 for logic and filter together. Bench model now also makes the two pushing runs, about 1 CPU-minute a corner, and bench vco_start makes a band-return run of about 2 CPU-minutes at each corner's process at −40 °C and 1.71 V. Machines here differ by up to 2.2 times. This one ran bench model's tuning runs about 1.5 times faster than the machine of the rehearsal at commit e85fb39, which took 59.1 minutes and 115.3 CPU-minutes on two cores. On that slower machine this revision would take about 158 CPU-minutes and 80 minutes on two cores. Bench deadzone costs about 50 CPU-seconds a run, half of it the 1 µs in which pfd_dz's ramp reference settles, against the plan's 15 s a run (pending item ci_time).
 
 ## Control logic
 

@@ -156,7 +156,7 @@ In the cases that cannot lock, no lock may be declared, and every track stretch 
 
 The reference cases scale the sampler's window and the track dead zone with the reference period, because both are timed from it in the circuits. The aperture case is built with model/sync_cell_aperture.sv in place of rtl/sync_cell.sv. That model resolves a sample at random (fixed seed) between the old and the new value of any bit that changed within 50 ps of its clock edge. tests/rtl/sync_cell_aperture_tb.sv checks that it holds the old or the new value 200 ps from the edge and gives both at random 20 ps from it.
 
-The last run of the whole bench (`signoff sim signoff/pll.toml logic`, commit 0c4dea6, model) gave 54 cases, no failure, 11 cases flagged with cal_fail, no unknown output and 1501 cells with no latch, in 107.1 CPU-seconds on a shared machine. In its aperture case 345 samples of the watchdog and 345 of the divider counter fell inside the aperture.
+The last run of the whole bench (`signoff sim signoff/pll.toml logic`, commit aae22e9, model) gave 54 cases, no failure, 11 cases flagged with cal_fail, no unknown output and 1501 cells with no latch, in 122.2 CPU-seconds on a shared machine. In its aperture case 345 samples of the watchdog and 345 of the divider counter fell inside the aperture.
 
 tests/faults/logic_count_511.patch compares the counts against 511 instead of 512. The search errors then read one count high and the bench lists the cases that miss. Three more deliberate test bugs are applied by tests/test_logic.py to a copy of the tree, each running only the case that must catch it:
 
