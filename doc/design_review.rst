@@ -501,7 +501,7 @@ after it.
        CPU-minutes against 150.
      - serious
      - Bench sampler runs no search. Its spur takes the worst small-signal
-       |Kvco| over the control window from a C–V run of the bank (146 to
+       magnitude of Kvco over the control window from a C–V run of the bank (146 to
        223 MHz/V, above the 104 to 113 MHz/V of the lock points). Every
        bench prints its CPU through ``benches/characterise.py``.
      - Bench sampler's rows, and the CPU table in the README.
