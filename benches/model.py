@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
 import spice  # noqa: E402
+import tune  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,7 +30,7 @@ BANDS = 8
 JOBS = spice.simulations_at_once()
 
 # LOOP RESPONSE
-LOCK_POINTS = (-1.0, -0.5, 0.0, 0.5, 1.0)   # lock point in half band steps from mid-window
+LOCK_POINTS = (0.0, 0.25, 0.5, 0.75, 1.0)   # shares of the band's choice region
 PHASE_STEP = 1e-12                          # small enough that the sampler stays linear
 STEP_AT = 0.1e-6
 RESPONSE_LENGTH = 10e-6                     # about 15 times the filter's R*C1
@@ -45,6 +46,14 @@ FREQUENCY_STEP_AT = 35e-6
 FREQUENCY_STEP = 0.01
 STEP_LENGTH = 10e-6
 OFFSETS = 8                                 # divider offsets over one VCO period
+
+# RELOCK
+# Each run forces its band through CONTROL and locks at a point of the band's choice region that
+# lock_point_transform moves to 3.2 GHz. Besides these shares of the region, every step also runs
+# from the lock point whose step ends exactly at the end of the control window.
+RELOCK_POINTS = (0.0, 0.5, 1.0)
+RELOCK_OFFSETS = (0, 2, 4, 6)               # in eighths of a VCO period
+RELOCK_STEP_AT = 12e-6
 
 TRACE_FLAGS = ("band", "en", "preset", "acquire", "gear", "pump_en", "fll_en", "fll_act", "lock",
                "cal_fail")
@@ -326,30 +335,22 @@ def worst_bandwidth(bandwidths, centre):
 
 
 def lock_points(vtune, freq, band, vdd, positions=LOCK_POINTS):
-    """Lock points of a band, within half a band step of its mid-window frequency.
+    """Lock points of a band over its choice region, as shares of the region from its low end.
 
     Returns (vtune, frequency) pairs: the control voltage at which the band's table gives that
-    frequency. Points that the band cannot reach inside its table are left out.
+    frequency.
     """
     vtune = np.asarray(vtune, dtype=float)
-    mids = np.array([np.interp(vdd / 2, vtune, row) for row in freq])
-    steps = np.abs(np.diff(mids))
-    if band == 0:
-        half_step = steps[0] / 2
-    elif band == BANDS - 1:
-        half_step = steps[-1] / 2
-    else:
-        half_step = (steps[band - 1] + steps[band]) / 4
     row = np.asarray(freq[band], dtype=float)
     slope = np.diff(row)
     if not (np.all(slope < 0) or np.all(slope > 0)):
         raise BenchError(f"band {band} does not tune monotonically")
+    low, high, _ = tune.choice_regions(vtune, freq, vdd)
     order = np.argsort(row)
     points = []
     for position in positions:
-        target = mids[band] + position * half_step
-        if row.min() <= target <= row.max():
-            points.append((float(np.interp(target, row[order], vtune[order])), float(target)))
+        target = low[band] + position * (high[band] - low[band])
+        points.append((float(np.interp(target, row[order], vtune[order])), float(target)))
     return points
 
 
@@ -579,9 +580,21 @@ def inside_band(freq, band, target):
     return bool(row.min() <= target <= row.max())
 
 
-def step_case(vvp, params_path, workdir, freq, offset, step):
-    """Reset to lock, then a reference step. A step that leaves the chosen band's range over the
-    control window is run but marked, since only steps inside the band are judged."""
+def overshoot(figures, vdd):
+    """Furthest that vtune went past the control window after the step, negative if it stayed
+    inside."""
+    try:
+        high, low = figures["vtune_high_after_step"], figures["vtune_low_after_step"]
+    except KeyError as error:
+        raise BenchError(f"the model run printed no {error}") from None
+    edge = tune.EDGE_MARGIN
+    return max(high - (vdd - edge), edge - low)
+
+
+def step_case(vvp, params_path, workdir, freq, offset, step, vdd):
+    """Reset to lock through the search, then a reference step. A step that leaves the chosen
+    band's range over the control window is run but marked, since only steps inside the band are
+    judged."""
     name = f"step{step:+.0%}_{offset * 1e12:.0f}ps"
     overrides = {"div_offset_s": offset, "ref_step_time_s": FREQUENCY_STEP_AT, "ref_step": step}
     trace = run_model(vvp, params_path, workdir, name, FREQUENCY_STEP_AT + STEP_LENGTH, overrides)
@@ -595,41 +608,119 @@ def step_case(vvp, params_path, workdir, freq, offset, step):
     # Count only the reset of a step outside the band. There the divider slips on after every
     # hand-over until it leaves the dead zone, which makes the spacing the dead zone itself.
     need = handover_spacing(trace, (FREQUENCY_STEP_AT,), None if inside else FREQUENCY_STEP_AT)
-    result = {"reset": reset, "inside": inside, "need": need}
+    result = {"reset": reset, "inside": inside, "need": need,
+              "label": f"band {band} as searched, {step:+.0%} step, {offset * 1e12:.0f} ps offset"}
     if not inside:
         return result
     if trace["lock"][-1] < 0.5 or trace["cal_fail"][-1] > 0.5:
         raise BenchError(f"model run {name} is out of lock after the step")
     result.update(step=settling_time(trace["time"], trace["error"], FREQUENCY_STEP_AT),
-                  searches=searches_after(trace, FREQUENCY_STEP_AT), vtune=trace["vtune"][-1])
+                  searches=searches_after(trace, FREQUENCY_STEP_AT), vtune=trace["vtune"][-1],
+                  overshoot=overshoot(trace.figures, vdd),
+                  clamps=int(trace.figures.get("tuning_clamps", -1)))
     return result
+
+
+def step_end(frequency, step):
+    """Position in the table that a reference step moves a lock point at frequency to, once
+    lock_point_transform has put that point at 3.2 GHz."""
+    scale, _ = lock_point_transform(frequency)
+    return frequency + step * VCO_HZ / scale
+
+
+def start_for_end(end, step):
+    """Lock point whose step ends at the given position in the table."""
+    frequency = end
+    for _ in range(20):
+        frequency = end - step * VCO_HZ * (frequency / VCO_HZ) ** 3
+    return frequency
+
+
+def relock_cases(vtune, freq, vdd, steps=(FREQUENCY_STEP, -FREQUENCY_STEP),
+                 shares=RELOCK_POINTS):
+    """Lock points and steps to run: every band whose choice region holds 3.2 GHz, at the given
+    shares of its region and at the lock point whose step ends at either end of the window.
+
+    Returns the judged cases as (band, frequency, step) and the number left out because their
+    step ends outside the band's span over the control window.
+    """
+    low, high, _ = tune.choice_regions(vtune, freq, vdd)
+    span_low, span_high = tune.window_spans(vtune, freq, vdd)
+    cases, left_out = [], 0
+    for band in range(BANDS):
+        if not low[band] <= VCO_HZ <= high[band]:
+            continue
+        points = [low[band] + share * (high[band] - low[band]) for share in shares]
+        for step in steps:
+            ends = [start_for_end(edge, step) for edge in (span_low[band], span_high[band])]
+            candidates = points + [end for end in ends if low[band] <= end <= high[band]]
+            for frequency in sorted(set(candidates)):
+                target = step_end(frequency, step)
+                # 1 Hz of tolerance keeps the cases that end exactly at the window's end
+                if span_low[band] - 1.0 <= target <= span_high[band] + 1.0:
+                    cases.append((band, frequency, step))
+                else:
+                    left_out += 1
+    if not cases:
+        raise BenchError("no band's choice region holds 3.2 GHz, so no relock case can run")
+    return cases, left_out
+
+
+def relock_case(vvp, params_path, workdir, vtune, freq, vdd, band, frequency, step, offset):
+    """Forced band, lock at the given lock point, then a reference step."""
+    scale, shift = lock_point_transform(frequency)
+    point = tune.crossing_vtune(vtune, freq[band], frequency)
+    name = f"relock_b{band}_{frequency / 1e6:.2f}MHz{step:+.0%}_{offset * 1e12:.0f}ps"
+    overrides = {"force_band": band, "freq_scale": scale, "freq_offset_hz": shift,
+                 "div_offset_s": offset, "ref_step_time_s": RELOCK_STEP_AT, "ref_step": step}
+    trace = run_model(vvp, params_path, workdir, name, RELOCK_STEP_AT + STEP_LENGTH, overrides)
+    before = trace["time"] < RELOCK_STEP_AT
+    if trace["lock"][before][-1] < 0.5 or trace["band"][before][-1] != band:
+        raise BenchError(f"model run {name} is not locked in band {band} before the step")
+    if trace["lock"][-1] < 0.5 or trace["cal_fail"][-1] > 0.5:
+        raise BenchError(f"model run {name} is out of lock after the step")
+    return {"reset": None, "inside": True, "need": handover_spacing(trace, (RELOCK_STEP_AT,)),
+            "step": settling_time(trace["time"], trace["error"], RELOCK_STEP_AT),
+            "searches": searches_after(trace, RELOCK_STEP_AT), "vtune": trace["vtune"][-1],
+            "overshoot": overshoot(trace.figures, vdd),
+            "clamps": int(trace.figures.get("tuning_clamps", -1)),
+            "label": f"band {band} at {frequency / 1e9:.4f} GHz ({point:.3f} V), {step:+.0%} step, "
+                     f"{offset * 1e12:.0f} ps offset"}
 
 
 def summary(responses, steps):
     """Worst figures over the lock points and the reset and step runs."""
     inside = [case for case in steps if case["inside"]]
-    if not responses or not inside:
-        raise BenchError("no lock point or no reference step inside the band to judge")
+    resets = [case["reset"] for case in steps if case["reset"] is not None]
+    if not responses or not inside or not resets:
+        raise BenchError("no lock point, no reset or no reference step inside the band to judge")
+    if any(case["clamps"] < 0 for case in inside):
+        raise BenchError("a model run printed no count of clamped tuning")
     bandwidths = [response[2] for response in responses]
+    worst = max(inside, key=lambda case: case["step"])
     return {
         "bw_mhz": worst_bandwidth(bandwidths, REFERENCE_HZ / 33) / 1e6,
         "bw_min_mhz": min(bandwidths) / 1e6,
         "bw_max_mhz": max(bandwidths) / 1e6,
         "peaking_db": max(response[3] for response in responses),
         "lock_points": len(responses),
-        "settle_reset_us": max(case["reset"] for case in steps) * 1e6,
-        "settle_step_us": max(case["step"] for case in inside) * 1e6,
+        "settle_reset_us": max(resets) * 1e6,
+        "settle_step_us": worst["step"] * 1e6,
+        "settle_step_case": worst["label"],
         "step_searches": max(case["searches"] for case in inside),
+        "step_cases_run": len(steps),
         "step_cases": len(inside),
         "step_cases_outside_band": len(steps) - len(inside),
         "step_vtune_min_v": min(case["vtune"] for case in inside),
         "step_vtune_max_v": max(case["vtune"] for case in inside),
+        "overshoot_mv": max(case["overshoot"] for case in inside) * 1e3,
+        "overshoot_case": max(inside, key=lambda case: case["overshoot"])["label"],
+        "step_runs_clamped": sum(case["clamps"] > 0 for case in inside),
         "dead_zone_need_ps": max(case["need"] for case in steps) * 1e12,
     }
 
 
 def bench(corner, logic_sources=None, blocks=None, table=None, tuning_only=False):
-    import tune
     workdir = Path(corner.workdir)
     if table is None:
         table = tune.measure_table(corner, workdir / "tune", jobs=JOBS)
@@ -669,18 +760,29 @@ def bench(corner, logic_sources=None, blocks=None, table=None, tuning_only=False
     for band, point, bandwidth, peaking in responses:
         print(f"band {band} at {point:.3f} V: {bandwidth / 1e6:.3f} MHz, {peaking:.3f} dB")
 
-    # Reset, then +-1% reference steps, over a VCO period of divider offset. A step is judged
-    # when it ends inside its band's range over the control window.
+    # Reset through the search, then +-1% reference steps, over a VCO period of divider offset.
+    # A step is judged when it ends inside its band's range over the control window.
     window = tune.in_window(table, corner.vdd)
     step_cases = [(k * VCO_PERIOD / OFFSETS, sign * FREQUENCY_STEP)
                   for sign in (1, -1) for k in range(OFFSETS)]
     with ThreadPoolExecutor(JOBS) as pool:
-        steps = list(pool.map(lambda case: step_case(vvp, params_path, rundir, window, *case),
-                              step_cases))
+        steps = list(pool.map(lambda case: step_case(vvp, params_path, rundir, window, *case,
+                                                     corner.vdd), step_cases))
+
+    # Relock from the lock points of the choice region, with the band forced
+    cases, left_out = relock_cases(vtune, freq, corner.vdd)
+    runs = [case + (k * VCO_PERIOD / OFFSETS,) for case in cases for k in RELOCK_OFFSETS]
+    with ThreadPoolExecutor(JOBS) as pool:
+        steps += list(pool.map(lambda run: relock_case(vvp, params_path, rundir, vtune, freq,
+                                                       corner.vdd, *run), runs))
+    print(f"relock_cases_left_out = {left_out}")
 
     figures = summary(responses, steps)
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+        if isinstance(value, str):
+            print(f"{name}: {value}")
+        else:
+            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     dead_zone_ps = min(params['dz_track_up_s'], params['dz_track_dn_s']) * 1e12
     print(f"dead_zone_ps = {dead_zone_ps:.2f}")
     print(f"dead_zone_margin_ps = {dead_zone_ps - figures['dead_zone_need_ps']:.2f}")

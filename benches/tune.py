@@ -214,40 +214,113 @@ def mid_window(table, vdd):
     return np.array([np.interp(vdd / 2, table.vtune[order], row[order]) for row in table.freq])
 
 
-def lock_ranges(table, vdd):
-    """Kvco over every band's lock range.
+# CHOICE REGION
+COUNT_ERROR = 1.0                # worst error of one search count, in counts
+TUNE_LOW = 3.12e9                # coverage that the tuning rows ask for
+TUNE_HIGH = 3.28e9
 
-    The search leaves the lock point within half a band step and one count of a band's
-    mid-window frequency, so each band is sampled over that span of frequencies. Every band
-    locks at 3.2 GHz with the same tank capacitance, so its Kvco is also given scaled to
-    3.2 GHz (as the cube of frequency), which compares bands and corners on the varactor alone.
-    Returns rows of (band, vtune, frequency, kvco, kvco at 3.2 GHz, choosable), where a band
-    is choosable when 3.2 GHz lies inside its lock range.
+
+def window_spans(vtune, freq, vdd):
+    """Lowest and highest frequency of every band over the control window."""
+    vtune = np.asarray(vtune, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    inside = (vtune >= EDGE_MARGIN - 1e-6) & (vtune <= vdd - EDGE_MARGIN + 1e-6)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError("the tuning table has fewer than two points inside the control window")
+    return spans(freq[:, inside])
+
+
+def choice_regions(vtune, freq, vdd, count_error=COUNT_ERROR):
+    """Positions of 3.2 GHz, in each band's own frequency, at which the search keeps that band.
+
+    The search counts div32 edges between two reference edges exactly 512 cycles apart, with
+    vtune held at mid-window, so a count reads the frequency in steps of 6.25 MHz. The counter
+    crosses into the reference domain as a Gray code, so an edge that meets a sampling edge falls
+    into one window or the other, and a count differs from f / 6.25 MHz by at most one. Code 0
+    is counted in a window of its own, so its count carries the same error.
+
+    The decisions end on a bracket of two counted codes c and c + 1 around 3.2 GHz, and the one
+    whose count lies nearer 512 is kept, the lower code on a tie. With 3.2 GHz at x and
+    mid-window frequencies F, c is kept while (F_c - x) + e_c <= (x - F_c+1) - e_c+1, so the
+    boundary lies at the mid-point of F_c and F_c+1, moved by (e_c + e_c+1) / 2, which is at
+    most one count either way. Every region therefore reaches one count past the mid-points to
+    its neighbours. A count is 6.25 MHz of the oscillator that locks. Moved to 3.2 GHz by
+    lock_point_transform, whose scale is (3.2 GHz / x)^3, that is 6.25 MHz * (x / 3.2 GHz)^3 of
+    the table.
+
+    Outside bands 0 and 7 the search has no other band to choose, so there the region ends
+    where a die would stop meeting the coverage rows: band 0 moved to 3.2 GHz must still reach
+    3.28 GHz within the control window, and band 7 must still reach 3.12 GHz. Where that end
+    passes the inner boundary, the region shrinks to the boundary. Every region is clipped to its
+    band's span over the window. Returns the low and high ends of each region, edges included,
+    and how far the search would keep each band beyond that span on its inner sides.
     """
-    centre = mid_window(table, vdd)
-    steps = np.abs(np.diff(centre))
+    vtune = np.asarray(vtune, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if freq.shape != (BANDS, vtune.size) or not np.all(np.isfinite(freq)):
+        raise BenchError("the tuning table is garbled")
+    order = np.argsort(vtune)
+    centre = np.array([np.interp(vdd / 2, vtune[order], row[order]) for row in freq])
+    if np.any(np.diff(centre) >= 0):
+        raise BenchError("the bands' mid-window frequencies do not fall with the code")
+    span_low, span_high = window_spans(vtune, freq, vdd)
+
+    def boundary(middle, shift):
+        position = middle
+        for _ in range(8):
+            position = middle + shift * (position / VCO_HZ) ** 3
+        return position
+
+    low, high, beyond = span_low.copy(), span_high.copy(), np.zeros(BANDS)
+    high[0] = boundary(span_high[0], VCO_HZ - TUNE_HIGH)
+    low[-1] = boundary(span_low[-1], VCO_HZ - TUNE_LOW)
+    for band in range(BANDS):
+        if band > 0:
+            edge = boundary((centre[band - 1] + centre[band]) / 2, count_error * COUNT_HZ)
+            beyond[band] = max(beyond[band], edge - span_high[band])
+            high[band] = min(edge, span_high[band])
+            if band == BANDS - 1:
+                low[band] = min(low[band], high[band])
+        if band < BANDS - 1:
+            edge = boundary((centre[band] + centre[band + 1]) / 2, -count_error * COUNT_HZ)
+            beyond[band] = max(beyond[band], span_low[band] - edge)
+            low[band] = max(edge, span_low[band])
+            if band == 0:
+                high[band] = max(high[band], low[band])
+        if low[band] > high[band]:
+            raise BenchError(f"band {band} tunes nowhere inside its choice region")
+    return low, high, beyond
+
+
+def lock_ranges(table, vdd):
+    """Kvco over every band's choice region.
+
+    Every band locks at 3.2 GHz with the same tank capacitance, so its Kvco is also given scaled
+    to 3.2 GHz (as the cube of frequency), which compares bands and corners on the varactor
+    alone. Returns rows of (band, vtune, frequency, kvco, kvco at 3.2 GHz, choosable), where a
+    band is choosable when 3.2 GHz lies inside its region.
+    """
+    low, high, _ = choice_regions(table.vtune, table.freq, vdd)
     rows = []
     for band in range(BANDS):
-        near = [steps[index] for index in (band - 1, band) if 0 <= index < steps.size]
-        half = np.mean(near) / 2 + COUNT_HZ
-        choosable = abs(centre[band] - VCO_HZ) <= half
-        for frequency in np.linspace(centre[band] - half, centre[band] + half, 9):
+        choosable = low[band] <= VCO_HZ <= high[band]
+        for frequency in np.linspace(low[band], high[band], 9):
             point = crossing_vtune(table.vtune, table.freq[band], frequency)
             if point is None:
-                raise BenchError(f"band {band} does not reach {frequency / 1e9:.4f} GHz in its "
-                                 f"lock range, so its mid-window point is off the table")
+                raise BenchError(f"band {band} does not reach {frequency / 1e9:.4f} GHz")
             kvco = slope(table.vtune, table.freq[band], point)
             rows.append((band, point, frequency, kvco, kvco * (VCO_HZ / frequency) ** 3, choosable))
     return rows
 
 
 def lock_point(table, vdd):
-    """Band the search picks for 3.2 GHz (mid-window frequency closest), its vtune and Kvco."""
-    centre = mid_window(table, vdd)
-    band = int(np.argmin(np.abs(centre - VCO_HZ)))
+    """Band the search keeps for 3.2 GHz with exact counts, its vtune and Kvco."""
+    low, high, _ = choice_regions(table.vtune, table.freq, vdd, count_error=0.0)
+    bands = [band for band in range(BANDS) if low[band] <= VCO_HZ <= high[band]]
+    if not bands:
+        raise BenchError("no band keeps 3.2 GHz inside the control window")
+    band = bands[0]
     point = crossing_vtune(table.vtune, table.freq[band], VCO_HZ)
-    if point is None:
-        raise BenchError(f"band {band} is closest to 3.2 GHz at mid-window but never reaches it")
     return band, point, slope(table.vtune, table.freq[band], point)
 
 
@@ -798,11 +871,16 @@ def report(table, vdd, workdir):
     band, point, kvco = lock_point(table, vdd)
     rows = lock_ranges(table, vdd)
     low, high = spans(window)
+    region_low, region_high, beyond = choice_regions(table.vtune, table.freq, vdd)
     for code in range(BANDS):
         scaled = [row[4] for row in rows if row[0] == code]
         print(f"band {code}: {low[code] / 1e9:.4f} to {high[code] / 1e9:.4f} GHz, "
-              f"swing {table.swing[code]:.3f} V, lock-range Kvco at 3.2 GHz "
+              f"swing {table.swing[code]:.3f} V, choice region {region_low[code] / 1e9:.4f} to "
+              f"{region_high[code] / 1e9:.4f} GHz, lock-range Kvco at 3.2 GHz "
               f"{max(scaled) / 1e6:.1f} to {min(scaled) / 1e6:.1f} MHz/V")
+        if beyond[code] > 0:
+            print(f"band {code}: the search keeps it up to {beyond[code] / 1e6:.2f} MHz beyond "
+                  f"its span in the control window")
     lines = ["band,vtune_v,freq_ghz,kvco_mhz_per_v,kvco_3g2_mhz_per_v,choosable"]
     lines += [f"{row[0]},{row[1]:.4f},{row[2] / 1e9:.5f},{row[3] / 1e6:.2f},{row[4] / 1e6:.2f},"
               f"{int(row[5])}" for row in rows]

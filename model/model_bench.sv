@@ -10,6 +10,7 @@ module model_bench;
   logic [7:0] rdata;
   real        stop_s = 30.0e-6;
   real        reset_s = 20.0e-9;
+  int         force_band = -1;
 
   pll_model model (.rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata));
 
@@ -17,7 +18,24 @@ module model_bench;
     void'($value$plusargs("stop_s=%f", stop_s));
     void'($value$plusargs("reset_s=%f", reset_s));
     #(reset_s * 1.0e12) rst_n = 1'b1;
+
+    // Forced band through CONTROL, taken when the start-up wait ends. The force is cleared once
+    // lock is declared, so that a later loss searches as in the product.
+    if ($value$plusargs("force_band=%d", force_band) && force_band >= 0) begin
+      write_control({1'b0, 3'(force_band), 2'b00, 1'b1, 1'b0});
+      wait (model.lock === 1'b1);
+      write_control(8'h00);
+    end
   end
+
+  task automatic write_control(input logic [7:0] value);
+    @(negedge model.ref_clk);
+    addr = 4'h0;
+    wdata = value;
+    we = 1'b1;
+    @(negedge model.ref_clk);
+    we = 1'b0;
+  endtask
 
   initial begin
     #1;
@@ -27,6 +45,9 @@ module model_bench;
     $display("lock = %0d", model.lock === 1'b1);
     $display("cal_fail = %0d", model.cal_fail === 1'b1);
     $display("band = %0d", model.m_band);
+    $display("vtune_high_after_step = %.6f", model.vtune_high_after_step);
+    $display("vtune_low_after_step = %.6f", model.vtune_low_after_step);
+    $display("tuning_clamps = %0d", model.tuning_clamps);
     $finish;
   end
 

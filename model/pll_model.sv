@@ -65,6 +65,7 @@ module pll_model (
   real manual_start_error_s = 0.0;
   real manual_gear = 0.0;
   real manual_fll_en = 1.0;
+  real realign = 1.0;                   // 1 restarts div32 from the reference when acquire starts
 
   // SETTABLE AND OBSERVED
   real ref_hz;
@@ -76,6 +77,9 @@ module pll_model (
   real pfd_spacing_s = 0.0;             // divider edge minus reference edge, latest pair
   int  assertion_failures = 0;
   int  searches = 0;
+  int  tuning_clamps = 0;               // intervals that end at or past the table's ends
+  real vtune_high_after_step = 0.0;     // extremes of vtune from the reference step on
+  real vtune_low_after_step = 0.0;
   int  trace_handle = 0;
   string trace_path;
 
@@ -127,7 +131,7 @@ module pll_model (
     "pfd_reset_s", "divider_delay_s",
     "vco_start_s", "vvar_coupling", "vvar_start_v", "vvar_tau_s", "ref_first_s", "ref_step_time_s",
     "ref_step", "ref_phase_step_time_s", "ref_phase_step_s", "manual", "manual_band", "manual_vtune_v",
-    "manual_c1_v", "manual_start_error_s", "manual_gear", "manual_fll_en", "ref_hz",
+    "manual_c1_v", "manual_start_error_s", "manual_gear", "manual_fll_en", "realign", "ref_hz",
     "div_offset_s"
   };
 
@@ -179,6 +183,7 @@ module pll_model (
     else if (name == "manual_start_error_s") manual_start_error_s = value;
     else if (name == "manual_gear") manual_gear = value;
     else if (name == "manual_fll_en") manual_fll_en = value;
+    else if (name == "realign") realign = value;
     else if (name == "ref_hz") ref_hz = value;
     else if (name == "div_offset_s") div_offset_s = value;
     else set_scalar = 1'b0;
@@ -279,6 +284,7 @@ module pll_model (
   real integral_current_a = 0.0;        // into c1
   bit  en_seen = 1'b0;
   bit  preset_seen = 1'b0;
+  bit  acquire_seen = 1'b0;
 
   // Events
   real t_ref_base, t_ref_edge, t_ref_fall, t_sample, t_window_open, t_window_close;
@@ -326,6 +332,9 @@ module pll_model (
     v2_end = vtune;
 
     if (vco_running) begin
+      if (t_now >= ref_step_time_s && (v2_end - vvar_shift <= table_vtune[0]
+                                       || v2_end - vvar_shift >= table_vtune[table_points-1]))
+        tuning_clamps++;
       f_start = tuning(m_band, v2_start - vvar_shift);
       slope = vco_slope_hz_per_v;
       f_end = tuning(m_band, v2_end - vvar_shift);
@@ -511,6 +520,13 @@ module pll_model (
       if (t_next * 1.0e12 > $realtime) #(t_next * 1.0e12 - $realtime);
       advance(t_next - t_now);
       t_now = t_next;
+      if (t_now >= ref_step_time_s) begin
+        if (vtune > vtune_high_after_step) vtune_high_after_step = vtune;
+        if (vtune < vtune_low_after_step) vtune_low_after_step = vtune;
+      end else begin
+        vtune_high_after_step = vtune;
+        vtune_low_after_step = vtune;
+      end
 
       // Oscillator enable
       if (m_en && !en_seen) begin
@@ -566,6 +582,26 @@ module pll_model (
         t_window_open = NEVER;
         window_open = 1'b1;
       end
+
+      // Divider realignment
+      // On every entry into acquire the divider restarts from the reference edge through a
+      // replica of its own delay, so its next edge meets the next reference edge within half a
+      // VCO period, plus the divider-path offset. Edges still in the divider's delay are lost,
+      // and the PFD is cleared with it, so the reference edge just taken pairs with nothing.
+      if (m_acquire && m_fll_en && !acquire_seen && realign > 0.5 && vco_running) begin
+        next_count = $floor(phase_cycles + vco_hz * (t_ref_edge - t_now - divider_delay_s) + 0.5);
+        for (int i = 0; i < 4; i++) t_div_edge[i] = NEVER;
+        up = 1'b0;
+        dn = 1'b0;
+        in_reset = 1'b0;
+        helper_up = 1'b0;
+        helper_dn = 1'b0;
+        t_helper_on = NEVER;
+        t_latch_set = NEVER;
+        t_pfd_reset = NEVER;
+        set_active = 1'b0;
+      end
+      acquire_seen = m_acquire && m_fll_en;
 
       // Divider
       if (t_count <= t_now + SAME_TIME) begin

@@ -138,6 +138,101 @@ def test_lock_point_picks_band_closest_at_mid_window():
     assert kvco == pytest.approx(-100e6, rel=1e-6)
 
 
+# CHOICE REGION
+
+def shift(position, count_error=1.0):
+    """Distance in the table that count_error counts make at a lock point at position."""
+    return count_error * tune.COUNT_HZ * (position / tune.VCO_HZ) ** 3
+
+
+def wide_table(centres, kvco=-400e6):
+    """Bands that reach far past their neighbours, so no region is clipped on its inner sides."""
+    table = linear_table(centres, kvco)
+    return table.vtune, table.freq
+
+
+def test_region_reaches_one_count_past_each_mid_point():
+    centres = [3.2e9 + 70e6 * (3 - band) for band in range(8)]
+    vtune, freq = wide_table(centres)
+    low, high, beyond = tune.choice_regions(vtune, freq, 1.8)
+    for band in range(1, 7):
+        upper = (centres[band - 1] + centres[band]) / 2
+        lower = (centres[band] + centres[band + 1]) / 2
+        assert high[band] - upper == pytest.approx(shift(high[band]), rel=1e-6)
+        assert lower - low[band] == pytest.approx(shift(low[band]), rel=1e-6)
+        assert 5.0e6 < high[band] - upper < 7.5e6
+    assert np.all(beyond == 0)
+    exact_low, exact_high, _ = tune.choice_regions(vtune, freq, 1.8, count_error=0.0)
+    assert exact_high[3] == pytest.approx(3.235e9) and exact_low[3] == pytest.approx(3.165e9)
+
+
+def test_region_follows_unequal_steps_in_both_orders():
+    for above, below in ((40e6, 60e6), (60e6, 40e6)):
+        centres = [3.2e9 + above + 70e6 * (2 - band) for band in range(3)] + [3.2e9]
+        centres += [3.2e9 - below - 70e6 * (band - 4) for band in range(4, 8)]
+        vtune, freq = wide_table(centres)
+        low, high, _ = tune.choice_regions(vtune, freq, 1.8, count_error=0.0)
+        assert high[3] - 3.2e9 == pytest.approx(above / 2)
+        assert 3.2e9 - low[3] == pytest.approx(below / 2)
+        low, high, _ = tune.choice_regions(vtune, freq, 1.8)
+        assert high[3] - 3.2e9 == pytest.approx(above / 2 + shift(high[3]), rel=1e-6)
+        assert 3.2e9 - low[3] == pytest.approx(below / 2 + shift(low[3]), rel=1e-6)
+
+
+def test_end_bands_reach_as_far_as_the_coverage_rows_allow():
+    centres = [3.2e9 + 70e6 * (3 - band) for band in range(8)]
+    vtune, freq = wide_table(centres)
+    low, high, _ = tune.choice_regions(vtune, freq, 1.8)
+    top = freq[0].max()
+    bottom = freq[7].min()
+    assert (tune.VCO_HZ / high[0]) ** 3 * (top - high[0]) == pytest.approx(80e6, rel=1e-6)
+    assert (tune.VCO_HZ / low[7]) ** 3 * (low[7] - bottom) == pytest.approx(80e6, rel=1e-6)
+    assert low[0] == pytest.approx((centres[0] + centres[1]) / 2 - shift(low[0]), rel=1e-9)
+    assert high[7] == pytest.approx((centres[6] + centres[7]) / 2 + shift(high[7]), rel=1e-9)
+
+
+def test_an_end_band_that_barely_covers_shrinks_to_its_boundary():
+    centres = [3.2e9 + 70e6 * (3 - band) for band in range(8)]
+    table = linear_table(centres, kvco=-90e6)
+    low, high, _ = tune.choice_regions(table.vtune, table.freq, 1.8)
+    assert low[0] == pytest.approx(high[0])
+    assert low[0] == pytest.approx((centres[0] + centres[1]) / 2 - shift(low[0]), rel=1e-9)
+
+
+def test_region_is_clipped_to_the_window_and_says_by_how_much():
+    centres = [3.2e9 + 70e6 * (3 - band) for band in range(8)]
+    table = linear_table(centres, kvco=-40e6)
+    low, high, beyond = tune.choice_regions(table.vtune, table.freq, 1.8)
+    assert high[3] == pytest.approx(table.freq[3].max())
+    assert low[3] == pytest.approx(table.freq[3].min())
+    search_end = high[3] + beyond[3]
+    assert search_end - 3.235e9 == pytest.approx(shift(search_end), rel=1e-6)
+
+
+def test_region_refuses_bands_out_of_order_or_a_garbled_table():
+    centres = [3.2e9 + 70e6 * (3 - band) for band in range(8)]
+    vtune, freq = wide_table(centres)
+    with pytest.raises(BenchError):
+        tune.choice_regions(vtune, freq[::-1], 1.8)
+    with pytest.raises(BenchError):
+        tune.choice_regions(vtune, freq[:7], 1.8)
+    freq[2, 3] = np.nan
+    with pytest.raises(BenchError):
+        tune.choice_regions(vtune, freq, 1.8)
+
+
+def test_lock_ranges_sample_the_choice_region():
+    centres = [3.2e9 + 70e6 * (3.3 - band) for band in range(8)]
+    table = linear_table(centres, kvco=-400e6)
+    low, high, _ = tune.choice_regions(table.vtune, table.freq, 1.8)
+    rows = tune.lock_ranges(table, 1.8)
+    for band in range(8):
+        frequencies = [row[2] for row in rows if row[0] == band]
+        assert min(frequencies) == pytest.approx(low[band])
+        assert max(frequencies) == pytest.approx(high[band])
+    assert sorted({row[0] for row in rows if row[5]}) == [3]
+
+
 def test_lock_swing_reads_the_lock_band_at_its_vtune():
     centres = [3.2e9 * np.exp(-0.0205 * (band - 3.3)) for band in range(8)]
     plain = linear_table(centres)
@@ -165,23 +260,6 @@ def test_lock_swing_needs_a_swing_at_every_point():
         tune.lock_swing(table, 1.8)
     with pytest.raises(BenchError):
         tune.TuneTable(plain.vtune, plain.freq, plain.steady, [0.8] * 8, holes[:, :3])
-
-
-def test_lock_ranges_span_half_a_step_and_a_count():
-    centres = [3.2e9 * np.exp(-0.0205 * (band - 3.5)) for band in range(8)]
-    table = linear_table(centres)
-    rows = tune.lock_ranges(table, 1.8)
-    band3 = [row for row in rows if row[0] == 3]
-    half = (centres[2] - centres[4]) / 4 + 3.2e9 / 512
-    assert max(row[1] for row in band3) - 0.9 == pytest.approx(half / 100e6, rel=1e-6)
-    assert all(row[3] == pytest.approx(-100e6, rel=1e-6) for row in rows)
-
-
-def test_lock_range_off_the_table_fails():
-    centres = [3.2e9 * np.exp(-0.0205 * (band - 3.5)) for band in range(8)]
-    table = linear_table(centres, kvco=-5e6)
-    with pytest.raises(BenchError):
-        tune.lock_ranges(table, 1.8)
 
 
 def test_spread_is_half_the_range_over_the_mean():
