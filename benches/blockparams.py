@@ -79,6 +79,62 @@ PUMP_HOLD = 0.1                  # V differential on the pump inputs in the gm r
 # high at ss, where the loop in lock sees held samples that barely move from cycle to cycle.
 PUMP_CYCLES = 8
 
+# WIDENED WINDOW
+# The acquisition overshoots the control window, so fll_cp and the filter's gear switch must
+# still work at the ends of the window widened by the overshoot. vtune and c1 are held there
+# together, which is the harder case, since c1 overshoots less than vtune.
+
+def helper_currents(values):
+    """fll_cp's up and dn currents of each output and gear, as helper_figures names them, but
+    with no check of their sign, because a source that runs out of headroom is what the check
+    looks for."""
+    figures = {}
+    for gear in ("normal", "gear"):
+        for output in ("vtune", "c1"):
+            idle = values[f"idle_{gear}_{output}_a"]
+            figures[f"fll_up_{output}_{gear}_a"] = idle - values[f"up_{gear}_{output}_a"]
+            figures[f"fll_dn_{output}_{gear}_a"] = values[f"dn_{gear}_{output}_a"] - idle
+    return figures
+
+
+def widened_ratios(middle, ends):
+    """Each figure at each end as a share of its value at mid-window, in percent."""
+    ratios = {}
+    for end, figures in ends.items():
+        for name, value in figures.items():
+            if name not in middle or not middle[name] > 0:
+                raise BenchError(f"{name} has no positive value at mid-window to compare with")
+            ratios[f"{name}_{end}"] = 100 * value / middle[name]
+    return ratios
+
+
+def widened_window(corner, workdir, low, high):
+    """fll_cp's currents and the filter's resistors at vtune = low and high, against mid-window.
+
+    Returns the ratios in percent, keyed by figure and end.
+    """
+    vdd = corner.vdd
+    if not 0 <= low < vdd / 2 < high <= vdd:
+        raise BenchError(f"the widened window {low:.3f} to {high:.3f} V does not hold mid-window")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        cells = Path(corner.netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist {corner.netlist}: {error}") from error
+    results = {}
+    for end, level in (("middle", vdd / 2), ("low", low), ("high", high)):
+        text, names = helper_deck(corner, cells, level)
+        helper = helper_currents(printed(simulate(workdir, f"helper_{end}", text), names,
+                                         f"helper_{end}"))
+        text, names = filter_deck(corner, cells, level)
+        elements = filter_figures(printed(simulate(workdir, f"filter_{end}", text), names,
+                                          f"filter_{end}"))
+        results[end] = {**helper, "r_ohm": elements["r_ohm"], "r_gear_ohm": elements["r_gear_ohm"]}
+    middle = results.pop("middle")
+    return widened_ratios(middle, results)
+
+
 # DIVIDER
 DIVIDER_STOP = 36e-9
 DIVIDER_FROM = 12e-9
@@ -575,9 +631,11 @@ FILTER_HIGH_HZ = 20e6
 FILTER_HOLD_OHMS = 1e9
 
 
-def filter_deck(corner, cells):
-    """Admittance at vtune at a low and a high frequency in each gear, preset off."""
+def filter_deck(corner, cells, level=None):
+    """Admittance at vtune at a low and a high frequency in each gear, preset off, with vtune
+    held at level (mid-window unless given)."""
     vdd = corner.vdd
+    level = vdd / 2 if level is None else level
     lines = header_lines(corner, "loop_filter admittance at vtune") + [
         f"Vsupply vdd 0 {vdd}",
         "Vgear gear 0 0",
@@ -585,13 +643,13 @@ def filter_deck(corner, cells):
         instance(cells, "loop_filter", "Xfilter", {"vdd": "vdd", "vss": "0", "vtune": "vtune",
                                                     "c1": "c1", "preset": "preset", "gear": "gear"}),
         "Iac 0 vtune DC 0 AC 1",
-        f"Vhold hold 0 {vdd / 2}",
+        f"Vhold hold 0 {level}",
         f"Rhold hold vtune {FILTER_HOLD_OHMS:g}",
         ".control",
         "set num_threads=1",
     ]
-    for gear, level in (("normal", 0), ("gear", vdd)):
-        lines.append(f"alter vgear dc={level}")
+    for gear, gate in (("normal", 0), ("gear", vdd)):
+        lines.append(f"alter vgear dc={gate}")
         for band, frequency in (("low", FILTER_LOW_HZ), ("high", FILTER_HIGH_HZ)):
             lines += [
                 f"ac lin 1 {frequency:g} {frequency:g}",
@@ -703,9 +761,11 @@ def vtune_load_figures(values, frequency=LOAD_HZ, hold=FILTER_HOLD_OHMS):
 
 # HELPER PUMP
 
-def helper_deck(corner, cells):
-    """fll_cp's output currents at mid-window with up or dn held high, in each gear."""
+def helper_deck(corner, cells, level=None):
+    """fll_cp's output currents with up or dn held high, in each gear, with vtune and c1 held at
+    level (mid-window unless given)."""
     vdd = corner.vdd
+    level = vdd / 2 if level is None else level
     lines = header_lines(corner, "fll_cp output currents") + [
         f"Vsupply vdd 0 {vdd}",
         f"Ven en 0 {vdd}",
@@ -713,15 +773,15 @@ def helper_deck(corner, cells):
         "Vup up 0 0",
         "Vdn dn 0 0",
         "Vgear gear 0 0",
-        f"Vtune vtune 0 {vdd / 2}",
-        f"Vc1 c1 0 {vdd / 2}",
+        f"Vtune vtune 0 {level}",
+        f"Vc1 c1 0 {level}",
         "Xhelper vdd 0 up dn en gear vtune c1 ib_cp fll_cp",
         ".control",
         "set num_threads=1",
     ]
     names = []
-    for gear, level in (("normal", 0), ("gear", vdd)):
-        lines.append(f"alter vgear dc={level}")
+    for gear, gate in (("normal", 0), ("gear", vdd)):
+        lines.append(f"alter vgear dc={gate}")
         for side, up, dn in (("up", vdd, 0), ("dn", 0, vdd), ("idle", 0, 0)):
             lines += [f"alter vup dc={up}", f"alter vdn dc={dn}", "op",
                       "let vtune_a = i(vtune)", "let c1_a = i(vc1)",
@@ -754,6 +814,62 @@ def helper_figures(values):
         figures[f"fll_split_vtune_{gear}"] = (figures[f"fll_up_vtune_{gear}_a"]
                                               + figures[f"fll_dn_vtune_{gear}_a"]) / total
     return figures
+
+
+# WIDENED WINDOW
+# The acquisition overshoots the control window, so fll_cp and the filter's gear switch must
+# still work at the ends of the window widened by the overshoot. vtune and c1 are held there
+# together, which is the harder case, since c1 overshoots less than vtune.
+
+def helper_currents(values):
+    """fll_cp's up and dn currents of each output and gear, as helper_figures names them, but
+    with no check of their sign, because a source that runs out of headroom is what the check
+    looks for."""
+    figures = {}
+    for gear in ("normal", "gear"):
+        for output in ("vtune", "c1"):
+            idle = values[f"idle_{gear}_{output}_a"]
+            figures[f"fll_up_{output}_{gear}_a"] = idle - values[f"up_{gear}_{output}_a"]
+            figures[f"fll_dn_{output}_{gear}_a"] = values[f"dn_{gear}_{output}_a"] - idle
+    return figures
+
+
+def widened_ratios(middle, ends):
+    """Each figure at each end as a share of its value at mid-window, in percent."""
+    ratios = {}
+    for end, figures in ends.items():
+        for name, value in figures.items():
+            if name not in middle or not middle[name] > 0:
+                raise BenchError(f"{name} has no positive value at mid-window to compare with")
+            ratios[f"{name}_{end}"] = 100 * value / middle[name]
+    return ratios
+
+
+def widened_window(corner, workdir, low, high):
+    """fll_cp's currents and the filter's resistors at vtune = low and high, against mid-window.
+
+    Returns the ratios in percent, keyed by figure and end.
+    """
+    vdd = corner.vdd
+    if not 0 <= low < vdd / 2 < high <= vdd:
+        raise BenchError(f"the widened window {low:.3f} to {high:.3f} V does not hold mid-window")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        cells = Path(corner.netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist {corner.netlist}: {error}") from error
+    results = {}
+    for end, level in (("middle", vdd / 2), ("low", low), ("high", high)):
+        text, names = helper_deck(corner, cells, level)
+        helper = helper_currents(printed(simulate(workdir, f"helper_{end}", text), names,
+                                         f"helper_{end}"))
+        text, names = filter_deck(corner, cells, level)
+        elements = filter_figures(printed(simulate(workdir, f"filter_{end}", text), names,
+                                          f"filter_{end}"))
+        results[end] = {**helper, "r_ohm": elements["r_ohm"], "r_gear_ohm": elements["r_gear_ohm"]}
+    middle = results.pop("middle")
+    return widened_ratios(middle, results)
 
 
 # DIVIDER

@@ -720,6 +720,30 @@ def summary(responses, steps):
     }
 
 
+def widened_window(corner, overshoot_v):
+    """fll_cp's currents and the filter's resistors at the control window's ends widened by the
+    overshoot, printed as the least and most of their shares of the mid-window values."""
+    if getattr(corner, "netlist", None) is None:
+        print("widened-window block runs skipped: no netlist of the corner")
+        return None
+    import blockparams
+    margin = tune.EDGE_MARGIN - max(overshoot_v, 0.0)
+    low, high = max(margin, 0.0), min(corner.vdd - margin, corner.vdd)
+    ratios = blockparams.widened_window(corner, Path(corner.workdir) / "widened", low, high)
+    lines = ["figure,end,pct"] + [f"{name.rsplit('_', 1)[0]},{name.rsplit('_', 1)[1]},{value:.2f}"
+                                  for name, value in ratios.items()]
+    (Path(corner.workdir) / "widened" / "widened.csv").write_text("\n".join(lines) + "\n")
+    helper = {name: value for name, value in ratios.items() if name.startswith("fll_")}
+    resistors = {name: value for name, value in ratios.items() if name.startswith("r_")}
+    least = min(helper, key=helper.get)
+    print(f"widened_low_v = {low:.3f}")
+    print(f"widened_high_v = {high:.3f}")
+    print(f"fll_cp_widened_least_pct = {helper[least]:.1f}")
+    print(f"fll_cp_widened_least: {least}")
+    print(f"filter_r_widened_pct = {min(resistors.values()):.1f} to {max(resistors.values()):.1f}")
+    return ratios
+
+
 def bench(corner, logic_sources=None, blocks=None, table=None, tuning_only=False):
     workdir = Path(corner.workdir)
     if table is None:
@@ -783,6 +807,7 @@ def bench(corner, logic_sources=None, blocks=None, table=None, tuning_only=False
             print(f"{name}: {value}")
         else:
             print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    widened_window(corner, figures["overshoot_mv"] / 1e3)
     dead_zone_ps = min(params['dz_track_up_s'], params['dz_track_dn_s']) * 1e12
     print(f"dead_zone_ps = {dead_zone_ps:.2f}")
     print(f"dead_zone_margin_ps = {dead_zone_ps - figures['dead_zone_need_ps']:.2f}")

@@ -438,3 +438,39 @@ def test_vtune_load_from_impedance(capacitance):
 def test_vtune_load_of_an_inductive_node_fails():
     with pytest.raises(BenchError):
         blockparams.vtune_load_figures({"z_load_re": 1e3, "z_load_im": 5e3})
+
+
+# WIDENED WINDOW
+
+def test_widened_currents_keep_a_collapsed_source():
+    figures = blockparams.helper_currents(helper_values(up=-1e-9, dn=11e-6))
+    assert figures["fll_up_vtune_gear_a"] == pytest.approx(-16e-9)
+    assert figures["fll_dn_c1_normal_a"] == pytest.approx(11e-6)
+    assert len(figures) == 8
+
+
+def test_widened_ratios_against_mid_window_at_each_end():
+    middle = blockparams.helper_currents(helper_values())
+    ends = {"low": blockparams.helper_currents(helper_values(up=5e-6)),
+            "high": blockparams.helper_currents(helper_values(dn=22e-6))}
+    ratios = blockparams.widened_ratios(middle, ends)
+    assert ratios["fll_up_vtune_normal_a_low"] == pytest.approx(50)
+    assert ratios["fll_dn_vtune_gear_a_low"] == pytest.approx(100)
+    assert ratios["fll_dn_c1_gear_a_high"] == pytest.approx(200)
+    assert ratios["fll_up_c1_normal_a_high"] == pytest.approx(100)
+
+
+def test_widened_ratios_need_a_value_at_mid_window():
+    middle = blockparams.helper_currents(helper_values())
+    with pytest.raises(BenchError):
+        blockparams.widened_ratios(middle, {"low": {"r_ohm": 28e3}})
+    middle["r_ohm"] = 0.0
+    with pytest.raises(BenchError):
+        blockparams.widened_ratios(middle, {"low": {"r_ohm": 28e3}})
+
+
+def test_widened_window_must_hold_mid_window():
+    corner = type("Corner", (), {"vdd": 1.8, "netlist": "none", "header": "none"})
+    for low, high in ((1.0, 1.7), (0.1, 0.8), (-0.1, 1.7), (0.1, 1.9)):
+        with pytest.raises(BenchError):
+            blockparams.widened_window(corner, "unused", low, high)

@@ -158,6 +158,26 @@ def test_model_run_fails_on_an_unknown_parameter(compiled, tmp_path):
         model.run_model(vvp, tmp_path / "bad.params", tmp_path, "bad", 1e-6)
 
 
+def test_forced_band_relocks_after_a_step(compiled, tmp_path):
+    _, vvp = compiled
+    params = loop_parameters()
+    path = tmp_path / "relock.params"
+    model.write_parameters(path, params, "test parameter set of tests/test_model.py")
+    freq = linear_table()
+    frequency = 3.2e9 * BAND_STEP ** -1 + 15e6
+    result = model.relock_case(vvp, path, tmp_path, VTUNE, freq, 1.8, 5, frequency, -0.01, 0.0)
+    assert result["searches"] == 0
+    assert 0 < result["step"] < 5e-6
+    trace = model.parse_trace(next(tmp_path.glob("relock_b5_*.trace")))[0]
+    after = trace[trace[:, 0] > model.RELOCK_STEP_AT]
+    assert np.all(trace[-100:, 5] == 5)
+    # the step moves vtune up by the band's 1% over |Kvco|, and the bound covers every sample
+    settled = 0.9 + (frequency - 3.2e9 * BAND_STEP ** -1) / KVCO
+    assert after[-1, 2] - settled == pytest.approx(0.032e9 / model.lock_point_transform(frequency)[0]
+                                                   / -KVCO, rel=0.02)
+    assert result["overshoot"] >= max(after[:, 2].max() - 1.45, 0.35 - after[:, 2].min()) - 1e-6
+
+
 # CLOSED-LOOP RESPONSE
 
 def test_response_of_a_first_order_loop():
@@ -221,28 +241,81 @@ def test_worst_bandwidth_in_both_orders():
 
 # LOCK POINTS
 
-def test_lock_points_span_half_a_band_step():
+def test_lock_points_span_the_choice_region():
     freq = linear_table()
     points = model.lock_points(VTUNE, freq, 3, 1.8)
+    low, high, _ = model.tune.choice_regions(VTUNE, freq, 1.8)
+    assert [frequency for _, frequency in points] == pytest.approx(np.linspace(low[3], high[3], 5))
+    for vtune, frequency in points:
+        assert 3.2e9 * BAND_STEP + KVCO * (vtune - 0.9) == pytest.approx(frequency, rel=1e-12)
     mid = 3.2e9 * BAND_STEP
-    half_step = (mid * BAND_STEP - mid / BAND_STEP) / 4
-    assert [frequency for _, frequency in points] == pytest.approx(
-        [mid - half_step, mid - half_step / 2, mid, mid + half_step / 2, mid + half_step])
-    assert points[2][0] == pytest.approx(0.9)
-    assert points[0][0] == pytest.approx(0.9 + half_step / -KVCO)
+    assert high[3] - mid > (mid * BAND_STEP - mid) / 2
 
 
-def test_lock_points_of_a_rising_table():
-    freq = linear_table()[::-1, ::-1]
-    points = model.lock_points(VTUNE, freq, 7, 1.8)
+def test_lock_points_of_a_rising_band():
+    freq = linear_table()[:, ::-1]
+    points = model.lock_points(VTUNE, freq, 5, 1.8)
     assert len(points) == 5
-    assert points[2][0] == pytest.approx(0.9)
+    assert points[0][0] < points[-1][0]
+    for vtune, frequency in points:
+        assert np.interp(vtune, VTUNE, freq[5]) == pytest.approx(frequency, rel=1e-12)
 
 
-def test_lock_points_leave_out_what_the_band_cannot_reach():
+def test_lock_points_refuse_a_band_that_does_not_tune_monotonically():
     freq = linear_table()
-    freq[2] = 3.2e9 * BAND_STEP ** 2 + KVCO / 20 * (VTUNE - 0.9)
-    assert len(model.lock_points(VTUNE, freq, 2, 1.8)) == 1
+    freq[2, 4] = freq[2, 6]
+    with pytest.raises(BenchError):
+        model.lock_points(VTUNE, freq, 2, 1.8)
+
+
+# RELOCK CASES
+
+@pytest.mark.parametrize("step", [0.01, -0.01])
+def test_step_end_and_its_start_agree(step):
+    start = model.start_for_end(3.25e9, step)
+    assert model.step_end(start, step) == pytest.approx(3.25e9, rel=1e-12)
+    scale, _ = model.lock_point_transform(start)
+    assert (3.25e9 - start) * scale == pytest.approx(step * model.VCO_HZ, rel=1e-9)
+
+
+def test_relock_cases_hold_the_region_edges_and_the_window_ends():
+    freq = linear_table()
+    low, high, _ = model.tune.choice_regions(VTUNE, freq, 1.8)
+    chosen = [band for band in range(8) if low[band] <= model.VCO_HZ <= high[band]]
+    assert chosen == [4]
+    cases, left_out = model.relock_cases(VTUNE, freq, 1.8)
+    span_low, span_high = freq[4].min(), freq[4].max()
+    for step in (0.01, -0.01):
+        starts = [frequency for band, frequency, case_step in cases if case_step == step]
+        ends = [model.step_end(frequency, step) for frequency in starts]
+        assert all(span_low - 1 <= end <= span_high + 1 for end in ends)
+        edge = span_high if step > 0 else span_low
+        assert min(abs(end - edge) for end in ends) < 1.0
+    every = [(frequency, step) for frequency in (low[4], (low[4] + high[4]) / 2, high[4])
+             for step in (0.01, -0.01)]
+    judged = [(frequency, step) for _, frequency, step in cases]
+    outside = [case for case in every if not any(case[1] == step and abs(case[0] - frequency) < 1
+                                                 for frequency, step in judged)]
+    assert len(outside) == left_out > 0
+    for frequency, step in outside:
+        assert not span_low <= model.step_end(frequency, step) <= span_high
+
+
+def test_relock_cases_need_a_band_that_holds_the_target():
+    freq = linear_table() * 1.2
+    with pytest.raises(BenchError):
+        model.relock_cases(VTUNE, freq, 1.8)
+
+
+def test_overshoot_takes_the_further_side():
+    assert model.overshoot({"vtune_high_after_step": 1.55, "vtune_low_after_step": 0.5},
+                           1.8) == pytest.approx(0.1)
+    assert model.overshoot({"vtune_high_after_step": 1.2, "vtune_low_after_step": 0.15},
+                           1.8) == pytest.approx(0.2)
+    assert model.overshoot({"vtune_high_after_step": 1.2, "vtune_low_after_step": 0.6},
+                           1.8) == pytest.approx(-0.25)
+    with pytest.raises(BenchError):
+        model.overshoot({"vtune_high_after_step": 1.2}, 1.8)
 
 
 # SETTLING
@@ -283,7 +356,8 @@ def trace_of(rows, pairs=()):
     samples = np.zeros((len(rows), 15))
     for index, row in enumerate(rows):
         samples[index, :len(row)] = row
-    return model.Trace(samples, np.array(pairs, dtype=float).reshape(-1, 3), {})
+    figures = {"vtune_high_after_step": 1.0, "vtune_low_after_step": 0.8, "tuning_clamps": 0}
+    return model.Trace(samples, np.array(pairs, dtype=float).reshape(-1, 3), figures)
 
 
 def flags(time, preset=0, acquire=0, pump=0):
@@ -340,7 +414,7 @@ def slipping_step_trace(band):
 @pytest.mark.parametrize("band, need", [(4, 500e-12), (0, 150e-12)])
 def test_step_outside_the_band_counts_only_the_reset(monkeypatch, tmp_path, band, need):
     monkeypatch.setattr(model, "run_model", lambda *args: slipping_step_trace(band))
-    result = model.step_case(None, None, tmp_path, linear_table(), 0.0, -0.01)
+    result = model.step_case(None, None, tmp_path, linear_table(), 0.0, -0.01, 1.8)
     assert result["inside"] == (band == 4)
     assert result["need"] == pytest.approx(need)
 
@@ -436,14 +510,16 @@ def test_steps_inside_the_band():
     assert not model.inside_band(freq, 4, bottom * 0.999)
 
 
-def step_result(reset, step, searches, need, inside=True):
+def step_result(reset, step, searches, need, inside=True, overshoot=0.1, clamps=0, label="case"):
     return {"reset": reset, "step": step, "searches": searches, "need": need, "inside": inside,
-            "vtune": 0.9}
+            "vtune": 0.9, "overshoot": overshoot, "clamps": clamps, "label": label}
 
 
 def test_summary_takes_the_worst_in_either_order():
     responses = [(4, 0.9, 3.0e6, 0.7), (5, 0.8, 3.9e6, 1.1), (6, 0.7, 2.4e6, 0.9)]
-    steps = [step_result(18e-6, 0.8e-6, 0, 200e-12), step_result(19e-6, 0.7e-6, 1, 260e-12),
+    steps = [step_result(18e-6, 0.8e-6, 0, 200e-12, overshoot=0.25, label="slow"),
+             step_result(19e-6, 0.7e-6, 1, 260e-12, clamps=3),
+             step_result(None, 0.5e-6, 0, 150e-12, overshoot=-0.05),
              step_result(30e-6, 5e-6, 3, 900e-12, inside=False)]
     for order in (1, -1):
         figures = model.summary(responses[::order], steps[::order])
@@ -451,14 +527,29 @@ def test_summary_takes_the_worst_in_either_order():
         assert figures["peaking_db"] == pytest.approx(1.1)
         assert figures["settle_reset_us"] == pytest.approx(30)
         assert figures["settle_step_us"] == pytest.approx(0.8)
+        assert figures["settle_step_case"] == "slow"
         assert figures["step_searches"] == 1
+        assert figures["step_cases_run"] == 4
+        assert figures["step_cases"] == 3
         assert figures["step_cases_outside_band"] == 1
+        assert figures["overshoot_mv"] == pytest.approx(250)
+        assert figures["step_runs_clamped"] == 1
         assert figures["dead_zone_need_ps"] == pytest.approx(900)
 
 
 def test_summary_needs_a_step_inside_the_band():
     with pytest.raises(BenchError):
         model.summary([(4, 0.9, 3.0e6, 0.7)], [step_result(18e-6, 1e-6, 0, 1e-10, inside=False)])
+
+
+def test_summary_needs_a_reset_through_the_search():
+    with pytest.raises(BenchError):
+        model.summary([(4, 0.9, 3.0e6, 0.7)], [step_result(None, 1e-6, 0, 1e-10)])
+
+
+def test_summary_needs_the_count_of_clamped_tuning():
+    with pytest.raises(BenchError):
+        model.summary([(4, 0.9, 3.0e6, 0.7)], [step_result(18e-6, 1e-6, 0, 1e-10, clamps=-1)])
 
 
 @pytest.mark.parametrize("frequency", [3.0e9, 3.4e9])
