@@ -51,8 +51,8 @@ OFFSETS = 8                                 # divider offsets over one VCO perio
 # Each run forces its band through CONTROL and locks at a point of the band's choice region that
 # lock_point_transform moves to 3.2 GHz. Besides these shares of the region, every step also runs
 # from the lock point whose step ends exactly at the end of the control window.
-RELOCK_POINTS = (0.0, 0.5, 1.0)
-RELOCK_OFFSETS = (0, 2, 4, 6)               # in eighths of a VCO period
+RELOCK_POINTS = (0.0, 1 / 3, 2 / 3, 1.0)
+RELOCK_OFFSETS = tuple(range(OFFSETS))      # in eighths of a VCO period
 RELOCK_STEP_AT = 12e-6
 
 TRACE_FLAGS = ("band", "en", "preset", "acquire", "gear", "pump_en", "fll_en", "fll_act", "lock",
@@ -796,10 +796,15 @@ def bench(corner, logic_sources=None, blocks=None, table=None, tuning_only=False
     # Relock from the lock points of the choice region, with the band forced
     cases, left_out = relock_cases(vtune, freq, corner.vdd)
     runs = [case + (k * VCO_PERIOD / OFFSETS,) for case in cases for k in RELOCK_OFFSETS]
+    before = os.times()
     with ThreadPoolExecutor(JOBS) as pool:
         steps += list(pool.map(lambda run: relock_case(vvp, params_path, rundir, vtune, freq,
                                                        corner.vdd, *run), runs))
+    after = os.times()
+    spent = (after.children_user + after.children_system
+             - before.children_user - before.children_system)
     print(f"relock_cases_left_out = {left_out}")
+    print(f"relock_cpu_s = {spent:.1f}")
 
     figures = summary(responses, steps)
     for name, value in figures.items():

@@ -291,8 +291,9 @@ def test_relock_cases_hold_the_region_edges_and_the_window_ends():
         assert all(span_low - 1 <= end <= span_high + 1 for end in ends)
         edge = span_high if step > 0 else span_low
         assert min(abs(end - edge) for end in ends) < 1.0
-    every = [(frequency, step) for frequency in (low[4], (low[4] + high[4]) / 2, high[4])
+    every = [(low[4] + share * (high[4] - low[4]), step) for share in model.RELOCK_POINTS
              for step in (0.01, -0.01)]
+    assert {0.0, 1.0} <= set(model.RELOCK_POINTS)
     judged = [(frequency, step) for _, frequency, step in cases]
     outside = [case for case in every if not any(case[1] == step and abs(case[0] - frequency) < 1
                                                  for frequency, step in judged)]
