@@ -363,3 +363,22 @@ The tap string of vvar0 to vvar3 now runs on a copy of the reference current in 
 - The block deck's supply copy was first held enabled from the operating point. At ss_rescap_low at 1.85 V that copy sat in the reference's zero-current state for the whole run (about 5 µA of supply), with the divider as well as with the new string, so the copy now ramps and enables like the first one. The reference's start-up has not been checked from an operating point with en already high at the other corners.
 
 With the wider class-B pair and the bank trimmed for it, bench model's tuning runs at ff failed their steadiness check in band 2 at 0.35 V: the two halves of that window differed by 2.03 MHz after the section offsets' correction, against 2 MHz (bench model's tuning runs through `signoff sim` at ff, schematic, commit 6519466 with the fixed MIM at 19.0 µm). vvar0 sagged from 36 to 4 mV and vvar3 from 668 to 647 mV over the staircase. Each falling vtune step draws about 16 µA from each outer output through the section feeds, and the followers at 10 µA lifted their Vgs by about 30 mV to carry it, which the correction by the section nodes' offset follows only in part. The followers and their sinks now run at 20 µA with twice the width, so their Vgs is the same and their output resistance half. The three corners then pass, with pushing of 23.5, 33.1 and 15.5 MHz/V at tt, ss and ff (the same runs at each corner, commit c5b4925).
+
+## Relock from every lock point (reviews X10, Y3 and Y4)
+
+The search's choice region is now derived once, from the error of its counts, and every lock range uses it: the bandwidth and peaking cases, the lock-range Kvco spread and the relock cases. A count differs from f / 6.25 MHz by at most one, so each boundary between two bands lies within one count of the mid-point of their mid-window frequencies. Outside bands 0 and 7 the region ends where a die would stop meeting the coverage rows. Bench model relocks from four shares of the region of every band that holds 3.2 GHz, edges included, and from the lock point whose step ends exactly at the window's end, over eight divider offsets, with the band forced through CONTROL.
+
+- The region's edges were not the worst lock points. The worst is a step that ends at the end of the control window. The gear's acquisition then carries vtune 0.25 to 0.35 V past the window's end, where the tuning flattens (−50 against −99 MHz/V above 1.45 V in band 3 at tt), and at ff onto the rail.
+- With band 7's outer edge at the band's reach within the window, its lock point sat at 1.45 V at tt and read 1.38 MHz of bandwidth (model on the parameter sets of the clean-clone run at commit 8797b9d), because the table's slope changes from −79.6 to −38.7 MHz/V there and the 1 ps phase step straddles the kink. That edge now comes from the coverage rows, which put band 7's lock points at 0.53 to 0.68 V at tt.
+
+Attempts at settle_step (model, worst over lock points, steps and divider offsets):
+
+1. Every lock point of the region with no realignment: 1.429 µs at tt (band 3 with its table's 3.1792 GHz at 3.2 GHz, 1.136 V, −1% step ending at 1.45 V, 78 ps offset), 1.076 µs at ss and 1.258 µs at ff, four offsets a case. vtune reached the rail in the worst run at every corner. These runs used the parameter sets of the clean-clone run at commit 8797b9d.
+2. div32 restarted from the reference edge when acquire starts, with its next edge at the first VCO edge after the next reference edge less the divider delay: 1.066 µs at tt (same parameter sets). The PFD had already taken the reference edge at which acquire started, so the realigned divider edge paired with it a period later as a 10 ns UP pulse, which took vtune to the rail at once in the +1% cases. The nearest VCO edge in place of the first one after, with the PFD still armed, read 2.045 µs.
+3. The realigned edge at the VCO edge nearest the next reference edge, with the PFD cleared together with the divider: 1.056 µs at tt, 1.157 µs at ss and 1.288 µs at ff (signoff sim at commit 01bc96c, eight offsets a case). No run reaches the rail at tt or ss, while at ff 8 of the 80 judged runs reach vdd. The gear's proportional pulses into C2 hold vtune 0.2 to 0.3 V above c1 while c1 slews, and c1 ends about 80 mV past its final value at the hand-over, which track then takes about 0.45 µs to settle. At ss the realignment is slightly worse than none (1.106 against 1.076 µs on the same four offsets), while at tt and ff it is better.
+
+Also run in the model and not kept, because each changes a block or the logic and none meets 1 µs at every corner without holding vtune on the rail (tt unless named, parameter sets of commit 8797b9d, four offsets):
+
+- Hand-over to track after 4 or 16 quiet cycles in place of 8: 1.116 and 1.278 µs. The gear held for 20 or 300 quiet cycles in track in place of 100: out of lock after the step, and 2.217 µs.
+- fll_cp's gear current into vtune at 0.25, 0.5, 1.5 and 2 times: 2.369, 1.470, 0.924 and 0.955 µs. At 2 times ss read 0.904 µs and ff 0.995 µs with vtune on the rail. Its gear current into c1 at 0.5 and 2 times: 1.116 and 1.147 µs.
+- The gm pump's gear at 1.5 and 2 times: 1.025 and 0.965 µs at ss, 1.126 and 1.086 µs at ff, and 0.874 µs at tt at 2 times.
