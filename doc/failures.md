@@ -382,3 +382,4 @@ Also run in the model and not kept, because each changes a block or the logic an
 - Hand-over to track after 4 or 16 quiet cycles in place of 8: 1.116 and 1.278 µs. The gear held for 20 or 300 quiet cycles in track in place of 100: out of lock after the step, and 2.217 µs.
 - fll_cp's gear current into vtune at 0.25, 0.5, 1.5 and 2 times: 2.369, 1.470, 0.924 and 0.955 µs. At 2 times ss read 0.904 µs and ff 0.995 µs with vtune on the rail. Its gear current into c1 at 0.5 and 2 times: 1.116 and 1.147 µs.
 - The gm pump's gear at 1.5 and 2 times: 1.025 and 0.965 µs at ss, 1.126 and 1.086 µs at ff, and 0.874 µs at tt at 2 times.
+- The gm pump's gear at 2 times with fll_cp's gear current into vtune at 1.5 times: 0.803, 0.884 and 1.005 µs at tt, ss and ff over eight offsets, with vtune on the rail at ff.
