@@ -73,6 +73,7 @@ DETECTOR_SETTLE = 3              # cycles before the first held sample is used
 DETECTOR_TRACK = (0.1e-9, 1.2e-9)
 DETECTOR_BREAK = 2 * VCO_PERIOD / 50
 DETECTOR_STEP = 2 * VCO_PERIOD / 50
+SAMPLE_DELAY_SPREAD = 10e-12    # samp's edge moves only with the switches' load over the phase
 PUMP_HOLD = 0.1                  # V differential on the pump inputs in the gm runs
 # Cycles at each polarity, the last one measured. The second window after a held-input step
 # carries 15 to 23% more than the settled charge, and after three cycles the gm still read 5%
@@ -397,7 +398,7 @@ def detector_deck(corner, cells, swing, tank_dc):
                            for cycle in range(cycles)], DETECTOR_BREAK),
         "",
     ]
-    saved = ["v(p)", "v(n)", "v(samp)", "v(sp)", "v(sn)", "i(vout)"]
+    saved = ["v(p)", "v(n)", "v(samp)", "v(sp)", "v(sn)", "v(gate)", "i(vout)"]
     return "\n".join(lines + transient(DETECTOR_STEP, stop, "RAWFILE", saved)) + "\n", saved, stop
 
 
@@ -488,6 +489,32 @@ def held_slope(phases, held, period=VCO_PERIOD):
     if slope <= 0:
         raise BenchError("the held sample falls where the fit rises")
     return float(slope), float(crossing), float(amplitude)
+
+
+def sample_delay(vectors, vdd, zero_phase, period=VCO_PERIOD):
+    """Time from the pump window's close to the instant whose tank voltage the sample holds.
+
+    The model's reference edge closes the pump window and starts the sample delay, so gate's
+    fall is the reference here. The held sample is zero when the tank crossed zero zero_phase
+    before samp fell, taken within half a VCO period, so the tank is read that much before it.
+    """
+    time = vectors["time"]
+    closes = loopmeas.crossings(time, vectors["v(gate)"], vdd / 2, rising=False)
+    instants = loopmeas.crossings(time, vectors["v(samp)"], vdd / 2, rising=False)
+    instants = instants[instants > DETECTOR_FIRST + DETECTOR_SETTLE * REFERENCE_PERIOD]
+    if instants.size < PHASE_STEPS or closes.size == 0:
+        raise BenchError(f"{instants.size} samples and {closes.size} window closes in the detector run")
+    previous = np.searchsorted(closes, instants) - 1
+    if np.any(previous < 0):
+        raise BenchError("a sample falls before the first close of the pump window")
+    lag = (zero_phase + period / 2) % period - period / 2
+    delays = instants - lag - closes[previous]
+    if np.ptp(delays) > SAMPLE_DELAY_SPREAD:
+        raise BenchError(f"the sample delay moves by {np.ptp(delays) * 1e12:.1f} ps from cycle to cycle")
+    delay = float(np.median(delays))
+    if not 0 < delay < REFERENCE_PERIOD / 2:
+        raise BenchError(f"the sample delay is {delay * 1e12:.1f} ps after the pump window closes")
+    return delay
 
 
 # PUMP
@@ -860,6 +887,7 @@ def measure_parameters(corner, workdir, swing=SWING, tank_dc=None, jobs=JOBS, tr
         slope, crossing, amplitude = held_slope(*held_samples(vectors, vdd))
         low, high = held_common_mode(vectors, vdd)
         return {"held_slope_v_per_s": slope, "held_zero_phase_s": crossing,
+                "sample_delay_s": sample_delay(vectors, vdd, crossing),
                 "held_amplitude_v": amplitude, "held_gain": amplitude / swing,
                 "held_cm_low_v": low, "held_cm_high_v": high, "tank_dc_v": tank_dc}
 

@@ -5,6 +5,7 @@ import argparse
 import os
 import time as clock
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -670,6 +671,29 @@ def trim_run(corner, workdir, band, vtune, settled, slope):
     raise BenchError(f"no vtune within the window gives 3.2 GHz: {history}")
 
 
+Trimmed = namedtuple("Trimmed", "vtune vectors raw frequency history table lock_vtune kvco")
+
+
+def trim_lock_point(corner, workdir, band, first, slope, tuning):
+    """The band settled at vtune first from the start-up state, then trimmed to 3.2 GHz.
+
+    Gives the trimmed vtune, the last trim's vectors, raw file and frequency, every trim point,
+    the band's tuning through the trim points, and its vtune and Kvco at 3.2 GHz.
+    """
+    vdd = corner.vdd
+    settled, settled_hz = settle_run(corner, workdir, band, first, tuning)
+    aim = float(np.clip(first + (VCO_HZ - settled_hz) / slope, WINDOW_MARGIN,
+                        vdd - WINDOW_MARGIN))
+    print(f"settle: {settled_hz / 1e9:.5f} GHz at {first:.4f} V as the trims read it, first trim "
+          f"at {aim:.4f} V", flush=True)
+    vtune, trim, trim_raw, trimmed_hz, history = trim_run(corner, workdir, band, aim, settled,
+                                                          slope)
+    table = TrimTable(trim_points(history, slope), vdd)
+    lock_vtune = vtune_for(table, band, VCO_HZ, vdd)
+    return Trimmed(vtune, trim, trim_raw, trimmed_hz, history, table, lock_vtune,
+                   table.kvco(lock_vtune))
+
+
 def ripple_offset(corner, workdir, band, vtune, state, netlist):
     """How far vtune's mean over whole tank cycles lies above its value at the snapshot's peak,
     from a short clock deck run that starts at the snapshot."""
@@ -951,16 +975,8 @@ def loop_bench(args):
     print(f"search reads {counts} and chooses band {band}", flush=True)
     first = float(np.clip(middle + (VCO_HZ - search_hz) / slope, WINDOW_MARGIN,
                           vdd - WINDOW_MARGIN))
-    settled, settled_hz = settle_run(corner, workdir, band, first, tuning)
-    aim = float(np.clip(first + (VCO_HZ - settled_hz) / slope, WINDOW_MARGIN,
-                        vdd - WINDOW_MARGIN))
-    print(f"settle: {settled_hz / 1e9:.5f} GHz at {first:.4f} V as the trims read it, first trim "
-          f"at {aim:.4f} V", flush=True)
-    vtune, trim, trim_raw, trimmed_hz, history = trim_run(corner, workdir, band, aim, settled,
-                                                          slope)
-    table = TrimTable(trim_points(history, slope), vdd)
-    lock_vtune = vtune_for(table, band, VCO_HZ, vdd)
-    kvco = table.kvco(lock_vtune)
+    vtune, trim, trim_raw, trimmed_hz, history, table, lock_vtune, kvco = trim_lock_point(
+        corner, workdir, band, first, slope, tuning)
     params, held_zero = model_parameters(corner, workdir, table, tank_swing(trim), tank_dc)
     figures = trim_figures(trim, vdd, held_zero)
     _, trim_phase = phase_at_samples(trim, vdd, after=TRIM_EDGE)

@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -127,19 +128,42 @@ BLOCK_KEYS = {
     "fll_threshold_up_s": "pfd_act_threshold_up_s",
     "fll_threshold_dn_s": "pfd_act_threshold_dn_s",
     "divider_delay_s": "divider_delay_s",
+    "sample_delay_s": "sample_delay_s",
 }
-SAMPLE_DELAY = 250e-12                      # nominal, the divider-offset sweep covers its spread
+# A lock-point Kvco from the trims that differs from the table's by more than this is a fault of
+# one of the two runs
+KVCO_RATIO_LIMITS = (0.7, 1.4)
 
 
 # Parameters of pfd_dz and the helper pump, which act only beyond the track dead zone
 BEYOND_DEAD_ZONE = ("cp_", "dz_", "fll_threshold_")
 
 
-def model_parameters(table, blocks, vdd, track_only=False):
+def lock_kvco_table(vtune, freq, band, lock_vtune, kvco):
+    """The tuning table rescaled so that the model's slope at the lock point is kvco.
+
+    Every band is scaled about its own frequency at the lock point's vtune, so the lock band
+    keeps 3.2 GHz there and every slope changes by the same factor. The trims see only the lock
+    point, and the staircase's error is taken to be common to the whole table. Returns the
+    table and the factor.
+    """
+    vtune = np.asarray(vtune, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if not vtune[0] < lock_vtune < vtune[-1]:
+        raise BenchError(f"the lock point at {lock_vtune:.3f} V lies outside the tuning table")
+    ratio = kvco / kvco_at(vtune, freq, band, lock_vtune)
+    if not KVCO_RATIO_LIMITS[0] <= ratio <= KVCO_RATIO_LIMITS[1]:
+        raise BenchError(f"the trims' Kvco is {ratio:.3f} times the tuning table's at the lock point")
+    centre = np.array([[np.interp(lock_vtune, vtune, row)] for row in freq])
+    return centre + (freq - centre) * ratio, float(ratio)
+
+
+def model_parameters(table, blocks, vdd, track_only=False, lock=None):
     """Model parameters from the corner's tuning table and block figures.
 
     track_only leaves the parameters of pfd_dz and the helper pump at the model's own values,
-    for runs whose error stays well inside the track dead zone.
+    for runs whose error stays well inside the track dead zone. lock, as (band, vtune, Kvco),
+    rescales the table to the Kvco that the trims measured at the lock point.
     """
     keys = {name: key for name, key in BLOCK_KEYS.items()
             if not (track_only and name.startswith(BEYOND_DEAD_ZONE))}
@@ -158,8 +182,13 @@ def model_parameters(table, blocks, vdd, track_only=False):
     params["c2_f"] += float(blocks["vtune_load_f"])
     # The pump window closes at the next reference edge
     params["window_start_s"] = 1 / REFERENCE_HZ - params["window_s"]
-    params["sample_delay_s"] = min(SAMPLE_DELAY, params["window_start_s"])
-    params.update(table_parameters(table.vtune, table.freq))
+    if not 0 < params["sample_delay_s"] < params["window_start_s"]:
+        raise BenchError(f"the sample delay of {params['sample_delay_s'] * 1e12:.1f} ps does not "
+                         f"fall before the pump window opens at {params['window_start_s'] * 1e12:.1f} ps")
+    freq = table.freq
+    if lock is not None:
+        freq, _ = lock_kvco_table(table.vtune, table.freq, *lock)
+    params.update(table_parameters(table.vtune, freq))
     return params
 
 
@@ -628,6 +657,36 @@ def summary(responses, steps):
     }
 
 
+def trimmed_lock(corner, workdir, table):
+    """Lock band, vtune and Kvco from bench loop's settle and trim runs, made here.
+
+    The band settles from this bench's own start-up run at the table's lock point, and the
+    table's slope there stands in for the search's.
+    """
+    import loop
+    import tune
+    startup = Path(workdir) / "tune" / f"startup{tune.START_BANDS[0]}.raw"
+    if not startup.is_file():
+        raise BenchError(f"no start-up run at {startup} to settle the trims from")
+    state, _ = tune.snapshot(startup)
+    band, vtune, slope = tune.lock_point(table, corner.vdd)
+    trimdir = Path(workdir) / "trim"
+    trimdir.mkdir(parents=True, exist_ok=True)
+    before = cpu_seconds()
+    trimmed = loop.trim_lock_point(corner, trimdir, band, vtune, slope, state)
+    print(f"trim_points = {len(trimmed.history)}")
+    print(f"trim_lock_vtune_v = {trimmed.lock_vtune:.4f}")
+    print(f"kvco_trim_mhz_per_v = {trimmed.kvco / 1e6:.2f}")
+    print(f"kvco_trim_scale = {trimmed.kvco / kvco_at(table.vtune, table.freq, band, vtune):.4f}")
+    print(f"trim_cpu_s = {cpu_seconds() - before:.1f}", flush=True)
+    return band, vtune, trimmed.kvco
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def bench(corner, logic_sources=None, blocks=None, table=None, tuning_only=False):
     import tune
     workdir = Path(corner.workdir)
@@ -638,6 +697,7 @@ def bench(corner, logic_sources=None, blocks=None, table=None, tuning_only=False
         raise BenchError("the tuning table has a band whose swing is not steady")
     if tuning_only:
         return None
+    lock = None
     if blocks is None:
         import blockparams
         # The held-sample slope scales with the swing, which the tune runs measured
@@ -650,7 +710,9 @@ def bench(corner, logic_sources=None, blocks=None, table=None, tuning_only=False
         blocks = blockparams.measure_parameters(corner, workdir / "blocks", swing=swing,
                                                 tank_dc=table.tank_dc)
         print(f"held_cm_v = {blocks['held_cm_low_v']:.4f} to {blocks['held_cm_high_v']:.4f}")
-    params = model_parameters(table, blocks, corner.vdd)
+        print(f"sample_delay_ps = {blocks['sample_delay_s'] * 1e12:.2f}")
+        lock = trimmed_lock(corner, workdir, table)
+    params = model_parameters(table, blocks, corner.vdd, lock=lock)
     params_path = workdir / "model.params"
     write_parameters(params_path, params, f"generated by benches/model.py in bench model at corner "
                      f"{corner.name}, from the tune and block runs of that bench run")
