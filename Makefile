@@ -2,8 +2,9 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 4
 LOOP_RUNS ?= build/signoff/pll.sim.loop/spec/loop
+MODEL_RUN ?= model
 
-.PHONY: setup loop loop-full tune model logic vco-start sampler deadzone test unit blocks crossings plot
+.PHONY: setup loop loop-full tune model logic vco-start sampler deadzone test unit blocks crossings model-crossings plot
 
 setup:
 	mkdir -p build
@@ -40,6 +41,11 @@ blocks:
 # every block bench at the crossings of supply, temperature and process, outside CI
 crossings:
 	$(PYTHON) benches/crossings.py --out build/crossings/all --jobs $(JOBS)
+
+# the whole of bench model at the four crossings, one crossing at a time, outside CI
+model-crossings:
+	$(PYTHON) benches/crossings.py --bench model --crossing ss_cold --crossing ff_hot \
+		--crossing ss_rescap_low --crossing ff_rescap_high --jobs 1 --out build/crossings/$(MODEL_RUN)
 
 # lock transients of the last loop runs at every corner, model against transistors
 plot:

@@ -498,6 +498,9 @@ def sample_delay(vectors, vdd, zero_phase, period=VCO_PERIOD):
     fall is the reference here. The held sample is zero when the tank crossed zero zero_phase
     before samp fell, taken within half a VCO period, so the tank is read that much before it.
     """
+    missing = [name for name in ("time", "v(gate)", "v(samp)") if name not in vectors]
+    if missing:
+        raise BenchError(f"the detector run saved no {', '.join(missing)}")
     time = vectors["time"]
     closes = loopmeas.crossings(time, vectors["v(gate)"], vdd / 2, rising=False)
     instants = loopmeas.crossings(time, vectors["v(samp)"], vdd / 2, rising=False)

@@ -116,16 +116,35 @@ BENCHES = {
              [Check("fmin_ghz", None, 3.12, "tune_low"),
               Check("fmax_ghz", 3.28, None, "tune_high"),
               Check("overlap_pct", 20, None, "tune_overlap")]),
+    "model": (["fmin_ghz", "fmax_ghz", "overlap_pct", "lock_band", "lock_vtune_v",
+               "kvco_lock_mhz_per_v", "search_kvco_mhz_per_v", "trim_points", "kvco_trim_mhz_per_v",
+               "kvco_trim_scale", "sample_delay_ps",
+               "bw_min_mhz", "bw_max_mhz", "peaking_db", "settle_reset_us", "settle_step_us",
+               "step_searches", "dead_zone_margin_ps", "dead_zone_max_ps", "trim_cpu_s", "cpu_s"],
+              [Check("fmin_ghz", None, 3.12, "tune_low"),
+               Check("fmax_ghz", 3.28, None, "tune_high"),
+               Check("overlap_pct", 20, None, "tune_overlap"),
+               Check("bw_min_mhz", 2.25, None, "bandwidth"),
+               Check("bw_max_mhz", None, 3.75, "bandwidth"),
+               Check("peaking_db", None, 1.5, "peaking"),
+               Check("settle_reset_us", None, 25, "settle_reset"),
+               Check("settle_step_us", None, 1, "settle_step"),
+               Check("step_searches", None, 0, "step_no_search"),
+               Check("dead_zone_margin_ps", 50, None, "dead_zone_margin"),
+               Check("dead_zone_max_ps", None, 500, "dead_zone_max")]),
 }
 
-# The tuning runs of bench model, as a command on the crossing's header and the cells it names,
-# as signoff gives them to it
+# Benches that run only when named, because they take minutes a crossing
+ON_REQUEST = ("model",)
+
+# Command benches on the crossing's header and the cells they name, as signoff gives them
+MODEL_CELLS = ["bias_gen", "vco_core", "vco_bank", "coil", "clk_buf", "div_tspc", "div8", "ref_buf",
+               "sampler", "gm_pump", "loop_filter", "pfd_dz", "fll_cp"]
 COMMANDS = {
     "band_return": (["python3", "benches/characterise.py", "vco_start", "--band-return"],
                     ["vco_core", "vco_bank", "coil", "bias_gen"]),
-    "tune": (["python3", "benches/characterise.py", "model", "--tuning-only"],
-             ["bias_gen", "vco_core", "vco_bank", "coil", "clk_buf", "div_tspc", "div8", "ref_buf",
-              "sampler", "gm_pump", "loop_filter", "pfd_dz", "fll_cp"]),
+    "tune": (["python3", "benches/characterise.py", "model", "--tuning-only"], MODEL_CELLS),
+    "model": (["python3", "benches/characterise.py", "model"], MODEL_CELLS),
 }
 
 BLOCK_OF = {
@@ -144,6 +163,7 @@ BLOCK_OF = {
     "vco_tune": "vco_core, vco_bank",
     "tune": "vco_core, vco_bank",
     "band_return": "vco_core",
+    "model": "every block",
 }
 
 # Lines of a bench that hold a temperature or the supply in a form the general rules can't see.
@@ -426,7 +446,7 @@ def main(argv):
     if not pdk_root or not Path(pdk_root, "sky130A").is_dir():
         print("PDK_ROOT does not hold sky130A", file=sys.stderr)
         return 2
-    benches = args.bench or list(BENCHES)
+    benches = args.bench or [bench for bench in BENCHES if bench not in ON_REQUEST]
     jobs = [(bench, crossing) for bench in benches for crossing in crossings]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda job: run_one(*job, folder, pdk_root), jobs))

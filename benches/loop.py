@@ -587,36 +587,57 @@ def search_run(corner, workdir, state):
     steps a VCO cycle, and their frequencies are moved to the trims' 50. Code 0 gets a run only
     where the search counts it, as the logic does.
     """
-    import tune
-    middle = corner.vdd / 2
-    levels = [middle, middle - SEARCH_SLOPE_STEP]
-    states = {start: state for start in tune.START_BANDS}
+    levels = search_levels(corner.vdd)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     results = {}
 
     def count(code):
         if code not in results:
-            freq, swing, steady, offset = tune.run_bands(corner, workdir, states, [code], levels,
-                                                         least_settle=SEARCH_SETTLE,
-                                                         step=tune.COARSE_STEP)[code]
-            time = loopmeas.read_raw(workdir / f"band{code}.raw", ["time"])["time"]
-            windows = len(levels) * (tune.RAMP + tune.MEASURE)
-            freq = at_trim_step(time, time[-1] - windows, time[-1],
-                                tune.settled_frequencies(levels, freq, offset))
+            freq = search_point(corner, workdir, state, code, levels)
             results[code] = (search_count(freq[0]), freq)
-            print(f"search code {code}: {freq[0] / 1e9:.5f} GHz, {swing[0]:.3f} V, count "
-                  f"{results[code][0]}{'' if steady[0] else ', swing or frequency still moving'}",
-                  flush=True)
         return results[code][0]
 
     band = search_band(count)
     counts = {code: result[0] for code, result in sorted(results.items())}
     freq = results[band][1]
+    return band, counts, float(freq[0]), search_slope(band, freq, levels)
+
+
+def search_levels(vdd):
+    """The preset vtune, at which the search counts, and the second window below it."""
+    return [vdd / 2, vdd / 2 - SEARCH_SLOPE_STEP]
+
+
+def search_point(corner, workdir, state, code, levels):
+    """Frequencies of one code at the levels, as the search's run reads them and moved to the
+    trims' 50 steps a cycle."""
+    import tune
+    states = {start: state for start in tune.START_BANDS}
+    freq, swing, steady, offset = tune.run_bands(corner, workdir, states, [code], levels,
+                                                 least_settle=SEARCH_SETTLE,
+                                                 step=tune.COARSE_STEP)[code]
+    time = loopmeas.read_raw(Path(workdir) / f"band{code}.raw", ["time"])["time"]
+    windows = len(levels) * (tune.RAMP + tune.MEASURE)
+    freq = at_trim_step(time, time[-1] - windows, time[-1],
+                        tune.settled_frequencies(levels, freq, offset))
+    print(f"search code {code}: {freq[0] / 1e9:.5f} GHz, {swing[0]:.3f} V, count "
+          f"{search_count(freq[0])}{'' if steady[0] else ', swing or frequency still moving'}",
+          flush=True)
+    return freq
+
+
+def search_slope(band, freq, levels):
     slope = float((freq[1] - freq[0]) / (levels[1] - levels[0]))
     if not slope < 0:
         raise BenchError(f"band {band} tunes at {slope / 1e6:.1f} MHz/V at mid-window, not down")
-    return band, counts, float(freq[0]), slope
+    return slope
+
+
+def preset_vtune(vdd, frequency, slope):
+    """First vtune aimed at 3.2 GHz from the search's mid-window frequency and slope."""
+    return float(np.clip(vdd / 2 + (VCO_HZ - frequency) / slope, WINDOW_MARGIN,
+                         vdd - WINDOW_MARGIN))
 
 
 def trim_run(corner, workdir, band, vtune, settled, slope):
@@ -966,15 +987,13 @@ def loop_bench(args):
     corner = spice.signoff_corner()
     workdir = Path(corner.workdir)
     vdd = corner.vdd
-    middle = vdd / 2
 
     # Start-up, search and trim at this corner
     tuning, tank_dc = startup_run(corner, workdir, STARTUP_BAND)
     print(f"tank_dc_v = {tank_dc:.4f}", flush=True)
     band, counts, search_hz, slope = search_run(corner, workdir / "search", tuning)
     print(f"search reads {counts} and chooses band {band}", flush=True)
-    first = float(np.clip(middle + (VCO_HZ - search_hz) / slope, WINDOW_MARGIN,
-                          vdd - WINDOW_MARGIN))
+    first = preset_vtune(vdd, search_hz, slope)
     vtune, trim, trim_raw, trimmed_hz, history, table, lock_vtune, kvco = trim_lock_point(
         corner, workdir, band, first, slope, tuning)
     params, held_zero = model_parameters(corner, workdir, table, tank_swing(trim), tank_dc)

@@ -658,10 +658,10 @@ def summary(responses, steps):
 
 
 def trimmed_lock(corner, workdir, table):
-    """Lock band, vtune and Kvco from bench loop's settle and trim runs, made here.
+    """Lock band, vtune and Kvco from bench loop's search, settle and trim runs, made here.
 
-    The band settles from this bench's own start-up run at the table's lock point, and the
-    table's slope there stands in for the search's.
+    The band is the one that this bench's table gives the search, so only that code runs at
+    the search's levels, from this bench's own start-up run.
     """
     import loop
     import tune
@@ -669,12 +669,18 @@ def trimmed_lock(corner, workdir, table):
     if not startup.is_file():
         raise BenchError(f"no start-up run at {startup} to settle the trims from")
     state, _ = tune.snapshot(startup)
-    band, vtune, slope = tune.lock_point(table, corner.vdd)
+    band, vtune, _ = tune.lock_point(table, corner.vdd)
     trimdir = Path(workdir) / "trim"
     trimdir.mkdir(parents=True, exist_ok=True)
     before = cpu_seconds()
-    trimmed = loop.trim_lock_point(corner, trimdir, band, vtune, slope, state)
+    levels = loop.search_levels(corner.vdd)
+    freq = loop.search_point(corner, trimdir, state, band, levels)
+    slope = loop.search_slope(band, freq, levels)
+    first = loop.preset_vtune(corner.vdd, freq[0], slope)
+    trimmed = loop.trim_lock_point(corner, trimdir, band, first, slope, state)
+    print(f"search_kvco_mhz_per_v = {slope / 1e6:.2f}")
     print(f"trim_points = {len(trimmed.history)}")
+    print(f"trim_span_mv = {1e3 * np.ptp([point[0] for point in trimmed.history]):.1f}")
     print(f"trim_lock_vtune_v = {trimmed.lock_vtune:.4f}")
     print(f"kvco_trim_mhz_per_v = {trimmed.kvco / 1e6:.2f}")
     print(f"kvco_trim_scale = {trimmed.kvco / kvco_at(table.vtune, table.freq, band, vtune):.4f}")

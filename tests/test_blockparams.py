@@ -438,3 +438,49 @@ def test_vtune_load_from_impedance(capacitance):
 def test_vtune_load_of_an_inductive_node_fails():
     with pytest.raises(BenchError):
         blockparams.vtune_load_figures({"z_load_re": 1e3, "z_load_im": 5e3})
+
+
+# SAMPLE DELAY
+
+def timing_vectors(sample_after, close_after, cycles=None):
+    """samp falling and gate closing at fixed times after each reference edge."""
+    period = blockparams.REFERENCE_PERIOD
+    first = blockparams.DETECTOR_FIRST
+    cycles = blockparams.DETECTOR_SETTLE + blockparams.PHASE_STEPS + 1 if cycles is None else cycles
+    time = np.arange(0, first + cycles * period, 5e-12)
+    after = (time - first) % period
+    running = time >= first
+
+    def pulse(start, stop):
+        return running * np.clip(np.minimum(after - start, stop - after) / 20e-12 + 0.5, 0, 1)
+
+    samp = VDD * pulse(sample_after - 0.25e-9, sample_after)
+    gate = VDD * (1 - pulse(close_after, close_after + 0.7e-9))
+    return {"time": time, "v(samp)": samp, "v(gate)": gate}
+
+
+@pytest.mark.parametrize("zero_phase, lag", [(30e-12, 30e-12), (300e-12, 300e-12 - PERIOD)])
+def test_sample_delay_from_the_window_close_less_the_tracking_lag(zero_phase, lag):
+    vectors = timing_vectors(0.6e-9, 0.1e-9)
+    delay = blockparams.sample_delay(vectors, VDD, zero_phase)
+    assert delay == pytest.approx(0.5e-9 - lag, abs=3e-12)
+
+
+def test_sample_delay_counts_from_the_close_not_the_reference_edge():
+    early, late = (blockparams.sample_delay(timing_vectors(0.6e-9, close), VDD, 30e-12)
+                   for close in (0.05e-9, 0.2e-9))
+    assert early - late == pytest.approx(0.15e-9, abs=3e-12)
+
+
+def test_sample_delay_without_the_gate_or_its_edges_fails():
+    vectors = timing_vectors(0.6e-9, 0.1e-9)
+    with pytest.raises(BenchError):
+        blockparams.sample_delay({"time": vectors["time"], "v(samp)": vectors["v(samp)"]}, VDD, 30e-12)
+    with pytest.raises(BenchError):
+        blockparams.sample_delay(dict(vectors, **{"v(gate)": np.full(vectors["time"].size, VDD)}),
+                                 VDD, 30e-12)
+
+
+def test_sample_delay_of_too_few_samples_fails():
+    with pytest.raises(BenchError):
+        blockparams.sample_delay(timing_vectors(0.6e-9, 0.1e-9, cycles=6), VDD, 30e-12)

@@ -247,3 +247,45 @@ def test_block_runs_read_the_simulator_settings(monkeypatch, tmp_path):
     monkeypatch.setattr(crossings.subprocess, "run", fake_run)
     crossings.run_one("vco_startup", CORNERS["tt"], tmp_path, "/nokit")
     assert "set ngbehavior=hsa" in seen["init"]
+
+
+# BENCH MODEL AT THE CROSSINGS
+
+def model_figures(**changes):
+    figures = {name: [1.0] for name in crossings.BENCHES["model"][0]}
+    figures.update(fmin_ghz=[3.05], fmax_ghz=[3.35], overlap_pct=[30.0], bw_min_mhz=[2.5],
+                   bw_max_mhz=[3.5], peaking_db=[1.0], settle_reset_us=[20.0],
+                   settle_step_us=[0.9], step_searches=[0.0], dead_zone_margin_ps=[80.0],
+                   dead_zone_max_ps=[450.0])
+    figures.update({name: [value] for name, value in changes.items()})
+    return figures
+
+
+def test_model_at_a_crossing_is_clean_within_the_rows():
+    assert crossings.judge("model", model_figures()) == []
+
+
+@pytest.mark.parametrize("name, value, row", [
+    ("bw_min_mhz", 2.1, "bandwidth"), ("bw_max_mhz", 3.9, "bandwidth"),
+    ("peaking_db", 1.6, "peaking"), ("settle_reset_us", 26.0, "settle_reset"),
+    ("settle_step_us", 1.2, "settle_step"), ("step_searches", 1.0, "step_no_search"),
+    ("dead_zone_margin_ps", 30.0, "dead_zone_margin"), ("dead_zone_max_ps", 520.0, "dead_zone_max"),
+    ("fmax_ghz", 3.27, "tune_high"),
+])
+def test_model_misses_each_row(name, value, row):
+    problems = crossings.judge("model", model_figures(**{name: value}))
+    assert problems == [f"{name} = {value:g} misses {row}"]
+
+
+def test_model_without_its_sample_delay_or_trim_kvco_fails():
+    figures = model_figures()
+    del figures["sample_delay_ps"]
+    figures["kvco_trim_mhz_per_v"] = ["nan?"]
+    problems = crossings.judge("model", figures)
+    assert "no figure sample_delay_ps" in problems
+    assert "figure kvco_trim_mhz_per_v is 'nan?'" in problems
+
+
+def test_model_runs_only_when_named():
+    assert "model" in crossings.ON_REQUEST
+    assert set(crossings.COMMANDS["model"][1]) >= {"vco_core", "ref_buf", "sampler", "pfd_dz"}

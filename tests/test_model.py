@@ -369,18 +369,59 @@ def test_parameter_files_round_trip(tmp_path):
         model.read_parameters(tmp_path / "bad.params")
 
 
+def complete_blocks():
+    blocks = {key: 1.0 for key in model.BLOCK_KEYS.values()}
+    blocks.update(vtune_load_f=0.25, pump_window_s=9.2e-9, sample_delay_s=0.47e-9)
+    return blocks
+
+
 def test_block_parameters_must_be_complete():
     table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
-    blocks = {key: 1.0 for key in model.BLOCK_KEYS.values()}
-    blocks["vtune_load_f"] = 0.25
+    blocks = complete_blocks()
     params = model.model_parameters(table, blocks, 1.8)
     assert params["vdd_v"] == 1.8 and params["freq_hz_7_11"] == linear_table()[7, 11]
     assert params["c2_f"] == pytest.approx(1.25)
-    for key in ("r_ohm", "vtune_load_f"):
+    for key in ("r_ohm", "vtune_load_f", "sample_delay_s"):
         partial = dict(blocks)
         del partial[key]
         with pytest.raises(BenchError):
             model.model_parameters(table, partial, 1.8)
+
+
+@pytest.mark.parametrize("delay", [0.47e-9, 0.31e-9])
+def test_the_measured_sample_delay_reaches_the_model(delay):
+    table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
+    params = model.model_parameters(table, dict(complete_blocks(), sample_delay_s=delay), 1.8)
+    assert params["sample_delay_s"] == delay
+    assert params["window_start_s"] == pytest.approx(0.8e-9)
+
+
+@pytest.mark.parametrize("delay", [float("nan"), 0.0, -20e-12, 0.9e-9])
+def test_a_sample_delay_that_is_not_before_the_window_fails(delay):
+    table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
+    with pytest.raises(BenchError):
+        model.model_parameters(table, dict(complete_blocks(), sample_delay_s=delay), 1.8)
+
+
+@pytest.mark.parametrize("kvco", [0.8 * KVCO, 1.25 * KVCO])
+def test_the_table_carries_the_trimmed_kvco_at_the_lock_point(kvco):
+    table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
+    params = model.model_parameters(table, complete_blocks(), 1.8, lock=(4, 0.9, kvco))
+    vtune, freq = model.table_of(params)
+    assert model.kvco_at(vtune, freq, 4, 0.9) == pytest.approx(kvco, rel=1e-9)
+    assert np.interp(0.9, vtune, freq[4]) == pytest.approx(3.2e9, abs=1.0)
+    # every band keeps its frequency at the lock point's vtune and scales its slope alike
+    for band in (0, 7):
+        assert np.interp(0.9, vtune, freq[band]) == pytest.approx(linear_table()[band][5:7].mean(), rel=1e-6)
+        assert model.kvco_at(vtune, freq, band, 0.5) == pytest.approx(kvco, rel=1e-9)
+
+
+@pytest.mark.parametrize("lock", [(4, 0.9, 0.5 * KVCO), (4, 0.9, 2 * KVCO), (4, 0.9, -KVCO),
+                                  (4, 1.6, KVCO)])
+def test_a_trimmed_kvco_far_from_the_table_or_off_it_fails(lock):
+    table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
+    with pytest.raises(BenchError):
+        model.model_parameters(table, complete_blocks(), 1.8, lock=lock)
 
 
 def test_track_only_parameters_leave_out_the_pfd_and_helper_pump():
@@ -388,8 +429,7 @@ def test_track_only_parameters_leave_out_the_pfd_and_helper_pump():
     beyond = {"pfd_dead_zone_acquire_s", "pfd_dead_zone_track_up_s", "pfd_dead_zone_track_dn_s",
               "pfd_act_threshold_up_s", "pfd_act_threshold_dn_s"}
     beyond |= {key for key in model.BLOCK_KEYS.values() if key.startswith("fll_")}
-    blocks = {key: 1.0 for key in model.BLOCK_KEYS.values() if key not in beyond}
-    blocks["vtune_load_f"] = 0.25
+    blocks = {key: value for key, value in complete_blocks().items() if key not in beyond}
     params = model.model_parameters(table, blocks, 1.8, track_only=True)
     assert params["r_ohm"] == 1.0 and params["divider_delay_s"] == 1.0
     assert not any(name.startswith(("dz_", "cp_", "fll_threshold_")) for name in params)
