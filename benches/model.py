@@ -139,19 +139,20 @@ KVCO_RATIO_LIMITS = (0.7, 1.4)
 BEYOND_DEAD_ZONE = ("cp_", "dz_", "fll_threshold_")
 
 
-def lock_kvco_table(vtune, freq, band, lock_vtune, kvco):
-    """The tuning table rescaled so that the model's slope at the lock point is kvco.
+def lock_kvco_table(vtune, freq, lock_vtune, kvco, table_kvco):
+    """The tuning table rescaled by the trims' Kvco over the table's own at the lock point.
 
     Every band is scaled about its own frequency at the lock point's vtune, so the lock band
-    keeps 3.2 GHz there and every slope changes by the same factor. The trims see only the lock
-    point, and the staircase's error is taken to be common to the whole table. Returns the
-    table and the factor.
+    keeps 3.2 GHz there and every slope changes by the same factor. The factor compares the two
+    measures of the local slope, so the error of the table's straight segments, which differs
+    from point to point, is not spread over the other lock points. Returns the table and the
+    factor.
     """
     vtune = np.asarray(vtune, dtype=float)
     freq = np.asarray(freq, dtype=float)
     if not vtune[0] < lock_vtune < vtune[-1]:
         raise BenchError(f"the lock point at {lock_vtune:.3f} V lies outside the tuning table")
-    ratio = kvco / kvco_at(vtune, freq, band, lock_vtune)
+    ratio = kvco / table_kvco
     if not KVCO_RATIO_LIMITS[0] <= ratio <= KVCO_RATIO_LIMITS[1]:
         raise BenchError(f"the trims' Kvco is {ratio:.3f} times the tuning table's at the lock point")
     centre = np.array([[np.interp(lock_vtune, vtune, row)] for row in freq])
@@ -162,8 +163,8 @@ def model_parameters(table, blocks, vdd, track_only=False, lock=None):
     """Model parameters from the corner's tuning table and block figures.
 
     track_only leaves the parameters of pfd_dz and the helper pump at the model's own values,
-    for runs whose error stays well inside the track dead zone. lock, as (band, vtune, Kvco),
-    rescales the table to the Kvco that the trims measured at the lock point.
+    for runs whose error stays well inside the track dead zone. lock, as (vtune, Kvco of the
+    trims, Kvco of the table), rescales the table to the trims' measure at the lock point.
     """
     keys = {name: key for name, key in BLOCK_KEYS.items()
             if not (track_only and name.startswith(BEYOND_DEAD_ZONE))}
@@ -658,7 +659,8 @@ def summary(responses, steps):
 
 
 def trimmed_lock(corner, workdir, table):
-    """Lock band, vtune and Kvco from bench loop's search, settle and trim runs, made here.
+    """Lock vtune and Kvco from bench loop's search, settle and trim runs, made here, and the
+    table's own Kvco there.
 
     The band is the one that this bench's table gives the search, so only that code runs at
     the search's levels, from this bench's own start-up run.
@@ -669,7 +671,7 @@ def trimmed_lock(corner, workdir, table):
     if not startup.is_file():
         raise BenchError(f"no start-up run at {startup} to settle the trims from")
     state, _ = tune.snapshot(startup)
-    band, vtune, _ = tune.lock_point(table, corner.vdd)
+    band, vtune, table_kvco = tune.lock_point(table, corner.vdd)
     trimdir = Path(workdir) / "trim"
     trimdir.mkdir(parents=True, exist_ok=True)
     before = cpu_seconds()
@@ -683,9 +685,9 @@ def trimmed_lock(corner, workdir, table):
     print(f"trim_span_mv = {1e3 * np.ptp([point[0] for point in trimmed.history]):.1f}")
     print(f"trim_lock_vtune_v = {trimmed.lock_vtune:.4f}")
     print(f"kvco_trim_mhz_per_v = {trimmed.kvco / 1e6:.2f}")
-    print(f"kvco_trim_scale = {trimmed.kvco / kvco_at(table.vtune, table.freq, band, vtune):.4f}")
+    print(f"kvco_trim_scale = {trimmed.kvco / table_kvco:.4f}")
     print(f"trim_cpu_s = {cpu_seconds() - before:.1f}", flush=True)
-    return band, vtune, trimmed.kvco
+    return vtune, trimmed.kvco, table_kvco
 
 
 def cpu_seconds():

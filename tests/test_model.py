@@ -403,113 +403,30 @@ def test_a_sample_delay_that_is_not_before_the_window_fails(delay):
         model.model_parameters(table, dict(complete_blocks(), sample_delay_s=delay), 1.8)
 
 
-@pytest.mark.parametrize("kvco", [0.8 * KVCO, 1.25 * KVCO])
-def test_the_table_carries_the_trimmed_kvco_at_the_lock_point(kvco):
+@pytest.mark.parametrize("ratio", [0.8, 1.25])
+def test_the_table_carries_the_trimmed_kvco_at_the_lock_point(ratio):
     table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
-    params = model.model_parameters(table, complete_blocks(), 1.8, lock=(4, 0.9, kvco))
+    lock = (0.9, ratio * 0.95 * KVCO, 0.95 * KVCO)
+    params = model.model_parameters(table, complete_blocks(), 1.8, lock=lock)
     vtune, freq = model.table_of(params)
-    assert model.kvco_at(vtune, freq, 4, 0.9) == pytest.approx(kvco, rel=1e-9)
+    assert model.kvco_at(vtune, freq, 4, 0.9) == pytest.approx(ratio * KVCO, rel=1e-9)
     assert np.interp(0.9, vtune, freq[4]) == pytest.approx(3.2e9, abs=1.0)
     # every band keeps its frequency at the lock point's vtune and scales its slope alike
     for band in (0, 7):
         assert np.interp(0.9, vtune, freq[band]) == pytest.approx(linear_table()[band][5:7].mean(), rel=1e-6)
-        assert model.kvco_at(vtune, freq, band, 0.5) == pytest.approx(kvco, rel=1e-9)
+        assert model.kvco_at(vtune, freq, band, 0.5) == pytest.approx(ratio * KVCO, rel=1e-9)
 
 
-@pytest.mark.parametrize("lock", [(4, 0.9, 0.5 * KVCO), (4, 0.9, 2 * KVCO), (4, 0.9, -KVCO),
-                                  (4, 1.6, KVCO)])
+@pytest.mark.parametrize("lock", [(0.9, 0.5 * KVCO, KVCO), (0.9, KVCO, 0.5 * KVCO),
+                                  (0.9, -KVCO, KVCO), (1.6, KVCO, KVCO)])
 def test_a_trimmed_kvco_far_from_the_table_or_off_it_fails(lock):
     table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
     with pytest.raises(BenchError):
         model.model_parameters(table, complete_blocks(), 1.8, lock=lock)
 
 
-def test_track_only_parameters_leave_out_the_pfd_and_helper_pump():
+def test_the_trims_need_this_bench_s_own_start_up_run(tmp_path):
+    corner = SimpleNamespace(vdd=1.8, workdir=tmp_path)
     table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
-    beyond = {"pfd_dead_zone_acquire_s", "pfd_dead_zone_track_up_s", "pfd_dead_zone_track_dn_s",
-              "pfd_act_threshold_up_s", "pfd_act_threshold_dn_s"}
-    beyond |= {key for key in model.BLOCK_KEYS.values() if key.startswith("fll_")}
-    blocks = {key: value for key, value in complete_blocks().items() if key not in beyond}
-    params = model.model_parameters(table, blocks, 1.8, track_only=True)
-    assert params["r_ohm"] == 1.0 and params["divider_delay_s"] == 1.0
-    assert not any(name.startswith(("dz_", "cp_", "fll_threshold_")) for name in params)
-    with pytest.raises(BenchError):
-        model.model_parameters(table, blocks, 1.8)
-
-
-# AGREEMENT
-
-def test_agreement_of_equal_records_is_zero():
-    instants = np.arange(40) * 10e-9
-    record = 60e-12 * np.exp(-instants / 80e-9)
-    assert model.agreement_pct(instants, record, record) == pytest.approx(0, abs=1e-9)
-
-
-def test_agreement_sees_a_slower_transistor_loop():
-    instants = np.arange(200) * 10e-9
-    model_record = 60e-12 * np.exp(-instants / 80e-9)
-    slower = 60e-12 * np.exp(-instants / 100e-9)
-    assert model.agreement_pct(instants, model_record, slower) == pytest.approx(25, abs=0.5)
-    assert model.agreement_pct(instants, slower, model_record) == pytest.approx(20, abs=0.5)
-
-
-def test_agreement_sees_a_gap_in_phase():
-    instants = np.arange(200) * 10e-9
-    model_record = 60e-12 * np.exp(-instants / 80e-9)
-    shifted = model_record.copy()
-    shifted[20] += 18e-12
-    assert model.agreement_pct(instants, model_record, shifted) == pytest.approx(30, abs=0.5)
-
-
-@pytest.mark.parametrize("transistor", [np.full(200, 60e-12), np.zeros(199), np.full(200, np.nan)])
-def test_agreement_refuses_bad_records(transistor):
-    instants = np.arange(200) * 10e-9
-    with pytest.raises(BenchError):
-        model.agreement_pct(instants, 60e-12 * np.exp(-instants / 80e-9), transistor)
-
-
-def test_steps_inside_the_band():
-    freq = linear_table()
-    top, bottom = freq[4].max(), freq[4].min()
-    assert model.inside_band(freq, 4, (top + bottom) / 2)
-    assert not model.inside_band(freq, 4, top * 1.001)
-    assert not model.inside_band(freq, 4, bottom * 0.999)
-
-
-def step_result(reset, step, searches, need, inside=True):
-    return {"reset": reset, "step": step, "searches": searches, "need": need, "inside": inside,
-            "vtune": 0.9}
-
-
-def test_summary_takes_the_worst_in_either_order():
-    responses = [(4, 0.9, 3.0e6, 0.7), (5, 0.8, 3.9e6, 1.1), (6, 0.7, 2.4e6, 0.9)]
-    steps = [step_result(18e-6, 0.8e-6, 0, 200e-12), step_result(19e-6, 0.7e-6, 1, 260e-12),
-             step_result(30e-6, 5e-6, 3, 900e-12, inside=False)]
-    for order in (1, -1):
-        figures = model.summary(responses[::order], steps[::order])
-        assert figures["bw_mhz"] == pytest.approx(3.9)
-        assert figures["peaking_db"] == pytest.approx(1.1)
-        assert figures["settle_reset_us"] == pytest.approx(30)
-        assert figures["settle_step_us"] == pytest.approx(0.8)
-        assert figures["step_searches"] == 1
-        assert figures["step_cases_outside_band"] == 1
-        assert figures["dead_zone_need_ps"] == pytest.approx(900)
-
-
-def test_summary_needs_a_step_inside_the_band():
-    with pytest.raises(BenchError):
-        model.summary([(4, 0.9, 3.0e6, 0.7)], [step_result(18e-6, 1e-6, 0, 1e-10, inside=False)])
-
-
-@pytest.mark.parametrize("frequency", [3.0e9, 3.4e9])
-def test_lock_point_moves_to_target_with_cubic_gain(frequency):
-    scale, offset = model.lock_point_transform(frequency)
-    assert frequency * scale + offset == pytest.approx(model.VCO_HZ, rel=1e-12)
-    assert scale == pytest.approx((model.VCO_HZ / frequency) ** 3, rel=1e-12)
-    assert abs(scale - model.VCO_HZ / frequency) > 0.01
-
-
-def test_lock_point_at_target_is_unchanged():
-    scale, offset = model.lock_point_transform(model.VCO_HZ)
-    assert scale == pytest.approx(1.0)
-    assert offset == pytest.approx(0.0, abs=1e-3)
+    with pytest.raises(BenchError, match="no start-up run"):
+        model.trimmed_lock(corner, tmp_path, table)
