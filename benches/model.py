@@ -145,8 +145,7 @@ def lock_kvco_table(vtune, freq, lock_vtune, kvco, table_kvco):
     Every band is scaled about its own frequency at the lock point's vtune, so the lock band
     keeps 3.2 GHz there and every slope changes by the same factor. The factor compares the two
     measures of the local slope, so the error of the table's straight segments, which differs
-    from point to point, is not spread over the other lock points. Returns the table and the
-    factor.
+    from point to point, is not spread over the other lock points.
     """
     vtune = np.asarray(vtune, dtype=float)
     freq = np.asarray(freq, dtype=float)
@@ -156,7 +155,7 @@ def lock_kvco_table(vtune, freq, lock_vtune, kvco, table_kvco):
     if not KVCO_RATIO_LIMITS[0] <= ratio <= KVCO_RATIO_LIMITS[1]:
         raise BenchError(f"the trims' Kvco is {ratio:.3f} times the tuning table's at the lock point")
     centre = np.array([[np.interp(lock_vtune, vtune, row)] for row in freq])
-    return centre + (freq - centre) * ratio, float(ratio)
+    return centre + (freq - centre) * ratio
 
 
 def model_parameters(table, blocks, vdd, track_only=False, lock=None):
@@ -188,7 +187,7 @@ def model_parameters(table, blocks, vdd, track_only=False, lock=None):
                          f"fall before the pump window opens at {params['window_start_s'] * 1e12:.1f} ps")
     freq = table.freq
     if lock is not None:
-        freq, _ = lock_kvco_table(table.vtune, table.freq, *lock)
+        freq = lock_kvco_table(table.vtune, table.freq, *lock)
     params.update(table_parameters(table.vtune, freq))
     return params
 

@@ -23,7 +23,7 @@ The script takes each deck in `benches/blocks/` and changes it as follows:
 
 Two benches hold a condition that these rules can't see. `gm_pump_rout` sweeps temperature itself (27 and 110 °C), so its sweep is set to the crossing's temperature. `pfd_dz` divides pulse areas by 1.8 V to get widths, and that divisor follows the supply. Each of these overrides must still match its bench, otherwise the run fails.
 
-signoff's tune bench runs as a command, as signoff runs it. The script writes the crossing's header (the same library parts, the temperature and `.param vdd`) and the bench's cells from `circuits/`, and passes them and the crossing's supply and temperature in the `SIGNOFF_*` variables.
+signoff's tune bench runs as a command, as signoff runs it, and so does the whole of bench model, which runs only when it is named (`make model-crossings`). The script writes the crossing's header (the same library parts, the temperature and `.param vdd`) and the bench's cells from `circuits/`, and passes them and the crossing's supply and temperature in the `SIGNOFF_*` variables.
 
 A run fails when ngspice or the command exits non-zero or reports a failed simulation, when a listed figure is missing or is not a number, or when a check misses. The script prints a table, keeps `figures.json` and `table.txt` in its run folder, and records a short hash of every circuit file that each deck included. `--merge` tabulates earlier runs, a later run replacing the same bench and crossing of an earlier one.
 
@@ -49,6 +49,7 @@ Most blocks have no row of their own, so the checks are the functions that the r
 | vco_startup | swing_vpk, tank_dc_v | 0.4 V or more, 0.6 to 1.2 V | a regulated swing and a tank level clear of the rails |
 | vco_tune | fmin_ghz, fmax_ghz, overlap_pct | 3.12 GHz or less, 3.28 GHz or more, 20% or more | the tuning rows |
 | tune | fmin_ghz, fmax_ghz, overlap_pct | 3.12 GHz or less, 3.28 GHz or more, 20% or more | the tuning rows, from bench model's tuning runs |
+| model | the tuning rows, bw_min_mhz, bw_max_mhz, peaking_db, settle_reset_us, settle_step_us, step_searches, dead_zone_margin_ps, dead_zone_max_ps | the specification's limits and the model's own rows | bench model whole, run only by `make model-crossings` |
 
 The other figures in the table are printed for comparison with tt.
 
@@ -184,6 +185,44 @@ The detector rows take gm_pump's 260 µm degeneration, and its output resistance
 - The oscillator starts and comes back after every step at every crossing, within 94 ns against the 160 ns of the search's 16 settling cycles. Before the repair it started only after about 380 ns at ss_cold and stopped after the step from code 0 to 7 (run `vcocore_before`, commit 7e1ad03, without signoff's simulator settings). A return of 0 ns means the swing never left the 10% band.
 - Gm.Rp at the start-up operating point misses 2 at ss_cold by 0.03 (listed as vco_gm_start_cold). In that operating point the amplitude loop holds the class-C gates at the rail, and the class-C NMOS and the class-B tail sit in triode.
 - The 30 ns settling rows stay out of reach. A figure near 97 to 100 ns is still moving at the end of its 100 ns segment.
+
+## Bench model at the crossings
+
+`make model-crossings` runs the whole of bench model once at each of the four crossings: the tuning runs with the pushing runs, the block runs, the lock band's search point, settle and trims, and the model's cases. `benches/crossings.py` runs it as a command on the crossing's header and the bench's cells, as signoff does, one crossing at a time with at most two simulations at once. The crossing columns below are its run `model_cc84c89` (commit cc84c89), and the tt, ss and ff columns come from `signoff sim` of bench model at the same commit. The tuning rows are schematic, and the loop figures are the model with parameters from the same run's schematic block runs.
+
+The settle_step and step_searches figures come from the model of commit cc84c89, which judges the ±1% steps from the lock point that the search reaches after reset, over a VCO period of divider offset. Judging them over every lock point of the search's choice region is a separate change, and these figures do not include it.
+
+Two of the model's parameters are now measured in the bench's own run:
+
+- The sample delay comes from the detector's block run. It runs from the fall of gate, where the pump window closes and where the model's reference edge lies, to the fall of samp, less the phase at which the held sample crosses zero (taken within half a VCO period). The model took 250 ps at every corner before.
+- The lock-point Kvco comes from bench loop's own routine in the lock band that the tuning table gives the search. The band's search point (vtune at vdd/2 and 0.2 V below) starts from the bench's own start-up run, and the band then settles for 200 ns and is trimmed on the clock deck to within 0.5 MHz of 3.2 GHz. Where the trims land less than 20 mV apart, the routine takes the search point's slope, as bench loop does, and that happened in every run here. The model's table is scaled about each band's frequency at the lock point's vtune by the trims' Kvco over the staircase's own slope there (kvco_trim_scale), so the lock band keeps 3.2 GHz at the same vtune.
+
+| Figure | tt | ss | ff | ss_cold | ff_hot | ss_rescap_low | ff_rescap_high |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| bands cover | 2.918 to 3.519 GHz | 2.768 to 3.321 GHz | 3.088 to 3.732 GHz | 2.781 to 3.366 GHz | 3.071 to 3.667 GHz | 3.082 to 3.676 GHz | 2.772 to 3.367 GHz |
+| least overlap | 41.2% | 27.1% | 53.0% | 30.5% | 44.7% | 50.5% | 31.5% |
+| lock band, vtune | 3, 0.942 V | 1, 0.662 V | 6, 0.975 V | 1, 0.943 V | 6, 0.620 V | 6, 0.812 V | 1, 0.968 V |
+| Kvco of the staircase at the lock point | −110.4 MHz/V | −113.2 MHz/V | −105.6 MHz/V | −116.6 MHz/V | −107.6 MHz/V | −106.5 MHz/V | −113.3 MHz/V |
+| Kvco of the trims (trims, span) | −113.5 MHz/V (2, 7.7 mV) | −114.8 MHz/V (1, 0.0 mV) | −106.3 MHz/V (2, 12.2 mV) | −126.8 MHz/V (2, 10.2 mV) | −105.5 MHz/V (1, 0.0 mV) | −104.8 MHz/V (2, 5.8 mV) | −120.4 MHz/V (2, 6.1 mV) |
+| kvco_trim_scale | 1.029 | 1.014 | 1.007 | 1.087 | 0.981 | 0.984 | 1.062 |
+| sample delay | 448 ps | 680 ps | 312 ps | 718 ps | 351 ps | 513 ps | 407 ps |
+| bandwidth, every band at every lock point (2.25 to 3.75 MHz) | 2.96 to 3.46 MHz | 2.46 to 2.87 MHz | 3.18 to 3.69 MHz | 3.20 to 3.79 MHz | 2.33 to 2.77 MHz | 2.53 to 2.93 MHz | 3.15 to 3.68 MHz |
+| peaking, worst (1.5 dB) | 0.93 dB | 0.86 dB | 1.11 dB | 0.74 dB | 1.33 dB | 1.26 dB | 0.76 dB |
+| settle_reset (25 µs) | 17.9 µs | 23.1 µs | 17.8 µs | 18.0 µs | 17.8 µs | 17.9 µs | 18.0 µs |
+| settle_step (1 µs) | 0.78 µs | 0.91 µs | 0.83 µs | 0.78 µs | 0.85 µs | 0.82 µs | 0.75 µs |
+| step searches (0), steps judged of 16 | 0, 16 | 0, 16 | 0, 16 | 0, 16 | 0, 8 | 0, 16 | 0, 16 |
+| dead-zone margin (50 ps), widest dead zone (500 ps) | 104.7 ps, 395.8 ps | 113.5 ps, 352.0 ps | 250.7 ps, 439.2 ps | 158.6 ps, 371.6 ps | 131.4 ps, 420.6 ps | 174.3 ps, 383.1 ps | 216.0 ps, 402.6 ps |
+| supply pushing at the lock point | 22.0 MHz/V | 33.0 MHz/V | 12.7 MHz/V | 61.3 MHz/V | −3.8 MHz/V | 8.5 MHz/V | 35.2 MHz/V |
+| CPU of search point, settle and trims | 142 s | 97 s | 148 s | 144 s | 92 s | 143 s | 181 s |
+| CPU of the bench | 11.0 min | 9.6 min | 11.6 min | 10.7 min | 9.9 min | 10.8 min | 13.0 min |
+
+Every row of bench model is met at every crossing except the bandwidth at ss_cold, where band 7's lock point reads 3.79 MHz against 3.75 MHz (listed as model_bandwidth_ss_cold). The trims' Kvco there is 8.7% above the staircase's, which raises every lock point's bandwidth by about 10%. The lowest bandwidth over the seven columns is 2.33 MHz at ff_hot, so the loop gain has no room to be lowered by that much.
+
+- The sample delay follows the sample pulse, which is 400 ps wide at ss_cold and 189 ps at ff_hot. It runs from 312 to 718 ps, against the 250 ps that the model took before.
+- The trims' Kvco, which is the search point's secant in every run here, lies between 1.9% below and 8.7% above the staircase's slope at the lock point. The two trims 10 mV apart at ss_cold give about 109 MHz/V, but so close together they resolve the slope only to about 10% (listed as kvco_trim_span).
+- The low end of the bandwidth is the case that a perturbed parameter set made from ss's (Kvco 15% and gm 20% lower) had put at 1.40 MHz. At the measured crossings the lowest is 2.33 MHz at ff_hot, 0.08 MHz above the limit.
+- The first version of the scaling took its factor against the table's straight segment at the lock point, and the same runs then read 3.81 MHz at ff and 3.85 MHz at ss_cold (signoff sim and crossing run `model_9289594`, commit 9289594). That factor also carried the segment's own error at one vtune to every band, which the design failures record under Model.
+- The search point, settle and trims take 92 to 148 CPU-seconds a run (trim_cpu_s), and the whole bench took 9.6 to 13.0 CPU-minutes a run, against the plan's 10 (listed as model_cpu).
 
 ## Blocks that stop working or miss a check
 

@@ -94,6 +94,9 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - The dead-zone margin at ss read −55 ps. At ss the −1% step asks for 3168 MHz, below band 0's lowest frequency (3172.6 MHz), so the divider slips 14.6 ps a cycle. Each time the slip passed zero, acquire handed over to track, and the spacing walked out to the dead zone before the helper took over again. The measurement counted that walk, so the need it gave was the dead zone itself plus the detection delay. A step outside the band now counts only the hand-over after reset, and the need at ss is 177 ps in the rehearsal at commit 1fbda7f (the divider offset near half a VCO period plus a residual of about 24 ps). In a longer run of that case the relock timer starts a search, which picks band 1 and locks.
 - The model took the held-sample slope at the median swing of the tuning table. After a band change at ss the swing takes longer than the staircase to recover, so the median read 0.716 V where the loop runs at 0.803 V. The slope is now taken at the swing that the lock band reads at the lock point's vtune (0.800 V at ss).
 - The block decks drove the sampler from the tank stand-in through 200 Ω, the tank's impedance at resonance. The sampler's own kick then reached the tank waveform, and the held slope read 16% above the tank's at ff. The decks now use 20 Ω, the reactance of the tank capacitance at 3.2 GHz, as the loop bench's settling run does. A parallel RLC stand-in (202 Ω, 1 nH and 2.47 pF a side) gave the same held slopes within 2%.
+- The model took a nominal sample delay of 250 ps at every corner. The detector's block run now gives it, from the pump window's close to samp's fall less the held sample's zero phase: 448 ps at tt, 680 ps at ss and 312 ps at ff (signoff sim of bench model at commit 9289594).
+- The first scaling of the table by the trims' Kvco took the factor against the table's straight segment at the lock point. That factor also holds the segment's own error at that one vtune (3.6% at ff, where the trims, the search point and the staircase agree within 1%), and scaling every band by it put the bandwidth at 3.81 MHz at ff and 3.85 MHz at ss_cold against 3.75 MHz (signoff sim at commit 9289594 and crossing run `model_9289594`). The factor is now the trims' Kvco over the staircase's own slope at the lock point, so only the difference between the two measures is carried to the other lock points.
+- In bench loop's routine a trim that lands within 20 mV of the one before takes its Kvco from the search point's slope, a secant from vdd/2 down 0.2 V, not from the trims. The trims landed 0 to 12 mV apart at every corner and crossing, so kvco_trim_mhz_per_v is that secant in every run here. At ss_cold it reads 126.8 MHz/V where the staircase gives 116.6 MHz/V at the lock point, and the two trims 10.2 mV apart give about 109 MHz/V (crossing run `model_9289594`).
 
 ## Closed loop
 
