@@ -80,62 +80,6 @@ PUMP_HOLD = 0.1                  # V differential on the pump inputs in the gm r
 # high at ss, where the loop in lock sees held samples that barely move from cycle to cycle.
 PUMP_CYCLES = 8
 
-# WIDENED WINDOW
-# The acquisition overshoots the control window, so fll_cp and the filter's gear switch must
-# still work at the ends of the window widened by the overshoot. vtune and c1 are held there
-# together, which is the harder case, since c1 overshoots less than vtune.
-
-def helper_currents(values):
-    """fll_cp's up and dn currents of each output and gear, as helper_figures names them, but
-    with no check of their sign, because a source that runs out of headroom is what the check
-    looks for."""
-    figures = {}
-    for gear in ("normal", "gear"):
-        for output in ("vtune", "c1"):
-            idle = values[f"idle_{gear}_{output}_a"]
-            figures[f"fll_up_{output}_{gear}_a"] = idle - values[f"up_{gear}_{output}_a"]
-            figures[f"fll_dn_{output}_{gear}_a"] = values[f"dn_{gear}_{output}_a"] - idle
-    return figures
-
-
-def widened_ratios(middle, ends):
-    """Each figure at each end as a share of its value at mid-window, in percent."""
-    ratios = {}
-    for end, figures in ends.items():
-        for name, value in figures.items():
-            if name not in middle or not middle[name] > 0:
-                raise BenchError(f"{name} has no positive value at mid-window to compare with")
-            ratios[f"{name}_{end}"] = 100 * value / middle[name]
-    return ratios
-
-
-def widened_window(corner, workdir, low, high):
-    """fll_cp's currents and the filter's resistors at vtune = low and high, against mid-window.
-
-    Returns the ratios in percent, keyed by figure and end.
-    """
-    vdd = corner.vdd
-    if not 0 <= low < vdd / 2 < high <= vdd:
-        raise BenchError(f"the widened window {low:.3f} to {high:.3f} V does not hold mid-window")
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    try:
-        cells = Path(corner.netlist).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the netlist {corner.netlist}: {error}") from error
-    results = {}
-    for end, level in (("middle", vdd / 2), ("low", low), ("high", high)):
-        text, names = helper_deck(corner, cells, level)
-        helper = helper_currents(printed(simulate(workdir, f"helper_{end}", text), names,
-                                         f"helper_{end}"))
-        text, names = filter_deck(corner, cells, level)
-        elements = filter_figures(printed(simulate(workdir, f"filter_{end}", text), names,
-                                          f"filter_{end}"))
-        results[end] = {**helper, "r_ohm": elements["r_ohm"], "r_gear_ohm": elements["r_gear_ohm"]}
-    middle = results.pop("middle")
-    return widened_ratios(middle, results)
-
-
 # DIVIDER
 DIVIDER_STOP = 36e-9
 DIVIDER_FROM = 12e-9
