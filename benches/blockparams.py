@@ -273,7 +273,7 @@ def pfd_deck(corner, cells):
         f"Vacquire acquire 0 {pwl(mode)}",
         f"Vclear clear 0 {pwl(clear)}",
         f"Ven en 0 {vdd}",
-        "Xpfd vdd 0 ref div32 up dn acquire fll_act clear pfd_dz",
+        "Xpfd vdd 0 ref div32 up dn acquire fll_act clear 0 pfd_dz",
         "",
         "* LOADS",
         bias_line(cells),
@@ -889,9 +889,9 @@ def divider_deck(corner, cells, swing):
                                                "clk_out": "clk_out", "clk_div": "clk_div",
                                                "ib_buf": "ib_buf"}),
         "Cadc clk_out 0 200f",
-        "Xdivide2 vdd 0 clk_div div2 div_tspc",
-        "Xdivide4 vdd 0 div2 div4 div_tspc",
-        "Xdivide32 vdd 0 div4 div32 div8",
+        "Xdivide2 vdd 0 clk_div div2 0 div_tspc",
+        "Xdivide4 vdd 0 div2 div4 0 div_tspc",
+        "Xdivide32 vdd 0 div4 div32 0 div8",
         "Cdiv div32 0 20f",
         "",
     ]
@@ -938,6 +938,86 @@ def divider_figures(vectors, vdd):
     delay, spread = chain_delay(stages, edges["div32"], DIVIDER_FROM)
     return {"divider_delay_s": delay + VCO_PERIOD / 2, "divider_delay_spread_s": spread}
 
+
+
+# REALIGNMENT
+# realign is high for one reference period from 0.3 ns after a reference edge, as the logic's
+# flop drives it. Each trial moves the reference by a quarter of a VCO period against the tank,
+# so the mean over the four is the centre of the spread that the phase of the release gives.
+LOGIC_DELAY = 0.3e-9
+REALIGN_TRIALS = 4
+REALIGN_FIRST = 10e-9
+REALIGN_SPACING = 30e-9
+
+
+def realign_schedule():
+    """Reference edge before each hold, one trial each."""
+    trials = np.arange(REALIGN_TRIALS)
+    return REALIGN_FIRST + REALIGN_SPACING * trials + VCO_PERIOD * trials / REALIGN_TRIALS
+
+
+def realign_deck(corner, cells, swing):
+    """clk_buf and the dividers on the tank stand-in, held by realign and released."""
+    vdd = corner.vdd
+    points = [(0.0, 0.0)]
+    for edge in realign_schedule():
+        hold = edge + LOGIC_DELAY
+        points += [(hold, 0.0), (hold + 20e-12, vdd), (hold + REFERENCE_PERIOD, vdd),
+                   (hold + REFERENCE_PERIOD + 20e-12, 0.0)]
+    stop = realign_schedule()[-1] + 2 * REFERENCE_PERIOD + 1e-9
+    lines = header_lines(corner, "first div32 edge after realign") + [
+        f"Vsupply vdd 0 {vdd}",
+        f"Ven en 0 {vdd}",
+        bias_line(cells),
+        f"Vtank_p tank_p 0 SIN({vdd / 2} {swing / 2} {VCO_HZ:.9e})",
+        f"Vtank_n tank_n 0 SIN({vdd / 2} {-swing / 2} {VCO_HZ:.9e})",
+        f"Rtank_p tank_p p {TANK_OHMS}",
+        f"Rtank_n tank_n n {TANK_OHMS}",
+        instance(cells, "clk_buf", "Xbuffer", {"vdd": "vdd", "vss": "0", "p": "p", "n": "n",
+                                               "clk_out": "clk_out", "clk_div": "clk_div",
+                                               "ib_buf": "ib_buf"}),
+        "Cadc clk_out 0 200f",
+        f"Vrealign realign 0 {pwl(points)}",
+        "Crealign realign 0 30f",
+        "Xdivide2 vdd 0 clk_div div2 realign div_tspc",
+        "Xdivide4 vdd 0 div2 div4 realign div_tspc",
+        "Xdivide32 vdd 0 div4 div32 realign div8",
+        "Cdiv div32 0 20f",
+        "",
+    ]
+    saved = ["v(div32)"]
+    return "\n".join(lines + transient(VCO_PERIOD / 50, stop, "RAWFILE", saved)) + "\n", \
+        saved, stop
+
+
+def realign_offsets(edges, references):
+    """First div32 edge after each release minus the reference edge after the release.
+
+    references are the edges before each hold. div32 must not rise while the chain is held,
+    which starts a nanosecond after the hold so that an edge already in the chain may pass.
+    """
+    offsets = []
+    for edge in references:
+        release = edge + REFERENCE_PERIOD + LOGIC_DELAY
+        held = edges[(edges > edge + LOGIC_DELAY + 1e-9) & (edges < release)]
+        if held.size:
+            raise BenchError(f"div32 rose at {held[0] * 1e9:.2f} ns while realign held it")
+        after = edges[edges > release]
+        if after.size == 0:
+            raise BenchError(f"div32 never rose after the release at {release * 1e9:.2f} ns")
+        offset = after[0] - (edge + 2 * REFERENCE_PERIOD)
+        if abs(offset) > REFERENCE_PERIOD / 4:
+            raise BenchError(f"the first div32 edge after the release at {release * 1e9:.2f} ns "
+                             f"is {offset * 1e9:.2f} ns from the next reference edge")
+        offsets.append(offset)
+    return np.array(offsets)
+
+
+def realign_figures(vectors, vdd):
+    edges = loopmeas.crossings(vectors["time"], vectors["v(div32)"], vdd / 2)
+    offsets = realign_offsets(edges, realign_schedule())
+    return {"realign_offset_s": float(np.mean(offsets)),
+            "realign_offset_spread_s": float(np.ptp(offsets))}
 
 # ALL BLOCKS
 
@@ -987,6 +1067,8 @@ def measure_parameters(corner, workdir, swing=SWING, tank_dc=None, jobs=JOBS, tr
         "pump": transient_run("pump", lambda: pump_deck(corner, cells, tank_dc), pump_figures),
         "divider": transient_run("divider", lambda: divider_deck(corner, cells, swing),
                                  divider_figures),
+        "realign": transient_run("realign", lambda: realign_deck(corner, cells, swing),
+                                 realign_figures),
         "filter": printed_run("filter", lambda: filter_deck(corner, cells), filter_figures),
         "helper": printed_run("helper", lambda: helper_deck(corner, cells), helper_figures),
         "vtune_load": printed_run("vtune_load", lambda: vtune_load_deck(corner, cells),

@@ -65,7 +65,7 @@ def deck(corner, cells):
         "Vclear clear 0 0",
         blockparams.instance(cells, "pfd_dz", "Xpfd", {
             "vdd": "vdd", "vss": "0", "ref": "ref", "div32": "div32", "up": "up", "dn": "dn",
-            "acquire": "acquire", "fll_act": "fll_act", "clear": "clear"}),
+            "acquire": "acquire", "fll_act": "fll_act", "clear": "clear", "realign": "0"}),
         "Cact fll_act 0 5f",
         "",
         "* PUMP",

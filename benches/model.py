@@ -136,6 +136,7 @@ BLOCK_KEYS = {
     "fll_threshold_up_s": "pfd_act_threshold_up_s",
     "fll_threshold_dn_s": "pfd_act_threshold_dn_s",
     "divider_delay_s": "divider_delay_s",
+    "realign_offset_s": "realign_offset_s",
 }
 SAMPLE_DELAY = 250e-12                      # nominal, the divider-offset sweep covers its spread
 

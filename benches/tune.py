@@ -385,7 +385,7 @@ OSCILLATOR = [
     "Xbank p n vtune b0 b1 b2 vvar0 vvar1 vvar2 vvar3 0 vco_bank",
     "Xcoil p n 0 coil",
     "Xbuf vdd 0 p n clk_out clk_div ib_buf clk_buf",
-    "Xdiv2 vdd 0 clk_div div2 div_tspc",
+    "Xdiv2 vdd 0 clk_div div2 0 div_tspc",
 ]
 
 

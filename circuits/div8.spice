@@ -1,7 +1,10 @@
-.subckt div8 vdd vss clk div32
+.subckt div8 vdd vss clk div32 reset
 
 * Every device is minimum width, with a 2:1 PMOS in the forward inverters, unless noted.
 * That still toggles at 1.1 GHz at ss and 110 C.
+* reset holds every output high. The first stage's clock is low while the chain is held, so
+* its master follows the slave. The other two are clocked by high outputs, so their masters
+* are forced as well.
 
 * FLIP-FLOP 1
 * clock inverter
@@ -77,6 +80,14 @@ XN315 slave_fb3 div32 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 XP316 slave_fb3 div32 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN317 slave_fb3 clock_bar3 slave3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP318 slave_fb3 out2 slave3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* RESET
+XN119 slave1 reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats XP116 through the slave gate
+XN219 slave2 reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XN119
+XN220 master_bar2 reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats XP206 until the master latch flips
+XN319 slave3 reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XN119
+XN320 master_bar3 reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XN220
+
 Cwire_out1 out1 vss 1f $ wire load estimate
 Cwire_out2 out2 vss 1f $ wire load estimate
 Cwire_div32 div32 vss 2f $ wire load estimate

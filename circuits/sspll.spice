@@ -1,7 +1,7 @@
 * demsspll analog top
 
 .subckt sspll vdd vss ref_in clk_out ref_clk div32 fll_act band0 band1 band2 preset acquire gear
-+ fll_clear en pump_en fll_en vtune
++ fll_clear en pump_en fll_en vtune realign
 
 * BIAS
 Xbias vdd vss en ib_vco ib_buf ib_pump ib_cp vvar0 vvar1 vvar2 vvar3 bias_gen
@@ -13,9 +13,10 @@ Xcoil p n vss coil
 
 * CLOCK PATH
 Xbuf vdd vss p n clk_out clk_div ib_buf clk_buf
-Xdiv2 vdd vss clk_div div2 div_tspc
-Xdiv4 vdd vss div2 div4 div_tspc
-Xdiv32 vdd vss div4 div32 div8
+* realign presets the chain to 29 of its down count, so div32 rises on the 30th VCO edge
+Xdiv2 vdd vss clk_div div2 realign div_tspc
+Xdiv4 vdd vss div2 div4 realign div_tspc
+Xdiv32 vdd vss div4 div32 realign div8
 
 * SUB-SAMPLING LOOP
 Xref vdd vss ref_in ref_clk samp samp_b gate ref_buf
@@ -24,6 +25,6 @@ Xpump vdd vss sp sn gate pump_en gear vtune ib_pump gm_pump
 Xfilter vdd vss vtune c1 preset gear loop_filter
 
 * HELPER LOOP
-Xpfd vdd vss ref_clk div32 up dn acquire fll_act fll_clear pfd_dz
+Xpfd vdd vss ref_clk div32 up dn acquire fll_act fll_clear realign pfd_dz
 Xcp vdd vss up dn fll_en gear vtune c1 ib_cp fll_cp
 .ends sspll

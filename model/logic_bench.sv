@@ -223,13 +223,33 @@ module logic_bench;
       if (model.cal_fail === 1'b1)
         cal_fail_seen = 1'b1;
       if (!unknown_seen && ^{model.en, model.band, model.preset, model.acquire, model.gear,
-                             model.pump_en, model.fll_en, model.lock, model.cal_fail,
-                             model.fll_clear, rdata} === 1'bx) begin
+                             model.pump_en, model.fll_en, model.realign_out, model.lock,
+                             model.cal_fail, model.fll_clear, rdata} === 1'bx) begin
         unknown_seen = 1'b1;
         check(1'b0, "an output of pll_ctrl is unknown after reset");
       end
       if (model.preset === 1'b1 && model.vco_hz > 0.0)
         trial_hz[model.band] = model.vco_hz;
+    end
+
+  // REALIGNMENT
+  // realign must be high for exactly the cycle after each entry into acquire, which is fll_en
+  // rising or acquire rising while fll_en is high, and low in every other cycle.
+  bit helper_acquiring = 1'b0;
+  bit entering;
+  int acquire_entries = 0;
+  int realign_pulses = 0;
+
+  always @(negedge model.ref_clk)
+    if (running) begin
+      entering = model.acquire === 1'b1 && model.fll_en === 1'b1 && !helper_acquiring;
+      if (entering) acquire_entries++;
+      if (model.realign_out === 1'b1) realign_pulses++;
+      if (entering || model.realign_out !== 1'b0)
+        check(model.realign_out === entering,
+              entering ? "realign is low in the cycle after an entry into acquire"
+                       : "realign is high outside an entry into acquire");
+      helper_acquiring = model.acquire === 1'b1 && model.fll_en === 1'b1;
     end
 
   // SEARCH SCOREBOARD
@@ -692,8 +712,10 @@ module logic_bench;
       check(trips == 0, $sformatf("the reference watchdog tripped %0d times with the reference running", trips));
     else
       check(trips == 1, $sformatf("the reference watchdog tripped %0d times for one gap", trips));
+    check(acquire_entries > 0, "acquire was never entered");
     check(model.assertion_failures == 0,
           $sformatf("%0d assertions of the model failed", model.assertion_failures));
+    $display("realign pulsed %0d times on %0d entries into acquire", realign_pulses, acquire_entries);
     $display("worst ratio error while locked %0.4f%%", 100.0 * worst_ratio_error);
     $display("checks = %0d", checks);
     $display("misses = %0d", misses);

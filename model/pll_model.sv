@@ -67,7 +67,8 @@ module pll_model (
   real manual_start_error_s = 0.0;
   real manual_gear = 0.0;
   real manual_fll_en = 1.0;
-  real realign = 1.0;                   // 1 restarts div32 from the reference when acquire starts
+  real realign = 1.0;                   // 1 lets ctrl's realign hold div32 and pfd_dz
+  real realign_offset_s = 150.0e-12;    // first div32 edge after the release minus the next reference edge
 
   // SETTABLE AND OBSERVED
   real ref_hz;
@@ -90,17 +91,18 @@ module pll_model (
   logic div32 = 1'b0;
   logic fll_act = 1'b0;
   logic fll_clear, en, preset, acquire, gear, pump_en, fll_en, lock, cal_fail;
+  logic realign_out;
   logic [2:0] band;
 
   pll_ctrl ctrl (
     .ref_clk(ref_clk), .rst_n(rst_n), .div32(div32), .fll_act(fll_act), .fll_clear(fll_clear),
     .en(en), .band(band), .preset(preset), .acquire(acquire), .gear(gear), .pump_en(pump_en),
-    .fll_en(fll_en), .lock(lock), .cal_fail(cal_fail),
+    .fll_en(fll_en), .realign(realign_out), .lock(lock), .cal_fail(cal_fail),
     .addr(addr), .wdata(wdata), .we(we), .rdata(rdata)
   );
 
   // Controls as the analog blocks see them
-  logic m_en, m_preset, m_acquire, m_gear, m_pump_en, m_fll_en;
+  logic m_en, m_preset, m_acquire, m_gear, m_pump_en, m_fll_en, m_realign;
   int   m_band;
 
   always_comb begin
@@ -111,6 +113,7 @@ module pll_model (
       m_gear = manual_gear > 0.5;
       m_pump_en = 1'b1;
       m_fll_en = manual_fll_en > 0.5;
+      m_realign = 1'b0;
       m_band = int'(manual_band);
     end else begin
       m_en = en === 1'b1;
@@ -119,6 +122,7 @@ module pll_model (
       m_gear = gear === 1'b1;
       m_pump_en = pump_en === 1'b1;
       m_fll_en = fll_en === 1'b1;
+      m_realign = realign_out === 1'b1 && realign > 0.5;
       m_band = (^band === 1'bx) ? 0 : int'(band);
     end
   end
@@ -133,7 +137,8 @@ module pll_model (
     "pfd_reset_s", "divider_delay_s",
     "vco_start_s", "vvar_coupling", "vvar_start_v", "vvar_tau_s", "ref_first_s", "ref_step_time_s",
     "ref_step", "ref_phase_step_time_s", "ref_phase_step_s", "manual", "manual_band", "manual_vtune_v",
-    "manual_c1_v", "manual_start_error_s", "manual_gear", "manual_fll_en", "realign", "ref_hz",
+    "manual_c1_v", "manual_start_error_s", "manual_gear", "manual_fll_en", "realign",
+    "realign_offset_s", "ref_hz",
     "div_offset_s", "ref_gap_time_s", "ref_gap_cycles"
   };
 
@@ -188,6 +193,7 @@ module pll_model (
     else if (name == "manual_gear") manual_gear = value;
     else if (name == "manual_fll_en") manual_fll_en = value;
     else if (name == "realign") realign = value;
+    else if (name == "realign_offset_s") realign_offset_s = value;
     else if (name == "ref_hz") ref_hz = value;
     else if (name == "div_offset_s") div_offset_s = value;
     else set_scalar = 1'b0;
@@ -288,7 +294,8 @@ module pll_model (
   real integral_current_a = 0.0;        // into c1
   bit  en_seen = 1'b0;
   bit  preset_seen = 1'b0;
-  bit  acquire_seen = 1'b0;
+  bit  realign_seen = 1'b0;
+  bit  divider_held = 1'b0;
 
   // Events
   real t_ref_base, t_ref_edge, t_ref_fall, t_sample, t_window_open, t_window_close;
@@ -412,7 +419,7 @@ module pll_model (
   endtask
 
   task automatic reference_edge(input real now);
-    if (in_reset || up) return;
+    if (in_reset || up || divider_held) return;
     up = 1'b1;
     t_up = now;
     if (dn) pair_complete(now);
@@ -596,12 +603,12 @@ module pll_model (
       end
 
       // Divider realignment
-      // On every entry into acquire the divider restarts from the reference edge through a
-      // replica of its own delay, so its next edge meets the next reference edge within half a
-      // VCO period, plus the divider-path offset. Edges still in the divider's delay are lost,
-      // and the PFD is cleared with it, so the reference edge just taken pairs with nothing.
-      if (m_acquire && m_fll_en && !acquire_seen && realign > 0.5 && vco_running) begin
-        next_count = $floor(phase_cycles + vco_hz * (t_ref_edge - t_now - divider_delay_s) + 0.5);
+      // realign holds the divider and clears the PFD for one reference cycle, so the reference
+      // edge at its fall pairs with nothing. Edges still in the divider's delay are lost. After
+      // the release the first div32 edge comes realign_offset_s after the next reference edge,
+      // on the VCO edge nearest to it, as the block run of the divider chain places it.
+      if (m_realign && !realign_seen) begin
+        divider_held = 1'b1;
         for (int i = 0; i < 4; i++) t_div_edge[i] = NEVER;
         up = 1'b0;
         dn = 1'b0;
@@ -613,12 +620,18 @@ module pll_model (
         t_pfd_reset = NEVER;
         set_active = 1'b0;
       end
-      acquire_seen = m_acquire && m_fll_en;
+      if (!m_realign && realign_seen) begin
+        divider_held = 1'b0;
+        if (vco_running)
+          next_count = $floor(phase_cycles + vco_hz * (t_ref_edge + realign_offset_s - t_now
+                              - divider_delay_s - div_offset_s) + 0.5);
+      end
+      realign_seen = m_realign;
 
       // Divider
       if (t_count <= t_now + SAME_TIME) begin
         if (phase_cycles >= next_count - 1.0e-6) begin
-          for (int i = 0; i < 4; i++)
+          for (int i = 0; i < 4 && !divider_held; i++)
             if (t_div_edge[i] >= NEVER) begin
               t_div_edge[i] = t_now - (phase_cycles - next_count) / vco_hz
                               + divider_delay_s + div_offset_s;

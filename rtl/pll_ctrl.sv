@@ -12,6 +12,7 @@ module pll_ctrl (
   output logic       gear,       // fast gear (R/4, both pumps x16)
   output logic       pump_en,    // sampler gm pump enable
   output logic       fll_en,     // helper charge-pump enable
+  output logic       realign,    // holds div32 and pfd_dz for one cycle on entry into acquire
   output logic       lock,       // dropped at once by the reference watchdog
   output logic       cal_fail,
   input  logic [3:0] addr,       // 8-bit register bus
@@ -58,7 +59,7 @@ module pll_ctrl (
   pll_sequencer sequencer (
     .ref_clk, .rst_n, .restart, .force_band, .forced_band, .div_count, .active, .reference_lost,
     .en, .band, .preset, .acquire, .gear, .pump_en, .fll_en, .lock(lock_declared), .cal_fail,
-    .loss, .state, .searches, .search_error, .search_valid
+    .loss, .state, .searches, .search_error, .search_valid, .realign
   );
 
   // The reference domain has no clock while the reference is missing, so the watchdog's flag

@@ -15,6 +15,7 @@ module pll_sequencer (
   output logic            gear,
   output logic            pump_en,
   output logic            fll_en,
+  output logic            realign,       // one cycle on every entry into acquire
   output logic            lock,
   output logic            cal_fail,
   output logic            loss,          // one cycle, when a declared lock is lost
@@ -251,12 +252,14 @@ module pll_sequencer (
       gear    <= 1'b1;
       pump_en <= 1'b0;
       fll_en  <= 1'b0;
+      realign <= 1'b0;
     end else begin
       en      <= 1'b1;
       preset  <= state_next == WAIT || state_next == SEARCH || state_next == CHOOSE;
       acquire <= state_next != TRACK;
       pump_en <= state_next == TRACK;
       fll_en  <= state_next == ACQUIRE || state_next == TRACK;
+      realign <= state_next == ACQUIRE && state != ACQUIRE;
       if (state_next != TRACK)
         gear <= 1'b1;
       else if (state == TRACK && !active && quiet >= 7'(GEAR_QUIET - 1))

@@ -474,3 +474,53 @@ def test_widened_window_must_hold_mid_window():
     for low, high in ((1.0, 1.7), (0.1, 0.8), (-0.1, 1.7), (0.1, 1.9)):
         with pytest.raises(BenchError):
             blockparams.widened_window(corner, "unused", low, high)
+
+
+# REALIGNMENT
+
+def realigned_edges(offsets, held=()):
+    """div32 edges every reference period before each hold, and from each release's first edge."""
+    edges = list(held)
+    for edge, offset in zip(blockparams.realign_schedule(), offsets):
+        edges += [edge - 10e-9 + 0.2e-9, edge + 0.2e-9]
+        edges += [edge + 20e-9 + offset, edge + 30e-9 + offset]
+    return np.sort(np.array(edges))
+
+
+def test_realign_offsets_from_the_next_reference_edge():
+    offsets = [-150e-12, 40e-12, 120e-12, 260e-12]
+    found = blockparams.realign_offsets(realigned_edges(offsets), blockparams.realign_schedule())
+    assert found == pytest.approx(offsets, abs=1e-15)
+
+
+@pytest.mark.parametrize("offsets", [[100e-12, -200e-12, 0, 0], [-200e-12, 100e-12, 0, 0]])
+def test_realign_mean_and_spread_in_either_order(offsets):
+    references = blockparams.realign_schedule()
+    time = np.linspace(0, references[-1] + 25e-9, 400001)
+    edges = realigned_edges(offsets)
+    level = np.zeros_like(time)
+    for edge in edges:
+        level[(time >= edge) & (time < edge + 3e-9)] = VDD
+    figures = blockparams.realign_figures({"time": time, "v(div32)": level}, VDD)
+    assert figures["realign_offset_s"] == pytest.approx(-25e-12, abs=0.2e-12)
+    assert figures["realign_offset_spread_s"] == pytest.approx(300e-12, abs=0.2e-12)
+
+
+def test_realign_edge_while_held_fails():
+    references = blockparams.realign_schedule()
+    edges = realigned_edges([0, 0, 0, 0], held=[references[1] + 5e-9])
+    with pytest.raises(BenchError):
+        blockparams.realign_offsets(edges, references)
+
+
+def test_realign_with_no_edge_after_the_release_fails():
+    references = blockparams.realign_schedule()
+    edges = realigned_edges([0, 0, 0, 0])
+    with pytest.raises(BenchError):
+        blockparams.realign_offsets(edges[edges < references[-1] + 15e-9], references)
+
+
+def test_realign_edge_a_period_late_fails():
+    with pytest.raises(BenchError):
+        blockparams.realign_offsets(realigned_edges([0, 0, 10e-9 - 0.1e-9, 0]),
+                                    blockparams.realign_schedule())

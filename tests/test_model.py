@@ -178,20 +178,21 @@ def test_forced_band_relocks_after_a_step(compiled, tmp_path):
     assert result["overshoot"] >= max(after[:, 2].max() - 1.45, 0.35 - after[:, 2].min()) - 1e-6
 
 
-@pytest.mark.parametrize("realign", [1, 0])
-def test_divider_meets_the_reference_when_acquire_starts(compiled, tmp_path, realign):
+@pytest.mark.parametrize("realign, offset", [(1, -120e-12), (1, 200e-12), (0, 200e-12)])
+def test_divider_meets_the_reference_after_the_realign_pulse(compiled, tmp_path, realign, offset):
     _, vvp = compiled
     path = tmp_path / "realign.params"
     model.write_parameters(path, loop_parameters(), "test parameter set of tests/test_model.py")
     frequency = 3.2e9 * BAND_STEP ** -1
     scale, shift = model.lock_point_transform(frequency)
     overrides = {"force_band": 5, "freq_scale": scale, "freq_offset_hz": shift, "realign": realign,
-                 "ref_step_time_s": model.RELOCK_STEP_AT, "ref_step": -0.01}
+                 "realign_offset_s": offset, "ref_step_time_s": model.RELOCK_STEP_AT,
+                 "ref_step": -0.01}
     trace = model.run_model(vvp, path, tmp_path, "realign", model.RELOCK_STEP_AT + 2e-6, overrides)
     pairs = trace.pairs[trace.pairs[:, 0] > model.RELOCK_STEP_AT]
     first = pairs[pairs[:, 2] > 0.5][0]
     if realign:
-        assert abs(first[1]) <= model.VCO_PERIOD / 2 + 1e-12
+        assert abs(first[1] - offset) <= model.VCO_PERIOD / 2 + 1e-12
     else:
         assert abs(first[1]) > 400e-12
 

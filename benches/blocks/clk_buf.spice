@@ -22,8 +22,8 @@ Rn tank_n n 200
 * BUFFER AND LOADS
 Xbuf vdd_buf 0 p n clk_out clk_div ib_buf clk_buf
 Cadc clk_out 0 200f $ ADC clock load
-Xdiv1 vdd_div 0 clk_div half div_tspc
-Xdiv2 vdd_div 0 half quarter div_tspc
+Xdiv1 vdd_div 0 clk_div half 0 div_tspc
+Xdiv2 vdd_div 0 half quarter 0 div_tspc
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ divider chain bench, clk_buf to div32 from the tank stand-in
 .include ../../circuits/div_tspc.spice
 .include ../../circuits/div8.spice
 
-.param supply=1.8 freq=3.2g
+.param supply=1.8 freq=3.2g phase=0 release=1
 .temp 27
 .options method=trap
 
@@ -17,18 +17,24 @@ Vdiv8 vdd_div8 0 pwl(0 0 1n {supply})
 Ibias 0 ib_buf 20u
 
 * TANK STAND-IN
-Vp tank_p 0 sin(0.9 0.4 {freq})
-Vn tank_n 0 sin(0.9 0.4 {freq} 0 0 180)
+Vp tank_p 0 sin(0.9 0.4 {freq} 0 0 {phase})
+Vn tank_n 0 sin(0.9 0.4 {freq} 0 0 {phase + 180})
 Rp tank_p p 200
 Rn tank_n n 200
 
 * CHAIN
 Xbuf vdd_buf 0 p n clk_out clk_div ib_buf clk_buf
 Cadc clk_out 0 200f $ ADC clock load
-Xtspc1 vdd_tspc1 0 clk_div half div_tspc
-Xtspc2 vdd_tspc2 0 half quarter div_tspc
-Xdiv8 vdd_div8 0 quarter div32 div8
+Xtspc1 vdd_tspc1 0 clk_div half reset div_tspc
+Xtspc2 vdd_tspc2 0 half quarter reset div_tspc
+Xdiv8 vdd_div8 0 quarter div32 reset div8
 Cdiv32 div32 0 20f $ pfd_dz input and control logic, estimate
+
+* REALIGN
+* High for one reference period from release - 10 ns, as the logic's flop drives it. The
+* divide runs hold it low, since release is then long after the run ends.
+Vreset reset 0 pwl(0 0 {release - 10n} 0 {release - 9.98n} {supply} {release} {supply} {release + 20p} 0)
+Creset reset 0 30f $ wire to the five stages and pfd_dz, estimate
 
 .control
 set num_threads=1
@@ -77,5 +83,39 @@ foreach f 3.2e9 3.6e9
   echo "i_tspc2_ma = $&i_tspc2_ma"
   echo "i_div8_ma = $&i_div8_ma"
 end
+
+* The reference rises at 30, 40 and 50 ns and the logic releases realign 0.3 ns after the edge
+* at 40 ns. Four tank phases put the release at four points of the VCO period, so their mean
+* is the centre of the spread that the phase of the release gives.
+alterparam freq=3.2e9
+alterparam release=40.3n
+set offset_sum = 0
+set offset_low = 1
+set offset_high = -1
+foreach degrees 0 90 180 270
+  alterparam phase=$degrees
+  reset
+  tran 1p 56n 0 5p
+  let v_mid = 0.5 * vecmax(v(vdd_buf))
+  set v_mid = $&v_mid
+  meas tran t_held when v(div32)=$v_mid rise=1 td=30.6n
+  meas tran t_realign when v(div32)=$v_mid rise=1 td=40.3n
+  let offset = t_realign - 50n
+  let held_ns = 1e9 * (t_held - 30n)
+  let offset_ps = 1e12 * offset
+  let sum = $offset_sum + offset
+  let low = offset lt $offset_low ? offset : $offset_low
+  let high = offset gt $offset_high ? offset : $offset_high
+  set offset_sum = $&sum
+  set offset_low = $&low
+  set offset_high = $&high
+  echo "phase_deg = $degrees"
+  echo "first_edge_after_hold_ns = $&held_ns"
+  echo "realign_offset_ps = $&offset_ps"
+end
+let offset_mean_ps = 1e12 * $offset_sum / 4
+let offset_spread_ps = 1e12 * ($offset_high - $offset_low)
+echo "realign_offset_mean_ps = $&offset_mean_ps"
+echo "realign_offset_spread_ps = $&offset_spread_ps"
 .endc
 .end

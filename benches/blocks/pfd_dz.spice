@@ -17,7 +17,7 @@ Vacquire acquire 0 1.8
 * clear at the start, and again after the pulses of the edge at 32 ns or 1.032 us
 Vclear clear 0 pwl(0 1.8 1n 1.8 1.1n 0 34n 0 34.1n 1.8 35.5n 1.8 35.6n 0 1.034u 0 1.0341u 1.8 1.0355u 1.8 1.0356u 0)
 
-Xpfd vdd 0 ref div32 up dn acquire fll_act clear pfd_dz
+Xpfd vdd 0 ref div32 up dn acquire fll_act clear 0 pfd_dz
 * Both outputs start low. Each run starts from an operating point, where the output latches
 * can settle either way, and with DN set a constant spacing pairs each div32 edge with the
 * next ref edge for the whole run.

@@ -19,6 +19,7 @@ module pll_ctrl_reset_tb;
   logic       gear;
   logic       pump_en;
   logic       fll_en;
+  logic       realign;
   logic       lock;
   logic       cal_fail;
   logic [7:0] rdata;
@@ -45,12 +46,12 @@ module pll_ctrl_reset_tb;
   end
 
   // CHECK
-  logic [20:0] outputs;
-  logic [20:0] ever_unknown = '0;
+  logic [21:0] outputs;
+  logic [21:0] ever_unknown = '0;
   int          samples = 0;
 
-  assign outputs = {fll_clear, en, band, preset, acquire, gear, pump_en, fll_en, lock, cal_fail,
-                    rdata};
+  assign outputs = {fll_clear, en, band, preset, acquire, gear, pump_en, fll_en, realign, lock,
+                    cal_fail, rdata};
 
   always @(negedge ref_clk or posedge ref_clk) begin
     samples++;
