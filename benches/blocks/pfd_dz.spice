@@ -17,7 +17,9 @@ Vacquire acquire 0 1.8
 * clear at the start, and again after the pulses of the edge at 32 ns or 1.032 us
 Vclear clear 0 pwl(0 1.8 1n 1.8 1.1n 0 34n 0 34.1n 1.8 35.5n 1.8 35.6n 0 1.034u 0 1.0341u 1.8 1.0355u 1.8 1.0356u 0)
 
-Xpfd vdd 0 ref div32 up dn acquire fll_act clear 0 pfd_dz
+* realign stays low until its own run
+Vrealign realign 0 pulse(0 1.8 1 20p 20p 10n 1)
+Xpfd vdd 0 ref div32 up dn acquire fll_act clear realign pfd_dz
 * Both outputs start low. Each run starts from an operating point, where the output latches
 * can settle either way, and with DN set a constant spacing pairs each div32 edge with the
 * next ref edge for the whole run.
@@ -177,6 +179,24 @@ foreach err 0 40 100 300 600 800 -40 -100 -300 -600 -800
   set up_$case = "$&up_ps"
   set dn_$case = "$&dn_ps"
 end
+
+* REALIGN
+* div32 3 ns late in acquire, and realign high from 0.3 ns after the reference edge at 22 ns for
+* one period. The UP pulse of that edge must end within the reset's delay of realign, and
+* neither output may rise again while it is held, through the div32 edge at 25 ns and the
+* reference edge at 32 ns.
+alter @Vref[pulse] = [ 0 1.8 2n 100p 100p 4.9n 10n ]
+alter @Vdiv[pulse] = [ 0 1.8 5n 100p 100p 4.9n 10n ]
+alter @Vrealign[pulse] = [ 0 1.8 22.3n 20p 20p 10n 1 ]
+tran 1p 37n 0 2p
+meas tran up_area integ v(up) from=21.5n to=24n
+meas tran held_area integ v(xpfd.up_raw) from=23n to=32.3n
+meas tran held_dn_area integ v(xpfd.dn_raw) from=23n to=32.3n
+let up_ps = up_area/1.8e-12
+let held_ps = (held_area + held_dn_area)/1.8e-12
+echo "realign_up_ps = $&up_ps"
+echo "realign_held_raw_ps = $&held_ps"
+alter @Vrealign[pulse] = [ 0 1.8 1 20p 20p 10n 1 ]
 
 * TRACK
 * The ramp reference is clocked by ref and settles within the first microsecond, so each

@@ -29,6 +29,7 @@ Every flop has an asynchronous active-low reset, and Yosys infers no latch. The 
 | gear | out | 1 | fast gear (R/4, both pumps ×16) |
 | pump_en | out | 1 | sampler gm pump enable |
 | fll_en | out | 1 | helper charge-pump enable |
+| realign | out | 1 | high for the one cycle after every entry into acquire, holds ÷32 and clears pfd_dz |
 | lock | out | 1 | lock declared, dropped at once by the reference watchdog |
 | cal_fail | out | 1 | two searches in a row brought no lock |
 | addr | in | 4 | register address |
@@ -41,6 +42,8 @@ The div32 domain has no clock while the oscillator is off, so its counter takes 
 ## Sequence
 
 Every output except fll_clear is a flop, so the analog controls change once per transition and never glitch.
+
+realign is high for exactly one reference cycle on every entry into acquire: after the search, after a loss in track, after a loss from the watchdog and when a restart with the band forced goes straight to acquire. It rises with fll_en or acquire at the edge that enters acquire and falls just after the next rising edge. A restart that finds the sequencer already in acquire leaves fll_en and acquire high and gives no pulse. While realign is high, div_tspc, div_tspc and div8 are held in a preset state and pfd_dz's flip-flops are cleared, so the reference edge at which it falls pairs with nothing. The chain counts again from its release, and its first div32 edge lands near the reference edge after that (see the README, section "Control logic").
 
 | State | en | preset | acquire | gear | pump_en | fll_en | Leaves when |
 |---|---|---|---|---|---|---|---|
@@ -125,7 +128,7 @@ The state field reads 0 for wait, 1 for search, 2 for choose, 3 for acquire and 
 - Yosys (read_slang, synth -top pll_ctrl) prints the cell count (cells) and fails on any inferred latch.
 - model/logic_bench.sv closes the real-number loop model around pll_ctrl and checks each case. benches/logic.py places 3.2 GHz in the model's tuning table with freq_scale and runs every case as its own Icarus run. It prints cases, failures (cases with any miss, each listed by name) and cal_fail_cases (cases that cannot lock and set cal_fail).
 
-Every search in every case is checked through the bus. The counted codes must be exactly those that the decisions lead to from their own counts, code 0 included where they end on the bracket of codes 0 and 1. Each count must be within one of the model's frequency over 512 cycles, the band must be the nearer of its bracket by those counts, and it must be no more than two counts further from 32 times the reference than the closest band. The bench counts searches itself, as entries of the sequencer into search, so a search restarted by reset counts too. Every case also fails on an unknown output, on a failed assertion of the model, on cal_fail where lock is possible, and on any trip of the watchdog except the one that a gap case expects.
+Every search in every case is checked through the bus. The counted codes must be exactly those that the decisions lead to from their own counts, code 0 included where they end on the bracket of codes 0 and 1. Each count must be within one of the model's frequency over 512 cycles, the band must be the nearer of its bracket by those counts, and it must be no more than two counts further from 32 times the reference than the closest band. The bench counts searches itself, as entries of the sequencer into search, so a search restarted by reset counts too. Every case also checks realign on the falling edge of every reference cycle: it must be high exactly in the cycles in which fll_en and acquire have just both become high, and low in all others, and every case must enter acquire at least once. Every case also fails on an unknown output, on a failed assertion of the model, on cal_fail where lock is possible, and on any trip of the watchdog except the one that a gap case expects.
 
 While lock is high, the bench checks the oscillator's frequency against the reference. It takes the oscillator's cycles over the last 16 reference cycles, and the ratio must lie within 0.1% of 32. After a disturbance the loss rules need time to act, so a ratio outside 0.1% is a miss only where lock is still high 4 cycles after the divider edge has moved by the helper's whole dead zone (dz_track_up_s plus dz_track_dn_s, from one side of it to the other), counted from the start of the 16-cycle window in which the ratio first left. The 4 cycles are the helper pulse setting fll_act, the sample reaching active, the second consecutive active cycle and the lock flop. On the 31st or 33rd harmonic the divider edge moves by a VCO period every reference cycle, so a wrong lock is caught within a few cycles of its declaration with the design's dead zone, and within about 130 cycles even with the silenced helper of the harmonic cases.
 
@@ -156,7 +159,7 @@ In the cases that cannot lock, no lock may be declared, and every track stretch 
 
 The reference cases scale the sampler's window and the track dead zone with the reference period, because both are timed from it in the circuits. The aperture case is built with model/sync_cell_aperture.sv in place of rtl/sync_cell.sv. That model resolves a sample at random (fixed seed) between the old and the new value of any bit that changed within 50 ps of its clock edge. tests/rtl/sync_cell_aperture_tb.sv checks that it holds the old or the new value 200 ps from the edge and gives both at random 20 ps from it.
 
-The last run of the whole bench (`signoff sim signoff/pll.toml logic`, commit aae22e9, model) gave 54 cases, no failure, 11 cases flagged with cal_fail, no unknown output and 1501 cells with no latch, in 122.2 CPU-seconds on a shared machine. In its aperture case 345 samples of the watchdog and 345 of the divider counter fell inside the aperture.
+The last run of the whole bench (`signoff sim signoff/pll.toml logic`, commit d389200, model) gave 54 cases, no failure, 11 cases flagged with cal_fail, no unknown output and 1486 cells with no latch, in 100.8 CPU-seconds on a shared machine. realign pulsed once on each of the 332 entries into acquire over the 54 cases, 1 to 106 a case, and at no other time. In its aperture case 340 samples of the watchdog and 340 of the divider counter fell inside the aperture.
 
 tests/faults/logic_count_511.patch compares the counts against 511 instead of 512. The search errors then read one count high and the bench lists the cases that miss. Three more deliberate test bugs are applied by tests/test_logic.py to a copy of the tree, each running only the case that must catch it:
 
