@@ -13,7 +13,7 @@ Xcoil p n vss coil
 
 * CLOCK PATH
 Xbuf vdd vss p n clk_out clk_div ib_buf clk_buf
-* realign presets the chain to 29 of its down count, so div32 rises on the 30th VCO edge
+* realign holds the chain at 3 of its 32 counts, so div32 rises on the 29th VCO edge after it falls
 Xdiv2 vdd vss clk_div div2 realign div_tspc
 Xdiv4 vdd vss div2 div4 realign div_tspc
 Xdiv32 vdd vss div4 div32 realign div8

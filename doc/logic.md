@@ -82,7 +82,7 @@ Note that the clear is driven from flops and a mux on a flop-derived phase, neve
 - Lock clears the search count, so a loss after lock can again bring two searches before cal_fail.
 - A loss taken from the reference watchdog acts like a loss in track. In acquire or track it sends the sequencer to acquire (again) with the gear on, and if lock had been declared the sticky loss bit is set. In wait, search and choose it is ignored, because the relock timer already covers a search that a gap has spoiled.
 
-After a loss that needs no search, lock returns only once acquire has seen 8 quiet cycles, track has begun and its first 512-cycle window has counted 511 to 513 edges with the last 64 cycles quiet. In the logic bench lock returns 5.63 µs after it fell for a 1.5 ns phase step at tt, and 6.14, 6.18 and 11.07 µs after it fell for gaps of 5, 50 and 500 reference cycles. We kept the full window rather than a shorter re-declare, because the window's count is what keeps lock off a wrong harmonic.
+After a loss that needs no search, lock returns only once acquire has seen 8 quiet cycles, track has begun and its first 512-cycle window has counted 511 to 513 edges with the last 64 cycles quiet. In the logic bench lock returns 5.28 µs after it fell for a 1.5 ns phase step at tt, and 5.44, 6.04 and 10.58 µs after it fell for gaps of 5, 50 and 500 reference cycles (commit d389200, with the divider realigned on entry into acquire). We kept the full window rather than a shorter re-declare, because the window's count is what keeps lock off a wrong harmonic.
 
 ## Reference watchdog
 
