@@ -68,7 +68,7 @@ module pll_model (
   real manual_gear = 0.0;
   real manual_fll_en = 1.0;
   real realign = 1.0;                   // 1 lets ctrl's realign hold div32 and pfd_dz
-  real realign_offset_s = 150.0e-12;    // first div32 edge after the release minus the next reference edge
+  real realign_offset_s = 0.0;          // first div32 edge after the release minus the next reference edge
 
   // SETTABLE AND OBSERVED
   real ref_hz;

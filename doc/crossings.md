@@ -211,6 +211,18 @@ clk_buf, div_tspc, div8 and ref_buf work at every crossing and needed no change.
 
 gm_pump's output resistance in the gear was 0.86 Mohm at ff_hot in run `first`. The pump's later revision gives 2.83 Mohm there (run `second_b`), so that case now passes. vco_startup and bias_gen work at every crossing, and vco_startup holds 0.70 to 0.80 V of swing with the vco_core that lands (run `fourth`). The start-up bench takes its swing from the extremes over 400 to 500 ns, so it shows neither the start-up time nor any ripple of the amplitude loop.
 
+## Divider chain with the realign reset
+
+div_tspc and div8 now take realign, which holds the chain at 3 of its 32 counts for one reference cycle. The divider block deck divides by 32 at 3.2 and 3.6 GHz with realign held low, and then releases realign 0.3 ns after a reference edge at four phases of the tank, a quarter of a VCO period apart. It prints the first div32 edge after the release minus the next reference edge (run `realign_tt` and `realign_x`, circuits of commit be9f45f).
+
+| Figure | tt | ss_cold | ff_hot | ss_rescap_low | ff_rescap_high |
+| --- | --- | --- | --- | --- | --- |
+| div_ratio at 3.2 and 3.6 GHz | 32.0, 32.0 | 32.0, 32.0 | 32.0, 32.0 | 32.0, 32.0 | 32.0, 32.0 |
+| first div32 edge after the release, mean of four phases, ps | −6.5 | 293.1 | −60.2 | 148.3 | −112.2 |
+| spread over the four phases, ps | 234.4 | 234.4 | 234.4 | 234.4 | 234.4 |
+
+At the signoff corners the same deck gives 221 ps at ss (1.71 V, 110 °C) and −155 ps at ff (1.89 V, −40 °C). No div32 edge rises while realign is held. Every mean lies within a VCO period (312.5 ps) of the reference edge, and ss_cold comes closest to that bound.
+
 ## bias_gen with the tap string on a current
 
 The varactor sections' taps now come from a copy of the reference current through the string, not from a divider across vdd. These runs use the bias_gen block deck with signoff's start-up file (`ngbehavior=hsa`), at signoff's corners and through `benches/crossings.py` at the crossings (run `varbias`, circuit of commit 063c200, schematic). The divider's figures come from the same deck on the divider at commit 7e1ad03. The table above still holds the divider's run `second_b`, without that start-up file.

@@ -383,7 +383,7 @@ Attempts at settle_step (model, worst over lock points, steps and divider offset
 1. Every lock point of the region with no realignment: 1.429 µs at tt (band 3 with its table's 3.1792 GHz at 3.2 GHz, 1.136 V, −1% step ending at 1.45 V, 78 ps offset), 1.076 µs at ss and 1.258 µs at ff, four offsets a case. vtune reached the rail in the worst run at every corner. These runs used the parameter sets of the clean-clone run at commit 8797b9d.
 2. div32 restarted from the reference edge when acquire starts, with its next edge at the first VCO edge after the next reference edge less the divider delay: 1.066 µs at tt (same parameter sets). The PFD had already taken the reference edge at which acquire started, so the realigned divider edge paired with it a period later as a 10 ns UP pulse, which took vtune to the rail at once in the +1% cases. The nearest VCO edge in place of the first one after, with the PFD still armed, read 2.045 µs.
 3. The realigned edge at the VCO edge nearest the next reference edge, with the PFD cleared together with the divider: 1.056 µs at tt, 1.157 µs at ss and 1.288 µs at ff (signoff sim at commit 01bc96c, eight offsets a case). No run reaches the rail at tt or ss, while at ff 8 of the 80 judged runs reach vdd. The gear's proportional pulses into C2 hold vtune 0.2 to 0.3 V above c1 while c1 slews, and c1 ends about 80 mV past its final value at the hand-over, which track then takes about 0.45 µs to settle. At ss the realignment is slightly worse than none (1.106 against 1.076 µs on the same four offsets), while at tt and ff it is better.
-4. The realignment taken from pll_ctrl's realign output, so the divider and pfd_dz are held for one reference cycle and the first div32 edge after the release comes realign_offset_s after the next reference edge, on the nearest VCO edge. The divider's block run in the same bench gave 222 ps at ss (mean of 105 to 339 ps over four phases of the release), and settle_step read 1.187 µs at ss (band 1 at 1.046 V, −1% step, 256 mV past the window, no run clamped; signoff sim at commit d389200, eight offsets). The gear was left as it was.
+4. The realignment taken from pll_ctrl's realign output, so the divider and pfd_dz are held for one reference cycle and the first div32 edge after the release comes realign_offset_s after the next reference edge, on the nearest VCO edge. The divider's block run in the same bench gave 222 ps at ss (mean of 105 to 339 ps over four phases of the release), and settle_step read 1.187 µs at ss (band 1 at 1.046 V, −1% step, 256 mV past the window, no run clamped; signoff sim at commit d389200, eight offsets). The gear was left as it was. On the same parameter set the band 1 cases of the −1% step read 1.157 µs with realign_offset_s at zero and 1.086 µs with the realignment switched off (realign = 0, 350 mV past the window), so at ss the measured offset costs 30 ns against the ideal edge and the realignment itself 71 ns against none (model runs of bench model's relock cases on the parameter file of that run).
 
 Also run in the model and not kept, because each changes a block or the logic and none meets 1 µs at every corner without holding vtune on the rail (tt unless named, parameter sets of commit 8797b9d, four offsets):
 
