@@ -147,11 +147,11 @@ lock, lock_start, power and the two rows of the ten-cycle run are met at every c
 | Failed cases | 0 | 0 |
 | Cases where calibration cannot succeed, each flagged with cal_fail | 11 | at least 1 |
 | Yosys cells (generic gates, read_slang), latches | 1486, none | |
-| realign pulses, and entries into acquire, over all cases | 332, 332 | one for each entry, none otherwise |
+| realign pulses, and entries into acquire, over all cases | 578, 578 | one for each entry, none otherwise |
 | Lock low after the first missing reference edge | 5th div32 edge, 40.3 ns | |
-| Lock back after a loss with no search (1.5 ns phase step, tt) | 5.28 µs | |
+| Lock back after a loss with no search (1.5 ns phase step, tt) | 5.27 µs | |
 
-These figures come from `signoff sim signoff/pll.toml logic` at commit d389200 (model, 100.8 CPU-seconds on a shared machine), not from the rehearsal. The parameter sets in `tests/cases/` were copied from bench model's runs at tt, ss and ff on the tuning tables of the rehearsal at commit 941ada0 and block runs of the circuits of commit 1fbda7f, and were not made again from this revision's circuits. The planted fault `tests/faults/logic_count_511.patch` is caught in the rehearsal. Three deliberate test bugs of the unit tests (a torn monitor read, a lock rule that accepts any count, the watchdog unconnected) are each caught by the one case that they aim at.
+These figures come from `signoff sim signoff/pll.toml logic` at commit d0c6241 (model, 90.9 CPU-seconds on a shared machine), not from the rehearsal. The parameter sets in `tests/cases/` were copied from bench model's runs at tt, ss and ff on the tuning tables of the rehearsal at commit 941ada0 and block runs of the circuits of commit 1fbda7f, and were not made again from this revision's circuits. The planted fault `tests/faults/logic_count_511.patch` is caught in the rehearsal. Three deliberate test bugs of the unit tests (a torn monitor read, a lock rule that accepts any count, the watchdog unconnected) are each caught by the one case that they aim at.
 
 ### CI time
 
@@ -173,7 +173,7 @@ Bench logic has since grown from 34 to 54 cases and took 122.2 CPU-seconds in a 
 
 pll_ctrl (rtl/) is synthesisable SystemVerilog clocked by ref_clk. After reset it enables bias and oscillator, waits 1 µs, and searches the eight bands with preset asserted: three decisions from code 4, each counting ÷32 edges over exactly 512 reference cycles after 16 settling cycles, and the final band is whichever of the two bracketing bands counted closer to 512, the lower code on a tie. Code 0 is never a trial code, so where the decisions end on the bracket of codes 0 and 1 it gets one more window of its own (5.28 µs), and the search then takes 21.12 µs in place of 15.84 µs. Counting it, rather than taking 2·count(1) − count(2) as before, keeps the choice to the nearer of two counted bands. Settling within 5 ps after reset then takes up to 23.0 µs at ss against 25 µs (bench model), and lock is declared about 28 µs after reset in the logic bench's case where code 0 is counted. It then releases preset into acquire in the fast gear, hands over to track after 8 quiet cycles, drops the gear after 100, and declares lock after 64 quiet cycles with the count within one of 512. Two consecutive active cycles in track are a loss. A search starts again only if lock has not returned within 2048 cycles, and a second failed search sets cal_fail. doc/logic.md has the sequence, the activity sampling, the watchdog and the bench cases in full.
 
-After a loss that needs no search, lock returns only once acquire has ended, track has begun and its first 512-cycle window counts within one of 512 with the last 64 cycles quiet. The logic bench measures 5.28 µs from lock falling to lock rising for a 1.5 ns reference phase step at tt.
+After a loss that needs no search, lock returns only once acquire has ended, track has begun and its first 512-cycle window counts within one of 512 with the last 64 cycles quiet. The logic bench measures 5.27 µs from lock falling to lock rising for a 1.5 ns reference phase step at tt.
 
 On every entry into acquire, realign is high for exactly one reference cycle from a flop, so it falls just after a rising reference edge. It holds div_tspc, div_tspc and div8 at 3 of their 32 counts (both TSPC outputs low and div8's three outputs high) and clears pfd_dz's flip-flops, so that the reference edge at its fall pairs with nothing and div32 rises on the 29th VCO edge after the release. Two slow inverters in each TSPC stage delay the release by about 0.2 ns at tt. With the logic's delay taken as 0.3 ns, the first div32 edge comes 7 ps before the next reference edge at tt, 221 ps after it at ss and 155 ps before it at ff (mean over four phases of the release against the VCO, each phase within ±117 ps of the mean; divider block deck, circuits of commit d389200), where a loss in track leaves it 0.9 to 1.3 ns behind. Bench model takes that offset from its own block run (realign_offset_s).
 

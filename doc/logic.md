@@ -82,7 +82,7 @@ Note that the clear is driven from flops and a mux on a flop-derived phase, neve
 - Lock clears the search count, so a loss after lock can again bring two searches before cal_fail.
 - A loss taken from the reference watchdog acts like a loss in track. In acquire or track it sends the sequencer to acquire (again) with the gear on, and if lock had been declared the sticky loss bit is set. In wait, search and choose it is ignored, because the relock timer already covers a search that a gap has spoiled.
 
-After a loss that needs no search, lock returns only once acquire has seen 8 quiet cycles, track has begun and its first 512-cycle window has counted 511 to 513 edges with the last 64 cycles quiet. In the logic bench lock returns 5.28 µs after it fell for a 1.5 ns phase step at tt, and 5.44, 6.04 and 10.58 µs after it fell for gaps of 5, 50 and 500 reference cycles (commit d389200, with the divider realigned on entry into acquire). We kept the full window rather than a shorter re-declare, because the window's count is what keeps lock off a wrong harmonic.
+After a loss that needs no search, lock returns only once acquire has seen 8 quiet cycles, track has begun and its first 512-cycle window has counted 511 to 513 edges with the last 64 cycles quiet. In the logic bench lock returns 5.27 µs after it fell for a 1.5 ns phase step at tt, and 5.44, 6.06 and 10.60 µs after it fell for gaps of 5, 50 and 500 reference cycles (commit d0c6241, with the divider realigned on entry into acquire). We kept the full window rather than a shorter re-declare, because the window's count is what keeps lock off a wrong harmonic.
 
 ## Reference watchdog
 
@@ -128,7 +128,7 @@ The state field reads 0 for wait, 1 for search, 2 for choose, 3 for acquire and 
 - Yosys (read_slang, synth -top pll_ctrl) prints the cell count (cells) and fails on any inferred latch.
 - model/logic_bench.sv closes the real-number loop model around pll_ctrl and checks each case. benches/logic.py places 3.2 GHz in the model's tuning table with freq_scale and runs every case as its own Icarus run. It prints cases, failures (cases with any miss, each listed by name) and cal_fail_cases (cases that cannot lock and set cal_fail).
 
-Every search in every case is checked through the bus. The counted codes must be exactly those that the decisions lead to from their own counts, code 0 included where they end on the bracket of codes 0 and 1. Each count must be within one of the model's frequency over 512 cycles, the band must be the nearer of its bracket by those counts, and it must be no more than two counts further from 32 times the reference than the closest band. The bench counts searches itself, as entries of the sequencer into search, so a search restarted by reset counts too. Every case also checks realign on the falling edge of every reference cycle: it must be high exactly in the cycles in which fll_en and acquire have just both become high, and low in all others, and every case must enter acquire at least once. Every case also fails on an unknown output, on a failed assertion of the model, on cal_fail where lock is possible, and on any trip of the watchdog except the one that a gap case expects.
+Every search in every case is checked through the bus. The counted codes must be exactly those that the decisions lead to from their own counts, code 0 included where they end on the bracket of codes 0 and 1. Each count must be within one of the model's frequency over 512 cycles, the band must be the nearer of its bracket by those counts, and it must be no more than two counts further from 32 times the reference than the closest band. The bench counts searches itself, as entries of the sequencer into search, so a search restarted by reset counts too. Every case also checks realign on the falling edge of every reference cycle: it must be high exactly in the cycles in which fll_en and acquire have just both become high, and low in all others, and every case must enter acquire at least once. The parameter sets of the cases carry no realign_offset_s, so the model puts the first div32 edge after each release on the VCO edge nearest the reference edge. Every case also fails on an unknown output, on a failed assertion of the model, on cal_fail where lock is possible, and on any trip of the watchdog except the one that a gap case expects.
 
 While lock is high, the bench checks the oscillator's frequency against the reference. It takes the oscillator's cycles over the last 16 reference cycles, and the ratio must lie within 0.1% of 32. After a disturbance the loss rules need time to act, so a ratio outside 0.1% is a miss only where lock is still high 4 cycles after the divider edge has moved by the helper's whole dead zone (dz_track_up_s plus dz_track_dn_s, from one side of it to the other), counted from the start of the 16-cycle window in which the ratio first left. The 4 cycles are the helper pulse setting fll_act, the sample reaching active, the second consecutive active cycle and the lock flop. On the 31st or 33rd harmonic the divider edge moves by a VCO period every reference cycle, so a wrong lock is caught within a few cycles of its declaration with the design's dead zone, and within about 130 cycles even with the silenced helper of the harmonic cases.
 
@@ -159,7 +159,7 @@ In the cases that cannot lock, no lock may be declared, and every track stretch 
 
 The reference cases scale the sampler's window and the track dead zone with the reference period, because both are timed from it in the circuits. The aperture case is built with model/sync_cell_aperture.sv in place of rtl/sync_cell.sv. That model resolves a sample at random (fixed seed) between the old and the new value of any bit that changed within 50 ps of its clock edge. tests/rtl/sync_cell_aperture_tb.sv checks that it holds the old or the new value 200 ps from the edge and gives both at random 20 ps from it.
 
-The last run of the whole bench (`signoff sim signoff/pll.toml logic`, commit d389200, model) gave 54 cases, no failure, 11 cases flagged with cal_fail, no unknown output and 1486 cells with no latch, in 100.8 CPU-seconds on a shared machine. realign pulsed once on each of the 332 entries into acquire over the 54 cases, 1 to 106 a case, and at no other time. In its aperture case 340 samples of the watchdog and 340 of the divider counter fell inside the aperture.
+The last run of the whole bench (`signoff sim signoff/pll.toml logic`, commit d0c6241, model) gave 54 cases, no failure, 11 cases flagged with cal_fail, no unknown output and 1486 cells with no latch, in 90.9 CPU-seconds on a shared machine. realign pulsed once on each of the 578 entries into acquire over the 54 cases, 1 to 119 a case, and at no other time. In its aperture case 340 samples of the watchdog and 340 of the divider counter fell inside the aperture.
 
 tests/faults/logic_count_511.patch compares the counts against 511 instead of 512. The search errors then read one count high and the bench lists the cases that miss. Three more deliberate test bugs are applied by tests/test_logic.py to a copy of the tree, each running only the case that must catch it:
 
