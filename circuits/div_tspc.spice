@@ -35,5 +35,7 @@ Cwire_x1 x1 vss 0.5f $ wire load estimate
 Cwire_x2 x2 vss 0.5f $ wire load estimate
 Cwire_state state vss 0.5f $ wire load estimate
 Cwire_q q vss 1f $ wire load estimate
+Cwire_reset_b reset_b vss 0.5f $ wire load estimate
+Cwire_reset_late reset_late vss 0.5f $ wire load estimate
 
 .ends div_tspc
