@@ -175,7 +175,7 @@ pll_ctrl (rtl/) is synthesisable SystemVerilog clocked by ref_clk. After reset i
 
 After a loss that needs no search, lock returns only once acquire has ended, track has begun and its first 512-cycle window counts within one of 512 with the last 64 cycles quiet. The logic bench measures 5.27 µs from lock falling to lock rising for a 1.5 ns reference phase step at tt.
 
-On every entry into acquire, realign is high for exactly one reference cycle from a flop, so it falls just after a rising reference edge. It holds div_tspc, div_tspc and div8 at 3 of their 32 counts (both TSPC outputs low and div8's three outputs high) and clears pfd_dz's flip-flops, so that the reference edge at its fall pairs with nothing and div32 rises on the 29th VCO edge after the release. Two slow inverters in each TSPC stage delay the release by about 0.2 ns at tt. With the logic's delay taken as 0.3 ns, the first div32 edge comes 7 ps before the next reference edge at tt, 221 ps after it at ss and 155 ps before it at ff (mean over four phases of the release against the VCO, each phase within ±117 ps of the mean; divider block deck, circuits of commit d389200), where a loss in track leaves it 0.9 to 1.3 ns behind. Bench model takes that offset from its own block run (realign_offset_s).
+On every entry into acquire, realign is high for exactly one reference cycle from a flop, so it falls just after a rising reference edge. It holds div_tspc, div_tspc and div8 at 3 of their 32 counts (both TSPC outputs low and div8's three outputs high) and clears pfd_dz's flip-flops, so that the reference edge at its fall pairs with nothing and div32 rises on the 29th VCO edge after the release. Two slow inverters in each TSPC stage delay the release by about 0.2 ns at tt. With the logic's delay taken as 0.3 ns, the first div32 edge comes 7 ps before the next reference edge at tt, 299 ps after it at ss and 155 ps before it at ff, and 293 ps after it at ss, 1.71 V, −40 °C (mean over four phases of the release against the VCO, each phase within ±117 ps of the mean; divider block deck, commit b24e094), where a loss in track leaves it 0.9 to 1.3 ns behind. Bench model takes that offset from its own block run (realign_offset_s).
 
 Every lock and loss rule is clocked by the reference, so a reference watchdog clocked from div32 covers a missing reference. It samples a two-bit Gray count of reference edges, which changes by one bit an edge and so stays safe when div32 samples it within the ±0.2 ns that lock leaves between the two edges. Three div32 edges with no change trip it, which a running reference never allows, even at the 115 MHz that div32 reaches in the search at ff. Its flag gates lock at once, so lock falls on the 5th div32 edge after the first missing reference edge (40 to 50 ns at 100 MHz, the 6th where that edge falls inside the sampling aperture). The flag holds until the reference is back and the reference domain has taken it through a synchroniser, which sets the sticky loss bit if lock had been declared and sends the sequencer back to acquire with no search. A reference that never returns leaves lock low.
 

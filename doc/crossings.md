@@ -213,15 +213,17 @@ gm_pump's output resistance in the gear was 0.86 Mohm at ff_hot in run `first`. 
 
 ## Divider chain with the realign reset
 
-div_tspc and div8 now take realign, which holds the chain at 3 of its 32 counts for one reference cycle. The divider block deck divides by 32 at 3.2 and 3.6 GHz with realign held low, and then releases realign 0.3 ns after a reference edge at four phases of the tank, a quarter of a VCO period apart. It prints the first div32 edge after the release minus the next reference edge (run `realign_tt` and `realign_x`, circuits of commit be9f45f).
+div_tspc and div8 now take realign, which holds the chain at 3 of its 32 counts for one reference cycle. The divider block deck divides by 32 at 3.2 and 3.6 GHz with realign held low, and then releases realign 0.3 ns after a reference edge at four phases of the tank, a quarter of a VCO period apart. It prints the first div32 edge after the release minus the next reference edge (run `realign_final`, commit b24e094).
 
 | Figure | tt | ss_cold | ff_hot | ss_rescap_low | ff_rescap_high |
 | --- | --- | --- | --- | --- | --- |
 | div_ratio at 3.2 and 3.6 GHz | 32.0, 32.0 | 32.0, 32.0 | 32.0, 32.0 | 32.0, 32.0 | 32.0, 32.0 |
-| first div32 edge after the release, mean of four phases, ps | −6.5 | 293.1 | −60.2 | 148.3 | −112.2 |
+| first div32 edge after the release, mean of four phases, ps | −6.5 | 293.1 | −60.2 | 226.4 | −112.2 |
 | spread over the four phases, ps | 234.4 | 234.4 | 234.4 | 234.4 | 234.4 |
 
-At the signoff corners the same deck gives 221 ps at ss (1.71 V, 110 °C) and −155 ps at ff (1.89 V, −40 °C). No div32 edge rises while realign is held. Every mean lies within a VCO period (312.5 ps) of the reference edge, and ss_cold comes closest to that bound.
+At the signoff corners the same deck gives 299 ps at ss (1.71 V, 110 °C) and −155 ps at ff (1.89 V, −40 °C). No div32 edge rises while realign is held. Every mean lies within a VCO period (312.5 ps) of the reference edge, and ss_cold and ss come closest to that bound, with single phases up to 410 ps late at ss_cold. Four phases give the mean only within about ±39 ps, because each phase's edge moves by a whole VCO period when the release crosses the clock edge that the first stage counts. The wire loads of the release path alone moved the mean at ss from 221 to 299 ps and at ss_rescap_low from 148 to 226 ps in this way.
+
+pfd_dz's block deck at tt reads 376.6 and 374.9 ps of track dead zone on the up and dn sides, against 379.3 and 376.7 ps before realign joined its reset path (run `realign_pfd` against the same deck at commit cbca0d9). Its realign run ends the UP pulse in flight 620 ps after the reference edge, 0.31 ns after realign rises, and neither raw output rises while realign is held.
 
 ## bias_gen with the tap string on a current
 

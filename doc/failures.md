@@ -52,7 +52,7 @@ Each entry is a failure seen in a simulation of this design, with its cause and 
 - At ss and −40 °C the duty was 36.5% with clk_out stuck at 3.6 GHz, because the early stages were overloaded. The self-biased stages are larger, the coupling is 100 fF, the third stage is lighter and the final PMOS is larger.
 - The duty spread is 48.4 to 53.1% over the corners, about 2.5% for each µm of the third stage's PMOS. There is no duty-correction loop (open).
 - The realign reset first put div32's rising edge on the 29th VCO edge after the release with no delay in the release. Over four phases of the release against the tank the first edge came 241 ps early on average at tt and, from the chain's delay at the corners, about 390 ps early at ff. Setting the first TSPC stage high instead (the 30th edge, x1 held low against XP1 and XP2) gave 152 ps late at tt, 381 ps at ss (1.71 V, 110 °C) and 3 ps at ff (1.89 V, −40 °C), beyond a VCO period at ss. The chain's own delay moves by 229 ps from tt to ss and by −149 ps from tt to ff, so no preset alone keeps all three within a VCO period.
-- Two inverters of l = 0.6 µm in each TSPC stage's reset path, with the 29th edge, gave 150 ps at tt, 455 ps at ss and −77 ps at ff. With l = 0.42 µm they give −7, 221 and −155 ps, which is kept (divider block deck at the lib corners, circuits of commit d389200).
+- Two inverters of l = 0.6 µm in each TSPC stage's reset path, with the 29th edge, gave 150 ps at tt, 455 ps at ss and −77 ps at ff. With l = 0.42 µm they give −7, 221 and −155 ps, which is kept (divider block deck at the lib corners, circuits of commit d389200). With the release path's wire loads the mean at ss reads 299 ps (commit b24e094), because one of the four phases then misses the clock edge it had caught.
 
 ## ref_buf, sampler and gm_pump
 
@@ -383,7 +383,7 @@ Attempts at settle_step (model, worst over lock points, steps and divider offset
 1. Every lock point of the region with no realignment: 1.429 µs at tt (band 3 with its table's 3.1792 GHz at 3.2 GHz, 1.136 V, −1% step ending at 1.45 V, 78 ps offset), 1.076 µs at ss and 1.258 µs at ff, four offsets a case. vtune reached the rail in the worst run at every corner. These runs used the parameter sets of the clean-clone run at commit 8797b9d.
 2. div32 restarted from the reference edge when acquire starts, with its next edge at the first VCO edge after the next reference edge less the divider delay: 1.066 µs at tt (same parameter sets). The PFD had already taken the reference edge at which acquire started, so the realigned divider edge paired with it a period later as a 10 ns UP pulse, which took vtune to the rail at once in the +1% cases. The nearest VCO edge in place of the first one after, with the PFD still armed, read 2.045 µs.
 3. The realigned edge at the VCO edge nearest the next reference edge, with the PFD cleared together with the divider: 1.056 µs at tt, 1.157 µs at ss and 1.288 µs at ff (signoff sim at commit 01bc96c, eight offsets a case). No run reaches the rail at tt or ss, while at ff 8 of the 80 judged runs reach vdd. The gear's proportional pulses into C2 hold vtune 0.2 to 0.3 V above c1 while c1 slews, and c1 ends about 80 mV past its final value at the hand-over, which track then takes about 0.45 µs to settle. At ss the realignment is slightly worse than none (1.106 against 1.076 µs on the same four offsets), while at tt and ff it is better.
-4. The realignment taken from pll_ctrl's realign output, so the divider and pfd_dz are held for one reference cycle and the first div32 edge after the release comes realign_offset_s after the next reference edge, on the nearest VCO edge. The divider's block run in the same bench gave 222 ps at ss (mean of 105 to 339 ps over four phases of the release), and settle_step read 1.187 µs at ss (band 1 at 1.046 V, −1% step, 256 mV past the window, no run clamped; signoff sim at commit d389200, eight offsets). The gear was left as it was. On the same parameter set the band 1 cases of the −1% step read 1.157 µs with realign_offset_s at zero and 1.086 µs with the realignment switched off (realign = 0, 350 mV past the window), so at ss the measured offset costs 30 ns against the ideal edge and the realignment itself 71 ns against none (model runs of bench model's relock cases on the parameter file of that run).
+4. The realignment taken from pll_ctrl's realign output, so the divider and pfd_dz are held for one reference cycle and the first div32 edge after the release comes realign_offset_s after the next reference edge, on the nearest VCO edge. The divider's block run in the same bench gave 222 ps at ss (mean of 105 to 339 ps over four phases of the release), and settle_step read 1.187 µs at ss (band 1 at 1.046 V, −1% step, 256 mV past the window, no run clamped; signoff sim at commit d389200, eight offsets). With the release path's wire loads the block run gave 300 ps (183 to 418 ps) and settle_step again 1.187 µs, with 258 mV past the window (signoff sim at commit b24e094). The gear was left as it was. On the same parameter set the band 1 cases of the −1% step read 1.157 µs with realign_offset_s at zero and 1.086 µs with the realignment switched off (realign = 0, 350 mV past the window), so at ss the measured offset costs 30 ns against the ideal edge and the realignment itself 71 ns against none (model runs of bench model's relock cases on the parameter file of that run).
 
 Also run in the model and not kept, because each changes a block or the logic and none meets 1 µs at every corner without holding vtune on the rail (tt unless named, parameter sets of commit 8797b9d, four offsets):
 
