@@ -138,6 +138,7 @@ BLOCK_KEYS = {
     "fll_threshold_dn_s": "pfd_act_threshold_dn_s",
     "divider_delay_s": "divider_delay_s",
     "sample_delay_s": "sample_delay_s",
+    "realign_offset_s": "realign_offset_s",
 }
 # A lock-point Kvco from the trims that differs from the table's by more than this is a fault of
 # one of the two runs
