@@ -8,17 +8,21 @@ XMPRESETP preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.2
 XMPRESETN preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * ZERO RESISTOR
-* four 7 kohm segments of one width so R/4 tracks R
-XR1 vtune tap1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=4.706
-XR2 tap1 tap2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=4.706
-XR3 tap2 tap3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=4.706
-XR4 tap3 c1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=4.706
+* eight 3.5 kohm segments of one width so 3R/8 tracks R
+XR1 vtune tap1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=2.337
+XR2 tap1 tap2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=2.337
+XR3 tap2 tap3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=2.337
+XR4 tap3 tap4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=2.337
+XR5 tap4 tap5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=2.337
+XR6 tap5 tap6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=2.337
+XR7 tap6 tap7 vss sky130_fd_pr__res_xhigh_po w=1.41 l=2.337
+XR8 tap7 c1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=2.337
 
 * GEAR SWITCH
 * lvt transmission gate, because at ss, 1.71 V and -40 C a standard pair is about 5 kohm at
 * mid-window with its pfet off. Placed on the c1 side so its junctions load C1 rather than vtune.
-XMGEARSN tap1 gear c1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 as=5.22 ad=3.48 ps=37.74 pd=25.16 $ 90 ohm with the pfet at mid-window at tt, 290 ohm at ss, 1.71 V, -40 C
-XMGEARSP tap1 gear_b c1 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 as=8.7 ad=6.96 ps=62.9 pd=50.32 $ l=0.35 is the lvt pfet minimum, twice the nfet width for mobility
+XMGEARSN tap3 gear c1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 as=5.22 ad=3.48 ps=37.74 pd=25.16 $ 90 ohm with the pfet at mid-window at tt, 290 ohm at ss, 1.71 V, -40 C
+XMGEARSP tap3 gear_b c1 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 as=8.7 ad=6.96 ps=62.9 pd=50.32 $ l=0.35 is the lvt pfet minimum, twice the nfet width for mobility
 
 * CAPACITORS
 * C1 of 23 pF as sixteen 1.44 pF plates
