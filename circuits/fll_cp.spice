@@ -119,19 +119,19 @@ XMDPU_T dump_t dn_dump source_unit_t vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.25 n
 XMDPG_T vss dn_gear source_gear_t vdd sky130_fd_pr__pfet_01v8 w=56 l=0.25 nf=8 as=10.15 ad=8.12 ps=72.9 pd=58.32
 
 * INTEGRAL OUTPUT
-* unit sources as in the proportional output, gear sources add 310 uA
+* unit sources as in the proportional output, gear sources add 230 uA
 XMSNU_C sink_unit_c ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMSNG_C sink_gear_c gear_ref_n vss vss sky130_fd_pr__nfet_01v8 w=62 l=0.5 nf=31 as=9.28 ad=9.28 ps=73.28 pd=73.28
+XMSNG_C sink_gear_c gear_ref_n vss vss sky130_fd_pr__nfet_01v8 w=46 l=0.5 nf=23 as=6.96 ad=6.96 ps=54.96 pd=54.96
 XMSPU_C source_unit_c bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 nf=1 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
-XMSPG_C source_gear_c gear_ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=128.7 l=0.5 nf=33 as=19.227 ad=19.227 ps=142.46 pd=142.46
+XMSPG_C source_gear_c gear_ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=93.6 l=0.5 nf=24 as=14.703 ad=13.572 ps=108.94 pd=100.56
 XMWNU_C c1 up_buffer sink_unit_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XMWNG_C c1 up_gear sink_gear_c vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
+XMWNG_C c1 up_gear sink_gear_c vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58
 XMWPU_C c1 dn_b source_unit_c vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.25 nf=1 as=0.5075 ad=0.5075 ps=4.08 pd=4.08
-XMWPG_C c1 dn_gear_b source_gear_c vdd sky130_fd_pr__pfet_01v8 w=28 l=0.25 nf=4 as=6.09 ad=4.06 ps=43.74 pd=29.16
+XMWPG_C c1 dn_gear_b source_gear_c vdd sky130_fd_pr__pfet_01v8 w=21 l=0.25 nf=3 as=4.06 ad=4.06 ps=29.16 pd=29.16
 XMDNU_C dump_c up_b sink_unit_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XMDNG_C vdd up_gear_b sink_gear_c vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
+XMDNG_C vdd up_gear_b sink_gear_c vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58
 XMDPU_C dump_c dn_dump source_unit_c vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.25 nf=1 as=0.5075 ad=0.5075 ps=4.08 pd=4.08
-XMDPG_C vss dn_gear source_gear_c vdd sky130_fd_pr__pfet_01v8 w=28 l=0.25 nf=4 as=6.09 ad=4.06 ps=43.74 pd=29.16
+XMDPG_C vss dn_gear source_gear_c vdd sky130_fd_pr__pfet_01v8 w=21 l=0.25 nf=3 as=4.06 ad=4.06 ps=29.16 pd=29.16
 
 * DUMP FOLLOWERS
 * one an output, each an nfet and a pfet pair with tied outputs, so that one pair conducts over the
