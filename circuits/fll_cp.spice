@@ -96,9 +96,9 @@ XMGDPEN gear_ref_p en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad
 
 * PROPORTIONAL OUTPUT
 * unit sources copy 10 uA, the gear source adds 630 uA
-* The gear current is about twice the integral output's. Together with the filter's 3R/8 in the
-* gear this keeps the acquisition's overshoot past the window small enough that relock after a
-* 1% step settles within 1 us from every lock point.
+* The gear current is about 2.7 times the integral output's. With the filter's 3R/8 in the gear
+* this keeps c1 close to its final value at the hand-over, so relock after a 1% step settles
+* within 1 us from every lock point.
 * widths trimmed in simulation so up and dn match at mid-window, the gear sources by two fingers
 XMSNU_T sink_unit_t ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMSNG_T sink_gear_t gear_ref_n vss vss sky130_fd_pr__nfet_01v8 w=126 l=0.5 nf=63 as=18.56 ad=18.56 ps=146.56 pd=146.56

@@ -39,7 +39,7 @@ XMgtail1 t1 ib_pump vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 as=3.48 ad=3.48 ps=
 XMgtail2 t2 ib_pump vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 3 uA more in gear
 XMgswitch1 s1 gear t1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small drop at 3 uA
 XMgswitch2 s2 gear t2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small drop at 3 uA
-* Rgear in parallel and four times the tail current give about 25 times the gm in gear at tt
+* Rgear in parallel and four times the tail current give about 28 times the gm in gear at tt
 * The xhigh_po voltage coefficient turns the resistance negative near 60 V on a short narrow resistor, and Newton found such a false operating point, so Rgear is wide and long
 XMgres1 s1 gear g1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ Ron well under Rgear
 XRgear g1 g2 vss sky130_fd_pr__res_xhigh_po w=2 l=29 $ sets the gear's gm with the tails

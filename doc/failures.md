@@ -381,6 +381,8 @@ Attempts at settle_step (model, worst over lock points, steps and divider offset
 1. Every lock point of the region with no realignment: 1.429 µs at tt (band 3 with its table's 3.1792 GHz at 3.2 GHz, 1.136 V, −1% step ending at 1.45 V, 78 ps offset), 1.076 µs at ss and 1.258 µs at ff, four offsets a case. vtune reached the rail in the worst run at every corner. These runs used the parameter sets of the clean-clone run at commit 8797b9d.
 2. div32 restarted from the reference edge when acquire starts, with its next edge at the first VCO edge after the next reference edge less the divider delay: 1.066 µs at tt (same parameter sets). The PFD had already taken the reference edge at which acquire started, so the realigned divider edge paired with it a period later as a 10 ns UP pulse, which took vtune to the rail at once in the +1% cases. The nearest VCO edge in place of the first one after, with the PFD still armed, read 2.045 µs.
 3. The realigned edge at the VCO edge nearest the next reference edge, with the PFD cleared together with the divider: 1.056 µs at tt, 1.157 µs at ss and 1.288 µs at ff (signoff sim at commit 01bc96c, eight offsets a case). No run reaches the rail at tt or ss, while at ff 8 of the 80 judged runs reach vdd. The gear's proportional pulses into C2 hold vtune 0.2 to 0.3 V above c1 while c1 slews, and c1 ends about 80 mV past its final value at the hand-over, which track then takes about 0.45 µs to settle. At ss the realignment is slightly worse than none (1.106 against 1.076 µs on the same four offsets), while at tt and ff it is better.
+4. The gear retuned on the blocks as the model's sweep proposed. The zero resistor is now eight equal segments with the gear switch across the five on the c1 side, so 3R/8 stays in the gear (gear_r_factor 2.64 at tt and ss and 2.65 at ff, against 3.94). fll_cp's integral gear currents were doubled (317 and 320 µA up and dn at tt), and the gm pump's gear gm was raised 1.36 times by shortening Rgear from 65.6 to 37.6 µm (24.8 times the normal gm at tt). This gave 0.914 µs at tt, 0.857 µs at ss and 1.066 µs at ff (signoff sim of bench model at commit 42e70b5, model on that run's block parameters). At ff the worst case was still band 6 at 1.218 V with the −1% step to the window's top end (195 ps offset). The gear's release left c1 about 40 mV above its final value, and the error stayed beyond −5 ps until 1.07 µs after the step.
+5. On the parameter sets of attempt 4 we ran the relock cases alone in the model. At ff the gear gm at 0.9 and 1.1 times attempt 4's gave 1.086 and 1.046 µs, the integral gear current at 0.75 and 0.6 times gave 0.955 and 1.015 µs, and 0.75 times with the gear gm at 1.05 to 1.15 times gave 0.924 to 0.945 µs. At tt the same integral current with the gear gm at 1.05 and 1.07 times read 0.995 and 1.025 µs, while 1.09 to 1.15 times read 0.834 to 0.844 µs, where the 78 ps offset is no longer the worst case. The blocks now carry the integral gear current at 1.5 times the original (XMSNG_C at 23 fingers, 237 and 236 µA at tt) and the gear gm at about 1.5 times the original (Rgear at 29 µm, 27.9, 26.2 and 29.1 times the normal gm at tt, ss and ff). settle_step reads 0.844 µs at tt (band 3 at 1.136 V, −1% step, 39 ps offset), 0.914 µs at ss (band 1 at 0.429 V, −1% step, 156 ps offset) and 0.935 µs at ff (band 6 at 1.218 V, −1% step, 273 ps offset), with no run clamped at the rails (signoff sim of bench model at commit 73ff234, model). The row is met at every corner.
 
 Also run in the model and not kept, because each changes a block or the logic and none meets 1 µs at every corner without holding vtune on the rail (tt unless named, parameter sets of commit 8797b9d, four offsets):
 
