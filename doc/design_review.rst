@@ -50,8 +50,9 @@ First review
    * - R4
      - Relock within 1 us is impossible through one shared R and C1.
      - serious
-     - Acquisition gear (R/4, both pumps x16) and an integral output of the
-       helper pump into C1.
+     - Acquisition gear (3R/8 of the filter, the gm pump about 28 times its
+       normal gm, the helper pump's integral output about 23 times its
+       normal current) and an integral output of the helper pump into C1.
      - Gear switches in ``loop_filter``, ``gm_pump`` and ``fll_cp`` with their
        block benches, and the settle_step and step_no_search rows of bench
        model at every corner.

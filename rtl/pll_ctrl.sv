@@ -9,7 +9,7 @@ module pll_ctrl (
   output logic [2:0] band,       // bank code, 0 is the highest band
   output logic       preset,     // holds vtune and c1 at mid-window during the search
   output logic       acquire,    // helper PFD without dead zone, sampler pump off
-  output logic       gear,       // fast gear (R/4, both pumps x16)
+  output logic       gear,       // fast gear (3R/8 of the filter, both pumps raised)
   output logic       pump_en,    // sampler gm pump enable
   output logic       fll_en,     // helper charge-pump enable
   output logic       realign,    // holds div32 and pfd_dz for one cycle on entry into acquire

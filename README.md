@@ -192,7 +192,7 @@ The register bus is sampled on the rising edge of ref_clk, and rdata changes jus
 | band | out | 3 | bank code, 0 is the highest band |
 | preset | out | 1 | holds vtune and c1 at mid-window during the search |
 | acquire | out | 1 | helper PFD without dead zone, sampler pump off |
-| gear | out | 1 | fast gear (R/4, both pumps ×16) |
+| gear | out | 1 | fast gear (3R/8 of the filter, both pumps raised) |
 | pump_en | out | 1 | sampler gm pump enable |
 | fll_en | out | 1 | helper charge-pump enable |
 | realign | out | 1 | high for one reference cycle on every entry into acquire, holds ÷32 and clears pfd_dz |
