@@ -848,10 +848,10 @@ def widened_window(corner, workdir, low, high):
 
 # DIVIDER
 
-def divider_deck(corner, cells, swing):
-    """clk_buf and the three dividers on a 3.2 GHz tank stand-in, with the ADC load."""
+def clock_lines(corner, cells, swing):
+    """Supply, bias and clk_buf with its ADC load on a 3.2 GHz tank stand-in, giving clk_div."""
     vdd = corner.vdd
-    lines = header_lines(corner, "divider delay from the tank to div32") + [
+    return [
         f"Vsupply vdd 0 {vdd}",
         f"Ven en 0 {vdd}",
         bias_line(cells),
@@ -863,6 +863,13 @@ def divider_deck(corner, cells, swing):
                                                "clk_out": "clk_out", "clk_div": "clk_div",
                                                "ib_buf": "ib_buf"}),
         "Cadc clk_out 0 200f",
+    ]
+
+
+def divider_deck(corner, cells, swing):
+    """clk_buf and the three dividers on a 3.2 GHz tank stand-in, with the ADC load."""
+    lines = header_lines(corner, "divider delay from the tank to div32") + [
+        *clock_lines(corner, cells, swing),
         "Xdivide2 vdd 0 clk_div div2 0 div_tspc",
         "Xdivide4 vdd 0 div2 div4 0 div_tspc",
         "Xdivide32 vdd 0 div4 div32 0 div8",
@@ -940,17 +947,7 @@ def realign_deck(corner, cells, swing):
                    (hold + REFERENCE_PERIOD + 20e-12, 0.0)]
     stop = realign_schedule()[-1] + 2 * REFERENCE_PERIOD + 1e-9
     lines = header_lines(corner, "first div32 edge after realign") + [
-        f"Vsupply vdd 0 {vdd}",
-        f"Ven en 0 {vdd}",
-        bias_line(cells),
-        f"Vtank_p tank_p 0 SIN({vdd / 2} {swing / 2} {VCO_HZ:.9e})",
-        f"Vtank_n tank_n 0 SIN({vdd / 2} {-swing / 2} {VCO_HZ:.9e})",
-        f"Rtank_p tank_p p {TANK_OHMS}",
-        f"Rtank_n tank_n n {TANK_OHMS}",
-        instance(cells, "clk_buf", "Xbuffer", {"vdd": "vdd", "vss": "0", "p": "p", "n": "n",
-                                               "clk_out": "clk_out", "clk_div": "clk_div",
-                                               "ib_buf": "ib_buf"}),
-        "Cadc clk_out 0 200f",
+        *clock_lines(corner, cells, swing),
         f"Vrealign realign 0 {pwl(points)}",
         "Crealign realign 0 30f",
         "Xdivide2 vdd 0 clk_div div2 realign div_tspc",

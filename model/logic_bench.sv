@@ -102,6 +102,18 @@ module logic_bench;
     return value < 0.0 ? -value : value;
   endfunction
 
+  // Divider edge's drift from where 32 cycles a reference period would put it
+  function automatic real drift_from(input real mark, input int cycles);
+    return magnitude(model.phase_cycles - mark - model.divide * cycles) / (model.divide * model.ref_hz);
+  endfunction
+
+  // Cycles since the drift crossed the whole dead zone, -1 before it has
+  function automatic int cycles_past_dead_zone(input int count, input real drift_s);
+    if (count >= 0)
+      return count + 1;
+    return drift_s > model.dz_track_up_s + model.dz_track_dn_s ? 0 : -1;
+  endfunction
+
   // CONTINUOUS CHECKS
   int  locks = 0;
   int  losses = 0;
@@ -146,12 +158,8 @@ module logic_bench;
           track_past_dead_zone = -1;
         end
         track_cycles++;
-        track_drift_s = magnitude(model.phase_cycles - track_mark - model.divide * track_cycles)
-                        / (model.divide * model.ref_hz);
-        if (track_past_dead_zone >= 0)
-          track_past_dead_zone++;
-        else if (track_drift_s > model.dz_track_up_s + model.dz_track_dn_s)
-          track_past_dead_zone = 0;
+        track_drift_s = drift_from(track_mark, track_cycles);
+        track_past_dead_zone = cycles_past_dead_zone(track_past_dead_zone, track_drift_s);
         if (expect_cal_fail && !quiet_helper && track_past_dead_zone > LOSS_LATENCY && !track_missed) begin
           track_missed = 1'b1;
           check(1'b0, $sformatf("track has lasted %0d cycles with no lock, %0d past the dead zone",
@@ -199,12 +207,8 @@ module logic_bench;
           end else begin
             drift_cycles++;
           end
-          drift_s = magnitude(model.phase_cycles - drift_mark - model.divide * drift_cycles)
-                    / (model.divide * model.ref_hz);
-          if (past_dead_zone >= 0)
-            past_dead_zone++;
-          else if (drift_s > model.dz_track_up_s + model.dz_track_dn_s)
-            past_dead_zone = 0;
+          drift_s = drift_from(drift_mark, drift_cycles);
+          past_dead_zone = cycles_past_dead_zone(past_dead_zone, drift_s);
           if (past_dead_zone > LOSS_LATENCY && !ratio_missed) begin
             ratio_missed = 1'b1;
             check(1'b0, $sformatf("lock held with the oscillator at %0.4f times the reference",
