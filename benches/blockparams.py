@@ -827,12 +827,7 @@ def widened_window(corner, workdir, low, high):
     vdd = corner.vdd
     if not 0 <= low < vdd / 2 < high <= vdd:
         raise BenchError(f"the widened window {low:.3f} to {high:.3f} V does not hold mid-window")
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    try:
-        cells = Path(corner.netlist).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the netlist {corner.netlist}: {error}") from error
+    workdir, cells = run_folder(corner, workdir)
     results = {}
     for end, level in (("middle", vdd / 2), ("low", low), ("high", high)):
         text, names = helper_deck(corner, cells, level)
@@ -847,6 +842,16 @@ def widened_window(corner, workdir, low, high):
 
 
 # DIVIDER
+
+def run_folder(corner, workdir):
+    """The run folder, made, and the corner's netlist text."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        return workdir, Path(corner.netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist {corner.netlist}: {error}") from error
+
 
 def clock_lines(corner, cells, swing):
     """Supply, bias and clk_buf with its ADC load on a 3.2 GHz tank stand-in, giving clk_div."""
@@ -1003,12 +1008,7 @@ def measure_parameters(corner, workdir, swing=SWING, tank_dc=None, jobs=JOBS, tr
     """
     if tank_dc is None or not 0 < tank_dc < corner.vdd:
         raise BenchError(f"no tank level for the detector and pump runs (given {tank_dc})")
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    try:
-        cells = Path(corner.netlist).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the netlist {corner.netlist}: {error}") from error
+    workdir, cells = run_folder(corner, workdir)
     vdd = corner.vdd
 
     def transient_run(name, build, measure):

@@ -370,14 +370,19 @@ module logic_bench;
     end
   endtask
 
-  task automatic reset_and_lock(input string what);
-    bit  locked;
-    real worst_ps;
+  // Reset between edges, released 1 ns after a reference edge
+  task automatic release_reset();
     rst_n = 1'b0;
     #(200ns);
     @(posedge model.ref_clk);
     #(1ns) rst_n = 1'b1;
     running = 1'b1;
+  endtask
+
+  task automatic reset_and_lock(input string what);
+    bit  locked;
+    real worst_ps;
+    release_reset();
     run_until_lock(LOCK_LIMIT_US, locked);
     check(locked, $sformatf("%s: no lock within %0.0f us of reset", what, LOCK_LIMIT_US));
     if (locked) begin
@@ -479,11 +484,7 @@ module logic_bench;
     bit locked;
     int searches_before;
     realtime deadline;
-    rst_n = 1'b0;
-    #(200ns);
-    @(posedge model.ref_clk);
-    #(1ns) rst_n = 1'b1;
-    running = 1'b1;
+    release_reset();
     deadline = $realtime + CAL_FAIL_LIMIT_US * US;
     while ($realtime < deadline && !cal_fail_seen) cycle();
     check(cal_fail_seen, $sformatf("cal_fail is not set within %0.0f us", CAL_FAIL_LIMIT_US));
@@ -513,11 +514,7 @@ module logic_bench;
     int  spanning = 0;
     bit  steady;
     bit  locked;
-    rst_n = 1'b0;
-    #(200ns);
-    @(posedge model.ref_clk);
-    #(1ns) rst_n = 1'b1;
-    running = 1'b1;
+    release_reset();
     while (updates < MONITOR_UPDATES) begin
       @(negedge model.ref_clk);
       if (model.ctrl.frequency.timer == model.ctrl.frequency.length - 13'd2) begin
@@ -587,11 +584,7 @@ module logic_bench;
   // A reset in the middle of the first search restarts it, and the restarted search counts
   task automatic reset_in_search();
     bit locked;
-    rst_n = 1'b0;
-    #(200ns);
-    @(posedge model.ref_clk);
-    #(1ns) rst_n = 1'b1;
-    running = 1'b1;
+    release_reset();
     run_for(6.0);
     check(model.preset === 1'b1 && searches == 1, "the first search is not running 6 us after reset");
     #(3.3ns);
