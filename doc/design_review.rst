@@ -252,8 +252,8 @@ Review of the corners and the logic
 -----------------------------------
 
 The corners, the logic and the split lock run were reviewed from their runs
-and from a clean-clone run on two cores. The rows below are the findings that
-this revision answers. The other findings of that review are still open.
+and from a clean-clone run on two cores. Every finding of that review has a
+row below.
 
 .. list-table::
    :header-rows: 1
@@ -389,6 +389,29 @@ this revision answers. The other findings of that review are still open.
      - The logic bench's monitor_read case, which holds the address for one
        to four edges across updates while the count moves, and the
        deliberate test bug logic_torn_monitor_read of its unit tests.
+   * - X10
+     - A 1% step from a lock point at the edge of the search's choice
+       region settled in 5.63 µs at tt, because the gear's acquire overshot
+       past the control window, track began where the tuning was flat and
+       acquire ran twice. Bench model judged one lock point a corner.
+     - serious
+     - The relock cases step the reference by ±1% from the edges of every
+       choosable band's choice region, from two points inside it and from
+       the lock point whose step ends at the window's end, at eight divider
+       offsets, with the band forced through CONTROL. On every entry into
+       acquire, pll_ctrl's realign holds the three dividers at 3 of their 32
+       counts and clears pfd_dz for one reference cycle, so div32 restarts
+       within about a VCO period of the next reference edge (−9, 300 and
+       −163 ps at tt, ss and ff from the divider's block run). The gear
+       keeps 3R/8 of the filter, and the helper pump's integral gear current
+       and the gm pump's gear gm are each about 1.5 times what they were.
+       settle_step reads 0.864, 0.925 and 0.854 µs at tt, ss and ff with no
+       search, over 80 judged runs a corner (signoff sim of bench model at
+       commit f82e0f5, model).
+     - Rows settle_step and step_no_search of bench model at every corner,
+       the logic bench's check of realign on every entry into acquire, and
+       the realign run of the divider block deck. No transistor loop run
+       enters acquire yet (pending item realign_loop).
    * - X11
      - No case moved the reference or compared the oscillator with 32 times
        the reference while lock was high, so a lock on the 31st or 33rd
@@ -404,6 +427,20 @@ this revision answers. The other findings of that review are still open.
        with the same latency (42 to 49 cycles in the cases 0.1% outside).
      - The reference, harmonic_31 and harmonic_33 cases of the logic bench,
        and the deliberate test bug logic_any_harmonic of its unit tests.
+   * - X12
+     - The model took a nominal 250 ps sample delay at every corner and had
+       never run at a crossing, while a perturbed ss set gave 1.40 MHz of
+       bandwidth.
+     - moderate
+     - The sample delay comes from the detector's block run in the same
+       bench (448, 680 and 312 ps at tt, ss and ff). ``make
+       model-crossings`` runs the whole of bench model at the four
+       crossings, and doc/crossings.md records it. The lowest bandwidth
+       there is 2.33 MHz at ff, 1.71 V, 110 °C, and the bandwidth at ss,
+       1.71 V, −40 °C reads 3.79 MHz against 3.75 MHz (listed as
+       model_bandwidth_ss_cold).
+     - The figure sample_delay_ps of bench model at every corner, and the
+       section on bench model in doc/crossings.md.
    * - X13
      - The top end at ss had 7 MHz above tune_high before the bank's wiring.
      - moderate
@@ -417,9 +454,10 @@ this revision answers. The other findings of that review are still open.
 Reviews of the revised plan and of the two-core CI
 --------------------------------------------------
 
-The rows below are the findings of the later reviews that the detector's
-revision answers. The others stay open until the work that the plan orders
-after it.
+The rows below are the findings of the later reviews. Y1, the CPU budget at
+the table's caps, has no row yet, because bench model and the whole run are
+still over the plan's figures on the slowest machine met (pending items
+model_cpu and ci_time).
 
 .. list-table::
    :header-rows: 1
@@ -441,6 +479,21 @@ after it.
        408.9 ps at the two passive crossings.
      - Bench deadzone's two rows at every corner and their ``at``
        combinations.
+   * - Y3
+     - The rule of no overshoot past the control window contradicted the
+       relock that it served, since the ÷32 edge falls 0.9 to 1.3 ns behind
+       while a loss is detected.
+     - serious
+     - The rule is gone. div32 is realigned on every entry into acquire
+       (X10), and bench model prints the overshoot past the window over its
+       relock cases, 226, 199 and 326 mV at tt, ss and ff with no run at a
+       rail. The tuning table spans rail to rail, and fll_cp's currents and
+       the filter's resistors are run at the window widened by the
+       overshoot. The filter stays within 1% there, while fll_cp's weakest
+       gear output falls to 62, 70 and 15% of its mid-window current, which
+       the model does not take (listed as relock_overshoot).
+     - Figures overshoot_mv and fll_cp_widened_least_pct of bench model at
+       every corner.
    * - Y4
      - Code 0's count, taken as 2 count(1) - count(2), carried up to ±3
        counts of quantisation and a −0.6 count bias, so band 0 could be
@@ -452,9 +505,26 @@ after it.
        preset held, and chooses the nearer of the two counts. The search
        then takes 21.12 µs, and settle_reset reads 23.36 µs at ss against
        25 µs (signoff sim of bench model at ss, commit fbdfc1d, model).
+       The choice region is now derived once, in the tuning runs' code,
+       from one count of error on either side of each bracket's midpoint,
+       and the bandwidth rows, the Kvco flatness range (±7.7% at ss) and
+       the relock cases all take it.
      - The logic bench's bracket_01_counted case, where the extrapolation
        would choose band 1 and the count chooses band 0, and the
-       settle_reset row of bench model at every corner.
+       settle_reset, bandwidth and settle_step rows of bench model at every
+       corner.
+   * - Y5
+     - The model that the rows judge and the one that the split run
+       compares took their Kvco from different runs.
+     - moderate
+     - Bench model runs bench loop's own search point, settle and trims in
+       its lock band, from its own start-up run, and scales its table by the
+       trims' Kvco over the staircase's at the lock point (1.029, 1.014 and
+       1.006 at tt, ss and ff). The trims land within 20 mV of each other,
+       so the routine takes the search point's slope, as bench loop does
+       (listed as kvco_trim_span).
+     - Figures kvco_trim_mhz_per_v and kvco_trim_scale of bench model at
+       every corner.
    * - Z2
      - At ss, 1.71 V, −40 °C the oscillator started after about 380 ns and
        stopped after a step of the bank from code 0 to 7.
@@ -484,10 +554,10 @@ after it.
        worked there.
      - serious
      - The oscillator's repairs (X8, X13, Z2, U3) and the count of code 0
-       (Y4) land before the relock work. The tuning runs of bench model now
-       pass at all four crossings (doc/crossings.md).
-     - The tune command at the crossings. Bench model itself runs at the
-       crossings with the relock work.
+       (Y4) landed before the relock work, and bench model then ran at the
+       four crossings on the repaired oscillator (X12).
+     - The tune command at the crossings, and the whole of bench model at
+       the four crossings (``make model-crossings``, doc/crossings.md).
    * - Z1
      - Benches model and loop shared their start-up run and the pump's
        block run through a store in signoff's run folder, so one bench's
