@@ -15,19 +15,20 @@ demsspll is a 3.2 GHz integer-N sub-sampling PLL for the ADC clock of a receiver
 
 ## Results
 
-Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. Unless a table names another run, the figures come from the two-core clean-clone rehearsal of `.ci/run` at commit d661558 (`taskset -c 0,1`, empty HOME). Figures marked signoff sim come from `signoff sim` of one bench at one corner, with other simulations on the machine. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
+Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. Unless a table names another run, the figures come from the clean-clone runs of `.ci/run` at commit 918758d, one on two cores (`taskset -c 0,1`) and one on the other six, both with an empty HOME, which gave the same figures. Figures marked signoff sim come from `signoff sim` of one bench at one corner, with other simulations on the machine. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
 
 ### Where it stands
 
 - The oscillator's class-B pair is on low-threshold devices with a 1.2 mA tail, so it starts within 131 ns and comes back after every step of the bank's code at every corner and at the four crossings, ss, 1.71 V, −40 °C included. After each step from band 0's settled state, judged at −40 °C and 1.71 V at every corner's process, the swing returns within 16 settling cycles of the band search (row vco_band_return). With band 0's regulated bias its small-signal Gm·Rp against band 7's tank is 1.57 to 2.23 at the crossings, and at the start-up operating point it is 1.97 at ss, 1.71 V, −40 °C against the plan's 2 (listed). A band change still takes 60 to 100 ns to settle within 2% by the 30 ns rows' measure, which stay out of reach.
-- The varactor sections' biases run on a copy of the reference current, which cuts the oscillator's supply pushing at the lock point to 22, 33 and 13 MHz/V at tt, ss and ff, from 69, 116 and 57 MHz/V with the string across vdd.
+- The varactor sections' biases run on a copy of the reference current, which cuts the oscillator's supply pushing at the lock point to 22, 33 and 14 MHz/V at tt, ss and ff, from 69, 116 and 57 MHz/V with the string across vdd.
 - Bench model measures the tuning itself, and the tuning rows are met at tt, ss and ff and at the four crossings. The coverage was widened at both ends, so the top end at ss keeps 1.2% above 3.28 GHz and the bottom at ff 1.0% below 3.12 GHz. Its staircase reads the bands 2 to 5 MHz low at tt, which is recorded as an open item.
 - The band search counts code 0 in a window of its own where its decisions end on the bracket of codes 0 and 1, so the chosen band is always the nearer of two counted codes.
-- In the model, bandwidth, peaking, settling after reset and after a 1% step, the absence of a search on the step and the dead-zone margin are met at every corner.
-- The sampler carries half-size dummy switches on samp_b, and the detector's block runs drive it at the tank level of the same bench's start-up run. Bench sampler meets the reference spur at every corner, with the sampler's load step on the tank as its main term. The static phase error under mismatch is not met (worst 14.6 to 16.4 ps against 10 ps), because the gm pump's own offset current spreads by about 90 nA and resizing its mirrors alone cannot cut it by the factor needed.
-- The helper PFD's track dead zone is set by a ratio of MIM capacitors times the reference period. On the helper pump's charge it reads 337 to 449 ps at tt, ss and ff at both temperature ends and both supply ends, against 295 to 500 ps. The helper pump's unit sources now dump into nodes held at their outputs' voltage, so they lose at most 21 ps of a pulse.
-- On transistors the split lock run settles at every corner. The ten cycles of the whole transistor loop count one div32 edge each reference period at every corner and correct beyond the trimmed oscillator's free drift by at least 0.69 of the model's correction at every corner.
-- The control logic passes its reset test, its synthesis check and all 54 cases of its bench around the model. A reference watchdog clocked from div32 drops lock on the 5th div32 edge after a missing reference edge, the monitor's 16-bit read stays coherent however long its address is held, and the bench checks the oscillator's frequency against 32 times the reference whenever lock is high.
+- In the model, bandwidth, peaking, settling after reset, the dead-zone margin, and settling with no search after a 1% step from every lock point that the search can choose are met at every corner. On every entry into acquire the logic restarts the dividers from the reference and clears pfd_dz, and the gear keeps 3R/8 of the filter with both pumps raised, so a step that carries vtune past the control window settles within 0.86 to 0.92 µs.
+- Bench model takes its sample delay and its lock-point Kvco from its own runs, and it has run at the four crossings, where every row is met but the bandwidth at ss, 1.71 V, −40 °C (listed).
+- The sampler carries half-size dummy switches on samp_b, and the detector's block runs drive it at the tank level of the same bench's start-up run. Bench sampler meets the reference spur at every corner, with the sampler's load step on the tank as its main term. The static phase error under mismatch is not met (worst 15.0 to 16.4 ps against 10 ps), because the gm pump's own offset current spreads by about 90 nA and resizing its mirrors alone cannot cut it by the factor needed. In one of the ten mismatch samples at ss the pump's output hardly follows its input at all, so that sample gives no figure (listed).
+- The helper PFD's track dead zone is set by a ratio of MIM capacitors times the reference period. On the helper pump's charge it reads 332 to 447 ps at tt, ss and ff at both temperature ends and both supply ends, against 295 to 500 ps. The helper pump's unit sources now dump into nodes held at their outputs' voltage, so they lose at most 21 ps of a pulse.
+- On transistors the split lock run settles at every corner. The ten cycles of the whole transistor loop count one div32 edge each reference period at every corner and correct beyond the trimmed oscillator's free drift by at least 0.55 of the model's correction at every corner.
+- The control logic passes its reset test, its synthesis check and all 54 cases of its bench around the model. A reference watchdog clocked from div32 drops lock on the 5th div32 edge after a missing reference edge, the monitor's 16-bit read stays coherent however long its address is held, and the bench checks the oscillator's frequency against 32 times the reference whenever lock is high. realign pulses once on every entry into acquire and at no other time.
 
 ### Oscillator (bench vco_start, schematic)
 
@@ -56,14 +57,14 @@ Bench model measures the tuning table itself and prints the tuning rows from it.
 | Corner | Bands cover | Least overlap | Step, span | Search picks | Kvco there | Lock-range Kvco spread | Supply pushing |
 |---|---|---|---|---|---|---|---|
 | tt | 2.919 to 3.520 GHz | 41.2% | 2.14%, 3.68% | band 3, 0.942 V | −110.4 MHz/V | ±4.5% | 22.0 MHz/V |
-| ss | 2.769 to 3.321 GHz | 27.1% | 2.15%, 3.07% | band 1, 0.663 V | −113.2 MHz/V | ±10.7% | 33.0 MHz/V |
-| ff | 3.088 to 3.732 GHz | 53.0% | 2.08%, 4.33% | band 6, 0.975 V | −105.6 MHz/V | ±3.1% | 12.7 MHz/V |
+| ss | 2.769 to 3.321 GHz | 27.1% | 2.15%, 3.07% | band 1, 0.663 V | −113.2 MHz/V | ±7.7% | 32.6 MHz/V |
+| ff | 3.088 to 3.732 GHz | 53.0% | 2.08%, 4.33% | band 6, 0.975 V | −105.6 MHz/V | ±3.0% | 13.7 MHz/V |
 
 The supply pushing comes from two more runs in the lock band at the lock point, started from the start-up run's state with every supply of the deck (bias_gen's included) at vdd and 50 mV higher, and read over the same 16 cycles after 150 ns. With the first bias_gen, whose string ran across vdd, the same runs read 69.0, 116.3 and 57.3 MHz/V at tt, ss and ff (commit 1c07a65, with the core and bank of that time). At the crossings they read 61.3 MHz/V at ss, 1.71 V, −40 °C, which has not been traced, and −3.8 to 35.2 MHz/V at the other three (crossings run `final`, commit d661558). The band-change tail is still settling when they are read, so each figure carries about ±2 MHz/V.
 
 Every frequency in this README is read at 50 steps a VCO cycle, where ngspice's trapezoidal rule runs an oscillator slow by its frequency warping, (2/h) atan(ωh/2) in place of ω. At 3.2 GHz that is 0.13%, or 4.2 MHz, so the circuit itself runs about that much faster, and locks about 37 mV higher in vtune, than these tables say. The runs at 25 steps a cycle read 16.7 MHz slow, and the loop bench moves their frequencies to 50 steps by the warping of their own time steps.
 
-The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, and all three rows are met, the top end at ss by 41 MHz (1.2%) and the bottom at ff by 32 MHz (1.0%). The bank's fixed MIM is smaller and its units larger than before, which widened the coverage at both ends, and the core's wider class-B pair adds about 28 fF across the tank, which the fixed MIM takes back. The larger band step widens the search's choice region, and the lock-range Kvco spread, the plan's ±5% item, is ±10.7% at ss. The tuning runs pass at the four crossings too (doc/crossings.md). `doc/tuning.png` is drawn by `benches/plot_tuning.py` from the three tables of this rehearsal (schematic).
+The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, and all three rows are met, the top end at ss by 41 MHz (1.2%) and the bottom at ff by 32 MHz (1.0%). The bank's fixed MIM is smaller and its units larger than before, which widened the coverage at both ends, and the core's wider class-B pair adds about 28 fF across the tank, which the fixed MIM takes back. The larger band step widens the search's choice region, and the lock-range Kvco spread over that region, the plan's ±5% item, is ±7.7% at ss. The tuning runs pass at the four crossings too (doc/crossings.md). `doc/tuning.png` is drawn by `benches/plot_tuning.py` from the three tables of the rehearsal at commit d661558, which these runs repeat (schematic).
 
 ![Tuning curves](doc/tuning.png)
 
@@ -71,15 +72,29 @@ The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, an
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth, every band at every lock point | 2.89 to 3.36 MHz | 2.43 to 2.84 MHz | 3.16 to 3.67 MHz | 2.25 to 3.75 MHz |
-| Peaking, worst | 0.95 dB | 0.88 dB | 1.12 dB | 1.5 dB |
-| Settled within 5 ps after reset, search included | 17.9 µs | 23.0 µs | 17.8 µs | 25 µs |
-| Settled within 5 ps after a ±1% reference step | 0.80 µs | 0.93 µs | 0.83 µs | 1 µs |
-| Searches after the step | 0 | 0 | 0 | 0 |
-| Least quiet track dead zone, and the model's from fll_cp's charge | 249 ps, 384 to 396 ps | 222 ps, 331 to 352 ps | 175 ps, 433 to 439 ps | dead zone at least 50 ps above it, at most 500 ps |
-| CPU of the bench, tuning and pushing runs included | 9.2 min | 8.8 min | 9.5 min | 10 min (plan) |
+| Bandwidth, every band at every lock point | 2.97 to 3.50 MHz | 2.43 to 2.90 MHz | 3.02 to 3.71 MHz | 2.25 to 3.75 MHz |
+| Peaking, worst | 0.93 dB | 0.87 dB | 1.14 dB | 1.5 dB |
+| Settled within 5 ps after reset, search included | 17.2 µs | 22.8 µs | 17.2 µs | 25 µs |
+| Settled within 5 ps after a ±1% reference step, worst over the choice region | 0.864 µs | 0.925 µs | 0.854 µs | 1 µs |
+| Its worst case (band, lock point, step, divider offset) | 3, 1.145 V, −1%, 156 ps | 1, 0.435 V, −1%, 0 ps | 6, 1.220 V, −1%, 117 ps | |
+| Searches after the step, judged runs | 0, 80 | 0, 80 | 0, 80 | 0 |
+| Furthest vtune goes past the control window | 226 mV | 199 mV | 326 mV | |
+| Least quiet track dead zone, and the model's from fll_cp's charge | 238 ps, 381 to 392 ps | 249 ps, 326 to 347 ps | 212 ps, 431 to 437 ps | dead zone at least 50 ps above it, at most 500 ps |
+| Sample delay, from the detector's block run | 448 ps | 680 ps | 312 ps | |
+| Lock-point Kvco, staircase and trims | −110.4, −113.5 MHz/V | −113.2, −114.8 MHz/V | −105.6, −106.2 MHz/V | |
+| First div32 edge after realign, against the next reference edge | −9 ps | 300 ps | −163 ps | |
+| CPU of the bench, tuning, pushing and trim runs included | 14.0 min | 12.2 min | 14.9 min | 10 min (plan) |
 
-The held-sample slope is taken at the swing that the lock band reads at the lock point's vtune (0.818 V at tt, 0.845 V at ss, 0.828 V at ff), with the sampler driven through 20 Ω, the reactance of the tank capacitance at 3.2 GHz, at the tank level that the bench's own start-up run gives (1.093 V at tt). It comes out 15.5 mV/ps at tt, 13.9 at ss and 16.4 at ff. The oscillator's amplitude now varies less from band to band, so the swing in the bands where the loop locks fell by 5 to 11%, and the pump's degeneration was shortened from 282 to 260 µm of poly (0.885 µS at tt) to hold the loop gain. gm times the filter resistor reads 0.0247 at tt, 0.0233 at ss and 0.0259 at ff, a spread of ±5% where the plan allows ±3%. At ss the search counts code 0 at some of the lock points that it can choose, which is why settling after reset takes 23.0 µs there. Each band's lock point is moved to 3.2 GHz with Kvco scaled as the cube of frequency, because every band holds the same total capacitance at 3.2 GHz. Every band meets the bandwidth row at every lock point, so the plan's 2-bit gm code was not needed.
+The held-sample slope is taken at the swing that the lock band reads at the lock point's vtune (0.818 V at tt, 0.845 V at ss, 0.828 V at ff), with the sampler driven through 20 Ω, the reactance of the tank capacitance at 3.2 GHz, at the tank level that the bench's own start-up run gives (1.093 V at tt). gm times the filter resistor reads 0.0247 at tt, 0.0233 at ss and 0.0259 at ff, a spread of ±5% where the plan allows ±3%. Each band's lock point is moved to 3.2 GHz with Kvco scaled as the cube of frequency, because every band holds the same total capacitance at 3.2 GHz. Every band meets the bandwidth row at every lock point, so the plan's 2-bit gm code was not needed.
+
+The search's choice region is derived once, from one count of error on either side of the midpoint between two bands, and the bandwidth rows, the Kvco spread and the relock cases all use it. The relock cases force the band through CONTROL and lock at the edges of every choosable band's region, at two points inside it and at the lock point whose step ends at the control window's end, and then step the reference by ±1% at eight divider offsets. The worst case at every corner is a −1% step that ends at the window's top, where Kvco falls to about 40% of its value inside. There the gear's acquisition carries vtune 0.2 to 0.33 V past the window. Two changes bring it within 1 µs:
+
+- On every entry into acquire, pll_ctrl's realign holds the three dividers at 3 of their 32 counts and clears pfd_dz for one reference cycle, so div32 restarts within about a VCO period of the next reference edge instead of the 0.9 to 1.3 ns behind that a loss leaves. The model places that edge where the divider's block run in the same bench puts it.
+- The gear keeps 3R/8 of the filter in place of R/4, the helper pump's integral gear current is 1.5 times what it was and the gm pump's gear gm about 28 times its normal gm.
+
+Without the realignment, no gear setting tried met 1 µs at ss (about 2 µs). No transistor run enters acquire yet, so the realignment is shown in block runs and the model alone (listed as realign_loop). At the window widened by the overshoot, fll_cp's weakest gear output falls to 62%, 70% and 15% of its mid-window current at tt, ss and ff, which the model does not take (listed as relock_overshoot). The filter's resistors stay within 1%.
+
+The model's sample delay is the detector's own, from the fall of gate, where the pump window closes, to the fall of samp, less the phase at which the held sample crosses zero. The model took a nominal 250 ps before. Its lock-point Kvco comes from bench loop's search point, settle and trims, run in bench model's lock band from its own start-up run, and the table is scaled about each band's lock point by the trims' Kvco over the staircase's (1.029, 1.014 and 1.006). The trims land within 20 mV of each other, so the routine takes the search point's slope, as bench loop does (listed as kvco_trim_span). `make model-crossings` runs the whole bench at the four crossings, recorded in `doc/crossings.md`.
 
 ### Detector (bench sampler, schematic)
 
@@ -107,11 +122,11 @@ Bench deadzone drives pfd_dz in track into fll_cp in its normal gear, with bias_
 
 | Process | −40 °C, 1.71 V | −40 °C, 1.89 V | 110 °C, 1.71 V | 110 °C, 1.89 V | Limit |
 |---|---|---|---|---|---|
-| tt | 408.7 to 412.5 ps | 402.4 to 411.1 ps | 386.7 to 396.8 ps | 377.2 to 389.0 ps | least 295 ps, widest 500 ps |
-| ss | 366.7 to 383.6 ps | 354.7 to 365.3 ps | 341.3 to 356.7 ps | 336.7 to 351.8 ps | |
-| ff | 442.7 to 449.2 ps | 430.4 to 436.7 ps | 409.7 to 419.3 ps | 416.2 to 424.0 ps | |
+| tt | 406.9 to 408.1 ps | 401.3 to 409.0 ps | 383.1 to 392.6 ps | 374.0 to 384.4 ps | least 295 ps, widest 500 ps |
+| ss | 365.3 to 379.8 ps | 352.2 to 360.5 ps | 336.0 to 351.2 ps | 332.4 to 346.8 ps | |
+| ff | 440.5 to 447.3 ps | 428.3 to 434.5 ps | 406.8 to 416.4 ps | 413.7 to 421.8 ps | |
 
-Figures of the two-core rehearsal at commit d661558, 43 to 58 CPU-seconds a run; the clean-clone run at commit 352561d read the same to 0.1 ps. At the passive crossings (1.8 V, 27 °C) the bench read 376.0 to 392.9 ps with ss transistors and res and cap low, and 403.5 to 408.9 ps with ff transistors and res and cap high, on headers written in signoff's form (branch run, commit 53efb56). The first cut's ramp read at least 800 ps at ss, 1.71 V, −40 °C and 244 ps at ff, 1.71 V, 110 °C.
+Figures of the clean-clone runs at commit 918758d, 45 to 59 CPU-seconds a run on two cores. The realign gate in pfd_dz's reset path narrowed them by 1 to 5 ps against the rehearsal at commit d661558. At the passive crossings (1.8 V, 27 °C) the bench read 376.0 to 392.9 ps with ss transistors and res and cap low, and 403.5 to 408.9 ps with ff transistors and res and cap high, on headers written in signoff's form (branch run, commit 53efb56). The first cut's ramp read at least 800 ps at ss, 1.71 V, −40 °C and 244 ps at ff, 1.71 V, 110 °C.
 
 ### Lock on transistors (bench loop, split run)
 
@@ -120,19 +135,19 @@ The loop bench measures only what its preset needs. It starts with its own start
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Band chosen, trimmed vtune and frequency | band 3, 1.008 V, 3.19999 GHz | band 1, 0.751 V, 3.20013 GHz | band 6, 1.032 V, 3.19999 GHz | |
-| start_error_ps (settling run) | 50.9 ps | 49.7 ps | 52.8 ps | at least 40 ps |
-| lock_error_ps over the last 30 cycles (settling run) | 1.09 ps | 0.32 ps | 0.20 ps | at most 5 ps |
-| drift over the last 30 cycles (settling run) | 0.25 ps | 0.30 ps | 0.11 ps | at most 1 ps (bench) |
-| agreement_pct with the model (settling run) | 29.02% | 25.18% | 38.05% | 20% |
-| Error over the ten transistor cycles | 29.8 ps to 17.4 ps | 28.9 ps to 17.1 ps | 29.4 ps to 2.8 ps | |
-| Free drift of the trimmed oscillator | −0.03 ps a cycle | +0.42 ps a cycle | −0.02 ps a cycle | |
-| Correction beyond the drift, transistors and model | −12.1 ps, −21.8 ps | −15.6 ps, −16.2 ps | −26.4 ps, −23.6 ps | |
-| correction_ratio (transistor run) | 0.55 | 0.96 | 1.12 | at least 0.5 |
+| start_error_ps (settling run) | 50.5 ps | 48.9 ps | 52.8 ps | at least 40 ps |
+| lock_error_ps over the last 30 cycles (settling run) | 1.04 ps | 0.53 ps | 0.20 ps | at most 5 ps |
+| drift over the last 30 cycles (settling run) | 0.12 ps | 0.44 ps | 0.12 ps | at most 1 ps (bench) |
+| agreement_pct with the model (settling run) | 29.64% | 28.74% | 38.45% | 20% |
+| Error over the ten transistor cycles | 29.8 ps to 17.4 ps | 30.0 ps to 18.3 ps | 29.6 ps to 2.8 ps | |
+| Free drift of the trimmed oscillator | −0.03 ps a cycle | +0.41 ps a cycle | −0.02 ps a cycle | |
+| Correction beyond the drift, transistors and model | −12.1 ps, −21.9 ps | −15.4 ps, −16.8 ps | −26.5 ps, −23.7 ps | |
+| correction_ratio (transistor run) | 0.55 | 0.92 | 1.12 | at least 0.5 |
 | Reference periods with one div32 edge in the dead zone | 10 of 10 | 10 of 10 | 10 of 10 | 10 of 10 |
-| power_mw (transistor run, clk_buf and its 200 fF included) | 10.52 mW | 9.31 mW | 12.43 mW | 36 mW at tt |
-| CPU of the bench | 11.2 min | 10.1 min | 12.3 min | 25 min (plan) |
+| power_mw (transistor run, clk_buf and its 200 fF included) | 10.53 mW | 9.31 mW | 12.44 mW | 36 mW at tt |
+| CPU of the bench | 13.1 min | 11.8 min | 14.0 min | 25 min (plan) |
 
-lock, lock_start, power and the two rows of the ten-cycle run are met at every corner. The agreement misses at every corner (pending item model_agreement). With the sampler's dummy switches alone it read 10.8% at tt, 20.02% at ss and 11.9% at ff (`signoff sim` at commit 6847f32), and 20.59%, 31.07% and 19.45% once the helper pump's dump followers came in (clean-clone run at commit 352561d). Those followers turn on with fll_en, which the bench raises two reference cycles into its settling and ten-cycle runs, and their tails put 2.85 fC into vtune and into c1 as they turn on. In the product fll_en rises once, at the start of acquire. This revision's oscillator, its pump degeneration and its lock points moved the figures again, and the cause at ff has not been traced. The ten transistor cycles correct beyond the trimmed oscillator's free drift by 0.55, 0.96 and 1.12 of the model's correction.
+lock, lock_start, power and the two rows of the ten-cycle run are met at every corner. The agreement misses at every corner (pending item model_agreement). With the sampler's dummy switches alone it read 10.8% at tt, 20.02% at ss and 11.9% at ff (`signoff sim` at commit 6847f32), and 20.59%, 31.07% and 19.45% once the helper pump's dump followers came in (clean-clone run at commit 352561d). Those followers turn on with fll_en, which the bench raises two reference cycles into its settling and ten-cycle runs, and their tails put 2.85 fC into vtune and into c1 as they turn on. In the product fll_en rises once, at the start of acquire. The oscillator's repair, the pump's degeneration and the new lock points moved the figures to 29.02%, 25.18% and 38.05% (rehearsal at commit d661558), and this revision moved them to 29.64%, 28.74% and 38.45%. It changed the model's sample delay (now measured, in place of 250 ps), the filter's resistor segments and the gear's pump sizes, and the move has not been traced to one of them, nor the rise at ff. The ten transistor cycles correct beyond the trimmed oscillator's free drift by 0.55, 0.92 and 1.12 of the model's correction.
 
 `doc/lock_corners.png` overlays the model on the settling runs at the three corners. It is drawn by `benches/plot_lock.py` from the settling runs and model records of the two-core clean-clone rehearsal at commit d661558 (schematic and model).
 
@@ -151,7 +166,7 @@ lock, lock_start, power and the two rows of the ten-cycle run are met at every c
 | Lock low after the first missing reference edge | 5th div32 edge, 40.3 ns | |
 | Lock back after a loss with no search (1.5 ns phase step, tt) | 5.27 µs | |
 
-These figures come from `signoff sim signoff/pll.toml logic` at commit d0c6241 (model, 90.9 CPU-seconds on a shared machine), not from the rehearsal. The parameter sets in `tests/cases/` were copied from bench model's runs at tt, ss and ff on the tuning tables of the rehearsal at commit 941ada0 and block runs of the circuits of commit 1fbda7f, and were not made again from this revision's circuits. The planted fault `tests/faults/logic_count_511.patch` is caught in the rehearsal. Three deliberate test bugs of the unit tests (a torn monitor read, a lock rule that accepts any count, the watchdog unconnected) are each caught by the one case that they aim at.
+These figures come from bench logic in the clean-clone runs at commit 918758d (model, 117.9 CPU-seconds), where lock came back 5.44, 6.06 and 10.60 µs after it fell for reference gaps of 5, 50 and 500 cycles. The parameter sets in `tests/cases/` were copied from bench model's runs at tt, ss and ff on the tuning tables of the rehearsal at commit 941ada0 and block runs of the circuits of commit 1fbda7f, and were not made again from this revision's circuits. The planted fault `tests/faults/logic_count_511.patch` is caught in the rehearsal. Three deliberate test bugs of the unit tests (a torn monitor read, a lock rule that accepts any count, the watchdog unconnected) are each caught by the one case that they aim at.
 
 ### CI time
 

@@ -349,6 +349,10 @@ The DC figures below come from an experiment deck of the pump alone (ideal 5 µA
 
 At a fixed leg current I, a mirror node with capacitance proportional to WL settles with τ = k·WL·Cox/gm, and its current mismatch is gm·A/sqrt(WL). Eliminating WL gives an offset current of A·sqrt(k·Cox·gm/τ), so at a fixed time constant only a lower mirror gm lowers it. At 1 µA that means a lower gm/I, and the headroom allows little of it. At ss, 1.71 V, −40 °C with the held inputs at 1.05 V the input devices' drains sit only 0.16 V above their sources against a saturation voltage of 0.06 V, and at 0.75 V the tails keep 0.15 V against 0.06 V (operating point of the pump alone), so the PMOS mirror's gate drive and the tails' overdrive can grow by about 0.1 V at most. The output cascodes must also stay saturated at both ends of the control window at four times the current in the gear. That is worth a factor of about 1.2 to 1.3, where the row needs about 3. Longer devices at the present gm/I buy the factor only with a pump that needs three or more windows to settle, which the loop's first cycles and bench sampler's three-cycle dwells do not allow. The way forward is a change of the pump's architecture or current plan (a lower mirror gm at the same Rdeg, or an offset-cancelling pump), which was not tried here.
 
+### A sample whose pump does not follow its input
+
+In the clean-clone runs at commit 918758d, mismatch sample 7 of bench sampler at ss gave no figure, and the row static_phase_error reports the error beside its pending entry. The pump's charge a reference period is 104.5 fC with its output held at 0.35 V and 77.0 fC at vdd − 0.35 V, and it moves by under 0.1 fC between held inputs of −72 and +41 mV, about a tenth of the nominal gain. Its zero-charge level then lies beyond the held swing of 0.60 V, and the bench stops, as it must. The same sample number gave a figure at commit 2bb2442 and none at commit f82e0f5, which split the filter's resistor into eight segments and shortened Rgear (signoff sim of bench sampler at ss with seven samples, at both commits). Gear is low in that bench, so Rgear is isolated by its switches. We have not traced whether the draw of the kit's mismatch model moved with the new devices or the pump itself failed, and the sample stays listed under static_phase_error.
+
 ## Top end at ss (review X13)
 
 The top end at ss had 7 MHz above tune_high (3.287 GHz), so the bank was widened at the top by a smaller fixed MIM and larger bank sections, which hold the bottom at ff. Each sizing was first tried on an AC run of the bank alone, whose change in differential capacitance at every code moved the last tuning tables, and the prediction came within 3 MHz of the tuning runs at ss and ff. The figures below are from bench model's tuning runs (`characterise.py model --tuning-only` on signoff's corner header), schematic.
