@@ -23,9 +23,9 @@ Every figure is a schematic-level ngspice run or the real-number model, as each 
 - The varactor sections' biases run on a copy of the reference current, which cuts the oscillator's supply pushing at the lock point to 22, 33 and 14 MHz/V at tt, ss and ff, from 69, 116 and 57 MHz/V with the string across vdd.
 - Bench model measures the tuning itself, and the tuning rows are met at tt, ss and ff and at the four crossings. The coverage was widened at both ends, so the top end at ss keeps 1.2% above 3.28 GHz and the bottom at ff 1.0% below 3.12 GHz. Its staircase reads the bands 2 to 5 MHz low at tt, which is recorded as an open item.
 - The band search counts code 0 in a window of its own where its decisions end on the bracket of codes 0 and 1, so the chosen band is always the nearer of two counted codes.
-- In the model, bandwidth, peaking, settling after reset, the dead-zone margin, and settling with no search after a 1% step from every lock point that the search can choose are met at every corner. On every entry into acquire the logic restarts the dividers from the reference and clears pfd_dz, and the gear keeps 3R/8 of the filter with both pumps raised, so a step that carries vtune past the control window settles within 0.86 to 0.92 µs.
-- Bench model takes its sample delay and its lock-point Kvco from its own runs, and it has run at the four crossings, where every row is met but the bandwidth at ss, 1.71 V, −40 °C (listed).
-- The sampler carries half-size dummy switches on samp_b, and the detector's block runs drive it at the tank level of the same bench's start-up run. Bench sampler meets the reference spur at every corner, with the sampler's load step on the tank as its main term. The static phase error under mismatch is not met (worst 15.0 to 16.4 ps against 10 ps), because the gm pump's own offset current spreads by about 90 nA and resizing its mirrors alone cannot cut it by the factor needed. In one of the ten mismatch samples at ss the pump's output hardly follows its input at all, so that sample gives no figure (listed).
+- In the model, bandwidth, peaking, settling after reset, the dead-zone margin, and settling with no search after a 1% step from every lock point that the search can choose are met at every corner. On every entry into acquire the logic restarts the dividers from the reference and clears pfd_dz, and the gear keeps 3R/8 of the filter with both pumps raised, so a step that carries vtune past the control window settles within 0.85 to 0.93 µs.
+- Bench model takes its sample delay and its lock-point Kvco from its own runs, and it has run at the four crossings, where every row is met but the bandwidth at ss, 1.71 V, −40 °C (3.77 MHz against 3.75 MHz) and settle_step with ff transistors and res and cap high (1.085 µs against 1 µs), both listed.
+- The sampler carries half-size dummy switches on samp_b, and the detector's block runs drive it at the tank level of the same bench's start-up run. Bench sampler meets the reference spur at every corner, with the sampler's load step on the tank as its main term. The static phase error under mismatch is not met (worst 14.6 to 16.4 ps against 10 ps), because the gm pump's own offset current spreads by about 90 nA and resizing its mirrors alone cannot cut it by the factor needed. In one of the ten mismatch samples at ss the pump's output hardly follows its input at all, so that sample gives no figure (listed).
 - The helper PFD's track dead zone is set by a ratio of MIM capacitors times the reference period. On the helper pump's charge it reads 332 to 447 ps at tt, ss and ff at both temperature ends and both supply ends, against 295 to 500 ps. The helper pump's unit sources now dump into nodes held at their outputs' voltage, so they lose at most 21 ps of a pulse.
 - On transistors the split lock run settles at every corner. The ten cycles of the whole transistor loop count one div32 edge each reference period at every corner and correct beyond the trimmed oscillator's free drift by at least 0.55 of the model's correction at every corner.
 - The control logic passes its reset test, its synthesis check and all 54 cases of its bench around the model. A reference watchdog clocked from div32 drops lock on the 5th div32 edge after a missing reference edge, the monitor's 16-bit read stays coherent however long its address is held, and the bench checks the oscillator's frequency against 32 times the reference whenever lock is high. realign pulses once on every entry into acquire and at no other time.
@@ -170,23 +170,23 @@ These figures come from bench logic in the clean-clone runs at commit 918758d (m
 
 ### CI time
 
-The clean-clone rehearsal of `.ci/run` at commit d661558 on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it, crossing runs on the other six cores) took 53.4 minutes of wall time (3202 s) and 105.0 CPU-minutes (6245.4 s user and 57.7 s system, as `/usr/bin/time` reports for the whole run). All three planted faults were caught, in 91 s. It ended SIGNOFF FAIL on one row that was not pending, vco_freq_wander at ff (0.68 MHz against 0.2 MHz), because the ff run's steady window came before the repaired core had settled (doc/failures.md, section on the cold start). Commit aced6cd moves that window and changes nothing else that runs. A clean-clone run of `.ci/run` at commit aced6cd on all eight cores (empty HOME, nothing else on the machine) then ended SIGNOFF OPEN and exited 0 in 16.5 minutes (989 s) and 102.1 CPU-minutes (6067.1 s user and 58.8 s system), with all three faults caught in 51 s. Its figures are those of the tables above, with ff's oscillator row from that run. The last clean-clone run, of commit 8797b9d on all eight cores (empty HOME), ended SIGNOFF OPEN and exited 0 in 16.0 minutes (962 s) and 99.7 CPU-minutes (5925.8 s user and 54.3 s system), with all three faults caught and the same figures. No two-core run was made after commit d661558.
+The clean-clone run of `.ci/run` at commit 918758d on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it) took 60.9 minutes of wall time (3654 s) and 120.0 CPU-minutes (7130.2 s user and 71.4 s system, as `/usr/bin/time` reports for the whole run), at the plan's limit of 120. It ended SIGNOFF OPEN and exited 0, with all three planted faults caught in 105 s. A second clean clone ran at the same time on the other six cores (`taskset -c 2-7`) and gave the same figures in 22.8 minutes and 128.1 CPU-minutes, so the two runs shared the machine. The last clean-clone run, of commit ba31876 (which differs from 918758d only in documents) on all eight cores with nothing else on the machine, ended SIGNOFF OPEN and exited 0 in 18.4 minutes (1105 s) and 118.1 CPU-minutes (7016.3 s user and 66.9 s system), with all three faults caught in 59 s and the same figures. The CPU rose by 15 CPU-minutes against the rehearsal at commit d661558, mostly in bench model, which now runs bench loop's search point, settle and trims in its lock band (1.5 to 2.7 CPU-minutes a corner) and 80 relock runs a corner (about 1).
 
-| Bench | Plan | Two cores, commit d661558 | Two cores, commit cbbd2bb |
+| Bench | Plan | Two cores, commit 918758d | Two cores, commit d661558 |
 |---|---|---|---|
-| model | 10 CPU-minutes a corner | 9.2, 8.8, 9.5 | 7.6, 7.3, 8.2 |
-| loop | 25 a corner | 11.2, 10.1, 12.3 | 10.4, 10.4, 11.8 |
-| sampler | 20 s a sample | 14.7 for 33 runs | 14.3 for 33 runs |
-| deadzone | 1 a corner | 9.7 for 12 runs | 9.7 for 12 runs |
-| vco_start | | 16.2 for 3 corners and 3 band-return runs | 9.3 for 3 corners |
-| logic, filter | 15 once | 0.8 | 0.8 |
-| whole run | 120 CPU-minutes now, 150 built | 105.0 | 92.3 |
+| model | 10 CPU-minutes a corner | 13.8, 12.1, 14.3 | 9.2, 8.8, 9.5 |
+| loop | 25 a corner | 11.7, 10.7, 12.7 | 11.2, 10.1, 12.3 |
+| sampler | 20 s a sample | 14.1 for 33 runs | 14.7 for 33 runs |
+| deadzone | 1 a corner | 10.1 for 12 runs | 9.7 for 12 runs |
+| vco_start | | 15.5 for 3 corners and 3 band-return runs | 16.2 |
+| logic, filter | 15 once | 1.6 | 0.8 |
+| whole run | 120 CPU-minutes now, 150 built | 120.0 | 105.0 |
 
-Bench logic has since grown from 34 to 54 cases and took 122.2 CPU-seconds in a signoff sim at commit aae22e9 on a shared machine, about 1.2 CPU-minutes more than the rehearsal's 0.8 for logic and filter together. Bench model now also makes the two pushing runs, about 1 CPU-minute a corner, and bench vco_start makes a band-return run of about 2 CPU-minutes at each corner's process at −40 °C and 1.71 V. Machines here differ by up to 2.2 times. This one ran bench model's tuning runs about 1.5 times faster than the machine of the rehearsal at commit e85fb39, which took 59.1 minutes and 115.3 CPU-minutes on two cores. On that slower machine this revision would take about 158 CPU-minutes and 80 minutes on two cores. Bench deadzone costs about 50 CPU-seconds a run, half of it the 1 µs in which pfd_dz's ramp reference settles, against the plan's 15 s a run (pending item ci_time).
+Machines here differ by up to 2.2 times. This one ran bench model's tuning runs about 1.5 times faster than the machine of the rehearsal at commit e85fb39, which took 59.1 minutes and 115.3 CPU-minutes on two cores. On that slower machine this revision would take about 180 CPU-minutes and 90 minutes on two cores (pending items model_cpu and ci_time).
 
 ## Control logic
 
-pll_ctrl (rtl/) is synthesisable SystemVerilog clocked by ref_clk. After reset it enables bias and oscillator, waits 1 µs, and searches the eight bands with preset asserted: three decisions from code 4, each counting ÷32 edges over exactly 512 reference cycles after 16 settling cycles, and the final band is whichever of the two bracketing bands counted closer to 512, the lower code on a tie. Code 0 is never a trial code, so where the decisions end on the bracket of codes 0 and 1 it gets one more window of its own (5.28 µs), and the search then takes 21.12 µs in place of 15.84 µs. Counting it, rather than taking 2·count(1) − count(2) as before, keeps the choice to the nearer of two counted bands. Settling within 5 ps after reset then takes up to 23.0 µs at ss against 25 µs (bench model), and lock is declared about 28 µs after reset in the logic bench's case where code 0 is counted. It then releases preset into acquire in the fast gear, hands over to track after 8 quiet cycles, drops the gear after 100, and declares lock after 64 quiet cycles with the count within one of 512. Two consecutive active cycles in track are a loss. A search starts again only if lock has not returned within 2048 cycles, and a second failed search sets cal_fail. doc/logic.md has the sequence, the activity sampling, the watchdog and the bench cases in full.
+pll_ctrl (rtl/) is synthesisable SystemVerilog clocked by ref_clk. After reset it enables bias and oscillator, waits 1 µs, and searches the eight bands with preset asserted: three decisions from code 4, each counting ÷32 edges over exactly 512 reference cycles after 16 settling cycles, and the final band is whichever of the two bracketing bands counted closer to 512, the lower code on a tie. Code 0 is never a trial code, so where the decisions end on the bracket of codes 0 and 1 it gets one more window of its own (5.28 µs), and the search then takes 21.12 µs in place of 15.84 µs. Counting it, rather than taking 2·count(1) − count(2) as before, keeps the choice to the nearer of two counted bands. Settling within 5 ps after reset then takes up to 22.8 µs at ss against 25 µs (bench model), and lock is declared about 28 µs after reset in the logic bench's case where code 0 is counted. It then releases preset into acquire in the fast gear, hands over to track after 8 quiet cycles, drops the gear after 100, and declares lock after 64 quiet cycles with the count within one of 512. Two consecutive active cycles in track are a loss. A search starts again only if lock has not returned within 2048 cycles, and a second failed search sets cal_fail. doc/logic.md has the sequence, the activity sampling, the watchdog and the bench cases in full.
 
 After a loss that needs no search, lock returns only once acquire has ended, track has begun and its first 512-cycle window counts within one of 512 with the last 64 cycles quiet. The logic bench measures 5.27 µs from lock falling to lock rising for a 1.5 ns reference phase step at tt.
 

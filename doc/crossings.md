@@ -188,11 +188,11 @@ The detector rows take gm_pump's 260 µm degeneration, and its output resistance
 
 ## Bench model at the crossings
 
-`make model-crossings` runs the whole of bench model once at each of the four crossings: the tuning runs with the pushing runs, the block runs, the lock band's search point, settle and trims, and the model's cases. `benches/crossings.py` runs it as a command on the crossing's header and the bench's cells, as signoff does, one crossing at a time with at most two simulations at once. The crossing columns below are its run `model_cc84c89` (commit cc84c89), and the tt, ss and ff columns come from `signoff sim` of bench model at the same commit. The tuning rows are schematic, and the loop figures are the model with parameters from the same run's schematic block runs.
+`make model-crossings` runs the whole of bench model once at each of the four crossings: the tuning runs with the pushing runs, the block runs, the lock band's search point, settle and trims, and the model's cases. `benches/crossings.py` runs it as a command on the crossing's header and the bench's cells, as signoff does, one crossing at a time with at most two simulations at once. The crossing columns below are its run `model_918758d` (commit 918758d), and the tt, ss and ff columns come from the two-core clean-clone run of `.ci/run` at the same commit. The tuning rows are schematic, and the loop figures are the model with parameters from the same run's schematic block runs.
 
-The settle_step and step_searches figures come from the model of commit cc84c89, which judges the ±1% steps from the lock point that the search reaches after reset, over a VCO period of divider offset. Judging them over every lock point of the search's choice region is a separate change, and these figures do not include it.
+settle_step is the worst over the relock cases, which lock at the edges of every choosable band's choice region, at two points inside it and at the lock point whose step ends at the control window's end, with the band forced, and over the ±1% steps from the lock point that the search reaches after reset, each at eight divider offsets. The model restarts div32 on every entry into acquire at the offset that the divider's block run in the same bench gives, and the gear keeps 3R/8 of the filter with both pumps raised.
 
-Two of the model's parameters are now measured in the bench's own run:
+Two of the model's parameters are measured in the bench's own run:
 
 - The sample delay comes from the detector's block run. It runs from the fall of gate, where the pump window closes and where the model's reference edge lies, to the fall of samp, less the phase at which the held sample crosses zero (taken within half a VCO period). The model took 250 ps at every corner before.
 - The lock-point Kvco comes from bench loop's own routine in the lock band that the tuning table gives the search. The band's search point (vtune at vdd/2 and 0.2 V below) starts from the bench's own start-up run, and the band then settles for 200 ns and is trimmed on the clock deck to within 0.5 MHz of 3.2 GHz. Where the trims land less than 20 mV apart, the routine takes the search point's slope, as bench loop does, and that happened in every run here. The model's table is scaled about each band's frequency at the lock point's vtune by the trims' Kvco over the staircase's own slope there (kvco_trim_scale), so the lock band keeps 3.2 GHz at the same vtune.
@@ -201,28 +201,35 @@ Two of the model's parameters are now measured in the bench's own run:
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | bands cover | 2.918 to 3.519 GHz | 2.768 to 3.321 GHz | 3.088 to 3.732 GHz | 2.781 to 3.366 GHz | 3.071 to 3.667 GHz | 3.082 to 3.676 GHz | 2.772 to 3.367 GHz |
 | least overlap | 41.2% | 27.1% | 53.0% | 30.5% | 44.7% | 50.5% | 31.5% |
-| lock band, vtune | 3, 0.942 V | 1, 0.662 V | 6, 0.975 V | 1, 0.943 V | 6, 0.620 V | 6, 0.812 V | 1, 0.968 V |
+| lock band, vtune | 3, 0.942 V | 1, 0.662 V | 6, 0.975 V | 1, 0.943 V | 6, 0.620 V | 6, 0.812 V | 1, 0.969 V |
 | Kvco of the staircase at the lock point | −110.4 MHz/V | −113.2 MHz/V | −105.6 MHz/V | −116.6 MHz/V | −107.6 MHz/V | −106.5 MHz/V | −113.3 MHz/V |
-| Kvco of the trims (trims, span) | −113.5 MHz/V (2, 7.7 mV) | −114.8 MHz/V (1, 0.0 mV) | −106.3 MHz/V (2, 12.2 mV) | −126.8 MHz/V (2, 10.2 mV) | −105.5 MHz/V (1, 0.0 mV) | −104.8 MHz/V (2, 5.8 mV) | −120.4 MHz/V (2, 6.1 mV) |
-| kvco_trim_scale | 1.029 | 1.014 | 1.007 | 1.087 | 0.981 | 0.984 | 1.062 |
+| Kvco of the trims (trims, span) | −113.5 MHz/V (2, 7.7 mV) | −114.8 MHz/V (1, 0.0 mV) | −106.2 MHz/V (2, 12.2 mV) | −126.8 MHz/V (2, 10.2 mV) | −105.6 MHz/V (1, 0.0 mV) | −104.8 MHz/V (2, 5.9 mV) | −120.2 MHz/V (2, 6.1 mV) |
+| kvco_trim_scale | 1.029 | 1.014 | 1.006 | 1.087 | 0.981 | 0.984 | 1.061 |
 | sample delay | 448 ps | 680 ps | 312 ps | 718 ps | 351 ps | 513 ps | 407 ps |
-| bandwidth, every band at every lock point (2.25 to 3.75 MHz) | 2.96 to 3.46 MHz | 2.46 to 2.87 MHz | 3.18 to 3.69 MHz | 3.20 to 3.79 MHz | 2.33 to 2.77 MHz | 2.53 to 2.93 MHz | 3.15 to 3.68 MHz |
-| peaking, worst (1.5 dB) | 0.93 dB | 0.86 dB | 1.11 dB | 0.74 dB | 1.33 dB | 1.26 dB | 0.76 dB |
-| settle_reset (25 µs) | 17.9 µs | 23.1 µs | 17.8 µs | 18.0 µs | 17.8 µs | 17.9 µs | 18.0 µs |
-| settle_step (1 µs) | 0.78 µs | 0.91 µs | 0.83 µs | 0.78 µs | 0.85 µs | 0.82 µs | 0.75 µs |
-| step searches (0), steps judged of 16 | 0, 16 | 0, 16 | 0, 16 | 0, 16 | 0, 8 | 0, 16 | 0, 16 |
-| dead-zone margin (50 ps), widest dead zone (500 ps) | 104.7 ps, 395.8 ps | 113.5 ps, 352.0 ps | 250.7 ps, 439.2 ps | 158.6 ps, 371.6 ps | 131.4 ps, 420.6 ps | 174.3 ps, 383.1 ps | 216.0 ps, 402.6 ps |
-| supply pushing at the lock point | 22.0 MHz/V | 33.0 MHz/V | 12.7 MHz/V | 61.3 MHz/V | −3.8 MHz/V | 8.5 MHz/V | 35.2 MHz/V |
-| CPU of search point, settle and trims | 142 s | 97 s | 148 s | 144 s | 92 s | 143 s | 181 s |
-| CPU of the bench | 11.0 min | 9.6 min | 11.6 min | 10.7 min | 9.9 min | 10.8 min | 13.0 min |
+| bandwidth, every band at every lock point (2.25 to 3.75 MHz) | 2.97 to 3.50 MHz | 2.43 to 2.90 MHz | 3.02 to 3.71 MHz | 3.28 to 3.77 MHz | 2.33 to 2.80 MHz | 2.48 to 2.97 MHz | 3.15 to 3.71 MHz |
+| peaking, worst (1.5 dB) | 0.93 dB | 0.87 dB | 1.14 dB | 0.74 dB | 1.34 dB | 1.28 dB | 0.76 dB |
+| settle_reset (25 µs) | 17.2 µs | 22.8 µs | 17.2 µs | 17.5 µs | 17.4 µs | 17.2 µs | 17.4 µs |
+| settle_step (1 µs) | 0.864 µs | 0.925 µs | 0.854 µs | 0.945 µs | 0.924 µs | 0.834 µs | 1.085 µs |
+| step searches (0), relock runs judged | 0, 80 | 0, 80 | 0, 80 | 0, 80 | 0, 136 | 0, 80 | 0, 80 |
+| vtune past the control window | 226 mV | 199 mV | 326 mV | 183 mV | 287 mV | 306 mV | 203 mV |
+| dead-zone margin (50 ps), widest dead zone (500 ps) | 143.2 ps, 392.5 ps | 76.7 ps, 346.8 ps | 219.2 ps, 437.0 ps | 72.0 ps, 367.7 ps | 170.8 ps, 417.1 ps | 156.3 ps, 378.6 ps | 140.7 ps, 400.2 ps |
+| supply pushing at the lock point | 22.0 MHz/V | 32.6 MHz/V | 13.7 MHz/V | 62.8 MHz/V | −3.8 MHz/V | 8.5 MHz/V | 35.0 MHz/V |
+| CPU of search point, settle and trims | 165 s | 88 s | 153 s | 151 s | 92 s | 140 s | 151 s |
+| CPU of the bench | 13.8 min | 12.1 min | 14.3 min | 13.9 min | 14.5 min | 12.7 min | 13.6 min |
 
-Every row of bench model is met at every crossing except the bandwidth at ss_cold, where band 7's lock point reads 3.79 MHz against 3.75 MHz (listed as model_bandwidth_ss_cold). The trims' Kvco there is 8.7% above the staircase's, which raises every lock point's bandwidth by about 10%. The lowest bandwidth over the seven columns is 2.33 MHz at ff_hot, so the loop gain has no room to be lowered by that much.
+Two rows miss at the crossings, and both are listed:
 
+- The bandwidth at ss_cold reads 3.77 MHz against 3.75 MHz (model_bandwidth_ss_cold). The trims' Kvco there is 8.7% above the staircase's, which raises every lock point's bandwidth by about 10%. The lowest bandwidth over the seven columns is 2.33 MHz at ff_hot, so the loop gain has no room to be lowered by that much.
+- settle_step at ff_rescap_high reads 1.085 µs against 1 µs (settle_step_ff_rescap_high). Its worst case is the +1% step from the lock point that the search reaches in band 1 after reset, at no divider offset, rather than one of the relock cases. It has not been traced.
+
+Other notes on these runs:
+
+- The worst settle_step case is a −1% step at every other column, ending near the window's top end, where the tuning flattens. vtune goes 183 to 326 mV past the window, and no judged run reaches a rail.
 - The sample delay follows the sample pulse, which is 400 ps wide at ss_cold and 189 ps at ff_hot. It runs from 312 to 718 ps, against the 250 ps that the model took before.
 - The trims' Kvco, which is the search point's secant in every run here, lies between 1.9% below and 8.7% above the staircase's slope at the lock point. The two trims 10 mV apart at ss_cold give about 109 MHz/V, but so close together they resolve the slope only to about 10% (listed as kvco_trim_span).
 - The low end of the bandwidth is the case that a perturbed parameter set made from ss's (Kvco 15% and gm 20% lower) had put at 1.40 MHz. At the measured crossings the lowest is 2.33 MHz at ff_hot, 0.08 MHz above the limit.
-- The first version of the scaling took its factor against the table's straight segment at the lock point, and the same runs then read 3.81 MHz at ff and 3.85 MHz at ss_cold (signoff sim and crossing run `model_9289594`, commit 9289594). That factor also carried the segment's own error at one vtune to every band, which the design failures record under Model.
-- The search point, settle and trims take 92 to 148 CPU-seconds a run (trim_cpu_s), and the whole bench took 9.6 to 13.0 CPU-minutes a run, against the plan's 10 (listed as model_cpu).
+- The first run of this bench at the crossings (run `model_cc84c89`, commit cc84c89) had neither the relock cases, the realignment nor the retuned gear. It read 3.79 MHz at ss_cold and settle_step 0.75 to 0.85 µs from the searched lock point alone. An earlier version of the Kvco scaling, against the table's straight segment at the lock point, read 3.81 MHz at ff and 3.85 MHz at ss_cold (run `model_9289594`), because it carried the segment's own error at one vtune to every band.
+- The whole bench took 12.1 to 14.5 CPU-minutes a run, against the plan's 10 (listed as model_cpu).
 
 ## Blocks that stop working or miss a check
 

@@ -394,6 +394,8 @@ Attempts at settle_step (model, worst over lock points, steps and divider offset
 5. The gear retuned on the blocks as the model's sweep proposed. The zero resistor is now eight equal segments with the gear switch across the five on the c1 side, so 3R/8 stays in the gear (gear_r_factor 2.64 at tt and ss and 2.65 at ff, against 3.94). fll_cp's integral gear currents were doubled (317 and 320 µA up and dn at tt), and the gm pump's gear gm was raised 1.36 times by shortening Rgear from 65.6 to 37.6 µm (24.8 times the normal gm at tt). This gave 0.914 µs at tt, 0.857 µs at ss and 1.066 µs at ff (signoff sim of bench model at commit 42e70b5, model on that run's block parameters). At ff the worst case was still band 6 at 1.218 V with the −1% step to the window's top end (195 ps offset). The gear's release left c1 about 40 mV above its final value, and the error stayed beyond −5 ps until 1.07 µs after the step.
 6. On the parameter sets of attempt 5 we ran the relock cases alone in the model. At ff the gear gm at 0.9 and 1.1 times attempt 5's gave 1.086 and 1.046 µs, the integral gear current at 0.75 and 0.6 times gave 0.955 and 1.015 µs, and 0.75 times with the gear gm at 1.05 to 1.15 times gave 0.924 to 0.945 µs. At tt the same integral current with the gear gm at 1.05 and 1.07 times read 0.995 and 1.025 µs, while 1.09 to 1.15 times read 0.834 to 0.844 µs, where the 78 ps offset is no longer the worst case. The blocks now carry the integral gear current at 1.5 times the original (XMSNG_C at 23 fingers, 237 and 236 µA at tt) and the gear gm at about 1.5 times the original (Rgear at 29 µm, 27.9, 26.2 and 29.1 times the normal gm at tt, ss and ff). settle_step reads 0.844 µs at tt (band 3 at 1.136 V, −1% step, 39 ps offset), 0.914 µs at ss (band 1 at 0.429 V, −1% step, 156 ps offset) and 0.935 µs at ff (band 6 at 1.218 V, −1% step, 273 ps offset), with no run clamped at the rails (signoff sim of bench model at commit 73ff234, model). The row is met at every corner.
 
+At the crossings (run model_918758d, commit 918758d) the retuned gear meets settle_step at ss_cold, ff_hot and ss_rescap_low (0.834 to 0.945 µs) but reads 1.085 µs at ff_rescap_high, where the worst case is the +1% step from the lock point that the search reaches in band 1 after reset, at no divider offset. It is listed as settle_step_ff_rescap_high and has not been traced.
+
 Also run in the model and not kept, because each changes a block or the logic and none meets 1 µs at every corner without holding vtune on the rail (tt unless named, parameter sets of commit 8797b9d, four offsets):
 
 - Hand-over to track after 4 or 16 quiet cycles in place of 8: 1.116 and 1.278 µs. The gear held for 20 or 300 quiet cycles in track in place of 100: out of lock after the step, and 2.217 µs.
