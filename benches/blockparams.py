@@ -626,6 +626,7 @@ def filter_deck(corner, cells, level=None):
         lines.append(f"alter vgear dc={gate}")
         for band, frequency in (("low", FILTER_LOW_HZ), ("high", FILTER_HIGH_HZ)):
             lines += [
+                "op", *spice.operating_point(),
                 f"ac lin 1 {frequency:g} {frequency:g}",
                 "let zre = real(v(vtune))",
                 "let zim = imag(v(vtune))",
@@ -714,6 +715,7 @@ def vtune_load_deck(corner, cells):
         f"Rhold hold vtune {FILTER_HOLD_OHMS:g}",
         ".control",
         "set num_threads=1",
+        "op", *spice.operating_point(),
         f"ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}",
         "let zre = real(v(vtune))",
         "let zim = imag(v(vtune))",
@@ -757,7 +759,7 @@ def helper_deck(corner, cells, level=None):
     for gear, gate in (("normal", 0), ("gear", vdd)):
         lines.append(f"alter vgear dc={gate}")
         for side, up, dn in (("up", vdd, 0), ("dn", 0, vdd), ("idle", 0, 0)):
-            lines += [f"alter vup dc={up}", f"alter vdn dc={dn}", "op",
+            lines += [f"alter vup dc={up}", f"alter vdn dc={dn}", "op", *spice.operating_point(),
                       "let vtune_a = i(vtune)", "let c1_a = i(vc1)",
                       f"echo \"{side}_{gear}_vtune_a = $&vtune_a\"",
                       f"echo \"{side}_{gear}_c1_a = $&c1_a\""]

@@ -223,13 +223,13 @@ def ac_deck(corner, cells):
     names = []
     lines += ["alter @vcv_p[acmag]=0", "alter @vcv_n[acmag]=0"]
     for index, level in enumerate(ends):
-        lines += [f"alter vhold dc={level:.6g}", f"ac lin 1 {1 / REFERENCE_PERIOD:g} {1 / REFERENCE_PERIOD:g}",
+        lines += [f"alter vhold dc={level:.6g}", "op", *spice.operating_point(), f"ac lin 1 {1 / REFERENCE_PERIOD:g} {1 / REFERENCE_PERIOD:g}",
                   "let zre = real(v(vtune))", "let zim = imag(v(vtune))",
                   f'echo "z_{index}_re = $&zre"', f'echo "z_{index}_im = $&zim"']
         names += [f"z_{index}_re", f"z_{index}_im"]
     lines += ["alter @iac[acmag]=0", "alter @vcv_p[acmag]=0.5", "alter @vcv_n[acmag]=0.5"]
     for index, level in enumerate(levels):
-        lines += [f"alter vcv_tune dc={level:.6g}", f"ac lin 1 {VCO_HZ:g} {VCO_HZ:g}",
+        lines += [f"alter vcv_tune dc={level:.6g}", "op", *spice.operating_point(), f"ac lin 1 {VCO_HZ:g} {VCO_HZ:g}",
                   f"let cv = -imag(i(vcv_p))/{OMEGA:.9e}", f'echo "cv_{index} = $&cv"']
         names.append(f"cv_{index}")
     lines += [".endc", ".end"]

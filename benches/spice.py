@@ -14,6 +14,17 @@ FATAL = (r"simulation\(s\) aborted|timestep too small|error on line|could not fi
          r"unknown subckt|no such vector|^\s*fatal")
 
 
+# OPERATING POINT
+# Newton can settle on a root that no die reaches (a poly resistor's voltage coefficient turns
+# its resistance negative far outside the rails), so a run whose starting state has a node more
+# than this far outside the rails has failed.
+RAIL_MARGIN = 0.3
+OP_BEGIN = "operating point begins"
+OP_END = "operating point ends"
+# The oscillator stand-in's tuning and phase nodes carry MHz and cycles, not volts
+NOT_VOLTAGES = re.compile(r"(^|\.)(offset_mhz|vco_cycles)$")
+
+
 class BenchError(Exception):
     pass
 
@@ -66,6 +77,89 @@ def batch(raw, analyses, saved=None):
             f"save {vectors}", *analyses, f"write {raw} {vectors}", ".endc", ".end"]
 
 
+def operating_point():
+    """Control lines that print every node of the operating point just solved, for the rails'
+    check. They follow an op, or stand in front of an AC run, which prints none of its own."""
+    return [f"echo {OP_BEGIN}", "print all", f"echo {OP_END}"]
+
+
+def operating_points(output):
+    """Node voltages of every initial transient solution and every printed operating point in a
+    log, a dict each. Branch currents are left out."""
+    tables = []
+    lines = output.splitlines()
+    index = 0
+    while index < len(lines):
+        line = lines[index].strip()
+        if line == "Initial Transient Solution":
+            # a rule, a blank, the heading and its rule, then one node a line up to a blank
+            index += 1
+            while index < len(lines) and not lines[index].strip().startswith("Node"):
+                index += 1
+            index += 2
+            nodes = {}
+            while index < len(lines) and lines[index].strip():
+                fields = lines[index].split()
+                nodes[fields[0]] = _voltage(fields[-1], lines[index]) if len(fields) == 2 else \
+                    _garbled(lines[index])
+                index += 1
+            tables.append(nodes)
+        elif line == OP_BEGIN:
+            index += 1
+            nodes = {}
+            while index < len(lines) and lines[index].strip() != OP_END:
+                text = lines[index].strip()
+                if text and not text.startswith("No. of Data Rows"):
+                    name, equals, value = text.partition(" = ")
+                    if not equals:
+                        _garbled(lines[index])
+                    nodes[name.strip()] = _voltage(value.strip(), lines[index])
+                index += 1
+            if index == len(lines):
+                raise BenchError("a printed operating point has no end")
+            tables.append(nodes)
+        index += 1
+    return [{name: value for name, value in table.items() if "#branch" not in name.lower()}
+            for table in tables]
+
+
+def _voltage(text, line):
+    try:
+        return float(text)
+    except ValueError:
+        _garbled(line)
+
+
+def _garbled(line):
+    raise BenchError(f"an operating point line cannot be read: {line.strip()!r}")
+
+
+def check_rails(output, vdd, starts_from_state=False):
+    """Fail on a node more than RAIL_MARGIN outside 0 to vdd in any operating point of a log.
+
+    A run with no operating point fails too, unless it starts from a state that the bench set
+    (a transient with uic).
+    """
+    tables = operating_points(output)
+    if not tables and not starts_from_state:
+        raise BenchError("the log holds no operating point to check against the rails")
+    for nodes in tables:
+        for name, value in nodes.items():
+            if NOT_VOLTAGES.search(name):
+                continue
+            if not -RAIL_MARGIN <= value <= vdd + RAIL_MARGIN:
+                raise BenchError(f"the operating point puts {name} at {value:.4g} V, outside the "
+                                 f"rails of 0 to {vdd:g} V")
+
+
+def supply():
+    """The corner's supply, which a bench's runs are checked against."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise BenchError("SIGNOFF_VDD gives no supply to check the operating points against") from error
+
+
 def fine_steps(spans, step):
     """A source with a breakpoint every step through each span, which keeps the time step
     under it there while the run's own limit stays coarse elsewhere."""
@@ -87,8 +181,9 @@ def start(workdir, name, text):
     return process, log
 
 
-def finish(name, process, log):
-    """Wait for a run and return its log, or fail on any sign of a failed simulation."""
+def finish(name, process, log, vdd=None):
+    """Wait for a run and return its log, or fail on any sign of a failed simulation, or on an
+    operating point outside the rails of vdd (the corner's supply unless given)."""
     code = process.wait()
     log.close()
     output = Path(log.name).read_text(errors="replace")
@@ -96,14 +191,23 @@ def finish(name, process, log):
     if code != 0 or failed:
         reason = failed.group(0) if failed else f"exit {code}"
         raise BenchError(f"ngspice failed in {name} ({reason}); see {log.name}")
+    deck = Path(log.name).with_suffix(".spice")
+    try:
+        from_state = re.search(r"^\s*tran\b.*\buic\b", deck.read_text(), re.I | re.M) is not None
+    except OSError as error:
+        raise BenchError(f"cannot read the deck of {name}: {error}") from error
+    try:
+        check_rails(output, supply() if vdd is None else vdd, from_state)
+    except BenchError as error:
+        raise BenchError(f"{name}: {error}; see {log.name}") from error
     return output
 
 
-def run(workdir, name, text):
-    return finish(name, *start(workdir, name, text))
+def run(workdir, name, text, vdd=None):
+    return finish(name, *start(workdir, name, text), vdd=vdd)
 
 
-def run_all(workdir, decks, jobs):
+def run_all(workdir, decks, jobs, vdd=None):
     """Run named decks, (name, text) each, at most jobs at once, in order. Fails on the first
     failed simulation."""
     pending, running = list(decks), []
@@ -111,4 +215,4 @@ def run_all(workdir, decks, jobs):
         while pending and len(running) < jobs:
             name, text = pending.pop(0)
             running.append((name, *start(workdir, name, text)))
-        finish(*running.pop(0))
+        finish(*running.pop(0), vdd=vdd)

@@ -8,15 +8,92 @@ import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 
+GOOD = "title\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n" + "\n".join(spice.operating_point()) + \
+    "\nprint v(a)\n.endc\n.end\n"
+
+TRANSIENT_LOG = """
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+xpll.xpump.s1                             0.31
+xpll.xpump.g2                          {g2}
+vsupply#branch                        -0.0021
+xpll.xvco_bank.offset_mhz                 152
+
+No. of Data Rows : 59
+"""
+
+
 def test_failed_simulation_fails_the_run(tmp_path):
     deck = "title\nV1 a 0 1\nR1 a 0 1k\nXnone a 0 nosuchcell\n.end\n"
     with pytest.raises(BenchError):
-        spice.run(tmp_path, "bad", deck)
+        spice.run(tmp_path, "bad", deck, vdd=1.8)
 
 
 def test_good_run_returns_its_log(tmp_path):
-    deck = "title\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
-    assert "v(a) = 1" in spice.run(tmp_path, "good", deck)
+    assert "v(a) = 1" in spice.run(tmp_path, "good", GOOD, vdd=1.8)
+
+
+# RAILS
+
+def test_initial_solution_inside_the_rails_passes():
+    spice.check_rails(TRANSIENT_LOG.format(g2="1.9"), 1.8)
+    nodes = spice.operating_points(TRANSIENT_LOG.format(g2="1.9"))[0]
+    assert nodes["xpll.xpump.g2"] == pytest.approx(1.9)
+    assert "vsupply#branch" not in nodes
+
+
+@pytest.mark.parametrize("g2", ["407", "2.2", "-0.45"])
+def test_node_outside_the_rails_fails_and_is_named(g2):
+    with pytest.raises(BenchError, match="xpll.xpump.g2"):
+        spice.check_rails(TRANSIENT_LOG.format(g2=g2), 1.8)
+
+
+def test_garbled_node_line_fails():
+    with pytest.raises(BenchError, match="cannot be read"):
+        spice.check_rails(TRANSIENT_LOG.format(g2="1.9 V x"), 1.8)
+    with pytest.raises(BenchError, match="cannot be read"):
+        spice.check_rails(TRANSIENT_LOG.format(g2="high"), 1.8)
+
+
+def test_log_with_no_operating_point_fails_unless_started_from_a_state():
+    with pytest.raises(BenchError, match="no operating point"):
+        spice.check_rails("No. of Data Rows : 59\n", 1.8)
+    spice.check_rails("No. of Data Rows : 59\n", 1.8, starts_from_state=True)
+
+
+def test_printed_operating_point_is_checked_and_needs_its_end():
+    log = f"{spice.OP_BEGIN}\nNo. of Data Rows : 1\na = 1.0\nb = 2.5\nv1#branch = -1e-3\n{spice.OP_END}\n"
+    with pytest.raises(BenchError, match="b at 2.5"):
+        spice.check_rails(log, 1.8)
+    spice.check_rails(log, 2.5)
+    with pytest.raises(BenchError, match="no end"):
+        spice.check_rails(log.replace(spice.OP_END, ""), 2.5)
+
+
+def test_run_fails_on_a_node_outside_the_rails(tmp_path):
+    deck = GOOD.replace("V1 a 0 1", "V1 a 0 2.5")
+    with pytest.raises(BenchError, match="outside the rails"):
+        spice.run(tmp_path, "high", deck, vdd=1.8)
+    spice.run(tmp_path, "high_supply", deck, vdd=2.5)
+
+
+def test_transient_prints_its_initial_solution(tmp_path):
+    deck = "title\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 1n 5n\n.endc\n.end\n"
+    spice.run(tmp_path, "tran", deck, vdd=1.8)
+    with pytest.raises(BenchError, match="outside the rails"):
+        spice.run(tmp_path, "tran_low", deck, vdd=0.5)
+
+
+def test_supply_comes_from_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    assert spice.supply() == pytest.approx(1.71)
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(BenchError, match="SIGNOFF_VDD"):
+        spice.supply()
 
 
 def test_two_cores_run_one_simulation_at_a_time():
@@ -25,10 +102,9 @@ def test_two_cores_run_one_simulation_at_a_time():
 
 
 def test_run_all_runs_every_deck_and_fails_on_a_bad_one(tmp_path):
-    good = "title\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
     bad = "title\nV1 a 0 1\nXnone a 0 nosuchcell\n.end\n"
-    spice.run_all(tmp_path, [("one", good), ("two", good), ("three", good)], 2)
+    spice.run_all(tmp_path, [("one", GOOD), ("two", GOOD), ("three", GOOD)], 2, vdd=1.8)
     for name in ("one", "two", "three"):
         assert "v(a) = 1" in (tmp_path / f"{name}.log").read_text()
     with pytest.raises(BenchError):
-        spice.run_all(tmp_path, [("four", good), ("five", bad)], 2)
+        spice.run_all(tmp_path, [("four", GOOD), ("five", bad)], 2, vdd=1.8)
