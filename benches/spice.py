@@ -134,22 +134,31 @@ def _garbled(line):
     raise BenchError(f"an operating point line cannot be read: {line.strip()!r}")
 
 
-def check_rails(output, vdd, starts_from_state=False):
+def check_rails(output, vdd, starts_from_state=False, pinned=()):
     """Fail on a node more than RAIL_MARGIN outside 0 to vdd in any operating point of a log.
 
     A run with no operating point fails too, unless it starts from a state that the bench set
-    (a transient with uic).
+    (a transient with uic). Nodes pinned by .ic to a state of an earlier transient hold that
+    run's waveform, which an oscillating tank takes past the rails, so only the nodes that
+    Newton solved are checked.
     """
     tables = operating_points(output)
     if not tables and not starts_from_state:
         raise BenchError("the log holds no operating point to check against the rails")
+    pinned = {name.lower() for name in pinned}
     for nodes in tables:
         for name, value in nodes.items():
-            if NOT_VOLTAGES.search(name):
+            if NOT_VOLTAGES.search(name) or name.lower() in pinned:
                 continue
             if not -RAIL_MARGIN <= value <= vdd + RAIL_MARGIN:
                 raise BenchError(f"the operating point puts {name} at {value:.4g} V, outside the "
                                  f"rails of 0 to {vdd:g} V")
+
+
+def pinned_nodes(deck):
+    """Nodes that a deck's .ic lines set."""
+    return re.findall(r"\bv\(([^)\s]+)\)\s*=", "\n".join(
+        line for line in deck.splitlines() if line.strip().lower().startswith(".ic")), re.I)
 
 
 def supply():
@@ -193,11 +202,12 @@ def finish(name, process, log, vdd=None):
         raise BenchError(f"ngspice failed in {name} ({reason}); see {log.name}")
     deck = Path(log.name).with_suffix(".spice")
     try:
-        from_state = re.search(r"^\s*tran\b.*\buic\b", deck.read_text(), re.I | re.M) is not None
+        text = deck.read_text()
     except OSError as error:
         raise BenchError(f"cannot read the deck of {name}: {error}") from error
+    from_state = re.search(r"^\s*tran\b.*\buic\b", text, re.I | re.M) is not None
     try:
-        check_rails(output, supply() if vdd is None else vdd, from_state)
+        check_rails(output, supply() if vdd is None else vdd, from_state, pinned_nodes(text))
     except BenchError as error:
         raise BenchError(f"{name}: {error}; see {log.name}") from error
     return output

@@ -52,6 +52,24 @@ def test_node_outside_the_rails_fails_and_is_named(g2):
         spice.check_rails(TRANSIENT_LOG.format(g2=g2), 1.8)
 
 
+def test_nodes_pinned_to_an_earlier_state_are_left_out():
+    log = TRANSIENT_LOG.format(g2="-0.45")
+    spice.check_rails(log, 1.8, pinned=["xpll.xpump.g2"])
+    with pytest.raises(BenchError, match="xpll.xpump.g2"):
+        spice.check_rails(log, 1.8, pinned=["xpll.xpump.s1"])
+    deck = "t\n.ic v(xpll.xpump.g2)=-0.45 v(vtune)=0.9\n.IC V(xpll.p)=1.5\nV1 a 0 1\n"
+    assert spice.pinned_nodes(deck) == ["xpll.xpump.g2", "vtune", "xpll.p"]
+    assert spice.pinned_nodes("t\nV1 a 0 1\n* .ic v(x)=1\n") == []
+
+
+def test_run_does_not_check_a_pinned_node(tmp_path):
+    deck = ("title\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1p\nC2 b c 1p\nR2 c 0 1meg\n.ic v(c)=-0.6\n"
+            ".control\ntran 1p 5p\n.endc\n.end\n")
+    spice.run(tmp_path, "pinned", deck, vdd=1.8)
+    with pytest.raises(BenchError, match="outside the rails"):
+        spice.run(tmp_path, "unpinned", deck.replace(".ic v(c)=-0.6", ".ic v(a)=1"), vdd=0.5)
+
+
 def test_garbled_node_line_fails():
     with pytest.raises(BenchError, match="cannot be read"):
         spice.check_rails(TRANSIENT_LOG.format(g2="1.9 V x"), 1.8)
