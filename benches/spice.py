@@ -185,8 +185,12 @@ def start(workdir, name, text):
     path = Path(workdir) / f"{name}.spice"
     path.write_text(text)
     log = open(Path(workdir) / f"{name}.log", "w")
+    # ngspice's notes on stderr are unbuffered and land inside buffered printed lines, so they
+    # go to a file of their own, which finish appends to the log
+    errors = open(Path(workdir) / f"{name}.stderr", "w")
     process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=workdir, stdout=log,
-                               stderr=subprocess.STDOUT)
+                               stderr=errors)
+    process.errors = errors
     return process, log
 
 
@@ -195,7 +199,14 @@ def finish(name, process, log, vdd=None):
     operating point outside the rails of vdd (the corner's supply unless given)."""
     code = process.wait()
     log.close()
+    process.errors.close()
+    errors = Path(process.errors.name)
     output = Path(log.name).read_text(errors="replace")
+    notes = errors.read_text(errors="replace")
+    if notes:
+        output += "\n" + notes
+        Path(log.name).write_text(output)
+    errors.unlink()
     failed = re.search(FATAL, output, re.I | re.M)
     if code != 0 or failed:
         reason = failed.group(0) if failed else f"exit {code}"
