@@ -353,6 +353,35 @@ At a fixed leg current I, a mirror node with capacitance proportional to WL sett
 
 In the clean-clone runs at commit 918758d, mismatch sample 7 of bench sampler at ss gave no figure, and the row static_phase_error reports the error beside its pending entry. The pump's charge a reference period is 104.5 fC with its output held at 0.35 V and 77.0 fC at vdd − 0.35 V, and it moves by under 0.1 fC between held inputs of −72 and +41 mV, about a tenth of the nominal gain. Its zero-charge level then lies beyond the held swing of 0.60 V, and the bench stops, as it must. The same sample number gave a figure at commit 2bb2442 and none at commit f82e0f5, which split the filter's resistor into eight segments and shortened Rgear (signoff sim of bench sampler at ss with seven samples, at both commits). Gear is low in that bench, so Rgear is isolated by its switches. We have not traced whether the draw of the kit's mismatch model moved with the new devices or the pump itself failed, and the sample stays listed under static_phase_error.
 
+## Folded gm_pump (row static_phase_error)
+
+gm_pump is now a folded cascode. The input drains go into the sources of the PMOS cascodes, which static fold sources of 2.1 µA feed, so the PMOS diode loads and both PMOS mirrors are gone from the signal path. Side 1 reaches out through the only signal mirror, an NMOS mirror with 64 kΩ source resistors that the gear shorts, and side 2 reaches out directly. The fold sources and the tails never carry signal, so they are long for matching. Rgear's island is held at vss out of gear, the NMOS degeneration nodes carry a reverse-biased junction clamp against the resistor's false root, and an 80 fF MIM across Rgear is a lead that makes up for the mirror delay in gear.
+
+The figures are schematic, from experiment decks of the pump alone that were not committed: a DC deck (ideal 5 µA bias, held inputs at 0.9 V, out at 0.9 V, seeds 1 to 30 of the kit's mismatch model at tt, offset as output current over gm), the step deck of the section above with eight settled cycles before each step, and blockparams' pump deck on kit corner headers (tank level 0.953, 0.865 and 1.039 V), all at commit 2df0e8a against the pump of commit 00f4f9d.
+
+| Figure | Before | Now |
+|---|---|---|
+| DC offset sigma, tt, 30 seeds | 88.1 mV | 40.6 mV |
+| gm, pump deck, tt / ss / ff | 0.887 / 0.732 / 1.090 µS | 0.893 / 0.744 / 1.095 µS |
+| Gear ratio, tt / ss / ff | 28.0 / 26.0 / 29.7 | 28.7 / 26.1 / 30.9 |
+| First window in gear, 0.1 V, tt / ss / ff | 0.84 / 0.80 / 0.87 | 1.02 / 1.02 / 1.02 |
+| First window, 0.3 V, + and −, tt | 0.99 / 1.03 | 1.17 / 1.09 |
+| First window, 0.6 V, + and −, tt | 0.86 / 0.94 | 1.25 / 0.96 |
+| First window, 0.3 V, + and −, ss | 0.91 / 0.95 | 1.26 / 0.97 |
+| First window, 0.6 V, + and −, ss | 0.79 / 0.82 | 1.18 / 0.69 |
+| First window, 0.6 V, + and −, ff | 0.89 / 0.93 | 1.11 / 1.08 |
+| Output resistance, normal / gear, 110 °C (gm_pump_rout at tt) | | 20.3 / 1.79 MΩ |
+
+Every operating point of these runs, and those with en, gate and the bias low, lies within the rails.
+
+Attempts on the way:
+
+1. lvt PMOS loads with source resistors, keeping the structure. The lvt diode is 0.5 V lower than the standard one, so 0.2 to 0.4 V of degeneration fits at the input drains, and the DC sigma fell to 45 to 51 mV. It was not kept. The lvt threshold sigma is 1.86 times the standard one, the output leg allows only about 0.12 V of degeneration within 0.35 V of vdd, and the degenerated cascode bias could not take back the charge of the switched cascode gates, so pbc climbed every window and gm fell to 0.005 µS.
+2. Folded cascode with resistor-degenerated fold sources. Newton found a false root with the fold sources' resistors at −68 kV in the step deck, so the fold sources are long devices without resistors.
+3. Folded cascode with smaller NMOS mirrors and no degeneration settled best (first window 0.95 to 1.01 at tt) but gave 66 mV. The NMOS mirror's degeneration slows side 1, because its gate node's capacitance other than Cgs is charged through gm/(1 + gm R). NMOS 3 by 1 µm with 30 µm of resistor is the compromise, and larger tails add the drain capacitance that lifts the first window.
+
+Still open: the offset is 40.6 mV against the 35 mV aimed at, the NMOS mirror being the largest term (about 25 mV) and the tails the next. In the normal gear the first window after a positive step carries 9 to 26% more than the settled charge at tt and ss, and 31% less after a negative 0.6 V step at ss, where the low-side source slews on the tail current alone. The second window at ss is 1.2 to 1.4. The crossings run, the block deck of the pump and the gear's linear range were not done for this revision.
+
 ## Top end at ss (review X13)
 
 The top end at ss had 7 MHz above tune_high (3.287 GHz), so the bank was widened at the top by a smaller fixed MIM and larger bank sections, which hold the bottom at ff. Each sizing was first tried on an AC run of the bank alone, whose change in differential capacitance at every code moved the last tuning tables, and the prediction came within 3 MHz of the tuning runs at ss and ff. The figures below are from bench model's tuning runs (`characterise.py model --tuning-only` on signoff's corner header), schematic.
