@@ -74,12 +74,17 @@ DETECTOR_TRACK = (0.1e-9, 1.2e-9)
 DETECTOR_BREAK = 2 * VCO_PERIOD / 50
 DETECTOR_STEP = 2 * VCO_PERIOD / 50
 SAMPLE_DELAY_SPREAD = 10e-12    # samp's edge moves only with the switches' load over the phase
-PUMP_HOLD = 0.1                  # V differential on the pump inputs in the gm runs
-# Cycles at each polarity, the last one measured. The second window after a held-input step
-# carries 15 to 23% more than the settled charge, and after three cycles the gm still read 5%
-# high at ss, where the loop in lock sees held samples that barely move from cycle to cycle.
-PUMP_CYCLES = 8
-
+# The pump's staircase holds each differential level for PUMP_CYCLES reference cycles and
+# measures the last. The levels run as a power of 1.5 of their index, so the smallest, near 0.1 V,
+# gives the slope at zero that the small-signal figures use, and the steps grow towards the
+# swing, where the curve flattens. A step of the staircase is a small part of the whole swing,
+# so the pump's settling error after each step stays a share of that step.
+PUMP_LEVELS = 4                  # a side of zero, each gear
+PUMP_SPACING = 1.5
+PUMP_CYCLES = 2
+PUMP_FINE_SPAN = (-0.3e-9, 1.2e-9)   # about each reference edge, where the window and inputs switch
+PUMP_FINE_STEP = 20e-12
+PUMP_COARSE_STEP = 200e-12
 # DIVIDER
 DIVIDER_STOP = 36e-9
 DIVIDER_FROM = 12e-9
@@ -522,28 +527,49 @@ def sample_delay(vectors, vdd, zero_phase, period=VCO_PERIOD):
 
 # PUMP
 
-def pump_schedule():
-    """Gear and held input of each cycle: both polarities in the normal gear, then in the gear."""
-    steps = [(0, PUMP_HOLD), (0, -PUMP_HOLD), (1, PUMP_HOLD), (1, -PUMP_HOLD)]
-    return [step for step in steps for _ in range(PUMP_CYCLES)]
+def pump_levels(swing):
+    """Held differential levels of the staircase, rising from -swing to +swing through zero."""
+    if not swing > 0:
+        raise BenchError(f"the pump's staircase needs a positive swing, not {swing}")
+    shares = (np.arange(1, PUMP_LEVELS + 1) / PUMP_LEVELS) ** PUMP_SPACING
+    return np.concatenate((-swing * shares[::-1], [0.0], swing * shares))
 
 
-def pump_deck(corner, cells, tank_dc):
+def pump_schedule(swing):
+    """Gear, held level and level index of each cycle, with None for a cycle not measured.
+
+    The normal gear climbs the staircase and the gear comes back down it, so the gear switches
+    at the top level, where a lead-in of one level's cycles takes up the switch.
+    """
+    levels = pump_levels(swing)
+    order = list(range(levels.size))
+    schedule = []
+    for gear, indices in ((0, order), (1, order[::-1])):
+        if gear:
+            schedule += [(gear, levels[indices[0]], None)] * PUMP_CYCLES
+        for index in indices:
+            schedule += [(gear, levels[index], index)] * PUMP_CYCLES
+    return schedule
+
+
+def pump_deck(corner, cells, tank_dc, swing):
     """gm_pump with held inputs from sources about the tank's DC level, as the sampler holds them,
     its window from ref_buf, out held at mid-supply."""
     vdd = corner.vdd
-    schedule = pump_schedule()
+    schedule = pump_schedule(swing)
     stop = DETECTOR_FIRST + len(schedule) * REFERENCE_PERIOD + 1e-9
-    positive = [(0.0, tank_dc)]
-    negative = [(0.0, tank_dc)]
-    gear = [(0.0, 0.0)]
-    for index, (high, held) in enumerate(schedule):
+    first_gear, first_held, _ = schedule[0]
+    positive = [(0.0, tank_dc + first_held / 2)]
+    negative = [(0.0, tank_dc - first_held / 2)]
+    gear = [(0.0, vdd * first_gear)]
+    for index, (high, held, _) in enumerate(schedule):
         # inputs change just after the reference edge, while the window is shut
         start = DETECTOR_FIRST + index * REFERENCE_PERIOD + 0.1e-9
         positive += [(start, positive[-1][1]), (start + 0.2e-9, tank_dc + held / 2)]
         negative += [(start, negative[-1][1]), (start + 0.2e-9, tank_dc - held / 2)]
         gear += [(start, gear[-1][1]), (start + 0.2e-9, vdd * high)]
-    lines = header_lines(corner, "gm_pump effective transconductance and window") + [
+    edges = DETECTOR_FIRST + REFERENCE_PERIOD * np.arange(len(schedule) + 1)
+    lines = header_lines(corner, "gm_pump charge a reference period over a staircase of held levels") + [
         *supplied_reference(vdd, cells),
         reference_buffer(cells),
         "Cref_clk ref_clk 0 30f",
@@ -553,32 +579,56 @@ def pump_deck(corner, cells, tank_dc):
         "Xpump vdd 0 sp sn gate en gear out ib_pump gm_pump",
         f"Vout out 0 {vdd / 2}",
         "",
+        "* FINE STEPS ABOUT EACH REFERENCE EDGE",
+        *spice.fine_steps([(edge + PUMP_FINE_SPAN[0], edge + PUMP_FINE_SPAN[1]) for edge in edges
+                           if edge + PUMP_FINE_SPAN[1] < stop], PUMP_FINE_STEP),
+        "",
     ]
     saved = ["v(gate)", "v(ref_in)", "i(vout)"]
-    return "\n".join(lines + transient(20e-12, stop, "RAWFILE", saved)) + "\n", saved, stop
+    return "\n".join(lines + transient(PUMP_COARSE_STEP, stop, "RAWFILE", saved)) + "\n", saved, stop
 
 
-def pump_figures(vectors, vdd):
-    """Effective gm over a reference period in each gear, and the window length."""
+def pump_charges(vectors, vdd, schedule):
+    """Charge into out over each reference period of the run, from one edge to the next."""
     time = vectors["time"]
     edges = loopmeas.crossings(time, vectors["v(ref_in)"], vdd / 2)
-    schedule = pump_schedule()
     if edges.size < len(schedule):
         raise BenchError(f"{edges.size} reference edges in the pump run, {len(schedule)} expected")
-    current = {}
-    for index, (gear, held) in enumerate(schedule):
-        if index % PUMP_CYCLES != PUMP_CYCLES - 1:
-            continue
-        start = edges[index]
+    charges = []
+    for start in edges[:len(schedule)]:
         stop = start + REFERENCE_PERIOD
         if stop > time[-1]:
             raise BenchError("the pump run ends inside its last cycle")
         inside = (time >= start) & (time <= stop)
+        grid = np.concatenate(([start], time[inside], [stop]))
         # i(vout) is positive when the pump sources current into out
-        current[(gear, held)] = float(np.trapezoid(vectors["i(vout)"][inside], time[inside])) / REFERENCE_PERIOD
-    gm = {gear: (current[(gear, PUMP_HOLD)] - current[(gear, -PUMP_HOLD)]) / (2 * PUMP_HOLD)
-          for gear in (0, 1)}
+        charges.append(float(np.trapezoid(np.interp(grid, time, vectors["i(vout)"]), grid)))
+    return np.array(charges)
+
+
+def pump_figures(vectors, vdd, swing):
+    """Charge a reference period against the held level in each gear, the slopes at zero, and
+    the window length."""
+    schedule = pump_schedule(swing)
+    levels = pump_levels(swing)
+    charges = pump_charges(vectors, vdd, schedule)
+    table = np.full((2, levels.size), np.nan)
+    change = np.zeros((2, levels.size))
+    for cycle, (gear, _, index) in enumerate(schedule):
+        last = cycle + 1 == len(schedule) or schedule[cycle + 1] != schedule[cycle]
+        if index is None or not last:
+            continue
+        table[gear, index] = charges[cycle]
+        if PUMP_CYCLES > 1:
+            change[gear, index] = abs(charges[cycle] - charges[cycle - 1])
+    middle = PUMP_LEVELS
+    smallest = levels[middle + 1]
+    gm = (table[:, middle + 1] - table[:, middle - 1]) / (2 * smallest * REFERENCE_PERIOD)
+    swing_gm = (table[:, -1] - table[:, 0]) / (2 * swing * REFERENCE_PERIOD)
+    if not np.all(gm > 0) or not np.all(swing_gm > 0):
+        raise BenchError(f"a positive held sample does not source current into out (gm {gm})")
     windows = []
+    time = vectors["time"]
     rising = loopmeas.crossings(time, vectors["v(gate)"], vdd / 2, rising=True)
     falling = loopmeas.crossings(time, vectors["v(gate)"], vdd / 2, rising=False)
     for start in rising:
@@ -587,15 +637,23 @@ def pump_figures(vectors, vdd):
             windows.append(after[0] - start)
     if len(windows) < 2:
         raise BenchError("the pump window did not open and close twice")
-    if gm[0] <= 0 or gm[1] <= 0:
-        raise BenchError(f"a positive held sample does not source current into out (gm {gm})")
-    return {
-        "gm_normal_s": gm[0],
-        "gm_gear_s": gm[1],
-        "gm_gear_ratio": gm[1] / gm[0],
-        "gm_offset_a": (current[(0, PUMP_HOLD)] + current[(0, -PUMP_HOLD)]) / 2,
+    figures = {
+        "gm_normal_s": float(gm[0]),
+        "gm_gear_s": float(gm[1]),
+        "gm_gear_ratio": float(gm[1] / gm[0]),
+        "gm_normal_swing_s": float(swing_gm[0]),
+        "gm_gear_swing_s": float(swing_gm[1]),
+        "gm_gear_swing_ratio": float(swing_gm[1] / gm[0]),
+        "gm_offset_a": float(table[0, middle] / REFERENCE_PERIOD),
+        # the last cycle's change from the one before, as a share of the gear's whole span
+        "gm_settling_pct": float(100 * np.max(change / np.abs(table[:, -1:] - table[:, :1]))),
         "pump_window_s": float(np.median(windows)),
     }
+    for index, level in enumerate(levels):
+        figures[f"pump_held_v_{index}"] = float(level)
+        figures[f"pump_charge_normal_c_{index}"] = float(table[0, index])
+        figures[f"pump_charge_gear_c_{index}"] = float(table[1, index])
+    return figures
 
 
 # LOOP FILTER
@@ -736,46 +794,114 @@ def vtune_load_figures(values, frequency=LOAD_HZ, hold=FILTER_HOLD_OHMS):
 
 
 # HELPER PUMP
+# One run sweeps vtune and c1 together from rail to rail in each gear, with up, dn or neither
+# held high, so every output's current comes against its own output voltage. The levels fall on
+# mid-window exactly, where the run gives the figures that the model took before the tables.
+HELPER_STEPS = 36
+HELPER_SIDES = (("up", 1, 0), ("dn", 0, 1), ("idle", 0, 0))
+HELPER_GEARS = (("normal", 0), ("gear", 1))
 
-def helper_deck(corner, cells, level=None):
-    """fll_cp's output currents with up or dn held high, in each gear, with vtune and c1 held at
-    level (mid-window unless given)."""
+
+def helper_levels(vdd):
+    return vdd * np.arange(HELPER_STEPS + 1) / HELPER_STEPS
+
+
+def helper_deck(corner, cells):
+    """fll_cp with vtune and c1 swept together over the supply in each gear and state of up and
+    dn. Each sweep writes its own raw file, named HELPERRAW_SIDE_GEAR in the text."""
     vdd = corner.vdd
-    level = vdd / 2 if level is None else level
-    lines = header_lines(corner, "fll_cp output currents") + [
+    lines = header_lines(corner, "fll_cp output currents from rail to rail") + [
         f"Vsupply vdd 0 {vdd}",
         f"Ven en 0 {vdd}",
         bias_line(cells),
         "Vup up 0 0",
         "Vdn dn 0 0",
         "Vgear gear 0 0",
-        f"Vtune vtune 0 {level}",
-        f"Vc1 c1 0 {level}",
+        f"Vlevel level 0 {vdd / 2}",
+        "Vtune vtune level 0",
+        "Vc1 c1 level 0",
         "Xhelper vdd 0 up dn en gear vtune c1 ib_cp fll_cp",
         ".control",
         "set num_threads=1",
+        "set filetype=binary",
     ]
-    names = []
-    for gear, gate in (("normal", 0), ("gear", vdd)):
-        lines.append(f"alter vgear dc={gate}")
-        for side, up, dn in (("up", vdd, 0), ("dn", 0, vdd), ("idle", 0, 0)):
-            lines += [f"alter vup dc={up}", f"alter vdn dc={dn}", "op", *spice.operating_point(),
-                      "let vtune_a = i(vtune)", "let c1_a = i(vc1)",
-                      f"echo \"{side}_{gear}_vtune_a = $&vtune_a\"",
-                      f"echo \"{side}_{gear}_c1_a = $&c1_a\""]
-            names += [f"{side}_{gear}_vtune_a", f"{side}_{gear}_c1_a"]
+    # the sweeps' own raw files give every level's nodes for the rails' check, and this one
+    # operating point gives the run's log the table that every run's check reads
+    lines += ["op", *spice.operating_point()]
+    for gear, high in HELPER_GEARS:
+        lines.append(f"alter vgear dc={vdd * high}")
+        for side, up, dn in HELPER_SIDES:
+            lines += [f"alter vup dc={vdd * up}", f"alter vdn dc={vdd * dn}",
+                      f"dc vlevel 0 {vdd} {vdd / HELPER_STEPS:.9g}",
+                      f"write HELPERRAW_{side}_{gear} all"]
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", names
+    return "\n".join(lines) + "\n"
 
 
-def helper_figures(values):
-    """Up and dn currents of each output, as magnitudes, and the share that goes to vtune.
+def within_rails(voltages, vdd, run, margin=spice.RAIL_MARGIN):
+    """Fail a run that puts any node more than margin outside the rails."""
+    for name, values in voltages.items():
+        if np.min(values) < -margin or np.max(values) > vdd + margin:
+            raise BenchError(f"{run} puts {name} at {np.min(values):.3g} to {np.max(values):.3g} V, "
+                             f"outside the rails by more than {margin} V")
+
+
+def helper_sweeps(corner, cells, workdir):
+    """Currents into the holding sources of vtune and c1 over the levels, keyed by side and gear."""
+    text = helper_deck(corner, cells)
+    raws = {(side, gear): Path(workdir) / f"helper_{side}_{gear}.raw"
+            for gear, _ in HELPER_GEARS for side, _, _ in HELPER_SIDES}
+    for (side, gear), raw in raws.items():
+        text = text.replace(f"HELPERRAW_{side}_{gear}", str(raw))
+        if raw.exists():
+            raw.unlink()
+    spice.run(workdir, "helper", text)
+    levels = helper_levels(corner.vdd)
+    sweeps = {}
+    for key, raw in raws.items():
+        try:
+            kinds = loopmeas.raw_variables(raw)
+            vectors = loopmeas.read_raw(raw, list(kinds))
+        except loopmeas.MeasureError as error:
+            raise BenchError(f"helper sweep {key}: {error}") from error
+        # the first vector is the sweep's scale
+        scale = next(iter(kinds))
+        within_rails({name: values for name, values in vectors.items()
+                      if kinds[name] == "voltage" and name != scale}, corner.vdd, "helper")
+        swept = vectors[scale]
+        if swept.size != levels.size or np.max(np.abs(swept - levels)) > 1e-6:
+            raise BenchError(f"helper sweep {key} did not step through the {levels.size} levels")
+        sweeps[key] = {"vtune": vectors["i(vtune)"], "c1": vectors["i(vc1)"]}
+    return sweeps
+
+
+def helper_table(sweeps, vdd):
+    """fll_cp's up and dn currents of each output and gear at every level, and the mid-window
+    figures with their checks.
 
     i(vtune) is the current into the holding source's positive terminal, so up (which sinks
     from the node) reads negative and dn (which sources into it) reads positive.
     """
+    levels = helper_levels(vdd)
+    rows = []
+    for index in range(levels.size):
+        values = {}
+        for (side, gear), currents in sweeps.items():
+            for output in ("vtune", "c1"):
+                values[f"{side}_{gear}_{output}_a"] = float(currents[output][index])
+        rows.append(values)
+    figures = helper_figures(rows[HELPER_STEPS // 2])
+    for index, level in enumerate(levels):
+        figures[f"fll_cp_v_{index}"] = float(level)
+        for name, value in helper_currents(rows[index]).items():
+            figures[f"{name}_{index}"] = value
+    return figures
+
+
+def helper_figures(values):
+    """Up and dn currents of each output, as magnitudes, and the share that goes to vtune."""
     figures = {}
-    for gear in ("normal", "gear"):
+    for gear, _ in HELPER_GEARS:
         for output in ("vtune", "c1"):
             idle = values[f"idle_{gear}_{output}_a"]
             up = idle - values[f"up_{gear}_{output}_a"]
@@ -792,23 +918,21 @@ def helper_figures(values):
     return figures
 
 
-# WIDENED WINDOW
-# The acquisition overshoots the control window, so fll_cp and the filter's gear switch must
-# still work at the ends of the window widened by the overshoot. vtune and c1 are held there
-# together, which is the harder case, since c1 overshoots less than vtune.
-
 def helper_currents(values):
     """fll_cp's up and dn currents of each output and gear, as helper_figures names them, but
-    with no check of their sign, because a source that runs out of headroom is what the check
-    looks for."""
+    with no check of their sign, because a source runs out of headroom near the rails."""
     figures = {}
-    for gear in ("normal", "gear"):
+    for gear, _ in HELPER_GEARS:
         for output in ("vtune", "c1"):
             idle = values[f"idle_{gear}_{output}_a"]
             figures[f"fll_up_{output}_{gear}_a"] = idle - values[f"up_{gear}_{output}_a"]
             figures[f"fll_dn_{output}_{gear}_a"] = values[f"dn_{gear}_{output}_a"] - idle
     return figures
 
+
+# WIDENED WINDOW
+# The filter's gear switch must still work where acquisition takes vtune past the control
+# window. fll_cp's outputs there come from its table.
 
 def widened_ratios(middle, ends):
     """Each figure at each end as a share of its value at mid-window, in percent."""
@@ -822,7 +946,7 @@ def widened_ratios(middle, ends):
 
 
 def widened_window(corner, workdir, low, high):
-    """fll_cp's currents and the filter's resistors at vtune = low and high, against mid-window.
+    """The filter's resistors at vtune = low and high, against mid-window.
 
     Returns the ratios in percent, keyed by figure and end.
     """
@@ -832,13 +956,10 @@ def widened_window(corner, workdir, low, high):
     workdir, cells = run_folder(corner, workdir)
     results = {}
     for end, level in (("middle", vdd / 2), ("low", low), ("high", high)):
-        text, names = helper_deck(corner, cells, level)
-        helper = helper_currents(printed(simulate(workdir, f"helper_{end}", text), names,
-                                         f"helper_{end}"))
         text, names = filter_deck(corner, cells, level)
         elements = filter_figures(printed(simulate(workdir, f"filter_{end}", text), names,
                                           f"filter_{end}"))
-        results[end] = {**helper, "r_ohm": elements["r_ohm"], "r_gear_ohm": elements["r_gear_ohm"]}
+        results[end] = {"r_ohm": elements["r_ohm"], "r_gear_ohm": elements["r_gear_ohm"]}
     middle = results.pop("middle")
     return widened_ratios(middle, results)
 
@@ -1038,13 +1159,14 @@ def measure_parameters(corner, workdir, swing=SWING, tank_dc=None, jobs=JOBS, tr
                                   detector_measure),
         "pfd": transient_run("pfd", lambda: pfd_deck(corner, cells),
                              lambda vectors, vdd: pfd_figures(pfd_cycles(vectors, vdd))),
-        "pump": transient_run("pump", lambda: pump_deck(corner, cells, tank_dc), pump_figures),
+        "pump": transient_run("pump", lambda: pump_deck(corner, cells, tank_dc, swing),
+                              lambda vectors, vdd: pump_figures(vectors, vdd, swing)),
         "divider": transient_run("divider", lambda: divider_deck(corner, cells, swing),
                                  divider_figures),
         "realign": transient_run("realign", lambda: realign_deck(corner, cells, swing),
                                  realign_figures),
         "filter": printed_run("filter", lambda: filter_deck(corner, cells), filter_figures),
-        "helper": printed_run("helper", lambda: helper_deck(corner, cells), helper_figures),
+        "helper": lambda: helper_table(helper_sweeps(corner, cells, workdir), vdd),
         "vtune_load": printed_run("vtune_load", lambda: vtune_load_deck(corner, cells),
                                   vtune_load_figures),
     }

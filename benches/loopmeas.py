@@ -59,6 +59,31 @@ def read_raw(path, names):
     return vectors
 
 
+def raw_variables(path):
+    """Names and kinds (voltage, current, time and so on) of the vectors in a raw file, in order."""
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary raw file")
+    kinds = {}
+    in_variables = False
+    for line in data[:marker].decode("latin-1").splitlines():
+        if line.startswith("Variables:"):
+            in_variables = True
+        elif in_variables and line.strip():
+            fields = line.split()
+            if len(fields) < 3:
+                raise MeasureError(f"{path} has a garbled variable line: {line}")
+            kinds[fields[1].lower()] = fields[2].lower()
+    if not kinds:
+        raise MeasureError(f"{path} lists no vectors")
+    return kinds
+
+
 # EDGES
 
 def crossings(time, signal, level, rising=True):

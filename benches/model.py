@@ -140,6 +140,11 @@ BLOCK_KEYS = {
     "sample_delay_s": "sample_delay_s",
     "realign_offset_s": "realign_offset_s",
 }
+# Block tables behind the model's tables: the axis, then each column as block key and model name
+PUMP_TABLE = ("pump_held_v", {"pump_charge_normal_c": "pump_charge_c_0",
+                              "pump_charge_gear_c": "pump_charge_c_1"})
+HELPER_TABLE = ("fll_cp_v", {key: name for name, key in BLOCK_KEYS.items() if name.startswith("cp_")})
+HELPER_AXIS = "cp_v"
 # A lock-point Kvco from the trims that differs from the table's by more than this is a fault of
 # one of the two runs
 KVCO_RATIO_LIMITS = (0.7, 1.4)
@@ -168,6 +173,44 @@ def lock_kvco_table(vtune, freq, lock_vtune, kvco, table_kvco):
     return centre + (freq - centre) * ratio
 
 
+def block_table(blocks, axis, columns):
+    """A table of the block figures, as its axis and a dict of its columns, each indexed from 0.
+
+    The axis must rise, every column must hold a finite value at every point, and a figure
+    past the last point must not be there.
+    """
+    count = 0
+    while f"{axis}_{count}" in blocks:
+        count += 1
+    if count < 2:
+        raise BenchError(f"the block figures hold no table along {axis}")
+    values = {}
+    for name in (axis, *columns):
+        try:
+            values[name] = np.array([float(blocks[f"{name}_{index}"]) for index in range(count)])
+        except KeyError as error:
+            raise BenchError(f"the table along {axis} misses {error}") from None
+        if f"{name}_{count}" in blocks or not np.all(np.isfinite(values[name])):
+            raise BenchError(f"the table's {name} is garbled")
+    if np.any(np.diff(values[axis]) <= 0):
+        raise BenchError(f"the table's {axis} does not rise")
+    return values.pop(axis), values
+
+
+def table_entries(blocks, table, axis_name):
+    """Model parameters of a block table: the axis under axis_name, each column under its name."""
+    axis, columns = block_table(blocks, table[0], table[1])
+    params = {f"{axis_name}_{index}": float(value) for index, value in enumerate(axis)}
+    for key, name in table[1].items():
+        params.update({f"{name}_{index}": float(value) for index, value in enumerate(columns[key])})
+    return params
+
+
+def helper_table_of(params):
+    """fll_cp's levels and its current tables under the model's names, from model parameters."""
+    return block_table(params, HELPER_AXIS, HELPER_TABLE[1].values())
+
+
 def model_parameters(table, blocks, vdd, track_only=False, lock=None):
     """Model parameters from the corner's tuning table and block figures.
 
@@ -190,6 +233,10 @@ def model_parameters(table, blocks, vdd, track_only=False, lock=None):
     if "vtune_load_f" not in blocks:
         raise BenchError("the block parameters lack vtune_load_f")
     params["c2_f"] += float(blocks["vtune_load_f"])
+    # Large-signal tables of both pumps
+    params.update(table_entries(blocks, PUMP_TABLE, PUMP_TABLE[0]))
+    if not track_only:
+        params.update(table_entries(blocks, HELPER_TABLE, HELPER_AXIS))
     # The pump window closes at the next reference edge
     params["window_start_s"] = 1 / REFERENCE_HZ - params["window_s"]
     if not 0 < params["sample_delay_s"] < params["window_start_s"]:
@@ -621,6 +668,57 @@ def overshoot(figures, vdd):
     return max(high - (vdd - edge), edge - low)
 
 
+def acquisition_ranges(figures, before_only=False):
+    """Lowest and highest vtune and c1 that a model run reached while acquire or the gear was
+    high, over the whole run or only up to its reference step."""
+    spans = ("before_step",) if before_only else ("before_step", "after_step")
+    ranges = {}
+    for node in ("vtune", "c1"):
+        try:
+            low = min(figures[f"acquisition_{node}_low_{span}"] for span in spans)
+            high = max(figures[f"acquisition_{node}_high_{span}"] for span in spans)
+        except KeyError as error:
+            raise BenchError(f"the model run printed no {error}") from None
+        if not low <= high:
+            raise BenchError(f"the model run's {node} in acquisition spans {low} to {high} V")
+        ranges[node] = (float(low), float(high))
+    return ranges
+
+
+def fll_cp_range(params, ranges):
+    """Least share, in percent, that an output of fll_cp gives of its own mid-window current
+    over the range that its node reached, with the output and the voltage where it falls least.
+
+    acquire holds the gear high, so acquisition is judged on the gear's tables.
+    """
+    levels, columns = helper_table_of(params)
+    middle = params["vdd_v"] / 2
+    least = None
+    for node, output in (("vtune", "prop"), ("c1", "int")):
+        low, high = ranges[node]
+        points = np.concatenate(([low, high], levels[(levels > low) & (levels < high)]))
+        for side in ("up", "dn"):
+            currents = columns[f"cp_{output}_{side}_gear_a"]
+            reference = np.interp(middle, levels, currents)
+            if not reference > 0:
+                raise BenchError(f"fll_cp's gear {side} into {node} gives no current at mid-window")
+            shares = 100 * np.interp(points, levels, currents) / reference
+            index = int(np.argmin(shares))
+            if least is None or shares[index] < least[0]:
+                least = (float(shares[index]), f"{side} into {node}", float(points[index]))
+    return least
+
+
+def range_summary(params, steps):
+    """The least of fll_cp's shares over every run, and the run, output and voltage that set it."""
+    if not steps:
+        raise BenchError("no run to judge fll_cp's range on")
+    shares = [(fll_cp_range(params, case["range"]), case["label"]) for case in steps]
+    (share, output, level), label = min(shares, key=lambda item: item[0][0])
+    return {"fll_cp_range_least_pct": share,
+            "fll_cp_range_case": f"{label}, {output} at {level:.3f} V"}
+
+
 def step_case(vvp, params_path, workdir, freq, offset, step, vdd):
     """Reset to lock through the search, then a reference step. A step that leaves the chosen
     band's range over the control window is run but marked, since only steps inside the band are
@@ -639,6 +737,7 @@ def step_case(vvp, params_path, workdir, freq, offset, step, vdd):
     # hand-over until it leaves the dead zone, which makes the spacing the dead zone itself.
     need = handover_spacing(trace, (FREQUENCY_STEP_AT,), None if inside else FREQUENCY_STEP_AT)
     result = {"reset": reset, "inside": inside, "need": need,
+              "range": acquisition_ranges(trace.figures, before_only=not inside),
               "label": f"band {band} as searched, {step:+.0%} step, {offset * 1e12:.0f} ps offset"}
     if not inside:
         return result
@@ -710,6 +809,7 @@ def relock_case(vvp, params_path, workdir, vtune, freq, vdd, band, frequency, st
     if trace["lock"][-1] < 0.5 or trace["cal_fail"][-1] > 0.5:
         raise BenchError(f"model run {name} is out of lock after the step")
     return {"reset": None, "inside": True, "need": handover_spacing(trace, (RELOCK_STEP_AT,)),
+            "range": acquisition_ranges(trace.figures),
             "step": settling_time(trace["time"], trace["error"], RELOCK_STEP_AT),
             "searches": searches_after(trace, RELOCK_STEP_AT), "vtune": trace["vtune"][-1],
             "overshoot": overshoot(trace.figures, vdd),
@@ -751,8 +851,8 @@ def summary(responses, steps):
 
 
 def widened_window(corner, overshoot_v):
-    """fll_cp's currents and the filter's resistors at the control window's ends widened by the
-    overshoot, printed as the least and most of their shares of the mid-window values."""
+    """The filter's resistors at the control window's ends widened by the overshoot, printed as
+    the least and most of their shares of the mid-window values."""
     if getattr(corner, "netlist", None) is None:
         print("widened-window block runs skipped: no netlist of the corner")
         return None
@@ -763,14 +863,9 @@ def widened_window(corner, overshoot_v):
     lines = ["figure,end,pct"] + [f"{name.rsplit('_', 1)[0]},{name.rsplit('_', 1)[1]},{value:.2f}"
                                   for name, value in ratios.items()]
     (Path(corner.workdir) / "widened" / "widened.csv").write_text("\n".join(lines) + "\n")
-    helper = {name: value for name, value in ratios.items() if name.startswith("fll_")}
-    resistors = {name: value for name, value in ratios.items() if name.startswith("r_")}
-    least = min(helper, key=helper.get)
     print(f"widened_low_v = {low:.3f}")
     print(f"widened_high_v = {high:.3f}")
-    print(f"fll_cp_widened_least_pct = {helper[least]:.1f}")
-    print(f"fll_cp_widened_least: {least}")
-    print(f"filter_r_widened_pct = {min(resistors.values()):.1f} to {max(resistors.values()):.1f}")
+    print(f"filter_r_widened_pct = {min(ratios.values()):.1f} to {max(ratios.values()):.1f}")
     return ratios
 
 
@@ -834,6 +929,10 @@ def bench(corner, logic_sources=None, blocks=None, table=None, tuning_only=False
                                                 tank_dc=table.tank_dc)
         print(f"held_cm_v = {blocks['held_cm_low_v']:.4f} to {blocks['held_cm_high_v']:.4f}")
         print(f"sample_delay_ps = {blocks['sample_delay_s'] * 1e12:.2f}")
+        for name in ("gm_normal_s", "gm_gear_s", "gm_gear_ratio", "gm_gear_swing_ratio",
+                     "gm_settling_pct", "pump_window_s"):
+            print(f"{name} = {blocks[name]:.6g}")
+        print(f"gm_r = {blocks['gm_normal_s'] * blocks['r_ohm']:.5f}")
         lock = trimmed_lock(corner, workdir, table)
     params = model_parameters(table, blocks, corner.vdd, lock=lock)
     params_path = workdir / "model.params"
@@ -874,6 +973,7 @@ def bench(corner, logic_sources=None, blocks=None, table=None, tuning_only=False
     print(f"relock_cpu_s = {cpu_seconds() - before:.1f}")
 
     figures = summary(responses, steps)
+    figures.update(range_summary(params, steps))
     for name, value in figures.items():
         if isinstance(value, str):
             print(f"{name}: {value}")

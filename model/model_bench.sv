@@ -48,6 +48,14 @@ module model_bench;
     $display("vtune_high_after_step = %.6f", model.vtune_high_after_step);
     $display("vtune_low_after_step = %.6f", model.vtune_low_after_step);
     $display("tuning_clamps = %0d", model.tuning_clamps);
+    $display("acquisition_vtune_low_before_step = %.6f", model.acquisition[0][0]);
+    $display("acquisition_vtune_high_before_step = %.6f", model.acquisition[0][1]);
+    $display("acquisition_c1_low_before_step = %.6f", model.acquisition[0][2]);
+    $display("acquisition_c1_high_before_step = %.6f", model.acquisition[0][3]);
+    $display("acquisition_vtune_low_after_step = %.6f", model.acquisition[1][0]);
+    $display("acquisition_vtune_high_after_step = %.6f", model.acquisition[1][1]);
+    $display("acquisition_c1_low_after_step = %.6f", model.acquisition[1][2]);
+    $display("acquisition_c1_high_after_step = %.6f", model.acquisition[1][3]);
     $finish;
   end
 

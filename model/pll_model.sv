@@ -11,6 +11,10 @@ module pll_model (
 
   localparam int BANDS = 8;
   localparam int POINTS = 64;
+  localparam int PUMP_POINTS = 32;
+  localparam int HELPER_POINTS = 64;
+  localparam int HELPER_OUTPUTS = 8;
+  localparam real UNSET = -1.0e30;
   localparam real NEVER = 1.0e9;
   localparam real PI = 3.14159265358979;
   localparam real SAME_TIME = 1.0e-16;
@@ -42,6 +46,14 @@ module pll_model (
   real cp_prop_dn_gear_a = 160.0e-6;
   real cp_int_up_gear_a = 160.0e-6;
   real cp_int_dn_gear_a = 160.0e-6;
+  // Large-signal tables of both pumps. Without them the model takes gm_normal_s, gm_gear_s and
+  // the cp_* currents above as a linear pump and constant currents, as older parameter sets do.
+  real pump_held_v [0:PUMP_POINTS-1];
+  real pump_charge_c [0:1][0:PUMP_POINTS-1];        // a reference period, normal and gear
+  int  pump_points = 0;
+  real cp_v [0:HELPER_POINTS-1];
+  real cp_table_a [0:HELPER_OUTPUTS-1][0:HELPER_POINTS-1];
+  int  cp_points = 0;
   real dz_acquire_s = 0.0;
   real dz_track_up_s = 475.0e-12;       // UP alone, divider late
   real dz_track_dn_s = 475.0e-12;
@@ -83,6 +95,7 @@ module pll_model (
   int  tuning_clamps = 0;               // intervals that end at or past the table's ends
   real vtune_high_after_step = 0.0;     // extremes of vtune from the reference step on
   real vtune_low_after_step = 0.0;
+  real acquisition [0:1][0:3];          // lowest and highest vtune and c1 while acquire or the gear is high, before and from the reference step
   int  trace_handle = 0;
   string trace_path;
 
@@ -224,6 +237,56 @@ module pll_model (
     end
   endfunction
 
+  // fll_cp's tables are named as its scalars with _INDEX, in this order
+  string helper_names [$] = '{
+    "cp_prop_up_a", "cp_prop_dn_a", "cp_int_up_a", "cp_int_dn_a",
+    "cp_prop_up_gear_a", "cp_prop_dn_gear_a", "cp_int_up_gear_a", "cp_int_dn_gear_a"
+  };
+
+  // Index of a table entry named PREFIX_INDEX, or -1 if the name is not one
+  function automatic int table_index(input string name, input string prefix, input int size);
+    string rest;
+    int value;
+    if (name.len() <= prefix.len() || name.substr(0, prefix.len() - 1) != prefix) return -1;
+    rest = name.substr(prefix.len(), name.len() - 1);
+    value = rest.atoi();
+    // atoi stops at the first character that is not a digit, so a name is checked by its copy
+    if ($sformatf("%0d", value) != rest) return -1;
+    return value < size ? value : -1;
+  endfunction
+
+  function automatic bit set_pump_table(input string name, input real value);
+    int index;
+    set_pump_table = 1'b1;
+    index = table_index(name, "pump_held_v_", PUMP_POINTS);
+    if (index >= 0) begin
+      pump_held_v[index] = value;
+      if (index + 1 > pump_points) pump_points = index + 1;
+      return 1'b1;
+    end
+    for (int gear = 0; gear < 2; gear++) begin
+      index = table_index(name, gear ? "pump_charge_c_1_" : "pump_charge_c_0_", PUMP_POINTS);
+      if (index >= 0) begin
+        pump_charge_c[gear][index] = value;
+        return 1'b1;
+      end
+    end
+    index = table_index(name, "cp_v_", HELPER_POINTS);
+    if (index >= 0) begin
+      cp_v[index] = value;
+      if (index + 1 > cp_points) cp_points = index + 1;
+      return 1'b1;
+    end
+    for (int row = 0; row < HELPER_OUTPUTS; row++) begin
+      index = table_index(name, {helper_names[row], "_"}, HELPER_POINTS);
+      if (index >= 0) begin
+        cp_table_a[row][index] = value;
+        return 1'b1;
+      end
+    end
+    set_pump_table = 1'b0;
+  endfunction
+
   task automatic load_parameters();
     string path, line, name;
     int handle, count;
@@ -232,13 +295,22 @@ module pll_model (
     div_offset_s = 0.0;
     for (int b = 0; b < BANDS; b++)
       for (int i = 0; i < POINTS; i++) table_hz[b][i] = -1.0;
+    for (int i = 0; i < PUMP_POINTS; i++) begin
+      pump_held_v[i] = UNSET;
+      pump_charge_c[0][i] = UNSET;
+      pump_charge_c[1][i] = UNSET;
+    end
+    for (int i = 0; i < HELPER_POINTS; i++) begin
+      cp_v[i] = UNSET;
+      for (int k = 0; k < HELPER_OUTPUTS; k++) cp_table_a[k][i] = UNSET;
+    end
     if (!$value$plusargs("params=%s", path)) $fatal(1, "pll_model: no +params=FILE given");
     handle = $fopen(path, "r");
     if (handle == 0) $fatal(1, "pll_model: cannot open %s", path);
     while (!$feof(handle)) begin
       count = $fgets(line, handle);
       if (count > 0 && line.substr(0, 0) != "#" && $sscanf(line, "%s %f", name, value) == 2)
-        if (!set_scalar(name, value) && !set_table(name, value))
+        if (!set_scalar(name, value) && !set_table(name, value) && !set_pump_table(name, value))
           $fatal(1, "pll_model: unknown parameter %s in %s", name, path);
     end
     $fclose(handle);
@@ -256,6 +328,20 @@ module pll_model (
         if (!(table_hz[b][i] > 0.0)) $fatal(1, "pll_model: freq_hz_%0d_%0d is missing", b, i);
     if (!(r_ohm > 0.0 && c1_f > 0.0 && c2_f > 0.0 && gear_r_factor > 0.0 && window_s > 0.0))
       $fatal(1, "pll_model: the filter and window values must be positive");
+    if (pump_points == 1) $fatal(1, "pll_model: the pump table has one point");
+    for (int i = 0; i < pump_points; i++) begin
+      if (i > 0 && !(pump_held_v[i] > pump_held_v[i-1]))
+        $fatal(1, "pll_model: pump_held_v must increase");
+      if (pump_charge_c[0][i] == UNSET || pump_charge_c[1][i] == UNSET)
+        $fatal(1, "pll_model: pump_charge_c of point %0d is missing", i);
+    end
+    if (cp_points == 1) $fatal(1, "pll_model: the fll_cp table has one point");
+    for (int i = 0; i < cp_points; i++) begin
+      if (i > 0 && !(cp_v[i] > cp_v[i-1])) $fatal(1, "pll_model: cp_v must increase");
+      for (int k = 0; k < HELPER_OUTPUTS; k++)
+        if (cp_table_a[k][i] == UNSET)
+          $fatal(1, "pll_model: %s_%0d is missing", helper_names[k], i);
+    end
     if (ref_hz <= 0.0) ref_hz = ref_nominal_hz;
   endtask
 
@@ -280,6 +366,39 @@ module pll_model (
                          / (table_vtune[i] - table_vtune[i-1]);
     return (table_hz[row][i-1] + share * (table_hz[row][i] - table_hz[row][i-1])) * freq_scale
            + freq_offset_hz;
+  endfunction
+
+  // PUMP TABLES
+  // Straight segments between the points, held flat beyond the ends
+  function automatic real pump_charge(input int gear, input real held);
+    int i;
+    if (held <= pump_held_v[0]) return pump_charge_c[gear][0];
+    if (held >= pump_held_v[pump_points-1]) return pump_charge_c[gear][pump_points-1];
+    i = 1;
+    while (pump_held_v[i] < held) i++;
+    return pump_charge_c[gear][i-1] + (held - pump_held_v[i-1]) / (pump_held_v[i] - pump_held_v[i-1])
+           * (pump_charge_c[gear][i] - pump_charge_c[gear][i-1]);
+  endfunction
+
+  function automatic real helper_current(input int row, input real level);
+    int i;
+    if (cp_points == 0)
+      case (row)
+        0: return cp_prop_up_a;
+        1: return cp_prop_dn_a;
+        2: return cp_int_up_a;
+        3: return cp_int_dn_a;
+        4: return cp_prop_up_gear_a;
+        5: return cp_prop_dn_gear_a;
+        6: return cp_int_up_gear_a;
+        default: return cp_int_dn_gear_a;
+      endcase
+    if (level <= cp_v[0]) return cp_table_a[row][0];
+    if (level >= cp_v[cp_points-1]) return cp_table_a[row][cp_points-1];
+    i = 1;
+    while (cp_v[i] < level) i++;
+    return cp_table_a[row][i-1] + (level - cp_v[i-1]) / (cp_v[i] - cp_v[i-1])
+           * (cp_table_a[row][i] - cp_table_a[row][i-1]);
   endfunction
 
   // STATE
@@ -371,23 +490,27 @@ module pll_model (
   endtask
 
   // PUMP CURRENTS FOR THE NEXT INTERVAL
+  // fll_cp's currents are taken at vtune and c1 as they stand at the interval's start. Intervals
+  // end at every PFD and pump event, so a pulse's current follows its node to within a pulse.
   task automatic set_currents();
-    real gm, window_gm;
+    int gear_row;
     pump_current_a = 0.0;
     integral_current_a = 0.0;
     if (!m_en || m_preset) return;
-    gm = m_gear ? gm_gear_s : gm_normal_s;
-    window_gm = gm / (ref_nominal_hz * window_s);
-    if (window_open && m_pump_en && vco_running) pump_current_a += window_gm * held_v;
+    if (window_open && m_pump_en && vco_running) begin
+      if (pump_points > 0) pump_current_a += pump_charge(m_gear, held_v) / window_s;
+      else pump_current_a += (m_gear ? gm_gear_s : gm_normal_s) / (ref_nominal_hz * window_s) * held_v;
+    end
     if (m_fll_en) begin
+      gear_row = m_gear ? 4 : 0;
       // UP sinks from both nodes, which raises the frequency because Kvco is negative
       if (helper_up) begin
-        pump_current_a -= m_gear ? cp_prop_up_gear_a : cp_prop_up_a;
-        integral_current_a -= m_gear ? cp_int_up_gear_a : cp_int_up_a;
+        pump_current_a -= helper_current(gear_row, vtune);
+        integral_current_a -= helper_current(gear_row + 2, c1);
       end
       if (helper_dn) begin
-        pump_current_a += m_gear ? cp_prop_dn_gear_a : cp_prop_dn_a;
-        integral_current_a += m_gear ? cp_int_dn_gear_a : cp_int_dn_a;
+        pump_current_a += helper_current(gear_row + 1, vtune);
+        integral_current_a += helper_current(gear_row + 3, c1);
       end
     end
   endtask
@@ -470,6 +593,13 @@ module pll_model (
     end
   endtask
 
+  task automatic widen(input int after);
+    if (vtune < acquisition[after][0]) acquisition[after][0] = vtune;
+    if (vtune > acquisition[after][1]) acquisition[after][1] = vtune;
+    if (c1 < acquisition[after][2]) acquisition[after][2] = c1;
+    if (c1 > acquisition[after][3]) acquisition[after][3] = c1;
+  endtask
+
   // EVENT LOOP
   real t_next;
 
@@ -498,6 +628,10 @@ module pll_model (
     vtune = vdd_v / 2.0;
     c1 = vdd_v / 2.0;
     vvar_lowpass = vtune;
+    for (int k = 0; k < 4; k++) begin
+      acquisition[0][k] = vdd_v / 2.0;
+      acquisition[1][k] = vdd_v / 2.0;
+    end
 
     // Manual start in track at a given phase error
     if (manual > 0.5) begin
@@ -538,6 +672,9 @@ module pll_model (
       end else begin
         vtune_high_after_step = vtune;
         vtune_low_after_step = vtune;
+      end
+      if (m_en && (m_acquire || m_gear)) begin
+        widen(t_now >= ref_step_time_s);
       end
 
       // Oscillator enable

@@ -136,40 +136,187 @@ def test_helper_with_swapped_signs_fails():
         blockparams.helper_figures(helper_values(up=-10e-6))
 
 
+def helper_sweeps(vdd=VDD, up=10e-6, dn=11e-6, gear_factor=16, idle=1e-12):
+    """Sweeps of an ideal pump whose up side fades below 0.3 V and dn side above vdd - 0.3 V."""
+    levels = blockparams.helper_levels(vdd)
+    fade_up = np.clip(levels / 0.3, 0, 1)
+    fade_dn = np.clip((vdd - levels) / 0.3, 0, 1)
+    sweeps = {}
+    for gear, scale in (("normal", 1), ("gear", gear_factor)):
+        for side, current in (("up", -up * fade_up), ("dn", dn * fade_dn), ("idle", 0 * levels)):
+            sweeps[(side, gear)] = {output: idle + scale * current for output in ("vtune", "c1")}
+    return sweeps, levels
+
+
+def test_helper_levels_run_from_rail_to_rail_through_mid_window():
+    levels = blockparams.helper_levels(1.71)
+    assert levels[0] == 0 and levels[-1] == pytest.approx(1.71)
+    assert levels[blockparams.HELPER_STEPS // 2] == pytest.approx(0.855)
+    assert 0.045 <= np.diff(levels).max() <= 0.1
+
+
+def test_helper_table_against_output_voltage():
+    sweeps, levels = helper_sweeps()
+    figures = blockparams.helper_table(sweeps, VDD)
+    assert figures["fll_up_vtune_normal_a"] == pytest.approx(10e-6)
+    assert figures["fll_dn_c1_gear_a"] == pytest.approx(176e-6)
+    for index, level in enumerate(levels):
+        assert figures[f"fll_cp_v_{index}"] == pytest.approx(level)
+        assert figures[f"fll_up_vtune_gear_a_{index}"] == pytest.approx(160e-6 * min(level / 0.3, 1))
+        assert figures[f"fll_dn_c1_normal_a_{index}"] == pytest.approx(
+            11e-6 * min((VDD - level) / 0.3, 1))
+    assert figures["fll_up_c1_gear_a_0"] == pytest.approx(0, abs=1e-12)
+
+
+def test_helper_table_with_swapped_signs_at_mid_window_fails():
+    sweeps, _ = helper_sweeps(up=-10e-6)
+    with pytest.raises(BenchError):
+        blockparams.helper_table(sweeps, VDD)
+
+
+def test_helper_table_missing_a_sweep_fails():
+    sweeps, _ = helper_sweeps()
+    del sweeps[("dn", "gear")]
+    with pytest.raises(KeyError):
+        blockparams.helper_table(sweeps, VDD)
+
+
+def test_helper_deck_sweeps_every_gear_and_side(tmp_path):
+    text = blockparams.helper_deck(corner_at(tmp_path), CELLS)
+    assert text.count("\ndc vlevel 0 1.71 0.0475\n") == 6
+    for side, _, _ in blockparams.HELPER_SIDES:
+        for gear, _ in blockparams.HELPER_GEARS:
+            assert f"write HELPERRAW_{side}_{gear} all" in text
+    assert "Vtune vtune level 0" in text and "Vc1 c1 level 0" in text
+
+
+@pytest.mark.parametrize("node, low, high", [("v(a)", -0.31, 1.0), ("v(b)", 0.0, 2.02)])
+def test_a_node_outside_the_rails_fails(node, low, high):
+    voltages = {"v(ok)": np.array([0.0, 1.8]), node: np.array([low, high])}
+    with pytest.raises(BenchError, match=node.replace("(", r"\(").replace(")", r"\)")):
+        blockparams.within_rails(voltages, 1.71, "helper")
+
+
+def test_nodes_at_the_rails_pass():
+    blockparams.within_rails({"v(a)": np.array([-0.29, 2.0])}, 1.71, "helper")
+
+
 # PUMP
 
-def pump_vectors(gm_normal, gm_gear, window=9.4e-9, offset=0.0):
-    schedule = blockparams.pump_schedule()
+SWING = 0.8
+
+
+def linear_charge(gm):
+    return lambda held: gm * held * blockparams.REFERENCE_PERIOD
+
+
+def saturating_charge(gm, limit):
+    return lambda held: limit * math.tanh(gm * held * blockparams.REFERENCE_PERIOD / limit)
+
+
+def pump_vectors(normal, gear, window=9.4e-9, offset=0.0, lag=0.0, swing=SWING):
+    """Pump current of each cycle from a charge law a gear, with the window's pulse in the cycle.
+
+    lag keeps that share of the step from the last cycle's level in each cycle's charge.
+    """
+    schedule = blockparams.pump_schedule(swing)
     first = blockparams.DETECTOR_FIRST
     cycle = blockparams.REFERENCE_PERIOD
-    time = np.arange(0, first + len(schedule) * cycle + 1e-9, 10e-12)
+    # no sample falls on an edge, where the modulo below could put it on either side
+    time = np.arange(0, first + len(schedule) * cycle + 1e-9, 10e-12) + 2.5e-12
     reference = np.where(((time - first) % cycle < cycle / 2) & (time >= first), VDD, 0.0)
     opening = cycle - window
     gate = np.where(((time - first) % cycle >= opening) & (time >= first), VDD, 0.0)
     current = np.zeros_like(time)
-    for index, (gear, held) in enumerate(schedule):
+    previous = None
+    for index, (high, held, _) in enumerate(schedule):
         inside = (time >= first + index * cycle) & (time < first + (index + 1) * cycle)
-        gm = gm_gear if gear else gm_normal
-        current[inside] = (gm * held + offset) * cycle / window * (gate[inside] > 0)
+        charge = (gear if high else normal)(held) + offset * cycle
+        if previous is not None:
+            charge += lag * (previous - charge)
+        previous = charge
+        current[inside] = charge / window * (gate[inside] > 0)
     return {"time": time, "v(ref_in)": reference, "v(gate)": gate, "i(vout)": current}
 
 
-def test_pump_gm_in_both_gears():
-    figures = blockparams.pump_figures(pump_vectors(1.0e-6, 16e-6), VDD)
+def test_pump_levels_run_from_swing_to_swing_through_zero():
+    levels = blockparams.pump_levels(0.8)
+    assert levels.size == 2 * blockparams.PUMP_LEVELS + 1
+    assert levels[0] == pytest.approx(-0.8) and levels[-1] == pytest.approx(0.8)
+    assert levels[blockparams.PUMP_LEVELS] == 0.0
+    assert np.all(np.diff(levels) > 0)
+    assert levels == pytest.approx(-levels[::-1])
+    assert levels[blockparams.PUMP_LEVELS + 1] == pytest.approx(0.1)
+
+
+def test_pump_schedule_holds_each_level_for_the_same_cycles():
+    schedule = blockparams.pump_schedule(SWING)
+    levels = 2 * blockparams.PUMP_LEVELS + 1
+    assert len(schedule) == (2 * levels + 1) * blockparams.PUMP_CYCLES
+    for gear in (0, 1):
+        measured = [entry[2] for entry in schedule if entry[0] == gear and entry[2] is not None]
+        assert sorted(set(measured)) == list(range(levels))
+        assert all(measured.count(index) == blockparams.PUMP_CYCLES for index in range(levels))
+    # the normal gear climbs, and the gear comes down after its lead-in at the top
+    assert [entry[2] for entry in schedule[::blockparams.PUMP_CYCLES]][:levels] == list(range(levels))
+    assert schedule[levels * blockparams.PUMP_CYCLES][2] is None
+
+
+def test_pump_needs_a_swing():
+    with pytest.raises(BenchError):
+        blockparams.pump_levels(0.0)
+
+
+def test_pump_table_of_a_linear_pump_in_both_gears():
+    figures = blockparams.pump_figures(pump_vectors(linear_charge(1.0e-6), linear_charge(16e-6)), VDD,
+                                       SWING)
     assert figures["gm_normal_s"] == pytest.approx(1.0e-6, rel=0.02)
     assert figures["gm_gear_s"] == pytest.approx(16e-6, rel=0.02)
+    assert figures["gm_gear_swing_ratio"] == pytest.approx(16, rel=0.02)
     assert figures["pump_window_s"] == pytest.approx(9.4e-9, rel=0.01)
+    assert figures["gm_settling_pct"] == pytest.approx(0, abs=0.01)
+    levels = blockparams.pump_levels(SWING)
+    for index, level in enumerate(levels):
+        assert figures[f"pump_held_v_{index}"] == pytest.approx(level)
+        assert figures[f"pump_charge_gear_c_{index}"] == pytest.approx(16e-6 * level * 1e-8, abs=1e-18)
+
+
+def test_pump_table_follows_a_saturating_gear():
+    limit = 60e-15
+    figures = blockparams.pump_figures(pump_vectors(linear_charge(1.0e-6),
+                                                    saturating_charge(25e-6, limit)), VDD, SWING)
+    assert figures["pump_charge_gear_c_8"] == pytest.approx(limit * math.tanh(25e-6 * 0.8e-8 / limit),
+                                                            rel=0.01)
+    assert figures["pump_charge_gear_c_0"] == pytest.approx(-figures["pump_charge_gear_c_8"], rel=0.01)
+    assert figures["gm_gear_swing_ratio"] == pytest.approx(limit / 0.8e-8 / 1e-6, rel=0.02)
+    # the slope at zero comes from the smallest levels, where the gear is still nearly linear
+    assert figures["gm_gear_s"] == pytest.approx(25e-6, rel=0.06)
+
+
+def test_pump_table_sees_a_level_that_has_not_settled():
+    figures = blockparams.pump_figures(pump_vectors(linear_charge(1.0e-6), linear_charge(16e-6),
+                                                    lag=0.2), VDD, SWING)
+    assert figures["gm_settling_pct"] > 1
 
 
 def test_pump_offset_is_kept_out_of_gm():
-    figures = blockparams.pump_figures(pump_vectors(1.0e-6, 16e-6, offset=5e-9), VDD)
+    figures = blockparams.pump_figures(pump_vectors(linear_charge(1.0e-6), linear_charge(16e-6),
+                                                    offset=5e-9), VDD, SWING)
     assert figures["gm_normal_s"] == pytest.approx(1.0e-6, rel=0.02)
     assert figures["gm_offset_a"] == pytest.approx(5e-9, rel=0.05)
 
 
 def test_pump_with_inverted_gm_fails():
     with pytest.raises(BenchError):
-        blockparams.pump_figures(pump_vectors(-1.0e-6, 16e-6), VDD)
+        blockparams.pump_figures(pump_vectors(linear_charge(-1.0e-6), linear_charge(16e-6)), VDD,
+                                 SWING)
+
+
+def test_pump_run_cut_short_fails():
+    vectors = pump_vectors(linear_charge(1.0e-6), linear_charge(16e-6))
+    keep = vectors["time"] < vectors["time"][-1] / 2
+    with pytest.raises(BenchError):
+        blockparams.pump_figures({name: values[keep] for name, values in vectors.items()}, VDD, SWING)
 
 
 # PFD
@@ -382,13 +529,13 @@ def test_detector_deck_holds_the_tank_at_its_own_level(tmp_path):
 
 
 def test_pump_deck_holds_its_inputs_about_the_tank_level(tmp_path):
-    text, _, _ = blockparams.pump_deck(corner_at(tmp_path), CELLS, 1.04)
+    text, _, _ = blockparams.pump_deck(corner_at(tmp_path), CELLS, 1.04, 0.8)
     sources = {line.split()[0]: line for line in text.splitlines() if line.startswith(("Vsp", "Vsn"))}
     positive = [float(value) for value in sources["Vsp"].split("PWL(")[1].rstrip(")").split()[1::2]]
     negative = [float(value) for value in sources["Vsn"].split("PWL(")[1].rstrip(")").split()[1::2]]
-    assert positive[0] == pytest.approx(1.04) and negative[0] == pytest.approx(1.04)
-    assert max(positive) == pytest.approx(1.04 + blockparams.PUMP_HOLD / 2)
-    assert min(negative) == pytest.approx(1.04 - blockparams.PUMP_HOLD / 2)
+    assert max(positive) == pytest.approx(1.04 + 0.4) and min(positive) == pytest.approx(1.04 - 0.4)
+    assert min(negative) == pytest.approx(1.04 - 0.4)
+    assert positive[0] == pytest.approx(1.04 - 0.4) and negative[0] == pytest.approx(1.04 + 0.4)
     middle = (np.array(positive) + np.array(negative)) / 2
     assert middle == pytest.approx(np.full(middle.size, 1.04))
 
@@ -442,7 +589,7 @@ def test_vtune_load_of_an_inductive_node_fails():
 
 # WIDENED WINDOW
 
-def test_widened_currents_keep_a_collapsed_source():
+def test_helper_currents_keep_a_collapsed_source():
     figures = blockparams.helper_currents(helper_values(up=-1e-9, dn=11e-6))
     assert figures["fll_up_vtune_gear_a"] == pytest.approx(-16e-9)
     assert figures["fll_dn_c1_normal_a"] == pytest.approx(11e-6)

@@ -178,6 +178,86 @@ def test_forced_band_relocks_after_a_step(compiled, tmp_path):
     assert result["overshoot"] >= max(after[:, 2].max() - 1.45, 0.35 - after[:, 2].min()) - 1e-6
 
 
+def pump_table(gm_normal=1.0e-6, gm_gear=16e-6, scale=1.0):
+    levels = np.linspace(-0.8, 0.8, 9)
+    params = {f"pump_held_v_{index}": held for index, held in enumerate(levels)}
+    for gear, gm in ((0, gm_normal), (1, gm_gear)):
+        params.update({f"pump_charge_c_{gear}_{index}": scale * gm * held * 1e-8
+                       for index, held in enumerate(levels)})
+    return params
+
+
+HELPER_DEFAULTS = {"cp_prop_up_a": 10e-6, "cp_prop_dn_a": 10e-6, "cp_int_up_a": 10e-6,
+                   "cp_int_dn_a": 10e-6, "cp_prop_up_gear_a": 160e-6, "cp_prop_dn_gear_a": 160e-6,
+                   "cp_int_up_gear_a": 160e-6, "cp_int_dn_gear_a": 160e-6}
+
+
+def helper_table(scales=None):
+    """fll_cp's table at the model's own constant currents, scaled by output where given."""
+    levels = np.linspace(0, 1.8, 37)
+    params = {f"cp_v_{index}": level for index, level in enumerate(levels)}
+    for name, current in HELPER_DEFAULTS.items():
+        scale = (scales or {}).get(name, 1.0)
+        params.update({f"{name}_{index}": scale * current for index in range(levels.size)})
+    return params
+
+
+@pytest.mark.parametrize("scale", [1.0, 2.0])
+def test_the_pump_table_sets_the_loop_gain(compiled, tmp_path, scale):
+    workdir, vvp = compiled
+    params = loop_parameters(**pump_table(scale=scale))
+    path = tmp_path / "table.params"
+    model.write_parameters(path, params, "test parameter set of tests/test_model.py")
+    _, _, bandwidth, peaking = model.response_case(vvp, path, tmp_path, 4, 0.9, 3.2e9)
+    expected = model.sampled_loop_response(dict(params, gm_normal_s=scale * 1e-6), KVCO,
+                                           model.FREQUENCIES)
+    expected_bandwidth, expected_peaking = model.bandwidth_peaking(model.FREQUENCIES, expected)
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=0.01)
+    assert peaking == pytest.approx(expected_peaking, abs=0.05)
+
+
+@pytest.mark.parametrize("change", ["pump_charge_c_1_3", "cp_int_dn_gear_a_5", "cp_v_7",
+                                    "pump_held_v_4"])
+def test_model_run_fails_on_a_garbled_pump_table(compiled, tmp_path, change):
+    _, vvp = compiled
+    params = loop_parameters(**pump_table(), **helper_table())
+    if change.startswith("cp_v") or change.startswith("pump_held"):
+        params[change] = params[change.replace("_7", "_6").replace("_4", "_3")]
+    else:
+        del params[change]
+    model.write_parameters(tmp_path / "bad.params", params, "test")
+    with pytest.raises(BenchError):
+        model.run_model(vvp, tmp_path / "bad.params", tmp_path, "bad", 1e-6)
+
+
+def relock_with(vvp, tmp_path, name, extra):
+    folder = tmp_path / name
+    folder.mkdir()
+    path = folder / "relock.params"
+    model.write_parameters(path, loop_parameters(**extra), "test parameter set of tests/test_model.py")
+    frequency = 3.2e9 * BAND_STEP ** -1 + 15e6
+    result = model.relock_case(vvp, path, folder, VTUNE, linear_table(), 1.8, 5, frequency, -0.01,
+                               0.0)
+    return result, model.parse_trace(next(folder.glob("relock_b5_*.trace")))[0]
+
+
+def test_helper_table_at_the_model_s_currents_relocks_alike(compiled, tmp_path):
+    _, vvp = compiled
+    plain, plain_trace = relock_with(vvp, tmp_path, "plain", {})
+    table, table_trace = relock_with(vvp, tmp_path, "table", helper_table())
+    assert table["step"] == pytest.approx(plain["step"])
+    assert table_trace[:, 2] == pytest.approx(plain_trace[:, 2], abs=1e-6)
+    weak, weak_trace = relock_with(vvp, tmp_path, "weak",
+                                   helper_table({"cp_prop_dn_gear_a": 0.5, "cp_prop_up_gear_a": 0.5}))
+    assert np.max(np.abs(weak_trace[:200, 2] - plain_trace[:200, 2])) > 1e-3
+    # the acquisition bounds cover every sample taken in the gear, before and after the step
+    for result, trace in ((plain, plain_trace), (weak, weak_trace)):
+        gear = (trace[:, 9] > 0.5) & (trace[:, 7] < 0.5)
+        assert result["range"]["vtune"][0] <= trace[gear, 2].min() + 1e-6
+        assert result["range"]["vtune"][1] >= trace[gear, 2].max() - 1e-6
+        assert result["range"]["c1"][1] >= trace[gear, 3].max() - 1e-6
+
+
 @pytest.mark.parametrize("realign, offset", [(1, -120e-12), (1, 200e-12), (0, 200e-12)])
 def test_divider_meets_the_reference_after_the_realign_pulse(compiled, tmp_path, realign, offset):
     _, vvp = compiled
@@ -377,6 +457,10 @@ def trace_of(rows, pairs=()):
     for index, row in enumerate(rows):
         samples[index, :len(row)] = row
     figures = {"vtune_high_after_step": 1.0, "vtune_low_after_step": 0.8, "tuning_clamps": 0}
+    for span, (low, high) in (("before_step", (0.7, 1.1)), ("after_step", (0.2, 1.6))):
+        for node in ("vtune", "c1"):
+            figures[f"acquisition_{node}_low_{span}"] = low
+            figures[f"acquisition_{node}_high_{span}"] = high
     return model.Trace(samples, np.array(pairs, dtype=float).reshape(-1, 3), figures)
 
 
@@ -437,6 +521,8 @@ def test_step_outside_the_band_counts_only_the_reset(monkeypatch, tmp_path, band
     result = model.step_case(None, None, tmp_path, linear_table(), 0.0, -0.01, 1.8)
     assert result["inside"] == (band == 4)
     assert result["need"] == pytest.approx(need)
+    # a step that leaves the band rails vtune by design, so only its reset's acquisition counts
+    assert result["range"]["vtune"] == ((0.2, 1.6) if band == 4 else (0.7, 1.1))
 
 
 def test_trace_parser_refuses_garbled_lines(tmp_path):
@@ -463,10 +549,142 @@ def test_parameter_files_round_trip(tmp_path):
         model.read_parameters(tmp_path / "bad.params")
 
 
+HELPER_LEVELS = np.linspace(0, 1.8, 37)
+
+
+def helper_blocks(fade=0.3):
+    """fll_cp's table of an ideal pump whose sinks fade below fade and sources above 1.8 - fade,
+    and whose gear outputs are 16 times the unit ones."""
+    blocks = {f"fll_cp_v_{index}": level for index, level in enumerate(HELPER_LEVELS)}
+    for key in model.HELPER_TABLE[1]:
+        scale = 16e-6 if "gear" in key else 1e-6
+        if key.startswith("fll_up"):
+            shape = np.clip(HELPER_LEVELS / fade, 0, 1)
+        else:
+            shape = np.clip((1.8 - HELPER_LEVELS) / fade, 0, 1)
+        blocks.update({f"{key}_{index}": scale * value for index, value in enumerate(shape)})
+    return blocks
+
+
+def pump_blocks(gm_normal=1e-6, gm_gear=16e-6, levels=np.linspace(-0.8, 0.8, 9)):
+    blocks = {}
+    for index, held in enumerate(levels):
+        blocks[f"pump_held_v_{index}"] = held
+        blocks[f"pump_charge_normal_c_{index}"] = gm_normal * held * 1e-8
+        blocks[f"pump_charge_gear_c_{index}"] = gm_gear * held * 1e-8
+    return blocks
+
+
 def complete_blocks():
     blocks = {key: 1.0 for key in model.BLOCK_KEYS.values()}
     blocks.update(vtune_load_f=0.25, pump_window_s=9.2e-9, sample_delay_s=0.47e-9)
+    blocks.update(pump_blocks())
+    blocks.update(helper_blocks())
     return blocks
+
+
+def test_both_tables_reach_the_model_under_its_names():
+    table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
+    params = model.model_parameters(table, complete_blocks(), 1.8)
+    assert params["pump_held_v_8"] == pytest.approx(0.8)
+    assert params["pump_charge_c_1_0"] == pytest.approx(-16e-6 * 0.8e-8)
+    assert params["pump_charge_c_0_8"] == pytest.approx(1e-6 * 0.8e-8)
+    assert params["cp_v_36"] == pytest.approx(1.8)
+    assert params["cp_prop_dn_gear_a_36"] == pytest.approx(0.0)
+    assert params["cp_int_up_a_0"] == pytest.approx(0.0)
+    assert params["cp_int_up_a_18"] == pytest.approx(1e-6)
+    levels, columns = model.helper_table_of(params)
+    assert levels == pytest.approx(HELPER_LEVELS)
+    assert set(columns) == set(model.HELPER_TABLE[1].values())
+
+
+def test_track_only_leaves_fll_cp_s_table_out():
+    table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
+    blocks = {key: value for key, value in complete_blocks().items() if not key.startswith("fll")}
+    params = model.model_parameters(table, blocks, 1.8, track_only=True)
+    assert "pump_held_v_0" in params
+    assert not any(name.startswith("cp_") for name in params)
+
+
+@pytest.mark.parametrize("change", ["gap", "fall", "nan", "short", "extra"])
+def test_a_garbled_or_missing_table_fails(change):
+    blocks = complete_blocks()
+    if change == "gap":
+        del blocks["fll_dn_c1_gear_a_20"]
+    elif change == "fall":
+        blocks["pump_held_v_3"] = blocks["pump_held_v_2"]
+    elif change == "nan":
+        blocks["pump_charge_gear_c_4"] = float("nan")
+    elif change == "short":
+        blocks = {key: value for key, value in blocks.items() if not key.startswith("pump_held_v_")
+                  or key == "pump_held_v_0"}
+    else:
+        blocks["fll_up_vtune_normal_a_37"] = 1e-6
+    table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
+    with pytest.raises(BenchError):
+        model.model_parameters(table, blocks, 1.8)
+
+
+# FLL_CP'S RANGE
+
+def helper_params(fade=0.3):
+    table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
+    return model.model_parameters(table, dict(complete_blocks(), **helper_blocks(fade)), 1.8)
+
+
+def test_fll_cp_range_inside_the_full_current_is_whole():
+    share, output, _ = model.fll_cp_range(helper_params(), {"vtune": (0.4, 1.4), "c1": (0.5, 1.3)})
+    assert share == pytest.approx(100)
+
+
+@pytest.mark.parametrize("ranges, share, output, level", [
+    ({"vtune": (0.15, 1.2), "c1": (0.6, 1.2)}, 50, "up into vtune", 0.15),
+    ({"vtune": (0.6, 1.2), "c1": (0.6, 1.71)}, 30, "dn into c1", 1.71),
+    ({"vtune": (0.24, 1.62), "c1": (0.6, 1.2)}, 60, "dn into vtune", 1.62),
+])
+def test_fll_cp_range_finds_the_weakest_output(ranges, share, output, level):
+    least, name, where = model.fll_cp_range(helper_params(), ranges)
+    assert least == pytest.approx(share, rel=1e-6)
+    assert name == output
+    assert where == pytest.approx(level)
+
+
+def test_fll_cp_range_judges_the_gear_against_its_own_mid_window():
+    params = helper_params()
+    for index in range(37):
+        params[f"cp_prop_up_gear_a_{index}"] *= 2
+    least, _, _ = model.fll_cp_range(params, {"vtune": (0.15, 1.2), "c1": (0.6, 1.2)})
+    assert least == pytest.approx(50)
+
+
+def test_range_summary_takes_the_least_in_either_order():
+    params = helper_params()
+    cases = [{"range": {"vtune": (0.2, 1.4), "c1": (0.6, 1.2)}, "label": "low"},
+             {"range": {"vtune": (0.5, 1.65), "c1": (0.6, 1.2)}, "label": "high"},
+             {"range": {"vtune": (0.5, 1.2), "c1": (0.6, 1.2)}, "label": "inside"}]
+    for order in (1, -1):
+        figures = model.range_summary(params, cases[::order])
+        assert figures["fll_cp_range_least_pct"] == pytest.approx(50)
+        assert figures["fll_cp_range_case"] == "high, dn into vtune at 1.650 V"
+    with pytest.raises(BenchError):
+        model.range_summary(params, [])
+
+
+def test_fll_cp_range_needs_a_current_at_mid_window():
+    params = helper_params()
+    params["cp_int_dn_gear_a_18"] = 0.0
+    with pytest.raises(BenchError):
+        model.fll_cp_range(params, {"vtune": (0.5, 1.2), "c1": (0.6, 1.2)})
+
+
+def test_acquisition_ranges_before_and_after_the_step():
+    figures = trace_of([[0.0] * 15]).figures
+    assert model.acquisition_ranges(figures) == {"vtune": (0.2, 1.6), "c1": (0.2, 1.6)}
+    assert model.acquisition_ranges(figures, before_only=True)["c1"] == (0.7, 1.1)
+    del figures["acquisition_c1_high_after_step"]
+    with pytest.raises(BenchError):
+        model.acquisition_ranges(figures)
+    assert model.acquisition_ranges(figures, before_only=True)["c1"] == (0.7, 1.1)
 
 
 def test_block_parameters_must_be_complete():
@@ -529,7 +747,8 @@ def test_steps_inside_the_band():
 
 def step_result(reset, step, searches, need, inside=True, overshoot=0.1, clamps=0, label="case"):
     return {"reset": reset, "step": step, "searches": searches, "need": need, "inside": inside,
-            "vtune": 0.9, "overshoot": overshoot, "clamps": clamps, "label": label}
+            "vtune": 0.9, "overshoot": overshoot, "clamps": clamps, "label": label,
+            "range": {"vtune": (0.4, 1.4), "c1": (0.5, 1.3)}}
 
 
 def test_summary_takes_the_worst_in_either_order():
