@@ -206,6 +206,23 @@ def table_entries(blocks, table, axis_name):
     return params
 
 
+def pump_entries(blocks):
+    """Model parameters of the gm pump's table, each gear less its own charge at zero held.
+
+    The model leaves the pump's offset out, as its linear pump did, because the static phase
+    error is bench sampler's figure, and the slow mode in which the loop takes up an offset
+    would run through the response that the bandwidth rows read.
+    """
+    held, columns = block_table(blocks, PUMP_TABLE[0], PUMP_TABLE[1])
+    if not held[0] < 0 < held[-1]:
+        raise BenchError("the pump's table does not span zero held")
+    params = {f"{PUMP_TABLE[0]}_{index}": float(value) for index, value in enumerate(held)}
+    for key, name in PUMP_TABLE[1].items():
+        charge = columns[key] - np.interp(0.0, held, columns[key])
+        params.update({f"{name}_{index}": float(value) for index, value in enumerate(charge)})
+    return params
+
+
 def helper_table_of(params):
     """fll_cp's levels and its current tables under the model's names, from model parameters."""
     return block_table(params, HELPER_AXIS, HELPER_TABLE[1].values())
@@ -234,7 +251,7 @@ def model_parameters(table, blocks, vdd, track_only=False, lock=None):
         raise BenchError("the block parameters lack vtune_load_f")
     params["c2_f"] += float(blocks["vtune_load_f"])
     # Large-signal tables of both pumps
-    params.update(table_entries(blocks, PUMP_TABLE, PUMP_TABLE[0]))
+    params.update(pump_entries(blocks))
     if not track_only:
         params.update(table_entries(blocks, HELPER_TABLE, HELPER_AXIS))
     # The pump window closes at the next reference edge

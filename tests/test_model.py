@@ -598,6 +598,28 @@ def test_both_tables_reach_the_model_under_its_names():
     assert set(columns) == set(model.HELPER_TABLE[1].values())
 
 
+def test_the_pump_s_offset_is_left_out_of_its_table():
+    blocks = complete_blocks()
+    for index in range(9):
+        blocks[f"pump_charge_normal_c_{index}"] += 3e-16
+        blocks[f"pump_charge_gear_c_{index}"] -= 5e-16
+    table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
+    params = model.model_parameters(table, blocks, 1.8)
+    assert params["pump_charge_c_0_4"] == pytest.approx(0, abs=1e-24)
+    assert params["pump_charge_c_1_4"] == pytest.approx(0, abs=1e-24)
+    assert params["pump_charge_c_0_8"] == pytest.approx(1e-6 * 0.8e-8)
+    assert params["pump_charge_c_1_0"] == pytest.approx(-16e-6 * 0.8e-8)
+
+
+def test_a_pump_table_on_one_side_of_zero_fails():
+    blocks = complete_blocks()
+    for index in range(9):
+        blocks[f"pump_held_v_{index}"] += 1.0
+    table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
+    with pytest.raises(BenchError):
+        model.model_parameters(table, blocks, 1.8)
+
+
 def test_track_only_leaves_fll_cp_s_table_out():
     table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
     blocks = {key: value for key, value in complete_blocks().items() if not key.startswith("fll")}
