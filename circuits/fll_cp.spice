@@ -1,4 +1,4 @@
-.subckt fll_cp vdd vss up dn en gear vtune c1 ib_cp
+.subckt fll_cp vdd vss up dn en gear vtune c1 ib_in
 
 * INPUT BUFFERS
 * equal loads on up and dn, so the detector's pulses reach both sides with the same width
@@ -51,7 +51,11 @@ XMDGIN dn_gear dn_gear_b vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=2 as=2.
 
 * BIAS
 * diode and mirrors at l=0.5 with a low overdrive for headroom at the window edges
-XMDIODE ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* The diode and the dump followers' tails stay biased whatever en says, and en gates only the
+* sources' mirror gates (ib_cp and bias_p), because tails that turn on with en kick the
+* followers' gate charge into vtune and c1 (2.85 fC each at tt).
+XMDIODE ib_in ib_in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMENB ib_cp en ib_in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ passes the diode's gate to the mirrors, no DC current
 XMBIASN bias_p ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMBIASP bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
 * en low grounds the nfet mirror gates and lifts the pfet ones, so no source conducts
@@ -137,23 +141,25 @@ XMDPG_C vss dn_gear source_gear_c vdd sky130_fd_pr__pfet_01v8 w=21 l=0.25 nf=3 a
 * one an output, each an nfet and a pfet pair with tied outputs, so that one pair conducts over the
 * widened window. In idle the unit source and sink cancel at the dump node, and in a pulse the
 * follower takes the 10 uA of the side still dumping.
-XMFTN_T tail_n_t ib_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 20 uA, twice the diode
+XMFBN follow_p ib_in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMBIASN, on whatever en says
+XMFBP follow_p follow_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58 $ as XMBIASP, the pfet tails' diode
+XMFTN_T tail_n_t ib_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 20 uA, twice the diode
 XMFN1_T mirror_p_t vtune tail_n_t vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ lvt, near weak inversion for gm and headroom
 XMFN2_T dump_t dump_t tail_n_t vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches XMFN1_T
 XMFMP1_T mirror_p_t mirror_p_t vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ lvt and wide for a low drop, so the nfet pair keeps its drain headroom at the window top
 XMFMP2_T dump_t mirror_p_t vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ matches XMFMP1_T
-XMFTP_T tail_p_t bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 as=2.175 ad=2.175 ps=15.58 pd=15.58 $ 20 uA, twice a unit source
+XMFTP_T tail_p_t follow_p vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 as=2.175 ad=2.175 ps=15.58 pd=15.58 $ 20 uA, twice a unit source
 XMFP1_T mirror_n_t vtune tail_p_t vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ lvt, twice the nfet pair for its mobility
 XMFP2_T dump_t dump_t tail_p_t vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ matches XMFP1_T
 XMFMN1_T mirror_n_t mirror_n_t vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ lvt for the pfet pair's drain headroom at the window bottom
 XMFMN2_T dump_t mirror_n_t vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches XMFMN1_T
 XCDUMP_T dump_t vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 0.3 pF, holds the node through a pulse and sets the dominant pole
-XMFTN_C tail_n_c ib_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMFTN_T
+XMFTN_C tail_n_c ib_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMFTN_T
 XMFN1_C mirror_p_c c1 tail_n_c vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMFN1_T
 XMFN2_C dump_c dump_c tail_n_c vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMFN2_T
 XMFMP1_C mirror_p_c mirror_p_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XMFMP1_T
 XMFMP2_C dump_c mirror_p_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XMFMP2_T
-XMFTP_C tail_p_c bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 as=2.175 ad=2.175 ps=15.58 pd=15.58 $ as XMFTP_T
+XMFTP_C tail_p_c follow_p vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 as=2.175 ad=2.175 ps=15.58 pd=15.58 $ as XMFTP_T
 XMFP1_C mirror_n_c c1 tail_p_c vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XMFP1_T
 XMFP2_C dump_c dump_c tail_p_c vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XMFP2_T
 XMFMN1_C mirror_n_c mirror_n_c vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMFMN1_T
@@ -165,4 +171,6 @@ Cwire_vtune vtune vss 3f $ wire load estimate
 Cwire_c1 c1 vss 3f $ wire load estimate
 Cwire_dump_t dump_t vss 3f $ wire load estimate
 Cwire_dump_c dump_c vss 3f $ wire load estimate
+Cwire_ib_cp ib_cp vss 2f $ wire load estimate
+Cwire_follow_p follow_p vss 2f $ wire load estimate
 .ends fll_cp

@@ -11,7 +11,10 @@ Rup up_drive up 50
 Vdn dn_level 0 0
 Edn dn_drive dn_level train 0 0
 Rdn dn_drive dn 50
-Ven en 0 1.8
+* en takes a level, or the enable edge scaled to the supply
+Ven en_level 0 1.8
+Een en en_level edge 0 0
+Vedge edge 0 pwl(0 0 5n 0 5.1n 1 45n 1 45.1n 0)
 Vgear gear 0 0
 Vtune vtune 0 0.9
 Vc1 c1 0 0.9
@@ -183,6 +186,50 @@ foreach g 0 1.8
 end
 alter @Eup[gain]=0
 alter @Edn[gain]=0
+
+* ENABLE CHARGE
+* Charge into each held output over 35 ns from an edge of en, with up and dn low, so that
+* enabling the pump moves nothing beyond what its sources do.
+alter Vgear dc=0
+alter Vtune dc=0.9
+alter Vc1 dc=0.9
+alter Ven dc=0
+alter @Een[gain]=1.8
+tran 1p 85n 0 10p
+foreach o 0 1
+  if $o = 0
+    set holder = Vtune
+    set out = _prop
+  else
+    set holder = Vc1
+    set out = _int
+  end
+  foreach e 0 1
+    if $e = 0
+      set edge = _on
+      let start = 2n
+    else
+      set edge = _off
+      let start = 42n
+    end
+    let stop = start + 38n
+* a window past the end of the run would be clipped, not failed
+    if stop > time[length(time) - 1]
+      echo "enable charge window ends after the run"
+      quit 1
+    end
+    let q = 1e30
+    meas tran q integ i($holder) from=$&start to=$&stop
+    if q > 1e29
+      echo "enable charge not measured"
+      quit 1
+    end
+    let charge = q*1e15
+    echo "enable_charge_fc$out$edge = $&charge"
+  end
+end
+alter @Een[gain]=0
+alter Ven dc=1.8
 
 * LEAKAGE, IDLE AND DISABLED
 alter Vup dc=0
