@@ -1,4 +1,4 @@
-.subckt fll_cp vdd vss up dn en gear vtune c1 ib_in
+.subckt fll_cp vdd vss up dn en gear vtune c1 ib_cp
 
 * INPUT BUFFERS
 * equal loads on up and dn, so the detector's pulses reach both sides with the same width
@@ -52,18 +52,18 @@ XMDGIN dn_gear dn_gear_b vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=2 as=2.
 * BIAS
 * diode and mirrors at l=0.5 with a low overdrive for headroom at the window edges
 * The diode and the dump followers' tails stay biased whatever en says, and en gates only the
-* sources' mirror gates (ib_cp and bias_p), because tails that turn on with en kick the
+* sources' mirror gates (bias_n and bias_p), because tails that turn on with en kick the
 * followers' gate charge into vtune and c1 (2.85 fC each at tt).
-XMDIODE ib_in ib_in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMENB ib_cp en ib_in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ passes the diode's gate to the mirrors, no DC current
-XMBIASN bias_p ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMDIODE ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMENB bias_n en ib_cp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ passes the diode's gate to the mirrors, no DC current
+XMBIASN bias_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMBIASP bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58
 * en low grounds the nfet mirror gates and lifts the pfet ones, so no source conducts
-XMOFFN ib_cp en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMOFFN bias_n en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMOFFP bias_p en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * gear sources take their bias only while gear is high, so their steered current flows only then
-XMGBN bias_gear_n gear ib_cp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMGBP bias_gear_n gear_b ib_cp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMGBN bias_gear_n gear bias_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMGBP bias_gear_n gear_b bias_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMGBOFFN bias_gear_n gear_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMGPN bias_gear_p gear bias_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMGPP bias_gear_p gear_b bias_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -104,7 +104,7 @@ XMGDPEN gear_ref_p en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad
 * this keeps c1 close to its final value at the hand-over, so relock after a 1% step settles
 * within 1 us from every lock point.
 * widths trimmed in simulation so up and dn match at mid-window, the gear sources by two fingers
-XMSNU_T sink_unit_t ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMSNU_T sink_unit_t bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMSNG_T sink_gear_t gear_ref_n vss vss sky130_fd_pr__nfet_01v8 w=126 l=0.5 nf=63 as=18.56 ad=18.56 ps=146.56 pd=146.56
 XMSPU_T source_unit_t bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 nf=1 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
 XMSPG_T source_gear_t gear_ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=257.4 l=0.5 nf=66 as=38.454 ad=37.323 ps=284.92 pd=276.54
@@ -124,7 +124,7 @@ XMDPG_T vss dn_gear source_gear_t vdd sky130_fd_pr__pfet_01v8 w=56 l=0.25 nf=8 a
 
 * INTEGRAL OUTPUT
 * unit sources as in the proportional output, gear sources add 230 uA
-XMSNU_C sink_unit_c ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMSNU_C sink_unit_c bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMSNG_C sink_gear_c gear_ref_n vss vss sky130_fd_pr__nfet_01v8 w=46 l=0.5 nf=23 as=6.96 ad=6.96 ps=54.96 pd=54.96
 XMSPU_C source_unit_c bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 nf=1 as=1.0875 ad=1.0875 ps=8.08 pd=8.08
 XMSPG_C source_gear_c gear_ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=93.6 l=0.5 nf=24 as=14.703 ad=13.572 ps=108.94 pd=100.56
@@ -141,9 +141,9 @@ XMDPG_C vss dn_gear source_gear_c vdd sky130_fd_pr__pfet_01v8 w=21 l=0.25 nf=3 a
 * one an output, each an nfet and a pfet pair with tied outputs, so that one pair conducts over the
 * widened window. In idle the unit source and sink cancel at the dump node, and in a pulse the
 * follower takes the 10 uA of the side still dumping.
-XMFBN follow_p ib_in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMBIASN, on whatever en says
+XMFBN follow_p ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMBIASN, on whatever en says
 XMFBP follow_p follow_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58 $ as XMBIASP, the pfet tails' diode
-XMFTN_T tail_n_t ib_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 20 uA, twice the diode
+XMFTN_T tail_n_t ib_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 20 uA, twice the diode
 XMFN1_T mirror_p_t vtune tail_n_t vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ lvt, near weak inversion for gm and headroom
 XMFN2_T dump_t dump_t tail_n_t vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches XMFN1_T
 XMFMP1_T mirror_p_t mirror_p_t vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ lvt and wide for a low drop, so the nfet pair keeps its drain headroom at the window top
@@ -154,7 +154,7 @@ XMFP2_T dump_t dump_t tail_p_t vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as
 XMFMN1_T mirror_n_t mirror_n_t vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ lvt for the pfet pair's drain headroom at the window bottom
 XMFMN2_T dump_t mirror_n_t vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches XMFMN1_T
 XCDUMP_T dump_t vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 0.3 pF, holds the node through a pulse and sets the dominant pole
-XMFTN_C tail_n_c ib_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMFTN_T
+XMFTN_C tail_n_c ib_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMFTN_T
 XMFN1_C mirror_p_c c1 tail_n_c vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMFN1_T
 XMFN2_C dump_c dump_c tail_n_c vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMFN2_T
 XMFMP1_C mirror_p_c mirror_p_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XMFMP1_T
@@ -171,6 +171,6 @@ Cwire_vtune vtune vss 3f $ wire load estimate
 Cwire_c1 c1 vss 3f $ wire load estimate
 Cwire_dump_t dump_t vss 3f $ wire load estimate
 Cwire_dump_c dump_c vss 3f $ wire load estimate
-Cwire_ib_cp ib_cp vss 2f $ wire load estimate
+Cwire_bias_n bias_n vss 2f $ wire load estimate
 Cwire_follow_p follow_p vss 2f $ wire load estimate
 .ends fll_cp
