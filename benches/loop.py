@@ -63,11 +63,25 @@ TOP_PORTS = {"clk_out", "ref_clk", "div32", "vtune"}
 # operating point or, for vtune, set by each trim
 RELOADED = {"ib_pump", "ib_cp", "sp", "sn", "vtune"}
 
+# LOCK AND THE REFERENCE STEP
+# Both loop runs start in lock with both pumps enabled from the operating point, and the
+# reference edge steps after LEAD_CYCLES, so that the pumps' inner nodes take their state in
+# lock before the compared window. Each run starts where a reference cycle of lock is low in
+# ref and in div32 with the pump's window open, and its first reference edge pairs with the
+# next div32 edge. pfd_dz's output latches start low, because its operating point can leave
+# either set, which a div32 edge before the first reference edge would also do.
+LEAD_CYCLES = 3
+REFERENCE_RISE = 100e-12
+REFERENCE_HIGH = 4.9e-9
+PFD_START = {"xpll.xpfd.up_raw": 0.0, "xpll.xpfd.dn_raw": 0.0}
+RAIL_MARGIN = 0.3                # V beyond either rail that fails an operating point
+
 # SETTLING RUN
 STANDIN_CELLS = ("vco_core", "vco_bank", "coil", "div_tspc", "div8")
-SETTLING_CYCLES = 75             # within 1 ps after about 45 cycles at ss, then 30 for the drift
-SETTLING_EDGE = 10e-9            # the stand-ins run from the operating point, so start early
-STEP = 55e-12                    # first sample this far late of the expected lock point
+STANDIN_NODES = ("xpll.xbank.offset_mhz", "vco_cycles")   # in MHz and cycles, not volts
+SETTLING_CYCLES = 75             # from the step: within 1 ps after about 45 cycles at ss, then 30 for the drift
+SETTLING_EDGE = 3e-9             # div32 last rose about 7 ns before the run starts
+STEP = 55e-12                    # the reference edge's step, so the first sample falls this far late
 SMALLEST_STEP = 45e-12
 SETTLED_CYCLES = 30
 DRIFT_LIMIT = 1e-12
@@ -85,20 +99,40 @@ JOBS = spice.simulations_at_once()
 
 # TRANSISTOR RUN
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_OFFSET = 30e-12       # first sample this far late of the lock point
-TRANSISTOR_LEAD = 2e-9           # least time from the trim's state to the first reference edge
+TRANSISTOR_OFFSET = 30e-12       # the reference edge's step
 FULL_CYCLES = 160
-HELPER_DELAY_CYCLES = 2          # logic arms the helper pump once the reference runs
 DIVIDER_LIMIT = 300e-12          # well inside the track dead zone
 TRACK_ERROR_LIMIT = 150e-12      # largest starting error of a model record, far inside it
+# The whole deck continues the trim from a tank peak whose next div32 edge comes this soon, so
+# that the run starts in the low half of a reference cycle of lock, and after the trim's own
+# sample has left the tank.
+DIVIDER_GAP = (1e-9, 4.5e-9)
+SAMPLE_SETTLE = 1e-9
+EDGE_LEAD = 0.3e-9               # least time from the trim's state to the first reference edge
+# The ten cycles continue a hold run, which runs the trimmed clock deck on for HOLD_CYCLES
+# reference cycles, because the swing takes about 80 ns of the sampler's load steps to settle
+# after the first reference edge, and a trim reads only the first 40 ns. The frequency follows
+# the swing by about 57 MHz/V, so a swing still moving by SWING_TREND_LIMIT a reference period
+# over the hold's last SWING_PERIODS moves the phase by about 2 ps over the lead-in and the
+# ten cycles.
+HOLD_CYCLES = 7
+SWING_PERIODS = 3
+SWING_TREND_LIMIT = 2e-4
 
 SAVED = ["v(xpll.p)", "v(xpll.n)", "v(xpll.samp)", "v(ref_clk)", "v(div32)", "v(vtune)",
-         "v(xpll.sp)", "v(xpll.sn)", "i(vsupply)"]
+         "v(xpll.sp)", "v(xpll.sn)", "v(xpll.up)", "v(xpll.dn)", "i(vsupply)"]
 # The ten-cycle run also keeps c1 and the pump's input sources, from which the held common mode,
 # the low-side tail's headroom and the pump's charge in each window can be read
 PROBED = ["v(xpll.c1)", "v(xpll.xpump.s1)", "v(xpll.xpump.s2)"]
+TRIM_SAVED = [name for name in SAVED if name not in ("v(xpll.up)", "v(xpll.dn)")]
 SETTLING_SAVED = ["v(xpll.samp)", "v(ref_clk)", "v(div32)", "v(vtune)", "v(xpll.c1)",
-                  "v(vco_cycles)", "v(xpll.sp)", "v(xpll.sn)"]
+                  "v(vco_cycles)", "v(xpll.sp)", "v(xpll.sn)", "v(xpll.up)", "v(xpll.dn)"]
+# Nodes of the trim's state that the whole deck leaves to its operating point with both pumps
+# enabled, or takes from lock: the pumps and the reference path, which the trim ran with the
+# pumps off, and the sampler's hold nodes, which hold the trim's last sample
+TRIM_FREED = ("xpll.xpump.", "xpll.xcp.", "xpll.xref.", "xpll.xsampler.")
+TRIM_FREED_NODES = {"ref_clk", "xpll.samp", "xpll.samp_b", "xpll.gate", "xpll.ib_pump",
+                    "xpll.ib_cp", "xpll.sp", "xpll.sn"}
 
 
 # BAND SEARCH
@@ -244,25 +278,48 @@ def top_nodes(prefix):
 
 # DECKS
 
-def deck(corner, netlist, band, stop, reference_delay=None, loop_closed=False, initial=None,
+def reference_edges(first, count, step_cycle, step):
+    """Rising edges of the reference source, every edge from step_cycle on moved by step."""
+    if not first > 0 or count < 1 or not 0 <= step_cycle <= count:
+        raise BenchError(f"no reference of {count} edges from {first * 1e9:.3f} ns stepping at "
+                         f"edge {step_cycle}")
+    if not abs(step) < REFERENCE_PERIOD - (2 * REFERENCE_RISE + REFERENCE_HIGH):
+        raise BenchError(f"a reference step of {step * 1e12:.0f} ps would overlap the pulses")
+    edges = first + REFERENCE_PERIOD * np.arange(count)
+    edges[step_cycle:] += step
+    return edges
+
+
+def pulse_points(edges, rise, high, level):
+    """Points of a train of pulses that start at the edges, each rising and falling over rise."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + rise, level), (edge + rise + high, level),
+                   (edge + 2 * rise + high, 0.0)]
+    times = np.array([point[0] for point in points])
+    if np.any(np.diff(times[1:]) <= 0) or not times[1] > 0:
+        raise BenchError("the pulses overlap or start before time zero")
+    return "PWL(" + " ".join(f"{time:.6e} {value:g}" for time, value in points) + ")"
+
+
+def deck(corner, netlist, band, stop, reference=None, armed=False, initial=None,
          extra=(), saved=SAVED, max_step=MAX_STEP, raw="run.raw", save_all=False, enable=None,
          uic=False):
+    """The whole deck. reference holds the reference source's rising edges, or None for no
+    reference, and armed enables both pumps from the operating point."""
     bits = [band >> bit & 1 for bit in range(3)]
     vdd = corner.vdd
     if enable is None:
         enable_source = f"Ven en 0 {vdd}"
     else:
         enable_source = f"Ven en 0 PWL(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})"
-    if reference_delay is None:
+    if reference is None:
         reference = "Vreference reference 0 0"
     else:
-        reference = f"Vreference reference 0 PULSE(0 {vdd} {reference_delay:.6e} 100p 100p 4.9n 10n)"
-    if loop_closed:
-        helper_on = reference_delay + HELPER_DELAY_CYCLES * REFERENCE_PERIOD
-        enables = [f"Vpump pump_en 0 PWL(0 0 {reference_delay:.6e} 0 {reference_delay + 100e-12:.6e} {vdd})",
-                   f"Vhelper fll_en 0 PWL(0 0 {helper_on:.6e} 0 {helper_on + 100e-12:.6e} {vdd})"]
-    else:
-        enables = ["Vpump pump_en 0 0", "Vhelper fll_en 0 0"]
+        reference = ("Vreference reference 0 "
+                     + pulse_points(reference, REFERENCE_RISE, REFERENCE_HIGH, vdd))
+    level = vdd if armed else 0
+    enables = [f"Vpump pump_en 0 {level}", f"Vhelper fll_en 0 {level}"]
     initial = initial or {}
     conditions = [f".ic v({node})={value:.6g}" for node, value in initial.items() if ":" not in node]
     lines = [
@@ -309,18 +366,62 @@ def deck(corner, netlist, band, stop, reference_delay=None, loop_closed=False, i
     return "\n".join(lines) + "\n"
 
 
-def simulate(workdir, name, text, stop, saved):
+def simulate(workdir, name, text, stop, saved, vdd=None, ignored=()):
+    """A run of the whole deck and its saved vectors. Given vdd, the run's initial transient
+    solution must keep every node but the ignored ones within RAIL_MARGIN of the rails."""
     workdir = Path(workdir)
     raw = workdir / f"{name}.raw"
     if raw.exists():
         raw.unlink()
-    spice.run(workdir, name, text.replace("run.raw", str(raw)))
+    output = spice.run(workdir, name, text.replace("run.raw", str(raw)))
+    if vdd is not None:
+        solution = initial_solution(output)
+        inside_rails({node: value for node, value in solution.items() if node not in ignored},
+                     vdd, name)
     if not raw.exists():
         raise BenchError(f"{name} wrote no raw file")
     vectors = loopmeas.read_raw(raw, ["time"] + list(saved))
     if vectors["time"][-1] < stop * (1 - 1e-6):
         raise BenchError(f"{name} stopped at {vectors['time'][-1] * 1e9:.1f} ns of {stop * 1e9:.1f} ns")
     return vectors
+
+
+def initial_solution(output):
+    """Node voltages of the initial transient solution that an ngspice log prints."""
+    lines = output.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines)
+                     if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise BenchError("the log holds no initial transient solution") from None
+    nodes = {}
+    for line in lines[start + 1:]:
+        fields = line.split()
+        if not fields:
+            if nodes:
+                break
+            continue
+        if len(fields) != 2 or fields[0] in ("Node", "----") or set(fields[0]) == {"-"}:
+            continue
+        if "#" in fields[0]:
+            continue
+        try:
+            nodes[fields[0].lower()] = float(fields[1])
+        except ValueError:
+            raise BenchError(f"garbled line in the initial transient solution: {line}") from None
+    if not nodes:
+        raise BenchError("the initial transient solution lists no node")
+    return nodes
+
+
+def inside_rails(voltages, vdd, run):
+    """Fail a run whose starting point puts a node more than RAIL_MARGIN outside the rails."""
+    outside = {node: value for node, value in voltages.items()
+               if ":" not in node and not -RAIL_MARGIN <= value <= vdd + RAIL_MARGIN}
+    if outside:
+        worst = max(outside, key=lambda node: max(-outside[node], outside[node] - vdd))
+        raise BenchError(f"the {run} run starts with {len(outside)} nodes outside the rails, "
+                         f"{worst} at {outside[worst]:.3f} V")
 
 
 # MEASUREMENT
@@ -531,7 +632,7 @@ def tank_node(node):
     return inner in ("p", "n") or inner.startswith("xcoil.")
 
 
-def complete_state(workdir, name, text, pinned):
+def complete_state(workdir, name, text, pinned, vdd=None):
     """Every node of a deck, the pinned ones as given and the rest at the operating point.
 
     The coil shorts the tank at DC, so the tank nodes are left free in the operating point,
@@ -549,6 +650,8 @@ def complete_state(workdir, name, text, pinned):
     missing = set(pinned) - set(state)
     if missing:
         raise BenchError(f"{name}: the deck has no nodes {sorted(missing)[:5]}")
+    if vdd is not None:
+        inside_rails(state, vdd, name)
     state.update(pinned)
     return state
 
@@ -662,7 +765,8 @@ def trim_run(corner, workdir, band, vtune, settled, slope):
         if raw.exists():
             raw.unlink()
         state = complete_state(workdir, f"{name}_state",
-                               clock_deck(corner, band, vtune, TRIM_EDGE, stop, {}, raw), pinned)
+                               clock_deck(corner, band, vtune, TRIM_EDGE, stop, {}, raw), pinned,
+                               corner.vdd)
         netlist = tune.coil_netlist(corner.netlist, state, workdir / f"{name}.cells.spice")
         # The snapshot is taken at a tank peak, where vtune's ripple is at its low point. Pinned
         # there at c1's level, vtune's mean starts several mV above c1 and then discharges into
@@ -675,7 +779,7 @@ def trim_run(corner, workdir, band, vtune, settled, slope):
         state["vtune"] = vtune - ripple
         spice.run(workdir, name, clock_deck(corner, band, vtune, TRIM_EDGE, stop, state, raw,
                                             netlist))
-        vectors = clock_vectors(raw, SAVED)
+        vectors = clock_vectors(raw, TRIM_SAVED)
         if vectors["time"][-1] < stop * (1 - 1e-6):
             raise BenchError(f"{name} stopped at {vectors['time'][-1] * 1e9:.1f} ns")
         instants, phase = phase_at_samples(vectors, corner.vdd, after=TRIM_EDGE)
@@ -716,6 +820,48 @@ def trim_lock_point(corner, workdir, band, first, slope, tuning):
                    table.kvco(lock_vtune))
 
 
+Held = namedtuple("Held", "vectors raw frequency drift trend")
+
+
+def hold_run(corner, workdir, band, vtune, trim, trim_raw):
+    """The last trim run on for HOLD_CYCLES reference cycles from a tank peak after its last
+    sample, open loop at the trimmed vtune, with the reference's edges in step.
+
+    Gives the run's vectors, its raw file, its frequency and free drift a reference cycle over
+    its samples, and the swing's change a reference period over its last whole periods.
+    """
+    import tune
+    workdir = Path(workdir)
+    peaks = tank_peaks(trim)
+    peaks = peaks[trim["time"][peaks] <= trim["time"][-1] - TRIM_TAIL]
+    if peaks.size == 0:
+        raise BenchError("the trim has no tank peak to hold from")
+    index = int(peaks[-1])
+    moment = float(trim["time"][index])
+    first = TRIM_EDGE + TRIM_CYCLES * REFERENCE_PERIOD - moment
+    last = first + (HOLD_CYCLES - 1) * REFERENCE_PERIOD
+    stop = last + TRIM_SNAPSHOT + TRIM_TAIL
+    raw = workdir / "hold.raw"
+    if raw.exists():
+        raw.unlink()
+    pinned = {node: value for node, value in tune.state_at(trim_raw, index).items()
+              if node not in CLOCK_SOURCES}
+    state = complete_state(workdir, "hold_state",
+                           clock_deck(corner, band, vtune, first, stop, {}, raw), pinned,
+                           corner.vdd)
+    netlist = tune.coil_netlist(corner.netlist, state, workdir / "hold.cells.spice")
+    spice.run(workdir, "hold", clock_deck(corner, band, vtune, first, stop, state, raw, netlist))
+    vectors = clock_vectors(raw, TRIM_SAVED)
+    if vectors["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"the hold run stopped at {vectors['time'][-1] * 1e9:.1f} ns")
+    instants, phase = phase_at_samples(vectors, corner.vdd, after=first - REFERENCE_PERIOD / 2)
+    frequency = oscillator_frequency(instants, phase, tank_crossings(vectors))
+    trend = swing_trend_before(vectors, last)
+    print(f"hold: {frequency / 1e9:.5f} GHz, swing moving {100 * trend:.4f}% a reference period",
+          flush=True)
+    return Held(vectors, raw, frequency, loopmeas.free_drift(phase), trend)
+
+
 def ripple_offset(corner, workdir, band, vtune, state, netlist):
     """How far vtune's mean over whole tank cycles lies above its value at the snapshot's peak,
     from a short clock deck run that starts at the snapshot."""
@@ -740,45 +886,128 @@ def mean_level(vectors, name, start, stop):
     return float(np.trapezoid(vectors[name][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def snapshot_index(vectors, moment):
-    """Index of the last positive tank peak at or before a moment, where the coil current is
-    near zero."""
-    time = vectors["time"]
+def tank_peaks(vectors):
+    """Index of the positive tank peak of every whole cycle, where the coil current is near
+    zero."""
     vdiff = vectors["v(xpll.p)"] - vectors["v(xpll.n)"]
-    last = np.nonzero((time <= moment) & (time > moment - VCO_PERIOD))[0]
-    if last.size < 3:
-        raise BenchError(f"no tank cycle before {moment * 1e9:.1f} ns")
-    peak = int(last[np.argmax(vdiff[last])])
-    if peak in (last[0], last[-1]):
-        raise BenchError(f"no tank peak in the cycle before {moment * 1e9:.1f} ns")
-    return peak
+    positions = np.searchsorted(vectors["time"], tank_crossings(vectors))
+    peaks = [left + int(np.argmax(vdiff[left:right]))
+             for left, right in zip(positions[:-1], positions[1:]) if right - left >= 3]
+    return np.array(peaks, dtype=int)
 
 
-def first_reference(zero, divider, frequency, moment, figures, offset):
+def lock_moment(vectors, vdd, frequency):
+    """The tank peak from which the whole deck continues a trim, and the first div32 edge after
+    it, both in the trim's time.
+
+    The latest peak is taken at which div32 is low, the trim's last sample has left the tank
+    and the next div32 edge comes within DIVIDER_GAP, as in the low half of a reference cycle of
+    lock. Beyond the trim's end the divider runs on at the trim's frequency.
+    """
+    time = vectors["time"]
+    reference = loopmeas.crossings(time, vectors["v(ref_clk)"], vdd / 2)
+    divider = loopmeas.crossings(time, vectors["v(div32)"], vdd / 2)
+    if reference.size == 0 or divider.size == 0:
+        raise BenchError("the trim has no reference or divider edge")
+    peaks = tank_peaks(vectors)
+    peaks = peaks[(time[peaks] > reference[-1] + SAMPLE_SETTLE) & (time[peaks] < time[-1] - VCO_PERIOD)]
+    dividers = np.concatenate([divider, divider[-1] + DIVIDE / frequency * np.arange(1, 3)])
+    for index in peaks[::-1]:
+        moment = time[index]
+        following = dividers[dividers > moment][0]
+        if vectors["v(div32)"][index] < vdd / 2 and DIVIDER_GAP[0] <= following - moment <= DIVIDER_GAP[1]:
+            return int(index), float(following)
+    raise BenchError("no tank peak after the trim's last sample has its next div32 edge within "
+                     f"{DIVIDER_GAP[0] * 1e9:.1f} to {DIVIDER_GAP[1] * 1e9:.1f} ns")
+
+
+def lock_edge(zero, divider, frequency, moment, figures):
     """First reference edge of a run that continues a trim from a moment, in that run's time.
 
-    The tank's rising crossings and the divider's edges go on from the trim at its frequency.
-    The edge puts the first sample offset late of the lock point, on the tank cycle whose
-    reference clock edge falls nearest a div32 edge, at least TRANSISTOR_LEAD after the moment.
+    The tank's rising crossings go on from the trim at its frequency. The edge puts the sample
+    on the lock point of the tank cycle whose reference clock edge falls nearest the divider
+    edge, so that the pair reaches pfd_dz together as in lock.
     """
     zero = np.asarray(zero, dtype=float)
-    divider = np.asarray(divider, dtype=float)
     zero = zero[zero > moment]
-    divider = divider[divider <= moment]
-    if zero.size == 0 or divider.size == 0:
-        raise BenchError("the trim has no tank crossing after its snapshot or no divider edge")
+    if zero.size == 0 or not divider > moment:
+        raise BenchError("the trim has no tank crossing or divider edge after its snapshot")
     period = 1 / frequency
-    cycles = np.arange(int(np.ceil((TRANSISTOR_LEAD + 2 * REFERENCE_PERIOD) / period)))
-    sample = zero[0] + cycles * period + figures["lock_point"] + offset
+    cycles = np.arange(int(np.ceil((divider - zero[0]) / period)) + 2)
+    sample = zero[0] + cycles * period + figures["lock_point"]
     edge = sample - figures["sample_delay"]
     clock = edge + figures["reference_delay"]
-    dividers = divider[-1] + DIVIDE * period * np.arange(1, 3 * DIVIDE)
-    gap = np.min(np.abs(dividers[None, :] - clock[:, None]), axis=1)
-    allowed = edge - moment >= TRANSISTOR_LEAD
+    allowed = edge - moment >= EDGE_LEAD
     if not allowed.any():
         raise BenchError("no reference edge fits after the snapshot")
-    choice = int(np.argmin(np.where(allowed, gap, np.inf)))
+    choice = int(np.argmin(np.where(allowed, np.abs(clock - divider), np.inf)))
+    if abs(clock[choice] - divider) > period:
+        raise BenchError("no reference edge fits before the divider edge")
     return float(edge[choice] - moment)
+
+
+def whole_deck_state(trim_state, held):
+    """The trim's state under the analog top's names, less what the whole deck takes from its
+    operating point, with the sampler's hold nodes at their level in lock and pfd_dz's latches
+    low."""
+    state = {node: value for node, value in trim_state.items()
+             if not node.startswith(TRIM_FREED) and node not in TRIM_FREED_NODES}
+    missing = {"xpll.sp", "xpll.sn"} - set(held)
+    if missing:
+        raise BenchError(f"no level in lock for {sorted(missing)}")
+    return {**state, **held, **PFD_START}
+
+
+def held_in_lock(vectors, instants):
+    """The sampler's hold nodes over the last whole hold of a run in lock, between a sample
+    and the next."""
+    if len(instants) < 2:
+        raise BenchError("a level in lock needs two samples")
+    start, stop = instants[-2] + SAMPLE_SETTLE, instants[-1] - SAMPLE_SETTLE
+    return {node: mean_level(vectors, f"v({node})", start, stop) for node in ("xpll.sp", "xpll.sn")}
+
+
+def level_before(vectors, name, moment, span=1e-9, zero=None):
+    """Mean of a vector over the span before a moment, over whole tank cycles where the tank's
+    crossings are given."""
+    start = moment - span
+    if zero is not None:
+        zero = np.asarray(zero, dtype=float)
+        inside = zero[(zero >= start) & (zero <= moment)]
+        if inside.size < 2:
+            raise BenchError(f"no whole tank cycle in the {span * 1e9:.1f} ns before "
+                             f"{moment * 1e9:.2f} ns")
+        start, moment = inside[0], inside[-1]
+    return mean_level(vectors, name, start, moment)
+
+
+def helper_pulses(vectors, vdd, start, stop):
+    """Pulses that pfd_dz gives fll_cp between start and stop, up and dn together."""
+    return sum(loopmeas.pulses(vectors["time"], vectors[name], vdd / 2, start, stop)
+               for name in ("v(xpll.up)", "v(xpll.dn)"))
+
+
+def require_quiet_helper(vectors, vdd, start, stop, run):
+    count = helper_pulses(vectors, vdd, start, stop)
+    if count:
+        raise BenchError(f"pfd_dz drove fll_cp {count} times in the {run}, which the model's "
+                         "record in track leaves out")
+
+
+def swing_trend_before(vectors, last_edge):
+    """Change of the swing a reference period over the SWING_PERIODS whole reference periods
+    before the last reference edge."""
+    vdiff = vectors["v(xpll.p)"] - vectors["v(xpll.n)"]
+    return loopmeas.swing_trend(vectors["time"], vdiff,
+                                last_edge - SWING_PERIODS * REFERENCE_PERIOD, SWING_PERIODS,
+                                REFERENCE_PERIOD)
+
+
+def require_steady_swing(trend):
+    if not abs(trend) <= SWING_TREND_LIMIT:
+        raise BenchError(f"the hold run's swing still moves by {100 * trend:.3f}% a reference period, "
+                         f"more than {100 * SWING_TREND_LIMIT:.3f}%, so the ten cycles would not "
+                         "start in lock")
 
 
 def trim_points(history, slope):
@@ -843,19 +1072,28 @@ def varactor_load(corner, workdir):
         "vtune_load_f"]
 
 
-def settling_run(corner, workdir, table, band, vtune, c1, figures, cycles):
-    """Loop with the behavioural oscillator and dividers, every other block on transistors."""
-    netlist = settling_cells(workdir, corner.netlist)
-    first = SETTLING_EDGE
-    stop = first + cycles * REFERENCE_PERIOD + 1e-9
-    vdd = corner.vdd
+def window_source(centres):
+    """The stand-in's sampling windows, each fading in TRACK_LEAD before a sampling instant
+    and out WINDOW_TAIL after it."""
+    openings = np.asarray(centres, dtype=float) - TRACK_LEAD - WINDOW_RAMP
+    return ("Vwindow standin_window 0 "
+            + pulse_points(openings, WINDOW_RAMP, TRACK_LEAD + WINDOW_TAIL, 1))
 
-    # Start so that the first sample falls a step late of the expected lock point
-    first_sample = first + figures["sample_delay"]
-    start = ((figures["lock_point"] + STEP) * VCO_HZ - VCO_HZ * first_sample) % 1.0
+
+def settling_run(corner, workdir, table, band, vtune, figures, cycles, step=STEP):
+    """Loop with the behavioural oscillator and dividers, every other block on transistors,
+    from lock with a step of the reference edge after LEAD_CYCLES."""
+    netlist = settling_cells(workdir, corner.netlist)
+    vdd = corner.vdd
+    edges = reference_edges(SETTLING_EDGE, LEAD_CYCLES + cycles + 1, LEAD_CYCLES, step)
+    stop = edges[-1] + 1e-9
+
+    # Start so that the first sample falls on the expected lock point
+    first_sample = edges[0] + figures["sample_delay"]
+    start = (figures["lock_point"] * VCO_HZ - VCO_HZ * first_sample) % 1.0
 
     # div32 rises on the tank cycle that puts it nearest the reference clock's edge
-    reference_edge = first + figures["reference_delay"]
+    reference_edge = edges[0] + figures["reference_delay"]
     cycle_at_edge = VCO_HZ * (reference_edge - figures["divider_delay"]) + start
     edge_cycle = float(np.round(cycle_at_edge) % DIVIDE)
 
@@ -868,68 +1106,78 @@ def settling_run(corner, workdir, table, band, vtune, c1, figures, cycles):
                   f"standin_vdd={vdd} standin_vtune_load={varactor_load(corner, workdir):.6e}")
 
     # Breakpoints force fine steps through each sampling window and leave the rest free
-    centres = [first + cycle * REFERENCE_PERIOD + figures["sample_delay"]
-              for cycle in range(cycles + 1)]
+    centres = edges + figures["sample_delay"]
     steps = spice.fine_steps([(centre - TRACK_LEAD, centre + WINDOW_TAIL) for centre in centres],
                              BREAK_STEP)
-    opening = first + figures["sample_delay"] - TRACK_LEAD - WINDOW_RAMP
-    width = TRACK_LEAD + WINDOW_TAIL
-    window = (f"Vwindow standin_window 0 PULSE(0 1 {opening:.6e} {WINDOW_RAMP:.6e} "
-              f"{WINDOW_RAMP:.6e} {width:.6e} {REFERENCE_PERIOD:.6e})")
     extra = ["* STAND-IN FIT AT THIS CORNER", tuning, parameters, "",
              "* TIME STEP CONTROL AND THE STAND-IN'S SAMPLING WINDOWS", *steps,
-             window]
-    initial = {"vtune": vtune, "xpll.c1": c1, "xpll.sp": figures["level"],
-               "xpll.sn": figures["level"], "vco_cycles": 0.0}
-    text = deck(corner, netlist, band, stop, first, loop_closed=True, initial=initial, extra=extra,
+             window_source(centres)]
+    initial = {"vtune": vtune, "xpll.c1": vtune, "xpll.sp": figures["level"],
+               "xpll.sn": figures["level"], "vco_cycles": 0.0, **PFD_START}
+    text = deck(corner, netlist, band, stop, edges, armed=True, initial=initial, extra=extra,
                 saved=SETTLING_SAVED, max_step=COARSE_STEP)
-    vectors = simulate(workdir, "settling", text, stop, SETTLING_SAVED)
+    vectors = simulate(workdir, "settling", text, stop, SETTLING_SAVED, vdd, STANDIN_NODES)
 
-    instants = sampling_instants(vectors, vdd, first)
+    instants = sampling_instants(vectors, vdd, edges[0])
+    if instants.size != edges.size:
+        raise BenchError(f"the settling run took {instants.size} samples of {edges.size} "
+                         "reference edges")
     cycles_run = np.interp(instants, vectors["time"], vectors["v(vco_cycles)"])
     phase = standin_phase(instants, cycles_run, start)
     reference = loopmeas.crossings(vectors["time"], vectors["v(ref_clk)"], vdd / 2)
     divider = loopmeas.crossings(vectors["time"], vectors["v(div32)"], vdd / 2)
-    aligned = edge_offset(reference[reference > first][:1], divider)
+    aligned = edge_offset(reference[reference > edges[0]][:1], divider)
     if abs(aligned) > DIVIDER_LIMIT:
         raise BenchError(f"the stand-in divider started {aligned * 1e12:.0f} ps from the reference")
-    return instants, phase, vectors
+    require_quiet_helper(vectors, vdd, edges[0], stop, "settling run")
+    return instants, phase, vectors, edges
 
 
-def transistor_run(corner, workdir, band, trim, trim_raw, trim_hz, figures, lock_point, cycles,
-                   offset):
-    """Whole transistor loop continuing the trim run from its last tank peak, its first sample
-    offset from the lock point."""
+def transistor_run(corner, workdir, band, trim, trim_raw, trim_hz, figures, lock_point, held,
+                   cycles, step):
+    """Whole transistor loop continuing the hold run of the trim in lock from a tank peak, with
+    a step of the reference edge after LEAD_CYCLES.
+
+    Returns the sampling instants and phases, the vectors, the reference edges, and the div32
+    edges in and outside the dead zone of each reference period from the step on.
+    """
     vdd = corner.vdd
-    moment_index = snapshot_index(trim, trim["time"][-1] - TRIM_TAIL)
-    moment = float(trim["time"][moment_index])
-    delay = first_reference(tank_crossings(trim),
-                            loopmeas.crossings(trim["time"], trim["v(div32)"], vdd / 2), trim_hz,
-                            moment, dict(figures, lock_point=lock_point), offset)
-
-    stop = delay + cycles * REFERENCE_PERIOD + 1e-9
+    index, divider_edge = lock_moment(trim, vdd, trim_hz)
+    moment = float(trim["time"][index])
+    first = lock_edge(tank_crossings(trim), divider_edge, trim_hz, moment,
+                      dict(figures, lock_point=lock_point))
+    edges = reference_edges(first, LEAD_CYCLES + cycles + 1, LEAD_CYCLES, step)
+    stop = edges[-1] + 1e-9
     saved = SAVED + PROBED + top_nodes("vvar")
     name = "transistor" if cycles <= TRANSISTOR_CYCLES else "full"
     import tune
-    pinned = top_state(tune.state_at(trim_raw, moment_index))
-    text = deck(corner, corner.netlist, band, stop, delay, loop_closed=True, saved=saved)
-    state = complete_state(workdir, f"{name}_state", text, pinned)
+    pinned = whole_deck_state(top_state(tune.state_at(trim_raw, index)), held)
+    text = deck(corner, corner.netlist, band, stop, edges, armed=True, saved=saved)
+    state = complete_state(workdir, f"{name}_state", text, pinned, vdd)
     netlist = tune.coil_netlist(corner.netlist, state, Path(workdir) / f"{name}.cells.spice")
-    text = deck(corner, netlist, band, stop, delay, loop_closed=True, initial=state,
+    text = deck(corner, netlist, band, stop, edges, armed=True, initial=state,
                 saved=saved, uic=True)
     vectors = simulate(workdir, name, text, stop, saved)
     reference = loopmeas.crossings(vectors["time"], vectors["v(ref_clk)"], vdd / 2)
     divider = loopmeas.crossings(vectors["time"], vectors["v(div32)"], vdd / 2)
-    aligned = edge_offset(reference[reference > delay][:1], divider)
+    aligned = edge_offset(reference[reference > edges[0]][:1], divider)
     if abs(aligned) > DIVIDER_LIMIT:
         raise BenchError(f"the divider edge started {aligned * 1e12:.0f} ps from the reference edge, "
                          "outside the track dead zone, so the run did not start in track")
-    instants, phase = phase_at_samples(vectors, vdd, after=delay)
-    if instants.size < cycles - 1:
-        raise BenchError(f"only {instants.size} samples in {cycles} reference cycles")
-    periods = reference[(reference > delay) & (reference < stop - REFERENCE_PERIOD / 2)]
-    edges = loopmeas.divider_edges_in_dead_zone(periods, divider, DIVIDER_LIMIT, REFERENCE_PERIOD)
-    return instants, phase, vectors, edges
+    instants, phase = phase_at_samples(vectors, vdd, after=edges[0])
+    if instants.size != edges.size:
+        raise BenchError(f"{instants.size} samples of {edges.size} reference edges")
+    clocks = reference[(reference > edges[0]) & (reference < stop - REFERENCE_PERIOD / 2)]
+    lead = loopmeas.divider_edges_in_dead_zone(clocks[:LEAD_CYCLES], divider, DIVIDER_LIMIT,
+                                               REFERENCE_PERIOD)
+    if not (np.all(lead[0] == 1) and np.all(lead[1] == 0)):
+        raise BenchError(f"the reference periods before the step held {lead[0].tolist()} div32 "
+                         f"edges in their dead zone and {lead[1].tolist()} elsewhere, so the run "
+                         "did not start in lock")
+    counted = loopmeas.divider_edges_in_dead_zone(clocks[LEAD_CYCLES:], divider, DIVIDER_LIMIT,
+                                                  REFERENCE_PERIOD)
+    require_quiet_helper(vectors, vdd, edges[0], stop, name + " run")
+    return instants, phase, vectors, edges, counted
 
 
 # FIGURES
@@ -942,8 +1190,8 @@ def settled_figures(instants, phase):
 
 def require_settled(drift, run):
     if drift > DRIFT_LIMIT:
-        raise BenchError(f"the {run} has not settled: {drift * 1e12:.2f} ps of drift over the last "
-                         f"{SETTLED_CYCLES} cycles")
+        raise BenchError(f"the {run} has not settled: it drifts {drift * 1e12:.2f} ps from the "
+                         f"model's record over the last {SETTLED_CYCLES} cycles")
 
 
 def model_parameters(corner, workdir, table, swing, tank_dc):
@@ -965,17 +1213,30 @@ def model_parameters(corner, workdir, table, swing, tank_dc):
     return model.model_parameters(table, blocks, corner.vdd, track_only=True), zero
 
 
-def model_record(params, band, start, vtune, c1, cycles, workdir):
-    """Model response in track from a preset and a starting error, against its own final phase.
+def model_record(params, band, start, vtune, c1, step, cycles, workdir):
+    """Model response in track from a state in lock and a step of the reference edge, from the
+    first sample after the step.
 
-    It runs for the settling run's length, so that its error counts from a settled phase.
+    The model starts from the state at the sample before the step: its phase error against the
+    lock point, vtune and c1. Every later reference edge moves by the step.
     """
     import model
-    if abs(start) > TRACK_ERROR_LIMIT:
-        raise BenchError(f"a model record from {start * 1e12:.0f} ps would reach pfd_dz and the "
-                         f"helper pump, whose block runs the loop bench leaves out")
-    _, error = model.phase_step(params, band, vtune, float(start), cycles, workdir, c1=c1)
-    return error - error[-1]
+    if not (abs(start) <= TRACK_ERROR_LIMIT and abs(start + step) <= TRACK_ERROR_LIMIT):
+        raise BenchError(f"a model record from {start * 1e12:.0f} ps and a step of "
+                         f"{step * 1e12:.0f} ps would reach pfd_dz and the helper pump, whose "
+                         "block runs the loop bench leaves out")
+    _, error = model.phase_step(params, band, vtune, float(start), cycles + 1, workdir, c1=c1,
+                                step_s=float(step))
+    return error[1:]
+
+
+def state_before_step(vectors, instants, phase, edges, lock_point, zero=None):
+    """Phase error against the lock point at the sample before the step, and vtune and c1 over
+    the nanosecond before that sample's reference edge."""
+    moment = edges[LEAD_CYCLES - 1]
+    return (float(phase[LEAD_CYCLES - 1] - lock_point),
+            level_before(vectors, "v(vtune)", moment, zero=zero),
+            level_before(vectors, "v(xpll.c1)", moment, zero=zero))
 
 
 def write_record(path, instants, error):
@@ -997,63 +1258,81 @@ def loop_bench(args):
     first = preset_vtune(vdd, search_hz, slope)
     vtune, trim, trim_raw, trimmed_hz, history, table, lock_vtune, kvco = trim_lock_point(
         corner, workdir, band, first, slope, tuning)
+    hold = hold_run(corner, workdir, band, vtune, trim, trim_raw)
     params, held_zero = model_parameters(corner, workdir, table, tank_swing(trim), tank_dc)
     figures = trim_figures(trim, vdd, held_zero)
-    _, trim_phase = phase_at_samples(trim, vdd, after=TRIM_EDGE)
-    drift_per_cycle = loopmeas.free_drift(trim_phase)
+    drift_per_cycle = hold.drift
+    model_vtune = vtune_for(table, band, hold.frequency, vdd)
 
-    # Settling run, or the whole transistor run in its place. The settling run starts at the
-    # stand-in's own 3.2 GHz with c1 preset so that the step leaves the slow mode of R and C1
-    # unexcited, which would otherwise set a tail of about a microsecond.
-    c1 = vtune
+    # Settling run from lock at the stand-in's own 3.2 GHz, or the whole transistor run in its
+    # place, each with a step of the reference edge
     if args.full:
         run = "whole transistor run"
-        instants, phase, vectors, _ = transistor_run(corner, workdir, band, trim, trim_raw,
-                                                     trimmed_hz, figures, figures["lock_point"],
-                                                     args.cycles, STEP)
-        start_vtune = vtune
+        require_steady_swing(hold.trend)
+        held = {"xpll.sp": figures["level"], "xpll.sn": figures["level"]}
+        instants, phase, vectors, edges, _ = transistor_run(
+            corner, workdir, band, hold.vectors, hold.raw, hold.frequency, figures,
+            figures["lock_point"], held, args.cycles, STEP)
+        zero = tank_crossings(vectors)
+        start_vtune, start_c1 = model_vtune, model_vtune
     else:
         run = "settling run"
-        start_vtune = lock_vtune
-        c1 = lock_vtune + model.quiet_c1_offset(params, kvco, STEP)
-        instants, phase, _ = settling_run(corner, workdir, table, band, lock_vtune, c1, figures,
-                                          args.cycles)
+        instants, phase, vectors, edges = settling_run(corner, workdir, table, band, lock_vtune,
+                                                       figures, args.cycles)
         # A poor estimate of the lock point leaves too small a step, so the run is repeated
         # from the lock point it found
-        if abs(phase[0] - phase[-1]) < SMALLEST_STEP:
-            print(f"settling run: a step of {abs(phase[0] - phase[-1]) * 1e12:.1f} ps, run again",
-                  flush=True)
+        if abs(phase[LEAD_CYCLES] - phase[-1]) < SMALLEST_STEP:
+            print(f"settling run: a step of {abs(phase[LEAD_CYCLES] - phase[-1]) * 1e12:.1f} ps, "
+                  "run again", flush=True)
             figures = dict(figures, lock_point=float(phase[-1]))
-            instants, phase, _ = settling_run(corner, workdir, table, band, lock_vtune, c1,
-                                              figures, args.cycles)
-    lock_error, start_error, drift = settled_figures(instants, phase)
+            instants, phase, vectors, edges = settling_run(corner, workdir, table, band,
+                                                           lock_vtune, figures, args.cycles)
+        zero = None
+        start_vtune, start_c1 = lock_vtune, lock_vtune
     lock_point = float(phase[-1])
+    pre_error, pre_vtune, pre_c1 = state_before_step(vectors, instants, phase, edges, lock_point,
+                                                     zero)
+    if args.full:
+        pre_vtune, pre_c1 = model_vtune + pre_vtune - vtune, model_vtune + pre_c1 - vtune
+    instants, phase = instants[LEAD_CYCLES:], phase[LEAD_CYCLES:]
+    lock_error, start_error, drift = settled_figures(instants, phase)
     error = phase - lock_point
     write_record(workdir / ("full.csv" if args.full else "settling.csv"), instants, error)
-    print(f"{run}: {phase.size} samples, drift {drift * 1e12:.3f} ps over the last "
-          f"{SETTLED_CYCLES}", flush=True)
-
-    # Ten cycles on transistors from a known offset
-    if not args.full:
-        short_instants, short_phase, vectors, edges = transistor_run(
-            corner, workdir, band, trim, trim_raw, trimmed_hz, figures, lock_point,
-            TRANSISTOR_CYCLES, TRANSISTOR_OFFSET)
-        counted = cycles_between(tank_crossings(vectors), short_instants)
-        short_error = short_phase - lock_point
-        write_record(workdir / "transistor.csv", short_instants, short_error)
-        power = loopmeas.average_power(vectors["time"], vectors["i(vsupply)"], vdd,
-                                       short_instants[0], short_instants[-1])
-    else:
+    print(f"{run}: {phase.size} samples from the step, drift {drift * 1e12:.3f} ps over the "
+          f"last {SETTLED_CYCLES}", flush=True)
+    power = None
+    if args.full:
         power = loopmeas.average_power(vectors["time"], vectors["i(vsupply)"], vdd,
                                        instants[-SETTLED_CYCLES], instants[-1])
+
+    # Ten cycles on transistors from lock, after a step of the reference edge
+    if not args.full:
+        require_steady_swing(hold.trend)
+        held = held_in_lock(vectors, instants)
+        short_instants, short_phase, short, short_edges, counts_in_periods = transistor_run(
+            corner, workdir, band, hold.vectors, hold.raw, hold.frequency, figures, lock_point,
+            held, TRANSISTOR_CYCLES, TRANSISTOR_OFFSET)
+        short_pre, short_vtune, short_c1 = state_before_step(
+            short, short_instants, short_phase, short_edges, lock_point, tank_crossings(short))
+        counted = cycles_between(tank_crossings(short), short_instants[LEAD_CYCLES:])
+        short_instants = short_instants[LEAD_CYCLES:]
+        short_error = short_phase[LEAD_CYCLES:] - lock_point
+        write_record(workdir / "transistor.csv", short_instants, short_error)
+        power = loopmeas.average_power(short["time"], short["i(vsupply)"], vdd,
+                                       short_instants[0], short_instants[-1])
 
     print(f"band = {band}")
     print(f"preset_vtune_v = {vtune:.4f}")
     print(f"preset_ghz = {trimmed_hz / 1e9:.5f}")
+    print(f"hold_ghz = {hold.frequency / 1e9:.5f}")
+    print(f"hold_swing_trend_pct = {100 * hold.trend:.4f}")
     print(f"lock_vtune_v = {lock_vtune:.4f}")
     print(f"kvco_lock_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"settling_start_vtune_v = {start_vtune:.4f}")
-    print(f"settling_start_c1_v = {c1:.4f}")
+    print(f"settling_start_c1_v = {start_c1:.4f}")
+    print(f"settling_step_vtune_v = {pre_vtune:.4f}")
+    print(f"settling_step_c1_v = {pre_c1:.4f}")
+    print(f"settling_step_error_ps = {pre_error * 1e12:.3f}")
     print(f"expected_lock_point_ps = {figures['lock_point'] * 1e12:.2f}")
     print(f"lock_point_ps = {lock_point * 1e12:.2f}")
     print(f"drift_ps = {drift * 1e12:.3f}")
@@ -1061,27 +1340,39 @@ def loop_bench(args):
     print(f"lock_error_ps = {lock_error * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}", flush=True)
 
-    # Model from the same preset and starting error
-    settled_model = model_record(params, band, error[0], start_vtune, c1, args.cycles,
-                                 workdir / "model0")
+    # Model from the same state and step
+    settled_model = model_record(params, band, pre_error, pre_vtune, pre_c1, STEP,
+                                 phase.size, workdir / "model0")
+    settled_model = settled_model - settled_model[-1]
     count = min(error.size, settled_model.size)
     write_record(workdir / "model.csv", instants[:count], settled_model[:count])
     agreement = model.agreement_pct(instants[:count] - instants[0], settled_model[:count],
                                     error[:count])
+    model_drift = loopmeas.drift(instants[:count], settled_model[:count], SETTLED_CYCLES)
+    beyond = loopmeas.drift(instants[:count], error[:count] - settled_model[:count],
+                            SETTLED_CYCLES)
+    print(f"model_drift_ps = {model_drift * 1e12:.3f}")
+    print(f"drift_beyond_model_ps = {beyond * 1e12:.3f}")
     print(f"agreement_pct = {agreement:.2f}")
 
     if not args.full:
-        # The transistor run and its model start from the trim's vtune, residual included
-        model_vtune = vtune_for(table, band, trimmed_hz, vdd)
-        short_model = model_record(params, band, short_error[0], model_vtune, model_vtune,
-                                   args.cycles, workdir / "model1")
+        # The transistor run and its model start from the trim's vtune, residual included, and
+        # from the state that the lead-in left
+        short_model = model_record(params, band, short_pre, model_vtune + short_vtune - vtune,
+                                   model_vtune + short_c1 - vtune, TRANSISTOR_OFFSET,
+                                   short_error.size, workdir / "model1")
         count = min(short_error.size, short_model.size)
         write_record(workdir / "model_transistor.csv", short_instants[:count], short_model[:count])
         gap = np.max(np.abs(short_model[:count] - short_error[:count])) / abs(short_error[0])
-        inside, outside = edges
+        inside, outside = counts_in_periods
         in_dead_zone = int(np.count_nonzero((inside == 1) & (outside == 0)))
         mine = loopmeas.correction(short_error[:count], drift_per_cycle)
         theirs = loopmeas.correction(short_model[:count], drift_per_cycle)
+        print(f"transistor_step_vtune_v = {short_vtune:.4f}")
+        print(f"transistor_step_c1_v = {short_c1:.4f}")
+        print(f"transistor_step_error_ps = {short_pre * 1e12:.3f}")
+        print(f"held_sp_v = {held['xpll.sp']:.4f}")
+        print(f"held_sn_v = {held['xpll.sn']:.4f}")
         print(f"transistor_start_ps = {short_error[0] * 1e12:.2f}")
         print(f"transistor_end_ps = {short_error[-1] * 1e12:.2f}")
         print(f"free_drift_ps_per_cycle = {drift_per_cycle * 1e12:.3f}")
@@ -1099,7 +1390,7 @@ def loop_bench(args):
                   f"edges within {DIVIDER_LIMIT * 1e12:.0f} ps of their edge and "
                   f"{outside.tolist()} elsewhere", file=sys.stderr)
 
-    require_settled(drift, run)
+    require_settled(beyond, run)
 
 
 def main(argv):

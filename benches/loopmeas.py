@@ -195,6 +195,51 @@ def corrects_like_model(transistor, model, drift_per_cycle, cycles):
     return bool(correction_ratio(transistor, model, drift_per_cycle, cycles) >= 0.5)
 
 
+def swing_trend(time, differential, start, periods, period):
+    """Change of the tank's swing a reference period, as a share of the swing.
+
+    Each tank cycle's swing is half its peak-to-peak, and the cycles that start in each of the
+    reference periods from start are averaged, so that the sampler's kick, once a period,
+    weighs the same in each. A straight line through those means gives the change.
+    """
+    time = np.asarray(time, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    if periods < 2 or not period > 0:
+        raise MeasureError("the swing's trend needs two reference periods or more")
+    if start < time[0] or start + periods * period > time[-1]:
+        raise MeasureError("the reference periods lie outside the run")
+    zero = crossings(time, differential, 0.0)
+    means = []
+    for index in range(periods):
+        begin = start + index * period
+        first = np.searchsorted(zero, begin)
+        last = np.searchsorted(zero, begin + period)
+        if last - first < 2 or last >= zero.size:
+            raise MeasureError(f"the tank does not run in reference period {index}")
+        swings = []
+        for left, right in zip(zero[first:last], zero[first + 1:last + 1]):
+            cycle = differential[(time >= left) & (time < right)]
+            swings.append(0.5 * (cycle.max() - cycle.min()))
+        means.append(np.mean(swings))
+    means = np.array(means)
+    if not np.all(means > 0):
+        raise MeasureError("the tank has no swing")
+    return float(np.polyfit(np.arange(periods), means, 1)[0] / np.mean(means))
+
+
+def pulses(time, signal, level, start, stop):
+    """Pulses of a logic signal between start and stop, one already high at start included."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or not stop > start or start < time[0] or stop > time[-1]:
+        raise MeasureError("garbled vectors or a window outside the run")
+    if not np.all(np.isfinite(signal)):
+        raise MeasureError("the signal holds values that are not finite")
+    rising = crossings(time, signal, level)
+    already = np.interp(start, time, signal) >= level
+    return int(already) + int(np.count_nonzero((rising > start) & (rising <= stop)))
+
+
 # POWER
 
 def average_power(time, supply_current, vdd, start, stop):

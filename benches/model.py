@@ -287,10 +287,13 @@ def run_model(vvp, params_path, workdir, name, stop_s, overrides=None):
     return Trace(samples, pairs, figures)
 
 
-def phase_step(params, band, vtune0, start_error_s, cycles, workdir, logic_sources=None, c1=None):
+def phase_step(params, band, vtune0, start_error_s, cycles, workdir, logic_sources=None, c1=None,
+               step_s=None):
     """Model response in track at the normal gear from a preset and a starting phase error.
 
-    Returns the sampling instants, the first at zero, and the phase error at each.
+    With step_s every reference edge after the first comes step_s later, so the first sample
+    holds the starting state and the later ones the response to the step. Returns the sampling
+    instants, the first at zero, and the phase error at each.
     """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -303,7 +306,17 @@ def phase_step(params, band, vtune0, start_error_s, cycles, workdir, logic_sourc
                  "manual_start_error_s": start_error_s}
     if c1 is not None:
         overrides["manual_c1_v"] = c1
-    stop = params.get("ref_first_s", 5e-9) + (cycles + 0.5) * REFERENCE_PERIOD
+    first = params.get("ref_first_s", 5e-9)
+    stop = first + (cycles + 0.5) * REFERENCE_PERIOD
+    if step_s is not None:
+        # The model's window closes a nominal period after it opened, so an edge that comes
+        # early would leave it open into the next cycle
+        if not step_s >= 0:
+            raise BenchError(f"the model takes a later reference edge, not a step of "
+                             f"{step_s * 1e12:.1f} ps")
+        overrides["ref_phase_step_time_s"] = first + 0.5 * REFERENCE_PERIOD
+        overrides["ref_phase_step_s"] = step_s
+        stop += step_s
     trace = run_model(vvp, params_path, workdir, "phase_step", stop, overrides)
     instants = trace["time"][:cycles]
     if instants.size < cycles:

@@ -315,53 +315,258 @@ def test_tank_nodes_are_left_free_in_the_operating_point():
     assert not loop.tank_node("xpll.xcore.gz") and not loop.tank_node("pump_en")
 
 
-def test_snapshot_index_is_the_last_peak_before_the_moment():
-    time = np.arange(0, 20e-9, 1e-12)
+def _trim(divider_phase, end=49e-9, duty=0.5):
+    """A trim's tank, reference clock and divider, its reference edges at 10 to 40 ns."""
+    time = np.arange(0, end, 2e-12)
     phase = 2 * np.pi * 3.2e9 * time
-    vectors = {"time": time, "v(xpll.p)": 0.9 + 0.4 * np.cos(phase),
-               "v(xpll.n)": 0.9 - 0.4 * np.cos(phase)}
-    index = loop.snapshot_index(vectors, 10.1e-9)
-    peaks = np.arange(0, 20e-9, 1 / 3.2e9)
-    assert time[index] == pytest.approx(peaks[peaks <= 10.1e-9][-1], abs=1e-12)
+    reference = square(time, 10e-9 + 10e-9 * np.arange(4), width=5e-9)
+    dividers = divider_phase + 10e-9 * np.arange(-1, 6)
+    return {"time": time, "v(xpll.p)": 0.9 + 0.4 * np.cos(phase),
+            "v(xpll.n)": 0.9 - 0.4 * np.cos(phase), "v(ref_clk)": reference,
+            "v(div32)": square(time, dividers, width=10e-9 * duty)}
+
+
+def test_tank_peaks_fall_on_the_cosine_peaks():
+    vectors = _trim(3e-9)
+    peaks = loop.tank_peaks(vectors)
+    cycles = vectors["time"][peaks] * 3.2e9
+    assert np.allclose((cycles + 0.5) % 1 - 0.5, 0, atol=0.01)
+    assert peaks.size == pytest.approx(49e-9 * 3.2e9, abs=2)
+
+
+@pytest.mark.parametrize("divider_phase", [3e-9, 6.2e-9, 8.7e-9, 9.9e-9])
+def test_lock_moment_starts_low_before_the_next_divider_edge(divider_phase):
+    vectors = _trim(divider_phase)
+    index, following = loop.lock_moment(vectors, VDD, 3.2e9)
+    moment = vectors["time"][index]
+    gap = following - moment
+    assert loop.DIVIDER_GAP[0] <= gap <= loop.DIVIDER_GAP[1]
+    assert vectors["v(div32)"][index] < VDD / 2
+    # after the last reference edge and its sample, on a tank peak
+    assert moment > 40e-9 + loop.SAMPLE_SETTLE
+    assert (moment * 3.2e9 + 0.5) % 1 - 0.5 == pytest.approx(0, abs=0.01)
+    assert (following - divider_phase + 5e-9) % 10e-9 == pytest.approx(5e-9, abs=2e-12)
+
+
+def test_lock_moment_takes_the_latest_fitting_peak():
+    vectors = _trim(9.9e-9)
+    index, following = loop.lock_moment(vectors, VDD, 3.2e9)
+    # the divider's next edge is at 49.9 ns, beyond the run, and 45.4 ns is the earliest fit
+    assert following == pytest.approx(49.9e-9, abs=2e-12)
+    assert vectors["time"][index] > 47e-9
+
+
+def test_lock_moment_without_a_fitting_peak_fails():
     with pytest.raises(loop.BenchError):
-        loop.snapshot_index(vectors, 0.1e-9)
+        loop.lock_moment(_trim(0.0, end=44e-9), VDD, 3.2e9)
+    vectors = _trim(3e-9)
+    vectors["v(div32)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(loop.BenchError):
+        loop.lock_moment(vectors, VDD, 3.2e9)
 
 
-def _continuation(divider_shift):
+def test_lock_edge_puts_the_sample_on_the_lock_point_and_meets_the_divider():
     period = 1 / 3.2e9
     zero = 0.05e-9 + period * np.arange(200)
-    divider = 0.37e-9 + divider_shift + 32 * period * np.arange(3)
     figures = {"lock_point": 40e-12, "sample_delay": 0.6e-9, "reference_delay": 0.2e-9}
-    return zero, divider, figures
-
-
-@pytest.mark.parametrize("shift", [0.0, 4.3e-9])
-def test_first_reference_places_the_sample_and_meets_a_divider_edge(shift):
-    zero, divider, figures = _continuation(shift)
-    moment = 25e-9
-    edge = loop.first_reference(zero, divider, 3.2e9, moment, figures, 30e-12)
-    assert edge >= loop.TRANSISTOR_LEAD
+    moment, divider = 25e-9, 27.43e-9
+    edge = loop.lock_edge(zero, divider, 3.2e9, moment, figures)
+    assert edge >= loop.EDGE_LEAD
     sample = moment + edge + figures["sample_delay"]
-    # the sample falls 70 ps after a rising crossing of the continued tank
-    assert (sample - zero[0]) % (1 / 3.2e9) == pytest.approx(70e-12, abs=0.1e-12)
+    assert (sample - zero[0]) % period == pytest.approx(40e-12, abs=0.1e-12)
     clock = moment + edge + figures["reference_delay"]
-    dividers = divider[-1] + 10e-9 * np.arange(1, 10)
-    assert np.min(np.abs(dividers - clock)) <= 0.5 / 3.2e9 + 1e-15
+    assert abs(clock - divider) <= period / 2 + 1e-15
 
 
-def test_first_reference_needs_the_trim_edges():
-    zero, divider, figures = _continuation(0.0)
+def test_lock_edge_needs_a_crossing_and_a_divider_edge_after_the_moment():
+    period = 1 / 3.2e9
+    zero = 0.05e-9 + period * np.arange(200)
+    figures = {"lock_point": 40e-12, "sample_delay": 0.6e-9, "reference_delay": 0.2e-9}
     with pytest.raises(loop.BenchError):
-        loop.first_reference(zero, divider[divider > 1], 3.2e9, 25e-9, figures, 30e-12)
+        loop.lock_edge(zero, 24e-9, 3.2e9, 25e-9, figures)
     with pytest.raises(loop.BenchError):
-        loop.first_reference(zero[:5], divider, 3.2e9, 25e-9, figures, 30e-12)
+        loop.lock_edge(zero[:5], 27e-9, 3.2e9, 25e-9, figures)
+    # a divider edge too soon after the moment for any reference edge
+    with pytest.raises(loop.BenchError):
+        loop.lock_edge(zero, 25.1e-9, 3.2e9, 25e-9, figures)
 
 
+# REFERENCE STEP
+
+def test_reference_edges_step_from_the_given_cycle():
+    edges = loop.reference_edges(3e-9, 6, 3, 55e-12)
+    assert np.allclose(np.diff(edges), [10e-9, 10e-9, 10.055e-9, 10e-9, 10e-9], rtol=0, atol=1e-18)
+    assert edges[0] == pytest.approx(3e-9)
+    back = loop.reference_edges(3e-9, 6, 3, -30e-12)
+    assert back[3] - back[2] == pytest.approx(9.97e-9, abs=1e-18)
+
+
+@pytest.mark.parametrize("first, count, cycle, step", [(0.0, 6, 3, 1e-12), (3e-9, 6, 7, 1e-12),
+                                                      (3e-9, 0, 0, 1e-12), (3e-9, 6, 3, 5e-9)])
+def test_garbled_reference_edges_fail(first, count, cycle, step):
+    with pytest.raises(loop.BenchError):
+        loop.reference_edges(first, count, cycle, step)
+
+
+def test_reference_source_rises_at_each_edge():
+    edges = loop.reference_edges(3e-9, 4, 2, 30e-12)
+    text = loop.pulse_points(edges, loop.REFERENCE_RISE, loop.REFERENCE_HIGH, VDD)
+    values = [float(field) for field in text[4:-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    time = np.linspace(0, 40e-9, 400001)
+    wave = np.interp(time, times, levels)
+    rising = time[1:][(wave[:-1] < VDD / 2) & (wave[1:] >= VDD / 2)]
+    assert np.allclose(rising, edges + loop.REFERENCE_RISE / 2, atol=2e-13)
+    falling = time[1:][(wave[:-1] >= VDD / 2) & (wave[1:] < VDD / 2)]
+    assert np.allclose(falling - rising, loop.REFERENCE_RISE + loop.REFERENCE_HIGH, atol=2e-13)
+
+
+def test_overlapping_pulses_fail():
+    with pytest.raises(loop.BenchError):
+        loop.pulse_points(np.array([1e-9, 3e-9]), 100e-12, 4.9e-9, VDD)
+
+
+def test_deck_arms_both_pumps_from_the_operating_point(tmp_path):
+    corner = SimpleNamespace(header="header.spice", vdd=VDD)
+    text = loop.deck(corner, "cells.spice", 3, 40e-9, np.array([3e-9, 13e-9]), armed=True)
+    assert f"Vpump pump_en 0 {VDD}" in text and f"Vhelper fll_en 0 {VDD}" in text
+    assert "Vreference reference 0 PWL(" in text
+    text = loop.deck(corner, "cells.spice", 3, 40e-9)
+    assert "Vpump pump_en 0 0" in text and "Vreference reference 0 0" in text
+
+
+# STARTING STATE IN LOCK
+
+SOLUTION = """
+Initial Transient Solution
+--------------------------------------------------------------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+xpll.xpump.s2                         {s2}
+vtune                                     0.91
+vsupply#branch                        -0.0123
+
+ Reference value :  0.00000e+00
+"""
+
+
+def test_initial_solution_reads_the_nodes():
+    nodes = loop.initial_solution(SOLUTION.format(s2=0.4))
+    assert nodes == {"vdd": 1.8, "xpll.xpump.s2": 0.4, "vtune": 0.91}
+
+
+@pytest.mark.parametrize("s2, fails", [(0.4, False), (2.05, False), (2.15, True), (-0.35, True)])
+def test_a_node_outside_the_rails_fails_the_run(s2, fails):
+    nodes = loop.initial_solution(SOLUTION.format(s2=s2))
+    if fails:
+        with pytest.raises(loop.BenchError, match="xpll.xpump.s2"):
+            loop.inside_rails(nodes, VDD, "settling")
+    else:
+        loop.inside_rails(nodes, VDD, "settling")
+
+
+def test_the_worst_node_is_named_in_either_order():
+    state = {"a": 2.3, "b": -0.9, "coil:lcoil": 5.0}
+    with pytest.raises(loop.BenchError, match="b at"):
+        loop.inside_rails(state, VDD, "x")
+    state = {"b": 2.9, "a": -0.4}
+    with pytest.raises(loop.BenchError, match="b at"):
+        loop.inside_rails(state, VDD, "x")
+
+
+def test_a_log_without_a_solution_fails():
+    with pytest.raises(loop.BenchError):
+        loop.initial_solution("no solution here\n")
+    with pytest.raises(loop.BenchError):
+        loop.initial_solution(SOLUTION.format(s2="nan?"))
+
+
+def test_whole_deck_state_frees_the_pumps_and_holds_lock():
+    trim = {"xpll.p": 1.3, "xpll.xpump.s1": 0.2, "xpll.xcp.dump_t": 0.9, "xpll.xref.x1": 1.8,
+            "xpll.samp": 0.0, "xpll.gate": 1.8, "ref_clk": 0.0, "xpll.sp": 0.5, "xpll.sn": 1.2,
+            "vtune": 0.95, "xpll.c1": 0.95, "xpll.xfilter.r1": 0.95, "div32": 0.0,
+            "coil:lcoil": 1.7e-3}
+    state = loop.whole_deck_state(trim, {"xpll.sp": 0.91, "xpll.sn": 0.93})
+    assert state["xpll.sp"] == 0.91 and state["xpll.sn"] == 0.93
+    assert state["xpll.p"] == 1.3 and state["vtune"] == 0.95 and state["xpll.xfilter.r1"] == 0.95
+    assert state["xpll.xpfd.up_raw"] == 0 and state["xpll.xpfd.dn_raw"] == 0
+    assert state["coil:lcoil"] == 1.7e-3
+    for free in ("xpll.xpump.s1", "xpll.xcp.dump_t", "xpll.xref.x1", "xpll.samp", "xpll.gate",
+                 "ref_clk"):
+        assert free not in state
+    with pytest.raises(loop.BenchError):
+        loop.whole_deck_state(trim, {"xpll.sp": 0.91})
+
+
+def test_held_level_in_lock_is_the_last_hold():
+    time = np.arange(0, 30e-9, 10e-12)
+    instants = np.array([5.45e-9, 15.45e-9, 25.45e-9])
+    held = np.where(time < instants[1], 0.5, 0.7)
+    vectors = {"time": time, "v(xpll.sp)": held, "v(xpll.sn)": 1.6 - held}
+    levels = loop.held_in_lock(vectors, instants)
+    assert levels["xpll.sp"] == pytest.approx(0.7) and levels["xpll.sn"] == pytest.approx(0.9)
+    with pytest.raises(loop.BenchError):
+        loop.held_in_lock(vectors, instants[:1])
+
+
+def test_level_before_takes_whole_tank_cycles():
+    time = np.arange(0, 10e-9, 1e-12)
+    ripple = 0.9 + 0.017 * np.sin(2 * np.pi * 3.2e9 * time)
+    vectors = {"time": time, "v(vtune)": ripple}
+    zero = np.arange(0, 10e-9, 1 / 3.2e9)
+    assert loop.level_before(vectors, "v(vtune)", 8e-9, zero=zero) == pytest.approx(0.9, abs=1e-5)
+    assert abs(loop.level_before(vectors, "v(vtune)", 8.1e-9) - 0.9) > 1e-4
+    with pytest.raises(loop.BenchError):
+        loop.level_before(vectors, "v(vtune)", 8e-9, span=0.2e-9, zero=zero)
+
+
+def test_helper_pulses_fail_the_run():
+    time = np.arange(0, 50e-9, 10e-12)
+    quiet = {"time": time, "v(xpll.up)": np.zeros_like(time), "v(xpll.dn)": np.zeros_like(time)}
+    loop.require_quiet_helper(quiet, VDD, 1e-9, 49e-9, "settling run")
+    for name in ("v(xpll.up)", "v(xpll.dn)"):
+        pulsed = dict(quiet)
+        pulsed[name] = square(time, [20e-9], width=0.3e-9)
+        assert loop.helper_pulses(pulsed, VDD, 1e-9, 49e-9) == 1
+        with pytest.raises(loop.BenchError):
+            loop.require_quiet_helper(pulsed, VDD, 1e-9, 49e-9, "settling run")
+
+
+def _creeping_trim(change):
+    time = np.arange(0, loop.TRIM_EDGE + 40e-9, 1 / 3.2e9 / 50)
+    swing = 0.8 * (1 + change * (time - loop.TRIM_EDGE) / 10e-9)
+    return {"time": time, "v(xpll.p)": 0.9 + swing / 2 * np.sin(2 * np.pi * 3.2e9 * time),
+            "v(xpll.n)": 0.9 - swing / 2 * np.sin(2 * np.pi * 3.2e9 * time)}
+
+
+@pytest.mark.parametrize("change, fails", [(0.0, False), (0.5e-4, False), (-0.5e-4, False),
+                                           (4e-4, True), (-4e-4, True)])
+def test_a_hold_whose_swing_still_moves_fails(change, fails):
+    trend = loop.swing_trend_before(_creeping_trim(change), loop.TRIM_EDGE + 35e-9)
+    assert trend == pytest.approx(change, abs=1e-5)
+    if fails:
+        with pytest.raises(loop.BenchError):
+            loop.require_steady_swing(trend)
+    else:
+        loop.require_steady_swing(trend)
+
+
+def test_swing_trend_reads_only_the_periods_before_the_last_edge():
+    vectors = _creeping_trim(0.0)
+    late = vectors["time"] > loop.TRIM_EDGE + 35e-9
+    for name, sign in (("v(xpll.p)", 1), ("v(xpll.n)", -1)):
+        vectors[name] = np.where(late, 0.9 + sign * 0.3 * np.sin(2 * np.pi * 3.2e9 * vectors["time"]),
+                                 vectors[name])
+    assert abs(loop.swing_trend_before(vectors, loop.TRIM_EDGE + 35e-9)) < 1e-5
 
 
 def test_model_record_refuses_an_error_beyond_the_track_limit(tmp_path):
     with pytest.raises(loop.BenchError):
-        loop.model_record({}, 3, 200e-12, 0.9, 0.9, 40, tmp_path)
+        loop.model_record({}, 3, 200e-12, 0.9, 0.9, 30e-12, 40, tmp_path)
+    with pytest.raises(loop.BenchError):
+        loop.model_record({}, 3, 130e-12, 0.9, 0.9, 30e-12, 40, tmp_path)
 
 
 def test_tank_swing_reads_the_peak_after_the_first_reference_edge():

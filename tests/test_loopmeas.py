@@ -338,3 +338,54 @@ def test_lag_fails_on_garbled_input():
         loopmeas.trapezoid_lag(np.arange(0, 1e-9, 1e-12), 0, 1e-9, 0.0)
     with pytest.raises(loopmeas.MeasureError):
         loopmeas.moved_to_step(3.2e9, 1.5, 6.25e-12)
+
+
+# SWING TREND AND PULSES
+
+def _growing_tank(change_per_period, periods=4):
+    time = np.arange(-1e-9, periods * REFERENCE + 1e-9, PERIOD / 50)
+    swing = 0.8 * (1 + change_per_period * time / REFERENCE)
+    return time, swing * np.sin(2 * np.pi * time / PERIOD)
+
+
+@pytest.mark.parametrize("change", [0.0, 2e-3, -5e-4])
+def test_swing_trend_of_a_known_ramp(change):
+    time, differential = _growing_tank(change)
+    trend = loopmeas.swing_trend(time, differential, 0.0, 4, REFERENCE)
+    assert trend == pytest.approx(change, abs=2e-5)
+
+
+def test_swing_trend_ignores_a_kick_that_repeats_every_period():
+    time, differential = _growing_tank(0.0)
+    kicked = differential * (1 + 0.05 * ((time % REFERENCE) < 1e-9))
+    assert abs(loopmeas.swing_trend(time, kicked, 0.0, 4, REFERENCE)) < 2e-5
+
+
+def test_swing_trend_needs_periods_inside_a_running_tank():
+    time, differential = _growing_tank(0.0)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.swing_trend(time, differential, 0.0, 1, REFERENCE)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.swing_trend(time, differential, 0.0, 6, REFERENCE)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.swing_trend(time, np.where(time < 2 * REFERENCE, differential, 0.0), 0.0, 4,
+                             REFERENCE)
+
+
+def test_pulses_of_a_known_train():
+    time = np.arange(0, 100e-9, 10e-12)
+    signal = 1.8 * ((time % 20e-9) < 0.5e-9)
+    assert loopmeas.pulses(time, signal, 0.9, 1e-9, 99e-9) == 4
+    assert loopmeas.pulses(time, signal, 0.9, 0.2e-9, 99e-9) == 5
+    assert loopmeas.pulses(time, np.zeros_like(time), 0.9, 1e-9, 99e-9) == 0
+    assert loopmeas.pulses(time, 1.8 - signal, 0.9, 1e-9, 99e-9) == 5
+
+
+def test_pulses_of_garbled_input_fail():
+    time = np.arange(0, 100e-9, 10e-12)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.pulses(time, np.zeros(5), 0.9, 1e-9, 99e-9)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.pulses(time, np.zeros_like(time), 0.9, 1e-9, 200e-9)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.pulses(time, np.full_like(time, np.nan), 0.9, 1e-9, 99e-9)

@@ -92,6 +92,23 @@ def test_phase_step_with_negative_error(compiled, tmp_path):
     assert phase[3] > phase[0]
 
 
+@pytest.mark.parametrize("step", [40e-12, 20e-12])
+def test_reference_step_from_lock_gives_the_step_response(compiled, tmp_path, step):
+    params = loop_parameters()
+    instants, stepped = model.phase_step(params, 4, 0.9, 0.0, 21, tmp_path / "stepped",
+                                         step_s=step)
+    _, started = model.phase_step(params, 4, 0.9, step, 20, tmp_path / "started")
+    assert stepped[0] == pytest.approx(0, abs=0.01e-12)
+    assert instants[1] - instants[0] == pytest.approx(10e-9 + step, abs=1e-15)
+    assert np.diff(instants[1:]) == pytest.approx(10e-9, rel=1e-6)
+    assert stepped[1:] == pytest.approx(started, abs=0.02e-12)
+
+
+def test_an_earlier_reference_edge_is_refused(tmp_path):
+    with pytest.raises(BenchError):
+        model.phase_step(loop_parameters(), 4, 0.9, 0.0, 21, tmp_path, step_s=-40e-12)
+
+
 def tail_after(params, start, c1_offset, cycles):
     """Error of the sampled loop's own recurrence, from the state at the first sample."""
     transition, _ = model.loop_transition(params, KVCO)
