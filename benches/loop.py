@@ -650,8 +650,11 @@ def complete_state(workdir, name, text, pinned, vdd=None):
     missing = set(pinned) - set(state)
     if missing:
         raise BenchError(f"{name}: the deck has no nodes {sorted(missing)[:5]}")
+    # The pinned nodes come from a run, where a bank switch's open node can swing below ground
+    # with the tank, so only the nodes that the operating point solved are judged
     if vdd is not None:
-        inside_rails(state, vdd, name)
+        inside_rails({node: value for node, value in state.items() if node not in held}, vdd,
+                     name)
     state.update(pinned)
     return state
 
