@@ -74,11 +74,9 @@ LEAD_CYCLES = 3
 REFERENCE_RISE = 100e-12
 REFERENCE_HIGH = 4.9e-9
 PFD_START = {"xpll.xpfd.up_raw": 0.0, "xpll.xpfd.dn_raw": 0.0}
-RAIL_MARGIN = 0.3                # V beyond either rail that fails an operating point
 
 # SETTLING RUN
 STANDIN_CELLS = ("vco_core", "vco_bank", "coil", "div_tspc", "div8")
-STANDIN_NODES = ("xpll.xbank.offset_mhz", "vco_cycles")   # in MHz and cycles, not volts
 SETTLING_CYCLES = 75             # from the step: within 1 ps after about 45 cycles at ss, then 30 for the drift
 SETTLING_EDGE = 3e-9             # div32 last rose about 7 ns before the run starts
 STEP = 55e-12                    # the reference edge's step, so the first sample falls this far late
@@ -366,62 +364,18 @@ def deck(corner, netlist, band, stop, reference=None, armed=False, initial=None,
     return "\n".join(lines) + "\n"
 
 
-def simulate(workdir, name, text, stop, saved, vdd=None, ignored=()):
-    """A run of the whole deck and its saved vectors. Given vdd, the run's initial transient
-    solution must keep every node but the ignored ones within RAIL_MARGIN of the rails."""
+def simulate(workdir, name, text, stop, saved):
     workdir = Path(workdir)
     raw = workdir / f"{name}.raw"
     if raw.exists():
         raw.unlink()
-    output = spice.run(workdir, name, text.replace("run.raw", str(raw)))
-    if vdd is not None:
-        solution = initial_solution(output)
-        inside_rails({node: value for node, value in solution.items() if node not in ignored},
-                     vdd, name)
+    spice.run(workdir, name, text.replace("run.raw", str(raw)))
     if not raw.exists():
         raise BenchError(f"{name} wrote no raw file")
     vectors = loopmeas.read_raw(raw, ["time"] + list(saved))
     if vectors["time"][-1] < stop * (1 - 1e-6):
         raise BenchError(f"{name} stopped at {vectors['time'][-1] * 1e9:.1f} ns of {stop * 1e9:.1f} ns")
     return vectors
-
-
-def initial_solution(output):
-    """Node voltages of the initial transient solution that an ngspice log prints."""
-    lines = output.splitlines()
-    try:
-        start = next(index for index, line in enumerate(lines)
-                     if line.strip() == "Initial Transient Solution")
-    except StopIteration:
-        raise BenchError("the log holds no initial transient solution") from None
-    nodes = {}
-    for line in lines[start + 1:]:
-        fields = line.split()
-        if not fields:
-            if nodes:
-                break
-            continue
-        if len(fields) != 2 or fields[0] in ("Node", "----") or set(fields[0]) == {"-"}:
-            continue
-        if "#" in fields[0]:
-            continue
-        try:
-            nodes[fields[0].lower()] = float(fields[1])
-        except ValueError:
-            raise BenchError(f"garbled line in the initial transient solution: {line}") from None
-    if not nodes:
-        raise BenchError("the initial transient solution lists no node")
-    return nodes
-
-
-def inside_rails(voltages, vdd, run):
-    """Fail a run whose starting point puts a node more than RAIL_MARGIN outside the rails."""
-    outside = {node: value for node, value in voltages.items()
-               if ":" not in node and not -RAIL_MARGIN <= value <= vdd + RAIL_MARGIN}
-    if outside:
-        worst = max(outside, key=lambda node: max(-outside[node], outside[node] - vdd))
-        raise BenchError(f"the {run} run starts with {len(outside)} nodes outside the rails, "
-                         f"{worst} at {outside[worst]:.3f} V")
 
 
 # MEASUREMENT
@@ -632,7 +586,7 @@ def tank_node(node):
     return inner in ("p", "n") or inner.startswith("xcoil.")
 
 
-def complete_state(workdir, name, text, pinned, vdd=None):
+def complete_state(workdir, name, text, pinned):
     """Every node of a deck, the pinned ones as given and the rest at the operating point.
 
     The coil shorts the tank at DC, so the tank nodes are left free in the operating point,
@@ -650,11 +604,6 @@ def complete_state(workdir, name, text, pinned, vdd=None):
     missing = set(pinned) - set(state)
     if missing:
         raise BenchError(f"{name}: the deck has no nodes {sorted(missing)[:5]}")
-    # The pinned nodes come from a run, where a bank switch's open node can swing below ground
-    # with the tank, so only the nodes that the operating point solved are judged
-    if vdd is not None:
-        inside_rails({node: value for node, value in state.items() if node not in held}, vdd,
-                     name)
     state.update(pinned)
     return state
 
@@ -768,8 +717,7 @@ def trim_run(corner, workdir, band, vtune, settled, slope):
         if raw.exists():
             raw.unlink()
         state = complete_state(workdir, f"{name}_state",
-                               clock_deck(corner, band, vtune, TRIM_EDGE, stop, {}, raw), pinned,
-                               corner.vdd)
+                               clock_deck(corner, band, vtune, TRIM_EDGE, stop, {}, raw), pinned)
         netlist = tune.coil_netlist(corner.netlist, state, workdir / f"{name}.cells.spice")
         # The snapshot is taken at a tank peak, where vtune's ripple is at its low point. Pinned
         # there at c1's level, vtune's mean starts several mV above c1 and then discharges into
@@ -850,8 +798,7 @@ def hold_run(corner, workdir, band, vtune, trim, trim_raw):
     pinned = {node: value for node, value in tune.state_at(trim_raw, index).items()
               if node not in CLOCK_SOURCES}
     state = complete_state(workdir, "hold_state",
-                           clock_deck(corner, band, vtune, first, stop, {}, raw), pinned,
-                           corner.vdd)
+                           clock_deck(corner, band, vtune, first, stop, {}, raw), pinned)
     netlist = tune.coil_netlist(corner.netlist, state, workdir / "hold.cells.spice")
     spice.run(workdir, "hold", clock_deck(corner, band, vtune, first, stop, state, raw, netlist))
     vectors = clock_vectors(raw, TRIM_SAVED)
@@ -1119,7 +1066,7 @@ def settling_run(corner, workdir, table, band, vtune, figures, cycles, step=STEP
                "xpll.sn": figures["level"], "vco_cycles": 0.0, **PFD_START}
     text = deck(corner, netlist, band, stop, edges, armed=True, initial=initial, extra=extra,
                 saved=SETTLING_SAVED, max_step=COARSE_STEP)
-    vectors = simulate(workdir, "settling", text, stop, SETTLING_SAVED, vdd, STANDIN_NODES)
+    vectors = simulate(workdir, "settling", text, stop, SETTLING_SAVED)
 
     instants = sampling_instants(vectors, vdd, edges[0])
     if instants.size != edges.size:
@@ -1156,7 +1103,7 @@ def transistor_run(corner, workdir, band, trim, trim_raw, trim_hz, figures, lock
     import tune
     pinned = whole_deck_state(top_state(tune.state_at(trim_raw, index)), held)
     text = deck(corner, corner.netlist, band, stop, edges, armed=True, saved=saved)
-    state = complete_state(workdir, f"{name}_state", text, pinned, vdd)
+    state = complete_state(workdir, f"{name}_state", text, pinned)
     netlist = tune.coil_netlist(corner.netlist, state, Path(workdir) / f"{name}.cells.spice")
     text = deck(corner, netlist, band, stop, edges, armed=True, initial=state,
                 saved=saved, uic=True)

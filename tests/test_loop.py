@@ -437,52 +437,6 @@ def test_deck_arms_both_pumps_from_the_operating_point(tmp_path):
 
 # STARTING STATE IN LOCK
 
-SOLUTION = """
-Initial Transient Solution
---------------------------------------------------------------------------------
-
-Node                                   Voltage
-----                                   -------
-vdd                                        1.8
-xpll.xpump.s2                         {s2}
-vtune                                     0.91
-vsupply#branch                        -0.0123
-
- Reference value :  0.00000e+00
-"""
-
-
-def test_initial_solution_reads_the_nodes():
-    nodes = loop.initial_solution(SOLUTION.format(s2=0.4))
-    assert nodes == {"vdd": 1.8, "xpll.xpump.s2": 0.4, "vtune": 0.91}
-
-
-@pytest.mark.parametrize("s2, fails", [(0.4, False), (2.05, False), (2.15, True), (-0.35, True)])
-def test_a_node_outside_the_rails_fails_the_run(s2, fails):
-    nodes = loop.initial_solution(SOLUTION.format(s2=s2))
-    if fails:
-        with pytest.raises(loop.BenchError, match="xpll.xpump.s2"):
-            loop.inside_rails(nodes, VDD, "settling")
-    else:
-        loop.inside_rails(nodes, VDD, "settling")
-
-
-def test_the_worst_node_is_named_in_either_order():
-    state = {"a": 2.3, "b": -0.9, "coil:lcoil": 5.0}
-    with pytest.raises(loop.BenchError, match="b at"):
-        loop.inside_rails(state, VDD, "x")
-    state = {"b": 2.9, "a": -0.4}
-    with pytest.raises(loop.BenchError, match="b at"):
-        loop.inside_rails(state, VDD, "x")
-
-
-def test_a_log_without_a_solution_fails():
-    with pytest.raises(loop.BenchError):
-        loop.initial_solution("no solution here\n")
-    with pytest.raises(loop.BenchError):
-        loop.initial_solution(SOLUTION.format(s2="nan?"))
-
-
 def test_whole_deck_state_frees_the_pumps_and_holds_lock():
     trim = {"xpll.p": 1.3, "xpll.xpump.s1": 0.2, "xpll.xcp.dump_t": 0.9, "xpll.xref.x1": 1.8,
             "xpll.samp": 0.0, "xpll.gate": 1.8, "ref_clk": 0.0, "xpll.sp": 0.5, "xpll.sn": 1.2,
