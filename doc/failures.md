@@ -402,3 +402,15 @@ Also run in the model and not kept, because each changes a block or the logic an
 - fll_cp's gear current into vtune at 0.25, 0.5, 1.5 and 2 times: 2.369, 1.470, 0.924 and 0.955 µs. At 2 times ss read 0.904 µs and ff 0.995 µs with vtune on the rail. Its gear current into c1 at 0.5 and 2 times: 1.116 and 1.147 µs.
 - The gm pump's gear at 1.5 and 2 times: 1.025 and 0.965 µs at ss, 1.126 and 1.086 µs at ff, and 0.874 µs at tt at 2 times.
 - The gm pump's gear at 2 times with fll_cp's gear current into vtune at 1.5 times: 0.803, 0.884 and 1.005 µs at tt, ss and ff over eight offsets, with vtune on the rail at ff.
+
+## Model agreement from a steady start (reviews T1 and Q3)
+
+Both comparisons of bench loop now start in lock and step the reference edge. pump_en and fll_en are high from the operating point, the pumps' and pfd_dz's nodes come from it with pfd_dz's output latches low, and each run starts where a reference cycle of lock has ref and div32 low and the pump's window open, so that its first reference edge pairs with the next div32 edge. After three reference cycles in lock every later edge of the reference source moves by the step, 55 ps in the settling run and 30 ps in the ten cycles. The model runs from the state at the sample before the step (phase error against the lock point, vtune and c1) with the same step of its own reference edges. The ten cycles continue a hold run, which runs the last trim's clock deck on for seven reference cycles, and take the sampler's hold nodes at the settling run's level in lock. The bench fails when the hold's swing still moves by more than 0.02% a reference period over its last three periods, and when pfd_dz drives fll_cp at all in either run.
+
+Every figure here is from `signoff sim` of bench loop (schematic runs, model records), or from the fll_cp block deck where it says so.
+
+- fll_cp's dump followers took their tail bias from ib_cp and bias_p, which en grounds and lifts, so every enable of the pump put 2.84 fC into vtune and into c1 and every disable took 1.49 fC back (block deck at tt). The diode and the followers' tails are now biased whatever en says, en gates only the sources' mirror gates through a pass device, and the followers' pfet tails have a diode of their own. The enable charge is now 0.003 fC into either output. The pump's currents and match moved by under 0.5% and its pulse loss by under 0.4 ps, the idle current rose by 10 µA, and the disabled pump draws 68 µA for its followers. Bench deadzone reads 373.7 to 409 ps at tt (commit 94391d9). With the loop bench unchanged, agreement_pct went from 29.64% to 19.61% at tt and correction_ratio from 0.55 to 0.64, with lock_error_ps 1.01 and 0.17 ps of drift (commit 94391d9).
+- Arming from the operating point needs pfd_dz's latches low and no div32 edge before the first reference edge. A div32 edge alone sets DN until the next reference edge, and the qualified pulse then drives a unit source into vtune for up to 10 ns. That is the likely cause of the 70 mV rise of vtune when the helper pump was first armed from the operating point (section on the dummy switches).
+- The trims read the first 40 ns after the reference starts, while the swing still rises by about 0.06% a reference period as the amplitude loop takes up the sampler's load steps. The last trim at tt, run on for 190 ns in the clock deck, holds its swing within 0.2 mV from about 80 ns on. Its frequency keeps rising by about 23 kHz a reference period all the way, with vtune, vvar0 and vvar3 flat, which is the creep of an open bank switch's node that attempt 11 of the loop bench found. The hold run reads 0.0011% a period at tt, and 3.20015 GHz where the trim read 3.19999 GHz.
+- A step from lock excites the filter's slow mode, which the old start had left out by presetting c1. The settling run at tt drifts 2.0 ps over its last 30 cycles, and the model 1.92 ps from the same state, where the bench's limit was 1 ps on the run's own drift. The bench now judges the settling by the drift of the gap between the two records (0.08 ps at tt, limit 1 ps). lock_error_ps rises to about 2 ps for the same reason.
+- With the steady start at tt (commit c48847a): agreement_pct 18.28%, correction_ratio 0.537, lock_error_ps 2.14, start_error_ps 53.9, power 10.62 mW, div32 edges in the dead zone 10 of 10, 1681 CPU-seconds on a shared machine. The settling run's corrections a cycle are 0.08, 1.39, 2.99, 2.62, 4.06, 3.72, 3.63 and 3.46 ps against the model's 0.91, 2.47, 3.48, 4.09, 4.42, 4.54, 4.51 and 4.36 ps. The alternation has mostly gone, but the first two windows after the step carry 9% and 56% of the model's correction and the later ones 85 to 90%. The ten cycles correct 13.3 ps beyond a free drift of 0.48 ps a cycle where the model corrects 24.8 ps, cycle by cycle −0.64, 0.12, 0.64, 0.95, 1.15, 1.25, 1.28 and 1.30 ps against 0.26, 1.27, 1.92, 2.30, 2.49, 2.55, 2.50 and 2.39 ps.
