@@ -34,6 +34,9 @@ XMin2 f2 sn s2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 p
 * end, and the midpoint does not move for a differential input.
 XRdeg1 s1 sdeg vss sky130_fd_pr__res_xhigh_po w=0.35 l=130
 XRdeg2 sdeg s2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=130
+* An operating point of a mismatch sample put sdeg at 1e15 V, where the voltage coefficient makes
+* Rdeg negative, so the midpoint carries the same junction clamp as the NMOS degeneration
+XDdeg sdeg vdd sky130_fd_pr__diode_pd2nw_05v5 area=0.25 perim=2 $ smallest diode, reverse biased in every mode
 
 * GEAR
 XMgtail1 t1 ib_pump vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 3 uA more in gear

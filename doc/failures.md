@@ -380,6 +380,8 @@ Attempts on the way:
 2. Folded cascode with resistor-degenerated fold sources. Newton found a false root with the fold sources' resistors at −68 kV in the step deck, so the fold sources are long devices without resistors.
 3. Folded cascode with smaller NMOS mirrors and no degeneration settled best (first window 0.95 to 1.01 at tt) but gave 66 mV. The NMOS mirror's degeneration slows side 1, because its gate node's capacitance other than Cgs is charged through gm/(1 + gm R). NMOS 3 by 1 µm with 30 µm of resistor is the compromise, and larger tails add the drain capacitance that lifts the first window.
 
+In bench sampler at tt (commit 0cb0844) mismatch samples 1 and 2 gave no figure, because the initial transient solution put sdeg at 1.25e15 V and s1 and s2 at −0.84 V, so the pump did not follow its input. The midpoint of Rdeg now carries the same junction clamp, and sample 1's own deck with the clamped pump starts with every node within the rails.
+
 Still open: the offset is 40.6 mV against the 35 mV aimed at, the NMOS mirror being the largest term (about 25 mV) and the tails the next. In the normal gear the first window after a positive step carries 9 to 26% more than the settled charge at tt and ss, and 31% less after a negative 0.6 V step at ss, where the low-side source slews on the tail current alone. The second window at ss is 1.2 to 1.4. The crossings run, the block deck of the pump and the gear's linear range were not done for this revision.
 
 ## Top end at ss (review X13)
