@@ -1097,7 +1097,8 @@ def transistor_run(corner, workdir, band, trim, trim_raw, trim_hz, figures, lock
     first = lock_edge(tank_crossings(trim), divider_edge, trim_hz, moment,
                       dict(figures, lock_point=lock_point))
     edges = reference_edges(first, LEAD_CYCLES + cycles + 1, LEAD_CYCLES, step)
-    stop = edges[-1] + 1e-9
+    # the last sample needs a tank crossing after it, and ss samples 0.9 ns after the edge
+    stop = edges[-1] + figures["sample_delay"] + 0.5e-9
     saved = SAVED + PROBED + top_nodes("vvar")
     name = "transistor" if cycles <= TRANSISTOR_CYCLES else "full"
     import tune
