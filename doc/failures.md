@@ -382,6 +382,8 @@ Attempts on the way:
 
 In bench sampler at tt (commit 0cb0844) mismatch samples 1 and 2 gave no figure, because the initial transient solution put sdeg at 1.25e15 V and s1 and s2 at −0.84 V, so the pump did not follow its input. The midpoint of Rdeg now carries the same junction clamp, and sample 1's own deck with the clamped pump starts with every node within the rails.
 
+With the clamp, bench sampler at tt gives a figure for every sample (signoff sim, schematic, commit c1e1615). The worst of ten reads 12.23 ps with 2 of 10 over 10 ps, against 14.6 to 16.4 ps before, and the nominal run reads 4.52 ps, −48.59 dBc of spur and a pump_gm_us of 0.850. The zero-charge level spreads by 65 mV sigma at the low window end and 71 mV at the high end, against 93 mV before. The bench's zero-charge sigma is larger than the DC deck's 40.6 mV, because the dwells see the window's switching as well as the DC offset. ss and ff were not run for this revision.
+
 Still open: the offset is 40.6 mV against the 35 mV aimed at, the NMOS mirror being the largest term (about 25 mV) and the tails the next. In the normal gear the first window after a positive step carries 9 to 26% more than the settled charge at tt and ss, and 31% less after a negative 0.6 V step at ss, where the low-side source slews on the tail current alone. The second window at ss is 1.2 to 1.4. The crossings run, the block deck of the pump and the gear's linear range were not done for this revision.
 
 ## Top end at ss (review X13)
