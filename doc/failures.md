@@ -447,3 +447,28 @@ Every figure here is from `signoff sim` of bench loop (schematic runs, model rec
 - The trims read the first 40 ns after the reference starts, while the swing still rises by about 0.06% a reference period as the amplitude loop takes up the sampler's load steps. The last trim at tt, run on for 190 ns in the clock deck, holds its swing within 0.2 mV from about 80 ns on. Its frequency keeps rising by about 23 kHz a reference period all the way, with vtune, vvar0 and vvar3 flat, which is the creep of an open bank switch's node that attempt 11 of the loop bench found. The hold run reads 0.0011% a period at tt, and 3.20015 GHz where the trim read 3.19999 GHz.
 - A step from lock excites the filter's slow mode, which the old start had left out by presetting c1. The settling run at tt drifts 2.0 ps over its last 30 cycles, and the model 1.92 ps from the same state, where the bench's limit was 1 ps on the run's own drift. The bench now judges the settling by the drift of the gap between the two records (0.08 ps at tt, limit 1 ps). lock_error_ps rises to about 2 ps for the same reason.
 - With the steady start at tt (commit c48847a): agreement_pct 18.28%, correction_ratio 0.537, lock_error_ps 2.14, start_error_ps 53.9, power 10.62 mW, div32 edges in the dead zone 10 of 10, 1681 CPU-seconds on a shared machine. The settling run's corrections a cycle are 0.08, 1.39, 2.99, 2.62, 4.06, 3.72, 3.63 and 3.46 ps against the model's 0.91, 2.47, 3.48, 4.09, 4.42, 4.54, 4.51 and 4.36 ps. The alternation has mostly gone, but the first two windows after the step carry 9% and 56% of the model's correction and the later ones 85 to 90%. The ten cycles correct 13.3 ps beyond a free drift of 0.48 ps a cycle where the model corrects 24.8 ps, cycle by cycle −0.64, 0.12, 0.64, 0.95, 1.15, 1.25, 1.28 and 1.30 ps against 0.26, 1.27, 1.92, 2.30, 2.49, 2.55, 2.50 and 2.39 ps.
+## Acquisition within fll_cp's range (reviews T3 and Q2)
+
+The model now takes both pumps large-signal. Bench model's pump run climbs a staircase of nine held levels from −swing to +swing in the normal gear and comes back down it in the gear, two reference cycles a level, and the model interpolates the charge a period at the held sample. fll_cp's run sweeps vtune and c1 together from rail to rail in 36 steps in each gear, and the model takes each output's current at its own node. The own row fll_cp_range asks every fll_cp output to give at least 90% of its mid-window current over the range that vtune and c1 reach while acquire or the gear is high. In fll_cp's tables that range is 0.24 to 1.55 V at tt, 0.24 to 1.45 V at ss and 0.25 to 1.64 V at ff, about 0.1 V past each end of the control window. The gear's dn output into vtune is the first to fall at the top and its up output the first at the bottom.
+
+With the gear as it stands, bench model reads (model on the same block runs, large-signal against linear):
+
+| Corner | settle_step, large-signal | settle_step, linear | fll_cp_range_least_pct, large-signal | linear | Furthest past the window, large-signal |
+|---|---|---|---|---|---|
+| tt | 0.884 µs | 0.864 µs | 66.7% (dn into vtune at 1.661 V) | 61.4% | 211 mV |
+| ss | 0.895 µs | 0.925 µs | 72.6% (dn into vtune at 1.547 V) | 69.2% | 187 mV |
+| ff | 1.157 µs | 0.854 µs | 36.2% (dn into vtune at 1.826 V) | 13.8% | 286 mV |
+
+The worst case at every corner is again a −1% step that ends at the window's top (band 3 at 1.145 V at tt, band 1 at 1.051 V at ss, band 6 at 1.220 V at ff). The linear column runs the relock and step cases on the same parameter sets with the tables taken out, so the model falls back to gm_normal_s, gm_gear_s and the mid-window currents. At ff the large-signal gear pump, whose charge levels off above about 0.15 V of held sample at 10 times the normal gm where the slope at zero is 29 times, no longer brings the step in within 1 µs.
+
+Most of the excursion is not the frequency overshooting. After realign the divider starts within a VCO period of the reference, but the loop reacts to a pulse only in the cycles that follow it, so two to four cycles of a 1% error (300 to 600 ps) build up before the oscillator reaches its new frequency. Each dn pulse of the gear puts its charge on C2 and the varactor gates (0.86 pF at tt) before R takes it to C1, so at 630 µA a 340 ps pulse lifts vtune by about 0.25 V at the end of the pulse, which is where the table is judged. The frequency that winds the phase back must then be found above the window's top, where Kvco falls to about 50 MHz/V.
+
+Attempts, each on the relock cases of bench model's parameter sets at the corner (64 to 80 runs, eight divider offsets), with the gear's knobs scaled in the model:
+
+1. The gear tap moved from 3R/8 to 4R/8 (gear_r_factor 2) with the gm pump's gear gm at 0.76 times, so the gear gm times R stays where it was: 0.887 µs and 76.0% at tt, 2.632 µs and 79.0% at ss (61 of 64 runs over 1 µs), 0.884 µs and 49.9% at ff. The larger resistor slows the slow mode of R and C1 in the gear, and at ss acquire hands over with c1 up to 50 mV short of its final value, which then takes 2 µs to settle.
+2. The same tap with fll_cp's proportional gear current at 0.75 times and the gear gm at 0.5 times: 2.036 µs and 77.3% at tt, 2.441 µs and 80.8% at ss. 2.2 in place of 2 with the gear gm at 0.85 times read 0.847 µs and 73.5% at tt, 2.372 µs and 77.4% at ss and 0.925 µs and 46.0% at ff.
+3. The whole R in the gear with fll_cp's proportional gear current at 0.3 times, its integral gear current at 0.5 times and the gear gm at 0.3 times: 88.3% at tt, 89.0% at ss and 82.0% at ff, but settle_step 2.83, 3.75 and 2.56 µs.
+
+A screen at tt over gear_r_factor 2.64, 2 and 1.6, fll_cp's proportional gear current at 0.5 to 1.25 times, its integral gear current at 0.5 to 2 times and the gear gm at 0.5 and 1 times (96 sets, two divider offsets) found no set above 76.5% that settles within 1 µs, and none above 84.3% at all. More gear current in both outputs raises the excursion, because the pulse's lift on C2 grows with it. At ff, the gear gm at 0.6 and 0.76 times or the integral gear current at 1.5 times left settle_step at 1.19 to 1.30 µs.
+
+No setting of the gear's resistor tap, fll_cp's gear currents and the gm pump's gear gm holds the row at any corner while settle_step stays within 1 µs, and no single setting meets settle_step at tt, ss and ff together on the large-signal model, so the circuits were left as they are. Both rows stay open with the figures above. What is left is the lift of each gear pulse on C2 and the phase that builds before the loop reacts, which the knobs of the gear cannot reach together. Moving the control window's ends inwards by 0.1 V would cut the table's overlap at ss from 27% towards the 20% of the tuning row, so it was not tried.
