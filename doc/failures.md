@@ -465,10 +465,10 @@ Most of the excursion is not the frequency overshooting. After realign the divid
 
 Attempts, each on the relock cases of bench model's parameter sets at the corner (64 to 80 runs, eight divider offsets), with the gear's knobs scaled in the model:
 
-1. The gear tap moved from 3R/8 to 4R/8 (gear_r_factor 2) with the gm pump's gear gm at 0.76 times, so the gear gm times R stays where it was: 0.887 µs and 76.0% at tt, 2.632 µs and 79.0% at ss (61 of 64 runs over 1 µs), 0.884 µs and 49.9% at ff. The larger resistor slows the slow mode of R and C1 in the gear, and at ss acquire hands over with c1 up to 50 mV short of its final value, which then takes 2 µs to settle.
-2. The same tap with fll_cp's proportional gear current at 0.75 times and the gear gm at 0.5 times: 2.036 µs and 77.3% at tt, 2.441 µs and 80.8% at ss. 2.2 in place of 2 with the gear gm at 0.85 times read 0.847 µs and 73.5% at tt, 2.372 µs and 77.4% at ss and 0.925 µs and 46.0% at ff.
+1. The gear tap moved from 3R/8 to 4R/8 (gear_r_factor 2) with the gm pump's gear gm at 0.76 times, so the gear gm times R stays where it was: 0.887 µs and 76.0% at tt, 2.632 µs and 79.0% at ss (61 of 64 runs over 1 µs), 0.884 µs and 49.9% at ff. The larger resistor slows the mode of R and C1 in the gear, and acquire can hand over with c1 well short of its final value (46 mV at tt with gear_r_factor 1.6), which then settles over microseconds.
+2. The same tap with fll_cp's proportional gear current at 0.75 times and the gear gm at 0.5 times: 2.036 µs and 77.3% at tt, 2.441 µs and 80.8% at ss. gear_r_factor 2.2 with the gear gm at 0.85 times read 0.847 µs and 73.5% at tt, 2.372 µs and 77.4% at ss and 0.925 µs and 46.0% at ff.
 3. The whole R in the gear with fll_cp's proportional gear current at 0.3 times, its integral gear current at 0.5 times and the gear gm at 0.3 times: 88.3% at tt, 89.0% at ss and 82.0% at ff, but settle_step 2.83, 3.75 and 2.56 µs.
 
 A screen at tt over gear_r_factor 2.64, 2 and 1.6, fll_cp's proportional gear current at 0.5 to 1.25 times, its integral gear current at 0.5 to 2 times and the gear gm at 0.5 and 1 times (96 sets, two divider offsets) found no set above 76.5% that settles within 1 µs, and none above 84.3% at all. More gear current in both outputs raises the excursion, because the pulse's lift on C2 grows with it. At ff, the gear gm at 0.6 and 0.76 times or the integral gear current at 1.5 times left settle_step at 1.19 to 1.30 µs.
 
-No setting of the gear's resistor tap, fll_cp's gear currents and the gm pump's gear gm holds the row at any corner while settle_step stays within 1 µs, and no single setting meets settle_step at tt, ss and ff together on the large-signal model, so the circuits were left as they are. Both rows stay open with the figures above. What is left is the lift of each gear pulse on C2 and the phase that builds before the loop reacts, which the knobs of the gear cannot reach together. Moving the control window's ends inwards by 0.1 V would cut the table's overlap at ss from 27% towards the 20% of the tuning row, so it was not tried.
+No setting of the gear's resistor tap, fll_cp's gear currents and the gm pump's gear gm holds the row at any corner while settle_step stays within 1 µs, and no single setting meets settle_step at tt, ss and ff together on the large-signal model, so the circuits were left as they are. Both rows stay open with the figures above. What is left is the lift of each gear pulse on C2 and the phase that builds before the loop reacts, which the knobs of the gear cannot reach together. Moving the control window's ends inwards was not tried, because it also narrows every band's span, and the least overlap at ss (27.1%) and the coverage's ends are judged over the same window.
