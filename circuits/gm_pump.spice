@@ -36,7 +36,7 @@ XRdeg1 s1 sdeg vss sky130_fd_pr__res_xhigh_po w=0.35 l=130
 XRdeg2 sdeg s2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=130
 * An operating point of a mismatch sample put sdeg at 1e15 V, where the voltage coefficient makes
 * Rdeg negative, so the midpoint carries the same junction clamp as the NMOS degeneration
-XDdeg sdeg vdd sky130_fd_pr__diode_pd2nw_05v5 area=0.25 perim=2 $ smallest diode, reverse biased in every mode
+XMcdeg sdeg vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ held off, its drain junction is the clamp; long for little leakage
 
 * GEAR
 XMgtail1 t1 ib_pump vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 3 uA more in gear
@@ -77,11 +77,11 @@ XRn4 r4 vss vss sky130_fd_pr__res_xhigh_po w=1 l=30 $ w=1 for 0.85% sigma of its
 XMsn4 r4 gear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gear short
 * The junction clamps the source node below vdd, because Newton once found a false root with
 * the node at 280 V, where the resistor's voltage coefficient makes it negative
-XDc4 r4 vdd sky130_fd_pr__diode_pd2nw_05v5 area=0.25 perim=2 $ smallest diode, reverse biased in every mode
+XMc4 r4 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ held off, its drain junction is the clamp; long for little leakage
 XMn6 b6 vgn r6 vss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ same as XMn4
 XRn6 r6 vss vss sky130_fd_pr__res_xhigh_po w=1 l=30 $ same as XRn4
 XMsn6 r6 gear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gear short
-XDc6 r6 vdd sky130_fd_pr__diode_pd2nw_05v5 area=0.25 perim=2 $ same as XDc4
+XMc6 r6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ same as XMc4
 
 * OUTPUT
 * The leg currents are steered to out or to dump cascodes, so f2 and b6 never move and the window injects no net charge
