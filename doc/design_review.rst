@@ -618,3 +618,86 @@ model_cpu and ci_time).
        reference edge in lock and resolves samples inside a 50 ps aperture
        at random with a fixed seed, and its count of watchdog trips in
        every case.
+
+Review after the detector, oscillator and relock issues
+-------------------------------------------------------
+
+The rows below are the findings of the review after the detector, the
+oscillator and relock had landed, and of its review of the plan, that the
+gm pump's rebuild covers. T2, T4, T6, T7, Q1 and Q4 have no row yet, and
+their parts stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - model_agreement read 29.64, 28.74 and 38.45% at tt, ss and ff, and
+       the pending row hid the misses at tt and ff. fll_cp's dump followers
+       put 2.85 fC into vtune and c1 when the bench armed fll_en two cycles
+       into the settling run.
+     - serious
+     - The followers and fll_cp's bias diode are biased whatever en says,
+       and en gates only the sources' mirrors, so an enable moves 0.003 fC.
+       Both comparisons start in lock with the pumps on and step the
+       reference edge. The pending row gives the figure at every corner.
+     - Bench loop's agreement_pct at every corner, and the enable charge
+       printed by the fll_cp block deck.
+   * - T3
+     - The model's gear gm came from ±0.1 V held steps (26 to 28 times the
+       normal gm) and fll_cp's currents from mid-window, where the
+       transistors give 15 to 19 times large-signal and the gear outputs
+       fall to 15 to 70% near the rails.
+     - serious
+     - The model interpolates the gm pump's charge a period against the
+       held sample in each gear, and fll_cp's four outputs against their
+       own node's voltage in each gear, from one block run each. The
+       README gives the linear and the large-signal settle_step side by
+       side.
+     - Bench model's pump and fll_cp table runs, and settle_step judged on
+       the large-signal model (pending where it misses).
+   * - T5
+     - Mismatch sample 7 at ss started from a false operating point with
+       Rgear's island at 407 V, and the bench took it as a result.
+     - serious
+     - Rgear's island is held at vss out of gear, and off pfet drain
+       junctions clamp the degeneration nodes against the resistor's false
+       root. Every bench run fails when its operating point or initial
+       transient solution puts a node that Newton solved more than 0.3 V
+       outside the rails, and names the node.
+     - The rails check on every ngspice run of every bench, with its unit
+       tests (a node outside, none outside, a garbled table, no table).
+   * - Q2
+     - Acquisition overshot to within 24 mV of the supply at ff, where no
+       current source works, and neither gear mend alone could hold
+       settle_step under 1 µs.
+     - serious
+     - The own row fll_cp_range asks every fll_cp output to keep 90% of its
+       mid-window current over acquisition's reach. Three attempts at the
+       gear's tap, fll_cp's gear currents and the gear gm did not meet it
+       together with settle_step, so both stay pending with their figures.
+     - Bench model's fll_cp_range at every corner.
+   * - Q3
+     - The ten transistor cycles continued an open-loop trim with both
+       pumps off and switched them on inside the compared window.
+     - serious
+     - The ten cycles continue a hold run of the last trim whose swing must
+       have stopped moving, with both pumps on from the operating point,
+       and the 30 ps offset is a step of the reference edge. The model runs
+       from the state before the step.
+     - Bench loop's correction_ratio and div32 edge count, and its check of
+       the hold run's swing.
+   * - Q5
+     - The gm pump's zero-charge level spread by 83 to 115 mV (sigma) from
+       its 1 µA mirrors, so static_phase_error missed at every corner.
+     - moderate
+     - gm_pump is a folded cascode with static fold sources and one
+       degenerated NMOS mirror, with gm still set by Rdeg. Its DC offset
+       is 40.6 mV (sigma) against 88.1 mV.
+     - Bench sampler's ten mismatch samples at every corner (pending while
+       it misses).

@@ -92,7 +92,17 @@ The search's choice region is derived once, from one count of error on either si
 - On every entry into acquire, pll_ctrl's realign holds the three dividers at 3 of their 32 counts and clears pfd_dz for one reference cycle, so div32 restarts within about a VCO period of the next reference edge instead of the 0.9 to 1.3 ns behind that a loss leaves. The model places that edge where the divider's block run in the same bench puts it.
 - The gear keeps 3R/8 of the filter in place of R/4, the helper pump's integral gear current is 1.5 times what it was and the gm pump's gear gm about 28 times its normal gm.
 
-Without the realignment, no gear setting tried met 1 µs at ss (about 2 µs). No transistor run enters acquire yet, so the realignment is shown in block runs and the model alone (listed as realign_loop). At the window widened by the overshoot, fll_cp's weakest gear output falls to 62%, 70% and 15% of its mid-window current at tt, ss and ff, which the model does not take (listed as relock_overshoot). The filter's resistors stay within 1%.
+Without the realignment, no gear setting tried met 1 µs at ss (about 2 µs). No transistor run enters acquire yet, so the realignment is shown in block runs and the model alone (listed as realign_loop). The filter's resistors stay within 1% over the window widened by the overshoot.
+
+Both pumps are large-signal in the model. Bench model's pump run climbs a staircase of nine held levels from −swing to +swing in the normal gear and comes back down it in the gear, two reference cycles a level, and the model interpolates the pump's charge a period at the held sample. The gear's charge levels off above about 0.15 V of held sample at about ten times the normal gm, where its slope at zero is 26 to 31 times. fll_cp's run sweeps vtune and c1 together from rail to rail in each gear, and the model takes each of the four outputs' current at its own node. The own row fll_cp_range asks every output to keep 90% of its mid-window current over the range that vtune and c1 reach while acquire or the gear is high. That range is 0.24 to 1.55 V at tt, about 0.1 V past each end of the control window, and the gear's dn output into vtune falls first. On the same block runs, with the old gm pump (signoff sim of bench model at the revision of commit 30169f3, before the new pump was merged, model), the two models read:
+
+| Corner | settle_step, large-signal | settle_step, linear | fll_cp_range, large-signal | Furthest past the window |
+|---|---|---|---|---|
+| tt | 0.884 µs | 0.864 µs | 66.7% | 211 mV |
+| ss | 0.895 µs | 0.925 µs | 72.6% | 187 mV |
+| ff | 1.157 µs | 0.854 µs | 36.2% | 286 mV |
+
+Most of the excursion is not a frequency overshoot. The loop reacts to a pulse only in the cycles that follow it, so two to four cycles of a 1% error build up before the oscillator reaches its new frequency, and each gear pulse of 630 µA lifts vtune through C2 and the varactor gates by about 0.25 V before R takes the charge to C1. Three attempts at the gear's resistor tap, fll_cp's gear currents and the gm pump's gear gm found no setting that holds fll_cp_range at any corner with settle_step within 1 µs (doc/failures.md), so both rows are listed. CI's figures on the new pump are in the table above.
 
 The model's sample delay is the detector's own, from the fall of gate, where the pump window closes, to the fall of samp, less the phase at which the held sample crosses zero. The model took a nominal 250 ps before. Its lock-point Kvco comes from bench loop's search point, settle and trims, run in bench model's lock band from its own start-up run, and the table is scaled about each band's lock point by the trims' Kvco over the staircase's (1.029, 1.014 and 1.006). The trims land within 20 mV of each other, so the routine takes the search point's slope, as bench loop does (listed as kvco_trim_span). `make model-crossings` runs the whole bench at the four crossings, recorded in `doc/crossings.md`.
 
@@ -116,6 +126,8 @@ Bench sampler holds ref_buf, the sampler, gm_pump and bias_gen on a tank stand-i
 
 The small-signal |Kvco| lies above the 106 to 113 MHz/V of the lock points, so it bounds them. The static error misses at every corner (pending item static_phase_error). It fell from 20.4 to 21.8 ps to 14.6 to 16.4 ps in this revision, in which the pump's degeneration went from 282 to 260 µm and bias_gen's varactor biases changed; the two effects have not been run apart. The pump's zero-charge level spreads by 83 to 115 mV (sigma) of held sample, about 90 nA of output current from its tails and mirrors at 1 µA a leg, while the sampler's pedestal spreads by under 1 mV. At ss, 1.71 V, −40 °C the spur read −44.0 dBc nominal before the dummy switches were added (`signoff sim` at commit 784cb86). The dummies take back a little more charge than the switches leave on the hold nodes, so the held level sits above the tank's. The own row sampler_held_common guards that level, because a fall of 0.1 V put the pump's low-side tail at the edge of saturation.
 
+gm_pump is a folded cascode. The input pair's drains feed the sources of the PMOS cascodes, which static fold sources of 2.1 µA supply, so no PMOS mirror sits in the signal path. One side reaches the output through an NMOS mirror with about 64 kΩ of poly in each source, which the gear shorts, and the other side reaches it directly. The fold sources and the tails carry no signal and are long for matching. gm is still 2/Rdeg of the filter's poly, and Rgear's island is held at vss out of gear. The degeneration nodes carry the drain junction of an off pfet as a clamp against the poly's false root at hundreds of volts, because the smallest pd2nw diode stopped the settling run's time step. On experiment decks of the pump alone (kit corner headers, commit 2df0e8a, not committed) its DC offset is 40.6 mV (sigma, 30 seeds at tt) against 88.1 mV, its gm 0.893, 0.744 and 1.095 µS at tt, ss and ff (within 1.7% of the old pump's), and its first window in the gear carries 1.02 of the settled charge at every corner, against 0.80 to 0.87. In the normal gear the first window after a 0.3 or 0.6 V step carries 0.69 to 1.26 of the settled charge (listed as gm_pump_settling).
+
 ### Helper PFD dead zone (bench deadzone, schematic)
 
 Bench deadzone drives pfd_dz in track into fll_cp in its normal gear, with bias_gen, both clocks through 50 Ω with 100 ps edges, and vtune and c1 held at mid-supply. After 1 µs, in which the ramp reference settles, it runs two cycles at each of four edge spacings a side (500 to 850 ps) and one 3 ns pulse a side, which gives the pump's own current. The dead zone of each side is the fit of the pump's charge Q = I·(e − DZ), so pulse loss in the pump counts. The least must cover half a VCO period (156 ps), the model's largest hand-over residual (89 ps at tt) and 50 ps to spare.
@@ -130,7 +142,7 @@ Figures of the clean-clone runs at commit 918758d, 45 to 59 CPU-seconds a run on
 
 ### Lock on transistors (bench loop, split run)
 
-The loop bench measures only what its preset needs. It starts with its own start-up run of the oscillator with its real loads, on the deck of bench model's tuning runs (band 4 at the staircase's top vtune), which also gives the tank level for its detector run. No bench takes another's runs, so benches model and loop each make this run. The band search reads the counts of only the codes that the logic's rule visits, each from a short run at the preset vtune after 50 ns or more of settling, and a second window 0.2 V lower gives the band's slope. A 200 ns run of the same deck then settles the chosen band near the vtune for 3.2 GHz, because at ss the amplitude loop takes several hundred nanoseconds over a change from band 4 to band 0. Its frequency aims the first trim. Open-loop trim runs then find vtune for 3.2 GHz within 0.5 MHz on the clock deck, which is the whole deck less pfd_dz, with gm_pump and the helper pump switched off and vtune held on the loop filter, where it carries about 34 mV of the oscillator's waveform through the varactor gates. Each run continues a snapshot taken at a tank peak, with the coil's DC current and the operating point of the blocks that the snapshot lacks. vtune starts below c1 by its ripple's offset at the peak, which a 1 ns probe measures, so that its mean starts at c1 and does not drain into it during the trim. The settling run replaces the oscillator, bank, coil and dividers by behavioural stand-ins fitted to the trim points (`benches/behavioural/`), keeps clk_buf and every other block on transistors, and runs 75 reference cycles from a phase step, with c1 preset so that the filter's slow mode is not excited. Ten reference cycles of the whole transistor loop then continue the last trim run from its final state, with the first sample 30 ps late of the lock point that the settling run found. That run counts the div32 edges of every reference period and compares its correction beyond the trim's free-running drift with the model's from the same offset and residual. The trimmed oscillator still speeds up slowly over those cycles, as its amplitude loop settles, so the drift in the run is larger than the trim's and the check reads less correction than the loop gives (doc/failures.md, loop bench attempt 11). The figures of the settling run are marked as such in the table below.
+The loop bench measures only what its preset needs. It starts with its own start-up run of the oscillator with its real loads, on the deck of bench model's tuning runs (band 4 at the staircase's top vtune), which also gives the tank level for its detector run. No bench takes another's runs, so benches model and loop each make this run. The band search reads the counts of only the codes that the logic's rule visits, each from a short run at the preset vtune after 50 ns or more of settling, and a second window 0.2 V lower gives the band's slope. A 200 ns run of the same deck then settles the chosen band near the vtune for 3.2 GHz, because at ss the amplitude loop takes several hundred nanoseconds over a change from band 4 to band 0. Its frequency aims the first trim. Open-loop trim runs then find vtune for 3.2 GHz within 0.5 MHz on the clock deck, which is the whole deck less pfd_dz, with gm_pump and the helper pump switched off and vtune held on the loop filter, where it carries about 34 mV of the oscillator's waveform through the varactor gates. Each run continues a snapshot taken at a tank peak, with the coil's DC current and the operating point of the blocks that the snapshot lacks. vtune starts below c1 by its ripple's offset at the peak, which a 1 ns probe measures, so that its mean starts at c1 and does not drain into it during the trim. The settling run replaces the oscillator, bank, coil and dividers by behavioural stand-ins fitted to the trim points (`benches/behavioural/`) and keeps clk_buf and every other block on transistors. Both compared runs start in lock. pump_en and fll_en are high from the operating point, pfd_dz's output latches start low, and the run starts where a reference cycle of lock has ref and div32 low and the pump's window open. After three reference cycles every later edge of the reference source moves by the step, 55 ps in the settling run and 30 ps in the ten cycles, and the model runs from the state at the sample before the step with the same step of its own reference. The ten cycles of the whole transistor loop continue a hold run, which runs the last trim's clock deck on for seven reference cycles, and the bench fails when the hold's swing still moves by more than 0.02% a reference period over its last three periods, or when pfd_dz drives fll_cp in either run. That run counts the div32 edges of every reference period and compares its correction beyond the trim's free-running drift with the model's. A step from lock excites the filter's slow mode, so the settling run is judged settled by the drift of its gap to the model's record over the last 30 cycles (at most 1 ps). The figures of the settling run are marked as such in the table below.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
