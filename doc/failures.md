@@ -447,6 +447,9 @@ Every figure here is from `signoff sim` of bench loop (schematic runs, model rec
 - The trims read the first 40 ns after the reference starts, while the swing still rises by about 0.06% a reference period as the amplitude loop takes up the sampler's load steps. The last trim at tt, run on for 190 ns in the clock deck, holds its swing within 0.2 mV from about 80 ns on. Its frequency keeps rising by about 23 kHz a reference period all the way, with vtune, vvar0 and vvar3 flat, which is the creep of an open bank switch's node that attempt 11 of the loop bench found. The hold run reads 0.0011% a period at tt, and 3.20015 GHz where the trim read 3.19999 GHz.
 - A step from lock excites the filter's slow mode, which the old start had left out by presetting c1. The settling run at tt drifts 2.0 ps over its last 30 cycles, and the model 1.92 ps from the same state, where the bench's limit was 1 ps on the run's own drift. The bench now judges the settling by the drift of the gap between the two records (0.08 ps at tt, limit 1 ps). lock_error_ps rises to about 2 ps for the same reason.
 - With the steady start at tt (commit c48847a): agreement_pct 18.28%, correction_ratio 0.537, lock_error_ps 2.14, start_error_ps 53.9, power 10.62 mW, div32 edges in the dead zone 10 of 10, 1681 CPU-seconds on a shared machine. The settling run's corrections a cycle are 0.08, 1.39, 2.99, 2.62, 4.06, 3.72, 3.63 and 3.46 ps against the model's 0.91, 2.47, 3.48, 4.09, 4.42, 4.54, 4.51 and 4.36 ps. The alternation has mostly gone, but the first two windows after the step carry 9% and 56% of the model's correction and the later ones 85 to 90%. The ten cycles correct 13.3 ps beyond a free drift of 0.48 ps a cycle where the model corrects 24.8 ps, cycle by cycle −0.64, 0.12, 0.64, 0.95, 1.15, 1.25, 1.28 and 1.30 ps against 0.26, 1.27, 1.92, 2.30, 2.49, 2.55, 2.50 and 2.39 ps.
+- At ss the same bench (commit c48847a) gave a hold run at 3.20011 GHz with its swing moving −0.013% a reference period and a settling run that drifts 1.78 ps over its last 30 cycles, and then failed, because the ten-cycle run ended 1 ns after its last reference edge while ss samples 0.92 ns after the edge, so the last sample had no tank crossing after it. The run now ends half a nanosecond after its last sample (commit 9e54cde).
+- On main with the folded gm pump and the pumps' large-signal tables (commit 9e54cde), the settling run at tt stopped 363 ns in with a time step too small at the pump's clamp diode XDc4 (pd2nw, area 0.25). The same deck by hand ran past 400 ns with 50 ps steps between the sampling windows, and with 100 ps steps once both clamp diodes were left out. The clamps are now the drain junctions of off pfets, and the settling run keeps its 100 ps steps (clean-clone run at commit 8c4a02b).
+
 ## Acquisition within fll_cp's range (reviews T3 and Q2)
 
 The model now takes both pumps large-signal. Bench model's pump run climbs a staircase of nine held levels from −swing to +swing in the normal gear and comes back down it in the gear, two reference cycles a level, and the model interpolates the charge a period at the held sample. fll_cp's run sweeps vtune and c1 together from rail to rail in 36 steps in each gear, and the model takes each output's current at its own node. The own row fll_cp_range asks every fll_cp output to give at least 90% of its mid-window current over the range that vtune and c1 reach while acquire or the gear is high. In fll_cp's tables that range is 0.24 to 1.55 V at tt, 0.24 to 1.45 V at ss and 0.25 to 1.64 V at ff, about 0.1 V past each end of the control window. The gear's dn output into vtune is the first to fall at the top and its up output the first at the bottom.
