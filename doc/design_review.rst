@@ -490,8 +490,9 @@ model_cpu and ci_time).
        rail. The tuning table spans rail to rail, and fll_cp's currents and
        the filter's resistors are run at the window widened by the
        overshoot. The filter stays within 1% there, while fll_cp's weakest
-       gear output falls to 62, 70 and 15% of its mid-window current, which
-       the model does not take (listed as relock_overshoot).
+       gear output falls to 62, 70 and 15% of its mid-window current. The
+       model now takes fll_cp's currents from a rail-to-rail table, and the
+       row fll_cp_range of T3 and Q2 judges the reach.
      - Figures overshoot_mv and fll_cp_widened_least_pct of bench model at
        every corner.
    * - Y4

@@ -149,7 +149,7 @@ Held common mode of the sampler and the pump's headroom. The detector deck holds
 - Bench sampler reads the hold nodes 61 mV above the tank at tt, 39 mV at ss and 83 mV at ff. In the ten-cycle transistor run at ss the held common mode sits at 0.905 V with the tank at 0.931 V, and the pump's low-side source at 177 to 180 mV, so the tail stays saturated there (commit 1934e42).
 - At ss_cold with the held inputs at that crossing's own tank level (0.72 to 0.81 V) the pump's lowest input source falls to 12 to 20 mV, and the low-side tail leaves saturation (hand run of the detector deck). This stays listed (gm_pump_settling).
 - The tracking gain misses 0.95 at ff_hot (0.940), because the dummies add capacitance to the hold nodes (listed as detector_track_gain_hot).
-- The gear raises the pump's fitted gain 15.9 times at tt and 11.0 times at ss_cold (listed as gm_pump_gear_gain).
+- The gear raises the pump's fitted gain 15.9 times at tt and 11.0 times at ss_cold. Bench model now takes the gear from its own large-signal table.
 - The track dead zone on fll_cp's charge (bench deadzone) reads 336.8 to 449.2 ps at tt, ss and ff at both temperature and supply ends, which takes in ss_cold and ff_hot, and 376.0 to 392.9 ps at ss_rescap_low and 403.5 to 408.9 ps at ff_rescap_high. The pfd_dz block deck reads 350.9/347.9 ps at ss_cold, 419.1/416.8 ps at ff_hot, 362.6/359.7 ps at ss_rescap_low and 401.9/399.7 ps at ff_rescap_high (run `pfd_dz`, commit 82a71b6).
 - The loop filter's gear moves the zero up 3.84 to 3.94 times at 0.9 V and 3.88 to 3.98 times at both window ends at every crossing, and fll_cp's gear up and dn currents match within −1.1 to +0.4% at 0.9 V and within 3.3 to 6.7% at the window top (runs `lf_v1` and `final`, commit 860628c).
 
