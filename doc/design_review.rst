@@ -493,7 +493,7 @@ model_cpu and ci_time).
        gear output falls to 62, 70 and 15% of its mid-window current. The
        model now takes fll_cp's currents from a rail-to-rail table, and the
        row fll_cp_range of T3 and Q2 judges the reach.
-     - Figures overshoot_mv and fll_cp_widened_least_pct of bench model at
+     - Figures overshoot_mv and filter_r_widened_pct of bench model at
        every corner.
    * - Y4
      - Code 0's count, taken as 2 count(1) - count(2), carried up to ±3
