@@ -116,15 +116,15 @@ Bench sampler holds ref_buf, the sampler, gm_pump and bias_gen on a tank stand-i
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Reference spur (ripple term, load-step term) | −49.0 dBc (−78.0, −49.3) | −46.0 dBc (−75.7, −46.3) | −51.2 dBc (−69.1, −52.4) | −40 dBc |
-| Static phase error, nominal | 3.3 ps | 5.2 ps | 2.4 ps | |
-| Static phase error, worst of ten mismatch samples | 14.6 ps | 15.0 ps | 16.4 ps | 10 ps |
-| Samples over 10 ps | 3 of 10 | 4 of 10 | 3 of 10 | |
-| Held common mode against the tank's | +61 mV | +39 mV | +83 mV | ±100 mV (own row) |
+| Reference spur (ripple term, load-step term) | −48.6 dBc (−74.8, −49.0) | −46.1 dBc (−82.5, −46.2) | −50.7 dBc (−66.7, −52.2) | −40 dBc |
+| Static phase error, nominal | 4.5 ps | 8.4 ps | 2.8 ps | |
+| Static phase error, worst of ten mismatch samples | 9.4 ps | 14.0 ps | 7.1 ps (nine samples) | 10 ps |
+| Samples over 10 ps | 0 of 10 | 3 of 10 | 0 of 9 | |
+| Held common mode against the tank's | +61 mV | +40 mV | +81 mV | ±100 mV (own row) |
 | Worst small-signal \|Kvco\| over the window | 179 MHz/V | 146 MHz/V | 223 MHz/V | |
-| CPU a run, nominal and samples | 24 to 29 s | 24 to 30 s | 26 to 31 s | 20 s (plan) |
+| CPU a run, nominal and samples | 21 to 106 s on a loaded machine | | | 20 s (plan) |
 
-The small-signal |Kvco| lies above the 106 to 113 MHz/V of the lock points, so it bounds them. The static error misses at every corner (pending item static_phase_error). It fell from 20.4 to 21.8 ps to 14.6 to 16.4 ps in this revision, in which the pump's degeneration went from 282 to 260 µm and bias_gen's varactor biases changed; the two effects have not been run apart. The pump's zero-charge level spreads by 83 to 115 mV (sigma) of held sample, about 90 nA of output current from its tails and mirrors at 1 µA a leg, while the sampler's pedestal spreads by under 1 mV. At ss, 1.71 V, −40 °C the spur read −44.0 dBc nominal before the dummy switches were added (`signoff sim` at commit 784cb86). The dummies take back a little more charge than the switches leave on the hold nodes, so the held level sits above the tank's. The own row sampler_held_common guards that level, because a fall of 0.1 V put the pump's low-side tail at the edge of saturation.
+These figures come from the clean-clone run at commit 8c4a02b, with the folded gm pump, on a machine that ran other simulations beside it, so the CPU figures read high. The small-signal |Kvco| lies above the 106 to 113 MHz/V of the lock points, so it bounds them. The static error is met at tt and ff and misses at ss (pending item static_phase_error), against 14.6 to 16.4 ps with the old pump. The pump's zero-charge level now spreads by about 35 mV (sigma) over the samples at the low window end, against 83 to 115 mV, and the error is set by the high window end, whose zero-charge level sits about 70 mV above the low end's at tt and 110 mV at ss in every sample. Sample 9 at ff gives no figure, because the operating point of its AC run put the swept bank's varactor node v3n at 1.4e9 V, a false root of the bank's short poly feed, which the rails check now catches. At ss, 1.71 V, −40 °C the spur read −44.0 dBc nominal before the dummy switches were added (`signoff sim` at commit 784cb86). The dummies take back a little more charge than the switches leave on the hold nodes, so the held level sits above the tank's. The own row sampler_held_common guards that level, because a fall of 0.1 V put the pump's low-side tail at the edge of saturation.
 
 gm_pump is a folded cascode. The input pair's drains feed the sources of the PMOS cascodes, which static fold sources of 2.1 µA supply, so no PMOS mirror sits in the signal path. One side reaches the output through an NMOS mirror with about 64 kΩ of poly in each source, which the gear shorts, and the other side reaches it directly. The fold sources and the tails carry no signal and are long for matching. gm is still 2/Rdeg of the filter's poly, and Rgear's island is held at vss out of gear. The degeneration nodes carry the drain junction of an off pfet as a clamp against the poly's false root at hundreds of volts, because the smallest pd2nw diode stopped the settling run's time step. On experiment decks of the pump alone (kit corner headers, commit 2df0e8a, not committed) its DC offset is 40.6 mV (sigma, 30 seeds at tt) against 88.1 mV, its gm 0.893, 0.744 and 1.095 µS at tt, ss and ff (within 1.7% of the old pump's), and its first window in the gear carries 1.02 of the settled charge at every corner, against 0.80 to 0.87. In the normal gear the first window after a 0.3 or 0.6 V step carries 0.69 to 1.26 of the settled charge (listed as gm_pump_settling).
 
