@@ -25,7 +25,7 @@ Every figure is a schematic-level ngspice run or the real-number model, as each 
 - The band search counts code 0 in a window of its own where its decisions end on the bracket of codes 0 and 1, so the chosen band is always the nearer of two counted codes.
 - In the model, bandwidth, peaking, settling after reset, the dead-zone margin, and settling with no search after a 1% step from every lock point that the search can choose are met at every corner. On every entry into acquire the logic restarts the dividers from the reference and clears pfd_dz, and the gear keeps 3R/8 of the filter with both pumps raised, so a step that carries vtune past the control window settles within 0.85 to 0.93 µs.
 - Bench model takes its sample delay and its lock-point Kvco from its own runs, and it has run at the four crossings, where every row is met but the bandwidth at ss, 1.71 V, −40 °C (3.77 MHz against 3.75 MHz) and settle_step with ff transistors and res and cap high (1.085 µs against 1 µs), both listed.
-- The sampler carries half-size dummy switches on samp_b, and the detector's block runs drive it at the tank level of the same bench's start-up run. Bench sampler meets the reference spur at every corner, with the sampler's load step on the tank as its main term. The static phase error under mismatch is not met (worst 14.6 to 16.4 ps against 10 ps), because the gm pump's own offset current spreads by about 90 nA and resizing its mirrors alone cannot cut it by the factor needed. In one of the ten mismatch samples at ss the pump's output hardly follows its input at all, so that sample gives no figure (listed).
+- The sampler carries half-size dummy switches on samp_b, and the detector's block runs drive it at the tank level of the same bench's start-up run. Bench sampler meets the reference spur at every corner, with the sampler's load step on the tank as its main term. gm_pump is now a folded cascode with one degenerated NMOS mirror, which halves its offset. The static phase error under mismatch is met at tt and ff (worst 9.4 and 7.1 ps) and misses at ss (14.0 ps against 10 ps, listed). Every operating point of every bench run is checked against the rails, and one sample at ff gives no figure because that check caught a false root in the bank's varactor feed (listed).
 - The helper PFD's track dead zone is set by a ratio of MIM capacitors times the reference period. On the helper pump's charge it reads 332 to 447 ps at tt, ss and ff at both temperature ends and both supply ends, against 295 to 500 ps. The helper pump's unit sources now dump into nodes held at their outputs' voltage, so they lose at most 21 ps of a pulse.
 - On transistors the split lock run settles at every corner. The ten cycles of the whole transistor loop count one div32 edge each reference period at every corner and correct beyond the trimmed oscillator's free drift by at least 0.55 of the model's correction at every corner.
 - The control logic passes its reset test, its synthesis check and all 54 cases of its bench around the model. A reference watchdog clocked from div32 drops lock on the 5th div32 edge after a missing reference edge, the monitor's 16-bit read stays coherent however long its address is held, and the bench checks the oscillator's frequency against 32 times the reference whenever lock is high. realign pulses once on every entry into acquire and at no other time.
