@@ -938,7 +938,8 @@ def helper_pulses(vectors, vdd, start, stop):
 
 
 def require_quiet_helper(vectors, vdd, start, stop, run):
-    count = helper_pulses(vectors, vdd, start, stop)
+    # ngspice may end its last step a hair before the requested stop
+    count = helper_pulses(vectors, vdd, start, min(stop, float(vectors["time"][-1])))
     if count:
         raise BenchError(f"pfd_dz drove fll_cp {count} times in the {run}, which the model's "
                          "record in track leaves out")

@@ -150,7 +150,7 @@ The loop bench measures only what its preset needs. It starts with its own start
 | start_error_ps (settling run) | 50.5 ps | 48.9 ps | 52.8 ps | at least 40 ps |
 | lock_error_ps over the last 30 cycles (settling run) | 1.04 ps | 0.53 ps | 0.20 ps | at most 5 ps |
 | drift over the last 30 cycles (settling run) | 0.12 ps | 0.44 ps | 0.12 ps | at most 1 ps (bench) |
-| agreement_pct with the model (settling run) | 29.64% | 28.74% | 38.45% | 20% |
+| agreement_pct with the model (settling run) | 6.74% | 9.71% | not run to the end | 20% |
 | Error over the ten transistor cycles | 29.8 ps to 17.4 ps | 30.0 ps to 18.3 ps | 29.6 ps to 2.8 ps | |
 | Free drift of the trimmed oscillator | −0.03 ps a cycle | +0.41 ps a cycle | −0.02 ps a cycle | |
 | Correction beyond the drift, transistors and model | −12.1 ps, −21.9 ps | −15.4 ps, −16.8 ps | −26.5 ps, −23.7 ps | |
