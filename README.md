@@ -182,6 +182,8 @@ These figures come from bench logic in the clean-clone runs at commit 918758d (m
 
 ### CI time
 
+The clean-clone run of `.ci/run` at commit 8c4a02b on all eight cores (empty HOME), with other simulations on the machine for its first half hour, took 66.2 minutes and 333.4 CPU-minutes and ended SIGNOFF FAIL, with all three planted faults caught. Bench model at tt and ff ran past its 40-minute limit (now 60), and bench loop at ff stopped on its own check of the helper's pulses, whose window ended a hair past the run's last point (mended in commit 2586f68). Its loop figures at tt and ss are agreement_pct 6.74 and 9.71%, correction_ratio 0.628 and 0.656, lock_error_ps 2.26 and 1.59, 10 of 10 div32 edges in the dead zone and 10.62 and 9.40 mW. No clean-clone run was made after commit 2586f68. The figures below are those of the earlier runs.
+
 The clean-clone run of `.ci/run` at commit 918758d on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it) took 60.9 minutes of wall time (3654 s) and 120.0 CPU-minutes (7130.2 s user and 71.4 s system, as `/usr/bin/time` reports for the whole run), two seconds over the plan's limit of 120. It ended SIGNOFF OPEN and exited 0, with all three planted faults caught in 105 s. A second clean clone ran at the same time on the other six cores (`taskset -c 2-7`) and gave the same figures in 22.8 minutes and 128.1 CPU-minutes, so the two runs shared the machine. The last clean-clone run, of commit ba31876 (which differs from 918758d only in documents) on all eight cores with nothing else on the machine, ended SIGNOFF OPEN and exited 0 in 18.4 minutes (1105 s) and 118.1 CPU-minutes (7016.3 s user and 66.9 s system), with all three faults caught in 59 s and the same figures. A final clean-clone run of commit 0616064 (documents only after ba31876) on all eight cores ended SIGNOFF OPEN and exited 0 in 20.5 minutes (1227 s) and 129.9 CPU-minutes (7724.0 s user and 72.9 s system), with the same figures and all faults caught, so the same work reads 118 to 130 CPU-minutes from run to run on this machine, at or above the plan's 120. The CPU rose by 15 CPU-minutes against the rehearsal at commit d661558, mostly in bench model, which now runs bench loop's search point, settle and trims in its lock band (1.5 to 2.7 CPU-minutes a corner) and 80 relock runs a corner (about 1).
 
 | Bench | Plan | Two cores, commit 918758d | Two cores, commit d661558 |
