@@ -838,14 +838,6 @@ def helper_deck(corner, cells):
     return "\n".join(lines) + "\n"
 
 
-def within_rails(voltages, vdd, run, margin=spice.RAIL_MARGIN):
-    """Fail a run that puts any node more than margin outside the rails."""
-    for name, values in voltages.items():
-        if np.min(values) < -margin or np.max(values) > vdd + margin:
-            raise BenchError(f"{run} puts {name} at {np.min(values):.3g} to {np.max(values):.3g} V, "
-                             f"outside the rails by more than {margin} V")
-
-
 def helper_sweeps(corner, cells, workdir):
     """Currents into the holding sources of vtune and c1 over the levels, keyed by side and gear."""
     text = helper_deck(corner, cells)
@@ -866,8 +858,11 @@ def helper_sweeps(corner, cells, workdir):
             raise BenchError(f"helper sweep {key}: {error}") from error
         # the first vector is the sweep's scale
         scale = next(iter(kinds))
-        within_rails({name: values for name, values in vectors.items()
-                      if kinds[name] == "voltage" and name != scale}, corner.vdd, "helper")
+        try:
+            spice.check_voltages({name: values for name, values in vectors.items()
+                                  if kinds[name] == "voltage" and name != scale}, corner.vdd)
+        except BenchError as error:
+            raise BenchError(f"helper sweep {key}: {error}") from error
         swept = vectors[scale]
         if swept.size != levels.size or np.max(np.abs(swept - levels)) > 1e-6:
             raise BenchError(f"helper sweep {key} did not step through the {levels.size} levels")

@@ -9,18 +9,23 @@ class MeasureError(Exception):
 
 # RAW FILE
 
-def read_raw(path, names):
-    """Read the named vectors of an ngspice binary raw file with one real transient plot."""
+def raw_header(path):
+    """The bytes of an ngspice binary raw file, where its binary body starts, and its header's
+    lines."""
     try:
         with open(path, "rb") as handle:
             data = handle.read()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-
     marker = data.find(b"Binary:\n")
     if marker < 0:
         raise MeasureError(f"{path} is not a binary raw file")
-    header = data[:marker].decode("latin-1").splitlines()
+    return data, marker, data[:marker].decode("latin-1").splitlines()
+
+
+def read_raw(path, names):
+    """Read the named vectors of an ngspice binary raw file with one real transient plot."""
+    data, marker, header = raw_header(path)
 
     points = variables = None
     columns = []
@@ -61,17 +66,10 @@ def read_raw(path, names):
 
 def raw_variables(path):
     """Names and kinds (voltage, current, time and so on) of the vectors in a raw file, in order."""
-    try:
-        with open(path, "rb") as handle:
-            data = handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise MeasureError(f"{path} is not a binary raw file")
+    _, _, header = raw_header(path)
     kinds = {}
     in_variables = False
-    for line in data[:marker].decode("latin-1").splitlines():
+    for line in header:
         if line.startswith("Variables:"):
             in_variables = True
         elif in_variables and line.strip():

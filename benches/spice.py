@@ -145,14 +145,23 @@ def check_rails(output, vdd, starts_from_state=False, pinned=()):
     tables = operating_points(output)
     if not tables and not starts_from_state:
         raise BenchError("the log holds no operating point to check against the rails")
-    pinned = {name.lower() for name in pinned}
     for nodes in tables:
-        for name, value in nodes.items():
-            if NOT_VOLTAGES.search(name) or name.lower() in pinned:
-                continue
-            if not -RAIL_MARGIN <= value <= vdd + RAIL_MARGIN:
-                raise BenchError(f"the operating point puts {name} at {value:.4g} V, outside the "
-                                 f"rails of 0 to {vdd:g} V")
+        check_voltages(nodes, vdd, pinned)
+
+
+def check_voltages(nodes, vdd, pinned=()):
+    """Fail on a node more than RAIL_MARGIN outside 0 to vdd. A node's value is one voltage or
+    the voltages of a sweep."""
+    pinned = {name.lower() for name in pinned}
+    for name, value in nodes.items():
+        if NOT_VOLTAGES.search(name) or name.lower() in pinned:
+            continue
+        values = list(value) if hasattr(value, "__len__") else [value]
+        low, high = min(values), max(values)
+        if low < -RAIL_MARGIN or high > vdd + RAIL_MARGIN:
+            where = f"{low:.4g} V" if low == high else f"{low:.4g} to {high:.4g} V"
+            raise BenchError(f"the operating point puts {name} at {where}, outside the "
+                             f"rails of 0 to {vdd:g} V")
 
 
 def pinned_nodes(deck):

@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import blockparams  # noqa: E402
+import spice  # noqa: E402
 from spice import BenchError, Corner  # noqa: E402
 
 VDD = 1.8
@@ -194,11 +195,11 @@ def test_helper_deck_sweeps_every_gear_and_side(tmp_path):
 def test_a_node_outside_the_rails_fails(node, low, high):
     voltages = {"v(ok)": np.array([0.0, 1.8]), node: np.array([low, high])}
     with pytest.raises(BenchError, match=node.replace("(", r"\(").replace(")", r"\)")):
-        blockparams.within_rails(voltages, 1.71, "helper")
+        spice.check_voltages(voltages, 1.71)
 
 
 def test_nodes_at_the_rails_pass():
-    blockparams.within_rails({"v(a)": np.array([-0.29, 2.0])}, 1.71, "helper")
+    spice.check_voltages({"v(a)": np.array([-0.29, 2.0])}, 1.71)
 
 
 # PUMP
