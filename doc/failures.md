@@ -475,3 +475,13 @@ Attempts, each on the relock cases of bench model's parameter sets at the corner
 A screen at tt over gear_r_factor 2.64, 2 and 1.6, fll_cp's proportional gear current at 0.5 to 1.25 times, its integral gear current at 0.5 to 2 times and the gear gm at 0.5 and 1 times (96 sets, two divider offsets) found no set above 76.5% that settles within 1 µs, and none above 84.3% at all. More gear current in both outputs raises the excursion, because the pulse's lift on C2 grows with it. At ff, the gear gm at 0.6 and 0.76 times or the integral gear current at 1.5 times left settle_step at 1.19 to 1.30 µs.
 
 No setting of the gear's resistor tap, fll_cp's gear currents and the gm pump's gear gm holds the row at any corner while settle_step stays within 1 µs, and no single setting meets settle_step at tt, ss and ff together on the large-signal model, so the circuits were left as they are. Both rows stay open with the figures above. What is left is the lift of each gear pulse on C2 and the phase that builds before the loop reacts, which the knobs of the gear cannot reach together. Moving the control window's ends inwards was not tried, because it also narrows every band's span, and the least overlap at ss (27.1%) and the coverage's ends are judged over the same window.
+
+## Operating points against the rails (review T5)
+
+Every ngspice run of every bench now checks its initial transient solution and each printed operating point against the rails. Three failures came up on the way, each from `signoff sim` or the clean-clone run at the commit named.
+
+- The first check read the nodes pinned by .ic as well. The trim's completion run pins every node of a snapshot of the oscillating deck, and a bank switch's open node sat at −0.31 V there, which is the waveform of the earlier run and not a solution (bench model at tt, commit 80becb5). Only nodes that Newton solved are checked now.
+- ngspice writes its notes (gmin stepping) to stderr without buffering, and they landed inside a buffered printed line of the operating point (`xhelper.dn_gear = 1.7136227Note: ...`), which the check rightly read as garbled (bench model at tt, commit 80becb5). stderr now goes to a file of its own, which is appended to the log after the run.
+- The check caught a false root that the benches had taken as results before. In mismatch sample 9 at ff the AC run of bench sampler put the swept bank's varactor node v3n at 1.4e9 V, a root of its short xhigh_po feed (clean-clone run at commit 8c4a02b). The bank's feeds are not mended yet, and the sample gives no figure (pending item static_phase_error).
+
+The clean-clone run at commit 8c4a02b also failed twice for reasons of its own. Bench model at tt and ff ran past its 40-minute limit while helper simulations shared the machine, and the limit is now 60 minutes. Bench loop at ff stopped in its check of the helper's pulses, whose window ended at the requested stop, while ngspice's last point lay a hair before it, because the deck prints the stop to seven digits. The window now ends at the run's last point (commit 2586f68).
