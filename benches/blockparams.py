@@ -85,6 +85,18 @@ PUMP_CYCLES = 2
 PUMP_FINE_SPAN = (-0.3e-9, 1.2e-9)   # about each reference edge, where the window and inputs switch
 PUMP_FINE_STEP = 20e-12
 PUMP_COARSE_STEP = 200e-12
+# DETECTOR OFFSET
+# The tank runs at exactly 3.2 GHz and the reference edges dwell at two sampling phases either
+# side of the held sample's zero, with out held at levels across the control window in each
+# gear. The normal gear climbs the levels and the gear comes back down them, so every step of
+# out is one level. The dump follower of the pump slews out's steps at about 5 mV/ns, so each
+# level starts with lead-in cycles that are not measured.
+OFFSET_LEVELS = 5
+OFFSET_MARGIN = 0.35             # control window is this far inside both rails
+OFFSET_PHASES = (-6e-12, 6e-12)  # about the held sample's zero
+OFFSET_LEAD = 8
+OFFSET_CYCLES = 3                # at each phase, the last one measured
+OFFSET_HOLD_READ = 3e-9          # after the edge, well inside the pump window
 # DIVIDER
 DIVIDER_STOP = 36e-9
 DIVIDER_FROM = 12e-9
@@ -384,15 +396,7 @@ def detector_deck(corner, cells, swing, tank_dc):
     frequency = VCO_HZ + 1 / (PHASE_STEPS * REFERENCE_PERIOD)
     lines = header_lines(corner, "sampler held sample over one VCO period") + [
         *supplied_reference(vdd, cells),
-        f"Vtank_p tank_p 0 SIN({tank_dc:.6g} {swing / 2} {frequency:.9e})",
-        f"Vtank_n tank_n 0 SIN({tank_dc:.6g} {-swing / 2} {frequency:.9e})",
-        f"Rtank_p tank_p p {TANK_OHMS}",
-        f"Rtank_n tank_n n {TANK_OHMS}",
-        reference_buffer(cells),
-        "Cref_clk ref_clk 0 30f",
-        instance(cells, "sampler", "Xsampler", {"p": "p", "n": "n", "samp": "samp",
-                                                "samp_b": "samp_b", "sp": "sp", "sn": "sn",
-                                                "vss": "0"}),
+        *sampled_tank(cells, swing, tank_dc, frequency),
         "Xpump vdd 0 sp sn gate en 0 out ib_pump gm_pump",
         f"Vout out 0 {vdd / 2}",
         f".ic v(sp)={tank_dc:.6g} v(sn)={tank_dc:.6g}",
@@ -405,6 +409,21 @@ def detector_deck(corner, cells, swing, tank_dc):
     ]
     saved = ["v(p)", "v(n)", "v(samp)", "v(sp)", "v(sn)", "v(gate)", "i(vout)"]
     return "\n".join(lines + transient(DETECTOR_STEP, stop, "RAWFILE", saved)) + "\n", saved, stop
+
+
+def sampled_tank(cells, swing, tank_dc, frequency):
+    """A tank stand-in through the tank's source resistance, with ref_buf and the sampler on it."""
+    return [
+        f"Vtank_p tank_p 0 SIN({tank_dc:.6g} {swing / 2} {frequency:.9e})",
+        f"Vtank_n tank_n 0 SIN({tank_dc:.6g} {-swing / 2} {frequency:.9e})",
+        f"Rtank_p tank_p p {TANK_OHMS}",
+        f"Rtank_n tank_n n {TANK_OHMS}",
+        reference_buffer(cells),
+        "Cref_clk ref_clk 0 30f",
+        instance(cells, "sampler", "Xsampler", {"p": "p", "n": "n", "samp": "samp",
+                                                "samp_b": "samp_b", "sp": "sp", "sn": "sn",
+                                                "vss": "0"}),
+    ]
 
 
 def reference_buffer(cells):
@@ -653,6 +672,139 @@ def pump_figures(vectors, vdd, swing):
         figures[f"pump_held_v_{index}"] = float(level)
         figures[f"pump_charge_normal_c_{index}"] = float(table[0, index])
         figures[f"pump_charge_gear_c_{index}"] = float(table[1, index])
+    return figures
+
+
+# DETECTOR OFFSET
+
+def offset_levels(vdd):
+    return np.linspace(OFFSET_MARGIN, vdd - OFFSET_MARGIN, OFFSET_LEVELS)
+
+
+def offset_schedule():
+    """Gear, level index, phase index and whether measured, of every reference cycle."""
+    cycles = []
+    for gear, levels in ((0, range(OFFSET_LEVELS)), (1, range(OFFSET_LEVELS - 1, -1, -1))):
+        for level in levels:
+            cycles += [(gear, level, 0, False)] * OFFSET_LEAD
+            for phase in range(len(OFFSET_PHASES)):
+                cycles += [(gear, level, phase, False)] * (OFFSET_CYCLES - 1)
+                cycles.append((gear, level, phase, True))
+    return cycles
+
+
+def sample_lag(vectors, vdd, crossing):
+    """Time from a reference edge to the tank's rising zero crossing at which the held sample
+    is zero, from the detector run, whose source edges sit on DETECTOR_FIRST's grid."""
+    if "v(samp)" not in vectors:
+        raise BenchError("the detector run saved no v(samp)")
+    instants = loopmeas.crossings(vectors["time"], vectors["v(samp)"], vdd / 2, rising=False)
+    instants = instants[instants > DETECTOR_FIRST + DETECTOR_SETTLE * REFERENCE_PERIOD]
+    if instants.size == 0:
+        raise BenchError("no sample in the detector run to time the sampling lag")
+    falls = (instants - DETECTOR_FIRST - EDGE / 2) % REFERENCE_PERIOD
+    return float(np.median(falls) - crossing)
+
+
+def offset_edges(cycles, lag):
+    """Reference edges of every cycle and one more, each put so that the tank's rising zero
+    crossing comes lag after it at phase zero."""
+    first = math.ceil((DETECTOR_FIRST + lag) / VCO_PERIOD) * VCO_PERIOD - lag
+    shifts = [OFFSET_PHASES[phase] for _, _, phase, _ in cycles]
+    shifts.append(shifts[-1])
+    return np.array([first + index * REFERENCE_PERIOD + shift for index, shift in enumerate(shifts)])
+
+
+def offset_deck(corner, cells, swing, tank_dc, lag):
+    """ref_buf, sampler and gm_pump on a tank stand-in at 3.2 GHz, out held at each level in
+    each gear."""
+    vdd = corner.vdd
+    cycles = offset_schedule()
+    edges = offset_edges(cycles, lag)
+    stop = edges[-1] + 0.5e-9
+    levels = offset_levels(vdd)
+    output = [(0.0, levels[cycles[0][1]])]
+    gear = [(0.0, vdd * cycles[0][0])]
+    for index, (high, level, _, _) in enumerate(cycles):
+        # out and gear step after the sample, while the window is open
+        start = edges[index] + 1.5e-9
+        for points, value in ((output, levels[level]), (gear, vdd * high)):
+            if points[-1][1] != value:
+                points += [(start, points[-1][1]), (start + 0.2e-9, value)]
+    lines = header_lines(corner, "sampler and gm_pump zero-charge phase in each gear across the window") + [
+        f"Vsupply vdd 0 {vdd}",
+        f"Ven en 0 {vdd}",
+        bias_line(cells),
+        f"Vreference reference 0 {pwl(edge_train(edges, vdd))}",
+        f"Rreference reference ref_in {SOURCE_OHMS}",
+        *sampled_tank(cells, swing, tank_dc, VCO_HZ),
+        f"Vgear gear 0 {pwl(gear)}",
+        "Xpump vdd 0 sp sn gate en gear out ib_pump gm_pump",
+        f"Vout out 0 {pwl(output)}",
+        f".ic v(sp)={tank_dc:.6g} v(sn)={tank_dc:.6g}",
+        "",
+        "* FINE STEPS THROUGH EACH SAMPLE",
+        *spice.fine_steps([(edge + DETECTOR_TRACK[0], edge + DETECTOR_TRACK[1])
+                           for edge in edges[:-1]], DETECTOR_BREAK),
+        "",
+    ]
+    saved = ["v(ref_in)", "v(sp)", "v(sn)", "i(vout)"]
+    return "\n".join(lines + transient(DETECTOR_STEP, stop, "RAWFILE", saved)) + "\n", saved, stop
+
+
+def line_zero(phases, values, what):
+    """Phase at which a straight line through the values crosses zero rising."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.size < 2 or phases.size != values.size or np.ptp(phases) <= 0:
+        raise BenchError(f"the {what} needs two sampling phases or more")
+    slope, intercept = np.polyfit(phases, values, 1)
+    if not slope > 0:
+        raise BenchError(f"the {what} does not rise with the sampling phase")
+    return float(-intercept / slope)
+
+
+def offset_figures(vectors, vdd):
+    """The detector's zero-charge phase in each gear at each level of out, as a time after the
+    normal gear's held zero, and the largest gap between the two gears."""
+    for name in ("time", "v(ref_in)", "v(sp)", "v(sn)", "i(vout)"):
+        if name not in vectors:
+            raise BenchError(f"the offset run saved no {name}")
+    time = vectors["time"]
+    cycles = offset_schedule()
+    edges = loopmeas.crossings(time, vectors["v(ref_in)"], vdd / 2)
+    if edges.size < len(cycles):
+        raise BenchError(f"{edges.size} reference edges in the offset run, {len(cycles)} expected")
+    held = vectors["v(sp)"] - vectors["v(sn)"]
+    charges = {}
+    normal_held = ([], [])
+    for index, (gear, level, phase, measured) in enumerate(cycles):
+        if not measured:
+            continue
+        start = edges[index]
+        stop = start + REFERENCE_PERIOD
+        if stop > time[-1]:
+            raise BenchError("the offset run ends inside its last cycle")
+        inside = (time >= start) & (time <= stop)
+        grid = np.concatenate(([start], time[inside], [stop]))
+        # i(vout) is positive when the pump sources current into out
+        charge = float(np.trapezoid(np.interp(grid, time, vectors["i(vout)"]), grid))
+        charges.setdefault((gear, level), ([], []))
+        charges[(gear, level)][0].append(OFFSET_PHASES[phase])
+        charges[(gear, level)][1].append(charge)
+        if gear == 0:
+            normal_held[0].append(OFFSET_PHASES[phase])
+            normal_held[1].append(float(np.interp(start + OFFSET_HOLD_READ, time, held)))
+    held_zero = line_zero(*normal_held, "held sample")
+    figures = {}
+    for index, level in enumerate(offset_levels(vdd)):
+        offsets = [line_zero(*charges[(gear, index)], "pump's charge") - held_zero for gear in (0, 1)]
+        figures[f"detector_v_{index}"] = float(level)
+        figures[f"detector_offset_normal_s_{index}"] = offsets[0]
+        figures[f"detector_offset_gear_s_{index}"] = offsets[1]
+    gaps = [figures[f"detector_offset_normal_s_{index}"] - figures[f"detector_offset_gear_s_{index}"]
+            for index in range(OFFSET_LEVELS)]
+    figures["detector_gear_move_s"] = float(max(gaps, key=abs))
     return figures
 
 
@@ -1122,7 +1274,8 @@ def measure_parameters(corner, workdir, swing=SWING, tank_dc=None, jobs=JOBS, tr
     slope scales with it, so a caller with a measured swing passes it in. tank_dc is the tank's
     DC level from the caller's own start-up run, at which the sampler and the pump's held inputs
     sit. track_only leaves out pfd_dz and the helper pump, which act only on errors beyond the
-    track dead zone.
+    track dead zone, and the detector's offset run, whose offset is constant in one gear at one
+    lock point.
     """
     if tank_dc is None or not 0 < tank_dc < corner.vdd:
         raise BenchError(f"no tank level for the detector and pump runs (given {tank_dc})")
@@ -1144,10 +1297,16 @@ def measure_parameters(corner, workdir, swing=SWING, tank_dc=None, jobs=JOBS, tr
     def detector_measure(vectors, vdd):
         slope, crossing, amplitude = held_slope(*held_samples(vectors, vdd))
         low, high = held_common_mode(vectors, vdd)
-        return {"held_slope_v_per_s": slope, "held_zero_phase_s": crossing,
-                "sample_delay_s": sample_delay(vectors, vdd, crossing),
-                "held_amplitude_v": amplitude, "held_gain": amplitude / swing,
-                "held_cm_low_v": low, "held_cm_high_v": high, "tank_dc_v": tank_dc}
+        figures = {"held_slope_v_per_s": slope, "held_zero_phase_s": crossing,
+                   "sample_delay_s": sample_delay(vectors, vdd, crossing),
+                   "held_amplitude_v": amplitude, "held_gain": amplitude / swing,
+                   "held_cm_low_v": low, "held_cm_high_v": high, "tank_dc_v": tank_dc}
+        if not track_only:
+            # the offset run puts its edges by the lag that this run measured
+            lag = sample_lag(vectors, vdd, crossing)
+            text, saved, stop = offset_deck(corner, cells, swing, tank_dc, lag)
+            figures.update(offset_figures(simulate(workdir, "offset", text, saved, stop), vdd))
+        return figures
 
     tasks = {
         "detector": transient_run("detector", lambda: detector_deck(corner, cells, swing, tank_dc),

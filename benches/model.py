@@ -144,6 +144,8 @@ BLOCK_KEYS = {
 PUMP_TABLE = ("pump_held_v", {"pump_charge_normal_c": "pump_charge_c_0",
                               "pump_charge_gear_c": "pump_charge_c_1"})
 HELPER_TABLE = ("fll_cp_v", {key: name for name, key in BLOCK_KEYS.items() if name.startswith("cp_")})
+DETECTOR_TABLE = ("detector_v", {"detector_offset_normal_s": "detector_offset_s_0",
+                                 "detector_offset_gear_s": "detector_offset_s_1"})
 HELPER_AXIS = "cp_v"
 # A lock-point Kvco from the trims that differs from the table's by more than this is a fault of
 # one of the two runs
@@ -209,9 +211,8 @@ def table_entries(blocks, table, axis_name):
 def pump_entries(blocks):
     """Model parameters of the gm pump's table, each gear less its own charge at zero held.
 
-    The model leaves the pump's offset out, as its linear pump did, because the static phase
-    error is bench sampler's figure, and the slow mode in which the loop takes up an offset
-    would run through the response that the bandwidth rows read.
+    The detector's offset enters the model once, through its own table of zero-charge phases
+    against vtune in each gear, which the sampler's pedestal is part of.
     """
     held, columns = block_table(blocks, PUMP_TABLE[0], PUMP_TABLE[1])
     if not held[0] < 0 < held[-1]:
@@ -232,8 +233,9 @@ def model_parameters(table, blocks, vdd, track_only=False, lock=None):
     """Model parameters from the corner's tuning table and block figures.
 
     track_only leaves the parameters of pfd_dz and the helper pump at the model's own values,
-    for runs whose error stays well inside the track dead zone. lock, as (vtune, Kvco of the
-    trims, Kvco of the table), rescales the table to the trims' measure at the lock point.
+    and the detector without its offset, for runs in one gear whose error stays well inside the
+    track dead zone. lock, as (vtune, Kvco of the trims, Kvco of the table), rescales the table
+    to the trims' measure at the lock point.
     """
     keys = {name: key for name, key in BLOCK_KEYS.items()
             if not (track_only and name.startswith(BEYOND_DEAD_ZONE))}
@@ -254,6 +256,9 @@ def model_parameters(table, blocks, vdd, track_only=False, lock=None):
     params.update(pump_entries(blocks))
     if not track_only:
         params.update(table_entries(blocks, HELPER_TABLE, HELPER_AXIS))
+        # The detector's offset in each gear against vtune. Runs from lock in one gear at one
+        # lock point carry it as a constant, so the loop bench's records leave it out.
+        params.update(table_entries(blocks, DETECTOR_TABLE, DETECTOR_TABLE[0]))
     # The pump window closes at the next reference edge
     params["window_start_s"] = 1 / REFERENCE_HZ - params["window_s"]
     if not 0 < params["sample_delay_s"] < params["window_start_s"]:
@@ -667,11 +672,23 @@ def lock_point_transform(frequency):
     return scale, VCO_HZ - scale * frequency
 
 
+def detector_offset(params, vtune, gear=0):
+    """The detector's zero-charge phase at vtune in a gear, as the model interpolates it, or zero
+    for parameters without its table."""
+    if "detector_v_0" not in params:
+        return 0.0
+    levels, columns = block_table(params, DETECTOR_TABLE[0], DETECTOR_TABLE[1].values())
+    return float(np.interp(vtune, levels, columns[DETECTOR_TABLE[1][
+        "detector_offset_gear_s" if gear else "detector_offset_normal_s"]]))
+
+
 def response_case(vvp, params_path, workdir, band, vtune0, frequency):
     scale, offset = lock_point_transform(frequency)
     name = f"response_b{band}_{vtune0:.3f}"
+    # the run starts at its own lock phase, so the step is all that moves it
+    params = read_parameters(params_path)
     overrides = {"manual": 1, "manual_band": band, "manual_vtune_v": vtune0, "freq_scale": scale,
-                 "freq_offset_hz": offset,
+                 "freq_offset_hz": offset, "manual_start_error_s": detector_offset(params, vtune0),
                  "ref_phase_step_time_s": STEP_AT, "ref_phase_step_s": PHASE_STEP}
     trace = run_model(vvp, params_path, workdir, name, STEP_AT + RESPONSE_LENGTH, overrides)
     before = trace["time"] < STEP_AT
@@ -963,6 +980,11 @@ def bench(corner, logic_sources=None, blocks=None, table=None, tuning_only=False
                      "gm_settling_pct", "pump_window_s"):
             print(f"{name} = {blocks[name]:.6g}")
         print(f"gm_r = {blocks['gm_normal_s'] * blocks['r_ohm']:.5f}")
+        for index in range(blockparams.OFFSET_LEVELS):
+            print(f"detector offset at {blocks[f'detector_v_{index}']:.3f} V: "
+                  f"{blocks[f'detector_offset_normal_s_{index}'] * 1e12:.2f} ps normal, "
+                  f"{blocks[f'detector_offset_gear_s_{index}'] * 1e12:.2f} ps in the gear")
+        print(f"gear_release_move_ps = {abs(blocks['detector_gear_move_s']) * 1e12:.3f}")
         lock = trimmed_lock(corner, workdir, table)
     params = model_parameters(table, blocks, corner.vdd, lock=lock)
     params_path = workdir / "model.params"

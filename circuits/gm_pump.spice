@@ -26,8 +26,16 @@ XCpfold pfold vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ holds pfold while the gea
 * INPUT PAIR
 XMtail1 s1 ib_pump vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 1.2 uA, long for matching, the drain capacitance keeps the first window after a step near the settled charge
 XMtail2 s2 ib_pump vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ same as XMtail1
-XMin1 f1 sp s1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low Vth keeps the tails in saturation at 0.5 V input
-XMin2 f2 sn s2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low Vth keeps the tails in saturation at 0.5 V input
+* In the gear the sources also carry the gear's tails, switches and Rgear, so the hold nodes see
+* more of the input gates' capacitance, and 2 by 1 um gates moved the held zero by 1.4 to 1.9 ps
+* between the gears at ss
+XMin1 f1 sp s1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ low Vth keeps the tails in saturation at 0.5 V input, small gate for the hold nodes
+XMin2 f2 sn s2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same as XMin1
+* A fixed load on each hold node takes back part of the capacitance that the small pair gave up.
+* Without it the dummy switches' excess charge lifted the held common mode 107 mV above the tank's
+* at ff, and 4 fF cost 6% of the held slope at ss.
+XCinp sp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2 fF
+XCinn sn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ same as XCinp
 * 2/Rdeg sets gm, so gm times the filter resistor is a poly ratio
 * 260 um in all gives about 0.88 uS at tt averaged over a reference period with the 9.4 ns window.
 * Rdeg is drawn in two halves. The kit lumps half of a resistor's substrate capacitance at each
@@ -84,12 +92,31 @@ XMsn6 r6 gear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 XMc6 r6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ same as XMc4
 
 * OUTPUT
-* The leg currents are steered to out or to dump cascodes, so f2 and b6 never move and the window injects no net charge
+* The leg currents are steered to out or to dump cascodes, so f2 and b6 never move and the window injects no net charge.
+* The dump cascodes drain into a node that follows out, so both cascodes of a leg see one drain voltage.
 XMpc5 out gatep f2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMpd5 vss dumpp f2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMpd5 dump dumpp f2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XMnc6 out gaten b6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMnd6 vdd dumpn b6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMnd6 dump dumpn b6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Cwire_out out vss 3f $ wire load estimate
+
+* DUMP FOLLOWER
+* Dumped into the rails, f2 and b6 moved at each switch by the cascodes' drain-induced shift, and
+* the charge that this took from out made an offset that grew with out, about 0.8 fC a period
+* over the control window at ss. The two legs dump opposite currents, so the follower carries
+* only their difference. An nfet pair covers the top of the window and a pfet pair the bottom.
+XMftn dtail_n ib_pump vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1 uA
+XMfn1 dmirror_p out dtail_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfn2 dump dump dtail_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfmp1 dmirror_p dmirror_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfmp2 dump dmirror_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMftp dtail_p pfold vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=5.5 as=3.19 ad=3.19 ps=22.58 pd=22.58 $ 1 uA, half a fold source
+XMfp1 dmirror_n out dtail_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ twice the nfet pair for mobility
+XMfp2 dump dump dtail_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMfmn1 dmirror_n dmirror_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMfmn2 dump dmirror_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XCdump dump vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds the dump through the closed window
+Cwire_dump dump vss 2f $ wire load estimate
 
 * CASCODE GATE DRIVERS
 * minimum pull-offs, wider pass devices settle the cascode gates within 100 ps

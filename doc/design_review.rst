@@ -702,3 +702,10 @@ their parts stand in ``signoff/pending``.
        is 40.6 mV (sigma) against 88.1 mV.
      - Bench sampler's ten mismatch samples at every corner (pending while
        it misses).
+   * - G1
+     - Releasing the gear moved the lock phase by up to 3.1 ps at ss, and
+       settle_step read 1.147 µs.
+     - serious
+     - Dump cascodes drain into a follower of out, and the input pair is
+       1 by 0.5 µm.
+     - Bench model's gear_release_move.

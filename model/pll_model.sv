@@ -14,6 +14,7 @@ module pll_model (
   localparam int PUMP_POINTS = 32;
   localparam int HELPER_POINTS = 64;
   localparam int HELPER_OUTPUTS = 8;
+  localparam int DETECTOR_POINTS = 16;
   localparam real UNSET = -1.0e30;
   localparam real NEVER = 1.0e9;
   localparam real PI = 3.14159265358979;
@@ -54,6 +55,11 @@ module pll_model (
   real cp_v [0:HELPER_POINTS-1];
   real cp_table_a [0:HELPER_OUTPUTS-1][0:HELPER_POINTS-1];
   int  cp_points = 0;
+  // The detector's zero-charge phase against vtune in each gear, as a time after the held
+  // sample's zero. Without it the detector has no offset.
+  real detector_v [0:DETECTOR_POINTS-1];
+  real detector_offset_s [0:1][0:DETECTOR_POINTS-1];
+  int  detector_points = 0;
   real dz_acquire_s = 0.0;
   real dz_track_up_s = 475.0e-12;       // UP alone, divider late
   real dz_track_dn_s = 475.0e-12;
@@ -255,6 +261,16 @@ module pll_model (
     return value < size ? value : -1;
   endfunction
 
+  // A point of a table with a column a gear, named prefix, gear and index, as gear * size + index
+  function automatic int gear_point(input string name, input string prefix, input int size);
+    int index;
+    for (int gear = 0; gear < 2; gear++) begin
+      index = table_index(name, {prefix, gear ? "1_" : "0_"}, size);
+      if (index >= 0) return gear * size + index;
+    end
+    return -1;
+  endfunction
+
   function automatic bit set_pump_table(input string name, input real value);
     int index;
     set_pump_table = 1'b1;
@@ -264,12 +280,21 @@ module pll_model (
       if (index + 1 > pump_points) pump_points = index + 1;
       return 1'b1;
     end
-    for (int gear = 0; gear < 2; gear++) begin
-      index = table_index(name, gear ? "pump_charge_c_1_" : "pump_charge_c_0_", PUMP_POINTS);
-      if (index >= 0) begin
-        pump_charge_c[gear][index] = value;
-        return 1'b1;
-      end
+    index = gear_point(name, "pump_charge_c_", PUMP_POINTS);
+    if (index >= 0) begin
+      pump_charge_c[index / PUMP_POINTS][index % PUMP_POINTS] = value;
+      return 1'b1;
+    end
+    index = table_index(name, "detector_v_", DETECTOR_POINTS);
+    if (index >= 0) begin
+      detector_v[index] = value;
+      if (index + 1 > detector_points) detector_points = index + 1;
+      return 1'b1;
+    end
+    index = gear_point(name, "detector_offset_s_", DETECTOR_POINTS);
+    if (index >= 0) begin
+      detector_offset_s[index / DETECTOR_POINTS][index % DETECTOR_POINTS] = value;
+      return 1'b1;
     end
     index = table_index(name, "cp_v_", HELPER_POINTS);
     if (index >= 0) begin
@@ -299,6 +324,11 @@ module pll_model (
       pump_held_v[i] = UNSET;
       pump_charge_c[0][i] = UNSET;
       pump_charge_c[1][i] = UNSET;
+    end
+    for (int i = 0; i < DETECTOR_POINTS; i++) begin
+      detector_v[i] = UNSET;
+      detector_offset_s[0][i] = UNSET;
+      detector_offset_s[1][i] = UNSET;
     end
     for (int i = 0; i < HELPER_POINTS; i++) begin
       cp_v[i] = UNSET;
@@ -335,6 +365,12 @@ module pll_model (
       if (pump_charge_c[0][i] == UNSET || pump_charge_c[1][i] == UNSET)
         $fatal(1, "pll_model: pump_charge_c of point %0d is missing", i);
     end
+    if (detector_points == 1) $fatal(1, "pll_model: the detector table has one point");
+    for (int i = 0; i < detector_points; i++) begin
+      if (i > 0 && !(detector_v[i] > detector_v[i-1])) $fatal(1, "pll_model: detector_v must increase");
+      if (detector_offset_s[0][i] == UNSET || detector_offset_s[1][i] == UNSET)
+        $fatal(1, "pll_model: detector_offset_s of point %0d is missing", i);
+    end
     if (cp_points == 1) $fatal(1, "pll_model: the fll_cp table has one point");
     for (int i = 0; i < cp_points; i++) begin
       if (i > 0 && !(cp_v[i] > cp_v[i-1])) $fatal(1, "pll_model: cp_v must increase");
@@ -370,14 +406,30 @@ module pll_model (
 
   // PUMP TABLES
   // Straight segments between the points, held flat beyond the ends
+  function automatic real between(input real x, input real x0, input real x1, input real y0,
+                                 input real y1);
+    return y0 + (x - x0) / (x1 - x0) * (y1 - y0);
+  endfunction
+
   function automatic real pump_charge(input int gear, input real held);
     int i;
     if (held <= pump_held_v[0]) return pump_charge_c[gear][0];
     if (held >= pump_held_v[pump_points-1]) return pump_charge_c[gear][pump_points-1];
     i = 1;
     while (pump_held_v[i] < held) i++;
-    return pump_charge_c[gear][i-1] + (held - pump_held_v[i-1]) / (pump_held_v[i] - pump_held_v[i-1])
-           * (pump_charge_c[gear][i] - pump_charge_c[gear][i-1]);
+    return between(held, pump_held_v[i-1], pump_held_v[i], pump_charge_c[gear][i-1],
+                   pump_charge_c[gear][i]);
+  endfunction
+
+  function automatic real detector_offset(input int gear, input real level);
+    int i;
+    if (detector_points == 0) return 0.0;
+    if (level <= detector_v[0]) return detector_offset_s[gear][0];
+    if (level >= detector_v[detector_points-1]) return detector_offset_s[gear][detector_points-1];
+    i = 1;
+    while (detector_v[i] < level) i++;
+    return between(level, detector_v[i-1], detector_v[i], detector_offset_s[gear][i-1],
+                   detector_offset_s[gear][i]);
   endfunction
 
   function automatic real helper_current(input int row, input real level);
@@ -397,8 +449,7 @@ module pll_model (
     if (level >= cp_v[cp_points-1]) return cp_table_a[row][cp_points-1];
     i = 1;
     while (cp_v[i] < level) i++;
-    return cp_table_a[row][i-1] + (level - cp_v[i-1]) / (cp_v[i] - cp_v[i-1])
-           * (cp_table_a[row][i] - cp_table_a[row][i-1]);
+    return between(level, cp_v[i-1], cp_v[i], cp_table_a[row][i-1], cp_table_a[row][i]);
   endfunction
 
   // STATE
@@ -565,7 +616,8 @@ module pll_model (
     real nearest;
     nearest = $floor(phase_cycles + 0.5);
     phase_error_s = (phase_cycles - nearest) / (divide * ref_hz);
-    held_v = vco_running ? amplitude_v * $sin(2.0 * PI * phase_cycles) : 0.0;
+    held_v = vco_running ? amplitude_v * $sin(2.0 * PI * (phase_cycles - divide * ref_nominal_hz
+                                                          * detector_offset(m_gear, vtune))) : 0.0;
     if (trace_handle != 0)
       $fwrite(trace_handle, "S %.12e %.6e %.7f %.7f %.1f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
               now, phase_error_s, vtune, c1, vco_hz, m_band, m_en, m_preset, m_acquire, m_gear,

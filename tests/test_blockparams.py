@@ -320,6 +320,76 @@ def test_pump_run_cut_short_fails():
         blockparams.pump_figures({name: values[keep] for name, values in vectors.items()}, VDD, SWING)
 
 
+# DETECTOR OFFSET
+
+def offset_vectors(normal, gear, held_zero=0.5e-12, charge_gain=0.1e-15 / 1e-12,
+                   held_gain=13e-3 / 1e-12, lag=0.85e-9, vdd=VDD):
+    """Vectors of an offset run whose pump gives charge_gain times the phase past its zero in
+    each gear at each level, and whose held sample crosses zero at held_zero."""
+    cycles = blockparams.offset_schedule()
+    edges = blockparams.offset_edges(cycles, lag)
+    time = np.arange(0, edges[-1] + 0.5e-9, 5e-12)
+    index = np.clip(np.searchsorted(edges, time, side="right") - 1, 0, len(cycles) - 1)
+    since = time - edges[index]
+    reference = np.where((since >= 0) & (since < 5e-9) & (time >= edges[0]), vdd, 0.0)
+    current = np.zeros_like(time)
+    held = np.zeros_like(time)
+    for cycle, (high, level, phase, _) in enumerate(cycles):
+        inside = index == cycle
+        shift = blockparams.OFFSET_PHASES[phase]
+        zero = (gear if high else normal)[level]
+        current[inside] = charge_gain * (shift - zero) / blockparams.REFERENCE_PERIOD
+        held[inside] = held_gain * (shift - held_zero)
+    return {"time": time, "v(ref_in)": reference, "v(sp)": 0.9 + held / 2, "v(sn)": 0.9 - held / 2,
+            "i(vout)": current}
+
+
+@pytest.mark.parametrize("normal, gear, move", [
+    ([1e-12, 2e-12, 3e-12, 4e-12, 5e-12], [2e-12] * 5, 3e-12),
+    ([-2e-12, 0, 1e-12, 0, 1e-12], [2e-12] * 5, -4e-12),
+    ([2e-12] * 5, [-2e-12, 0, 1e-12, 0, 1e-12], 4e-12),
+])
+def test_offset_figures_of_known_zeros(normal, gear, move):
+    figures = blockparams.offset_figures(offset_vectors(normal, gear), VDD)
+    for index in range(blockparams.OFFSET_LEVELS):
+        assert figures[f"detector_offset_normal_s_{index}"] == pytest.approx(normal[index] - 0.5e-12, abs=0.02e-12)
+        assert figures[f"detector_offset_gear_s_{index}"] == pytest.approx(gear[index] - 0.5e-12, abs=0.02e-12)
+    assert figures["detector_v_0"] == pytest.approx(0.35)
+    assert figures["detector_v_4"] == pytest.approx(VDD - 0.35)
+    assert figures["detector_gear_move_s"] == pytest.approx(move, abs=0.02e-12)
+
+
+def test_offset_edges_put_the_tank_s_zero_a_lag_after_each_edge():
+    cycles = blockparams.offset_schedule()
+    edges = blockparams.offset_edges(cycles, 0.85e-9)
+    shifts = np.array([blockparams.OFFSET_PHASES[phase] for _, _, phase, _ in cycles])
+    crossing = (edges[:-1] - shifts + 0.85e-9) / PERIOD
+    assert crossing == pytest.approx(np.round(crossing), abs=1e-6)
+    assert np.diff(edges[:-1] - shifts) == pytest.approx(blockparams.REFERENCE_PERIOD)
+
+
+def test_sample_lag_from_the_detector_run():
+    time = np.arange(0, 60e-9, 5e-12)
+    since = (time - blockparams.DETECTOR_FIRST - blockparams.EDGE / 2) % blockparams.REFERENCE_PERIOD
+    samp = np.where((since > 0.5e-9) & (since < 0.9e-9), VDD, 0.0)
+    lag = blockparams.sample_lag({"time": time, "v(samp)": samp}, VDD, 40e-12)
+    assert lag == pytest.approx(0.86e-9, abs=5e-12)
+
+
+@pytest.mark.parametrize("change", ["missing", "short", "falling"])
+def test_offset_figures_of_a_broken_run_fail(change):
+    vectors = offset_vectors([1e-12] * 5, [1e-12] * 5)
+    if change == "missing":
+        del vectors["v(sp)"]
+    elif change == "short":
+        cut = vectors["time"] < vectors["time"][-1] / 2
+        vectors = {name: values[cut] for name, values in vectors.items()}
+    else:
+        vectors["i(vout)"] = -vectors["i(vout)"]
+    with pytest.raises(BenchError):
+        blockparams.offset_figures(vectors, VDD)
+
+
 # PFD
 
 def pfd_rows(dead_zone=450e-12, threshold=60e-12, offset_charge=-10e-15, cleared=True,

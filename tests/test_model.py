@@ -234,11 +234,11 @@ def test_the_pump_table_sets_the_loop_gain(compiled, tmp_path, scale):
 
 
 @pytest.mark.parametrize("change", ["pump_charge_c_1_3", "cp_int_dn_gear_a_5", "cp_v_7",
-                                    "pump_held_v_4"])
+                                    "pump_held_v_4", "detector_offset_s_0_2", "detector_v_4"])
 def test_model_run_fails_on_a_garbled_pump_table(compiled, tmp_path, change):
     _, vvp = compiled
-    params = loop_parameters(**pump_table(), **helper_table())
-    if change.startswith("cp_v") or change.startswith("pump_held"):
+    params = loop_parameters(**pump_table(), **helper_table(), **detector_table(1e-12, 0.0))
+    if change.startswith(("cp_v", "pump_held", "detector_v")):
         params[change] = params[change.replace("_7", "_6").replace("_4", "_3")]
     else:
         del params[change]
@@ -592,11 +592,26 @@ def pump_blocks(gm_normal=1e-6, gm_gear=16e-6, levels=np.linspace(-0.8, 0.8, 9))
     return blocks
 
 
+DETECTOR_LEVELS = np.linspace(0.35, 1.45, 5)
+
+
+def detector_blocks(normal=(-2e-12, 3e-12), gear=(1e-12, 1e-12)):
+    """The detector's offsets, straight lines from the first value to the second over the window."""
+    blocks = {}
+    for index, level in enumerate(DETECTOR_LEVELS):
+        share = index / (DETECTOR_LEVELS.size - 1)
+        blocks[f"detector_v_{index}"] = level
+        blocks[f"detector_offset_normal_s_{index}"] = normal[0] + share * (normal[1] - normal[0])
+        blocks[f"detector_offset_gear_s_{index}"] = gear[0] + share * (gear[1] - gear[0])
+    return blocks
+
+
 def complete_blocks():
     blocks = {key: 1.0 for key in model.BLOCK_KEYS.values()}
     blocks.update(vtune_load_f=0.25, pump_window_s=9.2e-9, sample_delay_s=0.47e-9)
     blocks.update(pump_blocks())
     blocks.update(helper_blocks())
+    blocks.update(detector_blocks())
     return blocks
 
 
@@ -613,6 +628,52 @@ def test_both_tables_reach_the_model_under_its_names():
     levels, columns = model.helper_table_of(params)
     assert levels == pytest.approx(HELPER_LEVELS)
     assert set(columns) == set(model.HELPER_TABLE[1].values())
+
+
+def test_the_detector_table_reaches_the_model_under_its_names():
+    table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
+    params = model.model_parameters(table, complete_blocks(), 1.8)
+    assert params["detector_v_4"] == pytest.approx(1.45)
+    assert params["detector_offset_s_0_0"] == pytest.approx(-2e-12)
+    assert params["detector_offset_s_0_4"] == pytest.approx(3e-12)
+    assert params["detector_offset_s_1_2"] == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("vtune, gear, offset", [
+    (0.35, 0, -2e-12), (0.9, 0, 0.5e-12), (1.45, 0, 3e-12), (0.1, 0, -2e-12), (1.7, 0, 3e-12),
+    (0.9, 1, 1e-12),
+])
+def test_detector_offset_follows_vtune_and_the_gear(vtune, gear, offset):
+    table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
+    params = model.model_parameters(table, complete_blocks(), 1.8)
+    assert model.detector_offset(params, vtune, gear) == pytest.approx(offset, abs=1e-16)
+
+
+def test_detector_offset_is_zero_without_its_table():
+    assert model.detector_offset(loop_parameters(), 0.9) == 0.0
+
+
+def test_track_only_leaves_the_detector_offset_out():
+    table = SimpleNamespace(vtune=VTUNE, freq=linear_table())
+    params = model.model_parameters(table, complete_blocks(), 1.8, track_only=True)
+    assert not any(name.startswith("detector_") for name in params)
+
+
+def detector_table(normal, gear):
+    params = {}
+    for index, level in enumerate(DETECTOR_LEVELS):
+        params[f"detector_v_{index}"] = level
+        params[f"detector_offset_s_0_{index}"] = normal
+        params[f"detector_offset_s_1_{index}"] = gear
+    return params
+
+
+@pytest.mark.parametrize("gear, offset", [(0, 6e-12), (1, -4e-12)])
+def test_the_model_locks_at_the_detector_s_offset_in_each_gear(compiled, tmp_path, gear, offset):
+    params = loop_parameters(manual_gear=gear, **detector_table(6e-12, -4e-12))
+    _, phase = model.phase_step(params, 4, 0.9, 0.0, 400, tmp_path)
+    assert phase[-1] == pytest.approx(offset, abs=0.2e-12)
+    assert phase[0] == pytest.approx(0.0, abs=0.01e-12)
 
 
 def test_the_pump_s_offset_is_left_out_of_its_table():
@@ -645,10 +706,12 @@ def test_track_only_leaves_fll_cp_s_table_out():
     assert not any(name.startswith("cp_") for name in params)
 
 
-@pytest.mark.parametrize("change", ["gap", "fall", "nan", "short", "extra"])
+@pytest.mark.parametrize("change", ["gap", "fall", "nan", "short", "extra", "detector"])
 def test_a_garbled_or_missing_table_fails(change):
     blocks = complete_blocks()
-    if change == "gap":
+    if change == "detector":
+        del blocks["detector_offset_gear_s_3"]
+    elif change == "gap":
         del blocks["fll_dn_c1_gear_a_20"]
     elif change == "fall":
         blocks["pump_held_v_3"] = blocks["pump_held_v_2"]

@@ -485,3 +485,24 @@ Every ngspice run of every bench now checks its initial transient solution and e
 - The check caught a false root that the benches had taken as results before. In mismatch sample 9 at ff the AC run of bench sampler put the swept bank's varactor node v3n at 1.4e9 V, a root of its short xhigh_po feed (clean-clone run at commit 8c4a02b). The bank's feeds are not mended yet, and the sample gives no figure (pending item static_phase_error).
 
 The clean-clone run at commit 8c4a02b also failed twice for reasons of its own. Bench model at tt and ff ran past its 40-minute limit while helper simulations shared the machine, and the limit is now 60 minutes. Bench loop at ff stopped in its check of the helper's pulses, whose window ended at the requested stop, while ngspice's last point lay a hair before it, because the deck prints the stop to seven digits. The window now ends at the run's last point (commit 2586f68).
+
+## Lock phase across the gear release (row settle_step at ss)
+
+The gear raises the gm pump's gm about 25 times, so it takes away most of the detector's output-referred offset, and the lock phase moves by what is left of it when the gear is released. The release comes 100 quiet cycles after track begins, 1.5 to 1.65 µs after a 1% step, so a move above 5 ps puts settle_step past 1 µs. Bench model's pump table had its offset taken out, so the model could not see the move.
+
+Bench model now runs the detector itself: ref_buf, the sampler and gm_pump on a tank stand-in at exactly 3.2 GHz at the bench's own swing and tank level, out held by a source at five levels across the control window in each gear, and the reference edges at two sampling phases 6 ps either side of the held zero. The model shifts its held sample by the zero-charge phase of the gear it is in at its vtune. The largest gap between the gears is the own row gear_release_move, at most 2.5 ps, half the settling rows' tolerance. On the pump of commit 1cf2327 bench model at ss read zero-charge phases from −1.57 to 5.25 ps in the normal gear and 0.96 to 2.12 ps in the gear, a gap of 3.14 ps at 1.36 V, and settle_step 1.147 µs (band 1 at 1.051 V, −1% step), where the offset-free model had read 0.885 µs (signoff sim, model with schematic block runs).
+
+The causes came from experiment decks at ss that were not committed (ref_buf, sampler and gm_pump on signoff's ss header, a 0.845 V tank at 1.013 V through 20 Ω, out held by a source).
+
+- The normal gear's zero-charge phase moved by 5.9 ps over 0.4 to 1.3 V of out. The pump's DC output current moved by only 7 nA a volt, against 78 nA a volt averaged over a period with the window switching. The dump cascodes drained into the rails, so f2 and b6 moved at every switch by the cascodes' drain-induced shift, and the charge that this took from out grew with out. With both dump cascodes draining into a source at out's level the span of the charge at zero held fell from 0.85 to 0.33 fC a period.
+- In the gear the held zero came 1.4 to 1.9 ps later and the held slope was 8% lower than in the normal gear, because the sources of the input pair then also carry the gear's tails, switches, Rgear and its 80 fF lead, so the hold nodes see more of the input gates' capacitance. A 4 or 8 kΩ resistor in series with the lead took back only 0.4 to 0.5 ps of it.
+
+Attempts, as the gap of the normal gear's zero-charge phase to the gear's at out of 0.4, 0.77 and 1.3 V on those decks (−3.0, −1.0 and +2.3 ps before):
+
+1. A dump follower alone, an nfet and a pfet pair with tied outputs and 1 µA tails with the dump on 0.2 pF: −2.9, −2.0 and −1.3 ps. The dependence on out was gone and the gear's shift of the held zero was left.
+2. The follower and the input pair at 2 by 0.5 µm in place of 2 by 1 µm: −2.0, −1.1 and −0.4 ps.
+3. The follower and the input pair at 1 by 0.5 µm: −1.7, −0.7 and 0.0 ps at ss, −1.3 to −1.0 ps at tt and −1.3 to −0.9 ps at ff (tt and ff on headers of the same form with 1.09 and 1.15 V of tank level). Bench model then read gear_release_move 1.41, 1.63 and 1.50 ps and settle_step 0.864, 0.935 and 0.925 µs at tt, ss and ff (signoff sim). Bench sampler's held common mode read 107 mV above the tank's at ff against the own row's 100 mV (80 and 58 mV at tt and ss), because the small pair gave up about 4 fF of each hold node's capacitance, which had diluted the dummy switches' excess charge.
+4. As 3 with a fixed 4 fF MIM on each input of the pump. The held common mode read 63, 37 and 86 mV, but the held slope fell at ss and rose at ff, so bench model read the bandwidth at 2.225 MHz at ss against 2.25 MHz, and settle_step went back to 1.157 µs at ff (signoff sim).
+5. As 3 with 2 fF on each input, which is the pump now. In signoff sim of each bench at tt, ss and ff, bench model reads gear_release_move 1.36, 1.61 and 1.28 ps, settle_step 0.864, 0.935 and 1.157 µs, and the bandwidth 2.90 to 3.42, 2.30 to 2.74 and 2.95 to 3.63 MHz. Bench sampler reads the held common mode at 70, 45 and 95 mV and the static phase error, worst of ten samples, at 6.70 ps at tt and 9.46 ps at ss, and 5.95 ps over nine samples at ff, against 9.36, 14.0 and 7.10 ps. The pump's output resistance in the normal gear is 20.7 MΩ at 110 °C (gm_pump_rout at tt).
+
+In a whole transistor loop at ss that starts in lock in the normal gear, raises the gear for 35 reference cycles and releases it (band 1 at 0.750 V, the loop bench's own search and trim, the pump of commit 1cf2327, experiment run not committed), the sampling phase moved by +17.5 ps at the release and was still moving 50 cycles later. The detector's gap at that vtune is about 1 ps. The rest is the current that c1 needed, because c1 ramped at 6 mV/µs all through the run. Carrying 135 nA into C1 takes about 17 ps of held sample at the normal gear's gm and 0.4 ps in the gear. Open-loop runs of the tuning runs' deck at ss in band 1 (experiment, not committed) show the oscillator's free-running frequency creeping up as 1.5 MHz for each e-fold of the time since enable, 0.6 MHz/µs 2.5 µs after enable and 0.4 MHz/µs after 3.5 µs, whether or not vtune steps by 0.28 V. A 1% step in operation comes at least 20 µs after enable, after the band search, where the law, extrapolated beyond the 4.2 µs that were run, gives under 0.1 MHz/µs and about 2 ps in the normal gear. A run that releases the gear within a few microseconds of enable sees the creep in full. The node that creeps was not found; the open switch nodes of the off bank bits were not saved in those runs. The model's oscillator does not creep (pending item vco_creep).
