@@ -15,7 +15,7 @@ demsspll is a 3.2 GHz integer-N sub-sampling PLL for the ADC clock of a receiver
 
 ## Results
 
-Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. The tables of bench model's loop dynamics, bench sampler and bench loop come from the clean-clone run of `.ci/run` at commit 905a26d on eight cores, with an empty HOME. Unless a table names another run, the other figures come from the clean-clone runs at commit 918758d, one on two cores (`taskset -c 0,1`) and one on the other six, which gave the same figures. Figures marked signoff sim come from `signoff sim` of one bench at one corner, with other simulations on the machine. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
+Every figure is a schematic-level ngspice run or the real-number model, as each table says. Nothing is drawn or extracted yet. The tables of bench model's loop dynamics, bench sampler and bench loop come from the clean-clone run of `.ci/run` at commit 2316e94 on eight cores, with an empty HOME. Unless a table names another run, the other figures come from the clean-clone runs at commit 918758d, one on two cores (`taskset -c 0,1`) and one on the other six, which gave the same figures. Figures marked signoff sim come from `signoff sim` of one bench at one corner, with other simulations on the machine. signoff's corners are tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low).
 
 ### Where it stands
 
@@ -23,9 +23,9 @@ Every figure is a schematic-level ngspice run or the real-number model, as each 
 - The varactor sections' biases run on a copy of the reference current, which cuts the oscillator's supply pushing at the lock point to 22, 33 and 14 MHz/V at tt, ss and ff, from 69, 116 and 57 MHz/V with the string across vdd.
 - Bench model measures the tuning itself, and the tuning rows are met at tt, ss and ff and at the four crossings. The coverage was widened at both ends, so the top end at ss keeps 1.2% above 3.28 GHz and the bottom at ff 1.0% below 3.12 GHz. Its staircase reads the bands 2 to 5 MHz low at tt, which is recorded as an open item.
 - The band search counts code 0 in a window of its own where its decisions end on the bracket of codes 0 and 1, so the chosen band is always the nearer of two counted codes.
-- In the model, bandwidth, peaking, settling after reset and the dead-zone margin are met at every corner. Both pumps are large-signal in the model, from block tables, and the detector carries its own zero-charge phase in each gear against vtune, so the lock phase moves when the gear is released. Settling with no search after a 1% step is met at tt and ss and misses at ff (1.157 µs), and acquisition carries vtune 0.19 to 0.29 V past the control window, where fll_cp's weakest output keeps only 37 to 73% of its mid-window current against the own row's 90%. Three attempts at the gear did not mend either, and both are listed.
+- In the model, bandwidth, peaking, settling after reset and the dead-zone margin are met at every corner. Both pumps are large-signal in the model, from block tables, and the detector carries its own zero-charge phase in each gear against vtune, so the lock phase moves when the gear is released. Settling with no search after a 1% step is met at tt and ss (0.864 and 0.935 µs) and misses at ff (1.157 µs), and acquisition carries vtune 0.19 to 0.29 V past the control window, where fll_cp's weakest output keeps only 37 to 73% of its mid-window current against the own row's 90%. Three attempts at the gear did not mend either, and both are listed.
 - Bench model takes its sample delay and its lock-point Kvco from its own runs, and it has run at the four crossings, where every row is met but the bandwidth at ss, 1.71 V, −40 °C (3.77 MHz against 3.75 MHz) and settle_step with ff transistors and res and cap high (1.085 µs against 1 µs), both listed.
-- The sampler carries half-size dummy switches on samp_b, and the detector's block runs drive it at the tank level of the same bench's start-up run. Bench sampler meets the reference spur at every corner, with the sampler's load step on the tank as its main term. gm_pump is a folded cascode with one degenerated NMOS mirror, which halves its offset. Its dump cascodes drain into a follower of its output, so its offset no longer grows with vtune, and its small input pair keeps the gear from moving the held zero, so the lock phase moves by at most 1.6 ps when the gear is released (own row gear_release_move, 3.1 ps before). The static phase error under mismatch is now within 10 ps in every sample that gives a figure. Every operating point of every bench run is checked against the rails, and one sample at ff gives no figure because that check caught a false root in the bank's varactor feed (listed).
+- The sampler carries half-size dummy switches on samp_b, and the detector's block runs drive it at the tank level of the same bench's start-up run. Bench sampler meets the reference spur at every corner, with the sampler's load step on the tank as its main term. gm_pump is a folded cascode with one degenerated NMOS mirror, which halves its offset. Its dump cascodes drain into a follower of its output, so its offset no longer grows with vtune, and its small input pair keeps the gear from moving the held zero, so the lock phase moves by at most 1.6 ps when the gear is released (own row gear_release_move, 3.1 ps before). The static phase error under mismatch is now within 10 ps in every sample that gives a figure (worst 6.7, 9.5 and 5.9 ps at tt, ss and ff). Every operating point of every bench run is checked against the rails, and one sample at ff gives no figure because that check caught a false root in the bank's varactor feed (listed).
 - The helper PFD's track dead zone is set by a ratio of MIM capacitors times the reference period. On the helper pump's charge it reads 332 to 447 ps at tt, ss and ff at both temperature ends and both supply ends, against 295 to 500 ps. The helper pump's unit sources now dump into nodes held at their outputs' voltage, so they lose at most 21 ps of a pulse.
 - On transistors the split lock run settles at every corner. Both compared runs now start in lock with the pumps on and step the reference edge, and the model agrees within 5.0 to 9.7% at every corner. The ten cycles of the whole transistor loop count one div32 edge each reference period and correct beyond the held oscillator's free drift by at least 0.63 of the model's correction at every corner.
 - The control logic passes its reset test, its synthesis check and all 54 cases of its bench around the model. A reference watchdog clocked from div32 drops lock on the 5th div32 edge after a missing reference edge, the monitor's 16-bit read stays coherent however long its address is held, and the bench checks the oscillator's frequency against 32 times the reference whenever lock is high. realign pulses once on every entry into acquire and at no other time.
@@ -72,21 +72,23 @@ The specification asks for 3.12 to 3.28 GHz with 20% overlap at every corner, an
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth, every band at every lock point | 2.88 to 3.40 MHz | 2.27 to 2.71 MHz | 2.97 to 3.65 MHz | 2.25 to 3.75 MHz |
-| Peaking, worst | 0.98 dB | 1.16 dB | 1.15 dB | 1.5 dB |
-| Settled within 5 ps after reset, search included | 17.2 µs | 23.8 µs | 17.2 µs | 25 µs |
-| Settled within 5 ps after a ±1% reference step, worst over the choice region (large-signal pumps) | 0.884 µs | 0.885 µs | 1.157 µs (listed) | 1 µs |
-| Least share of fll_cp's mid-window current over acquisition's reach (own row fll_cp_range) | 66.7% | 72.6% | 36.6% | at least 90% (listed) |
-| Its worst case (band, lock point, step, divider offset) | 3, 1.145 V, −1%, 156 ps | 1, 0.435 V, −1%, 0 ps | 6, 1.220 V, −1%, 117 ps | |
+| Bandwidth, every band at every lock point | 2.90 to 3.42 MHz | 2.30 to 2.74 MHz | 2.95 to 3.63 MHz | 2.25 to 3.75 MHz |
+| Peaking, worst | 0.98 dB | 1.17 dB | 1.15 dB | 1.5 dB |
+| Settled within 5 ps after reset, search included | 17.2 µs | 23.9 µs | 17.2 µs | 25 µs |
+| Settled within 5 ps after a ±1% reference step, worst over the choice region (large-signal pumps, detector offset in each gear) | 0.864 µs | 0.935 µs | 1.157 µs (listed) | 1 µs |
+| Its worst case (band, lock point, step, divider offset) | 3, 1.145 V, −1%, 156 ps | 1, 0.435 V, −1%, 0 ps | 6, 1.220 V, −1%, 39 ps | |
+| Largest gap of the detector's zero-charge phase between the gears over the window (own row gear_release_move) | 1.36 ps | 1.61 ps | 1.28 ps | at most 2.5 ps |
+| Least share of fll_cp's mid-window current over acquisition's reach (own row fll_cp_range) | 66.7% | 72.5% | 36.5% | at least 90% (listed) |
+| Its worst case (band, lock point, step, divider offset) | 3, 1.145 V, −1%, 0 ps | 1, 1.051 V, −1%, 117 ps | 6, 1.220 V, −1%, 39 ps | |
 | Searches after the step, judged runs | 0, 80 | 0, 80 | 0, 80 | 0 |
-| Furthest vtune goes past the control window | 226 mV | 199 mV | 326 mV | |
-| Least quiet track dead zone, and the model's from fll_cp's charge | 238 ps, 381 to 392 ps | 249 ps, 326 to 347 ps | 212 ps, 431 to 437 ps | dead zone at least 50 ps above it, at most 500 ps |
-| Sample delay, from the detector's block run | 448 ps | 680 ps | 312 ps | |
+| Furthest vtune goes past the control window | 211 mV | 187 mV | 285 mV | |
+| Least quiet track dead zone, and the model's from fll_cp's charge | 215 ps, 380 to 392 ps | 234 ps, 325 to 347 ps | 257 ps, 431 to 437 ps | dead zone at least 50 ps above it, at most 500 ps |
+| Sample delay, from the detector's block run | 449 ps | 680 ps | 313 ps | |
 | Lock-point Kvco, staircase and trims | −110.4, −113.5 MHz/V | −113.2, −114.8 MHz/V | −105.6, −106.2 MHz/V | |
 | First div32 edge after realign, against the next reference edge | −9 ps | 300 ps | −163 ps | |
-| CPU of the bench, tuning, pushing and trim runs included | 14.0 min | 12.2 min | 14.9 min | 10 min (plan) |
+| CPU of the bench, tuning, pushing, trim and offset runs included | 18.1 min | 16.4 min | 19.5 min | 10 min (plan) |
 
-The held-sample slope is taken at the swing that the lock band reads at the lock point's vtune (0.818 V at tt, 0.845 V at ss, 0.828 V at ff), with the sampler driven through 20 Ω, the reactance of the tank capacitance at 3.2 GHz, at the tank level that the bench's own start-up run gives (1.093 V at tt). gm times the filter resistor reads 0.0247 at tt, 0.0233 at ss and 0.0259 at ff, a spread of ±5% where the plan allows ±3%. Each band's lock point is moved to 3.2 GHz with Kvco scaled as the cube of frequency, because every band holds the same total capacitance at 3.2 GHz. Every band meets the bandwidth row at every lock point, so the plan's 2-bit gm code was not needed.
+The held-sample slope is taken at the swing that the lock band reads at the lock point's vtune (0.818 V at tt, 0.845 V at ss, 0.828 V at ff), with the sampler driven through 20 Ω, the reactance of the tank capacitance at 3.2 GHz, at the tank level that the bench's own start-up run gives (1.093 V at tt). gm times the filter resistor reads 0.0247 at tt, 0.0201 at ss and 0.0272 at ff (the pump run's gm, with ideal held inputs), a spread of ±15% where the plan allows ±3%, and the held slope takes up part of it (pending item gm_r_spread). Each band's lock point is moved to 3.2 GHz with Kvco scaled as the cube of frequency, because every band holds the same total capacitance at 3.2 GHz. Every band meets the bandwidth row at every lock point, so the plan's 2-bit gm code was not needed.
 
 The search's choice region is derived once, from one count of error on either side of the midpoint between two bands, and the bandwidth rows, the Kvco spread and the relock cases all use it. The relock cases force the band through CONTROL and lock at the edges of every choosable band's region, at two points inside it and at the lock point whose step ends at the control window's end, and then step the reference by ±1% at eight divider offsets. The worst case at every corner is a −1% step that ends at the window's top, where Kvco falls to about 40% of its value inside. There the gear's acquisition carries vtune 0.2 to 0.33 V past the window. Two changes bring it within 1 µs:
 
@@ -119,15 +121,15 @@ Bench sampler holds ref_buf, the sampler, gm_pump and bias_gen on a tank stand-i
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Reference spur (ripple term, load-step term) | −48.6 dBc (−74.8, −49.0) | −46.1 dBc (−82.5, −46.2) | −50.7 dBc (−66.7, −52.2) | −40 dBc |
-| Static phase error, nominal | 4.5 ps | 8.4 ps | 2.8 ps | |
-| Static phase error, worst of ten mismatch samples | 9.4 ps | 14.0 ps | 7.1 ps (nine samples) | 10 ps |
-| Samples over 10 ps | 0 of 10 | 3 of 10 | 0 of 9 | |
-| Held common mode against the tank's | +61 mV | +40 mV | +81 mV | ±100 mV (own row) |
-| Worst small-signal \|Kvco\| over the window | 179 MHz/V | 146 MHz/V | 223 MHz/V | |
-| CPU a run, nominal and samples | 21 to 106 s on a loaded machine | | | 20 s (plan) |
+| Reference spur (ripple term, load-step term) | −49.3 dBc (−74.8, −49.8) | −46.2 dBc (−82.6, −46.4) | −51.5 dBc (−66.4, −53.2) | −40 dBc |
+| Static phase error, nominal | 3.2 ps | 6.2 ps | 2.0 ps | |
+| Static phase error, worst of ten mismatch samples | 6.7 ps | 9.5 ps | 5.9 ps (nine samples) | 10 ps |
+| Samples over 10 ps | 0 of 10 | 0 of 10 | 0 of 9 | |
+| Held common mode against the tank's | +70 mV | +45 mV | +95 mV | ±100 mV (own row) |
+| Worst small-signal \|Kvco\| over the window | 179 MHz/V | 147 MHz/V | 224 MHz/V | |
+| CPU a run, nominal and samples | 30 to 40 s | | | 20 s (plan) |
 
-These figures come from the clean-clone run at commit 8c4a02b, with the folded gm pump, on a machine that ran other simulations beside it, so the CPU figures read high. The small-signal |Kvco| lies above the 106 to 113 MHz/V of the lock points, so it bounds them. The static error is met at tt and ff and misses at ss (pending item static_phase_error), against 14.6 to 16.4 ps with the old pump. The pump's zero-charge level now spreads by about 35 mV (sigma) over the samples at the low window end, against 83 to 115 mV, and the error is set by the high window end, whose zero-charge level sits about 70 mV above the low end's at tt and 110 mV at ss in every sample. Sample 9 at ff gives no figure, because the operating point of its AC run put the swept bank's varactor node v3n at 1.4e9 V, a false root of the bank's short poly feed, which the rails check now catches. At ss, 1.71 V, −40 °C the spur read −44.0 dBc nominal before the dummy switches were added (`signoff sim` at commit 784cb86). The dummies take back a little more charge than the switches leave on the hold nodes, so the held level sits above the tank's. The own row sampler_held_common guards that level, because a fall of 0.1 V put the pump's low-side tail at the edge of saturation.
+These figures come from the clean-clone run at commit 2316e94. The small-signal |Kvco| lies above the 106 to 113 MHz/V of the lock points, so it bounds them. The static error is met in every sample that gives a figure, against 9.4, 14.0 and 7.1 ps before the dump follower and the small input pair and 14.6 to 16.4 ps with the first pump. The row stays listed (pending item static_phase_error) because sample 9 at ff gives no figure, because the operating point of its AC run put the swept bank's varactor node v3n at 1.4e9 V, a false root of the bank's short poly feed, which the rails check now catches. At ss, 1.71 V, −40 °C the spur read −44.0 dBc nominal before the dummy switches were added (`signoff sim` at commit 784cb86). The dummies take back a little more charge than the switches leave on the hold nodes, so the held level sits above the tank's, by more at ff, where the switches carry the most charge. The own row sampler_held_common guards that level, because a fall of 0.1 V put the pump's low-side tail at the edge of saturation.
 
 gm_pump is a folded cascode. The input pair's drains feed the sources of the PMOS cascodes, which static fold sources of 2.1 µA supply, so no PMOS mirror sits in the signal path. One side reaches the output through an NMOS mirror with about 64 kΩ of poly in each source, which the gear shorts, and the other side reaches it directly. The fold sources and the tails carry no signal and are long for matching. gm is still 2/Rdeg of the filter's poly, and Rgear's island is held at vss out of gear. The input pair is 1 by 0.5 µm with 2 fF of MIM on each input. A larger gate let the gear, whose tails, switches and Rgear load the pair's sources, move the held zero by 1.4 to 1.9 ps. Each leg's current is steered to out or to a dump cascode, and the dump cascodes drain into a node that an nfet and a pfet follower pair hold at out's level. Draining into the rails, the cascodes' drain-induced shift moved the fold node and the NMOS leg at every switch, and the charge that this took from out made an offset that grew by 5.9 ps over the control window at ss. The degeneration nodes carry the drain junction of an off pfet as a clamp against the poly's false root at hundreds of volts, because the smallest pd2nw diode stopped the settling run's time step. On experiment decks of the pump alone with its earlier 2 by 1 µm input pair and no follower (kit corner headers, commit 2df0e8a, not committed), which were not rerun, its DC offset was 40.6 mV (sigma, 30 seeds at tt) against 88.1 mV, its gm 0.893, 0.744 and 1.095 µS at tt, ss and ff (within 1.7% of the old pump's), and its first window in the gear carried 1.02 of the settled charge at every corner, against 0.80 to 0.87. In the normal gear the first window after a 0.3 or 0.6 V step carried 0.69 to 1.26 of the settled charge (listed as gm_pump_settling).
 
@@ -149,20 +151,20 @@ The loop bench measures only what its preset needs. It starts with its own start
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band chosen, trimmed vtune and frequency | band 3, 1.008 V, 3.19999 GHz | band 1, 0.750 V, 3.20013 GHz | band 6, 1.032 V, 3.19999 GHz | |
-| start_error_ps (settling run) | 54.1 ps | 54.7 ps | 55.5 ps | at least 40 ps |
-| lock_error_ps over the last 30 cycles (settling run) | 2.26 ps | 1.59 ps | 2.50 ps | at most 5 ps |
-| Drift of the run over the last 30 cycles (settling run, the slow mode of R and C1) | 1.89 ps | 1.73 ps | 2.68 ps | the gap to the model's record at most 1 ps (bench) |
-| agreement_pct with the model (settling run) | 6.74% | 9.71% | 5.01% | 20% |
-| Error over the ten transistor cycles | 33.0 ps to 22.4 ps | 30.8 ps to 21.8 ps | 27.7 ps to 2.3 ps | |
-| Free drift of the held oscillator | +0.50 ps a cycle | +0.34 ps a cycle | −0.02 ps a cycle | |
-| Correction beyond the drift, transistors and model | −15.6 ps, −24.9 ps | −12.4 ps, −18.9 ps | −25.3 ps, −22.0 ps | |
-| correction_ratio (transistor run) | 0.63 | 0.66 | 1.15 | at least 0.5 |
+| Band chosen, trimmed vtune and frequency | band 3, 1.008 V, 3.19999 GHz | band 1, 0.750 V, 3.20012 GHz | band 6, 1.031 V, 3.20000 GHz | |
+| start_error_ps (settling run) | 55.1 ps | 56.9 ps | 56.7 ps | at least 40 ps |
+| lock_error_ps over the last 30 cycles (settling run) | 2.42 ps | 1.79 ps | 2.62 ps | at most 5 ps |
+| Drift of the run over the last 30 cycles (settling run, the slow mode of R and C1) | 2.39 ps | 1.84 ps | 2.57 ps | the gap to the model's record at most 1 ps (bench) |
+| agreement_pct with the model (settling run) | 11.33% | 9.73% | 8.52% | 20% |
+| Error over the ten transistor cycles | 33.2 ps to 23.9 ps | 30.9 ps to 22.2 ps | 28.1 ps to 3.8 ps | |
+| Free drift of the held oscillator | +0.51 ps a cycle | +0.33 ps a cycle | +0.02 ps a cycle | |
+| Correction beyond the drift, transistors and model | −14.4 ps, −25.1 ps | −12.1 ps, −19.3 ps | −24.4 ps, −22.4 ps | |
+| correction_ratio (transistor run) | 0.58 | 0.63 | 1.09 | at least 0.5 |
 | Reference periods with one div32 edge in the dead zone | 10 of 10 | 10 of 10 | 10 of 10 | 10 of 10 |
-| power_mw (transistor run, clk_buf and its 200 fF included) | 10.62 mW | 9.40 mW | 12.55 mW | 36 mW at tt |
-| CPU of the bench | 34.4 min | 29.2 min | 36.8 min | 9 min (plan) |
+| power_mw (transistor run, clk_buf and its 200 fF included) | 10.63 mW | 9.40 mW | 12.56 mW | 36 mW at tt |
+| CPU of the bench | 13.9 min | 12.4 min | 15.3 min | 9 min (plan) |
 
-lock, lock_start, power and the two rows of the ten-cycle run are met at every corner. The agreement misses at every corner (pending item model_agreement). With the sampler's dummy switches alone it read 10.8% at tt, 20.02% at ss and 11.9% at ff (`signoff sim` at commit 6847f32), and 20.59%, 31.07% and 19.45% once the helper pump's dump followers came in (clean-clone run at commit 352561d). Those followers turn on with fll_en, which the bench raises two reference cycles into its settling and ten-cycle runs, and their tails put 2.85 fC into vtune and into c1 as they turn on. In the product fll_en rises once, at the start of acquire. The oscillator's repair, the pump's degeneration and the new lock points moved the figures to 29.02%, 25.18% and 38.05% (rehearsal at commit d661558), and this revision moved them to 29.64%, 28.74% and 38.45%. It changed the model's sample delay (now measured, in place of 250 ps), the filter's resistor segments and the gear's pump sizes, and the move has not been traced to one of them, nor the rise at ff. The ten transistor cycles correct beyond the trimmed oscillator's free drift by 0.55, 0.92 and 1.12 of the model's correction.
+lock, lock_start, power, the agreement and the two rows of the ten-cycle run are met at every corner. Before both compared runs started in lock, the agreement missed. With the sampler's dummy switches alone it read 10.8% at tt, 20.02% at ss and 11.9% at ff (`signoff sim` at commit 6847f32), and 20.59%, 31.07% and 19.45% once the helper pump's dump followers came in (clean-clone run at commit 352561d). Those followers turn on with fll_en, which the bench raises two reference cycles into its settling and ten-cycle runs, and their tails put 2.85 fC into vtune and into c1 as they turn on. In the product fll_en rises once, at the start of acquire. The oscillator's repair, the pump's degeneration and the new lock points moved the figures to 29.02%, 25.18% and 38.05% (rehearsal at commit d661558), and this revision moved them to 29.64%, 28.74% and 38.45%. It changed the model's sample delay (now measured, in place of 250 ps), the filter's resistor segments and the gear's pump sizes, and the move has not been traced to one of them, nor the rise at ff. The ten transistor cycles correct beyond the trimmed oscillator's free drift by 0.55, 0.92 and 1.12 of the model's correction.
 
 `doc/lock_corners.png` overlays the model on the settling runs at the three corners. It is drawn by `benches/plot_lock.py` from the settling runs and model records of the two-core clean-clone rehearsal at commit d661558 (schematic and model).
 
@@ -185,19 +187,19 @@ These figures come from bench logic in the clean-clone runs at commit 918758d (m
 
 ### CI time
 
-The clean-clone run of `.ci/run` at commit 905a26d on all eight cores (empty HOME, ../shared beside it, nothing else on the machine) ended SIGNOFF OPEN and exited 0 in 60.2 minutes (3612 s) and 357.0 CPU-minutes (21260.9 s user and 156.7 s system), with 34 of 43 spec items passed and all three planted faults caught in 178 s. The bench figures of this README marked as the clean-clone run come from it, and those of bench sampler and the loop tables are the same as in the run at commit 8c4a02b. Its benches took 40.8, 38.1 and 43.3 CPU-minutes for bench model at tt, ss and ff, 34.4, 29.2 and 36.8 for bench loop, 67.8 for bench sampler's 33 runs, 23.3 for bench deadzone, 28.0 for bench vco_start and 3.8 for the logic and filter benches. vco_start and deadzone, whose circuits did not change, took 1.8 and 2.3 times their CPU of the run at commit 918758d, so this machine ran about twice as slow as then, and the whole run is about three and a half times the plan's ceiling of 103 CPU-minutes on the developers' machine. No two-core run (`taskset -c 0,1`) was made of this revision; at this CPU it would take about three hours, past CI's limit (pending item ci_time). An earlier clean-clone run at commit 8c4a02b, with other simulations on the machine for its first half hour, ended SIGNOFF FAIL in 66.2 minutes, because bench model ran past its 40-minute limit at tt and ff (now 60) and bench loop at ff stopped in its check of the helper's pulses (mended in commit 2586f68). The older figures below are those of the earlier runs.
+The clean-clone runs of `.ci/run` at commit 2316e94 (empty HOME, ../shared beside it, nothing else on the machine) ended SIGNOFF OPEN and exited 0 with the same figures, 35 of 44 spec items passed and all three planted faults caught. On all eight cores the run took 22.5 minutes (1348 s) and 145.5 CPU-minutes (8648.6 s user and 83.9 s system), with the faults caught in 58 s. On two cores (`taskset -c 0,1`) it took 67.1 minutes (4023 s) and 130.7 CPU-minutes (7776.2 s user and 68.9 s system), with the faults caught in 125 s, inside the 90 minutes of the two-core gate on this machine. The bench figures of this README marked as the clean-clone run come from them. vco_start and deadzone, whose circuits did not change, took about their CPU of the run at commit 918758d, so this machine ran at about that machine's speed. The run at commit 905a26d, on a machine that ran about twice as slow, had taken 60.2 minutes and 357.0 CPU-minutes on eight cores. Against 918758d the CPU grew mostly in bench model, by the folded pump's and the pumps' table runs and by the detector's offset run of this revision, about 4 CPU-minutes a corner. The whole run is about 1.3 times the plan's ceiling of 103 CPU-minutes on the developers' machine, and on the slowest machine met (1.85 times slower) the two-core run would take about two hours, at CI's limit (pending item ci_time).
 
 The clean-clone run of `.ci/run` at commit 918758d on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it) took 60.9 minutes of wall time (3654 s) and 120.0 CPU-minutes (7130.2 s user and 71.4 s system, as `/usr/bin/time` reports for the whole run), two seconds over the plan's limit of 120. It ended SIGNOFF OPEN and exited 0, with all three planted faults caught in 105 s. A second clean clone ran at the same time on the other six cores (`taskset -c 2-7`) and gave the same figures in 22.8 minutes and 128.1 CPU-minutes, so the two runs shared the machine. The last clean-clone run, of commit ba31876 (which differs from 918758d only in documents) on all eight cores with nothing else on the machine, ended SIGNOFF OPEN and exited 0 in 18.4 minutes (1105 s) and 118.1 CPU-minutes (7016.3 s user and 66.9 s system), with all three faults caught in 59 s and the same figures. A final clean-clone run of commit 0616064 (documents only after ba31876) on all eight cores ended SIGNOFF OPEN and exited 0 in 20.5 minutes (1227 s) and 129.9 CPU-minutes (7724.0 s user and 72.9 s system), with the same figures and all faults caught, so the same work reads 118 to 130 CPU-minutes from run to run on this machine, at or above the plan's 120. The CPU rose by 15 CPU-minutes against the rehearsal at commit d661558, mostly in bench model, which now runs bench loop's search point, settle and trims in its lock band (1.5 to 2.7 CPU-minutes a corner) and 80 relock runs a corner (about 1).
 
-| Bench | Plan | Two cores, commit 918758d | Two cores, commit d661558 |
-|---|---|---|---|
-| model | 10 CPU-minutes a corner | 13.8, 12.1, 14.3 | 9.2, 8.8, 9.5 |
-| loop | 25 a corner | 11.7, 10.7, 12.7 | 11.2, 10.1, 12.3 |
-| sampler | 20 s a sample | 14.1 for 33 runs | 14.7 for 33 runs |
-| deadzone | 1 a corner | 10.1 for 12 runs | 9.7 for 12 runs |
-| vco_start | | 15.5 for 3 corners and 3 band-return runs | 16.2 |
-| logic, filter | 15 once | 1.6 | 0.8 |
-| whole run | 120 CPU-minutes now, 150 built | 120.0 | 105.0 |
+| Bench | Plan | Two cores, commit 2316e94 | Two cores, commit 918758d | Two cores, commit d661558 |
+|---|---|---|---|---|
+| model | 10 CPU-minutes a corner | 14.9, 13.7, 16.6 | 13.8, 12.1, 14.3 | 9.2, 8.8, 9.5 |
+| loop | 25 a corner | 12.6, 11.3, 14.4 | 11.7, 10.7, 12.7 | 11.2, 10.1, 12.3 |
+| sampler | 20 s a sample | 16.0 for 33 runs | 14.1 for 33 runs | 14.7 for 33 runs |
+| deadzone | 1 a corner | 9.4 for 12 runs | 10.1 for 12 runs | 9.7 for 12 runs |
+| vco_start | | 15.9 for 3 corners and 3 band-return runs | 15.5 for 3 corners and 3 band-return runs | 16.2 |
+| logic, filter | 15 once | 1.9 | 1.6 | 0.8 |
+| whole run | 120 CPU-minutes now, 150 built | 130.7 | 120.0 | 105.0 |
 
 Machines here differ by up to 2.2 times. This one ran bench model's tuning runs about 1.5 times faster than the machine of the rehearsal at commit e85fb39, which took 59.1 minutes and 115.3 CPU-minutes on two cores. On that slower machine this revision would take about 180 CPU-minutes and 90 minutes on two cores (pending items model_cpu and ci_time).
 

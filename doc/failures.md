@@ -503,6 +503,6 @@ Attempts, as the gap of the normal gear's zero-charge phase to the gear's at out
 2. The follower and the input pair at 2 by 0.5 µm in place of 2 by 1 µm: −2.0, −1.1 and −0.4 ps.
 3. The follower and the input pair at 1 by 0.5 µm: −1.7, −0.7 and 0.0 ps at ss, −1.3 to −1.0 ps at tt and −1.3 to −0.9 ps at ff (tt and ff on headers of the same form with 1.09 and 1.15 V of tank level). Bench model then read gear_release_move 1.41, 1.63 and 1.50 ps and settle_step 0.864, 0.935 and 0.925 µs at tt, ss and ff (signoff sim). Bench sampler's held common mode read 107 mV above the tank's at ff against the own row's 100 mV (80 and 58 mV at tt and ss), because the small pair gave up about 4 fF of each hold node's capacitance, which had diluted the dummy switches' excess charge.
 4. As 3 with a fixed 4 fF MIM on each input of the pump. The held common mode read 63, 37 and 86 mV, but the held slope fell at ss and rose at ff, so bench model read the bandwidth at 2.225 MHz at ss against 2.25 MHz, and settle_step went back to 1.157 µs at ff (signoff sim).
-5. As 3 with 2 fF on each input, which is the pump now. In signoff sim of each bench at tt, ss and ff, bench model reads gear_release_move 1.36, 1.61 and 1.28 ps, settle_step 0.864, 0.935 and 1.157 µs, and the bandwidth 2.90 to 3.42, 2.30 to 2.74 and 2.95 to 3.63 MHz. Bench sampler reads the held common mode at 70, 45 and 95 mV and the static phase error, worst of ten samples, at 6.70 ps at tt and 9.46 ps at ss, and 5.95 ps over nine samples at ff, against 9.36, 14.0 and 7.10 ps. The pump's output resistance in the normal gear is 20.7 MΩ at 110 °C (gm_pump_rout at tt).
+5. As 3 with 2 fF on each input, which is the pump now. In signoff sim of each bench at tt, ss and ff, which the clean-clone run at commit 2316e94 repeated to the digit, bench model reads gear_release_move 1.36, 1.61 and 1.28 ps, settle_step 0.864, 0.935 and 1.157 µs, and the bandwidth 2.90 to 3.42, 2.30 to 2.74 and 2.95 to 3.63 MHz. Bench sampler reads the held common mode at 70, 45 and 95 mV and the static phase error, worst of ten samples, at 6.70 ps at tt and 9.46 ps at ss, and 5.95 ps over nine samples at ff, against 9.36, 14.0 and 7.10 ps. The pump's output resistance in the normal gear is 20.7 MΩ at 110 °C (gm_pump_rout at tt).
 
 In a whole transistor loop at ss that starts in lock in the normal gear, raises the gear for 35 reference cycles and releases it (band 1 at 0.750 V, the loop bench's own search and trim, the pump of commit 1cf2327, experiment run not committed), the sampling phase moved by +17.5 ps at the release and was still moving 50 cycles later. The detector's gap at that vtune is about 1 ps. The rest is the current that c1 needed, because c1 ramped at 6 mV/µs all through the run. Carrying 135 nA into C1 takes about 17 ps of held sample at the normal gear's gm and 0.4 ps in the gear. Open-loop runs of the tuning runs' deck at ss in band 1 (experiment, not committed) show the oscillator's free-running frequency creeping up as 1.5 MHz for each e-fold of the time since enable, 0.6 MHz/µs 2.5 µs after enable and 0.4 MHz/µs after 3.5 µs, whether or not vtune steps by 0.28 V. A 1% step in operation comes at least 20 µs after enable, after the band search, where the law, extrapolated beyond the 4.2 µs that were run, gives under 0.1 MHz/µs and about 2 ps in the normal gear. A run that releases the gear within a few microseconds of enable sees the creep in full. The node that creeps was not found; the open switch nodes of the off bank bits were not saved in those runs. The model's oscillator does not creep (pending item vco_creep).
