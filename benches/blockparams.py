@@ -773,28 +773,19 @@ def offset_figures(vectors, vdd):
     time = vectors["time"]
     cycles = offset_schedule()
     edges = loopmeas.crossings(time, vectors["v(ref_in)"], vdd / 2)
-    if edges.size < len(cycles):
-        raise BenchError(f"{edges.size} reference edges in the offset run, {len(cycles)} expected")
+    period_charges = pump_charges(vectors, vdd, cycles)
     held = vectors["v(sp)"] - vectors["v(sn)"]
     charges = {}
     normal_held = ([], [])
     for index, (gear, level, phase, measured) in enumerate(cycles):
         if not measured:
             continue
-        start = edges[index]
-        stop = start + REFERENCE_PERIOD
-        if stop > time[-1]:
-            raise BenchError("the offset run ends inside its last cycle")
-        inside = (time >= start) & (time <= stop)
-        grid = np.concatenate(([start], time[inside], [stop]))
-        # i(vout) is positive when the pump sources current into out
-        charge = float(np.trapezoid(np.interp(grid, time, vectors["i(vout)"]), grid))
         charges.setdefault((gear, level), ([], []))
         charges[(gear, level)][0].append(OFFSET_PHASES[phase])
-        charges[(gear, level)][1].append(charge)
+        charges[(gear, level)][1].append(period_charges[index])
         if gear == 0:
             normal_held[0].append(OFFSET_PHASES[phase])
-            normal_held[1].append(float(np.interp(start + OFFSET_HOLD_READ, time, held)))
+            normal_held[1].append(float(np.interp(edges[index] + OFFSET_HOLD_READ, time, held)))
     held_zero = line_zero(*normal_held, "held sample")
     figures = {}
     for index, level in enumerate(offset_levels(vdd)):

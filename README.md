@@ -25,7 +25,7 @@ Every figure is a schematic-level ngspice run or the real-number model, as each 
 - The band search counts code 0 in a window of its own where its decisions end on the bracket of codes 0 and 1, so the chosen band is always the nearer of two counted codes.
 - In the model, bandwidth, peaking, settling after reset and the dead-zone margin are met at every corner. Both pumps are large-signal in the model, from block tables, and the detector carries its own zero-charge phase in each gear against vtune, so the lock phase moves when the gear is released. Settling with no search after a 1% step is met at tt and ss (0.864 and 0.935 µs) and misses at ff (1.157 µs), and acquisition carries vtune 0.19 to 0.29 V past the control window, where fll_cp's weakest output keeps only 37 to 73% of its mid-window current against the own row's 90%. Three attempts at the gear did not mend either, and both are listed.
 - Bench model takes its sample delay and its lock-point Kvco from its own runs, and it has run at the four crossings, where every row is met but the bandwidth at ss, 1.71 V, −40 °C (3.77 MHz against 3.75 MHz) and settle_step with ff transistors and res and cap high (1.085 µs against 1 µs), both listed.
-- The sampler carries half-size dummy switches on samp_b, and the detector's block runs drive it at the tank level of the same bench's start-up run. Bench sampler meets the reference spur at every corner, with the sampler's load step on the tank as its main term. gm_pump is a folded cascode with one degenerated NMOS mirror, which halves its offset. Its dump cascodes drain into a follower of its output, so its offset no longer grows with vtune, and its small input pair keeps the gear from moving the held zero, so the lock phase moves by at most 1.6 ps when the gear is released (own row gear_release_move, 3.1 ps before). The static phase error under mismatch is now within 10 ps in every sample that gives a figure (worst 6.7, 9.5 and 5.9 ps at tt, ss and ff). Every operating point of every bench run is checked against the rails, and one sample at ff gives no figure because that check caught a false root in the bank's varactor feed (listed).
+- The sampler carries half-size dummy switches on samp_b, and the detector's block runs drive it at the tank level of the same bench's start-up run. Bench sampler meets the reference spur at every corner, with the sampler's load step on the tank as its main term. gm_pump is a folded cascode with one degenerated NMOS mirror, which halves its offset. Its dump cascodes drain into a follower of its output, so its offset no longer grows with vtune, and its small input pair keeps the gear from moving the held zero, so the lock phase moves by at most 1.6 ps when the gear is released (own row gear_release_move, model with schematic block runs, clean-clone run at commit 2316e94, against 3.1 ps on the previous pump in signoff sim at ss). The static phase error under mismatch is now within 10 ps in every sample that gives a figure (worst 6.7, 9.5 and 5.9 ps at tt, ss and ff). Every operating point of every bench run is checked against the rails, and one sample at ff gives no figure because that check caught a false root in the bank's varactor feed (listed).
 - The helper PFD's track dead zone is set by a ratio of MIM capacitors times the reference period. On the helper pump's charge it reads 332 to 447 ps at tt, ss and ff at both temperature ends and both supply ends, against 295 to 500 ps. The helper pump's unit sources now dump into nodes held at their outputs' voltage, so they lose at most 21 ps of a pulse.
 - On transistors the split lock run settles at every corner. Both compared runs now start in lock with the pumps on and step the reference edge, and the model agrees within 5.0 to 9.7% at every corner. The ten cycles of the whole transistor loop count one div32 edge each reference period and correct beyond the held oscillator's free drift by at least 0.63 of the model's correction at every corner.
 - The control logic passes its reset test, its synthesis check and all 54 cases of its bench around the model. A reference watchdog clocked from div32 drops lock on the 5th div32 edge after a missing reference edge, the monitor's 16-bit read stays coherent however long its address is held, and the bench checks the oscillator's frequency against 32 times the reference whenever lock is high. realign pulses once on every entry into acquire and at no other time.
@@ -131,7 +131,7 @@ Bench sampler holds ref_buf, the sampler, gm_pump and bias_gen on a tank stand-i
 
 These figures come from the clean-clone run at commit 2316e94. The small-signal |Kvco| lies above the 106 to 113 MHz/V of the lock points, so it bounds them. The static error is met in every sample that gives a figure, against 9.4, 14.0 and 7.1 ps before the dump follower and the small input pair and 14.6 to 16.4 ps with the first pump. The row stays listed (pending item static_phase_error) because sample 9 at ff gives no figure, because the operating point of its AC run put the swept bank's varactor node v3n at 1.4e9 V, a false root of the bank's short poly feed, which the rails check now catches. At ss, 1.71 V, −40 °C the spur read −44.0 dBc nominal before the dummy switches were added (`signoff sim` at commit 784cb86). The dummies take back a little more charge than the switches leave on the hold nodes, so the held level sits above the tank's, by more at ff, where the switches carry the most charge. The own row sampler_held_common guards that level, because a fall of 0.1 V put the pump's low-side tail at the edge of saturation.
 
-gm_pump is a folded cascode. The input pair's drains feed the sources of the PMOS cascodes, which static fold sources of 2.1 µA supply, so no PMOS mirror sits in the signal path. One side reaches the output through an NMOS mirror with about 64 kΩ of poly in each source, which the gear shorts, and the other side reaches it directly. The fold sources and the tails carry no signal and are long for matching. gm is still 2/Rdeg of the filter's poly, and Rgear's island is held at vss out of gear. The input pair is 1 by 0.5 µm with 2 fF of MIM on each input. A larger gate let the gear, whose tails, switches and Rgear load the pair's sources, move the held zero by 1.4 to 1.9 ps. Each leg's current is steered to out or to a dump cascode, and the dump cascodes drain into a node that an nfet and a pfet follower pair hold at out's level. Draining into the rails, the cascodes' drain-induced shift moved the fold node and the NMOS leg at every switch, and the charge that this took from out made an offset that grew by 5.9 ps over the control window at ss. The degeneration nodes carry the drain junction of an off pfet as a clamp against the poly's false root at hundreds of volts, because the smallest pd2nw diode stopped the settling run's time step. On experiment decks of the pump alone with its earlier 2 by 1 µm input pair and no follower (kit corner headers, commit 2df0e8a, not committed), which were not rerun, its DC offset was 40.6 mV (sigma, 30 seeds at tt) against 88.1 mV, its gm 0.893, 0.744 and 1.095 µS at tt, ss and ff (within 1.7% of the old pump's), and its first window in the gear carried 1.02 of the settled charge at every corner, against 0.80 to 0.87. In the normal gear the first window after a 0.3 or 0.6 V step carried 0.69 to 1.26 of the settled charge (listed as gm_pump_settling).
+gm_pump is a folded cascode. The input pair's drains feed the sources of the PMOS cascodes, which static fold sources of 2.1 µA supply, so no PMOS mirror sits in the signal path. One side reaches the output through an NMOS mirror with about 64 kΩ of poly in each source, which the gear shorts, and the other side reaches it directly. The fold sources and the tails carry no signal and are long for matching. gm is still 2/Rdeg of the filter's poly, and Rgear's island is held at vss out of gear. The input pair is 1 by 0.5 µm with 2 fF of MIM on each input. A larger gate let the gear, whose tails, switches and Rgear load the pair's sources, move the held zero by 1.4 to 1.9 ps (experiment decks of ref_buf, sampler and gm_pump at ss, schematic, not committed). Each leg's current is steered to out or to a dump cascode, and the dump cascodes drain into a node that an nfet and a pfet follower pair hold at out's level. Draining into the rails, the cascodes' drain-induced shift moved the fold node and the NMOS leg at every switch, and the charge that this took from out made an offset that grew by 5.9 ps over the control window at ss (the same decks). The degeneration nodes carry the drain junction of an off pfet as a clamp against the poly's false root at hundreds of volts, because the smallest pd2nw diode stopped the settling run's time step. On experiment decks of the pump alone with its earlier 2 by 1 µm input pair and no follower (kit corner headers, commit 2df0e8a, not committed), which were not rerun, its DC offset was 40.6 mV (sigma, 30 seeds at tt) against 88.1 mV, its gm 0.893, 0.744 and 1.095 µS at tt, ss and ff (within 1.7% of the old pump's), and its first window in the gear carried 1.02 of the settled charge at every corner, against 0.80 to 0.87. In the normal gear the first window after a 0.3 or 0.6 V step carried 0.69 to 1.26 of the settled charge (listed as gm_pump_settling).
 
 ### Helper PFD dead zone (bench deadzone, schematic)
 
