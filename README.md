@@ -205,7 +205,7 @@ Machines here differ by up to 2.2 times. This one ran bench model's tuning runs 
 
 ## Control logic
 
-pll_ctrl (rtl/) is synthesisable SystemVerilog clocked by ref_clk. After reset it enables bias and oscillator, waits 1 µs, and searches the eight bands with preset asserted: three decisions from code 4, each counting ÷32 edges over exactly 512 reference cycles after 16 settling cycles, and the final band is whichever of the two bracketing bands counted closer to 512, the lower code on a tie. Code 0 is never a trial code, so where the decisions end on the bracket of codes 0 and 1 it gets one more window of its own (5.28 µs), and the search then takes 21.12 µs in place of 15.84 µs. Counting it, rather than taking 2·count(1) − count(2) as before, keeps the choice to the nearer of two counted bands. Settling within 5 ps after reset then takes up to 22.8 µs at ss against 25 µs (bench model), and lock is declared about 28 µs after reset in the logic bench's case where code 0 is counted. It then releases preset into acquire in the fast gear, hands over to track after 8 quiet cycles, drops the gear after 100, and declares lock after 64 quiet cycles with the count within one of 512. Two consecutive active cycles in track are a loss. A search starts again only if lock has not returned within 2048 cycles, and a second failed search sets cal_fail. doc/logic.md has the sequence, the activity sampling, the watchdog and the bench cases in full.
+pll_ctrl (rtl/) is synthesisable SystemVerilog clocked by ref_clk. After reset it enables bias and oscillator, waits 1 µs, and searches the eight bands with preset asserted: three decisions from code 4, each counting ÷32 edges over exactly 512 reference cycles after 16 settling cycles, and the final band is whichever of the two bracketing bands counted closer to 512, the lower code on a tie. Code 0 is never a trial code, so where the decisions end on the bracket of codes 0 and 1 it gets one more window of its own (5.28 µs), and the search then takes 21.12 µs in place of 15.84 µs. Counting it, rather than taking 2·count(1) − count(2) as before, keeps the choice to the nearer of two counted bands. Settling within 5 ps after reset then takes up to 22.8 µs at ss against 25 µs (bench model), and lock is declared about 28 µs after reset in the logic bench's case where code 0 is counted. It then releases preset into acquire in the fast gear, hands over to track after 8 quiet cycles, drops the gear after 100, and declares lock after 64 quiet cycles with the count within one of 512. Two consecutive active cycles in track are a loss. A search starts again only if lock has not returned within 2048 cycles, and a second failed search sets cal_fail. The band is chosen at the die temperature of the search and kept while lock holds. A later move of the temperature across much of the specified range can put 3.2 GHz outside the chosen band's control window, where the loop is not characterised. Writing restart with force clear after such a move runs the search again and chooses the band at the new temperature. doc/logic.md has the sequence, the activity sampling, the watchdog and the bench cases in full.
 
 After a loss that needs no search, lock returns only once acquire has ended, track has begun and its first 512-cycle window counts within one of 512 with the last 64 cycles quiet. The logic bench measures 5.27 µs from lock falling to lock rising for a 1.5 ns reference phase step at tt.
 
