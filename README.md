@@ -187,19 +187,19 @@ These figures come from bench logic in the clean-clone runs at commit 918758d (m
 
 ### CI time
 
-The clean-clone runs of `.ci/run` at commit 2316e94 (empty HOME, ../shared beside it, nothing else on the machine) ended SIGNOFF OPEN and exited 0 with the same figures, 35 of 44 spec items passed and all three planted faults caught. On all eight cores the run took 22.5 minutes (1348 s) and 145.5 CPU-minutes (8648.6 s user and 83.9 s system), with the faults caught in 58 s. On two cores (`taskset -c 0,1`) it took 67.1 minutes (4023 s) and 130.7 CPU-minutes (7776.2 s user and 68.9 s system), with the faults caught in 125 s, inside the 90 minutes of the two-core gate on this machine. The bench figures of this README marked as the clean-clone run come from them. A clean clone of commit fc1dd3a, whose offset run takes its charges from the pump run's own routine, repeated every figure on eight cores in 25.0 minutes. A clean clone of commit 3354c4b, which changes only the README after that, repeated every figure on eight cores in 27.7 minutes (1663 s) and 176.4 CPU-minutes (10485.7 s user and 98.7 s system), with the faults caught in 76 s, so the same work read 145.5 to 176.4 CPU-minutes on this machine over one day. vco_start and deadzone, whose circuits did not change, took about their CPU of the run at commit 918758d, so this machine ran at about that machine's speed. The run at commit 905a26d, on a machine that ran about twice as slow, had taken 60.2 minutes and 357.0 CPU-minutes on eight cores. Against 918758d the CPU grew mostly in bench model, by the folded pump's and the pumps' table runs and by the detector's offset run of this revision, about 4 CPU-minutes a corner. The whole run is about 1.3 times the plan's ceiling of 103 CPU-minutes on the developers' machine, and on the slowest machine met (1.85 times slower) the two-core run would take about two hours, at CI's limit (pending item ci_time).
+The last clean-clone runs of `.ci/run`, at commit a0971d5 (empty HOME, ../shared beside it, nothing else on the machine), ended SIGNOFF OPEN and exited 0, with 35 of 44 spec items passed, all three planted faults caught and every figure equal to the runs at commit 2316e94, from which the bench figures of this README marked as the clean-clone run come. On all eight cores the run took 28.7 minutes (1722 s) and 178.8 CPU-minutes (10629.9 s user and 96.9 s system), with the faults caught in 68 s. On two cores (`taskset -c 0,1`) it took 87.0 minutes (5220 s) and 170.2 CPU-minutes (10122.0 s user and 91.2 s system), with the faults caught in 153 s, three minutes inside the 90 minutes of the two-core gate. The same work at commit 2316e94 took 22.5 minutes and 145.5 CPU-minutes on eight cores and 67.1 minutes and 130.7 CPU-minutes on two. vco_start and deadzone, whose circuits did not change, took 15 to 19% more CPU on two cores than then and the whole run 30% more, so most of the growth is this machine's speed on the day of the later runs, and the rest was not traced. The run at commit 905a26d, on a machine that ran about twice as slow, had taken 60.2 minutes and 357.0 CPU-minutes on eight cores. Against 918758d the CPU grew mostly in bench model, by the folded pump's and the pumps' table runs and by the detector's offset run, about 4 CPU-minutes a corner. The whole run is 1.3 to 1.7 times the plan's ceiling of 103 CPU-minutes on the developers' machine, and on the slowest machine met (1.85 times slower than this one at commit 2316e94) the two-core run would take about two hours, at CI's limit (pending item ci_time).
 
 The clean-clone run of `.ci/run` at commit 918758d on two cores (`taskset -c 0,1`, empty HOME, ../shared beside it) took 60.9 minutes of wall time (3654 s) and 120.0 CPU-minutes (7130.2 s user and 71.4 s system, as `/usr/bin/time` reports for the whole run), two seconds over the plan's limit of 120. It ended SIGNOFF OPEN and exited 0, with all three planted faults caught in 105 s. A second clean clone ran at the same time on the other six cores (`taskset -c 2-7`) and gave the same figures in 22.8 minutes and 128.1 CPU-minutes, so the two runs shared the machine. The last clean-clone run, of commit ba31876 (which differs from 918758d only in documents) on all eight cores with nothing else on the machine, ended SIGNOFF OPEN and exited 0 in 18.4 minutes (1105 s) and 118.1 CPU-minutes (7016.3 s user and 66.9 s system), with all three faults caught in 59 s and the same figures. A final clean-clone run of commit 0616064 (documents only after ba31876) on all eight cores ended SIGNOFF OPEN and exited 0 in 20.5 minutes (1227 s) and 129.9 CPU-minutes (7724.0 s user and 72.9 s system), with the same figures and all faults caught, so the same work reads 118 to 130 CPU-minutes from run to run on this machine, at or above the plan's 120. The CPU rose by 15 CPU-minutes against the rehearsal at commit d661558, mostly in bench model, which now runs bench loop's search point, settle and trims in its lock band (1.5 to 2.7 CPU-minutes a corner) and 80 relock runs a corner (about 1).
 
-| Bench | Plan | Two cores, commit 2316e94 | Two cores, commit 918758d | Two cores, commit d661558 |
+| Bench | Plan | Two cores, commit a0971d5 | Two cores, commit 918758d | Two cores, commit d661558 |
 |---|---|---|---|---|
-| model | 10 CPU-minutes a corner | 14.9, 13.7, 16.6 | 13.8, 12.1, 14.3 | 9.2, 8.8, 9.5 |
-| loop | 25 a corner | 12.6, 11.3, 14.4 | 11.7, 10.7, 12.7 | 11.2, 10.1, 12.3 |
-| sampler | 20 s a sample | 16.0 for 33 runs | 14.1 for 33 runs | 14.7 for 33 runs |
-| deadzone | 1 a corner | 9.4 for 12 runs | 10.1 for 12 runs | 9.7 for 12 runs |
-| vco_start | | 15.9 for 3 corners and 3 band-return runs | 15.5 for 3 corners and 3 band-return runs | 16.2 |
-| logic, filter | 15 once | 1.9 | 1.6 | 0.8 |
-| whole run | 120 CPU-minutes now, 150 built | 130.7 | 120.0 | 105.0 |
+| model | 10 CPU-minutes a corner | 20.6, 18.9, 22.1 | 13.8, 12.1, 14.3 | 9.2, 8.8, 9.5 |
+| loop | 25 a corner | 17.1, 16.2, 17.5 | 11.7, 10.7, 12.7 | 11.2, 10.1, 12.3 |
+| sampler | 20 s a sample | 21.2 for 33 runs | 14.1 for 33 runs | 14.7 for 33 runs |
+| deadzone | 1 a corner | 10.8 for 12 runs | 10.1 for 12 runs | 9.7 for 12 runs |
+| vco_start | | 18.9 for 3 corners and 3 band-return runs | 15.5 for 3 corners and 3 band-return runs | 16.2 |
+| logic, filter | 15 once | 1.7 | 1.6 | 0.8 |
+| whole run | 120 CPU-minutes now, 150 built | 170.2 | 120.0 | 105.0 |
 
 Machines here differ by up to 2.2 times. This one ran bench model's tuning runs about 1.5 times faster than the machine of the rehearsal at commit e85fb39, which took 59.1 minutes and 115.3 CPU-minutes on two cores. On that slower machine this revision would take about 180 CPU-minutes and 90 minutes on two cores (pending items model_cpu and ci_time).
 
